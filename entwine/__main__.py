@@ -1,0 +1,39 @@
+"""Command line: `python -m entwine build [CELL ...]` builds and proves cells; `list` lists them."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import catalogue, flow
+from .expr import ExprError
+from .tech import SetupError
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="entwine", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build cells and run every per-cell check")
+    b.add_argument("cells", nargs="*", help="cell names (default: the whole catalogue)")
+    b.add_argument("--report", default="reports/cells.md", help="summary table to write")
+    b.add_argument("--jobs", type=int, default=None)
+    sub.add_parser("list", help="list the catalogue")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "list":
+            for c in catalogue.cells():
+                print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
+            return 0
+        results, seconds = flow.build_library(args.cells or None, jobs=args.jobs)
+        table = flow.summary(results, seconds)
+        print(table)
+        if args.report:
+            flow.ROOT.joinpath(args.report).parent.mkdir(parents=True, exist_ok=True)
+            flow.ROOT.joinpath(args.report).write_text("# Cells\n\nWritten by `make`; every figure measured in this run.\n\n" + table)
+        return 0 if all(r.ok for r in results) else 1
+    except (SetupError, ExprError) as e:
+        print(f"entwine: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

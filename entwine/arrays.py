@@ -1,0 +1,61 @@
+"""Abutment arrays: each cell between kit tap cells, beside itself and mirrored, between hd cells,
+and in two rows sharing a rail (the upper row flipped), written as hierarchical .mag files."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import tech
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+HD_NEIGHBOUR = "sky130_fd_sc_hd__inv_1"
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    width: int          # internal units
+    mirror_x: bool = False
+    flip_y: bool = False
+
+
+def kit_width(cell: str) -> int:
+    """Width of a kit cell from its .mag FIXED_BBOX."""
+    text = tech.hd("mag", f"{cell}.mag").read_text()
+    for line in text.splitlines():
+        if line.startswith("string FIXED_BBOX"):
+            x1, _, x2, _ = map(int, line.split()[2:6])
+            return x2 - x1
+    raise tech.SetupError(f"{cell}.mag has no FIXED_BBOX")
+
+
+def mag(name: str, rows: list[list[Instance]]) -> str:
+    """A .mag whose rows are placed left to right from x = 0; row r sits at y = r * height."""
+    h = tech.template().height
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1"]
+    for r, row in enumerate(rows):
+        x = 0
+        for k, inst in enumerate(row):
+            a, c = (-1, x + inst.width) if inst.mirror_x else (1, x)
+            e, f = (-1, (r + 1) * h) if inst.flip_y else (1, r * h)
+            lines += [f"use {inst.cell} r{r}c{k}", "timestamp 0",
+                      f"transform {a} 0 {c} 0 {e} {f}", f"box 0 0 {inst.width} {h}"]
+            x += inst.width
+    lines.append("<< end >>")
+    return "\n".join(lines) + "\n"
+
+
+def arrays_for(cell: str, width: int) -> dict[str, str]:
+    """The arrays every cell must pass DRC in: name -> .mag text."""
+    tap = Instance(TAP, kit_width(TAP))
+    inv = Instance(HD_NEIGHBOUR, kit_width(HD_NEIGHBOUR))
+    me = Instance(cell, width)
+    mirrored = Instance(cell, width, mirror_x=True)
+
+    def flipped(i: Instance) -> Instance:
+        return Instance(i.cell, i.width, i.mirror_x, True)
+
+    row = [tap, me, mirrored, inv, me, inv, tap]
+    return {
+        f"{cell}__tapped": mag(f"{cell}__tapped", [[tap, me, tap]]),
+        f"{cell}__array": mag(f"{cell}__array", [row, [flipped(i) for i in reversed(row)]]),
+    }

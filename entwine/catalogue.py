@@ -1,0 +1,90 @@
+"""The library: which cells exist, their function, pins and device sizes. Everything iterates over it.
+
+Adding a cell is adding a line to FUNCTIONS (and its drives). Each SABL cell gives f on Q and !f on
+Q_b, so the complement (nand, nor, xnor, ...) is the same cell with the output rails swapped.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import expr
+from .tech import SetupError
+
+LIBRARY = "entwine_sabl"
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Transistor widths in um (all devices at L = 0.15 um)."""
+    dpdn_n: float = 0.42      # differential pull-down switches and the always-on link
+    cross_n: float = 0.42     # sense-amplifier nfets
+    cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
+    pre_p: float = 0.42       # precharge pfets (one per sense node)
+    foot_n: float = 0.42      # clocked foot, split in two halves of this width, one per side
+    out_n: float = 0.42       # static output inverter nfet
+    out_p: float = 0.64       # static output inverter pfet
+
+
+DRIVE_SIZES = {
+    1: Sizes(),
+    2: Sizes(out_n=0.65, out_p=1.0),
+}
+
+
+@dataclass(frozen=True)
+class Function:
+    name: str            # hd-style function name: and2, xor2, mux2 ...
+    expression: str      # Q as a function of the true rails
+    inputs: tuple        # hd pin names in hd order (each gets an _b rail)
+    description: str
+    hd_peer: str         # nearest sky130_fd_sc_hd function at drive 1
+    drives: tuple = (1,)
+
+
+FUNCTIONS = [
+    Function("buf", "A", ("A",), "Buffer (Q = A), dual rail", "buf"),
+    Function("and2", "A & B", ("A", "B"), "2-input AND (Q_b gives NAND)", "and2"),
+]
+
+
+@dataclass(frozen=True)
+class Cell:
+    function: Function
+    drive: int
+    sizes: Sizes = field(default_factory=Sizes)
+
+    @property
+    def name(self) -> str:
+        return f"{LIBRARY}__{self.function.name}_{self.drive}"
+
+    @property
+    def inputs(self) -> list[str]:
+        return list(self.function.inputs)
+
+    @property
+    def data_pins(self) -> list[str]:
+        return [p for i in self.inputs for p in (i, f"{i}_b")]
+
+    @property
+    def pins(self) -> list[str]:
+        """Subcircuit pin order: data rails, CLK, supplies (hd order), outputs."""
+        return self.data_pins + ["CLK", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_b"]
+
+    def truth_table(self):
+        return expr.truth_table(expr.parse(self.function.expression), self.inputs)
+
+    @property
+    def hd_peer(self) -> str:
+        return f"sky130_fd_sc_hd__{self.function.hd_peer}_1"
+
+
+def cells() -> list[Cell]:
+    return [Cell(f, d, DRIVE_SIZES[d]) for f in FUNCTIONS for d in f.drives]
+
+
+def cell(name: str) -> Cell:
+    for c in cells():
+        if c.name == name or c.name == f"{LIBRARY}__{name}":
+            return c
+    known = ", ".join(c.name for c in cells())
+    raise SetupError(f"unknown cell {name!r} (known: {known})")

@@ -1,0 +1,181 @@
+"""The per-cell pipeline and the library build:
+expression -> schematic -> layout (.mag) -> Magic (DRC, extract, GDS) -> checks (LVS, logic)
+-> KLayout deck on every array in one run -> summary table (reports/cells.md)."""
+from __future__ import annotations
+
+import concurrent.futures
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import arrays, catalogue, magic, schematic, spice, tech
+from .checks import klayout_drc, logic, lvs
+from .layout import cell as layout_cell
+from .layout import geometry
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+@dataclass
+class Dirs:
+    root: Path
+
+    def __post_init__(self):
+        for d in (self.mag, self.gds, self.spice, self.schematic, self.ext, self.sim):
+            d.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def mag(self):
+        return self.root / "mag"
+
+    @property
+    def gds(self):
+        return self.root / "gds"
+
+    @property
+    def spice(self):
+        return self.root / "spice"
+
+    @property
+    def schematic(self):
+        return self.root / "schematic"
+
+    @property
+    def ext(self):
+        return self.root / "ext"
+
+    @property
+    def sim(self):
+        return self.root / "sim"
+
+
+@dataclass
+class CellResult:
+    name: str
+    sites: int = 0
+    area_um2: float = 0.0
+    devices: int = 0
+    magic_drc: dict = field(default_factory=dict)   # array name -> error count
+    klayout: dict = field(default_factory=dict)     # array name -> item count
+    lvs: str = "not run"
+    logic: dict = field(default_factory=dict)       # corner -> list of failures
+    seconds: float = 0.0
+    error: str = ""
+
+    @property
+    def ok(self) -> bool:
+        return (not self.error and self.magic_drc and all(v == 0 for v in self.magic_drc.values())
+                and self.klayout and all(v == 0 for v in self.klayout.values()) and self.lvs == "match"
+                and self.logic and all(not v for v in self.logic.values()))
+
+
+def log(msg: str):
+    print(msg, flush=True)
+
+
+def write_schematic(cell: catalogue.Cell, dirs: Dirs, style: str = "full") -> Path:
+    path = dirs.schematic / f"{cell.name}.spice"
+    path.write_text(schematic.spice(schematic.sabl_circuit(cell, style)))
+    return path
+
+
+def write_layout(cell: catalogue.Cell, dirs: Dirs) -> geometry.Layout:
+    lay = layout_cell.build(schematic.sabl_circuit(cell))
+    (dirs.mag / f"{cell.name}.mag").write_text(geometry.mag_text(lay))
+    for name, text in arrays.arrays_for(cell.name, lay.width).items():
+        (dirs.mag / f"{name}.mag").write_text(text)
+    return lay
+
+
+def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
+    """Everything for one cell except the batched KLayout run."""
+    t0 = time.time()
+    cell = catalogue.cell(name)
+    res = CellResult(cell.name)
+    dirs = Dirs(root)
+    try:
+        sch = write_schematic(cell, dirs)
+        circ = schematic.sabl_circuit(cell)
+        res.devices = len(circ.devices)
+        lay = write_layout(cell, dirs)
+        tpl = tech.template()
+        res.sites = lay.width // tpl.site_w
+        res.area_um2 = round(tech.um(lay.width) * tech.um(lay.height), 4)
+        log(f"[{cell.name}] layout {res.sites} sites, {res.devices} devices")
+        for arr in arrays.arrays_for(cell.name, lay.width):
+            res.magic_drc[arr] = magic.drc(arr, dirs.mag).count
+            magic.write_gds(arr, dirs.mag, dirs.gds)
+        magic.write_gds(cell.name, dirs.mag, dirs.gds)
+        log(f"[{cell.name}] magic drc(full) {res.magic_drc}")
+        lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
+        r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
+        res.lvs = r.summary
+        log(f"[{cell.name}] lvs {r.summary}")
+        for corner in corners:
+            res.logic[corner] = logic.check(cell, pex_net, spice.CORNERS[corner], dirs.sim)
+            log(f"[{cell.name}] logic {corner}: {'ok' if not res.logic[corner] else res.logic[corner][:2]}")
+    except Exception as e:  # one cell's failure is reported, the others go on
+        res.error = f"{type(e).__name__}: {e}"
+        log(f"[{cell.name}] FAILED {res.error}")
+    res.seconds = round(time.time() - t0, 1)
+    return res
+
+
+def klayout_all(results: list[CellResult], dirs: Dirs) -> None:
+    """One KLayout run over every array (the deck's start-up dominates a single cell)."""
+    arr_names = [a for r in results if not r.error for a in r.magic_drc]
+    if not arr_names:
+        return
+    top = "entwine_all_arrays"
+    h = tech.template().height
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1"]
+    for k, a in enumerate(arr_names):
+        lines += [f"use {a} a{k}", "timestamp 0", f"transform 1 0 0 0 1 {k * 4 * h}", f"box 0 0 1 1"]
+    lines.append("<< end >>")
+    (dirs.mag / f"{top}.mag").write_text("\n".join(lines) + "\n")
+    gds = magic.write_gds(top, dirs.mag, dirs.gds)
+    counts = klayout_drc.run_deck_by_band(gds, top, dirs.gds, band=4 * h, names=arr_names)
+    for r in results:
+        for a in r.magic_drc:
+            r.klayout[a] = sum(counts.get(a, {}).values())
+            if counts.get(a):
+                log(f"[{r.name}] klayout {a}: {dict(counts[a])}")
+
+
+def summary(results: list[CellResult], total_s: float) -> str:
+    rows = ["| cell | sites | area um2 | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | s |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        def n(d):
+            return "-" if not d else str(sum(d.values()))
+
+        def lg(c):
+            return "-" if c not in r.logic else ("pass" if not r.logic[c] else f"FAIL {len(r.logic[c])}")
+        rows.append(f"| {r.name} | {r.sites} | {r.area_um2} | {r.devices} | {n(r.magic_drc)} | "
+                    f"{n(r.klayout)} | {r.lvs if not r.error else 'error'} | {lg('tt')} | {lg('ss')} | {r.seconds} |")
+    rows.append("")
+    rows.append(f"{sum(r.ok for r in results)}/{len(results)} cells pass every check; "
+                f"wall {total_s:.0f} s on {os.cpu_count()} cores.")
+    for r in results:
+        if r.error:
+            rows.append(f"- {r.name}: {r.error}")
+    return "\n".join(rows) + "\n"
+
+
+def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int | None = None) -> list[CellResult]:
+    t0 = time.time()
+    names = names or [c.name for c in catalogue.cells()]
+    for n in names:
+        catalogue.cell(n)  # unknown names fail before any work
+    tech.pdk_root()
+    for tool in ("magic", "netgen", "ngspice", "klayout"):
+        magic.require(tool)
+    dirs = Dirs(root)
+    jobs = jobs or min(len(names), os.cpu_count() or 2, 4)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(build_cell, names, [root] * len(names)))
+    log("[all] KLayout deck on every array")
+    klayout_all(results, dirs)
+    return results, time.time() - t0

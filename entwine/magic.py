@@ -1,0 +1,130 @@
+"""Magic in batch: DRC, extraction, ext2spice (LVS and parasitic), GDS and LEF, each run in an
+explicit work folder. Magic exits 0 on Tcl errors, so every run is judged from its own log."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import tech
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def require(tool: str) -> str:
+    path = shutil.which(tool)
+    if not path:
+        raise tech.SetupError(f"{tool} is not on PATH")
+    return path
+
+
+def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
+    """Run a Tcl script in `workdir`; return the log, or raise naming what went wrong."""
+    require("magic")
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text("set ::entwine_ok 0\n" + script + "\nputs \"ENTWINE-DONE\"\nquit -noprompt\n")
+    with open("/dev/null") as devnull:
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
+                              cwd=workdir, stdin=devnull, capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if "Error parsing" in log or re.search(r"^Error", log, re.M) and "ENTWINE-DONE" not in log:
+        raise ToolError(f"magic script {tcl} failed: {_first_error(log)}")
+    if "ENTWINE-DONE" not in log:
+        raise ToolError(f"magic script {tcl} stopped early: {_first_error(log)}")
+    if not re.search(r"Loading \"?sky130A\"? Device Generator|Technology: sky130A|tech sky130A|sky130A", log):
+        raise ToolError(f"magic did not load the sky130A technology (see {workdir / name}.log)")
+    return log
+
+
+def _first_error(log: str) -> str:
+    for line in log.splitlines():
+        if "rror" in line:
+            return line.strip()
+    return log.strip().splitlines()[-1] if log.strip() else "no output"
+
+
+DRC_PRELUDE = """
+drc style drc(full)
+if {[drc list style] ne "drc(full)"} {
+    puts "ENTWINE-DRCSTYLE [drc list style]"
+    error "drc style is not drc(full)"
+}
+"""
+
+
+@dataclass
+class DrcResult:
+    count: int
+    errors: list  # [(rule text, [boxes])]
+
+
+def _drc_block(top: str) -> str:
+    return f"""
+load {top}
+select top cell
+{DRC_PRELUDE}
+drc check
+drc catchup
+set n [drc list count total]
+puts "ENTWINE-DRC-COUNT $n"
+foreach e [drc listall why] {{ puts "ENTWINE-DRC-WHY $e" }}
+"""
+
+
+def _parse_drc(log: str) -> DrcResult:
+    m = re.findall(r"^ENTWINE-DRC-COUNT (\d+)", log, re.M)
+    if not m:
+        raise ToolError("magic printed no DRC count")
+    whys = re.findall(r"^ENTWINE-DRC-WHY (.*)$", log, re.M)
+    return DrcResult(int(m[-1]), whys)
+
+
+def drc(cell: str, workdir: Path) -> DrcResult:
+    return _parse_drc(run(_drc_block(cell), workdir, f"{cell}.drc"))
+
+
+def extract(cell: str, workdir: Path, ext_dir: Path, spice_dir: Path) -> tuple[Path, Path]:
+    """Extract `cell` (.mag in workdir); write the LVS netlist and the netlist with every
+    parasitic capacitance (cthresh 0) into spice_dir."""
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    lvs, pex = spice_dir / f"{cell}.lvs.spice", spice_dir / f"{cell}.pex.spice"
+    run(f"""
+load {cell}
+select top cell
+extract path {ext_dir}
+extract all
+ext2spice lvs
+ext2spice -p {ext_dir} -o {lvs}
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice format ngspice
+ext2spice -p {ext_dir} -o {pex}
+""", workdir, f"{cell}.extract")
+    for f in (lvs, pex):
+        if not f.exists():
+            raise ToolError(f"magic wrote no {f.name}")
+    return lvs, pex
+
+
+def write_gds(cell: str, workdir: Path, gds_dir: Path) -> Path:
+    """GDS of `cell` (kit neighbours keep the kit's own GDS, as in a real merged layout)."""
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    gds = gds_dir / f"{cell}.gds"
+    run(f"""
+load {cell}
+select top cell
+gds write {gds}
+""", workdir, f"{cell}.gds")
+    if not gds.exists():
+        raise ToolError(f"magic wrote no {gds.name}")
+    return gds

@@ -1,0 +1,81 @@
+"""Transistor-level SABL schematics built from the cell's Boolean expression (never from layout).
+
+A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK high = evaluate:
+  - precharge pfets pull both sense nodes SQ and SQB high while CLK is low;
+  - the sense amplifier: cross-coupled inverters SQ/SQB whose nfet sources are MQ and MQB;
+  - the always-on link (an nfet with its gate on VPWR) between MQ and MQB, so that both, and
+    every DPDN node tied to them, are charged and discharged every cycle;
+  - the DPDN between MQ/MQB and W (entwine.dpdn); the clocked foot from W to VGND, split in two
+    halves so the layout can stay mirror-symmetric;
+  - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
+    exactly one rises in evaluation (domino cascading).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import dpdn
+from .catalogue import Cell
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+L_UM = 0.15
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str      # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float       # um
+    l: float = L_UM
+    side: str = ""  # "q" / "qb": the half that drives Q or Q_b (mirror pairs); "" = shared
+
+    @property
+    def bulk(self) -> str:
+        return "VNB" if self.kind == "n" else "VPB"
+
+    @property
+    def model(self) -> str:
+        return NFET if self.kind == "n" else PFET
+
+
+@dataclass(frozen=True)
+class Circuit:
+    name: str
+    pins: list
+    devices: list
+
+    def nets(self) -> set[str]:
+        return {n for dev in self.devices for n in (dev.d, dev.g, dev.s)}
+
+
+def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
+    z = cell.sizes
+    devs = []
+    for side, sense, other, mid, out in (("q", "SQ", "SQB", "MQ", "Q"), ("qb", "SQB", "SQ", "MQB", "Q_b")):
+        devs += [
+            Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p, side=side),
+            Device(f"xp_{side}", "p", sense, other, "VPWR", z.cross_p, side=side),
+            Device(f"xn_{side}", "n", sense, other, mid, z.cross_n, side=side),
+            Device(f"foot_{side}", "n", "W", "CLK", "VGND", z.foot_n),  # shared node W: placed centre
+            Device(f"outp_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
+            Device(f"outn_{side}", "n", out, sense, "VGND", z.out_n, side=side),
+        ]
+    devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.dpdn_n))
+    for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
+        devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
+    return Circuit(cell.name, cell.pins, devs)
+
+
+def spice(circuit: Circuit) -> str:
+    """The subcircuit as netgen and ngspice read it: X instances of the kit's FET subcircuits."""
+    lines = [f"* {circuit.name}: SABL schematic built from its expression",
+             f".subckt {circuit.name} {' '.join(circuit.pins)}"]
+    for dev in circuit.devices:
+        lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.bulk} {dev.model} "
+                     f"w={dev.w:g} l={dev.l:g}")
+    lines += [f".ends {circuit.name}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,167 @@
+"""The process: sky130A paths, the hd template read from the kit, and named design rules.
+
+Everything the kit's LEF files state (site, routing pitches, widths, spacings, areas, rails, wells)
+is read from them; front-end rules the LEF files do not carry are named constants citing the rule.
+Layout coordinates are integers in Magic's internal unit (5 nm, `magscale 1 2`).
+"""
+from __future__ import annotations
+
+import functools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+UNIT_UM = 0.005  # Magic internal unit with magscale 1 2 (RECIPES.md section 1)
+
+
+class SetupError(RuntimeError):
+    """A missing kit, tool or bad input: reported as one line and a non-zero exit."""
+
+
+def u(um: float) -> int:
+    """Microns to internal units, refusing values off the 5 nm manufacturing grid."""
+    v = um / UNIT_UM
+    if abs(v - round(v)) > 1e-6:
+        raise ValueError(f"{um} um is off the 5 nm grid")
+    return int(round(v))
+
+
+def um(units: int) -> float:
+    return round(units * UNIT_UM, 4)
+
+
+# --- kit locations ---------------------------------------------------------------------------
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SetupError("PDK_ROOT is not set (it must point at the folder holding sky130A)")
+    p = Path(root) / "sky130A"
+    if not (p / "libs.tech").is_dir():
+        raise SetupError(f"PDK_ROOT={root} holds no sky130A/libs.tech")
+    return p
+
+
+def kit(*parts: str) -> Path:
+    return pdk_root().joinpath(*parts)
+
+
+def magicrc() -> Path:
+    return kit("libs.tech", "magic", "sky130A.magicrc")
+
+
+def netgen_setup() -> Path:
+    return kit("libs.tech", "netgen", "sky130A_setup.tcl")
+
+
+def klayout_deck() -> Path:
+    return kit("libs.tech", "klayout", "drc", "sky130A_mr.drc")
+
+
+def hd(*parts: str) -> Path:
+    return kit("libs.ref", "sky130_fd_sc_hd", *parts)
+
+
+def fet_model_files(corner: str) -> list[Path]:
+    """The two FET model files a cell needs (RECIPES.md section 5: identical to the full lib)."""
+    pr = kit("libs.ref", "sky130_fd_pr", "spice")
+    return [pr / f"sky130_fd_pr__nfet_01v8__{corner}.pm3.spice",
+            pr / "sky130_fd_pr__nfet_01v8__mismatch.corner.spice",
+            pr / f"sky130_fd_pr__pfet_01v8_hvt__{corner}.pm3.spice",
+            pr / "sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice"]
+
+
+# --- numbers read from the kit's LEF files ----------------------------------------------------
+
+@dataclass(frozen=True)
+class RoutingLayer:
+    name: str
+    pitch_x: int
+    pitch_y: int
+    offset_x: int
+    offset_y: int
+    width: int
+    spacing: int
+    min_area_um2: float
+
+
+@dataclass(frozen=True)
+class Template:
+    site_w: int         # unithd site width
+    height: int         # row height
+    rail_half: int      # half-width of the met1 rails (VGND centred on y=0, VPWR on y=height)
+    nwell_lo: int       # nwell bottom edge (hd VPB pin shape)
+    nwell_ext: int      # nwell extension beyond the cell box left/right/top
+    li1: RoutingLayer
+    met1: RoutingLayer
+    mcon_w: int
+    mcon_space: int
+    mcon_enc_m1: tuple[int, int]   # (all sides, one direction)
+
+
+def _block(text: str, kind: str, name: str) -> str:
+    m = re.search(rf"^{kind} {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", text, re.S | re.M)
+    if not m:
+        raise SetupError(f"{kind} {name} not found in the kit's LEF")
+    return m.group(1)
+
+
+def _nums(block: str, key: str) -> list[float]:
+    m = re.search(rf"^\s*{key}\s+([-\d.\s]+?)\s*;", block, re.M)
+    if not m:
+        raise SetupError(f"{key} missing in the kit's LEF block")
+    return [float(x) for x in m.group(1).split()]
+
+
+def _routing(text: str, name: str) -> RoutingLayer:
+    b = _block(text, "LAYER", name)
+    px, py = (_nums(b, "PITCH") * 2)[:2]
+    ox, oy = (_nums(b, "OFFSET") * 2)[:2]
+    sp = re.search(r"WIDTH 0 ([\d.]+)", b)
+    return RoutingLayer(name, u(px), u(py), u(ox), u(oy), u(_nums(b, "WIDTH")[0]),
+                        u(float(sp.group(1))), _nums(b, "AREA")[0])
+
+
+@functools.lru_cache(maxsize=1)
+def template() -> Template:
+    tlef = hd("techlef", "sky130_fd_sc_hd__nom.tlef").read_text()
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", _block(tlef, "SITE", "unithd"))
+    mcon = _block(tlef, "LAYER", "mcon")
+    enc = _nums(mcon, "ENCLOSURE ABOVE")
+    # rails and wells from an hd cell's abstract (inv_1 is the simplest)
+    lef = hd("lef", "sky130_fd_sc_hd.lef").read_text()
+    inv = _block(lef, "MACRO", "sky130_fd_sc_hd__inv_1")
+    vgnd = re.search(r"PIN VGND.*?RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", inv, re.S)
+    vpb = re.search(r"PIN VPB.*?RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", inv, re.S)
+    return Template(
+        site_w=u(float(size.group(1))), height=u(float(size.group(2))),
+        rail_half=u(float(vgnd.group(4))), nwell_lo=u(float(vpb.group(2))),
+        nwell_ext=u(-float(vpb.group(1))),
+        li1=_routing(tlef, "li1"), met1=_routing(tlef, "met1"),
+        mcon_w=u(_nums(mcon, "WIDTH")[0]), mcon_space=u(_nums(mcon, "SPACING")[0]),
+        mcon_enc_m1=(u(enc[0]), u(enc[1])),
+    )
+
+
+# --- front-end rules the LEF does not carry (sky130 periphery rules, as Magic's tech names them) ---
+LICON = u(0.17)                 # licon.1 contact size
+LICON_SPACE = u(0.17)           # licon.2
+DIFF_ENC_LICON = u(0.04)        # licon.5a
+DIFF_ENC_LICON_DIR = u(0.06)    # licon.5c, one direction
+POLY_ENC_LICON = u(0.05)        # licon.8
+POLY_ENC_LICON_DIR = u(0.08)    # licon.8a, one direction
+LI_ENC_LICON_DIR = u(0.08)      # li.5, one direction
+LICON_GATE_SPACE = u(0.05)      # licon.11 (standard-cell gate types scnmos/scpmoshvt)
+PCONT_DIFF_SPACE = u(0.19)      # licon.14
+PCONT_PDIFF_SPACE = u(0.235)    # licon.9 + psdm.5a
+GATE_L = u(0.15)                # poly.1a minimum channel length used for every device
+POLY_SPACE = u(0.21)            # poly.2
+POLY_DIFF_SPACE = u(0.075)      # poly.4
+DIFF_PAST_GATE = u(0.25)        # poly.7 diffusion extension beyond the gate
+POLY_PAST_GATE = u(0.13)        # poly.8 poly extension beyond the diffusion
+DIFF_SPACE = u(0.27)            # difftap.3
+DIFF_W_MIN = u(0.42)            # difftap.2 for devices we draw (hd's smallest device width)
+NPC_SPACE = u(0.27)             # npc.2
+NPC_GROW = u(0.10)              # Magic's NPC generation around a poly contact (sky130A.tech cifoutput)
+CELL_EDGE_DIFF = u(0.135)       # half of difftap.3, so abutting cells keep diffusion spacing
