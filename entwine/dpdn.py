@@ -142,6 +142,7 @@ def build(function: str, inputs: list[str], style: str = "full") -> list[Switch]
 
 def conducting_graph(switches: list[Switch], env: dict[str, int]) -> nx.Graph:
     g = nx.Graph()
+    g.add_nodes_from((W, MQ, MQB))   # present even when no switch reaches them
     for s in switches:
         g.add_nodes_from((s.a, s.b))
     for s in switches:

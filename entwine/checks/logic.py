@@ -11,15 +11,16 @@ from pathlib import Path
 from .. import spice
 from ..catalogue import Cell
 
-PERIOD = 2e-9
+PERIOD = 4e-9            # one 4 ns cycle per vector, as the reference DPA experiment clocks SABL
 EDGE = 40e-12
 DATA_DELAY = 60e-12     # after CLK rises, as from a preceding gate
 LOAD_F = 5e-15          # on Q and on Q_b
 LOW, HIGH = 0.2, 0.8    # fractions of VDD that count as 0 and 1
 
 
-def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors) -> str:
-    pins = spice.subckt_pins(netlist, cell.name)
+def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> str:
+    """`wiring` reconnects cell pins to other testbench nodes (used to plant faults)."""
+    pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
     vdd, half = corner.vdd, PERIOD / 2
     lines = [f"* logic of {cell.name} at {corner.name}", *spice.model_lines(corner),
              f".include {netlist}", f".temp {corner.temp}",
@@ -52,10 +53,12 @@ def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors) -> str:
     return "\n".join(lines)
 
 
-def check(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, vectors=None) -> list[str]:
+def check(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, vectors=None,
+          wiring: dict | None = None) -> list[str]:
     """Failures as readable lines; empty means every vector precharged and evaluated right."""
     vectors = vectors or cell.truth_table()
-    meas = spice.run(deck(cell, netlist, corner, vectors), workdir, f"{cell.name}.logic.{corner.models}")
+    meas = spice.run(deck(cell, netlist, corner, vectors, wiring), workdir,
+                     f"{cell.name}.logic.{corner.models}")
     lo, hi = LOW * corner.vdd, HIGH * corner.vdd
     fails = []
     for k, (env, f) in enumerate(vectors):

@@ -14,7 +14,9 @@ T = tech
 N_BOTTOM = T.u(0.235)          # nfet diffusion bottom edge
 P_TOP = T.u(2.485)             # pfet diffusion top edge
 PAD_Y = {"MID": (T.u(1.075), T.u(1.245)),   # gate contacts in the hd NPC band (0.975..1.345)
-         "HIGH": (T.u(1.715), T.u(1.885))}  # npc.2 clear of that band
+         "HIGH": (T.u(1.785), T.u(1.955))}  # npc.2 clear of that band, on router row 11
+# li1 over a gate contact reaches the top of router row 7 (MID) so a route meets it solidly
+PAD_LI_TOP = {"MID": T.u(1.275), "HIGH": T.u(1.955)}
 HALF_L = T.GATE_L // 2
 CONT_HALF = T.LICON // 2
 CONT_REACH = CONT_HALF + T.DIFF_ENC_LICON_DIR      # contact centre to diffusion end
@@ -42,7 +44,7 @@ def _contact_window(kind: str, net: str, spans: list[tuple[int, int]], tpl: T.Te
     else:
         if net != "VPWR":
             hi = min(hi, tpl.height - RAIL_LI_HALF - li_sp - T.LI_ENC_LICON_DIR)
-        lo = max(lo, PAD_Y["MID"][1] + li_sp + T.LI_ENC_LICON_DIR)
+        lo = max(lo, PAD_LI_TOP["MID"] + li_sp + T.LI_ENC_LICON_DIR)
     if hi - lo < T.LICON:
         raise ValueError(f"no room for a {kind} contact on {net} ({lo}..{hi})")
     return lo, hi
@@ -154,7 +156,7 @@ def _draw_gates(lay: Layout, cols: list[Column]):
         lay.add("poly", pad, c.gate)
         lay.add("polycont", Rect(xg - CONT_HALF, py1, xg + CONT_HALF, py2), c.gate)
         lay.add("locali", Rect(xg - CONT_HALF - T.LI_ENC_LICON_DIR, py1,
-                               xg + CONT_HALF + T.LI_ENC_LICON_DIR, py2), c.gate)
+                               xg + CONT_HALF + T.LI_ENC_LICON_DIR, PAD_LI_TOP[c.pad]), c.gate)
         # poly line, leaving the transistor rectangles unpainted
         xg = _x(c.x)
         stops = []

@@ -61,6 +61,18 @@ class Grid:
         return Rect(x - hx, y - hy, x + hx, y + hy)
 
 
+NOBODY = "#blocked"
+
+
+def _solid_or_apart(a: Rect, b: Rect, min_w: int) -> bool:
+    """Touching shapes must overlap by a full wire width both ways, or not touch at all."""
+    if not a.touches(b):
+        return True
+    w = min(a.x2, b.x2) - max(a.x1, b.x1)
+    h = min(a.y2, b.y2) - max(a.y1, b.y1)
+    return w >= min_w and h >= min_w
+
+
 def _components(rects: list[Rect]) -> list[list[Rect]]:
     groups: list[list[Rect]] = []
     for r in rects:
@@ -91,9 +103,16 @@ class Router:
             self.item_rect[("via", (i, j))] = self.g.via_pad(i, j, tpl.mcon_enc_m1, tpl.mcon_w)
         self.hard = {k: set() for k in self.item_rect}
         for layer in (LI, M1):
+            minw = tpl.li1.width if layer == LI else tpl.met1.width
             for r, net in self.fixed[layer]:
                 for key in self._near(layer, r, self.g.spacing[layer]):
                     self.hard[key].add(net)
+                    if not _solid_or_apart(self.item_rect[key], r, minw):
+                        self.hard[key].add(NOBODY)   # a sliver of overlap: a width error for anyone
+        for layer, r, net in shapes:
+            if layer == "viali":                     # rail contacts: mcon.2 holds for every net
+                for key in self._near("viali", r, tpl.mcon_space):
+                    self.hard[key].add(NOBODY)
         self.soft: dict = {}        # item -> {net: count} from routed wires
         self.hist: dict = {}        # item -> accumulated congestion price
         self.pres = 1.0
@@ -192,7 +211,7 @@ class Router:
         dist = {s: 0.0 for s in sources}
         prev = {}
         count = itertools.count()
-        heap = [(0.0, next(count), s) for s in sources]
+        heap = [(0.0, next(count), s) for s in sorted(sources)]
         heapq.heapify(heap)
         while heap:
             d, _, s = heapq.heappop(heap)

@@ -1,0 +1,31 @@
+# entwine: SABL standard cells for sky130 (see README.md).
+VENV := .venv
+PY := $(VENV)/bin/python
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all check clean venv
+
+all: $(VENV)/ok
+	$(PY) -m entwine build
+
+check: $(VENV)/ok
+	$(PY) -m pytest -q tests
+
+venv: $(VENV)/ok
+
+$(VENV)/ok: requirements.txt
+	@if ! python3 -m venv $(VENV); then \
+		rm -rf $(VENV); \
+		if command -v apt-get >/dev/null 2>&1 && [ "$$(id -u)" = 0 ]; then \
+			apt-get install -y python3-venv && python3 -m venv $(VENV); \
+		else \
+			echo "python3 -m venv failed: install python3-venv" >&2; exit 1; \
+		fi; \
+	fi
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

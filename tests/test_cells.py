@@ -1,0 +1,62 @@
+"""Every catalogue cell through layout, Magic extraction, LVS and extracted-netlist logic, with
+the planted faults each check must catch (a contact removed -> LVS; A and A_b swapped -> logic)."""
+from __future__ import annotations
+
+import pytest
+
+from entwine import catalogue, flow, magic, spice
+from entwine.checks import logic, lvs
+
+CELLS = [c.name for c in catalogue.cells()]
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, tmp_path_factory):
+    root = tmp_path_factory.mktemp(request.param)
+    cell = catalogue.cell(request.param)
+    dirs = flow.Dirs(root)
+    sch = flow.write_schematic(cell, dirs)
+    lay = flow.write_layout(cell, dirs)
+    lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
+    return cell, dirs, sch, lay, lvs_net, pex_net
+
+
+def test_width_on_site_grid(built):
+    cell, dirs, sch, lay, *_ = built
+    assert lay.width % 92 == 0 and lay.height == 544
+
+
+def test_lvs_matches_expression_schematic(built):
+    cell, dirs, sch, lay, lvs_net, _ = built
+    r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
+    assert r.matched, r.summary
+
+
+def test_lvs_catches_removed_contact(built, tmp_path):
+    """Remove the only contact of the Q output's nfet strip: Q loses its pull-down."""
+    cell, dirs, sch, lay, *_ = built
+    work = tmp_path / "mag"
+    work.mkdir()
+    text = (dirs.mag / f"{cell.name}.mag").read_text()
+    q_strips = [r for (l, r, n) in lay.shapes if l == "ndiffc" and n == "Q"]
+    assert q_strips, "the Q nfet has a contact"
+    for r in q_strips:  # every contact of that one diffusion node
+        text = text.replace(f"rect {r.x1} {r.y1} {r.x2} {r.y2}\n", "", 1)
+    (work / f"{cell.name}.mag").write_text(text)
+    lvs_net, _ = magic.extract(cell.name, work, tmp_path / "ext", tmp_path / "spice")
+    r = lvs.run_lvs(lvs_net, sch, cell.name, tmp_path / "spice")
+    assert not r.matched
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_extracted_logic(built, corner, tmp_path):
+    cell, dirs, sch, lay, _, pex = built
+    fails = logic.check(cell, pex, spice.CORNERS[corner], tmp_path)
+    assert fails == []
+
+
+def test_logic_catches_swapped_rails(built, tmp_path):
+    """A and A_b swapped at the cell's pins: the check must see the wrong output."""
+    cell, dirs, sch, lay, _, pex = built
+    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring={"A": "A_b", "A_b": "A"})
+    assert fails, "swapped A/A_b went unnoticed"

@@ -1,0 +1,34 @@
+# entwine
+
+entwine generates a library of SABL (sense-amplifier based logic) standard cells for SkyWater
+SKY130, sized to sit in `sky130_fd_sc_hd` rows. The library is `entwine_sabl`; cells are named
+`entwine_sabl__<function>_<drive>` (for example `entwine_sabl__and2_1`).
+
+Every cell is dual rail and clocked: with CLK low the cell precharges and both outputs are low
+(Q = Q_b = 0); with CLK high it evaluates and exactly one of Q / Q_b rises. Each gate gives its
+complement on Q_b, so nand, nor, xnor, ... come from the same cell by swapping the output rails.
+
+## Flow
+
+Boolean expression -> transistor schematic (differential pull-down network proven free of
+floating nodes) -> layout `.mag` -> Magic DRC and extraction -> LVS (netgen) and simulation
+(ngspice) -> reports (`reports/cells.md`).
+
+## Requirements
+
+Magic, netgen, ngspice and KLayout on PATH, and the sky130 PDK at `$PDK_ROOT/sky130A`
+(`PDK_ROOT` defaults to `/opt/pdk`). On the project's machine image these are all present.
+The Python packages (networkx, pytest) are installed into `.venv` by the Makefile.
+
+## Use
+
+Build the library, then run the tests:
+
+```sh
+make
+make check
+```
+
+## Status
+
+See reports/cells.md for the measured state of every cell.
