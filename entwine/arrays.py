@@ -54,7 +54,8 @@ def arrays_for(cell: str, width: int) -> dict[str, str]:
     def flipped(i: Instance) -> Instance:
         return Instance(i.cell, i.width, i.mirror_x, True)
 
-    row = [tap, me, mirrored, inv, me, inv, tap]
+    # taps close enough for latch-up (LU.2/LU.3, 15 um): around the pair, and again by the hd cells
+    row = [tap, me, mirrored, tap, inv, me, inv, tap]
     return {
         f"{cell}__tapped": mag(f"{cell}__tapped", [[tap, me, tap]]),
         f"{cell}__array": mag(f"{cell}__array", [row, [flipped(i) for i in reversed(row)]]),

@@ -142,6 +142,12 @@ def klayout_all(results: list[CellResult], dirs: Dirs) -> None:
             r.klayout[a] = sum(counts.get(a, {}).values())
             if counts.get(a):
                 log(f"[{r.name}] klayout {a}: {dict(counts[a])}")
+    stray = {k: dict(v) for k, v in counts.items() if k.startswith("unattributed") and v}
+    if stray:  # e.g. a fault inside a kit neighbour: reported, and charged to every cell
+        log(f"[all] klayout items outside our cells: {stray}")
+        for r in results:
+            for a in r.klayout:
+                r.klayout[a] += sum(sum(v.values()) for v in stray.values())
 
 
 def summary(results: list[CellResult], total_s: float) -> str:

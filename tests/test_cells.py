@@ -60,3 +60,17 @@ def test_logic_catches_swapped_rails(built, tmp_path):
     cell, dirs, sch, lay, _, pex = built
     fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring={"A": "A_b", "A_b": "A"})
     assert fails, "swapped A/A_b went unnoticed"
+
+
+def test_magic_drc_catches_spacing_cut(built, tmp_path):
+    """An li1 stub drawn 0.10 um from a Q strip (li.3 asks 0.17) must add DRC errors."""
+    cell, dirs, sch, lay, *_ = built
+    work = tmp_path / "mag"
+    work.mkdir()
+    before = magic.drc(cell.name, dirs.mag).count
+    strip = next(r for (l, r, n) in lay.shapes if l == "locali" and n == "Q")
+    stub = f"rect {strip.x2 + 20} {strip.y1} {strip.x2 + 54} {strip.y1 + 70}\n"
+    text = (dirs.mag / f"{cell.name}.mag").read_text().replace("<< locali >>\n", "<< locali >>\n" + stub, 1)
+    (work / f"{cell.name}.mag").write_text(text)
+    after = magic.drc(cell.name, work).count
+    assert after > before, (before, after)

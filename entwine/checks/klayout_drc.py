@@ -31,17 +31,25 @@ def count_items(lyrdb: str) -> Counter:
 
 
 def run_deck_by_band(gds: Path, top: str, workdir: Path, band: int, names: list[str]) -> dict:
-    """Run once on a top cell that stacks arrays every `band` internal units; attribute each
-    violation to its array by the y of its first point: name -> Counter of rules."""
+    """Run once on a top cell that stacks arrays every `band` internal units. The deck reports a
+    violation inside a subcell once, in that subcell: such items go to the first array built
+    from that cell; items in the top cell go to the array whose band holds their first point.
+    Returns array name -> Counter of rules."""
     counts = run_deck(gds, top, workdir)
     per: dict = {n: Counter() for n in names}
     text = (workdir / f"{top}.lyrdb").read_text()
     band_um = tech.um(band)
     for item in re.findall(r"<item>(.*?)</item>", text, re.S):
         cat = re.search(r"<category>'?([^<']+)'?</category>", item)
-        pt = re.search(r"\(\s*(-?[\d.]+)\s*,\s*(-?[\d.]+)", item)
-        idx = int(float(pt.group(2)) // band_um) if pt else -1
-        name = names[idx] if 0 <= idx < len(names) else "unattributed"
+        where = re.search(r"<cell>([^<]+)</cell>", item)
+        cellname = where.group(1) if where else top
+        if cellname == top:
+            pt = re.search(r"\(\s*(-?[\d.]+)\s*,\s*(-?[\d.]+)", item)
+            idx = int(float(pt.group(2)) // band_um) if pt else -1
+            name = names[idx] if 0 <= idx < len(names) else f"unattributed ({cellname})"
+        else:
+            owners = [n for n in names if n == cellname or n.startswith(cellname + "__")]
+            name = owners[0] if owners else f"unattributed ({cellname})"
         per.setdefault(name, Counter())[cat.group(1) if cat else "?"] += 1
     if sum(sum(c.values()) for c in per.values()) != sum(counts.values()):
         raise ToolError("KLayout items could not all be attributed")

@@ -220,12 +220,15 @@ def build(circuit: Circuit, candidates: int = 3) -> Layout:
     """Route the best placements; where nets keep competing, open routing channels (symmetric
     about the cell centre) and try again. The narrowest routed result wins."""
     results, errors = [], []
-    for cols, _ in placements(circuit.devices)[:candidates]:
+    tries = [(strict, cols) for strict in (True, False) for cols, _ in placements(circuit.devices)[:candidates]]
+    for strict, cols in tries:
+        if results and not strict:
+            break   # a notch-free routing exists: never settle for a bridged one
         extra: dict = {}
         while sum(extra.values()) <= MAX_CHANNELS * CHANNEL:
             placed, nodes = widen(cols, extra)
             try:
-                results.append(_build(circuit, placed, nodes))
+                results.append(_build(circuit, placed, nodes, strict))
                 break
             except RouteError as e:
                 errors.append(str(e))
@@ -259,7 +262,7 @@ def _hot_boundary(cols: list[Column], hot: list) -> int:
     return best
 
 
-def _build(circuit: Circuit, cols: list[Column], nodes: int) -> Layout:
+def _build(circuit: Circuit, cols: list[Column], nodes: int, strict: bool = True) -> Layout:
     tpl = T.template()
     lay = Layout(circuit.name, nodes * STEP_X, tpl.height)
     if lay.width % tpl.site_w:
@@ -272,7 +275,7 @@ def _build(circuit: Circuit, cols: list[Column], nodes: int) -> Layout:
     li_nets = {n for (l, _, n) in lay.shapes if l == "locali" and n}
     nets = [n for n in sorted(li_nets) if n not in ("VGND", "VPWR") or _needs_rail_route(lay, n)]
     grid = Grid(nx=nodes, ny=tpl.height // STEP_Y)
-    router = route_all(grid, lay.shapes, tpl, nets, signal_pins)
+    router = route_all(grid, lay.shapes, tpl, nets, signal_pins, strict=strict)
     for layer, rect, net in router.shapes():
         lay.add(layer, rect, net)
     _labels(lay, circuit, router.pins, tpl)

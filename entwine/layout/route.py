@@ -62,6 +62,7 @@ class Grid:
 
 
 NOBODY = "#blocked"
+NOTCH_PENALTY = 5    # a notch against the net's own wires: avoided where cheap, bridged if it remains
 
 
 def _solid_or_apart(a: Rect, b: Rect, min_w: int) -> bool:
@@ -71,6 +72,12 @@ def _solid_or_apart(a: Rect, b: Rect, min_w: int) -> bool:
     w = min(a.x2, b.x2) - max(a.x1, b.x1)
     h = min(a.y2, b.y2) - max(a.y1, b.y1)
     return w >= min_w and h >= min_w
+
+
+def _mcon_at(router, node) -> Rect:
+    x, y = router.g.xy(*node)
+    h = router.tpl.mcon_w // 2
+    return Rect(x - h, y - h, x + h, y + h)
 
 
 def _components(rects: list[Rect]) -> list[list[Rect]]:
@@ -83,8 +90,10 @@ def _components(rects: list[Rect]) -> list[list[Rect]]:
 
 
 class Router:
-    def __init__(self, grid: Grid, shapes: list, tpl: tech.Template):
-        """shapes: (layer, Rect, net) already drawn; only li1 and met1 matter here."""
+    def __init__(self, grid: Grid, shapes: list, tpl: tech.Template, strict: bool = True):
+        """shapes: (layer, Rect, net) already drawn; only li1 and met1 matter here. strict: a wire
+        may never come near its own net without joining it (no notches to bridge afterwards)."""
+        self.strict = False   # while the fixed shapes are recorded
         self.g = grid
         self.tpl = tpl
         self.g.spacing = {LI: tpl.li1.spacing, M1: tpl.met1.spacing}
@@ -102,13 +111,16 @@ class Router:
                         self.item_rect[(layer, (i, j), nb)] = self.g.segment(layer, (i, j), nb)
             self.item_rect[("via", (i, j))] = self.g.via_pad(i, j, tpl.mcon_enc_m1, tpl.mcon_w)
         self.hard = {k: set() for k in self.item_rect}
+        self.notch = {}
         for layer in (LI, M1):
             minw = tpl.li1.width if layer == LI else tpl.met1.width
             for r, net in self.fixed[layer]:
                 for key in self._near(layer, r, self.g.spacing[layer]):
                     self.hard[key].add(net)
-                    if not _solid_or_apart(self.item_rect[key], r, minw):
+                    ir = self.item_rect[key]
+                    if not _solid_or_apart(ir, r, minw):
                         self.hard[key].add(NOBODY)   # a sliver of overlap: a width error for anyone
+                    self._own(key, net, ir.touches(r), +1)
         for layer, r, net in shapes:
             if layer == "viali":                     # rail contacts: mcon.2 holds for every net
                 for key in self._near("viali", r, tpl.mcon_space):
@@ -119,7 +131,9 @@ class Router:
         self.routes: dict = {}      # net -> [(layer, Rect)] drawn
         self.used: dict = {}        # net -> set of items its wires occupy
         self.marks: dict = {}       # net -> [items it marked in soft]
+        self.notch_marks: dict = {}  # net -> [items it marked in notch]
         self.pins: dict = {}        # net -> li1 Rect on the pin grid
+        self.strict = strict
         # met1 over another net's terminal blocks that terminal's way up: make it costly
         self.access = {}
         for r, net in self.fixed[LI]:
@@ -154,8 +168,19 @@ class Router:
                     if (dx == 0 and dy == 0) or (dx < spacing and dy < spacing):
                         yield key
 
+    def _own(self, key, net: str, touching: bool, d: int):
+        """Count this net's shapes that touch / only come near an item."""
+        slot = self.notch.setdefault(key, {}).setdefault(net, [0, 0])
+        slot[0 if touching else 1] += d
+
     def _hard_ok(self, key, net: str) -> bool:
-        return self.hard[key] <= {net}
+        """No shape of another net and no sliver of overlap; in strict mode no notch either."""
+        return self.hard[key] <= {net} and not (self.strict and self._notch(key, net))
+
+    def _notch(self, key, net: str) -> bool:
+        """The item comes near this net's own shapes without joining any: it would leave a notch."""
+        touch, near = self.notch.get(key, {}).get(net, (0, 0))
+        return near > 0 and touch == 0
 
     def _price(self, key, net: str) -> float:
         others = sum(1 for n in self.soft.get(key, {}) if n != net)
@@ -168,8 +193,14 @@ class Router:
             self.soft.setdefault(key, {})
             self.soft[key][net] = self.soft[key].get(net, 0) + 1
             self.marks.setdefault(net, []).append(key)
+            item = _mcon_at(self, key[1]) if layer == "viali" else self.item_rect[key]
+            touching = item.touches(r)
+            self._own(key, net, touching, +1)
+            self.notch_marks.setdefault(net, []).append((key, touching))
 
     def rip_up(self, net: str):
+        for key, touching in self.notch_marks.pop(net, []):
+            self._own(key, net, touching, -1)
         for key in self.marks.pop(net, []):
             self.soft[key][net] -= 1
             if not self.soft[key][net]:
@@ -201,11 +232,16 @@ class Router:
             if layer == M1 and self.access.get(nb, set()) - {net}:
                 cost += ACCESS_PENALTY
             cost += self._price(seg, net) + self._price(node, net)
+            if self._notch(seg, net) or self._notch(node, net):
+                cost += NOTCH_PENALTY
             yield node, cost, (seg, node)
         via = ("via", (i, j))
         other = (M1 if layer == LI else LI, (i, j))
         if self._hard_ok(via, net) and self._hard_ok(other, net):
-            yield other, 4 + self._price(via, net) + self._price(other, net), (via, other)
+            cost = 4 + self._price(via, net) + self._price(other, net)
+            if self._notch(via, net):
+                cost += NOTCH_PENALTY
+            yield other, cost, (via, other)
 
     def _path(self, sources: set, targets: set, net: str):
         dist = {s: 0.0 for s in sources}
@@ -274,15 +310,27 @@ class Router:
                 tree |= g
                 rest.remove(g)
         if pin:
-            on_grid = {(LI, (i, j)) for (i, j) in self.nodes
-                       if i % 2 == 1 and j % 2 == 1 and self._hard_ok((LI, (i, j)), net)}
-            found = self._path(tree, on_grid, net)
+            # an on-grid li1 node with a free neighbour row, so the pin's li1 can reach li.6 area
+            on_grid = {}
+            for (i, j) in self.nodes:
+                if i % 2 == 1 and j % 2 == 1 and self._hard_ok((LI, (i, j)), net):
+                    for nb in ((i, j + 1), (i, j - 1)):
+                        seg = (LI, min((i, j), nb), max((i, j), nb))
+                        if nb in self.nodes and seg in self.item_rect and self._hard_ok(seg, net) \
+                                and self._hard_ok((LI, nb), net):
+                            on_grid[(LI, (i, j))] = seg
+                            break
+            found = self._path(tree, set(on_grid), net)
             if found is None:
                 raise RouteError(f"net {net}: no free li1 pin position on the track grid")
             path, items = found
             self._draw_path(path, net)
             used |= items
             end = self.g.square(LI, *path[-1][1])
+            if len(path) < 2 or path[-2][0] != LI:   # reached through a via: widen its li1
+                seg = on_grid[path[-1]]
+                self._paint(net, LI, self.item_rect[seg])
+                used.add(seg)
             self._paint(net, LI, end)
             self.pins[net] = end
         self.used[net] = used
@@ -297,26 +345,26 @@ class Router:
         return bad
 
     def shapes(self) -> list:
-        """Everything drawn: (layer, Rect, net), with same-net notches filled."""
+        """Everything drawn: (layer, Rect, net), with any same-net notch left filled."""
         out = [(layer, r, net) for net, rs in self.routes.items() for layer, r in rs]
-        allrects = {LI: [(r, n) for r, n in self.fixed[LI]], M1: [(r, n) for r, n in self.fixed[M1]]}
-        for layer, r, net in out:
-            if layer in allrects:
-                allrects[layer].append((r, net))
-        for layer in (LI, M1):
+        for layer in (LI, M1) if not self.strict else ():
             sp = self.g.spacing[layer]
-            rects = allrects[layer]
+            minw = self.tpl.li1.width if layer == LI else self.tpl.met1.width
+            rects = [(r, n) for r, n in self.fixed[layer]] + [(r, n) for l, r, n in out if l == layer]
             for k, (a, na) in enumerate(rects):   # one pass over the drawn shapes
                 for b, nb in rects[:k]:
                     if na == nb and too_close(a, b, sp):
-                        out.append((layer, bridge(a, b, self.tpl.li1.width if layer == LI else self.tpl.met1.width), na))
+                        gap = bridge(a, b)
+                        if not any(n == na and c.x1 <= gap.x1 and c.y1 <= gap.y1 and c.x2 >= gap.x2
+                                   and c.y2 >= gap.y2 for c, n in rects):   # not already filled
+                            out.append((layer, bridge(a, b, minw), na))
         return out
 
 
 def route_all(grid: Grid, shapes: list, tpl: tech.Template, nets: list[str], pin_nets: set,
-              iterations: int = 20) -> Router:
+              iterations: int = 20, strict: bool = True) -> Router:
     """Negotiated routing: reroute every net until no two nets share an item."""
-    r = Router(grid, shapes, tpl)
+    r = Router(grid, shapes, tpl, strict)
     for _ in range(iterations):
         for net in nets:
             r.route_net(net, net in pin_nets)

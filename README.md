@@ -31,4 +31,18 @@ make check
 
 ## Status
 
-See reports/cells.md for the measured state of every cell.
+See reports/cells.md for the measured state of every cell (written by `make`).
+
+Early days, and not yet a usable library:
+- The catalogue holds `buf_1` and `and2_1`. Both match their expression-built schematic in netgen
+  LVS, and both are logically correct at tt and ss on the Magic-extracted netlist with parasitics.
+- `buf_1` has 0 Magic drc(full) errors between taps and 0 KLayout items. In the abutment array it
+  still fails the latch-up rule LU.2: the cell is 37 sites wide, too wide to sit between taps.
+- `and2_1` still has spacing errors (li.3, met1.2) and is 40 sites wide.
+- The cells are 7x to 8x the area of their hd peers. The generic column placer and router are
+  correct but wasteful. The next work is placement density, not more checks.
+
+`make check` proves what holds today. It runs LVS and extracted logic per cell, and shows that
+each check catches a planted fault: a removed contact (LVS), swapped A/A_b rails (logic), a
+spacing cut (Magic DRC), and a floating DPDN node (the networkx proof). It does not yet assert
+DRC-clean cells, because `and2_1` is not.
