@@ -10,7 +10,6 @@ from pathlib import Path
 
 from . import tech
 
-TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 class ToolError(RuntimeError):
