@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import spice
 from ..catalogue import Cell
 
-PERIOD = 4e-9            # one 4 ns cycle per vector, as the reference DPA experiment clocks SABL
+PERIOD = 2e-9            # one 2 ns cycle per vector: 1 ns precharge, 1 ns evaluate
 EDGE = 40e-12
 DATA_DELAY = 60e-12     # after CLK rises, as from a preceding gate
 LOAD_F = 5e-15          # on Q and on Q_b
