@@ -35,7 +35,9 @@ See reports/cells.md for the measured state of every cell (written by `make`).
 
 Early days, and not yet a usable library:
 - The catalogue holds `buf_1` and `and2_1`. Both match their expression-built schematic in netgen
-  LVS, and both are logically correct at tt and ss on the Magic-extracted netlist with parasitics.
+  LVS. `buf_1` is logically correct at tt and ss on the Magic-extracted netlist with parasitics;
+  `and2_1` passes at tt but FAILS at ss: with 1 ns of evaluation, A=B=1 leaves Q at 0.88 V (the
+  schematic passes, so the routed wiring is what slows it). `make check` fails on this until fixed.
 - `buf_1` has 0 Magic drc(full) errors between taps and 0 KLayout items. In the abutment array it
   still fails the latch-up rule LU.2: the cell is 37 sites wide, too wide to sit between taps.
 - `and2_1` still has spacing errors (li.3, met1.2) and is 40 sites wide.
