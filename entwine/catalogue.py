@@ -15,7 +15,9 @@ LIBRARY = "entwine_sabl"
 
 @dataclass(frozen=True)
 class Sizes:
-    """Transistor widths in um (all devices at L = 0.15 um)."""
+    """Transistor widths in um (all devices at L = 0.15 um). The defaults are the smallest
+    devices; drive 1 widens the nfets to 0.65 um (hd's usual nfet) because the extracted and2_1
+    did not resolve within 1 ns of evaluation at ss with 0.42 um nfets."""
     dpdn_n: float = 0.42      # differential pull-down switches and the always-on link
     cross_n: float = 0.42     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
@@ -26,7 +28,7 @@ class Sizes:
 
 
 DRIVE_SIZES = {
-    1: Sizes(),
+    1: Sizes(cross_n=0.65, dpdn_n=0.65, foot_n=0.65, out_n=0.65),
     2: Sizes(out_n=0.65, out_p=1.0),
 }
 

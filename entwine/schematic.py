@@ -57,7 +57,7 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     devs = []
     for side, sense, other, mid, out in (("q", "SQ", "SQB", "MQ", "Q"), ("qb", "SQB", "SQ", "MQB", "Q_b")):
         devs += [
-            Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p, side=side),
+            Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p),  # beside the foot: CLK stays local
             Device(f"xp_{side}", "p", sense, other, "VPWR", z.cross_p, side=side),
             Device(f"xn_{side}", "n", sense, other, mid, z.cross_n, side=side),
             Device(f"foot_{side}", "n", "W", "CLK", "VGND", z.foot_n),  # shared node W: placed centre

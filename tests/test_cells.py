@@ -4,8 +4,8 @@ from __future__ import annotations
 
 import pytest
 
-from entwine import catalogue, flow, magic, spice
-from entwine.checks import logic, lvs
+from entwine import arrays, catalogue, flow, magic, spice
+from entwine.checks import klayout_drc, logic, lvs
 
 CELLS = [c.name for c in catalogue.cells()]
 
@@ -24,6 +24,43 @@ def built(request, tmp_path_factory):
 def test_width_on_site_grid(built):
     cell, dirs, sch, lay, *_ = built
     assert lay.width % 92 == 0 and lay.height == 544
+
+
+def test_magic_drc_clean_between_taps_and_in_arrays(built):
+    cell, dirs, sch, lay, *_ = built
+    counts = {a: magic.drc(a, dirs.mag).count for a in arrays.arrays_for(cell.name, lay.width)}
+    assert counts and all(v == 0 for v in counts.values()), counts
+
+
+def test_klayout_deck_clean_between_taps_and_in_arrays(built):
+    cell, dirs, sch, lay, *_ = built
+    items = {}
+    for a in arrays.arrays_for(cell.name, lay.width):
+        gds = magic.write_gds(a, dirs.mag, dirs.gds)
+        items[a] = dict(klayout_drc.run_deck(gds, a, dirs.gds))
+    assert items and not any(items.values()), items
+
+
+def _plant_li_stub(cell, dirs, lay, work):
+    """Copy the cell and its arrays into `work`, with an li1 stub 0.10 um from a Q strip
+    (li.3 asks 0.17 um)."""
+    work.mkdir()
+    for a in arrays.arrays_for(cell.name, lay.width):
+        (work / f"{a}.mag").write_text((dirs.mag / f"{a}.mag").read_text())
+    strip = next(r for (l, r, n) in lay.shapes if l == "locali" and n == "Q")
+    stub = f"rect {strip.x2 + 20} {strip.y1} {strip.x2 + 54} {strip.y1 + 70}\n"
+    text = (dirs.mag / f"{cell.name}.mag").read_text().replace("<< locali >>\n", "<< locali >>\n" + stub, 1)
+    (work / f"{cell.name}.mag").write_text(text)
+
+
+def test_klayout_deck_catches_spacing_cut(built, tmp_path):
+    cell, dirs, sch, lay, *_ = built
+    work = tmp_path / "mag"
+    _plant_li_stub(cell, dirs, lay, work)
+    top = f"{cell.name}__tapped"
+    gds = magic.write_gds(top, work, tmp_path / "gds")
+    items = klayout_drc.run_deck(gds, top, tmp_path / "gds")
+    assert items.get("li.3", 0) > 0, dict(items)
 
 
 def test_lvs_matches_expression_schematic(built):
@@ -63,14 +100,9 @@ def test_logic_catches_swapped_rails(built, tmp_path):
 
 
 def test_magic_drc_catches_spacing_cut(built, tmp_path):
-    """An li1 stub drawn 0.10 um from a Q strip (li.3 asks 0.17) must add DRC errors."""
     cell, dirs, sch, lay, *_ = built
     work = tmp_path / "mag"
-    work.mkdir()
+    _plant_li_stub(cell, dirs, lay, work)
     before = magic.drc(cell.name, dirs.mag).count
-    strip = next(r for (l, r, n) in lay.shapes if l == "locali" and n == "Q")
-    stub = f"rect {strip.x2 + 20} {strip.y1} {strip.x2 + 54} {strip.y1 + 70}\n"
-    text = (dirs.mag / f"{cell.name}.mag").read_text().replace("<< locali >>\n", "<< locali >>\n" + stub, 1)
-    (work / f"{cell.name}.mag").write_text(text)
     after = magic.drc(cell.name, work).count
     assert after > before, (before, after)

@@ -14,6 +14,7 @@ from dataclasses import dataclass, replace
 from ..schematic import Device
 
 MID, HIGH = "MID", "HIGH"
+WIRE_WEIGHT = 0.5       # grid nodes of width traded per node of wiring: long sense nodes are slow
 GATE_MIN = 3            # first gate on grid node 3: diffusion keeps CELL_EDGE_DIFF from the edge
 
 
@@ -169,7 +170,7 @@ def _best_center(center: list[Column], left_end: Column | None, right_start: Col
     def final(state):
         full = ([left_end] if left_end else []) + list(state[0]) + ([right_start] if right_start else [])
         full = assign_pads(full)
-        return row_width(full), wirelength(full)
+        return row_width(full) + WIRE_WEIGHT * wirelength(full)
     return list(min(states, key=final)[0])
 
 
@@ -216,7 +217,7 @@ def placements(devices: list[Device], pin_nets: set = frozenset({"Q", "Q_b"}), k
                 centers[ends] = _best_center(shared, *ends, beam=60) if shared else []
             cols = assign_pads(left + centers[ends] + right)
             scored.append(((row_width(cols), wirelength(cols)), cols, len(left)))
-    scored.sort(key=lambda s: s[0])
+    scored.sort(key=lambda s: s[0][0] + WIRE_WEIGHT * s[0][1])
     out, seen = [], set()
     for _, cols, n_left in scored:
         fixed = _fix_parity(cols, n_left, pin_nets)
@@ -229,5 +230,4 @@ def placements(devices: list[Device], pin_nets: set = frozenset({"Q", "Q_b"}), k
             break
     if not out:
         raise ValueError("no placement puts every output pin on the li1 track grid")
-    out.sort(key=lambda o: o[1])  # stable: keeps wiring order within a width
     return out

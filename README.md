@@ -33,18 +33,15 @@ make check
 
 See reports/cells.md for the measured state of every cell (written by `make`).
 
-Early days, and not yet a usable library:
-- The catalogue holds `buf_1` and `and2_1`. Both match their expression-built schematic in netgen
-  LVS. `buf_1` is logically correct at tt and ss on the Magic-extracted netlist with parasitics;
-  `and2_1` passes at tt but FAILS at ss: with 1 ns of evaluation, A=B=1 leaves Q at 0.88 V (the
-  schematic passes, so the routed wiring is what slows it). `make check` fails on this until fixed.
-- `buf_1` has 0 Magic drc(full) errors between taps and 0 KLayout items. In the abutment array it
-  still fails the latch-up rule LU.2: the cell is 37 sites wide, too wide to sit between taps.
-- `and2_1` still has spacing errors (li.3, met1.2) and is 40 sites wide.
-- The cells are 7x to 8x the area of their hd peers. The generic column placer and router are
-  correct but wasteful. The next work is placement density, not more checks.
+Early days: two cells, both proven end to end.
+- The catalogue holds `buf_1` and `and2_1`. Each has 0 Magic drc(full) errors and 0 KLayout
+  (feol, beol, offgrid) items between taps and in the abutment array (self, mirrored, beside hd
+  inv_1, two rows with the upper flipped). Each matches its expression-built schematic in netgen
+  LVS and is logically correct at tt and ss on the Magic-extracted netlist with parasitics
+  (2 ns cycle: 1 ns precharge, 1 ns evaluate).
+- Widths: buf_1 29 sites, and2_1 28 sites, 4.6x to 5.6x the area of their hd peers (goal 2.5x).
+  The placer trades width for shorter sense-node wiring; placement density is the next work.
 
-`make check` proves what holds today. It runs LVS and extracted logic per cell, and shows that
-each check catches a planted fault: a removed contact (LVS), swapped A/A_b rails (logic), a
-spacing cut (Magic DRC), and a floating DPDN node (the networkx proof). It does not yet assert
-DRC-clean cells, because `and2_1` is not.
+`make check` asserts all of the above per cell, and shows that each check catches a planted fault:
+a removed contact (LVS), swapped A/A_b rails (logic), an li1 spacing cut (Magic DRC and the
+KLayout deck), and a floating DPDN node (the networkx proof).
