@@ -9,6 +9,7 @@ export PDK_ROOT
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
+	$(PY) -m entwine dpdn
 
 check: $(VENV)/ok
 	$(PY) -m pytest -q tests

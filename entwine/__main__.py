@@ -1,10 +1,11 @@
-"""Command line: `python -m entwine build [CELL ...]` builds and proves cells; `list` lists them."""
+"""Command line: `python -m entwine build [CELL ...]` builds and proves cells; `dpdn` proves every
+function before layout (reports/dpdn.md); `list` lists the cells."""
 from __future__ import annotations
 
 import argparse
 import sys
 
-from . import catalogue, flow
+from . import catalogue, flow, prelayout
 from .expr import ExprError
 from .tech import SetupError
 
@@ -16,6 +17,8 @@ def main(argv=None) -> int:
     b.add_argument("cells", nargs="*", help="cell names (default: the whole catalogue)")
     b.add_argument("--report", default="reports/cells.md", help="summary table to write")
     b.add_argument("--jobs", type=int, default=None)
+    d = sub.add_parser("dpdn", help="schematic logic and charge spread of every function, full vs plain DPDN")
+    d.add_argument("--report", default="reports/dpdn.md")
     sub.add_parser("list", help="list the catalogue")
     args = ap.parse_args(argv)
     try:
@@ -23,6 +26,12 @@ def main(argv=None) -> int:
             for c in catalogue.cells():
                 print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
             return 0
+        if args.cmd == "dpdn":
+            results, seconds = prelayout.prove_all(flow.BUILD)
+            text = prelayout.report(results, seconds)
+            print(text)
+            flow.ROOT.joinpath(args.report).write_text(text)
+            return 0 if all(not r.logic_fails for r in results) else 1
         results, seconds = flow.build_library(args.cells or None, jobs=args.jobs)
         table = flow.summary(results, seconds)
         print(table)

@@ -40,12 +40,21 @@ class Function:
     inputs: tuple        # hd pin names in hd order (each gets an _b rail)
     description: str
     hd_peer: str         # nearest sky130_fd_sc_hd function at drive 1
-    drives: tuple = (1,)
+    drives: tuple = (1,)  # drives with a layout; () while the generator cannot yet lay it out
 
 
 FUNCTIONS = [
     Function("buf", "A", ("A",), "Buffer (Q = A), dual rail", "buf"),
     Function("and2", "A & B", ("A", "B"), "2-input AND (Q_b gives NAND)", "and2"),
+    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3", ()),
+    Function("or2", "A | B", ("A", "B"), "2-input OR (Q_b gives NOR)", "or2", ()),
+    Function("or3", "A | B | C", ("A", "B", "C"), "3-input OR (Q_b gives NOR)", "or3", ()),
+    Function("xor2", "A ^ B", ("A", "B"), "2-input XOR (Q_b gives XNOR)", "xor2", ()),
+    Function("xor3", "A ^ B ^ C", ("A", "B", "C"), "3-input XOR (Q_b gives XNOR)", "xor3", ()),
+    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2", ()),
+    Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o", ()),
+    Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a", ()),
+    Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3", ()),
 ]
 
 
@@ -82,6 +91,11 @@ class Cell:
 
 def cells() -> list[Cell]:
     return [Cell(f, d, DRIVE_SIZES[d]) for f in FUNCTIONS for d in f.drives]
+
+
+def function_cells(drive: int = 1) -> list[Cell]:
+    """One cell per function, laid out or not: for the schematic-level proofs and reports."""
+    return [Cell(f, drive, DRIVE_SIZES[drive]) for f in FUNCTIONS]
 
 
 def cell(name: str) -> Cell:

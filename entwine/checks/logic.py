@@ -18,16 +18,17 @@ LOAD_F = 5e-15          # on Q and on Q_b
 LOW, HIGH = 0.2, 0.8    # fractions of VDD that count as 0 and 1
 
 
-def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> str:
-    """`wiring` reconnects cell pins to other testbench nodes (used to plant faults)."""
+def bench(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> list[str]:
+    """Supplies, clock, dual-rail inputs (one vector per period) and equal loads on Q and Q_b.
+    `wiring` reconnects cell pins to other testbench nodes (used to plant faults)."""
     pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
     vdd, half = corner.vdd, PERIOD / 2
-    lines = [f"* logic of {cell.name} at {corner.name}", *spice.model_lines(corner),
+    lines = [f"* {cell.name} at {corner.name}", *spice.model_lines(corner),
              f".include {netlist}", f".temp {corner.temp}",
-             f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", "VPB VPB 0 {0}".format(vdd), "VNB VNB 0 0"]
+             f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VPB VPB 0 {vdd}", "VNB VNB 0 0"]
     clk = [(0.0, 0.0)]
     rails = {p: [(0.0, 0.0)] for p in cell.data_pins}
-    for k, (env, _) in enumerate(vectors):
+    for k, env in enumerate(vectors):
         t0 = k * PERIOD
         clk += [(t0 + half, 0.0), (t0 + half + EDGE, vdd), (t0 + PERIOD, vdd), (t0 + PERIOD + EDGE, 0.0)]
         for var, val in env.items():
@@ -41,6 +42,12 @@ def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict 
         lines.append(f"V{p} {p} 0 {spice.pwl(pts)}")
     lines.append(f"XDUT {' '.join(pins)} {cell.name}")
     lines += [f"CQ Q 0 {LOAD_F}", f"CQB Q_b 0 {LOAD_F}"]
+    return lines
+
+
+def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> str:
+    lines = bench(cell, netlist, corner, [env for env, _ in vectors], wiring)
+    half = PERIOD / 2
     tend = len(vectors) * PERIOD + EDGE
     lines += [f".tran 5p {tend}", ".control", "run"]
     for k in range(len(vectors)):

@@ -1,0 +1,88 @@
+"""Data-independence of the supply charge: one ngspice run per cell over every input transition.
+
+The input sequence is a de Bruijn walk of order 2 over the 2^n input vectors, so each ordered pair
+(previous vector, next vector) occurs exactly once (16 transitions for two inputs, 64 for three),
+after WARMUP cycles that are simulated but not counted. The VPWR charge of each counted cycle is
+integrated from one clock period to the next (precharge then evaluation); the figures are ratios
+to its mean, as the customer asked.
+"""
+from __future__ import annotations
+
+import itertools
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..catalogue import Cell
+from . import logic
+
+WARMUP = 2
+
+
+def de_bruijn_pairs(symbols: int) -> list[int]:
+    """A sequence of symbols in which every ordered pair (a, b), a == b included, occurs exactly
+    once as neighbours: an Euler circuit of the complete digraph with loops (length symbols^2+1)."""
+    if symbols == 1:
+        return [0, 0]
+    out_edges = {a: list(range(symbols)) for a in range(symbols)}
+    stack, walk = [0], []
+    while stack:   # Hierholzer
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def transition_walk(cell: Cell) -> list[dict]:
+    """Input vectors: warm-up, then the walk (its first vector closes the warm-up pair)."""
+    vectors = [env for env, _ in cell.truth_table()]
+    seq = de_bruijn_pairs(len(vectors))
+    return [vectors[seq[0]]] * WARMUP + [vectors[i] for i in seq]
+
+
+@dataclass(frozen=True)
+class Spread:
+    charges_fc: tuple      # per counted cycle, fC drawn from VPWR
+    mean_fc: float
+    spread: float          # (max - min) / mean
+    nsd: float             # std / mean
+    ned: float             # (max - min) / max
+
+    @classmethod
+    def of(cls, charges: list[float]) -> "Spread":
+        mean, lo, hi = statistics.fmean(charges), min(charges), max(charges)
+        return cls(tuple(round(c, 3) for c in charges), mean, (hi - lo) / mean,
+                   statistics.pstdev(charges) / mean, (hi - lo) / hi)
+
+
+def measure(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, tag: str = "") -> Spread:
+    walk = transition_walk(cell)
+    lines = logic.bench(cell, netlist, corner, walk)
+    p = logic.PERIOD
+    lines += [f".tran 5p {len(walk) * p + logic.EDGE}", ".control", "run"]
+    # cycle k runs from the clock's fall (start of precharge) to the next fall
+    first = WARMUP + 1   # the first counted cycle ends on the walk's second vector
+    counted = range(first, len(walk))
+    for k in counted:
+        lines.append(f"meas tran q{k} integ i(VPWR) from={k * p:.6g} to={(k + 1) * p:.6g}")
+    lines += [".endc", ".end", ""]
+    meas = spice.run("\n".join(lines), workdir, f"{cell.name}.charge{tag}.{corner.models}")
+    missing = [k for k in counted if f"q{k}" not in meas]
+    if missing:
+        raise spice.ToolError(f"{cell.name}: charge not measured for cycles {missing[:4]}")
+    # ngspice's source current flows into the + terminal: drawn charge is its negative
+    return Spread.of([-meas[f"q{k}"] * 1e15 for k in counted])
+
+
+def pairs_covered(cell: Cell) -> set:
+    walk = transition_walk(cell)[WARMUP:]
+    key = [tuple(sorted(v.items())) for v in walk]
+    return set(zip(key, key[1:]))
+
+
+def all_pairs(cell: Cell) -> set:
+    vs = [tuple(sorted(env.items())) for env, _ in cell.truth_table()]
+    return set(itertools.product(vs, vs))

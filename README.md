@@ -42,6 +42,13 @@ Early days: two cells, both proven end to end.
 - Widths: buf_1 29 sites, and2_1 28 sites, 4.6x to 5.6x the area of their hd peers (goal 2.5x).
   The placer trades width for shorter sense-node wiring; placement density is the next work.
 
+- All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3)
+  are in the catalogue with their fully connected DPDN, proven by networkx and simulated before
+  layout at tt (reports/dpdn.md, from `make`): logic is correct for every vector, and the VPWR
+  charge spread over every input transition is below that of the plain DPDN for every function
+  with internal nodes (e.g. xor3 0.04 % against 15 %). Only buf and and2 have layouts yet: the
+  others do not route cleanly (catalogue `drives=()` until they do).
+
 `make check` asserts all of the above per cell, and shows that each check catches a planted fault:
 a removed contact (LVS), swapped A/A_b rails (logic), an li1 spacing cut (Magic DRC and the
 KLayout deck), and a floating DPDN node (the networkx proof).
