@@ -23,7 +23,7 @@ class Dirs:
     root: Path
 
     def __post_init__(self):
-        for d in (self.mag, self.gds, self.spice, self.schematic, self.ext, self.sim):
+        for d in (self.mag, self.gds, self.lef, self.spice, self.schematic, self.ext, self.sim):
             d.mkdir(parents=True, exist_ok=True)
 
     @property
@@ -33,6 +33,10 @@ class Dirs:
     @property
     def gds(self):
         return self.root / "gds"
+
+    @property
+    def lef(self):
+        return self.root / "lef"
 
     @property
     def spice(self):
@@ -108,6 +112,7 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
             res.magic_drc[arr] = magic.drc(arr, dirs.mag).count
             magic.write_gds(arr, dirs.mag, dirs.gds)
         magic.write_gds(cell.name, dirs.mag, dirs.gds)
+        magic.write_lef(cell.name, dirs.mag, dirs.lef)
         log(f"[{cell.name}] magic drc(full) {res.magic_drc}")
         lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
         r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)

@@ -127,3 +127,18 @@ gds write {gds}
     if not gds.exists():
         raise ToolError(f"magic wrote no {gds.name}")
     return gds
+
+
+def write_lef(cell: str, workdir: Path, lef_dir: Path) -> Path:
+    """Abstract view of `cell`: pins from its port labels, internal shapes hidden as OBS."""
+    lef_dir.mkdir(parents=True, exist_ok=True)
+    lef = lef_dir / f"{cell}.lef"
+    lef.unlink(missing_ok=True)
+    run(f"""
+load {cell}
+select top cell
+lef write {lef} -hide
+""", workdir, f"{cell}.lef")
+    if not lef.exists():
+        raise ToolError(f"magic wrote no {lef.name}")
+    return lef

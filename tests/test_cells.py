@@ -106,3 +106,16 @@ def test_magic_drc_catches_spacing_cut(built, tmp_path):
     before = magic.drc(cell.name, dirs.mag).count
     after = magic.drc(cell.name, work).count
     assert after > before, (before, after)
+
+
+def test_lef_abstract_matches_layout(built):
+    """Magic's LEF: core class on unithd, the layout's size, every pin with a shape."""
+    cell, dirs, sch, lay, *_ = built
+    text = magic.write_lef(cell.name, dirs.mag, dirs.lef).read_text()
+    w, h = lay.width * 0.005, lay.height * 0.005
+    assert "CLASS CORE" in text and "SITE unithd" in text
+    assert f"SIZE {w:.3f} BY {h:.3f}" in text
+    for pin in cell.pins:
+        block = text.split(f"PIN {pin}\n", 1)
+        assert len(block) == 2, f"no PIN {pin}"
+        assert "RECT" in block[1].split(f"END {pin}")[0], f"PIN {pin} has no shape"
