@@ -130,7 +130,28 @@ def plain(function: str, inputs: list[str]) -> list[Switch]:
     return switches
 
 
+MAX_INPUTS = 4   # 2^n vectors, n! variable orders and an n-high stack above the foot
+
+
+def check_inputs(function: str, inputs: list[str]) -> None:
+    """Reject what would give a silently wrong network: rails written as inputs, undeclared or
+    repeated inputs, and more inputs than a cell can stack."""
+    used = expr.variables(expr.parse(function))
+    for name in list(used) + list(inputs):
+        if name.endswith("_b"):
+            raise expr.ExprError(f"{name!r} in {function!r} is a complement rail, not an input: "
+                                 f"write !{name[:-2]} on the input {name[:-2]}")
+    if len(set(inputs)) != len(inputs):
+        raise expr.ExprError(f"inputs {inputs} of {function!r} repeat a name")
+    missing = [v for v in used if v not in inputs]
+    if missing:
+        raise expr.ExprError(f"{function!r} uses {missing}, which are not among the inputs {inputs}")
+    if len(inputs) > MAX_INPUTS:
+        raise expr.ExprError(f"{function!r} has {len(inputs)} inputs; at most {MAX_INPUTS} are supported")
+
+
 def build(function: str, inputs: list[str], style: str = "full") -> list[Switch]:
+    check_inputs(function, inputs)
     if style == "full":
         return fully_connected(function, inputs)
     if style == "plain":

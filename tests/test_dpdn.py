@@ -84,3 +84,17 @@ def test_build_styles():
     assert dpdn.build("A & B", ["A", "B"], "plain") == dpdn.plain("A & B", ["A", "B"])
     with pytest.raises(ValueError):
         dpdn.build("A & B", ["A", "B"], "other")
+
+
+@pytest.mark.parametrize("function, inputs, words", [
+    ("A & B_b", ["A", "B"], "unexpected character '_'"),
+    ("A & B", ["A", "B_b"], "complement rail"),
+    ("A & C", ["A", "B"], "not among the inputs"),
+    ("A & B", ["A", "A"], "repeat"),
+    ("A & B & C & D & E", ["A", "B", "C", "D", "E"], "at most 4"),
+    ("A & !C", ["A"], "not among the inputs"),
+])
+def test_unsupported_expressions_are_refused(function, inputs, words):
+    with pytest.raises(dpdn.expr.ExprError) as e:
+        dpdn.build(function, inputs)
+    assert words in str(e.value)
