@@ -155,16 +155,25 @@ def klayout_all(results: list[CellResult], dirs: Dirs) -> None:
                 r.klayout[a] += sum(sum(v.values()) for v in stray.values())
 
 
+def peer_ratio(r: CellResult) -> str:
+    """Our width over the hd peer's (same height): e.g. '5.6 (and2_1)'."""
+    if not r.sites:
+        return "-"
+    peer = catalogue.cell(r.name).hd_peer
+    peer_sites = arrays.kit_width(peer) // tech.template().site_w
+    return f"{r.sites / peer_sites:.1f} ({peer.split('__')[1]})"
+
+
 def summary(results: list[CellResult], total_s: float) -> str:
-    rows = ["| cell | sites | area um2 | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | s |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | s |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         def n(d):
             return "-" if not d else str(sum(d.values()))
 
         def lg(c):
             return "-" if c not in r.logic else ("pass" if not r.logic[c] else f"FAIL {len(r.logic[c])}")
-        rows.append(f"| {r.name} | {r.sites} | {r.area_um2} | {r.devices} | {n(r.magic_drc)} | "
+        rows.append(f"| {r.name} | {r.sites} | {r.area_um2} | {peer_ratio(r)} | {r.devices} | {n(r.magic_drc)} | "
                     f"{n(r.klayout)} | {r.lvs if not r.error else 'error'} | {lg('tt')} | {lg('ss')} | {r.seconds} |")
     rows.append("")
     rows.append(f"{sum(r.ok for r in results)}/{len(results)} cells pass every check; "

@@ -39,7 +39,8 @@ Early days: two cells, both proven end to end.
   inv_1, two rows with the upper flipped). Each matches its expression-built schematic in netgen
   LVS and is logically correct at tt and ss on the Magic-extracted netlist with parasitics
   (2 ns cycle: 1 ns precharge, 1 ns evaluate).
-- Widths: buf_1 29 sites, and2_1 28 sites, 4.6x to 5.6x the area of their hd peers (goal 2.5x).
+- Widths: buf_1 29 sites and and2_1 28 sites, 9.7x and 5.6x the area of their hd peers (3 and 5
+  sites; goal 2.5x).
   The placer trades width for shorter sense-node wiring; placement density is the next work.
 
 - All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3)
