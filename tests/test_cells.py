@@ -119,3 +119,13 @@ def test_lef_abstract_matches_layout(built):
         block = text.split(f"PIN {pin}\n", 1)
         assert len(block) == 2, f"no PIN {pin}"
         assert "RECT" in block[1].split(f"END {pin}")[0], f"PIN {pin} has no shape"
+
+
+def test_signal_pins_on_li1_track_grid(built):
+    """hd's li1 tracks: x = 0.23 + 0.46 k, y = 0.17 + 0.34 k (internal units of 5 nm)."""
+    cell, dirs, sch, lay, *_ = built
+    signals = [lb for lb in lay.labels if lb.use == "signal"]
+    assert sorted(lb.text for lb in signals) == sorted(p for p in cell.pins if p not in ("VGND", "VNB", "VPB", "VPWR"))
+    for lb in signals:
+        cx, cy = (lb.rect.x1 + lb.rect.x2) // 2, (lb.rect.y1 + lb.rect.y2) // 2
+        assert lb.layer == "locali" and (cx - 46) % 92 == 0 and (cy - 34) % 68 == 0, (lb.text, cx, cy)
