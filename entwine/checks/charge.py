@@ -77,12 +77,15 @@ def measure(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, tag:
     return Spread.of([-meas[f"q{k}"] * 1e15 for k in counted])
 
 
+def _key(env: dict) -> tuple:
+    return tuple(sorted(env.items()))
+
+
 def pairs_covered(cell: Cell) -> set:
-    walk = transition_walk(cell)[WARMUP:]
-    key = [tuple(sorted(v.items())) for v in walk]
+    key = [_key(v) for v in transition_walk(cell)[WARMUP:]]
     return set(zip(key, key[1:]))
 
 
 def all_pairs(cell: Cell) -> set:
-    vs = [tuple(sorted(env.items())) for env, _ in cell.truth_table()]
+    vs = [_key(env) for env, _ in cell.truth_table()]
     return set(itertools.product(vs, vs))

@@ -149,6 +149,11 @@ def wirelength(cols: list[Column]) -> int:
     return sum(hi - lo for net, (lo, hi) in span.items() if net not in ("VGND", "VPWR"))
 
 
+def placement_cost(cols: list[Column]) -> float:
+    """Width plus weighted wiring, in grid nodes: what every placement search minimises."""
+    return row_width(cols) + WIRE_WEIGHT * wirelength(cols)
+
+
 def _best_center(center: list[Column], left_end: Column | None, right_start: Column | None,
                  beam: int = 300) -> list[Column]:
     """Beam search over the order and orientation of the shared columns."""
@@ -169,8 +174,7 @@ def _best_center(center: list[Column], left_end: Column | None, right_start: Col
         states = nxt[:beam]
     def final(state):
         full = ([left_end] if left_end else []) + list(state[0]) + ([right_start] if right_start else [])
-        full = assign_pads(full)
-        return row_width(full) + WIRE_WEIGHT * wirelength(full)
+        return placement_cost(assign_pads(full))
     return list(min(states, key=final)[0])
 
 
@@ -216,8 +220,8 @@ def placements(devices: list[Device], pin_nets: set = frozenset({"Q", "Q_b"}), k
             if ends not in centers:
                 centers[ends] = _best_center(shared, *ends, beam=60) if shared else []
             cols = assign_pads(left + centers[ends] + right)
-            scored.append(((row_width(cols), wirelength(cols)), cols, len(left)))
-    scored.sort(key=lambda s: s[0][0] + WIRE_WEIGHT * s[0][1])
+            scored.append((placement_cost(cols), cols, len(left)))
+    scored.sort(key=lambda s: s[0])
     out, seen = [], set()
     for _, cols, n_left in scored:
         fixed = _fix_parity(cols, n_left, pin_nets)
