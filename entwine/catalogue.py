@@ -15,22 +15,21 @@ LIBRARY = "entwine_sabl"
 
 @dataclass(frozen=True)
 class Sizes:
-    """Transistor widths in um (all devices at L = 0.15 um). The defaults are the smallest
-    devices; drive 1 widens the nfets to 0.65 um (hd's usual nfet) because the extracted and2_1
-    did not resolve within 1 ns of evaluation at ss with 0.42 um nfets."""
-    dpdn_n: float = 0.42      # differential pull-down switches and the always-on link
-    cross_n: float = 0.42     # sense-amplifier nfets
+    """Transistor widths in um (all devices at L = 0.15 um) and the output fingers. nfets are
+    0.65 um, hd's usual nfet (0.42 um nfets with the sense-node wiring did not resolve within 1 ns
+    of evaluation at ss); the output pfet is hd inv_1's 1.0 um. Drives 2 and 4 repeat the output
+    inverter finger, as hd's _2 and _4 do; the core stays the same (it drives only the inverters)."""
+    dpdn_n: float = 0.65      # differential pull-down switches and the always-on link
+    cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
     pre_p: float = 0.42       # precharge pfets (one per sense node)
-    foot_n: float = 0.42      # clocked foot, split in two halves of this width, one per side
-    out_n: float = 0.42       # static output inverter nfet
-    out_p: float = 0.64       # static output inverter pfet
+    foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
+    out_n: float = 0.65       # static output inverter nfet, per finger
+    out_p: float = 1.0        # static output inverter pfet, per finger
+    out_fingers: int = 1
 
 
-DRIVE_SIZES = {
-    1: Sizes(cross_n=0.65, dpdn_n=0.65, foot_n=0.65, out_n=0.65),
-    2: Sizes(out_n=0.65, out_p=1.0),
-}
+DRIVE_SIZES = {1: Sizes(), 2: Sizes(out_fingers=2), 4: Sizes(out_fingers=4)}
 
 
 @dataclass(frozen=True)
@@ -40,21 +39,21 @@ class Function:
     inputs: tuple        # hd pin names in hd order (each gets an _b rail)
     description: str
     hd_peer: str         # nearest sky130_fd_sc_hd function at drive 1
-    drives: tuple = (1,)  # drives with a layout; () while the generator cannot yet lay it out
+    drives: tuple = (1, 2, 4)  # drives with a layout
 
 
 FUNCTIONS = [
     Function("buf", "A", ("A",), "Buffer (Q = A), dual rail", "buf"),
     Function("and2", "A & B", ("A", "B"), "2-input AND (Q_b gives NAND)", "and2"),
-    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3", ()),
-    Function("or2", "A | B", ("A", "B"), "2-input OR (Q_b gives NOR)", "or2", ()),
-    Function("or3", "A | B | C", ("A", "B", "C"), "3-input OR (Q_b gives NOR)", "or3", ()),
-    Function("xor2", "A ^ B", ("A", "B"), "2-input XOR (Q_b gives XNOR)", "xor2", ()),
-    Function("xor3", "A ^ B ^ C", ("A", "B", "C"), "3-input XOR (Q_b gives XNOR)", "xor3", ()),
-    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2", ()),
-    Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o", ()),
-    Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a", ()),
-    Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3", ()),
+    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3"),
+    Function("or2", "A | B", ("A", "B"), "2-input OR (Q_b gives NOR)", "or2"),
+    Function("or3", "A | B | C", ("A", "B", "C"), "3-input OR (Q_b gives NOR)", "or3"),
+    Function("xor2", "A ^ B", ("A", "B"), "2-input XOR (Q_b gives XNOR)", "xor2"),
+    Function("xor3", "A ^ B ^ C", ("A", "B", "C"), "3-input XOR (Q_b gives XNOR)", "xor3"),
+    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2"),
+    Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o"),
+    Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a"),
+    Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3"),
 ]
 
 

@@ -53,17 +53,20 @@ class Circuit:
 
 
 def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
+    """Devices are named <role><finger>_<side>: the layout mirrors each `_q` device onto its
+    `_qb` partner. The output inverters have `out_fingers` parallel fingers (the drive)."""
     z = cell.sizes
     devs = []
     for side, sense, other, mid, out in (("q", "SQ", "SQB", "MQ", "Q"), ("qb", "SQB", "SQ", "MQB", "Q_b")):
         devs += [
-            Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p),  # beside the foot: CLK stays local
+            Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p, side=side),
             Device(f"xp_{side}", "p", sense, other, "VPWR", z.cross_p, side=side),
             Device(f"xn_{side}", "n", sense, other, mid, z.cross_n, side=side),
-            Device(f"foot_{side}", "n", "W", "CLK", "VGND", z.foot_n),  # shared node W: placed centre
-            Device(f"outp_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
-            Device(f"outn_{side}", "n", out, sense, "VGND", z.out_n, side=side),
+            Device(f"foot_{side}", "n", "W", "CLK", "VGND", z.foot_n, side=side),
         ]
+        for k in range(z.out_fingers):
+            devs += [Device(f"outp{k}_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
+                     Device(f"outn{k}_{side}", "n", out, sense, "VGND", z.out_n, side=side)]
     devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.dpdn_n))
     for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))

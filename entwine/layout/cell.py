@@ -1,177 +1,166 @@
-"""Cell assembly: the hd template, devices drawn from the placement, routing, pins and properties."""
-from __future__ import annotations
+"""Cell assembly: the hd template, devices drawn from the slot row, li1/met1 routing, pins, properties.
 
-from dataclasses import replace
+Vertical plan (as hd draws its cells): nfets stand on N_BOTTOM, pfets hang from P_TOP, every gate
+contact sits at PAD_Y inside hd's NPC band, met1 runs on hd's horizontal met1 tracks.
+"""
+from __future__ import annotations
 
 from .. import tech
 from ..schematic import Circuit
 from .geometry import Label, Layout, Rect
-from .place import GATE_MIN, Column, placements
-from .route import STEP_X, STEP_Y, Grid, RouteError, route_all
+from .place import C, G, Slot, place, slots
+from .route import RouteError, Segment, route
 
 T = tech
-# Vertical plan of the rows (internal units), as hd draws its cells.
-N_BOTTOM = T.u(0.235)          # nfet diffusion bottom edge
-P_TOP = T.u(2.485)             # pfet diffusion top edge
-PAD_Y = {"MID": (T.u(1.075), T.u(1.245)),   # gate contacts in the hd NPC band (0.975..1.345)
-         "HIGH": (T.u(1.785), T.u(1.955))}  # npc.2 clear of that band, on router row 11
-# li1 over a gate contact reaches the top of router row 7 (MID) so a route meets it solidly
-PAD_LI_TOP = {"MID": T.u(1.275), "HIGH": T.u(1.955)}
+N_BOTTOM = T.u(0.235)          # nfet diffusion bottom edge (hd)
+P_TOP = T.u(2.485)             # pfet diffusion top edge (hd)
+PAD_Y = T.u(1.16)              # gate-contact centre: hd's NPC band is 0.975..1.345
+RAIL_LI_HALF = T.u(0.085)      # li1 under the met1 rails, as hd draws it
 HALF_L = T.GATE_L // 2
 CONT_HALF = T.LICON // 2
-CONT_REACH = CONT_HALF + T.DIFF_ENC_LICON_DIR      # contact centre to diffusion end
-RAIL_LI_HALF = T.u(0.085)                          # li1 under the met1 rails, as hd draws it
+CONT_REACH_X = CONT_HALF + T.DIFF_ENC_LICON        # licon.5a across the strip
+PAD_LI_HALF_Y = T.u(0.17)      # li1 over a gate contact: 0.17 x 0.34 um clears li.6 (0.0561 um2)
+MAX_N_W = T.u(0.65)            # widest nfet with the gate contact at PAD_Y (licon.14)
+MIN_P_BOTTOM = T.u(1.485)      # lowest pfet edge with the gate contact at PAD_Y (licon.9 + psdm.5a)
 
 
-def _x(node: int) -> int:
-    return node * STEP_X
+def slot_x(k: int, tpl: T.Template) -> int:
+    """Slot k sits on hd's li1 track k: signal pins land on the track grid."""
+    return tpl.li1.offset_x + k * tpl.li1.pitch_x
 
 
-def _diff_span(kind: str, w_um: float) -> tuple[int, int]:
+def diff_span(kind: str, w_um: float) -> tuple[int, int]:
     w = T.u(w_um)
     return (N_BOTTOM, N_BOTTOM + w) if kind == "n" else (P_TOP - w, P_TOP)
 
 
-def _contact_window(kind: str, net: str, spans: list[tuple[int, int]], tpl: T.Template) -> tuple[int, int]:
-    """Where contacts may sit: inside every diffusion sharing it, with li1 strip clearances."""
-    lo = max(s[0] for s in spans) + T.DIFF_ENC_LICON
-    hi = min(s[1] for s in spans) - T.DIFF_ENC_LICON
-    li_sp = tpl.li1.spacing
-    if kind == "n":
-        if net != "VGND":
-            lo = max(lo, RAIL_LI_HALF + li_sp + T.LI_ENC_LICON_DIR)
-        hi = min(hi, PAD_Y["MID"][0] - li_sp - T.LI_ENC_LICON_DIR)
-    else:
-        if net != "VPWR":
-            hi = min(hi, tpl.height - RAIL_LI_HALF - li_sp - T.LI_ENC_LICON_DIR)
-        lo = max(lo, PAD_LI_TOP["MID"] + li_sp + T.LI_ENC_LICON_DIR)
-    if hi - lo < T.LICON:
-        raise ValueError(f"no room for a {kind} contact on {net} ({lo}..{hi})")
-    return lo, hi
+def check_sizes(circuit: Circuit) -> None:
+    for d in circuit.devices:
+        lo, hi = diff_span(d.kind, d.w)
+        if d.kind == "n" and hi - lo > MAX_N_W:
+            raise ValueError(f"{d.name}: nfet {d.w} um is wider than the template's {T.um(MAX_N_W)} um")
+        if d.kind == "p" and lo < MIN_P_BOTTOM:
+            raise ValueError(f"{d.name}: pfet {d.w} um reaches below {T.um(MIN_P_BOTTOM)} um")
 
 
-def _contacts(lo: int, hi: int) -> list[tuple[int, int]]:
+def contact_rows(kind: str, net: str, devices, tpl: T.Template) -> tuple[list[tuple[int, int]], int, int]:
+    """Contacts of one C slot row (y pairs) and its li1 strip (lo, hi), joined to the rail for
+    the row's own supply."""
+    spans = [diff_span(kind, d.w) for d in devices]
+    lo = max(s[0] for s in spans) + T.DIFF_ENC_LICON_DIR
+    hi = min(s[1] for s in spans) - T.DIFF_ENC_LICON_DIR
+    clear = RAIL_LI_HALF + tpl.li1.spacing + T.LI_ENC_LICON_DIR   # li.3 to the rail's li1
+    if kind == "n" and net != "VGND":
+        lo = max(lo, clear)
+    if kind == "p" and net != "VPWR":
+        hi = min(hi, tpl.height - clear)
     pitch = T.LICON + T.LICON_SPACE
-    n = max(1, (hi - lo + T.LICON_SPACE) // pitch)
+    n = (hi - lo + T.LICON_SPACE) // pitch
+    if n < 1:
+        raise ValueError(f"no room for a {kind} contact on {net}")
     start = lo + (hi - lo - (n * pitch - T.LICON_SPACE)) // 2
-    return [(start + k * pitch, start + k * pitch + T.LICON) for k in range(n)]
+    cs = [(start + k * pitch, start + k * pitch + T.LICON) for k in range(n)]
+    s_lo, s_hi = cs[0][0] - T.LI_ENC_LICON_DIR, cs[-1][1] + T.LI_ENC_LICON_DIR
+    if net == "VGND":
+        s_lo = 0
+    if net == "VPWR":
+        s_hi = tpl.height
+    return cs, s_lo, s_hi
 
 
-def _terminals(cols: list[Column], kind: str):
-    """Diffusion contacts of one row: (node, net, [devices' spans]) with shared contacts once."""
-    out = []
-    prev = None  # (column, placed) of the previous column if it has a device in this row
-    for idx, c in enumerate(cols):
-        pl = c.row(kind)
-        if pl is None:
-            if prev:
-                pc, pp = prev
-                out.append((pc.x + 1, pp.right, [_diff_span(kind, pp.dev.w)], (pc.x,)))
-            prev = None
-            continue
-        span = _diff_span(kind, pl.dev.w)
-        if prev and prev[1].right == pl.left:
-            pc, pp = prev
-            pspan = _diff_span(kind, pp.dev.w)
-            node = c.x - 1 if pl.dev.w > pp.dev.w else pc.x + 1  # next to the wider gate
-            out.append((node, pl.left, [pspan, span], (pc.x, c.x)))
-        else:
-            if prev:
-                pc, pp = prev
-                out.append((pc.x + 1, pp.right, [_diff_span(kind, pp.dev.w)], (pc.x,)))
-            out.append((c.x - 1, pl.left, [span], (c.x,)))
-        prev = (c, pl)
-    if prev:
-        pc, pp = prev
-        out.append((pc.x + 1, pp.right, [_diff_span(kind, pp.dev.w)], (pc.x,)))
-    return out
-
-
-def _n_strip_top(node: int, contacts_top: int, cols: list[Column], p_nodes: set, tpl: T.Template) -> int:
-    """nfet strips rise towards the upper band when no MID pad or pfet strip is beside them."""
-    li_sp = tpl.li1.spacing
-    top = PAD_Y["HIGH"][0] - li_sp
-    for c in cols:
-        if abs(c.x - node) <= 1 and c.pad == "MID":
-            top = PAD_Y["MID"][0] - li_sp
-    if node in p_nodes:
-        top = PAD_Y["MID"][0] - li_sp
-    return max(top, contacts_top + T.LI_ENC_LICON_DIR)
-
-
-def _draw_through_strips(lay: Layout, cols: list[Column]):
-    """One li1 strip from the nfet contact to the pfet contact where a column's rows share a net."""
-    for c in cols:
-        if c.through:
-            x = _x(c.x + c.through)
-            net = c.n.left if c.through < 0 else c.n.right
-            strips = [r for (l, r, n) in lay.shapes if l == "locali" and n == net and r.x1 == x - CONT_HALF]
-            lay.add("locali", Rect(x - CONT_HALF, min(r.y1 for r in strips), x + CONT_HALF,
-                                   max(r.y2 for r in strips)), net)
-
-
-def _draw_devices(lay: Layout, cols: list[Column], tpl: T.Template):
-    p_nodes = {node for node, *_ in _terminals(cols, "p")}
-    for kind, diff, fet, cont in (("n", "ndiff", "scnmos", "ndiffc"), ("p", "pdiff", "scpmoshvt", "pdiffc")):
-        terms = _terminals(cols, kind)
-        contact_x = {}
-        for node, net, spans, gates in terms:
-            x = _x(node)
-            lo, hi = _contact_window(kind, net, spans, tpl)
-            cs = _contacts(lo, hi)
-            for y1, y2 in cs:
-                lay.add(cont, Rect(x - CONT_HALF, y1, x + CONT_HALF, y2), net)
-            y1 = cs[0][0] - T.LI_ENC_LICON_DIR
-            y2 = cs[-1][1] + T.LI_ENC_LICON_DIR
-            if kind == "n" and net != "VGND":
-                y2 = _n_strip_top(node, cs[-1][1], cols, p_nodes, tpl)
-            if net == "VGND":
-                y1 = 0
+def terminals(row: list[Slot], tpl: T.Template) -> list[Segment]:
+    """The fixed li1 of every slot: contact strips and gate pads (a pad on VPWR rises to the rail)."""
+    segs = []
+    for k, sl in enumerate(row):
+        if sl.kind == C:
+            for kind, net, devs in (("n", sl.net_n, sl.n), ("p", sl.net_p, sl.p)):
+                if devs:
+                    _, lo, hi = contact_rows(kind, net, devs, tpl)
+                    segs.append(Segment(net, k, lo, hi))
+        elif sl.kind == G:
+            lo, hi = PAD_Y - PAD_LI_HALF_Y, PAD_Y + PAD_LI_HALF_Y
+            net = sl.column.gate
             if net == "VPWR":
-                y2 = tpl.height
-            lay.add("locali", Rect(x - CONT_HALF, y1, x + CONT_HALF, y2), net)
-            for g in gates:
-                contact_x[(g, "L" if node < g else "R")] = x
-        for c in cols:
-            pl = c.row(kind)
-            if pl is None:
+                hi = tpl.height
+            segs.append(Segment(net, k, lo, hi))
+    return segs
+
+
+def draw_devices(lay: Layout, row: list[Slot], tpl: T.Template):
+    # each device's diffusion runs from its left contact slot to its right one
+    ends: dict[str, list[int]] = {}
+    for k, sl in enumerate(row):
+        if sl.kind != C:
+            continue
+        x = slot_x(k, tpl)
+        for kind, net, devs, layer in (("n", sl.net_n, sl.n, "ndiffc"), ("p", sl.net_p, sl.p, "pdiffc")):
+            if not devs:
                 continue
-            y1, y2 = _diff_span(kind, pl.dev.w)
-            xg = _x(c.x)
+            cs, _, _ = contact_rows(kind, net, devs, tpl)
+            for y1, y2 in cs:
+                lay.add(layer, Rect(x - CONT_HALF, y1, x + CONT_HALF, y2), net)
+            for d in devs:
+                ends.setdefault(d.name, []).append(x)
+    for k, sl in enumerate(row):
+        if sl.kind != G:
+            continue
+        xg = slot_x(k, tpl)
+        col = sl.column
+        for kind, pl, fet, diff in (("n", col.n, "scnmos", "ndiff"), ("p", col.p, "scpmoshvt", "pdiff")):
+            if not pl:
+                continue
+            y1, y2 = diff_span(kind, pl.dev.w)
+            xs = ends[pl.dev.name]
+            xl = max(x for x in xs if x < xg) - CONT_REACH_X
+            xr = min(x for x in xs if x > xg) + CONT_REACH_X
             lay.add(fet, Rect(xg - HALF_L, y1, xg + HALF_L, y2), None)
-            xl, xr = contact_x[(c.x, "L")], contact_x[(c.x, "R")]
-            lay.add(diff, Rect(xl - CONT_REACH, y1, xg - HALF_L, y2), pl.left)
-            lay.add(diff, Rect(xg + HALF_L, y1, xr + CONT_REACH, y2), pl.right)
+            lay.add(diff, Rect(xl, y1, xg - HALF_L, y2), pl.left)
+            lay.add(diff, Rect(xg + HALF_L, y1, xr, y2), pl.right)
+        draw_gate(lay, col, xg)
 
 
-PAD_SHIFT = T.u(0.19)   # a pad moved off a through strip: li.3 between pad and strip
+def draw_gate(lay: Layout, col, xg: int):
+    """Poly from below the nfet to above the pfet, leaving the channels unpainted, and the pad."""
+    net = col.gate
+    pad = Rect(xg - CONT_HALF - T.POLY_ENC_LICON, PAD_Y - CONT_HALF - T.POLY_ENC_LICON_DIR,
+               xg + CONT_HALF + T.POLY_ENC_LICON, PAD_Y + CONT_HALF + T.POLY_ENC_LICON_DIR)
+    lay.add("poly", pad, net)
+    lay.add("polycont", Rect(xg - CONT_HALF, PAD_Y - CONT_HALF, xg + CONT_HALF, PAD_Y + CONT_HALF), net)
+    runs = []
+    if col.n:
+        n1, n2 = diff_span("n", col.n.dev.w)
+        runs += [(n1 - T.POLY_PAST_GATE, n1), (n2, pad.y1)]
+    if col.p:
+        p1, p2 = diff_span("p", col.p.dev.w)
+        runs += [(pad.y2, p1), (p2, p2 + T.POLY_PAST_GATE)]
+    for y1, y2 in runs:
+        if y2 > y1:
+            lay.add("poly", Rect(xg - HALF_L, y1, xg + HALF_L, y2), net)
 
 
-def _draw_gates(lay: Layout, cols: list[Column]):
-    for c in cols:
-        xg = _x(c.x) - c.through * PAD_SHIFT
-        py1, py2 = PAD_Y[c.pad]
-        pad = Rect(xg - CONT_HALF - T.POLY_ENC_LICON, py1 - T.POLY_ENC_LICON_DIR,
-                   xg + CONT_HALF + T.POLY_ENC_LICON, py2 + T.POLY_ENC_LICON_DIR)
-        lay.add("poly", pad, c.gate)
-        lay.add("polycont", Rect(xg - CONT_HALF, py1, xg + CONT_HALF, py2), c.gate)
-        lay.add("locali", Rect(xg - CONT_HALF - T.LI_ENC_LICON_DIR, py1,
-                               xg + CONT_HALF + T.LI_ENC_LICON_DIR, PAD_LI_TOP[c.pad]), c.gate)
-        # poly line, leaving the transistor rectangles unpainted
-        xg = _x(c.x)
-        stops = []
-        if c.n:
-            n1, n2 = _diff_span("n", c.n.dev.w)
-            stops += [(n1 - T.POLY_PAST_GATE, n1), (n2, pad.y2)]
-        if c.p:
-            p1, p2 = _diff_span("p", c.p.dev.w)
-            stops += [(pad.y1, p1), (p2, p2 + T.POLY_PAST_GATE)]
-        for y1, y2 in stops:
-            if y2 > y1:
-                lay.add("poly", Rect(xg - HALF_L, y1, xg + HALF_L, y2), c.gate)
+def draw_routing(lay: Layout, row: list[Slot], routing, tpl: T.Template):
+    half = tpl.mcon_w // 2
+    pad_x = half + tpl.mcon_enc_m1[1]     # the 0.06 um enclosure along the track
+    pad_y = half + tpl.mcon_enc_m1[0]
+    wire = tpl.met1.width // 2
+    merged: dict = {}
+    for s in routing.segments:
+        a = merged.get((s.net, s.slot))
+        merged[(s.net, s.slot)] = (min(s.lo, a[0]), max(s.hi, a[1])) if a else (s.lo, s.hi)
+    for (net, k), (lo, hi) in merged.items():
+        x = slot_x(k, tpl)
+        lay.add("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), net)
+        if net in routing.tracks:
+            y = routing.tracks[net]
+            lay.add("viali", Rect(x - half, y - half, x + half, y + half), net)
+            lay.add("metal1", Rect(x - pad_x, y - pad_y, x + pad_x, y + pad_y), net)
+    for net, y in routing.tracks.items():
+        a, b = routing.spans[net]
+        lay.add("metal1", Rect(slot_x(a, tpl) - pad_x, y - wire, slot_x(b, tpl) + pad_x, y + wire), net)
+    return merged
 
 
-def _template(lay: Layout, tpl: T.Template):
+def template(lay: Layout, tpl: T.Template):
     w, h = lay.width, lay.height
     r = tpl.rail_half
     lay.add("metal1", Rect(0, -r, w, r), "VGND")
@@ -197,7 +186,9 @@ def _template(lay: Layout, tpl: T.Template):
     })
 
 
-def _labels(lay: Layout, circuit: Circuit, pins: dict, tpl: T.Template):
+def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
+    """Supplies on the rails and wells; each signal pin on one of its li1 segments (the one
+    nearest the cell centre line), which sits on an hd li1 track."""
     w, h, r = lay.width, lay.height, tpl.rail_half
     supplies = {"VGND": ("metal1", Rect(0, -r, w, r), "ground", True),
                 "VPWR": ("metal1", Rect(0, h - r, w, h + r), "power", True),
@@ -207,82 +198,34 @@ def _labels(lay: Layout, circuit: Circuit, pins: dict, tpl: T.Template):
         if pin in supplies:
             layer, rect, use, abut = supplies[pin]
             lay.labels.append(Label(layer, rect, pin, k, use, "bidirectional", abut))
-        else:
-            direction = "output" if pin in ("Q", "Q_b") else "input"
-            lay.labels.append(Label("locali", pins[pin], pin, k, "signal", direction))
+            continue
+        segs = [(slot, lo, hi) for (net, slot), (lo, hi) in merged.items() if net == pin]
+        if not segs:
+            raise RouteError(f"pin {pin} has no li1 shape")
+        slot, lo, hi = max(segs, key=lambda s: (s[2] - s[1], -s[0]))
+        x = slot_x(slot, tpl)
+        direction = "output" if pin in ("Q", "Q_b") else "input"
+        lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), pin, k, "signal", direction))
 
 
-CHANNEL = 4          # extra grid nodes (even: output pins stay on the track grid) opening free li1 columns
-MAX_CHANNELS = 8
-
-
-def build(circuit: Circuit, candidates: int = 3) -> Layout:
-    """Route the best placements; where nets keep competing, open routing channels (symmetric
-    about the cell centre) and try again. The narrowest routed result wins."""
-    results, errors = [], []
-    tries = [(strict, cols) for strict in (True, False) for cols, _ in placements(circuit.devices)[:candidates]]
-    for strict, cols in tries:
-        if results and not strict:
-            break   # a notch-free routing exists: never settle for a bridged one
-        extra: dict = {}
-        while sum(extra.values()) <= MAX_CHANNELS * CHANNEL:
-            placed, nodes = widen(cols, extra)
-            try:
-                results.append(_build(circuit, placed, nodes, strict))
-                break
-            except RouteError as e:
-                errors.append(str(e))
-                b = _hot_boundary(placed, e.hot)
-                for k in {b, len(cols) - b}:
-                    extra[k] = extra.get(k, 0) + CHANNEL
-        if results and not extra:
-            break
-    if not results:
-        raise RouteError(f"{circuit.name}: no placement routes; last: {errors[-1]}")
-    return min(results, key=lambda lay: lay.width)
-
-
-def widen(cols: list[Column], extra: dict) -> tuple[list[Column], int]:
-    """Columns re-positioned with `extra` nodes before column k (k = 0 .. len), width even."""
-    x, placed = cols[0].x + extra.get(0, 0), []
-    for k, c in enumerate(cols):
-        if k:
-            x += (c.x - cols[k - 1].x) + extra.get(k, 0)
-        placed.append(replace(c, x=x))
-    nodes = x + GATE_MIN
-    return placed, nodes + nodes % 2
-
-
-def _hot_boundary(cols: list[Column], hot: list) -> int:
-    """The column boundary (1 .. len-1) closest to where routing competed most."""
-    if not hot:
-        return len(cols) // 2
-    x = sorted(hot)[len(hot) // 2]
-    best = min(range(1, len(cols)), key=lambda k: abs((cols[k - 1].x + cols[k].x) / 2 - x))
-    return best
-
-
-def _build(circuit: Circuit, cols: list[Column], nodes: int, strict: bool = True) -> Layout:
+def build(circuit: Circuit) -> Layout:
+    """The narrowest placement that routes."""
+    check_sizes(circuit)
     tpl = T.template()
-    lay = Layout(circuit.name, nodes * STEP_X, tpl.height)
-    if lay.width % tpl.site_w:
-        raise AssertionError("cell width off the site grid")
-    _template(lay, tpl)
-    _draw_devices(lay, cols, tpl)
-    _draw_gates(lay, cols)
-    _draw_through_strips(lay, cols)
-    signal_pins = {p for p in circuit.pins if p not in ("VGND", "VPWR", "VNB", "VPB")}
-    li_nets = {n for (l, _, n) in lay.shapes if l == "locali" and n}
-    nets = [n for n in sorted(li_nets) if n not in ("VGND", "VPWR") or _needs_rail_route(lay, n)]
-    grid = Grid(nx=nodes, ny=tpl.height // STEP_Y)
-    router = route_all(grid, lay.shapes, tpl, nets, signal_pins, strict=strict)
-    for layer, rect, net in router.shapes():
-        lay.add(layer, rect, net)
-    _labels(lay, circuit, router.pins, tpl)
-    lay.columns = cols
-    return lay
-
-
-def _needs_rail_route(lay: Layout, net: str) -> bool:
-    """A supply net needs routing when a gate pad sits on it (the always-on link)."""
-    return any(l == "polycont" and n == net for (l, _, n) in lay.shapes)
+    errors = []
+    for cols in place(circuit.devices):
+        row = slots(cols)
+        try:
+            routing = route(terminals(row, tpl), tpl)
+        except RouteError as e:
+            errors.append(str(e))
+            continue
+        lay = Layout(circuit.name, len(row) * tpl.site_w, tpl.height)
+        template(lay, tpl)
+        draw_devices(lay, row, tpl)
+        merged = draw_routing(lay, row, routing, tpl)
+        labels(lay, circuit, merged, tpl)
+        lay.columns = cols
+        lay.slots = row
+        return lay
+    raise RouteError(f"{circuit.name}: no placement routes ({'; '.join(errors[:2])})")

@@ -1,21 +1,25 @@
-"""Placement: devices into gate columns on a 0.23 um grid, with shared diffusion where nets allow.
+"""Placement: devices into gate columns on a row of 0.46 um slots, sharing diffusion where nets allow.
 
-A column holds at most one nfet (lower row) and one pfet (upper row) on one poly gate. The Q half
-of a SABL cell is placed, the Q_b half is its mirror image, and the shared devices (the link and
-the DPDN) go in between, ordered by a beam search for the narrowest row. Gate contacts sit in the
-middle band (MID) or, for nfet-only columns far enough from any pfet, in the upper band (HIGH), so
-that neighbouring gates can alternate and sit two grid steps apart.
+The cell is a row of slots, one hd li1 track apart (x = 0.23 + 0.46 k), each holding one thing:
+  G  a gate column (poly, one nfet below and/or one pfet above on the same gate net);
+  C  a diffusion-contact column (an li1 strip per row that has a contact there);
+  E  empty (the cell ends, and the middle of a diffusion break).
+Two neighbouring gates share one C slot where both rows can share diffusion; where a row cannot,
+the break takes C E C (difftap.3 needs 0.27 um between the two diffusions).
+
+A SABL cell is placed as: the Q half (columns of the `q` side), the shared devices (link and DPDN),
+and the Q_b half as the exact mirror image of the Q half, so both sense nodes see the same
+intrinsic capacitance. Orders and orientations are searched by dynamic programming over subsets.
 """
 from __future__ import annotations
 
-import itertools
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from ..schematic import Device
 
-MID, HIGH = "MID", "HIGH"
-WIRE_WEIGHT = 0.5       # grid nodes of width traded per node of wiring: long sense nodes are slow
-GATE_MIN = 3            # first gate on grid node 3: diffusion keeps CELL_EDGE_DIFF from the edge
+E, C, G = "E", "C", "G"
+BREAK_SLOTS = 3      # C E C
+MAX_UNITS = 13       # subset search is 2^n: the largest SABL middle (xor3 + link) is 11
 
 
 @dataclass(frozen=True)
@@ -31,16 +35,11 @@ class Placed:
     def right(self) -> str:
         return self.dev.d if self.flip else self.dev.s
 
-    def flipped(self) -> "Placed":
-        return Placed(self.dev, not self.flip)
-
 
 @dataclass(frozen=True)
 class Column:
     n: Placed | None = None
     p: Placed | None = None
-    pad: str = MID
-    x: int = 0      # gate position in grid nodes
 
     @property
     def gate(self) -> str:
@@ -50,188 +49,144 @@ class Column:
         return self.n if kind == "n" else self.p
 
     @property
-    def through(self) -> int:
-        """-1 / +1 when the nfet and pfet share a net on their left / right terminal: one li1
-        strip then joins both rows there, and the gate pad moves to the other side; else 0."""
-        if self.n and self.p:
-            if self.n.left == self.p.left:
-                return -1
-            if self.n.right == self.p.right:
-                return +1
+    def right(self) -> tuple:
+        return (self.n.right if self.n else None, self.p.right if self.p else None)
+
+    @property
+    def left(self) -> tuple:
+        return (self.n.left if self.n else None, self.p.left if self.p else None)
+
+
+@dataclass(frozen=True)
+class Slot:
+    kind: str                       # E, C or G
+    column: Column | None = None    # G
+    n: tuple = ()                   # C: devices whose n contact is here
+    p: tuple = ()                   # C: devices whose p contact is here
+    net_n: str | None = None
+    net_p: str | None = None
+
+
+def units(devices: list[Device]) -> list[tuple[Device | None, Device | None]]:
+    """Pair each nfet with a pfet on the same gate net (same side), in name order; the rest alone."""
+    units, spare_p = [], sorted((d for d in devices if d.kind == "p"), key=lambda d: d.name)
+    for n in sorted((d for d in devices if d.kind == "n"), key=lambda d: d.name):
+        mate = next((p for p in spare_p if p.g == n.g and p.side == n.side), None)
+        if mate:
+            spare_p.remove(mate)
+        units.append((n, mate))
+    units += [(None, p) for p in spare_p]
+    return units
+
+
+def orientations(unit) -> list[Column]:
+    n, p = unit
+    out = []
+    for fn in ((False, True) if n else (None,)):
+        for fp in ((False, True) if p else (None,)):
+            out.append(Column(n and Placed(n, fn), p and Placed(p, fp)))
+    return out
+
+
+def step(prev: tuple | None, col: Column) -> int:
+    """Slots between the previous column (its right nets) and this one: 1 shared C, or a break."""
+    if prev is None:
         return 0
-
-    def orientations(self):
-        shared = self.n and self.p and {self.n.dev.d, self.n.dev.s} & {self.p.dev.d, self.p.dev.s}
-        for fn, fp in itertools.product((False, True), repeat=2):
-            if (fn and not self.n) or (fp and not self.p):
-                continue
-            c = replace(self, n=self.n and (self.n.flipped() if fn else self.n),
-                        p=self.p and (self.p.flipped() if fp else self.p))
-            if shared and not c.through:
-                continue  # a shared drain (an inverter output) is joined straight up
-            yield c
-
-    def mirrored(self, partner: dict) -> "Column":
-        """The mirror-image column: partner devices, left and right terminals exchanged."""
-        def m(pl):
-            return pl and Placed(partner[pl.dev.name], not pl.flip)
-        return replace(self, n=m(self.n), p=m(self.p))
+    for a, b in zip(prev, col.left):
+        if a is not None and b is not None and a != b:
+            return BREAK_SLOTS
+    return 1
 
 
-def pitch(a: Column, b: Column) -> int:
-    """Smallest gate-to-gate distance in grid nodes between neighbouring columns a | b."""
-    d = 2
-    for kind in ("n", "p"):
-        da, db = a.row(kind), b.row(kind)
-        if da and db:
-            if da.right == db.left:
-                d = max(d, 2 if da.dev.w == db.dev.w else 3)  # unequal widths: jog clear of poly.7
-            else:
-                d = max(d, 5)  # diffusion break: difftap.3 between the two end contacts
-    if a.pad == b.pad:
-        d = max(d, 3)      # two gate-contact pads side by side: poly.2
-    if (b.pad == HIGH and a.p) or (a.pad == HIGH and b.p):
-        d = max(d, 4)      # HIGH pad: licon.9 clearance to the neighbour's pdiff
-    if a.through == -1 or b.through == +1:
-        d = max(d, 3)      # a pad moved towards the neighbour: poly.2 to its gate
-    if a.through == -1 and b.through == +1:
-        d = max(d, 4)      # both pads moved towards each other: li.3
-    return d
+def best_orders(unit_list: list, start: tuple | None = None, end=None) -> dict:
+    """Dynamic programme over subsets: for every right-hand interface, the cheapest order of all
+    units (slots between columns, plus the step from `start`, plus the step into `end` if given).
+    Returns {right interface: (cost, [columns])}."""
+    if len(unit_list) > MAX_UNITS:
+        raise ValueError(f"{len(unit_list)} units exceed the placer's subset search ({MAX_UNITS})")
+    cols = [orientations(u) for u in unit_list]
+    full = (1 << len(unit_list)) - 1
+    by_mask: list[dict] = [dict() for _ in range(full + 1)]
+    by_mask[0][start] = (0, ())
+    for mask in range(full + 1):      # adding a unit only raises the mask: increasing order works
+        for iface, (cost, path) in by_mask[mask].items():
+            for k, options in enumerate(cols):
+                if mask & (1 << k):
+                    continue
+                nxt = by_mask[mask | (1 << k)]
+                for col in options:
+                    c = cost + step(iface, col)
+                    if col.right not in nxt or c < nxt[col.right][0]:
+                        nxt[col.right] = (c, path + (col,))
+    out = {}
+    for iface, (cost, path) in by_mask[full].items():
+        extra = step(iface, end) if end is not None else 0
+        out[iface] = (cost + extra, list(path))
+    return out
 
 
-def pair_columns(devices: list[Device]) -> list[Column]:
-    """Pair each pfet with an nfet on the same gate, preferring a shared drain (an inverter)."""
-    ns = [d for d in devices if d.kind == "n"]
-    ps = [d for d in devices if d.kind == "p"]
-    cols = []
-    for prefer_shared in (True, False):
-        for p in list(ps):
-            for n in ns:
-                shared = {p.d, p.s} & {n.d, n.s}
-                if n.g == p.g and (shared or not prefer_shared):
-                    cols.append(Column(n=Placed(n), p=Placed(p)))
-                    ns.remove(n)
-                    ps.remove(p)
-                    break
-    cols += [Column(n=Placed(n)) for n in ns] + [Column(p=Placed(p)) for p in ps]
-    return cols
+def partner_name(name: str) -> str:
+    return name[:-3] + "_q" if name.endswith("_qb") else name[:-2] + "_qb"
 
 
-def assign_pads(cols: list[Column]) -> list[Column]:
-    """nfet-only columns take HIGH pads: their diffusion strips may then rise through the middle
-    band, which is what makes the pull-down network routable; every other column is MID."""
-    return [replace(c, pad=HIGH if c.p is None else MID) for c in cols]
+def mirrored(cols: list[Column], by_name: dict) -> list[Column]:
+    """The Q_b half: the Q half reversed, each device replaced by its partner, left and right swapped."""
+    def m(pl):
+        return pl and Placed(by_name[partner_name(pl.dev.name)], not pl.flip)
+    return [Column(m(c.n), m(c.p)) for c in reversed(cols)]
 
 
-def row_width(cols: list[Column]) -> int:
-    return sum(pitch(a, b) for a, b in zip(cols, cols[1:]))
-
-
-def positions(cols: list[Column], extra: dict | None = None) -> list[Column]:
-    """Gate positions: each column at its smallest pitch from the previous (plus `extra` nodes)."""
-    placed, x = [], GATE_MIN + (extra or {}).get(0, 0)
-    for i, c in enumerate(cols):
-        if i:
-            x += pitch(cols[i - 1], c) + (extra or {}).get(i, 0)
-        placed.append(replace(c, x=x))
-    return placed
-
-
-def wirelength(cols: list[Column]) -> int:
-    """Half-perimeter (x only) of every net over the gates and diffusion terminals."""
-    span: dict = {}
-    for c in positions(cols):
-        for pl in (c.n, c.p):
-            if pl:
-                for net, x in ((pl.left, c.x - 1), (pl.dev.g, c.x), (pl.right, c.x + 1)):
-                    lo, hi = span.get(net, (x, x))
-                    span[net] = (min(lo, x), max(hi, x))
-    return sum(hi - lo for net, (lo, hi) in span.items() if net not in ("VGND", "VPWR"))
-
-
-def placement_cost(cols: list[Column]) -> float:
-    """Width plus weighted wiring, in grid nodes: what every placement search minimises."""
-    return row_width(cols) + WIRE_WEIGHT * wirelength(cols)
-
-
-def _best_center(center: list[Column], left_end: Column | None, right_start: Column | None,
-                 beam: int = 300) -> list[Column]:
-    """Beam search over the order and orientation of the shared columns."""
-    states = [((), tuple(range(len(center))))]
-    for _ in range(len(center)):
-        nxt = []
-        for seq, rest in states:
-            for k in rest:
-                for oc in center[k].orientations():
-                    cand = seq + (oc,)
-                    nxt.append((cand, tuple(r for r in rest if r != k)))
-        def cost(state):
-            seq = list(state[0])
-            full = ([left_end] if left_end else []) + seq
-            remaining = 2 * len(state[1])
-            return row_width(assign_pads(full)) + remaining
-        nxt.sort(key=cost)
-        states = nxt[:beam]
-    def final(state):
-        full = ([left_end] if left_end else []) + list(state[0]) + ([right_start] if right_start else [])
-        return placement_cost(assign_pads(full))
-    return list(min(states, key=final)[0])
-
-
-def _pin_contacts_odd(cols: list[Column], pin_nets: set) -> bool:
-    """Output pins sit on a diffusion-contact strip: it must be on an odd node (hd li1 track)."""
-    found = {}
-    for c in cols:
-        for pl in (c.n, c.p):
-            if pl:
-                for net, x in ((pl.left, c.x - 1), (pl.right, c.x + 1)):
-                    if net in pin_nets:
-                        found[net] = found.get(net, False) or x % 2 == 1
-    return all(found.values())
-
-
-def _fix_parity(cols: list[Column], n_left: int, pin_nets: set):
-    """Shift the whole row, or the right half, by one node so every output pin can sit on-grid."""
-    options = []
-    for extra in ({}, {0: 1}, {n_left + 1: 1}, {0: 1, n_left + 1: 1}):
-        placed = positions(cols, extra)
-        nodes = placed[-1].x + GATE_MIN
-        nodes += nodes % 2
-        if _pin_contacts_odd(placed, pin_nets):
-            options.append((nodes, placed))
-    return min(options, key=lambda o: o[0]) if options else None
-
-
-def placements(devices: list[Device], pin_nets: set = frozenset({"Q", "Q_b"}), keep: int = 12):
-    """Candidate placements, narrowest (then shortest wiring) first: [(columns, width in nodes)].
-    The router takes the first one it can complete."""
+def place(devices: list[Device], keep: int = 6) -> list[list[Column]]:
+    """Candidate column orders, narrowest first (the router takes the first it can route): the Q
+    half, the shared devices, and the Q_b half as the mirror image of the Q half."""
+    by_name = {d.name: d for d in devices}
     half = [d for d in devices if d.side == "q"]
-    partner = {d.name: next(m for m in devices if m.name == d.name[:-2] + "_qb")
-               for d in half}
-    shared = pair_columns([d for d in devices if d.side == ""])
-    half_cols = pair_columns(half)
-    centers: dict = {}
-    scored = []
-    for order in itertools.permutations(half_cols):
-        for orient in itertools.product(*[list(c.orientations()) for c in order]):
-            left = list(orient)
-            right = [c.mirrored(partner) for c in reversed(left)]
-            ends = (left[-1] if left else None, right[0] if right else None)
-            if ends not in centers:
-                centers[ends] = _best_center(shared, *ends, beam=60) if shared else []
-            cols = assign_pads(left + centers[ends] + right)
-            scored.append((placement_cost(cols), cols, len(left)))
-    scored.sort(key=lambda s: s[0])
-    out, seen = [], set()
-    for _, cols, n_left in scored:
-        fixed = _fix_parity(cols, n_left, pin_nets)
-        key = tuple((c.gate, c.n and c.n.left, c.p and c.p.left) for c in cols)
-        if fixed and key not in seen:
-            seen.add(key)
-            nodes, placed = fixed
-            out.append((placed, nodes))
-        if len(out) == keep:
-            break
-    if not out:
-        raise ValueError("no placement puts every output pin on the li1 track grid")
+    middle = [d for d in devices if d.side not in ("q", "qb")]
+    if not half:
+        found = sorted(best_orders(units(devices)).values(), key=lambda v: v[0])
+        return [cols for _, cols in found[:keep]]
+    found = []
+    for iface, (cost_l, left) in best_orders(units(half)).items():
+        right = mirrored(left, by_name)
+        for _, (cost_m, mid) in best_orders(units(middle), start=iface, end=right[0]).items():
+            found.append((2 * cost_l + cost_m, len(found), left + mid + right))
+    found.sort(key=lambda v: v[:2])
+    return [cols for *_, cols in found[:keep]]
+
+
+def slots(cols: list[Column]) -> list[Slot]:
+    """The slot row for a column order: E C G (C|C E C) G ... G C E."""
+    out = [Slot(E)]
+
+    def contact(n=(), p=()):
+        nets_n = {pl.left if i == "L" else pl.right for pl, i in n}
+        nets_p = {pl.left if i == "L" else pl.right for pl, i in p}
+        assert len(nets_n) <= 1 and len(nets_p) <= 1
+        return Slot(C, n=tuple(pl.dev for pl, _ in n), p=tuple(pl.dev for pl, _ in p),
+                    net_n=next(iter(nets_n), None), net_p=next(iter(nets_p), None))
+
+    first = cols[0]
+    out.append(contact([(first.n, "L")] if first.n else [], [(first.p, "L")] if first.p else []))
+    out.append(Slot(G, column=first))
+    for prev, col in zip(cols, cols[1:]):
+        if step(prev.right, col) == 1:
+            n = [(pl, i) for pl, i in ((prev.n, "R"), (col.n, "L")) if pl]
+            p = [(pl, i) for pl, i in ((prev.p, "R"), (col.p, "L")) if pl]
+            out.append(contact(n, p))
+        else:
+            first_c, last_c = {"n": [], "p": []}, {"n": [], "p": []}
+            for kind in ("n", "p"):
+                a, b = prev.row(kind), col.row(kind)
+                if a and b and a.right == b.left:      # this row shares across the break
+                    first_c[kind] += [(a, "R"), (b, "L")]
+                else:
+                    if a:
+                        first_c[kind].append((a, "R"))
+                    if b:
+                        last_c[kind].append((b, "L"))
+            out += [contact(first_c["n"], first_c["p"]), Slot(E), contact(last_c["n"], last_c["p"])]
+        out.append(Slot(G, column=col))
+    last = cols[-1]
+    out.append(contact([(last.n, "R")] if last.n else [], [(last.p, "R")] if last.p else []))
+    out.append(Slot(E))
     return out

@@ -17,4 +17,4 @@ Schematics carry no wiring or junction capacitance: the floating nodes of the pl
 | oa21 | `(A1 \| A2) & B1` | 6 / 6 | pass | 64 | 21.5 | 3.40% | 5.19% | 0.86% | 1.52% |
 | maj3 | `(A & B) \| (A & C) \| (B & C)` | 8 / 12 | pass | 64 | 22.6 | 2.56% | 5.73% | 0.77% | 1.40% |
 
-Wall 17 s on 8 cores.
+Wall 30 s on 8 cores.
