@@ -13,6 +13,7 @@ intrinsic capacitance. Orders and orientations are searched by dynamic programmi
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 from ..schematic import Device
@@ -136,22 +137,78 @@ def mirrored(cols: list[Column], by_name: dict) -> list[Column]:
     return [Column(m(c.n), m(c.p)) for c in reversed(cols)]
 
 
-def place(devices: list[Device], keep: int = 6) -> list[list[Column]]:
-    """Candidate column orders, narrowest first (the router takes the first it can route): the Q
-    half, the shared devices, and the Q_b half as the mirror image of the Q half."""
+def sequences(unit_list: list) -> dict:
+    """Every order and orientation of a few units (identical fingers counted once), cheapest per
+    (right interface, gate order): {key: (cost, [columns])}."""
+    out: dict = {}
+    seen = set()
+    for perm in itertools.permutations(range(len(unit_list))):
+        sig = tuple(_signature(unit_list[k]) for k in perm)
+        if sig in seen:
+            continue
+        seen.add(sig)
+        for cols in itertools.product(*(orientations(unit_list[k]) for k in perm)):
+            cost, prev = 0, None
+            for col in cols:
+                cost += step(prev, col)
+                prev = col.right
+            key = (prev, tuple(c.gate for c in cols))
+            if key not in out or cost < out[key][0]:
+                out[key] = (cost, list(cols))
+    return out
+
+
+def _signature(unit) -> tuple:
+    return tuple((d.kind, d.g, frozenset((d.d, d.s)), d.w) if d else None for d in unit)
+
+
+def density(cols: list[Column], supplies=("VGND", "VPWR")) -> int:
+    """Most signal nets crossing one slot, each net spanning its first to last slot: the met1
+    tracks the cell needs."""
+    where: dict = {}
+    for k, sl in enumerate(slots(cols)):
+        for net in (sl.net_n, sl.net_p, sl.column.gate if sl.column else None):
+            if net and net not in supplies:
+                where.setdefault(net, []).append(k)
+    spans = [(min(v), max(v)) for v in where.values() if min(v) < max(v)]
+    return max((sum(a <= k <= b for a, b in spans) for k in range(len(slots(cols)))), default=0)
+
+
+def place(devices: list[Device], tracks: int = 6, keep: int = 8) -> list[list[Column]]:
+    """Candidate column orders (narrowest first among those whose net density fits the tracks,
+    then the rest by density): the Q half, the shared devices, and the Q_b half as the mirror
+    image of the Q half."""
     by_name = {d.name: d for d in devices}
     half = [d for d in devices if d.side == "q"]
     middle = [d for d in devices if d.side not in ("q", "qb")]
-    if not half:
-        found = sorted(best_orders(units(devices)).values(), key=lambda v: v[0])
-        return [cols for _, cols in found[:keep]]
     found = []
-    for iface, (cost_l, left) in best_orders(units(half)).items():
-        right = mirrored(left, by_name)
-        for _, (cost_m, mid) in best_orders(units(middle), start=iface, end=right[0]).items():
-            found.append((2 * cost_l + cost_m, len(found), left + mid + right))
-    found.sort(key=lambda v: v[:2])
-    return [cols for *_, cols in found[:keep]]
+    if not half:
+        for cost, cols in best_orders(units(devices)).values():
+            found.append((cost, cols))
+    else:
+        mids: dict = {}
+
+        def middles(start, end):
+            key = (start, end.left if end else None)
+            if key not in mids:
+                mids[key] = list(best_orders(units(middle), start=start, end=end).values())
+            return mids[key]
+
+        for (iface, _), (cost_l, left) in sequences(units(half)).items():
+            right = mirrored(left, by_name)
+            # the shared devices between the halves ...
+            for cost_m, mid in middles(iface, right[0]):
+                found.append((2 * cost_l + cost_m, left + mid + right))
+            # ... or beside the two halves, which then meet in the middle
+            core = left + right
+            cost_c = 2 * cost_l + step(left[-1].right, right[0])
+            for cost_m, mid in middles(None, core[0]):
+                found.append((cost_c + cost_m, mid + core))
+            for cost_m, mid in middles(core[-1].right, None):
+                found.append((cost_c + cost_m, core + mid))
+    ranked = sorted(((max(0, density(cols) - tracks), cost, density(cols), k, cols)
+                     for k, (cost, cols) in enumerate(found)), key=lambda v: v[:4])
+    return [v[-1] for v in ranked[:keep]]
 
 
 def slots(cols: list[Column]) -> list[Slot]:
