@@ -8,6 +8,7 @@ from . import tech
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 HD_NEIGHBOUR = "sky130_fd_sc_hd__inv_1"
+SELF_PAIR_MAX = tech.u(28.0)   # two cells side by side between taps: every diffusion within LU.2's 15 um
 
 
 @dataclass(frozen=True)
@@ -54,8 +55,10 @@ def arrays_for(cell: str, width: int) -> dict[str, str]:
     def flipped(i: Instance) -> Instance:
         return Instance(i.cell, i.width, i.mirror_x, True)
 
-    # taps close enough for latch-up (LU.2/LU.3, 15 um): around the pair, and again by the hd cells
-    row = [tap, me, mirrored, tap, inv, me, inv, tap]
+    # taps close enough for latch-up (LU.2/LU.3: diffusion within 15 um of a tap): the cell beside
+    # its mirror image where the pair fits between two taps, else a tap between them
+    pair = [me, mirrored] if 2 * width <= SELF_PAIR_MAX else [me, tap, mirrored]
+    row = [tap, *pair, tap, inv, me, inv, tap]
     return {
         f"{cell}__tapped": mag(f"{cell}__tapped", [[tap, me, tap]]),
         f"{cell}__array": mag(f"{cell}__array", [row, [flipped(i) for i in reversed(row)]]),

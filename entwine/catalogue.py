@@ -19,10 +19,11 @@ class Sizes:
     0.65 um, hd's usual nfet (0.42 um nfets with the sense-node wiring did not resolve within 1 ns
     of evaluation at ss); the output pfet is hd inv_1's 1.0 um. Drives 2 and 4 repeat the output
     inverter finger, as hd's _2 and _4 do; the core stays the same (it drives only the inverters)."""
-    dpdn_n: float = 0.65      # differential pull-down switches and the always-on link
+    dpdn_n: float = 0.65      # differential pull-down switches
+    link_n: float = 0.42      # the always-on link: weak, so the conducting side wins the race
     cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
-    pre_p: float = 0.42       # precharge pfets (one per sense node)
+    pre_p: float = 0.64       # precharge pfets (one per sense node)
     foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
     out_n: float = 0.65       # static output inverter nfet, per finger
     out_p: float = 1.0        # static output inverter pfet, per finger

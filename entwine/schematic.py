@@ -67,7 +67,7 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
         for k in range(z.out_fingers):
             devs += [Device(f"outp{k}_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
                      Device(f"outn{k}_{side}", "n", out, sense, "VGND", z.out_n, side=side)]
-    devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.dpdn_n))
+    devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n))
     for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
     return Circuit(cell.name, cell.pins, devs)
