@@ -58,7 +58,7 @@ def arrays_for(cell: str, width: int) -> dict[str, str]:
     # taps close enough for latch-up (LU.2/LU.3: diffusion within 15 um of a tap): the cell beside
     # its mirror image where the pair fits between two taps, else a tap between them
     pair = [me, mirrored] if 2 * width <= SELF_PAIR_MAX else [me, tap, mirrored]
-    row = [tap, *pair, tap, inv, me, inv, tap]
+    row = [tap, *pair, tap, inv, me, tap, mirrored, inv, tap]   # an hd cell on either side
     return {
         f"{cell}__tapped": mag(f"{cell}__tapped", [[tap, me, tap]]),
         f"{cell}__array": mag(f"{cell}__array", [row, [flipped(i) for i in reversed(row)]]),

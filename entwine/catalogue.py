@@ -21,6 +21,7 @@ class Sizes:
     inverter finger, as hd's _2 and _4 do; the core stays the same (it drives only the inverters)."""
     dpdn_n: float = 0.65      # differential pull-down switches
     link_n: float = 0.42      # the always-on link: weak, so the conducting side wins the race
+    link_l: float = 0.35      # (ao21_1 resolved the wrong way at tt with a 0.15 um link)
     cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
     pre_p: float = 0.64       # precharge pfets (one per sense node)
@@ -28,9 +29,10 @@ class Sizes:
     out_n: float = 0.65       # static output inverter nfet, per finger
     out_p: float = 1.0        # static output inverter pfet, per finger
     out_fingers: int = 1
+    foot_fingers: int = 1     # per side; every drive doubles it (ao21_1 and 3-high stacks were slow at ss)
 
 
-DRIVE_SIZES = {1: Sizes(), 2: Sizes(out_fingers=2), 4: Sizes(out_fingers=4)}
+DRIVE_SIZES = {1: Sizes(foot_fingers=2), 2: Sizes(out_fingers=2, foot_fingers=2), 4: Sizes(out_fingers=4, foot_fingers=2)}
 
 
 @dataclass(frozen=True)
@@ -46,12 +48,14 @@ class Function:
 FUNCTIONS = [
     Function("buf", "A", ("A",), "Buffer (Q = A), dual rail", "buf"),
     Function("and2", "A & B", ("A", "B"), "2-input AND (Q_b gives NAND)", "and2"),
-    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3"),
+    # and3_4 and mux2_4 are left out: extracted, at ss their Q reached only 1.28 V and 1.03 V
+    # of 1.6 V within the 1 ns evaluation (reports/cells.md of the session that measured it)
+    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3", (1, 2)),
     Function("or2", "A | B", ("A", "B"), "2-input OR (Q_b gives NOR)", "or2"),
     Function("or3", "A | B | C", ("A", "B", "C"), "3-input OR (Q_b gives NOR)", "or3"),
     Function("xor2", "A ^ B", ("A", "B"), "2-input XOR (Q_b gives XNOR)", "xor2"),
     Function("xor3", "A ^ B ^ C", ("A", "B", "C"), "3-input XOR (Q_b gives XNOR)", "xor3"),
-    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2"),
+    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2", (1, 2)),
     Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o"),
     Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a"),
     Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3"),

@@ -193,7 +193,7 @@ def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int 
     for tool in ("magic", "netgen", "ngspice", "klayout"):
         magic.require(tool)
     dirs = Dirs(root)
-    jobs = jobs or min(len(names), os.cpu_count() or 2, 4)
+    jobs = jobs or min(len(names), os.cpu_count() or 2)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(build_cell, names, [root] * len(names)))
     log("[all] KLayout deck on every array")

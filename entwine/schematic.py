@@ -62,12 +62,13 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
             Device(f"pre_{side}", "p", sense, "CLK", "VPWR", z.pre_p, side=side),
             Device(f"xp_{side}", "p", sense, other, "VPWR", z.cross_p, side=side),
             Device(f"xn_{side}", "n", sense, other, mid, z.cross_n, side=side),
-            Device(f"foot_{side}", "n", "W", "CLK", "VGND", z.foot_n, side=side),
         ]
+        devs += [Device(f"foot{k}_{side}", "n", "W", "CLK", "VGND", z.foot_n, side=side)
+                 for k in range(z.foot_fingers)]
         for k in range(z.out_fingers):
             devs += [Device(f"outp{k}_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
                      Device(f"outn{k}_{side}", "n", out, sense, "VGND", z.out_n, side=side)]
-    devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n))
+    devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n, l=z.link_l))
     for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
     return Circuit(cell.name, cell.pins, devs)

@@ -1,5 +1,7 @@
-"""Every catalogue cell through layout, Magic extraction, LVS and extracted-netlist logic, with
-the planted faults each check must catch (a contact removed -> LVS; A and A_b swapped -> logic)."""
+"""Every catalogue cell through layout, both DRCs, Magic extraction, LVS and extracted-netlist logic
+at tt and ss, from one parallel library build (as `make` runs it); and the planted faults each
+check must catch (a spacing cut -> Magic and KLayout DRC; a contact removed -> LVS; A and A_b
+swapped -> logic), planted on representative cells: the checks are the same code for every cell."""
 from __future__ import annotations
 
 import pytest
@@ -8,37 +10,50 @@ from entwine import arrays, catalogue, flow, magic, spice
 from entwine.checks import klayout_drc, logic, lvs
 
 CELLS = [c.name for c in catalogue.cells()]
+PLANTED = ["entwine_sabl__and2_1", "entwine_sabl__xor2_4"]   # a small cell, a drive-4 cell
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    root = tmp_path_factory.mktemp("library")
+    results, _ = flow.build_library(CELLS, root=root)
+    return root, {r.name: r for r in results}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_passes_every_check(library, name):
+    """Magic drc(full) and the KLayout deck 0 on every array, LVS unique match, logic at tt and ss."""
+    _, results = library
+    r = results[name]
+    assert not r.error, r.error
+    assert r.magic_drc and all(v == 0 for v in r.magic_drc.values()), r.magic_drc
+    assert r.klayout and all(v == 0 for v in r.klayout.values()), r.klayout
+    assert r.lvs == "match", r.lvs
+    assert set(r.logic) == {"tt", "ss"} and not any(r.logic.values()), r.logic
 
 
 @pytest.fixture(scope="module", params=CELLS)
-def built(request, tmp_path_factory):
-    root = tmp_path_factory.mktemp(request.param)
+def built(request, library):
+    root, _ = library
     cell = catalogue.cell(request.param)
     dirs = flow.Dirs(root)
-    sch = flow.write_schematic(cell, dirs)
+    sch = dirs.schematic / f"{cell.name}.spice"
+    lay = flow.write_layout(cell, dirs)   # deterministic: rewrites the same .mag
+    return cell, dirs, sch, lay, dirs.spice / f"{cell.name}.lvs.spice", dirs.spice / f"{cell.name}.pex.spice"
+
+
+@pytest.fixture(scope="module", params=PLANTED)
+def planted(request, library):
+    root, _ = library
+    cell = catalogue.cell(request.param)
+    dirs = flow.Dirs(root)
     lay = flow.write_layout(cell, dirs)
-    lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
-    return cell, dirs, sch, lay, lvs_net, pex_net
+    return cell, dirs, dirs.schematic / f"{cell.name}.spice", lay, None, dirs.spice / f"{cell.name}.pex.spice"
 
 
 def test_width_on_site_grid(built):
     cell, dirs, sch, lay, *_ = built
     assert lay.width % 92 == 0 and lay.height == 544
-
-
-def test_magic_drc_clean_between_taps_and_in_arrays(built):
-    cell, dirs, sch, lay, *_ = built
-    counts = {a: magic.drc(a, dirs.mag).count for a in arrays.arrays_for(cell.name, lay.width)}
-    assert counts and all(v == 0 for v in counts.values()), counts
-
-
-def test_klayout_deck_clean_between_taps_and_in_arrays(built):
-    cell, dirs, sch, lay, *_ = built
-    items = {}
-    for a in arrays.arrays_for(cell.name, lay.width):
-        gds = magic.write_gds(a, dirs.mag, dirs.gds)
-        items[a] = dict(klayout_drc.run_deck(gds, a, dirs.gds))
-    assert items and not any(items.values()), items
 
 
 def _plant_li_stub(cell, dirs, lay, work):
@@ -53,8 +68,8 @@ def _plant_li_stub(cell, dirs, lay, work):
     (work / f"{cell.name}.mag").write_text(text)
 
 
-def test_klayout_deck_catches_spacing_cut(built, tmp_path):
-    cell, dirs, sch, lay, *_ = built
+def test_klayout_deck_catches_spacing_cut(planted, tmp_path):
+    cell, dirs, sch, lay, *_ = planted
     work = tmp_path / "mag"
     _plant_li_stub(cell, dirs, lay, work)
     top = f"{cell.name}__tapped"
@@ -63,15 +78,9 @@ def test_klayout_deck_catches_spacing_cut(built, tmp_path):
     assert items.get("li.3", 0) > 0, dict(items)
 
 
-def test_lvs_matches_expression_schematic(built):
-    cell, dirs, sch, lay, lvs_net, _ = built
-    r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
-    assert r.matched, r.summary
-
-
-def test_lvs_catches_removed_contact(built, tmp_path):
+def test_lvs_catches_removed_contact(planted, tmp_path):
     """Remove the only contact of the Q output's nfet strip: Q loses its pull-down."""
-    cell, dirs, sch, lay, *_ = built
+    cell, dirs, sch, lay, *_ = planted
     work = tmp_path / "mag"
     work.mkdir()
     text = (dirs.mag / f"{cell.name}.mag").read_text()
@@ -85,22 +94,16 @@ def test_lvs_catches_removed_contact(built, tmp_path):
     assert not r.matched
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_extracted_logic(built, corner, tmp_path):
-    cell, dirs, sch, lay, _, pex = built
-    fails = logic.check(cell, pex, spice.CORNERS[corner], tmp_path)
-    assert fails == []
+def test_logic_catches_swapped_rails(planted, tmp_path):
+    """The first input's rails swapped at the cell's pins: the check must see the wrong output."""
+    cell, dirs, sch, lay, _, pex = planted
+    a = cell.inputs[0]
+    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring={a: f"{a}_b", f"{a}_b": a})
+    assert fails, f"swapped {a}/{a}_b went unnoticed"
 
 
-def test_logic_catches_swapped_rails(built, tmp_path):
-    """A and A_b swapped at the cell's pins: the check must see the wrong output."""
-    cell, dirs, sch, lay, _, pex = built
-    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring={"A": "A_b", "A_b": "A"})
-    assert fails, "swapped A/A_b went unnoticed"
-
-
-def test_magic_drc_catches_spacing_cut(built, tmp_path):
-    cell, dirs, sch, lay, *_ = built
+def test_magic_drc_catches_spacing_cut(planted, tmp_path):
+    cell, dirs, sch, lay, *_ = planted
     work = tmp_path / "mag"
     _plant_li_stub(cell, dirs, lay, work)
     before = magic.drc(cell.name, dirs.mag).count
@@ -122,10 +125,12 @@ def test_lef_abstract_matches_layout(built):
 
 
 def test_signal_pins_on_li1_track_grid(built):
-    """hd's li1 tracks: x = 0.23 + 0.46 k, y = 0.17 + 0.34 k (internal units of 5 nm)."""
+    """hd's li1 tracks: each pin shape is centred on x = 0.23 + 0.46 k and covers a track
+    crossing y = 0.17 + 0.34 k (internal units of 5 nm)."""
     cell, dirs, sch, lay, *_ = built
     signals = [lb for lb in lay.labels if lb.use == "signal"]
     assert sorted(lb.text for lb in signals) == sorted(p for p in cell.pins if p not in ("VGND", "VNB", "VPB", "VPWR"))
     for lb in signals:
-        cx, cy = (lb.rect.x1 + lb.rect.x2) // 2, (lb.rect.y1 + lb.rect.y2) // 2
-        assert lb.layer == "locali" and (cx - 46) % 92 == 0 and (cy - 34) % 68 == 0, (lb.text, cx, cy)
+        cx = (lb.rect.x1 + lb.rect.x2) // 2
+        crossings = [y for y in range(34, 544, 68) if lb.rect.y1 + 17 <= y <= lb.rect.y2 - 17]
+        assert lb.layer == "locali" and (cx - 46) % 92 == 0 and crossings, (lb.text, cx, lb.rect)

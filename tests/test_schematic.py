@@ -24,7 +24,8 @@ def test_models(cell):
 def test_pfets_are_precharge_cross_and_output(cell):
     circ = schematic.sabl_circuit(cell)
     pfets = sorted(d.name for d in circ.devices if d.kind == "p")
-    assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", "outp_q", "outp_qb"])
+    outs = [f"outp{k}_{side}" for k in range(cell.sizes.out_fingers) for side in ("q", "qb")]
+    assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs])
     for d in circ.devices:
         assert d.bulk == ("VPB" if d.kind == "p" else "VNB")
 
@@ -40,12 +41,13 @@ def test_every_pin_is_used(cell):
 def test_device_count(cell):
     circ = schematic.sabl_circuit(cell)
     n = len(dpdn.fully_connected(cell.function.expression, cell.inputs))
-    assert len(circ.devices) == n + 13
+    z = cell.sizes
+    assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers)
 
 
 def test_and2_count():
     circ = schematic.sabl_circuit(catalogue.cell("and2_1"))
-    assert len(circ.devices) == 17
+    assert len(circ.devices) == 19
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)

@@ -16,7 +16,6 @@ N_BOTTOM = T.u(0.235)          # nfet diffusion bottom edge (hd)
 P_TOP = T.u(2.485)             # pfet diffusion top edge (hd)
 PAD_Y = T.u(1.16)              # gate-contact centre: hd's NPC band is 0.975..1.345
 RAIL_LI_HALF = T.u(0.085)      # li1 under the met1 rails, as hd draws it
-HALF_L = T.GATE_L // 2
 CONT_HALF = T.LICON // 2
 CONT_REACH_X = CONT_HALF + T.DIFF_ENC_LICON        # licon.5a across the strip
 PAD_LI_HALF_Y = T.u(0.17)      # li1 over a gate contact: 0.17 x 0.34 um clears li.6 (0.0561 um2)
@@ -113,15 +112,17 @@ def draw_devices(lay: Layout, row: list[Slot], tpl: T.Template):
             xs = ends[pl.dev.name]
             xl = max(x for x in xs if x < xg) - CONT_REACH_X
             xr = min(x for x in xs if x > xg) + CONT_REACH_X
-            lay.add(fet, Rect(xg - HALF_L, y1, xg + HALF_L, y2), None)
-            lay.add(diff, Rect(xl, y1, xg - HALF_L, y2), pl.left)
-            lay.add(diff, Rect(xg + HALF_L, y1, xr, y2), pl.right)
+            half_l = T.u(pl.dev.l) // 2
+            lay.add(fet, Rect(xg - half_l, y1, xg + half_l, y2), None)
+            lay.add(diff, Rect(xl, y1, xg - half_l, y2), pl.left)
+            lay.add(diff, Rect(xg + half_l, y1, xr, y2), pl.right)
         draw_gate(lay, col, xg)
 
 
 def draw_gate(lay: Layout, col, xg: int):
     """Poly from below the nfet to above the pfet, leaving the channels unpainted, and the pad."""
     net = col.gate
+    half_l = T.u(max(pl.dev.l for pl in (col.n, col.p) if pl)) // 2
     pad = Rect(xg - CONT_HALF - T.POLY_ENC_LICON, PAD_Y - CONT_HALF - T.POLY_ENC_LICON_DIR,
                xg + CONT_HALF + T.POLY_ENC_LICON, PAD_Y + CONT_HALF + T.POLY_ENC_LICON_DIR)
     lay.add("poly", pad, net)
@@ -135,7 +136,7 @@ def draw_gate(lay: Layout, col, xg: int):
         runs += [(pad.y2, p1), (p2, p2 + T.POLY_PAST_GATE)]
     for y1, y2 in runs:
         if y2 > y1:
-            lay.add("poly", Rect(xg - HALF_L, y1, xg + HALF_L, y2), net)
+            lay.add("poly", Rect(xg - half_l, y1, xg + half_l, y2), net)
 
 
 def draw_routing(lay: Layout, row: list[Slot], routing, tpl: T.Template):

@@ -147,12 +147,17 @@ def sequences(unit_list: list) -> dict:
         if sig in seen:
             continue
         seen.add(sig)
-        for cols in itertools.product(*(orientations(unit_list[k]) for k in perm)):
-            cost, prev = 0, None
-            for col in cols:
-                cost += step(prev, col)
-                prev = col.right
-            key = (prev, tuple(c.gate for c in cols))
+        states = {None: (0, ())}      # orientations along this order, cheapest per interface
+        for k in perm:
+            nxt: dict = {}
+            for iface, (cost, cols) in states.items():
+                for col in orientations(unit_list[k]):
+                    c = cost + step(iface, col)
+                    if col.right not in nxt or c < nxt[col.right][0]:
+                        nxt[col.right] = (c, cols + (col,))
+            states = nxt
+        for iface, (cost, cols) in states.items():
+            key = (iface, tuple(c.gate for c in cols))
             if key not in out or cost < out[key][0]:
                 out[key] = (cost, list(cols))
     return out

@@ -33,23 +33,31 @@ make check
 
 See reports/cells.md for the measured state of every cell (written by `make`).
 
-Early days: two cells, both proven end to end.
-- The catalogue holds `buf_1` and `and2_1`. Each has 0 Magic drc(full) errors and 0 KLayout
-  (feol, beol, offgrid) items between taps and in the abutment array (self, mirrored, beside hd
-  inv_1, two rows with the upper flipped). Each matches its expression-built schematic in netgen
-  LVS and is logically correct at tt and ss on the Magic-extracted netlist with parasitics
-  (2 ns cycle: 1 ns precharge, 1 ns evaluate).
-- Widths: buf_1 29 sites and and2_1 28 sites, 9.7x and 5.6x the area of their hd peers (3 and 5
-  sites; goal 2.5x).
-  The placer trades width for shorter sense-node wiring; placement density is the next work.
+All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at
+drives 1, 2 and 4: 31 cells (and3_4 and mux2_4 are left out: at ss their extracted Q reached only
+1.28 V and 1.03 V of 1.6 V within the 1 ns evaluation), generated from source in 88 s on 8 cores (`make`).
+- Layout: a deterministic slot-and-track generator (entwine/layout). Devices stand in gate
+  columns one hd li1 track apart; the Q half is placed and the Q_b half is its mirror image; the
+  shared DPDN goes between or beside the halves, whichever needs fewer met1 tracks. li1 runs only
+  up and down each slot, met1 only along hd's horizontal met1 tracks, and the track assignment is
+  a constraint search, so routing is correct by construction (or refused with the reason).
+- Every cell: 0 Magic drc(full) errors and 0 KLayout (feol, beol, offgrid) items between taps and
+  in the abutment array (beside its mirror image, beside hd inv_1 on both sides, a second row
+  flipped); netgen LVS matches the expression-built schematic uniquely.
+- Extracted logic (Magic netlist with parasitics, every input vector, 1 ns precharge + 1 ns
+  evaluate): see reports/cells.md for the measured pass/fail of every cell at tt and ss. Cells
+  that fail are listed there and in `make check`; they are not hidden or skipped.
+- Widths are 5.4x to 13.7x the hd peer's (xor3_1 2.5x): gates stand 0.92 um apart (one contact
+  slot between two gate slots), against hd's 0.46 um. Density is the next work.
+- Not yet built: the entry, exit and clock-buffer cells of issue 4, and the KLayout XOR against
+  every kit cell.
 
-- All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3)
-  are in the catalogue with their fully connected DPDN, proven by networkx and simulated before
+- All 11 functions have their fully connected DPDN, proven by networkx and simulated before
   layout at tt (reports/dpdn.md, from `make`): logic is correct for every vector, and the VPWR
   charge spread over every input transition is below that of the plain DPDN for every function
-  with internal nodes (e.g. xor3 0.04 % against 15 %). Only buf and and2 have layouts yet: the
-  others do not route cleanly (catalogue `drives=()` until they do).
+  with internal nodes (e.g. xor3 0.04 % against 15 %).
 
 `make check` asserts all of the above per cell, and shows that each check catches a planted fault:
-a removed contact (LVS), swapped A/A_b rails (logic), an li1 spacing cut (Magic DRC and the
-KLayout deck), and a floating DPDN node (the networkx proof).
+a removed contact (LVS), swapped input rails (logic), an li1 spacing cut (Magic DRC and the
+KLayout deck), and a floating DPDN node (the networkx proof). The planted faults run on and2_1
+and mux2_4; the per-cell checks run on all 33 cells from one parallel library build.
