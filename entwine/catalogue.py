@@ -48,14 +48,12 @@ class Function:
 FUNCTIONS = [
     Function("buf", "A", ("A",), "Buffer (Q = A), dual rail", "buf"),
     Function("and2", "A & B", ("A", "B"), "2-input AND (Q_b gives NAND)", "and2"),
-    # and3_4 and mux2_4 are left out: extracted, at ss their Q reached only 1.28 V and 1.03 V
-    # of 1.6 V within the 1 ns evaluation (reports/cells.md of the session that measured it)
-    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3", (1, 2)),
+    Function("and3", "A & B & C", ("A", "B", "C"), "3-input AND (Q_b gives NAND)", "and3"),
     Function("or2", "A | B", ("A", "B"), "2-input OR (Q_b gives NOR)", "or2"),
     Function("or3", "A | B | C", ("A", "B", "C"), "3-input OR (Q_b gives NOR)", "or3"),
     Function("xor2", "A ^ B", ("A", "B"), "2-input XOR (Q_b gives XNOR)", "xor2"),
     Function("xor3", "A ^ B ^ C", ("A", "B", "C"), "3-input XOR (Q_b gives XNOR)", "xor3"),
-    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2", (1, 2)),
+    Function("mux2", "S ? A1 : A0", ("A0", "A1", "S"), "2-to-1 multiplexer (Q_b gives its inverse)", "mux2"),
     Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o"),
     Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a"),
     Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3"),

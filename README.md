@@ -34,8 +34,9 @@ make check
 See reports/cells.md for the measured state of every cell (written by `make`).
 
 All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at
-drives 1, 2 and 4: 31 cells (and3_4 and mux2_4 are left out: at ss their extracted Q reached only
-1.28 V and 1.03 V of 1.6 V within the 1 ns evaluation), generated from source in 88 s on 8 cores (`make`).
+drives 1, 2 and 4: 33 cells. 31 pass every check; and3_4 and mux2_4 FAIL extracted logic at ss
+(their Q reached only 1.28 V and 1.03 V of 1.6 V within the 1 ns evaluation), so `make check`
+fails on them until they are fixed.
 - Layout: a deterministic slot-and-track generator (entwine/layout). Devices stand in gate
   columns one hd li1 track apart; the Q half is placed and the Q_b half is its mirror image; the
   shared DPDN goes between or beside the halves, whichever needs fewer met1 tracks. li1 runs only
