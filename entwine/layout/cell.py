@@ -226,7 +226,5 @@ def build(circuit: Circuit) -> Layout:
         draw_devices(lay, row, tpl)
         merged = draw_routing(lay, row, routing, tpl)
         labels(lay, circuit, merged, tpl)
-        lay.columns = cols
-        lay.slots = row
         return lay
     raise RouteError(f"{circuit.name}: no placement routes ({'; '.join(errors[:2])})")

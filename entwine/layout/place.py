@@ -171,12 +171,13 @@ def density(cols: list[Column], supplies=("VGND", "VPWR")) -> int:
     """Most signal nets crossing one slot, each net spanning its first to last slot: the met1
     tracks the cell needs."""
     where: dict = {}
-    for k, sl in enumerate(slots(cols)):
+    row = slots(cols)
+    for k, sl in enumerate(row):
         for net in (sl.net_n, sl.net_p, sl.column.gate if sl.column else None):
             if net and net not in supplies:
                 where.setdefault(net, []).append(k)
     spans = [(min(v), max(v)) for v in where.values() if min(v) < max(v)]
-    return max((sum(a <= k <= b for a, b in spans) for k in range(len(slots(cols)))), default=0)
+    return max((sum(a <= k <= b for a, b in spans) for k in range(len(row))), default=0)
 
 
 def place(devices: list[Device], tracks: int = 6, keep: int = 8) -> list[list[Column]]:
@@ -211,8 +212,9 @@ def place(devices: list[Device], tracks: int = 6, keep: int = 8) -> list[list[Co
                 found.append((cost_c + cost_m, mid + core))
             for cost_m, mid in middles(core[-1].right, None):
                 found.append((cost_c + cost_m, core + mid))
-    ranked = sorted(((max(0, density(cols) - tracks), cost, density(cols), k, cols)
-                     for k, (cost, cols) in enumerate(found)), key=lambda v: v[:4])
+    dens = [density(cols) for _, cols in found]
+    ranked = sorted(((max(0, d - tracks), cost, d, k, cols)
+                     for k, ((cost, cols), d) in enumerate(zip(found, dens))), key=lambda v: v[:4])
     return [v[-1] for v in ranked[:keep]]
 
 
