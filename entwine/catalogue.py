@@ -26,7 +26,9 @@ class Sizes:
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
     pre_p: float = 0.64       # precharge pfets (one per sense node)
     foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
-    out_n: float = 0.65       # static output inverter nfet, per finger
+    out_n: float = 0.42       # static output inverter nfet, per finger: skewed high as domino
+                              # outputs are (only Q rising is timed in evaluation; it falls in precharge);
+                              # with 0.65 um, and3_4 and mux2_4 did not resolve within 1 ns at ss
     out_p: float = 1.0        # static output inverter pfet, per finger
     out_fingers: int = 1
     foot_fingers: int = 1     # per side; every drive doubles it (ao21_1 and 3-high stacks were slow at ss)

@@ -207,6 +207,13 @@ def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
         x = slot_x(slot, tpl)
         direction = "output" if pin in ("Q", "Q_b") else "input"
         lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), pin, k, "signal", direction))
+    # internal nets keep their schematic names in the extraction (SQ, SQB, MQ, MQB, W ...)
+    for net in sorted(circuit.nets() - set(circuit.pins)):
+        segs = [(slot, lo, hi) for (n, slot), (lo, hi) in merged.items() if n == net]
+        if segs:
+            slot, lo, hi = min(segs)
+            x = slot_x(slot, tpl)
+            lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), net, 0, "signal", "internal"))
 
 
 def build(circuit: Circuit) -> Layout:

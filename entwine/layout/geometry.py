@@ -75,7 +75,7 @@ class Label:
     layer: str
     rect: Rect
     text: str
-    port: int
+    port: int       # 0: an internal net's name, not a pin
     use: str        # signal | power | ground
     direction: str  # input | output | bidirectional
     abutment: bool = False
@@ -118,6 +118,9 @@ def mag_text(layout: Layout, timestamp: int = 1) -> str:
         lines.append("<< labels >>")
         for lb in layout.labels:
             r = lb.rect
+            if not lb.port:  # an internal net: named for debugging and balance checks, not a pin
+                lines.append(f"rlabel {lb.layer} s {r.x1} {r.y1} {r.x2} {r.y2} 0 {lb.text}")
+                continue
             lines.append(f"flabel {lb.layer} s {r.x1} {r.y1} {r.x2} {r.y2} 0 FreeSans 100 0 0 0 {lb.text}")
             lines.append(f"port {lb.port} nsew {lb.use} {lb.direction}" + (" abutment" if lb.abutment else ""))
     if layout.properties:

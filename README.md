@@ -34,9 +34,9 @@ make check
 See reports/cells.md for the measured state of every cell (written by `make`).
 
 All 11 functions of the spec (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at
-drives 1, 2 and 4: 33 cells. 31 pass every check; and3_4 and mux2_4 FAIL extracted logic at ss
-(their Q reached only 1.28 V and 1.03 V of 1.6 V within the 1 ns evaluation), so `make check`
-fails on them until they are fixed.
+drives 1, 2 and 4: 33 cells, all passing every check below (reports/cells.md). The output
+inverters are skewed high (nfet 0.42 um, pfet 1.0 um per finger) as domino outputs are: with hd's
+0.65 um nfet, and3_4 and mux2_4 reached only 1.28 V and 1.03 V within 1 ns of evaluation at ss.
 - Layout: a deterministic slot-and-track generator (entwine/layout). Devices stand in gate
   columns one hd li1 track apart; the Q half is placed and the Q_b half is its mirror image; the
   shared DPDN goes between or beside the halves, whichever needs fewer met1 tracks. li1 runs only
@@ -48,7 +48,7 @@ fails on them until they are fixed.
 - Extracted logic (Magic netlist with parasitics, every input vector, 1 ns precharge + 1 ns
   evaluate): see reports/cells.md for the measured pass/fail of every cell at tt and ss. Cells
   that fail are listed there and in `make check`; they are not hidden or skipped.
-- Widths are 5.4x to 13.7x the hd peer's (xor3_1 2.5x): gates stand 0.92 um apart (one contact
+- Widths are 4.6x to 13.7x the hd peer's (xor3_1 2.6x): gates stand 0.92 um apart (one contact
   slot between two gate slots), against hd's 0.46 um. Density is the next work.
 - Not yet built: the entry, exit and clock-buffer cells of issue 4, and the KLayout XOR against
   every kit cell.
@@ -61,4 +61,4 @@ fails on them until they are fixed.
 `make check` asserts all of the above per cell, and shows that each check catches a planted fault:
 a removed contact (LVS), swapped input rails (logic), an li1 spacing cut (Magic DRC and the
 KLayout deck), and a floating DPDN node (the networkx proof). The planted faults run on and2_1
-and mux2_4; the per-cell checks run on all 33 cells from one parallel library build.
+and xor2_4; the per-cell checks run on all 33 cells from one parallel library build.
