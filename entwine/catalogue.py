@@ -32,9 +32,15 @@ class Sizes:
     out_p: float = 1.0        # static output inverter pfet, per finger
     out_fingers: int = 1
     foot_fingers: int = 1     # per side; every drive doubles it (ao21_1 and 3-high stacks were slow at ss)
+    static_n: float = 0.65    # static gates of the entry, exit and clock-buffer cells: hd inv_1's
+    static_p: float = 1.0     # nfet and pfet (the clock buffer's last stage has out_fingers of them)
+    clk_in_n: float = 0.55    # the clock buffer's first-stage nfet, skewed so rise and fall match:
+                              # 0.65 um gave fall 12 % slower than rise at ss, 0.42 um rise 12 % slower
+    in_fingers: int = 1       # the clock buffer's first stage: one finger per 4 of the last stage
 
 
-DRIVE_SIZES = {1: Sizes(foot_fingers=2), 2: Sizes(out_fingers=2, foot_fingers=2), 4: Sizes(out_fingers=4, foot_fingers=2)}
+DRIVE_SIZES = {1: Sizes(foot_fingers=2), 2: Sizes(out_fingers=2, foot_fingers=2), 4: Sizes(out_fingers=4, foot_fingers=2),
+               8: Sizes(out_fingers=8, foot_fingers=2, in_fingers=2)}
 
 
 @dataclass(frozen=True)
@@ -45,6 +51,8 @@ class Function:
     description: str
     hd_peer: str         # nearest sky130_fd_sc_hd function at drive 1
     drives: tuple = (1, 2, 4)  # drives with a layout
+    kind: str = "sabl"   # sabl | entry (static D in, dual rail out) | exit (dual rail in, held
+                         # static Q out) | clkbuf (static buffer of the precharge clock)
 
 
 FUNCTIONS = [
@@ -59,6 +67,11 @@ FUNCTIONS = [
     Function("ao21", "(A1 & A2) | B1", ("A1", "A2", "B1"), "2-input AND into 2-input OR", "a21o"),
     Function("oa21", "(A1 | A2) & B1", ("A1", "A2", "B1"), "2-input OR into 2-input AND", "o21a"),
     Function("maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"), "3-input majority", "maj3"),
+    Function("entry", "D", ("D",), "Entry: static D from hd logic (stable before CLK rises) to a "
+             "dual-rail pair", "buf", (1,), "entry"),
+    Function("exit", "A", ("A",), "Exit: dual-rail A/A_b to a static Q held through precharge", "dlxtp",
+             (1,), "exit"),
+    Function("clkbuf", "A", ("A",), "Precharge clock buffer, matched rise and fall", "clkbuf", (4, 8), "clkbuf"),
 ]
 
 
@@ -77,20 +90,38 @@ class Cell:
         return list(self.function.inputs)
 
     @property
+    def kind(self) -> str:
+        return self.function.kind
+
+    @property
+    def dual_rail_in(self) -> bool:
+        return self.kind in ("sabl", "exit")
+
+    @property
     def data_pins(self) -> list[str]:
+        if not self.dual_rail_in:
+            return list(self.inputs)
         return [p for i in self.inputs for p in (i, f"{i}_b")]
+
+    @property
+    def clocked(self) -> bool:
+        return self.kind in ("sabl", "entry")
+
+    @property
+    def outputs(self) -> list[str]:
+        return {"exit": ["Q"], "clkbuf": ["X"]}.get(self.kind, ["Q", "Q_b"])
 
     @property
     def pins(self) -> list[str]:
         """Subcircuit pin order: data rails, CLK, supplies (hd order), outputs."""
-        return self.data_pins + ["CLK", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_b"]
+        return self.data_pins + (["CLK"] if self.clocked else []) + ["VGND", "VNB", "VPB", "VPWR"] + self.outputs
 
     def truth_table(self):
         return expr.truth_table(expr.parse(self.function.expression), self.inputs)
 
     @property
     def hd_peer(self) -> str:
-        return f"sky130_fd_sc_hd__{self.function.hd_peer}_1"
+        return f"sky130_fd_sc_hd__{self.function.hd_peer}_{self.drive if self.kind == 'clkbuf' else 1}"
 
 
 def cells() -> list[Cell]:
@@ -98,8 +129,8 @@ def cells() -> list[Cell]:
 
 
 def function_cells(drive: int = 1) -> list[Cell]:
-    """One cell per function, laid out or not: for the schematic-level proofs and reports."""
-    return [Cell(f, drive, DRIVE_SIZES[drive]) for f in FUNCTIONS]
+    """One SABL cell per function, laid out or not: for the schematic-level proofs and reports."""
+    return [Cell(f, drive, DRIVE_SIZES[drive]) for f in FUNCTIONS if f.kind == "sabl"]
 
 
 def cell(name: str) -> Cell:

@@ -122,3 +122,19 @@ def truth_table(tree, inputs: list[str]) -> list[tuple[dict[str, int], int]]:
         env = dict(zip(inputs, bits))
         rows.append((env, evaluate(tree, env)))
     return rows
+
+
+def de_bruijn_pairs(symbols: int) -> list[int]:
+    """A sequence of symbols in which every ordered pair (a, b), a == b included, occurs exactly
+    once as neighbours: an Euler circuit of the complete digraph with loops (length symbols^2+1)."""
+    if symbols == 1:
+        return [0, 0]
+    out_edges = {a: list(range(symbols)) for a in range(symbols)}
+    stack, walk = [0], []
+    while stack:   # Hierholzer
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arrays, catalogue, magic, schematic, spice, tech
-from .checks import klayout_drc, logic, lvs
+from .checks import balance, klayout_drc, logic, lvs
 from .layout import cell as layout_cell
 from .layout import geometry
 
@@ -65,6 +65,8 @@ class CellResult:
     klayout: dict = field(default_factory=dict)     # array name -> item count
     lvs: str = "not run"
     logic: dict = field(default_factory=dict)       # corner -> list of failures
+    balance: dict = field(default_factory=dict)     # "SQ/SQB", "Q/Q_b" -> worst extracted ratio
+    balance_fails: list = field(default_factory=list)
     seconds: float = 0.0
     error: str = ""
 
@@ -72,7 +74,7 @@ class CellResult:
     def ok(self) -> bool:
         return (not self.error and self.magic_drc and all(v == 0 for v in self.magic_drc.values())
                 and self.klayout and all(v == 0 for v in self.klayout.values()) and self.lvs == "match"
-                and self.logic and all(not v for v in self.logic.values()))
+                and self.logic and all(not v for v in self.logic.values()) and not self.balance_fails)
 
 
 def log(msg: str):
@@ -81,12 +83,12 @@ def log(msg: str):
 
 def write_schematic(cell: catalogue.Cell, dirs: Dirs, style: str = "full") -> Path:
     path = dirs.schematic / f"{cell.name}.spice"
-    path.write_text(schematic.spice(schematic.sabl_circuit(cell, style)))
+    path.write_text(schematic.spice(schematic.circuit(cell, style)))
     return path
 
 
 def write_layout(cell: catalogue.Cell, dirs: Dirs) -> geometry.Layout:
-    lay = layout_cell.build(schematic.sabl_circuit(cell))
+    lay = layout_cell.build(schematic.circuit(cell))
     (dirs.mag / f"{cell.name}.mag").write_text(geometry.mag_text(lay))
     for name, text in arrays.arrays_for(cell.name, lay.width).items():
         (dirs.mag / f"{name}.mag").write_text(text)
@@ -101,7 +103,7 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
     dirs = Dirs(root)
     try:
         sch = write_schematic(cell, dirs)
-        circ = schematic.sabl_circuit(cell)
+        circ = schematic.circuit(cell)
         res.devices = len(circ.devices)
         lay = write_layout(cell, dirs)
         tpl = tech.template()
@@ -118,6 +120,9 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
         r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
         res.lvs = r.summary
         log(f"[{cell.name}] lvs {r.summary}")
+        if cell.kind in ("sabl", "entry"):   # the dual-rail outputs must be balanced
+            res.balance, res.balance_fails = balance.check(pex_net)
+            log(f"[{cell.name}] balance {res.balance} {res.balance_fails or 'ok'}")
         for corner in corners:
             res.logic[corner] = logic.check(cell, pex_net, spice.CORNERS[corner], dirs.sim)
             log(f"[{cell.name}] logic {corner}: {'ok' if not res.logic[corner] else res.logic[corner][:2]}")
@@ -164,9 +169,17 @@ def peer_ratio(r: CellResult) -> str:
     return f"{r.sites / peer_sites:.1f} ({peer.split('__')[1]})"
 
 
+def bal(r: CellResult) -> str:
+    if not r.balance and not r.balance_fails:
+        return "-"
+    text = ", ".join(f"{v:.3f}" for v in r.balance.values())
+    return f"FAIL {text}" if r.balance_fails else text
+
+
 def summary(results: list[CellResult], total_s: float) -> str:
-    rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | s |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss "
+            "| balance SQ/SQB, Q/Q_b | s |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         def n(d):
             return "-" if not d else str(sum(d.values()))
@@ -174,7 +187,8 @@ def summary(results: list[CellResult], total_s: float) -> str:
         def lg(c):
             return "-" if c not in r.logic else ("pass" if not r.logic[c] else f"FAIL {len(r.logic[c])}")
         rows.append(f"| {r.name} | {r.sites} | {r.area_um2} | {peer_ratio(r)} | {r.devices} | {n(r.magic_drc)} | "
-                    f"{n(r.klayout)} | {r.lvs if not r.error else 'error'} | {lg('tt')} | {lg('ss')} | {r.seconds} |")
+                    f"{n(r.klayout)} | {r.lvs if not r.error else 'error'} | {lg('tt')} | {lg('ss')} | "
+                    f"{bal(r)} | {r.seconds} |")
     rows.append("")
     rows.append(f"{sum(r.ok for r in results)}/{len(results)} cells pass every check; "
                 f"wall {total_s:.0f} s on {os.cpu_count()} cores.")

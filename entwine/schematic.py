@@ -52,6 +52,49 @@ class Circuit:
         return {n for dev in self.devices for n in (dev.d, dev.g, dev.s)}
 
 
+def circuit(cell: Cell, style: str = "full") -> Circuit:
+    """The cell's schematic, by kind: SABL gates (the entry cell is one, with D_b made inside),
+    the exit latch and the clock buffer."""
+    if cell.kind == "exit":
+        return exit_circuit(cell)
+    if cell.kind == "clkbuf":
+        return clkbuf_circuit(cell)
+    return sabl_circuit(cell, style)
+
+
+def inverter(name: str, a: str, y: str, wn: float, wp: float) -> list[Device]:
+    return [Device(f"{name}_n", "n", y, a, "VGND", wn), Device(f"{name}_p", "p", y, a, "VPWR", wp)]
+
+
+def nor2(name: str, a: str, b: str, y: str, wn: float, wp: float) -> list[Device]:
+    """y = !(a | b): parallel nfets, series pfets (a next to the rail)."""
+    mid = f"{name}_m"
+    return [Device(f"{name}_na", "n", y, a, "VGND", wn), Device(f"{name}_nb", "n", y, b, "VGND", wn),
+            Device(f"{name}_pa", "p", mid, a, "VPWR", wp), Device(f"{name}_pb", "p", y, b, mid, wp)]
+
+
+def exit_circuit(cell: Cell) -> Circuit:
+    """Set-reset latch of two NOR gates: the true rail sets, the complement rail resets, both low
+    (precharge) holds. Q is buffered from the latch so the load does not upset it.
+    P = !(A_b | N), N = !(A | P), Q = !N."""
+    z, a = cell.sizes, cell.inputs[0]
+    devs = (nor2("setn", f"{a}_b", "N", "P", z.static_n, z.static_p)
+            + nor2("rstn", a, "P", "N", z.static_n, z.static_p)
+            + inverter("out", "N", "Q", z.static_n, z.static_p))
+    return Circuit(cell.name, cell.pins, devs)
+
+
+def clkbuf_circuit(cell: Cell) -> Circuit:
+    """Two inverters: `in_fingers`, then `out_fingers` in parallel."""
+    z, a = cell.sizes, cell.inputs[0]
+    devs = []
+    for k in range(z.in_fingers):
+        devs += inverter(f"in{k}", a, "AN", z.clk_in_n, z.static_p)
+    for k in range(z.out_fingers):
+        devs += inverter(f"out{k}", "AN", "X", z.static_n, z.static_p)
+    return Circuit(cell.name, cell.pins, devs)
+
+
 def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     """Devices are named <role><finger>_<side>: the layout mirrors each `_q` device onto its
     `_qb` partner. The output inverters have `out_fingers` parallel fingers (the drive)."""
@@ -71,6 +114,9 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n, l=z.link_l))
     for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
+    if cell.kind == "entry":  # single-rail D: its complement rail is made here, stable before CLK rises
+        d = cell.inputs[0]
+        devs += inverter("dinv", d, f"{d}_b", z.static_n, z.static_p)
     return Circuit(cell.name, cell.pins, devs)
 
 

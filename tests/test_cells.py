@@ -7,7 +7,7 @@ from __future__ import annotations
 import pytest
 
 from entwine import arrays, catalogue, flow, magic, spice
-from entwine.checks import klayout_drc, logic, lvs
+from entwine.checks import balance, klayout_drc, logic, lvs
 
 CELLS = [c.name for c in catalogue.cells()]
 PLANTED = ["entwine_sabl__and2_1", "entwine_sabl__xor2_4"]   # a small cell, a drive-4 cell
@@ -30,6 +30,8 @@ def test_cell_passes_every_check(library, name):
     assert r.klayout and all(v == 0 for v in r.klayout.values()), r.klayout
     assert r.lvs == "match", r.lvs
     assert set(r.logic) == {"tt", "ss"} and not any(r.logic.values()), r.logic
+    if catalogue.cell(name).kind in ("sabl", "entry"):
+        assert set(r.balance) == {"SQ/SQB", "Q/Q_b"} and not r.balance_fails, r.balance_fails
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -102,6 +104,23 @@ def test_logic_catches_swapped_rails(planted, tmp_path):
     assert fails, f"swapped {a}/{a}_b went unnoticed"
 
 
+def test_balance_catches_metal_on_one_output(planted, tmp_path):
+    """A 10 um met2 stub on Q's met1 trunk (via1 between them), Q_b untouched."""
+    cell, dirs, sch, lay, *_ = planted
+    work = tmp_path / "mag"
+    work.mkdir()
+    trunk = max((r for (l, r, n) in lay.shapes if l == "metal1" and n == "Q"), key=lambda r: r.x2 - r.x1)
+    cx, cy = (trunk.x1 + trunk.x2) // 2, (trunk.y1 + trunk.y2) // 2
+    stub = (f"<< via1 >>\nrect {cx - 15} {cy - 15} {cx + 15} {cy + 15}\n"
+            f"<< metal2 >>\nrect {cx - 40} {cy - 30} {cx + 2000} {cy + 30}\n")
+    text = (dirs.mag / f"{cell.name}.mag").read_text().replace("<< labels >>\n", stub + "<< labels >>\n", 1)
+    (work / f"{cell.name}.mag").write_text(text)
+    _, pex = magic.extract(cell.name, work, tmp_path / "ext", tmp_path / "spice")
+    worst, fails = balance.check(pex)
+    assert any(f.startswith("Q/Q_b wiring") for f in fails), (worst, fails)
+    assert balance.check(dirs.spice / f"{cell.name}.pex.spice")[1] == []   # the unplanted cell passes
+
+
 def test_magic_drc_catches_spacing_cut(planted, tmp_path):
     cell, dirs, sch, lay, *_ = planted
     work = tmp_path / "mag"
@@ -128,7 +147,7 @@ def test_signal_pins_on_li1_track_grid(built):
     """hd's li1 tracks: each pin shape is centred on x = 0.23 + 0.46 k and covers a track
     crossing y = 0.17 + 0.34 k (internal units of 5 nm)."""
     cell, dirs, sch, lay, *_ = built
-    signals = [lb for lb in lay.labels if lb.use == "signal"]
+    signals = [lb for lb in lay.labels if lb.port and lb.use in ("signal", "clock")]
     assert sorted(lb.text for lb in signals) == sorted(p for p in cell.pins if p not in ("VGND", "VNB", "VPB", "VPWR"))
     for lb in signals:
         cx = (lb.rect.x1 + lb.rect.x2) // 2

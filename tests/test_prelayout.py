@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import pytest
 
-from entwine import catalogue, prelayout
+from entwine import catalogue, expr, prelayout
 from entwine.checks import charge
 
 FUNCTION_CELLS = catalogue.function_cells()
@@ -15,7 +15,7 @@ FLOATING_IN_PLAIN = {"and2", "and3", "or2", "or3", "xor2", "xor3", "mux2", "ao21
 
 @pytest.mark.parametrize("symbols", [1, 2, 4, 8])
 def test_de_bruijn_walk_has_every_ordered_pair_once(symbols):
-    seq = charge.de_bruijn_pairs(symbols)
+    seq = expr.de_bruijn_pairs(symbols)
     pairs = list(zip(seq, seq[1:]))
     assert len(pairs) == symbols ** 2 and len(set(pairs)) == symbols ** 2
 

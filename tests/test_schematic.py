@@ -4,6 +4,8 @@ from entwine import catalogue, dpdn, schematic
 
 CELLS = catalogue.cells()
 IDS = [c.name for c in CELLS]
+SABL = [c for c in CELLS if c.kind == "sabl"]
+SABL_IDS = [c.name for c in SABL]
 
 
 def test_catalogue_not_empty():
@@ -14,15 +16,15 @@ def test_catalogue_not_empty():
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
 def test_models(cell):
-    circ = schematic.sabl_circuit(cell)
+    circ = schematic.circuit(cell)
     assert {d.model for d in circ.devices} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
     names = [d.name for d in circ.devices]
     assert len(set(names)) == len(names)
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+@pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
 def test_pfets_are_precharge_cross_and_output(cell):
-    circ = schematic.sabl_circuit(cell)
+    circ = schematic.circuit(cell)
     pfets = sorted(d.name for d in circ.devices if d.kind == "p")
     outs = [f"outp{k}_{side}" for k in range(cell.sizes.out_fingers) for side in ("q", "qb")]
     assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs])
@@ -32,27 +34,50 @@ def test_pfets_are_precharge_cross_and_output(cell):
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
 def test_every_pin_is_used(cell):
-    circ = schematic.sabl_circuit(cell)
+    circ = schematic.circuit(cell)
     nets = circ.nets() | {d.bulk for d in circ.devices}
     assert set(cell.pins) <= nets, set(cell.pins) - nets
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+@pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
 def test_device_count(cell):
-    circ = schematic.sabl_circuit(cell)
+    circ = schematic.circuit(cell)
     n = len(dpdn.fully_connected(cell.function.expression, cell.inputs))
     z = cell.sizes
     assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers)
 
 
+def test_entry_is_a_sabl_buffer_with_its_own_complement_rail():
+    entry = schematic.circuit(catalogue.cell("entry_1"))
+    extra = sorted(d.name for d in entry.devices if d.name.startswith("dinv"))
+    assert extra == ["dinv_n", "dinv_p"]
+    assert {d.d for d in entry.devices if d.name.startswith("dinv")} == {"D_b"}
+    assert "D_b" not in entry.pins and "CLK" in entry.pins
+    assert len(entry.devices) == len(schematic.circuit(catalogue.cell("buf_1")).devices) + 2
+
+
+def test_exit_is_a_buffered_nor_latch():
+    circ = schematic.circuit(catalogue.cell("exit_1"))
+    assert len(circ.devices) == 10 and "CLK" not in circ.pins
+    gates = {d.g for d in circ.devices}
+    assert {"A", "A_b", "P", "N"} <= gates
+
+
+@pytest.mark.parametrize("name, fingers", [("clkbuf_4", 1 + 4), ("clkbuf_8", 2 + 8)])
+def test_clkbuf_stages(name, fingers):
+    circ = schematic.circuit(catalogue.cell(name))
+    assert len(circ.devices) == 2 * fingers
+    assert {d.d for d in circ.devices} == {"AN", "X"}
+
+
 def test_and2_count():
-    circ = schematic.sabl_circuit(catalogue.cell("and2_1"))
+    circ = schematic.circuit(catalogue.cell("and2_1"))
     assert len(circ.devices) == 19
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
 def test_spice_text(cell):
-    circ = schematic.sabl_circuit(cell)
+    circ = schematic.circuit(cell)
     text = schematic.spice(circ)
     lines = text.splitlines()
     header = [l for l in lines if l.startswith(".subckt ")]

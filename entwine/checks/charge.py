@@ -13,33 +13,17 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
+from .. import expr, spice
 from ..catalogue import Cell
 from . import logic
 
 WARMUP = 2
 
 
-def de_bruijn_pairs(symbols: int) -> list[int]:
-    """A sequence of symbols in which every ordered pair (a, b), a == b included, occurs exactly
-    once as neighbours: an Euler circuit of the complete digraph with loops (length symbols^2+1)."""
-    if symbols == 1:
-        return [0, 0]
-    out_edges = {a: list(range(symbols)) for a in range(symbols)}
-    stack, walk = [0], []
-    while stack:   # Hierholzer
-        v = stack[-1]
-        if out_edges[v]:
-            stack.append(out_edges[v].pop())
-        else:
-            walk.append(stack.pop())
-    return walk[::-1]
-
-
 def transition_walk(cell: Cell) -> list[dict]:
     """Input vectors: warm-up, then the walk (its first vector closes the warm-up pair)."""
     vectors = [env for env, _ in cell.truth_table()]
-    seq = de_bruijn_pairs(len(vectors))
+    seq = expr.de_bruijn_pairs(len(vectors))
     return [vectors[seq[0]]] * WARMUP + [vectors[i] for i in seq]
 
 

@@ -206,7 +206,8 @@ def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
         slot, lo, hi = max(segs, key=lambda s: (s[2] - s[1], -s[0]))
         x = slot_x(slot, tpl)
         direction = "output" if pin in ("Q", "Q_b") else "input"
-        lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), pin, k, "signal", direction))
+        use = "clock" if pin == "CLK" else "signal"
+        lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), pin, k, use, direction))
     # internal nets keep their schematic names in the extraction (SQ, SQB, MQ, MQB, W ...)
     for net in sorted(circuit.nets() - set(circuit.pins)):
         segs = [(slot, lo, hi) for (n, slot), (lo, hi) in merged.items() if n == net]
@@ -224,7 +225,7 @@ def build(circuit: Circuit) -> Layout:
     for cols in place(circuit.devices):
         row = slots(cols)
         try:
-            routing = route(terminals(row, tpl), tpl)
+            routing = route(terminals(row, tpl), tpl, pins=circuit.pins)
         except RouteError as e:
             errors.append(str(e))
             continue

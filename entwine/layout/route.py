@@ -48,8 +48,10 @@ class Routing:
     spans: dict            # net -> (first slot, last slot) of its met1 trunk
 
 
-def route(fixed: list[Segment], tpl: T.Template, supplies=("VGND", "VPWR")) -> Routing:
-    """Give every multi-slot signal net a track so that all constraints hold."""
+def route(fixed: list[Segment], tpl: T.Template, pins=(), supplies=("VGND", "VPWR")) -> Routing:
+    """Give every multi-slot signal net a track so that all constraints hold. A pin in one slot
+    gets a track too (an mcon and met1 pad on its li1): a router must land a via on it, and a
+    gate pad crossed by another net's met1 had no access point (OpenROAD DRT-0073)."""
     ys = tracks(tpl)
     li_space = tpl.li1.spacing
     half = tpl.mcon_w // 2
@@ -59,7 +61,7 @@ def route(fixed: list[Segment], tpl: T.Template, supplies=("VGND", "VPWR")) -> R
     slots_of: dict[str, set] = {}
     for s in fixed:
         slots_of.setdefault(s.net, set()).add(s.slot)
-    nets = [n for n, sl in slots_of.items() if len(sl) > 1 and n not in supplies]
+    nets = [n for n, sl in slots_of.items() if n not in supplies and (len(sl) > 1 or n in pins)]
     # widest first; then the most constrained
     nets.sort(key=lambda n: (-(max(slots_of[n]) - min(slots_of[n])), n))
     spans = {n: (min(slots_of[n]), max(slots_of[n])) for n in nets}
