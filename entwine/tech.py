@@ -27,6 +27,11 @@ def u(um: float) -> int:
     return int(round(v))
 
 
+def u2(um2: float) -> int:
+    """Square microns to square internal units, rounded up (a minimum area stays met)."""
+    return -(-round(um2 / UNIT_UM ** 2 * 1e6) // 10 ** 6)
+
+
 def um(units: int) -> float:
     return round(units * UNIT_UM, 4)
 

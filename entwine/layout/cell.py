@@ -157,6 +157,10 @@ def draw_routing(lay: Layout, row: list[Slot], routing, tpl: T.Template):
             lay.add("metal1", Rect(x - pad_x, y - pad_y, x + pad_x, y + pad_y), net)
     for net, y in routing.tracks.items():
         a, b = routing.spans[net]
+        if a == b:   # a lone pad: widened along the track to met1's minimum area (m1.6)
+            half_w = max(pad_x, -(-T.u2(tpl.met1.min_area_um2) // (4 * pad_y)))
+            lay.add("metal1", Rect(slot_x(a, tpl) - half_w, y - pad_y, slot_x(a, tpl) + half_w, y + pad_y), net)
+            continue
         lay.add("metal1", Rect(slot_x(a, tpl) - pad_x, y - wire, slot_x(b, tpl) + pad_x, y + wire), net)
     return merged
 

@@ -65,6 +65,9 @@ def route(fixed: list[Segment], tpl: T.Template, pins=(), supplies=("VGND", "VPW
     # widest first; then the most constrained
     nets.sort(key=lambda n: (-(max(slots_of[n]) - min(slots_of[n])), n))
     spans = {n: (min(slots_of[n]), max(slots_of[n])) for n in nets}
+    # a lone pad (a pin in one slot) is widened along its track to met1's minimum area, so it
+    # keeps its neighbouring slots on that track free (the drawing follows `reach`)
+    reach = {n: ((a - 1, b + 1) if a == b else (a, b)) for n, (a, b) in spans.items()}
 
     def extent(seg: Segment, t: int | None) -> tuple[int, int]:
         if t is None:
@@ -89,10 +92,10 @@ def route(fixed: list[Segment], tpl: T.Template, pins=(), supplies=("VGND", "VPW
         return True
 
     def track_ok(net: str, t: int, assign: dict) -> bool:
-        a0, a1 = spans[net]
+        a0, a1 = reach[net]
         for other, tt in assign.items():
             if tt == t and other != net:
-                b0, b1 = spans[other]
+                b0, b1 = reach[other]
                 if not (a1 < b0 or b1 < a0):
                     return False
         return True
