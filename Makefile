@@ -5,11 +5,17 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all check clean venv
+.PHONY: all check clean venv block
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
 	$(PY) -m entwine dpdn
+	$(PY) -m entwine views
+	$(PY) -m entwine kitxor
+
+# the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
+block: $(VENV)/ok
+	$(PY) -m entwine.block
 
 check: $(VENV)/ok
 	$(PY) -m pytest -q tests

@@ -1,13 +1,24 @@
 """Command line: `python -m entwine build [CELL ...]` builds and proves cells; `dpdn` proves every
-function before layout (reports/dpdn.md); `list` lists the cells."""
+function before layout (reports/dpdn.md); `views` writes the library views under lib/ from the
+build; `kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `list` lists
+the cells."""
 from __future__ import annotations
 
 import argparse
 import sys
 
 from . import catalogue, flow, prelayout
+from .checks import kit_xor
+from .views import lef, netlists, verilog
 from .expr import ExprError
 from .tech import SetupError
+
+
+def write_views() -> list:
+    lib = flow.ROOT / "lib"
+    delays = verilog.measure_delays(flow.BUILD / "spice", flow.BUILD / "views" / "delays")
+    return [lef.write_lef(flow.BUILD, lib / "entwine_sabl.lef"), netlists.write_cdl(lib / "entwine_sabl.cdl"),
+            netlists.write_spice(lib / "entwine_sabl.spice"), *verilog.write_views(lib, delays)]
 
 
 def main(argv=None) -> int:
@@ -19,6 +30,9 @@ def main(argv=None) -> int:
     b.add_argument("--jobs", type=int, default=None)
     d = sub.add_parser("dpdn", help="schematic logic and charge spread of every function, full vs plain DPDN")
     d.add_argument("--report", default="reports/dpdn.md")
+    sub.add_parser("views", help="LEF, CDL, SPICE and Verilog of the library into lib/ (after build)")
+    k = sub.add_parser("kitxor", help="KLayout XOR of every built cell against every hd cell")
+    k.add_argument("--report", default="reports/kit_xor.md")
     sub.add_parser("list", help="list the catalogue")
     args = ap.parse_args(argv)
     try:
@@ -26,6 +40,12 @@ def main(argv=None) -> int:
             for c in catalogue.cells():
                 print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
             return 0
+        if args.cmd == "views":
+            for path in write_views():
+                print(f"[views] {path.relative_to(flow.ROOT)}")
+            return 0
+        if args.cmd == "kitxor":
+            return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
         if args.cmd == "dpdn":
             results, seconds = prelayout.prove_all(flow.BUILD)
             text = prelayout.report(results, seconds)

@@ -47,6 +47,7 @@ class Circuit:
     name: str
     pins: list
     devices: list
+    outputs: tuple = ()
 
     def nets(self) -> set[str]:
         return {n for dev in self.devices for n in (dev.d, dev.g, dev.s)}
@@ -81,7 +82,7 @@ def exit_circuit(cell: Cell) -> Circuit:
     devs = (nor2("setn", f"{a}_b", "N", "P", z.static_n, z.static_p)
             + nor2("rstn", a, "P", "N", z.static_n, z.static_p)
             + inverter("out", "N", "Q", z.static_n, z.static_p))
-    return Circuit(cell.name, cell.pins, devs)
+    return Circuit(cell.name, cell.pins, devs, tuple(cell.outputs))
 
 
 def clkbuf_circuit(cell: Cell) -> Circuit:
@@ -92,7 +93,7 @@ def clkbuf_circuit(cell: Cell) -> Circuit:
         devs += inverter(f"in{k}", a, "AN", z.clk_in_n, z.static_p)
     for k in range(z.out_fingers):
         devs += inverter(f"out{k}", "AN", "X", z.static_n, z.static_p)
-    return Circuit(cell.name, cell.pins, devs)
+    return Circuit(cell.name, cell.pins, devs, tuple(cell.outputs))
 
 
 def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
@@ -117,7 +118,7 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     if cell.kind == "entry":  # single-rail D: its complement rail is made here, stable before CLK rises
         d = cell.inputs[0]
         devs += inverter("dinv", d, f"{d}_b", z.static_n, z.static_p)
-    return Circuit(cell.name, cell.pins, devs)
+    return Circuit(cell.name, cell.pins, devs, tuple(cell.outputs))
 
 
 def spice(circuit: Circuit) -> str:

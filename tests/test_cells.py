@@ -13,13 +13,6 @@ CELLS = [c.name for c in catalogue.cells()]
 PLANTED = ["entwine_sabl__and2_1", "entwine_sabl__xor2_4"]   # a small cell, a drive-4 cell
 
 
-@pytest.fixture(scope="session")
-def library(tmp_path_factory):
-    root = tmp_path_factory.mktemp("library")
-    results, _ = flow.build_library(CELLS, root=root)
-    return root, {r.name: r for r in results}
-
-
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_passes_every_check(library, name):
     """Magic drc(full) and the KLayout deck 0 on every array, LVS unique match, logic at tt and ss."""

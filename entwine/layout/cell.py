@@ -209,7 +209,7 @@ def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
             raise RouteError(f"pin {pin} has no li1 shape")
         slot, lo, hi = max(segs, key=lambda s: (s[2] - s[1], -s[0]))
         x = slot_x(slot, tpl)
-        direction = "output" if pin in ("Q", "Q_b") else "input"
+        direction = "output" if pin in circuit.outputs else "input"
         use = "clock" if pin == "CLK" else "signal"
         lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), pin, k, use, direction))
     # internal nets keep their schematic names in the extraction (SQ, SQB, MQ, MQB, W ...)

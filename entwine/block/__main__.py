@@ -1,0 +1,34 @@
+"""`python -m entwine.block`: the issue-7 block flow (entwine.block.run.run_block); writes
+reports/block.md and exits 0 only when the block is complete, routed clean and signed off."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from ..magic import ToolError
+from ..tech import SetupError
+from .pnr import Params
+from .run import run_block
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="entwine.block", description=__doc__)
+    ap.add_argument("--threads", type=int, default=Params.threads)
+    ap.add_argument("--no-damage", action="store_true", help="skip the damaged-copy checks")
+    args = ap.parse_args(argv)
+    try:
+        f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage)
+    except (SetupError, ToolError) as e:
+        print(f"entwine.block: error: {e}", file=sys.stderr)
+        return 2
+    print((ROOT / "reports" / "block.md").read_text())
+    ok = (f["signoff_clean"] and not f["missing_cells"] and f["routing_drc"] == 0
+          and all(d["caught"] for d in f["damage"].values()))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

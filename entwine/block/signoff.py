@@ -1,0 +1,198 @@
+"""Sign-off of the merged block GDS (entwine.block.merge): Magic drc(full), the kit's KLayout deck
+(feol, beol, offgrid), netgen LVS of the Magic extraction against the powered routed netlist, and
+OpenSTA on the routed netlist with its extracted parasitics. Every tool runs in an explicit work
+folder; every count is read from the tool's own output, since Magic and netgen exit 0 on failure."""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import time
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import magic, tech
+from ..checks import klayout_drc
+from ..magic import ToolError, require
+from .pnr import Views
+
+
+@dataclass
+class Drc:
+    count: int
+    rules: Counter = field(default_factory=Counter)   # rule text -> error tiles
+
+
+def magic_drc(gds: Path, top: str, workdir: Path) -> Drc:
+    log = magic.run(f"""
+drc off
+gds readonly true
+gds read {gds.resolve()}
+load {top}
+select top cell
+expand
+drc euclidean on
+{magic.DRC_PRELUDE}
+drc on
+drc check
+drc catchup
+puts "ENTWINE-DRC-COUNT [drc list count total]"
+foreach {{msg boxes}} [drc listall why] {{ puts "ENTWINE-DRC-RULE [llength $boxes] $msg" }}
+""", workdir, "drc")
+    m = re.findall(r"^ENTWINE-DRC-COUNT (\d+)", log, re.M)
+    if not m:
+        raise ToolError("magic printed no DRC count for the block")
+    rules = Counter({msg: int(n) for n, msg in re.findall(r"^ENTWINE-DRC-RULE (\d+) (.*)$", log, re.M)})
+    return Drc(int(m[-1]), rules)
+
+
+def klayout_deck(gds: Path, top: str, workdir: Path) -> Counter:
+    workdir.mkdir(parents=True, exist_ok=True)
+    return klayout_drc.run_deck(gds.resolve(), top, workdir.resolve())
+
+
+def extract(gds: Path, top: str, workdir: Path) -> Path:
+    """LVS netlist of the merged layout (no parasitics; top-level ports from the pin labels)."""
+    out = workdir / f"{top}.ext.spice"
+    out.unlink(missing_ok=True)
+    magic.run(f"""
+drc off
+gds readonly true
+gds read {gds.resolve()}
+load {top}
+select top cell
+extract no all
+extract do local
+extract unique notopports
+extract all
+ext2spice lvs
+ext2spice -o {out.resolve()} {top}
+""", workdir, "extract")
+    if not out.exists():
+        raise ToolError(f"magic wrote no {out}")
+    return out
+
+
+@dataclass
+class Lvs:
+    matched: bool
+    summary: str
+
+
+def lvs(layout: Path, powered_verilog: Path, spice_libs: list[Path], top: str, workdir: Path) -> Lvs:
+    """netgen: the extraction against the powered routed netlist over the cells' SPICE.
+    Passes only on "Circuits match uniquely." for the top cell with no property errors."""
+    require("netgen")
+    report, js = workdir / "lvs.rpt", workdir / "lvs.json"
+    for f in (report, js):
+        f.unlink(missing_ok=True)
+    reads = "\n".join(f"readnet spice {s.resolve()} $c2" for s in spice_libs)
+    tcl = workdir / "lvs.tcl"
+    tcl.write_text(f"""set c1 [readnet spice {layout.resolve()}]
+set c2 [readnet verilog /dev/null]
+{reads}
+readnet verilog {powered_verilog.resolve()} $c2
+lvs "$c1 {top}" "$c2 {top}" {tech.netgen_setup()} {report.resolve()} -json
+""")
+    proc = subprocess.run(["netgen", "-batch", "source", tcl.name], cwd=workdir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=1200)
+    (workdir / "lvs.log").write_text(proc.stdout + proc.stderr)
+    if not report.exists():
+        raise ToolError(f"netgen wrote no report ({proc.stderr.strip()[-300:]})")
+    return judge_lvs(report.read_text(), js.read_text() if js.exists() else "")
+
+
+def judge_lvs(report: str, json_text: str) -> Lvs:
+    final = re.findall(r"^Final result: (.*)$", report, re.M)
+    unique = bool(final) and final[-1].startswith("Circuits match uniquely")
+    prop = "Property errors were found" in report
+    if unique and not prop:
+        return Lvs(True, "match")
+    detail = ""
+    if json_text:
+        last = json.loads(json_text)[-1]
+        bad = {k: last.get(k) for k in ("badnets", "badelements", "pins") if last.get(k)}
+        detail = " " + json.dumps(bad)[:300] if bad else ""
+    why = "property errors" if unique else (final[-1] if final else "no final result")
+    return Lvs(False, why + detail)
+
+
+@dataclass
+class Timing:
+    worst_setup_ns: float | None
+    worst_hold_ns: float | None
+    unannotated: int          # nets without parasitics
+    untimed_cells: list       # instances' cells with no Liberty (black boxes)
+    report: Path
+
+
+def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: Path) -> Timing:
+    """OpenSTA on the routed netlist with its OpenRCX parasitics. Without our Liberty our cells are
+    black boxes, so only hd-to-hd paths are timed (reported as such)."""
+    require("sta")
+    workdir.mkdir(parents=True, exist_ok=True)
+    libs = [views.hd_lib] + ([views.our_lib] if views.our_lib else [])
+    rpt = workdir / "sta.rpt"
+    tcl = workdir / "sta.tcl"
+    tcl.write_text("\n".join([*(f"read_liberty {lib}" for lib in libs),
+                              f"read_verilog {netlist.resolve()}", f"link_design {top}", f"read_sdc {sdc.resolve()}",
+                              f"read_spef {spef.resolve()}", "set_propagated_clock [all_clocks]",
+                              f"report_checks -path_delay max -fields {{slew cap}} -digits 3 > {rpt.name}",
+                              f"report_checks -path_delay min -digits 3 >> {rpt.name}",
+                              'puts "ENTWINE-WNS-MAX"', "report_worst_slack -max -digits 3",
+                              'puts "ENTWINE-WNS-MIN"', "report_worst_slack -min -digits 3",
+                              "report_parasitic_annotation", ""]))
+    proc = subprocess.run(["sta", "-no_init", "-exit", tcl.name], cwd=workdir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=600)
+    log = proc.stdout + proc.stderr
+    (workdir / "sta.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"^Error", log, re.M):
+        raise ToolError(f"sta failed (rc {proc.returncode}): {log.strip()[-300:]}")
+    return Timing(slack(log, "MAX"), slack(log, "MIN"), unannotated(log),
+                  sorted(set(re.findall(r"module (\S+) not found", log))), rpt)
+
+
+def slack(log: str, which: str) -> float | None:
+    """Worst slack in ns (the kit Liberty's time unit); None when no path is timed."""
+    m = re.search(rf"^ENTWINE-WNS-{which}\s*\nworst slack (?:max |min )?(\S+)", log, re.M)
+    if not m:
+        raise ToolError(f"sta printed no {which} slack")
+    v = float(m.group(1))
+    return None if abs(v) > 1e29 else v
+
+
+def unannotated(log: str) -> int:
+    """Drivers whose nets got no parasitics from the SPEF."""
+    m = re.search(r"Found (\d+) unannotated drivers", log)
+    if not m:
+        raise ToolError("sta printed no parasitic annotation summary")
+    return int(m.group(1))
+
+
+@dataclass
+class Signoff:
+    magic_drc: Drc
+    klayout: Counter
+    lvs: Lvs
+    seconds: dict
+
+    @property
+    def clean(self) -> bool:
+        return self.magic_drc.count == 0 and sum(self.klayout.values()) == 0 and self.lvs.matched
+
+
+def sign_off(gds: Path, powered_verilog: Path, spice_libs: list[Path], top: str, workdir: Path) -> Signoff:
+    """The three layout checks on one merged GDS (the block or a damaged copy of it)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    secs = {}
+    t = time.time()
+    drc = magic_drc(gds, top, workdir)
+    secs["magic_drc"], t = round(time.time() - t, 1), time.time()
+    kl = klayout_deck(gds, top, workdir)
+    secs["klayout"], t = round(time.time() - t, 1), time.time()
+    layout = extract(gds, top, workdir)
+    secs["extract"], t = round(time.time() - t, 1), time.time()
+    res = lvs(layout, powered_verilog, spice_libs, top, workdir)
+    secs["lvs"] = round(time.time() - t, 1)
+    return Signoff(drc, kl, res, secs)

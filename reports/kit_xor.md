@@ -1,0 +1,46 @@
+# KLayout XOR against every sky130_fd_sc_hd cell
+
+Each cell against all 446 cells of the kit's sky130_fd_sc_hd.gds on diff, poly, li1, met1, aligned at the boundary's lower-left corner. Score = XOR area / union area summed over the four layers (0 = identical); equal means score <= 1e-09.
+
+| cell | closest hd cell | score | diff XOR um2 | poly XOR um2 | li1 XOR um2 | met1 XOR um2 | equal? |
+|---|---|---|---|---|---|---|---|
+| entwine_sabl__buf_1 | sky130_fd_sc_hd__sdfbbp_1 | 0.5639 | 9.413 | 12.567 | 14.621 | 5.508 | no |
+| entwine_sabl__buf_2 | sky130_fd_sc_hd__sedfxbp_2 | 0.5531 | 9.926 | 13.603 | 16.695 | 5.814 | no |
+| entwine_sabl__buf_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.5882 | 10.152 | 17.348 | 22.623 | 14.563 | no |
+| entwine_sabl__and2_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.5864 | 11.151 | 13.508 | 16.221 | 7.833 | no |
+| entwine_sabl__and2_2 | sky130_fd_sc_hd__sdfbbn_2 | 0.6030 | 11.581 | 14.398 | 17.255 | 11.244 | no |
+| entwine_sabl__and2_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6384 | 16.167 | 17.962 | 25.040 | 16.316 | no |
+| entwine_sabl__and3_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.6155 | 12.092 | 14.386 | 17.468 | 10.980 | no |
+| entwine_sabl__and3_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6317 | 15.030 | 17.534 | 23.272 | 14.178 | no |
+| entwine_sabl__and3_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6726 | 20.030 | 18.940 | 26.319 | 19.376 | no |
+| entwine_sabl__or2_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.5881 | 11.151 | 13.508 | 16.468 | 7.690 | no |
+| entwine_sabl__or2_2 | sky130_fd_sc_hd__sdfbbn_2 | 0.6027 | 11.581 | 14.398 | 17.402 | 10.967 | no |
+| entwine_sabl__or2_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6390 | 16.167 | 17.962 | 25.026 | 16.316 | no |
+| entwine_sabl__or3_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.6149 | 12.092 | 14.386 | 17.506 | 10.747 | no |
+| entwine_sabl__or3_2 | sky130_fd_sc_hd__sdfbbn_2 | 0.6316 | 13.059 | 15.252 | 18.399 | 14.240 | no |
+| entwine_sabl__or3_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6721 | 20.030 | 18.940 | 26.222 | 19.247 | no |
+| entwine_sabl__xor2_1 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6328 | 15.284 | 16.622 | 22.670 | 13.114 | no |
+| entwine_sabl__xor2_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6505 | 16.535 | 17.661 | 23.927 | 16.607 | no |
+| entwine_sabl__xor2_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6863 | 21.114 | 19.428 | 26.705 | 21.805 | no |
+| entwine_sabl__xor3_1 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6900 | 20.778 | 18.365 | 25.119 | 18.692 | no |
+| entwine_sabl__xor3_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.7192 | 24.767 | 19.507 | 26.908 | 22.185 | no |
+| entwine_sabl__xor3_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.7501 | 29.992 | 21.171 | 29.780 | 28.929 | no |
+| entwine_sabl__mux2_1 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6332 | 15.399 | 16.729 | 22.794 | 12.109 | no |
+| entwine_sabl__mux2_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6507 | 16.650 | 17.768 | 23.996 | 15.602 | no |
+| entwine_sabl__mux2_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6873 | 21.230 | 19.535 | 26.839 | 20.800 | no |
+| entwine_sabl__ao21_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.6211 | 12.440 | 14.550 | 17.754 | 10.595 | no |
+| entwine_sabl__ao21_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6332 | 15.088 | 17.640 | 23.396 | 13.791 | no |
+| entwine_sabl__ao21_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6733 | 20.087 | 19.047 | 26.331 | 18.990 | no |
+| entwine_sabl__oa21_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.6221 | 12.440 | 14.550 | 17.800 | 10.564 | no |
+| entwine_sabl__oa21_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6338 | 15.088 | 17.640 | 23.419 | 13.791 | no |
+| entwine_sabl__oa21_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6747 | 20.087 | 19.047 | 26.450 | 18.990 | no |
+| entwine_sabl__maj3_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.6698 | 16.553 | 15.230 | 18.867 | 16.031 | no |
+| entwine_sabl__maj3_2 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.6854 | 20.636 | 18.266 | 25.490 | 19.280 | no |
+| entwine_sabl__maj3_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0.7232 | 25.861 | 19.931 | 28.519 | 26.024 | no |
+| entwine_sabl__entry_1 | sky130_fd_sc_hd__sdfbbn_2 | 0.5884 | 11.296 | 13.550 | 16.174 | 8.140 | no |
+| entwine_sabl__exit_1 | sky130_fd_sc_hd__a31o_4 | 0.4654 | 1.750 | 5.380 | 7.122 | 2.056 | no |
+| entwine_sabl__clkbuf_4 | sky130_fd_sc_hd__o21ai_4 | 0.4507 | 1.095 | 5.483 | 6.984 | 1.186 | no |
+| entwine_sabl__clkbuf_8 | sky130_fd_sc_hd__mux2_8 | 0.4442 | 1.753 | 9.290 | 10.877 | 2.994 | no |
+
+Cells equal to a kit cell: 0 of 37. Score min 0.4442, max 0.7501.
+Wall time 12.7 s on 8 cores (one process).
