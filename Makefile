@@ -12,6 +12,7 @@ all: $(VENV)/ok
 	$(PY) -m entwine dpdn
 	$(PY) -m entwine views
 	$(PY) -m entwine kitxor
+	$(PY) -m entwine spread
 
 # the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
 block: $(VENV)/ok

@@ -1,6 +1,7 @@
 """Command line: `python -m entwine build [CELL ...]` builds and proves cells; `dpdn` proves every
 function before layout (reports/dpdn.md); `views` writes the library views under lib/ from the
-build; `kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `list` lists
+build; `spread` measures the charge spread of every SABL cell and its hd peer (reports/spread.md);
+`kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `list` lists
 the cells."""
 from __future__ import annotations
 
@@ -8,7 +9,7 @@ import argparse
 import sys
 
 from . import catalogue, flow, prelayout
-from .checks import kit_xor
+from .checks import kit_xor, spread
 from .views import lef, netlists, verilog
 from .expr import ExprError
 from .tech import SetupError
@@ -33,6 +34,8 @@ def main(argv=None) -> int:
     sub.add_parser("views", help="LEF, CDL, SPICE and Verilog of the library into lib/ (after build)")
     k = sub.add_parser("kitxor", help="KLayout XOR of every built cell against every hd cell")
     k.add_argument("--report", default="reports/kit_xor.md")
+    s = sub.add_parser("spread", help="charge spread of every SABL cell against its hd peer, extracted")
+    s.add_argument("--report", default="reports/spread.md")
     sub.add_parser("list", help="list the catalogue")
     args = ap.parse_args(argv)
     try:
@@ -46,6 +49,8 @@ def main(argv=None) -> int:
             return 0
         if args.cmd == "kitxor":
             return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
+        if args.cmd == "spread":
+            return spread.main(flow.ROOT / args.report)
         if args.cmd == "dpdn":
             results, seconds = prelayout.prove_all(flow.BUILD)
             text = prelayout.report(results, seconds)

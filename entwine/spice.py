@@ -1,7 +1,6 @@
 """ngspice decks: model includes per corner, dual-rail stimulus, batch runs and .meas parsing."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -64,11 +63,12 @@ def run(deck: str, workdir: Path, name: str, timeout: int = 900) -> dict[str, fl
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
-    # one thread: cells already run one ngspice per core, and ngspice's OpenMP threads on top
-    # of that oversubscribed the machine (16 runs took 17 s instead of 6 s)
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    # one thread: cells already run one ngspice per core, and ngspice's threads on top of that
+    # oversubscribed the machine (16 runs took 17 s instead of 6 s); ngspice-45 ignores
+    # OMP_NUM_THREADS but reads num_threads from the .spiceinit of its working folder
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=timeout, env=env)
+                          stdin=subprocess.DEVNULL, timeout=timeout)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^Error|fatal|no such|Could not find", log, re.M | re.I):

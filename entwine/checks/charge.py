@@ -42,23 +42,37 @@ class Spread:
                    statistics.pstdev(charges) / mean, (hi - lo) / hi)
 
 
+def counted_cycles(walk: list) -> range:
+    """The walk's cycles that are counted: the first counted cycle ends on its second vector."""
+    return range(WARMUP + 1, len(walk))
+
+
+def charge_meas(walk: list, period: float, source: str = "VPWR") -> list[str]:
+    """`.meas` lines integrating the source current over each counted cycle: cycle k runs from
+    the clock's fall (start of precharge) at k * period to the next fall."""
+    return [f"meas tran q{k} integ i({source}) from={k * period:.6g} to={(k + 1) * period:.6g}"
+            for k in counted_cycles(walk)]
+
+
+def drawn_charges_fc(meas: dict, walk: list, what: str) -> list[float]:
+    """Charge drawn from the source per counted cycle, fC (ngspice's source current flows into
+    the + terminal: drawn charge is its negative)."""
+    counted = counted_cycles(walk)
+    missing = [k for k in counted if f"q{k}" not in meas]
+    if missing:
+        raise spice.ToolError(f"{what}: charge not measured for cycles {missing[:4]}")
+    return [-meas[f"q{k}"] * 1e15 for k in counted]
+
+
 def measure(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, tag: str = "") -> Spread:
     walk = transition_walk(cell)
     lines = logic.bench(cell, netlist, corner, walk)
     p = logic.PERIOD
     lines += [f".tran 5p {len(walk) * p + logic.EDGE}", ".control", "run"]
-    # cycle k runs from the clock's fall (start of precharge) to the next fall
-    first = WARMUP + 1   # the first counted cycle ends on the walk's second vector
-    counted = range(first, len(walk))
-    for k in counted:
-        lines.append(f"meas tran q{k} integ i(VPWR) from={k * p:.6g} to={(k + 1) * p:.6g}")
+    lines += charge_meas(walk, p)
     lines += [".endc", ".end", ""]
     meas = spice.run("\n".join(lines), workdir, f"{cell.name}.charge{tag}.{corner.models}")
-    missing = [k for k in counted if f"q{k}" not in meas]
-    if missing:
-        raise spice.ToolError(f"{cell.name}: charge not measured for cycles {missing[:4]}")
-    # ngspice's source current flows into the + terminal: drawn charge is its negative
-    return Spread.of([-meas[f"q{k}"] * 1e15 for k in counted])
+    return Spread.of(drawn_charges_fc(meas, walk, cell.name))
 
 
 def _key(env: dict) -> tuple:
