@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all check clean venv block
+.PHONY: all check clean venv block margins
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
@@ -13,6 +13,10 @@ all: $(VENV)/ok
 	$(PY) -m entwine views
 	$(PY) -m entwine kitxor
 	$(PY) -m entwine spread
+
+# margins of every SABL cell at tt and ss (reports/margins.md): exits non-zero while a cell misses a limit
+margins: $(VENV)/ok
+	$(PY) -m entwine.checks.margins reports/margins.md
 
 # the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
 block: $(VENV)/ok

@@ -1,0 +1,226 @@
+"""Margin tests (issue 6 part 3) on representative cells, and the planted faults each margin must
+catch. The whole library at tt and ss is `python -m entwine.checks.margins` (reports/margins.md);
+here three cells chosen from the catalogue by kind and drive are measured at both corners:
+the drive-1 SABL cell with the deepest stack, the highest-drive two-input SABL cell, and the entry
+cell. Limits are entwine.checks.margins' (PW_SLACK, NOISE_LIMIT, HOLD), stated in the report."""
+from __future__ import annotations
+
+import os
+import re
+
+import pytest
+
+from entwine import catalogue, spice
+from entwine.checks import logic, margins
+
+
+def representatives() -> list[str]:
+    subjects = margins.subjects()
+    sabl = [c for c in subjects if c.kind == "sabl"]
+    deep = max((c for c in sabl if c.drive == 1), key=lambda c: len(c.inputs))     # first 3-input: and3_1
+    top = max(c.drive for c in sabl)
+    wide = next(c for c in sabl if c.drive == top and len(c.inputs) == 2)          # and2_4
+    entry = next(c for c in subjects if c.kind == "entry")
+    return [deep.name, wide.name, entry.name]
+
+
+REPS = representatives()
+DEEP = REPS[0]
+
+
+@pytest.fixture(scope="session")
+def reps(library):
+    root, _ = library
+    results, seconds = margins.run_all(root, REPS, margins.CORNER_NAMES, jobs=os.cpu_count())
+    return root, {(m.cell, m.corner): m for m in results}
+
+
+def test_subjects_are_the_clocked_dual_rail_output_cells():
+    kinds = {c.kind for c in margins.subjects()}
+    assert kinds == {"sabl", "entry"}
+    assert len(margins.subjects()) == len([c for c in catalogue.cells() if c.kind in ("sabl", "entry")]) == 34
+    assert REPS == ["entwine_sabl__and3_1", "entwine_sabl__and2_4", "entwine_sabl__entry_1"]
+
+
+def test_slots_move_with_the_bisected_width():
+    """Every cycle keeps its 1 ns of precharge whatever the CLK-high width under test."""
+    cell = catalogue.cell("entwine_sabl__and2_1")
+    sl = margins.slots(cell.truth_table(), width="tw")
+    assert sl[2].rise == "2*(1e-09+tw)+1e-09" and sl[2].fall == "2*(1e-09+tw)+1e-09+tw"
+    assert margins.add(sl[2].fall, margins.EDGE) == "2*(1e-09+tw)+1e-09+tw+4e-11"
+    assert margins.add("tw", -1e-9) == "tw-1e-09"
+    fixed = margins.slots(cell.truth_table())
+    assert [s.rise for s in fixed[:2]] == pytest.approx([1e-9, 3e-9]) and fixed[1].fall == pytest.approx(4e-9)
+    # the judge samples the 1 output at the fall start and the 0 output's maximum since CLK rise
+    lines = margins.judge_lines(sl[:1], 1.8)
+    assert "let tr = 0*(1e-09+x)+1e-09" in lines and "let tf = tr + x" in lines
+    assert any(re.match(r"meas tran zero0 max v\(q(_b)?\) from=\$&tr to=\$&tf", l) for l in lines)
+
+
+def test_walk_covers_every_pair():
+    cell = catalogue.cell("entwine_sabl__and3_1")
+    walk = margins.walk_vectors(cell)
+    pairs = {(tuple(a[0].values()), tuple(b[0].values())) for a, b in zip(walk, walk[1:])}
+    assert len(walk) == 65 and len(pairs) == 64
+
+
+def test_verdict_functions():
+    assert margins.pulse_fails(0.7e-9) == [] and margins.pulse_fails(0.95e-9)
+    assert margins.pulse_fails(None)
+    assert margins.noise_fails(0.5, 1.8) == [] and margins.noise_fails(0.36, 1.8) and margins.noise_fails(None, 1.8)
+    assert margins.held_until([1, 2, 3], [0.1, 0.1, 0.5], lambda v: v < 0.2) == 2
+    ok = margins.Retention(hold=2e-5, pre_held=2e-5, pre_next_ok=True, eval_held=2e-5, eval_next_ok=True,
+                           recovery_ok=True)
+    assert margins.retention_fails(ok) == []
+    short = margins.Retention(hold=2e-5, pre_held=1e-6, pre_next_ok=True, eval_held=2e-5, eval_next_ok=True,
+                              recovery_ok=True)
+    assert margins.retention_fails(short)
+
+
+@pytest.mark.parametrize("corner", margins.CORNER_NAMES)
+@pytest.mark.parametrize("name", REPS)
+def test_representative_cell_meets_every_limit(reps, name, corner):
+    _, res = reps
+    m = res[(name, corner)]
+    assert not m.error, m.error
+    assert margins.verdict(m) == [], margins.verdict(m)
+
+
+@pytest.mark.parametrize("name", REPS)
+def test_margins_are_sane(reps, name):
+    """Slower at ss than at tt; the bisection brackets are tight and on the right sides; the static
+    holds held the whole time; the walk's delays are what the pulse criterion measures."""
+    _, res = reps
+    tt, ss = res[(name, "tt")], res[(name, "ss")]
+    assert margins.PW_LO < tt.min_pulse < ss.min_pulse < (1 - margins.PW_SLACK) * margins.HALF
+    for m in (tt, ss):
+        p = m.pulse
+        assert p.failed < p.passed and p.passed - p.failed < 6e-12 and not p.lo_ok and p.hi_ok
+        # the bisection runs every cycle at the width under test, the walk at 1 ns: close, not equal
+        assert abs(m.min_pulse - m.walk_delay) < 0.15 * m.walk_delay
+        assert m.noise_margin > margins.NOISE_LIMIT * m.vdd
+        if not m.noise.hi_ok:
+            assert m.noise.passed < m.noise.failed and m.noise.failed - m.noise.passed < 0.02 * m.vdd
+        r = m.retention
+        assert r.pre_held == r.eval_held == margins.HOLD and r.pre_next_ok and r.eval_next_ok and r.recovery_ok
+        assert r.levels["precharge SQ/SQB min"] > 0.95 * m.vdd and r.levels["precharge Q/Q_b max"] < 0.05 * m.vdd
+
+
+# ----------------------------------------------------------------------------- planted faults
+
+def test_planted_short_evaluation_phase_fails(reps):
+    """An evaluation phase 10 % shorter than the measured minimum pulse: the verdict rejects it and the
+    simulation of the whole pair walk at that width really fails; 10 % longer passes."""
+    root, res = reps
+    m = res[(DEEP, "ss")]
+    cell, corner = catalogue.cell(DEEP), spice.CORNERS["ss"]
+    net, work = margins.netlist_of(root, cell), root / "margins" / "planted"
+    assert margins.pulse_fails(m.min_pulse, phase=0.9 * m.min_pulse)
+    assert margins.pulse_fails(m.min_pulse, phase=m.min_pulse / (1 - margins.PW_SLACK)) == []
+    walk = margins.walk_vectors(cell)
+    assert not margins.pulse_passes(cell, net, corner, 0.9 * m.min_pulse, walk, work, f"{cell.name}.short")
+    assert margins.pulse_passes(cell, net, corner, 1.1 * m.min_pulse, walk, work, f"{cell.name}.long")
+
+
+@pytest.mark.parametrize("corner", margins.CORNER_NAMES)
+def test_planted_glitch_above_the_margin_flips(reps, corner):
+    """A glitch 5 % of VDD above the measured margin fails the noise criterion; the margin itself passes."""
+    root, res = reps
+    finite = [n for n in REPS if not res[(n, corner)].noise.hi_ok]
+    assert finite, "no representative cell flips even with a full-swing glitch"
+    for name in finite:
+        m = res[(name, corner)]
+        cell, c = catalogue.cell(name), spice.CORNERS[corner]
+        net, work = margins.netlist_of(root, cell), root / "margins" / "planted"
+        above = min(c.vdd, m.noise.failed + 0.05 * c.vdd)
+        assert not margins.noise_passes(cell, net, c, above, m.noise_seq, work, f"{name}.{corner}.above")
+        assert margins.noise_passes(cell, net, c, m.noise.passed, m.noise_seq, work, f"{name}.{corner}.at")
+
+
+def _subckt_devices(text: str):
+    """(line, drain, gate, source) of every transistor in an extracted subcircuit."""
+    for line in text.splitlines():
+        f = line.split()
+        if line.startswith("X") and len(f) > 5 and "fet" in f[5]:
+            yield line, f[1], f[2], f[3]
+
+
+def plant_leak(text: str, node: str, ohms: str) -> str:
+    """A leaky junction: `ohms` from `node` to VGND inside the cell."""
+    return text.replace("\n.ends", f"\nRLEAK_{node} {node} VGND {ohms}\n.ends", 1)
+
+
+def plant_cut_keeper(text: str, node: str, other: str) -> str:
+    """Remove the cross-coupled pfet that holds `node` high (gate `other`): `node` becomes dynamic."""
+    cut = [l for l, d, g, s in _subckt_devices(text) if "pfet" in l and g == other and node in (d, s)]
+    assert len(cut) == 1, cut
+    return text.replace(cut[0] + "\n", "")
+
+
+def plant_pulsed_precharge(text: str, cell_name: str) -> str:
+    """The precharge pfets' gates on a new pin PRE instead of CLK (a self-timed precharge pulse)."""
+    pre = [l for l, d, g, s in _subckt_devices(text) if "pfet" in l and g == "CLK" and {"SQ", "SQB"} & {d, s}]
+    assert len(pre) == 2, pre
+    for line in pre:
+        f = line.split()
+        f[2] = "PRE"
+        text = text.replace(line, " ".join(f))
+    return re.sub(rf"^(\.subckt {re.escape(cell_name)} .*)$", r"\1 PRE", text, count=1, flags=re.M)
+
+
+def _retention(cell, text, root, tag, corner="ss", extra=None):
+    work = root / "margins" / "planted"
+    work.mkdir(parents=True, exist_ok=True)
+    net = work / f"{cell.name}.{tag}.pex.spice"
+    net.write_text(text)
+    c = spice.CORNERS[corner]
+    meas = spice.run(margins.retention_deck(cell, net, c, extra=extra), work, f"{cell.name}.{tag}.{corner}")
+    return net, margins.parse_retention(cell, meas, c.vdd)
+
+
+def test_planted_missing_keeper_fails_the_evaluation_hold(reps):
+    """Without the pfet that keeps SQ high once SQB has fallen, and with a 1 GOhm leaky junction on SQ
+    (1.6 nA: 0.3 mV per ns on a few fF), SQ is dynamic: the 20 us evaluation hold at ss catches it,
+    while the logic check's 1 ns evaluation passes."""
+    root, _ = reps
+    cell = catalogue.cell(DEEP)
+    text = margins.netlist_of(root, cell).read_text()
+    bad = plant_leak(plant_cut_keeper(text, "SQ", "SQB"), "SQ", "1G")
+    net, r = _retention(cell, bad, root, "nokeeper")
+    assert r.eval_held < r.hold and any("evaluation held" in f for f in margins.retention_fails(r)), r
+    assert r.pre_held == r.hold          # the precharge is untouched
+    assert logic.check(cell, net, spice.CORNERS["ss"], root / "margins" / "planted") == []
+
+
+def test_planted_pulsed_precharge_fails_the_precharge_hold(reps):
+    """Precharge pfets driven by a 600 ps pulse at the start of each CLK-low phase instead of CLK,
+    with the 1 GOhm leak on SQ: SQ floats through the rest of precharge and leaks down. The 20 us
+    precharge hold at ss catches it (it holds 10 ns, not 100 ns); the normal cycles of the same run
+    (1 ns precharge) still pass."""
+    root, _ = reps
+    cell = catalogue.cell(DEEP)
+    c = spice.CORNERS["ss"]
+    sl, _, _ = margins.retention_plan(cell)
+    pulse = 600e-12
+    pts = [(0.0, 0.0), (pulse, 0.0), (pulse + 40e-12, c.vdd)]
+    for s in sl:
+        start = s.fall + margins.EDGE
+        pts += [(start, c.vdd), (start + 40e-12, 0.0), (start + pulse, 0.0), (start + pulse + 40e-12, c.vdd)]
+    extra = [f"VPRE PRE 0 {spice.pwl(pts)}"]
+    text = margins.netlist_of(root, cell).read_text()
+    bad = plant_leak(plant_pulsed_precharge(text, cell.name), "SQ", "1G")
+    _, r = _retention(cell, bad, root, "pulsedpre", extra=extra)
+    assert 0 < r.pre_held < r.hold and any("precharge held" in f for f in margins.retention_fails(r)), r
+    assert r.recovery_ok                  # the 1 ns cycles before and after are right
+
+
+def test_planted_leak_shortens_the_late_data_hold(reps):
+    """A 100 MOhm leak on SQB (16 nA at tt) makes the floating sense node of the late-data wait droop
+    within 1 us: the late-data hold (healthy: >= 10 us at tt) drops below 1 us."""
+    root, res = reps
+    cell = catalogue.cell(DEEP)
+    healthy = res[(DEEP, "tt")].retention
+    assert healthy.late_held >= 10e-6
+    text = margins.netlist_of(root, cell).read_text()
+    _, r = _retention(cell, plant_leak(text, "SQB", "100Meg"), root, "leak", corner="tt")
+    assert r.late_held < 1e-6 and r.late_status[margins.LATE_WAITS[1]] != "ok", r.late_status

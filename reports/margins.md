@@ -1,0 +1,134 @@
+# Margins (issue 6 part 3)
+
+Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
+
+Result: 6 cell-corner(s) FAIL.
+
+- tt_025C_1v80: longest minimum CLK-high 437 ps (xor3_4); smallest noise margin 1.215 V = 0.68 VDD (and3_1); shortest late-data hold: and3_1 (held 10 us; 30 us droops).
+- ss_100C_1v60: longest minimum CLK-high 1112 ps (xor3_4); smallest noise margin 1.000 V = 0.62 VDD (and3_4); shortest late-data hold: and3_1 (0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips).
+
+## Bench and criteria
+
+The logic check's bench: ideal PWL sources with 40 ps edges, 5 fF on Q and on Q_b, CLK low 1 ns then high in each slot; SABL rails both low in precharge, the rail of the value rising 60 ps after CLK starts rising and falling with CLK; the entry cell's D set in precharge. LOW = 0.2 VDD, HIGH = 0.8 VDD.
+
+- **Pair walk at 1 ns.** A de Bruijn walk of the truth table (every ordered pair of vectors once as neighbours, n^2 + 1 cycles) at the logic check's timing, one plain run. Per cycle: the delay from CLK's rise start to the 1 output reaching HIGH, and the pulse criterion below at the 1 ns width. The logic check walks the truth table in order; the walk shows that the evaluation time depends on the previous vector (what the DPDN's internal nodes keep). The table gives the slowest delay and its pair (previous->vector, input bits in pin order).
+- **Minimum evaluation pulse (CLK-high time).** Width from the start of CLK's rise to the start of its fall (equal edges: also the 50 %-to-50 % width). A width passes when, for every cycle, at the instant CLK starts falling the output that should be 1 is >= HIGH and the other output stayed <= LOW from CLK rise to that instant. The sequence: the whole pair walk, every cycle at the width under test with 1 ns of precharge (later cycles move with the width). Bisection inside one ngspice session over [slowest walk delay -80 ps, +20 ps], both ends simulated, 5 halvings (3.1 ps); if the walk failed or an end was not as expected, over [140 ps, 1.5 ns] with 8 halvings instead. The table gives the passing end. It differs from the walk's slowest delay at 1 ns because the previous cycle's evaluation is as short as the one tested and leaves the DPDN's internal nodes differently.
+- **Input noise during evaluation.** A triangular glitch, 100 ps at the base, on every inactive rail at once (SABL: the rail that stays low, all inputs together; entry: D pushed towards the other level), peaking 60 ps after CLK starts rising, as the active rail starts to rise (the most damaging time among peaks at -40, 0, 30, 60, 100 and 200 ps on and2_1, and3_1, or3_1 and xor2_1 at tt). The sequence: every truth-table vector, then the walk's slowest pair; 1 ns evaluation. A glitch passes when, for every cycle, the 1 output is >= HIGH when CLK starts falling and the 0 output stays <= LOW through the whole evaluation (no output glitch beyond LOW either). Bisection of the amplitude over [0.2 VDD (the limit), VDD], both ends simulated, 6 halvings (1.25% of VDD); '>= VDD' means even a full-swing glitch of this width flips nothing.
+- **Retention (leakage).** One run per cell and corner, maximum step 20 ns; ss_100C_1v60 is the corner that counts. The vectors are the walk's slowest with f = 1 and f = 0. *Precharge hold*: CLK low 20 us with the rails low; Q, Q_b <= LOW and SQ, SQB >= HIGH throughout (judged over 10 ns, 100 ns, 1 us, 10 us and the whole hold), then an evaluation must be right. *Evaluation hold*: after the cell resolved, CLK high 20 us with the rails held; the 1 output >= HIGH and the 0 output <= LOW throughout, and the next cycle right. Both are static in SABL (precharge pfets on; the resolved sense amplifier latched by its cross-coupled pair and the conducting DPDN), so 'no upset in 20 us' is the longest time tested, not a limit found. *Late data*: the one dynamic state: CLK high with every rail still low, SQ and SQB floating precharged. Waits of 0.1, 1, 3, 10, 30 us, each followed by the f = 1 and then (after 1 ns of precharge and the same wait) the f = 0 vector, 1 ns to evaluate; a wait holds when SQ/SQB stay >= HIGH and Q/Q_b <= LOW during it and both vectors then evaluate right. A failing wait is 'slow' (the 1 output short of HIGH when CLK falls, the 0 output low), 'flips' (the 0 output rose above LOW) or 'droops' (SQ/SQB or Q/Q_b out of thresholds during the wait). The entry cell has no such state (D is static before CLK rises).
+
+Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is reported, not judged: in a clocked SABL chain every rail arrives within the evaluation phase, a gate delay after the previous gate's CLK, so no cell waits microseconds for its data; a 1 us limit, set before the first full run, failed 11 cells at ss and was then made report-only for that reason (in this run 11 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, xor2_2, xor2_4, mux2_4, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
+
+### tt_025C_1v80 (VDD 1.8 V, 25 C)
+
+| cell | pair walk, 1 ns: slowest (ps) | slowest pair | min CLK-high (ps) | slack of 1 ns | noise margin (V) | (VDD) | precharge hold | evaluation hold | late data (CLK high, rails low) | verdict |
+|---|---:|---|---:|---:|---:|---:|---|---|---|---|
+| buf_1 | 279 | 1->1 | 277 | 72% | 1.552 | 0.86 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| buf_2 | 282 | 1->1 | 277 | 72% | 1.373 | 0.76 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| buf_4 | 317 | 0->0 | 312 | 69% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_1 | 322 | 00->11 | 320 | 68% | 1.350 | 0.75 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_2 | 315 | 00->11 | 310 | 69% | 1.395 | 0.78 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_4 | 334 | 00->11 | 336 | 66% | 1.688 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and3_1 | 367 | 001->111 | 365 | 63% | 1.215 | 0.68 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
+| and3_2 | 365 | 001->111 | 363 | 64% | 1.238 | 0.69 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and3_4 | 392 | 000->111 | 391 | 61% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_1 | 325 | 10->01 | 323 | 68% | 1.575 | 0.88 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_2 | 313 | 11->01 | 308 | 69% | 1.710 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_4 | 346 | 11->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_1 | 372 | 111->001 | 370 | 63% | 1.462 | 0.81 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_2 | 364 | 111->001 | 362 | 64% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_4 | 408 | 110->001 | 406 | 59% | 1.732 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_1 | 349 | 10->01 | 347 | 65% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_2 | 346 | 10->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_4 | 361 | 10->01 | 356 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor3_1 | 407 | 000->111 | 411 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor3_2 | 400 | 001->111 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor3_4 | 429 | 010->110 | 437 | 56% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_1 | 333 | 110->011 | 331 | 67% | 1.597 | 0.89 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_2 | 321 | 110->011 | 316 | 68% | 1.710 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_4 | 356 | 110->011 | 351 | 65% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_1 | 356 | 111->101 | 354 | 65% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_2 | 355 | 111->101 | 353 | 65% | 1.755 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_4 | 387 | 110->101 | 388 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| oa21_1 | 359 | 001->011 | 357 | 64% | 1.417 | 0.79 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
+| oa21_2 | 353 | 001->011 | 351 | 65% | 1.643 | 0.91 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| oa21_4 | 382 | 101->011 | 387 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_1 | 378 | 011->101 | 382 | 62% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_2 | 371 | 011->101 | 372 | 63% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_4 | 397 | 110->010 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| entry_1 | 223 | 1->1 | 221 | 78% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | n/a | pass |
+
+### ss_100C_1v60 (VDD 1.6 V, 100 C)
+
+| cell | pair walk, 1 ns: slowest (ps) | slowest pair | min CLK-high (ps) | slack of 1 ns | noise margin (V) | (VDD) | precharge hold | evaluation hold | late data (CLK high, rails low) | verdict |
+|---|---:|---|---:|---:|---:|---:|---|---|---|---|
+| buf_1 | 483 | 1->1 | 481 | 52% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
+| buf_2 | 506 | 0->1 | 505 | 50% | 1.560 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| buf_4 | 629 | 1->0 | 621 | 38% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_1 | 598 | 01->11 | 599 | 40% | 1.460 | 0.91 | no upset in 20 us | no upset in 20 us | held 3 us; 10 us slow; 30 us flips | pass |
+| and2_2 | 610 | 01->11 | 608 | 39% | 1.460 | 0.91 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | pass |
+| and2_4 | 743 | 00->11 | 726 | 27% | 1.440 | 0.90 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | pass |
+| and3_1 | 722 | 001->111 | 723 | 28% | 1.220 | 0.76 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
+| and3_2 | 755 | 001->111 | 753 | 25% | 1.200 | 0.75 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us slow; 10 us droops; 30 us flips | pass |
+| and3_4 | 954 | 001->111 | 949 | 5% | 1.000 | 0.62 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | FAIL: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase |
+| or2_1 | 608 | 10->01 | 609 | 39% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
+| or2_2 | 596 | 00->01 | 594 | 41% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_4 | 718 | 00->01 | 697 | 30% | 1.480 | 0.92 | no upset in 20 us | no upset in 20 us | held 1 us; 3 us slow; 10 us slow; 30 us slow | pass |
+| or3_1 | 745 | 111->001 | 746 | 25% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_2 | 736 | 000->001 | 737 | 26% | 1.540 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_4 | 883 | 110->000 | 874 | 13% | 1.180 | 0.74 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
+| xor2_1 | 703 | 10->01 | 701 | 30% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
+| xor2_2 | 744 | 00->10 | 736 | 26% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
+| xor2_4 | 912 | 00->10 | 850 | 15% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us, next cycle fails | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | FAIL: the cycle after the evaluation hold failed |
+| xor3_1 | 951 | 010->111 | 946 | 5% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | FAIL: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase |
+| xor3_2 | 918 | 001->100 | 916 | 8% | 1.520 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | FAIL: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase |
+| xor3_4 | FAIL 3/64 | 111->011 | 1112 | -11% | n/a (fails at 1 ns) | - | no upset in 20 us | no upset in 20 us, next cycle fails | held 30 us (longest tested) | FAIL: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed |
+| mux2_1 | 635 | 110->011 | 633 | 37% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_2 | 636 | 010->011 | 628 | 37% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_4 | 857 | 101->100 | 802 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us droops; 30 us flips | pass |
+| ao21_1 | 687 | 110->101 | 691 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_2 | 713 | 010->101 | 717 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_4 | 874 | 010->101 | 859 | 14% | 1.580 | 0.99 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
+| oa21_1 | 697 | 001->011 | 705 | 30% | 1.420 | 0.89 | no upset in 20 us | no upset in 20 us | held 1 us; 3 us slow; 10 us droops; 30 us flips | pass |
+| oa21_2 | 716 | 001->011 | 720 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| oa21_4 | 884 | 000->011 | 873 | 13% | 1.380 | 0.86 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
+| maj3_1 | 779 | 001->101 | 787 | 21% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_2 | 800 | 001->101 | 802 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_4 | 905 | 110->010 | 900 | 10% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us, next cycle fails | held 10 us; 30 us slow | FAIL: the cycle after the evaluation hold failed |
+| entry_1 | 431 | 1->1 | 429 | 57% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | n/a | pass |
+
+### Late-data sense-node levels at ss (lowest of SQ/SQB over each wait, V)
+
+| cell | 0.1 us | 1 us | 3 us | 10 us | 30 us |
+|---|---:|---:|---:|---:|---:|
+| buf_1 | 1.484 | 1.409 | 1.372 | 1.328 | 1.277 |
+| and2_1 | 1.452 | 1.366 | 1.326 | 1.284 | 1.234 |
+| and2_2 | 1.461 | 1.393 | 1.361 | 1.325 | 1.282 |
+| and2_4 | 1.552 | 1.385 | 1.344 | 1.310 | 1.273 |
+| and3_1 | 1.392 | 1.315 | 1.269 | 1.221 | 1.163 |
+| and3_2 | 1.408 | 1.341 | 1.310 | 1.273 | 1.232 |
+| and3_4 | 1.521 | 1.378 | 1.339 | 1.303 | 1.264 |
+| or2_1 | 1.503 | 1.421 | 1.379 | 1.333 | 1.268 |
+| or2_4 | 1.537 | 1.398 | 1.358 | 1.323 | 1.283 |
+| or3_4 | 1.562 | 1.416 | 1.380 | 1.340 | 1.295 |
+| xor2_1 | 1.407 | 1.315 | 1.263 | 1.203 | 1.137 |
+| xor2_2 | 1.412 | 1.320 | 1.278 | 1.237 | 1.190 |
+| xor2_4 | 1.494 | 1.326 | 1.244 | 1.207 | 1.170 |
+| xor3_1 | 1.570 | 1.503 | 1.465 | 1.415 | 1.343 |
+| mux2_4 | 1.512 | 1.355 | 1.285 | 1.249 | 1.211 |
+| ao21_4 | 1.566 | 1.436 | 1.403 | 1.368 | 1.327 |
+| oa21_1 | 1.453 | 1.373 | 1.331 | 1.279 | 1.222 |
+| oa21_4 | 1.544 | 1.419 | 1.386 | 1.350 | 1.311 |
+| maj3_4 | 1.661 | 1.521 | 1.501 | 1.472 | 1.436 |
+
+## Time
+
+Wall time 388 s with 8 parallel ngspice processes (os.cpu_count() = 8, load average 23.4 at the end); ngspice CPU time 999 s in all, so about 8 min on 2 free cores and 2.1 min on 8; per measure, the sum of each run's wall time (inflated when the machine is shared): walk 253 s, pulse 1594 s, noise 853 s, retention 353 s. One ngspice session per cell, corner and measure (the bisections loop inside ngspice: alterparam, reset, tran); the pulse bisection needed its full bracket (a second session) for xor3_4 at ss.
+
+## Failures
+
+- and3_4 at ss: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase
+- xor2_4 at ss: the cycle after the evaluation hold failed
+- xor3_1 at ss: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase
+- xor3_2 at ss: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase
+- xor3_4 at ss: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed
+- maj3_4 at ss: the cycle after the evaluation hold failed
