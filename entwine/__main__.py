@@ -8,9 +8,9 @@ from __future__ import annotations
 import argparse
 import sys
 
-from . import catalogue, flow, prelayout
+from . import catalogue, flow, prelayout, spice
 from .checks import kit_xor, spread
-from .views import lef, netlists, verilog
+from .views import lef, liberty, netlists, verilog
 from .expr import ExprError
 from .tech import SetupError
 
@@ -19,7 +19,8 @@ def write_views() -> list:
     lib = flow.ROOT / "lib"
     delays = verilog.measure_delays(flow.BUILD / "spice", flow.BUILD / "views" / "delays")
     return [lef.write_lef(flow.BUILD, lib / "entwine_sabl.lef"), netlists.write_cdl(lib / "entwine_sabl.cdl"),
-            netlists.write_spice(lib / "entwine_sabl.spice"), *verilog.write_views(lib, delays)]
+            netlists.write_spice(lib / "entwine_sabl.spice"), *verilog.write_views(lib, delays),
+            *[liberty.write_liberty(corner, lib) for corner in spice.CORNERS]]
 
 
 def main(argv=None) -> int:
@@ -31,7 +32,7 @@ def main(argv=None) -> int:
     b.add_argument("--jobs", type=int, default=None)
     d = sub.add_parser("dpdn", help="schematic logic and charge spread of every function, full vs plain DPDN")
     d.add_argument("--report", default="reports/dpdn.md")
-    sub.add_parser("views", help="LEF, CDL, SPICE and Verilog of the library into lib/ (after build)")
+    sub.add_parser("views", help="LEF, CDL, SPICE, Verilog and Liberty (tt, ss, ff) into lib/ (after build)")
     k = sub.add_parser("kitxor", help="KLayout XOR of every built cell against every hd cell")
     k.add_argument("--report", default="reports/kit_xor.md")
     s = sub.add_parser("spread", help="charge spread of every SABL cell against its hd peer, extracted")

@@ -1,0 +1,238 @@
+"""Checks of a written Liberty file: OpenSTA and yosys read it clean, and one arc per cell
+(CLK -> Q rise) re-simulated off the table grid agrees with the table's bilinear interpolation.
+
+The Liberty reading here is the little the checks need (groups by brace matching, one table), not
+a general parser.
+"""
+from __future__ import annotations
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import catalogue, spice
+from ..catalogue import Cell
+from ..magic import require
+from . import char_static, characterize
+from . import charbench as cb
+
+TOLERANCE = 0.10
+
+
+# --- reading tables back -----------------------------------------------------------------------------
+
+def group_body(text: str, start: int) -> str:
+    """The text between the brace that opens after `start` and its matching close."""
+    open_at = text.index("{", start)
+    depth = 0
+    for k in range(open_at, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[open_at + 1:k]
+    raise ValueError("unbalanced braces")
+
+
+def find_group(text: str, kind: str, name: str) -> str | None:
+    m = re.search(rf'\b{kind}\s*\(\s*"{re.escape(name)}"\s*\)\s*\{{', text)
+    return group_body(text, m.start()) if m else None
+
+
+def timing_groups(pin_body: str) -> list[str]:
+    return [group_body(pin_body, m.start()) for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin_body)]
+
+
+def attribute(body: str, name: str) -> str | None:
+    m = re.search(rf'\b{name}\s*:\s*"?([^";]*)"?\s*;', body)
+    return m.group(1) if m else None
+
+
+def numbers(s: str) -> list[float]:
+    return [float(v) for v in re.split(r"[,\s\\\"]+", s) if v]
+
+
+def read_table(body: str, name: str) -> tuple[list, list, list] | None:
+    m = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{", body)
+    if not m:
+        return None
+    t = group_body(body, m.start())
+    idx1 = numbers(re.search(r'index_1\s*\("([^"]*)"\)', t).group(1))
+    idx2 = numbers(re.search(r'index_2\s*\("([^"]*)"\)', t).group(1))
+    rows = [numbers(r) for r in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", t, re.S).group(1))]
+    return idx1, idx2, rows
+
+
+def arc_table(text: str, cell: str, pin: str, related: str, timing_type: str, name: str):
+    """(index_1, index_2, values) of one table of one arc, or None."""
+    cell_body = find_group(text, "cell", cell)
+    pin_body = cell_body and find_group(cell_body, "pin", pin)
+    if not pin_body:
+        return None
+    for t in timing_groups(pin_body):
+        if attribute(t, "related_pin") == related and attribute(t, "timing_type") == timing_type:
+            return read_table(t, name)
+    return None
+
+
+def scale_arc_table(text: str, cell: str, pin: str, related: str, timing_type: str, name: str,
+                    factor: float) -> str:
+    """A copy of the Liberty text with one table's values multiplied by `factor` (a planted fault)."""
+    cstart = re.search(rf'\bcell\s*\(\s*"{re.escape(cell)}"\s*\)', text).start()
+    pstart = re.search(rf'\bpin\s*\(\s*"{re.escape(pin)}"\s*\)', text[cstart:]).start() + cstart
+    for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text[pstart:]):
+        tstart = pstart + m.start()
+        body = group_body(text, tstart)
+        if attribute(body, "related_pin") == related and attribute(body, "timing_type") == timing_type:
+            tab = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{", text[tstart:]).start() + tstart
+            vals = re.search(r"values\s*\((.*?)\)\s*;", text[tab:], re.S)
+            a, b = tab + vals.start(1), tab + vals.end(1)
+            scaled = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) * factor:.7f}", text[a:b])
+            return text[:a] + scaled + text[b:]
+    raise ValueError(f"no {timing_type} arc {related} -> {pin} in {cell}")
+
+
+# --- re-simulation off the grid ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Resim:
+    cell: str
+    slew: float     # ns
+    load: float     # pF
+    delay: float    # ns: the checked arc's rise delay (slowest vector)
+
+
+def checked_arc(cell: Cell) -> tuple[str, str, str]:
+    """(output, related pin, timing_type) of the arc re-simulated: CLK -> Q rise for a clocked
+    cell, the input's rising arc for the exit cell and the clock buffer."""
+    if cell.clocked:
+        return "Q", "CLK", "rising_edge"
+    return cell.outputs[0], cell.inputs[0], "combinational" if cell.kind == "clkbuf" else "combinational_rise"
+
+
+def off_grid(index: list, k: int) -> float:
+    """Geometric midpoint of index[k] and index[k + 1]: between grid points on hd's log-spaced axes."""
+    return (index[k] * index[k + 1]) ** 0.5
+
+
+def resim_deck(cell: Cell, netlist: Path, corner: spice.Corner, slew: float, load: float, max_load: float,
+               nominal: float) -> tuple[str, list[str]]:
+    """One transient at (slew, load) (s, F), fresh from the characterization's benches: a clocked
+    cell's every Q = 1 vector launched by CLK (early inputs at the grid's nominal slew); a static
+    cell's event sequence. Returns the deck and the names of the rise delays it measures."""
+    settle = cb.SETTLE_BASE + cb.PROBE_SETTLE * load / max_load
+    if cell.clocked:
+        cycles = [characterize.Cycle(cb.env_key(env), slew) for env, f in cell.truth_table() if f]
+        sources, marks, tstop = characterize.timeline(cell, cycles, corner.vdd, settle, nominal)
+        meas = [ln for k, m in enumerate(marks) for ln in characterize.clk_cycle_meas(f"r{k}", "Q", m, corner.vdd)[:1]]
+        names = [f"r{k}rd" for k in range(len(marks))]
+    else:
+        events = char_static.events_for(cell, slew, nominal)
+        sources, meas, tstop = char_static.point_lines(cell, events, load, settle, corner.vdd, "r", False)
+        out, related, _ = checked_arc(cell)
+        names = [f"re{k}d" for k, ev in enumerate(events) if ev.out == out and ev.pin == related and ev.out_edge == "rise"]
+    head = cb.deck_head(cell, netlist, corner, sources, load)
+    return cb.deck_text(head, cb.run_point(cell, sources, load, tstop, meas)), names
+
+
+def resimulate_cell(name: str, corner_key: str, spice_dir: Path = cb.SPICE_DIR, work: Path = cb.CHAR_DIR) -> Resim:
+    cell, corner = catalogue.cell(name), spice.CORNERS[corner_key]
+    slews, loads = cb.grid_for(cell, corner)
+    slew, load = off_grid(slews, 3), off_grid(loads, 2)
+    netlist = spice_dir / f"{cell.name}.pex.spice"
+    deck, names = resim_deck(cell, netlist, corner, slew * 1e-9, load * 1e-12, loads[-1] * 1e-12,
+                             slews[cb.NOMINAL_SLEW_INDEX] * 1e-9)
+    meas = cb.run_deck(deck, work / corner_key, f"{cell.name}.resim.{corner.models}")
+    missing = [n for n in names if n not in meas]
+    if missing or not names:
+        raise cb.CharError(f"{name}: re-simulation did not measure {missing or 'any arc'}")
+    return Resim(name, slew, load, max(meas[n] for n in names) * 1e9)
+
+
+def _resim_job(args) -> Resim:
+    return resimulate_cell(*args)
+
+
+def resimulate_library(corner_key: str, jobs: int | None = None, names: list[str] | None = None) -> list[Resim]:
+    names = names or [c.name for c in catalogue.cells()]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+        return list(pool.map(_resim_job, [(n, corner_key) for n in names]))
+
+
+def resim_failures(lib_text: str, resims: list[Resim], tolerance: float = TOLERANCE) -> list[str]:
+    """Cells whose checked arc's cell_rise table, interpolated at the re-simulated point, is off
+    by more than `tolerance` of the re-simulated delay (or missing)."""
+    fails = []
+    for r in resims:
+        out, related, kind = checked_arc(catalogue.cell(r.cell))
+        tab = arc_table(lib_text, r.cell, out, related, kind, "cell_rise")
+        if tab is None:
+            fails.append(f"{r.cell}: no {related} -> {out} {kind} cell_rise table")
+            continue
+        predicted = cb.bilinear(tab[0], tab[1], tab[2], r.slew, r.load)
+        err = abs(predicted - r.delay) / r.delay
+        if err > tolerance:
+            fails.append(f"{r.cell}: {related} -> {out} rise at {r.slew:.4f} ns, {r.load:.5f} pF: table "
+                         f"{predicted:.4f} ns, ngspice {r.delay:.4f} ns ({err * 100:.1f} % off)")
+    return fails
+
+
+# --- the tools read it -------------------------------------------------------------------------------
+
+def check_netlist(lib_text: str, module: str = "entwine_liberty_check") -> str:
+    """Verilog instantiating every cell of the file once, every pin on a port, CLK shared."""
+    names = re.findall(r'\bcell\s*\(\s*"([^"]+)"\s*\)', lib_text)
+    ports, body = ["CLK"], []
+    decl = ["  input CLK;"]
+    for k, name in enumerate(names):
+        cell = catalogue.cell(name)
+        conns = [".CLK(CLK)"] if cell.clocked else []
+        for p in cell.data_pins:
+            ports.append(f"u{k}_{p}")
+            decl.append(f"  input u{k}_{p};")
+            conns.append(f".{p}(u{k}_{p})")
+        for p in cell.outputs:
+            ports.append(f"u{k}_{p}")
+            decl.append(f"  output u{k}_{p};")
+            conns.append(f".{p}(u{k}_{p})")
+        body.append(f"  {name} u{k} ({', '.join(conns)});")
+    return "\n".join([f"module {module} ({', '.join(ports)});", *decl, *body, "endmodule", ""])
+
+
+def opensta_read(lib: Path) -> tuple[int, str]:
+    """OpenSTA reads the file, reports every cell, links one instance of each and times it."""
+    require("sta")
+    text = lib.read_text()
+    with tempfile.TemporaryDirectory() as tmp:
+        v = Path(tmp) / "check.v"
+        v.write_text(check_netlist(text))
+        lib_name = re.search(r'\blibrary\s*\(\s*"([^"]+)"', text).group(1)
+        tcl = Path(tmp) / "check.tcl"
+        tcl.write_text("\n".join([
+            f"if {{[catch {{read_liberty {lib}}} e]}} {{ puts \"Error: $e\"; exit 1 }}",
+            f"foreach c [get_lib_cells {lib_name}/*] {{ report_lib_cell [get_full_name $c] }}",
+            f"read_verilog {v}", "link_design entwine_liberty_check",
+            "create_clock -name clk -period 10 [get_ports CLK]",
+            "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]",
+            "set_output_delay 1 -clock clk [all_outputs]",
+            "set_load 0.005 [all_outputs]",
+            "report_checks -path_delay min_max", "report_power", ""]))
+        proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def yosys_read(lib: Path) -> tuple[int, str]:
+    """yosys's full Liberty parse (not -lib: that skips the functions), then lists the modules."""
+    require("yosys")
+    proc = subprocess.run(["yosys", "-p", f"read_liberty {lib}; ls"], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=600)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def read_problems(rc: int, output: str) -> list[str]:
+    """Warnings and errors in a tool's output (and a non-zero exit)."""
+    bad = [ln.strip() for ln in output.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
+    return bad + ([f"exit code {rc}"] if rc else [])

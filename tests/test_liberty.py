@@ -1,0 +1,154 @@
+"""Liberty views, lib/entwine_sabl__<corner>.lib: OpenSTA and yosys read each one clean; one arc of
+every cell (CLK -> Q rise; the exit cell's and clock buffer's rising arc) re-simulated off the table
+grid is within 10 % of the table; a halved delay table is caught; the committed files equal the
+regenerated ones after normalise() (the date and tool version line only).
+
+Regeneration reuses build/char/<corner>/<cell>.json when its key (the extracted netlist, the corner
+and the characterization code) is unchanged. tt is always regenerated (simulated if the cache is
+stale, ~15 min on 2 cores); ss and ff are compared in full when `make` left their results current,
+and otherwise by the digest of the inputs they were measured from, recorded in the file.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+
+import pytest
+
+from entwine import catalogue, spice
+from entwine.views import characterize, charbench, libcheck, liberty
+
+ROOT = charbench.ROOT
+REGENERATED = charbench.CHAR_DIR / "lib"
+CORNERS = list(spice.CORNERS)
+CELLS = [c.name for c in catalogue.cells()]
+PLANTED = ["entwine_sabl__and2_1", "entwine_sabl__xor2_4", "entwine_sabl__exit_1"]
+JOBS = os.cpu_count() or 2
+
+
+def committed_text(corner: str) -> str:
+    """The committed file: git's HEAD copy when the repository tracks it (so a `make` that rewrote
+    lib/ cannot compare the file with itself), else the work tree's."""
+    rel = f"lib/{liberty.lib_file(corner)}"
+    proc = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True, text=True)
+    if proc.returncode == 0:
+        return proc.stdout
+    path = ROOT / rel
+    assert path.exists(), f"{rel} is not committed: write it with liberty.write_liberty('{corner}', 'lib')"
+    return path.read_text()
+
+
+@pytest.fixture(scope="session")
+def regenerated():
+    """corner -> the Liberty text regenerated under build/char/lib, or None for ss / ff when their
+    characterization is not cached for the current inputs (it is after `make`)."""
+    texts = {}
+
+    def get(corner: str):
+        if corner not in texts:
+            if corner == "tt" or characterize.cached(corner) is not None:
+                texts[corner] = liberty.write_liberty(corner, REGENERATED, JOBS).read_text()
+            else:
+                texts[corner] = None
+        return texts[corner]
+    return get
+
+
+@pytest.fixture(scope="session")
+def resims():
+    done = {}
+
+    def get(corner: str):
+        if corner not in done:
+            done[corner] = libcheck.resimulate_library(corner, JOBS)
+        return done[corner]
+    return get
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_clean(corner, tmp_path):
+    lib = tmp_path / liberty.lib_file(corner)
+    lib.write_text(committed_text(corner))
+    rc, out = libcheck.opensta_read(lib)
+    assert not libcheck.read_problems(rc, out), out[-3000:]
+    for name in CELLS:
+        assert f"Cell {name}\n" in out, f"OpenSTA did not report {name}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads_clean(corner, tmp_path):
+    lib = tmp_path / liberty.lib_file(corner)
+    lib.write_text(committed_text(corner))
+    rc, out = libcheck.yosys_read(lib)
+    assert not libcheck.read_problems(rc, out), out[-3000:]
+    assert f"Imported {len(CELLS)} cell types" in out, out[-2000:]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_equals_regenerated(corner, regenerated):
+    old_text = committed_text(corner)
+    new_text = regenerated(corner)
+    if new_text is None:   # not characterized here: the committed file must come from today's inputs
+        assert liberty.inputs_of(old_text) == characterize.inputs_key(corner), \
+            f"lib/{liberty.lib_file(corner)} was measured from other netlists or code: regenerate and commit it"
+        return
+    old, new = liberty.normalise(old_text).splitlines(), liberty.normalise(new_text).splitlines()
+    diff = next((k for k, (a, b) in enumerate(zip(old, new)) if a != b), min(len(old), len(new)))
+    assert old == new, (f"lib/{liberty.lib_file(corner)} differs from the regenerated file at line {diff + 1}: "
+                        f"{old[diff:diff + 1]} != {new[diff:diff + 1]}; commit {REGENERATED}/")
+
+
+def test_characterization_without_problems(regenerated):
+    """Every output settled in every cycle, the other output stayed low, each leakage state held."""
+    regenerated("tt")
+    chars = characterize.cached("tt")
+    assert chars is not None and [c.name for c in chars] == CELLS
+    problems = {c.name: c.problems for c in chars if c.problems}
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resimulated_arc_within_10_percent(corner, regenerated, resims):
+    text = regenerated(corner) or committed_text(corner)
+    assert {r.cell for r in resims(corner)} == set(CELLS)
+    assert not libcheck.resim_failures(text, resims(corner))
+
+
+@pytest.mark.parametrize("name", PLANTED)
+def test_halved_delay_table_is_caught(name, regenerated, resims):
+    text = regenerated("tt")
+    out, related, kind = libcheck.checked_arc(catalogue.cell(name))
+    bad = libcheck.scale_arc_table(text, name, out, related, kind, "cell_rise", 0.5)
+    assert bad != text
+    fails = libcheck.resim_failures(bad, resims("tt"))
+    assert [f.split(":")[0] for f in fails] == [name], fails
+
+
+def test_normalise_touches_only_the_generated_line():
+    a = "/* inputs: abc (x) */\n/* generated: 2026-01-01T00:00:00 ngspice-45 */\nlibrary (\"x\") { }\n"
+    b = a.replace("2026-01-01T00:00:00 ngspice-45", "2027-02-02T11:11:11 ngspice-46")
+    assert liberty.normalise(a) == liberty.normalise(b)
+    assert liberty.normalise(a.replace("abc", "abd")) != liberty.normalise(a)
+    assert liberty.normalise(a.replace("\"x\"", "\"y\"")) != liberty.normalise(a)
+
+
+def _liberty_eval(function: str, levels: dict) -> bool:
+    py = function.replace("&", " and ").replace("|", " or ").replace("!", " not ")
+    return bool(eval(py, {}, dict(levels)))   # our own generated text: names, & | ! and parentheses
+
+
+@pytest.mark.parametrize("name", [c.name for c in catalogue.cells() if c.clocked and c.drive == 1])
+def test_output_function_holds_in_every_domino_state(name):
+    """Q / Q_b functions: both 0 in precharge and (dual rail) before the data; Q = f, Q_b = !f after."""
+    cell = catalogue.cell(name)
+    fq, fqb = liberty.output_function(cell, "Q"), liberty.output_function(cell, "Q_b")
+    if cell.dual_rail_in:
+        low = {p: False for p in cell.data_pins}
+        for clk in (False, True):
+            assert not _liberty_eval(fq, {"CLK": clk, **low}) and not _liberty_eval(fqb, {"CLK": clk, **low})
+    for env, f in cell.truth_table():
+        on = set(charbench.rails_on(cell, env))
+        pins = {p: p in on for p in cell.data_pins}
+        assert not _liberty_eval(fq, {"CLK": False, **pins}) and not _liberty_eval(fqb, {"CLK": False, **pins})
+        assert _liberty_eval(fq, {"CLK": True, **pins}) == bool(f)
+        assert _liberty_eval(fqb, {"CLK": True, **pins}) == (not f)
