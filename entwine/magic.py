@@ -112,7 +112,28 @@ ext2spice -p {ext_dir} -o {pex}
     for f in (lvs, pex):
         if not f.exists():
             raise ToolError(f"magic wrote no {f.name}")
+    pex.write_text(canonical_netlist(pex.read_text()))
     return lvs, pex
+
+
+def canonical_netlist(text: str) -> str:
+    """The same circuit in one order: Magic lists the parasitic capacitors (and may list devices)
+    in an order that changes from run to run, and ngspice's results move in the fourth digit with
+    the element order, so views measured from the netlist would not be reproducible. Devices and
+    capacitors are sorted by their connections and values and renumbered; terminals of a
+    capacitor are put in name order."""
+    lines = text.splitlines()
+    head = [l for l in lines if not l[:1] in ("X", "C")]
+    devices = sorted(l.split(None, 1)[1] for l in lines if l.startswith("X"))
+    caps = []
+    for l in lines:
+        if l.startswith("C"):
+            _, a, b, *rest = l.split()
+            caps.append(" ".join([*sorted((a, b)), *rest]))
+    caps.sort()
+    end = next(k for k, l in enumerate(head) if l.lower().startswith(".ends"))
+    body = [f"X{k} {d}" for k, d in enumerate(devices)] + [f"C{k} {c}" for k, c in enumerate(caps)]
+    return "\n".join(head[:end] + body + head[end:]) + "\n"
 
 
 def write_gds(cell: str, workdir: Path, gds_dir: Path) -> Path:

@@ -67,7 +67,30 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
 - `entwine_sabl.cdl`, `entwine_sabl.spice`: the expression-built schematics.
 - `entwine_sabl.v` (behavioural models with specify delays measured by ngspice on the
   extractions; they agree with ngspice on every vector at tt and ss) and `entwine_sabl_blackbox.v`.
-- Liberty: in progress (see Status).
+- `entwine_sabl__tt_025C_1v80.lib`, `__ss_100C_1v60.lib`, `__ff_n40C_1v95.lib`: characterized by
+  our own ngspice runs on the extracted netlists (NLDM tables over hd's slew x load grid for CLK
+  rise (evaluate) and fall (precharge) to Q/Q_b and the data rails' domino arcs, setup of the data
+  rails to CLK rise, pin capacitance, energy per cycle, leakage per input state). OpenSTA and
+  `yosys read_liberty` read them with no warning; one arc per cell re-simulated off the grid lies
+  within 10 % of the table. One corner takes about 15 min on 2 cores (899 s measured at tt);
+  results are cached under build/char by the digest of their inputs. The files are about 1.2 MB
+  each (7x7 tables for every arc of 37 cells).
+
+## Proofs special to SABL (reports/)
+
+- `spread.md` (`python -m entwine spread`, in `make`): every input-transition pair in one ngspice
+  session per cell on the extracted netlist, rails driven by an extracted buf_1, both arrival
+  styles, against the hd peer through the kit's buf_1. Every SABL cell is below its bound
+  (entwine/checks/spread_bounds.py, fixed from the first extraction) and 20 to 200 times below its
+  hd peer (and2_1: 3.2 % against 383 %). The plain DPDN (no link) planted fails the bound.
+- Balance (in reports/cells.md): SQ/SQB and Q/Q_b within 1.10; a met2 stub planted on Q fails it.
+- `margins.md` (`make margins`): minimum evaluation pulse over every ordered vector pair,
+  noise margin to a 100 ps glitch on the inactive rails, 20 us precharge and evaluation holds at
+  ss, 100 C. 6 cell-corners miss a limit, all at ss: xor3_4 needs 1.11 ns of evaluation for 3 of
+  its 64 vector pairs (the logic check, which walks the truth table in order within 1 ns, passes
+  it); and3_4, xor3_1 and xor3_2 keep less than 10 % slack on 1 ns; xor2_4, xor3_4 and maj3_4
+  evaluate late after a 20 us hold. Until they are fixed, at ss a SABL region should be clocked
+  with at least 1.25 ns of evaluation.
 
 ## Block (reports/block.md)
 
@@ -79,6 +102,10 @@ violations, and the merged GDS passes Magic drc(full) (0), the KLayout deck (0) 
 
 ## Status
 
-See reports/ for measured figures. Open: Liberty characterization at three corners, the
-charge-spread comparison against hd peers on the extracted cells, margin tests, the DPA
-reproduction, and denser layouts.
+See reports/ for measured figures. Open: the ss margins above (faster drive-4 and xor3 cores),
+denser layouts (area against the 2.5x goal), the DPA reproduction (issue 8), and the spread of
+buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
+
+`make check` (CI) rebuilds every cell from source and runs every check above, including the test
+block and the planted faults; on this project's 8-core machine under load it takes about
+30 minutes, most of it the tt characterization that the Liberty check regenerates.

@@ -15,34 +15,30 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | core (um) | 148.58 x 146.88 = 21823.4 um2 |
 | utilisation (placed cells over core, before fill) | 37.0 % |
 | tap distance (OpenROAD -distance; taps every 2x in a row) | 14.26 um |
-| routed wire length | 12460.0 um |
+| routed wire length | 12384.0 um |
 | detailed-routing DRC violations | 0 |
 | Magic drc(full) on the merged GDS | 0  |
 | KLayout deck (feol, beol, offgrid) | 0 items  |
 | netgen LVS, extraction vs powered routed netlist | match |
 | sign-off | pass |
-| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 16.815 ns / 0.381 ns |
-| our Liberty read | no: our cells are black boxes, only hd-to-hd paths are timed |
+| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.615 ns / 0.418 ns |
+| our Liberty read | yes |
 | drivers without parasitics | 9 |
-| damaged copy: wire_cut (met2 run (120.68,71.67;120.82,142.7) cut at (120.750, 107.185)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__oa21_1_7/A2_b", [["entwine: caught |
-| damaged copy: cell_moved (entwine_sabl__and2_1 at (38.640, 111.520) moved -8.240 um) | Magic 138, KLayout 188, LVS Top level cell failed pin matching. {"badnets": [[[["VSS", [["sky130_fd_sc_hd__d: caught |
+| damaged copy: wire_cut (met2 run (128.04,69.63;128.18,121.28) cut at (128.110, 95.455)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__clkbuf_4_2/X", [["entwine_: caught |
+| damaged copy: cell_moved (entwine_sabl__and2_1 at (38.640, 111.520) moved -8.240 um) | Magic 139, KLayout 189, LVS Top level cell failed pin matching. {"badnets": [[[["VSS", [["sky130_fd_sc_hd__d: caught |
 
-## Time (wall, OpenROAD on 2 threads, 2 cores available)
+## Time (wall, OpenROAD on 2 threads, 8 cores available)
 
 | step | s |
 |---|---|
-| views | 0.1 |
-| generate | 0.3 |
-| openroad | 76.9 |
+| views | 0.2 |
+| generate | 0.4 |
+| openroad | 241.8 |
 | merge | 0.6 |
-| signoff | 40.3 |
-| sta | 0.8 |
-| damaged | 70.6 |
-| total | 189.6 |
+| signoff | 48.1 |
+| sta | 1.2 |
+| damaged | 98.7 |
+| total | 391.0 |
 
-OpenROAD steps: read 0.9 s, floorplan 0.09 s, global_place 0.14 s, repair_design 0.12 s, detail_place 0.02 s, cts 4.99 s, global_route 0.09 s, detail_route 69.69 s, fill 0.07 s, report 0.0 s, extract 0.11 s, write 0.07 s.
-Sign-off steps: magic_drc 11.8 s, klayout 20.3 s, extract 6.3 s, lvs 1.9 s.
-
-## Notes
-
-- lib/entwine_sabl__tt_025C_1v80.lib not present: our cells are black boxes to OpenSTA
+OpenROAD steps: read 1.12 s, floorplan 0.09 s, global_place 0.51 s, repair_design 0.13 s, detail_place 0.02 s, cts 5.95 s, global_route 0.14 s, detail_route 232.65 s, fill 0.1 s, report 0.0 s, extract 0.2 s, write 0.08 s.
+Sign-off steps: magic_drc 15.8 s, klayout 23.6 s, extract 6.8 s, lvs 1.8 s.
