@@ -72,7 +72,8 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   rise (evaluate) and fall (precharge) to Q/Q_b and the data rails' domino arcs, setup of the data
   rails to CLK rise, pin capacitance, energy per cycle, leakage per input state). OpenSTA and
   `yosys read_liberty` read them with no warning; one arc per cell re-simulated off the grid lies
-  within 10 % of the table. One corner takes about 15 min on 2 cores (899 s measured at tt);
+  within 10 % of the table. One corner takes 15 to 18 min on 2 cores (899 s and 1071 s measured
+at tt on a shared machine), against the 15 min target;
   results are cached under build/char by the digest of their inputs. The files are about 1.2 MB
   each (7x7 tables for every arc of 37 cells).
 
@@ -107,5 +108,9 @@ denser layouts (area against the 2.5x goal), the DPA reproduction (issue 8), and
 buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults; on this project's 8-core machine under load it takes about
-30 minutes, most of it the tt characterization that the Liberty check regenerates.
+block and the planted faults: 697 tests in 1782 s (29.7 min) on this project's 8-core machine
+under a load of 10 to 20; the tt characterization that the Liberty check regenerates is the
+largest part (about 18 min on 2 cores). Extracted netlists are written in a canonical order so
+that the regenerated Liberty equals the committed one.
+
+Not yet landed: per-cell datasheets (issue 5), the DPA reproduction (issue 8).
