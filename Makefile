@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all check clean venv block margins
+.PHONY: all check clean venv block margins dpa
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
@@ -21,6 +21,12 @@ margins: $(VENV)/ok
 # the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
 block: $(VENV)/ok
 	$(PY) -m entwine.block
+
+# DPA of the DES S1 fragment, hd cells against SABL cells (reports/dpa.md); needs `make` first.
+# 1000 cycles take about 2.5 h on 6 cores; a shorter run: make dpa DPA_ARGS="--cycles 200"
+DPA_ARGS ?=
+dpa: $(VENV)/ok
+	$(PY) -m entwine.dpa $(DPA_ARGS)
 
 check: $(VENV)/ok
 	$(PY) -m pytest -q tests

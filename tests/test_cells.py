@@ -1,7 +1,9 @@
 """Every catalogue cell through layout, both DRCs, Magic extraction, LVS and extracted-netlist logic
 at tt and ss, from one parallel library build (as `make` runs it); and the planted faults each
 check must catch (a spacing cut -> Magic and KLayout DRC; a contact removed -> LVS; A and A_b
-swapped -> logic), planted on representative cells: the checks are the same code for every cell."""
+swapped -> logic; on mux2, the asymmetric cell: A0 and A0_b swapped and A0 and S swapped -> logic,
+its inner node N1 cut -> LVS), planted on representative cells: the checks are the same code for
+every cell."""
 from __future__ import annotations
 
 import pytest
@@ -112,6 +114,63 @@ def test_balance_catches_metal_on_one_output(planted, tmp_path):
     worst, fails = balance.check(pex)
     assert any(f.startswith("Q/Q_b wiring") for f in fails), (worst, fails)
     assert balance.check(dirs.spice / f"{cell.name}.pex.spice")[1] == []   # the unplanted cell passes
+
+
+MUX = "entwine_sabl__mux2_1"     # the asymmetric cell: its inputs are not interchangeable
+
+
+def _without_rects(text: str, layer: str, rects) -> str:
+    """The .mag text with the given rects removed from one layer's section only."""
+    head = f"<< {layer} >>\n"
+    start = text.index(head) + len(head)
+    end = text.index("<<", start)
+    section = text[start:end]
+    for r in rects:
+        line = f"rect {r.x1} {r.y1} {r.x2} {r.y2}\n"
+        assert line in section, line
+        section = section.replace(line, "", 1)
+    return text[:start] + section + text[end:]
+
+
+@pytest.fixture(scope="module")
+def mux(library):
+    root, _ = library
+    cell = catalogue.cell(MUX)
+    dirs = flow.Dirs(root)
+    return cell, dirs, flow.write_layout(cell, dirs)
+
+
+def test_logic_catches_a_and_a_b_swapped_on_mux2(mux, tmp_path):
+    cell, dirs, _ = mux
+    pex = dirs.spice / f"{cell.name}.pex.spice"
+    assert not logic.check(cell, pex, spice.CORNERS["tt"], tmp_path / "ok")   # unplanted: passes
+    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path / "bad", wiring={"A0": "A0_b", "A0_b": "A0"})
+    assert fails, "A0 and A0_b swapped on mux2 went unnoticed"
+
+
+def test_logic_catches_two_inputs_swapped_on_mux2(mux, tmp_path):
+    """Data input A0 and select S exchanged (both rails) at the pins: a different function."""
+    cell, dirs, _ = mux
+    pex = dirs.spice / f"{cell.name}.pex.spice"
+    swap = {"A0": "S", "A0_b": "S_b", "S": "A0", "S_b": "A0_b"}
+    assert logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring=swap)
+
+
+def test_lvs_catches_an_inner_node_cut(mux, tmp_path):
+    """The met1 of the DPDN's inner node N1 removed: N1 falls apart into separate diffusions."""
+    cell, dirs, lay = mux
+    inner = [r for (l, r, n) in lay.shapes if l == "metal1" and n == "N1"]
+    assert inner, "mux2's N1 is joined on met1"
+    work = tmp_path / "mag"
+    work.mkdir()
+    text = _without_rects((dirs.mag / f"{cell.name}.mag").read_text(), "metal1", inner)
+    (work / f"{cell.name}.mag").write_text(text)
+    sch = dirs.schematic / f"{cell.name}.spice"
+    lvs_net, _ = magic.extract(cell.name, work, tmp_path / "ext", tmp_path / "spice")
+    r = lvs.run_lvs(lvs_net, sch, cell.name, tmp_path / "spice")
+    assert not r.matched
+    (tmp_path / "ok").mkdir()
+    assert lvs.run_lvs(dirs.spice / f"{cell.name}.lvs.spice", sch, cell.name, tmp_path / "ok").matched
 
 
 def test_magic_drc_catches_spacing_cut(planted, tmp_path):

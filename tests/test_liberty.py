@@ -12,10 +12,12 @@ from __future__ import annotations
 
 import os
 import subprocess
+import tempfile
+from pathlib import Path
 
 import pytest
 
-from entwine import catalogue, spice
+from entwine import catalogue, spice, tech
 from entwine.views import characterize, charbench, libcheck, liberty
 
 ROOT = charbench.ROOT
@@ -152,3 +154,34 @@ def test_output_function_holds_in_every_domino_state(name):
         assert not _liberty_eval(fq, {"CLK": False, **pins}) and not _liberty_eval(fqb, {"CLK": False, **pins})
         assert _liberty_eval(fq, {"CLK": True, **pins}) == bool(f)
         assert _liberty_eval(fqb, {"CLK": True, **pins}) == (not f)
+
+
+# --- OpenSTA times a chain entry -> and2 -> xor2 -> exit (tests/cases/sta_chain.v) ----------------------
+
+CHAIN = ["ina", "g_and", "g_xor", "out", "ffy"]     # launching entry cell ... capturing hd flop
+
+
+def chain(corner: str, text: str, tmp_path) -> libcheck.ChainPath:
+    lib = tmp_path / liberty.lib_file(corner)
+    lib.write_text(text)
+    return libcheck.opensta_chain(lib, tech.hd("lib", f"sky130_fd_sc_hd__{spice.CORNERS[corner].name}.lib"))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_the_chain_under_one_clock(corner, tmp_path):
+    path = chain(corner, committed_text(corner), tmp_path)
+    print(path.report)
+    assert path.stages() == CHAIN, path.report
+    for inst in CHAIN[1:4]:
+        assert path.arrival(f"{inst}/Q") > path.arrival(f"{inst}/A"), f"{inst} adds no delay"
+    assert path.slack > 0, path.report
+
+
+def test_chain_uses_our_tables():
+    """Planted: and2_1's A -> Q rise table doubled; the and2 stage on the chain's path doubles too."""
+    text = committed_text("tt")
+    bad = libcheck.scale_arc_table(text, "entwine_sabl__and2_1", "Q", "A", "combinational_rise", "cell_rise", 2.0)
+    with tempfile.TemporaryDirectory() as tmp:
+        good, worse = chain("tt", text, Path(tmp)), chain("tt", bad, Path(tmp))
+    stage = lambda p: p.arrival("g_and/Q") - p.arrival("g_and/A")
+    assert stage(worse) / stage(good) == pytest.approx(2.0, rel=0.05)

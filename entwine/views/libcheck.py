@@ -232,6 +232,61 @@ def yosys_read(lib: Path) -> tuple[int, str]:
     return proc.returncode, proc.stdout + proc.stderr
 
 
+# --- a timed chain: entry -> and2 -> xor2 -> exit between hd registers ----------------------------------
+
+CHAIN_CASE = Path(__file__).resolve().parents[2] / "tests" / "cases"
+CHAIN_STAGES = ("ina", "g_and", "g_xor", "out")      # instance names in tests/cases/sta_chain.v, in order
+
+
+@dataclass(frozen=True)
+class ChainPath:
+    report: str                 # OpenSTA's report_checks text of the path through the chain
+    points: list                # (instance/pin, arrival ns) along the path
+    slack: float                # ns
+
+    def arrival(self, pin: str) -> float:
+        return next(t for p, t in self.points if p == pin)
+
+    def stages(self) -> list:
+        """Instance names along the path, in order, each once."""
+        out: list = []
+        for p, _ in self.points:
+            inst = p.split("/")[0]
+            if not out or out[-1] != inst:
+                out.append(inst)
+        return out
+
+
+def parse_path(report: str) -> ChainPath:
+    """Points (pin, arrival) and slack of the first path in a report_checks text."""
+    found = (re.search(r"(-?\d+\.\d+)\s+[v^]\s+(\S+/\S+)", ln) for ln in report.splitlines())
+    points = [(m.group(2), float(m.group(1))) for m in found if m]
+    m = re.search(r"^\s*(-?\d+\.\d+)\s+slack", report, re.M)
+    if not m or not points:
+        raise ValueError(f"no timed path in the report: {report[-500:]}")
+    return ChainPath(report, points, float(m.group(1)))
+
+
+def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
+    """OpenSTA times tests/cases/sta_chain.v (hd flops, our entry, and2, xor2, exit) under one clock
+    and reports the path through the three SABL stages into the capturing hd flop."""
+    require("sta")
+    through = " ".join(f"-through [get_pins {i}/Q]" for i in CHAIN_STAGES[1:])
+    with tempfile.TemporaryDirectory() as tmp:
+        tcl = Path(tmp) / "chain.tcl"
+        tcl.write_text("\n".join([
+            f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {CHAIN_CASE / 'sta_chain.v'}",
+            "link_design sta_chain", f"read_sdc {CHAIN_CASE / 'sta_chain.sdc'}", "set_propagated_clock [all_clocks]",
+            'puts "ENTWINE-PATH"', f"report_checks -path_delay max {through} -fields {{slew cap input_pins}} -digits 3", ""]))
+        proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    out = proc.stdout + proc.stderr
+    problems = read_problems(proc.returncode, out)
+    if problems:
+        raise RuntimeError(f"OpenSTA on the chain: {problems[:5]}")
+    return parse_path(out.split("ENTWINE-PATH", 1)[1])
+
+
 def read_problems(rc: int, output: str) -> list[str]:
     """Warnings and errors in a tool's output (and a non-zero exit)."""
     bad = [ln.strip() for ln in output.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
