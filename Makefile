@@ -13,6 +13,7 @@ all: $(VENV)/ok
 	$(PY) -m entwine views
 	$(PY) -m entwine kitxor
 	$(PY) -m entwine spread
+	$(PY) -m entwine datasheets
 
 # margins of every SABL cell at tt and ss (reports/margins.md): exits non-zero while a cell misses a limit
 margins: $(VENV)/ok

@@ -1,8 +1,8 @@
 """Command line: `python -m entwine build [CELL ...]` builds and proves cells; `dpdn` proves every
 function before layout (reports/dpdn.md); `views` writes the library views under lib/ from the
 build; `spread` measures the charge spread of every SABL cell and its hd peer (reports/spread.md);
-`kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `list` lists
-the cells."""
+`kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `datasheets` writes
+docs/datasheets/ from the views and reports; `list` lists the cells."""
 from __future__ import annotations
 
 import argparse
@@ -10,7 +10,7 @@ import sys
 
 from . import catalogue, flow, prelayout, spice
 from .checks import kit_xor, spread
-from .views import lef, liberty, netlists, verilog
+from .views import datasheet, lef, liberty, netlists, verilog
 from .expr import ExprError
 from .tech import SetupError
 
@@ -37,6 +37,7 @@ def main(argv=None) -> int:
     k.add_argument("--report", default="reports/kit_xor.md")
     s = sub.add_parser("spread", help="charge spread of every SABL cell against its hd peer, extracted")
     s.add_argument("--report", default="reports/spread.md")
+    sub.add_parser("datasheets", help="one page per cell under docs/datasheets/ (after views and spread)")
     sub.add_parser("list", help="list the catalogue")
     args = ap.parse_args(argv)
     try:
@@ -48,6 +49,8 @@ def main(argv=None) -> int:
             for path in write_views():
                 print(f"[views] {path.relative_to(flow.ROOT)}")
             return 0
+        if args.cmd == "datasheets":
+            return datasheet.main()
         if args.cmd == "kitxor":
             return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
         if args.cmd == "spread":

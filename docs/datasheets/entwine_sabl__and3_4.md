@@ -1,0 +1,125 @@
+# entwine_sabl__and3_4
+
+3-input AND (Q_b gives NAND). Kind `sabl`, drive 4, hd peer `sky130_fd_sc_hd__and3_1`.
+
+## Function
+
+```
+Q = A & B & C
+Q_b = !(A & B & C)
+```
+
+Liberty function: `Q = (CLK&((A&B&C)))`, `Q_b = (CLK&((A_b)|(B_b)|(C_b)))`
+
+## Truth table
+
+CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): the inputs below are logic values, each carried as a rail pair (X high for 1, X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises and holds until CLK falls.
+
+| CLK | A | B | C | Q | Q_b |
+|---|---|---|---|---|---|
+| 0 | x | x | x | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 0 | 1 |
+| 1 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 1 | 1 | 0 |
+
+## Pins
+
+Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise and fall) from the tt Liberty.
+
+| pin | direction | LEF use | role | input cap tt (fF) |
+|---|---|---|---|---|
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.52 |
+| `A` | input | signal | data rail, true of A | 1.15 |
+| `A_b` | input | signal | data rail, complement of A | 1.10 |
+| `B` | input | signal | data rail, true of B | 1.09 |
+| `B_b` | input | signal | data rail, complement of B | 1.00 |
+| `C` | input | signal | data rail, true of C | 1.09 |
+| `C_b` | input | signal | data rail, complement of C | 1.02 |
+| `Q` | output | signal | data rail, true | - |
+| `Q_b` | output | signal | data rail, complement | - |
+| `VGND` | inout | ground | ground | - |
+| `VNB` | inout | ground | p-well bias (ground) | - |
+| `VPB` | inout | power | n-well bias (power) | - |
+| `VPWR` | inout | power | power | - |
+
+## Size
+
+Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, the peer's width from the kit's .mag.
+
+| sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
+|---|---|---|---|---|---|
+| 51 | 23.460 x 2.720 | 63.8112 | `sky130_fd_sc_hd__and3_1` | 5 | 10.2 |
+
+## Layout
+
+![entwine_sabl__and3_4 layout](entwine_sabl__and3_4.png)
+
+Rendered by KLayout from build/gds/entwine_sabl__and3_4.gds with the kit's sky130A.lyp colours (nwell, diff, tap, poly, licon1, li1, mcon, met1; pin labels drawn over), 60 px/um.
+
+## Timing, energy and leakage
+
+Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bilinear, as STA reads NLDM tables; the point is inside every table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is not in it).
+
+### tt_025C_1v80
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.2891 | 0.4133 | 0.3100 (`A`) | 37.09 | 66.67 | 103.76 |
+| `Q_b` | 0.2773 | 0.3958 | 0.2873 (`C_b`) | 39.45 | 64.03 | 103.48 |
+
+Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+
+### ss_100C_1v60
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.7013 | 0.6792 | 0.7394 (`B`) | 25.69 | 47.47 | 73.16 |
+| `Q_b` | 0.6458 | 0.6910 | 0.6643 (`C_b`) | 27.99 | 46.55 | 74.54 |
+
+Leakage: mean 29 pW (cell_leakage_power), range 27.2 to 43.8 pW over 9 states (Liberty unit nW).
+
+### ff_n40C_1v95
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.1532 | 0.2908 | 0.1726 (`A`) | 43.71 | 82.11 | 125.82 |
+| `Q_b` | 0.1493 | 0.2731 | 0.1646 (`C_b`) | 46.21 | 79.15 | 125.35 |
+
+Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+
+### Setup to CLK rise
+
+Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
+
+| pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| `A` | rise | 0.0048 | -0.0600 | 0.0298 |
+| `A_b` | rise | 0.0234 | -0.0224 | 0.0493 |
+| `B` | rise | 0.0109 | -0.0155 | 0.0338 |
+| `B_b` | rise | 0.0172 | -0.0169 | 0.0414 |
+| `C` | rise | 0.0031 | -0.0386 | 0.0317 |
+| `C_b` | rise | 0.0068 | -0.0266 | 0.0341 |
+
+## Spread and balance
+
+From reports/spread.md (charge per cycle on the extracted netlist at tt; spread = (max-min)/mean, its bound from entwine/checks/spread_bounds.py).
+
+| style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
+|---|---|---|---|---|---|---|---|
+| setup | 4.263% | 4.690% | 0.967% | 4.180% | and3_1 | 631.2% | pass |
+| eval | 3.295% | 3.630% | 0.719% | 3.264% | and3_1 | 630.9% | pass |
+
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.026, 1.084.
+
+## Checks
+
+From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell between taps and in its abutment arrays), netgen LVS against the schematic, the logic check on the extracted netlist at tt and ss.
+
+| Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
+|---|---|---|---|---|---|
+| 0 | 0 | match | pass | pass | 33 |

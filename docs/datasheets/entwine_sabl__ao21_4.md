@@ -1,0 +1,125 @@
+# entwine_sabl__ao21_4
+
+2-input AND into 2-input OR. Kind `sabl`, drive 4, hd peer `sky130_fd_sc_hd__a21o_1`.
+
+## Function
+
+```
+Q = (A1 & A2) | B1
+Q_b = !((A1 & A2) | B1)
+```
+
+Liberty function: `Q = (CLK&((B1)|(A1&A2)))`, `Q_b = (CLK&((A1_b&B1_b)|(A2_b&B1_b)))`
+
+## Truth table
+
+CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): the inputs below are logic values, each carried as a rail pair (X high for 1, X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises and holds until CLK falls.
+
+| CLK | A1 | A2 | B1 | Q | Q_b |
+|---|---|---|---|---|---|
+| 0 | x | x | x | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 1 | 0 |
+| 1 | 1 | 0 | 0 | 0 | 1 |
+| 1 | 1 | 0 | 1 | 1 | 0 |
+| 1 | 1 | 1 | 0 | 1 | 0 |
+| 1 | 1 | 1 | 1 | 1 | 0 |
+
+## Pins
+
+Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise and fall) from the tt Liberty.
+
+| pin | direction | LEF use | role | input cap tt (fF) |
+|---|---|---|---|---|
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.53 |
+| `A1` | input | signal | data rail, true of A1 | 1.06 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
+| `A2` | input | signal | data rail, true of A2 | 1.08 |
+| `A2_b` | input | signal | data rail, complement of A2 | 1.05 |
+| `B1` | input | signal | data rail, true of B1 | 1.10 |
+| `B1_b` | input | signal | data rail, complement of B1 | 1.01 |
+| `Q` | output | signal | data rail, true | - |
+| `Q_b` | output | signal | data rail, complement | - |
+| `VGND` | inout | ground | ground | - |
+| `VNB` | inout | ground | p-well bias (ground) | - |
+| `VPB` | inout | power | n-well bias (power) | - |
+| `VPWR` | inout | power | power | - |
+
+## Size
+
+Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, the peer's width from the kit's .mag.
+
+| sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
+|---|---|---|---|---|---|
+| 51 | 23.460 x 2.720 | 63.8112 | `sky130_fd_sc_hd__a21o_1` | 6 | 8.5 |
+
+## Layout
+
+![entwine_sabl__ao21_4 layout](entwine_sabl__ao21_4.png)
+
+Rendered by KLayout from build/gds/entwine_sabl__ao21_4.gds with the kit's sky130A.lyp colours (nwell, diff, tap, poly, licon1, li1, mcon, met1; pin labels drawn over), 60 px/um.
+
+## Timing, energy and leakage
+
+Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bilinear, as STA reads NLDM tables; the point is inside every table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is not in it).
+
+### tt_025C_1v80
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.2852 | 0.4118 | 0.2943 (`B1`) | 37.16 | 66.35 | 103.52 |
+| `Q_b` | 0.2753 | 0.3874 | 0.2902 (`A2_b`) | 39.45 | 62.98 | 102.44 |
+
+Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+
+### ss_100C_1v60
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.6872 | 0.6805 | 0.6974 (`B1`) | 25.87 | 47.37 | 73.24 |
+| `Q_b` | 0.6360 | 0.6745 | 0.6756 (`A2_b`) | 27.89 | 45.97 | 73.86 |
+
+Leakage: mean 28.8 pW (cell_leakage_power), range 27.2 to 41.8 pW over 9 states (Liberty unit nW).
+
+### ff_n40C_1v95
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.1522 | 0.2907 | 0.1664 (`B1`) | 43.73 | 81.91 | 125.64 |
+| `Q_b` | 0.1486 | 0.2692 | 0.1652 (`A2_b`) | 46.22 | 77.65 | 123.87 |
+
+Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+
+### Setup to CLK rise
+
+Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
+
+| pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| `A1` | rise | 0.0206 | 0.0163 | 0.0408 |
+| `A1_b` | rise | 0.0160 | -0.0129 | 0.0406 |
+| `A2` | rise | 0.0129 | -0.0285 | 0.0392 |
+| `A2_b` | rise | 0.0098 | -0.0111 | 0.0344 |
+| `B1` | rise | 0.0014 | -0.0415 | 0.0302 |
+| `B1_b` | rise | 0.0022 | -0.0319 | 0.0303 |
+
+## Spread and balance
+
+From reports/spread.md (charge per cycle on the extracted netlist at tt; spread = (max-min)/mean, its bound from entwine/checks/spread_bounds.py).
+
+| style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
+|---|---|---|---|---|---|---|---|
+| setup | 4.116% | 4.530% | 1.080% | 4.040% | a21o_1 | 384.7% | pass |
+| eval | 3.992% | 4.400% | 1.135% | 3.923% | a21o_1 | 385.6% | pass |
+
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.025, 1.084.
+
+## Checks
+
+From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell between taps and in its abutment arrays), netgen LVS against the schematic, the logic check on the extracted netlist at tt and ss.
+
+| Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
+|---|---|---|---|---|---|
+| 0 | 0 | match | pass | pass | 33 |

@@ -1,0 +1,125 @@
+# entwine_sabl__maj3_2
+
+3-input majority. Kind `sabl`, drive 2, hd peer `sky130_fd_sc_hd__maj3_1`.
+
+## Function
+
+```
+Q = (A & B) | (A & C) | (B & C)
+Q_b = !((A & B) | (A & C) | (B & C))
+```
+
+Liberty function: `Q = (CLK&((A&B)|(A&C)|(B&C)))`, `Q_b = (CLK&((A_b&B_b)|(A_b&C_b)|(B_b&C_b)))`
+
+## Truth table
+
+CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): the inputs below are logic values, each carried as a rail pair (X high for 1, X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises and holds until CLK falls.
+
+| CLK | A | B | C | Q | Q_b |
+|---|---|---|---|---|---|
+| 0 | x | x | x | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 1 | 0 |
+| 1 | 1 | 0 | 0 | 0 | 1 |
+| 1 | 1 | 0 | 1 | 1 | 0 |
+| 1 | 1 | 1 | 0 | 1 | 0 |
+| 1 | 1 | 1 | 1 | 1 | 0 |
+
+## Pins
+
+Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise and fall) from the tt Liberty.
+
+| pin | direction | LEF use | role | input cap tt (fF) |
+|---|---|---|---|---|
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.22 |
+| `A` | input | signal | data rail, true of A | 1.18 |
+| `A_b` | input | signal | data rail, complement of A | 1.26 |
+| `B` | input | signal | data rail, true of B | 2.47 |
+| `B_b` | input | signal | data rail, complement of B | 2.31 |
+| `C` | input | signal | data rail, true of C | 1.04 |
+| `C_b` | input | signal | data rail, complement of C | 1.08 |
+| `Q` | output | signal | data rail, true | - |
+| `Q_b` | output | signal | data rail, complement | - |
+| `VGND` | inout | ground | ground | - |
+| `VNB` | inout | ground | p-well bias (ground) | - |
+| `VPB` | inout | power | n-well bias (power) | - |
+| `VPWR` | inout | power | power | - |
+
+## Size
+
+Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, the peer's width from the kit's .mag.
+
+| sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
+|---|---|---|---|---|---|
+| 49 | 22.540 x 2.720 | 61.3088 | `sky130_fd_sc_hd__maj3_1` | 8 | 6.1 |
+
+## Layout
+
+![entwine_sabl__maj3_2 layout](entwine_sabl__maj3_2.png)
+
+Rendered by KLayout from build/gds/entwine_sabl__maj3_2.gds with the kit's sky130A.lyp colours (nwell, diff, tap, poly, licon1, li1, mcon, met1; pin labels drawn over), 60 px/um.
+
+## Timing, energy and leakage
+
+Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bilinear, as STA reads NLDM tables; the point is inside every table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is not in it).
+
+### tt_025C_1v80
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.2674 | 0.4071 | 0.2816 (`A`) | 22.01 | 63.33 | 85.35 |
+| `Q_b` | 0.2478 | 0.3728 | 0.2677 (`A_b`) | 23.28 | 59.34 | 82.62 |
+
+Leakage: mean 9.29 pW (cell_leakage_power), range 6.03 to 9.7 pW over 9 states (Liberty unit nW).
+
+### ss_100C_1v60
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.6039 | 0.6593 | 0.6655 (`A`) | 15.61 | 44.13 | 59.74 |
+| `Q_b` | 0.5326 | 0.6512 | 0.5811 (`C_b`) | 16.84 | 42.32 | 59.17 |
+
+Leakage: mean 21 pW (cell_leakage_power), range 19 to 37.3 pW over 9 states (Liberty unit nW).
+
+### ff_n40C_1v95
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.1460 | 0.2964 | 0.1604 (`B`) | 25.97 | 76.98 | 102.95 |
+| `Q_b` | 0.1387 | 0.2679 | 0.1546 (`A_b`) | 27.45 | 72.20 | 99.66 |
+
+Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+
+### Setup to CLK rise
+
+Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
+
+| pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| `A` | rise | 0.0158 | -0.0122 | 0.0351 |
+| `A_b` | rise | 0.0193 | 0.0182 | 0.0379 |
+| `B` | rise | 0.0108 | 0.0074 | 0.0318 |
+| `B_b` | rise | 0.0063 | -0.0065 | 0.0305 |
+| `C` | rise | 0.0042 | -0.0119 | 0.0312 |
+| `C_b` | rise | 0.0078 | -0.0062 | 0.0307 |
+
+## Spread and balance
+
+From reports/spread.md (charge per cycle on the extracted netlist at tt; spread = (max-min)/mean, its bound from entwine/checks/spread_bounds.py).
+
+| style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
+|---|---|---|---|---|---|---|---|
+| setup | 3.861% | 4.250% | 0.983% | 3.798% | maj3_1 | 288.9% | pass |
+| eval | 4.282% | 4.720% | 0.973% | 4.192% | maj3_1 | 288.8% | pass |
+
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.048, 1.019.
+
+## Checks
+
+From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell between taps and in its abutment arrays), netgen LVS against the schematic, the logic check on the extracted netlist at tt and ss.
+
+| Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
+|---|---|---|---|---|---|
+| 0 | 0 | match | pass | pass | 27 |

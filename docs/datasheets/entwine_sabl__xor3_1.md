@@ -1,0 +1,125 @@
+# entwine_sabl__xor3_1
+
+3-input XOR (Q_b gives XNOR). Kind `sabl`, drive 1, hd peer `sky130_fd_sc_hd__xor3_1`.
+
+## Function
+
+```
+Q = A ^ B ^ C
+Q_b = !(A ^ B ^ C)
+```
+
+Liberty function: `Q = (CLK&((A&B&C)|(A&B_b&C_b)|(A_b&B&C_b)|(A_b&B_b&C)))`, `Q_b = (CLK&((A&B&C_b)|(A&B_b&C)|(A_b&B&C)|(A_b&B_b&C_b)))`
+
+## Truth table
+
+CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): the inputs below are logic values, each carried as a rail pair (X high for 1, X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises and holds until CLK falls.
+
+| CLK | A | B | C | Q | Q_b |
+|---|---|---|---|---|---|
+| 0 | x | x | x | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 1 | 0 |
+| 1 | 0 | 1 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 1 | 1 | 0 |
+
+## Pins
+
+Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise and fall) from the tt Liberty.
+
+| pin | direction | LEF use | role | input cap tt (fF) |
+|---|---|---|---|---|
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.42 |
+| `A` | input | signal | data rail, true of A | 1.12 |
+| `A_b` | input | signal | data rail, complement of A | 1.16 |
+| `B` | input | signal | data rail, true of B | 2.36 |
+| `B_b` | input | signal | data rail, complement of B | 2.46 |
+| `C` | input | signal | data rail, true of C | 2.29 |
+| `C_b` | input | signal | data rail, complement of C | 2.40 |
+| `Q` | output | signal | data rail, true | - |
+| `Q_b` | output | signal | data rail, complement | - |
+| `VGND` | inout | ground | ground | - |
+| `VNB` | inout | ground | p-well bias (ground) | - |
+| `VPB` | inout | power | n-well bias (power) | - |
+| `VPWR` | inout | power | power | - |
+
+## Size
+
+Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, the peer's width from the kit's .mag.
+
+| sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
+|---|---|---|---|---|---|
+| 49 | 22.540 x 2.720 | 61.3088 | `sky130_fd_sc_hd__xor3_1` | 19 | 2.6 |
+
+## Layout
+
+![entwine_sabl__xor3_1 layout](entwine_sabl__xor3_1.png)
+
+Rendered by KLayout from build/gds/entwine_sabl__xor3_1.gds with the kit's sky130A.lyp colours (nwell, diff, tap, poly, licon1, li1, mcon, met1; pin labels drawn over), 60 px/um.
+
+## Timing, energy and leakage
+
+Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bilinear, as STA reads NLDM tables; the point is inside every table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is not in it).
+
+### tt_025C_1v80
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.2645 | 0.3863 | 0.2965 (`A_b`) | 17.61 | 59.85 | 77.45 |
+| `Q_b` | 0.2536 | 0.3610 | 0.2788 (`A_b`) | 18.71 | 56.03 | 74.73 |
+
+Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
+
+### ss_100C_1v60
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.5868 | 0.6207 | 0.7656 (`A`) | 12.82 | 40.80 | 53.62 |
+| `Q_b` | 0.5458 | 0.6133 | 0.6146 (`A`) | 13.86 | 38.77 | 52.63 |
+
+Leakage: mean 20.2 pW (cell_leakage_power), range 18 to 37.5 pW over 9 states (Liberty unit nW).
+
+### ff_n40C_1v95
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.1449 | 0.2915 | 0.1679 (`A_b`) | 20.78 | 72.16 | 92.94 |
+| `Q_b` | 0.1418 | 0.2687 | 0.1624 (`A_b`) | 22.06 | 69.21 | 91.26 |
+
+Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
+
+### Setup to CLK rise
+
+Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
+
+| pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| `A` | rise | 0.0113 | 0.0370 | 0.0312 |
+| `A_b` | rise | 0.0095 | 0.0245 | 0.0318 |
+| `B` | rise | 0.0038 | 0.0211 | 0.0284 |
+| `B_b` | rise | 0.0012 | 0.0072 | 0.0268 |
+| `C` | rise | -0.0107 | 0.0655 | 0.0137 |
+| `C_b` | rise | -0.0110 | 0.0756 | 0.0148 |
+
+## Spread and balance
+
+From reports/spread.md (charge per cycle on the extracted netlist at tt; spread = (max-min)/mean, its bound from entwine/checks/spread_bounds.py).
+
+| style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
+|---|---|---|---|---|---|---|---|
+| setup | 3.406% | 3.750% | 0.821% | 3.352% | xor3_1 | 244.0% | pass |
+| eval | 4.886% | 5.380% | 1.091% | 4.764% | xor3_1 | 243.9% | pass |
+
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.057, 1.019.
+
+## Checks
+
+From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell between taps and in its abutment arrays), netgen LVS against the schematic, the logic check on the extracted netlist at tt and ss.
+
+| Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
+|---|---|---|---|---|---|
+| 0 | 0 | match | pass | pass | 25 |

@@ -1,0 +1,125 @@
+# entwine_sabl__xor3_4
+
+3-input XOR (Q_b gives XNOR). Kind `sabl`, drive 4, hd peer `sky130_fd_sc_hd__xor3_1`.
+
+## Function
+
+```
+Q = A ^ B ^ C
+Q_b = !(A ^ B ^ C)
+```
+
+Liberty function: `Q = (CLK&((A&B&C)|(A&B_b&C_b)|(A_b&B&C_b)|(A_b&B_b&C)))`, `Q_b = (CLK&((A&B&C_b)|(A&B_b&C)|(A_b&B&C)|(A_b&B_b&C_b)))`
+
+## Truth table
+
+CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): the inputs below are logic values, each carried as a rail pair (X high for 1, X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises and holds until CLK falls.
+
+| CLK | A | B | C | Q | Q_b |
+|---|---|---|---|---|---|
+| 0 | x | x | x | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 1 | 0 |
+| 1 | 0 | 1 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 1 | 1 | 0 |
+
+## Pins
+
+Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise and fall) from the tt Liberty.
+
+| pin | direction | LEF use | role | input cap tt (fF) |
+|---|---|---|---|---|
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.12 |
+| `A` | input | signal | data rail, true of A | 1.09 |
+| `A_b` | input | signal | data rail, complement of A | 1.13 |
+| `B` | input | signal | data rail, true of B | 2.31 |
+| `B_b` | input | signal | data rail, complement of B | 2.45 |
+| `C` | input | signal | data rail, true of C | 2.37 |
+| `C_b` | input | signal | data rail, complement of C | 2.39 |
+| `Q` | output | signal | data rail, true | - |
+| `Q_b` | output | signal | data rail, complement | - |
+| `VGND` | inout | ground | ground | - |
+| `VNB` | inout | ground | p-well bias (ground) | - |
+| `VPB` | inout | power | n-well bias (power) | - |
+| `VPWR` | inout | power | power | - |
+
+## Size
+
+Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, the peer's width from the kit's .mag.
+
+| sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
+|---|---|---|---|---|---|
+| 61 | 28.060 x 2.720 | 76.3232 | `sky130_fd_sc_hd__xor3_1` | 19 | 3.2 |
+
+## Layout
+
+![entwine_sabl__xor3_4 layout](entwine_sabl__xor3_4.png)
+
+Rendered by KLayout from build/gds/entwine_sabl__xor3_4.gds with the kit's sky130A.lyp colours (nwell, diff, tap, poly, licon1, li1, mcon, met1; pin labels drawn over), 60 px/um.
+
+## Timing, energy and leakage
+
+Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bilinear, as STA reads NLDM tables; the point is inside every table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is not in it).
+
+### tt_025C_1v80
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.2747 | 0.4340 | 0.3085 (`A_b`) | 28.49 | 83.74 | 112.24 |
+| `Q_b` | 0.2876 | 0.4373 | 0.3146 (`A_b`) | 34.85 | 81.91 | 116.76 |
+
+Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+
+### ss_100C_1v60
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.5993 | 0.7123 | 0.7452 (`A`) | 19.86 | 56.52 | 76.38 |
+| `Q_b` | 0.6621 | 0.7241 | 0.7318 (`A`) | 24.70 | 57.19 | 81.90 |
+
+Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.6 pW over 9 states (Liberty unit nW).
+
+### ff_n40C_1v95
+
+| output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
+|---|---|---|---|---|---|---|
+| `Q` | 0.1541 | 0.3162 | 0.1759 (`A_b`) | 33.65 | 103.31 | 136.96 |
+| `Q_b` | 0.1604 | 0.3128 | 0.1806 (`A_b`) | 40.92 | 100.99 | 141.92 |
+
+Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+
+### Setup to CLK rise
+
+Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
+
+| pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| `A` | rise | 0.0189 | 0.0363 | 0.0361 |
+| `A_b` | rise | 0.0182 | 0.0109 | 0.0358 |
+| `B` | rise | 0.0145 | 0.0136 | 0.0322 |
+| `B_b` | rise | 0.0173 | 0.0431 | 0.0328 |
+| `C` | rise | 0.0124 | 0.0342 | 0.0254 |
+| `C_b` | rise | 0.0216 | 0.0594 | 0.0271 |
+
+## Spread and balance
+
+From reports/spread.md (charge per cycle on the extracted netlist at tt; spread = (max-min)/mean, its bound from entwine/checks/spread_bounds.py).
+
+| style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
+|---|---|---|---|---|---|---|---|
+| setup | 5.631% | 6.200% | 2.082% | 5.473% | xor3_1 | 244.0% | pass |
+| eval | 6.614% | 7.280% | 2.386% | 6.403% | xor3_1 | 243.9% | pass |
+
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.008, 1.041.
+
+## Checks
+
+From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell between taps and in its abutment arrays), netgen LVS against the schematic, the logic check on the extracted netlist at tt and ss.
+
+| Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
+|---|---|---|---|---|---|
+| 0 | 0 | match | pass | pass | 37 |
