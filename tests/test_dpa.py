@@ -89,7 +89,8 @@ def test_smoke_run_simulates_the_fragment_in_both_versions(library, tmp_path):
     """Both versions, SMOKE_CYCLES cycles each on the same inputs, through the whole pipeline:
     traces of the right shape, and C at the end of every simulated cycle equal to des.fragment."""
     root, _ = library
-    settings = run.Settings(cycles=SMOKE_CYCLES, chunk=SMOKE_CHUNK, jobs=os.cpu_count() or 4, max_step=SMOKE_MAX_STEP)
+    settings = run.Settings(cycles=SMOKE_CYCLES, chunk=SMOKE_CHUNK, jobs=os.cpu_count() or 4, max_step=SMOKE_MAX_STEP,
+                            dual_entry=False)
     result = run.simulate(settings, tmp_path, root / "spice")
     want = result.stim.c()
     for name in ("hd", "sabl"):
@@ -108,3 +109,18 @@ def test_smoke_run_simulates_the_fragment_in_both_versions(library, tmp_path):
     assert all(p.exists() for p in out["figures"].values())
     assert out["attacks"]["hd"].dt.shape == (64, sim.SAMPLES)
     assert "ranks" in (tmp_path / "dpa.md").read_text()
+
+
+def test_dual_entry_version_has_no_entry_cell_and_both_polarities(library, tmp_path):
+    """The dual-entry variant: every entry cell replaced by a SABL buf_1 on the same supply, each
+    input port followed by its complement, driven inverted."""
+    root, _ = library
+    single, _ = circuits.sabl_version(tmp_path, root / "spice")
+    dual, _ = circuits.sabl_version(tmp_path, root / "spice", dual_entry=True)
+    entry, buf = "entwine_sabl__entry_1", "entwine_sabl__buf_1"
+    assert single.cells[entry] == 16 and dual.cells[entry] == 0
+    assert dual.cells[buf] == single.cells[buf] + 16
+    ins, _ = circuits.port_names()
+    driven = sim.driven_inputs(dual)
+    assert [(p, inv) for p, _, inv in driven] == [(q, inv) for p in ins for q, inv in ((p, False), (f"{p}_b", True))]
+    assert [p for p, _, inv in sim.driven_inputs(single)] == ins

@@ -206,9 +206,30 @@ def sabl_block(workdir: Path, ins: list[str], outs: list[str]) -> design.Block:
     return block
 
 
-def sabl_version(workdir: Path, spice_dir: Path) -> tuple[Version, design.Block]:
+def complement(port: str) -> str:
+    """The complementary input port of the dual-entry version (a register's Q_N)."""
+    return f"{port}_b"
+
+
+def dual_entries(block: design.Block) -> None:
+    """Each entry cell replaced by a SABL buffer fed by both polarities of its register (Q and
+    Q_N, as sky130_fd_sc_hd__dfxbp has them): no static inverter switches inside the cell."""
+    buf = catalogue.cell(f"{catalogue.LIBRARY}__buf_1")
+    entry = design.the_cell("entry").name
+    for inst in block.netlist.insts:
+        if inst.cell == entry:
+            d = inst.pins.pop("D")
+            inst.cell = buf.name
+            inst.pins.update({buf.inputs[0]: d, f"{buf.inputs[0]}_b": complement(d)})
+
+
+def sabl_version(workdir: Path, spice_dir: Path, dual_entry: bool = False) -> tuple[Version, design.Block]:
+    """The SABL fragment; with `dual_entry` its entry cells take both register polarities
+    (version "sabl_dual", with a complement port after each input port)."""
     ins, outs = port_names()
     block = sabl_block(workdir / "map", ins, outs)
+    if dual_entry:
+        dual_entries(block)
     lines, used = [], Counter()
     for inst in block.netlist.insts:
         net = SABL_SUPPLY[catalogue.cell(inst.cell).kind]
@@ -216,9 +237,11 @@ def sabl_version(workdir: Path, spice_dir: Path) -> tuple[Version, design.Block]
         lines.append(instance_line(inst.name, inst.cell, sabl_pex(inst.cell, spice_dir), {**inst.pins, **supply}))
         used[inst.cell] += 1
     check_net_names({n for i in block.netlist.insts for n in i.pins.values()})
+    ins = [q for p in ins for q in ((p, complement(p)) if dual_entry else (p,))]
     ports = ins + outs + ["CLK", "VPWR", "VGND", "VENT", "VEXT", "VCKB"]
     includes = [sabl_pex(c, spice_dir) for c in sorted(used)]
-    return Version("sabl", subckt_text(ports, lines), ports, used, includes, clocked=True), block
+    name = "sabl_dual" if dual_entry else "sabl"
+    return Version(name, subckt_text(ports, lines), ports, used, includes, clocked=True), block
 
 
 def sabl_logic_outputs(block: design.Block, l: int, r: int, k: int) -> list[int]:

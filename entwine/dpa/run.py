@@ -26,11 +26,13 @@ class Settings:
     chunk: int = 25            # counted cycles per ngspice process
     jobs: int = field(default_factory=lambda: os.cpu_count() or 4)
     max_step: float = sim.SAMPLE   # ngspice's largest step; only the smoke test relaxes it
+    dual_entry: bool = True        # also the SABL version with dual-rail entry ("sabl_dual")
 
 
     def same_data(self, other: "Settings") -> bool:
         """Whether saved traces can stand for these settings (chunking and jobs do not change them)."""
-        return (self.cycles, self.seed, self.key, self.max_step) == (other.cycles, other.seed, other.key, other.max_step)
+        return ((self.cycles, self.seed, self.key, self.max_step, self.dual_entry)
+                == (other.cycles, other.seed, other.key, other.max_step, other.dual_entry))
 
 
 @dataclass
@@ -54,10 +56,12 @@ def simulate(settings: Settings, root: Path, spice_dir: Path) -> Result:
     work = root.resolve()
     hd = circuits.hd_version(work, sim.DRIVER)
     sabl, _ = circuits.sabl_version(work, spice_dir.resolve())
+    versions = [hd, sabl] + ([circuits.sabl_version(work, spice_dir.resolve(), dual_entry=True)[0]]
+                             if settings.dual_entry else [])
     driver = work / "hd_pex" / "spice" / f"{sim.DRIVER}.pex.spice"
     stim = sim.random_stimulus(settings.cycles, settings.seed, settings.key)
-    traces = sim.simulate([hd, sabl], stim, driver, work / "runs", settings.chunk, settings.jobs, settings.max_step)
-    cells = {v.name: dict(v.cells) for v in (hd, sabl)}
+    traces = sim.simulate(versions, stim, driver, work / "runs", settings.chunk, settings.jobs, settings.max_step)
+    cells = {v.name: dict(v.cells) for v in versions}
     return Result(settings, stim, traces, cells, time.time() - t0, child_cpu() - c0)
 
 

@@ -102,12 +102,25 @@ def clock_pwl(cycles: int, vdd: float) -> list[tuple[float, float]]:
     return pts
 
 
+def driven_inputs(version: Version) -> list[tuple[str, int, bool]]:
+    """(port, index in port_names() inputs, inverted) of every input port the version has: the
+    dual-entry version also has each input's complement (a register's Q_N)."""
+    ins, _ = port_names()
+    out = []
+    for port in version.ports:
+        if port in ins:
+            out.append((port, ins.index(port), False))
+        elif port.endswith("_b") and port[:-2] in ins:
+            out.append((port, ins.index(port[:-2]), True))
+    return out
+
+
 def stimulus_lines(version: Version, window: list[tuple[int, int]], key: int, vdd: float, driver: Path) -> list[str]:
-    ins, outs = port_names()
+    _, outs = port_names()
     bits = [port_bits(l, r, key) for l, r in window]
     lines = []
-    for p, port in enumerate(ins):
-        lines.append(f"VS_{port} s_{port} 0 {spice.pwl(step_pwl([b[p] for b in bits], vdd))}")
+    for port, p, inverted in driven_inputs(version):
+        lines.append(f"VS_{port} s_{port} 0 {spice.pwl(step_pwl([b[p] ^ inverted for b in bits], vdd))}")
         pins = spice.subckt_pins(driver, DRIVER)
         nets = {"A": f"s_{port}", "X": port, "VPWR": "VDRV", "VPB": "VDRV", "VGND": "0", "VNB": "0"}
         lines.append(f"XB_{port} {' '.join(nets[x] for x in pins)} {DRIVER}")

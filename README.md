@@ -20,7 +20,8 @@ make          # build the library: every cell, its checks, the views under lib/,
 make check    # prove it: every test, every planted fault (what CI runs)
 ```
 
-`make block` runs the test block alone (OpenROAD P&R and sign-off, reports/block.md).
+`make block` runs the test block alone (OpenROAD P&R and sign-off, reports/block.md); `make margins`
+the margin tests (reports/margins.md); `make dpa` the DPA reproduction (reports/dpa.md, hours).
 
 ## Flow (one folder per step)
 
@@ -75,7 +76,16 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   within 10 % of the table. One corner takes 15 to 18 min on 2 cores (899 s and 1071 s measured
 at tt on a shared machine), against the 15 min target;
   results are cached under build/char by the digest of their inputs. The files are about 1.2 MB
-  each (7x7 tables for every arc of 37 cells).
+  each (7x7 tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 ->
+  exit between hd flops under one clock (tests/cases/sta_chain.v): slack 4.27 / 3.31 / 4.58 ns
+  at tt / ss / ff on a 10 ns clock, the SABL half of the path 0.62 / 1.47 / 0.35 ns.
+
+## Datasheets (docs/datasheets/, written by `make`)
+
+One page per cell: function and truth table, pins with their capacitance, size against the hd
+peer, a layout picture, delays, energy, leakage and setup at the three corners (read from the
+committed Liberty at 0.1 ns slew and 5 fF), spread, balance and the checks it passed. The tests
+regenerate every page and compare it with the committed one.
 
 ## Proofs special to SABL (reports/)
 
@@ -101,16 +111,25 @@ exit cells, clocked through our clock buffers: OpenROAD places and routes it wit
 violations, and the merged GDS passes Magic drc(full) (0), the KLayout deck (0) and netgen LVS
 (match). A wire cut and a moved cell each fail sign-off.
 
+## DPA reproduction (reports/dpa.md, `make dpa`)
+
+The paper's DES last-round S1 fragment in hd cells (Yosys/ABC, 78 cells) and in our cells (117),
+both Magic-extracted, 1000 random cycles at tt in ngspice, supply current every 10 ps, the paper's
+selection function on every bit of L. hd discloses the key (bit 1 of DES: first from 740 cycles
+and first to the end). The SABL version's total current also ranks the key first from 960 cycles,
+but the per-supply attack shows where: the SABL gates alone do not disclose it (rank 9 of 64);
+the entry cells do, from 140 cycles, because their static input inverter switches with the
+plaintext bit; the clock buffers' current ranks it first from 630 cycles at 4 uA. Energy per
+cycle: hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included.
+
 ## Status
 
 See reports/ for measured figures. Open: the ss margins above (faster drive-4 and xor3 cores),
-denser layouts (area against the 2.5x goal), the DPA reproduction (issue 8), and the spread of
-buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
+denser layouts (area against the 2.5x goal), an entry cell without a data-dependent static
+inverter (see DPA above), and the spread of buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults: 697 tests in 1782 s (29.7 min) on this project's 8-core machine
-under a load of 10 to 20; the tt characterization that the Liberty check regenerates is the
-largest part (about 18 min on 2 cores). Extracted netlists are written in a canonical order so
+block and the planted faults: 797 tests in 2474 s (41 min) on a clean clone pinned to 2 cores
+(`taskset -c 6,7`) while the other 6 cores ran ngspice; the tt characterization that the Liberty
+check regenerates is the largest part. Extracted netlists are written in a canonical order so
 that the regenerated Liberty equals the committed one.
-
-Not yet landed: per-cell datasheets (issue 5), the DPA reproduction (issue 8).
