@@ -13,7 +13,7 @@ from . import attack, sim
 from .run import Result
 
 VERSIONS = ("hd", "sabl")
-LABEL = {"hd": "hd (sky130_fd_sc_hd)", "sabl": "SABL (entwine_sabl)"}
+LABEL = {"hd": "hd (sky130_fd_sc_hd)", "sabl": "SABL (entwine_sabl)", "sabl_dual": "SABL, dual-rail entry"}
 UA = 1e6
 DOC_LIMIT = 100_000       # bytes: larger figures stay in build/ only
 DOC_DPI = 60
@@ -335,6 +335,7 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "",
         *parts_sentences(parts, key),
         "",
+        *dual_entry_lines(result, bit, attacks["hd"].curves.counts[0], key),
         "## Figures",
         "",
         f"Difference traces of all 64 guesses, hd and SABL on the same scale: ![same scale]({fig['dt_same_scale']})",
@@ -395,13 +396,13 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "",
         "## Run time",
         "",
-        f"- Wall time {result.wall_seconds / 60:.1f} min for both versions (including synthesis and hd cell "
+        f"- Wall time {result.wall_seconds / 60:.1f} min for all versions (including synthesis and hd cell "
         f"extraction), {s.jobs} ngspice processes at a time on a shared machine, chunks of {s.chunk} cycles; "
         f"CPU of all child processes {result.cpu_seconds / 3600:.2f} h.",
         *[f"- {LABEL[v]}: {len(result.traces[v].chunk_seconds)} chunks, "
           f"{np.mean(result.traces[v].chunk_seconds):.0f} s wall each on average"
           + (f" ({result.traces[v].reused_chunks} read back from an interrupted earlier run, so the wall time "
-             "above is only this run's part)" if result.traces[v].reused_chunks else "") + "." for v in VERSIONS],
+             "above is only this run's part)" if result.traces[v].reused_chunks else "") + "." for v in result.traces],
         "",
         "## Notes",
         "",
@@ -431,6 +432,45 @@ def parts_sentences(parts: dict, key: int) -> list[str]:
             out.append(f"- {name} alone disclose the key (first from {_n(stays)} cycles by p2p, "
                        f"{_n(stays_rms)} by rms).")
     return out or ["- No SABL supply alone discloses the key within the run."]
+
+
+DUAL = "sabl_dual"
+
+
+def dual_entry_lines(result: Result, bit: int, step: int, key: int) -> list[str]:
+    """The same fragment with each entry cell replaced by a SABL buf_1 fed by both polarities of its
+    register: the entry cell's static inverter is the leak the per-supply attack finds; this run
+    shows what is left without it. Empty when the run did not simulate that version."""
+    if DUAL not in result.traces:
+        return []
+    n = result.settings.cycles
+    whole = analyse(result, DUAL, bit, step)
+    parts = {"SABL with dual-rail entry, all supplies": whole}
+    parts.update({f"dual-rail entry: {SUPPLY_LABEL[p]}".replace("entry cells (VENT)", "entry buf_1 cells (VENT)"):
+                  analyse(result, DUAL, bit, step, p) for p in result.traces[DUAL].supplies})
+    per_bit = [analyse(result, DUAL, b, step) for b in range(des.OUT_BITS)]
+    e = result.traces[DUAL].energy_per_cycle(vdd())
+    bad, undecided = functional_fails(result)[DUAL]
+    return [
+        "### Without the entry cells' inverter: dual-rail entry",
+        "",
+        "The same run also simulated the SABL fragment with each entry cell replaced by an entwine_sabl__buf_1 "
+        "whose two rails come from both outputs of its register (Q and Q_N, as sky130_fd_sc_hd__dfxbp_1 has "
+        "them; here a second ideal source, inverted, through its own hd buf_1 on the unmeasured supply), so "
+        "no static gate in the measured supplies switches with the plaintext. Same inputs, same sampling, "
+        f"same {n} cycles; C right in {n - len(bad)} of {n} cycles, {undecided} undecided samples.",
+        "",
+        f"- **SABL with dual-rail entry:** {version_sentence(whole, key, n)}",
+        f"- Energy per cycle {e[0] * 1e12:.2f} pJ (std {e[1] * 1e12:.3f} pJ).",
+        "- Rank of the key after the run, p2p / rms, by bit of L (DES bit): "
+        + ", ".join(f"{b} ({des.OUT_BITS - b}): {a.rank_p2p[-1]} / {a.rank_rms[-1]}"
+                    for b, a in sorted(enumerate(per_bit), reverse=True)) + ".",
+        "",
+        *parts_rows(parts, result, key),
+        "",
+        *parts_sentences(parts, key),
+        "",
+    ]
 
 
 def cell_list(cells: dict) -> str:

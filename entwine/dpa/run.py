@@ -20,7 +20,7 @@ from . import circuits, sim
 
 @dataclass(frozen=True)
 class Settings:
-    cycles: int = 500
+    cycles: int = 1000
     seed: int = 8              # issue 8
     key: int = des.KEY
     chunk: int = 25            # counted cycles per ngspice process
