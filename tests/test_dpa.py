@@ -124,3 +124,9 @@ def test_dual_entry_version_has_no_entry_cell_and_both_polarities(library, tmp_p
     driven = sim.driven_inputs(dual)
     assert [(p, inv) for p, _, inv in driven] == [(q, inv) for p in ins for q, inv in ((p, False), (f"{p}_b", True))]
     assert [p for p, _, inv in sim.driven_inputs(single)] == ins
+
+
+def test_a_flat_current_discloses_nothing():
+    """Planted: every guess's figure equal (a supply that draws nothing): the key must rank last."""
+    flat = np.zeros((64, 3))
+    assert list(attack.ranks(flat, 46)) == [64, 64, 64]

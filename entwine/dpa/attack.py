@@ -86,8 +86,10 @@ def curves(traces: np.ndarray, sel: np.ndarray, counts: list[int]) -> Curves:
 
 
 def ranks(figure: np.ndarray, key: int) -> np.ndarray:
-    """Rank of `key` (1 = largest) in each column of a (guesses, counts) figure; ties go to the key."""
-    return 1 + (figure > figure[key][None, :]).sum(axis=0)
+    """Rank of `key` (1 = largest) in each column of a (guesses, counts) figure; ties go against
+    the key (a current that shows nothing, all guesses equal, ranks it last, not first)."""
+    others = np.delete(figure, key, axis=0)
+    return 1 + (others >= figure[key][None, :]).sum(axis=0)
 
 
 def stays_first_from(rank: np.ndarray, counts: list[int]) -> int | None:

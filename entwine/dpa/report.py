@@ -309,6 +309,9 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "",
         f"- **hd:** {version_sentence(hd_a, key, n)}",
         f"- **SABL, at the same {n} cycles:** {version_sentence(sabl_a, key, n)}",
+        *([f"- **SABL with dual-rail entry (its register's Q and Q_N into a buf_1 instead of the entry cell's "
+           f"inverter), same {n} cycles:** {version_sentence(analyse(result, DUAL, bit, hd_a.curves.counts[0]), key, n)}"]
+          if DUAL in result.traces else []),
         f"- Energy per cycle (VDD x charge, mean over the cycles): hd {energy['hd'][0] * 1e12:.3f} pJ "
         f"(std {energy['hd'][1] * 1e12:.3f} pJ), SABL {energy['sabl'][0] * 1e12:.2f} pJ "
         f"(std {energy['sabl'][1] * 1e12:.3f} pJ: {split}); SABL / hd = "
@@ -446,8 +449,11 @@ def dual_entry_lines(result: Result, bit: int, step: int, key: int) -> list[str]
     n = result.settings.cycles
     whole = analyse(result, DUAL, bit, step)
     parts = {"SABL with dual-rail entry, all supplies": whole}
-    parts.update({f"dual-rail entry: {SUPPLY_LABEL[p]}".replace("entry cells (VENT)", "entry buf_1 cells (VENT)"):
-                  analyse(result, DUAL, bit, step, p) for p in result.traces[DUAL].supplies})
+    tr = result.traces[DUAL]
+    # the entry buffers are SABL gates: they draw from VPWR, so VENT carries nothing here
+    label = {**SUPPLY_LABEL, "VPWR": "SABL gates with the 16 entry buf_1 (VPWR)"}
+    parts.update({f"dual-rail entry: {label[p]}": analyse(result, DUAL, bit, step, p)
+                  for p in tr.supplies if np.any(tr.part(p))})
     per_bit = [analyse(result, DUAL, b, step) for b in range(des.OUT_BITS)]
     e = result.traces[DUAL].energy_per_cycle(vdd())
     bad, undecided = functional_fails(result)[DUAL]

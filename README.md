@@ -116,11 +116,16 @@ violations, and the merged GDS passes Magic drc(full) (0), the KLayout deck (0) 
 The paper's DES last-round S1 fragment in hd cells (Yosys/ABC, 78 cells) and in our cells (117),
 both Magic-extracted, 1000 random cycles at tt in ngspice, supply current every 10 ps, the paper's
 selection function on every bit of L. hd discloses the key (bit 1 of DES: first from 740 cycles
-and first to the end). The SABL version's total current also ranks the key first from 960 cycles,
-but the per-supply attack shows where: the SABL gates alone do not disclose it (rank 9 of 64);
-the entry cells do, from 140 cycles, because their static input inverter switches with the
-plaintext bit; the clock buffers' current ranks it first from 630 cycles at 4 uA. Energy per
-cycle: hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included.
+to the end). The SABL version with `entry_1` cells also ranks the key first from 960 cycles, and
+the per-supply attack shows why: the SABL gates alone do not disclose it (rank 9 of 64); the entry
+cells do, from 140 cycles, because their static input inverter switches with the plaintext bit.
+Fed instead from both outputs of its registers (Q and Q_N into a SABL buf_1, no inverter), the
+same fragment does not disclose the key in the 1000 cycles (rank 5 by p2p, 9 by rms; the other
+bits of L rank 18 to 53). So: where the register has Q_N, enter SABL through buf_1, not entry_1.
+The clock buffers' own current (4 uA peak-to-peak difference, swamped in the total) ranks the key
+first from 630 cycles: the CLK pins' load depends slightly on the gates' state. Energy per cycle:
+hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included. Simulating the three versions
+took 3.9 h of ngspice CPU for 1000 cycles (about 1 h on 8 cores).
 
 ## Status
 

@@ -6,6 +6,7 @@ Written by `python -m entwine.dpa` (`make dpa`); reported, not a pass/fail check
 
 - **hd:** the correct key 46 ranks **1 of 64 by p2p and 5 of 64 by rms** after 1000 cycles; it ranks first and stays first from **740 cycles (p2p)** and **not within the run cycles (rms)** on: the key is disclosed.
 - **SABL, at the same 1000 cycles:** the correct key 46 ranks **1 of 64 by p2p and 1 of 64 by rms** after 1000 cycles; it ranks first and stays first from **960 cycles (p2p)** and **960 cycles (rms)** on: the key is disclosed.
+- **SABL with dual-rail entry (its register's Q and Q_N into a buf_1 instead of the entry cell's inverter), same 1000 cycles:** the correct key 46 ranks **5 of 64 by p2p and 9 of 64 by rms** after 1000 cycles; it is not first to the end of the run by either figure: not disclosed within the run.
 - Energy per cycle (VDD x charge, mean over the cycles): hd 0.722 pJ (std 0.228 pJ), SABL 11.04 pJ (std 0.037 pJ: SABL gates 6.93 pJ, entry cells 1.02 pJ, exit cells 0.07 pJ, clock buffers 3.03 pJ); SABL / hd = 15.3x (the paper: 11.25 pJ against 2.70 pJ, 4.2x).
 
 Predicted bit: bit 3 of L (LSB = 0), DES bit 1, the paper's 'first bit of L'. Ranks are evaluated every 10 cycles (1 = the largest of the 64 guesses); 'stays first from' is the smallest count from which the key ranks first at every later count to the end of the run.
@@ -51,6 +52,23 @@ The SABL version's current is the sum of four supplies, simulated apart (same ru
 - entry cells (VENT) alone disclose the key (first from 140 cycles by p2p, 90 by rms).
 - clock buffers (VCKB) alone disclose the key (first from 630 cycles by p2p, 890 by rms).
 
+### Without the entry cells' inverter: dual-rail entry
+
+The same run also simulated the SABL fragment with each entry cell replaced by an entwine_sabl__buf_1 whose two rails come from both outputs of its register (Q and Q_N, as sky130_fd_sc_hd__dfxbp_1 has them; here a second ideal source, inverted, through its own hd buf_1 on the unmeasured supply), so no static gate in the measured supplies switches with the plaintext. Same inputs, same sampling, same 1000 cycles; C right in 1000 of 1000 cycles, 0 undecided samples.
+
+- **SABL with dual-rail entry:** the correct key 46 ranks **5 of 64 by p2p and 9 of 64 by rms** after 1000 cycles; it is not first to the end of the run by either figure: not disclosed within the run.
+- Energy per cycle 11.01 pJ (std 0.036 pJ).
+- Rank of the key after the run, p2p / rms, by bit of L (DES bit): 3 (1): 5 / 9, 2 (2): 39 / 29, 1 (3): 46 / 53, 0 (4): 30 / 18.
+
+| current attacked | energy per cycle | key rank p2p / rms | stays first from (p2p / rms) | key p2p | largest wrong p2p | key's largest difference (time, value) | largest wrong key there |
+|---|---|---|---|---|---|---|---|
+| SABL with dual-rail entry, all supplies | 11.01 pJ | 5 / 9 | not within the run / not within the run | 45.3 uA | 57.5 uA | 2.31 ns, 23 uA | 23.2 uA |
+| dual-rail entry: SABL gates with the 16 entry buf_1 (VPWR) | 7.91 pJ | 9 / 11 | not within the run / not within the run | 39 uA | 56.2 uA | 2.31 ns, 23 uA | 22.7 uA |
+| dual-rail entry: exit cells (VEXT) | 0.07 pJ | 2 / 2 | not within the run / not within the run | 33.7 uA | 41.4 uA | 3.57 ns, -18.4 uA | 21.1 uA |
+| dual-rail entry: clock buffers (VCKB) | 3.04 pJ | 1 / 1 | 630 / 890 | 3.98 uA | 3.82 uA | 1.93 ns, 2.92 uA | 1.48 uA |
+
+- dual-rail entry: clock buffers (VCKB) alone disclose the key (first from 630 cycles by p2p, 890 by rms).
+
 ## Figures
 
 Difference traces of all 64 guesses, hd and SABL on the same scale: ![same scale](../docs/dpa_dt_same_scale.png)
@@ -90,9 +108,10 @@ Figures are written to build/dpa/; a low-resolution copy is kept in docs/ only w
 
 ## Run time
 
-- Wall time 59.9 min for both versions (including synthesis and hd cell extraction), 6 ngspice processes at a time on a shared machine, chunks of 25 cycles; CPU of all child processes 5.64 h.
-- hd (sky130_fd_sc_hd): 40 chunks, 139 s wall each on average.
-- SABL (entwine_sabl): 40 chunks, 852 s wall each on average (16 read back from an interrupted earlier run, so the wall time above is only this run's part).
+- Wall time 53.9 min for all versions (including synthesis and hd cell extraction), 8 ngspice processes at a time on a shared machine, chunks of 25 cycles; CPU of all child processes 6.86 h.
+- hd (sky130_fd_sc_hd): 40 chunks, 139 s wall each on average (40 read back from an interrupted earlier run, so the wall time above is only this run's part).
+- SABL (entwine_sabl): 40 chunks, 852 s wall each on average (40 read back from an interrupted earlier run, so the wall time above is only this run's part).
+- SABL, dual-rail entry: 40 chunks, 634 s wall each on average.
 
 ## Notes
 
