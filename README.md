@@ -124,8 +124,9 @@ same fragment does not disclose the key in the 1000 cycles (rank 5 by p2p, 9 by 
 bits of L rank 18 to 53). So: where the register has Q_N, enter SABL through buf_1, not entry_1.
 The clock buffers' own current (4 uA peak-to-peak difference, swamped in the total) ranks the key
 first from 630 cycles: the CLK pins' load depends slightly on the gates' state. Energy per cycle:
-hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included. Simulating the three versions
-took 3.9 h of ngspice CPU for 1000 cycles (about 1 h on 8 cores).
+hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included. The 1000 cycles are simulated in
+chunks of 25 in parallel: 40 chunks per version, 139 s (hd), 852 s (SABL) and 634 s (dual entry)
+each on average on a shared 8-core machine; the dual-entry version alone took 54 min wall.
 
 ## Status
 
