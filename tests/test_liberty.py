@@ -91,7 +91,7 @@ def test_committed_equals_regenerated(corner, regenerated):
     old_text = committed_text(corner)
     new_text = regenerated(corner)
     if new_text is None:   # not characterized here: the committed file must come from today's inputs
-        assert liberty.inputs_of(old_text) == characterize.inputs_key(corner), \
+        assert liberty.inputs_of(old_text) == liberty.inputs_key(corner), \
             f"lib/{liberty.lib_file(corner)} was measured from other netlists or code: regenerate and commit it"
         return
     old, new = liberty.normalise(old_text).splitlines(), liberty.normalise(new_text).splitlines()
@@ -185,3 +185,30 @@ def test_chain_uses_our_tables():
         good, worse = chain("tt", text, Path(tmp)), chain("tt", bad, Path(tmp))
     stage = lambda p: p.arrival("g_and/Q") - p.arrival("g_and/A")
     assert stage(worse) / stage(good) == pytest.approx(2.0, rel=0.05)
+
+
+# --- the shortest evaluation phase (CLK min_pulse_width_high) --------------------------------------------
+
+PULSED = [c.name for c in catalogue.cells() if c.kind in ("sabl", "entry")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_clocked_cell_states_its_shortest_evaluation(corner):
+    text = committed_text(corner)
+    for name in PULSED:
+        body = libcheck.find_group(text, "cell", name)
+        clk = libcheck.find_group(body, "pin", "CLK")
+        assert clk and libcheck.attribute(clk, "min_pulse_width_high"), f"{name}: no min_pulse_width_high"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_flags_a_short_evaluation_phase(corner, tmp_path):
+    """Planted: xor3_4 (the slowest) clocked with 10 % less CLK high than its Liberty minimum: OpenSTA
+    reports a pulse-width violation; with 10 % more, none."""
+    lib = tmp_path / liberty.lib_file(corner)
+    lib.write_text(committed_text(corner))
+    cell = catalogue.cell("entwine_sabl__xor3_4")
+    clk = libcheck.find_group(libcheck.find_group(lib.read_text(), "cell", cell.name), "pin", "CLK")
+    need = float(libcheck.attribute(clk, "min_pulse_width_high"))
+    assert libcheck.opensta_pulse_slack(lib, cell, round(need * 0.9, 3), 4.0) < 0
+    assert libcheck.opensta_pulse_slack(lib, cell, round(need * 1.1, 3), 4.0) > 0

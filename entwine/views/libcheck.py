@@ -287,6 +287,31 @@ def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
     return parse_path(out.split("ENTWINE-PATH", 1)[1])
 
 
+def opensta_pulse_slack(lib: Path, cell: Cell, high: float, period: float) -> float:
+    """OpenSTA's min-pulse-width slack (ns) at the CLK pin of one instance of `cell`, clocked with
+    `high` ns of evaluation in a `period` ns cycle."""
+    require("sta")
+    pins = [*cell.data_pins, "CLK", *cell.outputs]
+    with tempfile.TemporaryDirectory() as tmp:
+        v, tcl = Path(tmp) / "pw.v", Path(tmp) / "pw.tcl"
+        ports = ["clk" if p == "CLK" else p.lower() for p in pins]
+        v.write_text("\n".join([f"module pw ({', '.join(ports)});",
+                                 f"  input {', '.join(ports[:len(pins) - len(cell.outputs)])};",
+                                 f"  output {', '.join(ports[len(pins) - len(cell.outputs):])};",
+                                 f"  {cell.name} u ({', '.join(f'.{p}({q})' for p, q in zip(pins, ports))});",
+                                 "endmodule", ""]))
+        tcl.write_text("\n".join([f"read_liberty {lib}", f"read_verilog {v}", "link_design pw",
+                                   f"create_clock -name clk -period {period} -waveform {{0 {high}}} [get_ports clk]",
+                                   "report_check_types -min_pulse_width -verbose", ""]))
+        proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    out = proc.stdout + proc.stderr
+    m = re.search(r"required pulse width \(high\).*?(-?\d+\.\d+)\s+slack", out, re.S)
+    if proc.returncode or read_problems(proc.returncode, out) or not m:
+        raise RuntimeError(f"OpenSTA printed no CLK pulse-width check for {cell.name}: {out[-500:]}")
+    return float(m.group(1))
+
+
 def read_problems(rc: int, output: str) -> list[str]:
     """Warnings and errors in a tool's output (and a non-zero exit)."""
     bad = [ln.strip() for ln in output.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]

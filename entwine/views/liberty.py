@@ -32,6 +32,7 @@ Modelling choices (each stated in the file's header comment too):
 from __future__ import annotations
 
 import datetime
+import hashlib
 import itertools
 import re
 import subprocess
@@ -39,7 +40,7 @@ from pathlib import Path
 
 from .. import catalogue, spice
 from ..catalogue import Cell
-from . import characterize
+from . import char_pulse, characterize
 from . import charbench as cb
 from .charbench import CellChar
 
@@ -166,8 +167,10 @@ def header(corner: spice.Corner, meta: dict, chars: list[CellChar]) -> list[str]
         "   the arcs: CLK rising_edge (evaluate) / falling_edge (precharge), data rails combinational_rise",
         f"   (domino), setup_rising within {round(characterize.DEGRADE * 100)} % delay degradation. Delays at 50 %, transitions 20-80 %.",
         "   The exit cell is a latch (enable A|A_b, data A); the clock buffer a plain buffer. dont_use: instantiate by name.",
+        "   CLK min_pulse_width_high: the shortest evaluation phase for which every ordered pair of input vectors",
+        "   evaluates right (entwine.checks.margins bench: 40 ps edges, 5 fF on Q and Q_b), so STA flags a short one.",
         "   Grid: hd's index_1 (input transition) and index_2 (load) of the hd peer at the same drive. */",
-        f"/* inputs: {meta.get('inputs', '-')} (digest of the extracted netlists, corner and characterization code) */",
+        f"/* inputs: {meta.get('inputs', '-')} (digest of the extracted netlists, corner and characterization and margin code) */",
         f"/* generated: {meta.get('generated', '-')} {meta.get('tool', '-')} */",
         f"library (\"{lib_name(c)}\") {{",
         "    technology (\"cmos\");",
@@ -237,12 +240,15 @@ def max_transition(c: CellChar, pin: str) -> float:
     return c.slews[min(rows) - 1]
 
 
-def input_pin(c: CellChar, pin: str) -> list[str]:
+def input_pin(c: CellChar, pin: str, min_high: float | None = None) -> list[str]:
+    """An input pin; on CLK, `min_high` (ns) is the shortest evaluation phase (char_pulse)."""
     i = " " * 12
     out = [f"        pin (\"{pin}\") {{", *capacitance_lines(c.pin_caps[pin], i),
            f"{i}clock : \"{'true' if pin == 'CLK' else 'false'}\";", f"{i}direction : \"input\";",
-           f"{i}max_transition : {NUM.format(max_transition(c, pin))};", f"{i}related_ground_pin : \"VGND\";",
-           f"{i}related_power_pin : \"VPWR\";"]
+           f"{i}max_transition : {NUM.format(max_transition(c, pin))};"]
+    if min_high is not None:
+        out.append(f"{i}min_pulse_width_high : {NUM.format(min_high)};")
+    out += [f"{i}related_ground_pin : \"VGND\";", f"{i}related_power_pin : \"VPWR\";"]
     mine = [s for s in c.setup if s.pin == pin]
     if mine:
         out += [f"{i}timing () {{", f"{i}    related_pin : \"CLK\";"]
@@ -287,7 +293,7 @@ def output_pin(cell: Cell, c: CellChar, pin: str) -> list[str]:
     return out
 
 
-def cell_text(c: CellChar) -> list[str]:
+def cell_text(c: CellChar, min_high: float | None = None) -> list[str]:
     cell = catalogue.cell(c.name)
     i = " " * 8
     out = [f"    cell (\"{c.name}\") {{"]
@@ -301,19 +307,20 @@ def cell_text(c: CellChar) -> list[str]:
         out += latch_group(cell)
     out += pg_pins()
     for pin in [*cell.data_pins, *(["CLK"] if cell.clocked else [])]:
-        out += input_pin(c, pin)
+        out += input_pin(c, pin, min_high if pin == "CLK" else None)
     for pin in cell.outputs:
         out += output_pin(cell, c, pin)
     out.append("    }")
     return out
 
 
-def library_text(corner_key: str, chars: list[CellChar], meta: dict) -> str:
-    """The whole file. Pure: the same data and meta give the same text."""
+def library_text(corner_key: str, chars: list[CellChar], meta: dict, pulses: dict | None = None) -> str:
+    """The whole file. Pure: the same data, meta and pulses (cell -> min CLK high, ns) give the
+    same text."""
     corner = spice.CORNERS[corner_key]
     lines = header(corner, meta, chars) + templates(chars)
     for c in chars:
-        lines += cell_text(c)
+        lines += cell_text(c, (pulses or {}).get(c.name))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -344,17 +351,24 @@ def ngspice_version() -> str:
     return m.group(0) if m else "ngspice-unknown"
 
 
+def inputs_key(corner_key: str, names: list[str] | None = None) -> str:
+    """The digest a corner's file records: the tables' inputs and the CLK pulses' inputs."""
+    both = characterize.inputs_key(corner_key, names) + char_pulse.inputs_key(corner_key, names)
+    return hashlib.sha256(both.encode()).hexdigest()[:24]
+
+
 def write_liberty(corner_key: str, out_dir: Path, jobs: int | None = None, names: list[str] | None = None,
                   use_cache: bool = True) -> Path:
     """Characterize the catalogue at one corner (`jobs` cells at a time) and write
     out_dir/entwine_sabl__<corner>.lib. Prints the wall time and any measurement problems."""
     chars, seconds = characterize.characterize_library(corner_key, jobs, names, use_cache=use_cache)
+    pulses = char_pulse.library_pulses(corner_key, jobs, names)
     meta = {"generated": datetime.datetime.now().isoformat(timespec="seconds"), "tool": ngspice_version(),
-            "inputs": characterize.inputs_key(corner_key, names)}
+            "inputs": inputs_key(corner_key, names)}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / lib_file(corner_key)
-    path.write_text(library_text(corner_key, chars, meta))
+    path.write_text(library_text(corner_key, chars, meta, pulses))
     print(f"[liberty] {path.name}: {len(chars)} cells characterized in {seconds:.0f} s wall "
           f"({jobs or 'all'} jobs)", flush=True)
     for c in chars:
