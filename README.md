@@ -101,7 +101,9 @@ regenerate every page and compare it with the committed one.
   its 64 vector pairs (the logic check, which walks the truth table in order within 1 ns, passes
   it); and3_4, xor3_1 and xor3_2 keep less than 10 % slack on 1 ns; xor2_4, xor3_4 and maj3_4
   evaluate late after a 20 us hold. Until they are fixed, at ss a SABL region should be clocked
-  with at least 1.25 ns of evaluation.
+  with at least 1.25 ns of evaluation. Each clocked cell's shortest evaluation is in the Liberty as
+  CLK `min_pulse_width_high` (tt 0.22-0.44 ns, ss 0.43-1.11 ns, ff 0.15-0.28 ns), so OpenSTA flags
+  a clock whose high phase is too short for a cell (a planted 10 % short phase on xor3_4 is caught).
 
 ## Block (reports/block.md)
 
