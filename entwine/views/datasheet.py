@@ -347,6 +347,14 @@ def size_lines(cell: Cell, src: Sources) -> list[str]:
             "from reports/cells.md, the peer's width from the kit's .mag.", "", *lines]
 
 
+def min_clk_high(lib_text: str, cell: Cell) -> float | None:
+    """The CLK pin's min_pulse_width_high (ns), where the cell has one."""
+    body = cell_body(lib_text, cell.name)
+    clk = libcheck.find_group(body, "pin", "CLK") if body and cell.clocked else None
+    value = libcheck.attribute(clk, "min_pulse_width_high") if clk else None
+    return float(value) if value is not None else None
+
+
 def timing_lines(cell: Cell, src: Sources) -> list[str]:
     """Per corner: every output's arcs, the energy per event and the leakage, then setup."""
     out = [f"Read from lib/entwine_sabl__<corner>.lib at input slew {OP_SLEW_NS} ns and load "
@@ -369,6 +377,10 @@ def timing_lines(cell: Cell, src: Sources) -> list[str]:
         if vals:
             out += [f"Leakage: mean {mean * 1e3:.3g} pW (cell_leakage_power), range {min(vals) * 1e3:.3g} to "
                     f"{max(vals) * 1e3:.3g} pW over {len(vals)} states (Liberty unit nW).", ""]
+        high = min_clk_high(text, cell)
+        if high is not None:
+            out += [f"Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair "
+                    f"right, 5 fF loads): {ns(high)} ns.", ""]
         for (pin, edge), v in setups(text, cell).items():
             setup_rows.setdefault((pin, edge), {})[key] = v
     if setup_rows:

@@ -68,6 +68,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 7.14 pW (cell_leakage_power), range 3.07 to 8.16 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3200 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -77,6 +79,8 @@ Leakage: mean 7.14 pW (cell_leakage_power), range 3.07 to 8.16 pW over 5 states 
 
 Leakage: mean 21.2 pW (cell_leakage_power), range 18 to 33.7 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.5990 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -85,6 +89,8 @@ Leakage: mean 21.2 pW (cell_leakage_power), range 18 to 33.7 pW over 5 states (L
 | `Q_b` | 0.1110 | 0.2219 | 0.1274 (`B_b`) | 20.76 | 49.63 | 70.39 |
 
 Leakage: mean 26.8 pW (cell_leakage_power), range 10.8 to 30.8 pW over 5 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2290 ns.
 
 ### Setup to CLK rise
 

@@ -68,6 +68,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 8.97 pW (cell_leakage_power), range 6.04 to 9.7 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3100 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -77,6 +79,8 @@ Leakage: mean 8.97 pW (cell_leakage_power), range 6.04 to 9.7 pW over 5 states (
 
 Leakage: mean 21.9 pW (cell_leakage_power), range 19 to 33.4 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6080 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -85,6 +89,8 @@ Leakage: mean 21.9 pW (cell_leakage_power), range 19 to 33.4 pW over 5 states (L
 | `Q_b` | 0.1073 | 0.2303 | 0.1230 (`B_b`) | 26.74 | 58.72 | 85.47 |
 
 Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2180 ns.
 
 ### Setup to CLK rise
 

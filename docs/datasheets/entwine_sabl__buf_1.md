@@ -64,6 +64,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 6.46 pW (cell_leakage_power), range 3.07 to 8.16 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2770 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -73,6 +75,8 @@ Leakage: mean 6.46 pW (cell_leakage_power), range 3.07 to 8.16 pW over 3 states 
 
 Leakage: mean 22.9 pW (cell_leakage_power), range 18 to 32.5 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4810 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -81,6 +85,8 @@ Leakage: mean 22.9 pW (cell_leakage_power), range 18 to 32.5 pW over 3 states (L
 | `Q_b` | 0.0927 | 0.2046 | 0.1119 (`A_b`) | 20.65 | 42.83 | 63.47 |
 
 Leakage: mean 24.2 pW (cell_leakage_power), range 10.8 to 30.8 pW over 3 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2080 ns.
 
 ### Setup to CLK rise
 

@@ -64,6 +64,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 8.48 pW (cell_leakage_power), range 6.04 to 9.7 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2770 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -73,6 +75,8 @@ Leakage: mean 8.48 pW (cell_leakage_power), range 6.04 to 9.7 pW over 3 states (
 
 Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 30.3 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.5050 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -81,6 +85,8 @@ Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 30.3 pW over 3 states (L
 | `Q_b` | 0.0811 | 0.1958 | 0.1003 (`A_b`) | 18.22 | 53.14 | 71.36 |
 
 Leakage: mean 31.4 pW (cell_leakage_power), range 21.6 to 36.2 pW over 3 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2060 ns.
 
 ### Setup to CLK rise
 

@@ -64,6 +64,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 12.5 pW (cell_leakage_power), range 12 to 12.8 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3120 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -73,6 +75,8 @@ Leakage: mean 12.5 pW (cell_leakage_power), range 12 to 12.8 pW over 3 states (L
 
 Leakage: mean 31 pW (cell_leakage_power), range 27.2 to 38.7 pW over 3 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6210 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -81,6 +85,8 @@ Leakage: mean 31 pW (cell_leakage_power), range 27.2 to 38.7 pW over 3 states (L
 | `Q_b` | 0.1202 | 0.2522 | 0.1418 (`A_b`) | 43.79 | 73.07 | 116.86 |
 
 Leakage: mean 45.8 pW (cell_leakage_power), range 43.2 to 47.1 pW over 3 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2220 ns.
 
 ### Setup to CLK rise
 

@@ -63,6 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 6.69 pW (cell_leakage_power), range 3.73 to 9.65 pW over 4 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2210 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -72,6 +74,8 @@ Leakage: mean 6.69 pW (cell_leakage_power), range 3.73 to 9.65 pW over 4 states 
 
 Leakage: mean 36.2 pW (cell_leakage_power), range 22.2 to 50.3 pW over 4 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4290 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -80,6 +84,8 @@ Leakage: mean 36.2 pW (cell_leakage_power), range 22.2 to 50.3 pW over 4 states 
 | `Q_b` | 0.0948 | 0.2248 | - (static input: CLK launches) | 22.77 | 41.40 | 64.17 |
 
 Leakage: mean 23.6 pW (cell_leakage_power), range 11 to 36.2 pW over 4 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.1470 ns.
 
 ### Setup to CLK rise
 

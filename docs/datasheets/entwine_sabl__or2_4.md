@@ -68,6 +68,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 12.6 pW (cell_leakage_power), range 12 to 12.8 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3440 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -77,6 +79,8 @@ Leakage: mean 12.6 pW (cell_leakage_power), range 12 to 12.8 pW over 5 states (L
 
 Leakage: mean 30.1 pW (cell_leakage_power), range 27.2 to 41.8 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6970 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -85,6 +89,8 @@ Leakage: mean 30.1 pW (cell_leakage_power), range 27.2 to 41.8 pW over 5 states 
 | `Q_b` | 0.1254 | 0.2570 | 0.1446 (`B_b`) | 45.67 | 71.83 | 117.49 |
 
 Leakage: mean 46.3 pW (cell_leakage_power), range 43.2 to 47.1 pW over 5 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2340 ns.
 
 ### Setup to CLK rise
 

@@ -68,6 +68,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 8.97 pW (cell_leakage_power), range 6.03 to 9.7 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3440 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -77,6 +79,8 @@ Leakage: mean 8.97 pW (cell_leakage_power), range 6.03 to 9.7 pW over 5 states (
 
 Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 38 pW over 5 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7360 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -85,6 +89,8 @@ Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 38 pW over 5 states (Lib
 | `Q_b` | 0.1141 | 0.2563 | 0.1314 (`A_b`) | 27.92 | 67.71 | 95.63 |
 
 Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2330 ns.
 
 ### Setup to CLK rise
 

@@ -74,6 +74,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4370 ns.
+
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -83,6 +85,8 @@ Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (L
 
 Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.6 pW over 9 states (Liberty unit nW).
 
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 1.1120 ns.
+
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
@@ -91,6 +95,8 @@ Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.6 pW over 9 states 
 | `Q_b` | 0.1604 | 0.3128 | 0.1806 (`A_b`) | 40.92 | 100.99 | 141.92 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2750 ns.
 
 ### Setup to CLK rise
 
