@@ -137,7 +137,7 @@ denser layouts (area against the 2.5x goal), an entry cell without a data-depend
 inverter (see DPA above), and the spread of buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults: 799 tests in 1185 s (20 min) on a clean clone with 8 cores, and
+block and the planted faults: 805 tests in 1126 s (19 min) on a clean clone with 8 cores, and
 797 tests in 2474 s (41 min) pinned to 2 cores (`taskset -c 6,7`) while the other 6 ran ngspice; the tt characterization that the Liberty
 check regenerates is the largest part. Extracted netlists are written in a canonical order so
 that the regenerated Liberty equals the committed one.
