@@ -201,27 +201,33 @@ def check_netlist(lib_text: str, module: str = "entwine_liberty_check") -> str:
     return "\n".join([f"module {module} ({', '.join(ports)});", *decl, *body, "endmodule", ""])
 
 
-def opensta_read(lib: Path) -> tuple[int, str]:
-    """OpenSTA reads the file, reports every cell, links one instance of each and times it."""
+def run_sta(commands: list[str], files: dict | None = None) -> tuple[int, str]:
+    """OpenSTA on a script of `commands` in a scratch folder; `files` (name -> text) are written
+    there first, and "{dir}" in a command stands for that folder. Returns (exit code, output)."""
     require("sta")
-    text = lib.read_text()
     with tempfile.TemporaryDirectory() as tmp:
-        v = Path(tmp) / "check.v"
-        v.write_text(check_netlist(text))
-        lib_name = re.search(r'\blibrary\s*\(\s*"([^"]+)"', text).group(1)
-        tcl = Path(tmp) / "check.tcl"
-        tcl.write_text("\n".join([
-            f"if {{[catch {{read_liberty {lib}}} e]}} {{ puts \"Error: $e\"; exit 1 }}",
-            f"foreach c [get_lib_cells {lib_name}/*] {{ report_lib_cell [get_full_name $c] }}",
-            f"read_verilog {v}", "link_design entwine_liberty_check",
-            "create_clock -name clk -period 10 [get_ports CLK]",
-            "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]",
-            "set_output_delay 1 -clock clk [all_outputs]",
-            "set_load 0.005 [all_outputs]",
-            "report_checks -path_delay min_max", "report_power", ""]))
+        for name, text in (files or {}).items():
+            (Path(tmp) / name).write_text(text)
+        tcl = Path(tmp) / "run.tcl"
+        tcl.write_text("\n".join(c.replace("{dir}", tmp) for c in commands) + "\n")
         proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=600)
     return proc.returncode, proc.stdout + proc.stderr
+
+
+def opensta_read(lib: Path) -> tuple[int, str]:
+    """OpenSTA reads the file, reports every cell, links one instance of each and times it."""
+    text = lib.read_text()
+    lib_name = re.search(r'\blibrary\s*\(\s*"([^"]+)"', text).group(1)
+    return run_sta([
+        f"if {{[catch {{read_liberty {lib}}} e]}} {{ puts \"Error: $e\"; exit 1 }}",
+        f"foreach c [get_lib_cells {lib_name}/*] {{ report_lib_cell [get_full_name $c] }}",
+        "read_verilog {dir}/check.v", "link_design entwine_liberty_check",
+        "create_clock -name clk -period 10 [get_ports CLK]",
+        "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]",
+        "set_output_delay 1 -clock clk [all_outputs]",
+        "set_load 0.005 [all_outputs]",
+        "report_checks -path_delay min_max", "report_power"], {"check.v": check_netlist(text)})
 
 
 def yosys_read(lib: Path) -> tuple[int, str]:
@@ -270,18 +276,12 @@ def parse_path(report: str) -> ChainPath:
 def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
     """OpenSTA times tests/cases/sta_chain.v (hd flops, our entry, and2, xor2, exit) under one clock
     and reports the path through the three SABL stages into the capturing hd flop."""
-    require("sta")
     through = " ".join(f"-through [get_pins {i}/Q]" for i in CHAIN_STAGES[1:])
-    with tempfile.TemporaryDirectory() as tmp:
-        tcl = Path(tmp) / "chain.tcl"
-        tcl.write_text("\n".join([
-            f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {CHAIN_CASE / 'sta_chain.v'}",
-            "link_design sta_chain", f"read_sdc {CHAIN_CASE / 'sta_chain.sdc'}", "set_propagated_clock [all_clocks]",
-            'puts "ENTWINE-PATH"', f"report_checks -path_delay max {through} -fields {{slew cap input_pins}} -digits 3", ""]))
-        proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=600)
-    out = proc.stdout + proc.stderr
-    problems = read_problems(proc.returncode, out)
+    rc, out = run_sta([
+        f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {CHAIN_CASE / 'sta_chain.v'}",
+        "link_design sta_chain", f"read_sdc {CHAIN_CASE / 'sta_chain.sdc'}", "set_propagated_clock [all_clocks]",
+        'puts "ENTWINE-PATH"', f"report_checks -path_delay max {through} -fields {{slew cap input_pins}} -digits 3"])
+    problems = read_problems(rc, out)
     if problems:
         raise RuntimeError(f"OpenSTA on the chain: {problems[:5]}")
     return parse_path(out.split("ENTWINE-PATH", 1)[1])
@@ -290,24 +290,17 @@ def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
 def opensta_pulse_slack(lib: Path, cell: Cell, high: float, period: float) -> float:
     """OpenSTA's min-pulse-width slack (ns) at the CLK pin of one instance of `cell`, clocked with
     `high` ns of evaluation in a `period` ns cycle."""
-    require("sta")
     pins = [*cell.data_pins, "CLK", *cell.outputs]
-    with tempfile.TemporaryDirectory() as tmp:
-        v, tcl = Path(tmp) / "pw.v", Path(tmp) / "pw.tcl"
-        ports = ["clk" if p == "CLK" else p.lower() for p in pins]
-        v.write_text("\n".join([f"module pw ({', '.join(ports)});",
-                                 f"  input {', '.join(ports[:len(pins) - len(cell.outputs)])};",
-                                 f"  output {', '.join(ports[len(pins) - len(cell.outputs):])};",
-                                 f"  {cell.name} u ({', '.join(f'.{p}({q})' for p, q in zip(pins, ports))});",
-                                 "endmodule", ""]))
-        tcl.write_text("\n".join([f"read_liberty {lib}", f"read_verilog {v}", "link_design pw",
-                                   f"create_clock -name clk -period {period} -waveform {{0 {high}}} [get_ports clk]",
-                                   "report_check_types -min_pulse_width -verbose", ""]))
-        proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=600)
-    out = proc.stdout + proc.stderr
+    ports = ["clk" if p == "CLK" else p.lower() for p in pins]
+    ins = len(pins) - len(cell.outputs)
+    verilog = "\n".join([f"module pw ({', '.join(ports)});", f"  input {', '.join(ports[:ins])};",
+                         f"  output {', '.join(ports[ins:])};",
+                         f"  {cell.name} u ({', '.join(f'.{p}({q})' for p, q in zip(pins, ports))});", "endmodule", ""])
+    rc, out = run_sta([f"read_liberty {lib}", "read_verilog {dir}/pw.v", "link_design pw",
+                       f"create_clock -name clk -period {period} -waveform {{0 {high}}} [get_ports clk]",
+                       "report_check_types -min_pulse_width -verbose"], {"pw.v": verilog})
     m = re.search(r"required pulse width \(high\).*?(-?\d+\.\d+)\s+slack", out, re.S)
-    if proc.returncode or read_problems(proc.returncode, out) or not m:
+    if read_problems(rc, out) or not m:
         raise RuntimeError(f"OpenSTA printed no CLK pulse-width check for {cell.name}: {out[-500:]}")
     return float(m.group(1))
 
