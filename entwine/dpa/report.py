@@ -13,6 +13,7 @@ from . import attack, sim
 from .run import Result
 
 VERSIONS = ("hd", "sabl")
+DUAL = "sabl_dual"          # the dual-rail-entry SABL version, when the run has it
 LABEL = {"hd": "hd (sky130_fd_sc_hd)", "sabl": "SABL (entwine_sabl)", "sabl_dual": "SABL, dual-rail entry"}
 UA = 1e6
 DOC_LIMIT = 100_000       # bytes: larger figures stay in build/ only
@@ -266,7 +267,7 @@ def link(fig: Path, doc: Path | None, report: Path) -> str:
 def write(result: Result, bit: int, root: Path, report: Path, docs: Path, step: int) -> dict:
     """Figures and the report; returns the attacks and figure paths (for the caller and the test)."""
     key, n = result.stim.key, result.settings.cycles
-    attacks = {v: analyse(result, v, bit, step) for v in VERSIONS}
+    attacks = {v: analyse(result, v, bit, step) for v in (*VERSIONS, DUAL) if v in result.traces}
     all_bits = {b: ({v: analyse(result, v, b, step) for v in VERSIONS} if b != bit else attacks)
                 for b in range(des.OUT_BITS)}
     parts = {"hd (VPWR)": attacks["hd"], "SABL, all supplies": attacks["sabl"]}
@@ -310,8 +311,8 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         f"- **hd:** {version_sentence(hd_a, key, n)}",
         f"- **SABL, at the same {n} cycles:** {version_sentence(sabl_a, key, n)}",
         *([f"- **SABL with dual-rail entry (its register's Q and Q_N into a buf_1 instead of the entry cell's "
-           f"inverter), same {n} cycles:** {version_sentence(analyse(result, DUAL, bit, hd_a.curves.counts[0]), key, n)}"]
-          if DUAL in result.traces else []),
+           f"inverter), same {n} cycles:** {version_sentence(attacks[DUAL], key, n)}"]
+          if DUAL in attacks else []),
         f"- Energy per cycle (VDD x charge, mean over the cycles): hd {energy['hd'][0] * 1e12:.3f} pJ "
         f"(std {energy['hd'][1] * 1e12:.3f} pJ), SABL {energy['sabl'][0] * 1e12:.2f} pJ "
         f"(std {energy['sabl'][1] * 1e12:.3f} pJ: {split}); SABL / hd = "
@@ -338,7 +339,7 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "",
         *parts_sentences(parts, key),
         "",
-        *dual_entry_lines(result, bit, attacks["hd"].curves.counts[0], key),
+        *dual_entry_lines(result, attacks, key),
         "## Figures",
         "",
         f"Difference traces of all 64 guesses, hd and SABL on the same scale: ![same scale]({fig['dt_same_scale']})",
@@ -437,24 +438,23 @@ def parts_sentences(parts: dict, key: int) -> list[str]:
     return out or ["- No SABL supply alone discloses the key within the run."]
 
 
-DUAL = "sabl_dual"
 
-
-def dual_entry_lines(result: Result, bit: int, step: int, key: int) -> list[str]:
+def dual_entry_lines(result: Result, attacks: dict, key: int) -> list[str]:
     """The same fragment with each entry cell replaced by a SABL buf_1 fed by both polarities of its
     register: the entry cell's static inverter is the leak the per-supply attack finds; this run
     shows what is left without it. Empty when the run did not simulate that version."""
-    if DUAL not in result.traces:
+    if DUAL not in attacks:
         return []
     n = result.settings.cycles
-    whole = analyse(result, DUAL, bit, step)
+    whole = attacks[DUAL]
+    bit, step = whole.bit, whole.curves.counts[0]
     parts = {"SABL with dual-rail entry, all supplies": whole}
     tr = result.traces[DUAL]
     # the entry buffers are SABL gates: they draw from VPWR, so VENT carries nothing here
     label = {**SUPPLY_LABEL, "VPWR": "SABL gates with the 16 entry buf_1 (VPWR)"}
     parts.update({f"dual-rail entry: {label[p]}": analyse(result, DUAL, bit, step, p)
                   for p in tr.supplies if np.any(tr.part(p))})
-    per_bit = [analyse(result, DUAL, b, step) for b in range(des.OUT_BITS)]
+    per_bit = [whole if b == bit else analyse(result, DUAL, b, step) for b in range(des.OUT_BITS)]
     e = result.traces[DUAL].energy_per_cycle(vdd())
     bad, undecided = functional_fails(result)[DUAL]
     return [
