@@ -83,8 +83,7 @@ def test_lvs_catches_removed_contact(planted, tmp_path):
     text = (dirs.mag / f"{cell.name}.mag").read_text()
     q_strips = [r for (l, r, n) in lay.shapes if l == "ndiffc" and n == "Q"]
     assert q_strips, "the Q nfet has a contact"
-    for r in q_strips:  # every contact of that one diffusion node
-        text = text.replace(f"rect {r.x1} {r.y1} {r.x2} {r.y2}\n", "", 1)
+    text = _without_rects(text, "ndiffc", q_strips)   # every contact of that one diffusion node
     (work / f"{cell.name}.mag").write_text(text)
     lvs_net, _ = magic.extract(cell.name, work, tmp_path / "ext", tmp_path / "spice")
     r = lvs.run_lvs(lvs_net, sch, cell.name, tmp_path / "spice")
