@@ -3,9 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK ?= sky130A
+export PDK_ROOT PDK
 
-.PHONY: all check clean venv block margins dpa
+.PHONY: all check clean venv block margins dpa release targets
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
@@ -29,8 +30,20 @@ DPA_ARGS ?=
 dpa: $(VENV)/ok
 	$(PY) -m entwine.dpa $(DPA_ARGS)
 
+# every test, then the not-met list (entwine/targets.py); the exit code is the tests' alone
 check: $(VENV)/ok
-	$(PY) -m pytest -q tests
+	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
+	echo; $(PY) -m entwine.targets || echo "entwine: the not-met list could not be computed" >&2; \
+	exit $$rc
+
+# the not-met list alone
+targets: $(VENV)/ok
+	$(PY) -m entwine.targets
+
+# tag v$(VERSION) and pack lib/ docs/ reports/ (build/release/); refused while the not-met list holds a row
+VERSION ?=
+release: $(VENV)/ok
+	$(PY) -m entwine.release "$(VERSION)"
 
 venv: $(VENV)/ok
 
@@ -38,9 +51,11 @@ $(VENV)/ok: requirements.txt
 	@if ! python3 -m venv $(VENV); then \
 		rm -rf $(VENV); \
 		if command -v apt-get >/dev/null 2>&1 && [ "$$(id -u)" = 0 ]; then \
-			apt-get install -y python3-venv && python3 -m venv $(VENV); \
+			apt-get update || true; \
+			apt-get install -y python3-venv && python3 -m venv $(VENV) \
+				|| { echo "entwine: error: python3 -m venv failed, even after apt-get install python3-venv" >&2; exit 1; }; \
 		else \
-			echo "python3 -m venv failed: install python3-venv" >&2; exit 1; \
+			echo "entwine: error: python3 -m venv failed: install python3-venv (as root: apt-get install python3-venv)" >&2; exit 1; \
 		fi; \
 	fi
 	$(PY) -m pip install -q -r requirements.txt

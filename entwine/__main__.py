@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from . import catalogue, flow, prelayout, spice
+from . import catalogue, flow, prelayout, spice, tech
 from .checks import kit_xor, spread
 from .views import datasheet, lef, liberty, netlists, verilog
 from .expr import ExprError
@@ -45,6 +45,7 @@ def main(argv=None) -> int:
             for c in catalogue.cells():
                 print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
             return 0
+        tech.pdk_root()  # every other command needs the kit: refused here, before anything is written
         if args.cmd == "views":
             for path in write_views():
                 print(f"[views] {path.relative_to(flow.ROOT)}")

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arrays, catalogue, magic, schematic, spice, tech
+from . import arrays, catalogue, magic, runlog, schematic, spice, tech
 from .checks import balance, klayout_drc, logic, lvs
 from .layout import cell as layout_cell
 from .layout import geometry
@@ -176,10 +176,12 @@ def bal(r: CellResult) -> str:
     return f"FAIL {text}" if r.balance_fails else text
 
 
-def summary(results: list[CellResult], total_s: float) -> str:
+def summary(results: list[CellResult], total_s: float | None = None) -> str:
+    """The table of reports/cells.md. It carries no run time (issue 13): build_library logs the
+    per-cell seconds and the wall time to build/logs/cells.log; `total_s` is accepted and unused."""
     rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss "
-            "| balance SQ/SQB, Q/Q_b | s |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| balance SQ/SQB, Q/Q_b |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         def n(d):
             return "-" if not d else str(sum(d.values()))
@@ -188,10 +190,9 @@ def summary(results: list[CellResult], total_s: float) -> str:
             return "-" if c not in r.logic else ("pass" if not r.logic[c] else f"FAIL {len(r.logic[c])}")
         rows.append(f"| {r.name} | {r.sites} | {r.area_um2} | {peer_ratio(r)} | {r.devices} | {n(r.magic_drc)} | "
                     f"{n(r.klayout)} | {r.lvs if not r.error else 'error'} | {lg('tt')} | {lg('ss')} | "
-                    f"{bal(r)} | {r.seconds} |")
+                    f"{bal(r)} |")
     rows.append("")
-    rows.append(f"{sum(r.ok for r in results)}/{len(results)} cells pass every check; "
-                f"wall {total_s:.0f} s on {os.cpu_count()} cores.")
+    rows.append(f"{sum(r.ok for r in results)}/{len(results)} cells pass every check.")
     for r in results:
         if r.error:
             rows.append(f"- {r.name}: {r.error}")
@@ -212,4 +213,8 @@ def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int 
         results = list(pool.map(build_cell, names, [root] * len(names)))
     log("[all] KLayout deck on every array")
     klayout_all(results, dirs)
-    return results, time.time() - t0
+    wall = time.time() - t0
+    for r in results:
+        runlog.note("cells", f"{r.name}: {r.seconds} s", root)
+    runlog.note("cells", f"{len(results)} cells, wall {wall:.0f} s on {jobs} workers ({os.cpu_count()} cores)", root)
+    return results, wall

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import catalogue, dpdn, schematic, spice
+from . import catalogue, dpdn, runlog, schematic, spice
 from .checks import charge, logic
 
 
@@ -47,10 +47,14 @@ def prove_all(root: Path, jobs: int | None = None) -> tuple[list[FunctionResult]
     jobs = jobs or min(len(cells), os.cpu_count() or 2, 4)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(prove_function, cells, [root] * len(cells)))
-    return results, time.time() - t0
+    seconds = time.time() - t0
+    runlog.note("dpdn", f"{len(results)} functions, wall {seconds:.0f} s on {jobs} workers ({os.cpu_count()} cores)", root)
+    return results, seconds
 
 
-def report(results: list[FunctionResult], seconds: float) -> str:
+def report(results: list[FunctionResult], seconds: float | None = None) -> str:
+    """reports/dpdn.md; no run time in it (issue 13): prove_all logs that to build/logs/dpdn.log,
+    and `seconds` is accepted and unused."""
     rows = ["# DPDN: fully connected against plain, before layout",
             "",
             "Written by `make`. Each function's schematic at tt (drive 1 sizes, 5 fF on Q and Q_b, "
@@ -70,5 +74,4 @@ def report(results: list[FunctionResult], seconds: float) -> str:
                     f"{'pass' if not r.logic_fails else 'FAIL ' + str(len(r.logic_fails))} | "
                     f"{len(fu.charges_fc)} | {fu.mean_fc:.1f} | {fu.spread:.2%} | {pl.spread:.2%} | "
                     f"{fu.nsd:.2%} | {pl.nsd:.2%} |")
-    rows += ["", f"Wall {seconds:.0f} s on {os.cpu_count()} cores."]
     return "\n".join(rows) + "\n"

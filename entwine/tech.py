@@ -38,13 +38,29 @@ def um(units: int) -> float:
 
 # --- kit locations ---------------------------------------------------------------------------
 
+KIT = "sky130A"                       # the only kit entwine builds for
+HD_LIB = "sky130_fd_sc_hd"            # the standard-cell library the cells drop into
+
+
+def kit_name() -> str:
+    """The kit named by $PDK (default sky130A); any other name is refused."""
+    name = os.environ.get("PDK") or KIT
+    if name != KIT:
+        raise SetupError(f"kit '{name}' is not supported: entwine builds for {KIT} only (PDK={name})")
+    return name
+
+
 def pdk_root() -> Path:
+    """$PDK_ROOT/sky130A, refused (one line naming the missing folder) unless it holds the kit's
+    libs.tech and the hd library."""
+    name = kit_name()
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SetupError("PDK_ROOT is not set (it must point at the folder holding sky130A)")
-    p = Path(root) / "sky130A"
-    if not (p / "libs.tech").is_dir():
-        raise SetupError(f"PDK_ROOT={root} holds no sky130A/libs.tech")
+        raise SetupError(f"PDK_ROOT is not set (it must point at the folder holding {name})")
+    p = Path(root) / name
+    for need in (p / "libs.tech", p / "libs.ref" / HD_LIB):
+        if not need.is_dir():
+            raise SetupError(f"PDK_ROOT={root} holds no {need.relative_to(root)} (missing folder {need})")
     return p
 
 

@@ -113,10 +113,14 @@ def test_lvs_judge_needs_a_unique_final_match():
 # ------------------------------------------------------------------ real: place, route, sign off
 
 
+REPORT = flow.BUILD / "block" / "block.md"    # not reports/block.md: a test run leaves the clone clean
+
+
 @pytest.fixture(scope="module")
 def figures(library):
-    """The whole block flow once, on the cells the session's library build wrote into build/."""
-    return run.run_block(flow.ROOT)
+    """The whole block flow once, on the cells the session's library build wrote into build/; its
+    report goes under build/ (times are printed and logged to build/logs/block.log, never asserted)."""
+    return run.run_block(flow.ROOT, report_path=REPORT)
 
 
 def test_routed_block_uses_every_cell(figures):
@@ -150,10 +154,8 @@ def test_damaged_copies_fail_signoff(figures):
 
 
 def test_report_written(figures):
-    text = (flow.ROOT / "reports" / "block.md").read_text()
+    assert figures["report"] == str(REPORT)
+    text = REPORT.read_text()
     assert re.search(r"\| sign-off \| pass \|", text)
-    assert f"| total | {figures['total_s']} |" in text
-
-
-def test_block_fits_the_time_budget(figures):
-    assert figures["total_s"] < 8 * 60, figures["seconds"]
+    assert f"| our instances (distinct cells / library) | {figures['ours_instances']} " in text
+    assert "## Time" not in text and " s |" not in text

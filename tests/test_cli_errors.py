@@ -64,6 +64,65 @@ def test_pdk_root_function(monkeypatch):
         tech.pdk_root()
 
 
+# --- a wrong kit: one line, exit 2, nothing written ---------------------------------------------
+
+WRITTEN = ("build", "lib", "reports", "docs")   # every folder a command writes under
+KIT_COMMANDS = {"build": ("build", "entwine_sabl__and2_1"), "views": ("views",), "spread": ("spread",),
+                "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",)}
+
+
+def snapshot():
+    """(path, size, mtime_ns) of every file and folder under the written folders (which may not exist)."""
+    seen = set()
+    for top in WRITTEN:
+        base = ROOT / top
+        if not base.exists():
+            seen.add((top, None, None))
+            continue
+        for dirpath, dirnames, filenames in os.walk(base):
+            for name in [".", *dirnames, *filenames]:
+                p = Path(dirpath, name)
+                st = p.lstat()
+                seen.add((str(p.relative_to(ROOT)), st.st_size, st.st_mtime_ns))
+    return seen
+
+
+def run_writes_nothing(args, env):
+    before = snapshot()
+    proc = run_cli(*args, env=env)
+    after = snapshot()
+    assert proc.returncode == 2, (proc.returncode, proc.stderr)
+    assert after == before, f"written: {sorted(after - before)[:5]}, gone: {sorted(before - after)[:5]}"
+    return one_error_line(proc)
+
+
+@pytest.mark.parametrize("cmd", list(KIT_COMMANDS))
+def test_wrong_kit_refused_before_writing(cmd):
+    env = base_env()
+    env["PDK"] = "nokit"
+    line = run_writes_nothing(KIT_COMMANDS[cmd], env)
+    assert "nokit" in line and "sky130A" in line
+
+
+def test_pdk_root_without_sky130a_writes_nothing(tmp_path):
+    env = base_env()
+    env.pop("PDK", None)          # the default kit, sky130A
+    env["PDK_ROOT"] = str(tmp_path)
+    line = run_writes_nothing(KIT_COMMANDS["build"], env)
+    assert "sky130A" in line and str(tmp_path) in line
+    assert not any(tmp_path.iterdir())
+
+
+def test_kit_name_function(monkeypatch):
+    monkeypatch.delenv("PDK", raising=False)
+    assert tech.kit_name() == "sky130A"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(tech.SetupError, match="kit 'nokit' is not supported"):
+        tech.kit_name()
+    with pytest.raises(tech.SetupError, match="nokit"):
+        tech.pdk_root()
+
+
 def test_tool_not_on_path():
     with pytest.raises(tech.SetupError, match="not on PATH"):
         magic.require("definitely-not-a-tool")

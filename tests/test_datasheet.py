@@ -133,11 +133,10 @@ def test_main_writes_every_page_and_the_index(src, tmp_path, capsys):
     assert len(capsys.readouterr().out.strip().splitlines()) == len(CELLS)
 
 
-def test_picture_is_small_and_deterministic(tmp_path):
+def test_picture_is_small_and_deterministic(library, tmp_path):
     cell = catalogue.cell("xor3_4")      # the widest cell
     gds = ds.GDS_DIR / f"{cell.name}.gds"
-    if not gds.exists():
-        pytest.skip(f"{gds} missing: the layouts are built by `make`")
+    assert gds.exists(), f"{gds} missing after the session build"
     first, second = ds.render_png(gds, cell), ds.render_png(gds, cell)
     assert first == second
     assert first.startswith(b"\x89PNG")

@@ -4,10 +4,12 @@ works and simulates the right logic, and the attack code is checked on a leak bu
 from __future__ import annotations
 
 import os
+import re
 
 import numpy as np
 import pytest
 
+from entwine import catalogue
 from entwine.block import des
 from entwine.dpa import attack, circuits, models, report, run, sim
 
@@ -124,6 +126,63 @@ def test_dual_entry_version_has_no_entry_cell_and_both_polarities(library, tmp_p
     driven = sim.driven_inputs(dual)
     assert [(p, inv) for p, _, inv in driven] == [(q, inv) for p in ins for q, inv in ((p, False), (f"{p}_b", True))]
     assert [p for p, _, inv in sim.driven_inputs(single)] == ins
+
+
+# ------------------------------------------------------------------ the inputs digest (issue 13), no simulation
+
+def fake_root(root):
+    """root/spice/<cell>.pex.spice for every catalogue cell, a few characters each."""
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    for c in catalogue.cells():
+        (root / "spice" / f"{c.name}.pex.spice").write_text(f"* {c.name}\n.subckt {c.name} A Q\n.ends\n")
+    return root
+
+
+def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):
+    from entwine.dpa import inputs_digest          # where entwine.targets finds it
+    root = fake_root(tmp_path / "a")
+    d = inputs_digest(root)
+    assert re.fullmatch(r"[0-9a-f]{24}", d) and run.inputs_digest(root, run.Settings()) == d
+    assert inputs_digest(fake_root(tmp_path / "b")) == d               # the same inputs elsewhere: the same digest
+    assert run.inputs_digest(root, run.Settings(cycles=200)) != d       # make dpa DPA_ARGS="--cycles 200"
+    assert run.inputs_digest(root, run.Settings(seed=9)) != d
+    assert run.inputs_digest(root, run.Settings(jobs=3, chunk=10)) == d   # how it ran, not what
+    net = root / "spice" / "entwine_sabl__exit_1.pex.spice"
+    net.write_text(net.read_text().replace("Q", "R"))                   # one character
+    assert inputs_digest(root) != d
+    net.unlink()
+    with pytest.raises(FileNotFoundError):
+        inputs_digest(root)
+
+
+def synthetic_result(cycles: int = 20) -> run.Result:
+    """A Result of random currents (no simulation) with C right in every cycle, both versions."""
+    settings = run.Settings(cycles=cycles, jobs=1, dual_entry=False)
+    stim = sim.random_stimulus(cycles, settings.seed, settings.key)
+    rng = np.random.default_rng(1)
+    bits = (stim.c()[:, None] >> np.arange(des.OUT_BITS)) & 1
+    c_wave = np.repeat(bits[:, None, :] * report.vdd(), sim.SAMPLES, axis=1).astype(np.float32)
+    traces = {"hd": sim.Traces("hd", rng.normal(1e-4, 1e-5, (cycles, sim.SAMPLES, 1)), ["VPWR"], c_wave, [1.0]),
+              "sabl": sim.Traces("sabl", rng.normal(1e-4, 1e-6, (cycles, sim.SAMPLES, len(sim.SUPPLIES))),
+                                 list(sim.SUPPLIES), c_wave, [1.0])}
+    return run.Result(settings, stim, traces, {"hd": {"sky130_fd_sc_hd__xor2_1": 1},
+                                               "sabl": {"entwine_sabl__xor2_1": 1}}, 60.0, 120.0)
+
+
+def test_report_records_the_digest_and_no_time(tmp_path):
+    d = run.inputs_digest(fake_root(tmp_path))
+    report.write(synthetic_result(), attack.PAPER_BIT, tmp_path, tmp_path / "dpa.md", tmp_path / "docs", 5, d)
+    text = (tmp_path / "dpa.md").read_text()
+    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert text.index("Inputs digest") < text.index("## Result")
+    assert "## Run time" not in text and not re.search(r"\b(Wall|wall|CPU|cores)\b", text)
+
+
+def test_saved_traces_of_other_inputs_are_not_reused(tmp_path):
+    result = synthetic_result(4)
+    run.save(result, tmp_path, "a" * 24)
+    assert run.load(tmp_path, result.settings, "a" * 24) is not None
+    assert run.load(tmp_path, result.settings, "b" * 24) is None
 
 
 def test_a_flat_current_discloses_nothing():

@@ -75,6 +75,47 @@ def test_verdict_functions():
     short = margins.Retention(hold=2e-5, pre_held=1e-6, pre_next_ok=True, eval_held=2e-5, eval_next_ok=True,
                               recovery_ok=True)
     assert margins.retention_fails(short)
+    # late data is not in the verdict: entwine/targets.py judges it (1 us at ss, a not-met row)
+    late = margins.Retention(hold=2e-5, pre_held=2e-5, pre_next_ok=True, eval_held=2e-5, eval_next_ok=True,
+                             recovery_ok=True, late_held=1e-7, late_failed=3e-7)
+    assert margins.retention_fails(late) == []
+
+
+# --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
+
+def fake_root(root, names=None):
+    """root/spice/<cell>.pex.spice for every subject (or `names`), a few characters each."""
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    for c in margins.subjects():
+        if names is None or c.name in names:
+            (root / "spice" / f"{c.name}.pex.spice").write_text(f"* {c.name}\n.subckt {c.name} A Q\n.ends\n")
+    return root
+
+
+def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):
+    root = fake_root(tmp_path / "a")
+    d = margins.inputs_digest(root)
+    assert re.fullmatch(r"[0-9a-f]{24}", d) and margins.inputs_digest(root) == d
+    assert margins.inputs_digest(fake_root(tmp_path / "b")) == d       # the same inputs elsewhere: the same digest
+    assert margins.inputs_digest(root, corners=("tt",)) != d            # the corners measured are inputs too
+    assert margins.inputs_digest(root, REPS) != d                        # and so is the set of cells
+    net = margins.netlist_of(root, catalogue.cell("entwine_sabl__entry_1"))
+    net.write_text(net.read_text().replace("Q", "R"))                    # one character
+    assert margins.inputs_digest(root) != d
+    # a run of some cells reads (and hashes) only theirs
+    assert re.fullmatch(r"[0-9a-f]{24}", margins.inputs_digest(fake_root(tmp_path / "c", REPS), REPS))
+    with pytest.raises(FileNotFoundError):
+        margins.inputs_digest(tmp_path / "c")
+
+
+def test_report_records_the_digest_and_no_time(tmp_path):
+    d = margins.inputs_digest(fake_root(tmp_path))
+    results = [margins.Margins(c.name, k, spice.CORNERS[k].vdd) for c in margins.subjects() for k in margins.CORNER_NAMES]
+    text = margins.report(results, margins.CORNER_NAMES, d)
+    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert text.index("Inputs digest") < text.index("## Bench and criteria")
+    assert "## Time" not in text and not re.search(r"\b(Wall|wall|cores|load average|CPU time)\b", text)
+    assert "reported, not judged" not in text and "entwine/targets.py" in text
 
 
 @pytest.mark.parametrize("corner", margins.CORNER_NAMES)

@@ -5,6 +5,7 @@ extracted netlist) caught by this check and not by the logic."""
 from __future__ import annotations
 
 import os
+import re
 
 import pytest
 
@@ -81,13 +82,54 @@ def test_hd_peers_evaluate_right(spread_runs):
 
 
 def test_report_and_plot(spread_runs, tmp_path):
-    text = spread.report(spread_runs, 1.0, 2)
+    text = spread.report(spread_runs, "f.png", "0123456789abcdef01234567")
     for name in SABL:
         assert text.count(f"| {name} |") == len(spread.STYLES)
     cell = catalogue.cell(spread.PLOT_CELL)
     png = spread.plot([spread_runs[(cell.name, s)] for s in spread.STYLES],
                       [spread_runs[(cell.hd_peer, s)] for s in spread.STYLES], tmp_path / "f.png")
     assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+# --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
+
+def fake_root(root):
+    """root/spice/<cell>.pex.spice for every netlist a spread run reads, a few characters each."""
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    for name in {c.name for c in spread.sabl_cells()} | {spread.DRIVER}:
+        (root / "spice" / f"{name}.pex.spice").write_text(f"* {name}\n.subckt {name} A Q\n.ends\n")
+    return root
+
+
+def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):
+    root = fake_root(tmp_path / "a")
+    d = spread.inputs_digest(root)
+    assert re.fullmatch(r"[0-9a-f]{24}", d) and spread.inputs_digest(root) == d
+    assert spread.inputs_digest(fake_root(tmp_path / "b")) == d        # the same inputs elsewhere: the same digest
+    net = root / "spice" / "entwine_sabl__xor3_4.pex.spice"
+    net.write_text(net.read_text().replace("Q", "R"))                   # one character
+    assert spread.inputs_digest(root) != d
+    driver = tmp_path / "b" / "spice" / f"{spread.DRIVER}.pex.spice"
+    driver.write_text(driver.read_text() + " ")
+    assert spread.inputs_digest(tmp_path / "b") != d
+    driver.unlink()
+    with pytest.raises(FileNotFoundError):
+        spread.inputs_digest(tmp_path / "b")
+
+
+def fake_run(name: str, style: str) -> spread.Run:
+    sp = charge.Spread.of([40.0, 41.0, 40.5, 40.2])
+    return spread.Run(name, style, sp, spread.CurrentStats.of([1e-5, 2e-5], [1e-7, 2e-7]), (), (1e-5, 2e-5),
+                      (1e-7, 2e-7), 1.0, 1.0)
+
+
+def test_report_records_the_digest_and_no_time(tmp_path):
+    d = spread.inputs_digest(fake_root(tmp_path))
+    runs = {(n, s): fake_run(n, s) for c in spread.sabl_cells() for n in (c.name, c.hd_peer) for s in spread.STYLES}
+    text = spread.report(runs, "docs/f.png", d)
+    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert text.index("Inputs digest") < text.index("| cell |")
+    assert not re.search(r"\b(Wall|wall|cores|load average|workers|CPU time)\b", text)
 
 
 @pytest.mark.parametrize("name", PLANTED)

@@ -12,7 +12,6 @@ from __future__ import annotations
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -148,7 +147,6 @@ def test_every_lint_off_states_its_reason(views):
                 assert lines[i - 1].strip().startswith("//"), f"{f.name}:{i + 1} lint_off without a reason"
 
 
-@pytest.mark.skipif(not shutil.which("yosys"), reason="yosys not on PATH")
 def test_blackbox_reads_as_blackboxes_in_yosys(views):
     _, stub = views
     proc = subprocess.run(["yosys", "-p", f"read_verilog {stub}; select -list =A:blackbox"],

@@ -20,7 +20,8 @@ def main(argv=None) -> int:
     ap.add_argument("--no-damage", action="store_true", help="skip the damaged-copy checks")
     args = ap.parse_args(argv)
     try:
-        f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage)
+        f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage,
+                      report_path=ROOT / "reports" / "block.md")
     except (SetupError, ToolError) as e:
         print(f"entwine.block: error: {e}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 """The block flow end to end: generate -> place and route -> merge -> sign-off -> timing ->
-damaged copies, with every figure measured in the run and written to reports/block.md.
+damaged copies, with every figure measured in the run and written to a report (reports/block.md for
+`make block`, build/block/block.md by default); the run times go to build/logs/block.log.
 
 Everything runs in build/block/ (other helpers may be building cells at the same time): the views
 the block uses are first copied into build/block/views/, so one run sees one library."""
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import catalogue, schematic, tech
+from .. import catalogue, runlog, schematic, tech
 from ..magic import ToolError
 from ..tech import SetupError
 from ..views import liberty
@@ -155,11 +156,15 @@ def damaged_checks(gds: Path, views: pnr.Views, powered: Path, top: str, work: P
     return out
 
 
-def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool = True) -> dict:
-    """Generate, place and route, sign off and time the block under root/build/block; write
-    root/reports/block.md. Returns the measured figures."""
+def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool = True,
+              report_path: Path | None = None) -> dict:
+    """Generate, place and route, sign off and time the block under root/build/block; write the
+    report to `report_path` (default root/build/block/block.md; `make block` passes
+    root/reports/block.md) and log the run times to root/build/logs/block.log. Returns the measured
+    figures (with the times and "report": the path written)."""
     root = Path(root).resolve()
     work = root / "build" / "block"
+    report_path = Path(report_path) if report_path is not None else work / "block.md"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -202,9 +207,19 @@ def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool =
         "openroad_steps": pr.steps, "signoff_steps": so.seconds, "seconds": clock.seconds,
         "total_s": round(sum(clock.seconds.values()), 1),
     }
-    (root / "reports").mkdir(exist_ok=True)
-    (root / "reports" / "block.md").write_text(report(figures))
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(report(figures))
+    figures["report"] = str(report_path)
+    log_times(figures, root / "build")
     return figures
+
+
+def log_times(f: dict, build: Path) -> None:
+    """The run times, kept out of the report: printed and appended to build/logs/block.log."""
+    runlog.note("block", f"wall {f['total_s']} s (OpenROAD on {f['threads']} threads, {f['cpus']} cores available); "
+                "steps: " + ", ".join(f"{k} {v} s" for k, v in f["seconds"].items()) + "; OpenROAD steps: "
+                + ", ".join(f"{k} {v} s" for k, v in f["openroad_steps"].items()) + "; sign-off steps: "
+                + ", ".join(f"{k} {v} s" for k, v in f["signoff_steps"].items()), build)
 
 
 # ------------------------------------------------------------------ report
@@ -243,12 +258,6 @@ def report(f: dict) -> str:
     for name, d in f["damage"].items():
         lines.append(f"| damaged copy: {name} ({d['where']}) | Magic {d['magic_drc']}, KLayout {d['klayout']}, "
                      f"LVS {d['lvs'][:80]}: {'caught' if d['caught'] else 'NOT CAUGHT'} |")
-    lines += ["", f"## Time (wall, OpenROAD on {f['threads']} threads, {f['cpus']} cores available)", "",
-              "| step | s |", "|---|---|"]
-    lines += [f"| {k} | {v} |" for k, v in f["seconds"].items()]
-    lines += [f"| total | {f['total_s']} |", "", "OpenROAD steps: " +
-              ", ".join(f"{k} {v} s" for k, v in f["openroad_steps"].items()) + ".",
-              "Sign-off steps: " + ", ".join(f"{k} {v} s" for k, v in f["signoff_steps"].items()) + "."]
     if f["notes"]:
         lines += ["", "## Notes", ""] + [f"- {n}" for n in f["notes"]]
     return "\n".join(lines) + "\n"

@@ -68,7 +68,7 @@ def check(netlist: Path) -> tuple[dict, list[str]]:
             continue
         rs = {"wiring": ratio(la.wiring_ff, lb.wiring_ff), "junction area": ratio(la.diff_area, lb.diff_area),
               "junction perimeter": ratio(la.diff_perim, lb.diff_perim)}
-        worst[f"{a}/{b}"] = round(max(rs.values()), 3)
+        worst[f"{a}/{b}"] = max(rs.values())   # unrounded: a gate must see 1.0205 past 1.02
         for what, r in rs.items():
             if r > MAX_RATIO:
                 fails.append(f"{a}/{b} {what}: {getattr(la, _FIELD[what])} against "

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import catalogue, tech
+from .. import catalogue, runlog, tech
 
 COMPARED_LAYERS = ("diff.drawing", "poly.drawing", "li1.drawing", "met1.drawing")
 
@@ -178,7 +178,9 @@ def check_library(gds_dir: Path, names: list[str] | None = None) -> tuple[list[M
     return matches, time.time() - t0, len(kit)
 
 
-def report_text(matches: list[Match], seconds: float, kit_cells: int) -> str:
+def report_text(matches: list[Match], seconds: float | None, kit_cells: int) -> str:
+    """reports/kit_xor.md; no run time in it (issue 13): main() logs that to build/logs/kit_xor.log,
+    and `seconds` is accepted and unused."""
     layers = [n.split(".")[0] for n in COMPARED_LAYERS]
     lines = [
         "# KLayout XOR against every sky130_fd_sc_hd cell",
@@ -198,7 +200,6 @@ def report_text(matches: list[Match], seconds: float, kit_cells: int) -> str:
         "",
         f"Cells equal to a kit cell: {sum(m.equal for m in matches)} of {len(matches)}. "
         f"Score min {min(scores):.4f}, max {max(scores):.4f}." if matches else "No cells checked.",
-        f"Wall time {seconds:.1f} s on {os.cpu_count()} cores (one process).",
         "",
     ]
     return "\n".join(lines)
@@ -219,5 +220,6 @@ def main(gds_dir, report_path, names: list[str] | None = None) -> int:
     equal = [m for m in matches if m.equal]
     for m in equal:
         print(f"{m.cell} equals kit cell {m.kit_cell} (score {m.score:g})")
-    print(f"kit XOR: {len(matches)} cells, {len(equal)} equal to a kit cell, {seconds:.1f} s -> {report_path}")
+    runlog.note("kit_xor", f"{len(matches)} cells, {len(equal)} equal to a kit cell, wall {seconds:.1f} s "
+                f"(one process, {os.cpu_count()} cores) -> {report_path}")
     return 1 if equal else 0

@@ -19,11 +19,13 @@ inside ngspice's .control: alterparam, reset, tran); cells and corners run in pa
   fall start, 0 output <= LOW throughout), bisected over [NOISE_LIMIT, 1] VDD.
 - retention: one long run (HOLD_MAXSTEP): HOLD of precharge, HOLD of evaluation after resolving
   (both static in SABL: 'no upset within HOLD' is the longest time tested), the cycle after each,
-  and late data (CLK high, rails low for LATE_WAITS, then a vector): reported, not judged.
+  and late data (CLK high, rails low for LATE_WAITS, then a vector): not part of the verdict here;
+  judged against the 1 us-at-ss target of entwine/targets.py (a not-met row, printed by `make check`).
 
 Small pure functions build the decks (slots, sources, judge_lines, bisect_control, *_deck) and
 judge the results (walk_result, parse_retention, *_fails, verdict); measure() and run_all() run
-them; main(report_path) -> 0 if every cell meets every limit.
+them; main(report_path) -> 0 if every cell meets every limit. The report records the digest of its
+inputs (inputs_digest); run times go to build/logs/margins.log.
 """
 from __future__ import annotations
 
@@ -34,7 +36,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, expr, spice
+from .. import catalogue, digest, expr, runlog, spice, tech
 from ..catalogue import Cell
 from . import logic
 
@@ -63,10 +65,8 @@ HOLD_MAXSTEP = 20e-9             # against 2 ns on and2_1 at ss: the same verdic
 PW_SLACK = 0.10    # the minimum pulse at most 90 % of the logic check's 1 ns evaluation phase
 NOISE_LIMIT = LOW  # glitch margin above 0.2 VDD: an inactive rail at LOW * VDD is a valid 0 by
                    # the library's own thresholds, so no glitch up to that may flip a cell
-LATE_LIMIT = None  # late data is reported, not judged: in a clocked SABL chain every rail arrives
-                   # within the evaluation phase (a gate delay after the previous gate's CLK), so no
-                   # cell waits microseconds for data. (A 1 us limit, set before the first full run,
-                   # failed 11 cells at ss: see the report.)
+# late data is not in the verdict here: it is judged against the 1 us-at-ss target of
+# entwine/targets.py, which reads the report's late-data column (a not-met row, printed by `make check`)
 CORNER_NAMES = ("tt", "ss")
 MEASURES = ("walk", "pulse", "noise", "retention")
 
@@ -609,7 +609,9 @@ def noise_fails(margin: float | None, vdd: float, limit: float = NOISE_LIMIT) ->
     return []
 
 
-def retention_fails(r: Retention | None, late_limit: float | None = LATE_LIMIT) -> list[str]:
+def retention_fails(r: Retention | None) -> list[str]:
+    """The precharge and evaluation holds and the normal cycles; late data is judged by
+    entwine/targets.py, not here."""
     if r is None:
         return ["retention not measured"]
     fails = []
@@ -620,8 +622,6 @@ def retention_fails(r: Retention | None, late_limit: float | None = LATE_LIMIT) 
         fails.append(f"evaluation held {r.eval_held * 1e6:g} of {r.hold * 1e6:g} us")
     if not r.eval_next_ok:
         fails.append("the cycle after the evaluation hold failed")
-    if late_limit is not None and r.late_held is not None and r.late_held < late_limit:
-        fails.append(f"late data held {r.late_held * 1e6:g} us < {late_limit * 1e6:g} us")
     if not r.recovery_ok:
         fails.append("a normal cycle of the retention run failed")
     return fails
@@ -712,9 +712,9 @@ def summary(results: list[Margins], corner: str) -> str:
     return " ".join(parts)
 
 
-def report(results: list[Margins], seconds: float, jobs: int, corners=CORNER_NAMES,
-           load: float | None = None, cpu_seconds: float | None = None) -> str:
-    cpu = {w: sum(m.seconds.get(w, 0.0) for m in results) for w in MEASURES}
+def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = None) -> str:
+    """reports/margins.md; `inputs` is inputs_digest(...) of the run (recorded on its own line). No run
+    time, process count or load in it (issue 13): main() logs those to build/logs/margins.log."""
     bad = {(m.cell, m.corner): verdict(m) for m in results if verdict(m)}
     early = [m for m in results if m.corner == "ss" and m.retention and m.retention.late_held is not None
              and m.retention.late_held < 1e-6]
@@ -724,6 +724,7 @@ def report(results: list[Margins], seconds: float, jobs: int, corners=CORNER_NAM
         "with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and "
         f"entry: {len({m.cell for m in results})} cells), at {', '.join(spice.CORNERS[k].name for k in corners)}.",
         "",
+        *([digest.line(inputs), ""] if inputs else []),
         f"Result: {'every cell passes every limit' if not bad else f'{len(bad)} cell-corner(s) FAIL'}.", "",
         *[summary(results, k) for k in corners], "",
         "## Bench and criteria", "",
@@ -779,10 +780,9 @@ def report(results: list[Margins], seconds: float, jobs: int, corners=CORNER_NAM
         f"{1 - PW_SLACK:.0%} of the 1 ns evaluation phase ({PW_SLACK:.0%} slack); noise margin > "
         f"{NOISE_LIMIT:.1f} VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch "
         f"up to it may flip a cell); precharge and evaluation hold the whole {_us(HOLD)} us, and the cycle after "
-        "each is right. Late data is reported, not judged: in a clocked SABL chain every rail arrives within the "
-        "evaluation phase, a gate delay after the previous gate's CLK, so no cell waits microseconds for its "
-        "data; a 1 us limit, set before the first full run, failed 11 cells at ss and was then made report-only "
-        f"for that reason (in this run {len(early)} cell(s) hold less than 1 us at ss: "
+        "each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of "
+        "entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed "
+        f"by `make check` (in this run {len(early)} cell(s) hold less than 1 us at ss: "
         f"{', '.join(m.cell.split('__')[1] for m in early) or 'none'}). What it shows: with the data late the "
         "floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the "
         "wrong way ('flips'), so the clock must not be held high with data pending.",
@@ -801,21 +801,42 @@ def report(results: list[Margins], seconds: float, jobs: int, corners=CORNER_NAM
                 f"{lv[f'late {w * 1e6:g} us SQ/SQB min']:.3f}" if f"late {w * 1e6:g} us SQ/SQB min" in lv else "-"
                 for w in LATE_WAITS) + " |")
         lines.append("")
-    lines += ["## Time", "",
-              f"Wall time {seconds:.0f} s with {jobs} parallel ngspice processes (os.cpu_count() = {os.cpu_count()}"
-              + (f", load average {load:.1f} at the end" if load else "") + "); "
-              + (f"ngspice CPU time {cpu_seconds:.0f} s in all, so about {cpu_seconds / 2 / 60:.0f} min on 2 free "
-                 f"cores and {cpu_seconds / 8 / 60:.1f} min on 8; " if cpu_seconds else "")
-              + "per measure, the sum of each run's wall time "
-              "(inflated when the machine is shared): "
-              + ", ".join(f"{w} {cpu[w]:.0f} s" for w in MEASURES) + ". One ngspice session per cell, corner and "
-              "measure (the bisections loop inside ngspice: alterparam, reset, tran); the pulse bisection "
-              "needed its full bracket (a second session) for "
+    lines += ["One ngspice session per cell, corner and measure (the bisections loop inside ngspice: alterparam, "
+              "reset, tran); the pulse bisection needed its full bracket (a second session) for "
               + (", ".join(f"{m.cell.split('__')[1]} at {m.corner}" for m in results if m.pulse_runs) or "no cell")
               + ".", ""]
     if bad:
         lines += ["## Failures", ""] + [f"- {c.split('__')[1]} at {k}: {'; '.join(f)}" for (c, k), f in bad.items()] + [""]
     return "\n".join(lines)
+
+
+def log_times(results: list[Margins], seconds: float, jobs: int, cpu_seconds: float, root: Path) -> None:
+    """The run times, kept out of the report: printed and appended to <root>/logs/margins.log."""
+    per = {w: sum(m.seconds.get(w, 0.0) for m in results) for w in MEASURES}
+    runlog.note("margins", f"wall {seconds:.0f} s with {jobs} parallel ngspice processes ({os.cpu_count()} cores, "
+                f"load average {os.getloadavg()[0]:.1f} at the end); ngspice CPU time {cpu_seconds:.0f} s in all "
+                f"(about {cpu_seconds / 2 / 60:.0f} min on 2 free cores, {cpu_seconds / 8 / 60:.1f} min on 8); "
+                "per measure, the sum of each run's wall time: " + ", ".join(f"{w} {per[w]:.0f} s" for w in MEASURES),
+                root)
+
+
+# the modules whose code shapes the decks or the figures: the benches, bisections and judging
+# (margins, logic's bench and thresholds), deck helpers and model includes (spice), the cells, their
+# pins and truth tables (catalogue, expr)
+CODE = ("checks/margins.py", "checks/logic.py", "spice.py", "catalogue.py", "expr.py")
+
+
+def inputs_digest(root: Path, names: list[str] | None = None, corners=CORNER_NAMES) -> str:
+    """24 hex characters over what a margins run of `names` (default: every subject) at `corners`
+    reads and what shapes its figures: each subject cell's extracted netlist (root/spice/<cell>.pex.spice),
+    the kit files each corner's decks include (spice.model_lines: lod and the FET model files), the
+    source of the modules in CODE, and the corners measured."""
+    chosen = [c.name for c in subjects() if names is None or c.name in names]
+    files = digest.netlists(root, chosen)
+    models = [p for k in corners for p in digest.included(spice.model_lines(spice.CORNERS[k]))]
+    files |= digest.kit_files(models, tech.pdk_root())
+    files |= digest.sources(*CODE)
+    return digest.of(files, {"corners": tuple(corners)})
 
 
 def main(report_path="reports/margins.md", root: Path | None = None, jobs: int | None = None,
@@ -834,8 +855,9 @@ def main(report_path="reports/margins.md", root: Path | None = None, jobs: int |
     results, seconds = run_all(root, names, corners, jobs)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    text = report(results, seconds, jobs, corners, os.getloadavg()[0], cpu)
+    text = report(results, corners, inputs_digest(root, names, corners))
     print(text)
+    log_times(results, seconds, jobs, cpu, root)
     path = Path(report_path)
     path = path if path.is_absolute() else flow.ROOT / path
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -28,6 +28,8 @@ occurrence').
 
 Pass: the SABL cell's spread is below its bound in spread_bounds.py and below its hd peer's, in
 each arrival style, with every counted cycle evaluating the right value.
+
+The report records the digest of its inputs (inputs_digest); run times go to build/logs/spread.log.
 """
 from __future__ import annotations
 
@@ -41,7 +43,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, dpdn, schematic, spice, tech
+from .. import catalogue, digest, dpdn, runlog, schematic, spice, tech
 from ..catalogue import Cell
 from . import charge, logic, spread_bounds
 
@@ -163,9 +165,14 @@ def judge(run: Run, peer: Run, bound: float | None) -> list[str]:
 
 # --- netlists ----------------------------------------------------------------------------------
 
+def kit_hd_spice() -> Path:
+    """The kit's spice netlist of every hd cell (the hd peers and the hd driver come from it)."""
+    return tech.kit("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
 def hd_netlist(names: list[str], path: Path) -> Path:
     """The kit's subcircuits `names`, copied from its spice netlist (loading all 437 is slower)."""
-    text = tech.kit("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice").read_text()
+    text = kit_hd_spice().read_text()
     blocks = []
     for n in sorted(set(names)):
         m = re.search(rf"^\.subckt\s+{re.escape(n)}\s.*?^\.ends.*?$", text, re.M | re.S | re.I)
@@ -373,6 +380,26 @@ def run_all(root: Path, jobs: int | None = None, cells: list[Cell] | None = None
     return {(r.name, r.style): r for r in runs}, time.time() - t0
 
 
+# the modules whose code shapes the decks or the figures: the benches and judging (spread, charge,
+# logic's thresholds and timing), the bounds, deck helpers and model includes (spice), the cells,
+# their pins, hd peers and truth tables (catalogue, expr)
+CODE = ("checks/spread.py", "checks/charge.py", "checks/spread_bounds.py", "checks/logic.py", "spice.py",
+        "catalogue.py", "expr.py")
+
+
+def inputs_digest(root: Path) -> str:
+    """24 hex characters over what the spread runs read and what shapes their figures: the extracted
+    netlist of every SABL cell and of the driver (root/spice/<cell>.pex.spice), the kit's hd spice
+    netlist (hd peers and hd driver), the kit files the decks include at CORNER (spice.model_lines:
+    lod and the FET model files) and the source of the modules in CODE. The planted plain-DPDN
+    netlist is a test, not a report figure, so dpdn.py and schematic.py are not in it."""
+    kit = tech.pdk_root()
+    files = digest.netlists(root, sorted({c.name for c in sabl_cells()} | {DRIVER}))
+    files |= digest.kit_files([kit_hd_spice(), *digest.included(spice.model_lines(spice.CORNERS[CORNER]))], kit)
+    files |= digest.sources(*CODE)
+    return digest.of(files)
+
+
 def verdicts(runs: dict, cells: list[Cell] | None = None) -> dict[str, list[str]]:
     """Per SABL cell: its failures over both styles (empty = pass)."""
     out = {}
@@ -386,7 +413,9 @@ def _pct(x: float) -> str:
     return f"{x:.2%}" if math.isfinite(x) else "-"
 
 
-def report(runs: dict, seconds: float, jobs: int, plot_name: str = "", load: float | None = None) -> str:
+def report(runs: dict, plot_name: str = "", inputs: str | None = None) -> str:
+    """reports/spread.md from the runs; `inputs` is inputs_digest(root) (recorded on its own line).
+    No run time, core count or load in it (issue 13): write() logs those to build/logs/spread.log."""
     cells = sabl_cells()
     v = verdicts(runs, cells)
     corner = spice.CORNERS[CORNER]
@@ -400,6 +429,7 @@ def report(runs: dict, seconds: float, jobs: int, plot_name: str = "", load: flo
             f"{HD_DRIVER}, stepping when the SABL driver's rail would rise); {LOAD_F * 1e15:g} fF on Q and "
             f"on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the "
             f"kit's spice netlist, which carries no wiring or junction capacitance.", "",
+            *([digest.line(inputs), ""] if inputs else []),
             f"- **setup**: {STYLE_TEXT['setup']} (the driver's clock rises {SETUP_LEAD * 1e9:g} ns before CLK).",
             f"- **eval**: {STYLE_TEXT['eval']} (the driver shares CLK; the rail rises one buf_1 delay after CLK).",
             "", "Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max. Folded "
@@ -423,11 +453,7 @@ def report(runs: dict, seconds: float, jobs: int, plot_name: str = "", load: flo
                 f"{p.spread.spread:.1%} | {p.spread.nsd:.1%} | {p.spread.ned:.1%} | "
                 f"{p.current.std_over_mean_max:.1%} | {'pass' if not own else 'FAIL'} |")
     rows += ["", f"{n_pass}/{len(cells)} SABL cells pass (spread below the bound of "
-             "entwine/checks/spread_bounds.py and below the hd peer's, both styles, logic right every cycle).",
-             f"Wall {seconds:.0f} s for {len(runs)} runs on {jobs} workers, one ngspice thread each "
-             f"({os.cpu_count()} cores on the machine, load average {os.getloadavg()[0] if load is None else load:.1f} at the end); "
-             f"ngspice CPU time {sum(r.cpu_seconds for r in runs.values()):.0f} s in all, longest run "
-             f"{max(r.cpu_seconds for r in runs.values()):.0f} s."]
+             "entwine/checks/spread_bounds.py and below the hd peer's, both styles, logic right every cycle)."]
     for name, f in v.items():
         if f:
             rows.append(f"- {name}: {'; '.join(f)}")
@@ -478,8 +504,18 @@ def main(report_path, root: Path | None = None, jobs: int | None = None) -> int:
     return write(runs, seconds, jobs, report_path, root, os.getloadavg()[0])
 
 
+def log_times(runs: dict, seconds: float, jobs: int, root: Path, load: float | None = None) -> None:
+    """The run times, kept out of the report: printed and appended to <root>/logs/spread.log."""
+    cpu = [r.cpu_seconds for r in runs.values()]
+    runlog.note("spread", f"wall {seconds:.0f} s for {len(runs)} runs on {jobs} workers, one ngspice thread each "
+                f"({os.cpu_count()} cores on the machine, load average "
+                f"{os.getloadavg()[0] if load is None else load:.1f} at the end); ngspice CPU time "
+                f"{sum(cpu):.0f} s in all, longest run {max(cpu, default=0):.0f} s", root)
+
+
 def write(runs: dict, seconds: float, jobs: int, report_path, root: Path, load: float | None = None) -> int:
-    """The plot (build/spread/, and docs/ when small), then the report; 0 if every cell passes."""
+    """The plot (build/spread/, and docs/ when small), then the report with the digest of root's
+    inputs; 0 if every cell passes. The times go to <root>/logs/spread.log."""
     from .. import flow
     cell = catalogue.cell(PLOT_CELL)
     png = plot([runs[(cell.name, s)] for s in STYLES], [runs[(cell.hd_peer, s)] for s in STYLES],
@@ -490,8 +526,9 @@ def write(runs: dict, seconds: float, jobs: int, report_path, root: Path, load: 
         docs.parent.mkdir(parents=True, exist_ok=True)
         docs.write_bytes(png.read_bytes())
         shown = f"docs/{png.name}"
-    text = report(runs, seconds, jobs, shown, load)
+    text = report(runs, shown, inputs_digest(root))
     print(text)
+    log_times(runs, seconds, jobs, root, load)
     path = Path(report_path)
     path = path if path.is_absolute() else flow.ROOT / path
     path.parent.mkdir(parents=True, exist_ok=True)

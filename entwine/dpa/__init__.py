@@ -8,5 +8,6 @@ netlists for a few hundred random cycles, and attacked with the paper's selectio
 - attack: selection function D, difference traces, p2p/rms against cycles, key ranks.
 - report: figures and reports/dpa.md.
 
-Run with `python -m entwine.dpa`.
+Run with `python -m entwine.dpa`. inputs_digest (from run) is the digest reports/dpa.md records.
 """
+from .run import inputs_digest  # noqa: F401

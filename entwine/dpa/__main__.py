@@ -38,14 +38,19 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     settings = run.Settings(a.cycles, a.seed, a.key, a.chunk, a.jobs)
     ROOT.mkdir(parents=True, exist_ok=True)
-    result = run.load(ROOT, settings) if a.reuse else None
+    inputs = run.inputs_digest(flow.BUILD, settings)
+    result = run.load(ROOT, settings, inputs) if a.reuse else None   # traces of other inputs are not reused
     if result is None:
         result = run.simulate(settings, ROOT, flow.BUILD / "spice")
-        run.save(result, ROOT)
+        run.save(result, ROOT, inputs)
     step = a.step or max(1, a.cycles // 100)
-    report.write(result, a.bit, ROOT, REPORT, DOCS, step)
+    if run.inputs_digest(flow.BUILD, settings) != inputs:   # the report records what the traces came from
+        print("entwine.dpa: the inputs changed during the run; the report records the digest it started from, "
+              "so CI will call it stale", file=sys.stderr)
+    report.write(result, a.bit, ROOT, REPORT, DOCS, step, inputs)
+    report.log_times(result, flow.BUILD)
     fails = report.functional_fails(result)
-    print(f"wrote {REPORT.relative_to(flow.ROOT)} ({a.cycles} cycles, wall {result.wall_seconds / 60:.1f} min)")
+    print(f"wrote {REPORT.relative_to(flow.ROOT)} ({a.cycles} cycles)")
     bad = {v: f for v, f in fails.items() if f[0]}
     if bad:
         print(f"simulated C differs from the reference fragment: {bad}", file=sys.stderr)

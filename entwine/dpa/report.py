@@ -1,4 +1,6 @@
-"""Figures (build/dpa/*.png, small copies in docs/) and reports/dpa.md from a simulated Result."""
+"""Figures (build/dpa/*.png, small copies in docs/) and reports/dpa.md from a simulated Result.
+The report records the digest of its inputs (run.inputs_digest) and no run time (issue 13): the
+times go to build/logs/dpa.log (log_times)."""
 from __future__ import annotations
 
 import os
@@ -7,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import digest, runlog, spice
 from ..block import des
 from . import attack, sim
 from .run import Result
@@ -264,8 +266,10 @@ def link(fig: Path, doc: Path | None, report: Path) -> str:
     return os.path.relpath(target, report.parent)
 
 
-def write(result: Result, bit: int, root: Path, report: Path, docs: Path, step: int) -> dict:
-    """Figures and the report; returns the attacks and figure paths (for the caller and the test)."""
+def write(result: Result, bit: int, root: Path, report: Path, docs: Path, step: int,
+          inputs: str | None = None) -> dict:
+    """Figures and the report; returns the attacks and figure paths (for the caller and the test).
+    `inputs`: run.inputs_digest of the run, recorded on its own line near the top."""
     key, n = result.stim.key, result.settings.cycles
     attacks = {v: analyse(result, v, bit, step) for v in (*VERSIONS, DUAL) if v in result.traces}
     all_bits = {b: ({v: analyse(result, v, b, step) for v in VERSIONS} if b != bit else attacks)
@@ -281,12 +285,12 @@ def write(result: Result, bit: int, root: Path, report: Path, docs: Path, step: 
              "p2p_rms": figure_curves(attacks, key), "current": figure_current(result)}
     docs_copies = {k: save(drawn[k], figs[k], docs) for k in figs}
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(text(result, attacks, all_bits, parts, figs, docs_copies, report)) + "\n")
+    report.write_text("\n".join(text(result, attacks, all_bits, parts, figs, docs_copies, report, inputs)) + "\n")
     return {"attacks": attacks, "parts": parts, "figures": figs}
 
 
 def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict, docs_copies: dict,
-         report: Path) -> list[str]:
+         report: Path, inputs: str | None = None) -> list[str]:
     s, key, n = result.settings, result.stim.key, result.settings.cycles
     fails = functional_fails(result)
     bit = attacks["hd"].bit
@@ -306,6 +310,7 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "and 6 bits of R, the subkey fixed, L and R random every cycle, the supply current sampled every 10 ps "
         "and attacked with the paper's selection function.",
         "",
+        *([digest.line(inputs), ""] if inputs else []),
         "## Result",
         "",
         f"- **hd:** {version_sentence(hd_a, key, n)}",
@@ -398,20 +403,22 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
           f"came {result.traces[v].last_crossing(vdd()) * 1e9:.2f} ns after the cycle started "
           f"(read at {sim.CHECK_AT * 1e9:.2f} ns)." for v in VERSIONS],
         "",
-        "## Run time",
-        "",
-        f"- Wall time {result.wall_seconds / 60:.1f} min for all versions (including synthesis and hd cell "
-        f"extraction), {s.jobs} ngspice processes at a time on a shared machine, chunks of {s.chunk} cycles; "
-        f"CPU of all child processes {result.cpu_seconds / 3600:.2f} h.",
-        *[f"- {LABEL[v]}: {len(result.traces[v].chunk_seconds)} chunks, "
-          f"{np.mean(result.traces[v].chunk_seconds):.0f} s wall each on average"
-          + (f" ({result.traces[v].reused_chunks} read back from an interrupted earlier run, so the wall time "
-             "above is only this run's part)" if result.traces[v].reused_chunks else "") + "." for v in result.traces],
-        "",
         "## Notes",
         "",
         *notes(attacks, key),
     ]
+
+
+def log_times(result: Result, build: Path) -> None:
+    """The run times, kept out of the report: printed and appended to build/logs/dpa.log."""
+    s = result.settings
+    parts = [f"{v}: {len(t.chunk_seconds)} chunks, {np.mean(t.chunk_seconds):.0f} s wall each on average"
+             + (f" ({t.reused_chunks} read back from an earlier run)" if t.reused_chunks else "")
+             for v, t in result.traces.items()]
+    runlog.note("dpa", f"{s.cycles} cycles: wall {result.wall_seconds / 60:.1f} min for all versions (including "
+                f"synthesis and hd cell extraction), {s.jobs} ngspice processes at a time ({os.cpu_count()} cores), "
+                f"chunks of {s.chunk} cycles; CPU of all child processes {result.cpu_seconds / 3600:.2f} h; "
+                + "; ".join(parts), build)
 
 
 def version_sentence(a: Attack, key: int, n: int) -> str:

@@ -1,7 +1,8 @@
 """The DPA pipeline: build both versions, simulate them on the same inputs, save the traces.
 
 Saved in build/dpa/traces.npz (currents, C waveforms, stimulus) and build/dpa/run.json (settings,
-cell counts, wall and CPU times), so the report can be redrawn without simulating (--reuse).
+cell counts, wall and CPU times, inputs digest), so the report can be redrawn without simulating
+(--reuse) while the inputs are unchanged. inputs_digest names what the pipeline reads.
 """
 from __future__ import annotations
 
@@ -14,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import catalogue, digest, spice, tech
 from ..block import des
 from . import circuits, sim
 
@@ -65,7 +67,40 @@ def simulate(settings: Settings, root: Path, spice_dir: Path) -> Result:
     return Result(settings, stim, traces, cells, time.time() - t0, child_cpu() - c0)
 
 
-def save(result: Result, root: Path) -> None:
+# the modules whose code shapes the decks or the figures: the whole pipeline (entwine/dpa/*.py:
+# circuits, stimulus and decks, model copies, attack, report), the SABL version's construction
+# (entwine.block: design, mapper, netlist, des), the cells, their pins and functions (catalogue,
+# expr), deck helpers and model includes (spice), the hd cells' extraction (magic)
+CODE = ("dpa/__init__.py", "dpa/__main__.py", "dpa/attack.py", "dpa/circuits.py", "dpa/models.py", "dpa/report.py",
+        "dpa/run.py", "dpa/sim.py", "block/design.py", "block/mapper.py", "block/netlist.py", "block/des.py",
+        "catalogue.py", "expr.py", "spice.py", "magic.py")
+
+
+def inputs_digest(root: Path, settings: Settings | None = None) -> str:
+    """24 hex characters over what `make dpa` (or a run with `settings`) reads and what shapes its
+    figures. root is the build folder (build/):
+    - the extracted netlist of every catalogue cell (root/spice/<cell>.pex.spice): the SABL
+      versions use the cells the mapper picks, a subset known only after Yosys runs, so all of them;
+    - kit files: the hd tt Liberty the hd version is synthesised onto, the kit's hd .mag files and
+      Magic's sky130A.tech (the hd cells and the hd input driver are extracted from them: every hd
+      .mag, as the cells ABC picks are known only after it runs), and the files the decks include
+      at sim.CORNER (spice.model_lines: lod and the FET model files that models.py copies);
+    - the source of the modules in CODE;
+    - the settings that change the traces (cycles, seed, key, max_step, dual_entry; not chunk or
+      jobs). Tool versions (Yosys, Magic, ngspice) are not in it."""
+    s = settings or Settings()
+    kit = tech.pdk_root()
+    files = digest.netlists(root, [c.name for c in catalogue.cells()])
+    mags = sorted(tech.hd("mag").glob("*.mag"))
+    kit_paths = [tech.kit(*circuits.HD_LIBERTY), tech.kit("libs.tech", "magic", "sky130A.tech"), *mags,
+                 *digest.included(spice.model_lines(spice.CORNERS[sim.CORNER]))]
+    files |= digest.kit_files(kit_paths, kit)
+    files |= digest.sources(*CODE)
+    return digest.of(files, {"cycles": s.cycles, "seed": s.seed, "key": s.key, "max_step": s.max_step,
+                             "dual_entry": s.dual_entry})
+
+
+def save(result: Result, root: Path, inputs: str | None = None) -> None:
     arrays = {"l": np.array(result.stim.l), "r": np.array(result.stim.r)}
     for name, tr in result.traces.items():
         arrays[f"{name}_parts"] = tr.parts.astype(np.float32)   # 10 ps samples: float32 keeps 7 digits
@@ -75,18 +110,19 @@ def save(result: Result, root: Path) -> None:
             "wall_seconds": result.wall_seconds, "cpu_seconds": result.cpu_seconds,
             "chunk_seconds": {n: t.chunk_seconds for n, t in result.traces.items()},
             "supplies": {n: t.supplies for n, t in result.traces.items()},
-            "reused_chunks": {n: t.reused_chunks for n, t in result.traces.items()}}
+            "reused_chunks": {n: t.reused_chunks for n, t in result.traces.items()}, "inputs_digest": inputs}
     (root / "run.json").write_text(json.dumps(meta, indent=1) + "\n")
 
 
-def load(root: Path, settings: Settings) -> Result | None:
-    """Saved traces for the same cycles, seed and key, else None."""
+def load(root: Path, settings: Settings, inputs: str | None = None) -> Result | None:
+    """Saved traces for the same cycles, seed and key (and, given `inputs`, saved by a run whose
+    inputs digest was that one), else None."""
     meta_path, data_path = root / "run.json", root / "traces.npz"
     if not (meta_path.exists() and data_path.exists()):
         return None
     meta = json.loads(meta_path.read_text())
     saved = Settings(**meta["settings"])
-    if not saved.same_data(settings):
+    if not saved.same_data(settings) or (inputs is not None and meta.get("inputs_digest") != inputs):
         return None
     data = np.load(data_path)
     stim = sim.Stimulus(tuple(int(x) for x in data["l"]), tuple(int(x) for x in data["r"]), meta["key"])

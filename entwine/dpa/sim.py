@@ -30,6 +30,7 @@ from __future__ import annotations
 import concurrent.futures
 import hashlib
 import random
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -188,6 +189,15 @@ def split_cycles(data: np.ndarray, branches: int, window: int, drop: int) -> tup
     return parts[drop:], c_wave[drop:]
 
 
+def deck_key(text: str) -> str:
+    """The deck and the bytes of every file it includes (netlists, model copies): a chunk saved from
+    a deck of the same text but an older netlist behind one of its paths is not read back."""
+    h = hashlib.sha256(text.encode())
+    for m in re.finditer(r"^\.include\s+(\S+)", text, re.M):
+        h.update(Path(m.group(1)).read_bytes())
+    return h.hexdigest()
+
+
 def run_chunk(version: Version, stim: Stimulus, start: int, stop: int, driver: Path, workdir: Path,
               max_step: float = SAMPLE) -> Chunk:
     """Counted cycles [start, stop), with the WARMUP cycles before them. A chunk whose deck is
@@ -197,7 +207,7 @@ def run_chunk(version: Version, stim: Stimulus, start: int, stop: int, driver: P
     name = f"{version.name}_{start:05d}"
     wave = f"{name}.wave"
     text = deck(version, window, stim.key, driver, wave, workdir / "models", max_step)
-    digest = hashlib.sha256(text.encode()).hexdigest()
+    digest = deck_key(text)
     saved = workdir / f"{name}.npz"
     if saved.exists():
         old = np.load(saved)

@@ -1,0 +1,407 @@
+"""The library's promised figures (issue 13): one list of targets, each with its limit and where it
+is measured, and the not-met list: one row per figure, cell and corner that misses its target.
+
+Every figure is measured by this run (the layout generator, the extracted netlists under build/,
+the committed Liberty, which tests/test_liberty.py proves equal to the regenerated one) or read from
+a committed report whose recorded inputs digest is recomputed here; a report whose digest differs
+from today's inputs (or records none) is itself a row, and so is a figure that could not be measured.
+
+`python -m entwine.targets` prints the list (`make check` does, after the tests, which alone decide
+its exit code); `make release` refuses while it holds a row (entwine/release.py). Times are never
+a target: they are printed with their core count.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import arrays, catalogue, digest, schematic, spice, tech
+from .catalogue import Cell
+from .checks import balance, margins, spread
+from .layout import cell as layout_cell
+from .views import libcheck, liberty
+from .views.datasheet import at_point, md_tables
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+REPORTS = ROOT / "reports"
+LIB = ROOT / "lib"
+
+OP_SLEW_NS = 0.1      # operating point of the delay and energy targets: 0.1 ns input slew,
+OP_LOAD_PF = 0.005    # 5 fF load
+
+
+@dataclass(frozen=True)
+class Target:
+    key: str
+    figure: str
+    limit: float
+    sense: str        # "max": met while measured <= limit; "min": met while measured >= limit
+    unit: str
+    source: str       # where it is measured
+
+    def met(self, value: float) -> bool:
+        return value <= self.limit if self.sense == "max" else value >= self.limit
+
+    def limit_text(self) -> str:
+        return f"{'<=' if self.sense == 'max' else '>='} {fmt(self.limit, self.unit)}"
+
+
+FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "{:g} failures", "ratio": "{:.3f}"}
+
+
+def fmt(value: float, unit: str) -> str:
+    if unit == "us":
+        return f"{value * 1e6:g} us"
+    return FORMATS.get(unit, "{:.3f}").format(value)
+
+
+TARGETS = {t.key: t for t in [
+    Target("area", "area of the X1 cell over its hd peer's (same row height: width ratio)", 2.5, "max", "x",
+           "layout generator; kit .mag"),
+    Target("clk_q", "CLK->Q at tt, 0.1 ns / 5 fF (slower of Q, Q_b rising) over the hd peer's slower "
+           "A->X (rise or fall)", 1.2, "max", "x",
+           "lib/entwine_sabl__tt_025C_1v80.lib; kit tt Liberty"),
+    Target("energy", "energy per cycle at tt, 0.1 ns / 5 fF (Liberty internal energy, CLK rise + fall "
+           "on the output that rises, larger of Q, Q_b) over the hd peer's one X rise plus one fall "
+           "(A->X internal energy)", 2.0, "max", "x",
+           "lib/entwine_sabl__tt_025C_1v80.lib; kit tt Liberty"),
+    Target("spread", "charge spread per cycle, (max-min)/mean, worse arrival style", 0.010, "max", "%",
+           "reports/spread.md"),
+    Target("nsd", "normalised standard deviation of the charge per cycle, worse arrival style", 0.003, "max",
+           "%", "reports/spread.md"),
+    Target("balance", "extracted capacitance balance SQ/SQB and Q/Q_b (wiring, junction area and "
+           "perimeter; larger over smaller)", 1.02, "max", "ratio",
+           "build/spice/*.pex.spice"),
+    Target("late", "late-data hold at ss (CLK high, rails low, then the data: right and in time)", 1e-6, "min",
+           "us", "reports/margins.md"),
+    Target("margins", "every margin limit of entwine.checks.margins (pair walk at 1 ns, 10 % pulse slack, "
+           "noise margin, precharge and evaluation holds)", 0, "max", "failures", "reports/margins.md"),
+    Target("dpa", "cycles of the DPA run over which the SABL version's key is not disclosed (p2p and rms)", 1000,
+           "min", "cycles", "reports/dpa.md"),
+]}
+
+
+@dataclass(frozen=True)
+class Row:
+    """One line of the not-met list."""
+    figure: str
+    limit: str
+    measured: str
+    where: str        # cell and corner
+    report: str
+
+
+def miss(target: Target, value: float, where: str, shown: str | None = None) -> list[Row]:
+    """[] when the value meets the target, else its row."""
+    if target.met(value):
+        return []
+    return [Row(target.key, target.limit_text(), shown or fmt(value, target.unit), where, target.source)]
+
+
+def not_measured(target: Target, where: str, why: str) -> Row:
+    return Row(target.key, target.limit_text(), f"not measured: {why}", where, target.source)
+
+
+def short(name: str) -> str:
+    return name.split("__", 1)[1]
+
+
+# --- area -----------------------------------------------------------------------------------------
+
+def area_ratio(cell: Cell) -> float:
+    """Our width over the hd peer's (both 2.72 um high)."""
+    width = layout_cell.build(schematic.circuit(cell)).width
+    return width / arrays.kit_width(cell.hd_peer)
+
+
+def area_rows(cells: list[Cell]) -> list[Row]:
+    t = TARGETS["area"]
+    return [r for c in cells if c.drive == 1
+            for r in miss(t, area_ratio(c), f"{short(c.name)} (peer {short(c.hd_peer)})")]
+
+
+# --- delay and energy against the hd peer -----------------------------------------------------------
+
+def kit_liberty(corner: str = "tt") -> Path:
+    return tech.hd("lib", f"sky130_fd_sc_hd__{spice.CORNERS[corner].name}.lib")
+
+
+def peer_name(cell: Cell, kit_text: str) -> str:
+    """The hd cell of the same function and drive where the kit has one, else the catalogue's peer."""
+    same = f"sky130_fd_sc_hd__{cell.function.hd_peer}_{cell.drive}"
+    return same if libcheck.find_group(kit_text, "cell", same) else cell.hd_peer
+
+
+def peer_pins(cell_body: str) -> tuple[str, str]:
+    """(input, output) of the peer's A->X: the input named A, else its first input (mux2: A0, a21o: A1)."""
+    pins = re.findall(r'\bpin\s*\(\s*"(\w+)"\s*\)\s*\{\s*[^{}]*?direction\s*:\s*"?(\w+)', cell_body)
+    ins = [p for p, d in pins if d == "input"]
+    outs = [p for p, d in pins if d == "output"]
+    return ("A" if "A" in ins else ins[0]), outs[0]
+
+
+def peer_figures(kit_text: str, peer: str) -> tuple[float, float, str]:
+    """(slower of A->X cell_rise / cell_fall in ns, A->X rise + fall internal energy in pJ, arc) at the
+    operating point, from the kit's Liberty."""
+    body = libcheck.find_group(kit_text, "cell", peer)
+    if not body:
+        raise ValueError(f"{peer} not in the kit's Liberty")
+    a, x = peer_pins(body)
+    pin = libcheck.find_group(body, "pin", x)
+    timing = next(t for t in libcheck.timing_groups(pin) if libcheck.attribute(t, "related_pin") == a)
+    delay = max(at_point(libcheck.read_table(timing, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("cell_rise", "cell_fall"))
+    power = next(g for g in _groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == a)
+    energy = sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("rise_power", "fall_power"))
+    return delay, energy, f"{a}->{x}"
+
+
+def _groups(body: str, kind: str) -> list[str]:
+    return [libcheck.group_body(body, m.start()) for m in re.finditer(rf"\b{kind}\s*\(\s*\)\s*\{{", body)]
+
+
+def our_figures(lib_text: str, cell: Cell) -> tuple[float, float]:
+    """(slower CLK->Q / Q_b rise in evaluation, ns; larger per-cycle internal energy of an output that
+    rises: its CLK rise_power + fall_power, pJ) at the operating point, from our Liberty."""
+    delays, energies = [], []
+    for out in cell.outputs:
+        tab = libcheck.arc_table(lib_text, cell.name, out, "CLK", "rising_edge", "cell_rise")
+        if tab is None:
+            raise ValueError(f"no CLK->{out} rising_edge arc")
+        delays.append(at_point(tab, OP_SLEW_NS, OP_LOAD_PF))
+        pin = libcheck.find_group(libcheck.find_group(lib_text, "cell", cell.name), "pin", out)
+        power = next(g for g in _groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == "CLK")
+        energies.append(sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF)
+                            for e in ("rise_power", "fall_power")))
+    return max(delays), max(energies)
+
+
+def peer_rows(cells: list[Cell], lib_text: str, kit_text: str) -> list[Row]:
+    rows = []
+    for c in cells:
+        if not c.clocked:
+            continue
+        peer = peer_name(c, kit_text)
+        where = f"{short(c.name)} tt (peer {short(peer)})"
+        try:
+            d, e = our_figures(lib_text, c)
+            pd, pe, arc = peer_figures(kit_text, peer)
+        except (ValueError, StopIteration, TypeError, AttributeError) as err:
+            rows += [not_measured(TARGETS[k], where, str(err) or type(err).__name__) for k in ("clk_q", "energy")]
+            continue
+        rows += miss(TARGETS["clk_q"], d / pd, where, f"{d:.3f} / {pd:.3f} ns ({arc}) = {d / pd:.2f}x")
+        rows += miss(TARGETS["energy"], e / pe, where, f"{e * 1e3:.1f} / {pe * 1e3:.1f} fJ = {e / pe:.2f}x")
+    return rows
+
+
+# --- balance from this run's extraction --------------------------------------------------------------
+
+def balance_rows(cells: list[Cell], spice_dir: Path) -> list[Row]:
+    t = TARGETS["balance"]
+    rows = []
+    for c in cells:
+        if not c.clocked:
+            continue
+        net = spice_dir / f"{c.name}.pex.spice"
+        if not net.exists():
+            rows.append(not_measured(t, short(c.name), f"no {net.name} in build/spice (run `make`)"))
+            continue
+        worst, fails = balance.check(net)
+        if not worst or any("not found" in f for f in fails):
+            rows.append(not_measured(t, short(c.name), "; ".join(fails) or "no node"))
+            continue
+        pair, value = max(worst.items(), key=lambda kv: kv[1])
+        rows += miss(t, value, short(c.name), f"{value:.3f} ({pair})")
+    return rows
+
+
+# --- committed reports and their digests ------------------------------------------------------------
+
+def recorded_digest(text: str) -> str | None:
+    return digest.recorded(text)
+
+
+def stale_row(report: str, recorded: str | None, current: str | None) -> list[Row]:
+    """A row when the report was not measured from today's inputs (or cannot be shown to be)."""
+    if recorded is not None and recorded == current:
+        return []
+    if recorded is None:
+        measured = "no inputs digest recorded"
+    elif current is None:
+        measured = f"recorded {recorded}; today's cannot be computed (run `make`)"
+    else:
+        measured = f"recorded {recorded}, today's inputs {current}"
+    return [Row("fresh report", "recorded inputs digest = today's", measured, "-", report)]
+
+
+def current_digest(fn, *args) -> str | None:
+    """Today's inputs digest, or None when the inputs (the build) are missing."""
+    try:
+        return fn(*args)
+    except (OSError, ValueError, tech.SetupError):   # FileNotFoundError: the build is missing
+        return None
+
+
+def pct(text: str) -> float:
+    return float(text.strip().rstrip("%")) / 100
+
+
+def spread_rows(text: str) -> list[Row]:
+    """Spread and NSD per SABL cell, the worse of its two arrival styles."""
+    worst: dict = {}
+    for table in md_tables(text):
+        for r in table:
+            if "spread" in r and "NSD" in r and r.get("cell", "").startswith(catalogue.LIBRARY):
+                w = worst.setdefault(r["cell"], {"spread": 0.0, "nsd": 0.0})
+                w["spread"] = max(w["spread"], pct(r["spread"]))
+                w["nsd"] = max(w["nsd"], pct(r["NSD"]))
+    rows = []
+    for c in spread.sabl_cells():
+        if c.name not in worst:
+            rows += [not_measured(TARGETS[k], short(c.name), "no row in reports/spread.md") for k in ("spread", "nsd")]
+            continue
+        rows += miss(TARGETS["spread"], worst[c.name]["spread"], f"{short(c.name)} tt")
+        rows += miss(TARGETS["nsd"], worst[c.name]["nsd"], f"{short(c.name)} tt")
+    return rows
+
+
+def corner_tables(text: str) -> dict[str, list[dict]]:
+    """Markdown tables of a report keyed by the '### <corner name>' heading above each."""
+    out, heading, block = {}, None, []
+    for line in text.splitlines() + [""]:
+        if line.startswith("### "):
+            heading = line[4:].split()[0]
+        if line.startswith("|"):
+            block.append(line)
+        elif block:
+            tables = md_tables("\n".join(block))
+            if heading and tables:
+                out.setdefault(heading, []).extend(tables[0])
+            block = []
+    return out
+
+
+def late_held(text: str) -> float | None:
+    """The longest late-data wait a cell held, in seconds, from the margins report's column
+    ('held 3 us; 10 us slow' -> 3e-6; '0.1 us slow; ...' -> 0); None where it does not apply."""
+    if not text or text.strip() in ("n/a", "-"):
+        return None
+    m = re.search(r"held ([\d.]+) us", text)
+    return float(m.group(1)) * 1e-6 if m else 0.0
+
+
+LATE_COLUMN = "late data (CLK high, rails low)"
+KEY_OF = {c.name: k for k, c in spice.CORNERS.items()}   # tt_025C_1v80 -> tt
+
+
+def margin_rows(text: str) -> list[Row]:
+    """Every cell-corner the margins report fails, and the late-data hold at ss."""
+    rows = []
+    by_corner = corner_tables(text)
+    ss = spice.CORNERS["ss"].name
+    for corner, table in by_corner.items():
+        for r in table:
+            verdict = r.get("verdict", "")
+            if verdict and verdict != "pass":
+                rows.append(Row("margins", TARGETS["margins"].limit_text(), verdict.removeprefix("FAIL: "),
+                                f"{r['cell']} {KEY_OF.get(corner, corner)}", TARGETS["margins"].source))
+            if corner == ss:
+                held = late_held(r.get(LATE_COLUMN, ""))
+                if held is not None:
+                    rows += miss(TARGETS["late"], held, f"{r['cell']} ss",
+                                 f"{fmt(held, 'us')} ({r[LATE_COLUMN]})")
+    subjects = {short(c.name) for c in margins.subjects()}
+    for corner in (spice.CORNERS[k].name for k in margins.CORNER_NAMES):
+        missing = subjects - {r["cell"] for r in by_corner.get(corner, [])}
+        rows += [not_measured(TARGETS["margins"], f"{n} {KEY_OF[corner]}", "no row in reports/margins.md")
+                 for n in sorted(missing)]
+    return rows
+
+
+def dpa_rows(text: str) -> list[Row]:
+    """The SABL version's key: disclosed when it stays first from some count within the run."""
+    t = TARGETS["dpa"]
+    run = re.search(r"SABL, at the same (\d+) cycles", text)
+    stays = {}
+    for table in md_tables(text):
+        for r in table:
+            label = r.get("", "").replace("*", "")
+            m = re.match(r"count from which the key stays first \((\w+)\)", label)
+            if m and "SABL" in r:
+                stays[m.group(1)] = r["SABL"].replace("*", "").strip()
+    if not run or set(stays) != {"p2p", "rms"}:
+        return [not_measured(t, "SABL version", "reports/dpa.md states no run length or disclosure counts")]
+    cycles = int(run.group(1))
+    first = [int(v) for v in stays.values() if v.isdigit()]
+    held = min(first) - 1 if first else cycles     # the last count at which the key was not yet disclosed
+    shown = (f"disclosed from {min(first)} of {cycles} cycles (p2p {stays['p2p']}, rms {stays['rms']})"
+             if first else f"not disclosed in {cycles} cycles")
+    return miss(t, held, "SABL version (entry_1 cells)", shown)
+
+
+# --- the list ------------------------------------------------------------------------------------------
+
+def report_rows(path: Path, digest_fn, digest_args: tuple, rows_fn) -> list[Row]:
+    rel = str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    if not path.exists():
+        return [Row("fresh report", "report committed", "missing", "-", rel)]
+    text = path.read_text()
+    return stale_row(rel, recorded_digest(text), current_digest(digest_fn, *digest_args)) + rows_fn(text)
+
+
+def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> list[Row]:
+    """Every row of the not-met list, measured now or read from the committed reports."""
+    from .dpa import inputs_digest as dpa_digest
+    cells = catalogue.cells()
+    rows = area_rows(cells)
+    lib_path = lib / liberty.lib_file("tt")
+    kit_text = kit_liberty("tt").read_text()
+    if lib_path.exists():
+        rows += peer_rows(cells, lib_path.read_text(), kit_text)
+    else:
+        rows += [not_measured(TARGETS[k], "-", f"{lib_path} missing") for k in ("clk_q", "energy")]
+    rows += balance_rows(cells, build / "spice")
+    rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
+    rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,), margin_rows)
+    rows += report_rows(reports / "dpa.md", dpa_digest, (build,), dpa_rows)
+    order = {k: n for n, k in enumerate(TARGETS)}   # stale reports first, then by target
+    return sorted(rows, key=lambda r: order.get(r.figure, -1))   # stable: catalogue order within
+
+
+def table(rows: list[Row]) -> str:
+    if not rows:
+        return "Not met: none. Every target of entwine/targets.py is met.\n"
+    lines = [f"Not met: {len(rows)} row(s) (targets: entwine/targets.py; a release is refused while any is here)", "",
+             "| figure | limit | measured | cell and corner | report |", "|---|---|---|---|---|"]
+    lines += [f"| {r.figure} | {r.limit} | {r.measured} | {r.where} | {r.report} |" for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+def targets_text() -> str:
+    """The list of targets itself (README and `--list`)."""
+    lines = ["| target | figure | limit | measured in |", "|---|---|---|---|"]
+    lines += [f"| {t.key} | {t.figure} | {t.limit_text()} | {t.source} |" for t in TARGETS.values()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    """Print the not-met list; 0 (it informs, the tests decide), 2 on a setup error."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m entwine.targets", description=__doc__.splitlines()[0])
+    ap.add_argument("--list", action="store_true", help="print the targets, not the not-met list")
+    args = ap.parse_args(argv)
+    if args.list:
+        print(targets_text(), end="")
+        return 0
+    try:
+        print(table(not_met()), end="")
+    except tech.SetupError as e:
+        print(f"entwine: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

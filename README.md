@@ -13,15 +13,59 @@ with the output rails swapped. Cells are named `entwine_sabl__<function>_<drive>
 
 On a fresh machine (Debian with the project's EDA image: Magic, netgen, ngspice, KLayout, OpenROAD,
 OpenSTA, Yosys, Icarus, Verilator and the sky130A kit at `$PDK_ROOT`, default `/opt/pdk`), two
-commands; each installs the Python packages it needs into `.venv` itself:
+commands; each installs the Python packages it needs into `.venv` itself (and, as root, python3-venv
+with apt-get when the venv cannot be made):
 
 ```sh
 make          # build the library: every cell, its checks, the views under lib/, reports/
-make check    # prove it: every test, every planted fault (what CI runs)
+make check    # prove it: every test, every planted fault, then the not-met list (what CI runs)
 ```
 
 `make block` runs the test block alone (OpenROAD P&R and sign-off, reports/block.md); `make margins`
-the margin tests (reports/margins.md); `make dpa` the DPA reproduction (reports/dpa.md, hours).
+the margin tests (reports/margins.md); `make dpa` the DPA reproduction (reports/dpa.md, hours);
+`make targets` prints the not-met list alone; `make release VERSION=x.y.z` tags the tree and packs
+lib/, docs/ and reports/ into build/release/, and refuses, printing the rows, while the not-met
+list holds one (it does today: see below).
+
+The kit is `$PDK` (default `sky130A`, the only one entwine builds for) under `$PDK_ROOT`: any other
+kit name, or a `$PDK_ROOT` without sky130A, is refused with one line and exit 2 before anything is
+written. `make` leaves the work tree as committed: the files it regenerates (lib/, reports/, docs/)
+carry no timestamp, run time or core count (those go to build/logs/), so a rebuild on another
+machine equals the committed files byte for byte.
+
+CI (`bash .ci/run`, as root in a fresh clone): apt-get installs the Debian packages it uses
+(python3, python3-venv, make, git), every EDA tool the tests run and the kit are checked (one line
+naming what is missing, exit 2), `make check` runs with HOME set to a new empty folder, and the run
+fails if it left `git status --porcelain` non-empty. Nothing in tests/ is skipped or xfailed, and no
+test asserts a time: times are printed, limits are counts.
+
+## Not met (entwine/targets.py)
+
+One list of the figures the library promises, each with its limit and where it is measured.
+`make check` ends by printing every row that misses its target (figure, limit, measured, cell and
+corner, report); the exit code is the tests' alone, and `make release` refuses while a row is there.
+Each figure is measured by the run itself (area from the layout generator; balance from this run's
+extraction; delay and energy from the committed Liberty, which the tests prove equal to the
+regenerated one, against the kit's Liberty) or read from a committed report whose recorded inputs
+digest (extracted netlists, kit models, measuring code) is recomputed: a stale report is itself a row.
+
+| target | limit |
+|---|---|
+| area of each X1 cell over its hd peer's | <= 2.5x |
+| CLK->Q at tt, 0.1 ns / 5 fF, over the hd peer's slower A->X (same function and drive) | <= 1.2x |
+| energy per cycle at tt, 0.1 ns / 5 fF, over the peer's one output rise plus one fall (internal energy) | <= 2.0x |
+| charge spread per cycle / NSD, every SABL cell (reports/spread.md) | <= 1.0 % / <= 0.3 % |
+| SQ/SQB and Q/Q_b extracted balance | <= 1.02 |
+| late-data hold at ss (reports/margins.md) | >= 1 us |
+| every margin limit of reports/margins.md (all cells, tt and ss) | no failure |
+| SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
+
+Each target has a planted case just past its limit and one just inside (tests/test_targets.py).
+These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10, the spread
+bounds fixed from the first extraction and the margins of the cells `make check` measures stay
+pass/fail tests.
+
+NOT_MET_SUMMARY
 
 ## Flow (one folder per step)
 
@@ -42,7 +86,7 @@ every check and the test block iterate over it.
   1, 2 and 4 (the drive is the number of output-inverter fingers);
 - `entry_1` (static D from hd logic, stable before CLK rises, to a dual-rail pair), `exit_1`
   (a NOR set-reset latch: dual rail in, static Q held through precharge), and the precharge clock
-  buffers `clkbuf_4` / `clkbuf_8` (rise and fall within 2 % of each other at tt and ss).
+  buffers `clkbuf_4` / `clkbuf_8` (rise and fall delays within 10 % of their mean at tt and ss: `MATCH` in entwine/checks/logic.py).
 
 Per cell, in `make` and `make check`: Magic drc(full) 0 and the kit's KLayout deck (feol, beol,
 offgrid) 0 between taps and in an abutment array (beside its mirror image, beside hd inv_1 on both

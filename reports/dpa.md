@@ -106,13 +106,6 @@ Figures are written to build/dpa/; a low-resolution copy is kept in docs/ only w
 - hd (sky130_fd_sc_hd): C at the end of every cycle equals des.fragment(L, R, K) in 1000 of 1000 cycles; 0 C samples between 20 % and 80 % of VDD; the last C output edge in any cycle came 1.62 ns after the cycle started (read at 4.95 ns).
 - SABL (entwine_sabl): C at the end of every cycle equals des.fragment(L, R, K) in 1000 of 1000 cycles; 0 C samples between 20 % and 80 % of VDD; the last C output edge in any cycle came 3.89 ns after the cycle started (read at 4.95 ns).
 
-## Run time
-
-- Wall time 53.9 min for all versions (including synthesis and hd cell extraction), 8 ngspice processes at a time on a shared machine, chunks of 25 cycles; CPU of all child processes 6.86 h.
-- hd (sky130_fd_sc_hd): 40 chunks, 139 s wall each on average (40 read back from an interrupted earlier run, so the wall time above is only this run's part).
-- SABL (entwine_sabl): 40 chunks, 852 s wall each on average (40 read back from an interrupted earlier run, so the wall time above is only this run's part).
-- SABL, dual-rail entry: 40 chunks, 634 s wall each on average.
-
 ## Notes
 
 - The correct key's largest difference is 59.8 uA in hd and 37.5 uA in SABL (1.6x); the paper found almost 2 orders of magnitude, with its registers inside the measured current.
