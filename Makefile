@@ -18,7 +18,7 @@ all: $(VENV)/ok
 
 # margins of every SABL cell at tt and ss (reports/margins.md): exits non-zero while a cell misses a limit
 margins: $(VENV)/ok
-	$(PY) -m entwine.checks.margins reports/margins.md
+	$(PY) -m entwine margins
 
 # the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
 block: $(VENV)/ok

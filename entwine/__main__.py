@@ -2,14 +2,15 @@
 function before layout (reports/dpdn.md); `views` writes the library views under lib/ from the
 build; `spread` measures the charge spread of every SABL cell and its hd peer (reports/spread.md);
 `kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `datasheets` writes
-docs/datasheets/ from the views and reports; `list` lists the cells."""
+docs/datasheets/ from the views and reports; `margins` runs the margin tests of every clocked cell
+(reports/margins.md); `list` lists the cells."""
 from __future__ import annotations
 
 import argparse
 import sys
 
 from . import catalogue, flow, prelayout, spice, tech
-from .checks import kit_xor, spread
+from .checks import kit_xor, margins, spread
 from .views import datasheet, lef, liberty, netlists, verilog
 from .expr import ExprError
 from .tech import SetupError
@@ -39,6 +40,8 @@ def main(argv=None) -> int:
     s.add_argument("--report", default="reports/spread.md")
     sub.add_parser("datasheets", help="one page per cell under docs/datasheets/ (after views and spread)")
     sub.add_parser("list", help="list the catalogue")
+    m = sub.add_parser("margins", help="margin tests of every clocked cell at tt and ss (reports/margins.md)")
+    m.add_argument("--report", default="reports/margins.md")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "list":
@@ -52,6 +55,8 @@ def main(argv=None) -> int:
             return 0
         if args.cmd == "datasheets":
             return datasheet.main()
+        if args.cmd == "margins":
+            return margins.main(args.report)
         if args.cmd == "kitxor":
             return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
         if args.cmd == "spread":
@@ -62,8 +67,8 @@ def main(argv=None) -> int:
             print(text)
             flow.ROOT.joinpath(args.report).write_text(text)
             return 0 if all(not r.logic_fails for r in results) else 1
-        results, seconds = flow.build_library(args.cells or None, jobs=args.jobs)
-        table = flow.summary(results, seconds)
+        results, _ = flow.build_library(args.cells or None, jobs=args.jobs)
+        table = flow.summary(results)
         print(table)
         if args.report:
             flow.ROOT.joinpath(args.report).parent.mkdir(parents=True, exist_ok=True)

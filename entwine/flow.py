@@ -176,9 +176,9 @@ def bal(r: CellResult) -> str:
     return f"FAIL {text}" if r.balance_fails else text
 
 
-def summary(results: list[CellResult], total_s: float | None = None) -> str:
+def summary(results: list[CellResult]) -> str:
     """The table of reports/cells.md. It carries no run time (issue 13): build_library logs the
-    per-cell seconds and the wall time to build/logs/cells.log; `total_s` is accepted and unused."""
+    per-cell seconds and the wall time to build/logs/cells.log."""
     rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss "
             "| balance SQ/SQB, Q/Q_b |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -22,10 +22,10 @@ def base_env():
     return env
 
 
-def one_error_line(proc):
+def one_error_line(proc, prefix="entwine: error: "):
     lines = [l for l in proc.stderr.splitlines() if l.strip()]
     assert len(lines) == 1, proc.stderr
-    assert lines[0].startswith("entwine: error: ")
+    assert lines[0].startswith(prefix)
     return lines[0]
 
 
@@ -68,7 +68,10 @@ def test_pdk_root_function(monkeypatch):
 
 WRITTEN = ("build", "lib", "reports", "docs")   # every folder a command writes under
 KIT_COMMANDS = {"build": ("build", "entwine_sabl__and2_1"), "views": ("views",), "spread": ("spread",),
-                "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",)}
+                "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",), "margins": ("margins",)}
+# the other entry points of the Makefile (make block, make dpa, make targets, make release)
+MODULES = {"entwine.block": "entwine.block: error: ", "entwine.dpa": "entwine.dpa: error: ",
+           "entwine.targets": "entwine: error: "}
 
 
 def snapshot():
@@ -87,13 +90,14 @@ def snapshot():
     return seen
 
 
-def run_writes_nothing(args, env):
+def run_writes_nothing(args, env, module="entwine", prefix="entwine: error: "):
     before = snapshot()
-    proc = run_cli(*args, env=env)
+    proc = subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
     after = snapshot()
     assert proc.returncode == 2, (proc.returncode, proc.stderr)
     assert after == before, f"written: {sorted(after - before)[:5]}, gone: {sorted(before - after)[:5]}"
-    return one_error_line(proc)
+    return one_error_line(proc, prefix)
 
 
 @pytest.mark.parametrize("cmd", list(KIT_COMMANDS))
@@ -101,6 +105,14 @@ def test_wrong_kit_refused_before_writing(cmd):
     env = base_env()
     env["PDK"] = "nokit"
     line = run_writes_nothing(KIT_COMMANDS[cmd], env)
+    assert "nokit" in line and "sky130A" in line
+
+
+@pytest.mark.parametrize("module", list(MODULES))
+def test_wrong_kit_refused_by_every_entry_point(module):
+    env = base_env()
+    env["PDK"] = "nokit"
+    line = run_writes_nothing((), env, module, MODULES[module])
     assert "nokit" in line and "sky130A" in line
 
 

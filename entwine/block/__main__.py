@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ..magic import ToolError
-from ..tech import SetupError
+from ..tech import SetupError, pdk_root
 from .pnr import Params
 from .run import run_block
 
@@ -20,6 +20,7 @@ def main(argv=None) -> int:
     ap.add_argument("--no-damage", action="store_true", help="skip the damaged-copy checks")
     args = ap.parse_args(argv)
     try:
+        pdk_root()   # a missing or wrong kit: one line, before build/block is cleared
         f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage,
                       report_path=ROOT / "reports" / "block.md")
     except (SetupError, ToolError) as e:

@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from .. import flow
+from .. import flow, tech
 from ..block import des
 from . import attack, report, run
 
@@ -35,6 +35,11 @@ def main(argv: list[str] | None = None) -> int:
     a = parse(sys.argv[1:] if argv is None else argv)
     if not 0 <= a.key < 1 << des.IN_BITS or not 0 <= a.bit < des.OUT_BITS:
         print(f"key must be 0..63 and bit 0..{des.OUT_BITS - 1}", file=sys.stderr)
+        return 2
+    try:
+        tech.pdk_root()   # a missing or wrong kit: one line, before anything is written
+    except tech.SetupError as e:
+        print(f"entwine.dpa: error: {e}", file=sys.stderr)
         return 2
     settings = run.Settings(a.cycles, a.seed, a.key, a.chunk, a.jobs)
     ROOT.mkdir(parents=True, exist_ok=True)
