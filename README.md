@@ -65,7 +65,12 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-NOT_MET_SUMMARY
+Today the list holds 169 rows (`make targets`; CI prints the same list): area 12 (every X1 cell
+but exit_1, 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 13 of the 34 clocked cells (1.22x to
+1.60x); energy 25 (2.01x to 4.23x); charge spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %)
+on all 33 SABL cells; balance on all 34 clocked cells (1.021 to 1.084); late data at ss 11; margins
+at ss 6; the DPA key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself,
+which records no inputs digest (it predates them). So no release can be cut yet.
 
 ## Flow (one folder per step)
 
@@ -117,12 +122,11 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   rise (evaluate) and fall (precharge) to Q/Q_b and the data rails' domino arcs, setup of the data
   rails to CLK rise, pin capacitance, energy per cycle, leakage per input state). OpenSTA and
   `yosys read_liberty` read them with no warning; one arc per cell re-simulated off the grid lies
-  within 10 % of the table. One corner takes 15 to 18 min on 2 cores (899 s and 1071 s measured
-at tt on a shared machine), against the 15 min target;
-  results are cached under build/char by the digest of their inputs. The files are about 1.2 MB
-  each (7x7 tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 ->
-  exit between hd flops under one clock (tests/cases/sta_chain.v): slack 4.27 / 3.31 / 4.58 ns
-  at tt / ss / ff on a 10 ns clock, the SABL half of the path 0.62 / 1.47 / 0.35 ns.
+  within 10 % of the table. Results are cached under build/char by the digest of their inputs;
+  characterization times go to build/logs/liberty.log. The files are about 1.2 MB each (7x7
+  tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
+  hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
+  10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.
 
 ## Datasheets (docs/datasheets/, written by `make`)
 
@@ -140,14 +144,17 @@ regenerate every page and compare it with the committed one.
   hd peer (and2_1: 3.2 % against 383 %). The plain DPDN (no link) planted fails the bound.
 - Balance (in reports/cells.md): SQ/SQB and Q/Q_b within 1.10; a met2 stub planted on Q fails it.
 - `margins.md` (`make margins`): minimum evaluation pulse over every ordered vector pair,
-  noise margin to a 100 ps glitch on the inactive rails, 20 us precharge and evaluation holds at
-  ss, 100 C. 6 cell-corners miss a limit, all at ss: xor3_4 needs 1.11 ns of evaluation for 3 of
-  its 64 vector pairs (the logic check, which walks the truth table in order within 1 ns, passes
-  it); and3_4, xor3_1 and xor3_2 keep less than 10 % slack on 1 ns; xor2_4, xor3_4 and maj3_4
-  evaluate late after a 20 us hold. Until they are fixed, at ss a SABL region should be clocked
-  with at least 1.25 ns of evaluation. Each clocked cell's shortest evaluation is in the Liberty as
-  CLK `min_pulse_width_high` (tt 0.22-0.44 ns, ss 0.43-1.11 ns, ff 0.15-0.28 ns), so OpenSTA flags
-  a clock whose high phase is too short for a cell (a planted 10 % short phase on xor3_4 is caught).
+  noise margin to a 100 ps glitch on the inactive rails, 20 us precharge and evaluation holds and
+  late data at tt and ss (100 C). Every cell-corner that misses a limit, and every cell that holds
+  late data for less than 1 us at ss, is a row of the not-met list; today these are all at ss
+  (xor3_4 needs 1.11 ns of evaluation for 3 of its 64 vector pairs; and3_4, xor3_1 and xor3_2 keep
+  less than 10 % slack on 1 ns; xor2_4, xor3_4 and maj3_4 evaluate late after a 20 us hold). Until
+  they are fixed, at ss a SABL region should be clocked with at least 1.25 ns of evaluation. Each
+  clocked cell's shortest evaluation is in the Liberty as CLK `min_pulse_width_high` (tt
+  0.22-0.44 ns, ss 0.43-1.11 ns, ff 0.15-0.28 ns), so OpenSTA flags a clock whose high phase is
+  too short for a cell (a planted 10 % short phase on xor3_4 is caught). `make check` measures the
+  margins of three cells (the deepest X1 stack, the widest two-input cell, the entry cell) as
+  pass/fail tests.
 
 ## Block (reports/block.md)
 
@@ -170,18 +177,18 @@ same fragment does not disclose the key in the 1000 cycles (rank 5 by p2p, 9 by 
 bits of L rank 18 to 53). So: where the register has Q_N, enter SABL through buf_1, not entry_1.
 The clock buffers' own current (4 uA peak-to-peak difference, swamped in the total) ranks the key
 first from 630 cycles: the CLK pins' load depends slightly on the gates' state. Energy per cycle:
-hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included. The 1000 cycles are simulated in
-chunks of 25 in parallel: 40 chunks per version, 139 s (hd), 852 s (SABL) and 634 s (dual entry)
-each on average on a shared 8-core machine; the dual-entry version alone took 54 min wall.
+hd 0.72 pJ, SABL 11.0 pJ (15x). Routing parasitics are not included. The committed report predates
+the inputs digest that reports now record, so the not-met list calls it stale until `make dpa` is
+run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 
 ## Status
 
-See reports/ for measured figures. Open: the ss margins above (faster drive-4 and xor3 cores),
-denser layouts (area against the 2.5x goal), an entry cell without a data-dependent static
-inverter (see DPA above), and the spread of buf_2/buf_4 (10-12 %, the Q side resolving slower than the Q_b side).
+See reports/ for measured figures and the not-met list above for what is open: area (denser
+layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
+balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, and an entry cell
+without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults: 805 tests in 1126 s (19 min) on a clean clone with 8 cores, and
-797 tests in 2474 s (41 min) pinned to 2 cores (`taskset -c 6,7`) while the other 6 ran ngspice; the tt characterization that the Liberty
-check regenerates is the largest part. Extracted netlists are written in a canonical order so
-that the regenerated Liberty equals the committed one.
+block and the planted faults, then prints the not-met list. CI_TIMES The tt characterization that
+the Liberty check regenerates is the largest part. Extracted netlists are written in a canonical
+order so that the regenerated Liberty equals the committed one.

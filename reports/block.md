@@ -26,19 +26,3 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | drivers without parasitics | 9 |
 | damaged copy: wire_cut (met2 run (128.04,69.63;128.18,121.28) cut at (128.110, 95.455)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__clkbuf_4_2/X", [["entwine_: caught |
 | damaged copy: cell_moved (entwine_sabl__and2_1 at (38.640, 111.520) moved -8.240 um) | Magic 139, KLayout 189, LVS Top level cell failed pin matching. {"badnets": [[[["VSS", [["sky130_fd_sc_hd__d: caught |
-
-## Time (wall, OpenROAD on 2 threads, 8 cores available)
-
-| step | s |
-|---|---|
-| views | 0.2 |
-| generate | 0.4 |
-| openroad | 241.8 |
-| merge | 0.6 |
-| signoff | 48.1 |
-| sta | 1.2 |
-| damaged | 98.7 |
-| total | 391.0 |
-
-OpenROAD steps: read 1.12 s, floorplan 0.09 s, global_place 0.51 s, repair_design 0.13 s, detail_place 0.02 s, cts 5.95 s, global_route 0.14 s, detail_route 232.65 s, fill 0.1 s, report 0.0 s, extract 0.2 s, write 0.08 s.
-Sign-off steps: magic_drc 15.8 s, klayout 23.6 s, extract 6.8 s, lvs 1.8 s.

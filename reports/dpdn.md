@@ -16,5 +16,3 @@ Schematics carry no wiring or junction capacitance: the floating nodes of the pl
 | ao21 | `(A1 & A2) \| B1` | 6 / 6 | pass | 64 | 22.2 | 2.86% | 6.04% | 0.76% | 1.82% |
 | oa21 | `(A1 \| A2) & B1` | 6 / 6 | pass | 64 | 22.2 | 2.91% | 6.04% | 0.76% | 1.82% |
 | maj3 | `(A & B) \| (A & C) \| (B & C)` | 8 / 12 | pass | 64 | 23.4 | 2.24% | 4.92% | 0.60% | 1.09% |
-
-Wall 23 s on 8 cores.

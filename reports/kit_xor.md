@@ -43,4 +43,3 @@ Each cell against all 446 cells of the kit's sky130_fd_sc_hd.gds on diff, poly, 
 | entwine_sabl__clkbuf_8 | sky130_fd_sc_hd__mux2_8 | 0.4442 | 1.753 | 9.290 | 10.877 | 2.994 | no |
 
 Cells equal to a kit cell: 0 of 37. Score min 0.4442, max 0.7501.
-Wall time 12.7 s on 8 cores (one process).

@@ -2,6 +2,8 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
+Inputs digest: `f80b500e43a71e7b2601fba7` (extracted netlists, kit models and measuring code; CI recomputes it).
+
 Result: 6 cell-corner(s) FAIL.
 
 - tt_025C_1v80: longest minimum CLK-high 437 ps (xor3_4); smallest noise margin 1.215 V = 0.68 VDD (and3_1); shortest late-data hold: and3_1 (held 10 us; 30 us droops).
@@ -16,7 +18,7 @@ The logic check's bench: ideal PWL sources with 40 ps edges, 5 fF on Q and on Q_
 - **Input noise during evaluation.** A triangular glitch, 100 ps at the base, on every inactive rail at once (SABL: the rail that stays low, all inputs together; entry: D pushed towards the other level), peaking 60 ps after CLK starts rising, as the active rail starts to rise (the most damaging time among peaks at -40, 0, 30, 60, 100 and 200 ps on and2_1, and3_1, or3_1 and xor2_1 at tt). The sequence: every truth-table vector, then the walk's slowest pair; 1 ns evaluation. A glitch passes when, for every cycle, the 1 output is >= HIGH when CLK starts falling and the 0 output stays <= LOW through the whole evaluation (no output glitch beyond LOW either). Bisection of the amplitude over [0.2 VDD (the limit), VDD], both ends simulated, 6 halvings (1.25% of VDD); '>= VDD' means even a full-swing glitch of this width flips nothing.
 - **Retention (leakage).** One run per cell and corner, maximum step 20 ns; ss_100C_1v60 is the corner that counts. The vectors are the walk's slowest with f = 1 and f = 0. *Precharge hold*: CLK low 20 us with the rails low; Q, Q_b <= LOW and SQ, SQB >= HIGH throughout (judged over 10 ns, 100 ns, 1 us, 10 us and the whole hold), then an evaluation must be right. *Evaluation hold*: after the cell resolved, CLK high 20 us with the rails held; the 1 output >= HIGH and the 0 output <= LOW throughout, and the next cycle right. Both are static in SABL (precharge pfets on; the resolved sense amplifier latched by its cross-coupled pair and the conducting DPDN), so 'no upset in 20 us' is the longest time tested, not a limit found. *Late data*: the one dynamic state: CLK high with every rail still low, SQ and SQB floating precharged. Waits of 0.1, 1, 3, 10, 30 us, each followed by the f = 1 and then (after 1 ns of precharge and the same wait) the f = 0 vector, 1 ns to evaluate; a wait holds when SQ/SQB stay >= HIGH and Q/Q_b <= LOW during it and both vectors then evaluate right. A failing wait is 'slow' (the 1 output short of HIGH when CLK falls, the 0 output low), 'flips' (the 0 output rose above LOW) or 'droops' (SQ/SQB or Q/Q_b out of thresholds during the wait). The entry cell has no such state (D is static before CLK rises).
 
-Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is reported, not judged: in a clocked SABL chain every rail arrives within the evaluation phase, a gate delay after the previous gate's CLK, so no cell waits microseconds for its data; a 1 us limit, set before the first full run, failed 11 cells at ss and was then made report-only for that reason (in this run 11 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, xor2_2, xor2_4, mux2_4, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
+Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed by `make check` (in this run 11 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, xor2_2, xor2_4, mux2_4, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
 
 ### tt_025C_1v80 (VDD 1.8 V, 25 C)
 
@@ -120,9 +122,7 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | oa21_4 | 1.544 | 1.419 | 1.386 | 1.350 | 1.311 |
 | maj3_4 | 1.661 | 1.521 | 1.501 | 1.472 | 1.436 |
 
-## Time
-
-Wall time 388 s with 8 parallel ngspice processes (os.cpu_count() = 8, load average 23.4 at the end); ngspice CPU time 999 s in all, so about 8 min on 2 free cores and 2.1 min on 8; per measure, the sum of each run's wall time (inflated when the machine is shared): walk 253 s, pulse 1594 s, noise 853 s, retention 353 s. One ngspice session per cell, corner and measure (the bisections loop inside ngspice: alterparam, reset, tran); the pulse bisection needed its full bracket (a second session) for xor3_4 at ss.
+One ngspice session per cell, corner and measure (the bisections loop inside ngspice: alterparam, reset, tran); the pulse bisection needed its full bracket (a second session) for xor3_4 at ss.
 
 ## Failures
 

@@ -2,6 +2,8 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
+Inputs digest: `9ece5427862bbdb73950afc0` (extracted netlists, kit models and measuring code; CI recomputes it).
+
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
 
@@ -77,6 +79,5 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__maj3_4 | eval | 64 | 68.4 | 7.206% | 7.930% | 2.389% | 6.966% | 22.16% | 0.51% | 44.97% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
 
 33/33 SABL cells pass (spread below the bound of entwine/checks/spread_bounds.py and below the hd peer's, both styles, logic right every cycle).
-Wall 314 s for 88 runs on 2 workers, one ngspice thread each (8 cores on the machine, load average 8.3 at the end); ngspice CPU time 615 s in all, longest run 16 s.
 
 Folded VPWR current, mean and ±σ band: `docs/entwine_sabl__xor2_1.folded.png`.
