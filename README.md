@@ -13,8 +13,9 @@ with the output rails swapped. Cells are named `entwine_sabl__<function>_<drive>
 
 On a fresh machine (Debian with the project's EDA image: Magic, netgen, ngspice, KLayout, OpenROAD,
 OpenSTA, Yosys, Icarus, Verilator and the sky130A kit at `$PDK_ROOT`, default `/opt/pdk`), two
-commands; each installs the Python packages it needs into `.venv` itself (and, as root, python3-venv
-with apt-get when the venv cannot be made):
+commands; each installs the Python packages it needs (pinned in requirements.txt, so the committed
+pictures regenerate byte for byte) into `.venv` itself (and, as root, python3-venv with apt-get when
+the venv cannot be made):
 
 ```sh
 make          # build the library: every cell, its checks, the views under lib/, reports/
@@ -189,7 +190,8 @@ balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, 
 without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list: 869 tests in 792 s (834 s with the set-up) on a clean clone with
-8 cores. The tt characterization that
-the Liberty check regenerates is the largest part. Extracted netlists are written in a canonical
-order so that the regenerated Liberty equals the committed one.
+block and the planted faults, then prints the not-met list: on clean clones, 933 tests in 886 s
+pinned to 6 cores and in 1734 s (29 min) pinned to 2 cores, both runs sharing the machine (`bash
+.ci/run`: 925 s and 1775 s in all). The tt characterization that the Liberty check regenerates is
+the largest part. Extracted netlists are written in a canonical order so that the regenerated
+Liberty equals the committed one.
