@@ -62,8 +62,8 @@ def main(argv=None) -> int:
         if args.cmd == "spread":
             return spread.main(flow.ROOT / args.report)
         if args.cmd == "dpdn":
-            results, seconds = prelayout.prove_all(flow.BUILD)
-            text = prelayout.report(results, seconds)
+            results, _ = prelayout.prove_all(flow.BUILD)
+            text = prelayout.report(results)
             print(text)
             flow.ROOT.joinpath(args.report).write_text(text)
             return 0 if all(not r.logic_fails for r in results) else 1

@@ -52,9 +52,8 @@ def prove_all(root: Path, jobs: int | None = None) -> tuple[list[FunctionResult]
     return results, seconds
 
 
-def report(results: list[FunctionResult], seconds: float | None = None) -> str:
-    """reports/dpdn.md; no run time in it (issue 13): prove_all logs that to build/logs/dpdn.log,
-    and `seconds` is accepted and unused."""
+def report(results: list[FunctionResult]) -> str:
+    """reports/dpdn.md; no run time in it (issue 13): prove_all logs that to build/logs/dpdn.log."""
     rows = ["# DPDN: fully connected against plain, before layout",
             "",
             "Written by `make`. Each function's schematic at tt (drive 1 sizes, 5 fF on Q and Q_b, "

@@ -20,12 +20,11 @@ from pathlib import Path
 from . import arrays, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
 from .checks import balance, margins, spread
+from .flow import BUILD, ROOT
 from .layout import cell as layout_cell
 from .views import libcheck, liberty
-from .views.datasheet import at_point, md_tables
+from .views.datasheet import at_point, groups, md_tables
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
 REPORTS = ROOT / "reports"
 LIB = ROOT / "lib"
 
@@ -153,13 +152,9 @@ def peer_figures(kit_text: str, peer: str) -> tuple[float, float, str]:
     pin = libcheck.find_group(body, "pin", x)
     timing = next(t for t in libcheck.timing_groups(pin) if libcheck.attribute(t, "related_pin") == a)
     delay = max(at_point(libcheck.read_table(timing, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("cell_rise", "cell_fall"))
-    power = next(g for g in _groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == a)
+    power = next(g for g in groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == a)
     energy = sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("rise_power", "fall_power"))
     return delay, energy, f"{a}->{x}"
-
-
-def _groups(body: str, kind: str) -> list[str]:
-    return [libcheck.group_body(body, m.start()) for m in re.finditer(rf"\b{kind}\s*\(\s*\)\s*\{{", body)]
 
 
 def our_figures(lib_text: str, cell: Cell) -> tuple[float, float]:
@@ -172,7 +167,7 @@ def our_figures(lib_text: str, cell: Cell) -> tuple[float, float]:
             raise ValueError(f"no CLK->{out} rising_edge arc")
         delays.append(at_point(tab, OP_SLEW_NS, OP_LOAD_PF))
         pin = libcheck.find_group(libcheck.find_group(lib_text, "cell", cell.name), "pin", out)
-        power = next(g for g in _groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == "CLK")
+        power = next(g for g in groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == "CLK")
         energies.append(sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF)
                             for e in ("rise_power", "fall_power")))
     return max(delays), max(energies)
@@ -218,10 +213,6 @@ def balance_rows(cells: list[Cell], spice_dir: Path) -> list[Row]:
 
 
 # --- committed reports and their digests ------------------------------------------------------------
-
-def recorded_digest(text: str) -> str | None:
-    return digest.recorded(text)
-
 
 def stale_row(report: str, recorded: str | None, current: str | None) -> list[Row]:
     """A row when the report was not measured from today's inputs (or cannot be shown to be)."""
@@ -348,7 +339,7 @@ def report_rows(path: Path, digest_fn, digest_args: tuple, rows_fn) -> list[Row]
     if not path.exists():
         return [Row("fresh report", "report committed", "missing", "-", rel)]
     text = path.read_text()
-    return stale_row(rel, recorded_digest(text), current_digest(digest_fn, *digest_args)) + rows_fn(text)
+    return stale_row(rel, digest.recorded(text), current_digest(digest_fn, *digest_args)) + rows_fn(text)
 
 
 def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> list[Row]:

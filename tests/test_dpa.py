@@ -9,6 +9,7 @@ import re
 import numpy as np
 import pytest
 
+import fakes
 from entwine import catalogue
 from entwine.block import des
 from entwine.dpa import attack, circuits, models, report, run, sim
@@ -131,11 +132,8 @@ def test_dual_entry_version_has_no_entry_cell_and_both_polarities(library, tmp_p
 # ------------------------------------------------------------------ the inputs digest (issue 13), no simulation
 
 def fake_root(root):
-    """root/spice/<cell>.pex.spice for every catalogue cell, a few characters each."""
-    (root / "spice").mkdir(parents=True, exist_ok=True)
-    for c in catalogue.cells():
-        (root / "spice" / f"{c.name}.pex.spice").write_text(f"* {c.name}\n.subckt {c.name} A Q\n.ends\n")
-    return root
+    """A fake netlist for every catalogue cell."""
+    return fakes.netlists(root, [c.name for c in catalogue.cells()])
 
 
 def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):

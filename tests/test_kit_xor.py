@@ -36,12 +36,12 @@ def test_layer_numbers_from_kit_lyp():
 
 
 def test_no_built_cell_equals_a_kit_cell(gds_dir, tmp_path):
-    matches, seconds, kit_cells = kit_xor.check_library(gds_dir)
+    matches, _, kit_cells = kit_xor.check_library(gds_dir)
     assert [m.cell for m in matches] == CELLS
     assert kit_cells > 400
     assert not [m for m in matches if m.equal], [(m.cell, m.kit_cell, m.score) for m in matches if m.equal]
     assert all(m.score > 0.1 for m in matches), min(m.score for m in matches)
-    report = kit_xor.write_report(matches, seconds, kit_cells, tmp_path / "kit_xor.md")
+    report = kit_xor.write_report(matches, kit_cells, tmp_path / "kit_xor.md")
     assert report.read_text().count("| no |") == len(CELLS)
 
 

@@ -10,6 +10,7 @@ import re
 
 import pytest
 
+import fakes
 from entwine import catalogue, spice
 from entwine.checks import logic, margins
 
@@ -84,12 +85,8 @@ def test_verdict_functions():
 # --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
 
 def fake_root(root, names=None):
-    """root/spice/<cell>.pex.spice for every subject (or `names`), a few characters each."""
-    (root / "spice").mkdir(parents=True, exist_ok=True)
-    for c in margins.subjects():
-        if names is None or c.name in names:
-            (root / "spice" / f"{c.name}.pex.spice").write_text(f"* {c.name}\n.subckt {c.name} A Q\n.ends\n")
-    return root
+    """A fake netlist for every subject (or `names`)."""
+    return fakes.netlists(root, [c.name for c in margins.subjects() if names is None or c.name in names])
 
 
 def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):

@@ -9,6 +9,7 @@ import re
 
 import pytest
 
+import fakes
 from entwine import catalogue, dpdn
 from entwine.checks import charge, spread, spread_bounds
 
@@ -94,11 +95,8 @@ def test_report_and_plot(spread_runs, tmp_path):
 # --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
 
 def fake_root(root):
-    """root/spice/<cell>.pex.spice for every netlist a spread run reads, a few characters each."""
-    (root / "spice").mkdir(parents=True, exist_ok=True)
-    for name in {c.name for c in spread.sabl_cells()} | {spread.DRIVER}:
-        (root / "spice" / f"{name}.pex.spice").write_text(f"* {name}\n.subckt {name} A Q\n.ends\n")
-    return root
+    """A fake netlist for every netlist a spread run reads."""
+    return fakes.netlists(root, {c.name for c in spread.sabl_cells()} | {spread.DRIVER})
 
 
 def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):

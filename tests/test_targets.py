@@ -9,7 +9,7 @@ import tarfile
 
 import pytest
 
-from entwine import catalogue, release, targets
+from entwine import catalogue, digest, release, targets
 from entwine.targets import TARGETS
 
 STEP = 1e-3   # "just past": one part in a thousand of the limit
@@ -46,8 +46,8 @@ def test_a_report_is_fresh_only_with_todays_digest():
     assert targets.stale_row("reports/x.md", d, "f" * 24)            # inputs changed
     assert targets.stale_row("reports/x.md", None, d)                 # no digest recorded
     assert targets.stale_row("reports/x.md", d, None)                 # today's cannot be computed
-    assert targets.recorded_digest(f"# R\n\nInputs digest: `{d}` (extracted netlists ...).\n") == d
-    assert targets.recorded_digest("# R\n\nno digest\n") is None
+    assert digest.recorded(f"# R\n\nInputs digest: `{d}` (extracted netlists ...).\n") == d
+    assert digest.recorded("# R\n\nno digest\n") is None
 
 
 def test_a_missing_report_is_a_row(tmp_path):
@@ -237,9 +237,8 @@ def test_not_met_list_on_this_build(library):
     # the build exists: balance, delay and energy are measured, not missing
     assert not [r for r in rows if r.figure in ("balance", "clk_q", "energy") and "not measured" in r.measured]
     for r in rows:
-        if r.figure == "area":
-            cell = catalogue.cell(r.where.split()[0])
-            assert targets.area_ratio(cell) > TARGETS["area"].limit
+        if r.figure == "area":      # the row's own figure, as measured in not_met(): past the limit
+            assert float(r.measured.rstrip("x")) > TARGETS["area"].limit, r
 
 
 # ------------------------------------------------------------------ release

@@ -178,9 +178,8 @@ def check_library(gds_dir: Path, names: list[str] | None = None) -> tuple[list[M
     return matches, time.time() - t0, len(kit)
 
 
-def report_text(matches: list[Match], seconds: float | None, kit_cells: int) -> str:
-    """reports/kit_xor.md; no run time in it (issue 13): main() logs that to build/logs/kit_xor.log,
-    and `seconds` is accepted and unused."""
+def report_text(matches: list[Match], kit_cells: int) -> str:
+    """reports/kit_xor.md; no run time in it (issue 13): main() logs that to build/logs/kit_xor.log."""
     layers = [n.split(".")[0] for n in COMPARED_LAYERS]
     lines = [
         "# KLayout XOR against every sky130_fd_sc_hd cell",
@@ -205,10 +204,10 @@ def report_text(matches: list[Match], seconds: float | None, kit_cells: int) -> 
     return "\n".join(lines)
 
 
-def write_report(matches: list[Match], seconds: float, kit_cells: int, report_path: Path) -> Path:
+def write_report(matches: list[Match], kit_cells: int, report_path: Path) -> Path:
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report_text(matches, seconds, kit_cells))
+    path.write_text(report_text(matches, kit_cells))
     return path
 
 
@@ -216,7 +215,7 @@ def main(gds_dir, report_path, names: list[str] | None = None) -> int:
     """Check the library's GDS in `gds_dir` (every catalogue cell, or `names`), write the table to
     `report_path`; 1 if any cell equals a kit cell, else 0."""
     matches, seconds, kit_cells = check_library(Path(gds_dir), names)
-    write_report(matches, seconds, kit_cells, Path(report_path))
+    write_report(matches, kit_cells, Path(report_path))
     equal = [m for m in matches if m.equal]
     for m in equal:
         print(f"{m.cell} equals kit cell {m.kit_cell} (score {m.score:g})")
