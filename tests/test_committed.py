@@ -46,3 +46,19 @@ def test_a_planted_time_is_caught(line):
                                   "min CLK-high (ps) | slack of 1 ns"])
 def test_figures_that_are_not_times_pass(line):
     assert time_lines(line) == []
+
+
+# nothing in tests/ is skipped or expected to fail (issue 13): every check passes or fails
+SKIPPING = re.compile(r"\b(pytest\.(skip|importorskip)\s*\(|mark\.(skip|skipif|xfail)\b|pytest\.xfail\s*\()")
+
+
+def test_no_test_is_skipped_or_xfailed():
+    found = [f"{p.name}:{k}" for p in sorted((ROOT / "tests").glob("*.py"))
+             for k, line in enumerate(p.read_text().splitlines(), 1) if SKIPPING.search(line) and p.name != Path(__file__).name]
+    assert found == []
+
+
+@pytest.mark.parametrize("line", ['    pytest.skip("no gds")', "@pytest.mark.skipif(True, reason='x')",
+                                  "@pytest.mark.xfail", "pytest.importorskip('yosys')"])
+def test_a_planted_skip_is_caught(line):
+    assert SKIPPING.search(line)
