@@ -190,8 +190,8 @@ balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, 
 without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list: on clean clones, 933 tests in 886 s
-pinned to 6 cores and in 1734 s (29 min) pinned to 2 cores, both runs sharing the machine (`bash
-.ci/run`: 925 s and 1775 s in all). The tt characterization that the Liberty check regenerates is
+block and the planted faults, then prints the not-met list: on a clean clone, 938 tests in 772 s on
+8 cores (`bash .ci/run`: 815 s in all); an earlier commit with 933 of them took 1734 s (29 min)
+pinned to 2 cores while a second run shared the machine. The tt characterization that the Liberty check regenerates is
 the largest part. Extracted netlists are written in a canonical order so that the regenerated
 Liberty equals the committed one.
