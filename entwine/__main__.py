@@ -6,10 +6,9 @@ docs/datasheets/ from the views and reports; `margins` runs the margin tests of 
 (reports/margins.md); `list` lists the cells."""
 from __future__ import annotations
 
-import argparse
 import sys
 
-from . import catalogue, flow, prelayout, spice, tech
+from . import catalogue, cli, cores, flow, prelayout, spice, tech
 from .checks import kit_xor, margins, spread
 from .views import datasheet, lef, liberty, netlists, verilog
 from .expr import ExprError
@@ -24,13 +23,18 @@ def write_views() -> list:
             *[liberty.write_liberty(corner, lib) for corner in spice.CORNERS]]
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="entwine", description=__doc__)
-    sub = ap.add_subparsers(dest="cmd", required=True)
+CELLS_REPORT = "reports/cells.md"
+SUBSET_REPORT = "build/cells.md"    # a subset of cells never rewrites the tracked table (issue 29)
+
+
+def parser() -> cli.Parser:
+    ap = cli.Parser(prog="entwine", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=cli.Parser)
     b = sub.add_parser("build", help="build cells and run every per-cell check")
     b.add_argument("cells", nargs="*", help="cell names (default: the whole catalogue)")
-    b.add_argument("--report", default="reports/cells.md", help="summary table to write")
-    b.add_argument("--jobs", type=int, default=None)
+    b.add_argument("--report", default=None,
+                   help=f"summary table to write (default: {CELLS_REPORT}; {SUBSET_REPORT} for a subset)")
+    b.add_argument("--jobs", type=cli.worker_count, default=None, help="workers (default: the cores allowed)")
     d = sub.add_parser("dpdn", help="schematic logic and charge spread of every function, full vs plain DPDN")
     d.add_argument("--report", default="reports/dpdn.md")
     sub.add_parser("views", help="LEF, CDL, SPICE, Verilog and Liberty (tt, ss, ff) into lib/ (after build)")
@@ -42,39 +46,68 @@ def main(argv=None) -> int:
     sub.add_parser("list", help="list the catalogue")
     m = sub.add_parser("margins", help="margin tests of every clocked cell at tt and ss (reports/margins.md)")
     m.add_argument("--report", default="reports/margins.md")
-    args = ap.parse_args(argv)
+    return ap
+
+
+def cells_report(chosen: list[str], report: str | None) -> str:
+    """The table's path: the tracked one only for the whole catalogue; a subset is refused it."""
+    whole = not chosen or sorted(set(chosen)) == sorted(c.name for c in catalogue.cells())
+    if report is None:
+        return CELLS_REPORT if whole else SUBSET_REPORT
+    if report and not whole and flow.ROOT.joinpath(report).resolve() == flow.ROOT.joinpath(CELLS_REPORT).resolve():
+        raise SetupError(f"a subset of cells does not rewrite {CELLS_REPORT}: leave out --report "
+                         f"(the table goes to {SUBSET_REPORT})")
+    return report
+
+
+def build(chosen: list[str], report: str, jobs: int | None) -> int:
+    """Build `chosen` (every cell when empty) and write its table to `report` (none when empty)."""
+    results, _ = flow.build_library(chosen or None, jobs=jobs)
+    table = flow.summary(results)
+    print(table)
+    if report:
+        path = flow.ROOT.joinpath(report)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("# Cells\n\nWritten by `make`; every figure measured in this run.\n\n" + table)
+    return 0 if all(r.ok for r in results) else 1
+
+
+def run(args) -> int:
+    if args.cmd == "list":
+        for c in catalogue.cells():
+            print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
+        return 0
+    tech.pdk_root()  # every other command needs the kit: refused here, before anything is written
+    cores.jobs(getattr(args, "jobs", None))   # a bad $ENTWINE_JOBS: refused before any work
+    chosen = [catalogue.cell(n).name for n in getattr(args, "cells", [])]   # an unknown cell: before any work
+    report = cells_report(chosen, args.report) if args.cmd == "build" else None
+    cli.require_writable(flow.BUILD)   # a read-only or full build/: one line, nothing run
+    if args.cmd == "views":
+        for path in write_views():
+            print(f"[views] {path.relative_to(flow.ROOT)}")
+        return 0
+    if args.cmd == "datasheets":
+        return datasheet.main()
+    if args.cmd == "margins":
+        return margins.main(args.report)
+    if args.cmd == "kitxor":
+        return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
+    if args.cmd == "spread":
+        return spread.main(flow.ROOT / args.report)
+    if args.cmd == "dpdn":
+        results, _ = prelayout.prove_all(flow.BUILD)
+        text = prelayout.report(results)
+        print(text)
+        flow.ROOT.joinpath(args.report).write_text(text)
+        return 0 if all(not r.logic_fails for r in results) else 1
+    return build(chosen, report, args.jobs)
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
     try:
-        if args.cmd == "list":
-            for c in catalogue.cells():
-                print(f"{c.name}\tQ = {c.function.expression}\t{c.function.description}")
-            return 0
-        tech.pdk_root()  # every other command needs the kit: refused here, before anything is written
-        if args.cmd == "views":
-            for path in write_views():
-                print(f"[views] {path.relative_to(flow.ROOT)}")
-            return 0
-        if args.cmd == "datasheets":
-            return datasheet.main()
-        if args.cmd == "margins":
-            return margins.main(args.report)
-        if args.cmd == "kitxor":
-            return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
-        if args.cmd == "spread":
-            return spread.main(flow.ROOT / args.report)
-        if args.cmd == "dpdn":
-            results, _ = prelayout.prove_all(flow.BUILD)
-            text = prelayout.report(results)
-            print(text)
-            flow.ROOT.joinpath(args.report).write_text(text)
-            return 0 if all(not r.logic_fails for r in results) else 1
-        results, _ = flow.build_library(args.cells or None, jobs=args.jobs)
-        table = flow.summary(results)
-        print(table)
-        if args.report:
-            flow.ROOT.joinpath(args.report).parent.mkdir(parents=True, exist_ok=True)
-            flow.ROOT.joinpath(args.report).write_text("# Cells\n\nWritten by `make`; every figure measured in this run.\n\n" + table)
-        return 0 if all(r.ok for r in results) else 1
-    except (SetupError, ExprError) as e:
+        return cli.guarded(lambda: run(args))
+    except ExprError as e:
         print(f"entwine: error: {e}", file=sys.stderr)
         return 2
 

@@ -4,12 +4,11 @@ expression -> schematic -> layout (.mag) -> Magic (DRC, extract, GDS) -> checks 
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arrays, catalogue, magic, runlog, schematic, spice, tech
+from . import arrays, catalogue, cores, magic, runlog, schematic, spice, tech
 from .checks import balance, klayout_drc, logic, lvs
 from .layout import cell as layout_cell
 from .layout import geometry
@@ -176,12 +175,25 @@ def bal(r: CellResult) -> str:
     return f"FAIL {text}" if r.balance_fails else text
 
 
+# reports/cells.md's columns, named once: summary() writes them and the brief's evidence (entwine/brief.py)
+# reads them. A cell passes every check when each PASSING column holds its value and the balance is no FAIL.
+CELL_COLUMN, BALANCE_COLUMN = "cell", "balance SQ/SQB, Q/Q_b"
+PASSING = {"Magic DRC": "0", "KLayout DRC": "0", "LVS": "match", "logic tt": "pass", "logic ss": "pass"}
+COLUMNS = (CELL_COLUMN, "sites", "area um2", "x hd peer", "devices", *PASSING, BALANCE_COLUMN)
+
+
+def row_fails(row: dict) -> list[str]:
+    """What a reports/cells.md row shows failing (or missing): [] when the cell passes every check."""
+    fails = [f"{col} {row.get(col, 'missing')}" for col, want in PASSING.items() if row.get(col) != want]
+    if BALANCE_COLUMN not in row or row[BALANCE_COLUMN].startswith("FAIL"):
+        fails.append(f"balance {row.get(BALANCE_COLUMN, 'missing')}")
+    return fails
+
+
 def summary(results: list[CellResult]) -> str:
     """The table of reports/cells.md. It carries no run time (issue 13): build_library logs the
     per-cell seconds and the wall time to build/logs/cells.log."""
-    rows = ["| cell | sites | area um2 | x hd peer | devices | Magic DRC | KLayout DRC | LVS | logic tt | logic ss "
-            "| balance SQ/SQB, Q/Q_b |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for r in results:
         def n(d):
             return "-" if not d else str(sum(d.values()))
@@ -208,7 +220,7 @@ def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int 
     for tool in ("magic", "netgen", "ngspice", "klayout"):
         magic.require(tool)
     dirs = Dirs(root)
-    jobs = jobs or min(len(names), os.cpu_count() or 2)
+    jobs = cores.jobs(jobs, len(names))
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(build_cell, names, [root] * len(names)))
     log("[all] KLayout deck on every array")
@@ -216,5 +228,5 @@ def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int 
     wall = time.time() - t0
     for r in results:
         runlog.note("cells", f"{r.name}: {r.seconds} s", root)
-    runlog.note("cells", f"{len(results)} cells, wall {wall:.0f} s on {jobs} workers ({os.cpu_count()} cores)", root)
+    runlog.note("cells", f"{len(results)} cells, wall {wall:.0f} s on {cores.described(jobs)}", root)
     return results, wall

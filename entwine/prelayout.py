@@ -4,12 +4,11 @@ connected DPDN and for the plain one side by side. Writes reports/dpdn.md."""
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import catalogue, dpdn, runlog, schematic, spice
+from . import catalogue, cores, dpdn, runlog, schematic, spice
 from .checks import charge, logic
 
 
@@ -44,11 +43,11 @@ def prove_function(cell: catalogue.Cell, root: Path) -> FunctionResult:
 def prove_all(root: Path, jobs: int | None = None) -> tuple[list[FunctionResult], float]:
     t0 = time.time()
     cells = catalogue.function_cells()
-    jobs = jobs or min(len(cells), os.cpu_count() or 2, 4)
+    jobs = min(cores.jobs(jobs, len(cells)), 4)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(prove_function, cells, [root] * len(cells)))
     seconds = time.time() - t0
-    runlog.note("dpdn", f"{len(results)} functions, wall {seconds:.0f} s on {jobs} workers ({os.cpu_count()} cores)", root)
+    runlog.note("dpdn", f"{len(results)} functions, wall {seconds:.0f} s on {cores.described(jobs)}", root)
     return results, seconds
 
 

@@ -1,10 +1,13 @@
-"""The library's promised figures (issue 13): one list of targets, each with its limit and where it
-is measured, and the not-met list: one row per figure, cell and corner that misses its target.
+"""The library's promised figures (issue 13) and the brief's parts (issue 29): one list of targets,
+each with its limit and where it is measured, and the not-met list: one row per part of the brief not
+built (entwine/brief.py), then one per figure, cell and corner that misses its target.
 
 Every figure is measured by this run (the layout generator, the extracted netlists under build/,
 the committed Liberty, which tests/test_liberty.py proves equal to the regenerated one) or read from
 a committed report whose recorded inputs digest is recomputed here; a report whose digest differs
 from today's inputs (or records none) is itself a row, and so is a figure that could not be measured.
+Readers fail closed: a missing report, table, column (named once, by the report's writer), cell or
+unreadable figure is a row, never 'met'.
 
 `python -m entwine.targets` prints the list (`make check` does, after the tests, which alone decide
 its exit code); `make release` refuses while it holds a row (entwine/release.py). Times are never
@@ -17,7 +20,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import arrays, catalogue, digest, schematic, spice, tech
+from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
 from .checks import balance, margins, spread
 from .flow import BUILD, ROOT
@@ -235,26 +238,55 @@ def current_digest(fn, *args) -> str | None:
         return None
 
 
-def pct(text: str) -> float:
-    return float(text.strip().rstrip("%")) / 100
+def pct(text: str) -> float | None:
+    """'3.311%' -> 0.03311; None for anything that is not a percentage."""
+    try:
+        return float(text.strip().removesuffix("%")) / 100 if text.strip().endswith("%") else None
+    except ValueError:
+        return None
+
+
+def tables_with(text: str, columns: tuple[str, ...]) -> list[list[dict]]:
+    """The report's tables that hold every one of `columns` (by header)."""
+    return [t for t in md_tables(text) if t and all(c in t[0] for c in columns)]
+
+
+def missing_columns(text: str, columns: tuple[str, ...], report: str, targets: tuple[str, ...]) -> list[Row]:
+    """One row per target when no table of the report holds all the columns the reader needs
+    (a renamed or dropped column is never read as 'met')."""
+    if tables_with(text, columns):
+        return []
+    have = {h for t in md_tables(text) for h in (t[0] if t else {})}
+    gone = [c for c in columns if c not in have] or list(columns)
+    why = f"no table with the column(s) {', '.join(repr(c) for c in gone)} in {report}"
+    return [not_measured(TARGETS[k], "-", why) for k in targets]
+
+
+SPREAD_COLUMNS = (spread.CELL_COLUMN, spread.SPREAD_COLUMN, spread.NSD_COLUMN)
 
 
 def spread_rows(text: str) -> list[Row]:
-    """Spread and NSD per SABL cell, the worse of its two arrival styles."""
+    """Spread and NSD per SABL cell, the worse of its two arrival styles; a missing column, cell or
+    unreadable figure is a row."""
+    lost = missing_columns(text, SPREAD_COLUMNS, "reports/spread.md", ("spread", "nsd"))
+    if lost:
+        return lost
     worst: dict = {}
-    for table in md_tables(text):
+    for table in tables_with(text, SPREAD_COLUMNS):
         for r in table:
-            if "spread" in r and "NSD" in r and r.get("cell", "").startswith(catalogue.LIBRARY):
-                w = worst.setdefault(r["cell"], {"spread": 0.0, "nsd": 0.0})
-                w["spread"] = max(w["spread"], pct(r["spread"]))
-                w["nsd"] = max(w["nsd"], pct(r["NSD"]))
+            w = worst.setdefault(r[spread.CELL_COLUMN], {"spread": 0.0, "nsd": 0.0})
+            for key, col in (("spread", spread.SPREAD_COLUMN), ("nsd", spread.NSD_COLUMN)):
+                value = pct(r[col])
+                w[key] = max(w[key], value) if value is not None and w[key] is not None else None
     rows = []
     for c in spread.sabl_cells():
         if c.name not in worst:
             rows += [not_measured(TARGETS[k], short(c.name), "no row in reports/spread.md") for k in ("spread", "nsd")]
             continue
-        rows += miss(TARGETS["spread"], worst[c.name]["spread"], f"{short(c.name)} tt")
-        rows += miss(TARGETS["nsd"], worst[c.name]["nsd"], f"{short(c.name)} tt")
+        for key in ("spread", "nsd"):
+            value = worst[c.name][key]
+            rows += (miss(TARGETS[key], value, f"{short(c.name)} tt") if value is not None else
+                     [not_measured(TARGETS[key], short(c.name), "a figure in reports/spread.md is not a percentage")])
     return rows
 
 
@@ -283,53 +315,82 @@ def late_held(text: str) -> float | None:
     return float(m.group(1)) * 1e-6 if m else 0.0
 
 
-LATE_COLUMN = "late data (CLK high, rails low)"
 KEY_OF = {c.name: k for k, c in spice.CORNERS.items()}   # tt_025C_1v80 -> tt
+MARGIN_COLUMNS = (margins.CELL_COLUMN, margins.LATE_COLUMN, margins.VERDICT_COLUMN)
 
 
 def margin_rows(text: str) -> list[Row]:
-    """Every cell-corner the margins report fails, and the late-data hold at ss."""
+    """Every cell-corner the margins report fails, and the late-data hold at ss; a missing column,
+    cell, verdict or SABL late-data figure is a row."""
+    lost = missing_columns(text, MARGIN_COLUMNS, "reports/margins.md", ("margins", "late"))
+    if lost:
+        return lost
     rows = []
-    by_corner = corner_tables(text)
+    by_corner = {k: [r for r in t if all(c in r for c in MARGIN_COLUMNS)] for k, t in corner_tables(text).items()}
     ss = spice.CORNERS["ss"].name
+    sabl = {short(c.name) for c in margins.subjects() if c.kind == "sabl"}
     for corner, table in by_corner.items():
         for r in table:
-            verdict = r.get("verdict", "")
-            if verdict and verdict != "pass":
-                rows.append(Row("margins", TARGETS["margins"].limit_text(), verdict.removeprefix("FAIL: "),
-                                f"{r['cell']} {KEY_OF.get(corner, corner)}", TARGETS["margins"].source))
-            if corner == ss:
-                held = late_held(r.get(LATE_COLUMN, ""))
-                if held is not None:
-                    rows += miss(TARGETS["late"], held, f"{r['cell']} ss",
-                                 f"{fmt(held, 'us')} ({r[LATE_COLUMN]})")
+            name, verdict = r[margins.CELL_COLUMN], r[margins.VERDICT_COLUMN]
+            where = f"{name} {KEY_OF.get(corner, corner)}"
+            if verdict != "pass":
+                rows.append(Row("margins", TARGETS["margins"].limit_text(),
+                                verdict.removeprefix("FAIL: ") or "not measured: no verdict",
+                                where, TARGETS["margins"].source))
+            if corner != ss:
+                continue
+            late = r[margins.LATE_COLUMN]
+            held = late_held(late)
+            if held is not None:
+                rows += miss(TARGETS["late"], held, f"{name} ss", f"{fmt(held, 'us')} ({late})")
+            elif name in sabl:
+                rows.append(not_measured(TARGETS["late"], f"{name} ss", f"late data reads {late or 'nothing'!r}"))
     subjects = {short(c.name) for c in margins.subjects()}
     for corner in (spice.CORNERS[k].name for k in margins.CORNER_NAMES):
-        missing = subjects - {r["cell"] for r in by_corner.get(corner, [])}
+        missing = subjects - {r[margins.CELL_COLUMN] for r in by_corner.get(corner, [])}
         rows += [not_measured(TARGETS["margins"], f"{n} {KEY_OF[corner]}", "no row in reports/margins.md")
                  for n in sorted(missing)]
     return rows
 
 
 def dpa_rows(text: str) -> list[Row]:
-    """The SABL version's key: disclosed when it stays first from some count within the run."""
+    """The SABL version's key: disclosed when it stays first from some count within the run. A missing
+    run length, table row or column, or a count that is neither a number nor 'not within the run',
+    is a row."""
+    from .dpa import report as dpa_report
     t = TARGETS["dpa"]
-    run = re.search(r"SABL, at the same (\d+) cycles", text)
+    run = re.search(re.escape(dpa_report.RUN_LENGTH).replace(r"\{\}", r"(\d+)"), text)
     stays = {}
     for table in md_tables(text):
         for r in table:
-            label = r.get("", "").replace("*", "")
-            m = re.match(r"count from which the key stays first \((\w+)\)", label)
-            if m and "SABL" in r:
-                stays[m.group(1)] = r["SABL"].replace("*", "").strip()
+            for stat in ("p2p", "rms"):
+                if r.get("", "").replace("*", "") == dpa_report.STAYS_FIRST.format(stat) and dpa_report.SABL_COLUMN in r:
+                    stays[stat] = r[dpa_report.SABL_COLUMN].replace("*", "").strip()
     if not run or set(stays) != {"p2p", "rms"}:
         return [not_measured(t, "SABL version", "reports/dpa.md states no run length or disclosure counts")]
+    odd = [v for v in stays.values() if not v.isdigit() and v != dpa_report.NOT_DISCLOSED]
+    if odd:
+        return [not_measured(t, "SABL version", f"reports/dpa.md gives the count {odd[0]!r}")]
     cycles = int(run.group(1))
     first = [int(v) for v in stays.values() if v.isdigit()]
     held = min(first) - 1 if first else cycles     # the last count at which the key was not yet disclosed
     shown = (f"disclosed from {min(first)} of {cycles} cycles (p2p {stays['p2p']}, rms {stays['rms']})"
              if first else f"not disclosed in {cycles} cycles")
     return miss(t, held, "SABL version (entry_1 cells)", shown)
+
+
+# --- the brief's parts not built (entwine/brief.py) ----------------------------------------------------
+
+BRIEF = "brief"
+ORDER = (BRIEF, "fresh report", *TARGETS)
+
+
+def brief_rows(parts=brief.PARTS, root: Path = ROOT, names: list[str] | None = None,
+               reports: Path | None = None) -> list[Row]:
+    """A row per part of the brief whose evidence is missing: not built."""
+    asked = {p.name: p.asked for p in parts}
+    return [Row(BRIEF, "built, with its proof", "not built: " + "; ".join(lacking), name, asked[name])
+            for name, lacking in brief.missing_evidence(parts, root, names, reports).items()]
 
 
 # --- the list ------------------------------------------------------------------------------------------
@@ -357,8 +418,9 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
     rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,), margin_rows)
     rows += report_rows(reports / "dpa.md", dpa_digest, (build,), dpa_rows)
-    order = {k: n for n, k in enumerate(TARGETS)}   # stale reports first, then by target
-    return sorted(rows, key=lambda r: order.get(r.figure, -1))   # stable: catalogue order within
+    rows += brief_rows(reports=reports)
+    order = {k: n for n, k in enumerate(ORDER)}   # unbuilt parts, stale reports, then by target
+    return sorted(rows, key=lambda r: order[r.figure])   # stable: catalogue order within
 
 
 def table(rows: list[Row]) -> str:
@@ -378,20 +440,20 @@ def targets_text() -> str:
 
 
 def main(argv=None) -> int:
-    """Print the not-met list; 0 (it informs, the tests decide), 2 on a setup error."""
-    import argparse
-    ap = argparse.ArgumentParser(prog="python -m entwine.targets", description=__doc__.splitlines()[0])
+    """Print the not-met list; 0 (it informs, the tests decide), 2 with one line on a setup error."""
+    from . import cli
+    ap = cli.Parser(prog="entwine", description=__doc__.splitlines()[0])
     ap.add_argument("--list", action="store_true", help="print the targets, not the not-met list")
     args = ap.parse_args(argv)
     if args.list:
         print(targets_text(), end="")
         return 0
-    try:
+
+    def run() -> int:
+        tech.pdk_root()
         print(table(not_met()), end="")
-    except tech.SetupError as e:
-        print(f"entwine: error: {e}", file=sys.stderr)
-        return 2
-    return 0
+        return 0
+    return cli.guarded(run)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from entwine import expr, magic, tech
+from entwine import catalogue, expr, flow, magic, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -69,9 +70,10 @@ def test_pdk_root_function(monkeypatch):
 WRITTEN = ("build", "lib", "reports", "docs")   # every folder a command writes under
 KIT_COMMANDS = {"build": ("build", "entwine_sabl__and2_1"), "views": ("views",), "spread": ("spread",),
                 "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",), "margins": ("margins",)}
-# the other entry points of the Makefile (make block, make dpa, make targets, make release)
-MODULES = {"entwine.block": "entwine.block: error: ", "entwine.dpa": "entwine.dpa: error: ",
-           "entwine.targets": "entwine: error: "}
+# the other entry points of the Makefile (make block, make dpa, make targets, make release): module ->
+# (its error prefix, the arguments `make` gives it)
+MODULES = {"entwine.block": ("entwine.block: error: ", ()), "entwine.dpa": ("entwine.dpa: error: ", ()),
+           "entwine.targets": ("entwine: error: ", ()), "entwine.release": ("entwine.release: error: ", ("1.0.0",))}
 
 
 def snapshot():
@@ -112,8 +114,145 @@ def test_wrong_kit_refused_before_writing(cmd):
 def test_wrong_kit_refused_by_every_entry_point(module):
     env = base_env()
     env["PDK"] = "nokit"
-    line = run_writes_nothing((), env, module, MODULES[module])
+    prefix, args = MODULES[module]
+    line = run_writes_nothing(args, env, module, prefix)
     assert "nokit" in line and "sky130A" in line
+
+
+def test_release_with_pdk_root_without_the_kit_writes_nothing(tmp_path):
+    env = base_env()
+    env["PDK_ROOT"] = str(tmp_path)
+    line = run_writes_nothing(("1.0.0",), env, "entwine.release", "entwine.release: error: ")
+    assert "sky130A" in line and str(tmp_path) in line
+    assert subprocess.run(["git", "tag", "--list", "v1.0.0"], cwd=ROOT, capture_output=True, text=True).stdout == ""
+
+
+def test_make_release_with_a_wrong_kit_is_one_line_and_exit_2():
+    """Through the Makefile, as a user types it: our one line, then make's own."""
+    env = base_env()
+    env["PDK"] = "nokit"
+    before = snapshot()
+    proc = subprocess.run(["make", "-s", "release", "VERSION=1.0.0"], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=300)
+    assert proc.returncode == 2 and snapshot() == before
+    ours = [l for l in proc.stderr.splitlines() if l.strip() and not l.startswith("make")]
+    assert len(ours) == 1 and ours[0].startswith("entwine.release: error: kit 'nokit'"), proc.stderr
+
+
+# --- a read-only or full build/: one line, exit 2, nothing tracked rewritten ---------------------
+
+BUILD = ROOT / "build"
+RO_COMMANDS = {**{k: ("entwine", v, "entwine: error: ") for k, v in KIT_COMMANDS.items()},
+               "block": ("entwine.block", (), "entwine.block: error: "),
+               "dpa": ("entwine.dpa", (), "entwine.dpa: error: "),
+               "release": ("entwine.release", ("1.0.0",), "entwine.release: error: ")}
+
+
+def in_mount_namespace(setup: str, module: str, args) -> subprocess.CompletedProcess:
+    """Run `python -m module args` where build/ is as `setup` (shell, in a private mount namespace)
+    leaves it: the real build/ is never changed."""
+    BUILD.mkdir(exist_ok=True)
+    cmd = " ".join(shlex.quote(a) for a in (sys.executable, "-m", module, *args))
+    return subprocess.run(["unshare", "-rm", "sh", "-c", f"{setup} && exec {cmd}"], cwd=ROOT, env=base_env(),
+                          capture_output=True, text=True, timeout=300)
+
+
+READ_ONLY = f"mount --bind {shlex.quote(str(BUILD))} {shlex.quote(str(BUILD))} && " \
+            f"mount -o remount,bind,ro {shlex.quote(str(BUILD))}"
+FULL = f"mount -t tmpfs -o size=256k tmpfs {shlex.quote(str(BUILD))} && " \
+       f"{{ dd if=/dev/zero of={shlex.quote(str(BUILD / 'fill'))} bs=4k 2>/dev/null; true; }}"
+
+
+def refused_in_namespace(setup: str, cmd: str) -> str:
+    module, args, prefix = RO_COMMANDS[cmd]
+    tracked = {p: p.stat().st_mtime_ns for top in ("reports", "lib", "docs") for p in (ROOT / top).rglob("*")}
+    proc = in_mount_namespace(setup, module, args)
+    assert proc.returncode == 2, (proc.returncode, proc.stderr[-2000:])
+    assert {p: p.stat().st_mtime_ns for p in tracked} == tracked
+    return one_error_line(proc, prefix)
+
+
+@pytest.mark.parametrize("cmd", list(RO_COMMANDS))
+def test_read_only_build_folder_is_one_line(cmd):
+    line = refused_in_namespace(READ_ONLY, cmd)
+    assert "build" in line and "read-only" in line, line
+
+
+@pytest.mark.parametrize("cmd", ["build", "views", "spread", "margins", "dpa"])
+def test_full_build_folder_is_one_line(cmd):
+    line = refused_in_namespace(FULL, cmd)
+    assert "build" in line and "full" in line, line
+
+
+def test_the_namespace_really_makes_build_read_only_and_full():
+    """The two set-ups do what the tests above rely on (a check of the bench itself)."""
+    probe = shlex.quote(str(BUILD / ".ns-probe"))
+    ro = subprocess.run(["unshare", "-rm", "sh", "-c", f"{READ_ONLY} && touch {probe}"], capture_output=True, text=True)
+    assert ro.returncode != 0 and "Read-only" in ro.stderr
+    full = subprocess.run(["unshare", "-rm", "sh", "-c", f"{FULL} && echo x > {probe}"], capture_output=True, text=True)
+    assert full.returncode != 0 and "No space" in full.stderr
+    assert not (BUILD / ".ns-probe").exists()
+
+
+# --- worker counts -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("module,args,prefix", [
+    ("entwine", ("build", "and2_1", "--jobs", "-1"), "entwine: error: "),
+    ("entwine", ("build", "and2_1", "--jobs", "0"), "entwine: error: "),
+    ("entwine", ("build", "and2_1", "--jobs", "two"), "entwine: error: "),
+    ("entwine.dpa", ("--jobs", "0"), "entwine.dpa: error: "),
+    ("entwine.block", ("--threads", "0"), "entwine.block: error: "),
+    ("entwine.checks.margins", ("--jobs", "0"), "entwine: error: ")])
+def test_a_worker_count_below_one_is_one_line(module, args, prefix):
+    line = run_writes_nothing(args, base_env(), module, prefix)
+    assert "--jobs" in line or "--threads" in line
+
+
+@pytest.mark.parametrize("value", ["0", "-3", "many"])
+def test_a_bad_entwine_jobs_is_one_line(value):
+    env = base_env()
+    env["ENTWINE_JOBS"] = value
+    line = run_writes_nothing(("build", "and2_1"), env)
+    assert "ENTWINE_JOBS" in line
+
+
+def test_unknown_cell_writes_nothing():
+    line = run_writes_nothing(("build", "and2_1", "no_such_cell_9"), base_env())
+    assert "unknown cell 'no_such_cell_9'" in line
+
+
+# --- a subset of cells never rewrites the tracked table ----------------------------------------
+
+def test_a_subset_table_goes_under_build():
+    from entwine import __main__ as cli_main
+    assert cli_main.cells_report([], None) == "reports/cells.md"
+    assert cli_main.cells_report(["entwine_sabl__and2_1"], None) == "build/cells.md"
+    assert cli_main.cells_report([c.name for c in catalogue.cells()], None) == "reports/cells.md"
+    with pytest.raises(tech.SetupError, match="subset"):
+        cli_main.cells_report(["entwine_sabl__and2_1"], "reports/cells.md")
+
+
+def test_building_a_subset_leaves_reports_as_they_are(monkeypatch):
+    """`python -m entwine build and2_1` end to end but for the build itself (planted results)."""
+    from entwine import __main__ as cli_main
+    seen = {}
+
+    def planted_build(names, root=flow.BUILD, jobs=None):
+        seen["names"], seen["jobs"] = names, jobs
+        return [flow.CellResult(n) for n in names], 0.0
+    monkeypatch.setattr(flow, "build_library", planted_build)
+    before = snapshot()
+    table = ROOT / "build" / "cells.md"
+    table.unlink(missing_ok=True)
+    assert cli_main.main(["build", "and2_1", "--jobs", "1"]) == 1       # the planted results pass nothing
+    assert seen == {"names": ["entwine_sabl__and2_1"], "jobs": 1}
+    changed = {p for p, *_ in before ^ snapshot() if not p.startswith("build")}
+    assert changed == set() and "entwine_sabl__and2_1" in table.read_text()
+
+
+def test_a_subset_with_the_tracked_report_is_refused():
+    line = run_writes_nothing(("build", "and2_1", "--report", "reports/cells.md"), base_env())
+    assert "subset" in line
 
 
 def test_pdk_root_without_sky130a_writes_nothing(tmp_path):

@@ -3,14 +3,13 @@ reports/dpa.md, not a pass/fail check); here a short smoke run of both versions 
 works and simulates the right logic, and the attack code is checked on a leak built by hand."""
 from __future__ import annotations
 
-import os
 import re
 
 import numpy as np
 import pytest
 
 import fakes
-from entwine import catalogue
+from entwine import catalogue, cores
 from entwine.block import des
 from entwine.dpa import attack, circuits, models, report, run, sim
 
@@ -92,7 +91,7 @@ def test_smoke_run_simulates_the_fragment_in_both_versions(library, tmp_path):
     """Both versions, SMOKE_CYCLES cycles each on the same inputs, through the whole pipeline:
     traces of the right shape, and C at the end of every simulated cycle equal to des.fragment."""
     root, _ = library
-    settings = run.Settings(cycles=SMOKE_CYCLES, chunk=SMOKE_CHUNK, jobs=os.cpu_count() or 4, max_step=SMOKE_MAX_STEP,
+    settings = run.Settings(cycles=SMOKE_CYCLES, chunk=SMOKE_CHUNK, jobs=cores.jobs(), max_step=SMOKE_MAX_STEP,
                             dual_entry=False)
     result = run.simulate(settings, tmp_path, root / "spice")
     want = result.stim.c()

@@ -1,7 +1,8 @@
-"""The not-met list (issue 13): every target is a row just past its limit on its side and not just
-inside it; a report whose recorded digest differs from today's inputs (or records none) is a row;
-the list on this run's build is well formed and every row in it is really past its limit; a release
-is refused while a row is listed."""
+"""The not-met list (issues 13 and 29): every target is a row 0.1 % past its limit on its side and not
+0.1 % inside it, through its real reader; a report whose recorded digest differs from today's inputs
+(or records none) is a row, and so is a report, table, column, cell or figure that is missing; the
+list on this run's build agrees with figures recomputed here from other sources; a release is
+refused while a row is listed, and tags only after it packed."""
 from __future__ import annotations
 
 import subprocess
@@ -9,8 +10,13 @@ import tarfile
 
 import pytest
 
-from entwine import catalogue, digest, release, targets
+from entwine import arrays, catalogue, digest, release, targets
+from entwine.checks import margins, spread
+from entwine.dpa import report as dpa_report
+from entwine.layout import cell as layout_cell
 from entwine.targets import TARGETS
+
+ROOT = targets.ROOT
 
 STEP = 1e-3   # "just past": one part in a thousand of the limit
 
@@ -79,6 +85,11 @@ def test_a_cell_missing_from_the_spread_report_is_a_row():
     assert all(r.measured.startswith("not measured") for r in got)
 
 
+def test_a_spread_figure_that_is_not_a_percentage_is_a_row():
+    got = targets.spread_rows(spread_text("n/a", "0.1%"))
+    assert [(r.figure, r.where) for r in got] == [("spread", "and2_1")] and "not measured" in got[0].measured
+
+
 @pytest.mark.parametrize("text,held", [("held 3 us; 10 us slow", 3e-6), ("held 30 us (longest tested)", 30e-6),
                                        ("0.1 us slow; 1 us slow; 3 us droops", 0.0), ("n/a", None),
                                        ("held 0.1 us; 1 us slow", 0.1e-6)])
@@ -102,7 +113,18 @@ def margins_text(ss_late: str, ss_verdict: str = "pass") -> str:
 def test_late_data_just_under_1_us_at_ss_is_a_row():
     under = targets.margin_rows(margins_text("held 0.999 us; 3 us slow"))
     assert [(r.figure, r.where) for r in under] == [("late", "and3_1 ss")]
-    assert targets.margin_rows(margins_text("held 1 us; 3 us slow")) == []
+    assert targets.margin_rows(margins_text("held 1.001 us; 3 us slow")) == []
+
+
+@pytest.mark.parametrize("late", ["n/a", "-", ""])
+def test_a_sabl_cell_without_a_late_data_figure_at_ss_is_a_row(late):
+    rows = targets.margin_rows(margins_text(late))
+    assert [(r.figure, r.where) for r in rows] == [("late", "and3_1 ss")] and "not measured" in rows[0].measured
+
+
+def test_a_cell_without_a_verdict_is_a_row():
+    rows = targets.margin_rows(margins_text("held 30 us", ""))
+    assert [(r.figure, r.where, r.measured) for r in rows] == [("margins", "and3_1 ss", "not measured: no verdict")]
 
 
 def test_a_failed_margin_is_a_row_and_a_missing_cell_too():
@@ -115,18 +137,36 @@ def test_a_failed_margin_is_a_row_and_a_missing_cell_too():
 
 
 def dpa_text(cycles: int, p2p: str, rms: str) -> str:
+    """A planted reports/dpa.md in the words the report writes (SABL run length, disclosure rows)."""
     return (f"- **SABL, at the same {cycles} cycles:** ...\n\n| | hd | SABL |\n|---|---|---|\n"
             f"| **count from which the key stays first (p2p)** | **740** | **{p2p}** |\n"
             f"| **count from which the key stays first (rms)** | **740** | **{rms}** |\n")
 
 
+NOT = "not within the run"
+
+
 @pytest.mark.parametrize("cycles,p2p,rms,row", [
-    (1000, "not within the run", "not within the run", False),
-    (1000, "1000", "not within the run", True),        # disclosed at the last count: within the run
-    (999, "not within the run", "not within the run", True),   # a run shorter than the target proves nothing
-    (1000, "not within the run", "960", True)])
+    (1001, NOT, NOT, False),                   # 0.1 % past the 1000 cycles: met
+    (1000, NOT, NOT, False),                   # the limit itself
+    (999, NOT, NOT, True),                     # a run shorter than the target proves nothing
+    (2000, "1002", NOT, False),                # held 1001 cycles
+    (2000, "1000", NOT, True),                 # held 999: disclosed at the 1000th count
+    (1000, NOT, "960", True)])
 def test_dpa_key_disclosed_within_1000_cycles_is_a_row(cycles, p2p, rms, row):
     assert bool(targets.dpa_rows(dpa_text(cycles, p2p, rms))) == row
+
+
+def test_the_planted_dpa_text_is_in_the_reports_words():
+    assert dpa_report.RUN_LENGTH.format(1000) in dpa_text(1000, NOT, NOT)
+    assert f"| **{dpa_report.STAYS_FIRST.format('rms')}** |" in dpa_text(1000, NOT, NOT)
+    assert dpa_report.NOT_DISCLOSED == NOT
+
+
+@pytest.mark.parametrize("count", ["960 cycles", "?", ""])
+def test_a_dpa_count_that_is_no_number_is_a_row(count):
+    rows = targets.dpa_rows(dpa_text(1000, count, NOT))
+    assert len(rows) == 1 and rows[0].measured.startswith("not measured")
 
 
 def test_a_dpa_report_without_counts_is_a_row():
@@ -149,26 +189,32 @@ def liberty(cell: str, pins: list[tuple[str, str]], out: str, related: str, kind
     return f'library ("x") {{ cell ("{cell}") {{ {ins}{outs} }} }}\n'
 
 
-@pytest.mark.parametrize("ours,row", [(0.1212, True), (0.1188, False)])
-def test_clk_to_q_just_past_1_2x_the_peer_is_a_row(ours, row):
+def clk_q_rows(ours: float) -> list:
     cell = catalogue.cell("entwine_sabl__and2_1")
     kit = liberty("sky130_fd_sc_hd__and2_1", [("A", "input"), ("B", "input")], "X", "A", "combinational",
                   0.08, 0.1, 0.01, 0.01)        # slower edge 0.1 ns: the limit is 0.12 ns
     lib = liberty(cell.name, [("A", "input"), ("CLK", "input")], "Q,Q_b", "CLK", "rising_edge",
                   ours, 0.05, 0.01, 0.01)
-    got = [r for r in targets.peer_rows([cell], lib, kit) if r.figure == "clk_q"]
-    assert bool(got) == row
+    return [r for r in targets.peer_rows([cell], lib, kit) if r.figure == "clk_q"]
 
 
-@pytest.mark.parametrize("ours,row", [(0.0202, True), (0.0198, False)])
-def test_energy_just_past_2x_the_peer_is_a_row(ours, row):
+def energy_rows(ours: float) -> list:
     cell = catalogue.cell("entwine_sabl__mux2_1")
     kit = liberty("sky130_fd_sc_hd__mux2_1", [("A0", "input"), ("A1", "input"), ("S", "input")], "X", "A0",
                   "combinational", 0.1, 0.1, 0.006, 0.004)      # one rise plus one fall: 0.010 pJ
     lib = liberty(cell.name, [("A0", "input"), ("CLK", "input")], "Q,Q_b", "CLK", "rising_edge",
                   0.05, 0.05, ours - 0.001, 0.001)
-    got = [r for r in targets.peer_rows([cell], lib, kit) if r.figure == "energy"]
-    assert bool(got) == row
+    return [r for r in targets.peer_rows([cell], lib, kit) if r.figure == "energy"]
+
+
+@pytest.mark.parametrize("ours,row", [(0.12012, True), (0.11988, False)])
+def test_clk_to_q_just_past_1_2x_the_peer_is_a_row(ours, row):
+    assert bool(clk_q_rows(ours)) == row
+
+
+@pytest.mark.parametrize("ours,row", [(0.02002, True), (0.01998, False)])
+def test_energy_just_past_2x_the_peer_is_a_row(ours, row):
+    assert bool(energy_rows(ours)) == row
 
 
 def test_the_peer_arc_is_from_A_else_the_first_input():
@@ -191,7 +237,7 @@ def netlist(q: float, q_b: float) -> str:
     return "\n".join([f"C1 Q VGND {q}f", f"C2 Q_b VGND {q_b}f", "C3 SQ VGND 2.0f", "C4 SQB VGND 2.0f"]) + "\n"
 
 
-@pytest.mark.parametrize("q_b,row", [(1.0205, True), (1.0195, False)])
+@pytest.mark.parametrize("q_b,row", [(1.02102, True), (1.01898, False)])
 def test_balance_just_past_1_02_is_a_row(tmp_path, q_b, row):
     cell = catalogue.cell("entwine_sabl__and2_1")
     (tmp_path / f"{cell.name}.pex.spice").write_text(netlist(1.0, q_b))
@@ -207,38 +253,148 @@ def test_balance_without_a_netlist_is_a_row(tmp_path):
 
 # ------------------------------------------------------------------ area
 
-def test_area_ratio_is_the_width_over_the_peers():
-    """and2_1 against sky130_fd_sc_hd__and2_1 (5 sites): our width read independently from the
-    generated layout's FIXED_BBOX-free bounding box in sites."""
-    from entwine import schematic, tech
-    from entwine.layout import cell as layout_cell
-    cell = catalogue.cell("entwine_sabl__and2_1")
-    sites = layout_cell.build(schematic.circuit(cell)).width / tech.template().site_w
-    assert targets.area_ratio(cell) == pytest.approx(sites / 5)
+def lef_widths(text: str) -> dict[str, float]:
+    """MACRO name -> SIZE width (um) of a LEF, read here with its own pattern."""
+    import re
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"^MACRO (\S+)\s*$.*?^\s*SIZE ([\d.]+) BY [\d.]+ ;", text, re.M | re.S)}
+
+
+def independent_area_ratios() -> dict[str, float]:
+    """X1 cell -> our width in the committed LEF (held equal to the regenerated one by
+    tests/test_views_lef.py) over its hd peer's width in the kit's LEF: apart from area_ratio, which
+    takes the layout generator's width and the kit's .mag bounding box."""
+    from entwine import tech
+    ours = lef_widths((ROOT / "lib" / "entwine_sabl.lef").read_text())
+    kit = lef_widths(tech.hd("lef", "sky130_fd_sc_hd.lef").read_text())
+    return {c.name: ours[c.name] / kit[c.hd_peer] for c in catalogue.cells() if c.drive == 1}
+
+
+def test_area_ratio_is_the_lef_width_over_the_peers_lef_width():
+    """Every X1 cell: the reader's figure equals the one recomputed from the two LEFs."""
+    ratios = independent_area_ratios()
+    assert ratios["entwine_sabl__and2_1"] == pytest.approx(35 / 5)    # 35 sites against hd and2_1's 5
+    for name, want in ratios.items():
+        assert targets.area_ratio(catalogue.cell(name)) == pytest.approx(want, rel=1e-9), name
+
+
+def area_rows_at(monkeypatch, ratio: float) -> list:
+    """The area reader on and2_1 (and the X2 cell, never a row) whose generated layout is `ratio`
+    times as wide as the kit's and2_1: only the layout generator is planted."""
+    peer = arrays.kit_width("sky130_fd_sc_hd__and2_1")
+    real = layout_cell.build
+    monkeypatch.setattr(layout_cell, "build", lambda circuit: type("Planted", (), {"width": ratio * peer})()
+                        if circuit.name.endswith("and2_1") else real(circuit))
+    return targets.area_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
 
 
 @pytest.mark.parametrize("ratio,row", [(2.5025, True), (2.4975, False)])
 def test_area_just_past_2_5x_is_a_row(monkeypatch, ratio, row):
-    monkeypatch.setattr(targets, "area_ratio", lambda cell: ratio)
-    rows = targets.area_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
+    rows = area_rows_at(monkeypatch, ratio)
     assert [r.where for r in rows] == (["and2_1 (peer and2_1)"] if row else [])   # X1 cells only
+
+
+# ------------------------------------------------------------------ every target kind, through its reader
+
+def plant(key: str, value: float, monkeypatch, tmp) -> list:
+    """The rows of `key`'s real reader on a planted input whose figure is `value`."""
+    if key == "area":
+        return area_rows_at(monkeypatch, value)
+    if key == "clk_q":
+        return clk_q_rows(value * 0.1)          # the planted peer's slower edge: 0.1 ns
+    if key == "energy":
+        return energy_rows(value * 0.010)       # the planted peer's rise plus fall: 0.010 pJ
+    if key in ("spread", "nsd"):
+        text = spread_text(f"{value:.4%}", "0.100%") if key == "spread" else spread_text("0.500%", f"{value:.4%}")
+        return [r for r in targets.spread_rows(text) if r.figure == key]
+    if key == "balance":
+        cell = catalogue.cell("entwine_sabl__and2_1")
+        (tmp / f"{cell.name}.pex.spice").write_text(netlist(1.0, value))
+        return targets.balance_rows([cell], tmp)
+    if key == "late":
+        return [r for r in targets.margin_rows(margins_text(f"held {value * 1e6:.4f} us; 3 us slow")) if r.figure == key]
+    if key == "margins":
+        return targets.margin_rows(margins_text("held 30 us", "pass" if value == 0 else "FAIL: planted"))
+    if key == "dpa":      # disclosed from value + 1: the key held `value` cycles
+        return targets.dpa_rows(dpa_text(4000, str(int(round(value)) + 1), NOT))
+    raise AssertionError(f"no planted case for the target {key}")
+
+
+@pytest.mark.parametrize("key", list(TARGETS))
+def test_every_target_kind_through_its_reader(monkeypatch, tmp_path, key):
+    """0.1 % past the limit is a row of that target, 0.1 % inside is none (a count of failures: one
+    and none)."""
+    t = TARGETS[key]
+    if t.limit:
+        worse, better = (t.limit * (1 + STEP), t.limit * (1 - STEP)) if t.sense == "max" else \
+                        (t.limit * (1 - STEP), t.limit * (1 + STEP))
+    else:
+        worse, better = 1, 0
+    past = plant(key, worse, monkeypatch, tmp_path)
+    assert past and all(r.figure == key and "not measured" not in r.measured for r in past), (key, worse, past)
+    assert plant(key, better, monkeypatch, tmp_path) == [], (key, better)
+
+
+# ------------------------------------------------------------------ a renamed column is a row
+
+def renamed(text: str, column: str) -> str:
+    out = text.replace(f"| {column} |", f"| {column} (renamed) |")
+    assert out != text, column
+    return out
+
+
+READERS = {"spread.md": (targets.spread_rows, targets.SPREAD_COLUMNS, {"spread", "nsd"}),
+           "margins.md": (targets.margin_rows, targets.MARGIN_COLUMNS, {"margins", "late"})}
+
+
+@pytest.mark.parametrize("report,column", [(r, c) for r, (_, cols, _) in READERS.items() for c in cols])
+def test_a_renamed_report_column_is_a_row(report, column):
+    """The committed report with one column the reader needs renamed: a row for each of its targets."""
+    reader, _, figures = READERS[report]
+    rows = reader(renamed((ROOT / "reports" / report).read_text(), column))
+    assert {r.figure for r in rows} == figures
+    assert all("not measured" in r.measured and repr(column) in r.measured for r in rows)
+
+
+@pytest.mark.parametrize("words", [dpa_report.SABL_COLUMN, dpa_report.STAYS_FIRST.format("p2p"),
+                                   dpa_report.STAYS_FIRST.format("rms"), dpa_report.RUN_LENGTH.format(1000)])
+def test_renamed_dpa_words_are_a_row(words):
+    text = dpa_text(1000, NOT, NOT)
+    assert targets.dpa_rows(text) == []
+    bad = text.replace(words, "X" + words[1:])
+    assert bad != text
+    rows = targets.dpa_rows(bad)
+    assert len(rows) == 1 and rows[0].measured.startswith("not measured")
+
+
+def test_reader_columns_are_the_writers():
+    """One definition: the readers' columns are those the report writers put in their headers."""
+    assert set(targets.SPREAD_COLUMNS) <= set(spread.COLUMNS)
+    assert set(targets.MARGIN_COLUMNS) <= set(margins.COLUMNS)
+    for column in targets.MARGIN_COLUMNS:
+        assert f"| {column} |" in (ROOT / "reports" / "margins.md").read_text() or column == margins.CELL_COLUMN
+    head = (ROOT / "reports" / "spread.md").read_text()
+    assert "| " + " | ".join(spread.COLUMNS) + " |" in head
+    assert "| " + " | ".join(margins.COLUMNS) + " |" in (ROOT / "reports" / "margins.md").read_text()
 
 
 # ------------------------------------------------------------------ the list on this run's build
 
 def test_not_met_list_on_this_build(library):
-    """Every row is well formed and past its limit; what this run measures is measured."""
+    """Every row is well formed; what this run measures is measured; the area rows are exactly the X1
+    cells whose width, recomputed from the LEFs, is past 2.5x, with that figure."""
     rows = targets.not_met()
     text = targets.table(rows)
     assert text.splitlines()[0].startswith("Not met")
     for r in rows:
         assert r.figure and r.limit and r.measured and r.where and r.report, r
         assert "|" not in r.measured + r.where, r
-    # the build exists: balance, delay and energy are measured, not missing
     assert not [r for r in rows if r.figure in ("balance", "clk_q", "energy") and "not measured" in r.measured]
-    for r in rows:
-        if r.figure == "area":      # the row's own figure, as measured in not_met(): past the limit
-            assert float(r.measured.rstrip("x")) > TARGETS["area"].limit, r
+    want = {targets.short(n): v for n, v in independent_area_ratios().items() if v > TARGETS["area"].limit}
+    got = {r.where.split()[0]: float(r.measured.rstrip("x")) for r in rows if r.figure == "area"}
+    assert got.keys() == want.keys()
+    for name, v in want.items():
+        assert got[name] == pytest.approx(v, abs=0.006), name     # shown with 2 decimals
 
 
 # ------------------------------------------------------------------ release
@@ -251,7 +407,7 @@ def repo(tmp_path):
     for d in release.PACKED:
         (tmp_path / d).mkdir()
         (tmp_path / d / "f.txt").write_text(d)
-    (tmp_path / ".gitignore").write_text("build/\n")
+    (tmp_path / ".gitignore").write_text("build\n")
     for cmd in (["init", "-q"], ["add", "-A"],
                 ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "x"]):
         subprocess.run(["git", *cmd], cwd=tmp_path, check=True, capture_output=True)
@@ -287,3 +443,33 @@ def test_release_refuses_a_dirty_tree_and_a_bad_version(tmp_path):
     with pytest.raises(release.Refused, match="uncommitted"):
         release.release(root, "0.1.0", [])
     assert tags(root) == []
+
+
+def test_a_failed_pack_leaves_no_tag(tmp_path):
+    root = repo(tmp_path)
+    (root / "build").write_text("not a folder")        # build/release cannot be made
+    with pytest.raises(OSError):
+        release.release(root, "0.1.0", [])
+    assert tags(root) == []
+
+
+def test_a_failed_tag_leaves_no_archive(tmp_path, monkeypatch):
+    root = repo(tmp_path)
+    real = release.git
+
+    def git(root_, *args):
+        if args[:2] == ("tag", "-a"):
+            raise release.Refused("git tag: planted failure")
+        return real(root_, *args)
+    monkeypatch.setattr(release, "git", git)
+    with pytest.raises(release.Refused, match="planted"):
+        release.release(root, "0.1.0", [])
+    assert tags(root) == [] and not list((root / "build" / "release").glob("*"))
+
+
+def test_an_existing_tag_is_refused(tmp_path):
+    root = repo(tmp_path)
+    subprocess.run(["git", "tag", "v0.1.0"], cwd=root, check=True)
+    with pytest.raises(release.Refused, match="exists"):
+        release.release(root, "0.1.0", [])
+    assert not (root / "build").exists()

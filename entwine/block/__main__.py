@@ -2,30 +2,36 @@
 reports/block.md and exits 0 only when the block is complete, routed clean and signed off."""
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
+from .. import cli
 from ..magic import ToolError
 from ..tech import SetupError, pdk_root
 from .pnr import Params
 from .run import run_block
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+BUILD = ROOT / "build"
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="entwine.block", description=__doc__)
-    ap.add_argument("--threads", type=int, default=Params.threads)
+    ap = cli.Parser(prog="entwine.block", description=__doc__)
+    ap.add_argument("--threads", type=cli.worker_count, default=Params.threads,
+                    help="OpenROAD threads (capped by the cores allowed and $ENTWINE_JOBS)")
     ap.add_argument("--no-damage", action="store_true", help="skip the damaged-copy checks")
     args = ap.parse_args(argv)
+    return cli.guarded(lambda: run(args), "entwine.block")
+
+
+def run(args) -> int:
+    pdk_root()   # a missing or wrong kit: one line, before build/block is cleared
+    cli.require_writable(BUILD)
     try:
-        pdk_root()   # a missing or wrong kit: one line, before build/block is cleared
         f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage,
                       report_path=ROOT / "reports" / "block.md")
-    except (SetupError, ToolError) as e:
-        print(f"entwine.block: error: {e}", file=sys.stderr)
-        return 2
+    except ToolError as e:
+        raise SetupError(str(e)) from None
     print((ROOT / "reports" / "block.md").read_text())
     ok = (f["signoff_clean"] and not f["missing_cells"] and f["routing_drc"] == 0
           and all(d["caught"] for d in f["damage"].values()))

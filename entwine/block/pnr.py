@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, tech
+from .. import catalogue, cores, tech
 from ..magic import ToolError, require
 from ..tech import SetupError
 
@@ -211,6 +211,7 @@ def run_openroad(script: str, workdir: Path, name: str, threads: int, timeout: i
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script)
+    threads = min(threads, cores.jobs())    # never more threads than the cores this run may use
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-threads", str(threads), tcl.name], cwd=workdir,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=timeout)
     log = proc.stdout + proc.stderr

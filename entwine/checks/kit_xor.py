@@ -7,7 +7,6 @@ area / summed union area over the four layers: 0 is identical, 1 shares nothing.
 """
 from __future__ import annotations
 
-import os
 import re
 import time
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import catalogue, runlog, tech
+from .. import catalogue, cores, runlog, tech
 
 COMPARED_LAYERS = ("diff.drawing", "poly.drawing", "li1.drawing", "met1.drawing")
 
@@ -220,5 +219,5 @@ def main(gds_dir, report_path, names: list[str] | None = None) -> int:
     for m in equal:
         print(f"{m.cell} equals kit cell {m.kit_cell} (score {m.score:g})")
     runlog.note("kit_xor", f"{len(matches)} cells, {len(equal)} equal to a kit cell, wall {seconds:.1f} s "
-                f"(one process, {os.cpu_count()} cores) -> {report_path}")
+                f"(one process, {cores.allowed()} cores allowed) -> {report_path}")
     return 1 if equal else 0

@@ -36,7 +36,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, digest, expr, runlog, spice, tech
+from .. import catalogue, cores, digest, expr, runlog, spice, tech
 from ..catalogue import Cell
 from . import logic
 
@@ -582,7 +582,7 @@ def run_all(root: Path, names: list[str] | None = None, corners=CORNER_NAMES, jo
     tasks = [(c, k) for c in chosen for k in corners]
     tasks.sort(key=lambda ck: (-len(ck[0].inputs), ck[1] != "ss"))   # longest runs first
     t = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs, len(tasks))) as pool:
         results = list(pool.map(lambda ck: measure(ck[0], ck[1], root, what), tasks))
     order = {c.name: i for i, c in enumerate(chosen)}
     results.sort(key=lambda m: (order[m.cell], m.corner))
@@ -667,12 +667,20 @@ def late_text(r: Retention | None) -> str:
     return "; ".join([held] + bad) if r.late_held else "; ".join(bad)
 
 
+# The report's columns, named once: the writer below and the not-met list's reader (entwine/targets.py)
+# both use these, so a renamed column cannot go unread.
+CELL_COLUMN = "cell"
+LATE_COLUMN = "late data (CLK high, rails low)"
+VERDICT_COLUMN = "verdict"
+COLUMNS = (CELL_COLUMN, "pair walk, 1 ns: slowest (ps)", "slowest pair", "min CLK-high (ps)", "slack of 1 ns",
+           "noise margin (V)", "(VDD)", "precharge hold", "evaluation hold", LATE_COLUMN, VERDICT_COLUMN)
+
+
 def table(results: list[Margins], corner: str) -> list[str]:
     rows = [m for m in results if m.corner == corner]
     c = spice.CORNERS[corner]
     out = [f"### {c.name} (VDD {c.vdd} V, {c.temp:g} C)", "",
-           "| cell | pair walk, 1 ns: slowest (ps) | slowest pair | min CLK-high (ps) | slack of 1 ns | "
-           "noise margin (V) | (VDD) | precharge hold | evaluation hold | late data (CLK high, rails low) | verdict |",
+           "| " + " | ".join(COLUMNS) + " |",
            "|---|---:|---|---:|---:|---:|---:|---|---|---|---|"]
     for m in rows:
         r = m.retention
@@ -813,7 +821,7 @@ def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = No
 def log_times(results: list[Margins], seconds: float, jobs: int, cpu_seconds: float, root: Path) -> None:
     """The run times, kept out of the report: printed and appended to <root>/logs/margins.log."""
     per = {w: sum(m.seconds.get(w, 0.0) for m in results) for w in MEASURES}
-    runlog.note("margins", f"wall {seconds:.0f} s with {jobs} parallel ngspice processes ({os.cpu_count()} cores, "
+    runlog.note("margins", f"wall {seconds:.0f} s with {jobs} parallel ngspice processes ({cores.allowed()} cores allowed, "
                 f"load average {os.getloadavg()[0]:.1f} at the end); ngspice CPU time {cpu_seconds:.0f} s in all "
                 f"(about {cpu_seconds / 2 / 60:.0f} min on 2 free cores, {cpu_seconds / 8 / 60:.1f} min on 8); "
                 "per measure, the sum of each run's wall time: " + ", ".join(f"{w} {per[w]:.0f} s" for w in MEASURES),
@@ -839,12 +847,24 @@ def inputs_digest(root: Path, names: list[str] | None = None, corners=CORNER_NAM
     return digest.of(files, {"corners": tuple(corners)})
 
 
-def main(report_path="reports/margins.md", root: Path | None = None, jobs: int | None = None,
+REPORT = "reports/margins.md"
+
+
+def report_path_for(names: list[str] | None, report_path: str | None = None) -> str:
+    """Where a run's report goes: the committed reports/margins.md for every subject, build/margins.md
+    for a subset (issue 29: a subset never rewrites a tracked report)."""
+    if report_path:
+        return report_path
+    return REPORT if names is None else "build/margins.md"
+
+
+def main(report_path: str | None = None, root: Path | None = None, jobs: int | None = None,
          names: list[str] | None = None, corners=CORNER_NAMES) -> int:
     """Measure every cell at tt and ss, write the report; 0 if every cell passes every limit."""
     from .. import flow
     root = root or flow.BUILD
-    jobs = jobs or os.cpu_count() or 2
+    report_path = report_path_for(names, report_path)
+    jobs = cores.jobs(jobs, 2 * len(subjects()))
     missing = [c.name for c in subjects() if (names is None or c.name in names) and not netlist_of(root, c).exists()]
     if missing:
         print(f"margins: no extracted netlist for {', '.join(missing)} under {root}/spice: run `make` first",
@@ -866,11 +886,11 @@ def main(report_path="reports/margins.md", root: Path | None = None, jobs: int |
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("report", nargs="?", default="reports/margins.md")
-    ap.add_argument("--jobs", type=int, default=None)
+    from .. import cli
+    ap = cli.Parser(description=__doc__.splitlines()[0])
+    ap.add_argument("report", nargs="?", default=None, help=f"default {REPORT} (build/margins.md for --cells)")
+    ap.add_argument("--jobs", type=cli.worker_count, default=None)
     ap.add_argument("--cells", nargs="*", default=None, help="cell names (default: every sabl and entry cell)")
     args = ap.parse_args()
-    names = [catalogue.cell(n).name for n in args.cells] if args.cells else None
-    sys.exit(main(args.report, jobs=args.jobs, names=names))
+    sys.exit(cli.guarded(lambda: main(args.report, jobs=args.jobs, names=[catalogue.cell(n).name for n in args.cells]
+                                      if args.cells else None)))

@@ -43,7 +43,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, digest, dpdn, runlog, schematic, spice, tech
+from .. import catalogue, cores, digest, dpdn, runlog, schematic, spice, tech
 from ..catalogue import Cell
 from . import charge, logic, spread_bounds
 
@@ -373,7 +373,7 @@ def run_all(root: Path, jobs: int | None = None, cells: list[Cell] | None = None
     tasks = [("sabl", c.name, s) for c in cells for s in STYLES]
     tasks += [("hd", c.name, s) for c in peers.values() for s in STYLES]
     tasks.sort(key=lambda t: -len(catalogue.cell(t[1]).inputs))
-    jobs = jobs or min(len(tasks), os.cpu_count() or 2)
+    jobs = cores.jobs(jobs, len(tasks))
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = [pool.submit(_task, k, n, s, str(root)) for k, n, s in tasks]
         runs = [f.result() for f in futs]
@@ -437,9 +437,8 @@ def report(runs: dict, plot_name: str = "", inputs: str | None = None) -> str:
             "pointwise std over max mean; σ/I @peak = std/mean where the mean peaks; σmax/I there = max "
             "std over the mean at its own time (the paper's ratio; '-' where the mean current there is not "
             "drawn but returned).", "",
-            "| cell | style | cycles | Q fC | spread | bound | NSD | NED | σmax/Imax | σ/I @peak | σmax/I there "
-            "| hd peer | hd Q fC | hd spread | hd NSD | hd NED | hd σmax/Imax | verdict |",
-            "|" + "---|" * 18]
+            "| " + " | ".join(COLUMNS) + " |",
+            "|" + "---|" * len(COLUMNS)]
     for c in cells:
         for s in STYLES:
             r, p = runs[(c.name, s)], runs[(c.hd_peer, s)]
@@ -460,6 +459,14 @@ def report(runs: dict, plot_name: str = "", inputs: str | None = None) -> str:
     if plot_name:
         rows += ["", f"Folded VPWR current, mean and ±σ band: `{plot_name}`."]
     return "\n".join(rows) + "\n"
+
+
+# The report's columns, named once: the writer above and the not-met list's reader (entwine/targets.py)
+# both use these, so a renamed column cannot go unread.
+CELL_COLUMN, STYLE_COLUMN, SPREAD_COLUMN, NSD_COLUMN = "cell", "style", "spread", "NSD"
+COLUMNS = (CELL_COLUMN, STYLE_COLUMN, "cycles", "Q fC", SPREAD_COLUMN, "bound", NSD_COLUMN, "NED", "σmax/Imax",
+           "σ/I @peak", "σmax/I there", "hd peer", "hd Q fC", "hd spread", "hd NSD", "hd NED", "hd σmax/Imax",
+           "verdict")
 
 
 def plot(sabl: list[Run], hd: list[Run], path: Path) -> Path:
@@ -499,7 +506,7 @@ def main(report_path, root: Path | None = None, jobs: int | None = None) -> int:
     """Run every SABL cell and hd peer, write the report and the plot; 0 if every cell passes."""
     from .. import flow
     root = root or flow.BUILD
-    jobs = jobs or os.cpu_count() or 2
+    jobs = cores.jobs(jobs)
     runs, seconds = run_all(root, jobs)
     return write(runs, seconds, jobs, report_path, root, os.getloadavg()[0])
 
@@ -508,7 +515,7 @@ def log_times(runs: dict, seconds: float, jobs: int, root: Path, load: float | N
     """The run times, kept out of the report: printed and appended to <root>/logs/spread.log."""
     cpu = [r.cpu_seconds for r in runs.values()]
     runlog.note("spread", f"wall {seconds:.0f} s for {len(runs)} runs on {jobs} workers, one ngspice thread each "
-                f"({os.cpu_count()} cores on the machine, load average "
+                f"({cores.allowed()} cores allowed, load average "
                 f"{os.getloadavg()[0] if load is None else load:.1f} at the end); ngspice CPU time "
                 f"{sum(cpu):.0f} s in all, longest run {max(cpu, default=0):.0f} s", root)
 

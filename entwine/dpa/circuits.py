@@ -26,7 +26,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, magic, spice, tech
+from .. import catalogue, cores, magic, spice, tech
 from ..block import des, design
 from ..block.netlist import Netlist, evaluate_gates, function_of
 
@@ -139,7 +139,7 @@ def hd_instances(module: dict) -> list[tuple[str, str, dict]]:
     return out
 
 
-def extract_hd(cells: list[str], out_dir: Path, jobs: int = 8) -> dict[str, Path]:
+def extract_hd(cells: list[str], out_dir: Path, jobs: int | None = None) -> dict[str, Path]:
     """Magic extraction (with parasitic capacitances) of kit cells from the kit's .mag files;
     reuses a netlist already extracted."""
     out_dir = out_dir.resolve()
@@ -150,7 +150,7 @@ def extract_hd(cells: list[str], out_dir: Path, jobs: int = 8) -> dict[str, Path
             magic.extract(cell, out_dir / "work", out_dir / "ext", out_dir / "spice")
         return pex
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs, len(cells))) as pool:
         return dict(zip(cells, pool.map(one, cells)))
 
 

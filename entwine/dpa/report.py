@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import digest, runlog, spice
+from .. import cores, digest, runlog, spice
 from ..block import des
 from . import attack, sim
 from .run import Result
@@ -203,8 +203,16 @@ def _ua(x: float) -> str:
     return f"{x * UA:.3g} uA"
 
 
+# The words the not-met list (entwine/targets.py) reads back, named once: the run's length, the rows of
+# the disclosure table and its SABL column, and the value of a key that was not disclosed.
+RUN_LENGTH = "SABL, at the same {} cycles"
+STAYS_FIRST = "count from which the key stays first ({})"      # p2p, rms
+SABL_COLUMN = "SABL"
+NOT_DISCLOSED = "not within the run"
+
+
 def _n(x) -> str:
-    return "not within the run" if x is None else str(x)
+    return NOT_DISCLOSED if x is None else str(x)
 
 
 def wrong_max(fig_of: np.ndarray, key: int) -> float:
@@ -212,12 +220,12 @@ def wrong_max(fig_of: np.ndarray, key: int) -> float:
 
 
 def disclosure_rows(attacks: dict, key: int) -> list[str]:
-    rows = ["| | hd | SABL |", "|---|---|---|"]
+    rows = [f"| | hd | {SABL_COLUMN} |", "|---|---|---|"]
     fields = [
         ("first count at which the key ranks first (p2p)", lambda a: _n(attack.first_rank_at(a.rank_p2p, a.curves.counts))),
-        ("**count from which the key stays first (p2p)**", lambda a: f"**{_n(attack.stays_first_from(a.rank_p2p, a.curves.counts))}**"),
+        (f"**{STAYS_FIRST.format('p2p')}**", lambda a: f"**{_n(attack.stays_first_from(a.rank_p2p, a.curves.counts))}**"),
         ("first count at which the key ranks first (rms)", lambda a: _n(attack.first_rank_at(a.rank_rms, a.curves.counts))),
-        ("**count from which the key stays first (rms)**", lambda a: f"**{_n(attack.stays_first_from(a.rank_rms, a.curves.counts))}**"),
+        (f"**{STAYS_FIRST.format('rms')}**", lambda a: f"**{_n(attack.stays_first_from(a.rank_rms, a.curves.counts))}**"),
         ("rank of the key at the last count (p2p / rms)", lambda a: f"{a.rank_p2p[-1]} / {a.rank_rms[-1]}"),
         ("p2p of the key's trace", lambda a: _ua(a.curves.p2p[key, -1])),
         ("largest p2p of a wrong key", lambda a: _ua(wrong_max(a.curves.p2p, key))),
@@ -314,7 +322,7 @@ def text(result: Result, attacks: dict, all_bits: dict, parts: dict, figs: dict,
         "## Result",
         "",
         f"- **hd:** {version_sentence(hd_a, key, n)}",
-        f"- **SABL, at the same {n} cycles:** {version_sentence(sabl_a, key, n)}",
+        f"- **{RUN_LENGTH.format(n)}:** {version_sentence(sabl_a, key, n)}",
         *([f"- **SABL with dual-rail entry (its register's Q and Q_N into a buf_1 instead of the entry cell's "
            f"inverter), same {n} cycles:** {version_sentence(attacks[DUAL], key, n)}"]
           if DUAL in attacks else []),
@@ -416,7 +424,7 @@ def log_times(result: Result, build: Path) -> None:
              + (f" ({t.reused_chunks} read back from an earlier run)" if t.reused_chunks else "")
              for v, t in result.traces.items()]
     runlog.note("dpa", f"{s.cycles} cycles: wall {result.wall_seconds / 60:.1f} min for all versions (including "
-                f"synthesis and hd cell extraction), {s.jobs} ngspice processes at a time ({os.cpu_count()} cores), "
+                f"synthesis and hd cell extraction), {s.jobs} ngspice processes at a time ({cores.allowed()} cores allowed), "
                 f"chunks of {s.chunk} cycles; CPU of all child processes {result.cpu_seconds / 3600:.2f} h; "
                 + "; ".join(parts), build)
 

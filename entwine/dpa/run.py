@@ -7,7 +7,6 @@ cell counts, wall and CPU times, inputs digest), so the report can be redrawn wi
 from __future__ import annotations
 
 import json
-import os
 import resource
 import time
 from dataclasses import asdict, dataclass, field
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import catalogue, digest, spice, tech
+from .. import catalogue, cores, digest, spice, tech
 from ..block import des
 from . import circuits, sim
 
@@ -26,7 +25,7 @@ class Settings:
     seed: int = 8              # issue 8
     key: int = des.KEY
     chunk: int = 25            # counted cycles per ngspice process
-    jobs: int = field(default_factory=lambda: os.cpu_count() or 4)
+    jobs: int = field(default_factory=cores.jobs)
     max_step: float = sim.SAMPLE   # ngspice's largest step; only the smoke test relaxes it
     dual_entry: bool = True        # also the SABL version with dual-rail entry ("sabl_dual")
 

@@ -37,7 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import cores, spice
 from ..block import des
 from . import models
 from .circuits import Version, port_names
@@ -278,7 +278,7 @@ def simulate(versions: list[Version], stim: Stimulus, driver: Path, workdir: Pat
     """All chunks of all versions on one pool of `jobs` ngspice processes; name -> Traces."""
     workdir.mkdir(parents=True, exist_ok=True)
     spans = chunks(stim.counted, chunk)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs)) as pool:
         # SABL chunks first: they take longest, so the pool finishes with the short hd ones
         order = sorted(versions, key=lambda v: not v.clocked)
         futures = {v.name: [pool.submit(run_chunk, v, stim, a, b, driver, workdir, max_step) for a, b in spans] for v in order}

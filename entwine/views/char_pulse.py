@@ -13,10 +13,9 @@ from __future__ import annotations
 import concurrent.futures
 import hashlib
 import json
-import os
 from pathlib import Path
 
-from .. import catalogue, spice
+from .. import catalogue, cores, spice
 from ..checks import margins
 from .charbench import CHAR_DIR, SPICE_DIR, CharError
 
@@ -57,7 +56,7 @@ def library_pulses(corner_key: str, jobs: int | None = None, names: list[str] | 
                    spice_dir: Path = SPICE_DIR, work: Path = CHAR_DIR) -> dict:
     """Cell name -> minimum CLK high (ns) for every cell it applies to, `jobs` at a time."""
     chosen = [n for n in (names or [c.name for c in catalogue.cells()]) if applies(n)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs)) as pool:
         values = pool.map(lambda n: min_clk_high(n, corner_key, spice_dir, work), chosen)
         return dict(zip(chosen, values))
 

@@ -25,12 +25,11 @@ import concurrent.futures
 import dataclasses
 import hashlib
 import json
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, spice
+from .. import catalogue, cores, spice
 from ..catalogue import Cell
 from . import charbench as cb
 from .charbench import CHAR_DIR, SPICE_DIR, Arc, CellChar, CharError, LeakState, Power, Setup, ramp
@@ -668,7 +667,7 @@ def characterize_library(corner_key: str, jobs: int | None = None, names: list[s
     core). Returns the results in catalogue order and the wall time in seconds."""
     t0 = time.time()
     names = names or [c.name for c in catalogue.cells()]
-    jobs = jobs or os.cpu_count() or 2
+    jobs = cores.jobs(jobs)
     args = [(n, corner_key, spice_dir, work, use_cache) for n in names]
     # the longest cells first (most inputs), so the pool does not end on one long cell
     order = sorted(range(len(args)), key=lambda k: -len(catalogue.cell(names[k]).data_pins))

@@ -23,7 +23,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, magic, schematic, tech
+from .. import catalogue, cores, magic, schematic, tech
 from ..layout import cell as layout_cell
 from ..layout.geometry import Layout, Rect
 
@@ -90,7 +90,7 @@ def write_lef(build_dir: Path, out_path: Path) -> Path:
     build_dir, out_path = Path(build_dir), Path(out_path)
     work = build_dir / "views" / "lef"
     names = [c.name for c in catalogue.cells()]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs()) as pool:
         lefs = list(pool.map(lambda n: magic_cell_lef(n, build_dir / "mag", work), names))
     macros = [macro_text(p.read_text(), n) for p, n in zip(lefs, names)]
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -308,7 +308,7 @@ def build_layout(name: str) -> Layout:
 
 def build_layouts(names: list[str], jobs: int | None = None) -> dict[str, Layout]:
     """Layouts in parallel: the placer's search takes up to ~7 s for a drive-4 cell."""
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=cores.jobs(jobs)) as pool:
         return dict(zip(names, pool.map(build_layout, names)))
 
 

@@ -7,14 +7,13 @@ a general parser.
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import re
 import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, spice
+from .. import catalogue, cores, spice
 from ..catalogue import Cell
 from ..magic import require
 from . import char_static, characterize
@@ -157,7 +156,7 @@ def _resim_job(args) -> Resim:
 
 def resimulate_library(corner_key: str, jobs: int | None = None, names: list[str] | None = None) -> list[Resim]:
     names = names or [c.name for c in catalogue.cells()]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=cores.jobs(jobs)) as pool:
         return list(pool.map(_resim_job, [(n, corner_key) for n in names]))
 
 

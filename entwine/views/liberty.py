@@ -33,12 +33,11 @@ from __future__ import annotations
 
 import hashlib
 import itertools
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from .. import catalogue, runlog, spice
+from .. import catalogue, cores, runlog, spice
 from ..catalogue import Cell
 from . import char_pulse, characterize
 from . import charbench as cb
@@ -372,7 +371,7 @@ def write_liberty(corner_key: str, out_dir: Path, jobs: int | None = None, names
     path = out_dir / lib_file(corner_key)
     path.write_text(library_text(corner_key, chars, meta, pulses))
     runlog.note("liberty", f"{path.name}: {len(chars)} cells characterized in {seconds:.0f} s wall "
-                f"({jobs or 'all'} jobs, {os.cpu_count()} cores)")
+                f"({cores.described(cores.jobs(jobs))})")
     for c in chars:
         for note in c.limits:
             print(f"[liberty] {c.name} {corner_key}: limit: {note}", flush=True)

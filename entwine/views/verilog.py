@@ -35,7 +35,7 @@ import os
 import re
 from pathlib import Path
 
-from .. import catalogue, expr, spice
+from .. import catalogue, cores, expr, spice
 from ..catalogue import Cell
 from ..checks import logic
 
@@ -200,7 +200,7 @@ def measure_delays(spice_dir: Path, workdir: Path, cells: list[Cell] | None = No
     """{cell: {arc: (rise_ns, fall_ns)}} for every cell, runs in parallel."""
     cells = cells or catalogue.cells()
     # threads suffice: each job waits on its own ngspice process
-    with ngspice_one_thread(), concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+    with ngspice_one_thread(), concurrent.futures.ThreadPoolExecutor(cores.jobs(jobs)) as pool:
         tables = pool.map(lambda c: measure_cell_delays(c, spice_dir / f"{c.name}.pex.spice", workdir, corner), cells)
         return {c.name: t for c, t in zip(cells, tables)}
 

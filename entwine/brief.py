@@ -1,0 +1,249 @@
+"""The brief as data (issue 29): every part the customer asked for (../shared/SPEC.md) and every standing
+requirement of the developers' guide that an open issue tracks, each with the evidence that shows it
+built. The not-met list (entwine/targets.py) holds a row for every part whose evidence is missing, so
+no release ships without it.
+
+Evidence is read, not run:
+- tests: "tests/<file>.py::<test function>" that must be defined in the repository. CI runs every test
+  and fails when one fails, so a named test that exists is a proof that runs on every landing;
+- cells: catalogue name patterns (fnmatch) that must each match a catalogue cell, every matched cell
+  passing every check in reports/cells.md (which tests/test_brief.py holds equal to this run's build)
+  and, where `spread` is set, holding a row in reports/spread.md.
+A part is built when all of its evidence is there; a part listed with no evidence is a defect that
+tests/test_brief.py catches."""
+from __future__ import annotations
+
+import ast
+import fnmatch
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import catalogue, flow
+from .checks import spread
+from .views.datasheet import md_tables
+
+ROOT = flow.ROOT
+
+
+@dataclass(frozen=True)
+class Part:
+    name: str                   # what is asked for, in short
+    asked: str                  # where: the SPEC.md section, or the guide and the issue that tracks it
+    tests: tuple[str, ...] = ()
+    cells: tuple[str, ...] = ()
+    spread: bool = False        # every matched cell also holds a row in reports/spread.md
+
+
+SPEC = "SPEC.md"
+CELLS_CHECK = "tests/test_cells.py::test_cell_passes_every_check"   # parametrised over the catalogue
+SPREAD_CHECK = "tests/test_spread.py::test_spread_below_bound_and_hd_peer"
+
+# the 11 SABL functions of SPEC.md's build step 4, each at the drives of step 3
+FUNCTIONS = ("buf", "and2", "and3", "or2", "or3", "xor2", "xor3", "mux2", "ao21", "oa21", "maj3")
+DRIVES = (1, 2, 4)
+
+
+def function_part(fn: str) -> Part:
+    return Part(f"SABL {fn} at X1, X2 and X4 (complement on Q_b)", f"{SPEC} build 3-4",
+                (CELLS_CHECK, SPREAD_CHECK),
+                tuple(f"{catalogue.LIBRARY}__{fn}_{d}" for d in DRIVES), spread=True)
+
+
+PARTS = (
+    # --- SPEC.md, what is needed in build order
+    Part("geometry writer and Magic batch driver (DRC, extraction, ext2spice)", f"{SPEC} build 1",
+         (CELLS_CHECK, "tests/test_cli_errors.py::test_magic_script_error_is_caught")),
+    Part("schematic built from the Boolean expression, independent of the layout", f"{SPEC} build 1",
+         ("tests/test_schematic.py::test_spice_text", "tests/test_expr.py::test_truth_table_first_input_most_significant",
+          "tests/test_cells.py::test_lvs_catches_removed_contact")),
+    Part("fully connected DPDN, no internal node floating for any input (networkx proof)", f"{SPEC} build 2",
+         ("tests/test_dpdn.py::test_fully_connected_is_proven", "tests/test_dpdn.py::test_plain_network_is_caught")),
+    Part("sense-amplifier core, clocked foot and static output inverters under domino rules", f"{SPEC} build 3",
+         ("tests/test_schematic.py::test_pfets_are_precharge_cross_and_output",
+          "tests/test_liberty.py::test_output_function_holds_in_every_domino_state")),
+    *(function_part(fn) for fn in FUNCTIONS),
+    Part("single-to-dual-rail entry cell", f"{SPEC} build 4",
+         (CELLS_CHECK, "tests/test_schematic.py::test_entry_is_a_sabl_buffer_with_its_own_complement_rail"),
+         (f"{catalogue.LIBRARY}__entry_*",)),
+    Part("dual-to-single-rail exit cell", f"{SPEC} build 4",
+         (CELLS_CHECK, "tests/test_schematic.py::test_exit_is_a_buffered_nor_latch"), (f"{catalogue.LIBRARY}__exit_*",)),
+    Part("precharge clock buffer (no logic: matched rise and fall as its transient test)", f"{SPEC} build 4, CI",
+         (CELLS_CHECK, "tests/test_schematic.py::test_clkbuf_stages"), (f"{catalogue.LIBRARY}__clkbuf_*",)),
+    Part("CDL view", f"{SPEC} build 5",
+         ("tests/test_views_lef.py::test_cdl_has_every_cell_pins_and_devices",
+          "tests/test_views_lef.py::test_committed_netlists_equal_regenerated")),
+    Part("LEF view", f"{SPEC} build 5",
+         ("tests/test_views_lef.py::test_openroad_reads_tech_and_library_lef_without_warnings",
+          "tests/test_views_pin_access.py::test_every_pin_reachable")),
+    Part("Verilog with specify blocks (precharge on CLK low, evaluation on CLK high)", f"{SPEC} build 5",
+         ("tests/test_verilog.py::test_specify_delays_are_the_measured_ones",
+          "tests/test_verilog.py::test_icarus_matches_expression_and_sabl_rules")),
+    Part("Liberty from our ngspice runs: CLK-to-Q arcs and setup of the data rails", f"{SPEC} build 5",
+         ("tests/test_liberty.py::test_characterization_without_problems", "tests/test_liberty.py::test_chain_uses_our_tables")),
+    Part("one-page datasheet per cell", f"{SPEC} build 5",
+         ("tests/test_datasheet.py::test_committed_page_equals_regenerated",
+          "tests/test_datasheet.py::test_main_writes_every_page_and_the_index")),
+    Part("margin test: minimum evaluate pulse width", f"{SPEC} build 6",
+         ("tests/test_margins.py::test_planted_short_evaluation_phase_fails",
+          "tests/test_margins.py::test_representative_cell_meets_every_limit")),
+    Part("margin test: input noise during evaluation", f"{SPEC} build 6",
+         ("tests/test_margins.py::test_planted_glitch_above_the_margin_flips",)),
+    Part("margin test: longest clock-low time before leakage upsets the slow corner", f"{SPEC} build 6",
+         ("tests/test_margins.py::test_planted_pulsed_precharge_fails_the_precharge_hold",)),
+    # --- SPEC.md, the next release and phase 2 (none built yet: each is a row)
+    Part("SABL register", f"{SPEC} next release", (CELLS_CHECK, SPREAD_CHECK), (f"{catalogue.LIBRARY}__dff_*",),
+         spread=True),
+    Part("shielded or paired routing of the differential nets (the block's pair-balance check)",
+         f"{SPEC} next release", ("tests/test_block.py::test_differential_pairs_routed_paired_and_balanced",)),
+    Part("fluctuating-power (FPL) flip-flop", f"{SPEC} phase 2", (CELLS_CHECK,), (f"{catalogue.LIBRARY}__fpldff_*",)),
+    Part("cascade-voltage (CVL) header: n parallel nfets under random control", f"{SPEC} phase 2",
+         ("tests/test_fpl.py::test_cvl_header_drop_steps_with_the_random_count",), (f"{catalogue.LIBRARY}__cvlhdr_*",)),
+    Part("CVL n-input OR gate and pfet bypass (no drop with every control low)", f"{SPEC} phase 2",
+         ("tests/test_fpl.py::test_or_gate_and_pfet_bypass_leave_no_drop",)),
+    Part("compensatory unit (draws on invariant data transitions only)", f"{SPEC} phase 2",
+         ("tests/test_fpl.py::test_compensatory_unit_draws_on_invariant_transitions_only",),
+         (f"{catalogue.LIBRARY}__fplcu_*",)),
+    Part("lowered supply entering on met2 or above, never on the shared rails", f"{SPEC} phase 2",
+         ("tests/test_fpl.py::test_lowered_supply_on_met2_or_above_and_off_the_rails",)),
+    Part("reduced-swing cells reach their stated swing", f"{SPEC} CI",
+         ("tests/test_fpl.py::test_reduced_swing_cells_reach_their_stated_swing",)),
+    # --- SPEC.md, proofs special to the project
+    Part("charge-spread check on the extracted cells and their hd peers", f"{SPEC} proofs",
+         (SPREAD_CHECK, "tests/test_spread.py::test_hd_peers_evaluate_right")),
+    Part("output balance of the extracted Q and Q_b", f"{SPEC} proofs", (CELLS_CHECK,)),
+    Part("planted fault: DPDN link removed fails the spread check", f"{SPEC} proofs",
+         ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check",)),
+    Part("planted fault: metal on one output fails the balance check", f"{SPEC} proofs",
+         ("tests/test_cells.py::test_balance_catches_metal_on_one_output",)),
+    Part("planted fault: A and A_b swapped on mux2 fails the logic check", f"{SPEC} proofs",
+         ("tests/test_cells.py::test_logic_catches_a_and_a_b_swapped_on_mux2",)),
+    Part("DPA reproduction of the DES fragment, hd against SABL (make dpa)", f"{SPEC} proofs",
+         ("tests/test_dpa.py::test_smoke_run_simulates_the_fragment_in_both_versions",
+          "tests/test_dpa.py::test_attack_ranks_the_key_first_on_a_synthetic_leak")),
+    # --- SPEC.md, what CI must run
+    Part("Magic DRC (full) and the KLayout deck 0 between taps and in an abutment array", f"{SPEC} CI", (CELLS_CHECK,)),
+    Part("netgen LVS against a schematic not derived from the layout", f"{SPEC} CI", (CELLS_CHECK,)),
+    Part("extracted netlist in ngspice matches the Verilog model at tt and ss", f"{SPEC} CI",
+         ("tests/test_verilog.py::test_icarus_matches_ngspice",)),
+    Part("OpenSTA reads the Liberty", f"{SPEC} CI", ("tests/test_liberty.py::test_opensta_reads_clean",)),
+    Part("OpenROAD places and routes a block of every cell; merged GDS passes DRC and LVS", f"{SPEC} CI",
+         ("tests/test_block.py::test_routed_block_uses_every_cell", "tests/test_block.py::test_signoff_passes")),
+    Part("committed LEF and Liberty equal the regenerated ones", f"{SPEC} CI",
+         ("tests/test_views_lef.py::test_committed_lef_equals_regenerated",
+          "tests/test_liberty.py::test_committed_equals_regenerated")),
+    Part("one arc per cell re-simulated within 10 % of its table", f"{SPEC} CI",
+         ("tests/test_liberty.py::test_resimulated_arc_within_10_percent",)),
+    Part("KLayout XOR finds no cell equal to a kit cell", f"{SPEC} CI",
+         ("tests/test_kit_xor.py::test_no_built_cell_equals_a_kit_cell", "tests/test_kit_xor.py::test_renamed_kit_cell_is_caught")),
+    Part("damaged copy: a spacing cut below the rule", f"{SPEC} CI",
+         ("tests/test_cells.py::test_magic_drc_catches_spacing_cut", "tests/test_cells.py::test_klayout_deck_catches_spacing_cut")),
+    Part("damaged copy: the only contact of a node removed", f"{SPEC} CI", ("tests/test_cells.py::test_lvs_catches_removed_contact",)),
+    Part("damaged copy: two inputs of an asymmetric cell swapped, an inner node cut", f"{SPEC} CI",
+         ("tests/test_cells.py::test_logic_catches_two_inputs_swapped_on_mux2",
+          "tests/test_cells.py::test_lvs_catches_an_inner_node_cut")),
+    Part("damaged copy: a LEF pin moved off its shape", f"{SPEC} CI",
+         ("tests/test_views_lef.py::test_pin_moved_off_its_shape_is_caught",)),
+    Part("damaged copy: a Liberty delay halved", f"{SPEC} CI", ("tests/test_liberty.py::test_halved_delay_table_is_caught",)),
+    Part("damaged copy of the block: a wire cut and a moved cell fail sign-off", f"{SPEC} CI",
+         ("tests/test_block.py::test_damaged_copies_fail_signoff",)),
+    # --- the developers' guide, tracked by open issues (none built yet: each is a row)
+    Part("every cell right for any input arrival order and time in the evaluation window, every corner",
+         "guide (issue 14)", ("tests/test_arrival.py::test_every_cell_right_for_any_arrival_order_and_time",)),
+    Part("OpenSTA fails what fails: the evaluation window in the Liberty, a clock-period sweep against ngspice",
+         "guide (issue 15)", ("tests/test_liberty.py::test_period_sweep_sta_agrees_with_ngspice",)),
+    Part("timing views without the known lies (entry hold, precharge width, CLK slew, pin capacitance)",
+         "guide (issue 16)", ("tests/test_liberty.py::test_entry_hold_precharge_width_slew_and_pin_capacitance",)),
+    Part("every gate has planted cases just past its limit on each side and kind; one run folder per worker",
+         "guide (issue 17)", ("tests/test_gates.py::test_every_gate_has_planted_cases_on_each_side",)),
+    Part("every Liberty entry type checked by an independent simulation", "guide (issue 18)",
+         ("tests/test_independent.py::test_every_liberty_entry_type_against_its_own_bench",)),
+    Part("every reported figure (README, datasheets) checked by an independent simulation", "guide (issue 19)",
+         ("tests/test_independent.py::test_every_reported_figure_against_its_own_bench",)),
+    Part("one sign-off spec (corners with RC corners, derates, clock, limits) held by a test", "guide (issue 20)",
+         ("tests/test_signoff_spec.py::test_flow_uses_the_signoff_spec",)),
+    Part("an OpenROAD-flow-scripts design that keeps our clock and signs off with no hand edits", "guide (issue 21)",
+         ("tests/test_orfs.py::test_orfs_design_signs_off",)),
+)
+
+
+# --- evidence ---------------------------------------------------------------------------------------
+
+def defined_tests(path: Path) -> set[str]:
+    """The test functions a test file defines at module level (none when it does not parse)."""
+    try:
+        tree = ast.parse(path.read_text())
+    except (OSError, SyntaxError, ValueError):
+        return set()
+    return {n.name for n in tree.body if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef))
+            and n.name.startswith("test")}
+
+
+def missing_tests(tests, root: Path = ROOT) -> list[str]:
+    """The named tests ("tests/x.py::test_y") that the repository does not define."""
+    out, seen = [], {}
+    for node in tests:
+        file, _, func = node.partition("::")
+        if file not in seen:
+            seen[file] = defined_tests(root / file)
+        if not func or func not in seen[file]:
+            out.append(node)
+    return out
+
+
+def report_rows(text: str | None, report: str, columns: tuple[str, ...]) -> tuple[dict[str, dict], str | None]:
+    """{cell: row} of every table of a report holding all `columns`, keyed by its first; or ({}, why)
+    when the report is missing or no table holds those columns."""
+    if text is None:
+        return {}, f"{report} missing"
+    tables = [t for t in md_tables(text) if t and all(c in t[0] for c in columns)]
+    if not tables:
+        return {}, f"no table with the columns {', '.join(repr(c) for c in columns)} in {report}"
+    return {r[columns[0]]: r for t in tables for r in t}, None
+
+
+def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md: str | None) -> list[str]:
+    """What the cell evidence lacks: a pattern with no catalogue cell, a cell not passing every check in
+    reports/cells.md, a cell without a row in reports/spread.md."""
+    if not part.cells:
+        return []
+    out, matched = [], []
+    for pattern in part.cells:
+        hits = fnmatch.filter(names, pattern)
+        if not hits:
+            out.append(f"no {pattern} in the catalogue")
+        matched += hits
+    if not matched:
+        return out
+    passed, why = report_rows(cells_md, "reports/cells.md", (flow.CELL_COLUMN, *flow.PASSING, flow.BALANCE_COLUMN))
+    for name in matched:
+        if why:
+            out.append(f"{name}: {why}")
+        elif name not in passed:
+            out.append(f"{name}: no row in reports/cells.md")
+        elif flow.row_fails(passed[name]):
+            out.append(f"{name} fails {', '.join(flow.row_fails(passed[name]))} in reports/cells.md")
+    if part.spread:
+        spread_rows, why = report_rows(spread_md, "reports/spread.md", (spread.CELL_COLUMN,))
+        out += [f"{name}: {why or 'no row in reports/spread.md'}" for name in matched if why or name not in spread_rows]
+    return out
+
+
+def read(path: Path) -> str | None:
+    return path.read_text() if path.exists() else None
+
+
+def missing_evidence(parts=PARTS, root: Path = ROOT, names: list[str] | None = None,
+                     reports: Path | None = None) -> dict[str, list[str]]:
+    """Part name -> what its evidence lacks, for every part not built."""
+    names = names if names is not None else [c.name for c in catalogue.cells()]
+    reports = reports or root / "reports"
+    cells_md, spread_md = read(reports / "cells.md"), read(reports / "spread.md")
+    out = {}
+    for p in parts:
+        lacking = [f"no test {t}" for t in missing_tests(p.tests, root)]
+        lacking += missing_cells(p, names, cells_md, spread_md)
+        if not p.tests and not p.cells:
+            lacking.append("no evidence named")
+        if lacking:
+            out[p.name] = lacking
+    return out
