@@ -40,7 +40,7 @@ check: $(VENV)/ok
 targets: $(VENV)/ok
 	$(PY) -m entwine.targets
 
-# tag v$(VERSION) and pack lib/ docs/ reports/ (build/release/); refused while the not-met list holds a row
+# pack lib/ docs/ reports/ (build/release/), then tag v$(VERSION); refused while the not-met list holds a row
 VERSION ?=
 release: $(VENV)/ok
 	$(PY) -m entwine.release "$(VERSION)"

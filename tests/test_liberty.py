@@ -10,7 +10,6 @@ and otherwise by the digest of the inputs they were measured from, recorded in t
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import tempfile
@@ -18,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from entwine import catalogue, spice, tech
+from entwine import catalogue, cores, spice, tech
 from entwine.views import characterize, charbench, libcheck, liberty
 
 ROOT = charbench.ROOT
@@ -26,7 +25,7 @@ REGENERATED = charbench.CHAR_DIR / "lib"
 CORNERS = list(spice.CORNERS)
 CELLS = [c.name for c in catalogue.cells()]
 PLANTED = ["entwine_sabl__and2_1", "entwine_sabl__xor2_4", "entwine_sabl__exit_1"]
-JOBS = os.cpu_count() or 2
+JOBS = cores.jobs()
 
 
 def committed_text(corner: str) -> str:

@@ -5,13 +5,12 @@ the drive-1 SABL cell with the deepest stack, the highest-drive two-input SABL c
 cell. Limits are entwine.checks.margins' (PW_SLACK, NOISE_LIMIT, HOLD), stated in the report."""
 from __future__ import annotations
 
-import os
 import re
 
 import pytest
 
 import fakes
-from entwine import catalogue, spice
+from entwine import catalogue, cores, spice
 from entwine.checks import logic, margins
 
 
@@ -32,7 +31,7 @@ DEEP = REPS[0]
 @pytest.fixture(scope="session")
 def reps(library):
     root, _ = library
-    results, seconds = margins.run_all(root, REPS, margins.CORNER_NAMES, jobs=os.cpu_count())
+    results, seconds = margins.run_all(root, REPS, margins.CORNER_NAMES, jobs=cores.jobs())
     return root, {(m.cell, m.corner): m for m in results}
 
 

@@ -4,13 +4,12 @@ fault (the plain DPDN, whose internal nodes can float, in place of the fully con
 extracted netlist) caught by this check and not by the logic."""
 from __future__ import annotations
 
-import os
 import re
 
 import pytest
 
 import fakes
-from entwine import catalogue, dpdn
+from entwine import catalogue, cores, dpdn
 from entwine.checks import charge, spread, spread_bounds
 
 SABL = [c.name for c in spread.sabl_cells()]
@@ -21,7 +20,7 @@ PLANTED = ["entwine_sabl__xor2_1", "entwine_sabl__and3_1"]
 @pytest.fixture(scope="session")
 def spread_runs(library):
     root, _ = library
-    runs, _ = spread.run_all(root, jobs=os.cpu_count())
+    runs, _ = spread.run_all(root, jobs=cores.jobs())
     return runs
 
 

@@ -10,14 +10,13 @@ build/spice/<cell>.pex.spice), never typed. Needs the built library (`make`)."""
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from entwine import catalogue, flow, spice
+from entwine import catalogue, cores, flow, spice
 from entwine.checks import verilog_model as vm
 from entwine.views import verilog
 
@@ -28,7 +27,7 @@ DEFINES = ([], ["-DUSE_POWER_PINS"])
 
 
 def _parallel(fn, items):
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(cores.jobs()) as pool:
         return list(pool.map(fn, items))
 
 

@@ -24,9 +24,19 @@ make check    # prove it: every test, every planted fault, then the not-met list
 
 `make block` runs the test block alone (OpenROAD P&R and sign-off, reports/block.md); `make margins`
 the margin tests (reports/margins.md); `make dpa` the DPA reproduction (reports/dpa.md, hours);
-`make targets` prints the not-met list alone; `make release VERSION=x.y.z` tags the tree and packs
-lib/, docs/ and reports/ into build/release/, and refuses, printing the rows, while the not-met
-list holds one (it does today: see below).
+`make targets` prints the not-met list alone; `make release VERSION=x.y.z` packs lib/, docs/ and
+reports/ into build/release/ and then tags the tree v$(VERSION) (a failed pack leaves no tag, a
+failed tag no archive), and refuses, printing the rows, while the not-met list holds one (it does
+today: see below).
+
+Bad input is one line naming the problem and exit 2, with nothing tracked rewritten: a wrong kit or
+`PDK_ROOT` (every entry point, `make release` too), a read-only or full `build/` (refused before any
+work), `--jobs` or `$ENTWINE_JOBS` below 1 or not a number, an unknown cell. Building a subset
+(`python -m entwine build and2_1`) writes its table to build/cells.md, never to reports/cells.md.
+
+Every pool of workers (cells, ngspice runs, Magic extractions, OpenROAD threads) is sized by the
+cores the process may use (its CPU affinity, so `taskset -c 0,1 make check` runs 2 workers on an
+8-core machine), capped by `--jobs` and `ENTWINE_JOBS`; the logs under build/logs/ give that number.
 
 The kit is `$PDK` (default `sky130A`, the only one entwine builds for) under `$PDK_ROOT`: any other
 kit name, or a `$PDK_ROOT` without sky130A, is refused with one line and exit 2 before anything is
@@ -42,7 +52,8 @@ test asserts a time: times are printed, limits are counts.
 
 ## Not met (entwine/targets.py)
 
-One list of the figures the library promises, each with its limit and where it is measured.
+One list of what the library promises: every part of the brief (entwine/brief.py) and every figure,
+each with its limit and where it is measured.
 `make check` ends by printing every row that misses its target (figure, limit, measured, cell and
 corner, report); the exit code is the tests' alone, and `make release` refuses while a row is there.
 Each figure is measured by the run itself (area from the layout generator; balance from this run's
@@ -61,12 +72,34 @@ digest (extracted netlists, kit models, measuring code) is recomputed: a stale r
 | every margin limit of reports/margins.md (all cells, tt and ss) | no failure |
 | SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
 
-Each target has a planted case just past its limit and one just inside (tests/test_targets.py).
+**The brief as rows.** Each part of the customer's brief (SPEC.md: the 11 functions at three drives,
+entry, exit, clock buffer, each view, each margin test, each proof, planted fault and CI-damaged
+copy; the register and paired routing of the next release; the FPL flip-flop, CVL header, OR gate
+and bypass, compensatory unit, met2+ supply and reduced swing of phase 2) and each standing
+requirement of the developers' guide that an open issue tracks (issues 14 to 21) names its evidence:
+tests by name (`tests/<file>.py::<test>`, which CI runs) and catalogue cells, which must pass every
+check in reports/cells.md (held equal to the run's build) and, for gates, hold a spread row. A part
+whose evidence is missing is a row, "not built"; tests/test_brief.py fails when a built part's test
+disappears.
+
+**Readers fail closed.** A missing report, table, column, cell or an unreadable figure is a row,
+never "met"; each report's column names are defined once, by its writer, and read by the list
+(a planted report with any column renamed is a row: tests/test_targets.py, tests/test_brief.py).
+
+Each target has a planted case 0.1 % past its limit and one 0.1 % inside, through its real reader
+(area, delay, energy, spread, NSD, balance, late data, margins, DPA: tests/test_targets.py); the
+area reader is held to widths read apart from it (our LEF against the kit's LEF), and the list on
+the run's build is compared with them.
 These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10, the spread
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 169 rows (`make targets`; CI prints the same list): area 12 (every X1 cell
+Today the list holds 185 rows (`make targets`; CI prints the same list): 16 parts of the brief not
+built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and bypass,
+compensatory unit, met2+ supply, reduced swing, and the guide's issues 14 to 21: late-arrival
+correctness, the evaluation window in the Liberty, the other timing lies, planted cases for every
+gate, independent checks of every Liberty entry and reported figure, one sign-off spec, an
+OpenROAD-flow-scripts design); area 12 (every X1 cell
 but exit_1, 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 13 of the 34 clocked cells (1.22x to
 1.60x); energy 25 (2.01x to 4.23x); charge spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %)
 on all 33 SABL cells; balance on all 34 clocked cells (1.021 to 1.084); late data at ss 11; margins
