@@ -71,9 +71,9 @@ class CellResult:
 
     @property
     def ok(self) -> bool:
-        return (not self.error and self.magic_drc and all(v == 0 for v in self.magic_drc.values())
-                and self.klayout and all(v == 0 for v in self.klayout.values()) and self.lvs == "match"
-                and self.logic and all(not v for v in self.logic.values()) and not self.balance_fails)
+        return bool(not self.error and self.magic_drc and all(v == 0 for v in self.magic_drc.values())
+                    and self.klayout and all(v == 0 for v in self.klayout.values()) and self.lvs == "match"
+                    and self.logic and all(not v for v in self.logic.values()) and not self.balance_fails)
 
 
 def log(msg: str):

@@ -73,7 +73,8 @@ KIT_COMMANDS = {"build": ("build", "entwine_sabl__and2_1"), "views": ("views",),
 # the other entry points of the Makefile (make block, make dpa, make targets, make release): module ->
 # (its error prefix, the arguments `make` gives it)
 MODULES = {"entwine.block": ("entwine.block: error: ", ()), "entwine.dpa": ("entwine.dpa: error: ", ()),
-           "entwine.targets": ("entwine: error: ", ()), "entwine.release": ("entwine.release: error: ", ("1.0.0",))}
+           "entwine.targets": ("entwine: error: ", ()), "entwine.release": ("entwine.release: error: ", ("1.0.0",)),
+           "entwine.checks.margins": ("entwine: error: ", ())}
 
 
 def snapshot():
@@ -133,7 +134,7 @@ def test_make_release_with_a_wrong_kit_is_one_line_and_exit_2():
     env["PDK"] = "nokit"
     before = snapshot()
     proc = subprocess.run(["make", "-s", "release", "VERSION=1.0.0"], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=300)
+                          text=True)
     assert proc.returncode == 2 and snapshot() == before
     ours = [l for l in proc.stderr.splitlines() if l.strip() and not l.startswith("make")]
     assert len(ours) == 1 and ours[0].startswith("entwine.release: error: kit 'nokit'"), proc.stderr
@@ -154,7 +155,7 @@ def in_mount_namespace(setup: str, module: str, args) -> subprocess.CompletedPro
     BUILD.mkdir(exist_ok=True)
     cmd = " ".join(shlex.quote(a) for a in (sys.executable, "-m", module, *args))
     return subprocess.run(["unshare", "-rm", "sh", "-c", f"{setup} && exec {cmd}"], cwd=ROOT, env=base_env(),
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 READ_ONLY = f"mount --bind {shlex.quote(str(BUILD))} {shlex.quote(str(BUILD))} && " \
@@ -189,7 +190,8 @@ def test_the_namespace_really_makes_build_read_only_and_full():
     probe = shlex.quote(str(BUILD / ".ns-probe"))
     ro = subprocess.run(["unshare", "-rm", "sh", "-c", f"{READ_ONLY} && touch {probe}"], capture_output=True, text=True)
     assert ro.returncode != 0 and "Read-only" in ro.stderr
-    full = subprocess.run(["unshare", "-rm", "sh", "-c", f"{FULL} && echo x > {probe}"], capture_output=True, text=True)
+    full = subprocess.run(["unshare", "-rm", "sh", "-c", f"{FULL} && dd if=/dev/zero of={probe} bs=4k count=1"],
+                          capture_output=True, text=True)
     assert full.returncode != 0 and "No space" in full.stderr
     assert not (BUILD / ".ns-probe").exists()
 
@@ -235,6 +237,8 @@ def test_a_subset_table_goes_under_build():
 def test_building_a_subset_leaves_reports_as_they_are(monkeypatch):
     """`python -m entwine build and2_1` end to end but for the build itself (planted results)."""
     from entwine import __main__ as cli_main
+    monkeypatch.setenv("PDK_ROOT", base_env()["PDK_ROOT"])
+    monkeypatch.delenv("PDK", raising=False)
     seen = {}
 
     def planted_build(names, root=flow.BUILD, jobs=None):

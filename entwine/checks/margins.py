@@ -887,10 +887,16 @@ def main(report_path: str | None = None, root: Path | None = None, jobs: int | N
 
 if __name__ == "__main__":
     from .. import cli
-    ap = cli.Parser(description=__doc__.splitlines()[0])
+    ap = cli.Parser(prog="entwine", description=__doc__.splitlines()[0])
     ap.add_argument("report", nargs="?", default=None, help=f"default {REPORT} (build/margins.md for --cells)")
     ap.add_argument("--jobs", type=cli.worker_count, default=None)
     ap.add_argument("--cells", nargs="*", default=None, help="cell names (default: every sabl and entry cell)")
     args = ap.parse_args()
-    sys.exit(cli.guarded(lambda: main(args.report, jobs=args.jobs, names=[catalogue.cell(n).name for n in args.cells]
-                                      if args.cells else None)))
+
+    def run() -> int:
+        tech.pdk_root()   # a wrong kit: one line, before anything is measured or written
+        names = [catalogue.cell(n).name for n in args.cells] if args.cells else None
+        from .. import flow
+        cli.require_writable(flow.BUILD)
+        return main(args.report, jobs=args.jobs, names=names)
+    sys.exit(cli.guarded(run))

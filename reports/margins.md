@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `f80b500e43a71e7b2601fba7` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `d6aeb9c752cc54bc68deeab5` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 6 cell-corner(s) FAIL.
 
