@@ -22,7 +22,7 @@ class Parser(argparse.ArgumentParser):
     """argparse with its errors on one line, '<prog>: error: <message>', exit 2 (no usage block)."""
 
     def error(self, message):
-        self.exit(2, f"{self.prog}: error: {message}\n")
+        self.exit(2, f"{self.prog.split()[0]}: error: {message}\n")     # a subcommand's prog is "entwine build"
 
 
 def worker_count(text: str) -> int:
