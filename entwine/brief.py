@@ -214,7 +214,7 @@ def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md:
         matched += hits
     if not matched:
         return out
-    passed, why = report_rows(cells_md, "reports/cells.md", (flow.CELL_COLUMN, *flow.PASSING, flow.BALANCE_COLUMN))
+    passed, why = report_rows(cells_md, "reports/cells.md", flow.COLUMNS)
     for name in matched:
         if why:
             out.append(f"{name}: {why}")
@@ -223,7 +223,7 @@ def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md:
         elif flow.row_fails(passed[name]):
             out.append(f"{name} fails {', '.join(flow.row_fails(passed[name]))} in reports/cells.md")
     if part.spread:
-        spread_rows, why = report_rows(spread_md, "reports/spread.md", (spread.CELL_COLUMN,))
+        spread_rows, why = report_rows(spread_md, "reports/spread.md", spread.COLUMNS)
         out += [f"{name}: {why or 'no row in reports/spread.md'}" for name in matched if why or name not in spread_rows]
     return out
 

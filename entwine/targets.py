@@ -262,7 +262,9 @@ def missing_columns(text: str, columns: tuple[str, ...], report: str, targets: t
     return [not_measured(TARGETS[k], "-", why) for k in targets]
 
 
-SPREAD_COLUMNS = (spread.CELL_COLUMN, spread.SPREAD_COLUMN, spread.NSD_COLUMN)
+# every column its writer puts in the table (not only those read): a renamed one means the report is not
+# the writer's, so nothing in it is taken as met
+SPREAD_COLUMNS = spread.COLUMNS
 
 
 def spread_rows(text: str) -> list[Row]:
@@ -316,7 +318,7 @@ def late_held(text: str) -> float | None:
 
 
 KEY_OF = {c.name: k for k, c in spice.CORNERS.items()}   # tt_025C_1v80 -> tt
-MARGIN_COLUMNS = (margins.CELL_COLUMN, margins.LATE_COLUMN, margins.VERDICT_COLUMN)
+MARGIN_COLUMNS = margins.COLUMNS
 
 
 def margin_rows(text: str) -> list[Row]:

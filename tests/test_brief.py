@@ -10,6 +10,7 @@ import pytest
 
 from entwine import brief, catalogue, flow, targets
 from entwine.brief import Part
+from entwine.checks import spread
 
 ROOT = flow.ROOT
 
@@ -111,7 +112,8 @@ def cells_table(rows: dict[str, list[str]]) -> str:
 
 
 PASSING = ["35", "43.792", "7.0 (and2_1)", "19", "0", "0", "match", "pass", "pass", "1.050, 1.076"]
-SPREAD = "| cell | style | spread |\n|---|---|---|\n| entwine_sabl__dff_1 | eval | 1.0% |\n"
+SPREAD = ("| " + " | ".join(spread.COLUMNS) + " |\n|" + "---|" * len(spread.COLUMNS) + "\n| entwine_sabl__dff_1 | "
+          + " | ".join(["1"] * (len(spread.COLUMNS) - 1)) + " |\n")
 REGISTER = Part("register", "next release", (), ("entwine_sabl__dff_*",), spread=True)
 
 
@@ -136,7 +138,7 @@ def test_a_register_failing_a_check_is_a_row(tmp_path, column):
     assert len(lacks) == 1 and "fails" in lacks[0], lacks
 
 
-@pytest.mark.parametrize("column", [flow.CELL_COLUMN, *flow.PASSING, flow.BALANCE_COLUMN])
+@pytest.mark.parametrize("column", flow.COLUMNS)
 def test_a_renamed_cells_column_is_a_row(tmp_path, column):
     text = cells_table({"entwine_sabl__dff_1": PASSING}).replace(f"| {column} |", f"| {column} (renamed) |")
     lacks = register_lacks(tmp_path, ["entwine_sabl__dff_1"], text)

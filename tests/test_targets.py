@@ -63,12 +63,18 @@ def test_a_missing_report_is_a_row(tmp_path):
 
 # ------------------------------------------------------------------ reading the reports, planted
 
-def spread_text(spread: str, nsd: str) -> str:
-    rows = [f"| {c.name} | {s} | 16 | 43.0 | {spread if c.name.endswith('and2_1') and s == 'eval' else '0.500%'} | "
-            f"3.5% | {nsd if c.name.endswith('and2_1') and s == 'setup' else '0.100%'} | pass |"
+def md_table(columns, rows: list[dict]) -> list[str]:
+    """A planted table in the writer's columns: each row's named values, '1' in every other column."""
+    return ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns),
+            *("| " + " | ".join(r.get(c, "1") for c in columns) + " |" for r in rows)]
+
+
+def spread_text(spread_value: str, nsd: str) -> str:
+    rows = [{spread.CELL_COLUMN: c.name, spread.STYLE_COLUMN: s,
+             spread.SPREAD_COLUMN: spread_value if c.name.endswith("and2_1") and s == "eval" else "0.500%",
+             spread.NSD_COLUMN: nsd if c.name.endswith("and2_1") and s == "setup" else "0.100%"}
             for c in catalogue.cells() if c.kind == "sabl" for s in ("setup", "eval")]
-    return "\n".join(["| cell | style | cycles | Q fC | spread | bound | NSD | verdict |",
-                      "|---|---|---|---|---|---|---|---|", *rows]) + "\n"
+    return "\n".join(md_table(spread.COLUMNS, rows)) + "\n"
 
 
 @pytest.mark.parametrize("spread,nsd,rows", [("1.010%", "0.100%", ["spread"]), ("0.990%", "0.100%", []),
@@ -98,15 +104,15 @@ def test_late_data_column(text, held):
 
 
 def margins_text(ss_late: str, ss_verdict: str = "pass") -> str:
-    head = ("| cell | min CLK-high (ps) | late data (CLK high, rails low) | verdict |\n"
-            "|---|---:|---|---|")
     out = []
     for name, late, verdict in (("tt_025C_1v80", "held 30 us (longest tested)", "pass"),
                                 ("ss_100C_1v60", ss_late, ss_verdict)):
-        rows = [f"| {targets.short(c.name)} | 500 | {'n/a' if c.kind == 'entry' else late if c.name.endswith('and3_1') else 'held 30 us (longest tested)'} "
-                f"| {verdict if c.name.endswith('and3_1') else 'pass'} |"
+        rows = [{margins.CELL_COLUMN: targets.short(c.name),
+                 margins.LATE_COLUMN: "n/a" if c.kind == "entry" else late if c.name.endswith("and3_1")
+                 else "held 30 us (longest tested)",
+                 margins.VERDICT_COLUMN: verdict if c.name.endswith("and3_1") else "pass"}
                 for c in catalogue.cells() if c.kind in ("sabl", "entry")]
-        out += [f"### {name} (VDD 1.8 V)", "", head, *rows, ""]
+        out += [f"### {name} (VDD 1.8 V)", "", *md_table(margins.COLUMNS, rows), ""]
     return "\n".join(out) + "\n"
 
 
@@ -368,14 +374,10 @@ def test_renamed_dpa_words_are_a_row(words):
 
 
 def test_reader_columns_are_the_writers():
-    """One definition: the readers' columns are those the report writers put in their headers."""
-    assert set(targets.SPREAD_COLUMNS) <= set(spread.COLUMNS)
-    assert set(targets.MARGIN_COLUMNS) <= set(margins.COLUMNS)
-    for column in targets.MARGIN_COLUMNS:
-        assert f"| {column} |" in (ROOT / "reports" / "margins.md").read_text() or column == margins.CELL_COLUMN
-    head = (ROOT / "reports" / "spread.md").read_text()
-    assert "| " + " | ".join(spread.COLUMNS) + " |" in head
-    assert "| " + " | ".join(margins.COLUMNS) + " |" in (ROOT / "reports" / "margins.md").read_text()
+    """One definition: the readers take the writers' columns, and the committed reports carry them."""
+    assert targets.SPREAD_COLUMNS is spread.COLUMNS and targets.MARGIN_COLUMNS is margins.COLUMNS
+    for report, columns in (("spread.md", spread.COLUMNS), ("margins.md", margins.COLUMNS)):
+        assert "| " + " | ".join(columns) + " |" in (ROOT / "reports" / report).read_text(), report
 
 
 # ------------------------------------------------------------------ the list on this run's build
