@@ -224,8 +224,9 @@ without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit 64986f2: 1088 tests in 749 s on 8 cores (`bash .ci/run`: 788 s in all, the work tree
-clean afterwards); pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2 workers per pool, as
+at commit b2a43e8: 1115 tests in 735 s on 8 cores (`bash .ci/run`: 775 s in all, the work tree
+clean afterwards); at 64986f2 (1088 tests, the same code but for the readers' whole-header check)
+788 s on 8 cores and, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2 workers per pool, as
 build/logs/ records: "2 cores allowed of 8"), 1088 tests in 1489 s (`bash .ci/run`: 1521 s, 25 min,
 the tree clean), within the customer's 60 minutes. The tt characterization that the Liberty check regenerates is the largest part. Extracted netlists are written in a canonical order so that the regenerated
 Liberty equals the committed one.
