@@ -20,7 +20,7 @@ from pathlib import Path
 
 from . import catalogue, flow
 from .checks import spread
-from .views.datasheet import md_tables
+from .views.datasheet import tables_with
 
 ROOT = flow.ROOT
 
@@ -195,7 +195,7 @@ def report_rows(text: str | None, report: str, columns: tuple[str, ...]) -> tupl
     when the report is missing or no table holds those columns."""
     if text is None:
         return {}, f"{report} missing"
-    tables = [t for t in md_tables(text) if t and all(c in t[0] for c in columns)]
+    tables = tables_with(text, columns)
     if not tables:
         return {}, f"no table with the columns {', '.join(repr(c) for c in columns)} in {report}"
     return {r[columns[0]]: r for t in tables for r in t}, None
@@ -220,8 +220,8 @@ def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md:
             out.append(f"{name}: {why}")
         elif name not in passed:
             out.append(f"{name}: no row in reports/cells.md")
-        elif flow.row_fails(passed[name]):
-            out.append(f"{name} fails {', '.join(flow.row_fails(passed[name]))} in reports/cells.md")
+        elif fails := flow.row_fails(passed[name]):
+            out.append(f"{name} fails {', '.join(fails)} in reports/cells.md")
     if part.spread:
         spread_rows, why = report_rows(spread_md, "reports/spread.md", spread.COLUMNS)
         out += [f"{name}: {why or 'no row in reports/spread.md'}" for name in matched if why or name not in spread_rows]

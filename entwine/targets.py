@@ -26,7 +26,7 @@ from .checks import balance, margins, spread
 from .flow import BUILD, ROOT
 from .layout import cell as layout_cell
 from .views import libcheck, liberty
-from .views.datasheet import at_point, groups, md_tables
+from .views.datasheet import at_point, groups, md_tables, tables_with
 
 REPORTS = ROOT / "reports"
 LIB = ROOT / "lib"
@@ -244,11 +244,6 @@ def pct(text: str) -> float | None:
         return float(text.strip().removesuffix("%")) / 100 if text.strip().endswith("%") else None
     except ValueError:
         return None
-
-
-def tables_with(text: str, columns: tuple[str, ...]) -> list[list[dict]]:
-    """The report's tables that hold every one of `columns` (by header)."""
-    return [t for t in md_tables(text) if t and all(c in t[0] for c in columns)]
 
 
 def missing_columns(text: str, columns: tuple[str, ...], report: str, targets: tuple[str, ...]) -> list[Row]:

@@ -5,14 +5,13 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .. import cli
+from .. import cli, flow
 from ..magic import ToolError
 from ..tech import SetupError, pdk_root
 from .pnr import Params
 from .run import run_block
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-BUILD = ROOT / "build"
 
 
 def main(argv=None) -> int:
@@ -26,7 +25,7 @@ def main(argv=None) -> int:
 
 def run(args) -> int:
     pdk_root()   # a missing or wrong kit: one line, before build/block is cleared
-    cli.require_writable(BUILD)
+    cli.require_writable(flow.BUILD)
     try:
         f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage,
                       report_path=ROOT / "reports" / "block.md")

@@ -70,6 +70,11 @@ def md_tables(text: str) -> list[list[dict]]:
     return tables
 
 
+def tables_with(text: str, columns) -> list[list[dict]]:
+    """The tables of a markdown text that hold every one of `columns` (by header)."""
+    return [t for t in md_tables(text) if t and all(c in t[0] for c in columns)]
+
+
 def rows_for(text: str, cell_name: str) -> list[dict]:
     """The rows of every table of a report whose `cell` column names this cell."""
     return [r for t in md_tables(text) for r in t if r.get("cell") == cell_name]
