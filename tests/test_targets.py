@@ -120,6 +120,7 @@ def test_late_data_just_under_1_us_at_ss_is_a_row():
     under = targets.margin_rows(margins_text("held 0.999 us; 3 us slow"))
     assert [(r.figure, r.where) for r in under] == [("late", "and3_1 ss")]
     assert targets.margin_rows(margins_text("held 1.001 us; 3 us slow")) == []
+    assert targets.margin_rows(margins_text("held 1 us; 3 us slow")) == []       # the limit itself is met
 
 
 @pytest.mark.parametrize("late", ["n/a", "-", ""])
@@ -243,7 +244,7 @@ def netlist(q: float, q_b: float) -> str:
     return "\n".join([f"C1 Q VGND {q}f", f"C2 Q_b VGND {q_b}f", "C3 SQ VGND 2.0f", "C4 SQB VGND 2.0f"]) + "\n"
 
 
-@pytest.mark.parametrize("q_b,row", [(1.02102, True), (1.01898, False)])
+@pytest.mark.parametrize("q_b,row", [(1.0205, True), (1.0195, False), (1.02102, True), (1.01898, False)])
 def test_balance_just_past_1_02_is_a_row(tmp_path, q_b, row):
     cell = catalogue.cell("entwine_sabl__and2_1")
     (tmp_path / f"{cell.name}.pex.spice").write_text(netlist(1.0, q_b))
