@@ -159,6 +159,7 @@ NOT = "not within the run"
     (999, NOT, NOT, True),                     # a run shorter than the target proves nothing
     (2000, "1002", NOT, False),                # held 1001 cycles
     (2000, "1000", NOT, True),                 # held 999: disclosed at the 1000th count
+    (1000, "1000", NOT, True),                 # disclosed at the last count: within the run
     (1000, NOT, "960", True)])
 def test_dpa_key_disclosed_within_1000_cycles_is_a_row(cycles, p2p, rms, row):
     assert bool(targets.dpa_rows(dpa_text(cycles, p2p, rms))) == row
