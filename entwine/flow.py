@@ -123,7 +123,8 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
             res.balance, res.balance_fails = balance.check(pex_net)
             log(f"[{cell.name}] balance {res.balance} {res.balance_fails or 'ok'}")
         for corner in corners:
-            res.logic[corner] = logic.check(cell, pex_net, spice.CORNERS[corner], dirs.sim)
+            # a run folder of the cell's own: each ngspice reads the .spiceinit of its folder
+            res.logic[corner] = logic.check(cell, pex_net, spice.CORNERS[corner], dirs.sim / cell.name)
             log(f"[{cell.name}] logic {corner}: {'ok' if not res.logic[corner] else res.logic[corner][:2]}")
     except Exception as e:  # one cell's failure is reported, the others go on
         res.error = f"{type(e).__name__}: {e}"
@@ -226,7 +227,7 @@ def build_library(names: list[str] | None = None, root: Path = BUILD, jobs: int 
     log("[all] KLayout deck on every array")
     klayout_all(results, dirs)
     wall = time.time() - t0
-    for r in results:
-        runlog.note("cells", f"{r.name}: {r.seconds} s", root)
+    for r in results:   # a cell's failure goes to the log too: a test's captured output is dropped
+        runlog.note("cells", f"{r.name}: {r.seconds} s" + (f"; FAILED {r.error}" if r.error else ""), root)
     runlog.note("cells", f"{len(results)} cells, wall {wall:.0f} s on {cores.described(jobs)}", root)
     return results, wall

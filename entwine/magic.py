@@ -23,21 +23,29 @@ def require(tool: str) -> str:
     return path
 
 
+# Magic locks each .mag it reads (fcntl) and opens a file another process holds read-only. Our
+# runs never save a cell, and parallel runs all read the kit's neighbour cells (taps, inv_1), so
+# locks would only couple the runs to each other and to the file system's lock support: off.
+PRELUDE = "locking disable\nset ::entwine_ok 0\n"
+
+
 def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
-    """Run a Tcl script in `workdir`; return the log, or raise naming what went wrong."""
+    """Run a Tcl script in `workdir`; return the log, or raise naming what went wrong (with
+    Magic's exit status and log file, so a crash is told from a script error)."""
     require("magic")
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
-    tcl.write_text("set ::entwine_ok 0\n" + script + "\nputs \"ENTWINE-DONE\"\nquit -noprompt\n")
+    tcl.write_text(PRELUDE + script + "\nputs \"ENTWINE-DONE\"\nquit -noprompt\n")
     with open("/dev/null") as devnull:
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
                               cwd=workdir, stdin=devnull, capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
+    status = f"exit status {proc.returncode}, log {workdir / name}.log"
     if "Error parsing" in log or re.search(r"^Error", log, re.M) and "ENTWINE-DONE" not in log:
-        raise ToolError(f"magic script {tcl} failed: {_first_error(log)}")
+        raise ToolError(f"magic script {tcl} failed ({status}): {_first_error(log)}")
     if "ENTWINE-DONE" not in log:
-        raise ToolError(f"magic script {tcl} stopped early: {_first_error(log)}")
+        raise ToolError(f"magic script {tcl} stopped early ({status}): {_first_error(log)}")
     if not re.search(r"Loading \"?sky130A\"? Device Generator|Technology: sky130A|tech sky130A|sky130A", log):
         raise ToolError(f"magic did not load the sky130A technology (see {workdir / name}.log)")
     return log
