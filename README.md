@@ -227,7 +227,9 @@ without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit b2a43e8: 1115 tests in 735 s on 8 cores (`bash .ci/run`: 775 s in all, the work tree
+at commit a67115b: 1118 tests in 673 s on 8 cores (`bash .ci/run`: 702 s in all) and, pinned to 2
+cores (`taskset -c 0,1`), 1118 tests in 1388 s (`bash .ci/run`: 1417 s, 24 min), the tree clean
+after each; at commit b2a43e8: 1115 tests in 735 s on 8 cores (`bash .ci/run`: 775 s in all, the work tree
 clean afterwards); at 64986f2 (1088 tests, the same code but for the readers' whole-header check)
 788 s on 8 cores and, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2 workers per pool, as
 build/logs/ records: "2 cores allowed of 8"), 1088 tests in 1489 s (`bash .ci/run`: 1521 s, 25 min,
