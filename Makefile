@@ -31,17 +31,16 @@ dpa: $(VENV)/ok
 	$(PY) -m entwine.dpa $(DPA_ARGS)
 
 # every test, then the not-met list (entwine/targets.py); the exit code is the tests' alone. When a
-# test fails, its line of pytest's short summary and each cell's failure are printed again last, so
-# the end of the output says why (pytest's whole output: build/logs/pytest.out).
+# test fails, pytest's short summary (a line per failed test, with its reason: a cell's build error
+# too) is printed again last, so the end of the output says why (whole output: build/logs/pytest.out).
 check: $(VENV)/ok
 	@mkdir -p build/logs; \
 	{ $(PY) -m pytest -q tests; echo $$? > build/logs/pytest.rc; } 2>&1 | tee build/logs/pytest.out; \
 	rc=$$(cat build/logs/pytest.rc); \
 	echo; $(PY) -m entwine.targets || echo "entwine: the not-met list could not be computed" >&2; \
 	if [ "$$rc" != 0 ]; then \
-		echo; echo "Tests failed (exit $$rc); pytest's short summary and the cells' failures:"; \
+		echo; echo "Tests failed (exit $$rc); pytest's short summary:"; \
 		sed -n '/short test summary info/,$$p' build/logs/pytest.out; \
-		grep -h "FAILED" build/logs/cells.log 2>/dev/null || true; \
 	fi; \
 	exit $$rc
 

@@ -190,7 +190,7 @@ def missing_tests(tests, root: Path = ROOT) -> list[str]:
     return out
 
 
-def report_rows(text: str | None, report: str, columns: tuple[str, ...]) -> tuple[dict[str, dict], str | None]:
+def rows_by_cell(text: str | None, report: str, columns: tuple[str, ...]) -> tuple[dict[str, dict], str | None]:
     """{cell: row} of every table of a report holding all `columns`, keyed by its first; or ({}, why)
     when the report is missing or no table holds those columns."""
     if text is None:
@@ -201,9 +201,11 @@ def report_rows(text: str | None, report: str, columns: tuple[str, ...]) -> tupl
     return {r[columns[0]]: r for t in tables for r in t}, None
 
 
-def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md: str | None) -> list[str]:
+def missing_cells(part: Part, names: list[str], cells: tuple[dict, str | None],
+                  spreads: tuple[dict, str | None]) -> list[str]:
     """What the cell evidence lacks: a pattern with no catalogue cell, a cell not passing every check in
-    reports/cells.md, a cell without a row in reports/spread.md."""
+    reports/cells.md, a cell without a row in reports/spread.md (`cells` and `spreads` are those
+    reports' rows_by_cell)."""
     if not part.cells:
         return []
     out, matched = [], []
@@ -214,7 +216,7 @@ def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md:
         matched += hits
     if not matched:
         return out
-    passed, why = report_rows(cells_md, "reports/cells.md", flow.COLUMNS)
+    passed, why = cells
     for name in matched:
         if why:
             out.append(f"{name}: {why}")
@@ -223,7 +225,7 @@ def missing_cells(part: Part, names: list[str], cells_md: str | None, spread_md:
         elif fails := flow.row_fails(passed[name]):
             out.append(f"{name} fails {', '.join(fails)} in reports/cells.md")
     if part.spread:
-        spread_rows, why = report_rows(spread_md, "reports/spread.md", spread.COLUMNS)
+        spread_rows, why = spreads
         out += [f"{name}: {why or 'no row in reports/spread.md'}" for name in matched if why or name not in spread_rows]
     return out
 
@@ -237,11 +239,13 @@ def missing_evidence(parts=PARTS, root: Path = ROOT, names: list[str] | None = N
     """Part name -> what its evidence lacks, for every part not built."""
     names = names if names is not None else [c.name for c in catalogue.cells()]
     reports = reports or root / "reports"
-    cells_md, spread_md = read(reports / "cells.md"), read(reports / "spread.md")
+    # each report read and parsed once for every part
+    cells = rows_by_cell(read(reports / "cells.md"), "reports/cells.md", flow.COLUMNS)
+    spreads = rows_by_cell(read(reports / "spread.md"), "reports/spread.md", spread.COLUMNS)
     out = {}
     for p in parts:
         lacking = [f"no test {t}" for t in missing_tests(p.tests, root)]
-        lacking += missing_cells(p, names, cells_md, spread_md)
+        lacking += missing_cells(p, names, cells, spreads)
         if not p.tests and not p.cells:
             lacking.append("no evidence named")
         if lacking:

@@ -26,7 +26,7 @@ def require(tool: str) -> str:
 # Magic locks each .mag it reads (fcntl) and opens a file another process holds read-only. Our
 # runs never save a cell, and parallel runs all read the kit's neighbour cells (taps, inv_1), so
 # locks would only couple the runs to each other and to the file system's lock support: off.
-PRELUDE = "locking disable\nset ::entwine_ok 0\n"
+PRELUDE = "locking disable\n"
 
 
 def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:

@@ -49,9 +49,10 @@ CI (`bash .ci/run`, as root in a fresh clone): apt-get installs the Debian packa
 naming what is missing, exit 2), `make check` runs with HOME set to a new empty folder, and the run
 fails if it left `git status --porcelain` non-empty. Nothing in tests/ is skipped or xfailed, and no
 test asserts a time: times are printed, limits are counts. When a test fails, `make check` prints
-pytest's short summary (one line per failed test, with its reason) and each cell's build failure
+pytest's short summary (one line per failed test, with its reason, a cell's build error included)
 again after the not-met list, so the end of CI's output says why; pytest's whole output is kept in
-build/logs/pytest.out. A Magic failure names Magic's exit status and log file.
+build/logs/pytest.out, and each cell's build error in build/logs/cells.log. A Magic failure names
+Magic's exit status and log file.
 
 ## Not met (entwine/targets.py)
 
