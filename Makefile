@@ -16,7 +16,8 @@ all: $(VENV)/ok
 	$(PY) -m entwine spread
 	$(PY) -m entwine datasheets
 
-# margins of every SABL cell at tt and ss (reports/margins.md): exits non-zero while a cell misses a limit
+# margins of every SABL cell at tt and ss, and late arrival at tt, ss and ff (reports/margins.md):
+# exits non-zero while a cell misses a margin limit (late arrival is judged by the not-met list)
 margins: $(VENV)/ok
 	$(PY) -m entwine margins
 

@@ -82,6 +82,21 @@ def run(deck: str, workdir: Path, name: str, timeout: int = 900) -> dict[str, fl
     return meas
 
 
+def read_wrdata(path: Path) -> tuple[list[float], list[float], list[float]]:
+    """(time, first vector, second vector) from ngspice's `wrdata` of two vectors (columns: t a t b)."""
+    t, a, b = [], [], []
+    for line in path.read_text().splitlines():
+        cols = line.split()
+        if len(cols) >= 4:
+            try:
+                t.append(float(cols[0]))
+                a.append(float(cols[1]))
+                b.append(float(cols[3]))
+            except ValueError:
+                continue
+    return t, a, b
+
+
 def _first_problem(log: str) -> str:
     for line in log.splitlines():
         if re.search(r"error|fatal|could not", line, re.I):

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
-from .checks import balance, margins, spread
+from .checks import balance, late_arrival, margins, spread
 from .flow import BUILD, ROOT
 from .layout import cell as layout_cell
 from .views import libcheck, liberty
@@ -57,6 +57,8 @@ FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "
 def fmt(value: float, unit: str) -> str:
     if unit == "us":
         return f"{value * 1e6:g} us"
+    if unit == "ns":
+        return f"{value * 1e9:g} ns"
     return FORMATS.get(unit, "{:.3f}").format(value)
 
 
@@ -79,6 +81,9 @@ TARGETS = {t.key: t for t in [
            "build/spice/*.pex.spice"),
     Target("late", "late-data hold at ss (CLK high, rails low, then the data: right and in time)", 1e-6, "min",
            "us", "reports/margins.md"),
+    Target("arrival", "latest arrival of a late rail (every other rail 0.1 ns after CLK rises) at which every "
+           "input vector, after every previous one, resolves right, at full swing and within 1.5x the early delay",
+           late_arrival.ARRIVALS[-1], "min", "ns", "reports/margins.md"),
     Target("margins", "every margin limit of entwine.checks.margins (pair walk at 1 ns, 10 % pulse slack, "
            "noise margin, precharge and evaluation holds)", 0, "max", "failures", "reports/margins.md"),
     Target("dpa", "cycles of the DPA run over which the SABL version's key is not disclosed (p2p and rms)", 1000,
@@ -350,6 +355,28 @@ def margin_rows(text: str) -> list[Row]:
     return rows
 
 
+def arrival_rows(text: str) -> list[Row]:
+    """Per clocked dual-rail cell and corner, the latest late-rail arrival it is right for; a missing
+    column, cell or unreadable figure is a row."""
+    t = TARGETS["arrival"]
+    lost = missing_columns(text, late_arrival.COLUMNS, "reports/margins.md", ("arrival",))
+    if lost:
+        return lost
+    rows_of = {r[late_arrival.CELL_COLUMN]: r for table in tables_with(text, late_arrival.COLUMNS) for r in table}
+    rows = []
+    for cell in late_arrival.subjects():
+        name = short(cell.name)
+        for key, column in late_arrival.CORNER_COLUMNS.items():
+            shown = rows_of.get(name, {}).get(column)
+            value = late_arrival.safe_arrival(shown) if shown is not None else None
+            if value is None:
+                why = "no row in reports/margins.md" if shown is None else f"it reads {shown!r}"
+                rows.append(not_measured(t, f"{name} {key}", why))
+            else:
+                rows += miss(t, value, f"{name} {key}", shown)
+    return rows
+
+
 def dpa_rows(text: str) -> list[Row]:
     """The SABL version's key: disclosed when it stays first from some count within the run. A missing
     run length, table row or column, or a count that is neither a number nor 'not within the run',
@@ -413,7 +440,8 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
         rows += [not_measured(TARGETS[k], "-", f"{lib_path} missing") for k in ("clk_q", "energy")]
     rows += balance_rows(cells, build / "spice")
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
-    rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,), margin_rows)
+    rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,),
+                        lambda text: margin_rows(text) + arrival_rows(text))
     rows += report_rows(reports / "dpa.md", dpa_digest, (build,), dpa_rows)
     rows += brief_rows(reports=reports)
     order = {k: n for n, k in enumerate(ORDER)}   # unbuilt parts, stale reports, then by target

@@ -11,7 +11,7 @@ import tarfile
 import pytest
 
 from entwine import arrays, catalogue, digest, release, targets
-from entwine.checks import margins, spread
+from entwine.checks import late_arrival, margins, spread
 from entwine.dpa import report as dpa_report
 from entwine.layout import cell as layout_cell
 from entwine.targets import TARGETS
@@ -40,7 +40,7 @@ def test_limits_are_the_issues():
     """The figures issue 13 promises, with the side each limit has."""
     want = {"area": (2.5, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
-            "margins": (0, "max")}
+            "margins": (0, "max"), "arrival": (3e-9, "min")}
     assert {k: (t.limit, t.sense) for k, t in TARGETS.items()} == want
 
 
@@ -114,6 +114,28 @@ def margins_text(ss_late: str, ss_verdict: str = "pass") -> str:
                 for c in catalogue.cells() if c.kind in ("sabl", "entry")]
         out += [f"### {name} (VDD 1.8 V)", "", *md_table(margins.COLUMNS, rows), ""]
     return "\n".join(out) + "\n"
+
+
+def arrival_text(tt_and3_1: str) -> str:
+    """The late-arrival table with every cell right up to 3 ns at every corner but and3_1 at tt."""
+    rows = [{**{col: "3 ns (every arrival)" for col in late_arrival.CORNER_COLUMNS.values()},
+             late_arrival.CELL_COLUMN: targets.short(c.name), "failing cycles (tt/ss/ff)": "0/0/0 of 1",
+             "slowest after the last rail, x early (tt/ss/ff)": "1.00/1.00/1.00", "first failure": "-"}
+            for c in late_arrival.subjects()]
+    for r in rows:
+        if r[late_arrival.CELL_COLUMN] == "and3_1":
+            r[late_arrival.CORNER_COLUMNS["tt"]] = tt_and3_1
+    return "\n".join([late_arrival.HEADING, "", *md_table(late_arrival.COLUMNS, rows)]) + "\n"
+
+
+def test_a_cell_not_right_up_to_3_ns_is_a_row_and_an_unreadable_figure_too():
+    assert targets.arrival_rows(arrival_text("3 ns (every arrival)")) == []
+    rows = targets.arrival_rows(arrival_text("0.5 ns (0.75 ns fails)"))
+    assert [(r.figure, r.where, r.measured) for r in rows] == [("arrival", "and3_1 tt", "0.5 ns (0.75 ns fails)")]
+    rows = targets.arrival_rows(arrival_text("error"))
+    assert [(r.figure, r.where) for r in rows] == [("arrival", "and3_1 tt")] and "not measured" in rows[0].measured
+    gone = "\n".join(l for l in arrival_text("3 ns (every arrival)").splitlines() if not l.startswith("| or2_1 "))
+    assert {r.where for r in targets.arrival_rows(gone)} == {f"or2_1 {k}" for k in late_arrival.CORNER_NAMES}
 
 
 def test_late_data_just_under_1_us_at_ss_is_a_row():
@@ -323,6 +345,8 @@ def plant(key: str, value: float, monkeypatch, tmp) -> list:
         return [r for r in targets.margin_rows(margins_text(f"held {value * 1e6:.4f} us; 3 us slow")) if r.figure == key]
     if key == "margins":
         return targets.margin_rows(margins_text("held 30 us", "pass" if value == 0 else "FAIL: planted"))
+    if key == "arrival":
+        return targets.arrival_rows(arrival_text(f"{value * 1e9:.4f} ns (every arrival)"))
     if key == "dpa":      # disclosed from value + 1: the key held `value` cycles
         return targets.dpa_rows(dpa_text(4000, str(int(round(value)) + 1), NOT))
     raise AssertionError(f"no planted case for the target {key}")
@@ -352,14 +376,15 @@ def renamed(text: str, column: str) -> str:
 
 
 READERS = {"spread.md": (targets.spread_rows, targets.SPREAD_COLUMNS, {"spread", "nsd"}),
-           "margins.md": (targets.margin_rows, targets.MARGIN_COLUMNS, {"margins", "late"})}
+           "margins.md": (targets.margin_rows, targets.MARGIN_COLUMNS, {"margins", "late"}),
+           "margins.md late arrival": (targets.arrival_rows, late_arrival.COLUMNS, {"arrival"})}
 
 
 @pytest.mark.parametrize("report,column", [(r, c) for r, (_, cols, _) in READERS.items() for c in cols])
 def test_a_renamed_report_column_is_a_row(report, column):
     """The committed report with one column the reader needs renamed: a row for each of its targets."""
     reader, _, figures = READERS[report]
-    rows = reader(renamed((ROOT / "reports" / report).read_text(), column))
+    rows = reader(renamed((ROOT / "reports" / report.split()[0]).read_text(), column))
     assert {r.figure for r in rows} == figures
     assert all("not measured" in r.measured and repr(column) in r.measured for r in rows)
 
@@ -378,7 +403,8 @@ def test_renamed_dpa_words_are_a_row(words):
 def test_reader_columns_are_the_writers():
     """One definition: the readers take the writers' columns, and the committed reports carry them."""
     assert targets.SPREAD_COLUMNS is spread.COLUMNS and targets.MARGIN_COLUMNS is margins.COLUMNS
-    for report, columns in (("spread.md", spread.COLUMNS), ("margins.md", margins.COLUMNS)):
+    for report, columns in (("spread.md", spread.COLUMNS), ("margins.md", margins.COLUMNS),
+                            ("margins.md", late_arrival.COLUMNS)):
         assert "| " + " | ".join(columns) + " |" in (ROOT / "reports" / report).read_text(), report
 
 

@@ -22,6 +22,9 @@ inside ngspice's .control: alterparam, reset, tran); cells and corners run in pa
   and late data (CLK high, rails low for LATE_WAITS, then a vector): not part of the verdict here;
   judged against the 1 us-at-ss target of entwine/targets.py (a not-met row, printed by `make check`).
 
+main() also runs the late-arrival test (entwine.checks.late_arrival, at tt, ss and ff) and writes
+its section last; like late data it is judged by entwine/targets.py, not by the verdict here.
+
 Small pure functions build the decks (slots, sources, judge_lines, bisect_control, *_deck) and
 judge the results (walk_result, parse_retention, *_fails, verdict); measure() and run_all() run
 them; main(report_path) -> 0 if every cell meets every limit. The report records the digest of its
@@ -38,7 +41,7 @@ from pathlib import Path
 
 from .. import catalogue, cores, digest, expr, runlog, spice, tech
 from ..catalogue import Cell
-from . import logic
+from . import late_arrival, logic
 
 PERIOD, EDGE, DATA_DELAY, LOAD_F = logic.PERIOD, logic.EDGE, logic.DATA_DELAY, logic.LOAD_F
 LOW, HIGH = logic.LOW, logic.HIGH
@@ -233,20 +236,6 @@ def walk_deck(cell: Cell, netlist: Path, corner: spice.Corner, data_file: str,
               f"wrdata {data_file} v(q) v(q_b)", ".endc", ".end", ""]
     return "\n".join(lines)
 
-
-def read_wrdata(path: Path) -> tuple[list[float], list[float], list[float]]:
-    """(time, v(q), v(q_b)) from ngspice's wrdata (columns: t q t q_b)."""
-    t, q, qb = [], [], []
-    for line in path.read_text().split("\n"):
-        cols = line.split()
-        if len(cols) >= 4:
-            try:
-                t.append(float(cols[0]))
-                q.append(float(cols[1]))
-                qb.append(float(cols[3]))
-            except ValueError:
-                continue
-    return t, q, qb
 
 
 def walk_result(sl: list[Slot], t, q, qb, vdd: float) -> list[tuple[float | None, bool]]:
@@ -537,7 +526,7 @@ def measure(cell: Cell, corner_key: str, root: Path, what=MEASURES) -> Margins:
         spice.run(walk_deck(cell, net, corner, data), work, f"{cell.name}.walk")
         m.seconds["walk"] = time.monotonic() - t
         sl = slots(walk)
-        m.walk = walk_result(sl, *read_wrdata(work / data), corner.vdd)
+        m.walk = walk_result(sl, *spice.read_wrdata(work / data), corner.vdd)
         m.walk_fails = [f"{vec_text(walk[k - 1][0])}->{vec_text(walk[k][0])}" for k in range(1, len(walk))
                         if not m.walk[k][1]]
         for f in (0, 1):
@@ -720,9 +709,11 @@ def summary(results: list[Margins], corner: str) -> str:
     return " ".join(parts)
 
 
-def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = None) -> str:
-    """reports/margins.md; `inputs` is inputs_digest(...) of the run (recorded on its own line). No run
-    time, process count or load in it (issue 13): main() logs those to build/logs/margins.log."""
+def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = None,
+           late: list | None = None) -> str:
+    """reports/margins.md; `inputs` is inputs_digest(...) of the run (recorded on its own line); `late`
+    the late-arrival runs (entwine.checks.late_arrival), their section last. No run time, process count
+    or load in it (issue 13): main() logs those to build/logs/margins.log."""
     bad = {(m.cell, m.corner): verdict(m) for m in results if verdict(m)}
     early = [m for m in results if m.corner == "ss" and m.retention and m.retention.late_held is not None
              and m.retention.late_held < 1e-6]
@@ -815,6 +806,9 @@ def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = No
               + ".", ""]
     if bad:
         lines += ["## Failures", ""] + [f"- {c.split('__')[1]} at {k}: {'; '.join(f)}" for (c, k), f in bad.items()] + [""]
+    if late is not None:
+        entry = sorted({m.cell for m in results} - {c.name for c in late_arrival.subjects()})
+        lines += late_arrival.section(late, entry)
     return "\n".join(lines)
 
 
@@ -831,20 +825,21 @@ def log_times(results: list[Margins], seconds: float, jobs: int, cpu_seconds: fl
 # the modules whose code shapes the decks or the figures: the benches, bisections and judging
 # (margins, logic's bench and thresholds), deck helpers and model includes (spice), the cells, their
 # pins and truth tables (catalogue, expr)
-CODE = ("checks/margins.py", "checks/logic.py", "spice.py", "catalogue.py", "expr.py")
+CODE = ("checks/margins.py", "checks/late_arrival.py", "checks/logic.py", "spice.py", "catalogue.py", "expr.py")
 
 
 def inputs_digest(root: Path, names: list[str] | None = None, corners=CORNER_NAMES) -> str:
     """24 hex characters over what a margins run of `names` (default: every subject) at `corners`
     reads and what shapes its figures: each subject cell's extracted netlist (root/spice/<cell>.pex.spice),
     the kit files each corner's decks include (spice.model_lines: lod and the FET model files), the
-    source of the modules in CODE, and the corners measured."""
+    source of the modules in CODE, and the corners measured (the late-arrival corners too)."""
     chosen = [c.name for c in subjects() if names is None or c.name in names]
     files = digest.netlists(root, chosen)
-    models = [p for k in corners for p in digest.included(spice.model_lines(spice.CORNERS[k]))]
+    every = dict.fromkeys([*corners, *late_arrival.CORNER_NAMES])
+    models = [p for k in every for p in digest.included(spice.model_lines(spice.CORNERS[k]))]
     files |= digest.kit_files(models, tech.pdk_root())
     files |= digest.sources(*CODE)
-    return digest.of(files, {"corners": tuple(corners)})
+    return digest.of(files, {"corners": tuple(corners), "late arrival corners": late_arrival.CORNER_NAMES})
 
 
 REPORT = "reports/margins.md"
@@ -873,11 +868,14 @@ def main(report_path: str | None = None, root: Path | None = None, jobs: int | N
     import resource
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results, seconds = run_all(root, names, corners, jobs)
+    late, late_seconds = late_arrival.run_all(root, names, jobs=jobs)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    text = report(results, corners, inputs_digest(root, names, corners))
+    text = report(results, corners, inputs_digest(root, names, corners), late)
     print(text)
     log_times(results, seconds, jobs, cpu, root)
+    runlog.note("margins", f"late arrival: wall {late_seconds:.0f} s for {len(late)} runs on {jobs} workers; "
+                f"the sum of each run's wall time {sum(r.seconds for r in late):.0f} s", root)
     path = Path(report_path)
     path = path if path.is_absolute() else flow.ROOT / path
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,186 @@
+"""Late (domino) arrival (issue 14): the bench, the judge's limits on each side, the report's figures
+re-measured on representative cells at tt, ss and ff, and a planted weaker cell that must fail.
+The whole library is `python -m entwine.checks.margins` (reports/margins.md, section 'Late arrival')."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from entwine import catalogue, cores, flow
+from entwine.checks import late_arrival as la
+from entwine.checks import margins
+
+ROOT = flow.ROOT
+STEP = 0.001      # planted cases 0.1 % past and inside each limit
+
+
+def cell(name: str) -> catalogue.Cell:
+    return catalogue.cell(f"entwine_sabl__{name}")
+
+
+# ------------------------------------------------------------------ the bench
+
+def test_subjects_are_the_clocked_dual_rail_input_cells():
+    names = {c.name for c in la.subjects()}
+    assert names == {c.name for c in catalogue.cells() if c.kind == "sabl"} and len(names) == 33
+    assert {c.kind for c in margins.subjects()} - {c.kind for c in la.subjects()} == {"entry"}
+
+
+def test_every_vector_follows_every_vector_at_every_arrival():
+    c = cell("xor3_1")
+    planned = la.plan(c)
+    assert [a for a, _ in planned] == [la.EARLY, *la.ARRIVALS]
+    table = [tuple(env.values()) for env, _ in c.truth_table()]
+    for _, cycles in planned:
+        pairs = {(tuple(a.env.values()), tuple(b.env.values())) for a, b in zip(cycles, cycles[1:])}
+        assert pairs == {(p, q) for p in table for q in table}
+    flat = [cy for _, cs in planned for cy in cs]
+    assert all(b.rise - a.fall >= la.PRECHARGE for a, b in zip(flat, flat[1:]))
+    for a, cycles in planned:
+        assert all(cy.late - cy.rise == pytest.approx(a) and cy.early - cy.rise == pytest.approx(la.EARLY)
+                   and cy.fall - cy.late == pytest.approx(la.SETTLE) for cy in cycles)
+
+
+def test_only_the_late_input_waits():
+    """The active rail of the late input rises at the arrival, every other active rail at EARLY; the
+    inactive rail of each input stays low."""
+    c = cell("and2_1")
+    cycles = la.plan(c, (la.ARRIVALS[2],))[0][1]
+    k = next(i for i, cy in enumerate(cycles) if cy.env == {"A": 1, "B": 1})
+    cy = cycles[k]
+    rises = {p: [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0.0 and v2 > 0 and cy.rise <= t < cy.fall]
+             for p in c.data_pins for pts in [la.rail_points(p, "A", cycles, 1.8)]}
+    assert rises["A"] == [pytest.approx(cy.late)] and rises["B"] == [pytest.approx(cy.early)]
+    assert rises["A_b"] == [] and rises["B_b"] == []
+
+
+# ------------------------------------------------------------------ the judge, on each side of each limit
+
+def cycle() -> la.Cycle:
+    return la.Cycle({"A": 1}, 1, rise=1e-9, fall=4e-9, late=2e-9, early=1.1e-9)
+
+
+REF = 300e-12
+
+
+def outcome(delay: float = REF, one: float = 1.8, zero: float = 0.0) -> la.Outcome:
+    return la.Outcome(cycle().late_mid + delay, one, zero)
+
+
+@pytest.mark.parametrize("what,past,inside", [
+    ("slowdown", outcome(delay=REF * la.SLOWDOWN * (1 + STEP)), outcome(delay=REF * la.SLOWDOWN * (1 - STEP))),
+    ("0 output", outcome(zero=la.QUIET * 1.8 * (1 + STEP)), outcome(zero=la.QUIET * 1.8 * (1 - STEP))),
+    ("1 output", outcome(one=la.FULL * 1.8 * (1 - STEP)), outcome(one=la.FULL * 1.8 * (1 + STEP))),
+])
+def test_each_limit_fails_just_past_and_passes_just_inside(what, past, inside):
+    assert la.case_fails(cycle(), past, REF, 1.8), what
+    assert la.case_fails(cycle(), inside, REF, 1.8) == [], what
+
+
+def test_an_output_that_never_rises_fails_and_one_that_was_early_passes():
+    never = la.Outcome(None, 0.0, 0.0)
+    assert la.case_fails(cycle(), never, REF, 1.8)
+    assert la.case_fails(cycle(), la.Outcome(None, 1.8, 0.0), REF, 1.8)   # at full swing, never crossed: a bench error
+    assert la.case_fails(cycle(), outcome(delay=-200e-12), REF, 1.8) == []  # resolved before the late rail
+
+
+def test_latest_safe_arrival_counts_only_unbroken_arrivals():
+    runs = [la.Run("c", "tt", "A", fails={a: [] for a in la.ARRIVALS}),
+            la.Run("c", "tt", "B", fails={a: (["x"] if a == la.ARRIVALS[1] else []) for a in la.ARRIVALS})]
+    runs[0].cell = runs[1].cell = "entwine_sabl__and2_1"
+    v, = la.verdicts(runs)
+    assert v.safe == la.ARRIVALS[0] and v.failing == 1 and not la.right_throughout(v)
+    for r in runs:
+        r.fails = {a: [] for a in la.ARRIVALS}
+    v, = la.verdicts(runs)
+    assert v.safe == la.ARRIVALS[-1] and la.right_throughout(v)
+    runs[0].fails[la.ARRIVALS[0]] = ["y"]
+    assert la.verdicts(runs)[0].safe is None
+
+
+@pytest.mark.parametrize("text,value", [("3 ns (every arrival)", 3e-9), ("0.5 ns (0.75 ns fails)", 0.5e-9),
+                                        ("none (0.25 ns fails)", 0.0), ("error", None), ("", None),
+                                        ("not measured", None)])
+def test_the_report_text_reads_back(text, value):
+    got = la.safe_arrival(text)
+    assert got == (pytest.approx(value) if value is not None else None)
+
+
+def test_report_text_of_each_verdict():
+    v = la.Verdict("c", "tt", la.ARRIVALS[2], 3, 100, 1.6, "x")
+    assert la.safe_arrival(la.right_up_to(v)) == pytest.approx(la.ARRIVALS[2])
+    assert la.right_up_to(la.Verdict("c", "tt", None, 3, 100, 1.6, "x")) == "none (0.25 ns fails)"
+    assert la.right_up_to(la.Verdict("c", "tt", la.ARRIVALS[-1], 0, 100, 1.1, "")) == "3 ns (every arrival)"
+
+
+# ------------------------------------------------------------------ measured: representatives and a planted cell
+
+def representatives() -> list[str]:
+    """The two-input drive-1 cell with the most vectors per run (and2_1: the first of them) and the
+    three-input cell whose DPDN shares the most nodes (xor3_1), measured at tt, ss and ff."""
+    sabl = [c for c in la.subjects() if c.drive == 1]
+    two = next(c for c in sabl if len(c.inputs) == 2)
+    return [two.name, "entwine_sabl__xor3_1"]
+
+
+REPS = representatives()
+
+
+@pytest.fixture(scope="session")
+def measured(library):
+    root, _ = library
+    runs, _ = la.run_all(root, REPS, jobs=cores.jobs())
+    return root, runs
+
+
+def committed_rows() -> dict:
+    from entwine.views.datasheet import tables_with
+    text = (ROOT / "reports" / "margins.md").read_text()
+    return {r[la.CELL_COLUMN]: r for t in tables_with(text, la.COLUMNS) for r in t}
+
+
+def test_representatives_measure_as_the_report_says(measured):
+    """CI re-measures the representatives at tt, ss and ff: the same latest safe arrival, the same number
+    of failing cycles and the same slowest ratio (within 0.01) as the committed report."""
+    _, runs = measured
+    rows = committed_rows()
+    for v in la.verdicts(runs):
+        row = rows[v.cell.split("__")[1]]
+        k = la.CORNER_NAMES.index(v.corner)
+        assert row[la.CORNER_COLUMNS[v.corner]] == la.right_up_to(v), (v.cell, v.corner)
+        assert row["failing cycles (tt/ss/ff)"].split()[0].split("/")[k] == str(v.failing), (v.cell, v.corner)
+        ratio = float(row["slowest after the last rail, x early (tt/ss/ff)"].split("/")[k])
+        assert abs(ratio - v.slowest) <= 0.01, (v.cell, v.corner, ratio, v.slowest)
+
+
+def test_every_subject_has_a_row_at_every_corner():
+    rows = committed_rows()
+    for c in la.subjects():
+        row = rows[c.name.split("__")[1]]
+        for k in la.CORNER_NAMES:
+            assert la.safe_arrival(row[la.CORNER_COLUMNS[k]]) is not None, (c.name, k)
+
+
+def slowed(text: str, node: str, farads: str) -> str:
+    """The extracted netlist with a capacitor from a DPDN internal node to ground added inside the
+    subcircuit: a cell made weaker against the charge its early rails share."""
+    out = re.sub(r"^\.ends", f"Cplant {node} VGND {farads}\n.ends", text, count=1, flags=re.M)
+    assert out != text
+    return out
+
+
+def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
+    """and2_1 with 10 fF more on its internal node N1 (the node the early B rail joins to MQ or MQB):
+    at tt, with A late, it is no longer right up to the last arrival; the cell itself is right at the
+    last arrival (3 ns) at tt."""
+    root, runs = measured
+    c = catalogue.cell(REPS[0])
+    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
+    assert la.right_throughout(healthy), la.right_up_to(healthy)
+    net = root / "late_arrival" / "planted" / f"{c.name}.weak.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(slowed(la.netlist_of(root, c).read_text(), "N1", "10f"))
+    r = la.measure(c, "tt", "A", root, net, tag=".weak")
+    assert not r.error, r.error
+    assert any(r.fails[a] for a in la.ARRIVALS), r.fails

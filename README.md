@@ -74,6 +74,7 @@ digest (extracted netlists, kit models, measuring code) is recomputed: a stale r
 | SQ/SQB and Q/Q_b extracted balance | <= 1.02 |
 | late-data hold at ss (reports/margins.md) | >= 1 us |
 | every margin limit of reports/margins.md (all cells, tt and ss) | no failure |
+| latest arrival of a late rail at which every SABL cell is right, at tt, ss and ff (reports/margins.md) | >= 3 ns after CLK rises |
 | SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
 
 **The brief as rows.** Each part of the customer's brief (SPEC.md: the 11 functions at three drives,
@@ -91,14 +92,15 @@ never "met"; each report's column names are defined once, by its writer, and rea
 (a planted report with any column renamed is a row: tests/test_targets.py, tests/test_brief.py).
 
 Each target has a planted case 0.1 % past its limit and one 0.1 % inside, through its real reader
-(area, delay, energy, spread, NSD, balance, late data, margins, DPA: tests/test_targets.py); the
+(area, delay, energy, spread, NSD, balance, late data, margins, late arrival, DPA:
+tests/test_targets.py); the
 area reader is held to widths read apart from it (our LEF against the kit's LEF), and the list on
 the run's build is compared with them.
 These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10, the spread
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 185 rows (`make targets`; CI prints the same list): 16 parts of the brief not
+Today the list holds 230 rows (`make targets`; CI prints the same list): 16 parts of the brief not
 built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and bypass,
 compensatory unit, met2+ supply, reduced swing, and the guide's issues 14 to 21: late-arrival
 correctness, the evaluation window in the Liberty, the other timing lies, planted cases for every
@@ -107,7 +109,7 @@ OpenROAD-flow-scripts design); area 12 (every X1 cell
 but exit_1, 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 13 of the 34 clocked cells (1.22x to
 1.60x); energy 25 (2.01x to 4.23x); charge spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %)
 on all 33 SABL cells; balance on all 34 clocked cells (1.021 to 1.084); late data at ss 11; margins
-at ss 6; the DPA key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself,
+at ss 6; late arrival 45 cell-corners (below); the DPA key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself,
 which records no inputs digest (it predates them). So no release can be cut yet.
 
 ## Flow (one folder per step)
@@ -193,6 +195,23 @@ regenerate every page and compare it with the committed one.
   too short for a cell (a planted 10 % short phase on xor3_4 is caught). `make check` measures the
   margins of three cells (the deepest X1 stack, the widest two-input cell, the entry cell) as
   pass/fail tests.
+- Late arrival (`margins.md`, last section; entwine/checks/late_arrival.py): in a chain a gate's
+  rails arrive one by one while CLK is high. Every SABL cell, every input in turn late (the others
+  0.1 ns after CLK rises) at 0.25, 0.5, 0.75, 1, 2 and 3 ns, every vector after every vector, at
+  tt, ss and ff: the 1 output must reach 90 % of VDD, the 0 output stay below 10 %, and the output
+  move within 1.5x the all-early delay after the late rail. **Today only buf_1/2/4, and2_1/2/4 and
+  or2_2 are right up to 3 ns at every corner.** 45 cell-corners are not, each a row with its latest
+  safe arrival: at tt 14 cells (maj3_1, maj3_2 and or3_1 fail even at 0.25 ns, and3_1, or3_2,
+  xor3_1 and xor3_2 at 0.5 ns; maj3_1 and xor3_1 resolve to the wrong output at full swing); at ss
+  26 cells, 19 right only up to 0.25-2 ns and 7 (or3_1, or3_2, xor3_1, xor3_2, maj3_1/2/4) not
+  even at 0.25 ns; at ff 5 (maj3_1, maj3_2, or3_1, xor3_1, xor3_2). **For block designers until these rows are gone:** use a SABL gate only
+  where every one of its rails arrives within its 'right up to' time of the corner after CLK rises
+  (reports/margins.md), which for the cells marked 'none' means as the first gate after the entry
+  cells (rails set before CLK rises); the cause, measured, is that the early rails share the charge
+  of the DPDN's internal nodes (discharged in the previous cycle) unequally with the sense
+  amplifier, which tips before the last rail comes (../shared/notes/late-arrival.md). `make check`
+  re-measures and2_1 and xor3_1 at tt, ss and ff against the report, and a planted and2_1 with
+  10 fF more on its internal node N1 must fail.
 
 ## Block (reports/block.md)
 
@@ -223,8 +242,9 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
-balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, and an entry cell
-without a data-dependent static inverter (see DPA above).
+balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (a
+cell fix that keeps every check: see the margins section), and an entry cell without a
+data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,

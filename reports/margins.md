@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `d6aeb9c752cc54bc68deeab5` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `fd75da3b670cedef8860f2fc` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 6 cell-corner(s) FAIL.
 
@@ -132,3 +132,49 @@ One ngspice session per cell, corner and measure (the bisections loop inside ngs
 - xor3_2 at ss: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase
 - xor3_4 at ss: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed
 - maj3_4 at ss: the cycle after the evaluation hold failed
+
+## Late arrival (issue 14)
+
+Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one by one while CLK is high. Bench: the logic check's supplies and loads (5 fF on Q and Q_b, 40 ps edges), 1 ns of precharge per cycle; every rail but one starts rising 0.1 ns after CLK starts rising, the late input's rail at 0.25 ns, 0.5 ns, 0.75 ns, 1 ns, 2 ns, 3 ns; every input in turn is the late one; CLK stays high 1.5 ns after the late rail. The vectors walk the truth table so that every vector follows every vector once (n^2 + 1 cycles), the same walk for each arrival in one ngspice run per cell, corner and late input, after the reference walk with every rail early. A cycle passes when the 1 output is >= 90% of VDD as CLK starts falling, the 0 output stays <= 10% of VDD from CLK's rise, and the 1 output crosses VDD/2 at most 1.5x the reference delay after the late rail crosses VDD/2 (the reference: the same cycle of the early walk, from the rails' VDD/2). 'Right up to' is the latest arrival at which every cycle of every late input passes, with every earlier arrival. Limits fixed before the first run (issue 14); each cell and corner that is not right up to the last arrival is a row of the not-met list (entwine/targets.py).
+
+The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.
+
+Result: 45 cell-corner(s) not right up to 3 ns.
+
+### Late arrival (domino order)
+
+| cell | right up to (tt) | right up to (ss) | right up to (ff) | failing cycles (tt/ss/ff) | slowest after the last rail, x early (tt/ss/ff) | first failure |
+|---|---|---|---|---|---|---|
+| buf_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.05/1.10/1.02 | - |
+| buf_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.03/1.06/1.02 | - |
+| buf_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.02/1.05/1.01 | - |
+| and2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.29/1.49/1.17 | - |
+| and2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.19/1.23/1.12 | - |
+| and2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.14/1.36/1.09 | - |
+| and3_1 | 0.25 ns (0.5 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 36/40/0 of 1170 | 2.05/3.04/1.41 | tt: A late 0.5 ns, 111->011: 246 ps after the late rail (early: 160 ps) |
+| and3_2 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/14/0 of 1170 | 1.48/1.81/1.27 | ss: A late 1 ns, 111->011: 484 ps after the late rail (early: 320 ps) |
+| and3_4 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/4/0 of 1170 | 1.40/2.52/1.22 | ss: A late 0.75 ns, 111->011: 781 ps after the late rail (early: 486 ps) |
+| or2_1 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 2/18/0 of 204 | 1.54/2.47/1.28 | tt: A late 3 ns, 00->10: 251 ps after the late rail (early: 164 ps) |
+| or2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.25/1.46/1.14 | - |
+| or2_4 | 3 ns (every arrival) | 2 ns (3 ns fails) | 3 ns (every arrival) | 0/1/0 of 204 | 1.23/1.60/1.14 | ss: A late 3 ns, 00->10: 762 ps after the late rail (early: 475 ps) |
+| or3_1 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 46/74/27 of 1170 | 3.73/3.83/1.92 | tt: A late 0.25 ns, 101->100: 267 ps after the late rail (early: 164 ps) |
+| or3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 37/42/0 of 1170 | 2.19/3.62/1.46 | tt: A late 0.5 ns, 101->100: 254 ps after the late rail (early: 163 ps) |
+| or3_4 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 4/19/0 of 1170 | 1.54/2.51/1.31 | tt: A late 3 ns, 101->100: 291 ps after the late rail (early: 191 ps) |
+| xor2_1 | 0.75 ns (1 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 18/29/0 of 204 | 2.28/2.53/1.37 | tt: A late 1 ns, 11->01: 334 ps after the late rail (early: 221 ps) |
+| xor2_2 | 1 ns (2 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 11/28/0 of 204 | 2.01/2.41/1.28 | tt: A late 2 ns, 11->01: 360 ps after the late rail (early: 228 ps) |
+| xor2_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/18/0 of 204 | 1.23/1.91/1.13 | ss: A late 0.5 ns, 11->01: 1139 ps after the late rail (early: 752 ps) |
+| xor3_1 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 138/212/65 of 1170 | 3.52/2.33/2.16 | tt: A late 0.5 ns, 000->111: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
+| xor3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.5 ns (0.75 ns fails) | 110/196/29 of 1170 | 2.97/2.16/2.43 | tt: A late 0.5 ns, 000->111: 484 ps after the late rail (early: 275 ps) |
+| xor3_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/138/0 of 1170 | 1.35/1.88/1.24 | ss: A late 0.5 ns, 000->111: 0 output rose to 1.59 V; 1 output 0.00 V when CLK falls |
+| mux2_1 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/55/0 of 1170 | 1.43/2.33/1.22 | ss: A0 late 1 ns, 111->100: 730 ps after the late rail (early: 468 ps) |
+| mux2_2 | 3 ns (every arrival) | 2 ns (3 ns fails) | 3 ns (every arrival) | 0/11/0 of 1170 | 1.30/1.58/1.16 | ss: A0 late 3 ns, 111->100: 738 ps after the late rail (early: 481 ps) |
+| mux2_4 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/52/0 of 1170 | 1.27/2.18/1.16 | ss: A1 late 0.75 ns, 000->011: 1137 ps after the late rail (early: 718 ps) |
+| ao21_1 | 0.5 ns (0.75 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 24/62/0 of 1170 | 1.86/2.45/1.35 | tt: A2 late 0.75 ns, 000->110: 309 ps after the late rail (early: 203 ps) |
+| ao21_2 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/30/0 of 1170 | 1.43/2.47/1.23 | ss: A2 late 0.75 ns, 000->110: 793 ps after the late rail (early: 503 ps) |
+| ao21_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/26/0 of 1170 | 1.30/2.17/1.19 | ss: A1 late 0.5 ns, 000->110: 1149 ps after the late rail (early: 717 ps) |
+| oa21_1 | 0.75 ns (1 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 18/59/0 of 1170 | 1.76/3.13/1.36 | tt: B1 late 1 ns, 011->101: 309 ps after the late rail (early: 201 ps) |
+| oa21_2 | 3 ns (every arrival) | 1 ns (2 ns fails) | 3 ns (every arrival) | 0/9/0 of 1170 | 1.34/1.62/1.19 | ss: B1 late 2 ns, 000->101: 700 ps after the late rail (early: 465 ps) |
+| oa21_4 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/23/0 of 1170 | 1.29/2.16/1.18 | ss: A1 late 1 ns, 111->001: 1022 ps after the late rail (early: 679 ps) |
+| maj3_1 | none (0.25 ns fails) | none (0.25 ns fails) | none (0.25 ns fails) | 109/160/48 of 1170 | 2.60/2.64/1.97 | tt: A late 0.25 ns, 111->110: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
+| maj3_2 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 48/97/37 of 1170 | 1.74/2.67/2.33 | tt: A late 0.25 ns, 111->110: 376 ps after the late rail (early: 230 ps) |
+| maj3_4 | 1 ns (2 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 23/77/0 of 1170 | 1.78/2.09/1.28 | tt: A late 2 ns, 111->001: 401 ps after the late rail (early: 250 ps) |
