@@ -204,12 +204,14 @@ regenerate every page and compare it with the committed one.
   safe arrival: at tt 14 cells (maj3_1, maj3_2 and or3_1 fail even at 0.25 ns, and3_1, or3_2,
   xor3_1 and xor3_2 at 0.5 ns; maj3_1 and xor3_1 resolve to the wrong output at full swing); at ss
   26 cells, 19 right only up to 0.25-2 ns and 7 (or3_1, or3_2, xor3_1, xor3_2, maj3_1/2/4) not
-  even at 0.25 ns; at ff 5 (maj3_1, maj3_2, or3_1, xor3_1, xor3_2). **For block designers until these rows are gone:** use a SABL gate only
-  where every one of its rails arrives within its 'right up to' time of the corner after CLK rises
-  (reports/margins.md), which for the cells marked 'none' means as the first gate after the entry
-  cells (rails set before CLK rises); the cause, measured, is that the early rails share the charge
-  of the DPDN's internal nodes (discharged in the previous cycle) unequally with the sense
-  amplifier, which tips before the last rail comes (../shared/notes/late-arrival.md). `make check`
+  even at 0.25 ns; at ff 5 (maj3_1, maj3_2, or3_1, xor3_1, xor3_2). **For block designers until
+  these rows are gone:** use a SABL gate only where every one of its rails arrives within its
+  'right up to' time of the corner after CLK rises (reports/margins.md); for a cell marked 'none'
+  even one rail 0.15 ns behind the others (0.25 ns against 0.1 ns) fails, so feed it only from
+  gates that resolve together (e.g. all from entry cells of the same clock). The cause, measured:
+  the early rails share the charge of the DPDN's internal nodes (discharged in the previous cycle)
+  unequally with the sense amplifier, which tips before the last rail comes
+  (../shared/notes/late-arrival.md). `make check`
   re-measures and2_1 and xor3_1 at tt, ss and ff against the report, and a planted and2_1 with
   10 fF more on its internal node N1 must fail.
 
@@ -248,7 +250,9 @@ data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit a67115b: 1118 tests in 673 s on 8 cores (`bash .ci/run`: 702 s in all) and, pinned to 2
+at commit 19d3167 (with the late-arrival tests): 1146 tests in 742 s on 8 cores (`bash .ci/run`:
+772 s in all) and, pinned to 2 cores (`taskset -c 0,1`), 1146 tests in 1473 s (`bash .ci/run`:
+1507 s, 25 min), the tree clean after each; at commit a67115b: 1118 tests in 673 s on 8 cores (`bash .ci/run`: 702 s in all) and, pinned to 2
 cores (`taskset -c 0,1`), 1118 tests in 1388 s (`bash .ci/run`: 1417 s, 24 min), the tree clean
 after each; at commit b2a43e8: 1115 tests in 735 s on 8 cores (`bash .ci/run`: 775 s in all, the work tree
 clean afterwards); at 64986f2 (1088 tests, the same code but for the readers' whole-header check)
