@@ -86,9 +86,9 @@ def test_an_output_that_never_rises_fails_and_one_that_was_early_passes():
 
 
 def test_latest_safe_arrival_counts_only_unbroken_arrivals():
-    runs = [la.Run("c", "tt", "A", fails={a: [] for a in la.ARRIVALS}),
-            la.Run("c", "tt", "B", fails={a: (["x"] if a == la.ARRIVALS[1] else []) for a in la.ARRIVALS})]
-    runs[0].cell = runs[1].cell = "entwine_sabl__and2_1"
+    name = "entwine_sabl__and2_1"
+    runs = [la.Run(name, "tt", "A", fails={a: [] for a in la.ARRIVALS}),
+            la.Run(name, "tt", "B", fails={a: (["x"] if a == la.ARRIVALS[1] else []) for a in la.ARRIVALS})]
     v, = la.verdicts(runs)
     assert v.safe == la.ARRIVALS[0] and v.failing == 1 and not la.right_throughout(v)
     for r in runs:

@@ -20,19 +20,19 @@ earlier one passes; the latest such arrival is reported (reports/margins.md, wri
 Only cells with dual-rail inputs have a late rail: the entry cell's D is static and set while CLK is
 low (its setup time), so its complement, made inside, is valid from CLK's rise.
 
-Pure functions build the deck (plan, deck) and judge the waveforms (judge, Result); measure() runs
+Pure functions build the deck (plan, deck) and judge the waveforms (judge, verdicts); measure() runs
 one cell, corner and late input; run_all() every one in parallel.
 """
 from __future__ import annotations
 
 import bisect
-import re
 import concurrent.futures
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, cores, expr, spice
+from .. import catalogue, cores, spice
 from ..catalogue import Cell
 from . import logic
 
@@ -55,12 +55,6 @@ def subjects() -> list[Cell]:
     return [c for c in catalogue.cells() if c.clocked and c.dual_rail_in]
 
 
-def walk(cell: Cell) -> list:
-    """The truth table in an order where every vector follows every vector once (n^2 + 1 cycles)."""
-    table = cell.truth_table()
-    return [table[i] for i in expr.de_bruijn_pairs(len(table))]
-
-
 @dataclass(frozen=True)
 class Cycle:
     env: dict
@@ -80,11 +74,12 @@ class Cycle:
 
 
 def plan(cell: Cell, arrivals=(EARLY, *ARRIVALS)) -> list[tuple[float, list[Cycle]]]:
-    """(arrival, its cycles) for each arrival, one walk after another on one time line."""
+    """(arrival, its cycles) for each arrival, one walk after another on one time line; the walk is
+    logic.hold_walk's: every vector follows every vector once (n^2 + 1 cycles)."""
     out, t = [], 0.0
     for a in arrivals:
         cycles = []
-        for env, f in walk(cell):
+        for env, f in logic.hold_walk(cell):
             rise = t + PRECHARGE
             fall = rise + a + SETTLE
             cycles.append(Cycle(env, f, rise, fall, rise + a, rise + EARLY))
@@ -126,7 +121,6 @@ def deck(cell: Cell, netlist: Path, corner: spice.Corner, late_input: str, data_
     lines += [f".tran {STEP:.6g} {cycles[-1].fall + 2 * EDGE:.12g} 0 {MAXSTEP:.6g}", ".control", "run",
               f"wrdata {data_file} v(q) v(q_b)", ".endc", ".end", ""]
     return "\n".join(lines)
-
 
 
 def crossing(t, v, level: float, start: float, stop: float) -> float | None:
@@ -275,12 +269,8 @@ class Verdict:
 
 def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
     """One per (cell, corner) present in `runs`, in catalogue then corner order."""
-    keys = []
-    for r in runs:
-        if (r.cell, r.corner) not in keys:
-            keys.append((r.cell, r.corner))
     out = []
-    for cell, corner in keys:
+    for cell, corner in dict.fromkeys((r.cell, r.corner) for r in runs):
         mine = [r for r in runs if (r.cell, r.corner) == (cell, corner)]
         errors = [f"{r.late_input}: {r.error}" for r in mine if r.error]
         errors += [f"{r.late_input} early reference {f}" for r in mine for f in r.reference_fails[:1]]
@@ -293,7 +283,7 @@ def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
                 safe = a
             else:
                 broken = True
-        cycles = sum(len(walk(catalogue.cell(cell))) * len(arrivals) for r in mine if not r.error)
+        cycles = len(logic.hold_walk(catalogue.cell(cell))) * len(arrivals) * sum(not r.error for r in mine)
         slowest = max((s for r in mine for s in r.slowest.values()), default=0.0)
         out.append(Verdict(cell, corner, safe, len(fails), cycles, slowest,
                            (errors + fails)[0] if errors or fails else "", errors))
@@ -343,7 +333,7 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
     """reports/margins.md's late-arrival part: criteria, then one row per cell."""
     by = {(v.cell, v.corner): v for v in verdicts(runs)}
     cells = [c.name for c in subjects() if any(v.cell == c.name for v in by.values())]
-    bad = [(c, k) for c in cells for k in CORNER_NAMES if not right_throughout(by.get((c, k)))] if cells else []
+    bad = [(c, k) for c in cells for k in CORNER_NAMES if not right_throughout(by.get((c, k)))]
     lines = [
         "## Late arrival (issue 14)", "",
         "Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one by one while CLK is "

@@ -237,7 +237,6 @@ def walk_deck(cell: Cell, netlist: Path, corner: spice.Corner, data_file: str,
     return "\n".join(lines)
 
 
-
 def walk_result(sl: list[Slot], t, q, qb, vdd: float) -> list[tuple[float | None, bool]]:
     """Per slot: (delay from CLK's rise start to the 1 output first reaching HIGH, None if it did not
     before CLK started falling; pass by the pulse criterion at the fall start)."""
