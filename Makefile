@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-.PHONY: all check clean venv block margins dpa release targets
+.PHONY: all check clean venv block margins timing dpa release targets
 
 all: $(VENV)/ok
 	$(PY) -m entwine build
@@ -20,6 +20,11 @@ all: $(VENV)/ok
 # exits non-zero while a cell misses a margin limit (late arrival is judged by the not-met list)
 margins: $(VENV)/ok
 	$(PY) -m entwine margins
+
+# the evaluation window proven: a domino chain over a sweep of clock periods at tt and ss, ngspice
+# against OpenSTA with lib/ (reports/timing.md); exits non-zero while a verdict disagrees. After `make`.
+timing: $(VENV)/ok
+	$(PY) -m entwine timing
 
 # the test block: OpenROAD place and route beside hd cells, merged-GDS sign-off (reports/block.md)
 block: $(VENV)/ok

@@ -3,14 +3,15 @@ function before layout (reports/dpdn.md); `views` writes the library views under
 build; `spread` measures the charge spread of every SABL cell and its hd peer (reports/spread.md);
 `kitxor` compares every built cell with every hd cell (reports/kit_xor.md); `datasheets` writes
 docs/datasheets/ from the views and reports; `margins` runs the margin tests of every clocked cell
-(reports/margins.md); `list` lists the cells."""
+(reports/margins.md); `timing` sweeps the clock period of a domino chain in ngspice and OpenSTA
+(reports/timing.md); `list` lists the cells."""
 from __future__ import annotations
 
 import sys
 
 from . import catalogue, cli, cores, flow, prelayout, spice, tech
 from .checks import kit_xor, margins, spread
-from .views import datasheet, lef, liberty, netlists, verilog
+from .views import datasheet, lef, liberty, netlists, verilog, window_sweep
 from .expr import ExprError
 from .tech import SetupError
 
@@ -46,6 +47,7 @@ def parser() -> cli.Parser:
     sub.add_parser("list", help="list the catalogue")
     m = sub.add_parser("margins", help="margin tests of every clocked cell at tt and ss (reports/margins.md)")
     m.add_argument("--report", default="reports/margins.md")
+    sub.add_parser("timing", help="clock-period sweep of a domino chain, ngspice against OpenSTA (reports/timing.md)")
     return ap
 
 
@@ -90,6 +92,8 @@ def run(args) -> int:
         return datasheet.main()
     if args.cmd == "margins":
         return margins.main(args.report)
+    if args.cmd == "timing":
+        return window_sweep.main()
     if args.cmd == "kitxor":
         return kit_xor.main(flow.BUILD / "gds", flow.ROOT / args.report)
     if args.cmd == "spread":

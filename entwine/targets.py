@@ -25,7 +25,7 @@ from .catalogue import Cell
 from .checks import balance, late_arrival, margins, spread
 from .flow import BUILD, ROOT
 from .layout import cell as layout_cell
-from .views import libcheck, liberty
+from .views import libcheck, liberty, window_sweep
 from .views.datasheet import at_point, groups, md_tables, tables_with
 
 REPORTS = ROOT / "reports"
@@ -51,7 +51,8 @@ class Target:
         return f"{'<=' if self.sense == 'max' else '>='} {fmt(self.limit, self.unit)}"
 
 
-FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "{:g} failures", "ratio": "{:.3f}"}
+FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "{:g} failures", "ratio": "{:.3f}",
+           "periods": "{:g} periods"}
 
 
 def fmt(value: float, unit: str) -> str:
@@ -86,6 +87,9 @@ TARGETS = {t.key: t for t in [
            late_arrival.ARRIVALS[-1], "min", "ns", "reports/margins.md"),
     Target("margins", "every margin limit of entwine.checks.margins (pair walk at 1 ns, 10 % pulse slack, "
            "noise margin, precharge and evaluation holds)", 0, "max", "failures", "reports/margins.md"),
+    Target("timing", "periods of the clock sweep of tests/cases/window_chain.v (reports/timing.md) at which "
+           "OpenSTA's verdict with our Liberty differs from the simulation's (a false sign-off is also a test "
+           "failure)", 0, "max", "periods", "reports/timing.md"),
     Target("dpa", "cycles of the DPA run over which the SABL version's key is not disclosed (p2p and rms)", 1000,
            "min", "cycles", "reports/dpa.md"),
 ]}
@@ -377,6 +381,27 @@ def arrival_rows(text: str) -> list[Row]:
     return rows
 
 
+def timing_rows(text: str) -> list[Row]:
+    """Per corner of the sweep, the periods whose verdicts differ; a missing section or table is a row."""
+    t = TARGETS["timing"]
+    lost = missing_columns(text, window_sweep.COLUMNS, "reports/timing.md", ("timing",))
+    if lost:
+        return lost
+    rows = []
+    for key in window_sweep.PERIODS:
+        name = spice.CORNERS[key].name
+        section = text.split(f"## {name}", 1)[1].split("\n## ", 1)[0] if f"## {name}" in text else ""
+        table = [r for tb in tables_with(section, window_sweep.COLUMNS) for r in tb]
+        if not table:
+            rows.append(not_measured(t, key, f"no sweep table for {name} in reports/timing.md"))
+            continue
+        off = [r for r in table if r["agree"] != "yes"]
+        shown = f"{len(off)} periods" + (f" ({', '.join(r['period (ns)'] + ' ns: ' + r['agree'] for r in off)})"
+                                          if off else "")
+        rows += miss(t, len(off), key, shown)
+    return rows
+
+
 def dpa_rows(text: str) -> list[Row]:
     """The SABL version's key: disclosed when it stays first from some count within the run. A missing
     run length, table row or column, or a count that is neither a number nor 'not within the run',
@@ -442,6 +467,7 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
     rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,),
                         lambda text: margin_rows(text) + arrival_rows(text))
+    rows += report_rows(reports / "timing.md", window_sweep.inputs_digest, (build / "spice",), timing_rows)
     rows += report_rows(reports / "dpa.md", dpa_digest, (build,), dpa_rows)
     rows += brief_rows(reports=reports)
     order = {k: n for n, k in enumerate(ORDER)}   # unbuilt parts, stale reports, then by target

@@ -143,6 +143,11 @@ def test_signoff_passes(figures):
 
 def test_timing_is_reported_with_parasitics(figures):
     assert figures["worst_setup_ns"] is not None and figures["worst_hold_ns"] is not None
+    # issue 15: every rail of every SABL gate is checked against its own CLK fall, and the block's
+    # 20 ns clock leaves each gate's evaluation window met
+    gates = [c for c in catalogue.cells() if c.kind == "sabl"]
+    assert figures["window_pins"] >= sum(len(c.data_pins) for c in gates)
+    assert figures["worst_window_ns"] is not None and figures["worst_window_ns"] > 0
     # a few drivers carry no wire (tie outputs, a CTS dummy load, the supplies)
     assert figures["unannotated_drivers"] < 20
 

@@ -69,7 +69,8 @@ def test_pdk_root_function(monkeypatch):
 
 WRITTEN = ("build", "lib", "reports", "docs")   # every folder a command writes under
 KIT_COMMANDS = {"build": ("build", "entwine_sabl__and2_1"), "views": ("views",), "spread": ("spread",),
-                "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",), "margins": ("margins",)}
+                "kitxor": ("kitxor",), "dpdn": ("dpdn",), "datasheets": ("datasheets",), "margins": ("margins",),
+                "timing": ("timing",)}
 # the other entry points of the Makefile (make block, make dpa, make targets, make release): module ->
 # (its error prefix, the arguments `make` gives it)
 MODULES = {"entwine.block": ("entwine.block: error: ", ()), "entwine.dpa": ("entwine.dpa: error: ", ()),
@@ -179,7 +180,7 @@ def test_read_only_build_folder_is_one_line(cmd):
     assert "build" in line and "read-only" in line, line
 
 
-@pytest.mark.parametrize("cmd", ["build", "views", "spread", "margins", "dpa"])
+@pytest.mark.parametrize("cmd", ["build", "views", "spread", "margins", "timing", "dpa"])
 def test_full_build_folder_is_one_line(cmd):
     line = refused_in_namespace(FULL, cmd)
     assert "build" in line and "full" in line, line

@@ -188,6 +188,24 @@ def test_opensta_times_the_chain_under_one_clock(corner, tmp_path):
     assert path.slack > 0, path.report
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_checks_every_rail_against_its_clk_fall(corner, tmp_path):
+    """Issue 15: each rail of the chain's gates is checked against the CLK fall of the same cycle (its
+    required time a setup before the 10 ns fall edge, plus the SABL clock's insertion), not the next
+    rise; the slack of each is printed per corner."""
+    lib = tmp_path / liberty.lib_file(corner)
+    lib.write_text(committed_text(corner))
+    gates = {"g_and": "entwine_sabl__and2_1", "g_xor": "entwine_sabl__xor2_1"}
+    pins = [f"{g}/{p}" for g, cell in gates.items() for p in catalogue.cell(cell).data_pins]
+    checks = libcheck.opensta_window_checks(lib, tech.hd("lib", f"sky130_fd_sc_hd__{spice.CORNERS[corner].name}.lib"),
+                                            libcheck.CHAIN_CASE / "sta_chain.v", "sta_chain",
+                                            libcheck.CHAIN_CASE / "sta_chain.sdc", pins)
+    for c in checks:
+        print(f"{corner} {c.endpoint}: required {c.required:.3f} ns, arrival {c.arrival:.3f} ns, slack {c.slack:.3f} ns")
+        assert 9.0 < c.required < 11.0 and c.slack > 0, c     # the 10 ns fall edge, not the 15 ns rise
+    assert sorted(c.endpoint for c in checks) == sorted(pins)
+
+
 def test_chain_uses_our_tables():
     """Planted: and2_1's A -> Q rise table doubled; the and2 stage on the chain's path doubles too."""
     text = committed_text("tt")

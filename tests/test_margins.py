@@ -2,7 +2,8 @@
 catch. The whole library at tt and ss is `python -m entwine.checks.margins` (reports/margins.md);
 here three cells chosen from the catalogue by kind and drive are measured at both corners:
 the drive-1 SABL cell with the deepest stack, the highest-drive two-input SABL cell, and the entry
-cell. Limits are entwine.checks.margins' (PW_SLACK, NOISE_LIMIT, HOLD), stated in the report."""
+cell. Limits are entwine.checks.margins' (PW_SLACK, NOISE_LIMIT, HOLD), stated in the report; the
+bench it shares with the Liberty's minimum CLK-high pulse is entwine.pulse_bench's."""
 from __future__ import annotations
 
 import re
@@ -10,12 +11,12 @@ import re
 import pytest
 
 import fakes
-from entwine import catalogue, cores, spice
+from entwine import catalogue, cores, pulse_bench, spice
 from entwine.checks import logic, margins
 
 
 def representatives() -> list[str]:
-    subjects = margins.subjects()
+    subjects = pulse_bench.subjects()
     sabl = [c for c in subjects if c.kind == "sabl"]
     deep = max((c for c in sabl if c.drive == 1), key=lambda c: len(c.inputs))     # first 3-input: and3_1
     top = max(c.drive for c in sabl)
@@ -36,30 +37,30 @@ def reps(library):
 
 
 def test_subjects_are_the_clocked_dual_rail_output_cells():
-    kinds = {c.kind for c in margins.subjects()}
+    kinds = {c.kind for c in pulse_bench.subjects()}
     assert kinds == {"sabl", "entry"}
-    assert len(margins.subjects()) == len([c for c in catalogue.cells() if c.kind in ("sabl", "entry")]) == 34
+    assert len(pulse_bench.subjects()) == len([c for c in catalogue.cells() if c.kind in ("sabl", "entry")]) == 34
     assert REPS == ["entwine_sabl__and3_1", "entwine_sabl__and2_4", "entwine_sabl__entry_1"]
 
 
 def test_slots_move_with_the_bisected_width():
     """Every cycle keeps its 1 ns of precharge whatever the CLK-high width under test."""
     cell = catalogue.cell("entwine_sabl__and2_1")
-    sl = margins.slots(cell.truth_table(), width="tw")
+    sl = pulse_bench.slots(cell.truth_table(), width="tw")
     assert sl[2].rise == "2*(1e-09+tw)+1e-09" and sl[2].fall == "2*(1e-09+tw)+1e-09+tw"
-    assert margins.add(sl[2].fall, margins.EDGE) == "2*(1e-09+tw)+1e-09+tw+4e-11"
-    assert margins.add("tw", -1e-9) == "tw-1e-09"
-    fixed = margins.slots(cell.truth_table())
+    assert pulse_bench.add(sl[2].fall, pulse_bench.EDGE) == "2*(1e-09+tw)+1e-09+tw+4e-11"
+    assert pulse_bench.add("tw", -1e-9) == "tw-1e-09"
+    fixed = pulse_bench.slots(cell.truth_table())
     assert [s.rise for s in fixed[:2]] == pytest.approx([1e-9, 3e-9]) and fixed[1].fall == pytest.approx(4e-9)
     # the judge samples the 1 output at the fall start and the 0 output's maximum since CLK rise
-    lines = margins.judge_lines(sl[:1], 1.8)
+    lines = pulse_bench.judge_lines(sl[:1], 1.8)
     assert "let tr = 0*(1e-09+x)+1e-09" in lines and "let tf = tr + x" in lines
     assert any(re.match(r"meas tran zero0 max v\(q(_b)?\) from=\$&tr to=\$&tf", l) for l in lines)
 
 
 def test_walk_covers_every_pair():
     cell = catalogue.cell("entwine_sabl__and3_1")
-    walk = margins.walk_vectors(cell)
+    walk = pulse_bench.walk_vectors(cell)
     pairs = {(tuple(a[0].values()), tuple(b[0].values())) for a, b in zip(walk, walk[1:])}
     assert len(walk) == 65 and len(pairs) == 64
 
@@ -85,7 +86,7 @@ def test_verdict_functions():
 
 def fake_root(root, names=None):
     """A fake netlist for every subject (or `names`)."""
-    return fakes.netlists(root, [c.name for c in margins.subjects() if names is None or c.name in names])
+    return fakes.netlists(root, [c.name for c in pulse_bench.subjects() if names is None or c.name in names])
 
 
 def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path):
@@ -95,7 +96,7 @@ def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path
     assert margins.inputs_digest(fake_root(tmp_path / "b")) == d       # the same inputs elsewhere: the same digest
     assert margins.inputs_digest(root, corners=("tt",)) != d            # the corners measured are inputs too
     assert margins.inputs_digest(root, REPS) != d                        # and so is the set of cells
-    net = margins.netlist_of(root, catalogue.cell("entwine_sabl__entry_1"))
+    net = pulse_bench.netlist_of(root, catalogue.cell("entwine_sabl__entry_1"))
     net.write_text(net.read_text().replace("Q", "R"))                    # one character
     assert margins.inputs_digest(root) != d
     # a run of some cells reads (and hashes) only theirs
@@ -106,7 +107,8 @@ def test_inputs_digest_is_24_hex_deterministic_and_follows_each_netlist(tmp_path
 
 def test_report_records_the_digest_and_no_time(tmp_path):
     d = margins.inputs_digest(fake_root(tmp_path))
-    results = [margins.Margins(c.name, k, spice.CORNERS[k].vdd) for c in margins.subjects() for k in margins.CORNER_NAMES]
+    results = [margins.Margins(c.name, k, spice.CORNERS[k].vdd)
+               for c in pulse_bench.subjects() for k in margins.CORNER_NAMES]
     text = margins.report(results, margins.CORNER_NAMES, d)
     assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
     assert text.index("Inputs digest") < text.index("## Bench and criteria")
@@ -129,7 +131,7 @@ def test_margins_are_sane(reps, name):
     holds held the whole time; the walk's delays are what the pulse criterion measures."""
     _, res = reps
     tt, ss = res[(name, "tt")], res[(name, "ss")]
-    assert margins.PW_LO < tt.min_pulse < ss.min_pulse < (1 - margins.PW_SLACK) * margins.HALF
+    assert pulse_bench.PW_LO < tt.min_pulse < ss.min_pulse < (1 - margins.PW_SLACK) * pulse_bench.HALF
     for m in (tt, ss):
         p = m.pulse
         assert p.failed < p.passed and p.passed - p.failed < 6e-12 and not p.lo_ok and p.hi_ok
@@ -151,12 +153,12 @@ def test_planted_short_evaluation_phase_fails(reps):
     root, res = reps
     m = res[(DEEP, "ss")]
     cell, corner = catalogue.cell(DEEP), spice.CORNERS["ss"]
-    net, work = margins.netlist_of(root, cell), root / "margins" / "planted"
+    net, work = pulse_bench.netlist_of(root, cell), root / "margins" / "planted"
     assert margins.pulse_fails(m.min_pulse, phase=0.9 * m.min_pulse)
     assert margins.pulse_fails(m.min_pulse, phase=m.min_pulse / (1 - margins.PW_SLACK)) == []
-    walk = margins.walk_vectors(cell)
-    assert not margins.pulse_passes(cell, net, corner, 0.9 * m.min_pulse, walk, work, f"{cell.name}.short")
-    assert margins.pulse_passes(cell, net, corner, 1.1 * m.min_pulse, walk, work, f"{cell.name}.long")
+    walk = pulse_bench.walk_vectors(cell)
+    assert not pulse_bench.pulse_passes(cell, net, corner, 0.9 * m.min_pulse, walk, work, f"{cell.name}.short")
+    assert pulse_bench.pulse_passes(cell, net, corner, 1.1 * m.min_pulse, walk, work, f"{cell.name}.long")
 
 
 @pytest.mark.parametrize("corner", margins.CORNER_NAMES)
@@ -168,7 +170,7 @@ def test_planted_glitch_above_the_margin_flips(reps, corner):
     for name in finite:
         m = res[(name, corner)]
         cell, c = catalogue.cell(name), spice.CORNERS[corner]
-        net, work = margins.netlist_of(root, cell), root / "margins" / "planted"
+        net, work = pulse_bench.netlist_of(root, cell), root / "margins" / "planted"
         above = min(c.vdd, m.noise.failed + 0.05 * c.vdd)
         assert not margins.noise_passes(cell, net, c, above, m.noise_seq, work, f"{name}.{corner}.above")
         assert margins.noise_passes(cell, net, c, m.noise.passed, m.noise_seq, work, f"{name}.{corner}.at")
@@ -221,7 +223,7 @@ def test_planted_missing_keeper_fails_the_evaluation_hold(reps):
     while the logic check's 1 ns evaluation passes."""
     root, _ = reps
     cell = catalogue.cell(DEEP)
-    text = margins.netlist_of(root, cell).read_text()
+    text = pulse_bench.netlist_of(root, cell).read_text()
     bad = plant_leak(plant_cut_keeper(text, "SQ", "SQB"), "SQ", "1G")
     net, r = _retention(cell, bad, root, "nokeeper")
     assert r.eval_held < r.hold and any("evaluation held" in f for f in margins.retention_fails(r)), r
@@ -241,10 +243,10 @@ def test_planted_pulsed_precharge_fails_the_precharge_hold(reps):
     pulse = 600e-12
     pts = [(0.0, 0.0), (pulse, 0.0), (pulse + 40e-12, c.vdd)]
     for s in sl:
-        start = s.fall + margins.EDGE
+        start = s.fall + pulse_bench.EDGE
         pts += [(start, c.vdd), (start + 40e-12, 0.0), (start + pulse, 0.0), (start + pulse + 40e-12, c.vdd)]
     extra = [f"VPRE PRE 0 {spice.pwl(pts)}"]
-    text = margins.netlist_of(root, cell).read_text()
+    text = pulse_bench.netlist_of(root, cell).read_text()
     bad = plant_leak(plant_pulsed_precharge(text, cell.name), "SQ", "1G")
     _, r = _retention(cell, bad, root, "pulsedpre", extra=extra)
     assert 0 < r.pre_held < r.hold and any("precharge held" in f for f in margins.retention_fails(r)), r
@@ -258,6 +260,6 @@ def test_planted_leak_shortens_the_late_data_hold(reps):
     cell = catalogue.cell(DEEP)
     healthy = res[(DEEP, "tt")].retention
     assert healthy.late_held >= 10e-6
-    text = margins.netlist_of(root, cell).read_text()
+    text = pulse_bench.netlist_of(root, cell).read_text()
     _, r = _retention(cell, plant_leak(text, "SQB", "100Meg"), root, "leak", corner="tt")
     assert r.late_held < 1e-6 and r.late_status[margins.LATE_WAITS[1]] != "ok", r.late_status

@@ -37,10 +37,11 @@ def test_just_past_the_limit_is_a_row_and_just_inside_is_not(key):
 
 
 def test_limits_are_the_issues():
-    """The figures issue 13 promises, with the side each limit has."""
+    """The figures issue 13 promises, with the side each limit has (issue 14: arrival; issue 15:
+    timing, every period of the sweep agreeing with the simulation)."""
     want = {"area": (2.5, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
-            "margins": (0, "max"), "arrival": (3e-9, "min")}
+            "margins": (0, "max"), "arrival": (3e-9, "min"), "timing": (0, "max")}
     assert {k: (t.limit, t.sense) for k, t in TARGETS.items()} == want
 
 
@@ -324,6 +325,30 @@ def test_area_just_past_2_5x_is_a_row(monkeypatch, ratio, row):
     assert [r.where for r in rows] == (["and2_1 (peer and2_1)"] if row else [])   # X1 cells only
 
 
+def timing_text(conservative: int = 0) -> str:
+    """A reports/timing.md of the sweep's periods: the simulation fails below the middle one, OpenSTA
+    agrees except at `conservative` periods just above it (violated where the simulation passes)."""
+    from entwine.views import window_sweep as ws
+    points = []
+    for k, periods in ws.PERIODS.items():
+        mid = len(periods) // 2
+        for n, p in enumerate(periods):
+            sim_ok = n >= mid
+            met = sim_ok and not (mid <= n < mid + conservative)
+            sta = ws.Sta(0.05 if met else -0.05, float("inf"), "")
+            points.append(ws.Point(k, p, 65 if sim_ok else 60, 65, sta))
+    return ws.report(points, "0" * 24)
+
+
+def test_timing_rows_count_the_periods_where_opensta_and_the_simulation_differ():
+    assert targets.timing_rows(timing_text(0)) == []
+    rows = targets.timing_rows(timing_text(2))
+    assert [(r.figure, r.where) for r in rows] == [("timing", k) for k in ("tt", "ss")]
+    assert rows[0].measured.startswith("2 periods") and "OpenSTA conservative" in rows[0].measured
+    cut = timing_text(0).split("## ss")[0]
+    assert [(r.where, "not measured" in r.measured) for r in targets.timing_rows(cut)] == [("ss", True)]
+
+
 # ------------------------------------------------------------------ every target kind, through its reader
 
 def plant(key: str, value: float, monkeypatch, tmp) -> list:
@@ -349,6 +374,8 @@ def plant(key: str, value: float, monkeypatch, tmp) -> list:
         return targets.arrival_rows(arrival_text(f"{value * 1e9:.4f} ns (every arrival)"))
     if key == "dpa":      # disclosed from value + 1: the key held `value` cycles
         return targets.dpa_rows(dpa_text(4000, str(int(round(value)) + 1), NOT))
+    if key == "timing":
+        return targets.timing_rows(timing_text(conservative=int(round(value))))
     raise AssertionError(f"no planted case for the target {key}")
 
 
@@ -377,7 +404,8 @@ def renamed(text: str, column: str) -> str:
 
 READERS = {"spread.md": (targets.spread_rows, targets.SPREAD_COLUMNS, {"spread", "nsd"}),
            "margins.md": (targets.margin_rows, targets.MARGIN_COLUMNS, {"margins", "late"}),
-           "margins.md late arrival": (targets.arrival_rows, late_arrival.COLUMNS, {"arrival"})}
+           "margins.md late arrival": (targets.arrival_rows, late_arrival.COLUMNS, {"arrival"}),
+           "timing.md": (targets.timing_rows, ("period (ns)", "agree"), {"timing"})}
 
 
 @pytest.mark.parametrize("report,column", [(r, c) for r, (_, cols, _) in READERS.items() for c in cols])

@@ -200,6 +200,7 @@ def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool =
         "klayout_items": sum(so.klayout.values()), "klayout_rules": dict(so.klayout),
         "lvs": so.lvs.summary, "signoff_clean": so.clean,
         "worst_setup_ns": timing.worst_setup_ns, "worst_hold_ns": timing.worst_hold_ns,
+        "worst_window_ns": timing.worst_window_ns, "window_pins": timing.window_pins,
         "unannotated_drivers": timing.unannotated, "untimed_cells": [c for c in timing.untimed_cells
                                                                        if c.startswith(catalogue.LIBRARY)],
         "our_liberty": views.our_lib is not None, "tap_distance_um": pr.tap_distance_um,
@@ -252,6 +253,8 @@ def report(f: dict) -> str:
         f"| netgen LVS, extraction vs powered routed netlist | {f['lvs']} |",
         f"| sign-off | {yes(f['signoff_clean'])} |",
         f"| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | {fmt_ns(f['worst_setup_ns'])} / {fmt_ns(f['worst_hold_ns'])} |",
+        f"| worst evaluation-window slack (setup_falling of {f['window_pins']} SABL rails to their own CLK fall, tt) "
+        f"| {fmt_ns(f['worst_window_ns'])} |",
         f"| our Liberty read | {'yes' if f['our_liberty'] else 'no: our cells are black boxes, only hd-to-hd paths are timed'} |",
         f"| drivers without parasitics | {f['unannotated_drivers']} |",
     ]

@@ -12,8 +12,9 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import magic, tech
+from .. import catalogue, magic, tech
 from ..checks import klayout_drc
+from ..views import libcheck
 from ..magic import ToolError, require
 from .pnr import Views
 
@@ -125,6 +126,18 @@ class Timing:
     unannotated: int          # nets without parasitics
     untimed_cells: list       # instances' cells with no Liberty (black boxes)
     report: Path
+    worst_window_ns: float | None = None   # the worst setup_falling of a SABL rail to its own CLK fall
+    window_pins: int = 0                   # SABL rails checked
+
+
+def sabl_rail_pins(netlist_text: str) -> list[str]:
+    """instance/pin of every data rail of every SABL gate in a gate-level Verilog netlist."""
+    pins = []
+    for cell, inst in re.findall(r"^\s*(entwine_sabl__\w+)\s+(\S+)\s*\(", netlist_text, re.M):
+        c = catalogue.cell(cell)
+        if c.kind == "sabl":
+            pins += [f"{inst.lstrip(chr(92))}/{p}" for p in c.data_pins]
+    return pins
 
 
 def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: Path) -> Timing:
@@ -133,6 +146,7 @@ def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: P
     require("sta")
     workdir.mkdir(parents=True, exist_ok=True)
     libs = [views.hd_lib] + ([views.our_lib] if views.our_lib else [])
+    rails = sabl_rail_pins(netlist.read_text()) if views.our_lib else []
     rpt = workdir / "sta.rpt"
     tcl = workdir / "sta.tcl"
     tcl.write_text("\n".join([*(f"read_liberty {lib}" for lib in libs),
@@ -142,15 +156,18 @@ def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: P
                               f"report_checks -path_delay min -digits 3 >> {rpt.name}",
                               'puts "ENTWINE-WNS-MAX"', "report_worst_slack -max -digits 3",
                               'puts "ENTWINE-WNS-MIN"', "report_worst_slack -min -digits 3",
-                              "report_parasitic_annotation", ""]))
+                              "report_parasitic_annotation", 'puts "ENTWINE-WINDOW"',
+                              *libcheck.window_commands(rails), ""]))
     proc = subprocess.run(["sta", "-no_init", "-exit", tcl.name], cwd=workdir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, timeout=600)
     log = proc.stdout + proc.stderr
     (workdir / "sta.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^Error", log, re.M):
         raise ToolError(f"sta failed (rc {proc.returncode}): {log.strip()[-300:]}")
+    window = libcheck.falling_checks(log.split("ENTWINE-WINDOW", 1)[1]) if rails else []
     return Timing(slack(log, "MAX"), slack(log, "MIN"), unannotated(log),
-                  sorted(set(re.findall(r"module (\S+) not found", log))), rpt)
+                  sorted(set(re.findall(r"module (\S+) not found", log))), rpt,
+                  min((c.slack for c in window), default=None), len(window))
 
 
 def slack(log: str, which: str) -> float | None:

@@ -14,12 +14,8 @@ from pathlib import Path
 
 from .. import expr, spice
 from ..catalogue import Cell
-
-PERIOD = 2e-9            # one 2 ns cycle per vector: 1 ns precharge, 1 ns evaluate
-EDGE = 40e-12
-DATA_DELAY = 60e-12     # after CLK rises, as from a preceding gate
-LOAD_F = 5e-15          # on Q and on Q_b
-LOW, HIGH = 0.2, 0.8    # fractions of VDD that count as 0 and 1
+# the cycle, edges, data delay, load and thresholds: defined once, in the margin and pulse bench
+from ..pulse_bench import DATA_DELAY, EDGE, HIGH, LOAD_F, LOW, PERIOD
 
 
 def bench(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> list[str]:

@@ -2,18 +2,16 @@
 clocked cell with dual-rail outputs (kinds "sabl" and "entry"); `python -m entwine.checks.margins`
 writes reports/margins.md (the report states every criterion and limit in full).
 
-The bench is the logic check's (entwine.checks.logic): 5 fF on Q and on Q_b, ideal PWL sources,
-CLK low 1 ns then high in each cycle; SABL rails both low in precharge, the rail of the value
-rising DATA_DELAY after CLK starts rising (40 ps edges) and falling with CLK; the entry cell's D
-set in precharge and held. Per cell and corner, one ngspice session per measure (bisections loop
-inside ngspice's .control: alterparam, reset, tran); cells and corners run in parallel.
+The bench (the logic check's timing, loads and thresholds: 5 fF on Q and on Q_b, CLK low 1 ns then
+high in each cycle, 40 ps edges, inputs driven as a preceding SABL gate drives them), its deck
+writing, bisection and judging, and the walk and pulse measures are entwine.pulse_bench's, which
+describes them; the Liberty's minimum CLK-high pulse (entwine.views.char_pulse) shares it. Per cell
+and corner, one ngspice session per measure (bisections loop inside ngspice's .control:
+alterparam, reset, tran); cells and corners run in parallel.
 
-- walk: every ordered pair of truth-table vectors (de Bruijn walk) at the 1 ns evaluation phase:
-  per cycle the delay from CLK's rise start to the 1 output reaching HIGH (the evaluation time
-  depends on the previous vector: what the DPDN's internal nodes keep).
-- pulse: the shortest CLK-high time (rise start to fall start) at which, over the whole walk run at
-  that width, every cycle's 1 output is >= HIGH when CLK starts falling and its 0 output stayed
-  <= LOW since CLK rose. Bisection in a bracket around the walk's slowest delay (NARROW).
+- walk and pulse (pulse_bench.walk_and_pulse): every ordered pair of truth-table vectors at the 1 ns
+  evaluation phase, the delay of each cycle; the shortest CLK-high time at which that whole walk
+  evaluates right.
 - noise: the largest triangular glitch (GLITCH_WIDTH base, peak GLITCH_PEAK after CLK starts
   rising) on every inactive rail at once that leaves every cycle right (1 output >= HIGH at the
   fall start, 0 output <= LOW throughout), bisected over [NOISE_LIMIT, 1] VDD.
@@ -25,10 +23,11 @@ inside ngspice's .control: alterparam, reset, tran); cells and corners run in pa
 main() also runs the late-arrival test (entwine.checks.late_arrival, at tt, ss and ff) and writes
 its section last; like late data it is judged by entwine/targets.py, not by the verdict here.
 
-Small pure functions build the decks (slots, sources, judge_lines, bisect_control, *_deck) and
-judge the results (walk_result, parse_retention, *_fails, verdict); measure() and run_all() run
-them; main(report_path) -> 0 if every cell meets every limit. The report records the digest of its
-inputs (inputs_digest); run times go to build/logs/margins.log.
+Small pure functions build the noise and retention decks (noise_deck, retention_deck, from
+pulse_bench's slots, sources, judge_lines and bisect_control) and judge the results
+(parse_retention, *_fails, verdict); measure() and run_all() run them; main(report_path) -> 0 if
+every cell meets every limit. The report records the digest of its inputs (inputs_digest); run
+times go to build/logs/margins.log.
 """
 from __future__ import annotations
 
@@ -39,27 +38,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, cores, digest, expr, runlog, spice, tech
+from .. import catalogue, cores, digest, pulse_bench, runlog, spice, tech
 from ..catalogue import Cell
-from . import late_arrival, logic
+from ..pulse_bench import (DATA_DELAY, EDGE, GLITCH_PEAK, GLITCH_WIDTH, HALF, HIGH, LOW, MAXSTEP, NARROW,
+                           NARROW_ITERS, PERIOD, PW_HI, PW_ITERS, PW_LO, STEP, Bisection, PulseRun, Slot, add,
+                           bisect_control, header, judge_lines, netlist_of, outputs_of, slots, sources, subjects,
+                           vec_text, worst_pairs)
+from . import late_arrival
 
-PERIOD, EDGE, DATA_DELAY, LOAD_F = logic.PERIOD, logic.EDGE, logic.DATA_DELAY, logic.LOAD_F
-LOW, HIGH = logic.LOW, logic.HIGH
-HALF = PERIOD / 2                # precharge time and the logic check's evaluation phase
-STEP = 10e-12                    # transient print step of the short runs, and their maximum step:
-MAXSTEP = 40e-12                 # the logic check runs at 5 ps. On and3_1, or3_4, xor2_4 and mux2_4 at
-                                 # ss, 40 ps against 20 ps: delays and minimum pulses 2-5 ps longer,
-                                 # the same noise margins, 35 % less time (20 ps against 5 ps on
-                                 # and3_1: the same pulse bracket, noise one bisection step apart)
-
-PW_LO = DATA_DELAY + 2 * EDGE    # shortest pulse the bench can apply (the rail rises inside it)
-PW_HI = 1.5e-9                   # longer than the logic check's 1 ns phase, to measure cells above it
-PW_ITERS = 8                     # (1.5 ns - 140 ps) / 2^8 = 5.3 ps
 NOISE_PAIRS = 1                  # the noise bisection's sequence: every vector, then the walk's slowest pair
-NARROW = (-80e-12, 20e-12)       # pulse bracket around the walk's slowest delay (both ends simulated;
-NARROW_ITERS = 5                 # if either is not as expected, the full bracket is run instead)
-GLITCH_WIDTH = 100e-12           # triangle base
-GLITCH_PEAK = 60e-12             # after CLK starts rising (= DATA_DELAY: as the active rail starts)
 NOISE_ITERS = 6                  # over [NOISE_LIMIT, 1] VDD: 0.8 VDD / 2^6 = 1.25 % of VDD
 HOLD = 20e-6                     # each retention phase
 HOLD_MAXSTEP = 20e-9             # against 2 ns on and2_1 at ss: the same verdicts, levels within 60 mV
@@ -74,199 +61,6 @@ CORNER_NAMES = ("tt", "ss")
 MEASURES = ("walk", "pulse", "noise", "retention")
 
 
-def subjects() -> list[Cell]:
-    return [c for c in catalogue.cells() if c.kind in ("sabl", "entry")]
-
-
-def fmt(t) -> str:
-    """A PWL time or value: a number, or a parameter expression in braces."""
-    return f"{{{t}}}" if isinstance(t, str) else f"{t:.12g}"
-
-
-def pwl(points) -> str:
-    return "PWL(" + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points) + ")"
-
-
-@dataclass
-class Slot:
-    """One vector: CLK starts rising at `rise` and starts falling `width` later (a number, or the
-    name of the bisected parameter); `glitch` adds the noise triangle to its inactive rails."""
-    env: dict
-    f: int
-    rise: float | str
-    width: float | str
-    glitch: bool = False
-
-    @property
-    def fall(self) -> float | str:
-        return add(self.rise, self.width)
-
-
-def add(t, dt):
-    """t + dt, either a number or a parameter expression (text)."""
-    if isinstance(t, str) or isinstance(dt, str):
-        a = t if isinstance(t, str) else f"{t:.12g}"
-        if isinstance(dt, str):
-            return f"{a}+{dt}"
-        return f"{a}{'-' if dt < 0 else '+'}{abs(dt):.12g}"
-    return t + dt
-
-
-def slots(vectors, width: float | str = HALF, glitch: bool = False) -> list[Slot]:
-    """One slot per vector: 1 ns of precharge (CLK low, the logic check's), then CLK high for
-    `width` (a number or the bisected parameter's name: then every later slot moves with it)."""
-    if isinstance(width, str):
-        return [Slot(env, f, f"{k}*({HALF:.12g}+{width})+{HALF:.12g}", width, glitch)
-                for k, (env, f) in enumerate(vectors)]
-    return [Slot(env, f, k * (HALF + width) + HALF, width, glitch) for k, (env, f) in enumerate(vectors)]
-
-
-def walk_vectors(cell: Cell) -> list:
-    """Every ordered pair of truth-table vectors once as neighbours (a de Bruijn walk): what a DPDN's
-    internal nodes keep from the previous cycle changes the evaluation time."""
-    table = cell.truth_table()
-    return [table[i] for i in expr.de_bruijn_pairs(len(table))]
-
-
-def header(cell: Cell, netlist: Path, corner: spice.Corner, params: dict | None = None,
-           wiring: dict | None = None) -> list[str]:
-    pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
-    vdd = corner.vdd
-    lines = [f"* {cell.name} margins at {corner.name}", *spice.model_lines(corner),
-             f".include {netlist.resolve()}", f".temp {corner.temp}"]
-    lines += [f".param {k}={v:.6g}" for k, v in (params or {}).items()]
-    lines += [f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
-              f"XDUT {' '.join(pins)} {cell.name}"]
-    lines += [f"C{o} {o} 0 {LOAD_F}" for o in cell.outputs]
-    return lines
-
-
-def clk_points(phases, vdd: float) -> list:
-    """phases: (rise, fall) of each high phase, in order."""
-    pts = [(0.0, 0.0)]
-    for rise, fall in phases:
-        pts += [(rise, 0.0), (add(rise, EDGE), vdd), (fall, vdd), (add(fall, EDGE), 0.0)]
-    return pts
-
-
-def rail_points(cell: Cell, pin: str, items, vdd: float) -> list:
-    """items: (Slot, data_at) with data_at the time the active rail starts rising (None: stays low,
-    for the late-data wait). Dual rail: the active rail rises and falls with CLK; the inactive one
-    stays low, with the glitch if asked. Entry: D set in precharge, held, glitch toward the other level."""
-    pts = [(0.0, 0.0)]
-    for s, data_at in items:
-        t0 = add(s.rise, -HALF)
-        peak = add(s.rise, GLITCH_PEAK)
-        g = ([(add(peak, -GLITCH_WIDTH / 2), None), (peak, "g"), (add(peak, GLITCH_WIDTH / 2), None)]
-             if s.glitch else [])
-        if not cell.dual_rail_in:
-            level = vdd * s.env[pin]
-            pts += [(add(t0, EDGE), pts[-1][1]), (add(t0, 2 * EDGE), level)]
-            glitch = f"{level:.6g}-ga" if s.env[pin] else "ga"
-            pts += [(t, level if v is None else glitch) for t, v in g]
-            continue
-        var = pin[:-2] if pin.endswith("_b") else pin
-        active = (pin == var) == bool(s.env[var])
-        if active and data_at is not None:
-            pts += [(data_at, 0.0), (add(data_at, EDGE), vdd), (s.fall, vdd), (add(s.fall, EDGE), 0.0)]
-        elif not active:
-            pts += [(t, 0.0 if v is None else "ga") for t, v in g]
-    return pts
-
-
-def sources(cell: Cell, vdd: float, clk_phases, items) -> list[str]:
-    lines = [f"VCLK CLK 0 {pwl(clk_points(clk_phases, vdd))}"]
-    for p in cell.data_pins:
-        lines.append(f"V{p} {p} 0 {pwl(rail_points(cell, p, items, vdd))}")
-    return lines
-
-
-def outputs_of(s: Slot) -> tuple[str, str]:
-    """(node that should be 1, node that should stay 0)."""
-    return ("q", "q_b") if s.f else ("q_b", "q")
-
-
-def judge_lines(sl: list[Slot], vdd: float, x: str = "x", first: int = 0) -> list[str]:
-    """Control lines that set `ok` to 0 if any vector fails: at CLK's fall start the 1 output
-    >= HIGH and the 0 output's maximum from CLK rise to then <= LOW. `x` is the control variable
-    holding the bisected parameter (times given as expressions of it); the measurements are named
-    one<k>, zero<k> from k = first."""
-    lines = ["let ok = 1"]
-    for k, s in enumerate(sl, first):
-        one, zero = outputs_of(s)
-        if isinstance(s.rise, str):
-            lines += [f"let tr = {s.rise.replace(s.width, x)}", f"let tf = tr + {x}"]
-        else:
-            lines += [f"let tr = {s.rise:.12g}", f"let tf = {add(s.rise, s.width):.12g}"]
-        lines += [f"meas tran one{k} find v({one}) at=$&tf",
-                  f"meas tran zero{k} max v({zero}) from=$&tr to=$&tf",
-                  f"if one{k} < {HIGH * vdd:.6g}", "let ok = 0", "end",
-                  f"if zero{k} > {LOW * vdd:.6g}", "let ok = 0", "end"]
-    return lines
-
-
-def bisect_control(param: str, lo: float, hi: float, iters: int, pass_high: bool, judge: list[str],
-                   tran: str, at_hi: list[str] = ()) -> list[str]:
-    """A .control bisection of `param` over [lo, hi]: both ends simulated first, then `iters` halvings.
-    Prints lo_ok, hi_ok (1 if that end passes), result (the passing end of the final bracket) and
-    other (its failing end). `at_hi` lines run after the `hi` trial if it passed."""
-    def trial(val: str) -> list[str]:
-        return [f"alterparam {param} = $&{val}", "reset", *tran.replace("PARAM", val).split("\n"), *judge]
-    good, bad = ("hi", "lo") if pass_high else ("lo", "hi")
-    # every variable is made before the first tran, in the const plot, so later plots see it
-    lines = [".control", f"let lo = {lo:.6g}", f"let hi = {hi:.6g}", "let x = lo", "let k = 0",
-             "let ok = 0", "let lo_ok = 0", "let hi_ok = 0", "let tr = 0", "let tf = 0", "let tstop = 0",
-             *trial("x"),
-             "let lo_ok = ok", "let x = hi", *trial("x"), "let hi_ok = ok",
-             "if hi_ok", *at_hi, "end",
-             f"while k < {iters}", "let x = (lo + hi) / 2", *trial("x"),
-             "if ok", f"let {good} = x", "else", f"let {bad} = x", "end", "let k = k + 1", "end",
-             "echo lo_ok = $&lo_ok", "echo hi_ok = $&hi_ok", f"echo result = $&{good}",
-             f"echo other = $&{bad}", ".endc", ".end", ""]
-    return lines
-
-
-def walk_deck(cell: Cell, netlist: Path, corner: spice.Corner, data_file: str,
-              wiring: dict | None = None) -> str:
-    """The pair walk at the logic check's timing (1 ns of evaluation), Q and Q_b written to `data_file`."""
-    sl = slots(walk_vectors(cell))
-    lines = header(cell, netlist, corner, {"ga": 0.0}, wiring)
-    lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl], [(s, s.rise + DATA_DELAY) for s in sl])
-    lines += [f".tran {STEP:.12g} {sl[-1].fall + 2 * EDGE:.12g} 0 {MAXSTEP:.12g}", ".control", "run",
-              f"wrdata {data_file} v(q) v(q_b)", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def walk_result(sl: list[Slot], t, q, qb, vdd: float) -> list[tuple[float | None, bool]]:
-    """Per slot: (delay from CLK's rise start to the 1 output first reaching HIGH, None if it did not
-    before CLK started falling; pass by the pulse criterion at the fall start)."""
-    import bisect
-    out = []
-    for s in sl:
-        one, zero = (q, qb) if s.f else (qb, q)
-        i0, i1 = bisect.bisect_left(t, s.rise), bisect.bisect_right(t, s.fall)
-        delay = None
-        for i in range(max(i0, 1), i1):
-            if one[i] >= HIGH * vdd:   # linear interpolation between samples
-                a, b = one[i - 1], one[i]
-                frac = (HIGH * vdd - a) / (b - a) if b != a else 1.0
-                delay = t[i - 1] + frac * (t[i] - t[i - 1]) - s.rise
-                break
-        zmax = max(zero[i0:i1], default=0.0)
-        out.append((delay, delay is not None and zmax <= LOW * vdd))
-    return out
-
-
-def vec_text(env: dict) -> str:
-    return "".join(str(v) for v in env.values())
-
-
-def worst_pairs(vectors, result, n: int) -> list[int]:
-    """Slot indices (>= 1) of the n slowest evaluations of the walk (failed ones first)."""
-    ks = range(1, len(vectors))
-    return sorted(ks, key=lambda k: -(result[k][0] if result[k][1] else 1.0))[:n]
-
-
 def reduced_vectors(cell: Cell, walk, result, n: int) -> list:
     """The noise bisection's sequence: every truth-table vector once, then the n slowest pairs of the
     walk (previous vector, vector), so those carry the same history as in the walk."""
@@ -274,26 +68,6 @@ def reduced_vectors(cell: Cell, walk, result, n: int) -> list:
     for k in worst_pairs(walk, result, n):
         seq += [walk[k - 1], walk[k]]
     return seq
-
-
-def pulse_deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors=None, lo: float = PW_LO,
-               hi: float = PW_HI, iters: int = PW_ITERS, wiring: dict | None = None) -> str:
-    """Bisection of the CLK-high time over [lo, hi]: every cycle keeps its 1 ns of precharge."""
-    sl = slots(vectors or cell.truth_table(), width="tw")
-    lines = header(cell, netlist, corner, {"tw": hi, "ga": 0.0}, wiring)
-    lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl],
-                     [(s, add(s.rise, DATA_DELAY)) for s in sl])
-    tran = (f"let tstop = {len(sl)}*({HALF:.12g}+PARAM)+{2 * EDGE:.12g}\n"
-            f"tran {STEP:.12g} $&tstop 0 {MAXSTEP:.12g}")
-    lines += bisect_control("tw", lo, hi, iters, True, judge_lines(sl, corner.vdd, "x"), tran)
-    return "\n".join(lines)
-
-
-def pulse_passes(cell: Cell, netlist: Path, corner: spice.Corner, width: float, vectors, workdir: Path,
-                 name: str) -> bool:
-    """One CLK-high width judged by the pulse criterion (the bisection's deck with both ends at `width`)."""
-    meas = spice.run(pulse_deck(cell, netlist, corner, vectors, width, width, 0), workdir, name)
-    return Bisection.of(meas).hi_ok
 
 
 def noise_passes(cell: Cell, netlist: Path, corner: spice.Corner, amplitude: float, vectors, workdir: Path,
@@ -390,21 +164,6 @@ def retention_deck(cell: Cell, netlist: Path, corner: spice.Corner, hold: float 
 # ----------------------------------------------------------------------------- runs and results
 
 @dataclass
-class Bisection:
-    passed: float        # the passing end of the final bracket
-    failed: float        # its failing end
-    lo_ok: bool          # the range's ends, as simulated
-    hi_ok: bool
-
-    @classmethod
-    def of(cls, meas: dict) -> "Bisection":
-        missing = [k for k in ("result", "other", "lo_ok", "hi_ok") if k not in meas]
-        if missing:
-            raise ValueError(f"bisection printed no {', '.join(missing)}")
-        return cls(meas["result"], meas["other"], meas["lo_ok"] > 0.5, meas["hi_ok"] > 0.5)
-
-
-@dataclass
 class Margins:
     cell: str
     corner: str
@@ -425,9 +184,7 @@ class Margins:
     @property
     def walk_delay(self) -> float | None:
         """The walk's longest delay (CLK rise start to the 1 output at HIGH); None if a slot failed."""
-        if not self.walk or self.walk_fails:
-            return None
-        return max(d for d, _ in self.walk)
+        return pulse_bench.walk_delay(self.walk)
 
     @property
     def min_pulse(self) -> float | None:
@@ -506,47 +263,44 @@ def parse_retention(cell: Cell, meas: dict, vdd: float, hold: float = HOLD, wait
     return r
 
 
-def netlist_of(root: Path, cell: Cell) -> Path:
-    return root / "spice" / f"{cell.name}.pex.spice"
+def take_walk(m: Margins, bench: PulseRun, pulse: bool) -> None:
+    """Into m, what walk_and_pulse measured (nothing of the walk before its data was read): the walk
+    with its failed pairs, the slowest vector of each value and the slowest pair; if `pulse`, the
+    pulse bisection and the vectors it ran."""
+    m.seconds.update(bench.seconds)
+    if not bench.walk:
+        return
+    walk = bench.vectors
+    m.walk = bench.walk
+    m.walk_fails = [f"{vec_text(walk[k - 1][0])}->{vec_text(walk[k][0])}" for k in range(1, len(walk))
+                    if not m.walk[k][1]]
+    for f in (0, 1):
+        ks = [k for k in range(1, len(walk)) if walk[k][1] == f]
+        if ks:
+            k = max(ks, key=lambda k: m.walk[k][0] if m.walk[k][1] else 1.0)
+            m.slowest[f] = walk[k]
+    k = worst_pairs(walk, m.walk, 1)[0]
+    m.slowest_pair = f"{vec_text(walk[k - 1][0])}->{vec_text(walk[k][0])}"
+    if pulse:
+        m.pulse_seq, m.pulse, m.pulse_runs = walk, bench.pulse, bench.full_runs
 
 
 def measure(cell: Cell, corner_key: str, root: Path, what=MEASURES) -> Margins:
     """One cell at one corner, one ngspice session per measure: the pair walk at 1 ns first (its
-    slowest pairs join the truth table in the bisections' sequence, its slowest vectors drive the
-    retention run), then the pulse and noise bisections and the retention run."""
+    slowest pairs join the truth table in the noise bisection's sequence, its slowest vectors drive the
+    retention run) and the pulse bisection (both entwine.pulse_bench.walk_and_pulse), then the noise
+    bisection and the retention run."""
     corner = spice.CORNERS[corner_key]
     net = netlist_of(root, cell)
-    work = root / "margins" / corner_key
+    work = pulse_bench.workdir(root, corner_key)
     m = Margins(cell.name, corner_key, corner.vdd)
+    bench = PulseRun()
     try:
-        t = time.monotonic()
-        walk = walk_vectors(cell)
-        data = f"{cell.name}.walk.txt"
-        spice.run(walk_deck(cell, net, corner, data), work, f"{cell.name}.walk")
-        m.seconds["walk"] = time.monotonic() - t
-        sl = slots(walk)
-        m.walk = walk_result(sl, *spice.read_wrdata(work / data), corner.vdd)
-        m.walk_fails = [f"{vec_text(walk[k - 1][0])}->{vec_text(walk[k][0])}" for k in range(1, len(walk))
-                        if not m.walk[k][1]]
-        for f in (0, 1):
-            ks = [k for k in range(1, len(walk)) if walk[k][1] == f]
-            if ks:
-                k = max(ks, key=lambda k: m.walk[k][0] if m.walk[k][1] else 1.0)
-                m.slowest[f] = walk[k]
-        k = worst_pairs(walk, m.walk, 1)[0]
-        m.slowest_pair = f"{vec_text(walk[k - 1][0])}->{vec_text(walk[k][0])}"
-        if "pulse" in what:
-            t = time.monotonic()
-            seq = m.pulse_seq = walk
-            d = m.walk_delay
-            if d is not None:
-                lo, hi = max(PW_LO, d + NARROW[0]), min(PW_HI, d + NARROW[1])
-                m.pulse = Bisection.of(spice.run(pulse_deck(cell, net, corner, seq, lo, hi, NARROW_ITERS),
-                                                 work, f"{cell.name}.pulse"))
-            if d is None or m.pulse.lo_ok or not m.pulse.hi_ok:
-                m.pulse_runs += 1
-                m.pulse = Bisection.of(spice.run(pulse_deck(cell, net, corner, seq), work, f"{cell.name}.pulse.full"))
-            m.seconds["pulse"] = time.monotonic() - t
+        try:
+            pulse_bench.walk_and_pulse(cell, corner_key, root, "pulse" in what, bench)
+        finally:   # a failed run keeps what was measured before it, for the report
+            take_walk(m, bench, "pulse" in what)
+        walk = bench.vectors
         if "noise" in what:
             t = time.monotonic()
             seq = m.noise_seq = reduced_vectors(cell, walk, m.walk, NOISE_PAIRS)
@@ -822,9 +576,10 @@ def log_times(results: list[Margins], seconds: float, jobs: int, cpu_seconds: fl
 
 
 # the modules whose code shapes the decks or the figures: the benches, bisections and judging
-# (margins, logic's bench and thresholds), deck helpers and model includes (spice), the cells, their
-# pins and truth tables (catalogue, expr)
-CODE = ("checks/margins.py", "checks/late_arrival.py", "checks/logic.py", "spice.py", "catalogue.py", "expr.py")
+# (margins, pulse_bench with its thresholds and timing, late_arrival, logic's bench), deck helpers and
+# model includes (spice), the cells, their pins and truth tables (catalogue, expr)
+CODE = ("checks/margins.py", "pulse_bench.py", "checks/late_arrival.py", "checks/logic.py", "spice.py",
+        "catalogue.py", "expr.py")
 
 
 def inputs_digest(root: Path, names: list[str] | None = None, corners=CORNER_NAMES) -> str:

@@ -381,10 +381,10 @@ def run_all(root: Path, jobs: int | None = None, cells: list[Cell] | None = None
 
 
 # the modules whose code shapes the decks or the figures: the benches and judging (spread, charge,
-# logic's thresholds and timing), the bounds, deck helpers and model includes (spice), the cells,
-# their pins, hd peers and truth tables (catalogue, expr)
-CODE = ("checks/spread.py", "checks/charge.py", "checks/spread_bounds.py", "checks/logic.py", "spice.py",
-        "catalogue.py", "expr.py")
+# logic's thresholds and timing, defined in pulse_bench), the bounds, deck helpers and model includes
+# (spice), the cells, their pins, hd peers and truth tables (catalogue, expr)
+CODE = ("checks/spread.py", "checks/charge.py", "checks/spread_bounds.py", "checks/logic.py", "pulse_bench.py",
+        "spice.py", "catalogue.py", "expr.py")
 
 
 def inputs_digest(root: Path) -> str:

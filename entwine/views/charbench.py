@@ -7,6 +7,8 @@ from __future__ import annotations
 
 import bisect
 import functools
+import hashlib
+import json
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -198,6 +200,37 @@ def supply_energy_meas(tag: str, t0: float, t1: float) -> list[str]:
 def supply_energy(meas: dict, tag: str, vdd: float, what: str) -> float:
     """Energy (J) drawn from VPWR and VPB (a source's current flows into its + terminal)."""
     return -(need(meas, tag + "ep", what) + need(meas, tag + "eb", what)) * vdd
+
+
+# --- per-cell side measurements (char_pulse, char_window): cached apart from the tables -------------
+
+def side_key(code, name: str, corner_key: str, spice_dir: Path) -> str:
+    """24 hex characters over the measuring code's files, the cell, the corner and its extracted netlist."""
+    h = hashlib.sha256()
+    for part in [Path(p).read_text() for p in code] + [name, repr(spice.CORNERS[corner_key]),
+                                                      (spice_dir / f"{name}.pex.spice").read_text()]:
+        h.update(part.encode())
+    return h.hexdigest()[:24]
+
+
+def side_inputs_key(key_of, chosen) -> str:
+    """One digest over the side keys of the cells a measurement applies to."""
+    h = hashlib.sha256()
+    for n in chosen:
+        h.update(key_of(n).encode())
+    return h.hexdigest()[:24]
+
+
+def side_cached(path: Path, key: str, measure):
+    """The stored data at `path` if its key is `key`, else measure() stored there (JSON-able data)."""
+    if path.exists():
+        stored = json.loads(path.read_text())
+        if stored.get("key") == key:
+            return stored["data"]
+    data = measure()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"key": key, "data": data}))
+    return data
 
 
 # --- results -------------------------------------------------------------------------------------

@@ -154,17 +154,20 @@ def arcs(lib_text: str, cell: Cell) -> list[Arc]:
     return out
 
 
-def setups(lib_text: str, cell: Cell) -> dict:
-    """{(pin, edge): ns} setup_rising of each data pin to CLK, CLK and data both at OP_SLEW_NS."""
+def setups(lib_text: str, cell: Cell, kind: str = "setup_rising") -> dict:
+    """{(pin, edge): ns} setup_rising (or setup_falling, the evaluation window) of each data pin to
+    CLK, CLK and data both at OP_SLEW_NS."""
     body = cell_body(lib_text, cell.name)
     out = {}
     for pin in cell.data_pins:
         for t in libcheck.timing_groups(libcheck.find_group(body, "pin", pin) or ""):
-            if libcheck.attribute(t, "timing_type") != "setup_rising":
+            if libcheck.attribute(t, "timing_type") != kind:
                 continue
             for edge in ("rise", "fall"):
                 tab = libcheck.read_table(t, f"{edge}_constraint")
-                if tab:
+                if tab and kind == "setup_falling" and tab[1][-1] < OP_SLEW_NS:
+                    out[(pin, edge)] = None     # the window stops below the operating slew (a limit note)
+                elif tab:
                     out[(pin, edge)] = at_point(tab, OP_SLEW_NS, OP_SLEW_NS)
     return out
 
@@ -367,6 +370,7 @@ def timing_lines(cell: Cell, src: Sources) -> list[str]:
            "table). Delays 50 % to 50 %; energy is the Liberty internal energy (the load's C V^2 is "
            "not in it).", ""]
     setup_rows: dict = {}
+    window_rows: dict = {}
     for key in CORNERS:
         name = spice.CORNERS[key].name
         text = src.libs.get(key, "")
@@ -388,6 +392,18 @@ def timing_lines(cell: Cell, src: Sources) -> list[str]:
                     f"right, 5 fF loads): {ns(high)} ns.", ""]
         for (pin, edge), v in setups(text, cell).items():
             setup_rows.setdefault((pin, edge), {})[key] = v
+        for (pin, edge), v in setups(text, cell, "setup_falling").items():
+            window_rows.setdefault(pin, {})[key] = v
+    if window_rows:
+        out += ["### Evaluation window: data before CLK falls", "",
+                f"Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing "
+                f"(setup_falling, CLK and rail slew {OP_SLEW_NS} ns), ns: in a domino chain each rail must arrive "
+                "this long before the CLK of the cell that receives it falls. 'faster rail only' where the "
+                f"rail's max_transition is below {OP_SLEW_NS} ns (the Liberty's limit notes say why).", ""]
+        out += md_table(["pin", *[spice.CORNERS[k].name for k in CORNERS]],
+                        [[f"`{p}`", *[("-" if k not in v else "faster rail only" if v[k] is None else ns(v[k]))
+                                      for k in CORNERS]] for p, v in window_rows.items()])
+        out.append("")
     if setup_rows:
         out += ["### Setup to CLK rise", "",
                 f"Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew {OP_SLEW_NS} ns), ns; "

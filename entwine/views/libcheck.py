@@ -286,6 +286,62 @@ def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
     return parse_path(out.split("ENTWINE-PATH", 1)[1])
 
 
+@dataclass(frozen=True)
+class Check:
+    endpoint: str          # instance/pin
+    required: float        # ns
+    arrival: float
+    slack: float
+
+
+def read_check(report: str, endpoint: str) -> Check:
+    """The first (worst) path of a report_checks text: its required and arrival times and slack."""
+    req = re.search(r"^\s*(-?\d+\.\d+)\s+data required time", report, re.M)
+    arr = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", report, re.M)
+    slack = re.search(r"^\s*(-?\d+\.\d+)\s+slack", report, re.M)
+    if not (req and arr and slack):
+        raise ValueError(f"no timed path to {endpoint}: {report[-300:]}")
+    return Check(endpoint, float(req.group(1)), float(arr.group(1)), float(slack.group(1)))
+
+
+def window_commands(pins: list[str]) -> list[str]:
+    """OpenSTA commands that report every setup check at each instance/pin (read by falling_checks)."""
+    out = []
+    for p in pins:
+        out += [f'puts "ENTWINE-PIN {p}"',
+                f"report_checks -path_delay max -to [get_pins {{{p}}}] -group_path_count 50 -endpoint_path_count 50 -digits 3"]
+    return out
+
+
+def falling_checks(output: str) -> list[Check]:
+    """Per pin of window_commands' output, the worst setup check captured by a falling clock edge: on a
+    SABL rail, its setup_falling to the cell's own CLK fall (issue 15). A pin with paths but none of
+    them so captured is an error (its rail would be checked against the next CLK rise only); a pin with
+    no path at all (a rail held low by a constant) has no check and is left out."""
+    checks = []
+    for part in output.split("ENTWINE-PIN ")[1:]:
+        pin = part.split()[0]
+        if "Startpoint:" not in part and "No paths found" in part:
+            continue
+        falls = [read_check(path, pin) for path in part.split("Startpoint:")[1:]
+                 if re.search(r"data arrival time.*?\(fall edge\)", path, re.S)]
+        if not falls:
+            raise RuntimeError(f"OpenSTA checks {pin} against no falling clock edge")
+        checks.append(min(falls, key=lambda c: c.slack))
+    return checks
+
+
+def opensta_window_checks(lib: Path, hd_lib: Path, verilog: Path, top: str, sdc: Path, pins: list[str]) -> list[Check]:
+    """falling_checks of a design's pins, with our Liberty and the kit's hd one."""
+    rc, out = run_sta([f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {verilog}",
+                       f"link_design {top}", f"read_sdc {sdc}", "set_propagated_clock [all_clocks]",
+                       *window_commands(pins)])
+    problems = read_problems(rc, out)
+    if problems:
+        raise RuntimeError(f"OpenSTA on {top}: {problems[:3]}")
+    return falling_checks(out)
+
+
 def opensta_pulse_slack(lib: Path, cell: Cell, high: float, period: float) -> float:
     """OpenSTA's min-pulse-width slack (ns) at the CLK pin of one instance of `cell`, clocked with
     `high` ns of evaluation in a `period` ns cycle."""

@@ -23,7 +23,8 @@ make check    # prove it: every test, every planted fault, then the not-met list
 ```
 
 `make block` runs the test block alone (OpenROAD P&R and sign-off, reports/block.md); `make margins`
-the margin tests (reports/margins.md); `make dpa` the DPA reproduction (reports/dpa.md, hours);
+the margin tests (reports/margins.md); `make timing` the clock-period sweep of a domino chain, ngspice
+against OpenSTA (reports/timing.md); `make dpa` the DPA reproduction (reports/dpa.md, hours);
 `make targets` prints the not-met list alone; `make release VERSION=x.y.z` packs lib/, docs/ and
 reports/ into build/release/ and then tags the tree v$(VERSION) (a failed pack leaves no tag, a
 failed tag no archive), and refuses, printing the rows, while the not-met list holds one (it does
@@ -92,7 +93,7 @@ never "met"; each report's column names are defined once, by its writer, and rea
 (a planted report with any column renamed is a row: tests/test_targets.py, tests/test_brief.py).
 
 Each target has a planted case 0.1 % past its limit and one 0.1 % inside, through its real reader
-(area, delay, energy, spread, NSD, balance, late data, margins, late arrival, DPA:
+(area, delay, energy, spread, NSD, balance, late data, margins, late arrival, timing, DPA:
 tests/test_targets.py); the
 area reader is held to widths read apart from it (our LEF against the kit's LEF), and the list on
 the run's build is compared with them.
@@ -100,12 +101,12 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 230 rows (`make targets`; CI prints the same list): 16 parts of the brief not
+Today the list holds 231 rows (`make targets`; CI prints the same list): 15 parts of the brief not
 built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and bypass,
-compensatory unit, met2+ supply, reduced swing, and the guide's issues 14 to 21: late-arrival
-correctness, the evaluation window in the Liberty, the other timing lies, planted cases for every
-gate, independent checks of every Liberty entry and reported figure, one sign-off spec, an
-OpenROAD-flow-scripts design); area 12 (every X1 cell
+compensatory unit, met2+ supply, reduced swing, and the guide's issues 14 and 16 to 21: late-arrival
+correctness, the other timing lies, planted cases for every gate, independent checks of every
+Liberty entry and reported figure, one sign-off spec, an OpenROAD-flow-scripts design); timing 2
+(OpenSTA conservative at 3 periods of the tt sweep and 4 of the ss sweep: reports/timing.md); area 12 (every X1 cell
 but exit_1, 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 13 of the 34 clocked cells (1.22x to
 1.60x); energy 25 (2.01x to 4.23x); charge spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %)
 on all 33 SABL cells; balance on all 34 clocked cells (1.021 to 1.084); late data at ss 11; margins
@@ -167,6 +168,44 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
   hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
   10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.
+- The evaluation window (issue 15): every rail of every SABL gate has a `setup_falling`
+  (rise_constraint) arc to the gate's own CLK: the latest arrival before CLK's 50 % fall at which the
+  right output still reaches full swing (0.9 VDD), the other stays below 0.1 VDD and the next
+  precharge and evaluation are right, one rail late after the others (0.25 and 3 ns after CLK rises,
+  every ordered vector pair), at the lightest grid load, over CLK transitions 0.01/0.12/1.5 ns
+  (index_1) and the rail transitions of the cell's grid (index_2) (entwine/views/char_window.py).
+  OpenSTA then checks each rail of a domino chain, whose arrivals ripple through the
+  combinational_rise arcs, against the falling CLK of the cell that receives it, in the same cycle:
+  a chain that does not finish evaluating before its CLK falls is a violation (before this the
+  rails had only setup_rising, against the next CLK rise, and OpenSTA signed off chains that fail).
+  Why setup_falling and not a latch model: a SABL gate is not transparent (its output rises once per
+  evaluation and holds until precharge), and OpenSTA and `yosys read_liberty` read setup_falling with
+  no warning (shared/toolchain/STA.md). A rail whose slowest cycle resolves wrong beyond some
+  transition keeps its table up to the transition before and its pin's max_transition is lowered to
+  match (a `/* limit */` note in the file); an arrival at which a cell resolves wrong with CLK held
+  (issue 14's late-arrival rows) is left out and named in a note too. The arcs hold for rails that
+  arrive up to 3 ns after their CLK rises, the latest arrival characterized: a gate that waits longer
+  for its last rail drifts further (issue 14), so a design must not let a rail come later. The load's share of a gate's
+  time is in its rail -> output arcs, so the consumer's own setup_falling (or the register that
+  captures an exit) checks it at the real load. tests/test_liberty.py prints the window slack of
+  every rail of the sta_chain gates per corner; reports/block.md states the block's worst.
+
+## Timing sweep (reports/timing.md, `make timing`)
+
+OpenSTA must fail what fails (issue 15). tests/cases/window_chain.v: hd dfxtp_1 registers on clk,
+the SABL clock = clk through hd clkinv_4 and our clkbuf_4 (the block's convention), entry_1 x3 ->
+and2_1 -> or2_2 -> mux2_2 -> exit_1 -> register (cells right for any late arrival up to 3 ns at tt and
+at least 2 ns at ss), the capturing register's clock through two hd clkdlybuf4s50_1 so that it
+captures after the SABL clock falls: then only the evaluation-window check can see a chain cut short
+(with the register on clk itself its own setup check binds first). Over a sweep of clock periods at
+tt and ss, ngspice on the extracted cells (the kit's full model library, the kit's hd spice netlists,
+its own deck) runs every ordered pair of the three inputs' vectors; a period passes when the
+registered output is right in every cycle and every SABL output reached full swing with the other
+quiet. OpenSTA with lib/ gives its verdict at each period. A period where OpenSTA signs off what the
+simulation fails fails `make timing` and `make check`; a period where OpenSTA is conservative is a row
+of the not-met list (figure `timing`). `make check` re-times every period, re-simulates each corner's
+boundary (the longest failing and the shortest passing period) and shows that a Liberty without the
+setup_falling arcs, or with them halved, signs off the longest failing period.
 
 ## Datasheets (docs/datasheets/, written by `make`)
 

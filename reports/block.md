@@ -22,6 +22,7 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | netgen LVS, extraction vs powered routed netlist | match |
 | sign-off | pass |
 | worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.615 ns / 0.418 ns |
+| worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 7.278 ns |
 | our Liberty read | yes |
 | drivers without parasitics | 9 |
 | damaged copy: wire_cut (met2 run (128.04,69.63;128.18,121.28) cut at (128.110, 95.455)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__clkbuf_4_2/X", [["entwine_: caught |

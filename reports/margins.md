@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `906474f460f2b0e5bcaf0a8e` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `224c1535337071a5d92e93d8` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 6 cell-corner(s) FAIL.
 

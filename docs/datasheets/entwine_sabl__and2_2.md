@@ -92,6 +92,18 @@ Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2180 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | 0.1583 | 0.4424 | 0.0896 |
+| `A_b` | 0.1462 | 0.3605 | 0.0857 |
+| `B` | 0.1741 | 0.4808 | 0.0939 |
+| `B_b` | 0.1499 | 0.3785 | 0.0826 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2420 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | 0.1886 | 0.5307 | 0.1028 |
+| `A_b` | 0.1826 | 0.5168 | 0.0971 |
+| `B` | 0.2027 | 0.5943 | 0.1044 |
+| `B_b` | 0.1787 | 0.4595 | 0.0952 |
+| `C` | 0.2152 | 0.6311 | 0.1101 |
+| `C_b` | 0.1769 | 0.4693 | 0.0957 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2370 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A1` | 0.1991 | 0.6944 | 0.0955 |
+| `A1_b` | 0.1697 | 0.4326 | 0.0942 |
+| `A2` | 0.2186 | 0.7807 | 0.1056 |
+| `A2_b` | 0.1786 | 0.5031 | 0.0911 |
+| `B1` | 0.1786 | 0.5134 | 0.0946 |
+| `B1_b` | 0.1957 | 0.5241 | 0.1020 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

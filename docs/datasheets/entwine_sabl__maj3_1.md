@@ -98,6 +98,20 @@ Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2560 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | 0.3830 | faster rail only | 0.1887 |
+| `A_b` | 0.1916 | 0.4879 | 0.1178 |
+| `B` | 0.2963 | 0.6748 | 0.1166 |
+| `B_b` | 0.2234 | 0.4541 | 0.1067 |
+| `C` | 0.2728 | 0.6138 | 0.1203 |
+| `C_b` | 0.2164 | 0.4873 | 0.1059 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2480 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | 0.2802 | faster rail only | 0.1468 |
+| `A_b` | 0.1780 | 0.5018 | 0.1180 |
+| `B` | 0.2504 | 1.0330 | 0.1137 |
+| `B_b` | 0.2119 | 0.5506 | 0.1078 |
+| `C` | 0.2621 | 0.8884 | 0.1225 |
+| `C_b` | 0.2177 | 0.5927 | 0.1116 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2350 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A0` | 0.2039 | 0.6642 | 0.0980 |
+| `A0_b` | 0.1908 | 0.5397 | 0.0953 |
+| `A1` | 0.2064 | 0.6772 | 0.0996 |
+| `A1_b` | 0.1956 | 0.5503 | 0.0975 |
+| `S` | 0.2123 | 0.7100 | 0.0998 |
+| `S_b` | 0.1946 | 0.6216 | 0.0939 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

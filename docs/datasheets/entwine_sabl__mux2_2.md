@@ -98,6 +98,20 @@ Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2200 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A0` | 0.2014 | 0.6233 | 0.1015 |
+| `A0_b` | 0.1919 | 0.5076 | 0.1001 |
+| `A1` | 0.2006 | 0.6263 | 0.1025 |
+| `A1_b` | 0.1925 | 0.5083 | 0.1013 |
+| `S` | 0.1918 | 0.6250 | 0.0980 |
+| `S_b` | 0.1869 | 0.5885 | 0.0970 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2370 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A0` | 0.2598 | 0.7354 | 0.1366 |
+| `A0_b` | 0.2343 | 0.6188 | 0.1265 |
+| `A1` | 0.2662 | 0.7620 | 0.1364 |
+| `A1_b` | 0.2442 | 0.6445 | 0.1305 |
+| `S` | 0.2631 | 0.7464 | 0.1360 |
+| `S_b` | 0.2485 | 0.7042 | 0.1299 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2470 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A1` | 0.2123 | 0.6519 | 0.1010 |
+| `A1_b` | 0.1897 | 0.5385 | 0.0974 |
+| `A2` | 0.1659 | 0.4526 | 0.0883 |
+| `A2_b` | 0.2149 | 0.7386 | 0.1027 |
+| `B1` | 0.2414 | 0.5245 | 0.1084 |
+| `B1_b` | 0.1630 | 0.4295 | 0.0860 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

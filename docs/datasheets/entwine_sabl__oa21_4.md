@@ -98,6 +98,20 @@ Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2520 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A1` | 0.2299 | 0.6359 | 0.1221 |
+| `A1_b` | 0.2402 | 0.6471 | 0.1236 |
+| `A2` | 0.2342 | 0.6476 | 0.1253 |
+| `A2_b` | 0.2527 | 0.7047 | 0.1328 |
+| `B1` | 0.2569 | 0.7360 | 0.1331 |
+| `B1_b` | 0.2343 | 0.6274 | 0.1253 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

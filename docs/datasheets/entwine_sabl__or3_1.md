@@ -98,6 +98,20 @@ Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2510 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | faster rail only | 0.5396 | 0.1102 |
+| `A_b` | 0.2064 | 0.4491 | 0.0952 |
+| `B` | 0.2059 | 0.7020 | 0.0971 |
+| `B_b` | 0.1634 | 0.4623 | 0.0861 |
+| `C` | 0.1684 | 0.4725 | 0.0866 |
+| `C_b` | 0.1732 | 0.4635 | 0.0912 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

@@ -98,6 +98,20 @@ Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2610 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | faster rail only | faster rail only | 0.1866 |
+| `A_b` | 0.2957 | 0.7087 | 0.1398 |
+| `B` | 0.2798 | 0.7538 | faster rail only |
+| `B_b` | 0.2922 | 0.8504 | faster rail only |
+| `C` | 0.1642 | 0.5344 | 0.0858 |
+| `C_b` | 0.1664 | 0.5573 | 0.0869 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.

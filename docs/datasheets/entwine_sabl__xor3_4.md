@@ -98,6 +98,20 @@ Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states 
 
 Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2750 ns.
 
+### Evaluation window: data before CLK falls
+
+Latest rail arrival before CLK's 50 % fall at which the right output still reaches full swing (setup_falling, CLK and rail slew 0.1 ns), ns: in a domino chain each rail must arrive this long before the CLK of the cell that receives it falls. 'faster rail only' where the rail's max_transition is below 0.1 ns (the Liberty's limit notes say why).
+
+| pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| `A` | 0.3730 | 1.2326 | 0.1570 |
+| `A_b` | 0.3104 | 0.9590 | 0.1530 |
+| `B` | 0.2643 | 0.7453 | 0.1355 |
+| `B_b` | 0.2614 | 0.7445 | 0.1354 |
+| `C` | 0.2427 | 0.7032 | 0.1271 |
+| `C_b` | 0.2432 | 0.7056 | 0.1267 |
+
+
 ### Setup to CLK rise
 
 Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns), ns; a negative figure means the rail may arrive after CLK.
