@@ -5,12 +5,13 @@ planted Liberty files, one without the setup_falling arcs (the model before issu
 them halved, must disagree with the simulation at the boundary."""
 from __future__ import annotations
 
+import concurrent.futures
 import itertools
 import re
 
 import pytest
 
-from entwine import spice
+from entwine import cores, spice
 from entwine.views import libcheck, window_sweep as ws
 from entwine.views.datasheet import md_tables
 
@@ -116,8 +117,10 @@ def test_opensta_verdicts_as_reported(corner, tmp_path):
 def test_boundary_resimulated(corner, library, tmp_path):
     """ngspice re-run at the longest failing and the shortest passing period: the report's counts."""
     root, _ = library
-    for r in boundary_rows(report_points()[corner]):
-        right, judged = ws.simulate(corner, float(r["period (ns)"]) * 1e-9, root / "spice", tmp_path)
+    rows = boundary_rows(report_points()[corner])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(None, len(rows))) as pool:
+        got = list(pool.map(lambda r: ws.simulate(corner, float(r["period (ns)"]) * 1e-9, root / "spice", tmp_path), rows))
+    for r, (right, judged) in zip(rows, got):
         assert f"{right}/{judged}" == r["cycles right"], r
 
 

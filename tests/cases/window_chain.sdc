@@ -4,5 +4,6 @@
 create_clock -name clk -period PERIOD -waveform {0 HALF} [get_ports clk]
 set_input_delay HALF -clock clk [get_ports {a b c}]
 set_input_transition 0.024 [get_ports {clk a b c}]
-set_output_delay 0 -clock clk [get_ports y]
 set_load 0.005 [get_ports y]
+# y itself is not constrained: the register's output leaves the test, and its delayed clock would make
+# a port check at the next clk edge the binding one at short periods (a check of the test, not of SABL)

@@ -164,7 +164,7 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   rails to CLK rise, pin capacitance, energy per cycle, leakage per input state). OpenSTA and
   `yosys read_liberty` read them with no warning; one arc per cell re-simulated off the grid lies
   within 10 % of the table. Results are cached under build/char by the digest of their inputs;
-  characterization times go to build/logs/liberty.log. The files are about 1.2 MB each (7x7
+  characterization times go to build/logs/liberty.log. The files are about 1.3 MB each (7x7
   tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
   hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
   10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.

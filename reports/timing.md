@@ -4,13 +4,13 @@ Written by `make timing` (entwine/views/window_sweep.py). The chain tests/cases/
 
 A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative, the library is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK rises (the sense amplifier drifts while it waits, issue 14: mux2_2's A0 needs 257 ps to full swing at 3 ns and 225 ps at 0.25 ns at tt, 692 and 540 ps at ss), and over every ordered vector pair, while in this chain mux2_2's late rail comes about 0.5 ns (tt) and 1.1 ns (ss) after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.
 
-Inputs digest: `99d1e8c7b726fafdf2fb382c` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `4de803b848606cd4508f1931` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 ## tt_025C_1v80
 
 | period (ns) | cycles right | simulation | OpenSTA worst setup slack (ns) | OpenSTA min pulse width slack (ns) | OpenSTA | agree |
 |---|---|---|---|---|---|---|
-| 1 | 17/65 | FAIL | -0.226 | 0.176 | VIOLATED | yes |
+| 1 | 17/65 | FAIL | -0.183 | 0.176 | VIOLATED | yes |
 | 1.1 | 35/65 | FAIL | -0.133 | 0.226 | VIOLATED | yes |
 | 1.2 | 52/65 | FAIL | -0.083 | 0.276 | VIOLATED | yes |
 | 1.25 | 65/65 | pass | -0.058 | 0.301 | VIOLATED | no: OpenSTA conservative |
