@@ -252,7 +252,12 @@ regenerate every page and compare it with the committed one.
   unequally with the sense amplifier, which tips before the last rail comes
   (../shared/notes/late-arrival.md). `make check`
   re-measures and2_1 and xor3_1 at tt, ss and ff against the report, and a planted and2_1 with
-  10 fF more on its internal node N1 must fail.
+  10 fF more on its internal node N1 must fail. The fix measured so far (a CLK-gated precharge
+  pfet on every DPDN internal node: maj3_1, xor3_1 and or3_1 right up to 3 ns at every corner,
+  slowest 1.07x the early delay) costs 130-200 ps of evaluation at ss that the cells do not have
+  (issue 25), and 2 more sites per DPDN switch to win it back, more than the widest cells have
+  (xor3_4 fails LU.2 at 67 sites with the kit's taps beside it; issues 22-24): issue 14 waits for
+  those.
 
 ## Block (reports/block.md)
 
@@ -284,12 +289,17 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
 balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (a
-cell fix that keeps every check: see the margins section), and an entry cell without a
-data-dependent static inverter (see DPA above).
+cell fix that keeps every check: see the margins section), OpenSTA's conservative band in the timing
+sweep (reports/timing.md), and an entry cell without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit 19d3167 (with the late-arrival tests): 1146 tests in 742 s on 8 cores (`bash .ci/run`:
+at commit cb44239 (with the evaluation window in the Liberty and the timing sweep): 1187 tests in
+1779 s on 8 cores (`bash .ci/run`: 1834 s, 31 min, 123 CPU-minutes; the tree clean); not measured
+pinned to 2 cores: by the ratio of the last pinned run (1.95x) about 60 min, at the customer's
+limit (the tt Liberty regeneration, which now also measures every rail's evaluation window, about
+5.5 min of the 8-core run, and the timing sweep's boundary re-simulations, about 4 min, are the new
+parts); at commit 19d3167 (with the late-arrival tests): 1146 tests in 742 s on 8 cores (`bash .ci/run`:
 772 s in all) and, pinned to 2 cores (`taskset -c 0,1`), 1146 tests in 1473 s (`bash .ci/run`:
 1507 s, 25 min), the tree clean after each; at commit a67115b: 1118 tests in 673 s on 8 cores (`bash .ci/run`: 702 s in all) and, pinned to 2
 cores (`taskset -c 0,1`), 1118 tests in 1388 s (`bash .ci/run`: 1417 s, 24 min), the tree clean
