@@ -272,13 +272,19 @@ def parse_path(report: str) -> ChainPath:
     return ChainPath(report, points, float(m.group(1)))
 
 
+def design_commands(hd_lib: Path, lib: Path, verilog, top: str, sdc) -> list[str]:
+    """OpenSTA's set-up of a design timed with the kit's hd Liberty and ours: read, link, constrain,
+    propagated clocks."""
+    return [f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {verilog}", f"link_design {top}",
+            f"read_sdc {sdc}", "set_propagated_clock [all_clocks]"]
+
+
 def opensta_chain(lib: Path, hd_lib: Path) -> ChainPath:
     """OpenSTA times tests/cases/sta_chain.v (hd flops, our entry, and2, xor2, exit) under one clock
     and reports the path through the three SABL stages into the capturing hd flop."""
     through = " ".join(f"-through [get_pins {i}/Q]" for i in CHAIN_STAGES[1:])
     rc, out = run_sta([
-        f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {CHAIN_CASE / 'sta_chain.v'}",
-        "link_design sta_chain", f"read_sdc {CHAIN_CASE / 'sta_chain.sdc'}", "set_propagated_clock [all_clocks]",
+        *design_commands(hd_lib, lib, CHAIN_CASE / "sta_chain.v", "sta_chain", CHAIN_CASE / "sta_chain.sdc"),
         'puts "ENTWINE-PATH"', f"report_checks -path_delay max {through} -fields {{slew cap input_pins}} -digits 3"])
     problems = read_problems(rc, out)
     if problems:
@@ -333,9 +339,7 @@ def falling_checks(output: str) -> list[Check]:
 
 def opensta_window_checks(lib: Path, hd_lib: Path, verilog: Path, top: str, sdc: Path, pins: list[str]) -> list[Check]:
     """falling_checks of a design's pins, with our Liberty and the kit's hd one."""
-    rc, out = run_sta([f"read_liberty {hd_lib}", f"read_liberty {lib}", f"read_verilog {verilog}",
-                       f"link_design {top}", f"read_sdc {sdc}", "set_propagated_clock [all_clocks]",
-                       *window_commands(pins)])
+    rc, out = run_sta([*design_commands(hd_lib, lib, verilog, top, sdc), *window_commands(pins)])
     problems = read_problems(rc, out)
     if problems:
         raise RuntimeError(f"OpenSTA on {top}: {problems[:3]}")
