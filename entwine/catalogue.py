@@ -25,6 +25,7 @@ class Sizes:
     cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
     pre_p: float = 0.64       # precharge pfets (one per sense node)
+    node_pre_p: float = 0.42  # precharge pfets of the DPDN's internal nodes (issue 34)
     foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
     out_n: float = 0.42       # static output inverter nfet, per finger: skewed high as domino
                               # outputs are (only Q rising is timed in evaluation; it falls in precharge);
@@ -120,8 +121,22 @@ class Cell:
         return expr.truth_table(expr.parse(self.function.expression), self.inputs)
 
     @property
+    def node_precharge(self) -> bool:
+        """Whether the schematic precharges the DPDN's internal nodes (entwine.schematic)."""
+        return self.kind in ("sabl", "entry") and f"{self.function.name}_{self.drive}" not in WITHOUT_NODE_PRECHARGE
+
+    @property
     def hd_peer(self) -> str:
         return f"sky130_fd_sc_hd__{self.function.hd_peer}_{self.drive if self.kind == 'clkbuf' else 1}"
+
+
+# Cells built without the DPDN internal-node precharge (issue 34): with it, each missed the ss logic
+# check (the right output short of 0.8 VDD 0.95 ns after CLK rises; `python -m entwine build` at the
+# commit that introduced it). They stay rows of the not-met list's late-arrival target, with their
+# latest safe arrival (reports/margins.md), until a faster core carries the fix (issues 22-25).
+WITHOUT_NODE_PRECHARGE = {
+    "maj3_1", "maj3_2", "maj3_4", "xor3_1", "xor3_2", "xor3_4", "or3_4", "ao21_4",
+}
 
 
 def cells() -> list[Cell]:

@@ -86,12 +86,53 @@ def write_schematic(cell: catalogue.Cell, dirs: Dirs, style: str = "full") -> Pa
     return path
 
 
-def write_layout(cell: catalogue.Cell, dirs: Dirs) -> geometry.Layout:
-    lay = layout_cell.build(schematic.circuit(cell))
+BALANCE_TRIES = 16   # routable placements extracted, narrowest first, until one is balanced
+
+
+def choice_file(cell: catalogue.Cell, root: Path) -> Path:
+    return Dirs(root).mag / f"{cell.name}.placement"
+
+
+def recorded_choice(cell: catalogue.Cell, root: Path = BUILD) -> int:
+    """Which routable placement the build drew for the cell (choose_layout); 0 when none is recorded."""
+    f = choice_file(cell, root)
+    return int(f.read_text()) if f.exists() else 0
+
+
+def built_layout(cell: catalogue.Cell, root: Path = BUILD) -> geometry.Layout:
+    """The layout the build wrote for the cell (its recorded placement)."""
+    return layout_cell.build(schematic.circuit(cell), recorded_choice(cell, root))
+
+
+def write_layout(cell: catalogue.Cell, dirs: Dirs, lay: geometry.Layout | None = None) -> geometry.Layout:
+    """The cell's .mag and its arrays: `lay`, or the placement the build recorded."""
+    lay = lay or built_layout(cell, dirs.root)
     (dirs.mag / f"{cell.name}.mag").write_text(geometry.mag_text(lay))
     for name, text in arrays.arrays_for(cell.name, lay.width).items():
         (dirs.mag / f"{name}.mag").write_text(text)
     return lay
+
+
+def choose_layout(cell: catalogue.Cell, circ: schematic.Circuit, dirs: Dirs):
+    """The narrowest routable placement whose extraction passes the balance check (dual-rail
+    clocked cells; other kinds take the first). Each try is drawn and extracted by Magic; the
+    choice is recorded beside the .mag so every later reader draws the same layout. When none of
+    BALANCE_TRIES is balanced, the most balanced is kept and the balance check fails it.
+    Returns (layout, lvs netlist, pex netlist, balance, balance failures)."""
+    tries = []   # (k, layout, balance, failures)
+    for k, lay in enumerate(layout_cell.layouts(circ)):
+        (dirs.mag / f"{cell.name}.mag").write_text(geometry.mag_text(lay))
+        lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
+        bal, fails = balance.check(pex_net) if cell.kind in ("sabl", "entry") else ({}, [])
+        tries.append((k, lay, bal, fails))
+        if not fails or len(tries) >= BALANCE_TRIES:
+            break
+    k, lay, bal, fails = min(tries, key=lambda t: (bool(t[3]), max(t[2].values(), default=1.0), t[0]))
+    choice_file(cell, dirs.root).write_text(f"{k}\n")
+    write_layout(cell, dirs, lay)
+    if k != tries[-1][0]:   # the netlists on disk are the last try's
+        lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
+    return lay, lvs_net, pex_net, bal, fails
 
 
 def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
@@ -104,7 +145,7 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
         sch = write_schematic(cell, dirs)
         circ = schematic.circuit(cell)
         res.devices = len(circ.devices)
-        lay = write_layout(cell, dirs)
+        lay, lvs_net, pex_net, bal, bal_fails = choose_layout(cell, circ, dirs)
         tpl = tech.template()
         res.sites = lay.width // tpl.site_w
         res.area_um2 = round(tech.um(lay.width) * tech.um(lay.height), 4)
@@ -115,12 +156,11 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
         magic.write_gds(cell.name, dirs.mag, dirs.gds)
         magic.write_lef(cell.name, dirs.mag, dirs.lef)
         log(f"[{cell.name}] magic drc(full) {res.magic_drc}")
-        lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
         r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
         res.lvs = r.summary
         log(f"[{cell.name}] lvs {r.summary}")
         if cell.kind in ("sabl", "entry"):   # the dual-rail outputs must be balanced
-            res.balance, res.balance_fails = balance.check(pex_net)
+            res.balance, res.balance_fails = bal, bal_fails
             log(f"[{cell.name}] balance {res.balance} {res.balance_fails or 'ok'}")
         for corner in corners:
             # a run folder of the cell's own: each ngspice reads the .spiceinit of its folder

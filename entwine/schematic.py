@@ -7,6 +7,11 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
     every DPDN node tied to them, are charged and discharged every cycle;
   - the DPDN between MQ/MQB and W (entwine.dpdn); the clocked foot from W to VGND, split in two
     halves so the layout can stay mirror-symmetric;
+  - a CLK-gated precharge pfet on every DPDN internal node (N1, N2, ...): without it the nodes start
+    each evaluation discharged, and when one rail arrives after the others (a domino chain) the early
+    rails share that charge unequally with MQ/MQB and the sense amplifier tips before the last rail
+    comes (issue 34; ../shared/notes/late-arrival.md). Precharged to VDD, a node joined to MQ or MQB
+    lifts it instead, and every node charges every cycle whatever the data;
   - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
     exactly one rises in evaluation (domino cascading).
 """
@@ -96,10 +101,18 @@ def clkbuf_circuit(cell: Cell) -> Circuit:
     return Circuit(cell.name, cell.pins, devs, tuple(cell.outputs))
 
 
+def internal_nodes(switches) -> list[str]:
+    """The DPDN's nodes other than W, MQ and MQB, in name order (N1, N2, ...)."""
+    ends = {n for sw in switches for n in (sw.a, sw.b)} - {dpdn.W, dpdn.MQ, dpdn.MQB}
+    return sorted(ends, key=lambda n: (len(n), n))
+
+
 def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     """Devices are named <role><finger>_<side>: the layout mirrors each `_q` device onto its
     `_qb` partner. The output inverters have `out_fingers` parallel fingers (the drive)."""
     z = cell.sizes
+    switches = dpdn.build(cell.function.expression, cell.inputs, style)
+    nodes = internal_nodes(switches) if style == "full" and cell.node_precharge else []
     devs = []
     for side, sense, other, mid, out in (("q", "SQ", "SQB", "MQ", "Q"), ("qb", "SQB", "SQ", "MQB", "Q_b")):
         devs += [
@@ -113,8 +126,9 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
             devs += [Device(f"outp{k}_{side}", "p", out, sense, "VPWR", z.out_p, side=side),
                      Device(f"outn{k}_{side}", "n", out, sense, "VGND", z.out_n, side=side)]
     devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n, l=z.link_l))
-    for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, style)):
+    for i, sw in enumerate(switches):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
+    devs += [Device(f"pren{k}", "p", node, "CLK", "VPWR", z.node_pre_p) for k, node in enumerate(nodes)]
     if cell.kind == "entry":  # single-rail D: its complement rail is made here, stable before CLK rises
         d = cell.inputs[0]
         devs += inverter("dinv", d, f"{d}_b", z.static_n, z.static_p)

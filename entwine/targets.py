@@ -23,8 +23,7 @@ from pathlib import Path
 from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
 from .checks import balance, late_arrival, margins, spread
-from .flow import BUILD, ROOT
-from .layout import cell as layout_cell
+from .flow import BUILD, ROOT, built_layout
 from .views import libcheck, liberty, window_sweep
 from .views.datasheet import at_point, groups, md_tables, tables_with
 
@@ -52,7 +51,7 @@ class Target:
 
 
 FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "{:g} failures", "ratio": "{:.3f}",
-           "periods": "{:g} periods"}
+           "periods": "{:g} periods", "devices": "{:g} devices"}
 
 
 def fmt(value: float, unit: str) -> str:
@@ -85,6 +84,9 @@ TARGETS = {t.key: t for t in [
     Target("arrival", "latest arrival of a late rail (every other rail 0.1 ns after CLK rises) at which every "
            "input vector, after every previous one, resolves right, at full swing and within 1.5x the early delay",
            late_arrival.ARRIVALS[-1], "min", "ns", "reports/margins.md"),
+    Target("limits", "transistors of a clocked cell past the kit's 1.8 V model-validity voltages (|V_DS|, "
+           "|V_GS|, |V_GD| <= 1.95 V; junction forward bias <= 0.3 V nfet, 0.1 V pfet) over the late-arrival runs",
+           0, "max", "devices", "reports/margins.md"),
     Target("margins", "every margin limit of entwine.checks.margins (pair walk at 1 ns, 10 % pulse slack, "
            "noise margin, precharge and evaluation holds)", 0, "max", "failures", "reports/margins.md"),
     Target("timing", "periods of the clock sweep of tests/cases/window_chain.v (reports/timing.md) at which "
@@ -124,7 +126,7 @@ def short(name: str) -> str:
 
 def area_ratio(cell: Cell) -> float:
     """Our width over the hd peer's (both 2.72 um high)."""
-    width = layout_cell.build(schematic.circuit(cell)).width
+    width = built_layout(cell).width
     return width / arrays.kit_width(cell.hd_peer)
 
 
@@ -381,6 +383,29 @@ def arrival_rows(text: str) -> list[Row]:
     return rows
 
 
+def limits_rows(text: str) -> list[Row]:
+    """Per clocked dual-rail cell and corner, the transistors past the device limits; a missing
+    column, cell or unreadable count is a row."""
+    t = TARGETS["limits"]
+    lost = missing_columns(text, late_arrival.LIMITS_COLUMNS, "reports/margins.md", ("limits",))
+    if lost:
+        return lost
+    rows_of = {r["cell"]: r for table in tables_with(text, late_arrival.LIMITS_COLUMNS) for r in table}
+    rows = []
+    for cell in late_arrival.subjects():
+        name = short(cell.name)
+        row = rows_of.get(name, {})
+        for key, column in late_arrival.LIMIT_COLUMNS.items():
+            shown = row.get(column)
+            value = late_arrival.excess_count(shown) if shown is not None else None
+            if value is None:
+                why = "no row in reports/margins.md" if shown is None else f"it reads {shown!r}"
+                rows.append(not_measured(t, f"{name} {key}", why))
+            else:
+                rows += miss(t, value, f"{name} {key}", f"{value} ({row.get('worst', '')})" if value else None)
+    return rows
+
+
 def timing_rows(text: str) -> list[Row]:
     """Per corner of the sweep, the periods whose verdicts differ; a missing section or table is a row."""
     t = TARGETS["timing"]
@@ -466,7 +491,7 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
     rows += balance_rows(cells, build / "spice")
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
     rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,),
-                        lambda text: margin_rows(text) + arrival_rows(text))
+                        lambda text: margin_rows(text) + arrival_rows(text) + limits_rows(text))
     rows += report_rows(reports / "timing.md", window_sweep.inputs_digest, (build / "spice",), timing_rows)
     rows += report_rows(reports / "dpa.md", dpa_digest, (build,), dpa_rows)
     rows += brief_rows(reports=reports)

@@ -27,7 +27,8 @@ def test_pfets_are_precharge_cross_and_output(cell):
     circ = schematic.circuit(cell)
     pfets = sorted(d.name for d in circ.devices if d.kind == "p")
     outs = [f"outp{k}_{side}" for k in range(cell.sizes.out_fingers) for side in ("q", "qb")]
-    assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs])
+    nodes = [f"pren{k}" for k in range(len([d for d in circ.devices if d.name.startswith("pren")]))]
+    assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs, *nodes])
     for d in circ.devices:
         assert d.bulk == ("VPB" if d.kind == "p" else "VNB")
 
@@ -42,9 +43,31 @@ def test_every_pin_is_used(cell):
 @pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
 def test_device_count(cell):
     circ = schematic.circuit(cell)
-    n = len(dpdn.fully_connected(cell.function.expression, cell.inputs))
+    switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
+    n = len(switches)
     z = cell.sizes
-    assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers)
+    nodes = len(schematic.internal_nodes(switches)) if cell.node_precharge else 0
+    assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers) + nodes
+
+
+@pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
+def test_every_internal_node_is_precharged_on_clk(cell):
+    """Issue 34: a CLK-gated pfet_01v8_hvt from VPWR on each DPDN internal node (N1, N2, ...), none
+    on W, MQ or MQB; the cells listed in catalogue.WITHOUT_NODE_PRECHARGE have none."""
+    circ = schematic.circuit(cell)
+    pre = {d.d for d in circ.devices if d.name.startswith("pren")}
+    for d in circ.devices:
+        if d.name.startswith("pren"):
+            assert (d.kind, d.g, d.s, d.model) == ("p", "CLK", "VPWR", schematic.PFET)
+    switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
+    want = set(schematic.internal_nodes(switches)) if cell.node_precharge else set()
+    assert pre == want
+    assert not pre & {"W", "MQ", "MQB"}
+
+
+def test_a_cell_without_the_node_precharge_is_listed():
+    opted = [c for c in catalogue.cells() if c.kind == "sabl" and not c.node_precharge]
+    assert sorted(f"{c.function.name}_{c.drive}" for c in opted) == sorted(catalogue.WITHOUT_NODE_PRECHARGE)
 
 
 def test_entry_is_a_sabl_buffer_with_its_own_complement_rail():
@@ -71,8 +94,9 @@ def test_clkbuf_stages(name, fingers):
 
 
 def test_and2_count():
+    """19 devices before issue 34, and the precharge pfet of its one internal node N1."""
     circ = schematic.circuit(catalogue.cell("and2_1"))
-    assert len(circ.devices) == 19
+    assert len(circ.devices) == 20
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)

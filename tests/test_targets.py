@@ -304,7 +304,7 @@ def independent_area_ratios() -> dict[str, float]:
 def test_area_ratio_is_the_lef_width_over_the_peers_lef_width():
     """Every X1 cell: the reader's figure equals the one recomputed from the two LEFs."""
     ratios = independent_area_ratios()
-    assert ratios["entwine_sabl__and2_1"] == pytest.approx(35 / 5)    # 35 sites against hd and2_1's 5
+    assert ratios["entwine_sabl__and2_1"] == pytest.approx(39 / 5)    # 39 sites against hd and2_1's 5
     for name, want in ratios.items():
         assert targets.area_ratio(catalogue.cell(name)) == pytest.approx(want, rel=1e-9), name
 
@@ -314,8 +314,8 @@ def area_rows_at(monkeypatch, ratio: float) -> list:
     times as wide as the kit's and2_1: only the layout generator is planted."""
     peer = arrays.kit_width("sky130_fd_sc_hd__and2_1")
     real = layout_cell.build
-    monkeypatch.setattr(layout_cell, "build", lambda circuit: type("Planted", (), {"width": ratio * peer})()
-                        if circuit.name.endswith("and2_1") else real(circuit))
+    monkeypatch.setattr(layout_cell, "build", lambda circuit, choice=0: type("Planted", (), {"width": ratio * peer})()
+                        if circuit.name.endswith("and2_1") else real(circuit, choice))
     return targets.area_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
 
 

@@ -34,7 +34,7 @@ from pathlib import Path
 
 from .. import catalogue, cores, spice
 from ..catalogue import Cell
-from . import logic
+from . import device_limits, logic
 
 EDGE, LOAD_F = logic.EDGE, logic.LOAD_F
 PRECHARGE = 1e-9          # CLK low before each evaluation (the logic check's)
@@ -109,6 +109,8 @@ def rail_points(pin: str, late_input: str, cycles: list[Cycle], vdd: float) -> l
 
 def deck(cell: Cell, netlist: Path, corner: spice.Corner, late_input: str, data_file: str,
          arrivals=(EARLY, *ARRIVALS)) -> str:
+    """The run: the walks, Q and Q_b written to `data_file`, and the device-limit probes (the
+    extremes of every node pair a transistor spans, entwine.checks.device_limits)."""
     cycles = [c for _, cs in plan(cell, arrivals) for c in cs]
     vdd = corner.vdd
     pins = spice.subckt_pins(netlist, cell.name)
@@ -118,8 +120,9 @@ def deck(cell: Cell, netlist: Path, corner: spice.Corner, late_input: str, data_
              f"VCLK CLK 0 {spice.pwl(clk_points(cycles, vdd))}"]
     lines += [f"V{p} {p} 0 {spice.pwl(rail_points(p, late_input, cycles, vdd))}" for p in cell.data_pins]
     lines += [f"XDUT {' '.join(pins)} {cell.name}", *[f"C{o} {o} 0 {LOAD_F}" for o in cell.outputs]]
+    probes = device_limits.probe_lines(device_limits.fets(netlist, cell.name), pins)
     lines += [f".tran {STEP:.6g} {cycles[-1].fall + 2 * EDGE:.12g} 0 {MAXSTEP:.6g}", ".control", "run",
-              f"wrdata {data_file} v(q) v(q_b)", ".endc", ".end", ""]
+              f"wrdata {data_file} v(q) v(q_b)", *probes, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -181,6 +184,8 @@ class Run:
     fails: dict = field(default_factory=dict)       # arrival -> ["prev->vec: reason", ...]
     slowest: dict = field(default_factory=dict)     # arrival -> largest late delay / reference delay
     reference_fails: list = field(default_factory=list)
+    excess: list = field(default_factory=list)       # device_limits.Excess past the kit's limits, worst first
+    peak: float | None = None                        # highest nfet terminal voltage of the run
     seconds: float = 0.0
     error: str = ""
 
@@ -232,9 +237,13 @@ def measure(cell: Cell, corner_key: str, late_input: str, root: Path, netlist: P
     work = root / "late_arrival" / corner_key / f"{cell.name}{tag}.{late_input}"
     data = "waves.txt"
     t0 = time.monotonic()
+    net = netlist or netlist_of(root, cell)
     try:
-        spice.run(deck(cell, netlist or netlist_of(root, cell), corner, late_input, data), work, "late")
+        meas = spice.run(deck(cell, net, corner, late_input, data), work, "late")
         r = judge(cell, late_input, spice.read_wrdata(work / data), corner.vdd)
+        span = device_limits.spans(device_limits.fets(net, cell.name), meas)
+        r.excess = device_limits.judge(device_limits.fets(net, cell.name), span)
+        r.peak = device_limits.highest_node(span)
     except Exception as e:   # noqa: BLE001 - reported per run, the others still run
         r = Run(cell.name, "", late_input, error=f"{type(e).__name__}: {e}")
     r.corner, r.seconds = corner_key, time.monotonic() - t0
@@ -265,6 +274,8 @@ class Verdict:
     slowest: float                # largest late/reference delay ratio
     first: str                    # the first failure, as text
     errors: list = field(default_factory=list)
+    excess: list = field(default_factory=list)   # device_limits.Excess over every run, worst first
+    peak: float | None = None                    # highest nfet terminal voltage over every run
 
 
 def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
@@ -285,8 +296,11 @@ def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
                 broken = True
         cycles = len(logic.hold_walk(catalogue.cell(cell))) * len(arrivals) * sum(not r.error for r in mine)
         slowest = max((s for r in mine for s in r.slowest.values()), default=0.0)
+        excess = sorted((e for r in mine for e in r.excess), key=lambda e: -e.over)
+        peaks = [r.peak for r in mine if r.peak is not None]
         out.append(Verdict(cell, corner, safe, len(fails), cycles, slowest,
-                           (errors + fails)[0] if errors or fails else "", errors))
+                           (errors + fails)[0] if errors or fails else "", errors, excess,
+                           max(peaks) if peaks and len(peaks) == len(mine) else None))
     return out
 
 
@@ -319,6 +333,36 @@ def safe_arrival(text: str) -> float | None:
     if not m:
         return None
     return 0.0 if m.group(1) == "none" else float(m.group(1).split()[0]) * 1e-9
+
+
+# the device-limits table's columns, named once (writer: limits_table; reader: entwine/targets.py)
+LIMIT_COLUMNS = {k: f"devices past the limits ({k})" for k in CORNER_NAMES}
+PEAK_COLUMN = "highest nfet terminal, V (tt/ss/ff)"
+LIMITS_COLUMNS = ("cell", PEAK_COLUMN, *LIMIT_COLUMNS.values(), "worst")
+LIMITS_HEADING = "### Device voltage limits"
+
+
+def excess_text(v: "Verdict | None") -> str:
+    """A corner's cell text: the count of distinct devices past a limit ('0'), or 'not measured'."""
+    if v is None or v.errors or v.peak is None:
+        return "not measured"
+    return str(len({e.device for e in v.excess}))
+
+
+def excess_count(text: str) -> int | None:
+    """excess_text() read back; None when it is not a count (a reader that fails closed)."""
+    return int(text) if re.fullmatch(r"\d+", (text or "").strip()) else None
+
+
+def limits_table(by: dict, cells: list[str]) -> list[str]:
+    lines = ["| " + " | ".join(LIMITS_COLUMNS) + " |", "|---|" + "---|" * (len(LIMITS_COLUMNS) - 1)]
+    for c in cells:
+        vs = [by.get((c, k)) for k in CORNER_NAMES]
+        worst = next((f"{k}: {v.excess[0].text()}" for k, v in zip(CORNER_NAMES, vs) if v and v.excess), "-")
+        lines.append("| " + " | ".join([
+            c.split("__")[1], "/".join("-" if v is None or v.peak is None else f"{v.peak:.2f}" for v in vs),
+            *[excess_text(v) for v in vs], worst]) + " |")
+    return lines
 
 
 # the section's columns, named once: the writer below and the not-met list's reader (entwine/targets.py)
@@ -365,4 +409,13 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
             "/".join("-" if v is None else f"{v.slowest:.2f}" for v in vs),
             next((f"{k}: {v.first}" for k, v in zip(CORNER_NAMES, vs) if v and v.first), "-").replace("|", "/"),
         ]) + " |")
-    return lines + [""]
+    return lines + ["", LIMITS_HEADING, "",
+                    f"Every transistor of the same runs against the range where the kit's 1.8 V device models are "
+                    f"valid ({device_limits.DOCUMENT}), at every instant: |V_DS|, |V_GD| and |V_GS| at most "
+                    f"{device_limits.VMAX:g} V, a channel terminal at most {device_limits.FORWARD_N:g} V below an "
+                    f"nfet's body or {device_limits.FORWARD_P:g} V above a pfet's, and at most "
+                    f"{device_limits.VMAX:g} V of reverse junction bias (entwine/checks/device_limits.py). "
+                    "A cell-corner with a device past a limit is a row of the not-met list. The highest "
+                    "nfet terminal is the highest node voltage the runs reached (a node precharged to VDD and "
+                    "lifted by the rails' coupling shows here).", "",
+                    *limits_table(by, cells), ""]

@@ -8,7 +8,7 @@ from __future__ import annotations
 from .. import tech
 from ..schematic import Circuit
 from .geometry import Label, Layout, Rect
-from .place import C, G, Slot, place, slots
+from .place import C, G, Slot, place, slots, strap_plan
 from .route import RouteError, Segment, route
 
 T = tech
@@ -21,6 +21,10 @@ CONT_REACH_X = CONT_HALF + T.DIFF_ENC_LICON        # licon.5a across the strip
 PAD_LI_HALF_Y = T.u(0.17)      # li1 over a gate contact: 0.17 x 0.34 um clears li.6 (0.0561 um2)
 MAX_N_W = T.u(0.65)            # widest nfet with the gate contact at PAD_Y (licon.14)
 MIN_P_BOTTOM = T.u(1.485)      # lowest pfet edge with the gate contact at PAD_Y (licon.9 + psdm.5a)
+# a poly strap ties the gates of the DPDN nodes' precharge pfets to a CLK column across the shared
+# block, whose p row is otherwise empty: one poly.2 space above the gate pads' poly
+STRAP_Y1 = PAD_Y + CONT_HALF + T.POLY_ENC_LICON_DIR + T.POLY_SPACE
+STRAP_Y2 = STRAP_Y1 + T.GATE_L                 # poly.1a minimum width
 
 
 def slot_x(k: int, tpl: T.Template) -> int:
@@ -67,16 +71,25 @@ def contact_rows(kind: str, net: str, devices, tpl: T.Template) -> tuple[list[tu
     return cs, s_lo, s_hi
 
 
+def strapped(row: list[Slot]) -> dict:
+    """{slot of a strapped gate: slot of its anchor} for the row's columns (place.strap_plan)."""
+    gates = [k for k, sl in enumerate(row) if sl.kind == G]
+    plan = strap_plan([row[k].column for k in gates]) or {}
+    return {k: gates[plan[id(row[k].column)]] for k in gates if id(row[k].column) in plan}
+
+
 def terminals(row: list[Slot], tpl: T.Template) -> list[Segment]:
-    """The fixed li1 of every slot: contact strips and gate pads (a pad on VPWR rises to the rail)."""
+    """The fixed li1 of every slot: contact strips and gate pads (a pad on VPWR rises to the rail);
+    a strapped gate has no pad."""
     segs = []
+    straps = strapped(row)
     for k, sl in enumerate(row):
         if sl.kind == C:
             for kind, net, devs in (("n", sl.net_n, sl.n), ("p", sl.net_p, sl.p)):
                 if devs:
                     _, lo, hi = contact_rows(kind, net, devs, tpl)
                     segs.append(Segment(net, k, lo, hi))
-        elif sl.kind == G:
+        elif sl.kind == G and k not in straps:
             lo, hi = PAD_Y - PAD_LI_HALF_Y, PAD_Y + PAD_LI_HALF_Y
             net = sl.column.gate
             if net == "VPWR":
@@ -88,6 +101,7 @@ def terminals(row: list[Slot], tpl: T.Template) -> list[Segment]:
 def draw_devices(lay: Layout, row: list[Slot], tpl: T.Template):
     # each device's diffusion runs from its left contact slot to its right one
     ends: dict[str, list[int]] = {}
+    straps = strapped(row)
     for k, sl in enumerate(row):
         if sl.kind != C:
             continue
@@ -116,7 +130,24 @@ def draw_devices(lay: Layout, row: list[Slot], tpl: T.Template):
             lay.add(fet, Rect(xg - half_l, y1, xg + half_l, y2), None)
             lay.add(diff, Rect(xl, y1, xg - half_l, y2), pl.left)
             lay.add(diff, Rect(xg + half_l, y1, xr, y2), pl.right)
-        draw_gate(lay, col, xg)
+        if k in straps:
+            draw_strap(lay, col, xg, slot_x(straps[k], tpl))
+        else:
+            draw_gate(lay, col, xg)
+
+
+def draw_strap(lay: Layout, col, xg: int, x_anchor: int):
+    """A strapped pfet's gate: poly from the strap up through the channel, and the strap along to
+    the anchor column, whose own poly is extended up to the strap (an nfet-only anchor stops at
+    its pad)."""
+    net = col.gate
+    half_l = T.u(col.p.dev.l) // 2
+    p1, p2 = diff_span("p", col.p.dev.w)
+    lay.add("poly", Rect(xg - half_l, STRAP_Y1, xg + half_l, p1), net)
+    lay.add("poly", Rect(xg - half_l, p2, xg + half_l, p2 + T.POLY_PAST_GATE), net)
+    lo, hi = sorted((xg, x_anchor))
+    lay.add("poly", Rect(lo - half_l, STRAP_Y1, hi + half_l, STRAP_Y2), net)
+    lay.add("poly", Rect(x_anchor - half_l, PAD_Y, x_anchor + half_l, STRAP_Y2), net)
 
 
 def draw_gate(lay: Layout, col, xg: int):
@@ -221,12 +252,12 @@ def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
             lay.labels.append(Label("locali", Rect(x - CONT_HALF, lo, x + CONT_HALF, hi), net, 0, "signal", "internal"))
 
 
-def build(circuit: Circuit) -> Layout:
-    """The narrowest placement that routes."""
+def layouts(circuit: Circuit, keep: int = 64):
+    """Every placement that routes, narrowest first (at most `keep` tried)."""
     check_sizes(circuit)
     tpl = T.template()
-    errors = []
-    for cols in place(circuit.devices):
+    errors, routed = [], 0
+    for cols in place(circuit.devices, keep=keep):
         row = slots(cols)
         try:
             routing = route(terminals(row, tpl), tpl, pins=circuit.pins)
@@ -238,5 +269,16 @@ def build(circuit: Circuit) -> Layout:
         draw_devices(lay, row, tpl)
         merged = draw_routing(lay, row, routing, tpl)
         labels(lay, circuit, merged, tpl)
-        return lay
-    raise RouteError(f"{circuit.name}: no placement routes ({'; '.join(errors[:2])})")
+        routed += 1
+        yield lay
+    if not routed:
+        raise RouteError(f"{circuit.name}: no placement routes ({'; '.join(errors[:2])})")
+
+
+def build(circuit: Circuit, choice: int = 0) -> Layout:
+    """The `choice`-th placement that routes, narrowest first (the flow records which one it drew:
+    the first whose extraction is balanced)."""
+    for k, lay in enumerate(layouts(circuit)):
+        if k == choice:
+            return lay
+    raise RouteError(f"{circuit.name}: placement {choice} does not exist (fewer routable placements)")

@@ -169,52 +169,128 @@ def _signature(unit) -> tuple:
 
 def density(cols: list[Column], supplies=("VGND", "VPWR")) -> int:
     """Most signal nets crossing one slot, each net spanning its first to last slot: the met1
-    tracks the cell needs."""
+    tracks the cell needs. A strapped gate (strap_plan) reaches its net in poly, not met1."""
     where: dict = {}
     row = slots(cols)
+    strapped = set(strap_plan(cols) or {})
     for k, sl in enumerate(row):
-        for net in (sl.net_n, sl.net_p, sl.column.gate if sl.column else None):
+        gate = sl.column.gate if sl.column and id(sl.column) not in strapped else None
+        for net in (sl.net_n, sl.net_p, gate):
             if net and net not in supplies:
                 where.setdefault(net, []).append(k)
     spans = [(min(v), max(v)) for v in where.values() if min(v) < max(v)]
     return max((sum(a <= k <= b for a, b in spans) for k in range(len(row))), default=0)
 
 
+def strappable(col: Column) -> bool:
+    """A p-only column of a shared device (a DPDN node's precharge pfet, gate CLK)."""
+    return col.n is None and col.p.dev.side == ""
+
+
+def strap_plan(cols: list[Column]) -> dict | None:
+    """Poly straps for the strappable columns: {id(column): index of its anchor}, the nearest column
+    with the same gate net and a gate contact, reached over columns with no pfet (the strap runs in
+    the p row's empty band, where only n-only columns stand). {} when there is nothing to strap;
+    None when a strappable column has no anchor (the placement is refused)."""
+    plan = {}
+    for k, col in enumerate(cols):
+        if not strappable(col):
+            continue
+        best = None
+        for step_ in (-1, 1):
+            j = k + step_
+            while 0 <= j < len(cols) and (cols[j].p is None or strappable(cols[j])):
+                if cols[j].gate == col.gate and not strappable(cols[j]):
+                    break
+                j += step_
+            if 0 <= j < len(cols) and cols[j].gate == col.gate and not strappable(cols[j]):
+                if best is None or abs(j - k) < abs(best - k):
+                    best = j
+        if best is None:
+            return None
+        plan[id(col)] = best
+    return plan
+
+
+def added_slots(cols: list[Column], k: int, col: Column) -> int:
+    """Slots that inserting `col` before cols[k] adds: its gate and the steps on either side, less
+    the step it replaces."""
+    left = cols[k - 1].right if k > 0 else None
+    right = cols[k] if k < len(cols) else None
+    before = step(left, right) if left is not None and right is not None else 0
+    after = 1 + (step(left, col) if left is not None else 0) + (step(col.right, right) if right is not None else 0)
+    return after - before
+
+
+def with_p_only(cols: list[Column], lo: int, hi: int, extras: list) -> list[Column]:
+    """Insert p-only units (the DPDN nodes' precharge pfets: the middle's p row is otherwise empty)
+    one at a time where they add the fewest slots, then the lowest net density, between column
+    positions lo and hi (insertion before cols[k]); a placement whose pfet cannot be strapped comes
+    last. In a diffusion break of the n row (C E C) a p-only gate takes the empty slot and adds
+    only itself."""
+    for unit in extras:
+        options = sorted((added_slots(cols, k, col), k, n) for k in range(lo, hi + 1)
+                         for n, col in enumerate(orientations(unit)))
+        best = None
+        for cost, k, n in options:
+            if best is not None and cost > best[0][1]:
+                break      # the rest add more slots than the best so far
+            trial = cols[:k] + [orientations(unit)[n]] + cols[k:]
+            key = (strap_plan(trial) is None, cost, density(trial))
+            if best is None or key < best[0]:
+                best = (key, trial)
+        cols, hi = best[1], hi + 1
+    return cols
+
+
 def place(devices: list[Device], tracks: int = 6, keep: int = 8) -> list[list[Column]]:
     """Candidate column orders (narrowest first among those whose net density fits the tracks,
     then the rest by density): the Q half, the shared devices, and the Q_b half as the mirror
-    image of the Q half."""
+    image of the Q half. Shared p-only devices are inserted into the shared block after its
+    n columns are ordered (with_p_only), which keeps the subset search small."""
     by_name = {d.name: d for d in devices}
     half = [d for d in devices if d.side == "q"]
     middle = [d for d in devices if d.side not in ("q", "qb")]
-    found = []
+    extras = [u for u in units(middle) if u[0] is None]
+    middle_units = [u for u in units(middle) if u[0] is not None]
+    found = []   # (columns, first and last+1 position of the shared block)
     if not half:
-        for cost, cols in best_orders(units(devices)).values():
-            found.append((cost, cols))
+        for _, cols in best_orders(units(devices)).values():
+            found.append((cols, 0, len(cols)))
     else:
         mids: dict = {}
 
         def middles(start, end):
             key = (start, end.left if end else None)
             if key not in mids:
-                mids[key] = list(best_orders(units(middle), start=start, end=end).values())
+                mids[key] = [cols for _, cols in best_orders(middle_units, start=start, end=end).values()]
             return mids[key]
 
-        for (iface, _), (cost_l, left) in sequences(units(half)).items():
+        for (iface, _), (_, left) in sequences(units(half)).items():
             right = mirrored(left, by_name)
             # the shared devices between the halves ...
-            for cost_m, mid in middles(iface, right[0]):
-                found.append((2 * cost_l + cost_m, left + mid + right))
+            for mid in middles(iface, right[0]):
+                found.append((left + mid + right, len(left), len(left) + len(mid)))
             # ... or beside the two halves, which then meet in the middle
             core = left + right
-            cost_c = 2 * cost_l + step(left[-1].right, right[0])
-            for cost_m, mid in middles(None, core[0]):
-                found.append((cost_c + cost_m, mid + core))
-            for cost_m, mid in middles(core[-1].right, None):
-                found.append((cost_c + cost_m, core + mid))
-    dens = [density(cols) for _, cols in found]
-    ranked = sorted(((max(0, d - tracks), cost, d, k, cols)
-                     for k, ((cost, cols), d) in enumerate(zip(found, dens))), key=lambda v: v[:4])
+            for mid in middles(None, core[0]):
+                found.append((mid + core, 0, len(mid)))
+            for mid in middles(core[-1].right, None):
+                found.append((core + mid, len(core), len(core) + len(mid)))
+    if extras:
+        # only the most promising arrangements get the p-only units: those where a column with
+        # the units' gate borders the shared block (a strap can reach it), by density and width
+        gate = extras[0][1].g
+        def borders(cols, lo, hi):
+            return any(0 <= j < len(cols) and cols[j].gate == gate for j in (lo - 1, hi))
+        pre = sorted(((not borders(*f), max(0, density(f[0]) - tracks), len(slots(f[0])), k, f)
+                      for k, f in enumerate(found)), key=lambda v: v[:4])
+        found = [with_p_only(cols, lo, hi, extras) for *_, (cols, lo, hi) in pre[:4 * keep]]
+        found = [cols for cols in found if strap_plan(cols) is not None]
+    else:
+        found = [cols for cols, _, _ in found]
+    ranked = sorted(((max(0, d - tracks), len(slots(cols)), d, k, cols)
+                     for k, (cols, d) in enumerate((cols, density(cols)) for cols in found)), key=lambda v: v[:4])
     return [v[-1] for v in ranked[:keep]]
 
 

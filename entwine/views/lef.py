@@ -24,7 +24,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import catalogue, cores, magic, schematic, tech
-from ..layout import cell as layout_cell
 from ..layout.geometry import Layout, Rect
 
 UNIT_UM = tech.UNIT_UM
@@ -302,8 +301,10 @@ def check_lef(text: str, layouts: dict[str, Layout]) -> list[str]:
 
 
 def build_layout(name: str) -> Layout:
-    """The layout a cell's .mag was written from (entwine.flow.write_layout draws the same)."""
-    return layout_cell.build(schematic.circuit(catalogue.cell(name)))
+    """The layout a cell's .mag was written from: the placement the build recorded
+    (entwine.flow.choose_layout)."""
+    from .. import flow
+    return flow.built_layout(catalogue.cell(name))
 
 
 def build_layouts(names: list[str], jobs: int | None = None) -> dict[str, Layout]:

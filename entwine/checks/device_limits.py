@@ -1,0 +1,154 @@
+"""Device voltage limits (issue 34 part 3): every transistor of a clocked cell stays inside the range
+where the kit's 1.8 V device models are valid.
+
+The limits are the SkyWater SKY130 PDK documentation's, "Device Details" (docs/rules/device-details.rst
+of google/skywater-pdk), sections "1.8V NMOS FET" (sky130_fd_pr__nfet_01v8) and "1.8V high-VT PMOS
+FET" (sky130_fd_pr__pfet_01v8_hvt), "Operating Voltages where SPICE models are valid":
+  nfet_01v8      V_DS 0 to 1.95 V,  V_GS 0 to 1.95 V,  V_BS +0.3 to -1.95 V
+  pfet_01v8_hvt  V_DS 0 to -1.95 V, V_GS 0 to -1.95 V, V_BS -0.1 to +1.95 V
+(the kit installed here carries the models, not this text). Applied at every instant, the source
+being the channel terminal nearer the body's rail (the lower one of an nfet, the higher of a pfet),
+so each limit covers both channel terminals:
+  - channel: |V_D - V_S| <= VMAX;
+  - gate oxide: |V_G - V_X| <= VMAX for X = D and S (the V_GS range taken as a magnitude: a gate below
+    its source is the off state every stacked device of a CMOS cell sees);
+  - body junctions: a channel terminal at most FORWARD_N below an nfet's body (V_BS <= +0.3 V) or
+    FORWARD_P above a pfet's (V_BS >= -0.1 V), and at most VMAX reverse-biased.
+What stresses them in SABL: a DPDN internal node precharged to VDD floats once CLK rises, and the
+rails rising on its switches' gates couple it above VDD (../shared/notes/late-arrival.md).
+
+The measurement rides on the late-arrival runs (entwine.checks.late_arrival), the cell's most varied
+bench: every ngspice run there also measures the highest and lowest difference of every node pair a
+device spans (probe_lines), and judge() turns them into violations. Pure functions only.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+VMAX = 1.95        # |V_DS|, |V_GS| and reverse junction bias of both 1.8 V devices
+FORWARD_N = 0.3    # nfet_01v8: V_BS up to +0.3 V
+FORWARD_P = 0.1    # pfet_01v8_hvt: V_BS down to -0.1 V
+DOCUMENT = ("SkyWater SKY130 PDK documentation, Device Details (docs/rules/device-details.rst), "
+            "'1.8V NMOS FET' and '1.8V high-VT PMOS FET': Operating Voltages where SPICE models are valid")
+
+
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    kind: str       # "n" or "p"
+    d: str
+    g: str
+    s: str
+    b: str
+
+
+def fets(netlist: Path, cell: str) -> list[Fet]:
+    """The transistors of `cell`'s subcircuit in an extracted (or schematic) netlist."""
+    out, inside = [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) >= 6 and "fet_01v8" in words[5]:
+            out.append(Fet(words[0], "p" if "pfet" in words[5] else "n", *words[1:5]))
+    return out
+
+
+def node(net: str, pins: list[str], instance: str = "xdut") -> str:
+    """The deck's name of a net of the instance: a pin is the top-level node of its own name."""
+    return net.lower() if net in pins else f"{instance}.{net}".lower()
+
+
+def pairs(devices: list[Fet]) -> list[tuple[str, str]]:
+    """Every net pair a device spans (d-s, g-d, g-s, b-d, b-s), once, in a fixed order."""
+    seen = []
+    for f in devices:
+        for a, b in ((f.d, f.s), (f.g, f.d), (f.g, f.s), (f.b, f.d), (f.b, f.s)):
+            if a != b and (a, b) not in seen and (b, a) not in seen:
+                seen.append((a, b))
+    return seen
+
+
+def probe_lines(devices: list[Fet], pins: list[str]) -> list[str]:
+    """ngspice .control lines (after `run`): the highest and lowest of V(a) - V(b) over the run, for
+    every pair; results dlhi<k> / dllo<k>."""
+    out = []
+    for k, (a, b) in enumerate(pairs(devices)):
+        va, vb = node(a, pins), node(b, pins)
+        out += [f"meas tran dlhi{k} max v({va},{vb})", f"meas tran dllo{k} min v({va},{vb})"]
+    return out
+
+
+def spans(devices: list[Fet], meas: dict) -> dict[tuple[str, str], tuple[float, float]]:
+    """{(a, b): (lowest, highest) of V(a) - V(b)} from the run's measurements; a missing one raises."""
+    out = {}
+    for k, pair in enumerate(pairs(devices)):
+        hi, lo = meas.get(f"dlhi{k}"), meas.get(f"dllo{k}")
+        if hi is None or lo is None:
+            raise ValueError(f"device-limit probe {pair[0]}-{pair[1]} printed no result")
+        out[pair] = (lo, hi)
+    return out
+
+
+def extremes(span: dict, a: str, b: str) -> tuple[float, float]:
+    """(lowest, highest) of V(a) - V(b), read either way round."""
+    if (a, b) in span:
+        return span[(a, b)]
+    lo, hi = span[(b, a)]
+    return -hi, -lo
+
+
+@dataclass(frozen=True)
+class Excess:
+    device: str
+    what: str        # "channel", "gate-drain", "gate-source", "junction forward", "junction reverse"
+    value: float     # the stress, V (positive)
+    limit: float
+
+    @property
+    def over(self) -> float:
+        return self.value - self.limit
+
+    def text(self) -> str:
+        return f"{self.device} {self.what} {self.value:.2f} V > {self.limit:g} V"
+
+
+def stresses(f: Fet, span: dict) -> list[tuple[str, float, float]]:
+    """(what, worst stress in V, limit) of one device over the run."""
+    ds = extremes(span, f.d, f.s)
+    gd, gs = extremes(span, f.g, f.d), extremes(span, f.g, f.s)
+    bd, bs = extremes(span, f.b, f.d), extremes(span, f.b, f.s)
+    forward = FORWARD_N if f.kind == "n" else FORWARD_P
+    # nfet: forward when the body is above a terminal (V_B - V_X > 0); pfet: when a terminal is above it
+    fwd = max(bd[1], bs[1]) if f.kind == "n" else max(-bd[0], -bs[0])
+    rev = max(-bd[0], -bs[0]) if f.kind == "n" else max(bd[1], bs[1])
+    return [("channel", max(abs(ds[0]), abs(ds[1])), VMAX),
+            ("gate-drain", max(abs(gd[0]), abs(gd[1])), VMAX),
+            ("gate-source", max(abs(gs[0]), abs(gs[1])), VMAX),
+            ("junction forward", fwd, forward),
+            ("junction reverse", rev, VMAX)]
+
+
+def judge(devices: list[Fet], span: dict) -> list[Excess]:
+    """Every limit a device passes, worst first; [] when every device stays inside."""
+    out = [Excess(f.name, what, value, limit) for f in devices for what, value, limit in stresses(f, span)
+           if value > limit]
+    return sorted(out, key=lambda e: -e.over)
+
+
+def highest_node(span: dict, ground: str = "VNB") -> float | None:
+    """The highest voltage any nfet terminal reached, from the pairs that span the nfets' body
+    (tied to 0 V); None when no pair does."""
+    best = None
+    for (a, b), (lo, hi) in span.items():
+        if b == ground:
+            best = hi if best is None else max(best, hi)
+        elif a == ground:
+            best = -lo if best is None else max(best, -lo)
+    return best
+

@@ -1,0 +1,148 @@
+"""Device voltage limits (issue 34 part 3): the probes, every limit planted just past and just inside on
+each side, one device failing among many, the extremes read in both orders, and the report's table
+read back by the not-met list (the measured runs are tests/test_arrival.py's)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from entwine import targets
+from entwine.checks import device_limits as dl
+from entwine.checks import late_arrival as la
+
+STEP = 0.001    # 0.1 % past and inside each limit
+
+NETLIST = """* a two-device cell
+.subckt cell A CLK VGND VNB VPB VPWR Q
+X0 N1 A W VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR CLK N1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+C0 N1 VGND 1f
+.ends
+.subckt other A VGND VNB
+X0 A A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+@pytest.fixture
+def devices(tmp_path: Path):
+    net = tmp_path / "cell.spice"
+    net.write_text(NETLIST)
+    return dl.fets(net, "cell")
+
+
+def test_fets_of_one_subcircuit(devices):
+    assert [(f.name, f.kind, f.d, f.g, f.s, f.b) for f in devices] == [
+        ("X0", "n", "N1", "A", "W", "VNB"), ("X1", "p", "VPWR", "CLK", "N1", "VPB")]
+
+
+def test_probes_name_pins_at_the_top_and_inner_nets_in_the_instance(devices):
+    lines = dl.probe_lines(devices, ["A", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"])
+    assert "meas tran dlhi0 max v(xdut.n1,xdut.w)" in lines
+    assert "meas tran dllo0 min v(xdut.n1,xdut.w)" in lines
+    assert any("v(vpwr,xdut.n1)" in ln for ln in lines) and any("v(a,xdut.n1)" in ln for ln in lines)
+    assert len(lines) == 2 * len(dl.pairs(devices))
+    assert len(set(dl.pairs(devices))) == len(dl.pairs(devices))
+
+
+def quiet(devices, vdd=1.8) -> dict:
+    """Extremes of a healthy cell: every pair within [-vdd, vdd], bodies at their rails."""
+    span = {}
+    for a, b in dl.pairs(devices):
+        span[(a, b)] = (-vdd, vdd)
+    span[("VNB", "N1")] = (-vdd, 0.0)    # nfet body at 0, N1 between 0 and vdd
+    span[("VNB", "W")] = (-vdd, 0.0)
+    span[("VPB", "N1")] = (0.0, vdd)     # pfet body at vdd
+    span[("VPB", "VPWR")] = (0.0, 0.0)
+    return span
+
+
+def test_a_healthy_cell_passes(devices):
+    assert dl.judge(devices, quiet(devices)) == []
+
+
+def test_missing_probe_result_raises(devices):
+    meas = {f"dlhi{k}": 0.0 for k in range(len(dl.pairs(devices)))}
+    with pytest.raises(ValueError, match="printed no result"):
+        dl.spans(devices, meas)
+
+
+@pytest.mark.parametrize("pair,side,limit,what", [
+    (("N1", "W"), 1, dl.VMAX, "channel"), (("N1", "W"), 0, dl.VMAX, "channel"),
+    (("A", "N1"), 1, dl.VMAX, "gate-drain"), (("A", "N1"), 0, dl.VMAX, "gate-drain"),
+    (("A", "W"), 1, dl.VMAX, "gate-source"), (("A", "W"), 0, dl.VMAX, "gate-source"),
+    (("VNB", "N1"), 1, dl.FORWARD_N, "junction forward"), (("VNB", "N1"), 0, dl.VMAX, "junction reverse"),
+    (("VPB", "N1"), 0, dl.FORWARD_P, "junction forward"), (("VPB", "N1"), 1, dl.VMAX, "junction reverse"),
+])
+def test_each_limit_fails_just_past_and_passes_just_inside(devices, pair, side, limit, what):
+    """Each limit of each device kind, on each side of the pair's range: 0.1 % past is one excess (of
+    this device and kind, the rest pass), 0.1 % inside is none."""
+    for factor, bad in ((1 + STEP, True), (1 - STEP, False)):
+        span = quiet(devices, vdd=1.0)
+        lo, hi = span[pair]
+        span[pair] = (lo, limit * factor) if side == 1 else (-limit * factor, hi)
+        got = dl.judge(devices, span)
+        if bad:
+            assert [e.what for e in got] == [what], got
+        else:
+            assert got == [], got
+
+
+def test_the_worst_excess_comes_first_in_either_order(devices):
+    for a, b in ((2.2, 2.5), (2.5, 2.2)):
+        span = quiet(devices)
+        span[("N1", "W")] = (0.0, a)
+        span[("A", "N1")] = (-b, 0.0)
+        got = dl.judge(devices, span)
+        assert got[0].value == pytest.approx(max(a, b)) and got[-1].value == pytest.approx(min(a, b))
+
+
+def test_highest_node_is_the_max_in_either_order():
+    for a, b in ((2.1, 2.4), (2.4, 2.1)):
+        span = {("VNB", "N1"): (-a, 0.0), ("VNB", "N2"): (-b, 0.0), ("N1", "N2"): (-3.0, 3.0)}
+        assert dl.highest_node(span) == pytest.approx(max(a, b))
+    assert dl.highest_node({("N1", "N2"): (0.0, 1.0)}) is None
+
+
+# ------------------------------------------------------------------ the report's table and the not-met list
+
+def verdict(cell: str, corner: str, excess=(), peak=1.9) -> la.Verdict:
+    return la.Verdict(cell, corner, la.ARRIVALS[-1], 0, 10, 1.0, "", [], list(excess), peak)
+
+
+def limits_text(over_cell: str | None = None, corner: str = "ss") -> str:
+    """The section's limits table for every subject, one device of `over_cell` past a limit at `corner`."""
+    by = {}
+    for c in la.subjects():
+        for k in la.CORNER_NAMES:
+            ex = [dl.Excess("X3", "gate-drain", 2.0, dl.VMAX)] if (c.name.endswith(f"__{over_cell}")
+                                                                   and k == corner) else []
+            by[(c.name, k)] = verdict(c.name, k, ex)
+    return "\n".join(la.limits_table(by, [c.name for c in la.subjects()])) + "\n"
+
+
+def test_no_excess_is_no_row():
+    assert targets.limits_rows(limits_text()) == []
+
+
+@pytest.mark.parametrize("corner", la.CORNER_NAMES)
+def test_one_device_past_at_one_corner_is_one_row(corner):
+    rows = targets.limits_rows(limits_text("and2_1", corner))
+    assert [r.where for r in rows] == [f"and2_1 {corner}"]
+
+
+def test_a_missing_or_garbled_table_is_a_row():
+    text = limits_text()
+    assert targets.limits_rows(text.replace(la.PEAK_COLUMN, "peak"))
+    garbled = text.replace("| and2_1 | 1.90/1.90/1.90 | 0 |", "| and2_1 | 1.90/1.90/1.90 | zero |")
+    assert garbled != text
+    assert [r.where for r in targets.limits_rows(garbled)] == ["and2_1 tt"]
+    dropped = "\n".join(ln for ln in text.splitlines() if not ln.startswith("| xor2_1 |"))
+    assert {r.where for r in targets.limits_rows(dropped)} == {f"xor2_1 {k}" for k in la.CORNER_NAMES}
+
+
+def test_an_unmeasured_corner_is_not_a_count():
+    assert la.excess_text(None) == "not measured" and la.excess_count("not measured") is None
+    assert la.excess_text(verdict("c", "tt", peak=None)) == "not measured"
+    assert la.excess_count(la.excess_text(verdict("c", "tt"))) == 0
