@@ -148,7 +148,10 @@ PARTS = (
          ("tests/test_block.py::test_damaged_copies_fail_signoff",)),
     # --- the developers' guide, tracked by open issues (none built yet: each is a row)
     Part("every cell right for any input arrival order and time in the evaluation window, every corner",
-         "guide (issue 14)", ("tests/test_arrival.py::test_every_cell_right_for_any_arrival_order_and_time",)),
+         "guide (issues 14, 34)", ("tests/test_arrival.py::test_every_cell_right_for_any_arrival_order_and_time",)),
+    Part("a clock-period sweep of a chain through maj3, xor3 and an ao21/oa21: OpenSTA (every check, max-slew "
+         "included) never signs off a period ngspice fails", "guide (issue 34)",
+         ("tests/test_timing.py::test_three_input_chain_never_signed_off_where_ngspice_fails",)),
     Part("OpenSTA fails what fails: the evaluation window in the Liberty, a clock-period sweep against ngspice",
          "guide (issue 15)", ("tests/test_timing.py::test_opensta_flags_every_failing_period_and_the_sweep_brackets_the_limit",
                               "tests/test_timing.py::test_planted_liberty_signs_off_a_failing_period",

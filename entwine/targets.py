@@ -24,7 +24,7 @@ from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
 from .checks import balance, late_arrival, margins, spread
 from .flow import BUILD, ROOT, built_layout
-from .views import libcheck, liberty, window_sweep
+from .views import charbench, libcheck, liberty, window_sweep
 from .views.datasheet import at_point, groups, md_tables, tables_with
 
 REPORTS = ROOT / "reports"
@@ -84,6 +84,9 @@ TARGETS = {t.key: t for t in [
     Target("arrival", "latest arrival of a late rail (every other rail 0.1 ns after CLK rises) at which every "
            "input vector, after every previous one, resolves right, at full swing and within 1.5x the early delay",
            late_arrival.ARRIVALS[-1], "min", "ns", "reports/margins.md"),
+    Target("slew", "an input pin's max_transition in our Liberty over the largest input transition of the "
+           "cell's characterization grid (hd's index_1 of the peer of the same drive): a lower limit is a cell "
+           "that resolves wrong at slower rails", 1.0, "min", "x", "lib/entwine_sabl__*.lib"),
     Target("limits", "transistors of a clocked cell past the kit's 1.8 V model-validity voltages (|V_DS|, "
            "|V_GS|, |V_GD| <= 1.95 V; junction forward bias <= 0.3 V nfet, 0.1 V pfet) over the late-arrival runs",
            0, "max", "devices", "reports/margins.md"),
@@ -185,6 +188,31 @@ def our_figures(lib_text: str, cell: Cell) -> tuple[float, float]:
         energies.append(sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF)
                             for e in ("rise_power", "fall_power")))
     return max(delays), max(energies)
+
+
+def grid_slew(cell: Cell, corner: str) -> float:
+    """The largest input transition (ns) of the cell's characterization grid at `corner`."""
+    return charbench.grid_for(cell, spice.CORNERS[corner])[0][-1]
+
+
+def slew_rows(cells: list[Cell], lib_text: str, corner: str, grid=grid_slew) -> list[Row]:
+    """Per input pin whose max_transition is below its cell's grid (issue 34 part 4), a row; a cell or
+    pin missing from the Liberty, or a pin without max_transition, is a row."""
+    t = TARGETS["slew"]
+    rows = []
+    for c in cells:
+        body = libcheck.find_group(lib_text, "cell", c.name)
+        for pin in [*c.data_pins, *(["CLK"] if c.clocked else [])]:
+            where = f"{short(c.name)} {pin} {corner}"
+            group = libcheck.find_group(body, "pin", pin) if body else None
+            value = libcheck.attribute(group, "max_transition") if group else None
+            try:   # the grid as the Liberty prints its numbers, so an unlowered limit reads exactly 1
+                ratio = float(value) / float(liberty.NUM.format(grid(c, corner)))
+            except (TypeError, ValueError):
+                rows.append(not_measured(t, where, f"no max_transition for {pin} in the {corner} Liberty"))
+                continue
+            rows += miss(t, ratio, where, f"{float(value):g} ns of {grid(c, corner):g} ns ({ratio:.2f}x)")
+    return rows
 
 
 def peer_rows(cells: list[Cell], lib_text: str, kit_text: str) -> list[Row]:
@@ -361,49 +389,41 @@ def margin_rows(text: str) -> list[Row]:
     return rows
 
 
-def arrival_rows(text: str) -> list[Row]:
-    """Per clocked dual-rail cell and corner, the latest late-rail arrival it is right for; a missing
-    column, cell or unreadable figure is a row."""
-    t = TARGETS["arrival"]
-    lost = missing_columns(text, late_arrival.COLUMNS, "reports/margins.md", ("arrival",))
+def corner_cell_rows(text: str, key: str, columns: tuple, corner_columns: dict, read, shown_as) -> list[Row]:
+    """Per clocked dual-rail cell and corner of a reports/margins.md table with `columns`: the figure
+    read(text of the cell's corner column) judged against TARGETS[key]; a missing column, cell or
+    unreadable figure is a row. shown_as(value, text, row) is the measured text of a miss."""
+    t = TARGETS[key]
+    lost = missing_columns(text, columns, "reports/margins.md", (key,))
     if lost:
         return lost
-    rows_of = {r[late_arrival.CELL_COLUMN]: r for table in tables_with(text, late_arrival.COLUMNS) for r in table}
-    rows = []
-    for cell in late_arrival.subjects():
-        name = short(cell.name)
-        for key, column in late_arrival.CORNER_COLUMNS.items():
-            shown = rows_of.get(name, {}).get(column)
-            value = late_arrival.safe_arrival(shown) if shown is not None else None
-            if value is None:
-                why = "no row in reports/margins.md" if shown is None else f"it reads {shown!r}"
-                rows.append(not_measured(t, f"{name} {key}", why))
-            else:
-                rows += miss(t, value, f"{name} {key}", shown)
-    return rows
-
-
-def limits_rows(text: str) -> list[Row]:
-    """Per clocked dual-rail cell and corner, the transistors past the device limits; a missing
-    column, cell or unreadable count is a row."""
-    t = TARGETS["limits"]
-    lost = missing_columns(text, late_arrival.LIMITS_COLUMNS, "reports/margins.md", ("limits",))
-    if lost:
-        return lost
-    rows_of = {r["cell"]: r for table in tables_with(text, late_arrival.LIMITS_COLUMNS) for r in table}
+    rows_of = {r[columns[0]]: r for table in tables_with(text, columns) for r in table}
     rows = []
     for cell in late_arrival.subjects():
         name = short(cell.name)
         row = rows_of.get(name, {})
-        for key, column in late_arrival.LIMIT_COLUMNS.items():
+        for corner, column in corner_columns.items():
             shown = row.get(column)
-            value = late_arrival.excess_count(shown) if shown is not None else None
+            value = read(shown) if shown is not None else None
             if value is None:
                 why = "no row in reports/margins.md" if shown is None else f"it reads {shown!r}"
-                rows.append(not_measured(t, f"{name} {key}", why))
+                rows.append(not_measured(t, f"{name} {corner}", why))
             else:
-                rows += miss(t, value, f"{name} {key}", f"{value} ({row.get('worst', '')})" if value else None)
+                rows += miss(t, value, f"{name} {corner}", shown_as(value, shown, row))
     return rows
+
+
+def arrival_rows(text: str) -> list[Row]:
+    """Per clocked dual-rail cell and corner, the latest late-rail arrival it is right for."""
+    return corner_cell_rows(text, "arrival", late_arrival.COLUMNS, late_arrival.CORNER_COLUMNS,
+                            late_arrival.safe_arrival, lambda value, shown, row: shown)
+
+
+def limits_rows(text: str) -> list[Row]:
+    """Per clocked dual-rail cell and corner, the transistors past the device limits (issue 34)."""
+    return corner_cell_rows(text, "limits", late_arrival.LIMITS_COLUMNS, late_arrival.LIMIT_COLUMNS,
+                            late_arrival.excess_count,
+                            lambda value, shown, row: f"{value} ({row.get('worst', '')})" if value else None)
 
 
 def timing_rows(text: str) -> list[Row]:
@@ -488,6 +508,10 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
         rows += peer_rows(cells, lib_path.read_text(), kit_text)
     else:
         rows += [not_measured(TARGETS[k], "-", f"{lib_path} missing") for k in ("clk_q", "energy")]
+    for corner in spice.CORNERS:
+        path = lib / liberty.lib_file(corner)
+        rows += (slew_rows(cells, path.read_text(), corner) if path.exists()
+                 else [not_measured(TARGETS["slew"], corner, f"{path} missing")])
     rows += balance_rows(cells, build / "spice")
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
     rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,),

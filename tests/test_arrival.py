@@ -134,20 +134,25 @@ def measured(library):
     return root, runs
 
 
-def committed_rows() -> dict:
+def committed_rows(columns=la.COLUMNS) -> dict:
     from entwine.views.datasheet import tables_with
     text = (ROOT / "reports" / "margins.md").read_text()
-    return {r[la.CELL_COLUMN]: r for t in tables_with(text, la.COLUMNS) for r in t}
+    return {r[columns[0]]: r for t in tables_with(text, columns) for r in t}
 
 
 def test_representatives_measure_as_the_report_says(measured):
     """CI re-measures the representatives at tt, ss and ff: the same latest safe arrival, the same number
-    of failing cycles and the same slowest ratio (within 0.01) as the committed report."""
+    of failing cycles and the same slowest ratio (within 0.01) as the committed report, and the same
+    count of devices past the kit's limits with the same highest nfet terminal (within 0.01 V)."""
     _, runs = measured
     rows = committed_rows()
+    limits = committed_rows(la.LIMITS_COLUMNS)
     for v in la.verdicts(runs):
         row = rows[v.cell.split("__")[1]]
         k = la.CORNER_NAMES.index(v.corner)
+        lim = limits[v.cell.split("__")[1]]
+        assert lim[la.LIMIT_COLUMNS[v.corner]] == la.excess_text(v), (v.cell, v.corner)
+        assert abs(float(lim[la.PEAK_COLUMN].split("/")[k]) - v.peak) <= 0.01, (v.cell, v.corner)
         assert row[la.CORNER_COLUMNS[v.corner]] == la.right_up_to(v), (v.cell, v.corner)
         assert row["failing cycles (tt/ss/ff)"].split()[0].split("/")[k] == str(v.failing), (v.cell, v.corner)
         ratio = float(row["slowest after the last rail, x early (tt/ss/ff)"].split("/")[k])
@@ -162,25 +167,48 @@ def test_every_subject_has_a_row_at_every_corner():
             assert la.safe_arrival(row[la.CORNER_COLUMNS[k]]) is not None, (c.name, k)
 
 
-def slowed(text: str, node: str, farads: str) -> str:
-    """The extracted netlist with a capacitor from a DPDN internal node to ground added inside the
-    subcircuit: a cell made weaker against the charge its early rails share."""
-    out = re.sub(r"^\.ends", f"Cplant {node} VGND {farads}\n.ends", text, count=1, flags=re.M)
+def planted(text: str, node: str, line: str) -> str:
+    """A copy of the extracted netlist with `line` added inside the subcircuit. Deliberate test bug:
+    the cell it describes is damaged on purpose, for a check to catch."""
+    out = re.sub(r"^\.ends", f"* deliberate test bug: {line}\n{line}\n.ends", text, count=1, flags=re.M)
     assert out != text
     return out
 
 
+def without_node_precharge(text: str, node: str) -> str:
+    """Deliberate test bug: the CLK-gated precharge pfet of `node` has its drain moved onto VPWR, so
+    the node floats through precharge as it did before issue 34."""
+    pat = re.compile(rf"^(X\S+ )(VPWR CLK {node}|{node} CLK VPWR)( VPB sky130_fd_pr__pfet_01v8_hvt)", re.M)
+    out, n = pat.subn(lambda m: f"{m.group(1)}VPWR CLK VPWR{m.group(3)}", text)
+    assert n == 1, f"{n} precharge pfets on {node}"
+    return "* deliberate test bug: the precharge pfet of " + node + " cut off\n" + out
+
+
 def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
-    """and2_1 with 10 fF more on its internal node N1 (the node the early B rail joins to MQ or MQB):
-    at tt, with A late, it is no longer right up to the last arrival; the cell itself is right at the
-    last arrival (3 ns) at tt."""
+    """and2_1 with its N1 precharge cut off and 10 fF more on N1 (the node the early B rail joins to MQ
+    or MQB): at tt, with A late, it is no longer right up to the last arrival; the cell itself is
+    right at the last arrival (3 ns) at tt."""
     root, runs = measured
     c = catalogue.cell(REPS[0])
     healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
     assert la.right_throughout(healthy), la.right_up_to(healthy)
     net = root / "late_arrival" / "planted" / f"{c.name}.weak.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(slowed(la.netlist_of(root, c).read_text(), "N1", "10f"))
+    text = without_node_precharge(la.netlist_of(root, c).read_text(), "N1")
+    net.write_text(planted(text, "N1", "Cplant N1 VGND 10f"))
     r = la.measure(c, "tt", "A", root, net, tag=".weak")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
+
+
+def test_planted_coupling_past_the_device_limits_is_caught(measured):
+    """and2_1 at ff with 10 fF from CLK onto N1 (deliberate test bug): CLK's rise lifts the precharged
+    node past the kit's limits, and the run reports the excess."""
+    root, _ = measured
+    c = catalogue.cell(REPS[0])
+    net = root / "late_arrival" / "planted" / f"{c.name}.lifted.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(planted(la.netlist_of(root, c).read_text(), "N1", "Cplant N1 CLK 10f"))
+    r = la.measure(c, "ff", "A", root, net, tag=".lifted")
+    assert not r.error, r.error
+    assert r.excess and r.peak > 1.95 + 0.1, (r.peak, r.excess[:3])

@@ -38,10 +38,12 @@ def test_just_past_the_limit_is_a_row_and_just_inside_is_not(key):
 
 def test_limits_are_the_issues():
     """The figures issue 13 promises, with the side each limit has (issue 14: arrival; issue 15:
-    timing, every period of the sweep agreeing with the simulation)."""
+    timing, every period of the sweep agreeing with the simulation; issue 34: no input max_transition
+    below the grid's largest slew, no device past the kit's model-validity voltages)."""
     want = {"area": (2.5, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
-            "margins": (0, "max"), "arrival": (3e-9, "min"), "timing": (0, "max")}
+            "margins": (0, "max"), "arrival": (3e-9, "min"), "timing": (0, "max"), "slew": (1.0, "min"),
+            "limits": (0, "max")}
     assert {k: (t.limit, t.sense) for k, t in TARGETS.items()} == want
 
 
@@ -376,6 +378,12 @@ def plant(key: str, value: float, monkeypatch, tmp) -> list:
         return targets.dpa_rows(dpa_text(4000, str(int(round(value)) + 1), NOT))
     if key == "timing":
         return targets.timing_rows(timing_text(conservative=int(round(value))))
+    if key == "slew":      # and2_1's A at `value` times the grid
+        cells = [catalogue.cell("entwine_sabl__and2_1")]
+        text = slew_lib(cells, lambda c, p: 1.5 * (value if p == "A" else 1.0))
+        return targets.slew_rows(cells, text, "tt", lambda c, k: 1.5)
+    if key == "limits":    # `value` devices of and2_1 past a limit at ss
+        return targets.limits_rows(limits_text_with(int(round(value))))
     raise AssertionError(f"no planted case for the target {key}")
 
 
@@ -531,3 +539,66 @@ def test_an_existing_tag_is_refused(tmp_path):
     with pytest.raises(release.Refused, match="exists"):
         release.release(root, "0.1.0", [])
     assert not (root / "build").exists()
+
+
+# --- input max_transition against the characterization grid (issue 34 part 4) ---------------------------
+
+def slew_lib(cells, value_of) -> str:
+    """A Liberty with every input pin of `cells`, max_transition value_of(cell, pin) (None: no attribute)."""
+    out = ["library (fake) {"]
+    for c in cells:
+        out.append(f'  cell ("{c.name}") {{')
+        for pin in [*c.data_pins, *(["CLK"] if c.clocked else [])]:
+            v = value_of(c, pin)
+            out.append(f'    pin ("{pin}") {{ direction : "input"; ' +
+                       (f"max_transition : {v:.7f}; " if v is not None else "") + "}")
+        out.append("  }")
+    return "\n".join(out + ["}"]) + "\n"
+
+
+SLEW_CELLS = [catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__xor3_1"),
+              catalogue.cell("entwine_sabl__exit_1")]
+
+
+def grid_of(cell, corner):
+    return {"tt": 1.5, "ss": 5.0, "ff": 1.5}[corner]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_a_max_transition_at_the_grid_is_no_row(corner):
+    text = slew_lib(SLEW_CELLS, lambda c, p: grid_of(c, corner))
+    assert targets.slew_rows(SLEW_CELLS, text, corner, grid_of) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_one_pin_just_below_the_grid_is_one_row(corner):
+    """0.1 % below on xor3_1's B_b alone: one row, the other pins and cells pass; 0.1 % above passes."""
+    for factor, want in ((1 - STEP, ["xor3_1 B_b " + corner]), (1 + STEP, [])):
+        text = slew_lib(SLEW_CELLS, lambda c, p: grid_of(c, corner) * (factor if (c.name.endswith("xor3_1")
+                                                                                and p == "B_b") else 1))
+        assert [r.where for r in targets.slew_rows(SLEW_CELLS, text, corner, grid_of)] == want
+
+
+def test_a_missing_pin_or_limit_is_a_row():
+    text = slew_lib(SLEW_CELLS, lambda c, p: None if p == "A_b" and c.name.endswith("and2_1") else 1.5)
+    assert [r.where for r in targets.slew_rows(SLEW_CELLS, text, "tt", grid_of)] == ["and2_1 A_b tt"]
+    text = slew_lib(SLEW_CELLS[1:], lambda c, p: 1.5)
+    assert {r.where.split()[0] for r in targets.slew_rows(SLEW_CELLS, text, "tt", grid_of)} == {"and2_1"}
+
+
+def test_the_grid_is_the_peers_largest_input_transition():
+    assert targets.grid_slew(catalogue.cell("entwine_sabl__and2_1"), "tt") == pytest.approx(1.5)
+    assert targets.grid_slew(catalogue.cell("entwine_sabl__and2_1"), "ss") == pytest.approx(5.0)
+
+
+def limits_text_with(devices: int) -> str:
+    """reports/margins.md's device-limits table: `devices` transistors of and2_1 past a limit at ss."""
+    from entwine.checks import device_limits as dl
+    from entwine.checks import late_arrival as la
+    by = {}
+    for c in la.subjects():
+        for k in la.CORNER_NAMES:
+            ex = ([dl.Excess(f"X{n}", "gate-drain", 2.0, dl.VMAX) for n in range(devices)]
+                  if c.name.endswith("__and2_1") and k == "ss" else [])
+            by[(c.name, k)] = la.Verdict(c.name, k, la.ARRIVALS[-1], 0, 10, 1.0, "", [], ex, 1.9)
+    return "\n".join(la.limits_table(by, [c.name for c in la.subjects()])) + "\n"

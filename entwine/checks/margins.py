@@ -578,7 +578,8 @@ def log_times(results: list[Margins], seconds: float, jobs: int, cpu_seconds: fl
 # the modules whose code shapes the decks or the figures: the benches, bisections and judging
 # (margins, pulse_bench with its thresholds and timing, late_arrival, logic's bench), deck helpers and
 # model includes (spice), the cells, their pins and truth tables (catalogue, expr)
-CODE = ("checks/margins.py", "pulse_bench.py", "checks/late_arrival.py", "checks/logic.py", "spice.py",
+CODE = ("checks/margins.py", "pulse_bench.py", "checks/late_arrival.py", "checks/device_limits.py",
+        "checks/logic.py", "spice.py",
         "catalogue.py", "expr.py")
 
 

@@ -1,0 +1,118 @@
+"""What the late-arrival fix (issue 34) costs, per cell: `python -m entwine.costs BEFORE` writes
+reports/costs.md from the committed files of the revision BEFORE (read with `git show`) and of the
+work tree (both as `make` wrote them), without simulating anything:
+  - sites, area and devices: reports/cells.md;
+  - CLK->Q at tt and ss and energy per cycle at tt, at 0.1 ns / 5 fF: lib/*.lib, read the way the
+    not-met list reads them (entwine.targets.our_figures: the slower of Q and Q_b rising, the larger
+    per-cycle internal energy of an output that rises);
+  - charge spread and NSD: reports/spread.md, the worse of the two arrival styles.
+The report names the revisions it compares; tests/test_costs.py holds its figures equal to the files.
+"""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+from . import catalogue, flow
+from .checks import spread
+from .views import liberty
+from .views.datasheet import tables_with
+
+REPORT = "reports/costs.md"
+COLUMNS = ("cell", "node precharge", "sites", "area um2", "devices", "CLK->Q tt (ns)", "CLK->Q ss (ns)",
+           "energy/cycle tt (pJ)", "spread", "NSD")
+FIGURES = COLUMNS[2:]
+
+
+def read_at(rev: str | None, path: str, root: Path = flow.ROOT) -> str:
+    """A committed file at `rev`, or the work tree's when rev is None; '' when it does not exist."""
+    if rev is None:
+        p = root / path
+        return p.read_text() if p.exists() else ""
+    proc = subprocess.run(["git", "show", f"{rev}:{path}"], cwd=root, capture_output=True, text=True)
+    return proc.stdout if proc.returncode == 0 else ""
+
+
+def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]]:
+    """{cell name: {figure column: text}} from the files of `rev` (None: the work tree)."""
+    from .targets import our_figures   # the not-met list's reading of our Liberty
+    out: dict = {c.name: {} for c in catalogue.cells()}
+    cells_md = read_at(rev, "reports/cells.md", root)
+    for table in tables_with(cells_md, flow.COLUMNS):
+        for r in table:
+            if r[flow.CELL_COLUMN] in out:
+                out[r[flow.CELL_COLUMN]].update({"sites": r["sites"], "area um2": r["area um2"],
+                                                 "devices": r["devices"]})
+    libs = {k: read_at(rev, f"lib/{liberty.lib_file(k)}", root) for k in ("tt", "ss")}
+    for c in catalogue.cells():
+        if not c.clocked:
+            continue
+        for k, text in libs.items():
+            try:
+                delay, energy = our_figures(text, c)
+            except (ValueError, StopIteration, TypeError, AttributeError):
+                continue
+            out[c.name][f"CLK->Q {k} (ns)"] = f"{delay:.3f}"
+            if k == "tt":
+                out[c.name]["energy/cycle tt (pJ)"] = f"{energy:.4f}"
+    worst: dict = {}
+    for table in tables_with(read_at(rev, "reports/spread.md", root), spread.COLUMNS):
+        for r in table:
+            w = worst.setdefault(r[spread.CELL_COLUMN], {})
+            for col, key in ((spread.SPREAD_COLUMN, "spread"), (spread.NSD_COLUMN, "NSD")):
+                value = float(r[col].rstrip("%"))
+                w[key] = max(w.get(key, value), value)
+    for name, w in worst.items():
+        if name in out:
+            out[name].update({k: f"{v:.3f}%" for k, v in w.items()})
+    return out
+
+
+def pair(before: str | None, after: str | None) -> str:
+    """'before -> after' ('-' for a figure the files do not give)."""
+    return f"{before or '-'} -> {after or '-'}"
+
+
+def report(before_rev: str, before: dict, after: dict, after_rev: str) -> str:
+    lines = ["# Costs of the late-arrival fix (issue 34)", "",
+             f"Written by `python -m entwine.costs {before_rev}`: each figure as `before -> after`, before from the "
+             f"files committed at {before_rev}, after from the files `make` wrote at {after_rev}; nothing is "
+             "simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at "
+             "0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of "
+             "reports/spread.md. 'node precharge': whether the cell now carries a CLK-gated pfet on every DPDN "
+             "internal node ('none': buf has no internal node; 'left out': catalogue.WITHOUT_NODE_PRECHARGE).", "",
+             "| " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * (len(COLUMNS) - 1)]
+    for c in catalogue.cells():
+        if not c.clocked:
+            continue
+        nodes = c.function.name in ("buf", "entry")
+        state = "none" if nodes else ("yes" if c.node_precharge else "left out")
+        b, a = before.get(c.name, {}), after.get(c.name, {})
+        lines.append("| " + " | ".join([c.name.split("__")[1], state,
+                                        *(pair(b.get(k), a.get(k)) for k in FIGURES)]) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def head_rev(root: Path = flow.ROOT) -> str:
+    proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    return proc.stdout.strip() or "the work tree"
+
+
+def main(argv=None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print("usage: python -m entwine.costs BEFORE_REVISION", file=sys.stderr)
+        return 2
+    rev = args[0]
+    if not read_at(rev, "reports/cells.md"):
+        print(f"entwine: error: no reports/cells.md at revision {rev!r}", file=sys.stderr)
+        return 2
+    text = report(rev, figures(rev), figures(None), f"the work tree on {head_rev()}")
+    (flow.ROOT / REPORT).write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -129,7 +129,13 @@ every check and the test block iterate over it.
 
 37 cells, all passing every check:
 - 11 SABL functions (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at drives
-  1, 2 and 4 (the drive is the number of output-inverter fingers);
+  1, 2 and 4 (the drive is the number of output-inverter fingers). Every DPDN internal node
+  (N1, N2, ...) has a CLK-gated pfet_01v8_hvt precharge (0.42/0.15 um, from VPWR; issue 34), so a
+  rail that arrives after the others no longer tips the sense amplifier (late arrival, below), in
+  22 of the 33 SABL cells: buf has no internal node, and maj3_1/2/4, xor3_1/2/4, or3_4 and ao21_4
+  missed the ss logic check with it (their right output short of 0.8 VDD 0.95 ns after CLK rises)
+  and keep the circuit without it (`WITHOUT_NODE_PRECHARGE` in entwine/catalogue.py), each a
+  not-met row of the late-arrival target until a faster core carries the fix (issues 22-25);
 - `entry_1` (static D from hd logic, stable before CLK rises, to a dual-rail pair), `exit_1`
   (a NOR set-reset latch: dual rail in, static Q held through precharge), and the precharge clock
   buffers `clkbuf_4` / `clkbuf_8` (rise and fall delays within 10 % of their mean at tt and ss: `MATCH` in entwine/checks/logic.py).
@@ -144,7 +150,11 @@ capacitance and junction geometry within 1.10 of each other (measured at most 1.
 Layout: devices stand in gate columns one hd li1 track apart; the Q half is placed and the Q_b
 half is its exact mirror image; li1 runs up and down each slot, met1 only along hd's horizontal
 met1 tracks, so routing is correct by construction (or refused with the reason). Every signal pin
-is an li1 shape on the hd track grid with an mcon landing, reachable by OpenROAD's router.
+is an li1 shape on the hd track grid with an mcon landing, reachable by OpenROAD's router. The
+DPDN nodes' precharge pfets stand in the shared block's otherwise empty p row and reach CLK by a
+poly strap to the neighbouring CLK column (no met1 track: entwine/layout/place.py `strap_plan`).
+Routable placements are extracted by Magic narrowest first until one passes the balance check;
+the build records which (build/mag/<cell>.placement) so the LEF and area readers draw the same.
 
 Area is the weak point: widths are 4.6x to 13.7x the hd peer's (xor3_1 2.6x, exit_1 1.2x
 dlxtp_1), against the 2.5x goal: gates stand 0.92 um apart where hd packs them at 0.46 um, and a
@@ -182,7 +192,8 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   evaluation and holds until precharge), and OpenSTA and `yosys read_liberty` read setup_falling with
   no warning (shared/toolchain/STA.md). A rail whose slowest cycle resolves wrong beyond some
   transition keeps its table up to the transition before and its pin's max_transition is lowered to
-  match (a `/* limit */` note in the file); an arrival at which a cell resolves wrong with CLK held
+  match (a `/* limit */` note in the file), and each such pin is a row of the not-met list (target
+  `slew`: max_transition below the largest input transition of the cell's grid, at any corner); an arrival at which a cell resolves wrong with CLK held
   (issue 14's late-arrival rows) is left out and named in a note too. The arcs hold for rails that
   arrive up to 3 ns after their CLK rises, the latest arrival characterized: a gate that waits longer
   for its last rail drifts further (issue 14), so a design must not let a rail come later. The load's share of a gate's
