@@ -130,12 +130,16 @@ class Cell:
         return f"sky130_fd_sc_hd__{self.function.hd_peer}_{self.drive if self.kind == 'clkbuf' else 1}"
 
 
-# Cells built without the DPDN internal-node precharge (issue 34): with it, each missed the ss logic
-# check (the right output short of 0.8 VDD 0.95 ns after CLK rises; `python -m entwine build` at the
-# commit that introduced it). They stay rows of the not-met list's late-arrival target, with their
-# latest safe arrival (reports/margins.md), until a faster core carries the fix (issues 22-25).
+# Cells built without the DPDN internal-node precharge (issue 34), each with why: with it, the cell
+# failed a check of `make` (measured on its own extraction at the commit that introduced the
+# precharge; ../shared/notes/late-arrival.md, turn 5). They stay rows of the not-met list's
+# late-arrival target with their latest safe arrival (reports/margins.md) until a core carries the fix.
+SS_LOGIC = "the ss logic check (the right output short of 0.8 VDD 0.95 ns after CLK rises)"
+SPREAD = "the charge-spread bound (reports/spread.md: 3.0 to 8.9 % against bounds of 2.2 to 6.8 %)"
 WITHOUT_NODE_PRECHARGE = {
-    "maj3_1", "maj3_2", "maj3_4", "xor3_1", "xor3_2", "xor3_4", "or3_4", "ao21_4",
+    **dict.fromkeys(("maj3_1", "maj3_2", "maj3_4", "xor3_1", "xor3_2", "xor3_4", "or3_4", "ao21_4"), SS_LOGIC),
+    **dict.fromkeys(("and2_1", "and2_2", "and2_4", "and3_1", "and3_2", "and3_4", "ao21_1", "ao21_2", "mux2_1",
+                     "oa21_1", "oa21_2", "or2_1", "or2_2", "or2_4", "or3_1", "or3_2", "xor2_1"), SPREAD),
 }
 
 

@@ -1,6 +1,7 @@
-"""What the late-arrival fix (issue 34) costs, per cell: `python -m entwine.costs BEFORE` writes
-reports/costs.md from the committed files of the revision BEFORE (read with `git show`) and of the
-work tree (both as `make` wrote them), without simulating anything:
+"""What the late-arrival fix (issue 34) costs, per cell: `python -m entwine.costs BEFORE TRIED` writes
+reports/costs.md from the committed files of the revisions BEFORE (the library without the fix) and
+TRIED (the fix in every cell it was first built into; read with `git show`) and of the work tree (the
+library now), each as `make` wrote them, without simulating anything:
   - sites, area and devices: reports/cells.md;
   - CLK->Q at tt and ss and energy per cycle at tt, at 0.1 ns / 5 fF: lib/*.lib, read the way the
     not-met list reads them (entwine.targets.our_figures: the slower of Q and Q_b rising, the larger
@@ -23,6 +24,7 @@ REPORT = "reports/costs.md"
 COLUMNS = ("cell", "node precharge", "sites", "area um2", "devices", "CLK->Q tt (ns)", "CLK->Q ss (ns)",
            "energy/cycle tt (pJ)", "spread", "NSD")
 FIGURES = COLUMNS[2:]
+REASONS = {catalogue.SS_LOGIC: "ss logic", catalogue.SPREAD: "spread bound"}
 
 
 def read_at(rev: str | None, path: str, root: Path = flow.ROOT) -> str:
@@ -69,46 +71,53 @@ def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]
     return out
 
 
-def pair(before: str | None, after: str | None) -> str:
-    """'before -> after' ('-' for a figure the files do not give)."""
-    return f"{before or '-'} -> {after or '-'}"
+def chain(*values: str | None) -> str:
+    """'before -> tried -> now' ('-' for a figure the files do not give)."""
+    return " -> ".join(v or "-" for v in values)
 
 
-def report(before_rev: str, before: dict, after: dict, after_rev: str) -> str:
+def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_rev: str) -> str:
     lines = ["# Costs of the late-arrival fix (issue 34)", "",
-             f"Written by `python -m entwine.costs {before_rev}`: each figure as `before -> after`, before from the "
-             f"files committed at {before_rev}, after from the files `make` wrote at {after_rev}; nothing is "
-             "simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at "
+             f"Written by `python -m entwine.costs {revs[0]} {revs[1]}`: each figure as `before -> tried -> now`: "
+             f"before from the files committed at {revs[0]} (no node precharge), tried from those committed at "
+             f"{revs[1]} (the precharge in the 22 cells it was first built into; `make` stopped at the spread "
+             f"check there, so the Liberty is complete but no margins were run), now from the files `make` wrote "
+             f"and commit {after_rev} holds; nothing is simulated here (entwine/costs.py says which file and reading gives each "
+             "column). CLK->Q and energy at "
              "0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of "
              "reports/spread.md. 'node precharge': whether the cell now carries a CLK-gated pfet on every DPDN "
-             "internal node ('none': buf has no internal node; 'left out': catalogue.WITHOUT_NODE_PRECHARGE).", "",
+             "internal node ('none': buf has no internal node; 'left out': the check it failed with the precharge, "
+             "catalogue.WITHOUT_NODE_PRECHARGE).", "",
              "| " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * (len(COLUMNS) - 1)]
     for c in catalogue.cells():
         if not c.clocked:
             continue
-        nodes = c.function.name in ("buf", "entry")
-        state = "none" if nodes else ("yes" if c.node_precharge else "left out")
-        b, a = before.get(c.name, {}), after.get(c.name, {})
+        short = f"{c.function.name}_{c.drive}"
+        why = catalogue.WITHOUT_NODE_PRECHARGE.get(short)
+        state = ("none" if c.function.name in ("buf", "entry") else
+                 "yes" if c.node_precharge else f"left out: {REASONS.get(why, why)}")
+        b, t, a = (d.get(c.name, {}) for d in (before, tried, after))
         lines.append("| " + " | ".join([c.name.split("__")[1], state,
-                                        *(pair(b.get(k), a.get(k)) for k in FIGURES)]) + " |")
+                                        *(chain(b.get(k), t.get(k), a.get(k)) for k in FIGURES)]) + " |")
     return "\n".join(lines) + "\n"
 
 
 def head_rev(root: Path = flow.ROOT) -> str:
+    """HEAD's short hash: run after committing the files compared, so the report names their commit."""
     proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    return proc.stdout.strip() or "the work tree"
+    return proc.stdout.strip() or "(no commit)"
 
 
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    if len(args) != 1:
-        print("usage: python -m entwine.costs BEFORE_REVISION", file=sys.stderr)
+    if len(args) != 2:
+        print("usage: python -m entwine.costs BEFORE_REVISION TRIED_REVISION", file=sys.stderr)
         return 2
-    rev = args[0]
-    if not read_at(rev, "reports/cells.md"):
-        print(f"entwine: error: no reports/cells.md at revision {rev!r}", file=sys.stderr)
-        return 2
-    text = report(rev, figures(rev), figures(None), f"the work tree on {head_rev()}")
+    for rev in args:
+        if not read_at(rev, "reports/cells.md"):
+            print(f"entwine: error: no reports/cells.md at revision {rev!r}", file=sys.stderr)
+            return 2
+    text = report(tuple(args), figures(args[0]), figures(args[1]), figures(None), head_rev())
     (flow.ROOT / REPORT).write_text(text)
     print(text)
     return 0

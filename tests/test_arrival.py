@@ -117,11 +117,12 @@ def test_report_text_of_each_verdict():
 # ------------------------------------------------------------------ measured: representatives and a planted cell
 
 def representatives() -> list[str]:
-    """The two-input drive-1 cell with the most vectors per run (and2_1: the first of them) and the
-    three-input cell whose DPDN shares the most nodes (xor3_1), measured at tt, ss and ff."""
-    sabl = [c for c in la.subjects() if c.drive == 1]
-    two = next(c for c in sabl if len(c.inputs) == 2)
-    return [two.name, "entwine_sabl__xor3_1"]
+    """The two-input drive-1 cell with the most vectors per run (and2_1: the first of them), the
+    three-input cell whose DPDN shares the most nodes (xor3_1) and the first two-input cell that
+    carries the node precharge (issue 34: xor2_2), measured at tt, ss and ff."""
+    two = [c for c in la.subjects() if len(c.inputs) == 2]
+    fixed = next(c for c in two if c.node_precharge and c.function.name != "buf")
+    return [next(c for c in two if c.drive == 1).name, "entwine_sabl__xor3_1", fixed.name]
 
 
 REPS = representatives()
@@ -167,12 +168,12 @@ def test_every_subject_has_a_row_at_every_corner():
             assert la.safe_arrival(row[la.CORNER_COLUMNS[k]]) is not None, (c.name, k)
 
 
-def planted(text: str, node: str, line: str) -> str:
+def planted(text: str, line: str) -> str:
     """A copy of the extracted netlist with `line` added inside the subcircuit. Deliberate test bug:
-    the cell it describes is damaged on purpose, for a check to catch."""
-    out = re.sub(r"^\.ends", f"* deliberate test bug: {line}\n{line}\n.ends", text, count=1, flags=re.M)
+    the cell it describes is damaged on purpose, for a check to catch (its first line says so)."""
+    out = re.sub(r"^\.ends", f"{line}\n.ends", text, count=1, flags=re.M)
     assert out != text
-    return out
+    return f"* deliberate test bug: {line} added to the extracted cell\n" + out
 
 
 def without_node_precharge(text: str, node: str) -> str:
@@ -185,30 +186,48 @@ def without_node_precharge(text: str, node: str) -> str:
 
 
 def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
-    """and2_1 with its N1 precharge cut off and 10 fF more on N1 (the node the early B rail joins to MQ
-    or MQB): at tt, with A late, it is no longer right up to the last arrival; the cell itself is
-    right at the last arrival (3 ns) at tt."""
+    """and2_1 with 10 fF more on its internal node N1 (the node the early B rail joins to MQ or MQB):
+    at tt, with A late, it is no longer right up to the last arrival; the cell itself is right at the
+    last arrival (3 ns) at tt."""
     root, runs = measured
     c = catalogue.cell(REPS[0])
     healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
     assert la.right_throughout(healthy), la.right_up_to(healthy)
     net = root / "late_arrival" / "planted" / f"{c.name}.weak.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
-    text = without_node_precharge(la.netlist_of(root, c).read_text(), "N1")
-    net.write_text(planted(text, "N1", "Cplant N1 VGND 10f"))
+    net.write_text(planted(la.netlist_of(root, c).read_text(), "Cplant N1 VGND 10f"))
     r = la.measure(c, "tt", "A", root, net, tag=".weak")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 
 
+def test_the_cell_without_its_node_precharge_fails(measured):
+    """The representative that carries the node precharge (xor2_2) is right up to the last arrival at
+    tt; with both node pfets cut off (deliberate test bug: the cell before issue 34) it is not, with A
+    late."""
+    root, runs = measured
+    c = catalogue.cell(REPS[2])
+    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
+    assert la.right_throughout(healthy), la.right_up_to(healthy)
+    text = la.netlist_of(root, c).read_text()
+    for node in ("N1", "N2"):
+        text = without_node_precharge(text, node)
+    net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(text)
+    r = la.measure(c, "tt", "A", root, net, tag=".unfixed")
+    assert not r.error, r.error
+    assert any(r.fails[a] for a in la.ARRIVALS), r.fails
+
+
 def test_planted_coupling_past_the_device_limits_is_caught(measured):
-    """and2_1 at ff with 10 fF from CLK onto N1 (deliberate test bug): CLK's rise lifts the precharged
-    node past the kit's limits, and the run reports the excess."""
+    """and2_1 at ff with 10 fF from CLK onto SQ (deliberate test bug): CLK's rise lifts the precharged,
+    now floating, sense node past the kit's limits, and the run reports the excess."""
     root, _ = measured
     c = catalogue.cell(REPS[0])
     net = root / "late_arrival" / "planted" / f"{c.name}.lifted.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(planted(la.netlist_of(root, c).read_text(), "N1", "Cplant N1 CLK 10f"))
+    net.write_text(planted(la.netlist_of(root, c).read_text(), "Cplant SQ CLK 10f"))
     r = la.measure(c, "ff", "A", root, net, tag=".lifted")
     assert not r.error, r.error
     assert r.excess and r.peak > 1.95 + 0.1, (r.peak, r.excess[:3])

@@ -1,5 +1,5 @@
-"""reports/costs.md (issue 34 part 5): every figure it shows equals the files it names, before (the
-revision in its first line, read with git) and after (the committed work tree)."""
+"""reports/costs.md (issue 34 part 5): every figure it shows equals the files it names, before and
+tried (the revisions in its first line, read with git) and now (the committed work tree)."""
 from __future__ import annotations
 
 import re
@@ -8,10 +8,10 @@ from entwine import catalogue, costs, flow
 from entwine.views.datasheet import tables_with
 
 
-def committed() -> tuple[str, dict]:
+def committed() -> tuple[tuple[str, str], dict]:
     text = (flow.ROOT / costs.REPORT).read_text()
-    rev = re.search(r"python -m entwine\.costs (\w+)", text).group(1)
-    return rev, {r["cell"]: r for t in tables_with(text, costs.COLUMNS) for r in t}
+    revs = re.search(r"python -m entwine\.costs (\w+) (\w+)", text).groups()
+    return revs, {r["cell"]: r for t in tables_with(text, costs.COLUMNS) for r in t}
 
 
 def test_every_clocked_cell_has_a_row():
@@ -19,18 +19,19 @@ def test_every_clocked_cell_has_a_row():
     assert sorted(rows) == sorted(c.name.split("__")[1] for c in catalogue.cells() if c.clocked)
 
 
-def test_figures_equal_the_files_before_and_after():
-    rev, rows = committed()
-    before, after = costs.figures(rev), costs.figures(None)
-    assert before and after
+def test_figures_equal_the_files_before_tried_and_now():
+    revs, rows = committed()
+    sets = [costs.figures(revs[0]), costs.figures(revs[1]), costs.figures(None)]
+    assert all(sets)
     for c in catalogue.cells():
         if not c.clocked:
             continue
         row = rows[c.name.split("__")[1]]
         for k in costs.FIGURES:
-            assert row[k] == costs.pair(before[c.name].get(k), after[c.name].get(k)), (c.name, k)
+            assert row[k] == costs.chain(*(f[c.name].get(k) for f in sets)), (c.name, k)
 
 
-def test_the_before_revision_is_not_the_work_tree():
-    rev, _ = committed()
-    assert costs.read_at(rev, "reports/cells.md") != costs.read_at(None, "reports/cells.md")
+def test_the_compared_revisions_differ_from_the_work_tree():
+    revs, _ = committed()
+    now = costs.read_at(None, "reports/cells.md")
+    assert all(costs.read_at(r, "reports/cells.md") not in ("", now) for r in revs)

@@ -129,13 +129,21 @@ every check and the test block iterate over it.
 
 37 cells, all passing every check:
 - 11 SABL functions (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at drives
-  1, 2 and 4 (the drive is the number of output-inverter fingers). Every DPDN internal node
-  (N1, N2, ...) has a CLK-gated pfet_01v8_hvt precharge (0.42/0.15 um, from VPWR; issue 34), so a
-  rail that arrives after the others no longer tips the sense amplifier (late arrival, below), in
-  22 of the 33 SABL cells: buf has no internal node, and maj3_1/2/4, xor3_1/2/4, or3_4 and ao21_4
-  missed the ss logic check with it (their right output short of 0.8 VDD 0.95 ns after CLK rises)
-  and keep the circuit without it (`WITHOUT_NODE_PRECHARGE` in entwine/catalogue.py), each a
-  not-met row of the late-arrival target until a faster core carries the fix (issues 22-25);
+  1, 2 and 4 (the drive is the number of output-inverter fingers). In 5 of them (mux2_2, mux2_4,
+  oa21_4, xor2_2, xor2_4) every DPDN internal node (N1, N2, ...) has a CLK-gated pfet_01v8_hvt
+  precharge (0.42/0.15 um, from VPWR; issue 34), so a rail that arrives after the others no longer
+  tips the sense amplifier (late arrival, below). It was built into every SABL cell with an internal
+  node (buf has none) and kept only where every check of `make` still passed: with it, maj3_1/2/4,
+  xor3_1/2/4, or3_4 and ao21_4 missed the ss logic check (the right output short of 0.8 VDD 0.95 ns
+  after CLK rises) and 17 more cells the charge-spread bound (3.0 to 8.9 % against bounds of 2.2 to
+  6.8 %). Measured on mux2_1 with the precharge (spread bench, node levels at the end of each phase):
+  the charge per cycle (setup style) is 3.2 fC larger when Q rises than when Q_b does (0.7 fC without
+  it), and W
+  reaches 1.03 V (setup style) or 0.87 V (eval style) during precharge: the node pfets charge W, MQ
+  and MQB through DPDN switches whose rails are still, or already, high, so the charge follows the
+  data (../shared/notes/late-arrival.md, turn 5). Those keep the circuit without it (`WITHOUT_NODE_PRECHARGE` in
+  entwine/catalogue.py, with the reason) and stay rows of the late-arrival target; reports/costs.md
+  gives each cell's figures before, with the precharge, and now;
 - `entry_1` (static D from hd logic, stable before CLK rises, to a dual-rail pair), `exit_1`
   (a NOR set-reset latch: dual rail in, static Q held through precharge), and the precharge clock
   buffers `clkbuf_4` / `clkbuf_8` (rise and fall delays within 10 % of their mean at tt and ss: `MATCH` in entwine/checks/logic.py).

@@ -20,20 +20,20 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__or3_2](entwine_sabl__or3_2.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 53.8016 | 0.2552 |
 | [entwine_sabl__or3_4](entwine_sabl__or3_4.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 63.8112 | 0.2868 |
 | [entwine_sabl__xor2_1](entwine_sabl__xor2_1.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 51.2992 | 0.2151 |
-| [entwine_sabl__xor2_2](entwine_sabl__xor2_2.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 56.304 | 0.2183 |
-| [entwine_sabl__xor2_4](entwine_sabl__xor2_4.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 66.3136 | 0.2398 |
+| [entwine_sabl__xor2_2](entwine_sabl__xor2_2.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 58.8064 | 0.2478 |
+| [entwine_sabl__xor2_4](entwine_sabl__xor2_4.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 68.816 | 0.2578 |
 | [entwine_sabl__xor3_1](entwine_sabl__xor3_1.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 61.3088 | 0.2645 |
 | [entwine_sabl__xor3_2](entwine_sabl__xor3_2.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 66.3136 | 0.2680 |
 | [entwine_sabl__xor3_4](entwine_sabl__xor3_4.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 76.3232 | 0.2747 |
 | [entwine_sabl__mux2_1](entwine_sabl__mux2_1.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 51.2992 | 0.2155 |
-| [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 56.304 | 0.2198 |
-| [entwine_sabl__mux2_4](entwine_sabl__mux2_4.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 66.3136 | 0.2458 |
+| [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 58.8064 | 0.2649 |
+| [entwine_sabl__mux2_4](entwine_sabl__mux2_4.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 68.816 | 0.3149 |
 | [entwine_sabl__ao21_1](entwine_sabl__ao21_1.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 48.7968 | 0.2430 |
 | [entwine_sabl__ao21_2](entwine_sabl__ao21_2.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 53.8016 | 0.2537 |
 | [entwine_sabl__ao21_4](entwine_sabl__ao21_4.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 63.8112 | 0.2852 |
 | [entwine_sabl__oa21_1](entwine_sabl__oa21_1.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 48.7968 | 0.2450 |
 | [entwine_sabl__oa21_2](entwine_sabl__oa21_2.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 53.8016 | 0.2537 |
-| [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 63.8112 | 0.2860 |
+| [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 68.816 | 0.3368 |
 | [entwine_sabl__maj3_1](entwine_sabl__maj3_1.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 56.304 | 0.2593 |
 | [entwine_sabl__maj3_2](entwine_sabl__maj3_2.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 61.3088 | 0.2674 |
 | [entwine_sabl__maj3_4](entwine_sabl__maj3_4.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 71.3184 | 0.2640 |

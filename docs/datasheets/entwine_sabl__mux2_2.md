@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.32 |
-| `A0` | input | signal | data rail, true of A0 | 1.10 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.10 |
-| `A1` | input | signal | data rail, true of A1 | 1.13 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.07 |
-| `S` | input | signal | data rail, true of S | 1.10 |
-| `S_b` | input | signal | data rail, complement of S | 1.10 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.16 |
+| `A0` | input | signal | data rail, true of A0 | 1.17 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.17 |
+| `A1` | input | signal | data rail, true of A1 | 1.08 |
+| `A1_b` | input | signal | data rail, complement of A1 | 0.95 |
+| `S` | input | signal | data rail, true of S | 1.40 |
+| `S_b` | input | signal | data rail, complement of S | 1.28 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 45 | 20.700 x 2.720 | 56.304 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.0 |
+| 47 | 21.620 x 2.720 | 58.8064 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.2 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2198 | 0.3844 | 0.2359 (`A0`) | 21.95 | 57.60 | 79.55 |
-| `Q_b` | 0.2046 | 0.3580 | 0.2215 (`A1_b`) | 23.21 | 52.50 | 75.71 |
+| `Q` | 0.2649 | 0.2677 | 0.2585 (`A0`) | 20.07 | 78.30 | 98.37 |
+| `Q_b` | 0.2376 | 0.2501 | 0.2264 (`S`) | 20.20 | 79.34 | 99.53 |
 
-Leakage: mean 9.29 pW (cell_leakage_power), range 6.03 to 9.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 17.5 pW (cell_leakage_power), range 6.09 to 18.9 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3160 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3590 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4823 | 0.6576 | 0.5358 (`S`) | 16.58 | 42.50 | 59.09 |
-| `Q_b` | 0.4371 | 0.6449 | 0.4782 (`S`) | 17.54 | 38.52 | 56.06 |
+| `Q` | 0.6232 | 0.5289 | 0.5734 (`A0`) | 15.44 | 61.90 | 77.34 |
+| `Q_b` | 0.5358 | 0.5201 | 0.4830 (`S`) | 15.82 | 62.24 | 78.06 |
 
-Leakage: mean 20.9 pW (cell_leakage_power), range 19 to 36.5 pW over 9 states (Liberty unit nW).
+Leakage: mean 28.5 pW (cell_leakage_power), range 25.5 to 52.5 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6280 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7160 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1220 | 0.2748 | 0.1402 (`A1`) | 25.75 | 68.71 | 94.46 |
-| `Q_b` | 0.1161 | 0.2521 | 0.1342 (`A1_b`) | 27.24 | 63.90 | 91.14 |
+| `Q` | 0.1463 | 0.1763 | 0.1557 (`A0`) | 22.79 | 89.76 | 112.55 |
+| `Q_b` | 0.1337 | 0.1560 | 0.1371 (`S`) | 23.11 | 90.57 | 113.68 |
 
-Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+Leakage: mean 67.5 pW (cell_leakage_power), range 21.6 to 73.3 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2200 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2520 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A0` | 0.2014 | 0.6233 | 0.1015 |
-| `A0_b` | 0.1919 | 0.5076 | 0.1001 |
-| `A1` | 0.2006 | 0.6263 | 0.1025 |
-| `A1_b` | 0.1925 | 0.5083 | 0.1013 |
-| `S` | 0.1918 | 0.6250 | 0.0980 |
-| `S_b` | 0.1869 | 0.5885 | 0.0970 |
+| `A0` | 0.1986 | 0.5174 | 0.1130 |
+| `A0_b` | 0.1716 | 0.4250 | 0.0994 |
+| `A1` | 0.1926 | 0.5078 | 0.1085 |
+| `A1_b` | 0.1656 | 0.4179 | 0.0972 |
+| `S` | 0.2158 | 0.5591 | 0.1231 |
+| `S_b` | 0.2157 | 0.5594 | 0.1225 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | 0.0208 | 0.0137 | 0.0432 |
-| `A0_b` | rise | 0.0205 | 0.0037 | 0.0427 |
-| `A1` | rise | 0.0154 | -0.0064 | 0.0406 |
-| `A1_b` | rise | 0.0207 | 0.0034 | 0.0426 |
-| `S` | rise | 0.0155 | 0.0079 | 0.0401 |
-| `S_b` | rise | 0.0147 | 0.0040 | 0.0395 |
+| `A0` | rise | -0.0160 | -0.0986 | 0.0249 |
+| `A0_b` | rise | -0.0081 | -0.0765 | 0.0272 |
+| `A1` | rise | -0.0096 | -0.0785 | 0.0254 |
+| `A1_b` | rise | -0.0117 | -0.0836 | 0.0248 |
+| `S` | rise | 0.0057 | -0.0492 | 0.0364 |
+| `S_b` | rise | 0.0030 | -0.0557 | 0.0348 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.519% | 3.880% | 1.091% | 3.460% | mux2_1 | 320.8% | pass |
-| eval | 3.485% | 3.840% | 0.991% | 3.424% | mux2_1 | 320.4% | pass |
+| setup | 3.398% | 3.880% | 0.849% | 3.334% | mux2_1 | 320.8% | pass |
+| eval | 3.249% | 3.840% | 0.870% | 3.190% | mux2_1 | 320.4% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.049, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.068, 1.086.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 25 |
+| 0 | 0 | match | pass | pass | 27 |

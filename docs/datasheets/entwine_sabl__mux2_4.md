@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.55 |
-| `A0` | input | signal | data rail, true of A0 | 1.09 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.09 |
-| `A1` | input | signal | data rail, true of A1 | 1.13 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.06 |
-| `S` | input | signal | data rail, true of S | 1.10 |
-| `S_b` | input | signal | data rail, complement of S | 1.08 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 11.36 |
+| `A0` | input | signal | data rail, true of A0 | 1.13 |
+| `A0_b` | input | signal | data rail, complement of A0 | 0.97 |
+| `A1` | input | signal | data rail, true of A1 | 1.10 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.12 |
+| `S` | input | signal | data rail, true of S | 1.41 |
+| `S_b` | input | signal | data rail, complement of S | 1.31 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 53 | 24.380 x 2.720 | 66.3136 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.9 |
+| 55 | 25.300 x 2.720 | 68.816 | `sky130_fd_sc_hd__mux2_1` | 9 | 6.1 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2458 | 0.4268 | 0.2717 (`A0`) | 37.31 | 68.33 | 105.64 |
-| `Q_b` | 0.2386 | 0.4048 | 0.2597 (`A1_b`) | 39.46 | 62.94 | 102.40 |
+| `Q` | 0.3149 | 0.3198 | 0.2848 (`S_b`) | 36.44 | 95.32 | 131.77 |
+| `Q_b` | 0.2646 | 0.2921 | 0.2535 (`S_b`) | 32.43 | 95.38 | 127.81 |
 
-Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+Leakage: mean 20.9 pW (cell_leakage_power), range 12 to 22 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3510 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3930 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5556 | 0.7389 | 0.6457 (`S`) | 28.04 | 49.76 | 77.80 |
-| `Q_b` | 0.5392 | 0.7382 | 0.5879 (`A1_b`) | 29.92 | 46.66 | 76.58 |
+| `Q` | 0.7600 | 0.6186 | 0.6406 (`A1`) | 26.24 | 73.92 | 100.16 |
+| `Q_b` | 0.6002 | 0.6047 | 0.5493 (`S_b`) | 25.07 | 73.82 | 98.89 |
 
-Leakage: mean 29.1 pW (cell_leakage_power), range 27.2 to 44.9 pW over 9 states (Liberty unit nW).
+Leakage: mean 36.6 pW (cell_leakage_power), range 33.7 to 60.2 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8020 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8190 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1356 | 0.2985 | 0.1583 (`A0`) | 43.65 | 83.79 | 127.44 |
-| `Q_b` | 0.1334 | 0.2788 | 0.1549 (`A1_b`) | 46.13 | 78.05 | 124.18 |
+| `Q` | 0.1728 | 0.1960 | 0.1682 (`S_b`) | 41.58 | 109.87 | 151.45 |
+| `Q_b` | 0.1494 | 0.1722 | 0.1531 (`S_b`) | 37.06 | 110.48 | 147.54 |
 
-Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+Leakage: mean 79.6 pW (cell_leakage_power), range 43.2 to 84.1 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2370 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2670 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A0` | 0.2598 | 0.7354 | 0.1366 |
-| `A0_b` | 0.2343 | 0.6188 | 0.1265 |
-| `A1` | 0.2662 | 0.7620 | 0.1364 |
-| `A1_b` | 0.2442 | 0.6445 | 0.1305 |
-| `S` | 0.2631 | 0.7464 | 0.1360 |
-| `S_b` | 0.2485 | 0.7042 | 0.1299 |
+| `A0` | 0.2221 | 0.6056 | 0.1267 |
+| `A0_b` | 0.2045 | 0.5137 | 0.1204 |
+| `A1` | 0.2291 | 0.6243 | 0.1303 |
+| `A1_b` | 0.2097 | 0.5251 | 0.1243 |
+| `S` | 0.2463 | 0.6537 | 0.1414 |
+| `S_b` | 0.2464 | 0.6536 | 0.1417 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | 0.0256 | 0.0168 | 0.0461 |
-| `A0_b` | rise | 0.0151 | -0.0217 | 0.0411 |
-| `A1` | rise | 0.0162 | -0.0264 | 0.0424 |
-| `A1_b` | rise | 0.0151 | -0.0240 | 0.0414 |
-| `S` | rise | 0.0178 | -0.0075 | 0.0417 |
-| `S_b` | rise | 0.0174 | 0.0078 | 0.0414 |
+| `A0` | rise | -0.0472 | -0.1763 | 0.0036 |
+| `A0_b` | rise | -0.0158 | -0.0919 | 0.0230 |
+| `A1` | rise | -0.0164 | -0.0958 | 0.0238 |
+| `A1_b` | rise | -0.0122 | -0.0851 | 0.0257 |
+| `S` | rise | 0.0028 | -0.0376 | 0.0322 |
+| `S_b` | rise | 0.0026 | -0.0340 | 0.0317 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.581% | 3.940% | 1.111% | 3.520% | mux2_1 | 320.8% | pass |
-| eval | 3.284% | 3.620% | 0.932% | 3.229% | mux2_1 | 320.4% | pass |
+| setup | 3.553% | 3.940% | 1.147% | 3.491% | mux2_1 | 320.8% | pass |
+| eval | 3.246% | 3.620% | 1.010% | 3.195% | mux2_1 | 320.4% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.025, 1.084.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.092, 1.057.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 33 |
+| 0 | 0 | match | pass | pass | 35 |

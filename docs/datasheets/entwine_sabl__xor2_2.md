@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.58 |
-| `A` | input | signal | data rail, true of A | 1.26 |
-| `A_b` | input | signal | data rail, complement of A | 1.22 |
-| `B` | input | signal | data rail, true of B | 2.48 |
-| `B_b` | input | signal | data rail, complement of B | 2.21 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.29 |
+| `A` | input | signal | data rail, true of A | 1.25 |
+| `A_b` | input | signal | data rail, complement of A | 1.39 |
+| `B` | input | signal | data rail, true of B | 2.42 |
+| `B_b` | input | signal | data rail, complement of B | 2.18 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 45 | 20.700 x 2.720 | 56.304 | `sky130_fd_sc_hd__xor2_1` | 7 | 6.4 |
+| 47 | 21.620 x 2.720 | 58.8064 | `sky130_fd_sc_hd__xor2_1` | 7 | 6.7 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2183 | 0.3933 | 0.2601 (`A`) | 22.59 | 58.97 | 81.56 |
-| `Q_b` | 0.2011 | 0.3687 | 0.2161 (`A_b`) | 23.71 | 55.47 | 79.19 |
+| `Q` | 0.2478 | 0.2739 | 0.2384 (`A_b`) | 19.94 | 79.31 | 99.25 |
+| `Q_b` | 0.2240 | 0.2548 | 0.2392 (`A`) | 20.43 | 77.94 | 98.38 |
 
-Leakage: mean 8.97 pW (cell_leakage_power), range 6.03 to 9.7 pW over 5 states (Liberty unit nW).
+Leakage: mean 16.4 pW (cell_leakage_power), range 6.08 to 18.9 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3440 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3390 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4923 | 0.6749 | 0.6212 (`A`) | 16.81 | 43.64 | 60.45 |
-| `Q_b` | 0.4366 | 0.6632 | 0.4593 (`A_b`) | 18.00 | 40.97 | 58.97 |
+| `Q` | 0.5758 | 0.5296 | 0.5205 (`A`) | 14.13 | 60.71 | 74.84 |
+| `Q_b` | 0.4986 | 0.5162 | 0.5113 (`A`) | 15.23 | 58.39 | 73.62 |
 
-Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 38 pW over 5 states (Liberty unit nW).
+Leakage: mean 30.8 pW (cell_leakage_power), range 25.5 to 51.8 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7360 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6440 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1201 | 0.2779 | 0.1502 (`A`) | 26.61 | 70.07 | 96.68 |
-| `Q_b` | 0.1141 | 0.2563 | 0.1314 (`A_b`) | 27.92 | 67.71 | 95.63 |
+| `Q` | 0.1370 | 0.1807 | 0.1429 (`A`) | 22.62 | 90.74 | 113.36 |
+| `Q_b` | 0.1263 | 0.1593 | 0.1455 (`A`) | 23.34 | 91.11 | 114.45 |
 
-Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states (Liberty unit nW).
+Leakage: mean 63 pW (cell_leakage_power), range 21.6 to 73.3 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2330 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2360 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2804 | 0.5872 | 0.1238 |
-| `A_b` | 0.2876 | 0.5911 | 0.1232 |
-| `B` | 0.1828 | 0.5387 | 0.0994 |
-| `B_b` | 0.1839 | 0.5372 | 0.1009 |
+| `A` | 0.1897 | 0.4623 | 0.1121 |
+| `A_b` | 0.1901 | 0.4704 | 0.1108 |
+| `B` | 0.1736 | 0.4337 | 0.1022 |
+| `B_b` | 0.1702 | 0.4195 | 0.1001 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0351 | 0.0784 | 0.0499 |
-| `A_b` | rise | 0.0221 | 0.0081 | 0.0458 |
-| `B` | rise | 0.0320 | 0.0543 | 0.0507 |
-| `B_b` | rise | 0.0324 | 0.0600 | 0.0505 |
+| `A` | rise | -0.0094 | -0.0917 | 0.0251 |
+| `A_b` | rise | 0.0123 | -0.0190 | 0.0404 |
+| `B` | rise | -0.0012 | -0.0562 | 0.0319 |
+| `B_b` | rise | 0.0017 | -0.0704 | 0.0327 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 2.876% | 3.170% | 0.914% | 2.836% | xor2_1 | 452.9% | pass |
-| eval | 3.784% | 4.170% | 1.045% | 3.706% | xor2_1 | 452.9% | pass |
+| setup | 2.717% | 3.170% | 0.808% | 2.679% | xor2_1 | 452.9% | pass |
+| eval | 3.133% | 4.170% | 1.017% | 3.078% | xor2_1 | 452.9% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.045, 1.018.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.055, 1.037.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 25 |
+| 0 | 0 | match | pass | pass | 27 |

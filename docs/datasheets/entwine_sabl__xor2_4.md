@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.56 |
-| `A` | input | signal | data rail, true of A | 1.26 |
-| `A_b` | input | signal | data rail, complement of A | 1.22 |
-| `B` | input | signal | data rail, true of B | 2.47 |
-| `B_b` | input | signal | data rail, complement of B | 2.20 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.92 |
+| `A` | input | signal | data rail, true of A | 1.24 |
+| `A_b` | input | signal | data rail, complement of A | 1.39 |
+| `B` | input | signal | data rail, true of B | 2.55 |
+| `B_b` | input | signal | data rail, complement of B | 2.21 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 53 | 24.380 x 2.720 | 66.3136 | `sky130_fd_sc_hd__xor2_1` | 7 | 7.6 |
+| 55 | 25.300 x 2.720 | 68.816 | `sky130_fd_sc_hd__xor2_1` | 7 | 7.9 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2398 | 0.4333 | 0.2730 (`A`) | 37.59 | 69.75 | 107.34 |
-| `Q_b` | 0.2403 | 0.4144 | 0.2596 (`A_b`) | 40.09 | 65.60 | 105.69 |
+| `Q` | 0.2578 | 0.3027 | 0.2527 (`A`) | 27.55 | 95.52 | 123.07 |
+| `Q_b` | 0.2611 | 0.2969 | 0.2712 (`A_b`) | 30.59 | 93.50 | 124.09 |
 
-Leakage: mean 12.6 pW (cell_leakage_power), range 12 to 12.8 pW over 5 states (Liberty unit nW).
+Leakage: mean 20 pW (cell_leakage_power), range 12 to 22 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3560 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3640 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5662 | 0.7597 | 0.6537 (`A`) | 28.15 | 50.46 | 78.61 |
-| `Q_b` | 0.5602 | 0.7519 | 0.5914 (`A`) | 30.35 | 48.27 | 78.62 |
+| `Q` | 0.5970 | 0.5902 | 0.5518 (`A`) | 20.40 | 72.98 | 93.38 |
+| `Q_b` | 0.5920 | 0.5971 | 0.5930 (`A_b`) | 22.45 | 70.06 | 92.51 |
 
-Leakage: mean 31 pW (cell_leakage_power), range 27.2 to 46.4 pW over 5 states (Liberty unit nW).
+Leakage: mean 39 pW (cell_leakage_power), range 33.7 to 60.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8500 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7190 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1320 | 0.3028 | 0.1586 (`A`) | 44.14 | 85.19 | 129.33 |
-| `Q_b` | 0.1341 | 0.2842 | 0.1545 (`A_b`) | 47.08 | 81.67 | 128.75 |
+| `Q` | 0.1444 | 0.1901 | 0.1516 (`A`) | 31.06 | 110.44 | 141.50 |
+| `Q_b` | 0.1482 | 0.1761 | 0.1642 (`A_b`) | 35.02 | 110.66 | 145.68 |
 
-Leakage: mean 46.3 pW (cell_leakage_power), range 43.2 to 47.1 pW over 5 states (Liberty unit nW).
+Leakage: mean 75.9 pW (cell_leakage_power), range 43.2 to 84.1 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2420 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2510 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2609 | 0.7413 | 0.1370 |
-| `A_b` | 0.2571 | 0.7301 | 0.1344 |
-| `B` | 0.2186 | 0.5901 | 0.1214 |
-| `B_b` | 0.2196 | 0.5919 | 0.1225 |
+| `A` | 0.2239 | 0.5542 | 0.1343 |
+| `A_b` | 0.2250 | 0.5624 | 0.1339 |
+| `B` | 0.2104 | 0.5288 | 0.1246 |
+| `B_b` | 0.2117 | 0.5301 | 0.1255 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0312 | 0.0198 | 0.0481 |
-| `A_b` | rise | 0.0216 | 0.0083 | 0.0448 |
-| `B` | rise | 0.0231 | 0.0082 | 0.0460 |
-| `B_b` | rise | 0.0235 | 0.0156 | 0.0460 |
+| `A` | rise | -0.0126 | -0.0883 | 0.0246 |
+| `A_b` | rise | -0.0005 | -0.0585 | 0.0330 |
+| `B` | rise | -0.0105 | -0.0758 | 0.0277 |
+| `B_b` | rise | -0.0053 | -0.0619 | 0.0286 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.762% | 4.140% | 1.099% | 3.696% | xor2_1 | 452.9% | pass |
-| eval | 3.723% | 4.100% | 1.005% | 3.659% | xor2_1 | 452.9% | pass |
+| setup | 3.852% | 4.140% | 1.498% | 3.777% | xor2_1 | 452.9% | pass |
+| eval | 4.072% | 4.100% | 1.649% | 3.992% | xor2_1 | 452.9% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.026, 1.084.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.077, 1.075.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 33 |
+| 0 | 0 | match | pass | pass | 35 |
