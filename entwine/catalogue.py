@@ -136,10 +136,13 @@ class Cell:
 # late-arrival target with their latest safe arrival (reports/margins.md) until a core carries the fix.
 SS_LOGIC = "the ss logic check (the right output short of 0.8 VDD 0.95 ns after CLK rises)"
 SPREAD = "the charge-spread bound (reports/spread.md: 3.0 to 8.9 % against bounds of 2.2 to 6.8 %)"
+MARGINS = ("the ss margins it met without it (minimum CLK-high 952 ps against 873 ps, past the 900 ps limit, "
+           "and a wrong evaluation after a 20 us precharge)")
 WITHOUT_NODE_PRECHARGE = {
     **dict.fromkeys(("maj3_1", "maj3_2", "maj3_4", "xor3_1", "xor3_2", "xor3_4", "or3_4", "ao21_4"), SS_LOGIC),
     **dict.fromkeys(("and2_1", "and2_2", "and2_4", "and3_1", "and3_2", "and3_4", "ao21_1", "ao21_2", "mux2_1",
                      "oa21_1", "oa21_2", "or2_1", "or2_2", "or2_4", "or3_1", "or3_2", "xor2_1"), SPREAD),
+    "oa21_4": MARGINS,
 }
 
 

@@ -24,7 +24,7 @@ REPORT = "reports/costs.md"
 COLUMNS = ("cell", "node precharge", "sites", "area um2", "devices", "CLK->Q tt (ns)", "CLK->Q ss (ns)",
            "energy/cycle tt (pJ)", "spread", "NSD")
 FIGURES = COLUMNS[2:]
-REASONS = {catalogue.SS_LOGIC: "ss logic", catalogue.SPREAD: "spread bound"}
+REASONS = {catalogue.SS_LOGIC: "ss logic", catalogue.SPREAD: "spread bound", catalogue.MARGINS: "ss margins"}
 
 
 def read_at(rev: str | None, path: str, root: Path = flow.ROOT) -> str:

@@ -39,10 +39,9 @@ def test_fets_of_one_subcircuit(devices):
 
 def test_probes_name_pins_at_the_top_and_inner_nets_in_the_instance(devices):
     lines = dl.probe_lines(devices, ["A", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"])
-    assert "meas tran dlhi0 max v(xdut.n1,xdut.w)" in lines
-    assert "meas tran dllo0 min v(xdut.n1,xdut.w)" in lines
-    assert any("v(vpwr,xdut.n1)" in ln for ln in lines) and any("v(a,xdut.n1)" in ln for ln in lines)
-    assert len(lines) == 2 * len(dl.pairs(devices))
+    assert lines[:3] == ["let dl0 = v(xdut.n1) - v(xdut.w)", "meas tran dlhi0 max dl0", "meas tran dllo0 min dl0"]
+    assert any("v(vpwr) - v(xdut.n1)" in ln for ln in lines) and any("v(a) - v(xdut.n1)" in ln for ln in lines)
+    assert len(lines) == 3 * len(dl.pairs(devices))
     assert len(set(dl.pairs(devices))) == len(dl.pairs(devices))
 
 

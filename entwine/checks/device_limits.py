@@ -76,11 +76,12 @@ def pairs(devices: list[Fet]) -> list[tuple[str, str]]:
 
 def probe_lines(devices: list[Fet], pins: list[str]) -> list[str]:
     """ngspice .control lines (after `run`): the highest and lowest of V(a) - V(b) over the run, for
-    every pair; results dlhi<k> / dllo<k>."""
+    every pair; results dlhi<k> / dllo<k>. The difference is a vector of its own (dl<k>): ngspice's
+    meas does not take v(a,b) of a subcircuit's inner node."""
     out = []
     for k, (a, b) in enumerate(pairs(devices)):
         va, vb = node(a, pins), node(b, pins)
-        out += [f"meas tran dlhi{k} max v({va},{vb})", f"meas tran dllo{k} min v({va},{vb})"]
+        out += [f"let dl{k} = v({va}) - v({vb})", f"meas tran dlhi{k} max dl{k}", f"meas tran dllo{k} min dl{k}"]
     return out
 
 
@@ -109,35 +110,46 @@ class Excess:
     what: str        # "channel", "gate-drain", "gate-source", "junction forward", "junction reverse"
     value: float     # the stress, V (positive)
     limit: float
+    nets: str = ""   # the two nets across which it was measured, "high-low"
 
     @property
     def over(self) -> float:
         return self.value - self.limit
 
     def text(self) -> str:
-        return f"{self.device} {self.what} {self.value:.2f} V > {self.limit:g} V"
+        return f"{self.device} {self.what} {self.nets} {self.value:.2f} V > {self.limit:g} V".replace("  ", " ")
 
 
-def stresses(f: Fet, span: dict) -> list[tuple[str, float, float]]:
-    """(what, worst stress in V, limit) of one device over the run."""
-    ds = extremes(span, f.d, f.s)
-    gd, gs = extremes(span, f.g, f.d), extremes(span, f.g, f.s)
-    bd, bs = extremes(span, f.b, f.d), extremes(span, f.b, f.s)
+def magnitude(span: dict, a: str, b: str) -> tuple[float, str]:
+    """(largest |V(a) - V(b)|, 'high-low' nets of that instant)."""
+    lo, hi = extremes(span, a, b)
+    return (hi, f"{a}-{b}") if hi >= -lo else (-lo, f"{b}-{a}")
+
+
+def above(span: dict, x: str, body: str) -> tuple[float, str]:
+    """(highest V(x) - V(body), 'x-body')."""
+    return -extremes(span, body, x)[0], f"{x}-{body}"
+
+
+def stresses(f: Fet, span: dict) -> list[tuple[str, float, float, str]]:
+    """(what, worst stress in V, limit, nets) of one device over the run."""
     forward = FORWARD_N if f.kind == "n" else FORWARD_P
-    # nfet: forward when the body is above a terminal (V_B - V_X > 0); pfet: when a terminal is above it
-    fwd = max(bd[1], bs[1]) if f.kind == "n" else max(-bd[0], -bs[0])
-    rev = max(-bd[0], -bs[0]) if f.kind == "n" else max(bd[1], bs[1])
-    return [("channel", max(abs(ds[0]), abs(ds[1])), VMAX),
-            ("gate-drain", max(abs(gd[0]), abs(gd[1])), VMAX),
-            ("gate-source", max(abs(gs[0]), abs(gs[1])), VMAX),
-            ("junction forward", fwd, forward),
-            ("junction reverse", rev, VMAX)]
+    terminals = (f.d, f.s)
+    # nfet: forward when the body is above a terminal; pfet: when a terminal is above the body
+    below = [(v, f"{f.b}-{x}") for x in terminals for v in [extremes(span, f.b, x)[1]]]
+    over = [above(span, x, f.b) for x in terminals]
+    fwd, rev = (max(below), max(over)) if f.kind == "n" else (max(over), max(below))
+    pairs_ = {"channel": (f.d, f.s), "gate-drain": (f.g, f.d), "gate-source": (f.g, f.s)}
+    out = [(what, *magnitude(span, a, b)) for what, (a, b) in pairs_.items()]
+    out += [("junction forward", *fwd), ("junction reverse", *rev)]
+    limits = {"junction forward": forward}
+    return [(what, value, limits.get(what, VMAX), nets) for what, value, nets in out]
 
 
 def judge(devices: list[Fet], span: dict) -> list[Excess]:
     """Every limit a device passes, worst first; [] when every device stays inside."""
-    out = [Excess(f.name, what, value, limit) for f in devices for what, value, limit in stresses(f, span)
-           if value > limit]
+    out = [Excess(f.name, what, value, limit, nets) for f in devices
+           for what, value, limit, nets in stresses(f, span) if value > limit]
     return sorted(out, key=lambda e: -e.over)
 
 

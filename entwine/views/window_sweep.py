@@ -377,8 +377,9 @@ def report(points: list[Point], inputs: str) -> str:
            "A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period "
            "where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative, the library "
            "is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK "
-           "rises (the sense amplifier drifts while it waits, issue 14: mux2_2's A0 needs 257 ps to full swing at "
-           "3 ns and 225 ps at 0.25 ns at tt, 692 and 540 ps at ss), and over every ordered vector pair, while in "
+           "rises (a cell without the node precharge of issue 34 drifts while it waits: at 91ab4b3, before mux2_2 "
+           "had it, its A0 needed 257 ps to full swing at 3 ns and 225 ps at 0.25 ns at tt, 692 and 540 ps at ss), "
+           "and over every ordered vector pair, while in "
            "this chain mux2_2's late rail comes about 0.5 ns (tt) and 1.1 ns (ss) after its CLK rises and A0 = 1 "
            "with S = 0 never meets A1 = 0.", "", digest.line(inputs), ""]
     for k in dict.fromkeys(p.corner for p in points):

@@ -129,14 +129,15 @@ every check and the test block iterate over it.
 
 37 cells, all passing every check:
 - 11 SABL functions (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at drives
-  1, 2 and 4 (the drive is the number of output-inverter fingers). In 5 of them (mux2_2, mux2_4,
-  oa21_4, xor2_2, xor2_4) every DPDN internal node (N1, N2, ...) has a CLK-gated pfet_01v8_hvt
+  1, 2 and 4 (the drive is the number of output-inverter fingers). In 4 of them (mux2_2, mux2_4,
+  xor2_2, xor2_4) every DPDN internal node (N1, N2, ...) has a CLK-gated pfet_01v8_hvt
   precharge (0.42/0.15 um, from VPWR; issue 34), so a rail that arrives after the others no longer
   tips the sense amplifier (late arrival, below). It was built into every SABL cell with an internal
-  node (buf has none) and kept only where every check of `make` still passed: with it, maj3_1/2/4,
-  xor3_1/2/4, or3_4 and ao21_4 missed the ss logic check (the right output short of 0.8 VDD 0.95 ns
-  after CLK rises) and 17 more cells the charge-spread bound (3.0 to 8.9 % against bounds of 2.2 to
-  6.8 %). Measured on mux2_1 with the precharge (spread bench, node levels at the end of each phase):
+  node (buf has none) and kept only where every check of `make` and every margin the cell met
+  before still passed: with it, maj3_1/2/4, xor3_1/2/4, or3_4 and ao21_4 missed the ss logic check
+  (the right output short of 0.8 VDD 0.95 ns after CLK rises), 17 more cells the charge-spread bound
+  (3.0 to 8.9 % against bounds of 2.2 to 6.8 %), and oa21_4 its ss margins (minimum CLK-high 952 ps
+  against 873 ps without it, past the 900 ps limit, and a wrong evaluation after a 20 us precharge). Measured on mux2_1 with the precharge (spread bench, node levels at the end of each phase):
   the charge per cycle (setup style) is 3.2 fC larger when Q rises than when Q_b does (0.7 fC without
   it), and W
   reaches 1.03 V (setup style) or 0.87 V (eval style) during precharge: the node pfets charge W, MQ

@@ -33,7 +33,7 @@ Written by `make`; every figure measured in this run.
 | entwine_sabl__ao21_4 | 51 | 63.8112 | 8.5 (a21o_1) | 33 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__oa21_1 | 39 | 48.7968 | 6.5 (o21a_1) | 21 | 0 | 0 | match | pass | pass | 1.050, 1.076 |
 | entwine_sabl__oa21_2 | 43 | 53.8016 | 7.2 (o21a_1) | 25 | 0 | 0 | match | pass | pass | 1.049, 1.019 |
-| entwine_sabl__oa21_4 | 55 | 68.816 | 9.2 (o21a_1) | 35 | 0 | 0 | match | pass | pass | 1.016, 1.081 |
+| entwine_sabl__oa21_4 | 51 | 63.8112 | 8.5 (o21a_1) | 33 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__maj3_1 | 45 | 56.304 | 5.6 (maj3_1) | 23 | 0 | 0 | match | pass | pass | 1.057, 1.019 |
 | entwine_sabl__maj3_2 | 49 | 61.3088 | 6.1 (maj3_1) | 27 | 0 | 0 | match | pass | pass | 1.048, 1.019 |
 | entwine_sabl__maj3_4 | 57 | 71.3184 | 7.1 (maj3_1) | 35 | 0 | 0 | match | pass | pass | 1.009, 1.041 |

@@ -2,7 +2,7 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
-Inputs digest: `ba61aeb317ab5798852fd57a` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `f9ddfa603bda74098ab2a5f1` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
@@ -69,8 +69,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__oa21_1 | eval | 64 | 43.6 | 3.986% | 4.390% | 0.956% | 3.909% | 12.49% | 2.22% | 26.39% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
 | entwine_sabl__oa21_2 | setup | 64 | 53.3 | 4.385% | 4.830% | 1.190% | 4.286% | 18.10% | 3.74% | 50.62% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
 | entwine_sabl__oa21_2 | eval | 64 | 50.2 | 5.118% | 5.640% | 1.110% | 4.988% | 19.02% | 3.73% | 56.93% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
-| entwine_sabl__oa21_4 | setup | 64 | 81.3 | 4.340% | 4.680% | 1.752% | 4.263% | 13.24% | 1.20% | 65.58% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
-| entwine_sabl__oa21_4 | eval | 64 | 81.6 | 4.899% | 5.000% | 1.626% | 4.788% | 13.37% | 1.23% | 59.61% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
+| entwine_sabl__oa21_4 | setup | 64 | 67.6 | 4.247% | 4.680% | 1.154% | 4.156% | 23.81% | 12.00% | 55.36% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
+| entwine_sabl__oa21_4 | eval | 64 | 64.6 | 4.544% | 5.000% | 0.981% | 4.439% | 25.30% | 15.49% | 51.84% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
 | entwine_sabl__maj3_1 | setup | 64 | 50.0 | 3.775% | 4.160% | 0.918% | 3.716% | 11.38% | 1.95% | 33.80% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |
 | entwine_sabl__maj3_1 | eval | 64 | 47.0 | 4.281% | 4.710% | 0.943% | 4.193% | 11.43% | 1.95% | 30.60% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
 | entwine_sabl__maj3_2 | setup | 64 | 57.5 | 3.861% | 4.250% | 0.983% | 3.798% | 20.03% | 3.85% | 48.17% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |

@@ -33,7 +33,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__ao21_4](entwine_sabl__ao21_4.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 63.8112 | 0.2852 |
 | [entwine_sabl__oa21_1](entwine_sabl__oa21_1.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 48.7968 | 0.2450 |
 | [entwine_sabl__oa21_2](entwine_sabl__oa21_2.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 53.8016 | 0.2537 |
-| [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 68.816 | 0.3368 |
+| [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 63.8112 | 0.2860 |
 | [entwine_sabl__maj3_1](entwine_sabl__maj3_1.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 56.304 | 0.2593 |
 | [entwine_sabl__maj3_2](entwine_sabl__maj3_2.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 61.3088 | 0.2674 |
 | [entwine_sabl__maj3_4](entwine_sabl__maj3_4.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 71.3184 | 0.2640 |

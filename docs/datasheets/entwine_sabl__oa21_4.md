@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 11.38 |
-| `A1` | input | signal | data rail, true of A1 | 1.22 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.32 |
-| `A2` | input | signal | data rail, true of A2 | 1.17 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.13 |
-| `B1` | input | signal | data rail, true of B1 | 1.16 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.03 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.51 |
+| `A1` | input | signal | data rail, true of A1 | 1.11 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.06 |
+| `A2` | input | signal | data rail, true of A2 | 1.09 |
+| `A2_b` | input | signal | data rail, complement of A2 | 1.00 |
+| `B1` | input | signal | data rail, true of B1 | 0.99 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.99 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 55 | 25.300 x 2.720 | 68.816 | `sky130_fd_sc_hd__o21a_1` | 6 | 9.2 |
+| 51 | 23.460 x 2.720 | 63.8112 | `sky130_fd_sc_hd__o21a_1` | 6 | 8.5 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3368 | 0.3053 | 0.3062 (`A2`) | 32.69 | 93.64 | 126.33 |
-| `Q_b` | 0.3366 | 0.3026 | 0.2789 (`B1_b`) | 37.07 | 90.36 | 127.43 |
+| `Q` | 0.2860 | 0.4072 | 0.3042 (`A2`) | 37.04 | 66.00 | 103.04 |
+| `Q_b` | 0.2753 | 0.3871 | 0.2830 (`B1_b`) | 39.34 | 63.38 | 102.72 |
 
-Leakage: mean 20.9 pW (cell_leakage_power), range 12 to 22 pW over 9 states (Liberty unit nW).
+Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4450 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3870 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.8259 | 0.5842 | 0.7088 (`A2`) | 24.13 | 72.61 | 96.74 |
-| `Q_b` | 0.8075 | 0.6016 | 0.6407 (`B1_b`) | 26.84 | 68.54 | 95.38 |
+| `Q` | 0.6885 | 0.6711 | 0.7275 (`A2`) | 25.76 | 47.12 | 72.88 |
+| `Q_b` | 0.6384 | 0.6755 | 0.6541 (`B1_b`) | 27.91 | 46.36 | 74.27 |
 
-Leakage: mean 36.3 pW (cell_leakage_power), range 33.7 to 57.5 pW over 9 states (Liberty unit nW).
+Leakage: mean 28.8 pW (cell_leakage_power), range 27.2 to 41.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.9520 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8730 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1790 | 0.1924 | 0.1750 (`A2`) | 37.34 | 108.31 | 145.66 |
-| `Q_b` | 0.1806 | 0.1805 | 0.1612 (`A1_b`) | 42.94 | 107.23 | 150.17 |
+| `Q` | 0.1521 | 0.2876 | 0.1699 (`A2`) | 43.56 | 81.11 | 124.67 |
+| `Q_b` | 0.1481 | 0.2685 | 0.1616 (`B1_b`) | 46.03 | 77.97 | 124.00 |
 
-Leakage: mean 79.6 pW (cell_leakage_power), range 43.2 to 84.1 pW over 9 states (Liberty unit nW).
+Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2900 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2520 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A1` | 0.2483 | 0.6378 | 0.1422 |
-| `A1_b` | 0.2915 | 0.7791 | 0.1610 |
-| `A2` | 0.2620 | 0.7134 | 0.1429 |
-| `A2_b` | 0.2219 | 0.5717 | 0.1260 |
-| `B1` | 0.2156 | 0.5938 | 0.1191 |
-| `B1_b` | 0.2196 | 0.6327 | 0.1260 |
+| `A1` | 0.2299 | 0.6359 | 0.1221 |
+| `A1_b` | 0.2402 | 0.6471 | 0.1236 |
+| `A2` | 0.2342 | 0.6476 | 0.1253 |
+| `A2_b` | 0.2527 | 0.7047 | 0.1328 |
+| `B1` | 0.2569 | 0.7360 | 0.1331 |
+| `B1_b` | 0.2343 | 0.6274 | 0.1253 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | -0.0119 | -0.0831 | 0.0256 |
-| `A1_b` | rise | 0.0016 | -0.0406 | 0.0327 |
-| `A2` | rise | -0.0255 | -0.1061 | 0.0161 |
-| `A2_b` | rise | -0.0194 | -0.1012 | 0.0227 |
-| `B1` | rise | -0.0585 | -0.2031 | 0.0003 |
-| `B1_b` | rise | -0.0649 | -0.2222 | 0.0194 |
+| `A1` | rise | 0.0249 | 0.0098 | 0.0443 |
+| `A1_b` | rise | 0.0166 | -0.0147 | 0.0409 |
+| `A2` | rise | 0.0116 | -0.0139 | 0.0345 |
+| `A2_b` | rise | 0.0161 | -0.0197 | 0.0413 |
+| `B1` | rise | -0.0006 | -0.0508 | 0.0286 |
+| `B1_b` | rise | 0.0036 | -0.0314 | 0.0320 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 4.340% | 4.680% | 1.752% | 4.263% | o21a_1 | 382.1% | pass |
-| eval | 4.899% | 5.000% | 1.626% | 4.788% | o21a_1 | 381.3% | pass |
+| setup | 4.247% | 4.680% | 1.154% | 4.156% | o21a_1 | 382.1% | pass |
+| eval | 4.544% | 5.000% | 0.981% | 4.439% | o21a_1 | 381.3% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.016, 1.081.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.025, 1.084.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 35 |
+| 0 | 0 | match | pass | pass | 33 |
