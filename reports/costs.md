@@ -1,6 +1,6 @@
 # Costs of the late-arrival fix (issue 34)
 
-Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> tried -> now`: before from the files committed at 91ab4b3 (no node precharge), tried from those committed at ad50c00 (the precharge in the 22 cells it was first built into; `make` stopped at the spread check there, so the Liberty is complete but no margins were run), now from the files `make` wrote at the work tree on ad50c00; nothing is simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at 0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md. 'node precharge': whether the cell now carries a CLK-gated pfet on every DPDN internal node ('none': buf has no internal node; 'left out': the check it failed with the precharge, catalogue.WITHOUT_NODE_PRECHARGE).
+Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> tried -> now`: before from the files committed at 91ab4b3 (no node precharge), tried from those committed at ad50c00 (the precharge in the 22 cells it was first built into; `make` stopped at the spread check there, so the Liberty is complete but no margins were run), now from the files `make` wrote and commit b2a27bd holds; nothing is simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at 0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md. 'node precharge': whether the cell now carries a CLK-gated pfet on every DPDN internal node ('none': buf has no internal node; 'left out': the check it failed with the precharge, catalogue.WITHOUT_NODE_PRECHARGE).
 
 | cell | node precharge | sites | area um2 | devices | CLK->Q tt (ns) | CLK->Q ss (ns) | energy/cycle tt (pJ) | spread | NSD |
 |---|---|---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> 
 | ao21_4 | left out: ss logic | 51 -> 51 -> 51 | 63.8112 -> 63.8112 -> 63.8112 | 33 -> 33 -> 33 | 0.285 -> 0.285 -> 0.285 | 0.687 -> 0.687 -> 0.687 | 0.1035 -> 0.1035 -> 0.1035 | 4.116% -> 4.116% -> 4.116% | 1.135% -> 1.135% -> 1.135% |
 | oa21_1 | left out: spread bound | 39 -> 45 -> 39 | 48.7968 -> 56.304 -> 48.7968 | 21 -> 23 -> 21 | 0.245 -> 0.306 -> 0.245 | 0.558 -> 0.718 -> 0.558 | 0.0637 -> 0.0857 -> 0.0637 | 4.024% -> 7.724% -> 4.024% | 1.045% -> 2.810% -> 1.045% |
 | oa21_2 | left out: spread bound | 43 -> 47 -> 43 | 53.8016 -> 58.8064 -> 53.8016 | 25 -> 27 -> 25 | 0.254 -> 0.289 -> 0.254 | 0.597 -> 0.675 -> 0.597 | 0.0773 -> 0.0957 -> 0.0773 | 5.118% -> 6.614% -> 5.118% | 1.190% -> 2.464% -> 1.190% |
-| oa21_4 | yes | 51 -> 55 -> 55 | 63.8112 -> 68.816 -> 68.816 | 33 -> 35 -> 35 | 0.286 -> 0.337 -> 0.337 | 0.688 -> 0.826 -> 0.826 | 0.1030 -> 0.1274 -> 0.1274 | 4.544% -> 4.899% -> 4.899% | 1.154% -> 1.752% -> 1.752% |
+| oa21_4 | left out: ss margins | 51 -> 55 -> 51 | 63.8112 -> 68.816 -> 63.8112 | 33 -> 35 -> 33 | 0.286 -> 0.337 -> 0.286 | 0.688 -> 0.826 -> 0.688 | 0.1030 -> 0.1274 -> 0.1030 | 4.544% -> 4.899% -> 4.544% | 1.154% -> 1.752% -> 1.154% |
 | maj3_1 | left out: ss logic | 45 -> 45 -> 45 | 56.304 -> 56.304 -> 56.304 | 23 -> 23 -> 23 | 0.259 -> 0.259 -> 0.259 | 0.565 -> 0.565 -> 0.565 | 0.0717 -> 0.0717 -> 0.0717 | 4.281% -> 4.281% -> 4.281% | 0.943% -> 0.943% -> 0.943% |
 | maj3_2 | left out: ss logic | 49 -> 49 -> 49 | 61.3088 -> 61.3088 -> 61.3088 | 27 -> 27 -> 27 | 0.267 -> 0.267 -> 0.267 | 0.604 -> 0.604 -> 0.604 | 0.0853 -> 0.0853 -> 0.0853 | 4.282% -> 4.282% -> 4.282% | 0.983% -> 0.983% -> 0.983% |
 | maj3_4 | left out: ss logic | 57 -> 57 -> 57 | 71.3184 -> 71.3184 -> 71.3184 | 35 -> 35 -> 35 | 0.284 -> 0.284 -> 0.284 | 0.640 -> 0.640 -> 0.640 | 0.1123 -> 0.1123 -> 0.1123 | 7.206% -> 7.206% -> 7.206% | 2.464% -> 2.464% -> 2.464% |
