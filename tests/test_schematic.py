@@ -94,9 +94,14 @@ def test_clkbuf_stages(name, fingers):
 
 
 def test_and2_count():
-    """19 devices before issue 34, and the precharge pfet of its one internal node N1."""
     circ = schematic.circuit(catalogue.cell("and2_1"))
-    assert len(circ.devices) == 20
+    assert len(circ.devices) == 19
+
+
+def test_xor2_2_count():
+    """xor2_2 carries the node precharge (issue 34): 25 devices and one pfet on each of N1 and N2."""
+    circ = schematic.circuit(catalogue.cell("xor2_2"))
+    assert len(circ.devices) == 27
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)

@@ -2,9 +2,9 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `224c1535337071a5d92e93d8` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `ebfacd2d208601810b520ad1` (extracted netlists, kit models and measuring code; CI recomputes it).
 
-Result: 6 cell-corner(s) FAIL.
+Result: 5 cell-corner(s) FAIL.
 
 - tt_025C_1v80: longest minimum CLK-high 437 ps (xor3_4); smallest noise margin 1.215 V = 0.68 VDD (and3_1); shortest late-data hold: and3_1 (held 10 us; 30 us droops).
 - ss_100C_1v60: longest minimum CLK-high 1112 ps (xor3_4); smallest noise margin 1.000 V = 0.62 VDD (and3_4); shortest late-data hold: and3_1 (0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips).
@@ -18,7 +18,7 @@ The logic check's bench: ideal PWL sources with 40 ps edges, 5 fF on Q and on Q_
 - **Input noise during evaluation.** A triangular glitch, 100 ps at the base, on every inactive rail at once (SABL: the rail that stays low, all inputs together; entry: D pushed towards the other level), peaking 60 ps after CLK starts rising, as the active rail starts to rise (the most damaging time among peaks at -40, 0, 30, 60, 100 and 200 ps on and2_1, and3_1, or3_1 and xor2_1 at tt). The sequence: every truth-table vector, then the walk's slowest pair; 1 ns evaluation. A glitch passes when, for every cycle, the 1 output is >= HIGH when CLK starts falling and the 0 output stays <= LOW through the whole evaluation (no output glitch beyond LOW either). Bisection of the amplitude over [0.2 VDD (the limit), VDD], both ends simulated, 6 halvings (1.25% of VDD); '>= VDD' means even a full-swing glitch of this width flips nothing.
 - **Retention (leakage).** One run per cell and corner, maximum step 20 ns; ss_100C_1v60 is the corner that counts. The vectors are the walk's slowest with f = 1 and f = 0. *Precharge hold*: CLK low 20 us with the rails low; Q, Q_b <= LOW and SQ, SQB >= HIGH throughout (judged over 10 ns, 100 ns, 1 us, 10 us and the whole hold), then an evaluation must be right. *Evaluation hold*: after the cell resolved, CLK high 20 us with the rails held; the 1 output >= HIGH and the 0 output <= LOW throughout, and the next cycle right. Both are static in SABL (precharge pfets on; the resolved sense amplifier latched by its cross-coupled pair and the conducting DPDN), so 'no upset in 20 us' is the longest time tested, not a limit found. *Late data*: the one dynamic state: CLK high with every rail still low, SQ and SQB floating precharged. Waits of 0.1, 1, 3, 10, 30 us, each followed by the f = 1 and then (after 1 ns of precharge and the same wait) the f = 0 vector, 1 ns to evaluate; a wait holds when SQ/SQB stay >= HIGH and Q/Q_b <= LOW during it and both vectors then evaluate right. A failing wait is 'slow' (the 1 output short of HIGH when CLK falls, the 0 output low), 'flips' (the 0 output rose above LOW) or 'droops' (SQ/SQB or Q/Q_b out of thresholds during the wait). The entry cell has no such state (D is static before CLK rises).
 
-Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed by `make check` (in this run 11 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, xor2_2, xor2_4, mux2_4, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
+Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed by `make check` (in this run 8 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
 
 ### tt_025C_1v80 (VDD 1.8 V, 25 C)
 
@@ -40,14 +40,14 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | or3_2 | 364 | 111->001 | 362 | 64% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 408 | 110->001 | 406 | 59% | 1.732 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_1 | 349 | 10->01 | 347 | 65% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| xor2_2 | 346 | 10->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| xor2_4 | 361 | 10->01 | 356 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_2 | 337 | 10->01 | 339 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_4 | 366 | 11->11 | 364 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 407 | 000->111 | 411 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_2 | 400 | 001->111 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_4 | 429 | 010->110 | 437 | 56% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_1 | 333 | 110->011 | 331 | 67% | 1.597 | 0.89 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_2 | 321 | 110->011 | 316 | 68% | 1.710 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_4 | 356 | 110->011 | 351 | 65% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_2 | 364 | 011->110 | 359 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_4 | 398 | 111->111 | 393 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_1 | 356 | 111->101 | 354 | 65% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_2 | 355 | 111->101 | 353 | 65% | 1.755 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_4 | 387 | 110->101 | 388 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
@@ -79,14 +79,14 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | or3_2 | 736 | 000->001 | 737 | 26% | 1.540 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 883 | 110->000 | 874 | 13% | 1.180 | 0.74 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
 | xor2_1 | 703 | 10->01 | 701 | 30% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
-| xor2_2 | 744 | 00->10 | 736 | 26% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
-| xor2_4 | 912 | 00->10 | 850 | 15% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us, next cycle fails | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | FAIL: the cycle after the evaluation hold failed |
+| xor2_2 | 646 | 11->10 | 644 | 36% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_4 | 721 | 10->00 | 719 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 951 | 010->111 | 946 | 5% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | FAIL: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase |
 | xor3_2 | 918 | 001->100 | 916 | 8% | 1.520 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | FAIL: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase |
 | xor3_4 | FAIL 3/64 | 111->011 | 1112 | -11% | n/a (fails at 1 ns) | - | no upset in 20 us | no upset in 20 us, next cycle fails | held 30 us (longest tested) | FAIL: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed |
 | mux2_1 | 635 | 110->011 | 633 | 37% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_2 | 636 | 010->011 | 628 | 37% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_4 | 857 | 101->100 | 802 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us droops; 30 us flips | pass |
+| mux2_2 | 718 | 111->111 | 716 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_4 | 837 | 001->111 | 819 | 18% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 3 us; 10 us slow; 30 us slow | pass |
 | ao21_1 | 687 | 110->101 | 691 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_2 | 713 | 010->101 | 717 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_4 | 874 | 010->101 | 859 | 14% | 1.580 | 0.99 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
@@ -113,10 +113,8 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | or2_4 | 1.537 | 1.398 | 1.358 | 1.323 | 1.283 |
 | or3_4 | 1.562 | 1.416 | 1.380 | 1.340 | 1.295 |
 | xor2_1 | 1.407 | 1.315 | 1.263 | 1.203 | 1.137 |
-| xor2_2 | 1.412 | 1.320 | 1.278 | 1.237 | 1.190 |
-| xor2_4 | 1.494 | 1.326 | 1.244 | 1.207 | 1.170 |
 | xor3_1 | 1.570 | 1.503 | 1.465 | 1.415 | 1.343 |
-| mux2_4 | 1.512 | 1.355 | 1.285 | 1.249 | 1.211 |
+| mux2_4 | 1.622 | 1.525 | 1.500 | 1.466 | 1.418 |
 | ao21_4 | 1.566 | 1.436 | 1.403 | 1.368 | 1.327 |
 | oa21_1 | 1.453 | 1.373 | 1.331 | 1.279 | 1.222 |
 | oa21_4 | 1.544 | 1.419 | 1.386 | 1.350 | 1.311 |
@@ -127,7 +125,6 @@ One ngspice session per cell, corner and measure (the bisections loop inside ngs
 ## Failures
 
 - and3_4 at ss: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase
-- xor2_4 at ss: the cycle after the evaluation hold failed
 - xor3_1 at ss: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase
 - xor3_2 at ss: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase
 - xor3_4 at ss: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed
@@ -139,7 +136,7 @@ Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one 
 
 The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.
 
-Result: 45 cell-corner(s) not right up to 3 ns.
+Result: 40 cell-corner(s) not right up to 3 ns.
 
 ### Late arrival (domino order)
 
@@ -161,14 +158,14 @@ Result: 45 cell-corner(s) not right up to 3 ns.
 | or3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 37/42/0 of 1170 | 2.19/3.62/1.46 | tt: A late 0.5 ns, 101->100: 254 ps after the late rail (early: 163 ps) |
 | or3_4 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 4/19/0 of 1170 | 1.54/2.51/1.31 | tt: A late 3 ns, 101->100: 291 ps after the late rail (early: 191 ps) |
 | xor2_1 | 0.75 ns (1 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 18/29/0 of 204 | 2.28/2.53/1.37 | tt: A late 1 ns, 11->01: 334 ps after the late rail (early: 221 ps) |
-| xor2_2 | 1 ns (2 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 11/28/0 of 204 | 2.01/2.41/1.28 | tt: A late 2 ns, 11->01: 360 ps after the late rail (early: 228 ps) |
-| xor2_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/18/0 of 204 | 1.23/1.91/1.13 | ss: A late 0.5 ns, 11->01: 1139 ps after the late rail (early: 752 ps) |
+| xor2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.02/1.05/1.01 | - |
+| xor2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.01/1.04/1.00 | - |
 | xor3_1 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 138/212/65 of 1170 | 3.52/2.33/2.16 | tt: A late 0.5 ns, 000->111: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
 | xor3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.5 ns (0.75 ns fails) | 110/196/29 of 1170 | 2.97/2.16/2.43 | tt: A late 0.5 ns, 000->111: 484 ps after the late rail (early: 275 ps) |
 | xor3_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/138/0 of 1170 | 1.35/1.88/1.24 | ss: A late 0.5 ns, 000->111: 0 output rose to 1.59 V; 1 output 0.00 V when CLK falls |
 | mux2_1 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/55/0 of 1170 | 1.43/2.33/1.22 | ss: A0 late 1 ns, 111->100: 730 ps after the late rail (early: 468 ps) |
-| mux2_2 | 3 ns (every arrival) | 2 ns (3 ns fails) | 3 ns (every arrival) | 0/11/0 of 1170 | 1.30/1.58/1.16 | ss: A0 late 3 ns, 111->100: 738 ps after the late rail (early: 481 ps) |
-| mux2_4 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/52/0 of 1170 | 1.27/2.18/1.16 | ss: A1 late 0.75 ns, 000->011: 1137 ps after the late rail (early: 718 ps) |
+| mux2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.02/1.05/1.01 | - |
+| mux2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.02/1.00 | - |
 | ao21_1 | 0.5 ns (0.75 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 24/62/0 of 1170 | 1.86/2.45/1.35 | tt: A2 late 0.75 ns, 000->110: 309 ps after the late rail (early: 203 ps) |
 | ao21_2 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/30/0 of 1170 | 1.43/2.47/1.23 | ss: A2 late 0.75 ns, 000->110: 793 ps after the late rail (early: 503 ps) |
 | ao21_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/26/0 of 1170 | 1.30/2.17/1.19 | ss: A1 late 0.5 ns, 000->110: 1149 ps after the late rail (early: 717 ps) |
@@ -178,3 +175,43 @@ Result: 45 cell-corner(s) not right up to 3 ns.
 | maj3_1 | none (0.25 ns fails) | none (0.25 ns fails) | none (0.25 ns fails) | 109/160/48 of 1170 | 2.60/2.64/1.97 | tt: A late 0.25 ns, 111->110: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
 | maj3_2 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 48/97/37 of 1170 | 1.74/2.67/2.33 | tt: A late 0.25 ns, 111->110: 376 ps after the late rail (early: 230 ps) |
 | maj3_4 | 1 ns (2 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 23/77/0 of 1170 | 1.78/2.09/1.28 | tt: A late 2 ns, 111->001: 401 ps after the late rail (early: 250 ps) |
+
+### Device voltage limits
+
+Every transistor of the same runs against the range where the kit's 1.8 V device models are valid (SkyWater SKY130 PDK documentation, Device Details (docs/rules/device-details.rst), '1.8V NMOS FET' and '1.8V high-VT PMOS FET': Operating Voltages where SPICE models are valid), at every instant: |V_DS|, |V_GD| and |V_GS| at most 1.95 V, a channel terminal at most 0.3 V below an nfet's body or 0.1 V above a pfet's, and at most 1.95 V of reverse junction bias (entwine/checks/device_limits.py). A cell-corner with a device past a limit is a row of the not-met list. The highest nfet terminal is the highest node voltage the runs reached (a node precharged to VDD and lifted by the rails' coupling shows here).
+
+| cell | highest nfet terminal, V (tt/ss/ff) | devices past the limits (tt) | devices past the limits (ss) | devices past the limits (ff) | worst |
+|---|---|---|---|---|---|
+| buf_1 | 2.00/1.78/2.15 | 7 | 4 | 17 | tt: X5 junction forward SQ-VPB 0.20 V > 0.1 V |
+| buf_2 | 2.10/1.87/2.26 | 15 | 4 | 21 | tt: X14 junction forward SQ-VPB 0.30 V > 0.1 V |
+| buf_4 | 2.06/1.84/2.22 | 13 | 4 | 29 | tt: X11 junction forward SQB-VPB 0.26 V > 0.1 V |
+| and2_1 | 2.00/1.78/2.15 | 11 | 7 | 19 | tt: X7 junction forward SQ-VPB 0.20 V > 0.1 V |
+| and2_2 | 2.03/1.81/2.19 | 18 | 12 | 23 | tt: X16 junction forward SQ-VPB 0.23 V > 0.1 V |
+| and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
+| and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
+| and3_2 | 2.03/1.81/2.19 | 20 | 14 | 25 | tt: X18 junction forward SQ-VPB 0.23 V > 0.1 V |
+| and3_4 | 1.90/1.71/2.06 | 8 | 7 | 33 | tt: X0 junction forward VNB-N2 0.36 V > 0.3 V |
+| or2_1 | 2.00/1.78/2.15 | 8 | 4 | 19 | tt: X7 junction forward SQ-VPB 0.20 V > 0.1 V |
+| or2_2 | 2.04/1.82/2.21 | 14 | 7 | 23 | tt: X16 junction forward SQ-VPB 0.24 V > 0.1 V |
+| or2_4 | 1.90/1.71/2.06 | 2 | 2 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
+| or3_1 | 2.01/1.79/2.17 | 14 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
+| or3_2 | 2.05/1.82/2.21 | 16 | 11 | 25 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| or3_4 | 1.91/1.71/2.06 | 8 | 7 | 33 | tt: X1 junction forward VNB-N2 0.35 V > 0.3 V |
+| xor2_1 | 2.00/1.79/2.16 | 18 | 14 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
+| xor2_2 | 2.20/1.94/2.39 | 23 | 12 | 27 | tt: X19 junction forward N1-VPB 0.40 V > 0.1 V |
+| xor2_4 | 2.20/1.94/2.40 | 31 | 6 | 35 | tt: X25 junction forward N1-VPB 0.40 V > 0.1 V |
+| xor3_1 | 2.01/1.79/2.17 | 19 | 14 | 25 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
+| xor3_2 | 2.04/1.82/2.21 | 23 | 14 | 29 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| xor3_4 | 2.03/1.81/2.20 | 33 | 12 | 37 | tt: X28 junction forward SQ-VPB 0.23 V > 0.1 V |
+| mux2_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
+| mux2_2 | 2.21/1.94/2.40 | 23 | 12 | 27 | tt: X20 junction forward N2-VPB 0.41 V > 0.1 V |
+| mux2_4 | 2.21/1.94/2.40 | 27 | 12 | 35 | tt: X25 junction forward N1-VPB 0.41 V > 0.1 V |
+| ao21_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
+| ao21_2 | 2.04/1.82/2.21 | 17 | 10 | 25 | tt: X2 gate-source VPWR-MQB 2.10 V > 1.95 V |
+| ao21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X3 junction forward VNB-N2 0.36 V > 0.3 V |
+| oa21_1 | 2.00/1.78/2.15 | 14 | 14 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
+| oa21_2 | 2.04/1.82/2.21 | 17 | 10 | 25 | tt: X18 junction forward SQ-VPB 0.24 V > 0.1 V |
+| oa21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X0 junction forward VNB-N1 0.35 V > 0.3 V |
+| maj3_1 | 2.01/1.79/2.17 | 17 | 12 | 23 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
+| maj3_2 | 2.04/1.82/2.21 | 21 | 12 | 27 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| maj3_4 | 2.03/1.82/2.20 | 31 | 10 | 35 | tt: X26 junction forward SQ-VPB 0.23 V > 0.1 V |
