@@ -76,13 +76,15 @@ digest (extracted netlists, kit models, measuring code) is recomputed: a stale r
 | late-data hold at ss (reports/margins.md) | >= 1 us |
 | every margin limit of reports/margins.md (all cells, tt and ss) | no failure |
 | latest arrival of a late rail at which every SABL cell is right, at tt, ss and ff (reports/margins.md) | >= 3 ns after CLK rises |
+| transistors past the kit's 1.8 V model-validity voltages over those runs (reports/margins.md) | none |
+| an input pin's max_transition in our Liberty over the largest input transition of the cell's grid, each corner | >= 1.0x |
 | SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
 
 **The brief as rows.** Each part of the customer's brief (SPEC.md: the 11 functions at three drives,
 entry, exit, clock buffer, each view, each margin test, each proof, planted fault and CI-damaged
 copy; the register and paired routing of the next release; the FPL flip-flop, CVL header, OR gate
 and bypass, compensatory unit, met2+ supply and reduced swing of phase 2) and each standing
-requirement of the developers' guide that an open issue tracks (issues 14 to 21) names its evidence:
+requirement of the developers' guide that an open issue tracks (issues 14 to 21 and 34) names its evidence:
 tests by name (`tests/<file>.py::<test>`, which CI runs) and catalogue cells, which must pass every
 check in reports/cells.md (held equal to the run's build) and, for gates, hold a spread row. A part
 whose evidence is missing is a row, "not built"; tests/test_brief.py fails when a built part's test
@@ -93,25 +95,28 @@ never "met"; each report's column names are defined once, by its writer, and rea
 (a planted report with any column renamed is a row: tests/test_targets.py, tests/test_brief.py).
 
 Each target has a planted case 0.1 % past its limit and one 0.1 % inside, through its real reader
-(area, delay, energy, spread, NSD, balance, late data, margins, late arrival, timing, DPA:
-tests/test_targets.py); the
+(area, delay, energy, spread, NSD, balance, late data, margins, late arrival, device limits,
+max_transition, timing, DPA: tests/test_targets.py); the
 area reader is held to widths read apart from it (our LEF against the kit's LEF), and the list on
 the run's build is compared with them.
 These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10, the spread
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 231 rows (`make targets`; CI prints the same list): 15 parts of the brief not
-built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and bypass,
-compensatory unit, met2+ supply, reduced swing, and the guide's issues 14 and 16 to 21: late-arrival
-correctness, the other timing lies, planted cases for every gate, independent checks of every
-Liberty entry and reported figure, one sign-off spec, an OpenROAD-flow-scripts design); timing 2
-(OpenSTA conservative at 3 periods of the tt sweep and 4 of the ss sweep: reports/timing.md); area 12 (every X1 cell
-but exit_1, 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 13 of the 34 clocked cells (1.22x to
-1.60x); energy 25 (2.01x to 4.23x); charge spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %)
-on all 33 SABL cells; balance on all 34 clocked cells (1.021 to 1.084); late data at ss 11; margins
-at ss 6; late arrival 45 cell-corners (below); the DPA key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself,
-which records no inputs digest (it predates them). So no release can be cut yet.
+Today the list holds 452 rows (`make targets` at 600dbee; CI prints the same list): 16 parts of
+the brief not built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and
+bypass, compensatory unit, met2+ supply, reduced swing, and the guide's issues 14/34 and 16 to 21:
+late-arrival correctness, the three-input chain in the timing sweep, the other timing lies, planted
+cases for every gate, independent checks of every Liberty entry and reported figure, one sign-off
+spec, an OpenROAD-flow-scripts design); timing 1 (OpenSTA conservative at 1 period of the tt
+sweep: reports/timing.md); area 12 (every X1 cell but exit_1, 2.58x for xor3_1 to 11.67x for
+entry_1); CLK->Q 14 of the 34 clocked cells (1.22x to 1.60x); energy 26 (2.01x to 4.23x); charge
+spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %) on all 33 SABL cells; balance on all 34
+clocked cells (1.021 to 1.092); late data at ss 8; margins at ss 5; late arrival 40 cell-corners
+(below); device limits on all 33 SABL cells at all three corners (99: below); max_transition below
+the grid on 129 input pins of 24 cells (the cells without the node precharge, issue 34); the DPA
+key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself, which records no
+inputs digest (it predates them). So no release can be cut yet.
 
 ## Flow (one folder per step)
 
@@ -214,8 +219,8 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
 
 OpenSTA must fail what fails (issue 15). tests/cases/window_chain.v: hd dfxtp_1 registers on clk,
 the SABL clock = clk through hd clkinv_4 and our clkbuf_4 (the block's convention), entry_1 x3 ->
-and2_1 -> or2_2 -> mux2_2 -> exit_1 -> register (cells right for any late arrival up to 3 ns at tt and
-at least 2 ns at ss), the capturing register's clock through two hd clkdlybuf4s50_1 so that it
+and2_1 -> or2_2 -> mux2_2 -> exit_1 -> register (cells right for any late arrival up to 3 ns at tt, ss
+and ff; mux2_2 carries the node precharge of issue 34), the capturing register's clock through two hd clkdlybuf4s50_1 so that it
 captures after the SABL clock falls: then only the evaluation-window check can see a chain cut short
 (with the register on clk itself its own setup check binds first). Over a sweep of clock periods at
 tt and ss, ngspice on the extracted cells (the kit's full model library, the kit's hd spice netlists,
@@ -225,7 +230,13 @@ quiet. OpenSTA with lib/ gives its verdict at each period. A period where OpenST
 simulation fails fails `make timing` and `make check`; a period where OpenSTA is conservative is a row
 of the not-met list (figure `timing`). `make check` re-times every period, re-simulates each corner's
 boundary (the longest failing and the shortest passing period) and shows that a Liberty without the
-setup_falling arcs, or with them halved, signs off the longest failing period.
+setup_falling arcs, or with them halved, signs off the longest failing period. At 600dbee (`make
+timing`): tt agrees at 9 of 10 periods (OpenSTA conservative at 1.35 ns, where its slack is -0.003
+ns), ss at 10 of 10; no false sign-off. Before mux2_2 had the node precharge (cb44239) OpenSTA was
+conservative at 3 tt and 4 ss periods. A chain through maj3, xor3 and an ao21/oa21 (issue 34 part 6)
+is not in the sweep: maj3 and xor3 do not carry the node precharge yet and resolve wrong when one
+rail comes late (issue 34 reports such a chain signed off by OpenSTA and wrong in ngspice at ss), so
+it waits for those cells; it is a row of the brief.
 
 ## Datasheets (docs/datasheets/, written by `make`)
 
@@ -258,26 +269,39 @@ regenerate every page and compare it with the committed one.
   rails arrive one by one while CLK is high. Every SABL cell, every input in turn late (the others
   0.1 ns after CLK rises) at 0.25, 0.5, 0.75, 1, 2 and 3 ns, every vector after every vector, at
   tt, ss and ff: the 1 output must reach 90 % of VDD, the 0 output stay below 10 %, and the output
-  move within 1.5x the all-early delay after the late rail. **Today only buf_1/2/4, and2_1/2/4 and
-  or2_2 are right up to 3 ns at every corner.** 45 cell-corners are not, each a row with its latest
-  safe arrival: at tt 14 cells (maj3_1, maj3_2 and or3_1 fail even at 0.25 ns, and3_1, or3_2,
-  xor3_1 and xor3_2 at 0.5 ns; maj3_1 and xor3_1 resolve to the wrong output at full swing); at ss
-  26 cells, 19 right only up to 0.25-2 ns and 7 (or3_1, or3_2, xor3_1, xor3_2, maj3_1/2/4) not
-  even at 0.25 ns; at ff 5 (maj3_1, maj3_2, or3_1, xor3_1, xor3_2). **For block designers until
-  these rows are gone:** use a SABL gate only where every one of its rails arrives within its
-  'right up to' time of the corner after CLK rises (reports/margins.md); for a cell marked 'none'
-  even one rail 0.15 ns behind the others (0.25 ns against 0.1 ns) fails, so feed it only from
-  gates that resolve together (e.g. all from entry cells of the same clock). The cause, measured:
-  the early rails share the charge of the DPDN's internal nodes (discharged in the previous cycle)
-  unequally with the sense amplifier, which tips before the last rail comes
-  (../shared/notes/late-arrival.md). `make check`
-  re-measures and2_1 and xor3_1 at tt, ss and ff against the report, and a planted and2_1 with
-  10 fF more on its internal node N1 must fail. The fix measured so far (a CLK-gated precharge
-  pfet on every DPDN internal node: maj3_1, xor3_1 and or3_1 right up to 3 ns at every corner,
-  slowest 1.07x the early delay) costs 130-200 ps of evaluation at ss that the cells do not have
-  (issue 25), and 2 more sites per DPDN switch to win it back, more than the widest cells have
-  (xor3_4 fails LU.2 at 67 sites with the kit's taps beside it; issues 22-24): issue 14 waits for
-  those.
+  move within 1.5x the all-early delay after the late rail. The cause, measured
+  (../shared/notes/late-arrival.md): the early rails share the charge of the DPDN's internal nodes
+  (discharged in the previous cycle) unequally with the sense amplifier, which tips before the last
+  rail comes. The cure built (issue 34): a CLK-gated precharge pfet on every internal node. At
+  600dbee (`make margins`) the four cells that carry it, mux2_2, mux2_4, xor2_2 and xor2_4, are right
+  up to 3 ns at tt, ss and ff, their slowest cycle within 1.00-1.05x of the early delay (before:
+  xor2_2 right only up to 1 ns at tt and 0.25 ns at ss, mux2_4 0.5 ns at ss), and lose every lowered
+  max_transition in the Liberty. buf_1/2/4, and2_1/2/4 and or2_2 were right without it. **40
+  cell-corners are not right up to 3 ns** (45 before), each a row with its latest safe arrival; maj3_1
+  at every corner, or3_1 and maj3_2 at tt and ss, and or3_2, xor3_1, xor3_2 and maj3_4 at ss fail even
+  at 0.25 ns, and maj3_1 and xor3_1 resolve to the wrong output at full swing at tt. **For block
+  designers until these rows are gone:** use a SABL gate only where every one of its rails arrives
+  within its 'right up to' time of the corner after CLK rises (reports/margins.md); for a cell
+  marked 'none' even one rail 0.15 ns behind the others (0.25 ns against 0.1 ns) fails, so feed it
+  only from gates that resolve together (e.g. all from entry cells of the same clock). Why the other
+  cells do not carry the fix yet (each measured when it was built into all 22): the ss logic check
+  (8 cells), the charge-spread bound (17: the node pfets charge W, MQ and MQB through switches whose
+  rails are high during precharge, so the charge follows the data) and oa21_4's ss margins; see the
+  library section above and reports/costs.md. `make check` re-measures and2_1, xor3_1 and xor2_2 at
+  tt, ss and ff against the report; a planted and2_1 with 10 fF more on N1, and xor2_2 with its
+  node pfets cut off, must fail.
+- Device voltage limits (`margins.md`, after the late-arrival table; entwine/checks/device_limits.py):
+  the same runs measure, for every transistor, its channel, gate-oxide and junction voltages against
+  the range where the kit's 1.8 V models are valid (SkyWater SKY130 PDK documentation, Device
+  Details, '1.8V NMOS FET' and '1.8V high-VT PMOS FET': |V_DS|, |V_GS| up to 1.95 V, V_BS +0.3 to
+  -1.95 V for the nfet and -0.1 to +1.95 V for the pfet), the issue-34 question of whether the
+  precharged nodes couple above VDD. **Every SABL cell is past them at every corner (99 rows)**:
+  CLK's 40 ps rise lifts the precharged sense nodes SQ/SQB, floating once their pfets turn off, to
+  2.00/1.78/2.15 V at tt/ss/ff (0.20 V above the pfets' n-well at tt); in the four cells with the
+  node precharge the rails' rise lifts the N nodes to 2.2/1.94/2.4 V. The limits are the models'
+  range, not a stated breakdown; whether a clock edge as slow as our clock buffer's keeps the sense
+  nodes inside is not measured yet. `make check` compares the representatives' counts and highest
+  node with the report, and a planted 10 fF from CLK onto and2_1's SQ must be caught.
 
 ## Block (reports/block.md)
 
@@ -308,8 +332,10 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
-balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (a
-cell fix that keeps every check: see the margins section), OpenSTA's conservative band in the timing
+balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (the
+node precharge in 29 more cells: a version that draws the same charge whatever the data, and a
+faster core for maj3, xor3, or3_4 and ao21_4; see the margins section), the device voltage limits,
+the lowered max_transition of the cells without the fix, OpenSTA's conservative period in the timing
 sweep (reports/timing.md), and an entry cell without a data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
