@@ -333,7 +333,7 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
 balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (the
-node precharge in 29 more cells: a version that draws the same charge whatever the data, and a
+node precharge in the other 26 cells with internal nodes: a version that draws the same charge whatever the data, and a
 faster core for maj3, xor3, or3_4 and ao21_4; see the margins section), the device voltage limits,
 the lowered max_transition of the cells without the fix, OpenSTA's conservative period in the timing
 sweep (reports/timing.md), and an entry cell without a data-dependent static inverter (see DPA above).
