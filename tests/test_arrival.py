@@ -203,11 +203,11 @@ def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
 
 def test_the_cell_without_its_node_precharge_fails(measured):
     """The representative that carries the node precharge (xor2_2) is right up to the last arrival at
-    tt; with both node pfets cut off (deliberate test bug: the cell before issue 34) it is not, with A
-    late."""
+    ss; with both node pfets cut off (deliberate test bug: the circuit before issue 34 on today's
+    layout) it is not, with A late (at tt and ff that copy stays right: measured once, 600dbee)."""
     root, runs = measured
     c = catalogue.cell(REPS[2])
-    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
+    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "ss")
     assert la.right_throughout(healthy), la.right_up_to(healthy)
     text = la.netlist_of(root, c).read_text()
     for node in ("N1", "N2"):
@@ -215,7 +215,7 @@ def test_the_cell_without_its_node_precharge_fails(measured):
     net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(text)
-    r = la.measure(c, "tt", "A", root, net, tag=".unfixed")
+    r = la.measure(c, "ss", "A", root, net, tag=".unfixed")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 

@@ -61,6 +61,14 @@ def test_a_healthy_cell_passes(devices):
     assert dl.judge(devices, quiet(devices)) == []
 
 
+def test_a_device_with_two_terminals_on_one_net_is_judged():
+    """A pfet whose drain and source are both VPWR (a cut-off device) stresses nothing across its channel."""
+    f = dl.Fet("X9", "p", "VPWR", "CLK", "VPWR", "VPB")
+    span = {("CLK", "VPWR"): (-1.8, 0.0), ("VPB", "VPWR"): (0.0, 0.0)}
+    assert dl.pairs([f]) == [("CLK", "VPWR"), ("VPB", "VPWR")]
+    assert dl.judge([f], span) == []
+
+
 def test_missing_probe_result_raises(devices):
     meas = {f"dlhi{k}": 0.0 for k in range(len(dl.pairs(devices)))}
     with pytest.raises(ValueError, match="printed no result"):

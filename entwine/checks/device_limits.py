@@ -97,7 +97,9 @@ def spans(devices: list[Fet], meas: dict) -> dict[tuple[str, str], tuple[float, 
 
 
 def extremes(span: dict, a: str, b: str) -> tuple[float, float]:
-    """(lowest, highest) of V(a) - V(b), read either way round."""
+    """(lowest, highest) of V(a) - V(b), read either way round (0 for a net against itself)."""
+    if a == b:
+        return 0.0, 0.0
     if (a, b) in span:
         return span[(a, b)]
     lo, hi = span[(b, a)]

@@ -288,8 +288,8 @@ regenerate every page and compare it with the committed one.
   (8 cells), the charge-spread bound (17: the node pfets charge W, MQ and MQB through switches whose
   rails are high during precharge, so the charge follows the data) and oa21_4's ss margins; see the
   library section above and reports/costs.md. `make check` re-measures and2_1, xor3_1 and xor2_2 at
-  tt, ss and ff against the report; a planted and2_1 with 10 fF more on N1, and xor2_2 with its
-  node pfets cut off, must fail.
+  tt, ss and ff against the report; a planted and2_1 with 10 fF more on N1 (at tt), and xor2_2 with its
+  node pfets cut off (at ss: at tt and ff that copy of today's layout stays right), must fail.
 - Device voltage limits (`margins.md`, after the late-arrival table; entwine/checks/device_limits.py):
   the same runs measure, for every transistor, its channel, gate-oxide and junction voltages against
   the range where the kit's 1.8 V models are valid (SkyWater SKY130 PDK documentation, Device

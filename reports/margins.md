@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `ebfacd2d208601810b520ad1` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `be2a9dbbb4ed00832a32d68f` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 5 cell-corner(s) FAIL.
 
