@@ -340,6 +340,11 @@ sweep (reports/timing.md), and an entry cell without a data-dependent static inv
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
+at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
+two clean clones run side by side on this 8-core machine: pinned to 2 cores (`taskset -c 0,1 bash
+.ci/run`, 2 workers per pool), 1263 tests in 3626 s (`bash .ci/run`: 3680 s, 61 min: 1 min over
+the customer's 60, under the 120 at which nothing lands); pinned to the other 6 cores, 1263 tests
+in 1895 s (`bash .ci/run`: 1950 s); the tree clean after each. Earlier,
 at commit cb44239 (with the evaluation window in the Liberty and the timing sweep): 1187 tests in
 1779 s on 8 cores (`bash .ci/run`: 1834 s, 31 min, 123 CPU-minutes; the tree clean); not measured
 pinned to 2 cores: by the ratio of the last pinned run (1.95x) about 60 min, at the customer's
