@@ -1,6 +1,7 @@
-"""The last-round DES fragment of the DPA paper (shared/refs/000_*.txt, Fig. 1): a 6-bit subkey K
-XORed with 6 bits of R into S-box S1, whose 4 outputs are XORed with 4 bits of L, giving 4 bits of
-C. Expansion and permutations are left out, as in the paper (they are hardwired).
+"""The last-round DES fragment of the DPA paper (Tiri and Verbauwhede, "Securing Encryption
+Algorithms against DPA at the Logic Level: Next Generation Smart Card Technology", section 4.1,
+Fig. 1): a 6-bit subkey K XORed with 6 bits of R into S-box S1, whose 4 outputs are XORed with 4
+bits of L, giving 4 bits of C. Expansion and permutations are left out, as in the paper (they are hardwired).
 
 This module holds only the source data and the reference function, so the block (issue 7) and the
 DPA reproduction use the same fragment.

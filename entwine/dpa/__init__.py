@@ -1,6 +1,7 @@
-"""DPA reproduction (issue 8): the last-round DES fragment of the SABL paper (shared/refs/000_*.txt,
-Fig. 1) built twice, in hd cells and in our SABL cells, simulated in ngspice on extracted cell
-netlists for a few hundred random cycles, and attacked with the paper's selection function.
+"""DPA reproduction (issue 8): the last-round DES fragment of the SABL paper (Tiri and Verbauwhede,
+"Securing Encryption Algorithms against DPA at the Logic Level: Next Generation Smart Card
+Technology", section 4.1, Fig. 1) built twice, in hd cells and in our SABL cells, simulated in
+ngspice on extracted cell netlists for a few hundred random cycles, and attacked with the paper's selection function.
 
 - circuits: the two versions as SPICE subcircuits (hd: Yosys/ABC onto the kit's liberty; SABL:
   entwine.block's mapper, entry and exit cells, clock buffers).

@@ -1,4 +1,6 @@
-"""Difference-of-means DPA with the paper's selection function (shared/refs/000_*.txt, section 4).
+"""Difference-of-means DPA with the paper's selection function (Tiri and Verbauwhede, "Securing
+Encryption Algorithms against DPA at the Logic Level: Next Generation Smart Card Technology",
+sections 2 and 4.2).
 
 D(C, b, K') predicts bit b of the left plaintext L from the known ciphertext C, the known right
 plaintext R and a key guess K': L = C ^ S1(R ^ K), so D = bit b of C ^ S1(R ^ K'). For the right

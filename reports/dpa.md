@@ -1,6 +1,6 @@
 # DPA reproduction: the DES fragment in hd cells and in SABL cells
 
-Written by `python -m entwine.dpa` (`make dpa`); reported, not a pass/fail check. The experiment is the SABL paper's (shared/refs/000_c47a10eee419bb32.txt, Fig. 1, 3, 5): C = S1(R ^ K) ^ L on 4 bits of L and 6 bits of R, the subkey fixed, L and R random every cycle, the supply current sampled every 10 ps and attacked with the paper's selection function.
+Written by `python -m entwine.dpa` (`make dpa`); reported, not a pass/fail check. The experiment is the SABL paper's (Tiri and Verbauwhede, 'Securing Encryption Algorithms against DPA at the Logic Level', section 4, Fig. 1, 3, 5): C = S1(R ^ K) ^ L on 4 bits of L and 6 bits of R, the subkey fixed, L and R random every cycle, the supply current sampled every 10 ps and attacked with the paper's selection function.
 
 ## Result
 
