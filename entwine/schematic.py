@@ -11,7 +11,9 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
     each evaluation discharged, and when one rail arrives after the others (a domino chain) the early
     rails share that charge unequally with MQ/MQB and the sense amplifier tips before the last rail
     comes (issue 34; ../shared/notes/late-arrival.md). Precharged to VDD, a node joined to MQ or MQB
-    lifts it instead, and every node charges every cycle whatever the data;
+    lifts it instead. Only the cells catalogue.WITHOUT_NODE_PRECHARGE does not list carry it: in the
+    others it cost a check (the spread grew: the pfets also charge W, MQ and MQB through switches
+    whose rails are high during precharge);
   - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
     exactly one rises in evaluation (domino cascading).
 """

@@ -135,17 +135,15 @@ def above(span: dict, x: str, body: str) -> tuple[float, str]:
 
 def stresses(f: Fet, span: dict) -> list[tuple[str, float, float, str]]:
     """(what, worst stress in V, limit, nets) of one device over the run."""
-    forward = FORWARD_N if f.kind == "n" else FORWARD_P
-    terminals = (f.d, f.s)
-    # nfet: forward when the body is above a terminal; pfet: when a terminal is above the body
-    below = [(v, f"{f.b}-{x}") for x in terminals for v in [extremes(span, f.b, x)[1]]]
-    over = [above(span, x, f.b) for x in terminals]
-    fwd, rev = (max(below), max(over)) if f.kind == "n" else (max(over), max(below))
-    pairs_ = {"channel": (f.d, f.s), "gate-drain": (f.g, f.d), "gate-source": (f.g, f.s)}
-    out = [(what, *magnitude(span, a, b)) for what, (a, b) in pairs_.items()]
-    out += [("junction forward", *fwd), ("junction reverse", *rev)]
-    limits = {"junction forward": forward}
-    return [(what, value, limits.get(what, VMAX), nets) for what, value, nets in out]
+    # a channel terminal below the body (body side high) and above it (terminal side high)
+    body_high = max((extremes(span, f.b, x)[1], f"{f.b}-{x}") for x in (f.d, f.s))
+    body_low = max(above(span, x, f.b) for x in (f.d, f.s))
+    # nfet: forward biased when the body is above a terminal; pfet: when a terminal is above it
+    fwd, rev = (body_high, body_low) if f.kind == "n" else (body_low, body_high)
+    out = [(what, *magnitude(span, a, b), VMAX)
+           for what, (a, b) in (("channel", (f.d, f.s)), ("gate-drain", (f.g, f.d)), ("gate-source", (f.g, f.s)))]
+    out += [("junction forward", *fwd, FORWARD_N if f.kind == "n" else FORWARD_P), ("junction reverse", *rev, VMAX)]
+    return [(what, value, limit, nets) for what, value, nets, limit in out]
 
 
 def judge(devices: list[Fet], span: dict) -> list[Excess]:

@@ -241,8 +241,9 @@ def measure(cell: Cell, corner_key: str, late_input: str, root: Path, netlist: P
     try:
         meas = spice.run(deck(cell, net, corner, late_input, data), work, "late")
         r = judge(cell, late_input, spice.read_wrdata(work / data), corner.vdd)
-        span = device_limits.spans(device_limits.fets(net, cell.name), meas)
-        r.excess = device_limits.judge(device_limits.fets(net, cell.name), span)
+        devices = device_limits.fets(net, cell.name)
+        span = device_limits.spans(devices, meas)
+        r.excess = device_limits.judge(devices, span)
         r.peak = device_limits.highest_node(span)
     except Exception as e:   # noqa: BLE001 - reported per run, the others still run
         r = Run(cell.name, "", late_input, error=f"{type(e).__name__}: {e}")

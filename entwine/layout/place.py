@@ -192,23 +192,23 @@ def strap_plan(cols: list[Column]) -> dict | None:
     with the same gate net and a gate contact, reached over columns with no pfet (the strap runs in
     the p row's empty band, where only n-only columns stand). {} when there is nothing to strap;
     None when a strappable column has no anchor (the placement is refused)."""
+    def anchor(c: Column, gate: str) -> bool:
+        return c.gate == gate and not strappable(c)
+
     plan = {}
     for k, col in enumerate(cols):
         if not strappable(col):
             continue
-        best = None
-        for step_ in (-1, 1):
-            j = k + step_
-            while 0 <= j < len(cols) and (cols[j].p is None or strappable(cols[j])):
-                if cols[j].gate == col.gate and not strappable(cols[j]):
-                    break
-                j += step_
-            if 0 <= j < len(cols) and cols[j].gate == col.gate and not strappable(cols[j]):
-                if best is None or abs(j - k) < abs(best - k):
-                    best = j
-        if best is None:
+        found = []   # the nearest anchor on each side, left first
+        for way in (-1, 1):
+            j = k + way
+            while 0 <= j < len(cols) and not anchor(cols[j], col.gate) and (cols[j].p is None or strappable(cols[j])):
+                j += way
+            if 0 <= j < len(cols) and anchor(cols[j], col.gate):
+                found.append(j)
+        if not found:
             return None
-        plan[id(col)] = best
+        plan[id(col)] = min(found, key=lambda j: abs(j - k))
     return plan
 
 
