@@ -121,29 +121,57 @@ class Cell:
         return expr.truth_table(expr.parse(self.function.expression), self.inputs)
 
     @property
-    def node_precharge(self) -> bool:
-        """Whether the schematic precharges the DPDN's internal nodes (entwine.schematic)."""
-        return self.kind in ("sabl", "entry") and f"{self.function.name}_{self.drive}" not in WITHOUT_NODE_PRECHARGE
+    def node_precharge(self) -> str:
+        """Which DPDN nodes the schematic precharges on CLK (entwine.schematic): EVERY_NODE (internal
+        nodes, W, MQ, MQB), INTERNAL_NODES (N1, N2, ... only) or '' (none)."""
+        return node_precharge_of(self.function, self.drive)
 
     @property
     def hd_peer(self) -> str:
         return f"sky130_fd_sc_hd__{self.function.hd_peer}_{self.drive if self.kind == 'clkbuf' else 1}"
 
 
-# Cells built without the DPDN internal-node precharge (issue 34), each with why: with it, the cell
-# failed a check of `make` (measured on its own extraction at the commit that introduced the
-# precharge; ../shared/notes/late-arrival.md, turn 5). They stay rows of the not-met list's
-# late-arrival target with their latest safe arrival (reports/margins.md) until a core carries the fix.
-SS_LOGIC = "the ss logic check (the right output short of 0.8 VDD 0.95 ns after CLK rises)"
-SPREAD = "the charge-spread bound (reports/spread.md: 3.0 to 8.9 % against bounds of 2.2 to 6.8 %)"
-MARGINS = ("the ss margins it met without it (minimum CLK-high 952 ps against 873 ps, past the 900 ps limit, "
-           "and a wrong evaluation after a 20 us precharge)")
+# How the clocked cells precharge their DPDN nodes (issue 34; entwine.schematic says why). Every cell
+# whose network has internal nodes carries EVERY_NODE unless listed here with why. The reasons are
+# measurements of the variant on the cell's own extraction (netlist experiments on main at 6f27618,
+# the project's logic, pulse, late-arrival and spread checks; ../shared/notes/late-arrival.md, turn 6).
+# A cell left out stays a row of the not-met list's late-arrival target with its latest safe arrival
+# (reports/margins.md) until a core carries the fix.
+EVERY_NODE = "every node"          # internal nodes, W, MQ and MQB
+INTERNAL_NODES = "internal nodes"  # N1, N2, ... only (the first fix; its charge follows the data more)
+SLOW_AT_SS = ("the ss margins: with every DPDN node precharged a three-input network needs 985 to 1218 ps "
+              "of CLK-high at ss (and3_1 1139, ao21_1 985, oa21_1 985, or3_1 989, xor3_1 1102, oa21_4 1218 ps; "
+              "a foot of three fingers a side: 968 to 1176 ps; every DPDN switch doubled: or3_1 890 ps at 61 "
+              "sites, and3_1, ao21_1 and oa21_1 did not route) against the 900 ps limit, and the ss logic "
+              "check failed; with the internal nodes alone maj3, xor3, or3_4 and ao21_4 failed the ss logic "
+              "check and the rest the spread bound (X2 and X4 share the X1 core: measured on X1 and oa21_4)")
+NO_ROUTE = ("the layout: with every DPDN node precharged no placement of maj3_1 routes (17 nets on 6 met1 "
+            "tracks, 64 placements tried); with the internal nodes alone it failed the ss logic check")
+NO_ROUTE_X2 = ("the layout: with every DPDN node precharged no placement routes (xor2_2: 14 nets on 6 met1 tracks, "
+               "64 placements tried); it keeps the internal-node precharge, right up to 3 ns at tt, ss and ff")
+SLOW_X4 = ("the ss margins: with every DPDN node precharged mux2_4 needs 979 ps of CLK-high at ss and failed "
+           "the ss logic check, 902 ps with a third foot finger a side (limit 900 ps); it keeps the "
+           "internal-node precharge, right up to 3 ns at tt, ss and ff")
+X4_SPREAD = ("the spread bound and the balance check: with every DPDN node precharged and2_4 and or2_4 "
+             "broke their spread bounds (eval 3.97 % against 2.85 %, setup 4.28 % against 3.85 %) and their "
+             "extracted SQ/SQB capacitance ratio was 1.12; with a third foot finger a side they met the bounds "
+             "(1.4-1.7 %) but Q/Q_b was 1.12 (balance limit 1.10); with the internal nodes alone they broke "
+             "the spread bounds")
+INTERNAL_NODES_ONLY = {"xor2_2": NO_ROUTE_X2, "xor2_4": NO_ROUTE_X2, "mux2_4": SLOW_X4}
 WITHOUT_NODE_PRECHARGE = {
-    **dict.fromkeys(("maj3_1", "maj3_2", "maj3_4", "xor3_1", "xor3_2", "xor3_4", "or3_4", "ao21_4"), SS_LOGIC),
-    **dict.fromkeys(("and2_1", "and2_2", "and2_4", "and3_1", "and3_2", "and3_4", "ao21_1", "ao21_2", "mux2_1",
-                     "oa21_1", "oa21_2", "or2_1", "or2_2", "or2_4", "or3_1", "or3_2", "xor2_1"), SPREAD),
-    "oa21_4": MARGINS,
+    **{f"{f}_{d}": SLOW_AT_SS for f in ("and3", "or3", "ao21", "oa21", "xor3") for d in (1, 2, 4)},
+    **{f"maj3_{d}": NO_ROUTE for d in (1, 2, 4)},
+    "and2_4": X4_SPREAD, "or2_4": X4_SPREAD,
 }
+
+
+def node_precharge_of(function: Function, drive: int) -> str:
+    if function.kind not in ("sabl", "entry"):
+        return ""
+    short = f"{function.name}_{drive}"
+    if short in WITHOUT_NODE_PRECHARGE:
+        return ""
+    return INTERNAL_NODES if short in INTERNAL_NODES_ONLY else EVERY_NODE
 
 
 def cells() -> list[Cell]:

@@ -24,7 +24,8 @@ REPORT = "reports/costs.md"
 COLUMNS = ("cell", "node precharge", "sites", "area um2", "devices", "CLK->Q tt (ns)", "CLK->Q ss (ns)",
            "energy/cycle tt (pJ)", "spread", "NSD")
 FIGURES = COLUMNS[2:]
-REASONS = {catalogue.SS_LOGIC: "ss logic", catalogue.SPREAD: "spread bound", catalogue.MARGINS: "ss margins"}
+REASONS = {catalogue.SLOW_AT_SS: "ss margins", catalogue.NO_ROUTE: "no placement routes",
+           catalogue.X4_SPREAD: "spread bound, balance"}
 
 
 def read_at(rev: str | None, path: str, root: Path = flow.ROOT) -> str:
@@ -80,14 +81,15 @@ def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_
     lines = ["# Costs of the late-arrival fix (issue 34)", "",
              f"Written by `python -m entwine.costs {revs[0]} {revs[1]}`: each figure as `before -> tried -> now`: "
              f"before from the files committed at {revs[0]} (no node precharge), tried from those committed at "
-             f"{revs[1]} (the precharge in the 22 cells it was first built into; `make` stopped at the spread "
+             f"{revs[1]} (the internal-node precharge in the 22 cells it was first built into; `make` stopped at the spread "
              f"check there, so the Liberty is complete but no margins were run), now from the files `make` wrote "
-             f"and commit {after_rev} holds; nothing is simulated here (entwine/costs.py says which file and reading gives each "
+             f"in the work tree on top of commit {after_rev} (the commit that adds this report holds them); nothing is simulated here (entwine/costs.py says which file and reading gives each "
              "column). CLK->Q and energy at "
              "0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of "
-             "reports/spread.md. 'node precharge': whether the cell now carries a CLK-gated pfet on every DPDN "
-             "internal node ('none': buf has no internal node; 'left out': the check it failed with the precharge, "
-             "catalogue.WITHOUT_NODE_PRECHARGE).", "",
+             "reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': "
+             "internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, "
+             "catalogue.INTERNAL_NODES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed "
+             "with it, catalogue.WITHOUT_NODE_PRECHARGE).", "",
              "| " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * (len(COLUMNS) - 1)]
     for c in catalogue.cells():
         if not c.clocked:
@@ -95,7 +97,7 @@ def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_
         short = f"{c.function.name}_{c.drive}"
         why = catalogue.WITHOUT_NODE_PRECHARGE.get(short)
         state = ("none" if c.function.name in ("buf", "entry") else
-                 "yes" if c.node_precharge else f"left out: {REASONS.get(why, why)}")
+                 c.node_precharge or f"left out: {REASONS.get(why, why)}")
         b, t, a = (d.get(c.name, {}) for d in (before, tried, after))
         lines.append("| " + " | ".join([c.name.split("__")[1], state,
                                         *(chain(b.get(k), t.get(k), a.get(k)) for k in FIGURES)]) + " |")

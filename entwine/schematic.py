@@ -7,13 +7,19 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
     every DPDN node tied to them, are charged and discharged every cycle;
   - the DPDN between MQ/MQB and W (entwine.dpdn); the clocked foot from W to VGND, split in two
     halves so the layout can stay mirror-symmetric;
-  - a CLK-gated precharge pfet on every DPDN internal node (N1, N2, ...): without it the nodes start
-    each evaluation discharged, and when one rail arrives after the others (a domino chain) the early
-    rails share that charge unequally with MQ/MQB and the sense amplifier tips before the last rail
-    comes (issue 34; ../shared/notes/late-arrival.md). Precharged to VDD, a node joined to MQ or MQB
-    lifts it instead. Only the cells catalogue.WITHOUT_NODE_PRECHARGE does not list carry it: in the
-    others it cost a check (the spread grew: the pfets also charge W, MQ and MQB through switches
-    whose rails are high during precharge);
+  - a CLK-gated precharge pfet on every node of the DPDN: its internal nodes (N1, N2, ...), W, MQ
+    and MQB. Without it the internal nodes start each evaluation discharged, and when one rail
+    arrives after the others (a domino chain) the early rails share that charge unequally with
+    MQ/MQB and the sense amplifier tips before the last rail comes (issue 34;
+    ../shared/notes/late-arrival.md). With every node at VDD when evaluation starts, an early rail
+    joins nodes at the same voltage, so nothing is shared and the amplifier waits for the path to
+    W. The charge stays data-independent: every node starts each evaluation at VDD and ends it at
+    0 V (the link and the fully connected network), whichever switches conduct during precharge.
+    Precharging the internal nodes alone (catalogue.INTERNAL_NODES, the first fix, kept in three
+    cells where the full one does not fit) draws data-dependent charge: the pfets charge W, MQ and
+    MQB through switches whose rails are high, and the spread grew in most cells. Only cells whose
+    DPDN has internal nodes need a precharge; catalogue.WITHOUT_NODE_PRECHARGE lists those that
+    carry none, with the check each failed;
   - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
     exactly one rises in evaluation (domino cascading).
 """
@@ -21,7 +27,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from . import dpdn
+from . import catalogue, dpdn
 from .catalogue import Cell
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -103,6 +109,17 @@ def clkbuf_circuit(cell: Cell) -> Circuit:
     return Circuit(cell.name, cell.pins, devs, tuple(cell.outputs))
 
 
+def node_precharge(nodes: list[str], w: float, every: bool) -> list[Device]:
+    """CLK-gated pfets from VPWR on the DPDN's internal nodes and, with `every`, on W (shared) and
+    MQ/MQB (a mirror pair, one per half)."""
+    devs = [Device(f"pren{k}", "p", node, "CLK", "VPWR", w) for k, node in enumerate(nodes)]
+    if every:
+        devs += [Device("prew", "p", dpdn.W, "CLK", "VPWR", w)]
+        devs += [Device(f"prem_{side}", "p", mid, "CLK", "VPWR", w, side=side)
+                 for side, mid in (("q", dpdn.MQ), ("qb", dpdn.MQB))]
+    return devs
+
+
 def internal_nodes(switches) -> list[str]:
     """The DPDN's nodes other than W, MQ and MQB, in name order (N1, N2, ...)."""
     ends = {n for sw in switches for n in (sw.a, sw.b)} - {dpdn.W, dpdn.MQ, dpdn.MQB}
@@ -130,7 +147,8 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     devs.append(Device("link", "n", "MQ", "VPWR", "MQB", z.link_n, l=z.link_l))
     for i, sw in enumerate(switches):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
-    devs += [Device(f"pren{k}", "p", node, "CLK", "VPWR", z.node_pre_p) for k, node in enumerate(nodes)]
+    if nodes:
+        devs += node_precharge(nodes, z.node_pre_p, every=cell.node_precharge == catalogue.EVERY_NODE)
     if cell.kind == "entry":  # single-rail D: its complement rail is made here, stable before CLK rises
         d = cell.inputs[0]
         devs += inverter("dinv", d, f"{d}_b", z.static_n, z.static_p)

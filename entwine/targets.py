@@ -92,7 +92,7 @@ TARGETS = {t.key: t for t in [
            0, "max", "devices", "reports/margins.md"),
     Target("margins", "every margin limit of entwine.checks.margins (pair walk at 1 ns, 10 % pulse slack, "
            "noise margin, precharge and evaluation holds)", 0, "max", "failures", "reports/margins.md"),
-    Target("timing", "periods of the clock sweep of tests/cases/window_chain.v (reports/timing.md) at which "
+    Target("timing", "periods of the clock sweeps of tests/cases/window_chain*.v (reports/timing.md) at which "
            "OpenSTA's verdict with our Liberty differs from the simulation's (a false sign-off is also a test "
            "failure)", 0, "max", "periods", "reports/timing.md"),
     Target("dpa", "cycles of the DPA run over which the SABL version's key is not disclosed (p2p and rms)", 1000,
@@ -427,23 +427,25 @@ def limits_rows(text: str) -> list[Row]:
 
 
 def timing_rows(text: str) -> list[Row]:
-    """Per corner of the sweep, the periods whose verdicts differ; a missing section or table is a row."""
+    """Per chain and corner of the sweep, the periods whose verdicts differ; a missing section or table
+    is a row."""
     t = TARGETS["timing"]
     lost = missing_columns(text, window_sweep.COLUMNS, "reports/timing.md", ("timing",))
     if lost:
         return lost
+    found = window_sweep.sections(text)
     rows = []
-    for key in window_sweep.PERIODS:
-        name = spice.CORNERS[key].name
-        section = text.split(f"## {name}", 1)[1].split("\n## ", 1)[0] if f"## {name}" in text else ""
-        table = [r for tb in tables_with(section, window_sweep.COLUMNS) for r in tb]
-        if not table:
-            rows.append(not_measured(t, key, f"no sweep table for {name} in reports/timing.md"))
-            continue
-        off = [r for r in table if r["agree"] != "yes"]
-        shown = f"{len(off)} periods" + (f" ({', '.join(r['period (ns)'] + ' ns: ' + r['agree'] for r in off)})"
-                                          if off else "")
-        rows += miss(t, len(off), key, shown)
+    for chain in window_sweep.CHAINS:
+        for key in chain.periods:
+            title, where = window_sweep.section_title(chain.top, key), f"{chain.top} {key}"
+            table = [r for tb in tables_with(found.get(title, ""), window_sweep.COLUMNS) for r in tb]
+            if not table:
+                rows.append(not_measured(t, where, f"no sweep table for {title} in reports/timing.md"))
+                continue
+            off = [r for r in table if r["agree"] != "yes"]
+            shown = f"{len(off)} periods" + (f" ({', '.join(r['period (ns)'] + ' ns: ' + r['agree'] for r in off)})"
+                                              if off else "")
+            rows += miss(t, len(off), where, shown)
     return rows
 
 

@@ -355,16 +355,16 @@ module entwine_sabl__and2_1 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.255, 0.259);
-        (CLK => Q_b) = (0.247, 0.267);
-        (A => Q) = (0.195, 0.259);
-        (A => Q_b) = (0.187, 0.267);
-        (A_b => Q) = (0.195, 0.259);
-        (A_b => Q_b) = (0.187, 0.267);
-        (B => Q) = (0.195, 0.259);
-        (B => Q_b) = (0.187, 0.267);
-        (B_b => Q) = (0.195, 0.259);
-        (B_b => Q_b) = (0.187, 0.267);
+        (CLK => Q) = (0.298, 0.171);
+        (CLK => Q_b) = (0.292, 0.174);
+        (A => Q) = (0.238, 0.171);
+        (A => Q_b) = (0.232, 0.174);
+        (A_b => Q) = (0.238, 0.171);
+        (A_b => Q_b) = (0.232, 0.174);
+        (B => Q) = (0.238, 0.171);
+        (B => Q_b) = (0.232, 0.174);
+        (B_b => Q) = (0.238, 0.171);
+        (B_b => Q_b) = (0.232, 0.174);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -452,16 +452,16 @@ module entwine_sabl__and2_2 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.260, 0.281);
-        (CLK => Q_b) = (0.242, 0.284);
-        (A => Q) = (0.200, 0.281);
-        (A => Q_b) = (0.182, 0.284);
-        (A_b => Q) = (0.200, 0.281);
-        (A_b => Q_b) = (0.182, 0.284);
-        (B => Q) = (0.200, 0.281);
-        (B => Q_b) = (0.182, 0.284);
-        (B_b => Q) = (0.200, 0.281);
-        (B_b => Q_b) = (0.182, 0.284);
+        (CLK => Q) = (0.289, 0.169);
+        (CLK => Q_b) = (0.281, 0.171);
+        (A => Q) = (0.230, 0.169);
+        (A => Q_b) = (0.221, 0.171);
+        (A_b => Q) = (0.230, 0.169);
+        (A_b => Q_b) = (0.221, 0.171);
+        (B => Q) = (0.230, 0.169);
+        (B => Q_b) = (0.221, 0.171);
+        (B_b => Q) = (0.230, 0.169);
+        (B_b => Q_b) = (0.221, 0.171);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -961,16 +961,16 @@ module entwine_sabl__or2_1 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.256, 0.268);
-        (CLK => Q_b) = (0.259, 0.260);
-        (A => Q) = (0.196, 0.268);
-        (A => Q_b) = (0.199, 0.260);
-        (A_b => Q) = (0.196, 0.268);
-        (A_b => Q_b) = (0.199, 0.260);
-        (B => Q) = (0.196, 0.268);
-        (B => Q_b) = (0.199, 0.260);
-        (B_b => Q) = (0.196, 0.268);
-        (B_b => Q_b) = (0.199, 0.260);
+        (CLK => Q) = (0.301, 0.174);
+        (CLK => Q_b) = (0.288, 0.171);
+        (A => Q) = (0.241, 0.174);
+        (A => Q_b) = (0.228, 0.171);
+        (A_b => Q) = (0.241, 0.174);
+        (A_b => Q_b) = (0.228, 0.171);
+        (B => Q) = (0.241, 0.174);
+        (B => Q_b) = (0.228, 0.171);
+        (B_b => Q) = (0.241, 0.174);
+        (B_b => Q_b) = (0.228, 0.171);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1058,16 +1058,16 @@ module entwine_sabl__or2_2 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.258, 0.291);
-        (CLK => Q_b) = (0.258, 0.281);
-        (A => Q) = (0.198, 0.291);
-        (A => Q_b) = (0.198, 0.281);
-        (A_b => Q) = (0.198, 0.291);
-        (A_b => Q_b) = (0.198, 0.281);
-        (B => Q) = (0.198, 0.291);
-        (B => Q_b) = (0.198, 0.281);
-        (B_b => Q) = (0.198, 0.291);
-        (B_b => Q_b) = (0.198, 0.281);
+        (CLK => Q) = (0.293, 0.172);
+        (CLK => Q_b) = (0.277, 0.167);
+        (A => Q) = (0.234, 0.172);
+        (A => Q_b) = (0.217, 0.167);
+        (A_b => Q) = (0.234, 0.172);
+        (A_b => Q_b) = (0.217, 0.167);
+        (B => Q) = (0.234, 0.172);
+        (B => Q_b) = (0.217, 0.167);
+        (B_b => Q) = (0.234, 0.172);
+        (B_b => Q_b) = (0.217, 0.167);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1567,16 +1567,16 @@ module entwine_sabl__xor2_1 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.278, 0.294);
-        (CLK => Q_b) = (0.270, 0.292);
-        (A => Q) = (0.218, 0.294);
-        (A => Q_b) = (0.209, 0.292);
-        (A_b => Q) = (0.218, 0.294);
-        (A_b => Q_b) = (0.209, 0.292);
-        (B => Q) = (0.218, 0.294);
-        (B => Q_b) = (0.209, 0.292);
-        (B_b => Q) = (0.218, 0.294);
-        (B_b => Q_b) = (0.209, 0.292);
+        (CLK => Q) = (0.342, 0.200);
+        (CLK => Q_b) = (0.307, 0.196);
+        (A => Q) = (0.282, 0.200);
+        (A => Q_b) = (0.247, 0.196);
+        (A_b => Q) = (0.282, 0.200);
+        (A_b => Q_b) = (0.247, 0.196);
+        (B => Q) = (0.282, 0.200);
+        (B => Q_b) = (0.247, 0.196);
+        (B_b => Q) = (0.282, 0.200);
+        (B_b => Q_b) = (0.247, 0.196);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -1761,16 +1761,16 @@ module entwine_sabl__xor2_4 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.295, 0.346);
-        (CLK => Q_b) = (0.310, 0.354);
-        (A => Q) = (0.235, 0.346);
-        (A => Q_b) = (0.250, 0.354);
-        (A_b => Q) = (0.235, 0.346);
-        (A_b => Q_b) = (0.250, 0.354);
-        (B => Q) = (0.235, 0.346);
-        (B => Q_b) = (0.250, 0.354);
-        (B_b => Q) = (0.235, 0.346);
-        (B_b => Q_b) = (0.250, 0.354);
+        (CLK => Q) = (0.322, 0.350);
+        (CLK => Q_b) = (0.307, 0.342);
+        (A => Q) = (0.262, 0.350);
+        (A => Q_b) = (0.247, 0.342);
+        (A_b => Q) = (0.262, 0.350);
+        (A_b => Q_b) = (0.247, 0.342);
+        (B => Q) = (0.262, 0.350);
+        (B => Q_b) = (0.247, 0.342);
+        (B_b => Q) = (0.262, 0.350);
+        (B_b => Q_b) = (0.247, 0.342);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -2177,20 +2177,20 @@ module entwine_sabl__mux2_1 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.263, 0.277);
-        (CLK => Q_b) = (0.267, 0.278);
-        (A0 => Q) = (0.203, 0.277);
-        (A0 => Q_b) = (0.207, 0.278);
-        (A0_b => Q) = (0.203, 0.277);
-        (A0_b => Q_b) = (0.207, 0.278);
-        (A1 => Q) = (0.203, 0.277);
-        (A1 => Q_b) = (0.207, 0.278);
-        (A1_b => Q) = (0.203, 0.277);
-        (A1_b => Q_b) = (0.207, 0.278);
-        (S => Q) = (0.203, 0.277);
-        (S => Q_b) = (0.207, 0.278);
-        (S_b => Q) = (0.203, 0.277);
-        (S_b => Q_b) = (0.207, 0.278);
+        (CLK => Q) = (0.340, 0.178);
+        (CLK => Q_b) = (0.330, 0.177);
+        (A0 => Q) = (0.280, 0.178);
+        (A0 => Q_b) = (0.270, 0.177);
+        (A0_b => Q) = (0.280, 0.178);
+        (A0_b => Q_b) = (0.270, 0.177);
+        (A1 => Q) = (0.280, 0.178);
+        (A1 => Q_b) = (0.270, 0.177);
+        (A1_b => Q) = (0.280, 0.178);
+        (A1_b => Q_b) = (0.270, 0.177);
+        (S => Q) = (0.280, 0.178);
+        (S => Q_b) = (0.270, 0.177);
+        (S_b => Q) = (0.280, 0.178);
+        (S_b => Q_b) = (0.270, 0.177);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -2282,20 +2282,20 @@ module entwine_sabl__mux2_2 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.307, 0.292);
-        (CLK => Q_b) = (0.298, 0.285);
-        (A0 => Q) = (0.247, 0.292);
-        (A0 => Q_b) = (0.238, 0.285);
-        (A0_b => Q) = (0.247, 0.292);
-        (A0_b => Q_b) = (0.238, 0.285);
-        (A1 => Q) = (0.247, 0.292);
-        (A1 => Q_b) = (0.238, 0.285);
-        (A1_b => Q) = (0.247, 0.292);
-        (A1_b => Q_b) = (0.238, 0.285);
-        (S => Q) = (0.247, 0.292);
-        (S => Q_b) = (0.238, 0.285);
-        (S_b => Q) = (0.247, 0.292);
-        (S_b => Q_b) = (0.238, 0.285);
+        (CLK => Q) = (0.330, 0.175);
+        (CLK => Q_b) = (0.316, 0.174);
+        (A0 => Q) = (0.270, 0.175);
+        (A0 => Q_b) = (0.256, 0.174);
+        (A0_b => Q) = (0.270, 0.175);
+        (A0_b => Q_b) = (0.256, 0.174);
+        (A1 => Q) = (0.270, 0.175);
+        (A1 => Q_b) = (0.256, 0.174);
+        (A1_b => Q) = (0.270, 0.175);
+        (A1_b => Q_b) = (0.256, 0.174);
+        (S => Q) = (0.270, 0.175);
+        (S => Q_b) = (0.256, 0.174);
+        (S_b => Q) = (0.270, 0.175);
+        (S_b => Q_b) = (0.256, 0.174);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

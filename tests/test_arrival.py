@@ -117,12 +117,16 @@ def test_report_text_of_each_verdict():
 # ------------------------------------------------------------------ measured: representatives and a planted cell
 
 def representatives() -> list[str]:
-    """The two-input drive-1 cell with the most vectors per run (and2_1: the first of them), the
-    three-input cell whose DPDN shares the most nodes (xor3_1) and the first two-input cell that
-    carries the node precharge (issue 34: xor2_2), measured at tt, ss and ff."""
-    two = [c for c in la.subjects() if len(c.inputs) == 2]
-    fixed = next(c for c in two if c.node_precharge and c.function.name != "buf")
-    return [next(c for c in two if c.drive == 1).name, "entwine_sabl__xor3_1", fixed.name]
+    """One cell of each DPDN precharge (catalogue.node_precharge), measured at tt, ss and ff: xor2_1
+    (every node; the late-arrival test fails it without: 18 of 204 cycles at tt before issue 34),
+    xor3_1 (none: the three-input cell whose DPDN shares the most nodes) and xor2_2 (internal nodes
+    only)."""
+    return ["entwine_sabl__xor2_1", "entwine_sabl__xor3_1", "entwine_sabl__xor2_2"]
+
+
+def test_the_representatives_carry_one_precharge_each():
+    got = [catalogue.cell(n).node_precharge for n in representatives()]
+    assert got == [catalogue.EVERY_NODE, "", catalogue.INTERNAL_NODES]
 
 
 REPS = representatives()
@@ -186,25 +190,30 @@ def without_node_precharge(text: str, node: str) -> str:
 
 
 def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
-    """and2_1 with 10 fF more on its internal node N1 (the node the early B rail joins to MQ or MQB):
-    at tt, with A late, it is no longer right up to the last arrival; the cell itself is right at the
-    last arrival (3 ns) at tt."""
+    """xor2_1, which precharges every DPDN node, is right at the last arrival (3 ns) at tt; with all
+    five of its node pfets cut off (deliberate test bug: N1, N2, W, MQ and MQB float through
+    precharge, the circuit before issue 34 on today's layout) it is not, with A late. (10 fF more on
+    N1, the plant of this test before every node was precharged, no longer upsets it: measured at tt,
+    0 failing cycles, and so does cutting MQ's and MQB's pfets alone.)"""
     root, runs = measured
     c = catalogue.cell(REPS[0])
     healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
     assert la.right_throughout(healthy), la.right_up_to(healthy)
+    text = la.netlist_of(root, c).read_text()
+    for node in ("N1", "N2", "W", "MQ", "MQB"):
+        text = without_node_precharge(text, node)
     net = root / "late_arrival" / "planted" / f"{c.name}.weak.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(planted(la.netlist_of(root, c).read_text(), "Cplant N1 VGND 10f"))
+    net.write_text(text)
     r = la.measure(c, "tt", "A", root, net, tag=".weak")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 
 
 def test_the_cell_without_its_node_precharge_fails(measured):
-    """The representative that carries the node precharge (xor2_2) is right up to the last arrival at
-    ss; with both node pfets cut off (deliberate test bug: the circuit before issue 34 on today's
-    layout) it is not, with A late (at tt and ff that copy stays right: measured once, 600dbee)."""
+    """The representative that precharges its internal nodes only (xor2_2) is right up to the last
+    arrival at ss; with both node pfets cut off (deliberate test bug: the circuit before issue 34 on
+    today's layout) it is not, with A late (at tt and ff that copy stays right: measured once, 600dbee)."""
     root, runs = measured
     c = catalogue.cell(REPS[2])
     healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "ss")
@@ -221,7 +230,7 @@ def test_the_cell_without_its_node_precharge_fails(measured):
 
 
 def test_planted_coupling_past_the_device_limits_is_caught(measured):
-    """and2_1 at ff with 10 fF from CLK onto SQ (deliberate test bug): CLK's rise lifts the precharged,
+    """xor2_1 at ff with 10 fF from CLK onto SQ (deliberate test bug): CLK's rise lifts the precharged,
     now floating, sense node past the kit's limits, and the run reports the excess."""
     root, _ = measured
     c = catalogue.cell(REPS[0])

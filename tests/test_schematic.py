@@ -28,6 +28,8 @@ def test_pfets_are_precharge_cross_and_output(cell):
     pfets = sorted(d.name for d in circ.devices if d.kind == "p")
     outs = [f"outp{k}_{side}" for k in range(cell.sizes.out_fingers) for side in ("q", "qb")]
     nodes = [f"pren{k}" for k in range(len([d for d in circ.devices if d.name.startswith("pren")]))]
+    if nodes and cell.node_precharge == catalogue.EVERY_NODE:
+        nodes += ["prew", "prem_q", "prem_qb"]
     assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs, *nodes])
     for d in circ.devices:
         assert d.bulk == ("VPB" if d.kind == "p" else "VNB")
@@ -46,23 +48,29 @@ def test_device_count(cell):
     switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
     n = len(switches)
     z = cell.sizes
-    nodes = len(schematic.internal_nodes(switches)) if cell.node_precharge else 0
-    assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers) + nodes
+    internal = len(schematic.internal_nodes(switches)) if cell.node_precharge else 0
+    every = internal and cell.node_precharge == catalogue.EVERY_NODE
+    precharge = internal + (3 if every else 0)    # and W, MQ, MQB
+    assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers) + precharge
 
 
 @pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
-def test_every_internal_node_is_precharged_on_clk(cell):
-    """Issue 34: a CLK-gated pfet_01v8_hvt from VPWR on each DPDN internal node (N1, N2, ...), none
-    on W, MQ or MQB; the cells listed in catalogue.WITHOUT_NODE_PRECHARGE have none."""
+def test_every_dpdn_node_is_precharged_on_clk(cell):
+    """Issue 34: a CLK-gated pfet_01v8_hvt from VPWR on each DPDN internal node (N1, N2, ...) and, in
+    the cells with catalogue.EVERY_NODE, on W and on MQ and MQB (a mirror pair, one per half), when
+    the network has internal nodes; the cells listed in catalogue.WITHOUT_NODE_PRECHARGE and the
+    networks without internal nodes have none."""
     circ = schematic.circuit(cell)
-    pre = {d.d for d in circ.devices if d.name.startswith("pren")}
-    for d in circ.devices:
-        if d.name.startswith("pren"):
-            assert (d.kind, d.g, d.s, d.model) == ("p", "CLK", "VPWR", schematic.PFET)
+    pre = [d for d in circ.devices if d.name.startswith("pre") and d.name not in ("pre_q", "pre_qb")]
+    for d in pre:
+        assert (d.kind, d.g, d.s, d.model) == ("p", "CLK", "VPWR", schematic.PFET)
     switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
-    want = set(schematic.internal_nodes(switches)) if cell.node_precharge else set()
-    assert pre == want
-    assert not pre & {"W", "MQ", "MQB"}
+    internal = set(schematic.internal_nodes(switches)) if cell.node_precharge else set()
+    every = cell.node_precharge == catalogue.EVERY_NODE
+    assert {d.d for d in pre if d.name.startswith("pren")} == internal
+    want = {("W", ""), ("MQ", "q"), ("MQB", "qb")} if internal and every else set()
+    assert {(d.d, d.side) for d in pre if not d.name.startswith("pren")} == want
+    assert len(pre) == len(internal) + len(want)
 
 
 def test_a_cell_without_the_node_precharge_is_listed():
@@ -94,14 +102,16 @@ def test_clkbuf_stages(name, fingers):
 
 
 def test_and2_count():
-    circ = schematic.circuit(catalogue.cell("and2_1"))
-    assert len(circ.devices) == 19
+    """19 devices and a precharge pfet on each of N1, W, MQ and MQB; and3_1, without a precharge, 21."""
+    assert len(schematic.circuit(catalogue.cell("and2_1")).devices) == 23
+    assert len(schematic.circuit(catalogue.cell("and3_1")).devices) == 21
 
 
 def test_xor2_2_count():
-    """xor2_2 carries the node precharge (issue 34): 25 devices and one pfet on each of N1 and N2."""
-    circ = schematic.circuit(catalogue.cell("xor2_2"))
-    assert len(circ.devices) == 27
+    """xor2_2 carries the internal-node precharge (issue 34): 25 devices and one pfet on each of N1
+    and N2; xor2_1 carries every node's: 21 devices and a pfet on each of N1, N2, W, MQ and MQB."""
+    assert len(schematic.circuit(catalogue.cell("xor2_2")).devices) == 27
+    assert len(schematic.circuit(catalogue.cell("xor2_1")).devices) == 26
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)

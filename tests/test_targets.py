@@ -328,27 +328,30 @@ def test_area_just_past_2_5x_is_a_row(monkeypatch, ratio, row):
 
 
 def timing_text(conservative: int = 0) -> str:
-    """A reports/timing.md of the sweep's periods: the simulation fails below the middle one, OpenSTA
+    """A reports/timing.md of every chain's sweeps: the simulation fails below the middle period, OpenSTA
     agrees except at `conservative` periods just above it (violated where the simulation passes)."""
     from entwine.views import window_sweep as ws
     points = []
-    for k, periods in ws.PERIODS.items():
-        mid = len(periods) // 2
-        for n, p in enumerate(periods):
-            sim_ok = n >= mid
-            met = sim_ok and not (mid <= n < mid + conservative)
-            sta = ws.Sta(0.05 if met else -0.05, float("inf"), "")
-            points.append(ws.Point(k, p, 65 if sim_ok else 60, 65, sta))
+    for chain in ws.CHAINS:
+        for k, periods in chain.periods.items():
+            mid = len(periods) // 2
+            for n, p in enumerate(periods):
+                sim_ok = n >= mid
+                met = sim_ok and not (mid <= n < mid + conservative)
+                sta = ws.Sta(0.05 if met else -0.05, 0.3, 0.1, 0.1, "")
+                points.append(ws.Point(chain.top, k, p, 65 if sim_ok else 60, 65, sta))
     return ws.report(points, "0" * 24)
 
 
 def test_timing_rows_count_the_periods_where_opensta_and_the_simulation_differ():
+    from entwine.views import window_sweep as ws
     assert targets.timing_rows(timing_text(0)) == []
     rows = targets.timing_rows(timing_text(2))
-    assert [(r.figure, r.where) for r in rows] == [("timing", k) for k in ("tt", "ss")]
-    assert rows[0].measured.startswith("2 periods") and "OpenSTA conservative" in rows[0].measured
-    cut = timing_text(0).split("## ss")[0]
-    assert [(r.where, "not measured" in r.measured) for r in targets.timing_rows(cut)] == [("ss", True)]
+    assert [(r.figure, r.where) for r in rows] == [("timing", f"{c.top} {k}") for c in ws.CHAINS for k in c.periods]
+    assert all(r.measured.startswith("2 periods") and "OpenSTA conservative" in r.measured for r in rows)
+    last, corner = ws.CHAINS[-1], list(ws.CHAINS[-1].periods)[-1]
+    cut = timing_text(0).split(f"## {ws.section_title(last.top, corner)}")[0]
+    assert [(r.where, "not measured" in r.measured) for r in targets.timing_rows(cut)] == [(f"{last.top} {corner}", True)]
 
 
 # ------------------------------------------------------------------ every target kind, through its reader

@@ -7,26 +7,26 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__buf_1](entwine_sabl__buf_1.md) | Buffer (Q = A), dual rail: `A` | 38.7872 | 0.1653 |
 | [entwine_sabl__buf_2](entwine_sabl__buf_2.md) | Buffer (Q = A), dual rail: `A` | 41.2896 | 0.1777 |
 | [entwine_sabl__buf_4](entwine_sabl__buf_4.md) | Buffer (Q = A), dual rail: `A` | 51.2992 | 0.1604 |
-| [entwine_sabl__and2_1](entwine_sabl__and2_1.md) | 2-input AND (Q_b gives NAND): `A & B` | 43.792 | 0.2055 |
-| [entwine_sabl__and2_2](entwine_sabl__and2_2.md) | 2-input AND (Q_b gives NAND): `A & B` | 48.7968 | 0.2101 |
+| [entwine_sabl__and2_1](entwine_sabl__and2_1.md) | 2-input AND (Q_b gives NAND): `A & B` | 53.8016 | 0.2631 |
+| [entwine_sabl__and2_2](entwine_sabl__and2_2.md) | 2-input AND (Q_b gives NAND): `A & B` | 53.8016 | 0.2548 |
 | [entwine_sabl__and2_4](entwine_sabl__and2_4.md) | 2-input AND (Q_b gives NAND): `A & B` | 58.8064 | 0.2363 |
 | [entwine_sabl__and3_1](entwine_sabl__and3_1.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 48.7968 | 0.2479 |
 | [entwine_sabl__and3_2](entwine_sabl__and3_2.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 53.8016 | 0.2553 |
 | [entwine_sabl__and3_4](entwine_sabl__and3_4.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 63.8112 | 0.2891 |
-| [entwine_sabl__or2_1](entwine_sabl__or2_1.md) | 2-input OR (Q_b gives NOR): `A | B` | 43.792 | 0.2050 |
-| [entwine_sabl__or2_2](entwine_sabl__or2_2.md) | 2-input OR (Q_b gives NOR): `A | B` | 48.7968 | 0.2099 |
+| [entwine_sabl__or2_1](entwine_sabl__or2_1.md) | 2-input OR (Q_b gives NOR): `A | B` | 53.8016 | 0.2669 |
+| [entwine_sabl__or2_2](entwine_sabl__or2_2.md) | 2-input OR (Q_b gives NOR): `A | B` | 53.8016 | 0.2588 |
 | [entwine_sabl__or2_4](entwine_sabl__or2_4.md) | 2-input OR (Q_b gives NOR): `A | B` | 58.8064 | 0.2357 |
 | [entwine_sabl__or3_1](entwine_sabl__or3_1.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 48.7968 | 0.2446 |
 | [entwine_sabl__or3_2](entwine_sabl__or3_2.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 53.8016 | 0.2552 |
 | [entwine_sabl__or3_4](entwine_sabl__or3_4.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 63.8112 | 0.2868 |
-| [entwine_sabl__xor2_1](entwine_sabl__xor2_1.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 51.2992 | 0.2151 |
+| [entwine_sabl__xor2_1](entwine_sabl__xor2_1.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 61.3088 | 0.2988 |
 | [entwine_sabl__xor2_2](entwine_sabl__xor2_2.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 58.8064 | 0.2478 |
 | [entwine_sabl__xor2_4](entwine_sabl__xor2_4.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 68.816 | 0.2578 |
 | [entwine_sabl__xor3_1](entwine_sabl__xor3_1.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 61.3088 | 0.2645 |
 | [entwine_sabl__xor3_2](entwine_sabl__xor3_2.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 66.3136 | 0.2680 |
 | [entwine_sabl__xor3_4](entwine_sabl__xor3_4.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 76.3232 | 0.2747 |
-| [entwine_sabl__mux2_1](entwine_sabl__mux2_1.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 51.2992 | 0.2155 |
-| [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 58.8064 | 0.2649 |
+| [entwine_sabl__mux2_1](entwine_sabl__mux2_1.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 61.3088 | 0.3019 |
+| [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 61.3088 | 0.2917 |
 | [entwine_sabl__mux2_4](entwine_sabl__mux2_4.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 68.816 | 0.3149 |
 | [entwine_sabl__ao21_1](entwine_sabl__ao21_1.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 48.7968 | 0.2430 |
 | [entwine_sabl__ao21_2](entwine_sabl__ao21_2.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 53.8016 | 0.2537 |

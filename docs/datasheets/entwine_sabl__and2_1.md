@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.58 |
-| `A` | input | signal | data rail, true of A | 1.16 |
-| `A_b` | input | signal | data rail, complement of A | 1.11 |
-| `B` | input | signal | data rail, true of B | 1.03 |
-| `B_b` | input | signal | data rail, complement of B | 1.08 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.55 |
+| `A` | input | signal | data rail, true of A | 1.38 |
+| `A_b` | input | signal | data rail, complement of A | 1.28 |
+| `B` | input | signal | data rail, true of B | 1.15 |
+| `B_b` | input | signal | data rail, complement of B | 1.17 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 35 | 16.100 x 2.720 | 43.792 | `sky130_fd_sc_hd__and2_1` | 5 | 7.0 |
+| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__and2_1` | 5 | 8.6 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2055 | 0.3368 | 0.2273 (`A`) | 16.17 | 42.88 | 59.05 |
-| `Q_b` | 0.1975 | 0.3165 | 0.2097 (`B_b`) | 17.49 | 41.56 | 59.04 |
+| `Q` | 0.2631 | 0.2079 | 0.2588 (`A`) | 15.91 | 80.79 | 96.70 |
+| `Q_b` | 0.2568 | 0.1878 | 0.2341 (`B_b`) | 16.22 | 83.90 | 100.12 |
 
-Leakage: mean 7.14 pW (cell_leakage_power), range 3.07 to 8.16 pW over 5 states (Liberty unit nW).
+Leakage: mean 22 pW (cell_leakage_power), range 3.79 to 26.6 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3200 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3640 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4584 | 0.5803 | 0.4992 (`A`) | 12.42 | 32.53 | 44.95 |
-| `Q_b` | 0.4271 | 0.5741 | 0.4404 (`B_b`) | 13.46 | 31.21 | 44.67 |
+| `Q` | 0.6120 | 0.3837 | 0.5831 (`A`) | 13.46 | 68.34 | 81.80 |
+| `Q_b` | 0.5910 | 0.3772 | 0.5193 (`B_b`) | 13.74 | 70.17 | 83.91 |
 
-Leakage: mean 21.2 pW (cell_leakage_power), range 18 to 33.7 pW over 5 states (Liberty unit nW).
+Leakage: mean 37 pW (cell_leakage_power), range 31.1 to 60.4 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.5990 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7150 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1133 | 0.2402 | 0.1348 (`A`) | 19.17 | 50.35 | 69.52 |
-| `Q_b` | 0.1110 | 0.2219 | 0.1274 (`B_b`) | 20.76 | 49.63 | 70.39 |
+| `Q` | 0.1452 | 0.1450 | 0.1533 (`A`) | 17.73 | 89.29 | 107.03 |
+| `Q_b` | 0.1427 | 0.1258 | 0.1392 (`B_b`) | 18.13 | 92.54 | 110.66 |
 
-Leakage: mean 26.8 pW (cell_leakage_power), range 10.8 to 30.8 pW over 5 states (Liberty unit nW).
+Leakage: mean 86.1 pW (cell_leakage_power), range 11 to 105 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2290 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2510 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.1429 | 0.3773 | 0.0795 |
-| `A_b` | 0.1506 | 0.4075 | 0.0810 |
-| `B` | 0.1561 | 0.4256 | 0.0827 |
-| `B_b` | 0.1422 | 0.3629 | 0.0760 |
+| `A` | 0.1903 | 0.4960 | 0.1059 |
+| `A_b` | 0.1552 | 0.3671 | 0.0942 |
+| `B` | 0.1679 | 0.4447 | 0.0926 |
+| `B_b` | 0.1677 | 0.4338 | 0.0920 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0201 | -0.0024 | 0.0416 |
-| `A_b` | rise | 0.0254 | -0.0030 | 0.0503 |
-| `B` | rise | 0.0177 | -0.0113 | 0.0413 |
-| `B_b` | rise | 0.0194 | -0.0036 | 0.0415 |
+| `A` | rise | -0.0038 | -0.0610 | 0.0280 |
+| `A_b` | rise | 0.0097 | -0.0288 | 0.0375 |
+| `B` | rise | -0.0185 | -0.0983 | 0.0185 |
+| `B_b` | rise | -0.0186 | -0.0969 | 0.0180 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.182% | 3.510% | 0.873% | 3.126% | and2_1 | 382.8% | pass |
-| eval | 1.972% | 2.170% | 0.643% | 1.958% | and2_1 | 383.6% | pass |
+| setup | 0.810% | 3.510% | 0.204% | 0.807% | and2_1 | 382.8% | pass |
+| eval | 0.814% | 2.170% | 0.218% | 0.810% | and2_1 | 383.6% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.050, 1.076.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 19 |
+| 0 | 0 | match | pass | pass | 23 |

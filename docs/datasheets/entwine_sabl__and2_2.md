@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.59 |
-| `A` | input | signal | data rail, true of A | 1.16 |
-| `A_b` | input | signal | data rail, complement of A | 1.11 |
-| `B` | input | signal | data rail, true of B | 1.03 |
-| `B_b` | input | signal | data rail, complement of B | 1.07 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.52 |
+| `A` | input | signal | data rail, true of A | 1.38 |
+| `A_b` | input | signal | data rail, complement of A | 1.28 |
+| `B` | input | signal | data rail, true of B | 1.15 |
+| `B_b` | input | signal | data rail, complement of B | 1.17 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 39 | 17.940 x 2.720 | 48.7968 | `sky130_fd_sc_hd__and2_1` | 5 | 7.8 |
+| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__and2_1` | 5 | 8.6 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2101 | 0.3564 | 0.2365 (`A`) | 21.62 | 50.82 | 72.44 |
-| `Q_b` | 0.1919 | 0.3327 | 0.2030 (`B_b`) | 22.86 | 48.89 | 71.75 |
+| `Q` | 0.2548 | 0.2041 | 0.2508 (`A`) | 21.34 | 84.86 | 106.20 |
+| `Q_b` | 0.2457 | 0.1830 | 0.2233 (`B_b`) | 21.10 | 87.77 | 108.87 |
 
-Leakage: mean 8.97 pW (cell_leakage_power), range 6.04 to 9.7 pW over 5 states (Liberty unit nW).
+Leakage: mean 23.9 pW (cell_leakage_power), range 6.76 to 28.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3100 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3430 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4819 | 0.6229 | 0.5344 (`A`) | 16.50 | 38.58 | 55.09 |
-| `Q_b` | 0.4179 | 0.6114 | 0.4314 (`B_b`) | 17.59 | 36.90 | 54.49 |
+| `Q` | 0.6058 | 0.3841 | 0.5775 (`A`) | 17.09 | 71.46 | 88.54 |
+| `Q_b` | 0.5750 | 0.3763 | 0.5038 (`B_b`) | 17.14 | 73.11 | 90.25 |
 
-Leakage: mean 21.9 pW (cell_leakage_power), range 19 to 33.4 pW over 5 states (Liberty unit nW).
+Leakage: mean 37.7 pW (cell_leakage_power), range 32 to 60.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6080 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6880 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1143 | 0.2512 | 0.1383 (`B`) | 25.27 | 60.14 | 85.41 |
-| `Q_b` | 0.1073 | 0.2303 | 0.1230 (`B_b`) | 26.74 | 58.72 | 85.47 |
+| `Q` | 0.1385 | 0.1392 | 0.1466 (`A`) | 23.87 | 94.20 | 118.07 |
+| `Q_b` | 0.1347 | 0.1195 | 0.1317 (`B_b`) | 23.62 | 97.29 | 120.91 |
 
-Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states (Liberty unit nW).
+Leakage: mean 92.6 pW (cell_leakage_power), range 21.8 to 110 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2180 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2360 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.1583 | 0.4424 | 0.0896 |
-| `A_b` | 0.1462 | 0.3605 | 0.0857 |
-| `B` | 0.1741 | 0.4808 | 0.0939 |
-| `B_b` | 0.1499 | 0.3785 | 0.0826 |
+| `A` | 0.1969 | 0.5166 | 0.1097 |
+| `A_b` | 0.1571 | 0.3708 | 0.0969 |
+| `B` | 0.1742 | 0.4626 | 0.0969 |
+| `B_b` | 0.1691 | 0.4453 | 0.0957 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0218 | 0.0024 | 0.0441 |
-| `A_b` | rise | 0.0280 | 0.0021 | 0.0528 |
-| `B` | rise | 0.0164 | -0.0163 | 0.0423 |
-| `B_b` | rise | 0.0213 | 0.0028 | 0.0437 |
+| `A` | rise | -0.0029 | -0.0592 | 0.0299 |
+| `A_b` | rise | 0.0119 | -0.0273 | 0.0422 |
+| `B` | rise | -0.0175 | -0.0968 | 0.0210 |
+| `B_b` | rise | -0.0169 | -0.0945 | 0.0209 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 2.939% | 3.240% | 0.863% | 2.886% | and2_1 | 382.8% | pass |
-| eval | 2.851% | 3.140% | 0.762% | 2.812% | and2_1 | 383.6% | pass |
+| setup | 0.631% | 3.240% | 0.206% | 0.629% | and2_1 | 382.8% | pass |
+| eval | 0.543% | 3.140% | 0.178% | 0.541% | and2_1 | 383.6% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.044, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 23 |
+| 0 | 0 | match | pass | pass | 27 |

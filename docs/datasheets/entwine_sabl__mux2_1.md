@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.48 |
-| `A0` | input | signal | data rail, true of A0 | 1.10 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.11 |
-| `A1` | input | signal | data rail, true of A1 | 1.13 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.08 |
-| `S` | input | signal | data rail, true of S | 1.10 |
-| `S_b` | input | signal | data rail, complement of S | 1.10 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.88 |
+| `A0` | input | signal | data rail, true of A0 | 1.16 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.00 |
+| `A1` | input | signal | data rail, true of A1 | 1.14 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.13 |
+| `S` | input | signal | data rail, true of S | 1.39 |
+| `S_b` | input | signal | data rail, complement of S | 1.33 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 41 | 18.860 x 2.720 | 51.2992 | `sky130_fd_sc_hd__mux2_1` | 9 | 4.6 |
+| 49 | 22.540 x 2.720 | 61.3088 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.4 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2155 | 0.3648 | 0.2385 (`A0`) | 16.56 | 49.31 | 65.87 |
-| `Q_b` | 0.2095 | 0.3414 | 0.2289 (`A1_b`) | 17.95 | 45.12 | 63.07 |
+| `Q` | 0.3019 | 0.2085 | 0.2796 (`S_b`) | 16.85 | 96.11 | 112.96 |
+| `Q_b` | 0.2907 | 0.1870 | 0.2667 (`A1_b`) | 17.18 | 97.77 | 114.95 |
 
-Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
+Leakage: mean 28.2 pW (cell_leakage_power), range 3.8 to 31.2 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3310 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4060 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4619 | 0.6150 | 0.5261 (`S`) | 12.67 | 36.41 | 49.08 |
-| `Q_b` | 0.4442 | 0.6079 | 0.4883 (`A1_b`) | 13.60 | 32.79 | 46.38 |
+| `Q` | 0.7191 | 0.3864 | 0.6453 (`A1`) | 14.30 | 80.90 | 95.21 |
+| `Q_b` | 0.6831 | 0.3774 | 0.6082 (`A1_b`) | 14.51 | 81.59 | 96.10 |
 
-Leakage: mean 20.1 pW (cell_leakage_power), range 18 to 36.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 38.5 pW (cell_leakage_power), range 34.4 to 71.4 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6330 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8360 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1210 | 0.2638 | 0.1429 (`A1`) | 19.72 | 58.55 | 78.27 |
-| `Q_b` | 0.1194 | 0.2441 | 0.1385 (`A1_b`) | 21.39 | 54.90 | 76.30 |
+| `Q` | 0.1666 | 0.1450 | 0.1658 (`S_b`) | 18.69 | 106.23 | 124.91 |
+| `Q_b` | 0.1614 | 0.1252 | 0.1581 (`A1_b`) | 19.07 | 107.91 | 126.98 |
 
-Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
+Leakage: mean 111 pW (cell_leakage_power), range 11 to 123 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2350 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2760 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A0` | 0.2039 | 0.6642 | 0.0980 |
-| `A0_b` | 0.1908 | 0.5397 | 0.0953 |
-| `A1` | 0.2064 | 0.6772 | 0.0996 |
-| `A1_b` | 0.1956 | 0.5503 | 0.0975 |
-| `S` | 0.2123 | 0.7100 | 0.0998 |
-| `S_b` | 0.1946 | 0.6216 | 0.0939 |
+| `A0` | 0.2016 | 0.5431 | 0.1129 |
+| `A0_b` | 0.1953 | 0.5138 | 0.1128 |
+| `A1` | 0.2085 | 0.5543 | 0.1159 |
+| `A1_b` | 0.1999 | 0.5281 | 0.1152 |
+| `S` | 0.2298 | 0.6093 | 0.1294 |
+| `S_b` | 0.2295 | 0.6059 | 0.1300 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | 0.0209 | 0.0154 | 0.0420 |
-| `A0_b` | rise | 0.0189 | -0.0004 | 0.0404 |
-| `A1` | rise | 0.0165 | -0.0077 | 0.0396 |
-| `A1_b` | rise | 0.0191 | -0.0001 | 0.0403 |
-| `S` | rise | 0.0159 | 0.0066 | 0.0393 |
-| `S_b` | rise | 0.0151 | 0.0028 | 0.0384 |
+| `A0` | rise | -0.0269 | -0.1171 | 0.0134 |
+| `A0_b` | rise | -0.0268 | -0.1168 | 0.0135 |
+| `A1` | rise | -0.0241 | -0.1127 | 0.0160 |
+| `A1_b` | rise | -0.0237 | -0.1105 | 0.0157 |
+| `S` | rise | -0.0078 | -0.0689 | 0.0254 |
+| `S_b` | rise | -0.0060 | -0.0645 | 0.0268 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.503% | 3.860% | 1.027% | 3.444% | mux2_1 | 320.8% | pass |
-| eval | 3.359% | 3.700% | 0.962% | 3.304% | mux2_1 | 320.4% | pass |
+| setup | 1.268% | 3.860% | 0.318% | 1.261% | mux2_1 | 320.8% | pass |
+| eval | 1.133% | 3.700% | 0.275% | 1.128% | mux2_1 | 320.4% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.057, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 21 |
+| 0 | 0 | match | pass | pass | 26 |

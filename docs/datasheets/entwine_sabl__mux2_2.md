@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.16 |
-| `A0` | input | signal | data rail, true of A0 | 1.17 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.17 |
-| `A1` | input | signal | data rail, true of A1 | 1.08 |
-| `A1_b` | input | signal | data rail, complement of A1 | 0.95 |
-| `S` | input | signal | data rail, true of S | 1.40 |
-| `S_b` | input | signal | data rail, complement of S | 1.28 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.86 |
+| `A0` | input | signal | data rail, true of A0 | 1.16 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.00 |
+| `A1` | input | signal | data rail, true of A1 | 1.14 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.13 |
+| `S` | input | signal | data rail, true of S | 1.39 |
+| `S_b` | input | signal | data rail, complement of S | 1.33 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 47 | 21.620 x 2.720 | 58.8064 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.2 |
+| 49 | 22.540 x 2.720 | 61.3088 | `sky130_fd_sc_hd__mux2_1` | 9 | 5.4 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2649 | 0.2677 | 0.2585 (`A0`) | 20.07 | 78.30 | 98.37 |
-| `Q_b` | 0.2376 | 0.2501 | 0.2264 (`S`) | 20.20 | 79.34 | 99.53 |
+| `Q` | 0.2917 | 0.2038 | 0.2695 (`S_b`) | 22.30 | 100.16 | 122.46 |
+| `Q_b` | 0.2773 | 0.1816 | 0.2538 (`A1_b`) | 22.10 | 101.65 | 123.74 |
 
-Leakage: mean 17.5 pW (cell_leakage_power), range 6.09 to 18.9 pW over 9 states (Liberty unit nW).
+Leakage: mean 29.9 pW (cell_leakage_power), range 6.78 to 32.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3590 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3850 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6232 | 0.5289 | 0.5734 (`A0`) | 15.44 | 61.90 | 77.34 |
-| `Q_b` | 0.5358 | 0.5201 | 0.4830 (`S`) | 15.82 | 62.24 | 78.06 |
+| `Q` | 0.7075 | 0.3847 | 0.6344 (`A1`) | 17.77 | 83.76 | 101.54 |
+| `Q_b` | 0.6612 | 0.3745 | 0.5867 (`A1_b`) | 17.78 | 84.24 | 102.01 |
 
-Leakage: mean 28.5 pW (cell_leakage_power), range 25.5 to 52.5 pW over 9 states (Liberty unit nW).
+Leakage: mean 39.3 pW (cell_leakage_power), range 35.3 to 71.1 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7160 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8010 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1463 | 0.1763 | 0.1557 (`A0`) | 22.79 | 89.76 | 112.55 |
-| `Q_b` | 0.1337 | 0.1560 | 0.1371 (`S`) | 23.11 | 90.57 | 113.68 |
+| `Q` | 0.1591 | 0.1384 | 0.1579 (`S_b`) | 24.80 | 111.19 | 135.99 |
+| `Q_b` | 0.1524 | 0.1184 | 0.1493 (`A1_b`) | 24.57 | 112.62 | 137.19 |
 
-Leakage: mean 67.5 pW (cell_leakage_power), range 21.6 to 73.3 pW over 9 states (Liberty unit nW).
+Leakage: mean 117 pW (cell_leakage_power), range 21.8 to 129 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2520 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2540 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A0` | 0.1986 | 0.5174 | 0.1130 |
-| `A0_b` | 0.1716 | 0.4250 | 0.0994 |
-| `A1` | 0.1926 | 0.5078 | 0.1085 |
-| `A1_b` | 0.1656 | 0.4179 | 0.0972 |
-| `S` | 0.2158 | 0.5591 | 0.1231 |
-| `S_b` | 0.2157 | 0.5594 | 0.1225 |
+| `A0` | 0.2069 | 0.5585 | 0.1161 |
+| `A0_b` | 0.1978 | 0.5230 | 0.1125 |
+| `A1` | 0.2112 | 0.5674 | 0.1197 |
+| `A1_b` | 0.2051 | 0.5359 | 0.1148 |
+| `S` | 0.2349 | 0.6248 | 0.1329 |
+| `S_b` | 0.2346 | 0.6230 | 0.1331 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | -0.0160 | -0.0986 | 0.0249 |
-| `A0_b` | rise | -0.0081 | -0.0765 | 0.0272 |
-| `A1` | rise | -0.0096 | -0.0785 | 0.0254 |
-| `A1_b` | rise | -0.0117 | -0.0836 | 0.0248 |
-| `S` | rise | 0.0057 | -0.0492 | 0.0364 |
-| `S_b` | rise | 0.0030 | -0.0557 | 0.0348 |
+| `A0` | rise | -0.0252 | -0.1143 | 0.0160 |
+| `A0_b` | rise | -0.0246 | -0.1128 | 0.0165 |
+| `A1` | rise | -0.0224 | -0.1099 | 0.0186 |
+| `A1_b` | rise | -0.0215 | -0.1062 | 0.0186 |
+| `S` | rise | -0.0061 | -0.0653 | 0.0281 |
+| `S_b` | rise | -0.0045 | -0.0607 | 0.0295 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.398% | 3.880% | 0.849% | 3.334% | mux2_1 | 320.8% | pass |
-| eval | 3.249% | 3.840% | 0.870% | 3.190% | mux2_1 | 320.4% | pass |
+| setup | 1.015% | 3.880% | 0.246% | 1.010% | mux2_1 | 320.8% | pass |
+| eval | 1.025% | 3.840% | 0.248% | 1.020% | mux2_1 | 320.4% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.068, 1.086.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 27 |
+| 0 | 0 | match | pass | pass | 30 |

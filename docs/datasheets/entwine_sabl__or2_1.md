@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.58 |
-| `A` | input | signal | data rail, true of A | 1.09 |
-| `A_b` | input | signal | data rail, complement of A | 1.06 |
-| `B` | input | signal | data rail, true of B | 1.07 |
-| `B_b` | input | signal | data rail, complement of B | 1.02 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.57 |
+| `A` | input | signal | data rail, true of A | 1.23 |
+| `A_b` | input | signal | data rail, complement of A | 1.39 |
+| `B` | input | signal | data rail, true of B | 1.14 |
+| `B_b` | input | signal | data rail, complement of B | 1.17 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 35 | 16.100 x 2.720 | 43.792 | `sky130_fd_sc_hd__or2_1` | 5 | 7.0 |
+| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__or2_1` | 5 | 8.6 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2050 | 0.3392 | 0.2230 (`B`) | 16.13 | 43.22 | 59.35 |
-| `Q_b` | 0.1972 | 0.3150 | 0.2101 (`B_b`) | 17.48 | 41.19 | 58.67 |
+| `Q` | 0.2669 | 0.2092 | 0.2450 (`B`) | 15.88 | 80.97 | 96.85 |
+| `Q_b` | 0.2525 | 0.1863 | 0.2499 (`A_b`) | 16.21 | 83.77 | 99.97 |
 
-Leakage: mean 7.14 pW (cell_leakage_power), range 3.07 to 8.16 pW over 5 states (Liberty unit nW).
+Leakage: mean 22 pW (cell_leakage_power), range 3.79 to 26.6 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3230 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3660 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4565 | 0.5855 | 0.4827 (`B`) | 12.41 | 32.77 | 45.18 |
-| `Q_b` | 0.4260 | 0.5716 | 0.4451 (`A_b`) | 13.45 | 30.90 | 44.35 |
+| `Q` | 0.6218 | 0.3864 | 0.5504 (`B`) | 13.49 | 68.50 | 81.99 |
+| `Q_b` | 0.5793 | 0.3741 | 0.5568 (`A_b`) | 13.73 | 70.04 | 83.77 |
 
-Leakage: mean 21.2 pW (cell_leakage_power), range 18 to 33.7 pW over 5 states (Liberty unit nW).
+Leakage: mean 37 pW (cell_leakage_power), range 31.1 to 60.4 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6090 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7220 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1134 | 0.2411 | 0.1337 (`B`) | 19.13 | 50.75 | 69.88 |
-| `Q_b` | 0.1108 | 0.2210 | 0.1278 (`B_b`) | 20.81 | 49.18 | 69.99 |
+| `Q` | 0.1473 | 0.1456 | 0.1449 (`B`) | 17.71 | 89.45 | 107.17 |
+| `Q_b` | 0.1403 | 0.1251 | 0.1484 (`A_b`) | 18.14 | 92.37 | 110.51 |
 
-Leakage: mean 26.8 pW (cell_leakage_power), range 10.8 to 30.8 pW over 5 states (Liberty unit nW).
+Leakage: mean 86.1 pW (cell_leakage_power), range 11 to 105 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2300 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2540 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.1774 | 0.6056 | 0.0875 |
-| `A_b` | 0.1432 | 0.3791 | 0.0797 |
-| `B` | 0.1523 | 0.4128 | 0.0812 |
-| `B_b` | 0.1433 | 0.3665 | 0.0791 |
+| `A` | 0.1582 | 0.3841 | 0.0965 |
+| `A_b` | 0.1925 | 0.5063 | 0.1085 |
+| `B` | 0.1698 | 0.4532 | 0.0949 |
+| `B_b` | 0.1625 | 0.4239 | 0.0918 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0263 | 0.0082 | 0.0518 |
-| `A_b` | rise | 0.0201 | 0.0007 | 0.0411 |
-| `B` | rise | 0.0201 | -0.0082 | 0.0426 |
-| `B_b` | rise | 0.0190 | -0.0050 | 0.0409 |
+| `A` | rise | 0.0083 | -0.0334 | 0.0359 |
+| `A_b` | rise | -0.0010 | -0.0520 | 0.0291 |
+| `B` | rise | -0.0189 | -0.0995 | 0.0180 |
+| `B_b` | rise | -0.0187 | -0.0968 | 0.0178 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.262% | 3.590% | 0.910% | 3.217% | or2_1 | 395.0% | pass |
-| eval | 4.124% | 4.540% | 1.320% | 4.046% | or2_1 | 395.2% | pass |
+| setup | 0.568% | 3.590% | 0.161% | 0.566% | or2_1 | 395.0% | pass |
+| eval | 0.538% | 4.540% | 0.126% | 0.537% | or2_1 | 395.2% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.051, 1.076.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 19 |
+| 0 | 0 | match | pass | pass | 23 |

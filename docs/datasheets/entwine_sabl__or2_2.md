@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.36 |
-| `A` | input | signal | data rail, true of A | 1.08 |
-| `A_b` | input | signal | data rail, complement of A | 1.09 |
-| `B` | input | signal | data rail, true of B | 1.07 |
-| `B_b` | input | signal | data rail, complement of B | 1.02 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.54 |
+| `A` | input | signal | data rail, true of A | 1.23 |
+| `A_b` | input | signal | data rail, complement of A | 1.39 |
+| `B` | input | signal | data rail, true of B | 1.14 |
+| `B_b` | input | signal | data rail, complement of B | 1.17 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 39 | 17.940 x 2.720 | 48.7968 | `sky130_fd_sc_hd__or2_1` | 5 | 7.8 |
+| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__or2_1` | 5 | 8.6 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2099 | 0.3585 | 0.2198 (`B`) | 21.60 | 51.30 | 72.91 |
-| `Q_b` | 0.1946 | 0.3314 | 0.2091 (`A_b`) | 22.88 | 47.82 | 70.70 |
+| `Q` | 0.2588 | 0.2051 | 0.2371 (`B`) | 21.31 | 85.04 | 106.34 |
+| `Q_b` | 0.2414 | 0.1816 | 0.2390 (`A_b`) | 21.09 | 87.66 | 108.75 |
 
-Leakage: mean 8.97 pW (cell_leakage_power), range 6.04 to 9.7 pW over 5 states (Liberty unit nW).
+Leakage: mean 23.9 pW (cell_leakage_power), range 6.76 to 28.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3080 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3440 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4813 | 0.6272 | 0.4853 (`B`) | 16.56 | 39.00 | 55.56 |
-| `Q_b` | 0.4253 | 0.6074 | 0.4515 (`A_b`) | 17.61 | 36.02 | 53.63 |
+| `Q` | 0.6152 | 0.3868 | 0.5442 (`B`) | 17.13 | 71.64 | 88.76 |
+| `Q_b` | 0.5639 | 0.3731 | 0.5415 (`A_b`) | 17.14 | 72.92 | 90.07 |
 
-Leakage: mean 21.9 pW (cell_leakage_power), range 19 to 33.4 pW over 5 states (Liberty unit nW).
+Leakage: mean 37.7 pW (cell_leakage_power), range 32 to 60.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.5940 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.6980 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1145 | 0.2526 | 0.1308 (`B`) | 25.24 | 60.59 | 85.83 |
-| `Q_b` | 0.1085 | 0.2298 | 0.1265 (`B_b`) | 26.79 | 57.49 | 84.29 |
+| `Q` | 0.1407 | 0.1397 | 0.1386 (`B`) | 23.84 | 94.38 | 118.22 |
+| `Q_b` | 0.1323 | 0.1188 | 0.1406 (`A_b`) | 23.63 | 97.16 | 120.79 |
 
-Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 36.2 pW over 5 states (Liberty unit nW).
+Leakage: mean 92.6 pW (cell_leakage_power), range 21.8 to 110 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2180 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2380 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.1534 | 0.4284 | 0.0850 |
-| `A_b` | 0.1484 | 0.4046 | 0.0824 |
-| `B` | 0.1530 | 0.4135 | 0.0846 |
-| `B_b` | 0.1545 | 0.3971 | 0.0864 |
+| `A` | 0.1623 | 0.3929 | 0.0972 |
+| `A_b` | 0.1984 | 0.5254 | 0.1124 |
+| `B` | 0.1761 | 0.4695 | 0.0992 |
+| `B_b` | 0.1671 | 0.4347 | 0.0928 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0254 | 0.0023 | 0.0513 |
-| `A_b` | rise | 0.0216 | 0.0085 | 0.0437 |
-| `B` | rise | 0.0179 | 0.0001 | 0.0415 |
-| `B_b` | rise | 0.0212 | 0.0025 | 0.0435 |
+| `A` | rise | 0.0099 | -0.0324 | 0.0406 |
+| `A_b` | rise | 0.0007 | -0.0491 | 0.0316 |
+| `B` | rise | -0.0176 | -0.0976 | 0.0207 |
+| `B_b` | rise | -0.0167 | -0.0938 | 0.0211 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.471% | 3.820% | 1.002% | 3.427% | or2_1 | 395.0% | pass |
-| eval | 4.593% | 5.060% | 1.384% | 4.494% | or2_1 | 395.2% | pass |
+| setup | 0.545% | 3.820% | 0.146% | 0.543% | or2_1 | 395.0% | pass |
+| eval | 0.544% | 5.060% | 0.169% | 0.542% | or2_1 | 395.2% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.049, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 23 |
+| 0 | 0 | match | pass | pass | 27 |

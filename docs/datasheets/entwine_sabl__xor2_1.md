@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.58 |
-| `A` | input | signal | data rail, true of A | 1.26 |
-| `A_b` | input | signal | data rail, complement of A | 1.22 |
-| `B` | input | signal | data rail, true of B | 2.49 |
-| `B_b` | input | signal | data rail, complement of B | 2.21 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.03 |
+| `A` | input | signal | data rail, true of A | 1.36 |
+| `A_b` | input | signal | data rail, complement of A | 1.25 |
+| `B` | input | signal | data rail, true of B | 2.23 |
+| `B_b` | input | signal | data rail, complement of B | 2.61 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 41 | 18.860 x 2.720 | 51.2992 | `sky130_fd_sc_hd__xor2_1` | 7 | 5.9 |
+| 49 | 22.540 x 2.720 | 61.3088 | `sky130_fd_sc_hd__xor2_1` | 7 | 7.0 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2151 | 0.3747 | 0.2509 (`A`) | 16.98 | 51.04 | 68.01 |
-| `Q_b` | 0.2102 | 0.3536 | 0.2276 (`A_b`) | 18.34 | 48.17 | 66.51 |
+| `Q` | 0.2988 | 0.2207 | 0.2996 (`A`) | 15.72 | 99.45 | 115.17 |
+| `Q_b` | 0.2693 | 0.1972 | 0.2689 (`A`) | 16.41 | 99.58 | 115.99 |
 
-Leakage: mean 7.14 pW (cell_leakage_power), range 3.05 to 8.16 pW over 5 states (Liberty unit nW).
+Leakage: mean 25.7 pW (cell_leakage_power), range 3.8 to 31.2 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3470 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4150 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.4697 | 0.6356 | 0.5755 (`A`) | 12.67 | 37.86 | 50.53 |
-| `Q_b` | 0.4514 | 0.6290 | 0.4815 (`A`) | 13.91 | 35.49 | 49.40 |
+| `Q` | 0.6943 | 0.4092 | 0.6748 (`A`) | 12.82 | 82.44 | 95.26 |
+| `Q_b` | 0.5992 | 0.3906 | 0.5790 (`A`) | 13.22 | 81.71 | 94.92 |
 
-Leakage: mean 22.1 pW (cell_leakage_power), range 18 to 38.2 pW over 5 states (Liberty unit nW).
+Leakage: mean 41.8 pW (cell_leakage_power), range 34.4 to 71.4 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7010 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8330 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1195 | 0.2668 | 0.1478 (`A`) | 20.23 | 60.13 | 80.36 |
-| `Q_b` | 0.1192 | 0.2487 | 0.1383 (`A_b`) | 21.84 | 58.60 | 80.44 |
+| `Q` | 0.1665 | 0.1512 | 0.1775 (`A`) | 17.56 | 110.16 | 127.72 |
+| `Q_b` | 0.1533 | 0.1304 | 0.1626 (`A`) | 18.47 | 110.34 | 128.81 |
 
-Leakage: mean 26.8 pW (cell_leakage_power), range 10.8 to 30.8 pW over 5 states (Liberty unit nW).
+Leakage: mean 101 pW (cell_leakage_power), range 11 to 123 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2390 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2800 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2628 | 0.5135 | 0.1146 |
-| `A_b` | 0.2608 | 0.5156 | 0.1130 |
-| `B` | 0.1651 | 0.4640 | 0.0877 |
-| `B_b` | 0.1666 | 0.4639 | 0.0896 |
+| `A` | 0.2250 | 0.5860 | 0.1309 |
+| `A_b` | 0.2154 | 0.5570 | 0.1236 |
+| `B` | 0.1872 | 0.4918 | 0.1074 |
+| `B_b` | 0.1947 | 0.5176 | 0.1100 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0334 | 0.0512 | 0.0498 |
-| `A_b` | rise | 0.0265 | 0.0192 | 0.0471 |
-| `B` | rise | 0.0293 | 0.0298 | 0.0489 |
-| `B_b` | rise | 0.0288 | 0.0336 | 0.0478 |
+| `A` | rise | -0.0014 | -0.0556 | 0.0312 |
+| `A_b` | rise | -0.0017 | -0.0551 | 0.0306 |
+| `B` | rise | -0.0203 | -0.1039 | 0.0190 |
+| `B_b` | rise | -0.0191 | -0.1005 | 0.0198 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.662% | 4.030% | 0.978% | 3.599% | xor2_1 | 452.9% | pass |
-| eval | 3.805% | 4.190% | 0.999% | 3.735% | xor2_1 | 452.9% | pass |
+| setup | 2.800% | 4.030% | 0.826% | 2.763% | xor2_1 | 452.9% | pass |
+| eval | 2.225% | 4.190% | 0.774% | 2.197% | xor2_1 | 452.9% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.052, 1.075.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.052, 1.035.
 
 ## Checks
 
@@ -132,4 +132,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 21 |
+| 0 | 0 | match | pass | pass | 26 |
