@@ -153,7 +153,7 @@ PARTS = (
          "included) never signs off a period ngspice fails", "guide (issue 34)",
          ("tests/test_timing.py::test_three_input_chain_never_signed_off_where_ngspice_fails",)),
     Part("OpenSTA fails what fails: the evaluation window in the Liberty, a clock-period sweep against ngspice",
-         "guide (issue 15)", ("tests/test_timing.py::test_opensta_flags_every_failing_period_and_the_sweep_brackets_the_limit",
+         "guide (issue 15)", ("tests/test_timing.py::test_opensta_flags_every_failing_period",
                               "tests/test_timing.py::test_planted_liberty_signs_off_a_failing_period",
                               "tests/test_window.py::test_every_sabl_rail_has_setup_falling_to_its_clk")),
     Part("timing views without the known lies (entry hold, precharge width, CLK slew, pin capacitance)",

@@ -446,7 +446,19 @@ def timing_rows(text: str) -> list[Row]:
             shown = f"{len(off)} periods" + (f" ({', '.join(r['period (ns)'] + ' ns: ' + r['agree'] for r in off)})"
                                               if off else "")
             rows += miss(t, len(off), where, shown)
+            rows += unbracketed(t, table, where)
     return rows
+
+
+def unbracketed(t: Target, table: list[dict], where: str) -> list[Row]:
+    """A sweep whose simulation passes at no period (the chain is wrong however slow the clock) or
+    fails at none (its limit is not found) is a row: the sweep shows no boundary for OpenSTA to meet."""
+    passed = [r["simulation"] == "pass" for r in table]
+    if all(passed) or not any(passed):
+        what = "passes" if all(passed) else "fails"
+        return [Row(t.key, t.limit_text(), f"the simulation {what} at every period of the sweep "
+                    f"({table[0]['period (ns)']} to {table[-1]['period (ns)']} ns): no boundary", where, t.source)]
+    return []
 
 
 def dpa_rows(text: str) -> list[Row]:

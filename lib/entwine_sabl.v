@@ -1761,16 +1761,16 @@ module entwine_sabl__xor2_4 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.322, 0.350);
-        (CLK => Q_b) = (0.307, 0.342);
-        (A => Q) = (0.262, 0.350);
-        (A => Q_b) = (0.247, 0.342);
-        (A_b => Q) = (0.262, 0.350);
-        (A_b => Q_b) = (0.247, 0.342);
-        (B => Q) = (0.262, 0.350);
-        (B => Q_b) = (0.247, 0.342);
-        (B_b => Q) = (0.262, 0.350);
-        (B_b => Q_b) = (0.247, 0.342);
+        (CLK => Q) = (0.295, 0.346);
+        (CLK => Q_b) = (0.310, 0.354);
+        (A => Q) = (0.235, 0.346);
+        (A => Q_b) = (0.250, 0.354);
+        (A_b => Q) = (0.235, 0.346);
+        (A_b => Q_b) = (0.250, 0.354);
+        (B => Q) = (0.235, 0.346);
+        (B => Q_b) = (0.250, 0.354);
+        (B_b => Q) = (0.235, 0.346);
+        (B_b => Q_b) = (0.250, 0.354);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

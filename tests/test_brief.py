@@ -25,8 +25,6 @@ NOT_BUILT = {
     "lowered supply entering on met2 or above, never on the shared rails",
     "reduced-swing cells reach their stated swing",
     "every cell right for any input arrival order and time in the evaluation window, every corner",
-    "a clock-period sweep of a chain through maj3, xor3 and an ao21/oa21: OpenSTA (every check, max-slew "
-    "included) never signs off a period ngspice fails",
     "timing views without the known lies (entry hold, precharge width, CLK slew, pin capacitance)",
     "every gate has planted cases just past its limit on each side and kind; one run folder per worker",
     "every Liberty entry type checked by an independent simulation",

@@ -306,7 +306,7 @@ def independent_area_ratios() -> dict[str, float]:
 def test_area_ratio_is_the_lef_width_over_the_peers_lef_width():
     """Every X1 cell: the reader's figure equals the one recomputed from the two LEFs."""
     ratios = independent_area_ratios()
-    assert ratios["entwine_sabl__and2_1"] == pytest.approx(35 / 5)    # 35 sites against hd and2_1's 5
+    assert ratios["entwine_sabl__and2_1"] == pytest.approx(43 / 5)    # 43 sites against hd and2_1's 5
     for name, want in ratios.items():
         assert targets.area_ratio(catalogue.cell(name)) == pytest.approx(want, rel=1e-9), name
 
@@ -327,20 +327,36 @@ def test_area_just_past_2_5x_is_a_row(monkeypatch, ratio, row):
     assert [r.where for r in rows] == (["and2_1 (peer and2_1)"] if row else [])   # X1 cells only
 
 
-def timing_text(conservative: int = 0) -> str:
-    """A reports/timing.md of every chain's sweeps: the simulation fails below the middle period, OpenSTA
-    agrees except at `conservative` periods just above it (violated where the simulation passes)."""
+def timing_text(conservative: int = 0, first_pass: int | None = None) -> str:
+    """A reports/timing.md of every chain's sweeps: the simulation fails below the middle period (or
+    below period index `first_pass`), OpenSTA agrees except at `conservative` periods just above it
+    (violated where the simulation passes)."""
     from entwine.views import window_sweep as ws
     points = []
     for chain in ws.CHAINS:
         for k, periods in chain.periods.items():
-            mid = len(periods) // 2
+            mid = len(periods) // 2 if first_pass is None else first_pass
             for n, p in enumerate(periods):
                 sim_ok = n >= mid
                 met = sim_ok and not (mid <= n < mid + conservative)
                 sta = ws.Sta(0.05 if met else -0.05, 0.3, 0.1, 0.1, "")
                 points.append(ws.Point(chain.top, k, p, 65 if sim_ok else 60, 65, sta))
     return ws.report(points, "0" * 24)
+
+
+@pytest.mark.parametrize("first_pass, row", [(0, "passes"), (1, None), (9, None), (10, "fails")])
+def test_a_sweep_without_a_boundary_is_a_row(first_pass, row):
+    """Just past each side: the simulation passing at every period, or failing at every one (the
+    chain wrong however slow the clock), is a row per chain and corner even where every verdict
+    agrees; one failing (or one passing) period at either end is a boundary, and no row."""
+    from entwine.views import window_sweep as ws
+    assert all(len(p) == 10 for c in ws.CHAINS for p in c.periods.values())
+    rows = targets.timing_rows(timing_text(0, first_pass))
+    if row is None:
+        assert rows == []
+    else:
+        assert [r.where for r in rows] == [f"{c.top} {k}" for c in ws.CHAINS for k in c.periods]
+        assert all(f"the simulation {row} at every period" in r.measured for r in rows)
 
 
 def test_timing_rows_count_the_periods_where_opensta_and_the_simulation_differ():

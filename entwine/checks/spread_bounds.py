@@ -15,7 +15,9 @@ eval) to 12.5 % (buf_4, setup), so one library-wide figure would be loose for mo
 outliers (buf_2 and buf_4 at 10-12.5 %, maj3_4 at 7.1-7.2 %, xor3_4 at 5.6-6.6 %) are layout
 imbalances to fix; their bounds may then be tightened.
 
-Bounds are never loosened. A bound may only be lowered (to a new measurement times 1.10).
+Bounds are never loosened. A bound may only be lowered (to a new measurement times 1.10). Lowered:
+the seven cells that precharge every DPDN node (issue 34), from `make` at bf3e402 (their comments
+give that run's spreads; the first extraction's were 1.97 to 4.59 %).
 """
 from __future__ import annotations
 
@@ -25,26 +27,26 @@ BOUNDS: dict[str, dict[str, float]] = {
     "entwine_sabl__buf_1": {"setup": 0.0365, "eval": 0.0282},   # measured 3.311%, 2.563%
     "entwine_sabl__buf_2": {"setup": 0.1223, "eval": 0.1102},   # measured 11.111%, 10.012%
     "entwine_sabl__buf_4": {"setup": 0.1373, "eval": 0.1260},   # measured 12.474%, 11.451%
-    "entwine_sabl__and2_1": {"setup": 0.0351, "eval": 0.0217},   # measured 3.182%, 1.972%
-    "entwine_sabl__and2_2": {"setup": 0.0324, "eval": 0.0314},   # measured 2.939%, 2.851%
+    "entwine_sabl__and2_1": {"setup": 0.0090, "eval": 0.0090},   # lowered at bf3e402: 0.810%, 0.814%
+    "entwine_sabl__and2_2": {"setup": 0.0070, "eval": 0.0060},   # lowered at bf3e402: 0.631%, 0.543%
     "entwine_sabl__and2_4": {"setup": 0.0401, "eval": 0.0285},   # measured 3.640%, 2.586%
     "entwine_sabl__and3_1": {"setup": 0.0448, "eval": 0.0381},   # measured 4.072%, 3.457%
     "entwine_sabl__and3_2": {"setup": 0.0414, "eval": 0.0372},   # measured 3.756%, 3.381%
     "entwine_sabl__and3_4": {"setup": 0.0469, "eval": 0.0363},   # measured 4.263%, 3.295%
-    "entwine_sabl__or2_1": {"setup": 0.0359, "eval": 0.0454},   # measured 3.262%, 4.124%
-    "entwine_sabl__or2_2": {"setup": 0.0382, "eval": 0.0506},   # measured 3.471%, 4.593%
+    "entwine_sabl__or2_1": {"setup": 0.0063, "eval": 0.0060},   # lowered at bf3e402: 0.568%, 0.538%
+    "entwine_sabl__or2_2": {"setup": 0.0060, "eval": 0.0060},   # lowered at bf3e402: 0.545%, 0.544%
     "entwine_sabl__or2_4": {"setup": 0.0385, "eval": 0.0419},   # measured 3.497%, 3.807%
     "entwine_sabl__or3_1": {"setup": 0.0400, "eval": 0.0675},   # measured 3.631%, 6.132%
     "entwine_sabl__or3_2": {"setup": 0.0423, "eval": 0.0600},   # measured 3.837%, 5.450%
     "entwine_sabl__or3_4": {"setup": 0.0385, "eval": 0.0494},   # measured 3.491%, 4.485%
-    "entwine_sabl__xor2_1": {"setup": 0.0403, "eval": 0.0419},   # measured 3.662%, 3.805%
+    "entwine_sabl__xor2_1": {"setup": 0.0308, "eval": 0.0245},   # lowered at bf3e402: 2.800%, 2.225%
     "entwine_sabl__xor2_2": {"setup": 0.0317, "eval": 0.0417},   # measured 2.876%, 3.784%
     "entwine_sabl__xor2_4": {"setup": 0.0414, "eval": 0.0410},   # measured 3.762%, 3.723%
     "entwine_sabl__xor3_1": {"setup": 0.0375, "eval": 0.0538},   # measured 3.406%, 4.886%
     "entwine_sabl__xor3_2": {"setup": 0.0376, "eval": 0.0512},   # measured 3.412%, 4.650%
     "entwine_sabl__xor3_4": {"setup": 0.0620, "eval": 0.0728},   # measured 5.631%, 6.614%
-    "entwine_sabl__mux2_1": {"setup": 0.0386, "eval": 0.0370},   # measured 3.503%, 3.359%
-    "entwine_sabl__mux2_2": {"setup": 0.0388, "eval": 0.0384},   # measured 3.519%, 3.485%
+    "entwine_sabl__mux2_1": {"setup": 0.0140, "eval": 0.0125},   # lowered at bf3e402: 1.268%, 1.133%
+    "entwine_sabl__mux2_2": {"setup": 0.0112, "eval": 0.0113},   # lowered at bf3e402: 1.015%, 1.025%
     "entwine_sabl__mux2_4": {"setup": 0.0394, "eval": 0.0362},   # measured 3.581%, 3.284%
     "entwine_sabl__ao21_1": {"setup": 0.0487, "eval": 0.0592},   # measured 4.422%, 5.373%
     "entwine_sabl__ao21_2": {"setup": 0.0481, "eval": 0.0526},   # measured 4.372%, 4.775%

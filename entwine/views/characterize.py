@@ -36,7 +36,12 @@ from .charbench import CHAR_DIR, SPICE_DIR, Arc, CellChar, CharError, LeakState,
 
 EARLY_LEAD = 0.3e-9                # early inputs settle this long before CLK starts to rise
 PRECHARGE_MIN = 1.5e-9             # CLK low at least this long (mux2_4 at ss mis-evaluated after 0.8 ns)
-DATA_AFTER_CLK = 0.2e-9            # domino data starts this long after CLK is fully high
+# Domino data starts as soon as CLK is fully high: the earliest a rail can come (an entry cell's
+# CLK->Q is about 0.15 ns at tt), when a cell that precharges W (issue 34) still has its foot
+# discharging W. (0.2 ns before: and2_1's B_b -> Q_b arc moved by 1 ps at tt with this change; what
+# the timing sweep's chain showed missing, 30 ps, came from the other inputs arriving with the
+# measured one: Cycle.together.)
+DATA_AFTER_CLK = 0.0
 DEGRADE = 0.10                     # setup: CLK -> output may grow by 10 % over its early-data value
 WRONG_MAX = 0.2                    # setup: the other output must stay below 0.2 VDD
 SETUP_POINTS = 5                   # offsets per setup sweep
@@ -80,12 +85,15 @@ def data_arc_vectors(cell: Cell) -> list[tuple[str, dict]]:
 class Cycle:
     """One precharge + evaluate period. `late` moves to its level for `env` after CLK rises (setup
     None) or with its 50 % point `setup` seconds before CLK's 50 % point; every other input takes
-    its level before CLK rises."""
+    its level before CLK rises, or, with `together` (a data arc only), with the late one."""
     env: tuple                  # env_key of the input vector
     clk_slew: float             # s, 20-80 %
     late: str | None = None
     late_slew: float = 0.0
     setup: float | None = None
+    together: bool = False      # the other inputs arrive with the late one, as from the entry cells
+                                # of one clock (issue 34: with its DPDN nodes precharged and2_1's
+                                # output came 30 ps later than with the others early)
 
 
 @dataclass(frozen=True)
@@ -137,8 +145,9 @@ def timeline(cell: Cell, cycles: list[Cycle], vdd: float, settle: float, nominal
         elif cyc.late:
             late = clk_rise + rc + DATA_AFTER_CLK
         early = clk_rise - EARLY_LEAD - rn
-        moves = tuple((p, early, rn, "rise" if p in target else "fall") for p in cell.data_pins
-                      if p != cyc.late and move(p, early, rn, int(p in target)))
+        t0, r0 = (late, rl) if cyc.together and late is not None and cyc.setup is None else (early, rn)
+        moves = tuple((p, t0, r0, "rise" if p in target else "fall") for p in cell.data_pins
+                      if p != cyc.late and move(p, t0, r0, int(p in target)))
         stop = clk_rise + rc
         if cyc.late:
             move(cyc.late, late, rl, int(cyc.late in target))
@@ -213,14 +222,18 @@ def setup_cycle_meas(tag: str, out: str, m: Marks, vdd: float) -> list[str]:
 @dataclass(frozen=True)
 class Probe:
     clk_vectors: dict        # out -> env_key of the slowest CLK-launched vector to it
-    data_vectors: dict       # (rail, out) -> env_key of its slowest data arc
+    data_vectors: dict       # (rail, out) -> (env_key, together) of its slowest data arc
     settle_light: float      # s: output settle time to allow at the lightest load ...
     settle_heavy: float      # ... and at the largest
 
 
 def all_cycles(cell: Cell, slew: float, nominal: float) -> tuple[list[Cycle], list[Cycle]]:
+    """Every vector launched by CLK; every data arc's vector with the other inputs early and, where
+    there are others, arriving with it (the probe keeps the slower)."""
     clk = [Cycle(cb.env_key(env), slew) for env, _ in cell.truth_table()]
-    data = [Cycle(cb.env_key(env), nominal, late=rail, late_slew=slew) for rail, env in data_arc_vectors(cell)]
+    ways = (False, True) if len(cell.data_pins) > 2 else (False,)
+    data = [Cycle(cb.env_key(env), nominal, late=rail, late_slew=slew, together=w)
+            for rail, env in data_arc_vectors(cell) for w in ways]
     return clk, data
 
 
@@ -257,7 +270,7 @@ def probe_results(cell: Cell, meas: dict, nominal: float, loads: list) -> Probe:
         d = cb.need(meas, f"j{light}c{k}{edges[0]}d", what)
         key, slow = (out, slow_clk) if cyc.late is None else ((cyc.late, out), slow_data)
         if key not in slow or d > slow[key][0]:
-            slow[key] = (d, cyc.env)
+            slow[key] = (d, cyc.env if cyc.late is None else (cyc.env, cyc.together))
     return Probe({o: e for o, (_, e) in slow_clk.items()}, {k: e for k, (_, e) in slow_data.items()},
                  settle[light], settle[heavy])
 
@@ -267,8 +280,9 @@ def probe_results(cell: Cell, meas: dict, nominal: float, loads: list) -> Probe:
 def grid_cycles(cell: Cell, probe: Probe, slew: float, nominal: float) -> list[Cycle]:
     """The slowest CLK-launched vector per output, then the slowest vector of each data arc."""
     clk = [Cycle(probe.clk_vectors[o], slew) for o in ("Q", "Q_b")]
-    data = [Cycle(env, nominal, late=rail, late_slew=slew)
-            for (rail, _), env in sorted(probe.data_vectors.items(), key=lambda kv: (cell.data_pins.index(kv[0][0]), kv[0][1]))]
+    data = [Cycle(env, nominal, late=rail, late_slew=slew, together=together)
+            for (rail, _), (env, together) in sorted(probe.data_vectors.items(),
+                                                     key=lambda kv: (cell.data_pins.index(kv[0][0]), kv[0][1]))]
     return clk + data
 
 
@@ -397,7 +411,7 @@ def setup_targets(cell: Cell, probe: Probe, arcs: list) -> list[tuple[str, str, 
         if not mine:   # every arc of the rail failed: already a problem
             continue
         slow = max(mine, key=lambda a: a.delay[cb.NOMINAL_SLEW_INDEX][0])
-        env = dict(probe.data_vectors[(rail, slow.pin)])
+        env = dict(probe.data_vectors[(rail, slow.pin)][0])
         out.append((rail, "rise", env, slow.pin))
     return out
 

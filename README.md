@@ -134,22 +134,26 @@ every check and the test block iterate over it.
 
 37 cells, all passing every check:
 - 11 SABL functions (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at drives
-  1, 2 and 4 (the drive is the number of output-inverter fingers). In 4 of them (mux2_2, mux2_4,
-  xor2_2, xor2_4) every DPDN internal node (N1, N2, ...) has a CLK-gated pfet_01v8_hvt
-  precharge (0.42/0.15 um, from VPWR; issue 34), so a rail that arrives after the others no longer
-  tips the sense amplifier (late arrival, below). It was built into every SABL cell with an internal
-  node (buf has none) and kept only where every check of `make` and every margin the cell met
-  before still passed: with it, maj3_1/2/4, xor3_1/2/4, or3_4 and ao21_4 missed the ss logic check
-  (the right output short of 0.8 VDD 0.95 ns after CLK rises), 17 more cells the charge-spread bound
-  (3.0 to 8.9 % against bounds of 2.2 to 6.8 %), and oa21_4 its ss margins (minimum CLK-high 952 ps
-  against 873 ps without it, past the 900 ps limit, and a wrong evaluation after a 20 us precharge). Measured on mux2_1 with the precharge (spread bench, node levels at the end of each phase):
-  the charge per cycle (setup style) is 3.2 fC larger when Q rises than when Q_b does (0.7 fC without
-  it), and W
-  reaches 1.03 V (setup style) or 0.87 V (eval style) during precharge: the node pfets charge W, MQ
-  and MQB through DPDN switches whose rails are still, or already, high, so the charge follows the
-  data (../shared/notes/late-arrival.md, turn 5). Those keep the circuit without it (`WITHOUT_NODE_PRECHARGE` in
-  entwine/catalogue.py, with the reason) and stay rows of the late-arrival target; reports/costs.md
-  gives each cell's figures before, with the precharge, and now;
+  1, 2 and 4 (the drive is the number of output-inverter fingers). Against late arrival (issue 34;
+  late arrival, below) seven of them, and2_1, and2_2, or2_1, or2_2, mux2_1, mux2_2 and xor2_1,
+  precharge every node of their DPDN on CLK: a pfet_01v8_hvt (0.42/0.15 um, from VPWR) on each
+  internal node (N1, N2, ...), on W and on MQ and MQB. With every node at VDD when evaluation starts,
+  an early rail joins nodes at the same voltage, nothing is shared, and the sense amplifier waits for
+  the path to W; and since every node starts each evaluation at VDD and ends it at 0 V whichever
+  switches conduct during precharge, the charge per cycle no longer follows the data: their charge
+  spread (the worse arrival style) fell from 2.94-4.59 % to 0.55-2.80 % (reports/spread.md, `make` at bf3e402). It costs 3 to 5
+  pfets and 4 to 8 sites a cell, CLK->Q +45 to +86 ps at tt and +124 to +257 ps at ss, and +49 to
+  +75 % energy per cycle (reports/costs.md). xor2_2, xor2_4 and mux2_4 keep the first fix, a
+  pfet on the internal nodes only (with every node no placement of xor2_2/4 routes on 6 met1 tracks,
+  and mux2_4 needs 902-979 ps of CLK-high at ss). The other cells with internal nodes carry none
+  (`WITHOUT_NODE_PRECHARGE` in entwine/catalogue.py, each with the measurement that failed): every
+  three-input cell, whose 3-high stack of 0.65 um nfets (the template's widest) takes 985 to 1218 ps
+  of CLK-high at ss when MQ starts at VDD rather than a threshold below it (maj3: no placement
+  routes), and and2_4 and or2_4 (spread bound or balance limit). These stay rows of the late-arrival
+  target. The internal-node precharge alone draws charge that follows the data (the node pfets
+  charge W, MQ and MQB through switches whose rails are high during precharge), which is why it broke
+  17 spread bounds when it was built into every cell (ad50c00; ../shared/notes/late-arrival.md,
+  turns 5 and 6);
 - `entry_1` (static D from hd logic, stable before CLK rises, to a dual-rail pair), `exit_1`
   (a NOR set-reset latch: dual rail in, static Q held through precharge), and the precharge clock
   buffers `clkbuf_4` / `clkbuf_8` (rise and fall delays within 10 % of their mean at tt and ss: `MATCH` in entwine/checks/logic.py).
@@ -272,24 +276,23 @@ regenerate every page and compare it with the committed one.
   move within 1.5x the all-early delay after the late rail. The cause, measured
   (../shared/notes/late-arrival.md): the early rails share the charge of the DPDN's internal nodes
   (discharged in the previous cycle) unequally with the sense amplifier, which tips before the last
-  rail comes. The cure built (issue 34): a CLK-gated precharge pfet on every internal node. At
-  600dbee (`make margins`) the four cells that carry it, mux2_2, mux2_4, xor2_2 and xor2_4, are right
-  up to 3 ns at tt, ss and ff, their slowest cycle within 1.00-1.05x of the early delay (before:
-  xor2_2 right only up to 1 ns at tt and 0.25 ns at ss, mux2_4 0.5 ns at ss), and lose every lowered
-  max_transition in the Liberty. buf_1/2/4, and2_1/2/4 and or2_2 were right without it. **40
-  cell-corners are not right up to 3 ns** (45 before), each a row with its latest safe arrival; maj3_1
-  at every corner, or3_1 and maj3_2 at tt and ss, and or3_2, xor3_1, xor3_2 and maj3_4 at ss fail even
-  at 0.25 ns, and maj3_1 and xor3_1 resolve to the wrong output at full swing at tt. **For block
-  designers until these rows are gone:** use a SABL gate only where every one of its rails arrives
-  within its 'right up to' time of the corner after CLK rises (reports/margins.md); for a cell
-  marked 'none' even one rail 0.15 ns behind the others (0.25 ns against 0.1 ns) fails, so feed it
-  only from gates that resolve together (e.g. all from entry cells of the same clock). Why the other
-  cells do not carry the fix yet (each measured when it was built into all 22): the ss logic check
-  (8 cells), the charge-spread bound (17: the node pfets charge W, MQ and MQB through switches whose
-  rails are high during precharge, so the charge follows the data) and oa21_4's ss margins; see the
-  library section above and reports/costs.md. `make check` re-measures and2_1, xor3_1 and xor2_2 at
-  tt, ss and ff against the report; a planted and2_1 with 10 fF more on N1 (at tt), and xor2_2 with its
-  node pfets cut off (at ss: at tt and ff that copy of today's layout stays right), must fail.
+  rail comes. The cure built (issue 34): a CLK-gated precharge pfet on every DPDN node (internal
+  nodes, W, MQ and MQB; the library section above). At bf3e402 (`make margins`) the seven cells that
+  carry it and the three with the first, internal-node precharge (mux2_4, xor2_2, xor2_4) are right
+  up to 3 ns at tt, ss and ff; the seven's slowest cycle is 1.00x the early delay at every corner
+  (before: or2_1 right only up to 0.25 ns at ss, xor2_1 0.25 ns at ss and 0.75 ns at tt, mux2_1
+  0.75 ns at ss). buf_1/2/4, and2_1/2/4 and or2_2 were right without it. **35 cell-corners are not
+  right up to 3 ns** (40 before), each a row with its latest safe arrival: or2_4 at ss and every
+  three-input cell at one to three corners; maj3_1 at every corner, or3_1 at tt and ss, and or3_2,
+  xor3_1, xor3_2 and maj3_2 at ss fail even at 0.25 ns, and maj3_1 and xor3_1 resolve to the wrong
+  output at full swing at tt. **For block designers until these rows are gone:** use a SABL gate
+  only where every one of its rails arrives within its 'right up to' time of the corner after CLK
+  rises (reports/margins.md); for a cell marked 'none' even one rail 0.15 ns behind the others (0.25
+  ns against 0.1 ns) fails, so feed it only from gates that resolve together (e.g. all from entry
+  cells of the same clock). Why the other cells do not carry it: see the library section above and
+  catalogue.WITHOUT_NODE_PRECHARGE. `make check` re-measures xor2_1 (every node), xor3_1 (none) and
+  xor2_2 (internal nodes) at tt, ss and ff against the report; xor2_1 with its five node pfets cut
+  off (at tt), and xor2_2 with its two (at ss: at tt and ff that copy stays right), must fail.
 - Device voltage limits (`margins.md`, after the late-arrival table; entwine/checks/device_limits.py):
   the same runs measure, for every transistor, its channel, gate-oxide and junction voltages against
   the range where the kit's 1.8 V models are valid (SkyWater SKY130 PDK documentation, Device
@@ -297,11 +300,13 @@ regenerate every page and compare it with the committed one.
   -1.95 V for the nfet and -0.1 to +1.95 V for the pfet), the issue-34 question of whether the
   precharged nodes couple above VDD. **Every SABL cell is past them at every corner (99 rows)**:
   CLK's 40 ps rise lifts the precharged sense nodes SQ/SQB, floating once their pfets turn off, to
-  2.00/1.78/2.15 V at tt/ss/ff (0.20 V above the pfets' n-well at tt); in the four cells with the
-  node precharge the rails' rise lifts the N nodes to 2.2/1.94/2.4 V. The limits are the models'
-  range, not a stated breakdown; whether a clock edge as slow as our clock buffer's keeps the sense
-  nodes inside is not measured yet. `make check` compares the representatives' counts and highest
-  node with the report, and a planted 10 fF from CLK onto and2_1's SQ must be caught.
+  2.00/1.78/2.15 V at tt/ss/ff (0.20 V above the pfets' n-well at tt); in the cells with a node
+  precharge the rails' rise lifts the precharged nodes further: the highest node (MQ, or N2 in
+  xor2_1) to 2.16-2.29/1.91-2.02/2.34-2.49 V in the seven with every node precharged, the N nodes to
+  2.20-2.21/1.94/2.39-2.40 V in the three with the internal ones (`make margins` at bf3e402). The limits are the models' range, not a stated
+  breakdown; whether a clock edge as slow as our clock buffer's keeps the nodes inside is not
+  measured yet. `make check` compares the representatives' counts and highest node with the report,
+  and a planted 10 fF from CLK onto xor2_1's SQ must be caught.
 
 ## Block (reports/block.md)
 

@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `be2a9dbbb4ed00832a32d68f` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `d4f7cfa73d2e7d08aed48642` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 5 cell-corner(s) FAIL.
 
@@ -18,7 +18,7 @@ The logic check's bench: ideal PWL sources with 40 ps edges, 5 fF on Q and on Q_
 - **Input noise during evaluation.** A triangular glitch, 100 ps at the base, on every inactive rail at once (SABL: the rail that stays low, all inputs together; entry: D pushed towards the other level), peaking 60 ps after CLK starts rising, as the active rail starts to rise (the most damaging time among peaks at -40, 0, 30, 60, 100 and 200 ps on and2_1, and3_1, or3_1 and xor2_1 at tt). The sequence: every truth-table vector, then the walk's slowest pair; 1 ns evaluation. A glitch passes when, for every cycle, the 1 output is >= HIGH when CLK starts falling and the 0 output stays <= LOW through the whole evaluation (no output glitch beyond LOW either). Bisection of the amplitude over [0.2 VDD (the limit), VDD], both ends simulated, 6 halvings (1.25% of VDD); '>= VDD' means even a full-swing glitch of this width flips nothing.
 - **Retention (leakage).** One run per cell and corner, maximum step 20 ns; ss_100C_1v60 is the corner that counts. The vectors are the walk's slowest with f = 1 and f = 0. *Precharge hold*: CLK low 20 us with the rails low; Q, Q_b <= LOW and SQ, SQB >= HIGH throughout (judged over 10 ns, 100 ns, 1 us, 10 us and the whole hold), then an evaluation must be right. *Evaluation hold*: after the cell resolved, CLK high 20 us with the rails held; the 1 output >= HIGH and the 0 output <= LOW throughout, and the next cycle right. Both are static in SABL (precharge pfets on; the resolved sense amplifier latched by its cross-coupled pair and the conducting DPDN), so 'no upset in 20 us' is the longest time tested, not a limit found. *Late data*: the one dynamic state: CLK high with every rail still low, SQ and SQB floating precharged. Waits of 0.1, 1, 3, 10, 30 us, each followed by the f = 1 and then (after 1 ns of precharge and the same wait) the f = 0 vector, 1 ns to evaluate; a wait holds when SQ/SQB stay >= HIGH and Q/Q_b <= LOW during it and both vectors then evaluate right. A failing wait is 'slow' (the 1 output short of HIGH when CLK falls, the 0 output low), 'flips' (the 0 output rose above LOW) or 'droops' (SQ/SQB or Q/Q_b out of thresholds during the wait). The entry cell has no such state (D is static before CLK rises).
 
-Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed by `make check` (in this run 8 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, xor2_1, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
+Acceptance limits: every pair of the walk right at 1 ns (added after the first full run, which walked the truth table in order, when a pair walk by hand failed xor3_4 at ss); fixed before the first full run: minimum pulse <= 90% of the 1 ns evaluation phase (10% slack); noise margin > 0.2 VDD (an inactive rail at LOW is a valid 0 by the library's own thresholds, so no glitch up to it may flip a cell); precharge and evaluation hold the whole 20 us, and the cycle after each is right. Late data is not part of this verdict: it is judged against the 1 us-at-ss target of entwine/targets.py, where each cell holding less than 1 us at ss is a row of the not-met list printed by `make check` (in this run 7 cell(s) hold less than 1 us at ss: and2_4, and3_1, and3_2, and3_4, or3_4, ao21_4, oa21_4). What it shows: with the data late the floating sense nodes droop, the cell evaluates slower and after some microseconds at ss resolves the wrong way ('flips'), so the clock must not be held high with data pending.
 
 ### tt_025C_1v80 (VDD 1.8 V, 25 C)
 
@@ -27,26 +27,26 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | buf_1 | 279 | 1->1 | 277 | 72% | 1.552 | 0.86 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_2 | 282 | 1->1 | 277 | 72% | 1.373 | 0.76 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_4 | 317 | 0->0 | 312 | 69% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and2_1 | 322 | 00->11 | 320 | 68% | 1.350 | 0.75 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and2_2 | 315 | 00->11 | 310 | 69% | 1.395 | 0.78 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_1 | 366 | 01->11 | 364 | 64% | 1.778 | 0.99 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_2 | 345 | 00->11 | 343 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_4 | 334 | 00->11 | 336 | 66% | 1.688 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and3_1 | 367 | 001->111 | 365 | 63% | 1.215 | 0.68 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
 | and3_2 | 365 | 001->111 | 363 | 64% | 1.238 | 0.69 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and3_4 | 392 | 000->111 | 391 | 61% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| or2_1 | 325 | 10->01 | 323 | 68% | 1.575 | 0.88 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| or2_2 | 313 | 11->01 | 308 | 69% | 1.710 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_1 | 368 | 00->01 | 366 | 63% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_2 | 349 | 00->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_4 | 346 | 11->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_1 | 372 | 111->001 | 370 | 63% | 1.462 | 0.81 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_2 | 364 | 111->001 | 362 | 64% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 408 | 110->001 | 406 | 59% | 1.732 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| xor2_1 | 349 | 10->01 | 347 | 65% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor2_1 | 413 | 11->10 | 415 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_2 | 337 | 10->01 | 339 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_4 | 366 | 11->11 | 364 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 407 | 000->111 | 411 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_2 | 400 | 001->111 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_4 | 429 | 010->110 | 437 | 56% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_1 | 333 | 110->011 | 331 | 67% | 1.597 | 0.89 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_2 | 364 | 011->110 | 359 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_1 | 408 | 000->111 | 406 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_2 | 387 | 000->111 | 385 | 62% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_4 | 398 | 111->111 | 393 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_1 | 356 | 111->101 | 354 | 65% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_2 | 355 | 111->101 | 353 | 65% | 1.755 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
@@ -66,26 +66,26 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | buf_1 | 483 | 1->1 | 481 | 52% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
 | buf_2 | 506 | 0->1 | 505 | 50% | 1.560 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_4 | 629 | 1->0 | 621 | 38% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and2_1 | 598 | 01->11 | 599 | 40% | 1.460 | 0.91 | no upset in 20 us | no upset in 20 us | held 3 us; 10 us slow; 30 us flips | pass |
-| and2_2 | 610 | 01->11 | 608 | 39% | 1.460 | 0.91 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | pass |
+| and2_1 | 717 | 00->11 | 715 | 29% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_2 | 690 | 00->11 | 688 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_4 | 743 | 00->11 | 726 | 27% | 1.440 | 0.90 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | pass |
 | and3_1 | 722 | 001->111 | 723 | 28% | 1.220 | 0.76 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
 | and3_2 | 755 | 001->111 | 753 | 25% | 1.200 | 0.75 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us slow; 10 us droops; 30 us flips | pass |
 | and3_4 | 954 | 001->111 | 949 | 5% | 1.000 | 0.62 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | FAIL: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase |
-| or2_1 | 608 | 10->01 | 609 | 39% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
-| or2_2 | 596 | 00->01 | 594 | 41% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_1 | 724 | 00->01 | 722 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or2_2 | 697 | 00->01 | 698 | 30% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_4 | 718 | 00->01 | 697 | 30% | 1.480 | 0.92 | no upset in 20 us | no upset in 20 us | held 1 us; 3 us slow; 10 us slow; 30 us slow | pass |
 | or3_1 | 745 | 111->001 | 746 | 25% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_2 | 736 | 000->001 | 737 | 26% | 1.540 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 883 | 110->000 | 874 | 13% | 1.180 | 0.74 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
-| xor2_1 | 703 | 10->01 | 701 | 30% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
+| xor2_1 | 832 | 00->10 | 833 | 17% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_2 | 646 | 11->10 | 644 | 36% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_4 | 721 | 10->00 | 719 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 951 | 010->111 | 946 | 5% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | FAIL: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase |
 | xor3_2 | 918 | 001->100 | 916 | 8% | 1.520 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | FAIL: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase |
 | xor3_4 | FAIL 3/64 | 111->011 | 1112 | -11% | n/a (fails at 1 ns) | - | no upset in 20 us | no upset in 20 us, next cycle fails | held 30 us (longest tested) | FAIL: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed |
-| mux2_1 | 635 | 110->011 | 633 | 37% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| mux2_2 | 718 | 111->111 | 716 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_1 | 834 | 101->111 | 832 | 17% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| mux2_2 | 803 | 000->111 | 801 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_4 | 837 | 001->111 | 819 | 18% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 3 us; 10 us slow; 30 us slow | pass |
 | ao21_1 | 687 | 110->101 | 691 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_2 | 713 | 010->101 | 717 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
@@ -103,16 +103,12 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | cell | 0.1 us | 1 us | 3 us | 10 us | 30 us |
 |---|---:|---:|---:|---:|---:|
 | buf_1 | 1.484 | 1.409 | 1.372 | 1.328 | 1.277 |
-| and2_1 | 1.452 | 1.366 | 1.326 | 1.284 | 1.234 |
-| and2_2 | 1.461 | 1.393 | 1.361 | 1.325 | 1.282 |
 | and2_4 | 1.552 | 1.385 | 1.344 | 1.310 | 1.273 |
 | and3_1 | 1.392 | 1.315 | 1.269 | 1.221 | 1.163 |
 | and3_2 | 1.408 | 1.341 | 1.310 | 1.273 | 1.232 |
 | and3_4 | 1.521 | 1.378 | 1.339 | 1.303 | 1.264 |
-| or2_1 | 1.503 | 1.421 | 1.379 | 1.333 | 1.268 |
 | or2_4 | 1.537 | 1.398 | 1.358 | 1.323 | 1.283 |
 | or3_4 | 1.562 | 1.416 | 1.380 | 1.340 | 1.295 |
-| xor2_1 | 1.407 | 1.315 | 1.263 | 1.203 | 1.137 |
 | xor3_1 | 1.570 | 1.503 | 1.465 | 1.415 | 1.343 |
 | mux2_4 | 1.622 | 1.525 | 1.500 | 1.466 | 1.418 |
 | ao21_4 | 1.566 | 1.436 | 1.403 | 1.368 | 1.327 |
@@ -136,7 +132,7 @@ Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one 
 
 The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.
 
-Result: 40 cell-corner(s) not right up to 3 ns.
+Result: 35 cell-corner(s) not right up to 3 ns.
 
 ### Late arrival (domino order)
 
@@ -145,26 +141,26 @@ Result: 40 cell-corner(s) not right up to 3 ns.
 | buf_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.05/1.10/1.02 | - |
 | buf_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.03/1.06/1.02 | - |
 | buf_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 30 | 1.02/1.05/1.01 | - |
-| and2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.29/1.49/1.17 | - |
-| and2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.19/1.23/1.12 | - |
+| and2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
+| and2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | and2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.14/1.36/1.09 | - |
 | and3_1 | 0.25 ns (0.5 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 36/40/0 of 1170 | 2.05/3.04/1.41 | tt: A late 0.5 ns, 111->011: 246 ps after the late rail (early: 160 ps) |
 | and3_2 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/14/0 of 1170 | 1.48/1.81/1.27 | ss: A late 1 ns, 111->011: 484 ps after the late rail (early: 320 ps) |
 | and3_4 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/4/0 of 1170 | 1.40/2.52/1.22 | ss: A late 0.75 ns, 111->011: 781 ps after the late rail (early: 486 ps) |
-| or2_1 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 2/18/0 of 204 | 1.54/2.47/1.28 | tt: A late 3 ns, 00->10: 251 ps after the late rail (early: 164 ps) |
-| or2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.25/1.46/1.14 | - |
+| or2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
+| or2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | or2_4 | 3 ns (every arrival) | 2 ns (3 ns fails) | 3 ns (every arrival) | 0/1/0 of 204 | 1.23/1.60/1.14 | ss: A late 3 ns, 00->10: 762 ps after the late rail (early: 475 ps) |
 | or3_1 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 46/74/27 of 1170 | 3.73/3.83/1.92 | tt: A late 0.25 ns, 101->100: 267 ps after the late rail (early: 164 ps) |
 | or3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 37/42/0 of 1170 | 2.19/3.62/1.46 | tt: A late 0.5 ns, 101->100: 254 ps after the late rail (early: 163 ps) |
 | or3_4 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 4/19/0 of 1170 | 1.54/2.51/1.31 | tt: A late 3 ns, 101->100: 291 ps after the late rail (early: 191 ps) |
-| xor2_1 | 0.75 ns (1 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 18/29/0 of 204 | 2.28/2.53/1.37 | tt: A late 1 ns, 11->01: 334 ps after the late rail (early: 221 ps) |
+| xor2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | xor2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.02/1.05/1.01 | - |
 | xor2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.01/1.04/1.00 | - |
 | xor3_1 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 138/212/65 of 1170 | 3.52/2.33/2.16 | tt: A late 0.5 ns, 000->111: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
 | xor3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.5 ns (0.75 ns fails) | 110/196/29 of 1170 | 2.97/2.16/2.43 | tt: A late 0.5 ns, 000->111: 484 ps after the late rail (early: 275 ps) |
 | xor3_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/138/0 of 1170 | 1.35/1.88/1.24 | ss: A late 0.5 ns, 000->111: 0 output rose to 1.59 V; 1 output 0.00 V when CLK falls |
-| mux2_1 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/55/0 of 1170 | 1.43/2.33/1.22 | ss: A0 late 1 ns, 111->100: 730 ps after the late rail (early: 468 ps) |
-| mux2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.02/1.05/1.01 | - |
+| mux2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.00/1.00 | - |
+| mux2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.00/1.00 | - |
 | mux2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.02/1.00 | - |
 | ao21_1 | 0.5 ns (0.75 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 24/62/0 of 1170 | 1.86/2.45/1.35 | tt: A2 late 0.75 ns, 000->110: 309 ps after the late rail (early: 203 ps) |
 | ao21_2 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/30/0 of 1170 | 1.43/2.47/1.23 | ss: A2 late 0.75 ns, 000->110: 793 ps after the late rail (early: 503 ps) |
@@ -185,26 +181,26 @@ Every transistor of the same runs against the range where the kit's 1.8 V device
 | buf_1 | 2.00/1.78/2.15 | 7 | 4 | 17 | tt: X5 junction forward SQ-VPB 0.20 V > 0.1 V |
 | buf_2 | 2.10/1.87/2.26 | 15 | 4 | 21 | tt: X14 junction forward SQ-VPB 0.30 V > 0.1 V |
 | buf_4 | 2.06/1.84/2.22 | 13 | 4 | 29 | tt: X11 junction forward SQB-VPB 0.26 V > 0.1 V |
-| and2_1 | 2.00/1.78/2.15 | 11 | 7 | 19 | tt: X7 junction forward SQ-VPB 0.20 V > 0.1 V |
-| and2_2 | 2.03/1.81/2.19 | 18 | 12 | 23 | tt: X16 junction forward SQ-VPB 0.23 V > 0.1 V |
+| and2_1 | 2.28/2.02/2.47 | 23 | 18 | 23 | tt: X15 junction forward MQ-VPB 0.48 V > 0.1 V |
+| and2_2 | 2.26/2.00/2.45 | 23 | 18 | 27 | tt: X1 junction forward MQ-VPB 0.46 V > 0.1 V |
 | and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
 | and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
 | and3_2 | 2.03/1.81/2.19 | 20 | 14 | 25 | tt: X18 junction forward SQ-VPB 0.23 V > 0.1 V |
 | and3_4 | 1.90/1.71/2.06 | 8 | 7 | 33 | tt: X0 junction forward VNB-N2 0.36 V > 0.3 V |
-| or2_1 | 2.00/1.78/2.15 | 8 | 4 | 19 | tt: X7 junction forward SQ-VPB 0.20 V > 0.1 V |
-| or2_2 | 2.04/1.82/2.21 | 14 | 7 | 23 | tt: X16 junction forward SQ-VPB 0.24 V > 0.1 V |
+| or2_1 | 2.24/1.98/2.43 | 23 | 18 | 23 | tt: X15 junction forward MQ-VPB 0.44 V > 0.1 V |
+| or2_2 | 2.22/1.96/2.40 | 23 | 18 | 27 | tt: X1 junction forward MQ-VPB 0.42 V > 0.1 V |
 | or2_4 | 1.90/1.71/2.06 | 2 | 2 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
 | or3_1 | 2.01/1.79/2.17 | 14 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
 | or3_2 | 2.05/1.82/2.21 | 16 | 11 | 25 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
 | or3_4 | 1.91/1.71/2.06 | 8 | 7 | 33 | tt: X1 junction forward VNB-N2 0.35 V > 0.3 V |
-| xor2_1 | 2.00/1.79/2.16 | 18 | 14 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
+| xor2_1 | 2.16/1.91/2.34 | 22 | 14 | 26 | tt: X19 junction forward N2-VPB 0.36 V > 0.1 V |
 | xor2_2 | 2.20/1.94/2.39 | 23 | 12 | 27 | tt: X19 junction forward N1-VPB 0.40 V > 0.1 V |
 | xor2_4 | 2.20/1.94/2.40 | 31 | 6 | 35 | tt: X25 junction forward N1-VPB 0.40 V > 0.1 V |
 | xor3_1 | 2.01/1.79/2.17 | 19 | 14 | 25 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
 | xor3_2 | 2.04/1.82/2.21 | 23 | 14 | 29 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
 | xor3_4 | 2.03/1.81/2.20 | 33 | 12 | 37 | tt: X28 junction forward SQ-VPB 0.23 V > 0.1 V |
-| mux2_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
-| mux2_2 | 2.21/1.94/2.40 | 23 | 12 | 27 | tt: X20 junction forward N2-VPB 0.41 V > 0.1 V |
+| mux2_1 | 2.29/2.02/2.49 | 26 | 20 | 26 | tt: X17 junction forward MQ-VPB 0.49 V > 0.1 V |
+| mux2_2 | 2.26/2.00/2.46 | 26 | 20 | 30 | tt: X1 junction forward MQ-VPB 0.46 V > 0.1 V |
 | mux2_4 | 2.21/1.94/2.40 | 27 | 12 | 35 | tt: X25 junction forward N1-VPB 0.41 V > 0.1 V |
 | ao21_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
 | ao21_2 | 2.04/1.82/2.21 | 17 | 10 | 25 | tt: X2 gate-source VPWR-MQB 2.10 V > 1.95 V |

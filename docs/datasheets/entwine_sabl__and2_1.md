@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.55 |
-| `A` | input | signal | data rail, true of A | 1.38 |
+| `A` | input | signal | data rail, true of A | 1.39 |
 | `A_b` | input | signal | data rail, complement of A | 1.28 |
-| `B` | input | signal | data rail, true of B | 1.15 |
-| `B_b` | input | signal | data rail, complement of B | 1.17 |
+| `B` | input | signal | data rail, true of B | 1.19 |
+| `B_b` | input | signal | data rail, complement of B | 1.19 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2631 | 0.2079 | 0.2588 (`A`) | 15.91 | 80.79 | 96.70 |
-| `Q_b` | 0.2568 | 0.1878 | 0.2341 (`B_b`) | 16.22 | 83.90 | 100.12 |
+| `Q` | 0.2631 | 0.2079 | 0.2673 (`A`) | 15.91 | 80.79 | 96.70 |
+| `Q_b` | 0.2568 | 0.1878 | 0.2625 (`B_b`) | 16.22 | 85.58 | 101.81 |
 
 Leakage: mean 22 pW (cell_leakage_power), range 3.79 to 26.6 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6120 | 0.3837 | 0.5831 (`A`) | 13.46 | 68.34 | 81.80 |
-| `Q_b` | 0.5910 | 0.3772 | 0.5193 (`B_b`) | 13.74 | 70.17 | 83.91 |
+| `Q` | 0.6120 | 0.3837 | 0.5917 (`B`) | 13.46 | 68.34 | 81.80 |
+| `Q_b` | 0.5910 | 0.3772 | 0.5767 (`B_b`) | 13.74 | 71.46 | 85.20 |
 
 Leakage: mean 37 pW (cell_leakage_power), range 31.1 to 60.4 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1452 | 0.1450 | 0.1533 (`A`) | 17.73 | 89.29 | 107.03 |
-| `Q_b` | 0.1427 | 0.1258 | 0.1392 (`B_b`) | 18.13 | 92.54 | 110.66 |
+| `Q` | 0.1452 | 0.1450 | 0.1632 (`A`) | 17.73 | 89.29 | 107.03 |
+| `Q_b` | 0.1427 | 0.1258 | 0.1607 (`B_b`) | 18.13 | 94.58 | 112.70 |
 
 Leakage: mean 86.1 pW (cell_leakage_power), range 11 to 105 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0038 | -0.0610 | 0.0280 |
-| `A_b` | rise | 0.0097 | -0.0288 | 0.0375 |
-| `B` | rise | -0.0185 | -0.0983 | 0.0185 |
-| `B_b` | rise | -0.0186 | -0.0969 | 0.0180 |
+| `A` | rise | -0.0021 | -0.0608 | 0.0280 |
+| `A_b` | rise | 0.0098 | -0.0324 | 0.0373 |
+| `B` | rise | -0.0168 | -0.0979 | 0.0198 |
+| `B_b` | rise | -0.0170 | -0.0967 | 0.0196 |
 
 ## Spread and balance
 
@@ -121,8 +121,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 0.810% | 3.510% | 0.204% | 0.807% | and2_1 | 382.8% | pass |
-| eval | 0.814% | 2.170% | 0.218% | 0.810% | and2_1 | 383.6% | pass |
+| setup | 0.810% | 0.900% | 0.204% | 0.807% | and2_1 | 382.8% | pass |
+| eval | 0.814% | 0.900% | 0.218% | 0.810% | and2_1 | 383.6% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 

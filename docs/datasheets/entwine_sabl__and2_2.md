@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.52 |
-| `A` | input | signal | data rail, true of A | 1.38 |
+| `A` | input | signal | data rail, true of A | 1.39 |
 | `A_b` | input | signal | data rail, complement of A | 1.28 |
-| `B` | input | signal | data rail, true of B | 1.15 |
-| `B_b` | input | signal | data rail, complement of B | 1.17 |
+| `B` | input | signal | data rail, true of B | 1.19 |
+| `B_b` | input | signal | data rail, complement of B | 1.19 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2548 | 0.2041 | 0.2508 (`A`) | 21.34 | 84.86 | 106.20 |
-| `Q_b` | 0.2457 | 0.1830 | 0.2233 (`B_b`) | 21.10 | 87.77 | 108.87 |
+| `Q` | 0.2548 | 0.2041 | 0.2594 (`B`) | 21.34 | 84.86 | 106.20 |
+| `Q_b` | 0.2457 | 0.1830 | 0.2515 (`B_b`) | 21.10 | 89.45 | 110.54 |
 
 Leakage: mean 23.9 pW (cell_leakage_power), range 6.76 to 28.2 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6058 | 0.3841 | 0.5775 (`A`) | 17.09 | 71.46 | 88.54 |
-| `Q_b` | 0.5750 | 0.3763 | 0.5038 (`B_b`) | 17.14 | 73.11 | 90.25 |
+| `Q` | 0.6058 | 0.3841 | 0.5860 (`A`) | 17.09 | 71.46 | 88.54 |
+| `Q_b` | 0.5750 | 0.3763 | 0.5612 (`B_b`) | 17.14 | 74.40 | 91.54 |
 
 Leakage: mean 37.7 pW (cell_leakage_power), range 32 to 60.2 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1385 | 0.1392 | 0.1466 (`A`) | 23.87 | 94.20 | 118.07 |
-| `Q_b` | 0.1347 | 0.1195 | 0.1317 (`B_b`) | 23.62 | 97.29 | 120.91 |
+| `Q` | 0.1385 | 0.1392 | 0.1565 (`A`) | 23.87 | 94.20 | 118.07 |
+| `Q_b` | 0.1347 | 0.1195 | 0.1528 (`B_b`) | 23.62 | 99.33 | 122.96 |
 
 Leakage: mean 92.6 pW (cell_leakage_power), range 21.8 to 110 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0029 | -0.0592 | 0.0299 |
-| `A_b` | rise | 0.0119 | -0.0273 | 0.0422 |
-| `B` | rise | -0.0175 | -0.0968 | 0.0210 |
-| `B_b` | rise | -0.0169 | -0.0945 | 0.0209 |
+| `A` | rise | -0.0012 | -0.0587 | 0.0298 |
+| `A_b` | rise | 0.0119 | -0.0270 | 0.0419 |
+| `B` | rise | -0.0159 | -0.0967 | 0.0224 |
+| `B_b` | rise | -0.0151 | -0.0942 | 0.0227 |
 
 ## Spread and balance
 
@@ -121,8 +121,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 0.631% | 3.240% | 0.206% | 0.629% | and2_1 | 382.8% | pass |
-| eval | 0.543% | 3.140% | 0.178% | 0.541% | and2_1 | 383.6% | pass |
+| setup | 0.631% | 0.700% | 0.206% | 0.629% | and2_1 | 382.8% | pass |
+| eval | 0.543% | 0.600% | 0.178% | 0.541% | and2_1 | 383.6% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 

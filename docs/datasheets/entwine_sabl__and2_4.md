@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.56 |
-| `A` | input | signal | data rail, true of A | 1.15 |
+| `A` | input | signal | data rail, true of A | 1.03 |
 | `A_b` | input | signal | data rail, complement of A | 1.10 |
-| `B` | input | signal | data rail, true of B | 1.03 |
-| `B_b` | input | signal | data rail, complement of B | 1.07 |
+| `B` | input | signal | data rail, true of B | 1.01 |
+| `B_b` | input | signal | data rail, complement of B | 1.05 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2363 | 0.3976 | 0.2543 (`A`) | 37.08 | 61.62 | 98.70 |
-| `Q_b` | 0.2292 | 0.3791 | 0.2425 (`B_b`) | 39.36 | 59.01 | 98.38 |
+| `Q` | 0.2363 | 0.3976 | 0.2597 (`B`) | 37.08 | 61.62 | 98.70 |
+| `Q_b` | 0.2292 | 0.3791 | 0.2525 (`B_b`) | 39.36 | 57.16 | 96.53 |
 
 Leakage: mean 12.6 pW (cell_leakage_power), range 12 to 12.8 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5546 | 0.7028 | 0.5844 (`A`) | 28.00 | 46.25 | 74.25 |
-| `Q_b` | 0.5250 | 0.7016 | 0.5404 (`B_b`) | 30.03 | 44.50 | 74.53 |
+| `Q` | 0.5546 | 0.7028 | 0.5794 (`B`) | 28.00 | 46.25 | 74.25 |
+| `Q_b` | 0.5255 | 0.7016 | 0.5496 (`B_b`) | 30.02 | 43.18 | 73.20 |
 
 Leakage: mean 30.1 pW (cell_leakage_power), range 27.2 to 41.8 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1282 | 0.2750 | 0.1486 (`A`) | 43.19 | 75.01 | 118.20 |
-| `Q_b` | 0.1259 | 0.2574 | 0.1444 (`B_b`) | 45.80 | 72.40 | 118.20 |
+| `Q` | 0.1282 | 0.2750 | 0.1582 (`B`) | 43.19 | 75.01 | 118.20 |
+| `Q_b` | 0.1259 | 0.2574 | 0.1552 (`B_b`) | 45.80 | 70.64 | 116.45 |
 
 Leakage: mean 46.3 pW (cell_leakage_power), range 43.2 to 47.1 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0114 | -0.0262 | 0.0374 |
-| `A_b` | rise | 0.0214 | -0.0180 | 0.0486 |
-| `B` | rise | 0.0140 | -0.0261 | 0.0403 |
-| `B_b` | rise | 0.0167 | -0.0187 | 0.0416 |
+| `A` | rise | 0.0122 | -0.0258 | 0.0373 |
+| `A_b` | rise | 0.0213 | -0.0186 | 0.0487 |
+| `B` | rise | 0.0146 | -0.0262 | 0.0404 |
+| `B_b` | rise | 0.0176 | -0.0184 | 0.0419 |
 
 ## Spread and balance
 

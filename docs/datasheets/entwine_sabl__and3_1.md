@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.53 |
-| `A` | input | signal | data rail, true of A | 1.16 |
-| `A_b` | input | signal | data rail, complement of A | 1.11 |
-| `B` | input | signal | data rail, true of B | 1.10 |
-| `B_b` | input | signal | data rail, complement of B | 1.01 |
-| `C` | input | signal | data rail, true of C | 1.10 |
-| `C_b` | input | signal | data rail, complement of C | 1.02 |
+| `A` | input | signal | data rail, true of A | 1.05 |
+| `A_b` | input | signal | data rail, complement of A | 1.10 |
+| `B` | input | signal | data rail, true of B | 0.97 |
+| `B_b` | input | signal | data rail, complement of B | 1.00 |
+| `C` | input | signal | data rail, true of C | 1.04 |
+| `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2479 | 0.3543 | 0.2746 (`A`) | 16.26 | 48.12 | 64.38 |
-| `Q_b` | 0.2372 | 0.3352 | 0.2448 (`C_b`) | 17.68 | 46.55 | 64.24 |
+| `Q` | 0.2479 | 0.3543 | 0.2821 (`C`) | 16.26 | 48.12 | 64.38 |
+| `Q_b` | 0.2372 | 0.3352 | 0.2644 (`C_b`) | 17.68 | 43.95 | 61.63 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.07 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5685 | 0.5931 | 0.6253 (`B`) | 12.03 | 34.96 | 47.00 |
-| `Q_b` | 0.5144 | 0.5933 | 0.5332 (`C_b`) | 13.19 | 34.07 | 47.26 |
+| `Q` | 0.5685 | 0.5933 | 0.6122 (`C`) | 12.05 | 34.97 | 47.03 |
+| `Q_b` | 0.5143 | 0.5934 | 0.5542 (`C_b`) | 13.20 | 31.98 | 45.18 |
 
 Leakage: mean 20 pW (cell_leakage_power), range 18 to 35.7 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1345 | 0.2570 | 0.1555 (`A`) | 19.38 | 57.57 | 76.95 |
-| `Q_b` | 0.1317 | 0.2398 | 0.1443 (`C_b`) | 21.12 | 56.21 | 77.33 |
+| `Q` | 0.1345 | 0.2570 | 0.1718 (`C`) | 19.38 | 57.57 | 76.95 |
+| `Q_b` | 0.1317 | 0.2398 | 0.1640 (`C_b`) | 21.12 | 54.17 | 75.29 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0156 | -0.0207 | 0.0360 |
-| `A_b` | rise | 0.0233 | 0.0075 | 0.0513 |
-| `B` | rise | 0.0129 | 0.0027 | 0.0356 |
-| `B_b` | rise | 0.0197 | -0.0006 | 0.0427 |
-| `C` | rise | 0.0076 | -0.0195 | 0.0334 |
-| `C_b` | rise | 0.0104 | -0.0084 | 0.0340 |
+| `A` | rise | 0.0163 | -0.0205 | 0.0368 |
+| `A_b` | rise | 0.0230 | 0.0036 | 0.0515 |
+| `B` | rise | 0.0133 | 0.0022 | 0.0362 |
+| `B_b` | rise | 0.0204 | -0.0009 | 0.0429 |
+| `C` | rise | 0.0080 | -0.0194 | 0.0341 |
+| `C_b` | rise | 0.0120 | -0.0089 | 0.0349 |
 
 ## Spread and balance
 

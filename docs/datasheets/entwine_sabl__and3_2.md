@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.50 |
-| `A` | input | signal | data rail, true of A | 1.16 |
+| `A` | input | signal | data rail, true of A | 1.04 |
 | `A_b` | input | signal | data rail, complement of A | 1.10 |
-| `B` | input | signal | data rail, true of B | 1.10 |
-| `B_b` | input | signal | data rail, complement of B | 1.00 |
-| `C` | input | signal | data rail, true of C | 1.10 |
-| `C_b` | input | signal | data rail, complement of C | 1.02 |
+| `B` | input | signal | data rail, true of B | 0.96 |
+| `B_b` | input | signal | data rail, complement of B | 0.96 |
+| `C` | input | signal | data rail, true of C | 1.04 |
+| `C_b` | input | signal | data rail, complement of C | 0.97 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2553 | 0.3731 | 0.2900 (`A`) | 21.70 | 55.99 | 77.69 |
-| `Q_b` | 0.2313 | 0.3502 | 0.2386 (`C_b`) | 23.04 | 53.88 | 76.92 |
+| `Q` | 0.2553 | 0.3731 | 0.2942 (`C`) | 21.70 | 55.99 | 77.69 |
+| `Q_b` | 0.2313 | 0.3502 | 0.2576 (`C_b`) | 23.04 | 50.74 | 73.78 |
 
 Leakage: mean 9.3 pW (cell_leakage_power), range 6.05 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6046 | 0.6228 | 0.6822 (`B`) | 15.52 | 40.48 | 56.00 |
-| `Q_b` | 0.5074 | 0.6229 | 0.5270 (`C_b`) | 16.90 | 39.52 | 56.41 |
+| `Q` | 0.6046 | 0.6227 | 0.6582 (`C`) | 15.50 | 40.46 | 55.97 |
+| `Q_b` | 0.5075 | 0.6225 | 0.5490 (`C_b`) | 16.88 | 37.43 | 54.32 |
 
 Leakage: mean 20.8 pW (cell_leakage_power), range 19 to 35.4 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1366 | 0.2675 | 0.1611 (`A`) | 25.54 | 67.36 | 92.91 |
-| `Q_b` | 0.1279 | 0.2471 | 0.1395 (`C_b`) | 27.15 | 65.31 | 92.46 |
+| `Q` | 0.1366 | 0.2675 | 0.1758 (`C`) | 25.54 | 67.36 | 92.91 |
+| `Q_b` | 0.1279 | 0.2471 | 0.1587 (`C_b`) | 27.15 | 63.07 | 90.22 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0189 | -0.0141 | 0.0388 |
-| `A_b` | rise | 0.0247 | 0.0070 | 0.0535 |
-| `B` | rise | 0.0111 | -0.0020 | 0.0360 |
-| `B_b` | rise | 0.0227 | 0.0049 | 0.0440 |
-| `C` | rise | 0.0057 | -0.0258 | 0.0340 |
-| `C_b` | rise | 0.0131 | 0.0026 | 0.0360 |
+| `A` | rise | 0.0193 | -0.0142 | 0.0391 |
+| `A_b` | rise | 0.0250 | 0.0056 | 0.0534 |
+| `B` | rise | 0.0108 | -0.0016 | 0.0363 |
+| `B_b` | rise | 0.0226 | 0.0048 | 0.0444 |
+| `C` | rise | 0.0057 | -0.0268 | 0.0343 |
+| `C_b` | rise | 0.0153 | 0.0026 | 0.0371 |
 
 ## Spread and balance
 

@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.52 |
-| `A` | input | signal | data rail, true of A | 1.15 |
+| `A` | input | signal | data rail, true of A | 1.04 |
 | `A_b` | input | signal | data rail, complement of A | 1.10 |
-| `B` | input | signal | data rail, true of B | 1.09 |
-| `B_b` | input | signal | data rail, complement of B | 1.00 |
-| `C` | input | signal | data rail, true of C | 1.09 |
-| `C_b` | input | signal | data rail, complement of C | 1.02 |
+| `B` | input | signal | data rail, true of B | 0.95 |
+| `B_b` | input | signal | data rail, complement of B | 0.96 |
+| `C` | input | signal | data rail, true of C | 1.04 |
+| `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2891 | 0.4133 | 0.3100 (`A`) | 37.09 | 66.67 | 103.76 |
-| `Q_b` | 0.2773 | 0.3958 | 0.2873 (`C_b`) | 39.45 | 64.03 | 103.48 |
+| `Q` | 0.2891 | 0.4133 | 0.3165 (`C`) | 37.09 | 66.67 | 103.76 |
+| `Q_b` | 0.2773 | 0.3958 | 0.3059 (`C_b`) | 39.45 | 61.05 | 100.50 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.7013 | 0.6792 | 0.7394 (`B`) | 25.69 | 47.47 | 73.16 |
-| `Q_b` | 0.6458 | 0.6910 | 0.6643 (`C_b`) | 27.99 | 46.55 | 74.54 |
+| `Q` | 0.7013 | 0.6832 | 0.7319 (`C`) | 25.93 | 47.56 | 73.49 |
+| `Q_b` | 0.6447 | 0.6948 | 0.6862 (`C_b`) | 28.22 | 44.88 | 73.11 |
 
 Leakage: mean 29 pW (cell_leakage_power), range 27.2 to 43.8 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1532 | 0.2908 | 0.1726 (`A`) | 43.71 | 82.11 | 125.82 |
-| `Q_b` | 0.1493 | 0.2731 | 0.1646 (`C_b`) | 46.21 | 79.15 | 125.35 |
+| `Q` | 0.1532 | 0.2908 | 0.1867 (`C`) | 43.71 | 82.11 | 125.82 |
+| `Q_b` | 0.1493 | 0.2731 | 0.1825 (`C_b`) | 46.21 | 76.40 | 122.61 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0048 | -0.0600 | 0.0298 |
-| `A_b` | rise | 0.0234 | -0.0224 | 0.0493 |
-| `B` | rise | 0.0109 | -0.0155 | 0.0338 |
-| `B_b` | rise | 0.0172 | -0.0169 | 0.0414 |
-| `C` | rise | 0.0031 | -0.0386 | 0.0317 |
-| `C_b` | rise | 0.0068 | -0.0266 | 0.0341 |
+| `A` | rise | 0.0049 | -0.0603 | 0.0302 |
+| `A_b` | rise | 0.0236 | -0.0226 | 0.0492 |
+| `B` | rise | 0.0107 | -0.0152 | 0.0348 |
+| `B_b` | rise | 0.0174 | -0.0181 | 0.0418 |
+| `C` | rise | 0.0041 | -0.0394 | 0.0320 |
+| `C_b` | rise | 0.0077 | -0.0260 | 0.0348 |
 
 ## Spread and balance
 

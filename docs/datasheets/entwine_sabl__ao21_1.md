@@ -37,9 +37,9 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | `A1` | input | signal | data rail, true of A1 | 1.09 |
 | `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
 | `A2` | input | signal | data rail, true of A2 | 1.08 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.05 |
-| `B1` | input | signal | data rail, true of B1 | 1.05 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.02 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.95 |
+| `B1` | input | signal | data rail, true of B1 | 1.01 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.99 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2430 | 0.3512 | 0.2463 (`B1`) | 16.44 | 47.67 | 64.11 |
-| `Q_b` | 0.2364 | 0.3250 | 0.2500 (`A2_b`) | 17.97 | 44.86 | 62.83 |
+| `Q` | 0.2430 | 0.3512 | 0.2666 (`B1`) | 16.44 | 47.67 | 64.11 |
+| `Q_b` | 0.2364 | 0.3250 | 0.2624 (`A2_b`) | 17.97 | 44.86 | 62.83 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5516 | 0.5841 | 0.5496 (`B1`) | 12.25 | 34.50 | 46.75 |
-| `Q_b` | 0.5097 | 0.5700 | 0.5507 (`A2_b`) | 13.26 | 32.81 | 46.08 |
+| `Q` | 0.5516 | 0.5848 | 0.5706 (`B1`) | 12.29 | 34.51 | 46.80 |
+| `Q_b` | 0.5093 | 0.5705 | 0.5527 (`A2_b`) | 13.30 | 32.82 | 46.12 |
 
 Leakage: mean 19.8 pW (cell_leakage_power), range 18 to 33.7 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1330 | 0.2570 | 0.1436 (`B1`) | 19.58 | 57.13 | 76.71 |
-| `Q_b` | 0.1305 | 0.2355 | 0.1461 (`A2_b`) | 21.29 | 54.21 | 75.50 |
+| `Q` | 0.1330 | 0.2570 | 0.1639 (`B1`) | 19.58 | 57.13 | 76.71 |
+| `Q_b` | 0.1305 | 0.2355 | 0.1628 (`A2_b`) | 21.29 | 51.28 | 72.57 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0164 | 0.0097 | 0.0391 |
-| `A1_b` | rise | 0.0197 | 0.0108 | 0.0405 |
-| `A2` | rise | 0.0126 | -0.0124 | 0.0383 |
-| `A2_b` | rise | 0.0122 | 0.0078 | 0.0339 |
-| `B1` | rise | 0.0024 | -0.0231 | 0.0278 |
-| `B1_b` | rise | 0.0035 | -0.0162 | 0.0290 |
+| `A1` | rise | 0.0166 | 0.0098 | 0.0393 |
+| `A1_b` | rise | 0.0202 | 0.0104 | 0.0399 |
+| `A2` | rise | 0.0136 | -0.0121 | 0.0382 |
+| `A2_b` | rise | 0.0128 | 0.0087 | 0.0340 |
+| `B1` | rise | 0.0032 | -0.0226 | 0.0283 |
+| `B1_b` | rise | 0.0043 | -0.0165 | 0.0293 |
 
 ## Spread and balance
 

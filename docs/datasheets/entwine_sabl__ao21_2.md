@@ -36,10 +36,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.26 |
 | `A1` | input | signal | data rail, true of A1 | 1.09 |
 | `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
-| `A2` | input | signal | data rail, true of A2 | 1.08 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.05 |
-| `B1` | input | signal | data rail, true of B1 | 1.05 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.02 |
+| `A2` | input | signal | data rail, true of A2 | 1.03 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.94 |
+| `B1` | input | signal | data rail, true of B1 | 1.00 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2537 | 0.3711 | 0.2562 (`B1`) | 21.83 | 55.92 | 77.75 |
-| `Q_b` | 0.2353 | 0.3413 | 0.2507 (`A2_b`) | 23.20 | 52.41 | 75.61 |
+| `Q` | 0.2537 | 0.3711 | 0.2758 (`B1`) | 21.83 | 55.92 | 77.75 |
+| `Q_b` | 0.2353 | 0.3413 | 0.2608 (`A2_b`) | 23.20 | 52.41 | 75.61 |
 
 Leakage: mean 9.29 pW (cell_leakage_power), range 6.02 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5964 | 0.6191 | 0.5894 (`B1`) | 15.61 | 40.40 | 56.02 |
-| `Q_b` | 0.5141 | 0.6011 | 0.5595 (`A2_b`) | 16.76 | 38.49 | 55.24 |
+| `Q` | 0.5964 | 0.6200 | 0.6113 (`B1`) | 15.71 | 40.43 | 56.14 |
+| `Q_b` | 0.5138 | 0.6021 | 0.5594 (`A2_b`) | 16.83 | 38.50 | 55.32 |
 
 Leakage: mean 20.6 pW (cell_leakage_power), range 19 to 33.4 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1367 | 0.2681 | 0.1464 (`B1`) | 25.66 | 67.24 | 92.90 |
-| `Q_b` | 0.1289 | 0.2435 | 0.1454 (`A2_b`) | 27.16 | 63.44 | 90.60 |
+| `Q` | 0.1367 | 0.2681 | 0.1658 (`B1`) | 25.66 | 67.24 | 92.90 |
+| `Q_b` | 0.1289 | 0.2435 | 0.1606 (`A2_b`) | 27.16 | 60.36 | 87.52 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0175 | 0.0097 | 0.0405 |
-| `A1_b` | rise | 0.0222 | 0.0149 | 0.0428 |
-| `A2` | rise | 0.0141 | -0.0115 | 0.0389 |
-| `A2_b` | rise | 0.0147 | 0.0144 | 0.0367 |
-| `B1` | rise | 0.0036 | -0.0137 | 0.0291 |
-| `B1_b` | rise | 0.0065 | -0.0094 | 0.0317 |
+| `A1` | rise | 0.0175 | 0.0126 | 0.0408 |
+| `A1_b` | rise | 0.0223 | 0.0172 | 0.0430 |
+| `A2` | rise | 0.0143 | -0.0118 | 0.0391 |
+| `A2_b` | rise | 0.0153 | 0.0152 | 0.0365 |
+| `B1` | rise | 0.0041 | -0.0129 | 0.0293 |
+| `B1_b` | rise | 0.0071 | -0.0091 | 0.0322 |
 
 ## Spread and balance
 

@@ -37,9 +37,9 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | `A1` | input | signal | data rail, true of A1 | 1.06 |
 | `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
 | `A2` | input | signal | data rail, true of A2 | 1.08 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.05 |
-| `B1` | input | signal | data rail, true of B1 | 1.10 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.01 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.95 |
+| `B1` | input | signal | data rail, true of B1 | 1.05 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.97 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2852 | 0.4118 | 0.2943 (`B1`) | 37.16 | 66.35 | 103.52 |
-| `Q_b` | 0.2753 | 0.3874 | 0.2902 (`A2_b`) | 39.45 | 62.98 | 102.44 |
+| `Q` | 0.2852 | 0.4118 | 0.3105 (`B1`) | 37.16 | 66.35 | 103.52 |
+| `Q_b` | 0.2753 | 0.3874 | 0.3016 (`A2_b`) | 39.45 | 62.98 | 102.44 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6872 | 0.6805 | 0.6974 (`B1`) | 25.87 | 47.37 | 73.24 |
-| `Q_b` | 0.6360 | 0.6745 | 0.6756 (`A2_b`) | 27.89 | 45.97 | 73.86 |
+| `Q` | 0.6872 | 0.6822 | 0.7144 (`B1`) | 26.01 | 47.39 | 73.40 |
+| `Q_b` | 0.6347 | 0.6764 | 0.6789 (`A2_b`) | 27.99 | 46.00 | 73.99 |
 
 Leakage: mean 28.8 pW (cell_leakage_power), range 27.2 to 41.8 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1522 | 0.2907 | 0.1664 (`B1`) | 43.73 | 81.91 | 125.64 |
-| `Q_b` | 0.1486 | 0.2692 | 0.1652 (`A2_b`) | 46.22 | 77.65 | 123.87 |
+| `Q` | 0.1522 | 0.2907 | 0.1839 (`B1`) | 43.73 | 81.91 | 125.64 |
+| `Q_b` | 0.1486 | 0.2692 | 0.1804 (`A2_b`) | 46.22 | 77.65 | 123.87 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0206 | 0.0163 | 0.0408 |
-| `A1_b` | rise | 0.0160 | -0.0129 | 0.0406 |
-| `A2` | rise | 0.0129 | -0.0285 | 0.0392 |
-| `A2_b` | rise | 0.0098 | -0.0111 | 0.0344 |
-| `B1` | rise | 0.0014 | -0.0415 | 0.0302 |
-| `B1_b` | rise | 0.0022 | -0.0319 | 0.0303 |
+| `A1` | rise | 0.0203 | 0.0202 | 0.0409 |
+| `A1_b` | rise | 0.0159 | -0.0126 | 0.0406 |
+| `A2` | rise | 0.0125 | -0.0295 | 0.0390 |
+| `A2_b` | rise | 0.0107 | -0.0107 | 0.0356 |
+| `B1` | rise | 0.0022 | -0.0413 | 0.0313 |
+| `B1_b` | rise | 0.0032 | -0.0322 | 0.0308 |
 
 ## Spread and balance
 

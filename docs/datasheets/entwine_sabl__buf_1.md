@@ -29,7 +29,7 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.68 |
 | `A` | input | signal | data rail, true of A | 1.10 |
-| `A_b` | input | signal | data rail, complement of A | 1.04 |
+| `A_b` | input | signal | data rail, complement of A | 1.03 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -59,8 +59,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1653 | 0.3181 | 0.1870 (`A`) | 16.14 | 38.25 | 54.38 |
-| `Q_b` | 0.1603 | 0.2986 | 0.1757 (`A_b`) | 17.37 | 36.30 | 53.68 |
+| `Q` | 0.1653 | 0.3181 | 0.1842 (`A`) | 16.14 | 38.25 | 54.38 |
+| `Q_b` | 0.1603 | 0.2986 | 0.1754 (`A_b`) | 17.37 | 36.30 | 53.68 |
 
 Leakage: mean 6.46 pW (cell_leakage_power), range 3.07 to 8.16 pW over 3 states (Liberty unit nW).
 
@@ -70,8 +70,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3534 | 0.5620 | 0.3802 (`A`) | 12.59 | 29.98 | 42.57 |
-| `Q_b` | 0.3350 | 0.5542 | 0.3462 (`A_b`) | 13.56 | 27.80 | 41.36 |
+| `Q` | 0.3534 | 0.5620 | 0.3724 (`A`) | 12.59 | 29.98 | 42.57 |
+| `Q_b` | 0.3351 | 0.5542 | 0.3451 (`A_b`) | 13.56 | 27.80 | 41.35 |
 
 Leakage: mean 22.9 pW (cell_leakage_power), range 18 to 32.5 pW over 3 states (Liberty unit nW).
 
@@ -81,7 +81,7 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.0935 | 0.2225 | 0.1177 (`A`) | 19.10 | 44.38 | 63.47 |
+| `Q` | 0.0935 | 0.2225 | 0.1166 (`A`) | 19.10 | 44.38 | 63.47 |
 | `Q_b` | 0.0927 | 0.2046 | 0.1119 (`A_b`) | 20.65 | 42.83 | 63.47 |
 
 Leakage: mean 24.2 pW (cell_leakage_power), range 10.8 to 30.8 pW over 3 states (Liberty unit nW).
@@ -104,8 +104,8 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0262 | 0.0004 | 0.0492 |
-| `A_b` | rise | 0.0276 | 0.0011 | 0.0509 |
+| `A` | rise | 0.0257 | 0.0003 | 0.0487 |
+| `A_b` | rise | 0.0275 | 0.0010 | 0.0509 |
 
 ## Spread and balance
 

@@ -29,7 +29,7 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.24 |
 | `A` | input | signal | data rail, true of A | 1.23 |
-| `A_b` | input | signal | data rail, complement of A | 1.23 |
+| `A_b` | input | signal | data rail, complement of A | 1.22 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -59,8 +59,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1777 | 0.3441 | 0.1996 (`A`) | 21.94 | 47.83 | 69.78 |
-| `Q_b` | 0.1427 | 0.2888 | 0.1574 (`A_b`) | 15.80 | 44.61 | 60.41 |
+| `Q` | 0.1777 | 0.3441 | 0.1978 (`A`) | 21.94 | 47.83 | 69.78 |
+| `Q_b` | 0.1427 | 0.2888 | 0.1570 (`A_b`) | 15.80 | 44.61 | 60.41 |
 
 Leakage: mean 8.48 pW (cell_leakage_power), range 6.04 to 9.7 pW over 3 states (Liberty unit nW).
 
@@ -70,8 +70,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3891 | 0.6173 | 0.4224 (`A`) | 16.93 | 37.84 | 54.77 |
-| `Q_b` | 0.2995 | 0.5453 | 0.3106 (`A_b`) | 12.70 | 34.52 | 47.22 |
+| `Q` | 0.3891 | 0.6173 | 0.4169 (`A`) | 16.93 | 37.84 | 54.77 |
+| `Q_b` | 0.2995 | 0.5453 | 0.3098 (`A_b`) | 12.70 | 34.52 | 47.22 |
 
 Leakage: mean 22.8 pW (cell_leakage_power), range 19 to 30.3 pW over 3 states (Liberty unit nW).
 
@@ -81,8 +81,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.0999 | 0.2378 | 0.1233 (`A`) | 25.83 | 55.61 | 81.44 |
-| `Q_b` | 0.0811 | 0.1958 | 0.1003 (`A_b`) | 18.22 | 53.14 | 71.36 |
+| `Q` | 0.0999 | 0.2378 | 0.1227 (`A`) | 25.83 | 55.61 | 81.44 |
+| `Q_b` | 0.0811 | 0.1958 | 0.1002 (`A_b`) | 18.22 | 53.14 | 71.36 |
 
 Leakage: mean 31.4 pW (cell_leakage_power), range 21.6 to 36.2 pW over 3 states (Liberty unit nW).
 
@@ -104,8 +104,8 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0228 | -0.0040 | 0.0482 |
-| `A_b` | rise | 0.0285 | 0.0058 | 0.0525 |
+| `A` | rise | 0.0225 | -0.0039 | 0.0480 |
+| `A_b` | rise | 0.0285 | 0.0055 | 0.0524 |
 
 ## Spread and balance
 

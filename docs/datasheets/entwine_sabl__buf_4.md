@@ -28,7 +28,7 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 9.01 |
-| `A` | input | signal | data rail, true of A | 1.22 |
+| `A` | input | signal | data rail, true of A | 1.21 |
 | `A_b` | input | signal | data rail, complement of A | 1.22 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
@@ -59,8 +59,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1604 | 0.3564 | 0.1760 (`A`) | 27.70 | 60.15 | 87.85 |
-| `Q_b` | 0.2123 | 0.3791 | 0.2304 (`A_b`) | 37.22 | 60.90 | 98.12 |
+| `Q` | 0.1604 | 0.3564 | 0.1755 (`A`) | 27.70 | 60.15 | 87.85 |
+| `Q_b` | 0.2123 | 0.3791 | 0.2290 (`A_b`) | 37.22 | 60.90 | 98.12 |
 
 Leakage: mean 12.5 pW (cell_leakage_power), range 12 to 12.8 pW over 3 states (Liberty unit nW).
 
@@ -70,8 +70,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3386 | 0.6528 | 0.3560 (`A`) | 22.25 | 46.77 | 69.02 |
-| `Q_b` | 0.4858 | 0.7225 | 0.5009 (`A_b`) | 28.67 | 47.60 | 76.27 |
+| `Q` | 0.3386 | 0.6528 | 0.3547 (`A`) | 22.25 | 46.78 | 69.02 |
+| `Q_b` | 0.4858 | 0.7227 | 0.4954 (`A_b`) | 28.67 | 47.61 | 76.28 |
 
 Leakage: mean 31 pW (cell_leakage_power), range 27.2 to 38.7 pW over 3 states (Liberty unit nW).
 
@@ -81,8 +81,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.0925 | 0.2429 | 0.1125 (`A`) | 31.68 | 71.91 | 103.58 |
-| `Q_b` | 0.1202 | 0.2522 | 0.1418 (`A_b`) | 43.79 | 73.07 | 116.86 |
+| `Q` | 0.0925 | 0.2429 | 0.1122 (`A`) | 31.68 | 71.91 | 103.58 |
+| `Q_b` | 0.1202 | 0.2522 | 0.1412 (`A_b`) | 43.79 | 73.07 | 116.86 |
 
 Leakage: mean 45.8 pW (cell_leakage_power), range 43.2 to 47.1 pW over 3 states (Liberty unit nW).
 
@@ -104,8 +104,8 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0265 | 0.0028 | 0.0508 |
-| `A_b` | rise | 0.0090 | -0.0475 | 0.0415 |
+| `A` | rise | 0.0265 | 0.0028 | 0.0507 |
+| `A_b` | rise | 0.0088 | -0.0475 | 0.0416 |
 
 ## Spread and balance
 

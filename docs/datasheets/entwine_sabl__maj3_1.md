@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.41 |
 | `A` | input | signal | data rail, true of A | 1.18 |
-| `A_b` | input | signal | data rail, complement of A | 1.26 |
-| `B` | input | signal | data rail, true of B | 2.47 |
-| `B_b` | input | signal | data rail, complement of B | 2.32 |
-| `C` | input | signal | data rail, true of C | 1.05 |
-| `C_b` | input | signal | data rail, complement of C | 1.08 |
+| `A_b` | input | signal | data rail, complement of A | 1.10 |
+| `B` | input | signal | data rail, true of B | 2.31 |
+| `B_b` | input | signal | data rail, complement of B | 2.15 |
+| `C` | input | signal | data rail, true of C | 1.00 |
+| `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2593 | 0.3884 | 0.2790 (`A`) | 16.63 | 55.08 | 71.71 |
-| `Q_b` | 0.2520 | 0.3569 | 0.2700 (`A_b`) | 18.05 | 51.74 | 69.80 |
+| `Q` | 0.2593 | 0.3884 | 0.2851 (`B`) | 16.63 | 55.08 | 71.71 |
+| `Q_b` | 0.2520 | 0.3569 | 0.2733 (`B_b`) | 18.05 | 51.74 | 69.80 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5655 | 0.6313 | 0.6349 (`C`) | 12.31 | 38.83 | 51.13 |
-| `Q_b` | 0.5313 | 0.6208 | 0.5879 (`C_b`) | 13.21 | 37.11 | 50.32 |
+| `Q` | 0.5655 | 0.6302 | 0.6235 (`A`) | 12.25 | 38.78 | 51.03 |
+| `Q_b` | 0.5318 | 0.6198 | 0.5725 (`C_b`) | 13.16 | 37.09 | 50.24 |
 
 Leakage: mean 20.2 pW (cell_leakage_power), range 18 to 37.6 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1437 | 0.2855 | 0.1607 (`A`) | 19.89 | 66.75 | 86.64 |
-| `Q_b` | 0.1418 | 0.2604 | 0.1562 (`A_b`) | 21.57 | 62.84 | 84.41 |
+| `Q` | 0.1437 | 0.2855 | 0.1763 (`B`) | 19.89 | 66.75 | 86.64 |
+| `Q_b` | 0.1418 | 0.2604 | 0.1709 (`B_b`) | 21.57 | 61.00 | 82.57 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0166 | 0.0019 | 0.0349 |
-| `A_b` | rise | 0.0178 | 0.0160 | 0.0361 |
-| `B` | rise | 0.0105 | 0.0052 | 0.0322 |
-| `B_b` | rise | 0.0049 | -0.0103 | 0.0288 |
-| `C` | rise | 0.0061 | -0.0089 | 0.0318 |
-| `C_b` | rise | 0.0067 | -0.0071 | 0.0289 |
+| `A` | rise | 0.0165 | 0.0019 | 0.0359 |
+| `A_b` | rise | 0.0190 | 0.0153 | 0.0377 |
+| `B` | rise | 0.0105 | 0.0057 | 0.0334 |
+| `B_b` | rise | 0.0061 | -0.0105 | 0.0300 |
+| `C` | rise | 0.0038 | -0.0090 | 0.0298 |
+| `C_b` | rise | 0.0038 | -0.0113 | 0.0279 |
 
 ## Spread and balance
 

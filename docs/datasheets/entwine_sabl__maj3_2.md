@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.22 |
-| `A` | input | signal | data rail, true of A | 1.18 |
-| `A_b` | input | signal | data rail, complement of A | 1.26 |
-| `B` | input | signal | data rail, true of B | 2.47 |
-| `B_b` | input | signal | data rail, complement of B | 2.31 |
-| `C` | input | signal | data rail, true of C | 1.04 |
-| `C_b` | input | signal | data rail, complement of C | 1.08 |
+| `A` | input | signal | data rail, true of A | 1.12 |
+| `A_b` | input | signal | data rail, complement of A | 1.10 |
+| `B` | input | signal | data rail, true of B | 2.30 |
+| `B_b` | input | signal | data rail, complement of B | 2.12 |
+| `C` | input | signal | data rail, true of C | 1.00 |
+| `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2674 | 0.4071 | 0.2816 (`A`) | 22.01 | 63.33 | 85.35 |
-| `Q_b` | 0.2478 | 0.3728 | 0.2677 (`A_b`) | 23.28 | 59.34 | 82.62 |
+| `Q` | 0.2674 | 0.4071 | 0.2908 (`B`) | 22.01 | 63.33 | 85.35 |
+| `Q_b` | 0.2478 | 0.3728 | 0.2681 (`B_b`) | 23.28 | 56.22 | 79.50 |
 
 Leakage: mean 9.29 pW (cell_leakage_power), range 6.03 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6039 | 0.6593 | 0.6655 (`A`) | 15.61 | 44.13 | 59.74 |
-| `Q_b` | 0.5326 | 0.6512 | 0.5811 (`C_b`) | 16.84 | 42.32 | 59.17 |
+| `Q` | 0.6039 | 0.6587 | 0.6593 (`A`) | 15.58 | 44.10 | 59.69 |
+| `Q_b` | 0.5329 | 0.6505 | 0.5747 (`C_b`) | 16.81 | 40.21 | 57.03 |
 
 Leakage: mean 21 pW (cell_leakage_power), range 19 to 37.3 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1460 | 0.2964 | 0.1604 (`B`) | 25.97 | 76.98 | 102.95 |
-| `Q_b` | 0.1387 | 0.2679 | 0.1546 (`A_b`) | 27.45 | 72.20 | 99.66 |
+| `Q` | 0.1460 | 0.2964 | 0.1760 (`B`) | 25.97 | 76.98 | 102.95 |
+| `Q_b` | 0.1387 | 0.2679 | 0.1669 (`C_b`) | 27.45 | 70.03 | 97.48 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0158 | -0.0122 | 0.0351 |
-| `A_b` | rise | 0.0193 | 0.0182 | 0.0379 |
-| `B` | rise | 0.0108 | 0.0074 | 0.0318 |
-| `B_b` | rise | 0.0063 | -0.0065 | 0.0305 |
-| `C` | rise | 0.0042 | -0.0119 | 0.0312 |
-| `C_b` | rise | 0.0078 | -0.0062 | 0.0307 |
+| `A` | rise | 0.0167 | -0.0120 | 0.0371 |
+| `A_b` | rise | 0.0209 | 0.0178 | 0.0396 |
+| `B` | rise | 0.0107 | 0.0074 | 0.0333 |
+| `B_b` | rise | 0.0077 | -0.0054 | 0.0319 |
+| `C` | rise | 0.0039 | -0.0144 | 0.0294 |
+| `C_b` | rise | 0.0063 | 0.0011 | 0.0301 |
 
 ## Spread and balance
 

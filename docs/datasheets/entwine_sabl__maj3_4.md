@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.10 |
 | `A` | input | signal | data rail, true of A | 1.18 |
-| `A_b` | input | signal | data rail, complement of A | 1.26 |
-| `B` | input | signal | data rail, true of B | 2.33 |
-| `B_b` | input | signal | data rail, complement of B | 2.28 |
-| `C` | input | signal | data rail, true of C | 1.08 |
-| `C_b` | input | signal | data rail, complement of C | 1.07 |
+| `A_b` | input | signal | data rail, complement of A | 1.13 |
+| `B` | input | signal | data rail, true of B | 2.19 |
+| `B_b` | input | signal | data rail, complement of B | 2.12 |
+| `C` | input | signal | data rail, true of C | 1.03 |
+| `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2640 | 0.4328 | 0.2980 (`A`) | 27.03 | 79.56 | 106.59 |
-| `Q_b` | 0.2844 | 0.4341 | 0.3101 (`C_b`) | 34.06 | 78.20 | 112.25 |
+| `Q` | 0.2640 | 0.4328 | 0.2977 (`C`) | 27.03 | 79.56 | 106.59 |
+| `Q_b` | 0.2844 | 0.4341 | 0.3142 (`A_b`) | 34.06 | 78.20 | 112.25 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6000 | 0.7273 | 0.6809 (`A`) | 19.78 | 56.48 | 76.25 |
-| `Q_b` | 0.6400 | 0.7528 | 0.7116 (`C_b`) | 24.39 | 55.67 | 80.07 |
+| `Q` | 0.6000 | 0.7274 | 0.6725 (`A`) | 19.77 | 56.48 | 76.25 |
+| `Q_b` | 0.6402 | 0.7531 | 0.7014 (`A_b`) | 24.39 | 55.67 | 80.06 |
 
 Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.7 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1472 | 0.3095 | 0.1715 (`A`) | 31.72 | 98.02 | 129.74 |
-| `Q_b` | 0.1601 | 0.3043 | 0.1771 (`C_b`) | 40.40 | 96.04 | 136.44 |
+| `Q` | 0.1472 | 0.3095 | 0.1833 (`C`) | 31.72 | 98.02 | 129.74 |
+| `Q_b` | 0.1601 | 0.3043 | 0.1903 (`B_b`) | 40.40 | 92.96 | 133.37 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0234 | 0.0008 | 0.0395 |
-| `A_b` | rise | 0.0185 | 0.0015 | 0.0359 |
-| `B` | rise | 0.0078 | -0.0088 | 0.0326 |
-| `B_b` | rise | 0.0057 | -0.0104 | 0.0291 |
-| `C` | rise | 0.0071 | -0.0170 | 0.0337 |
-| `C_b` | rise | 0.0119 | -0.0089 | 0.0332 |
+| `A` | rise | 0.0226 | 0.0009 | 0.0401 |
+| `A_b` | rise | 0.0201 | 0.0022 | 0.0374 |
+| `B` | rise | 0.0081 | -0.0090 | 0.0338 |
+| `B_b` | rise | 0.0060 | -0.0102 | 0.0307 |
+| `C` | rise | 0.0052 | -0.0172 | 0.0344 |
+| `C_b` | rise | 0.0050 | -0.0113 | 0.0310 |
 
 ## Spread and balance
 

@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.88 |
 | `A0` | input | signal | data rail, true of A0 | 1.16 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.00 |
-| `A1` | input | signal | data rail, true of A1 | 1.14 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.13 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.04 |
+| `A1` | input | signal | data rail, true of A1 | 1.15 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.17 |
 | `S` | input | signal | data rail, true of S | 1.39 |
-| `S_b` | input | signal | data rail, complement of S | 1.33 |
+| `S_b` | input | signal | data rail, complement of S | 1.32 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3019 | 0.2085 | 0.2796 (`S_b`) | 16.85 | 96.11 | 112.96 |
-| `Q_b` | 0.2907 | 0.1870 | 0.2667 (`A1_b`) | 17.18 | 97.77 | 114.95 |
+| `Q` | 0.3019 | 0.2085 | 0.3099 (`A1`) | 16.85 | 96.11 | 112.96 |
+| `Q_b` | 0.2907 | 0.1870 | 0.2997 (`A1_b`) | 17.18 | 101.42 | 118.60 |
 
 Leakage: mean 28.2 pW (cell_leakage_power), range 3.8 to 31.2 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.7191 | 0.3864 | 0.6453 (`A1`) | 14.30 | 80.90 | 95.21 |
-| `Q_b` | 0.6831 | 0.3774 | 0.6082 (`A1_b`) | 14.51 | 81.59 | 96.10 |
+| `Q` | 0.7191 | 0.3864 | 0.7072 (`A1`) | 14.30 | 80.90 | 95.21 |
+| `Q_b` | 0.6831 | 0.3774 | 0.6769 (`A1_b`) | 14.51 | 84.36 | 98.87 |
 
 Leakage: mean 38.5 pW (cell_leakage_power), range 34.4 to 71.4 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1666 | 0.1450 | 0.1658 (`S_b`) | 18.69 | 106.23 | 124.91 |
-| `Q_b` | 0.1614 | 0.1252 | 0.1581 (`A1_b`) | 19.07 | 107.91 | 126.98 |
+| `Q` | 0.1666 | 0.1450 | 0.1869 (`A1`) | 18.69 | 106.23 | 124.91 |
+| `Q_b` | 0.1614 | 0.1252 | 0.1817 (`A1_b`) | 19.07 | 112.32 | 131.40 |
 
 Leakage: mean 111 pW (cell_leakage_power), range 11 to 123 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | -0.0269 | -0.1171 | 0.0134 |
-| `A0_b` | rise | -0.0268 | -0.1168 | 0.0135 |
-| `A1` | rise | -0.0241 | -0.1127 | 0.0160 |
-| `A1_b` | rise | -0.0237 | -0.1105 | 0.0157 |
-| `S` | rise | -0.0078 | -0.0689 | 0.0254 |
-| `S_b` | rise | -0.0060 | -0.0645 | 0.0268 |
+| `A0` | rise | -0.0261 | -0.1170 | 0.0142 |
+| `A0_b` | rise | -0.0256 | -0.1166 | 0.0146 |
+| `A1` | rise | -0.0230 | -0.1124 | 0.0169 |
+| `A1_b` | rise | -0.0225 | -0.1104 | 0.0167 |
+| `S` | rise | -0.0063 | -0.0688 | 0.0253 |
+| `S_b` | rise | -0.0048 | -0.0642 | 0.0265 |
 
 ## Spread and balance
 
@@ -131,8 +131,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 1.268% | 3.860% | 0.318% | 1.261% | mux2_1 | 320.8% | pass |
-| eval | 1.133% | 3.700% | 0.275% | 1.128% | mux2_1 | 320.4% | pass |
+| setup | 1.268% | 1.400% | 0.318% | 1.261% | mux2_1 | 320.8% | pass |
+| eval | 1.133% | 1.250% | 0.275% | 1.128% | mux2_1 | 320.4% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 

@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.86 |
 | `A0` | input | signal | data rail, true of A0 | 1.16 |
-| `A0_b` | input | signal | data rail, complement of A0 | 1.00 |
-| `A1` | input | signal | data rail, true of A1 | 1.14 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.13 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.04 |
+| `A1` | input | signal | data rail, true of A1 | 1.15 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.17 |
 | `S` | input | signal | data rail, true of S | 1.39 |
-| `S_b` | input | signal | data rail, complement of S | 1.33 |
+| `S_b` | input | signal | data rail, complement of S | 1.32 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2917 | 0.2038 | 0.2695 (`S_b`) | 22.30 | 100.16 | 122.46 |
-| `Q_b` | 0.2773 | 0.1816 | 0.2538 (`A1_b`) | 22.10 | 101.65 | 123.74 |
+| `Q` | 0.2917 | 0.2038 | 0.3003 (`A1`) | 22.30 | 100.16 | 122.46 |
+| `Q_b` | 0.2773 | 0.1816 | 0.2866 (`A1_b`) | 22.10 | 105.28 | 127.37 |
 
 Leakage: mean 29.9 pW (cell_leakage_power), range 6.78 to 32.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.7075 | 0.3847 | 0.6344 (`A1`) | 17.77 | 83.76 | 101.54 |
-| `Q_b` | 0.6612 | 0.3745 | 0.5867 (`A1_b`) | 17.78 | 84.24 | 102.01 |
+| `Q` | 0.7075 | 0.3847 | 0.6973 (`A1`) | 17.77 | 83.76 | 101.54 |
+| `Q_b` | 0.6612 | 0.3745 | 0.6556 (`A1_b`) | 17.78 | 87.00 | 104.78 |
 
 Leakage: mean 39.3 pW (cell_leakage_power), range 35.3 to 71.1 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1591 | 0.1384 | 0.1579 (`S_b`) | 24.80 | 111.19 | 135.99 |
-| `Q_b` | 0.1524 | 0.1184 | 0.1493 (`A1_b`) | 24.57 | 112.62 | 137.19 |
+| `Q` | 0.1591 | 0.1384 | 0.1795 (`A1`) | 24.80 | 111.19 | 135.99 |
+| `Q_b` | 0.1524 | 0.1184 | 0.1728 (`A1_b`) | 24.57 | 117.04 | 141.61 |
 
 Leakage: mean 117 pW (cell_leakage_power), range 21.8 to 129 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | -0.0252 | -0.1143 | 0.0160 |
-| `A0_b` | rise | -0.0246 | -0.1128 | 0.0165 |
-| `A1` | rise | -0.0224 | -0.1099 | 0.0186 |
-| `A1_b` | rise | -0.0215 | -0.1062 | 0.0186 |
-| `S` | rise | -0.0061 | -0.0653 | 0.0281 |
-| `S_b` | rise | -0.0045 | -0.0607 | 0.0295 |
+| `A0` | rise | -0.0244 | -0.1145 | 0.0170 |
+| `A0_b` | rise | -0.0234 | -0.1128 | 0.0178 |
+| `A1` | rise | -0.0214 | -0.1097 | 0.0196 |
+| `A1_b` | rise | -0.0201 | -0.1060 | 0.0199 |
+| `S` | rise | -0.0044 | -0.0654 | 0.0280 |
+| `S_b` | rise | -0.0032 | -0.0608 | 0.0292 |
 
 ## Spread and balance
 
@@ -131,8 +131,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 1.015% | 3.880% | 0.246% | 1.010% | mux2_1 | 320.8% | pass |
-| eval | 1.025% | 3.840% | 0.248% | 1.020% | mux2_1 | 320.4% | pass |
+| setup | 1.015% | 1.120% | 0.246% | 1.010% | mux2_1 | 320.8% | pass |
+| eval | 1.025% | 1.130% | 0.248% | 1.020% | mux2_1 | 320.4% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 

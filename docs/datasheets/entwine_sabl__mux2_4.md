@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 11.36 |
-| `A0` | input | signal | data rail, true of A0 | 1.13 |
-| `A0_b` | input | signal | data rail, complement of A0 | 0.97 |
-| `A1` | input | signal | data rail, true of A1 | 1.10 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.12 |
+| `A0` | input | signal | data rail, true of A0 | 1.15 |
+| `A0_b` | input | signal | data rail, complement of A0 | 1.04 |
+| `A1` | input | signal | data rail, true of A1 | 1.17 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.23 |
 | `S` | input | signal | data rail, true of S | 1.41 |
-| `S_b` | input | signal | data rail, complement of S | 1.31 |
+| `S_b` | input | signal | data rail, complement of S | 1.30 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.3149 | 0.3198 | 0.2848 (`S_b`) | 36.44 | 95.32 | 131.77 |
-| `Q_b` | 0.2646 | 0.2921 | 0.2535 (`S_b`) | 32.43 | 95.38 | 127.81 |
+| `Q` | 0.3149 | 0.3198 | 0.3106 (`A1`) | 36.44 | 95.32 | 131.77 |
+| `Q_b` | 0.2646 | 0.2921 | 0.2828 (`A1_b`) | 32.43 | 93.16 | 125.59 |
 
 Leakage: mean 20.9 pW (cell_leakage_power), range 12 to 22 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.7600 | 0.6186 | 0.6406 (`A1`) | 26.24 | 73.92 | 100.16 |
-| `Q_b` | 0.6002 | 0.6047 | 0.5493 (`S_b`) | 25.07 | 73.82 | 98.89 |
+| `Q` | 0.7600 | 0.6186 | 0.6982 (`A1`) | 26.24 | 73.92 | 100.16 |
+| `Q_b` | 0.6002 | 0.6047 | 0.6136 (`A1_b`) | 25.07 | 70.84 | 95.91 |
 
 Leakage: mean 36.6 pW (cell_leakage_power), range 33.7 to 60.2 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1728 | 0.1960 | 0.1682 (`S_b`) | 41.58 | 109.87 | 151.45 |
-| `Q_b` | 0.1494 | 0.1722 | 0.1531 (`S_b`) | 37.06 | 110.48 | 147.54 |
+| `Q` | 0.1728 | 0.1960 | 0.1878 (`A1`) | 41.58 | 109.87 | 151.45 |
+| `Q_b` | 0.1494 | 0.1722 | 0.1743 (`A1_b`) | 37.06 | 110.45 | 147.51 |
 
 Leakage: mean 79.6 pW (cell_leakage_power), range 43.2 to 84.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A0` | rise | -0.0472 | -0.1763 | 0.0036 |
-| `A0_b` | rise | -0.0158 | -0.0919 | 0.0230 |
-| `A1` | rise | -0.0164 | -0.0958 | 0.0238 |
-| `A1_b` | rise | -0.0122 | -0.0851 | 0.0257 |
-| `S` | rise | 0.0028 | -0.0376 | 0.0322 |
-| `S_b` | rise | 0.0026 | -0.0340 | 0.0317 |
+| `A0` | rise | -0.0478 | -0.1762 | 0.0035 |
+| `A0_b` | rise | -0.0143 | -0.0917 | 0.0239 |
+| `A1` | rise | -0.0150 | -0.0948 | 0.0237 |
+| `A1_b` | rise | -0.0113 | -0.0840 | 0.0271 |
+| `S` | rise | 0.0032 | -0.0367 | 0.0319 |
+| `S_b` | rise | 0.0024 | -0.0331 | 0.0318 |
 
 ## Spread and balance
 

@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.53 |
 | `A1` | input | signal | data rail, true of A1 | 1.11 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.06 |
-| `A2` | input | signal | data rail, true of A2 | 1.10 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.01 |
-| `B1` | input | signal | data rail, true of B1 | 1.00 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.00 |
+| `A1_b` | input | signal | data rail, complement of A1 | 0.98 |
+| `A2` | input | signal | data rail, true of A2 | 1.01 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.97 |
+| `B1` | input | signal | data rail, true of B1 | 0.96 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.95 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2450 | 0.3488 | 0.2671 (`A2`) | 16.19 | 47.45 | 63.64 |
-| `Q_b` | 0.2353 | 0.3272 | 0.2395 (`B1_b`) | 17.63 | 46.03 | 63.66 |
+| `Q` | 0.2450 | 0.3488 | 0.2748 (`B1`) | 16.19 | 47.45 | 63.64 |
+| `Q_b` | 0.2353 | 0.3272 | 0.2586 (`B1_b`) | 17.63 | 46.03 | 63.66 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5581 | 0.5813 | 0.6095 (`A2`) | 12.07 | 34.47 | 46.54 |
-| `Q_b` | 0.5082 | 0.5766 | 0.5219 (`B1_b`) | 13.11 | 33.77 | 46.89 |
+| `Q` | 0.5581 | 0.5815 | 0.5911 (`B1`) | 12.06 | 34.47 | 46.53 |
+| `Q_b` | 0.5084 | 0.5766 | 0.5409 (`B1_b`) | 13.11 | 33.78 | 46.89 |
 
 Leakage: mean 19.8 pW (cell_leakage_power), range 18 to 33.7 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1333 | 0.2547 | 0.1521 (`A2`) | 19.28 | 56.74 | 76.02 |
-| `Q_b` | 0.1299 | 0.2357 | 0.1409 (`B1_b`) | 20.89 | 55.36 | 76.25 |
+| `Q` | 0.1333 | 0.2547 | 0.1683 (`A2`) | 19.28 | 56.74 | 76.02 |
+| `Q_b` | 0.1299 | 0.2357 | 0.1609 (`B1_b`) | 20.89 | 55.36 | 76.25 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0253 | 0.0335 | 0.0447 |
-| `A1_b` | rise | 0.0202 | 0.0046 | 0.0409 |
-| `A2` | rise | 0.0133 | 0.0055 | 0.0359 |
-| `A2_b` | rise | 0.0184 | -0.0019 | 0.0422 |
-| `B1` | rise | 0.0012 | -0.0324 | 0.0293 |
-| `B1_b` | rise | 0.0061 | -0.0169 | 0.0309 |
+| `A1` | rise | 0.0274 | 0.0398 | 0.0447 |
+| `A1_b` | rise | 0.0208 | 0.0053 | 0.0407 |
+| `A2` | rise | 0.0137 | 0.0056 | 0.0358 |
+| `A2_b` | rise | 0.0184 | -0.0017 | 0.0423 |
+| `B1` | rise | 0.0022 | -0.0326 | 0.0295 |
+| `B1_b` | rise | 0.0074 | -0.0162 | 0.0316 |
 
 ## Spread and balance
 

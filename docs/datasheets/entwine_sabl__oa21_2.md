@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.24 |
-| `A1` | input | signal | data rail, true of A1 | 1.10 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.09 |
-| `A2` | input | signal | data rail, true of A2 | 1.09 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.01 |
-| `B1` | input | signal | data rail, true of B1 | 0.99 |
-| `B1_b` | input | signal | data rail, complement of B1 | 1.00 |
+| `A1` | input | signal | data rail, true of A1 | 1.11 |
+| `A1_b` | input | signal | data rail, complement of A1 | 0.98 |
+| `A2` | input | signal | data rail, true of A2 | 1.00 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.96 |
+| `B1` | input | signal | data rail, true of B1 | 0.96 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.95 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2537 | 0.3666 | 0.2634 (`A2`) | 21.70 | 55.55 | 77.25 |
-| `Q_b` | 0.2341 | 0.3416 | 0.2417 (`B1_b`) | 22.97 | 52.45 | 75.42 |
+| `Q` | 0.2537 | 0.3666 | 0.2749 (`B1`) | 21.70 | 55.55 | 77.25 |
+| `Q_b` | 0.2341 | 0.3416 | 0.2602 (`B1_b`) | 22.97 | 52.45 | 75.42 |
 
 Leakage: mean 9.29 pW (cell_leakage_power), range 6.02 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5968 | 0.6111 | 0.6092 (`A2`) | 15.49 | 40.16 | 55.65 |
-| `Q_b` | 0.5146 | 0.6035 | 0.5376 (`B1_b`) | 16.74 | 38.65 | 55.39 |
+| `Q` | 0.5968 | 0.6124 | 0.6122 (`A2`) | 15.58 | 40.20 | 55.77 |
+| `Q_b` | 0.5141 | 0.6044 | 0.5577 (`B1_b`) | 16.80 | 38.67 | 55.47 |
 
 Leakage: mean 20.6 pW (cell_leakage_power), range 19 to 33.4 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1362 | 0.2652 | 0.1497 (`A2`) | 25.49 | 66.55 | 92.04 |
-| `Q_b` | 0.1283 | 0.2431 | 0.1408 (`B1_b`) | 26.91 | 63.41 | 90.32 |
+| `Q` | 0.1362 | 0.2652 | 0.1651 (`A2`) | 25.49 | 66.55 | 92.04 |
+| `Q_b` | 0.1283 | 0.2431 | 0.1600 (`B1_b`) | 26.91 | 59.51 | 86.42 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0212 | 0.0097 | 0.0419 |
-| `A1_b` | rise | 0.0234 | 0.0133 | 0.0431 |
-| `A2` | rise | 0.0110 | 0.0033 | 0.0340 |
-| `A2_b` | rise | 0.0232 | 0.0056 | 0.0445 |
-| `B1` | rise | 0.0003 | -0.0253 | 0.0276 |
-| `B1_b` | rise | 0.0096 | -0.0045 | 0.0335 |
+| `A1` | rise | 0.0210 | 0.0122 | 0.0424 |
+| `A1_b` | rise | 0.0236 | 0.0138 | 0.0432 |
+| `A2` | rise | 0.0117 | 0.0047 | 0.0350 |
+| `A2_b` | rise | 0.0225 | 0.0069 | 0.0449 |
+| `B1` | rise | 0.0007 | -0.0248 | 0.0279 |
+| `B1_b` | rise | 0.0107 | -0.0051 | 0.0342 |
 
 ## Spread and balance
 

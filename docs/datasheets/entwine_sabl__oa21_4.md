@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.51 |
 | `A1` | input | signal | data rail, true of A1 | 1.11 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.06 |
-| `A2` | input | signal | data rail, true of A2 | 1.09 |
-| `A2_b` | input | signal | data rail, complement of A2 | 1.00 |
-| `B1` | input | signal | data rail, true of B1 | 0.99 |
-| `B1_b` | input | signal | data rail, complement of B1 | 0.99 |
+| `A1_b` | input | signal | data rail, complement of A1 | 0.97 |
+| `A2` | input | signal | data rail, true of A2 | 0.99 |
+| `A2_b` | input | signal | data rail, complement of A2 | 0.96 |
+| `B1` | input | signal | data rail, true of B1 | 0.96 |
+| `B1_b` | input | signal | data rail, complement of B1 | 0.94 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2860 | 0.4072 | 0.3042 (`A2`) | 37.04 | 66.00 | 103.04 |
-| `Q_b` | 0.2753 | 0.3871 | 0.2830 (`B1_b`) | 39.34 | 63.38 | 102.72 |
+| `Q` | 0.2860 | 0.4072 | 0.3104 (`A2`) | 37.04 | 66.00 | 103.04 |
+| `Q_b` | 0.2753 | 0.3871 | 0.2999 (`B1_b`) | 39.34 | 63.38 | 102.72 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6885 | 0.6711 | 0.7275 (`A2`) | 25.76 | 47.12 | 72.88 |
-| `Q_b` | 0.6384 | 0.6755 | 0.6541 (`B1_b`) | 27.91 | 46.36 | 74.27 |
+| `Q` | 0.6885 | 0.6718 | 0.7149 (`B1`) | 25.80 | 47.12 | 72.92 |
+| `Q_b` | 0.6374 | 0.6758 | 0.6754 (`B1_b`) | 27.94 | 46.37 | 74.31 |
 
 Leakage: mean 28.8 pW (cell_leakage_power), range 27.2 to 41.8 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1521 | 0.2876 | 0.1699 (`A2`) | 43.56 | 81.11 | 124.67 |
-| `Q_b` | 0.1481 | 0.2685 | 0.1616 (`B1_b`) | 46.03 | 77.97 | 124.00 |
+| `Q` | 0.1521 | 0.2876 | 0.1836 (`A2`) | 43.56 | 81.11 | 124.67 |
+| `Q_b` | 0.1481 | 0.2685 | 0.1793 (`B1_b`) | 46.03 | 77.97 | 124.00 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0249 | 0.0098 | 0.0443 |
-| `A1_b` | rise | 0.0166 | -0.0147 | 0.0409 |
-| `A2` | rise | 0.0116 | -0.0139 | 0.0345 |
-| `A2_b` | rise | 0.0161 | -0.0197 | 0.0413 |
-| `B1` | rise | -0.0006 | -0.0508 | 0.0286 |
-| `B1_b` | rise | 0.0036 | -0.0314 | 0.0320 |
+| `A1` | rise | 0.0245 | 0.0138 | 0.0444 |
+| `A1_b` | rise | 0.0169 | -0.0131 | 0.0409 |
+| `A2` | rise | 0.0116 | -0.0133 | 0.0357 |
+| `A2_b` | rise | 0.0163 | -0.0191 | 0.0420 |
+| `B1` | rise | -0.0007 | -0.0516 | 0.0302 |
+| `B1_b` | rise | 0.0043 | -0.0325 | 0.0324 |
 
 ## Spread and balance
 

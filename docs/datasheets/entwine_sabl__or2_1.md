@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.57 |
-| `A` | input | signal | data rail, true of A | 1.23 |
+| `A` | input | signal | data rail, true of A | 1.22 |
 | `A_b` | input | signal | data rail, complement of A | 1.39 |
-| `B` | input | signal | data rail, true of B | 1.14 |
-| `B_b` | input | signal | data rail, complement of B | 1.17 |
+| `B` | input | signal | data rail, true of B | 1.25 |
+| `B_b` | input | signal | data rail, complement of B | 1.15 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2669 | 0.2092 | 0.2450 (`B`) | 15.88 | 80.97 | 96.85 |
-| `Q_b` | 0.2525 | 0.1863 | 0.2499 (`A_b`) | 16.21 | 83.77 | 99.97 |
+| `Q` | 0.2669 | 0.2092 | 0.2712 (`B`) | 15.88 | 80.97 | 96.85 |
+| `Q_b` | 0.2525 | 0.1863 | 0.2581 (`B_b`) | 16.21 | 85.54 | 101.75 |
 
 Leakage: mean 22 pW (cell_leakage_power), range 3.79 to 26.6 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6218 | 0.3864 | 0.5504 (`B`) | 13.49 | 68.50 | 81.99 |
-| `Q_b` | 0.5793 | 0.3741 | 0.5568 (`A_b`) | 13.73 | 70.04 | 83.77 |
+| `Q` | 0.6218 | 0.3864 | 0.6019 (`B`) | 13.49 | 68.50 | 81.99 |
+| `Q_b` | 0.5793 | 0.3741 | 0.5650 (`A_b`) | 13.73 | 70.04 | 83.77 |
 
 Leakage: mean 37 pW (cell_leakage_power), range 31.1 to 60.4 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1473 | 0.1456 | 0.1449 (`B`) | 17.71 | 89.45 | 107.17 |
-| `Q_b` | 0.1403 | 0.1251 | 0.1484 (`A_b`) | 18.14 | 92.37 | 110.51 |
+| `Q` | 0.1473 | 0.1456 | 0.1654 (`B`) | 17.71 | 89.45 | 107.17 |
+| `Q_b` | 0.1403 | 0.1251 | 0.1582 (`B_b`) | 18.14 | 94.52 | 112.66 |
 
 Leakage: mean 86.1 pW (cell_leakage_power), range 11 to 105 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0083 | -0.0334 | 0.0359 |
-| `A_b` | rise | -0.0010 | -0.0520 | 0.0291 |
-| `B` | rise | -0.0189 | -0.0995 | 0.0180 |
-| `B_b` | rise | -0.0187 | -0.0968 | 0.0178 |
+| `A` | rise | 0.0084 | -0.0335 | 0.0355 |
+| `A_b` | rise | -0.0001 | -0.0517 | 0.0290 |
+| `B` | rise | -0.0175 | -0.0989 | 0.0193 |
+| `B_b` | rise | -0.0171 | -0.0966 | 0.0194 |
 
 ## Spread and balance
 
@@ -121,8 +121,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 0.568% | 3.590% | 0.161% | 0.566% | or2_1 | 395.0% | pass |
-| eval | 0.538% | 4.540% | 0.126% | 0.537% | or2_1 | 395.2% | pass |
+| setup | 0.568% | 0.630% | 0.161% | 0.566% | or2_1 | 395.0% | pass |
+| eval | 0.538% | 0.600% | 0.126% | 0.537% | or2_1 | 395.2% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 

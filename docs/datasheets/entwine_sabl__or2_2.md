@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.54 |
-| `A` | input | signal | data rail, true of A | 1.23 |
+| `A` | input | signal | data rail, true of A | 1.22 |
 | `A_b` | input | signal | data rail, complement of A | 1.39 |
-| `B` | input | signal | data rail, true of B | 1.14 |
-| `B_b` | input | signal | data rail, complement of B | 1.17 |
+| `B` | input | signal | data rail, true of B | 1.25 |
+| `B_b` | input | signal | data rail, complement of B | 1.15 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2588 | 0.2051 | 0.2371 (`B`) | 21.31 | 85.04 | 106.34 |
-| `Q_b` | 0.2414 | 0.1816 | 0.2390 (`A_b`) | 21.09 | 87.66 | 108.75 |
+| `Q` | 0.2588 | 0.2051 | 0.2633 (`B`) | 21.31 | 85.04 | 106.34 |
+| `Q_b` | 0.2414 | 0.1816 | 0.2473 (`B_b`) | 21.09 | 89.44 | 110.53 |
 
 Leakage: mean 23.9 pW (cell_leakage_power), range 6.76 to 28.2 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6152 | 0.3868 | 0.5442 (`B`) | 17.13 | 71.64 | 88.76 |
-| `Q_b` | 0.5639 | 0.3731 | 0.5415 (`A_b`) | 17.14 | 72.92 | 90.07 |
+| `Q` | 0.6152 | 0.3868 | 0.5959 (`B`) | 17.13 | 71.64 | 88.76 |
+| `Q_b` | 0.5639 | 0.3731 | 0.5499 (`A_b`) | 17.14 | 72.92 | 90.07 |
 
 Leakage: mean 37.7 pW (cell_leakage_power), range 32 to 60.2 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1407 | 0.1397 | 0.1386 (`B`) | 23.84 | 94.38 | 118.22 |
-| `Q_b` | 0.1323 | 0.1188 | 0.1406 (`A_b`) | 23.63 | 97.16 | 120.79 |
+| `Q` | 0.1407 | 0.1397 | 0.1588 (`B`) | 23.84 | 94.38 | 118.22 |
+| `Q_b` | 0.1323 | 0.1188 | 0.1503 (`A_b`) | 23.63 | 99.31 | 122.94 |
 
 Leakage: mean 92.6 pW (cell_leakage_power), range 21.8 to 110 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0099 | -0.0324 | 0.0406 |
-| `A_b` | rise | 0.0007 | -0.0491 | 0.0316 |
-| `B` | rise | -0.0176 | -0.0976 | 0.0207 |
-| `B_b` | rise | -0.0167 | -0.0938 | 0.0211 |
+| `A` | rise | 0.0101 | -0.0325 | 0.0403 |
+| `A_b` | rise | 0.0017 | -0.0488 | 0.0316 |
+| `B` | rise | -0.0161 | -0.0976 | 0.0224 |
+| `B_b` | rise | -0.0149 | -0.0932 | 0.0231 |
 
 ## Spread and balance
 
@@ -121,8 +121,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 0.545% | 3.820% | 0.146% | 0.543% | or2_1 | 395.0% | pass |
-| eval | 0.544% | 5.060% | 0.169% | 0.542% | or2_1 | 395.2% | pass |
+| setup | 0.545% | 0.600% | 0.146% | 0.543% | or2_1 | 395.0% | pass |
+| eval | 0.544% | 0.600% | 0.169% | 0.542% | or2_1 | 395.2% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.091, 1.046.
 

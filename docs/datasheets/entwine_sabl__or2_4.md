@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.56 |
-| `A` | input | signal | data rail, true of A | 1.09 |
-| `A_b` | input | signal | data rail, complement of A | 1.06 |
-| `B` | input | signal | data rail, true of B | 1.07 |
-| `B_b` | input | signal | data rail, complement of B | 1.01 |
+| `A` | input | signal | data rail, true of A | 1.08 |
+| `A_b` | input | signal | data rail, complement of A | 0.97 |
+| `B` | input | signal | data rail, true of B | 1.05 |
+| `B_b` | input | signal | data rail, complement of B | 0.99 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2357 | 0.4000 | 0.2512 (`B`) | 37.01 | 61.96 | 98.97 |
-| `Q_b` | 0.2280 | 0.3786 | 0.2430 (`B_b`) | 39.18 | 58.52 | 97.71 |
+| `Q` | 0.2357 | 0.4000 | 0.2598 (`B`) | 37.01 | 61.96 | 98.97 |
+| `Q_b` | 0.2280 | 0.3786 | 0.2524 (`A_b`) | 39.18 | 58.52 | 97.71 |
 
 Leakage: mean 12.6 pW (cell_leakage_power), range 12 to 12.8 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5523 | 0.7085 | 0.5726 (`B`) | 28.03 | 46.53 | 74.56 |
-| `Q_b` | 0.5234 | 0.7000 | 0.5462 (`A_b`) | 29.95 | 44.20 | 74.15 |
+| `Q` | 0.5523 | 0.7084 | 0.5776 (`B`) | 28.03 | 46.54 | 74.57 |
+| `Q_b` | 0.5234 | 0.6998 | 0.5495 (`A_b`) | 29.94 | 44.21 | 74.15 |
 
 Leakage: mean 30.1 pW (cell_leakage_power), range 27.2 to 41.8 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1283 | 0.2761 | 0.1483 (`B`) | 43.12 | 75.49 | 118.61 |
-| `Q_b` | 0.1254 | 0.2570 | 0.1446 (`B_b`) | 45.67 | 71.83 | 117.49 |
+| `Q` | 0.1283 | 0.2761 | 0.1582 (`B`) | 43.12 | 75.49 | 118.61 |
+| `Q_b` | 0.1254 | 0.2570 | 0.1554 (`A_b`) | 45.67 | 71.83 | 117.49 |
 
 Leakage: mean 46.3 pW (cell_leakage_power), range 43.2 to 47.1 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0264 | 0.0082 | 0.0521 |
-| `A_b` | rise | 0.0173 | -0.0111 | 0.0416 |
-| `B` | rise | 0.0165 | -0.0209 | 0.0419 |
-| `B_b` | rise | 0.0167 | -0.0180 | 0.0417 |
+| `A` | rise | 0.0262 | 0.0118 | 0.0520 |
+| `A_b` | rise | 0.0184 | -0.0118 | 0.0416 |
+| `B` | rise | 0.0173 | -0.0218 | 0.0420 |
+| `B_b` | rise | 0.0176 | -0.0174 | 0.0419 |
 
 ## Spread and balance
 

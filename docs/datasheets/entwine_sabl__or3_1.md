@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.44 |
-| `A` | input | signal | data rail, true of A | 1.08 |
-| `A_b` | input | signal | data rail, complement of A | 1.10 |
+| `A` | input | signal | data rail, true of A | 1.09 |
+| `A_b` | input | signal | data rail, complement of A | 1.01 |
 | `B` | input | signal | data rail, true of B | 1.07 |
-| `B_b` | input | signal | data rail, complement of B | 1.14 |
-| `C` | input | signal | data rail, true of C | 1.04 |
-| `C_b` | input | signal | data rail, complement of C | 1.04 |
+| `B_b` | input | signal | data rail, complement of B | 1.06 |
+| `C` | input | signal | data rail, true of C | 0.99 |
+| `C_b` | input | signal | data rail, complement of C | 1.01 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2446 | 0.3581 | 0.2514 (`C`) | 16.38 | 48.11 | 64.50 |
-| `Q_b` | 0.2368 | 0.3296 | 0.2511 (`A_b`) | 17.86 | 45.33 | 63.19 |
+| `Q` | 0.2446 | 0.3581 | 0.2723 (`C`) | 16.38 | 48.11 | 64.50 |
+| `Q_b` | 0.2368 | 0.3296 | 0.2670 (`B_b`) | 17.86 | 45.33 | 63.19 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.08 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5584 | 0.6003 | 0.5603 (`C`) | 12.25 | 34.95 | 47.21 |
-| `Q_b` | 0.5128 | 0.5812 | 0.5558 (`B_b`) | 13.25 | 33.04 | 46.29 |
+| `Q` | 0.5584 | 0.6009 | 0.5852 (`C`) | 12.28 | 34.96 | 47.24 |
+| `Q_b` | 0.5127 | 0.5817 | 0.5656 (`B_b`) | 13.27 | 33.03 | 46.30 |
 
 Leakage: mean 20 pW (cell_leakage_power), range 18 to 35.7 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1337 | 0.2592 | 0.1463 (`C`) | 19.53 | 57.62 | 77.15 |
-| `Q_b` | 0.1313 | 0.2373 | 0.1472 (`A_b`) | 21.32 | 54.98 | 76.30 |
+| `Q` | 0.1337 | 0.2592 | 0.1667 (`C`) | 19.53 | 57.62 | 77.15 |
+| `Q_b` | 0.1313 | 0.2373 | 0.1650 (`B_b`) | 21.32 | 54.98 | 76.30 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0208 | 0.0067 | 0.0486 |
-| `A_b` | rise | 0.0145 | 0.0022 | 0.0355 |
-| `B` | rise | 0.0171 | -0.0058 | 0.0409 |
-| `B_b` | rise | 0.0128 | 0.0078 | 0.0337 |
-| `C` | rise | 0.0092 | -0.0098 | 0.0327 |
-| `C_b` | rise | 0.0079 | -0.0088 | 0.0317 |
+| `A` | rise | 0.0206 | 0.0014 | 0.0488 |
+| `A_b` | rise | 0.0155 | 0.0019 | 0.0364 |
+| `B` | rise | 0.0178 | -0.0059 | 0.0409 |
+| `B_b` | rise | 0.0138 | 0.0082 | 0.0349 |
+| `C` | rise | 0.0107 | -0.0090 | 0.0334 |
+| `C_b` | rise | 0.0090 | -0.0079 | 0.0324 |
 
 ## Spread and balance
 

@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.25 |
 | `A` | input | signal | data rail, true of A | 1.08 |
-| `A_b` | input | signal | data rail, complement of A | 1.10 |
-| `B` | input | signal | data rail, true of B | 1.06 |
-| `B_b` | input | signal | data rail, complement of B | 1.14 |
-| `C` | input | signal | data rail, true of C | 1.04 |
-| `C_b` | input | signal | data rail, complement of C | 1.04 |
+| `A_b` | input | signal | data rail, complement of A | 1.00 |
+| `B` | input | signal | data rail, true of B | 1.03 |
+| `B_b` | input | signal | data rail, complement of B | 1.06 |
+| `C` | input | signal | data rail, true of C | 0.98 |
+| `C_b` | input | signal | data rail, complement of C | 1.00 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2552 | 0.3785 | 0.2609 (`C`) | 21.79 | 56.38 | 78.17 |
-| `Q_b` | 0.2356 | 0.3466 | 0.2519 (`A_b`) | 23.10 | 52.87 | 75.97 |
+| `Q` | 0.2552 | 0.3785 | 0.2816 (`C`) | 21.79 | 56.38 | 78.17 |
+| `Q_b` | 0.2356 | 0.3466 | 0.2654 (`B_b`) | 23.10 | 52.87 | 75.97 |
 
 Leakage: mean 9.3 pW (cell_leakage_power), range 6.05 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6047 | 0.6356 | 0.5994 (`C`) | 15.66 | 40.87 | 56.53 |
-| `Q_b` | 0.5181 | 0.6128 | 0.5646 (`B_b`) | 16.79 | 38.65 | 55.44 |
+| `Q` | 0.6047 | 0.6370 | 0.6252 (`C`) | 15.76 | 40.90 | 56.67 |
+| `Q_b` | 0.5184 | 0.6137 | 0.5711 (`B_b`) | 16.87 | 38.68 | 55.55 |
 
 Leakage: mean 20.8 pW (cell_leakage_power), range 19 to 35.4 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1373 | 0.2706 | 0.1491 (`C`) | 25.61 | 67.83 | 93.44 |
-| `Q_b` | 0.1297 | 0.2456 | 0.1460 (`A_b`) | 27.18 | 64.24 | 91.42 |
+| `Q` | 0.1373 | 0.2706 | 0.1687 (`C`) | 25.61 | 67.83 | 93.44 |
+| `Q_b` | 0.1297 | 0.2456 | 0.1628 (`B_b`) | 27.18 | 64.24 | 91.42 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0241 | 0.0116 | 0.0504 |
-| `A_b` | rise | 0.0159 | 0.0077 | 0.0375 |
-| `B` | rise | 0.0180 | -0.0055 | 0.0410 |
-| `B_b` | rise | 0.0148 | 0.0137 | 0.0362 |
-| `C` | rise | 0.0101 | -0.0009 | 0.0332 |
-| `C_b` | rise | 0.0101 | -0.0022 | 0.0342 |
+| `A` | rise | 0.0247 | 0.0143 | 0.0502 |
+| `A_b` | rise | 0.0172 | 0.0068 | 0.0385 |
+| `B` | rise | 0.0180 | -0.0053 | 0.0415 |
+| `B_b` | rise | 0.0157 | 0.0147 | 0.0375 |
+| `C` | rise | 0.0112 | -0.0010 | 0.0339 |
+| `C_b` | rise | 0.0109 | -0.0017 | 0.0348 |
 
 ## Spread and balance
 

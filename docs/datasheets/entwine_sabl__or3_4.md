@@ -35,11 +35,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.50 |
 | `A` | input | signal | data rail, true of A | 1.08 |
-| `A_b` | input | signal | data rail, complement of A | 1.07 |
+| `A_b` | input | signal | data rail, complement of A | 0.98 |
 | `B` | input | signal | data rail, true of B | 1.06 |
-| `B_b` | input | signal | data rail, complement of B | 1.14 |
-| `C` | input | signal | data rail, true of C | 1.09 |
-| `C_b` | input | signal | data rail, complement of C | 1.03 |
+| `B_b` | input | signal | data rail, complement of B | 1.05 |
+| `C` | input | signal | data rail, true of C | 1.03 |
+| `C_b` | input | signal | data rail, complement of C | 0.99 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2868 | 0.4189 | 0.2991 (`C`) | 37.11 | 66.88 | 103.99 |
-| `Q_b` | 0.2754 | 0.3927 | 0.2922 (`A_b`) | 39.28 | 63.55 | 102.83 |
+| `Q` | 0.2868 | 0.4189 | 0.3163 (`C`) | 37.11 | 66.88 | 103.99 |
+| `Q_b` | 0.2754 | 0.3927 | 0.3067 (`B_b`) | 39.28 | 63.55 | 102.83 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6956 | 0.6957 | 0.7087 (`C`) | 25.95 | 47.81 | 73.76 |
-| `Q_b` | 0.6404 | 0.6854 | 0.6822 (`B_b`) | 28.00 | 46.22 | 74.22 |
+| `Q` | 0.6956 | 0.6975 | 0.7285 (`C`) | 26.08 | 47.85 | 73.93 |
+| `Q_b` | 0.6405 | 0.6869 | 0.6909 (`B_b`) | 28.10 | 46.25 | 74.35 |
 
 Leakage: mean 29 pW (cell_leakage_power), range 27.2 to 43.8 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1529 | 0.2937 | 0.1690 (`C`) | 43.67 | 82.57 | 126.24 |
-| `Q_b` | 0.1494 | 0.2715 | 0.1659 (`A_b`) | 46.28 | 78.69 | 124.97 |
+| `Q` | 0.1529 | 0.2937 | 0.1866 (`C`) | 43.67 | 82.57 | 126.24 |
+| `Q_b` | 0.1494 | 0.2715 | 0.1829 (`B_b`) | 46.28 | 78.69 | 124.97 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0255 | 0.0332 | 0.0501 |
-| `A_b` | rise | 0.0121 | -0.0212 | 0.0353 |
-| `B` | rise | 0.0164 | -0.0241 | 0.0413 |
-| `B_b` | rise | 0.0107 | -0.0111 | 0.0342 |
-| `C` | rise | 0.0081 | -0.0317 | 0.0347 |
-| `C_b` | rise | 0.0064 | -0.0242 | 0.0326 |
+| `A` | rise | 0.0251 | 0.0281 | 0.0496 |
+| `A_b` | rise | 0.0135 | -0.0237 | 0.0361 |
+| `B` | rise | 0.0162 | -0.0236 | 0.0413 |
+| `B_b` | rise | 0.0120 | -0.0104 | 0.0355 |
+| `C` | rise | 0.0089 | -0.0303 | 0.0352 |
+| `C_b` | rise | 0.0072 | -0.0254 | 0.0330 |
 
 ## Spread and balance
 

@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.03 |
-| `A` | input | signal | data rail, true of A | 1.36 |
-| `A_b` | input | signal | data rail, complement of A | 1.25 |
-| `B` | input | signal | data rail, true of B | 2.23 |
-| `B_b` | input | signal | data rail, complement of B | 2.61 |
+| `A` | input | signal | data rail, true of A | 1.35 |
+| `A_b` | input | signal | data rail, complement of A | 1.24 |
+| `B` | input | signal | data rail, true of B | 2.50 |
+| `B_b` | input | signal | data rail, complement of B | 2.54 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2988 | 0.2207 | 0.2996 (`A`) | 15.72 | 99.45 | 115.17 |
-| `Q_b` | 0.2693 | 0.1972 | 0.2689 (`A`) | 16.41 | 99.58 | 115.99 |
+| `Q` | 0.2988 | 0.2207 | 0.3115 (`A`) | 15.72 | 99.45 | 115.17 |
+| `Q_b` | 0.2693 | 0.1972 | 0.2771 (`A`) | 16.41 | 104.60 | 121.02 |
 
 Leakage: mean 25.7 pW (cell_leakage_power), range 3.8 to 31.2 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6943 | 0.4092 | 0.6748 (`A`) | 12.82 | 82.44 | 95.26 |
-| `Q_b` | 0.5992 | 0.3906 | 0.5790 (`A`) | 13.22 | 81.71 | 94.92 |
+| `Q` | 0.6943 | 0.4092 | 0.6946 (`A`) | 12.82 | 82.44 | 95.26 |
+| `Q_b` | 0.5994 | 0.3907 | 0.5896 (`A`) | 13.21 | 85.54 | 98.76 |
 
 Leakage: mean 41.8 pW (cell_leakage_power), range 34.4 to 71.4 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1665 | 0.1512 | 0.1775 (`A`) | 17.56 | 110.16 | 127.72 |
-| `Q_b` | 0.1533 | 0.1304 | 0.1626 (`A`) | 18.47 | 110.34 | 128.81 |
+| `Q` | 0.1665 | 0.1512 | 0.1890 (`B_b`) | 17.56 | 110.16 | 127.72 |
+| `Q_b` | 0.1533 | 0.1304 | 0.1720 (`A`) | 18.47 | 116.35 | 134.81 |
 
 Leakage: mean 101 pW (cell_leakage_power), range 11 to 123 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0014 | -0.0556 | 0.0312 |
-| `A_b` | rise | -0.0017 | -0.0551 | 0.0306 |
-| `B` | rise | -0.0203 | -0.1039 | 0.0190 |
-| `B_b` | rise | -0.0191 | -0.1005 | 0.0198 |
+| `A` | rise | 0.0002 | -0.0551 | 0.0314 |
+| `A_b` | rise | -0.0000 | -0.0550 | 0.0302 |
+| `B` | rise | -0.0192 | -0.1040 | 0.0210 |
+| `B_b` | rise | -0.0185 | -0.1002 | 0.0214 |
 
 ## Spread and balance
 
@@ -121,8 +121,8 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 2.800% | 4.030% | 0.826% | 2.763% | xor2_1 | 452.9% | pass |
-| eval | 2.225% | 4.190% | 0.774% | 2.197% | xor2_1 | 452.9% | pass |
+| setup | 2.800% | 3.080% | 0.826% | 2.763% | xor2_1 | 452.9% | pass |
+| eval | 2.225% | 2.450% | 0.774% | 2.197% | xor2_1 | 452.9% | pass |
 
 Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.052, 1.035.
 

@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.29 |
-| `A` | input | signal | data rail, true of A | 1.25 |
-| `A_b` | input | signal | data rail, complement of A | 1.39 |
-| `B` | input | signal | data rail, true of B | 2.42 |
-| `B_b` | input | signal | data rail, complement of B | 2.18 |
+| `A` | input | signal | data rail, true of A | 1.24 |
+| `A_b` | input | signal | data rail, complement of A | 1.37 |
+| `B` | input | signal | data rail, true of B | 2.45 |
+| `B_b` | input | signal | data rail, complement of B | 2.35 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2478 | 0.2739 | 0.2384 (`A_b`) | 19.94 | 79.31 | 99.25 |
-| `Q_b` | 0.2240 | 0.2548 | 0.2392 (`A`) | 20.43 | 77.94 | 98.38 |
+| `Q` | 0.2478 | 0.2739 | 0.2470 (`B_b`) | 19.94 | 79.31 | 99.25 |
+| `Q_b` | 0.2240 | 0.2548 | 0.2483 (`A`) | 20.43 | 80.92 | 101.35 |
 
 Leakage: mean 16.4 pW (cell_leakage_power), range 6.08 to 18.9 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5758 | 0.5296 | 0.5205 (`A`) | 14.13 | 60.71 | 74.84 |
-| `Q_b` | 0.4986 | 0.5162 | 0.5113 (`A`) | 15.23 | 58.39 | 73.62 |
+| `Q` | 0.5758 | 0.5296 | 0.5310 (`B_b`) | 14.13 | 60.71 | 74.84 |
+| `Q_b` | 0.4986 | 0.5162 | 0.5202 (`B`) | 15.23 | 60.93 | 76.17 |
 
 Leakage: mean 30.8 pW (cell_leakage_power), range 25.5 to 51.8 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1370 | 0.1807 | 0.1429 (`A`) | 22.62 | 90.74 | 113.36 |
-| `Q_b` | 0.1263 | 0.1593 | 0.1455 (`A`) | 23.34 | 91.11 | 114.45 |
+| `Q` | 0.1370 | 0.1807 | 0.1525 (`B_b`) | 22.62 | 90.74 | 113.36 |
+| `Q_b` | 0.1263 | 0.1593 | 0.1562 (`B`) | 23.34 | 94.77 | 118.11 |
 
 Leakage: mean 63 pW (cell_leakage_power), range 21.6 to 73.3 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0094 | -0.0917 | 0.0251 |
-| `A_b` | rise | 0.0123 | -0.0190 | 0.0404 |
-| `B` | rise | -0.0012 | -0.0562 | 0.0319 |
-| `B_b` | rise | 0.0017 | -0.0704 | 0.0327 |
+| `A` | rise | -0.0103 | -0.0914 | 0.0256 |
+| `A_b` | rise | 0.0116 | -0.0182 | 0.0403 |
+| `B` | rise | 0.0018 | -0.0553 | 0.0333 |
+| `B_b` | rise | -0.0038 | -0.0688 | 0.0352 |
 
 ## Spread and balance
 

@@ -30,10 +30,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.92 |
-| `A` | input | signal | data rail, true of A | 1.24 |
-| `A_b` | input | signal | data rail, complement of A | 1.39 |
-| `B` | input | signal | data rail, true of B | 2.55 |
-| `B_b` | input | signal | data rail, complement of B | 2.21 |
+| `A` | input | signal | data rail, true of A | 1.23 |
+| `A_b` | input | signal | data rail, complement of A | 1.37 |
+| `B` | input | signal | data rail, true of B | 2.61 |
+| `B_b` | input | signal | data rail, complement of B | 2.35 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -63,8 +63,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2578 | 0.3027 | 0.2527 (`A`) | 27.55 | 95.52 | 123.07 |
-| `Q_b` | 0.2611 | 0.2969 | 0.2712 (`A_b`) | 30.59 | 93.50 | 124.09 |
+| `Q` | 0.2578 | 0.3027 | 0.2605 (`B_b`) | 27.55 | 95.52 | 123.07 |
+| `Q_b` | 0.2611 | 0.2969 | 0.2785 (`B_b`) | 30.59 | 96.72 | 127.32 |
 
 Leakage: mean 20 pW (cell_leakage_power), range 12 to 22 pW over 5 states (Liberty unit nW).
 
@@ -74,8 +74,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5970 | 0.5902 | 0.5518 (`A`) | 20.40 | 72.98 | 93.38 |
-| `Q_b` | 0.5920 | 0.5971 | 0.5930 (`A_b`) | 22.45 | 70.06 | 92.51 |
+| `Q` | 0.5970 | 0.5902 | 0.5621 (`A`) | 20.40 | 72.98 | 93.38 |
+| `Q_b` | 0.5920 | 0.5971 | 0.5987 (`A_b`) | 22.45 | 72.69 | 95.14 |
 
 Leakage: mean 39 pW (cell_leakage_power), range 33.7 to 60.2 pW over 5 states (Liberty unit nW).
 
@@ -85,8 +85,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1444 | 0.1901 | 0.1516 (`A`) | 31.06 | 110.44 | 141.50 |
-| `Q_b` | 0.1482 | 0.1761 | 0.1642 (`A_b`) | 35.02 | 110.66 | 145.68 |
+| `Q` | 0.1444 | 0.1901 | 0.1607 (`B_b`) | 31.06 | 110.44 | 141.50 |
+| `Q_b` | 0.1482 | 0.1761 | 0.1741 (`A`) | 35.02 | 114.42 | 149.44 |
 
 Leakage: mean 75.9 pW (cell_leakage_power), range 43.2 to 84.1 pW over 5 states (Liberty unit nW).
 
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0126 | -0.0883 | 0.0246 |
-| `A_b` | rise | -0.0005 | -0.0585 | 0.0330 |
-| `B` | rise | -0.0105 | -0.0758 | 0.0277 |
-| `B_b` | rise | -0.0053 | -0.0619 | 0.0286 |
+| `A` | rise | -0.0133 | -0.0878 | 0.0249 |
+| `A_b` | rise | -0.0012 | -0.0581 | 0.0331 |
+| `B` | rise | -0.0091 | -0.0751 | 0.0292 |
+| `B_b` | rise | -0.0040 | -0.0615 | 0.0301 |
 
 ## Spread and balance
 

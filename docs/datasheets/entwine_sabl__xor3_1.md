@@ -36,10 +36,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.42 |
 | `A` | input | signal | data rail, true of A | 1.12 |
 | `A_b` | input | signal | data rail, complement of A | 1.16 |
-| `B` | input | signal | data rail, true of B | 2.36 |
-| `B_b` | input | signal | data rail, complement of B | 2.46 |
-| `C` | input | signal | data rail, true of C | 2.29 |
-| `C_b` | input | signal | data rail, complement of C | 2.40 |
+| `B` | input | signal | data rail, true of B | 2.08 |
+| `B_b` | input | signal | data rail, complement of B | 2.24 |
+| `C` | input | signal | data rail, true of C | 2.18 |
+| `C_b` | input | signal | data rail, complement of C | 2.28 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2645 | 0.3863 | 0.2965 (`A_b`) | 17.61 | 59.85 | 77.45 |
-| `Q_b` | 0.2536 | 0.3610 | 0.2788 (`A_b`) | 18.71 | 56.03 | 74.73 |
+| `Q` | 0.2645 | 0.3863 | 0.2940 (`C`) | 17.61 | 59.85 | 77.45 |
+| `Q_b` | 0.2536 | 0.3610 | 0.2756 (`B`) | 18.71 | 56.03 | 74.73 |
 
 Leakage: mean 7.59 pW (cell_leakage_power), range 3.05 to 8.16 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5868 | 0.6207 | 0.7656 (`A`) | 12.82 | 40.80 | 53.62 |
-| `Q_b` | 0.5458 | 0.6133 | 0.6146 (`A`) | 13.86 | 38.77 | 52.63 |
+| `Q` | 0.5868 | 0.6178 | 0.7214 (`C`) | 12.73 | 40.64 | 53.36 |
+| `Q_b` | 0.5463 | 0.6110 | 0.6101 (`B`) | 13.76 | 38.63 | 52.39 |
 
 Leakage: mean 20.2 pW (cell_leakage_power), range 18 to 37.5 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1449 | 0.2915 | 0.1679 (`A_b`) | 20.78 | 72.16 | 92.94 |
-| `Q_b` | 0.1418 | 0.2687 | 0.1624 (`A_b`) | 22.06 | 69.21 | 91.26 |
+| `Q` | 0.1449 | 0.2915 | 0.1711 (`B`) | 20.78 | 72.16 | 92.94 |
+| `Q_b` | 0.1418 | 0.2687 | 0.1656 (`A`) | 22.06 | 69.21 | 91.26 |
 
 Leakage: mean 28.6 pW (cell_leakage_power), range 10.8 to 30.8 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0113 | 0.0370 | 0.0312 |
-| `A_b` | rise | 0.0095 | 0.0245 | 0.0318 |
-| `B` | rise | 0.0038 | 0.0211 | 0.0284 |
-| `B_b` | rise | 0.0012 | 0.0072 | 0.0268 |
-| `C` | rise | -0.0107 | 0.0655 | 0.0137 |
-| `C_b` | rise | -0.0110 | 0.0756 | 0.0148 |
+| `A` | rise | 0.0110 | 0.0361 | 0.0311 |
+| `A_b` | rise | 0.0094 | 0.0202 | 0.0316 |
+| `B` | rise | 0.0037 | 0.0085 | 0.0290 |
+| `B_b` | rise | 0.0016 | 0.0123 | 0.0270 |
+| `C` | rise | -0.0112 | 0.0646 | 0.0142 |
+| `C_b` | rise | -0.0101 | 0.0753 | 0.0158 |
 
 ## Spread and balance
 

@@ -36,10 +36,10 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.22 |
 | `A` | input | signal | data rail, true of A | 1.12 |
 | `A_b` | input | signal | data rail, complement of A | 1.16 |
-| `B` | input | signal | data rail, true of B | 2.35 |
-| `B_b` | input | signal | data rail, complement of B | 2.46 |
-| `C` | input | signal | data rail, true of C | 2.28 |
-| `C_b` | input | signal | data rail, complement of C | 2.39 |
+| `B` | input | signal | data rail, true of B | 2.06 |
+| `B_b` | input | signal | data rail, complement of B | 2.22 |
+| `C` | input | signal | data rail, true of C | 2.17 |
+| `C_b` | input | signal | data rail, complement of C | 2.27 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2680 | 0.4040 | 0.2948 (`A_b`) | 22.87 | 68.01 | 90.88 |
-| `Q_b` | 0.2475 | 0.3756 | 0.2737 (`A_b`) | 23.96 | 63.49 | 87.45 |
+| `Q` | 0.2680 | 0.4040 | 0.2972 (`C`) | 22.87 | 68.01 | 90.88 |
+| `Q_b` | 0.2475 | 0.3756 | 0.2744 (`B`) | 23.96 | 63.49 | 87.45 |
 
 Leakage: mean 9.29 pW (cell_leakage_power), range 6.03 to 9.7 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6135 | 0.6492 | 0.7704 (`A_b`) | 16.32 | 45.64 | 61.96 |
-| `Q_b` | 0.5405 | 0.6372 | 0.6037 (`A`) | 17.53 | 44.00 | 61.52 |
+| `Q` | 0.6135 | 0.6440 | 0.7314 (`C`) | 16.09 | 45.36 | 61.45 |
+| `Q_b` | 0.5417 | 0.6332 | 0.6029 (`C_b`) | 17.33 | 43.80 | 61.13 |
 
 Leakage: mean 21 pW (cell_leakage_power), range 19 to 37.3 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1456 | 0.3010 | 0.1650 (`A_b`) | 26.88 | 82.35 | 109.23 |
-| `Q_b` | 0.1382 | 0.2755 | 0.1588 (`A_b`) | 28.07 | 78.52 | 106.59 |
+| `Q` | 0.1456 | 0.3010 | 0.1706 (`C`) | 26.88 | 82.35 | 109.23 |
+| `Q_b` | 0.1382 | 0.2755 | 0.1628 (`B_b`) | 28.07 | 71.92 | 99.98 |
 
 Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0116 | 0.0448 | 0.0305 |
-| `A_b` | rise | 0.0080 | 0.0164 | 0.0309 |
-| `B` | rise | 0.0032 | 0.0087 | 0.0283 |
-| `B_b` | rise | 0.0003 | -0.0028 | 0.0267 |
-| `C` | rise | -0.0059 | 0.0573 | 0.0175 |
-| `C_b` | rise | -0.0046 | 0.0789 | 0.0185 |
+| `A` | rise | 0.0114 | 0.0414 | 0.0320 |
+| `A_b` | rise | 0.0078 | 0.0096 | 0.0308 |
+| `B` | rise | 0.0029 | -0.0026 | 0.0294 |
+| `B_b` | rise | 0.0012 | 0.0023 | 0.0274 |
+| `C` | rise | -0.0052 | 0.0684 | 0.0185 |
+| `C_b` | rise | -0.0033 | 0.0827 | 0.0199 |
 
 ## Spread and balance
 

@@ -34,12 +34,12 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
 | `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.12 |
-| `A` | input | signal | data rail, true of A | 1.09 |
-| `A_b` | input | signal | data rail, complement of A | 1.13 |
-| `B` | input | signal | data rail, true of B | 2.31 |
-| `B_b` | input | signal | data rail, complement of B | 2.45 |
-| `C` | input | signal | data rail, true of C | 2.37 |
-| `C_b` | input | signal | data rail, complement of C | 2.39 |
+| `A` | input | signal | data rail, true of A | 1.08 |
+| `A_b` | input | signal | data rail, complement of A | 1.12 |
+| `B` | input | signal | data rail, true of B | 2.05 |
+| `B_b` | input | signal | data rail, complement of B | 2.22 |
+| `C` | input | signal | data rail, true of C | 2.25 |
+| `C_b` | input | signal | data rail, complement of C | 2.28 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,8 +69,8 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2747 | 0.4340 | 0.3085 (`A_b`) | 28.49 | 83.74 | 112.24 |
-| `Q_b` | 0.2876 | 0.4373 | 0.3146 (`A_b`) | 34.85 | 81.91 | 116.76 |
+| `Q` | 0.2747 | 0.4340 | 0.3045 (`B_b`) | 28.49 | 83.74 | 112.24 |
+| `Q_b` | 0.2876 | 0.4373 | 0.3269 (`B`) | 34.85 | 81.91 | 116.76 |
 
 Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
 
@@ -80,8 +80,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5993 | 0.7123 | 0.7452 (`A`) | 19.86 | 56.52 | 76.38 |
-| `Q_b` | 0.6621 | 0.7241 | 0.7318 (`A`) | 24.70 | 57.19 | 81.90 |
+| `Q` | 0.5993 | 0.7189 | 0.7240 (`A`) | 20.11 | 56.88 | 76.98 |
+| `Q_b` | 0.6611 | 0.7334 | 0.7477 (`B`) | 25.14 | 57.49 | 82.63 |
 
 Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.6 pW over 9 states (Liberty unit nW).
 
@@ -91,8 +91,8 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1541 | 0.3162 | 0.1759 (`A_b`) | 33.65 | 103.31 | 136.96 |
-| `Q_b` | 0.1604 | 0.3128 | 0.1806 (`A_b`) | 40.92 | 100.99 | 141.92 |
+| `Q` | 0.1541 | 0.3162 | 0.1809 (`C`) | 33.65 | 103.31 | 136.96 |
+| `Q_b` | 0.1604 | 0.3128 | 0.1884 (`B_b`) | 40.92 | 100.99 | 141.92 |
 
 Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
 
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0189 | 0.0363 | 0.0361 |
-| `A_b` | rise | 0.0182 | 0.0109 | 0.0358 |
-| `B` | rise | 0.0145 | 0.0136 | 0.0322 |
-| `B_b` | rise | 0.0173 | 0.0431 | 0.0328 |
-| `C` | rise | 0.0124 | 0.0342 | 0.0254 |
-| `C_b` | rise | 0.0216 | 0.0594 | 0.0271 |
+| `A` | rise | 0.0197 | 0.0014 | 0.0376 |
+| `A_b` | rise | 0.0193 | 0.0220 | 0.0378 |
+| `B` | rise | 0.0171 | 0.0256 | 0.0351 |
+| `B_b` | rise | 0.0184 | 0.0307 | 0.0350 |
+| `C` | rise | 0.0123 | 0.0418 | 0.0265 |
+| `C_b` | rise | 0.0203 | 0.0787 | 0.0292 |
 
 ## Spread and balance
 
