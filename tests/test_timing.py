@@ -128,11 +128,61 @@ def test_runs_of_two_chains_never_share_a_folder(tmp_path, monkeypatch):
     """simulate names its folder by chain, corner and period (stopped before ngspice runs)."""
     monkeypatch.setattr(ws, "require", lambda tool: None)
     monkeypatch.setattr(ws, "deck", lambda *a: "")
+    monkeypatch.setattr(ws, "run_key", lambda *a: "k")
     monkeypatch.setattr(ws.subprocess, "run", lambda *a, **k: (_ for _ in ()).throw(RuntimeError("stop")))
     for c in ws.CHAINS:
         with pytest.raises(RuntimeError):
             ws.simulate(c, "tt", 2e-9, tmp_path, tmp_path)
     assert sorted(p.name for p in tmp_path.iterdir()) == sorted(f"{c.top}.tt.2000ps" for c in ws.CHAINS)
+
+
+ISSUE_20_DERATES = {"-late": 1.05, "-early": 0.95}    # issue 20: on cells and nets, at every corner
+
+
+@pytest.mark.parametrize("top", list(FUNCTIONS))
+def test_each_chain_is_timed_with_the_sign_off_derates(top):
+    """Each chain's SDC derates cells and nets as issue 20's sign-off spec says, once each way, and
+    nothing else (no -cell_delay/-net_delay split, no other value)."""
+    text = CHAINS[top].sdc.read_text()
+    got = re.findall(r"^set_timing_derate\s+(.*?)\s*$", text, re.M)
+    assert sorted(got) == sorted(f"{k} {v}" for k, v in ISSUE_20_DERATES.items())
+
+
+def fake_netlists(root, chain, text="* netlist\n"):
+    for c in {i.cell for i in chain.instances() if i.cell.startswith("entwine_sabl__")}:
+        (root / f"{c}.pex.spice").write_text(text)
+
+
+def test_a_run_is_simulated_again_when_its_deck_or_a_netlist_changes(tmp_path, monkeypatch):
+    """The sweep reuses a folder's waves only under the same key: the deck text and the text of every
+    netlist it includes. A changed netlist, a changed deck or a missing key runs ngspice again."""
+    chain, calls = ws.CHAINS[0], []
+    spice_dir, work = tmp_path / "spice", tmp_path / "runs"
+    spice_dir.mkdir()
+    fake_netlists(spice_dir, chain)
+    monkeypatch.setattr(ws, "require", lambda tool: None)
+    monkeypatch.setattr(ws, "judge", lambda *a: (1, 1))
+    monkeypatch.setattr(ws, "probed", lambda insts: [])
+    deck_text = ["deck 1"]
+    monkeypatch.setattr(ws, "deck", lambda *a: deck_text[0])
+
+    def ngspice(cmd, cwd, **kw):
+        calls.append(cwd)
+        (cwd / "waves.txt").write_text("0 0\n")
+        return type("P", (), {"returncode": 0, "stdout": "", "stderr": ""})()
+    monkeypatch.setattr(ws.subprocess, "run", ngspice)
+    run = lambda: ws.simulate(chain, "tt", 2e-9, spice_dir, work)   # noqa: E731
+    run(); run()
+    assert len(calls) == 1                       # same deck, same netlists: reused
+    fake_netlists(spice_dir, chain, "* netlist, one capacitor more\n")
+    run()
+    assert len(calls) == 2                       # a netlist changed
+    deck_text[0] = "deck 2"
+    run()
+    assert len(calls) == 3                       # the deck changed
+    next(work.iterdir()).joinpath("run.key").unlink()
+    run()
+    assert len(calls) == 4                       # no key: never reused
 
 
 # ------------------------------------------------------------------ pure: reading OpenSTA

@@ -44,6 +44,12 @@ class Views:
     our_spice: Path
 
 
+# Signals and clocks route on met1-met3; met4 and met5 carry the power grid. With met1-met5 the
+# detailed router left met3 jogs between a via3 and a via2 under met3.6's 0.24 um2 (two in the routed
+# block at c6abe0c, flagged by Magic and the KLayout deck, none by the router's own DRC).
+SIGNAL_LAYERS = "met1-met3"
+
+
 @dataclass(frozen=True)
 class Params:
     utilization: float = 35.0     # % of the core
@@ -173,7 +179,7 @@ T repair_design {{ estimate_parasitics -placement ; repair_design }}
 T detail_place {{ detailed_placement ; check_placement }}
 {cts}
 T global_route {{
-  set_routing_layers -signal met1-met5 -clock met1-met5
+  set_routing_layers -signal {SIGNAL_LAYERS} -clock {SIGNAL_LAYERS}
   global_route -guide_file route.guide -congestion_iterations 30
 }}
 T detail_route {{ detailed_route -output_drc drt.rpt -droute_end_iter {params.route_iters} -verbose 1 }}

@@ -20,6 +20,7 @@ here, raises (it is never read as met).
 from __future__ import annotations
 
 import concurrent.futures
+import hashlib
 import itertools
 import re
 import subprocess
@@ -242,6 +243,16 @@ def judge(chain: Chain, waves: dict, period: float, vdd: float) -> tuple[int, in
     return right, judged
 
 
+def run_key(chain: Chain, deck_text: str, spice_dir: Path) -> str:
+    """What a run's waves depend on: its deck and the text of every netlist the deck includes by path
+    (the kit's files are fixed by the installed kit). A run whose folder holds waves under the same
+    key is not simulated again (CI's boundary re-simulation, in fresh folders, checks the counts)."""
+    h = hashlib.sha256(deck_text.encode())
+    for c in sorted({i.cell for i in chain.instances() if i.cell.startswith(catalogue.LIBRARY)}):
+        h.update((spice_dir / f"{c}.pex.spice").read_bytes())
+    return h.hexdigest()[:24]
+
+
 def simulate(chain: Chain, corner_key: str, period: float, spice_dir: Path, workdir: Path) -> tuple[int, int]:
     """(cycles right, cycles judged) of one ngspice run (its folder named by chain, corner and period:
     runs never share one)."""
@@ -250,13 +261,17 @@ def simulate(chain: Chain, corner_key: str, period: float, spice_dir: Path, work
     work = workdir / name
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\n")
-    (work / "run.spice").write_text(deck(chain, corner_key, period, spice_dir, "waves.txt"))
-    proc = subprocess.run(["ngspice", "-b", "run.spice"], cwd=work, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    (work / "run.log").write_text(proc.stdout + proc.stderr)
-    data = work / "waves.txt"
-    if proc.returncode != 0 or not data.exists():
-        raise ToolError(f"ngspice failed on {work / 'run.spice'} (exit {proc.returncode})")
+    text = deck(chain, corner_key, period, spice_dir, "waves.txt")
+    key, data, stamp = run_key(chain, text, spice_dir), work / "waves.txt", work / "run.key"
+    if not (data.exists() and stamp.exists() and stamp.read_text() == key):
+        stamp.unlink(missing_ok=True)
+        (work / "run.spice").write_text(text)
+        proc = subprocess.run(["ngspice", "-b", "run.spice"], cwd=work, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+        (work / "run.log").write_text(proc.stdout + proc.stderr)
+        if proc.returncode != 0 or not data.exists():
+            raise ToolError(f"ngspice failed on {work / 'run.spice'} (exit {proc.returncode})")
+        stamp.write_text(key)
     names = probed(chain.instances())
     cols = list(zip(*(map(float, ln.split()) for ln in data.read_text().splitlines() if ln.strip())))
     waves = {"time": list(cols[0]), **{n: list(cols[2 * k + 1]) for k, n in enumerate(names)}}
@@ -478,14 +493,19 @@ def report(points: list[Point], inputs: str) -> str:
            "every SABL output reached full swing (0.9 VDD) with the other quiet (below 0.1 VDD), as the Liberty "
            "promises; a period passes when every judged cycle is right. The capturing register's clock comes through "
            "two hd clkdlybuf4s50_1, so it captures after the SABL clock falls: only the evaluation-window check can "
-           "see a chain cut short. OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period, propagated "
+           "see a chain cut short. A run is simulated again only when its deck or an included netlist changed "
+           "(run.key in its folder). OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period (with the "
+           "sign-off derates issue 20 gives, -late 1.05 and -early 0.95 on cells and nets: without them OpenSTA "
+           "signed off window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles, the Liberty's arcs "
+           "3-5 % short of the chain's stage delays there, at c6abe0c), propagated "
            "clocks, lib/ and the kit's hd Liberty of the corner; met when the worst setup slack (which includes every "
            "SABL rail's setup_falling to its own CLK fall), the worst minimum pulse width slack, the worst max slew "
            "slack (every pin's max_transition; ours is lowered on an input whose slower rail resolves wrong) and the "
            "worst max capacitance slack are all >= 0.", "",
            "A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period "
            "where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in "
-           "window_chain, the library is: each rail's setup_falling is the largest over the late rail arriving "
+           f"window_chain ({sum(p.chain == 'window_chain' and not p.agree for p in points)} of its periods in this "
+           "run), the library is: each rail's setup_falling is the largest over the late rail arriving "
            "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits: "
            "at 91ab4b3, before mux2_2 had it, its A0 needed 257 ps to full swing at 3 ns and 225 ps at 0.25 ns at "
            "tt, 692 and 540 ps at ss), and over every ordered vector pair, while in that chain mux2_2's late rail "

@@ -103,20 +103,21 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 452 rows (`make targets` at 600dbee; CI prints the same list): 16 parts of
-the brief not built (the register, paired routing, the FPL flip-flop, CVL header, OR gate and
-bypass, compensatory unit, met2+ supply, reduced swing, and the guide's issues 14/34 and 16 to 21:
-late-arrival correctness, the three-input chain in the timing sweep, the other timing lies, planted
-cases for every gate, independent checks of every Liberty entry and reported figure, one sign-off
-spec, an OpenROAD-flow-scripts design); timing 1 (OpenSTA conservative at 1 period of the tt
-sweep: reports/timing.md); area 12 (every X1 cell but exit_1, 2.58x for xor3_1 to 11.67x for
-entry_1); CLK->Q 14 of the 34 clocked cells (1.22x to 1.60x); energy 26 (2.01x to 4.23x); charge
-spread (2.94 % to 12.47 %) and NSD (0.84 % to 4.79 %) on all 33 SABL cells; balance on all 34
-clocked cells (1.021 to 1.092); late data at ss 8; margins at ss 5; late arrival 40 cell-corners
-(below); device limits on all 33 SABL cells at all three corners (99: below); max_transition below
-the grid on 129 input pins of 24 cells (the cells without the node precharge, issue 34); the DPA
-key disclosed from 960 of 1000 cycles with entry_1; and reports/dpa.md itself, which records no
-inputs digest (it predates them). So no release can be cut yet.
+Today the list holds 418 rows (`make targets` on the tree of commit 2 after c6abe0c, the one that
+adds this text: CI prints the same list): 15 parts of the brief not built (the register, paired
+routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
+swing, and the guide's issues 14/34 and 16 to 21: late-arrival correctness, the other timing lies,
+planted cases for every gate, independent checks of every Liberty entry and reported figure, one
+sign-off spec, an OpenROAD-flow-scripts design); timing 2 (OpenSTA conservative at 4 tt and 6 ss
+periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
+2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 16 of the 34 clocked cells (1.22x to 1.61x); energy
+26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
+1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
+data at ss 7; margins at ss 5; late arrival 35 cell-corners (below); device limits on all 33 SABL
+cells at all three corners (99: below); max_transition below the grid on 108 input pins of 19 cells
+(the cells without a node precharge, issue 34); the DPA key disclosed from 960 of 1000 cycles with
+entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
+release can be cut yet.
 
 ## Flow (one folder per step)
 
@@ -192,7 +193,11 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   rails to CLK rise, pin capacitance, energy per cycle, leakage per input state). OpenSTA and
   `yosys read_liberty` read them with no warning; one arc per cell re-simulated off the grid lies
   within 10 % of the table. Results are cached under build/char by the digest of their inputs;
-  characterization times go to build/logs/liberty.log. The files are about 1.3 MB each (7x7
+  characterization times go to build/logs/liberty.log. Each domino arc (a rail rising after CLK,
+  from the moment CLK is fully high) is the slower of two stimuli: the other inputs set up before
+  CLK, or rising together with the measured rail, as the rails of entry cells of one clock do (issue
+  34: with its DPDN nodes precharged, and2_1's output came 30 ps after its arc with the others early
+  in the timing sweep's chain at tt; entwine/views/characterize.py, Cycle.together). The files are about 1.3 MB each (7x7
   tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
   hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
   10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.
@@ -221,26 +226,36 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
 
 ## Timing sweep (reports/timing.md, `make timing`)
 
-OpenSTA must fail what fails (issue 15). tests/cases/window_chain.v: hd dfxtp_1 registers on clk,
-the SABL clock = clk through hd clkinv_4 and our clkbuf_4 (the block's convention), entry_1 x3 ->
-and2_1 -> or2_2 -> mux2_2 -> exit_1 -> register (cells right for any late arrival up to 3 ns at tt, ss
-and ff; mux2_2 carries the node precharge of issue 34), the capturing register's clock through two hd clkdlybuf4s50_1 so that it
-captures after the SABL clock falls: then only the evaluation-window check can see a chain cut short
-(with the register on clk itself its own setup check binds first). Over a sweep of clock periods at
-tt and ss, ngspice on the extracted cells (the kit's full model library, the kit's hd spice netlists,
-its own deck) runs every ordered pair of the three inputs' vectors; a period passes when the
-registered output is right in every cycle and every SABL output reached full swing with the other
-quiet. OpenSTA with lib/ gives its verdict at each period. A period where OpenSTA signs off what the
-simulation fails fails `make timing` and `make check`; a period where OpenSTA is conservative is a row
-of the not-met list (figure `timing`). `make check` re-times every period, re-simulates each corner's
-boundary (the longest failing and the shortest passing period) and shows that a Liberty without the
-setup_falling arcs, or with them halved, signs off the longest failing period. At 600dbee (`make
-timing`): tt agrees at 9 of 10 periods (OpenSTA conservative at 1.35 ns, where its slack is -0.003
-ns), ss at 10 of 10; no false sign-off. Before mux2_2 had the node precharge (cb44239) OpenSTA was
-conservative at 3 tt and 4 ss periods. A chain through maj3, xor3 and an ao21/oa21 (issue 34 part 6)
-is not in the sweep: maj3 and xor3 do not carry the node precharge yet and resolve wrong when one
-rail comes late (issue 34 reports such a chain signed off by OpenSTA and wrong in ngspice at ss), so
-it waits for those cells; it is a row of the brief.
+OpenSTA must fail what fails (issues 15 and 34). Two chains (entwine/views/window_sweep.py, CHAINS),
+each between hd dfxtp_1 registers on clk, the SABL clock = clk through hd clkinv_4 and our
+clkbuf_4 (the block's convention), the capturing register's clock through two hd clkdlybuf4s50_1 so
+that it captures after the SABL clock falls (then only the evaluation-window check can see a chain
+cut short): tests/cases/window_chain.v, entry_1 x3 -> and2_1 -> or2_2 -> mux2_2 -> exit_1 (three
+cells with every DPDN node precharged), and tests/cases/window_chain3.v, entry_1 x3 -> maj3_1 ->
+xor3_1 (A the late input, two stages deep; B and C from the entry cells) -> ao21_1 -> exit_1 (three
+cells without a node precharge). Over a sweep of clock periods at tt and ss, ngspice on the extracted
+cells (the kit's full model library, the kit's hd spice netlists, its own deck) runs every ordered
+pair of the three inputs' vectors; a period passes when the registered output is right in every
+cycle and every SABL output reached full swing with the other quiet. OpenSTA with lib/ gives its
+verdict at each period: met when the setup (including every rail's setup_falling), minimum pulse
+width, max slew and max capacitance slacks are all >= 0. The chains' SDC carries the sign-off
+derates issue 20 gives (-late 1.05, -early 0.95 on cells and nets): without them OpenSTA signed off
+window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles; the Liberty's arcs were 3
+to 5 % short of the chain's stage delays there (entry_1 0.344 against 0.362 ns, and2_1 0.499 against
+0.515, or2_2 0.497 against 0.510; issue 18's independent check is the open work on that). A period
+where OpenSTA signs off what the simulation fails fails `make timing` and `make check`; a period
+where it is conservative, and a sweep with no passing or no failing period, is a row of the not-met
+list (figure `timing`). `make check` re-times every period, re-simulates each sweep's boundary (the
+longest failing and the shortest passing period), and shows that planted Liberty files sign off the
+longest failing period: for window_chain one without the setup_falling arcs and one with them
+halved, for window_chain3 one with neither the arcs nor a lowered max_transition. A run is simulated
+again only when its deck or an included netlist changed (run.key). At c6abe0c with the derates
+(`make timing`): window_chain agrees at all 10 tt and 10 ss periods (ngspice passes from 1.7 ns at
+tt and 4 ns at ss; before the node precharge of and2_1 and or2_2, from 1.35 and 3.3 ns); window_chain3
+passes in ngspice from 1.8 ns at tt and 4.7 ns at ss, and OpenSTA is conservative at the 4 and 6
+periods above (max slew at every period, by 2 ps at tt and 40 ps at ss: xor3_1's A max_transition,
+lowered to 0.053 ns at tt and 0.079 ns at ss where a slower late rail resolves wrong, against
+maj3_1's rail; at ss also the setup slack up to 5.4 ns). No false sign-off in either chain.
 
 ## Datasheets (docs/datasheets/, written by `make`)
 
@@ -312,8 +327,10 @@ regenerate every page and compare it with the committed one.
 
 The DES last-round fragment C = S1(R ^ K) ^ L with S1 mapped onto SABL gates, plus chains through
 every remaining cell and drive, between hd registers, entered through entry cells and left through
-exit cells, clocked through our clock buffers: OpenROAD places and routes it with 0 DRC
-violations, and the merged GDS passes Magic drc(full) (0), the KLayout deck (0) and netgen LVS
+exit cells, clocked through our clock buffers: OpenROAD places and routes it (signals and
+clocks on met1-met3, the power grid on met4/met5: with signals on met1-met5 the detailed router left
+two met3 jogs between a via3 and a via2 under met3.6's 0.24 um2 in the block of c6abe0c, which
+Magic and the KLayout deck flagged and the router's own check did not) with 0 DRC violations, and the merged GDS passes Magic drc(full) (0), the KLayout deck (0) and netgen LVS
 (match). A wire cut and a moved cell each fail sign-off.
 
 ## DPA reproduction (reports/dpa.md, `make dpa`)
@@ -338,10 +355,14 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
 balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (the
-node precharge in the other 26 cells with internal nodes: a version that draws the same charge whatever the data, and a
-faster core for maj3, xor3, or3_4 and ao21_4; see the margins section), the device voltage limits,
-the lowered max_transition of the cells without the fix, OpenSTA's conservative period in the timing
-sweep (reports/timing.md), and an entry cell without a data-dependent static inverter (see DPA above).
+every-node precharge in the 20 cells with internal nodes that carry none and in the three with the
+internal-node one: a faster core for the three-input cells, whose 3-high stacks need 985-1218 ps at
+ss with MQ starting at VDD, a routable maj3 and xor2_2/4, and and2_4/or2_4 inside their spread and
+balance bounds; see the library and margins sections), the device voltage limits, the lowered
+max_transition of the cells without the fix (which alone keeps OpenSTA conservative in the
+three-input chain of the timing sweep), the 3-5 % gap between the Liberty's arcs and the chain's
+stage delays at ss that the sign-off derates now cover (issue 18), and an entry cell without a
+data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,

@@ -11,19 +11,19 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | our instances (distinct cells / library) | 153 (37 / 37) |
 | our instances by cell (function: drive x count) | buf 1x1 2x1 4x1; and2 1x16 2x7 4x1; and3 1x1 2x1 4x1; or2 1x8 2x2 4x2; or3 1x1 2x1 4x1; xor2 1x4 2x1 4x6; xor3 1x1 2x1 4x1; mux2 1x11 2x1 4x1; ao21 1x16 2x2 4x1; oa21 1x17 2x1 4x1; maj3 1x1 2x1 4x1; entry 1x25; exit 1x7; clkbuf 4x4 8x4 |
 | library cells missing from the routed netlist | none |
-| hd instances: logic, registers, clock / taps / decap and fill | 46 / 280 / 1279 |
-| core (um) | 148.58 x 146.88 = 21823.4 um2 |
-| utilisation (placed cells over core, before fill) | 38.0 % |
+| hd instances: logic, registers, clock / taps / decap and fill | 46 / 290 / 1381 |
+| core (um) | 152.72 x 152.32 = 23262.3 um2 |
+| utilisation (placed cells over core, before fill) | 37.0 % |
 | tap distance (OpenROAD -distance; taps every 2x in a row) | 14.26 um |
-| routed wire length | 13101.0 um |
+| routed wire length | 13648.0 um |
 | detailed-routing DRC violations | 0 |
 | Magic drc(full) on the merged GDS | 0  |
 | KLayout deck (feol, beol, offgrid) | 0 items  |
 | netgen LVS, extraction vs powered routed netlist | match |
 | sign-off | pass |
-| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.591 ns / 0.380 ns |
-| worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 7.223 ns |
+| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.308 ns / 0.396 ns |
+| worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 7.071 ns |
 | our Liberty read | yes |
 | drivers without parasitics | 9 |
-| damaged copy: wire_cut (met2 run (23.62,39.54;23.76,115.84) cut at (23.690, 77.690)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__xor2_1_1/CLK", [["entwine_: caught |
-| damaged copy: cell_moved (entwine_sabl__and2_1 at (14.720, 62.560) moved -8.240 um) | Magic 205, KLayout 243, LVS Top level cell failed pin matching. {"badnets": [[[["VSS", [["sky130_fd_sc_hd__d: caught |
+| damaged copy: wire_cut (met2 run (100.44,77.28;100.58,144.74) cut at (100.510, 111.010)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__entry_1_22/D", [["entwine_: caught |
+| damaged copy: cell_moved (entwine_sabl__and2_1 at (2.300, 133.280) moved -10.080 um) | Magic 64, KLayout 84, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__and2_1_6/A_b", [["entwine_: caught |
