@@ -113,6 +113,12 @@ PARTS = (
     Part("output balance of the extracted Q and Q_b", f"{SPEC} proofs", (CELLS_CHECK,)),
     Part("planted fault: DPDN link removed fails the spread check", f"{SPEC} proofs",
          ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check",)),
+    # the same fault on xor2_1, a case of that test until xor2_1 precharged every DPDN node (issue 34):
+    # then its plain network measured 2.54 % (setup) and 2.41 % (eval) against bounds of 3.08 % and
+    # 2.45 %, NSD 0.68 %, sigma_max/I_max 2.7-2.9 % against the cell's 3.4 %: no figure of the spread
+    # check tells it from the cell (51c7508). A listed miss until a check does.
+    Part("planted fault: DPDN link removed fails the spread check on xor2_1 (every DPDN node precharged)",
+         f"{SPEC} proofs", ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check_on_xor2_1",)),
     Part("planted fault: metal on one output fails the balance check", f"{SPEC} proofs",
          ("tests/test_cells.py::test_balance_catches_metal_on_one_output",)),
     Part("planted fault: A and A_b swapped on mux2 fails the logic check", f"{SPEC} proofs",

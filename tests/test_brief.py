@@ -25,6 +25,7 @@ NOT_BUILT = {
     "lowered supply entering on met2 or above, never on the shared rails",
     "reduced-swing cells reach their stated swing",
     "every cell right for any input arrival order and time in the evaluation window, every corner",
+    "planted fault: DPDN link removed fails the spread check on xor2_1 (every DPDN node precharged)",
     "timing views without the known lies (entry hold, precharge width, CLK slew, pin capacitance)",
     "every gate has planted cases just past its limit on each side and kind; one run folder per worker",
     "every Liberty entry type checked by an independent simulation",

@@ -103,12 +103,14 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 418 rows (`make targets` on the tree of commit 2 after c6abe0c, the one that
-adds this text: CI prints the same list): 15 parts of the brief not built (the register, paired
+Today the list holds 419 rows (`make targets` on the tree of the commit after 51c7508, the one that
+adds this text; CI prints the same list): 16 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
-swing, and the guide's issues 14/34 and 16 to 21: late-arrival correctness, the other timing lies,
-planted cases for every gate, independent checks of every Liberty entry and reported figure, one
-sign-off spec, an OpenROAD-flow-scripts design); timing 2 (OpenSTA conservative at 4 tt and 6 ss
+swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with every DPDN node
+precharged its plain network measures 2.54 % against the bound of 3.08 %, and no figure of the
+check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-arrival correctness,
+the other timing lies, planted cases for every gate, independent checks of every Liberty entry and
+reported figure, one sign-off spec, an OpenROAD-flow-scripts design); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 16 of the 34 clocked cells (1.22x to 1.61x); energy
 26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
@@ -249,8 +251,8 @@ list (figure `timing`). `make check` re-times every period, re-simulates each sw
 longest failing and the shortest passing period), and shows that planted Liberty files sign off the
 longest failing period: for window_chain one without the setup_falling arcs and one with them
 halved, for window_chain3 one with neither the arcs nor a lowered max_transition. A run is simulated
-again only when its deck or an included netlist changed (run.key). At c6abe0c with the derates
-(`make timing`): window_chain agrees at all 10 tt and 10 ss periods (ngspice passes from 1.7 ns at
+again only when its deck or an included netlist changed (run.key). At 51c7508 (with the derates,
+`make timing`): window_chain agrees at all 10 tt and 10 ss periods (ngspice passes from 1.7 ns at
 tt and 4 ns at ss; before the node precharge of and2_1 and or2_2, from 1.35 and 3.3 ns); window_chain3
 passes in ngspice from 1.8 ns at tt and 4.7 ns at ss, and OpenSTA is conservative at the 4 and 6
 periods above (max slew at every period, by 2 ps at tt and 40 ps at ss: xor3_1's A max_transition,
