@@ -368,7 +368,13 @@ data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
+at commit d2e7516 (issue 34: every DPDN node precharged in seven cells, the three-input chain in the
+timing sweep, data arcs with the other inputs arriving together): 1310 tests in 2166 s on 8 cores,
+one clone alone (`bash .ci/run`: 2230 s, 37 min; the tree clean; the not-met list 419 rows); at
+51c7508 pinned to 6 cores, beside a 2-core run stopped part-way, 1311 tests in 2388 s (one failed:
+the planted plain DPDN on xor2_1, now a listed miss). Not measured pinned to 2 cores: by the ratio
+of 1b69058's two pinned runs (1.89x from 6 to 2 cores) about 75 min, over the customer's 60 and
+under the 120 at which nothing lands. Earlier, at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
 two clean clones run side by side on this 8-core machine: pinned to 2 cores (`taskset -c 0,1 bash
 .ci/run`, 2 workers per pool), 1263 tests in 3626 s (`bash .ci/run`: 3680 s, 61 min: 1 min over
 the customer's 60, under the 120 at which nothing lands); pinned to the other 6 cores, 1263 tests
