@@ -325,9 +325,9 @@ THREE = [p for p in SWEEPS if p.values[0].top == "window_chain3"]
 
 
 def longest_failing(rows: list[dict]) -> dict:
-    fails = [r for r in rows if not sim_passes(r)]
+    fails = [r for r in boundary_rows(rows) if not sim_passes(r)]
     assert fails, "the simulation fails at no period of the sweep"
-    return max(fails, key=lambda r: float(r["period (ns)"]))
+    return fails[0]
 
 
 @pytest.mark.parametrize("chain,corner", FIRST)

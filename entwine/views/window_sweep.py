@@ -64,13 +64,18 @@ CHAINS = (
         "tt": (1.0, 1.1, 1.2, 1.25, 1.3, 1.35, 1.4, 1.5, 1.7, 2.0),
         "ss": (2.6, 2.8, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.7, 4.0),
     }, "entry_1 x3 -> and2_1 -> or2_2 -> mux2_2 (A0 the late input) -> exit_1 -> register; y = c ? b : (a & b)"),
-    Chain("window_chain3", ("a", "b", "c"), {     # slower cells: OpenSTA's setup slack crosses zero near
-        "tt": (1.2, 1.35, 1.5, 1.6, 1.7, 1.75, 1.8, 1.9, 2.0, 2.2),     # 1.77 ns (tt) and 5.37 ns (ss); the
-        "ss": (3.4, 3.8, 4.1, 4.4, 4.7, 5.0, 5.2, 5.4, 5.6, 6.0),       # simulation passes at 2 ns (tt)
+    Chain("window_chain3", ("a", "b", "c"), {     # slower cells: later periods (reports/timing.md
+        "tt": (1.2, 1.35, 1.5, 1.6, 1.7, 1.75, 1.8, 1.9, 2.0, 2.2),     # shows where each sweep's
+        "ss": (3.4, 3.8, 4.1, 4.4, 4.7, 5.0, 5.2, 5.4, 5.6, 6.0),       # boundary lies)
     }, "entry_1 x3 -> maj3_1 -> xor3_1 (A the late input, B and C from the entry cells) -> ao21_1 (A1 the "
        "late input) -> exit_1 -> register; y = c | (!a & b), the three-input cells without the node precharge"),
 )
-CORNERS = tuple(dict.fromkeys(k for c in CHAINS for k in c.periods))    # every corner of any chain
+def corners_of(chains) -> tuple:
+    """Every corner any of the chains is swept at, in first-seen order."""
+    return tuple(dict.fromkeys(k for c in chains for k in c.periods))
+
+
+CORNERS = corners_of(CHAINS)
 
 
 # --- the chain, read from its Verilog -------------------------------------------------------------
@@ -431,7 +436,7 @@ def libs(corners=CORNERS) -> dict:
 def inputs_digest(spice_dir: Path, chains=CHAINS) -> str:
     """One digest over every chain: their extracted netlists, our Liberty and the kit's hd Liberty and
     spice of each corner, the kit's model library, the case files, the periods and this code."""
-    corners = tuple(dict.fromkeys(k for c in chains for k in c.periods))
+    corners = corners_of(chains)
     cells = sorted({i.cell for c in chains for i in c.instances() if i.cell.startswith(catalogue.LIBRARY)})
     files = digest.netlists(spice_dir.parent, cells)
     files |= {f"lib/{p.name}": p for p in libs(corners).values()}
