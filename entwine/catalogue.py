@@ -5,7 +5,7 @@ Q_b, so the complement (nand, nor, xnor, ...) is the same cell with the output r
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import expr
 from .tech import SetupError
@@ -24,7 +24,7 @@ class Sizes:
     link_l: float = 0.35      # (ao21_1 resolved the wrong way at tt with a 0.15 um link)
     cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
-    pre_p: float = 0.64       # precharge pfets (one per sense node)
+    pre_p: float = 0.64       # precharge pfets (one per sense node; 1.0 in WIDER_PRECHARGE)
     node_pre_p: float = 0.42  # precharge pfets of the DPDN's internal nodes (issue 34)
     foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
     out_n: float = 0.42       # static output inverter nfet, per finger: skewed high as domino
@@ -42,6 +42,28 @@ class Sizes:
 
 DRIVE_SIZES = {1: Sizes(foot_fingers=2), 2: Sizes(out_fingers=2, foot_fingers=2), 4: Sizes(out_fingers=4, foot_fingers=2),
                8: Sizes(out_fingers=8, foot_fingers=2, in_fingers=2)}
+
+# Cells whose sizes differ from their drive's (issue 34 part 1: the ss logic check keeps 10 % of its
+# 1 ns evaluation). and3_4, maj3_4 and xor3_2 carry two or four output fingers on each sense node; at
+# ss their minimum CLK-high was 949, 900 and 916 ps, and maj3_4 failed the cycle after the evaluation
+# hold (reports/margins.md at e87da5e). With 1.0 um precharge pfets (the output pfet's width, the
+# tallest pfet the template draws) their own extractions measured 835, 845 and 894 ps on the margins
+# pulse bench, within their spread bounds (builds of this catalogue at e87da5e, entwine.flow.build_cell
+# then entwine.checks.margins.measure and entwine.checks.spread.run_all). In xor3_4's extraction at ss,
+# SQ began an evaluation 42 mV short of VDD after a cycle that had pulled it low (0.64 um pfet).
+WIDE_PRE_P = 1.0
+WIDER_PRECHARGE = {"and3_4", "maj3_4", "xor3_2"}
+# Cells still past the ss logic check's limit, with what was measured on them (same builds; the figures
+# of a netlist edit are of the extraction with device widths changed, no new wiring).
+SS_MARGIN_MISSES = {
+    "xor3_1": "1.0 um precharge pfets: 913 ps; with a second finger on each sense-amplifier nfet no placement "
+              "passed the balance check (Q/Q_b 1.13-1.14) and the best failed 4 pairs at 1 ns; a third foot "
+              "finger a side: 964 ps; a second finger on the DPDN switches at W: no routable placement "
+              "(18 nets on 6 met1 tracks)",
+    "xor3_4": "1.0 um precharge pfets: 952 ps (netlist edit); with a second finger on each sense-amplifier nfet "
+              "too: 911 ps at 67 sites, wider than the taps' latch-up reach (LU.2/LU.3: 6 Magic DRC errors "
+              "between taps); a third foot finger a side: 1187 ps",
+}
 
 
 @dataclass(frozen=True)
@@ -165,6 +187,28 @@ WITHOUT_NODE_PRECHARGE = {
 }
 
 
+# One line per reason, for the not-met list's late-arrival rows (entwine.targets.arrival_rows).
+REASON_SUMMARY = {
+    SLOW_AT_SS: "no node precharge: with every DPDN node precharged a three-input network needed 985-1218 ps "
+                "of CLK-high at ss against 900 ps; with the internal nodes alone the ss logic check or the "
+                "spread bound failed (catalogue.SLOW_AT_SS)",
+    NO_ROUTE: "no node precharge: with every DPDN node precharged no placement of maj3_1 routed; with the "
+              "internal nodes alone the ss logic check failed (catalogue.NO_ROUTE)",
+    X4_SPREAD: "no node precharge: with every DPDN node precharged the spread bound or the balance check "
+               "failed; with the internal nodes alone the spread bound (catalogue.X4_SPREAD)",
+    NO_ROUTE_X2: "internal-node precharge only: with every DPDN node precharged no placement routed "
+                 "(catalogue.NO_ROUTE_X2)",
+    SLOW_X4: "internal-node precharge only: with every DPDN node precharged 902-979 ps of CLK-high at ss "
+             "(catalogue.SLOW_X4)",
+}
+
+
+def precharge_gap(short: str) -> str:
+    """Why the cell (function_drive) lacks the every-node precharge, in one line; '' when it has it."""
+    why = WITHOUT_NODE_PRECHARGE.get(short) or INTERNAL_NODES_ONLY.get(short)
+    return REASON_SUMMARY[why] if why else ""
+
+
 def node_precharge_of(function: Function, drive: int) -> str:
     if function.kind not in ("sabl", "entry"):
         return ""
@@ -174,8 +218,13 @@ def node_precharge_of(function: Function, drive: int) -> str:
     return INTERNAL_NODES if short in INTERNAL_NODES_ONLY else EVERY_NODE
 
 
+def sizes_of(function: Function, drive: int) -> Sizes:
+    sizes = DRIVE_SIZES[drive]
+    return replace(sizes, pre_p=WIDE_PRE_P) if f"{function.name}_{drive}" in WIDER_PRECHARGE else sizes
+
+
 def cells() -> list[Cell]:
-    return [Cell(f, d, DRIVE_SIZES[d]) for f in FUNCTIONS for d in f.drives]
+    return [Cell(f, d, sizes_of(f, d)) for f in FUNCTIONS for d in f.drives]
 
 
 def function_cells(drive: int = 1) -> list[Cell]:

@@ -89,7 +89,8 @@ def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_
              "reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': "
              "internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, "
              "catalogue.INTERNAL_NODES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed "
-             "with it, catalogue.WITHOUT_NODE_PRECHARGE).", "",
+             "with it, catalogue.WITHOUT_NODE_PRECHARGE); 'wide sense-node precharge': 1.0 um precharge pfets "
+             "on SQ and SQB instead of 0.64 um, for the ss margins (catalogue.WIDER_PRECHARGE).", "",
              "| " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * (len(COLUMNS) - 1)]
     for c in catalogue.cells():
         if not c.clocked:
@@ -98,6 +99,8 @@ def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_
         why = catalogue.WITHOUT_NODE_PRECHARGE.get(short)
         state = ("none" if c.function.name in ("buf", "entry") else
                  c.node_precharge or f"left out: {REASONS.get(why, why)}")
+        if short in catalogue.WIDER_PRECHARGE:
+            state += "; wide sense-node precharge"
         b, t, a = (d.get(c.name, {}) for d in (before, tried, after))
         lines.append("| " + " | ".join([c.name.split("__")[1], state,
                                         *(chain(b.get(k), t.get(k), a.get(k)) for k in FIGURES)]) + " |")

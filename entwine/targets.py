@@ -370,8 +370,10 @@ def margin_rows(text: str) -> list[Row]:
             name, verdict = r[margins.CELL_COLUMN], r[margins.VERDICT_COLUMN]
             where = f"{name} {KEY_OF.get(corner, corner)}"
             if verdict != "pass":
+                why = catalogue.SS_MARGIN_MISSES.get(name) if corner == ss else None
+                measured = verdict.removeprefix("FAIL: ") or "not measured: no verdict"
                 rows.append(Row("margins", TARGETS["margins"].limit_text(),
-                                verdict.removeprefix("FAIL: ") or "not measured: no verdict",
+                                f"{measured}; tried: {why}" if why else measured,
                                 where, TARGETS["margins"].source))
             if corner != ss:
                 continue
@@ -415,8 +417,11 @@ def corner_cell_rows(text: str, key: str, columns: tuple, corner_columns: dict, 
 
 def arrival_rows(text: str) -> list[Row]:
     """Per clocked dual-rail cell and corner, the latest late-rail arrival it is right for."""
+    def shown_as(value, shown, row):
+        gap = catalogue.precharge_gap(row[late_arrival.CELL_COLUMN])
+        return f"{shown}; {gap}" if gap else shown
     return corner_cell_rows(text, "arrival", late_arrival.COLUMNS, late_arrival.CORNER_COLUMNS,
-                            late_arrival.safe_arrival, lambda value, shown, row: shown)
+                            late_arrival.safe_arrival, shown_as)
 
 
 def limits_rows(text: str) -> list[Row]:

@@ -106,14 +106,15 @@ def test_late_data_column(text, held):
     assert targets.late_held(text) == (pytest.approx(held) if held is not None else None)
 
 
-def margins_text(ss_late: str, ss_verdict: str = "pass") -> str:
+def margins_text(ss_late: str, ss_verdict: str = "pass", tt_verdict: str = "pass", failing: str = "and3_1") -> str:
+    """A margins report where every cell passes but `failing` (its late data at ss, its verdicts)."""
     out = []
-    for name, late, verdict in (("tt_025C_1v80", "held 30 us (longest tested)", "pass"),
+    for name, late, verdict in (("tt_025C_1v80", "held 30 us (longest tested)", tt_verdict),
                                 ("ss_100C_1v60", ss_late, ss_verdict)):
         rows = [{margins.CELL_COLUMN: targets.short(c.name),
-                 margins.LATE_COLUMN: "n/a" if c.kind == "entry" else late if c.name.endswith("and3_1")
+                 margins.LATE_COLUMN: "n/a" if c.kind == "entry" else late if c.name.endswith(failing)
                  else "held 30 us (longest tested)",
-                 margins.VERDICT_COLUMN: verdict if c.name.endswith("and3_1") else "pass"}
+                 margins.VERDICT_COLUMN: verdict if c.name.endswith(failing) else "pass"}
                 for c in catalogue.cells() if c.kind in ("sabl", "entry")]
         out += [f"### {name} (VDD 1.8 V)", "", *md_table(margins.COLUMNS, rows), ""]
     return "\n".join(out) + "\n"
@@ -137,6 +138,10 @@ def test_a_cell_not_right_up_to_3_ns_is_a_row_and_an_unreadable_figure_too():
     assert [(r.figure, r.where, r.measured) for r in rows] == [("arrival", "and3_1 tt", "0.5 ns (0.75 ns fails)")]
     rows = targets.arrival_rows(arrival_text("error"))
     assert [(r.figure, r.where) for r in rows] == [("arrival", "and3_1 tt")] and "not measured" in rows[0].measured
+    rows = targets.arrival_rows(arrival_text("3 ns (every arrival)").replace(
+        "| xor3_1 | 3 ns (every arrival)", "| xor3_1 | none (0.25 ns fails)"))
+    assert [(r.where, r.measured) for r in rows] == [
+        ("xor3_1 tt", f"none (0.25 ns fails); {catalogue.REASON_SUMMARY[catalogue.SLOW_AT_SS]}")]
     gone = "\n".join(l for l in arrival_text("3 ns (every arrival)").splitlines() if not l.startswith("| or2_1 "))
     assert {r.where for r in targets.arrival_rows(gone)} == {f"or2_1 {k}" for k in late_arrival.CORNER_NAMES}
 
@@ -166,6 +171,16 @@ def test_a_failed_margin_is_a_row_and_a_missing_cell_too():
     text = "\n".join(l for l in margins_text("held 30 us").splitlines() if not l.startswith("| or2_1 "))
     rows = targets.margin_rows(text)
     assert {r.where for r in rows} == {"or2_1 tt", "or2_1 ss"} and all("not measured" in r.measured for r in rows)
+
+
+def test_a_cell_past_the_ss_margins_that_resisted_sizing_says_what_was_tried():
+    """catalogue.SS_MARGIN_MISSES gives the row its measured attempts at ss, and only at ss."""
+    rows = targets.margin_rows(margins_text("held 30 us", "FAIL: minimum pulse 946 ps", "FAIL: planted", "xor3_1"))
+    by = {r.where: r.measured for r in rows}
+    assert by["xor3_1 ss"] == f"minimum pulse 946 ps; tried: {catalogue.SS_MARGIN_MISSES['xor3_1']}"
+    assert by["xor3_1 tt"] == "planted"
+    rows = targets.margin_rows(margins_text("held 30 us", "FAIL: minimum pulse 949 ps"))
+    assert [r.measured for r in rows] == ["minimum pulse 949 ps"]     # and3_1 has no such entry
 
 
 def dpa_text(cycles: int, p2p: str, rms: str) -> str:

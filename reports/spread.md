@@ -2,7 +2,7 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
-Inputs digest: `8af1b9bf88f11df78a4bd018` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `9691e56398bd2cece9b2b213` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
@@ -27,8 +27,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__and3_1 | eval | 64 | 44.6 | 3.457% | 3.810% | 0.916% | 3.409% | 20.44% | 2.14% | 39.01% | and3_1 | 2.1 | 630.9% | 179.5% | 113.7% | 168.3% | pass |
 | entwine_sabl__and3_2 | setup | 64 | 53.7 | 3.756% | 4.140% | 0.841% | 3.675% | 28.59% | 3.22% | 43.03% | and3_1 | 2.1 | 631.2% | 179.9% | 113.7% | 168.3% | pass |
 | entwine_sabl__and3_2 | eval | 64 | 51.5 | 3.381% | 3.720% | 0.818% | 3.327% | 30.70% | 3.20% | 46.77% | and3_1 | 2.1 | 630.9% | 179.5% | 113.7% | 168.3% | pass |
-| entwine_sabl__and3_4 | setup | 64 | 68.2 | 4.263% | 4.690% | 0.967% | 4.180% | 43.35% | 38.90% | 48.52% | and3_1 | 2.1 | 631.2% | 179.9% | 113.7% | 168.3% | pass |
-| entwine_sabl__and3_4 | eval | 64 | 65.7 | 3.295% | 3.630% | 0.719% | 3.264% | 49.14% | 44.30% | 53.29% | and3_1 | 2.1 | 630.9% | 179.5% | 113.7% | 168.3% | pass |
+| entwine_sabl__and3_4 | setup | 64 | 69.3 | 4.153% | 4.690% | 0.901% | 4.072% | 33.46% | 1.31% | 49.50% | and3_1 | 2.1 | 631.2% | 179.9% | 113.7% | 168.3% | pass |
+| entwine_sabl__and3_4 | eval | 64 | 67.7 | 3.567% | 3.630% | 0.788% | 3.526% | 36.00% | 1.11% | 54.10% | and3_1 | 2.1 | 630.9% | 179.5% | 113.7% | 168.3% | pass |
 | entwine_sabl__or2_1 | setup | 16 | 64.8 | 0.568% | 0.630% | 0.161% | 0.566% | 5.91% | 0.30% | 47.26% | or2_1 | 3.2 | 395.0% | 139.1% | 106.2% | 185.8% | pass |
 | entwine_sabl__or2_1 | eval | 16 | 66.5 | 0.538% | 0.600% | 0.126% | 0.537% | 5.70% | 0.30% | 40.61% | or2_1 | 3.2 | 395.2% | 139.1% | 106.2% | 185.8% | pass |
 | entwine_sabl__or2_2 | setup | 16 | 69.9 | 0.545% | 0.600% | 0.146% | 0.543% | 10.78% | 0.35% | 59.97% | or2_1 | 3.2 | 395.0% | 139.1% | 106.2% | 185.8% | pass |
@@ -49,8 +49,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__xor2_4 | eval | 16 | 79.8 | 4.072% | 4.100% | 1.649% | 3.992% | 10.03% | 0.24% | 35.55% | xor2_1 | 4.9 | 452.9% | 136.8% | 127.6% | 180.0% | pass |
 | entwine_sabl__xor3_1 | setup | 64 | 52.7 | 3.406% | 3.750% | 0.821% | 3.352% | 5.75% | 2.14% | 17.22% | xor3_1 | 11.9 | 244.0% | 63.0% | 100.0% | 71.6% | pass |
 | entwine_sabl__xor3_1 | eval | 64 | 47.6 | 4.886% | 5.380% | 1.091% | 4.764% | 6.03% | 2.13% | 16.91% | xor3_1 | 11.9 | 243.9% | 63.0% | 100.0% | 71.6% | pass |
-| entwine_sabl__xor3_2 | setup | 64 | 60.1 | 3.412% | 3.760% | 0.905% | 3.357% | 12.41% | 4.23% | 23.48% | xor3_1 | 11.9 | 244.0% | 63.0% | 100.0% | 71.6% | pass |
-| entwine_sabl__xor3_2 | eval | 64 | 54.5 | 4.650% | 5.120% | 1.085% | 4.545% | 11.73% | 4.22% | 23.61% | xor3_1 | 11.9 | 243.9% | 63.0% | 100.0% | 71.6% | pass |
+| entwine_sabl__xor3_2 | setup | 64 | 61.5 | 3.456% | 3.760% | 0.911% | 3.400% | 7.54% | 3.09% | 21.87% | xor3_1 | 11.9 | 244.0% | 63.0% | 100.0% | 71.6% | pass |
+| entwine_sabl__xor3_2 | eval | 64 | 57.2 | 4.651% | 5.120% | 1.093% | 4.540% | 7.18% | 3.13% | 19.14% | xor3_1 | 11.9 | 243.9% | 63.0% | 100.0% | 71.6% | pass |
 | entwine_sabl__xor3_4 | setup | 64 | 74.5 | 5.631% | 6.200% | 2.082% | 5.473% | 10.80% | 0.43% | 36.00% | xor3_1 | 11.9 | 244.0% | 63.0% | 100.0% | 71.6% | pass |
 | entwine_sabl__xor3_4 | eval | 64 | 69.0 | 6.614% | 7.280% | 2.386% | 6.403% | 9.89% | 0.21% | 19.78% | xor3_1 | 11.9 | 243.9% | 63.0% | 100.0% | 71.6% | pass |
 | entwine_sabl__mux2_1 | setup | 64 | 73.5 | 1.268% | 1.400% | 0.318% | 1.261% | 4.06% | 0.19% | 34.84% | mux2_1 | 5.3 | 320.8% | 95.5% | 106.0% | 132.1% | pass |
@@ -75,8 +75,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__maj3_1 | eval | 64 | 47.0 | 4.281% | 4.710% | 0.943% | 4.193% | 11.43% | 1.95% | 30.60% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
 | entwine_sabl__maj3_2 | setup | 64 | 57.5 | 3.861% | 4.250% | 0.983% | 3.798% | 20.03% | 3.85% | 48.17% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |
 | entwine_sabl__maj3_2 | eval | 64 | 53.9 | 4.282% | 4.720% | 0.973% | 4.192% | 19.38% | 3.84% | 42.16% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
-| entwine_sabl__maj3_4 | setup | 64 | 72.1 | 7.079% | 7.790% | 2.464% | 6.843% | 22.83% | 0.61% | 45.90% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |
-| entwine_sabl__maj3_4 | eval | 64 | 68.4 | 7.206% | 7.930% | 2.389% | 6.966% | 22.16% | 0.51% | 44.97% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
+| entwine_sabl__maj3_4 | setup | 64 | 73.4 | 7.095% | 7.790% | 2.475% | 6.860% | 17.58% | 0.60% | 50.36% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |
+| entwine_sabl__maj3_4 | eval | 64 | 70.8 | 7.014% | 7.930% | 2.207% | 6.780% | 17.74% | 0.50% | 50.84% | maj3_1 | 4.9 | 288.8% | 100.6% | 115.4% | 136.0% | pass |
 
 33/33 SABL cells pass (spread below the bound of entwine/checks/spread_bounds.py and below the hd peer's, both styles, logic right every cycle).
 

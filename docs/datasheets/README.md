@@ -12,7 +12,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__and2_4](entwine_sabl__and2_4.md) | 2-input AND (Q_b gives NAND): `A & B` | 58.8064 | 0.2363 |
 | [entwine_sabl__and3_1](entwine_sabl__and3_1.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 48.7968 | 0.2479 |
 | [entwine_sabl__and3_2](entwine_sabl__and3_2.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 53.8016 | 0.2553 |
-| [entwine_sabl__and3_4](entwine_sabl__and3_4.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 63.8112 | 0.2891 |
+| [entwine_sabl__and3_4](entwine_sabl__and3_4.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 63.8112 | 0.2937 |
 | [entwine_sabl__or2_1](entwine_sabl__or2_1.md) | 2-input OR (Q_b gives NOR): `A | B` | 53.8016 | 0.2669 |
 | [entwine_sabl__or2_2](entwine_sabl__or2_2.md) | 2-input OR (Q_b gives NOR): `A | B` | 53.8016 | 0.2588 |
 | [entwine_sabl__or2_4](entwine_sabl__or2_4.md) | 2-input OR (Q_b gives NOR): `A | B` | 58.8064 | 0.2357 |
@@ -23,7 +23,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__xor2_2](entwine_sabl__xor2_2.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 58.8064 | 0.2478 |
 | [entwine_sabl__xor2_4](entwine_sabl__xor2_4.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 68.816 | 0.2578 |
 | [entwine_sabl__xor3_1](entwine_sabl__xor3_1.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 61.3088 | 0.2645 |
-| [entwine_sabl__xor3_2](entwine_sabl__xor3_2.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 66.3136 | 0.2680 |
+| [entwine_sabl__xor3_2](entwine_sabl__xor3_2.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 66.3136 | 0.2711 |
 | [entwine_sabl__xor3_4](entwine_sabl__xor3_4.md) | 3-input XOR (Q_b gives XNOR): `A ^ B ^ C` | 76.3232 | 0.2747 |
 | [entwine_sabl__mux2_1](entwine_sabl__mux2_1.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 61.3088 | 0.3019 |
 | [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 61.3088 | 0.2917 |
@@ -36,7 +36,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 63.8112 | 0.2860 |
 | [entwine_sabl__maj3_1](entwine_sabl__maj3_1.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 56.304 | 0.2593 |
 | [entwine_sabl__maj3_2](entwine_sabl__maj3_2.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 61.3088 | 0.2674 |
-| [entwine_sabl__maj3_4](entwine_sabl__maj3_4.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 71.3184 | 0.2640 |
+| [entwine_sabl__maj3_4](entwine_sabl__maj3_4.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 71.3184 | 0.2702 |
 | [entwine_sabl__entry_1](entwine_sabl__entry_1.md) | Entry: static D from hd logic (stable before CLK rises) to a dual-rail pair: `D` | 43.792 | 0.1739 |
 | [entwine_sabl__exit_1](entwine_sabl__exit_1.md) | Exit: dual-rail A/A_b to a static Q held through precharge: `A` | 18.768 | 0.1322 (A->Q, no clock) |
 | [entwine_sabl__clkbuf_4](entwine_sabl__clkbuf_4.md) | Precharge clock buffer, matched rise and fall: `A` | 16.2656 | 0.1338 (A->X, no clock) |

@@ -33,11 +33,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 6.52 |
-| `A` | input | signal | data rail, true of A | 1.04 |
-| `A_b` | input | signal | data rail, complement of A | 1.10 |
-| `B` | input | signal | data rail, true of B | 0.95 |
-| `B_b` | input | signal | data rail, complement of B | 0.96 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.23 |
+| `A` | input | signal | data rail, true of A | 1.05 |
+| `A_b` | input | signal | data rail, complement of A | 1.09 |
+| `B` | input | signal | data rail, true of B | 0.97 |
+| `B_b` | input | signal | data rail, complement of B | 0.97 |
 | `C` | input | signal | data rail, true of C | 1.04 |
 | `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2891 | 0.4133 | 0.3165 (`C`) | 37.09 | 66.67 | 103.76 |
-| `Q_b` | 0.2773 | 0.3958 | 0.3059 (`C_b`) | 39.45 | 61.05 | 100.50 |
+| `Q` | 0.2937 | 0.3039 | 0.3215 (`C`) | 35.98 | 69.29 | 105.28 |
+| `Q_b` | 0.2832 | 0.2857 | 0.3110 (`C_b`) | 38.38 | 64.40 | 102.78 |
 
-Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+Leakage: mean 12.4 pW (cell_leakage_power), range 12 to 12.5 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3910 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3930 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.7013 | 0.6832 | 0.7319 (`C`) | 25.93 | 47.56 | 73.49 |
-| `Q_b` | 0.6447 | 0.6948 | 0.6862 (`C_b`) | 28.22 | 44.88 | 73.11 |
+| `Q` | 0.7119 | 0.4532 | 0.7313 (`C`) | 24.94 | 50.57 | 75.51 |
+| `Q_b` | 0.6646 | 0.4572 | 0.6967 (`C_b`) | 27.29 | 47.98 | 75.27 |
 
-Leakage: mean 29 pW (cell_leakage_power), range 27.2 to 43.8 pW over 9 states (Liberty unit nW).
+Leakage: mean 29.8 pW (cell_leakage_power), range 28.1 to 43.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.9490 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8350 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1532 | 0.2908 | 0.1867 (`C`) | 43.71 | 82.11 | 125.82 |
-| `Q_b` | 0.1493 | 0.2731 | 0.1825 (`C_b`) | 46.21 | 76.40 | 122.61 |
+| `Q` | 0.1551 | 0.2197 | 0.1896 (`C`) | 42.43 | 83.69 | 126.12 |
+| `Q_b` | 0.1518 | 0.2026 | 0.1850 (`C_b`) | 45.08 | 79.89 | 124.97 |
 
-Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+Leakage: mean 45.3 pW (cell_leakage_power), range 43.2 to 45.6 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2570 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2580 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2356 | 0.6438 | 0.1272 |
-| `A_b` | 0.2338 | 0.6503 | 0.1240 |
-| `B` | 0.2465 | 0.6851 | 0.1316 |
-| `B_b` | 0.2357 | 0.6255 | 0.1261 |
-| `C` | 0.2581 | 0.7085 | 0.1367 |
-| `C_b` | 0.2384 | 0.6380 | 0.1284 |
+| `A` | 0.2501 | 0.6640 | 0.1341 |
+| `A_b` | 0.2308 | 0.6433 | 0.1240 |
+| `B` | 0.2601 | 0.6962 | 0.1381 |
+| `B_b` | 0.2397 | 0.6371 | 0.1308 |
+| `C` | 0.2681 | 0.7190 | 0.1405 |
+| `C_b` | 0.2492 | 0.6556 | 0.1324 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0049 | -0.0603 | 0.0302 |
-| `A_b` | rise | 0.0236 | -0.0226 | 0.0492 |
-| `B` | rise | 0.0107 | -0.0152 | 0.0348 |
-| `B_b` | rise | 0.0174 | -0.0181 | 0.0418 |
-| `C` | rise | 0.0041 | -0.0394 | 0.0320 |
-| `C_b` | rise | 0.0077 | -0.0260 | 0.0348 |
+| `A` | rise | 0.0035 | -0.0495 | 0.0301 |
+| `A_b` | rise | 0.0247 | -0.0041 | 0.0497 |
+| `B` | rise | 0.0067 | -0.0219 | 0.0344 |
+| `B_b` | rise | 0.0162 | -0.0139 | 0.0418 |
+| `C` | rise | 0.0013 | -0.0421 | 0.0327 |
+| `C_b` | rise | 0.0054 | -0.0325 | 0.0348 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 4.263% | 4.690% | 0.967% | 4.180% | and3_1 | 631.2% | pass |
-| eval | 3.295% | 3.630% | 0.719% | 3.264% | and3_1 | 630.9% | pass |
+| setup | 4.153% | 4.690% | 0.901% | 4.072% | and3_1 | 631.2% | pass |
+| eval | 3.567% | 3.630% | 0.788% | 3.526% | and3_1 | 630.9% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.026, 1.084.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.023, 1.085.
 
 ## Checks
 

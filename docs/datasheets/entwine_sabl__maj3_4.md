@@ -33,11 +33,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.10 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 8.86 |
 | `A` | input | signal | data rail, true of A | 1.18 |
-| `A_b` | input | signal | data rail, complement of A | 1.13 |
-| `B` | input | signal | data rail, true of B | 2.19 |
-| `B_b` | input | signal | data rail, complement of B | 2.12 |
+| `A_b` | input | signal | data rail, complement of A | 1.14 |
+| `B` | input | signal | data rail, true of B | 2.20 |
+| `B_b` | input | signal | data rail, complement of B | 2.15 |
 | `C` | input | signal | data rail, true of C | 1.03 |
 | `C_b` | input | signal | data rail, complement of C | 0.98 |
 | `Q` | output | signal | data rail, true | - |
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2640 | 0.4328 | 0.2977 (`C`) | 27.03 | 79.56 | 106.59 |
-| `Q_b` | 0.2844 | 0.4341 | 0.3142 (`A_b`) | 34.06 | 78.20 | 112.25 |
+| `Q` | 0.2702 | 0.3189 | 0.3056 (`C`) | 25.63 | 82.78 | 108.41 |
+| `Q_b` | 0.2916 | 0.3130 | 0.3201 (`B_b`) | 32.65 | 81.80 | 114.46 |
 
-Leakage: mean 12.7 pW (cell_leakage_power), range 12 to 12.8 pW over 9 states (Liberty unit nW).
+Leakage: mean 12.4 pW (cell_leakage_power), range 12 to 12.5 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4010 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4050 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6000 | 0.7274 | 0.6725 (`A`) | 19.77 | 56.48 | 76.25 |
-| `Q_b` | 0.6402 | 0.7531 | 0.7014 (`A_b`) | 24.39 | 55.67 | 80.06 |
+| `Q` | 0.6155 | 0.4799 | 0.6805 (`A`) | 18.43 | 59.66 | 78.09 |
+| `Q_b` | 0.6635 | 0.4860 | 0.7100 (`A_b`) | 22.88 | 58.95 | 81.83 |
 
-Leakage: mean 29.2 pW (cell_leakage_power), range 27.2 to 45.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 30.1 pW (cell_leakage_power), range 28.1 to 45.7 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.9000 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8450 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1472 | 0.3095 | 0.1833 (`C`) | 31.72 | 98.02 | 129.74 |
-| `Q_b` | 0.1601 | 0.3043 | 0.1903 (`B_b`) | 40.40 | 92.96 | 133.37 |
+| `Q` | 0.1513 | 0.2334 | 0.1879 (`C`) | 29.67 | 100.51 | 130.18 |
+| `Q_b` | 0.1626 | 0.2261 | 0.1937 (`B_b`) | 38.86 | 97.96 | 136.82 |
 
-Leakage: mean 46.6 pW (cell_leakage_power), range 43.2 to 47.1 pW over 9 states (Liberty unit nW).
+Leakage: mean 45.3 pW (cell_leakage_power), range 43.2 to 45.6 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2640 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2650 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2980 | 0.5821 | 0.1427 |
-| `A_b` | 0.3106 | 0.6519 | 0.1422 |
-| `B` | 0.2296 | 0.6576 | 0.1298 |
-| `B_b` | 0.2503 | 0.7069 | 0.1295 |
-| `C` | 0.2605 | 0.7526 | 0.1365 |
-| `C_b` | 0.2799 | 0.7841 | 0.1462 |
+| `A` | 0.2905 | 0.9375 | 0.1430 |
+| `A_b` | 0.2924 | 1.0153 | 0.1440 |
+| `B` | 0.2431 | 0.6516 | 0.1360 |
+| `B_b` | 0.2418 | 0.6938 | 0.1351 |
+| `C` | 0.2706 | 0.7454 | 0.1401 |
+| `C_b` | 0.2834 | 0.7826 | 0.1478 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0226 | 0.0009 | 0.0401 |
-| `A_b` | rise | 0.0201 | 0.0022 | 0.0374 |
-| `B` | rise | 0.0081 | -0.0090 | 0.0338 |
-| `B_b` | rise | 0.0060 | -0.0102 | 0.0307 |
-| `C` | rise | 0.0052 | -0.0172 | 0.0344 |
-| `C_b` | rise | 0.0050 | -0.0113 | 0.0310 |
+| `A` | rise | 0.0212 | 0.0086 | 0.0409 |
+| `A_b` | rise | 0.0152 | -0.0024 | 0.0361 |
+| `B` | rise | 0.0082 | -0.0177 | 0.0362 |
+| `B_b` | rise | 0.0045 | -0.0194 | 0.0318 |
+| `C` | rise | 0.0038 | -0.0251 | 0.0348 |
+| `C_b` | rise | 0.0018 | -0.0180 | 0.0299 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 7.079% | 7.790% | 2.464% | 6.843% | maj3_1 | 288.9% | pass |
-| eval | 7.206% | 7.930% | 2.389% | 6.966% | maj3_1 | 288.8% | pass |
+| setup | 7.095% | 7.790% | 2.475% | 6.860% | maj3_1 | 288.9% | pass |
+| eval | 7.014% | 7.930% | 2.207% | 6.780% | maj3_1 | 288.8% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.009, 1.041.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.005, 1.041.
 
 ## Checks
 

@@ -85,7 +85,7 @@ Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered
 
 Leakage: mean 38.5 pW (cell_leakage_power), range 34.4 to 71.4 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8360 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8320 ns.
 
 ### ff_n40C_1v95
 

@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.22 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.91 |
 | `A` | input | signal | data rail, true of A | 1.12 |
 | `A_b` | input | signal | data rail, complement of A | 1.16 |
-| `B` | input | signal | data rail, true of B | 2.06 |
-| `B_b` | input | signal | data rail, complement of B | 2.22 |
-| `C` | input | signal | data rail, true of C | 2.17 |
-| `C_b` | input | signal | data rail, complement of C | 2.27 |
+| `B` | input | signal | data rail, true of B | 2.10 |
+| `B_b` | input | signal | data rail, complement of B | 2.25 |
+| `C` | input | signal | data rail, true of C | 2.18 |
+| `C_b` | input | signal | data rail, complement of C | 2.30 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2680 | 0.4040 | 0.2972 (`C`) | 22.87 | 68.01 | 90.88 |
-| `Q_b` | 0.2475 | 0.3756 | 0.2744 (`B`) | 23.96 | 63.49 | 87.45 |
+| `Q` | 0.2711 | 0.3032 | 0.2955 (`C`) | 21.57 | 71.36 | 92.93 |
+| `Q_b` | 0.2545 | 0.2769 | 0.2768 (`B`) | 22.75 | 67.34 | 90.09 |
 
-Leakage: mean 9.29 pW (cell_leakage_power), range 6.03 to 9.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 9.01 pW (cell_leakage_power), range 6.03 to 9.38 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.4010 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3980 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6135 | 0.6440 | 0.7314 (`C`) | 16.09 | 45.36 | 61.45 |
-| `Q_b` | 0.5417 | 0.6332 | 0.6029 (`C_b`) | 17.33 | 43.80 | 61.13 |
+| `Q` | 0.6285 | 0.4354 | 0.7086 (`B`) | 15.01 | 48.82 | 63.83 |
+| `Q_b` | 0.5719 | 0.4239 | 0.6151 (`B`) | 16.27 | 46.70 | 62.98 |
 
-Leakage: mean 21 pW (cell_leakage_power), range 19 to 37.3 pW over 9 states (Liberty unit nW).
+Leakage: mean 21.8 pW (cell_leakage_power), range 19.9 to 37.3 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.9160 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8940 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1456 | 0.3010 | 0.1706 (`C`) | 26.88 | 82.35 | 109.23 |
-| `Q_b` | 0.1382 | 0.2755 | 0.1628 (`B_b`) | 28.07 | 71.92 | 99.98 |
+| `Q` | 0.1458 | 0.2268 | 0.1730 (`C`) | 25.21 | 85.77 | 110.98 |
+| `Q_b` | 0.1404 | 0.2053 | 0.1658 (`A_b`) | 26.66 | 77.86 | 104.53 |
 
-Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+Leakage: mean 33.3 pW (cell_leakage_power), range 21.6 to 34.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2540 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2570 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.3117 | 0.9487 | faster rail only |
-| `A_b` | 0.2675 | 0.7200 | 0.1694 |
-| `B` | 0.4408 | 0.7313 | 0.1401 |
-| `B_b` | 0.4765 | 0.7838 | 0.1404 |
-| `C` | 0.1804 | 0.5993 | 0.0939 |
-| `C_b` | 0.1802 | 0.6204 | 0.0955 |
+| `A` | 0.2924 | 0.8180 | 0.1996 |
+| `A_b` | 0.2628 | 0.6835 | 0.1673 |
+| `B` | 0.3505 | 0.6947 | 0.1429 |
+| `B_b` | 0.3562 | 0.7315 | 0.1424 |
+| `C` | 0.1898 | 0.5762 | 0.0989 |
+| `C_b` | 0.1891 | 0.5938 | 0.1025 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0114 | 0.0414 | 0.0320 |
-| `A_b` | rise | 0.0078 | 0.0096 | 0.0308 |
-| `B` | rise | 0.0029 | -0.0026 | 0.0294 |
-| `B_b` | rise | 0.0012 | 0.0023 | 0.0274 |
-| `C` | rise | -0.0052 | 0.0684 | 0.0185 |
-| `C_b` | rise | -0.0033 | 0.0827 | 0.0199 |
+| `A` | rise | 0.0094 | 0.0114 | 0.0344 |
+| `A_b` | rise | 0.0065 | -0.0156 | 0.0338 |
+| `B` | rise | 0.0026 | -0.0254 | 0.0296 |
+| `B_b` | rise | 0.0004 | -0.0305 | 0.0303 |
+| `C` | rise | -0.0100 | -0.0099 | 0.0201 |
+| `C_b` | rise | -0.0072 | -0.0009 | 0.0217 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.412% | 3.760% | 0.905% | 3.357% | xor3_1 | 244.0% | pass |
-| eval | 4.650% | 5.120% | 1.085% | 4.545% | xor3_1 | 243.9% | pass |
+| setup | 3.456% | 3.760% | 0.911% | 3.400% | xor3_1 | 244.0% | pass |
+| eval | 4.651% | 5.120% | 1.093% | 4.540% | xor3_1 | 243.9% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.048, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.047, 1.019.
 
 ## Checks
 
