@@ -145,7 +145,8 @@ class Cell:
     @property
     def node_precharge(self) -> str:
         """Which DPDN nodes the schematic precharges on CLK (entwine.schematic): EVERY_NODE (internal
-        nodes, W, MQ, MQB), INTERNAL_NODES (N1, N2, ... only) or '' (none)."""
+        nodes, W, MQ, MQB), INTERNAL_NODES (N1, N2, ... only), SENSE_SOURCES (MQ and MQB only) or ''
+        (none)."""
         return node_precharge_of(self.function, self.drive)
 
     @property
@@ -155,20 +156,31 @@ class Cell:
 
 # How the clocked cells precharge their DPDN nodes (issue 34; entwine.schematic says why). Every cell
 # whose network has internal nodes carries EVERY_NODE unless listed here with why. The reasons are
-# measurements of the variant on the cell's own extraction (netlist experiments on main at 6f27618,
-# the project's logic, pulse, late-arrival and spread checks; ../shared/notes/late-arrival.md, turn 6).
-# A cell left out stays a row of the not-met list's late-arrival target with its latest safe arrival
-# (reports/margins.md) until a core carries the fix.
+# measurements of the variant on the cell's own extraction: the every-node and internal-node variants
+# at 6f27618 (netlist experiments and builds, the project's logic, pulse, late-arrival and spread
+# checks), the MQ-and-MQB variant at 5c6bc04 (builds of it with entwine.flow.build_cell, then the
+# margins pulse bench at ss, entwine.checks.spread.run_all and entwine.checks.late_arrival.run_all;
+# the late-arrival notes, section "Turn 7"). A cell left out stays a row of the not-met list's
+# late-arrival target with its latest safe arrival (reports/margins.md) until a core carries the fix.
 EVERY_NODE = "every node"          # internal nodes, W, MQ and MQB
 INTERNAL_NODES = "internal nodes"  # N1, N2, ... only (the first fix; its charge follows the data more)
+SENSE_SOURCES = "MQ and MQB"       # the sense amplifier's sources only (a mirror pair)
+# With MQ and MQB alone precharged (what each group below measured):
+MQ_ONLY_3IN = ("with MQ and MQB alone precharged: and3_1 938, or3_1 919, oa21_1 907 and xor3_1 943 ps of "
+               "CLK-high at ss, ao21_1 895 ps but its spread 7.36 % against its bound of 5.92 %; and3_2 broke "
+               "its spread bound (5.80 % against 3.72 %), xor3_2 too (4.05 % against 3.76 %) and was right only "
+               "up to 1 ns at tt; every X4 failed 3 to 32 of the 64 vector pairs at 1 ns at ss")
 SLOW_AT_SS = ("the ss margins: with every DPDN node precharged a three-input network needs 985 to 1218 ps "
               "of CLK-high at ss (and3_1 1139, ao21_1 985, oa21_1 985, or3_1 989, xor3_1 1102, oa21_4 1218 ps; "
               "a foot of three fingers a side: 968 to 1176 ps; every DPDN switch doubled: or3_1 890 ps at 61 "
               "sites, and3_1, ao21_1 and oa21_1 did not route) against the 900 ps limit, and the ss logic "
               "check failed; with the internal nodes alone maj3, xor3, or3_4 and ao21_4 failed the ss logic "
-              "check and the rest the spread bound (X2 and X4 share the X1 core: measured on X1 and oa21_4)")
+              "check and the rest the spread bound (X2 and X4 share the X1 core: measured on X1 and oa21_4); "
+              + MQ_ONLY_3IN)
 NO_ROUTE = ("the layout: with every DPDN node precharged no placement of maj3_1 routes (17 nets on 6 met1 "
-            "tracks, 64 placements tried); with the internal nodes alone it failed the ss logic check")
+            "tracks, 64 placements tried); with the internal nodes alone it failed the ss logic check; with "
+            "MQ and MQB alone precharged maj3_1 failed 13 and maj3_4 16 of the 64 vector pairs at 1 ns at ss, "
+            "and maj3_2 needed 926 ps of CLK-high (limit 900 ps)")
 NO_ROUTE_X2 = ("the layout: with every DPDN node precharged no placement routes (xor2_2: 14 nets on 6 met1 tracks, "
                "64 placements tried); it keeps the internal-node precharge, right up to 3 ns at tt, ss and ff")
 SLOW_X4 = ("the ss margins: with every DPDN node precharged mux2_4 needs 979 ps of CLK-high at ss and failed "
@@ -178,10 +190,18 @@ X4_SPREAD = ("the spread bound and the balance check: with every DPDN node prech
              "broke their spread bounds (eval 3.97 % against 2.85 %, setup 4.28 % against 3.85 %) and their "
              "extracted SQ/SQB capacitance ratio was 1.12; with a third foot finger a side they met the bounds "
              "(1.4-1.7 %) but Q/Q_b was 1.12 (balance limit 1.10); with the internal nodes alone they broke "
-             "the spread bounds")
+             "the spread bounds; with MQ and MQB alone precharged their spread was 13.7 % (bounds 4.01 % and "
+             "3.85 %)")
 INTERNAL_NODES_ONLY = {"xor2_2": NO_ROUTE_X2, "xor2_4": NO_ROUTE_X2, "mux2_4": SLOW_X4}
+# Cells whose every-node precharge fails as SLOW_AT_SS says, and which carry MQ's and MQB's alone: with
+# it or3_2, ao21_2 and oa21_2 were right up to 3 ns at tt, ss and ff (without: or3_2 none at ss, ao21_2
+# 0.5 ns, oa21_2 1 ns), needed 843, 804 and 817 ps of CLK-high at ss, and stayed within their spread
+# bounds (eval 5.26, 4.33 and 4.04 %). Their X1 and X4 siblings did not (MQ_ONLY_3IN): the X2 layout is
+# its own placement.
+SENSE_SOURCES_ONLY = {"or3_2": SLOW_AT_SS, "ao21_2": SLOW_AT_SS, "oa21_2": SLOW_AT_SS}
 WITHOUT_NODE_PRECHARGE = {
-    **{f"{f}_{d}": SLOW_AT_SS for f in ("and3", "or3", "ao21", "oa21", "xor3") for d in (1, 2, 4)},
+    **{f"{f}_{d}": SLOW_AT_SS for f in ("and3", "or3", "ao21", "oa21", "xor3") for d in (1, 2, 4)
+       if f"{f}_{d}" not in SENSE_SOURCES_ONLY},
     **{f"maj3_{d}": NO_ROUTE for d in (1, 2, 4)},
     "and2_4": X4_SPREAD, "or2_4": X4_SPREAD,
 }
@@ -201,10 +221,14 @@ REASON_SUMMARY = {
     SLOW_X4: "internal-node precharge only: with every DPDN node precharged 902-979 ps of CLK-high at ss "
              "(catalogue.SLOW_X4)",
 }
+SUMMARY_OF_KIND = {SENSE_SOURCES: "MQ and MQB precharged only: with every DPDN node precharged a three-input "
+                                  "network needed 985-1218 ps of CLK-high at ss (catalogue.SENSE_SOURCES_ONLY)"}
 
 
 def precharge_gap(short: str) -> str:
     """Why the cell (function_drive) lacks the every-node precharge, in one line; '' when it has it."""
+    if short in SENSE_SOURCES_ONLY:
+        return SUMMARY_OF_KIND[SENSE_SOURCES]
     why = WITHOUT_NODE_PRECHARGE.get(short) or INTERNAL_NODES_ONLY.get(short)
     return REASON_SUMMARY[why] if why else ""
 
@@ -215,6 +239,8 @@ def node_precharge_of(function: Function, drive: int) -> str:
     short = f"{function.name}_{drive}"
     if short in WITHOUT_NODE_PRECHARGE:
         return ""
+    if short in SENSE_SOURCES_ONLY:
+        return SENSE_SOURCES
     return INTERNAL_NODES if short in INTERNAL_NODES_ONLY else EVERY_NODE
 
 

@@ -88,7 +88,8 @@ def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_
              "0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of "
              "reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': "
              "internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, "
-             "catalogue.INTERNAL_NODES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed "
+             "catalogue.INTERNAL_NODES_ONLY; 'MQ and MQB': those two alone, where the every-node layout was too slow at ss, "
+             "catalogue.SENSE_SOURCES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed "
              "with it, catalogue.WITHOUT_NODE_PRECHARGE); 'wide sense-node precharge': 1.0 um precharge pfets "
              "on SQ and SQB instead of 0.64 um, for the ss margins (catalogue.WIDER_PRECHARGE).", "",
              "| " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * (len(COLUMNS) - 1)]

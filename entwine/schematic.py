@@ -17,9 +17,12 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
     0 V (the link and the fully connected network), whichever switches conduct during precharge.
     Precharging the internal nodes alone (catalogue.INTERNAL_NODES, the first fix, kept in three
     cells where the full one does not fit) draws data-dependent charge: the pfets charge W, MQ and
-    MQB through switches whose rails are high, and the spread grew in most cells. Only cells whose
-    DPDN has internal nodes need a precharge; catalogue.WITHOUT_NODE_PRECHARGE lists those that
-    carry none, with the check each failed;
+    MQB through switches whose rails are high, and the spread grew in most cells. Precharging MQ
+    and MQB alone (catalogue.SENSE_SOURCES, in the three cells of catalogue.SENSE_SOURCES_ONLY,
+    whose every-node layouts were too slow at ss) leaves the internal nodes floating and starts
+    the sense amplifier's sources at VDD; those cells measured right up to 3 ns at tt, ss and ff. Only cells whose DPDN has internal
+    nodes need a precharge; catalogue.WITHOUT_NODE_PRECHARGE lists those that carry none, with the
+    check each failed;
   - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
     exactly one rises in evaluation (domino cascading).
 """
@@ -115,9 +118,14 @@ def node_precharge(nodes: list[str], w: float, every: bool) -> list[Device]:
     devs = [Device(f"pren{k}", "p", node, "CLK", "VPWR", w) for k, node in enumerate(nodes)]
     if every:
         devs += [Device("prew", "p", dpdn.W, "CLK", "VPWR", w)]
-        devs += [Device(f"prem_{side}", "p", mid, "CLK", "VPWR", w, side=side)
-                 for side, mid in (("q", dpdn.MQ), ("qb", dpdn.MQB))]
+        devs += sense_source_precharge(w)
     return devs
+
+
+def sense_source_precharge(w: float) -> list[Device]:
+    """CLK-gated pfets from VPWR on MQ and MQB alone (a mirror pair, one per half)."""
+    return [Device(f"prem_{side}", "p", mid, "CLK", "VPWR", w, side=side)
+            for side, mid in (("q", dpdn.MQ), ("qb", dpdn.MQB))]
 
 
 def internal_nodes(switches) -> list[str]:
@@ -131,7 +139,8 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     `_qb` partner. The output inverters have `out_fingers` parallel fingers (the drive)."""
     z = cell.sizes
     switches = dpdn.build(cell.function.expression, cell.inputs, style)
-    nodes = internal_nodes(switches) if style == "full" and cell.node_precharge else []
+    mode = cell.node_precharge if style == "full" else ""
+    nodes = internal_nodes(switches) if mode in (catalogue.EVERY_NODE, catalogue.INTERNAL_NODES) else []
     devs = []
     for side, sense, other, mid, out in (("q", "SQ", "SQB", "MQ", "Q"), ("qb", "SQB", "SQ", "MQB", "Q_b")):
         devs += [
@@ -148,7 +157,9 @@ def sabl_circuit(cell: Cell, style: str = "full") -> Circuit:
     for i, sw in enumerate(switches):
         devs.append(Device(f"dpdn{i}", "n", sw.a, sw.gate, sw.b, z.dpdn_n))
     if nodes:
-        devs += node_precharge(nodes, z.node_pre_p, every=cell.node_precharge == catalogue.EVERY_NODE)
+        devs += node_precharge(nodes, z.node_pre_p, every=mode == catalogue.EVERY_NODE)
+    if mode == catalogue.SENSE_SOURCES:
+        devs += sense_source_precharge(z.node_pre_p)
     if cell.kind == "entry":  # single-rail D: its complement rail is made here, stable before CLK rises
         d = cell.inputs[0]
         devs += inverter("dinv", d, f"{d}_b", z.static_n, z.static_p)

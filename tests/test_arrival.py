@@ -119,14 +119,14 @@ def test_report_text_of_each_verdict():
 def representatives() -> list[str]:
     """One cell of each DPDN precharge (catalogue.node_precharge), measured at tt, ss and ff: xor2_1
     (every node; the late-arrival test fails it without: 18 of 204 cycles at tt before issue 34),
-    xor3_1 (none: the three-input cell whose DPDN shares the most nodes) and xor2_2 (internal nodes
-    only)."""
-    return ["entwine_sabl__xor2_1", "entwine_sabl__xor3_1", "entwine_sabl__xor2_2"]
+    xor3_1 (none: the three-input cell whose DPDN shares the most nodes), xor2_2 (internal nodes
+    only) and or3_2 (MQ and MQB only)."""
+    return ["entwine_sabl__xor2_1", "entwine_sabl__xor3_1", "entwine_sabl__xor2_2", "entwine_sabl__or3_2"]
 
 
 def test_the_representatives_carry_one_precharge_each():
     got = [catalogue.cell(n).node_precharge for n in representatives()]
-    assert got == [catalogue.EVERY_NODE, "", catalogue.INTERNAL_NODES]
+    assert got == [catalogue.EVERY_NODE, "", catalogue.INTERNAL_NODES, catalogue.SENSE_SOURCES]
 
 
 REPS = representatives()
@@ -225,6 +225,26 @@ def test_the_cell_without_its_node_precharge_fails(measured):
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(text)
     r = la.measure(c, "ss", "A", root, net, tag=".unfixed")
+    assert not r.error, r.error
+    assert any(r.fails[a] for a in la.ARRIVALS), r.fails
+
+
+def test_the_cell_without_its_sense_source_precharge_fails(measured):
+    """The representative that precharges MQ and MQB alone (or3_2) is right up to the last arrival at
+    tt; with both pfets cut off (deliberate test bug: the circuit before issue 34 on today's layout)
+    it is not, with A late (measured on a build of 5c6bc04 with or3_2's MQ/MQB precharge: 8 failing
+    cycles at every arrival at tt)."""
+    root, runs = measured
+    c = catalogue.cell(REPS[3])
+    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
+    assert la.right_throughout(healthy), la.right_up_to(healthy)
+    text = la.netlist_of(root, c).read_text()
+    for node in ("MQ", "MQB"):
+        text = without_node_precharge(text, node)
+    net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(text)
+    r = la.measure(c, "tt", "A", root, net, tag=".unfixed")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 

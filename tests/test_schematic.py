@@ -30,6 +30,8 @@ def test_pfets_are_precharge_cross_and_output(cell):
     nodes = [f"pren{k}" for k in range(len([d for d in circ.devices if d.name.startswith("pren")]))]
     if nodes and cell.node_precharge == catalogue.EVERY_NODE:
         nodes += ["prew", "prem_q", "prem_qb"]
+    if cell.node_precharge == catalogue.SENSE_SOURCES:
+        nodes += ["prem_q", "prem_qb"]
     assert pfets == sorted(["pre_q", "pre_qb", "xp_q", "xp_qb", *outs, *nodes])
     for d in circ.devices:
         assert d.bulk == ("VPB" if d.kind == "p" else "VNB")
@@ -48,9 +50,10 @@ def test_device_count(cell):
     switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
     n = len(switches)
     z = cell.sizes
-    internal = len(schematic.internal_nodes(switches)) if cell.node_precharge else 0
-    every = internal and cell.node_precharge == catalogue.EVERY_NODE
-    precharge = internal + (3 if every else 0)    # and W, MQ, MQB
+    mode = cell.node_precharge
+    internal = len(schematic.internal_nodes(switches)) if mode in (catalogue.EVERY_NODE, catalogue.INTERNAL_NODES) else 0
+    every = internal and mode == catalogue.EVERY_NODE
+    precharge = internal + (3 if every else 0) + (2 if mode == catalogue.SENSE_SOURCES else 0)   # W, MQ, MQB
     assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers) + precharge
 
 
@@ -58,17 +61,20 @@ def test_device_count(cell):
 def test_every_dpdn_node_is_precharged_on_clk(cell):
     """Issue 34: a CLK-gated pfet_01v8_hvt from VPWR on each DPDN internal node (N1, N2, ...) and, in
     the cells with catalogue.EVERY_NODE, on W and on MQ and MQB (a mirror pair, one per half), when
-    the network has internal nodes; the cells listed in catalogue.WITHOUT_NODE_PRECHARGE and the
-    networks without internal nodes have none."""
+    the network has internal nodes; the cells with catalogue.SENSE_SOURCES on MQ and MQB alone; the
+    cells listed in catalogue.WITHOUT_NODE_PRECHARGE and the networks without internal nodes have none."""
     circ = schematic.circuit(cell)
     pre = [d for d in circ.devices if d.name.startswith("pre") and d.name not in ("pre_q", "pre_qb")]
     for d in pre:
         assert (d.kind, d.g, d.s, d.model) == ("p", "CLK", "VPWR", schematic.PFET)
     switches = dpdn.fully_connected(cell.function.expression, cell.inputs)
-    internal = set(schematic.internal_nodes(switches)) if cell.node_precharge else set()
-    every = cell.node_precharge == catalogue.EVERY_NODE
+    mode = cell.node_precharge
+    internal = set(schematic.internal_nodes(switches)) if mode in (catalogue.EVERY_NODE, catalogue.INTERNAL_NODES) else set()
+    every = mode == catalogue.EVERY_NODE
     assert {d.d for d in pre if d.name.startswith("pren")} == internal
     want = {("W", ""), ("MQ", "q"), ("MQB", "qb")} if internal and every else set()
+    if mode == catalogue.SENSE_SOURCES:
+        want = {("MQ", "q"), ("MQB", "qb")}
     assert {(d.d, d.side) for d in pre if not d.name.startswith("pren")} == want
     assert len(pre) == len(internal) + len(want)
 
@@ -76,6 +82,8 @@ def test_every_dpdn_node_is_precharged_on_clk(cell):
 def test_a_cell_without_the_node_precharge_is_listed():
     opted = [c for c in catalogue.cells() if c.kind == "sabl" and not c.node_precharge]
     assert sorted(f"{c.function.name}_{c.drive}" for c in opted) == sorted(catalogue.WITHOUT_NODE_PRECHARGE)
+    sources = [c for c in catalogue.cells() if c.node_precharge == catalogue.SENSE_SOURCES]
+    assert sorted(f"{c.function.name}_{c.drive}" for c in sources) == sorted(catalogue.SENSE_SOURCES_ONLY)
 
 
 def test_entry_is_a_sabl_buffer_with_its_own_complement_rail():

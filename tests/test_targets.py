@@ -135,13 +135,17 @@ def arrival_text(tt_and3_1: str) -> str:
 def test_a_cell_not_right_up_to_3_ns_is_a_row_and_an_unreadable_figure_too():
     assert targets.arrival_rows(arrival_text("3 ns (every arrival)")) == []
     rows = targets.arrival_rows(arrival_text("0.5 ns (0.75 ns fails)"))
-    assert [(r.figure, r.where, r.measured) for r in rows] == [("arrival", "and3_1 tt", "0.5 ns (0.75 ns fails)")]
+    assert [(r.figure, r.where, r.measured) for r in rows] == [
+        ("arrival", "and3_1 tt", f"0.5 ns (0.75 ns fails); {catalogue.precharge_gap('and3_1')}")]
     rows = targets.arrival_rows(arrival_text("error"))
     assert [(r.figure, r.where) for r in rows] == [("arrival", "and3_1 tt")] and "not measured" in rows[0].measured
     rows = targets.arrival_rows(arrival_text("3 ns (every arrival)").replace(
         "| xor3_1 | 3 ns (every arrival)", "| xor3_1 | none (0.25 ns fails)"))
     assert [(r.where, r.measured) for r in rows] == [
         ("xor3_1 tt", f"none (0.25 ns fails); {catalogue.REASON_SUMMARY[catalogue.SLOW_AT_SS]}")]
+    rows = targets.arrival_rows(arrival_text("3 ns (every arrival)").replace(
+        "| and2_1 | 3 ns (every arrival)", "| and2_1 | 2 ns (3 ns fails)"))
+    assert [(r.where, r.measured) for r in rows] == [("and2_1 tt", "2 ns (3 ns fails)")]   # it has the fix
     gone = "\n".join(l for l in arrival_text("3 ns (every arrival)").splitlines() if not l.startswith("| or2_1 "))
     assert {r.where for r in targets.arrival_rows(gone)} == {f"or2_1 {k}" for k in late_arrival.CORNER_NAMES}
 

@@ -148,15 +148,19 @@ every check and the test block iterate over it.
   pfets and 4 to 8 sites a cell, CLK->Q +45 to +86 ps at tt and +124 to +257 ps at ss, and +49 to
   +75 % energy per cycle (reports/costs.md). xor2_2, xor2_4 and mux2_4 keep the first fix, a
   pfet on the internal nodes only (with every node no placement of xor2_2/4 routes on 6 met1 tracks,
-  and mux2_4 needs 902-979 ps of CLK-high at ss). The other cells with internal nodes carry none
-  (`WITHOUT_NODE_PRECHARGE` in entwine/catalogue.py, each with the measurement that failed): every
-  three-input cell, whose 3-high stack of 0.65 um nfets (the template's widest) takes 985 to 1218 ps
-  of CLK-high at ss when MQ starts at VDD rather than a threshold below it (maj3: no placement
-  routes), and and2_4 and or2_4 (spread bound or balance limit). These stay rows of the late-arrival
-  target. The internal-node precharge alone draws charge that follows the data (the node pfets
+  and mux2_4 needs 902-979 ps of CLK-high at ss). or3_2, ao21_2 and oa21_2 precharge MQ and MQB alone
+  (`SENSE_SOURCES_ONLY`): measured on their layouts (the late-arrival notes, "Turn 7") they are right
+  up to 3 ns at tt, ss and ff (before: or3_2 none at ss, ao21_2 0.5 ns, oa21_2 1 ns), need 804-843 ps
+  of CLK-high at ss and stay within their spread bounds; their X1 and X4 siblings with the same pair
+  were too slow at ss or broke their spread bounds. The other cells with internal nodes carry none
+  (`WITHOUT_NODE_PRECHARGE` in entwine/catalogue.py, each with the measurements that failed): the
+  other three-input cells, whose 3-high stack of 0.65 um nfets (the template's widest) takes 985 to
+  1218 ps of CLK-high at ss with every node precharged (maj3: no placement routes), and and2_4 and
+  or2_4 (spread bound or balance limit). These stay rows of the late-arrival target, each naming its
+  reason. The internal-node precharge alone draws charge that follows the data (the node pfets
   charge W, MQ and MQB through switches whose rails are high during precharge), which is why it broke
-  17 spread bounds when it was built into every cell (ad50c00; ../shared/notes/late-arrival.md,
-  turns 5 and 6);
+  17 spread bounds when it was built into every cell (ad50c00). and3_4, maj3_4 and xor3_2 have 1.0 um
+  sense-node precharge pfets instead of 0.64 um (`WIDER_PRECHARGE`), for the ss logic check;
 - `entry_1` (static D from hd logic, stable before CLK rises, to a dual-rail pair), `exit_1`
   (a NOR set-reset latch: dual rail in, static Q held through precharge), and the precharge clock
   buffers `clkbuf_4` / `clkbuf_8` (rise and fall delays within 10 % of their mean at tt and ss: `MATCH` in entwine/checks/logic.py).

@@ -17,7 +17,7 @@ Written by `make`; every figure measured in this run.
 | entwine_sabl__or2_2 | 43 | 53.8016 | 8.6 (or2_1) | 27 | 0 | 0 | match | pass | pass | 1.091, 1.046 |
 | entwine_sabl__or2_4 | 47 | 58.8064 | 9.4 (or2_1) | 31 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__or3_1 | 39 | 48.7968 | 7.8 (or3_1) | 21 | 0 | 0 | match | pass | pass | 1.058, 1.018 |
-| entwine_sabl__or3_2 | 43 | 53.8016 | 8.6 (or3_1) | 25 | 0 | 0 | match | pass | pass | 1.050, 1.019 |
+| entwine_sabl__or3_2 | 45 | 56.304 | 9.0 (or3_1) | 27 | 0 | 0 | match | pass | pass | 1.089, 1.045 |
 | entwine_sabl__or3_4 | 51 | 63.8112 | 10.2 (or3_1) | 33 | 0 | 0 | match | pass | pass | 1.026, 1.084 |
 | entwine_sabl__xor2_1 | 49 | 61.3088 | 7.0 (xor2_1) | 26 | 0 | 0 | match | pass | pass | 1.052, 1.035 |
 | entwine_sabl__xor2_2 | 47 | 58.8064 | 6.7 (xor2_1) | 27 | 0 | 0 | match | pass | pass | 1.055, 1.037 |
@@ -29,10 +29,10 @@ Written by `make`; every figure measured in this run.
 | entwine_sabl__mux2_2 | 49 | 61.3088 | 5.4 (mux2_1) | 30 | 0 | 0 | match | pass | pass | 1.091, 1.046 |
 | entwine_sabl__mux2_4 | 55 | 68.816 | 6.1 (mux2_1) | 35 | 0 | 0 | match | pass | pass | 1.092, 1.057 |
 | entwine_sabl__ao21_1 | 39 | 48.7968 | 6.5 (a21o_1) | 21 | 0 | 0 | match | pass | pass | 1.057, 1.019 |
-| entwine_sabl__ao21_2 | 43 | 53.8016 | 7.2 (a21o_1) | 25 | 0 | 0 | match | pass | pass | 1.049, 1.019 |
+| entwine_sabl__ao21_2 | 45 | 56.304 | 7.5 (a21o_1) | 27 | 0 | 0 | match | pass | pass | 1.081, 1.045 |
 | entwine_sabl__ao21_4 | 51 | 63.8112 | 8.5 (a21o_1) | 33 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__oa21_1 | 39 | 48.7968 | 6.5 (o21a_1) | 21 | 0 | 0 | match | pass | pass | 1.050, 1.076 |
-| entwine_sabl__oa21_2 | 43 | 53.8016 | 7.2 (o21a_1) | 25 | 0 | 0 | match | pass | pass | 1.049, 1.019 |
+| entwine_sabl__oa21_2 | 45 | 56.304 | 7.5 (o21a_1) | 27 | 0 | 0 | match | pass | pass | 1.081, 1.045 |
 | entwine_sabl__oa21_4 | 51 | 63.8112 | 8.5 (o21a_1) | 33 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__maj3_1 | 45 | 56.304 | 5.6 (maj3_1) | 23 | 0 | 0 | match | pass | pass | 1.057, 1.019 |
 | entwine_sabl__maj3_2 | 49 | 61.3088 | 6.1 (maj3_1) | 27 | 0 | 0 | match | pass | pass | 1.048, 1.019 |

@@ -2,7 +2,7 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
-Inputs digest: `9691e56398bd2cece9b2b213` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `7661a1eeeee0e644676b662c` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
@@ -37,8 +37,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__or2_4 | eval | 16 | 63.6 | 3.807% | 4.190% | 1.153% | 3.743% | 30.60% | 17.82% | 48.65% | or2_1 | 3.2 | 395.2% | 139.1% | 106.2% | 185.8% | pass |
 | entwine_sabl__or3_1 | setup | 64 | 46.3 | 3.631% | 4.000% | 0.753% | 3.596% | 18.07% | 0.84% | 34.43% | or3_1 | 2.1 | 663.9% | 184.2% | 112.1% | 173.0% | pass |
 | entwine_sabl__or3_1 | eval | 64 | 44.4 | 6.132% | 6.750% | 1.500% | 5.957% | 18.92% | 0.84% | 35.58% | or3_1 | 2.1 | 660.4% | 183.5% | 112.0% | 173.0% | pass |
-| entwine_sabl__or3_2 | setup | 64 | 54.1 | 3.837% | 4.230% | 0.798% | 3.800% | 28.33% | 2.07% | 43.62% | or3_1 | 2.1 | 663.9% | 184.2% | 112.1% | 173.0% | pass |
-| entwine_sabl__or3_2 | eval | 64 | 51.5 | 5.450% | 6.000% | 1.338% | 5.320% | 29.71% | 2.08% | 44.09% | or3_1 | 2.1 | 660.4% | 183.5% | 112.0% | 173.0% | pass |
+| entwine_sabl__or3_2 | setup | 64 | 64.4 | 3.267% | 4.230% | 0.903% | 3.222% | 17.29% | 1.75% | 45.77% | or3_1 | 2.1 | 663.9% | 184.2% | 112.1% | 173.0% | pass |
+| entwine_sabl__or3_2 | eval | 64 | 63.2 | 5.262% | 6.000% | 1.560% | 5.153% | 17.30% | 1.74% | 46.44% | or3_1 | 2.1 | 660.4% | 183.5% | 112.0% | 173.0% | pass |
 | entwine_sabl__or3_4 | setup | 64 | 68.4 | 3.491% | 3.850% | 0.764% | 3.463% | 41.60% | 33.65% | 45.47% | or3_1 | 2.1 | 663.9% | 184.2% | 112.1% | 173.0% | pass |
 | entwine_sabl__or3_4 | eval | 64 | 66.1 | 4.485% | 4.940% | 1.121% | 4.409% | 43.70% | 34.35% | 50.81% | or3_1 | 2.1 | 660.4% | 183.5% | 112.0% | 173.0% | pass |
 | entwine_sabl__xor2_1 | setup | 16 | 74.2 | 2.800% | 3.080% | 0.826% | 2.763% | 3.41% | 0.97% | 27.36% | xor2_1 | 4.9 | 452.9% | 137.0% | 127.5% | 180.0% | pass |
@@ -61,14 +61,14 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__mux2_4 | eval | 64 | 80.9 | 3.246% | 3.620% | 1.010% | 3.195% | 13.30% | 0.33% | 44.81% | mux2_1 | 5.3 | 320.4% | 95.4% | 106.0% | 132.1% | pass |
 | entwine_sabl__ao21_1 | setup | 64 | 46.0 | 4.422% | 4.870% | 1.058% | 4.329% | 9.47% | 1.59% | 30.14% | a21o_1 | 4.4 | 384.7% | 111.9% | 128.6% | 128.7% | pass |
 | entwine_sabl__ao21_1 | eval | 64 | 43.4 | 5.373% | 5.920% | 1.457% | 5.236% | 10.69% | 1.59% | 35.80% | a21o_1 | 4.4 | 385.6% | 111.9% | 128.6% | 128.7% | pass |
-| entwine_sabl__ao21_2 | setup | 64 | 53.6 | 4.372% | 4.810% | 1.104% | 4.284% | 17.16% | 3.38% | 42.77% | a21o_1 | 4.4 | 384.7% | 111.9% | 128.6% | 128.7% | pass |
-| entwine_sabl__ao21_2 | eval | 64 | 50.4 | 4.775% | 5.260% | 1.322% | 4.669% | 18.38% | 3.39% | 49.78% | a21o_1 | 4.4 | 385.6% | 111.9% | 128.6% | 128.7% | pass |
+| entwine_sabl__ao21_2 | setup | 64 | 63.0 | 2.281% | 4.810% | 0.568% | 2.260% | 11.34% | 1.14% | 63.20% | a21o_1 | 4.4 | 384.7% | 111.9% | 128.6% | 128.7% | pass |
+| entwine_sabl__ao21_2 | eval | 64 | 60.8 | 4.331% | 5.260% | 1.259% | 4.246% | 11.81% | 1.13% | 65.81% | a21o_1 | 4.4 | 385.6% | 111.9% | 128.6% | 128.7% | pass |
 | entwine_sabl__ao21_4 | setup | 64 | 67.9 | 4.116% | 4.530% | 1.080% | 4.040% | 23.40% | 12.20% | 51.70% | a21o_1 | 4.4 | 384.7% | 111.9% | 128.6% | 128.7% | pass |
 | entwine_sabl__ao21_4 | eval | 64 | 65.0 | 3.992% | 4.400% | 1.135% | 3.923% | 24.28% | 12.47% | 53.99% | a21o_1 | 4.4 | 385.6% | 111.9% | 128.6% | 128.7% | pass |
 | entwine_sabl__oa21_1 | setup | 64 | 45.8 | 4.024% | 4.430% | 1.045% | 3.938% | 10.20% | 2.22% | 21.66% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
 | entwine_sabl__oa21_1 | eval | 64 | 43.6 | 3.986% | 4.390% | 0.956% | 3.909% | 12.49% | 2.22% | 26.39% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
-| entwine_sabl__oa21_2 | setup | 64 | 53.3 | 4.385% | 4.830% | 1.190% | 4.286% | 18.10% | 3.74% | 50.62% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
-| entwine_sabl__oa21_2 | eval | 64 | 50.2 | 5.118% | 5.640% | 1.110% | 4.988% | 19.02% | 3.73% | 56.93% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
+| entwine_sabl__oa21_2 | setup | 64 | 62.9 | 2.088% | 4.830% | 0.619% | 2.072% | 10.69% | 1.03% | 56.51% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
+| entwine_sabl__oa21_2 | eval | 64 | 60.8 | 4.040% | 5.640% | 1.318% | 3.968% | 10.88% | 1.02% | 57.46% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
 | entwine_sabl__oa21_4 | setup | 64 | 67.6 | 4.247% | 4.680% | 1.154% | 4.156% | 23.81% | 12.00% | 55.36% | o21a_1 | 4.4 | 382.1% | 111.0% | 130.1% | 139.4% | pass |
 | entwine_sabl__oa21_4 | eval | 64 | 64.6 | 4.544% | 5.000% | 0.981% | 4.439% | 25.30% | 15.49% | 51.84% | o21a_1 | 4.4 | 381.3% | 110.9% | 129.9% | 139.4% | pass |
 | entwine_sabl__maj3_1 | setup | 64 | 50.0 | 3.775% | 4.160% | 0.918% | 3.716% | 11.38% | 1.95% | 33.80% | maj3_1 | 4.9 | 288.9% | 100.6% | 115.4% | 136.0% | pass |

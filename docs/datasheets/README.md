@@ -17,7 +17,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__or2_2](entwine_sabl__or2_2.md) | 2-input OR (Q_b gives NOR): `A | B` | 53.8016 | 0.2588 |
 | [entwine_sabl__or2_4](entwine_sabl__or2_4.md) | 2-input OR (Q_b gives NOR): `A | B` | 58.8064 | 0.2357 |
 | [entwine_sabl__or3_1](entwine_sabl__or3_1.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 48.7968 | 0.2446 |
-| [entwine_sabl__or3_2](entwine_sabl__or3_2.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 53.8016 | 0.2552 |
+| [entwine_sabl__or3_2](entwine_sabl__or3_2.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 56.304 | 0.2996 |
 | [entwine_sabl__or3_4](entwine_sabl__or3_4.md) | 3-input OR (Q_b gives NOR): `A | B | C` | 63.8112 | 0.2868 |
 | [entwine_sabl__xor2_1](entwine_sabl__xor2_1.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 61.3088 | 0.2988 |
 | [entwine_sabl__xor2_2](entwine_sabl__xor2_2.md) | 2-input XOR (Q_b gives XNOR): `A ^ B` | 58.8064 | 0.2478 |
@@ -29,10 +29,10 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__mux2_2](entwine_sabl__mux2_2.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 61.3088 | 0.2917 |
 | [entwine_sabl__mux2_4](entwine_sabl__mux2_4.md) | 2-to-1 multiplexer (Q_b gives its inverse): `S ? A1 : A0` | 68.816 | 0.3149 |
 | [entwine_sabl__ao21_1](entwine_sabl__ao21_1.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 48.7968 | 0.2430 |
-| [entwine_sabl__ao21_2](entwine_sabl__ao21_2.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 53.8016 | 0.2537 |
+| [entwine_sabl__ao21_2](entwine_sabl__ao21_2.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 56.304 | 0.2732 |
 | [entwine_sabl__ao21_4](entwine_sabl__ao21_4.md) | 2-input AND into 2-input OR: `(A1 & A2) | B1` | 63.8112 | 0.2852 |
 | [entwine_sabl__oa21_1](entwine_sabl__oa21_1.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 48.7968 | 0.2450 |
-| [entwine_sabl__oa21_2](entwine_sabl__oa21_2.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 53.8016 | 0.2537 |
+| [entwine_sabl__oa21_2](entwine_sabl__oa21_2.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 56.304 | 0.2661 |
 | [entwine_sabl__oa21_4](entwine_sabl__oa21_4.md) | 2-input OR into 2-input AND: `(A1 | A2) & B1` | 63.8112 | 0.2860 |
 | [entwine_sabl__maj3_1](entwine_sabl__maj3_1.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 56.304 | 0.2593 |
 | [entwine_sabl__maj3_2](entwine_sabl__maj3_2.md) | 3-input majority: `(A & B) | (A & C) | (B & C)` | 61.3088 | 0.2674 |

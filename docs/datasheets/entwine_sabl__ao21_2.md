@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.26 |
-| `A1` | input | signal | data rail, true of A1 | 1.09 |
-| `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
-| `A2` | input | signal | data rail, true of A2 | 1.03 |
-| `A2_b` | input | signal | data rail, complement of A2 | 0.94 |
-| `B1` | input | signal | data rail, true of B1 | 1.00 |
-| `B1_b` | input | signal | data rail, complement of B1 | 0.98 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.04 |
+| `A1` | input | signal | data rail, true of A1 | 0.98 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.10 |
+| `A2` | input | signal | data rail, true of A2 | 1.07 |
+| `A2_b` | input | signal | data rail, complement of A2 | 1.09 |
+| `B1` | input | signal | data rail, true of B1 | 0.99 |
+| `B1_b` | input | signal | data rail, complement of B1 | 1.02 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__a21o_1` | 6 | 7.2 |
+| 45 | 20.700 x 2.720 | 56.304 | `sky130_fd_sc_hd__a21o_1` | 6 | 7.5 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2537 | 0.3711 | 0.2758 (`B1`) | 21.83 | 55.92 | 77.75 |
-| `Q_b` | 0.2353 | 0.3413 | 0.2608 (`A2_b`) | 23.20 | 52.41 | 75.61 |
+| `Q` | 0.2732 | 0.2451 | 0.2853 (`B1`) | 22.72 | 70.32 | 93.03 |
+| `Q_b` | 0.2888 | 0.2230 | 0.3052 (`A2_b`) | 22.88 | 64.82 | 87.70 |
 
-Leakage: mean 9.29 pW (cell_leakage_power), range 6.02 to 9.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 17.5 pW (cell_leakage_power), range 6.03 to 18.9 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3530 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3750 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5964 | 0.6200 | 0.6113 (`B1`) | 15.71 | 40.43 | 56.14 |
-| `Q_b` | 0.5138 | 0.6021 | 0.5594 (`A2_b`) | 16.83 | 38.50 | 55.32 |
+| `Q` | 0.6520 | 0.4225 | 0.6505 (`B1`) | 17.36 | 53.50 | 70.86 |
+| `Q_b` | 0.7040 | 0.4094 | 0.7090 (`A2_b`) | 17.46 | 52.19 | 69.65 |
 
-Leakage: mean 20.6 pW (cell_leakage_power), range 19 to 33.4 pW over 9 states (Liberty unit nW).
+Leakage: mean 26.4 pW (cell_leakage_power), range 25.5 to 33.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7170 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8040 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1367 | 0.2681 | 0.1658 (`B1`) | 25.66 | 67.24 | 92.90 |
-| `Q_b` | 0.1289 | 0.2435 | 0.1606 (`A2_b`) | 27.16 | 60.36 | 87.52 |
+| `Q` | 0.1448 | 0.1709 | 0.1699 (`B1`) | 25.63 | 81.45 | 107.09 |
+| `Q_b` | 0.1512 | 0.1523 | 0.1792 (`A2_b`) | 25.84 | 78.95 | 104.79 |
 
-Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+Leakage: mean 67.5 pW (cell_leakage_power), range 21.6 to 73.3 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2370 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2490 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A1` | 0.1991 | 0.6944 | 0.0955 |
-| `A1_b` | 0.1697 | 0.4326 | 0.0942 |
-| `A2` | 0.2186 | 0.7807 | 0.1056 |
-| `A2_b` | 0.1786 | 0.5031 | 0.0911 |
-| `B1` | 0.1786 | 0.5134 | 0.0946 |
-| `B1_b` | 0.1957 | 0.5241 | 0.1020 |
+| `A1` | 0.2106 | 0.5875 | 0.1134 |
+| `A1_b` | 0.1755 | 0.4647 | 0.1017 |
+| `A2` | 0.1733 | 0.4414 | 0.0977 |
+| `A2_b` | 0.2140 | 0.6005 | 0.1147 |
+| `B1` | 0.1989 | 0.5503 | 0.1044 |
+| `B1_b` | 0.2064 | 0.5915 | 0.1081 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0175 | 0.0126 | 0.0408 |
-| `A1_b` | rise | 0.0223 | 0.0172 | 0.0430 |
-| `A2` | rise | 0.0143 | -0.0118 | 0.0391 |
-| `A2_b` | rise | 0.0153 | 0.0152 | 0.0365 |
-| `B1` | rise | 0.0041 | -0.0129 | 0.0293 |
-| `B1_b` | rise | 0.0071 | -0.0091 | 0.0322 |
+| `A1` | rise | 0.0093 | -0.0205 | 0.0365 |
+| `A1_b` | rise | 0.0078 | -0.0244 | 0.0344 |
+| `A2` | rise | 0.0031 | -0.0369 | 0.0312 |
+| `A2_b` | rise | -0.0033 | -0.0388 | 0.0291 |
+| `B1` | rise | -0.0157 | -0.0687 | 0.0216 |
+| `B1_b` | rise | -0.0179 | -0.0740 | 0.0202 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 4.372% | 4.810% | 1.104% | 4.284% | a21o_1 | 384.7% | pass |
-| eval | 4.775% | 5.260% | 1.322% | 4.669% | a21o_1 | 385.6% | pass |
+| setup | 2.281% | 4.810% | 0.568% | 2.260% | a21o_1 | 384.7% | pass |
+| eval | 4.331% | 5.260% | 1.259% | 4.246% | a21o_1 | 385.6% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.049, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.081, 1.045.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 25 |
+| 0 | 0 | match | pass | pass | 27 |

@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.24 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.05 |
 | `A1` | input | signal | data rail, true of A1 | 1.11 |
-| `A1_b` | input | signal | data rail, complement of A1 | 0.98 |
-| `A2` | input | signal | data rail, true of A2 | 1.00 |
-| `A2_b` | input | signal | data rail, complement of A2 | 0.96 |
-| `B1` | input | signal | data rail, true of B1 | 0.96 |
-| `B1_b` | input | signal | data rail, complement of B1 | 0.95 |
+| `A1_b` | input | signal | data rail, complement of A1 | 1.15 |
+| `A2` | input | signal | data rail, true of A2 | 1.04 |
+| `A2_b` | input | signal | data rail, complement of A2 | 1.00 |
+| `B1` | input | signal | data rail, true of B1 | 1.01 |
+| `B1_b` | input | signal | data rail, complement of B1 | 1.03 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__o21a_1` | 6 | 7.2 |
+| 45 | 20.700 x 2.720 | 56.304 | `sky130_fd_sc_hd__o21a_1` | 6 | 7.5 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2537 | 0.3666 | 0.2749 (`B1`) | 21.70 | 55.55 | 77.25 |
-| `Q_b` | 0.2341 | 0.3416 | 0.2602 (`B1_b`) | 22.97 | 52.45 | 75.42 |
+| `Q` | 0.2661 | 0.2430 | 0.2826 (`A2`) | 22.63 | 70.20 | 92.82 |
+| `Q_b` | 0.2932 | 0.2241 | 0.3060 (`B1_b`) | 22.79 | 68.63 | 91.42 |
 
-Leakage: mean 9.29 pW (cell_leakage_power), range 6.02 to 9.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 17.5 pW (cell_leakage_power), range 6.03 to 18.9 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3510 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3830 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5968 | 0.6124 | 0.6122 (`A2`) | 15.58 | 40.20 | 55.77 |
-| `Q_b` | 0.5141 | 0.6044 | 0.5577 (`B1_b`) | 16.80 | 38.67 | 55.47 |
+| `Q` | 0.6353 | 0.4176 | 0.6393 (`B1`) | 17.27 | 53.20 | 70.47 |
+| `Q_b` | 0.7138 | 0.4132 | 0.7153 (`B1_b`) | 17.39 | 52.22 | 69.62 |
 
-Leakage: mean 20.6 pW (cell_leakage_power), range 19 to 33.4 pW over 9 states (Liberty unit nW).
+Leakage: mean 26.4 pW (cell_leakage_power), range 25.5 to 33.8 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7200 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8170 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1362 | 0.2652 | 0.1651 (`A2`) | 25.49 | 66.55 | 92.04 |
-| `Q_b` | 0.1283 | 0.2431 | 0.1600 (`B1_b`) | 26.91 | 59.51 | 86.42 |
+| `Q` | 0.1411 | 0.1697 | 0.1684 (`A2`) | 25.59 | 81.33 | 106.92 |
+| `Q_b` | 0.1534 | 0.1525 | 0.1791 (`B1_b`) | 25.72 | 78.63 | 104.35 |
 
-Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+Leakage: mean 67.5 pW (cell_leakage_power), range 21.6 to 73.3 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2350 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2520 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A1` | 0.1652 | 0.4809 | 0.0879 |
-| `A1_b` | 0.1969 | 0.5361 | 0.1017 |
-| `A2` | 0.1736 | 0.4995 | 0.0922 |
-| `A2_b` | 0.2087 | 0.5688 | 0.1066 |
-| `B1` | 0.1996 | 0.6237 | 0.1000 |
-| `B1_b` | 0.1789 | 0.4786 | 0.0949 |
+| `A1` | 0.1813 | 0.4795 | 0.1019 |
+| `A1_b` | 0.2159 | 0.6043 | 0.1144 |
+| `A2` | 0.2189 | 0.6152 | 0.1153 |
+| `A2_b` | 0.1824 | 0.4877 | 0.1005 |
+| `B1` | 0.1931 | 0.5287 | 0.1021 |
+| `B1_b` | 0.2103 | 0.6063 | 0.1090 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A1` | rise | 0.0210 | 0.0122 | 0.0424 |
-| `A1_b` | rise | 0.0236 | 0.0138 | 0.0432 |
-| `A2` | rise | 0.0117 | 0.0047 | 0.0350 |
-| `A2_b` | rise | 0.0225 | 0.0069 | 0.0449 |
-| `B1` | rise | 0.0007 | -0.0248 | 0.0279 |
-| `B1_b` | rise | 0.0107 | -0.0051 | 0.0342 |
+| `A1` | rise | 0.0094 | -0.0202 | 0.0370 |
+| `A1_b` | rise | 0.0084 | -0.0225 | 0.0349 |
+| `A2` | rise | -0.0028 | -0.0380 | 0.0287 |
+| `A2_b` | rise | 0.0017 | -0.0367 | 0.0302 |
+| `B1` | rise | -0.0167 | -0.0755 | 0.0210 |
+| `B1_b` | rise | -0.0164 | -0.0684 | 0.0211 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 4.385% | 4.830% | 1.190% | 4.286% | o21a_1 | 382.1% | pass |
-| eval | 5.118% | 5.640% | 1.110% | 4.988% | o21a_1 | 381.3% | pass |
+| setup | 2.088% | 4.830% | 0.619% | 2.072% | o21a_1 | 382.1% | pass |
+| eval | 4.040% | 5.640% | 1.318% | 3.968% | o21a_1 | 381.3% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.049, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.081, 1.045.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 25 |
+| 0 | 0 | match | pass | pass | 27 |

@@ -33,13 +33,13 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 7.25 |
-| `A` | input | signal | data rail, true of A | 1.08 |
-| `A_b` | input | signal | data rail, complement of A | 1.00 |
-| `B` | input | signal | data rail, true of B | 1.03 |
-| `B_b` | input | signal | data rail, complement of B | 1.06 |
-| `C` | input | signal | data rail, true of C | 0.98 |
-| `C_b` | input | signal | data rail, complement of C | 1.00 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 10.02 |
+| `A` | input | signal | data rail, true of A | 1.19 |
+| `A_b` | input | signal | data rail, complement of A | 1.24 |
+| `B` | input | signal | data rail, true of B | 1.12 |
+| `B_b` | input | signal | data rail, complement of B | 1.08 |
+| `C` | input | signal | data rail, true of C | 0.95 |
+| `C_b` | input | signal | data rail, complement of C | 0.90 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -53,7 +53,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__or3_1` | 5 | 8.6 |
+| 45 | 20.700 x 2.720 | 56.304 | `sky130_fd_sc_hd__or3_1` | 5 | 9.0 |
 
 ## Layout
 
@@ -69,34 +69,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2552 | 0.3785 | 0.2816 (`C`) | 21.79 | 56.38 | 78.17 |
-| `Q_b` | 0.2356 | 0.3466 | 0.2654 (`B_b`) | 23.10 | 52.87 | 75.97 |
+| `Q` | 0.2996 | 0.2492 | 0.3157 (`C`) | 23.40 | 72.58 | 95.98 |
+| `Q_b` | 0.2724 | 0.2235 | 0.2907 (`B_b`) | 22.94 | 67.26 | 90.20 |
 
-Leakage: mean 9.3 pW (cell_leakage_power), range 6.05 to 9.7 pW over 9 states (Liberty unit nW).
+Leakage: mean 17.5 pW (cell_leakage_power), range 6.06 to 18.9 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3620 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3910 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.6047 | 0.6370 | 0.6252 (`C`) | 15.76 | 40.90 | 56.67 |
-| `Q_b` | 0.5184 | 0.6137 | 0.5711 (`B_b`) | 16.87 | 38.68 | 55.55 |
+| `Q` | 0.7317 | 0.4317 | 0.7416 (`C`) | 17.73 | 55.96 | 73.69 |
+| `Q_b` | 0.6504 | 0.4114 | 0.6623 (`A_b`) | 17.33 | 49.95 | 67.28 |
 
-Leakage: mean 20.8 pW (cell_leakage_power), range 19 to 35.4 pW over 9 states (Liberty unit nW).
+Leakage: mean 26.7 pW (cell_leakage_power), range 25.5 to 36 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7370 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.8430 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1373 | 0.2706 | 0.1687 (`C`) | 25.61 | 67.83 | 93.44 |
-| `Q_b` | 0.1297 | 0.2456 | 0.1628 (`B_b`) | 27.18 | 64.24 | 91.42 |
+| `Q` | 0.1568 | 0.1730 | 0.1847 (`C`) | 26.32 | 83.57 | 109.89 |
+| `Q_b` | 0.1441 | 0.1521 | 0.1729 (`B_b`) | 25.97 | 81.34 | 107.32 |
 
-Leakage: mean 34.6 pW (cell_leakage_power), range 21.6 to 36.2 pW over 9 states (Liberty unit nW).
+Leakage: mean 67.5 pW (cell_leakage_power), range 21.6 to 73.3 pW over 9 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2420 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2580 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -104,12 +104,12 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.2393 | 0.4859 | 0.1049 |
-| `A_b` | 0.1889 | 0.5091 | 0.0958 |
-| `B` | 0.2013 | 0.6272 | 0.1009 |
-| `B_b` | 0.1824 | 0.5244 | 0.0965 |
-| `C` | 0.1869 | 0.5262 | 0.0979 |
-| `C_b` | 0.1843 | 0.4938 | 0.1005 |
+| `A` | 0.1561 | 0.3798 | 0.0946 |
+| `A_b` | 0.2307 | 0.6393 | 0.1241 |
+| `B` | 0.1865 | 0.5009 | 0.1059 |
+| `B_b` | 0.2270 | 0.6396 | 0.1225 |
+| `C` | 0.2193 | 0.6310 | 0.1164 |
+| `C_b` | 0.2013 | 0.5500 | 0.1071 |
 
 
 ### Setup to CLK rise
@@ -118,12 +118,12 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | 0.0247 | 0.0143 | 0.0502 |
-| `A_b` | rise | 0.0172 | 0.0068 | 0.0385 |
-| `B` | rise | 0.0180 | -0.0053 | 0.0415 |
-| `B_b` | rise | 0.0157 | 0.0147 | 0.0375 |
-| `C` | rise | 0.0112 | -0.0010 | 0.0339 |
-| `C_b` | rise | 0.0109 | -0.0017 | 0.0348 |
+| `A` | rise | 0.0155 | -0.0145 | 0.0479 |
+| `A_b` | rise | -0.0003 | -0.0366 | 0.0292 |
+| `B` | rise | 0.0038 | -0.0354 | 0.0313 |
+| `B_b` | rise | -0.0041 | -0.0407 | 0.0283 |
+| `C` | rise | -0.0151 | -0.0654 | 0.0219 |
+| `C_b` | rise | -0.0160 | -0.0709 | 0.0216 |
 
 ## Spread and balance
 
@@ -131,10 +131,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 3.837% | 4.230% | 0.798% | 3.800% | or3_1 | 663.9% | pass |
-| eval | 5.450% | 6.000% | 1.338% | 5.320% | or3_1 | 660.4% | pass |
+| setup | 3.267% | 4.230% | 0.903% | 3.222% | or3_1 | 663.9% | pass |
+| eval | 5.262% | 6.000% | 1.560% | 5.153% | or3_1 | 660.4% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.050, 1.019.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.089, 1.045.
 
 ## Checks
 
@@ -142,4 +142,4 @@ From reports/cells.md: Magic drc(full) errors and KLayout deck items (the cell b
 
 | Magic DRC | KLayout DRC | LVS | logic tt | logic ss | devices |
 |---|---|---|---|---|---|
-| 0 | 0 | match | pass | pass | 25 |
+| 0 | 0 | match | pass | pass | 27 |
