@@ -210,43 +210,36 @@ def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 
 
-def test_the_cell_without_its_node_precharge_fails(measured):
-    """The representative that precharges its internal nodes only (xor2_2) is right up to the last
-    arrival at ss; with both node pfets cut off (deliberate test bug: the circuit before issue 34 on
-    today's layout) it is not, with A late (at tt and ff that copy stays right: measured once, 600dbee)."""
+def healthy_then_cut(measured, name: str, nodes: tuple, corner: str) -> None:
+    """`name` is right up to the last arrival at `corner`; a copy of its extraction with the precharge
+    pfets of `nodes` cut off (deliberate test bug, without_node_precharge) is not, with A late."""
     root, runs = measured
-    c = catalogue.cell(REPS[2])
-    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "ss")
+    c = catalogue.cell(name)
+    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == corner)
     assert la.right_throughout(healthy), la.right_up_to(healthy)
     text = la.netlist_of(root, c).read_text()
-    for node in ("N1", "N2"):
+    for node in nodes:
         text = without_node_precharge(text, node)
     net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(text)
-    r = la.measure(c, "ss", "A", root, net, tag=".unfixed")
+    r = la.measure(c, corner, "A", root, net, tag=".unfixed")
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
+
+
+def test_the_cell_without_its_node_precharge_fails(measured):
+    """The representative that precharges its internal nodes only (xor2_2), at ss, with both node
+    pfets cut off (the circuit before issue 34 on today's layout; at tt and ff that copy stays right:
+    measured once, 600dbee)."""
+    healthy_then_cut(measured, REPS[2], ("N1", "N2"), "ss")
 
 
 def test_the_cell_without_its_sense_source_precharge_fails(measured):
-    """The representative that precharges MQ and MQB alone (or3_2) is right up to the last arrival at
-    tt; with both pfets cut off (deliberate test bug: the circuit before issue 34 on today's layout)
-    it is not, with A late (measured on a build of 5c6bc04 with or3_2's MQ/MQB precharge: 8 failing
-    cycles at every arrival at tt)."""
-    root, runs = measured
-    c = catalogue.cell(REPS[3])
-    healthy = next(v for v in la.verdicts(runs) if v.cell == c.name and v.corner == "tt")
-    assert la.right_throughout(healthy), la.right_up_to(healthy)
-    text = la.netlist_of(root, c).read_text()
-    for node in ("MQ", "MQB"):
-        text = without_node_precharge(text, node)
-    net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(text)
-    r = la.measure(c, "tt", "A", root, net, tag=".unfixed")
-    assert not r.error, r.error
-    assert any(r.fails[a] for a in la.ARRIVALS), r.fails
+    """The representative that precharges MQ and MQB alone (or3_2), at tt, with both pfets cut off
+    (measured on a build of 5c6bc04 with or3_2's MQ/MQB precharge: 8 failing cycles at every arrival
+    at tt)."""
+    healthy_then_cut(measured, REPS[3], ("MQ", "MQB"), "tt")
 
 
 def test_planted_coupling_past_the_device_limits_is_caught(measured):

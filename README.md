@@ -170,7 +170,7 @@ offgrid) 0 between taps and in an abutment array (beside its mirror image, besid
 sides, a second row flipped); netgen LVS against the expression-built schematic, unique match;
 ngspice on the Magic extraction with parasitics correct for every input vector at tt and ss
 (exit: holds through precharge; clkbuf: matched delays); SQ/SQB and Q/Q_b extracted wiring
-capacitance and junction geometry within 1.10 of each other (measured at most 1.084).
+capacitance and junction geometry within 1.10 of each other (measured at most 1.089).
 
 Layout: devices stand in gate columns one hd li1 track apart; the Q half is placed and the Q_b
 half is its exact mirror image; li1 runs up and down each slot, met1 only along hd's horizontal
@@ -281,9 +281,12 @@ regenerate every page and compare it with the committed one.
 - `margins.md` (`make margins`): minimum evaluation pulse over every ordered vector pair,
   noise margin to a 100 ps glitch on the inactive rails, 20 us precharge and evaluation holds and
   late data at tt and ss (100 C). Every cell-corner that misses a limit, and every cell that holds
-  late data for less than 1 us at ss, is a row of the not-met list; today these are all at ss
-  (xor3_4 needs 1.11 ns of evaluation for 3 of its 64 vector pairs; and3_4, xor3_1 and xor3_2 keep
-  less than 10 % slack on 1 ns; xor2_4, xor3_4 and maj3_4 evaluate late after a 20 us hold). Until
+  late data for less than 1 us at ss, is a row of the not-met list; today the margin rows are at ss
+  (`make margins` on ab8703c's tree): xor3_4 needs 1.11 ns of evaluation for 3 of its 64 vector
+  pairs and evaluates late after a 20 us hold, and xor3_1 keeps 5 % slack on 1 ns (946 ps); each
+  row names what was tried on it (catalogue.SS_MARGIN_MISSES). and3_4, maj3_4 and xor3_2 failed
+  before 1.0 um sense-node precharge pfets (949, 900 with the cycle after the hold failing, 916 ps;
+  now 835, 845, 894 ps). Until
   they are fixed, at ss a SABL region should be clocked with at least 1.25 ns of evaluation. Each
   clocked cell's shortest evaluation is in the Liberty as CLK `min_pulse_width_high` (tt
   0.22-0.44 ns, ss 0.43-1.11 ns, ff 0.15-0.28 ns), so OpenSTA flags a clock whose high phase is
@@ -302,18 +305,22 @@ regenerate every page and compare it with the committed one.
   carry it and the three with the first, internal-node precharge (mux2_4, xor2_2, xor2_4) are right
   up to 3 ns at tt, ss and ff; the seven's slowest cycle is 1.00x the early delay at every corner
   (before: or2_1 right only up to 0.25 ns at ss, xor2_1 0.25 ns at ss and 0.75 ns at tt, mux2_1
-  0.75 ns at ss). buf_1/2/4, and2_1/2/4 and or2_2 were right without it. **35 cell-corners are not
-  right up to 3 ns** (40 before), each a row with its latest safe arrival: or2_4 at ss and every
-  three-input cell at one to three corners; maj3_1 at every corner, or3_1 at tt and ss, and or3_2,
-  xor3_1, xor3_2 and maj3_2 at ss fail even at 0.25 ns, and maj3_1 and xor3_1 resolve to the wrong
-  output at full swing at tt. **For block designers until these rows are gone:** use a SABL gate
+  0.75 ns at ss). buf_1/2/4, and2_1/2/4 and or2_2 were right without it. or3_2, ao21_2 and oa21_2,
+  with MQ and MQB precharged alone, are right up to 3 ns at tt, ss and ff at ab8703c (`make margins`
+  on its tree; before: or3_2 0.25 ns at tt and none at ss, ao21_2 0.5 ns and oa21_2 1 ns at ss).
+  **31 cell-corners are not right up to 3 ns** (35 before, 40 before bf3e402), each a row with its
+  latest safe arrival and why the cell lacks the fix: or2_4 at ss and every other three-input cell at
+  one to three corners; maj3_1 at every corner, or3_1 at tt and ss, and xor3_1 and maj3_2 at ss fail
+  even at 0.25 ns, and maj3_1 and xor3_1 resolve to the wrong output at full swing at tt.
+  **For block designers until these rows are gone:** use a SABL gate
   only where every one of its rails arrives within its 'right up to' time of the corner after CLK
   rises (reports/margins.md); for a cell marked 'none' even one rail 0.15 ns behind the others (0.25
   ns against 0.1 ns) fails, so feed it only from gates that resolve together (e.g. all from entry
   cells of the same clock). Why the other cells do not carry it: see the library section above and
-  catalogue.WITHOUT_NODE_PRECHARGE. `make check` re-measures xor2_1 (every node), xor3_1 (none) and
-  xor2_2 (internal nodes) at tt, ss and ff against the report; xor2_1 with its five node pfets cut
-  off (at tt), and xor2_2 with its two (at ss: at tt and ff that copy stays right), must fail.
+  catalogue.WITHOUT_NODE_PRECHARGE. `make check` re-measures xor2_1 (every node), xor3_1 (none),
+  xor2_2 (internal nodes) and or3_2 (MQ and MQB) at tt, ss and ff against the report; xor2_1 with its
+  five node pfets cut off (at tt), xor2_2 with its two (at ss: at tt and ff that copy stays right) and
+  or3_2 with its two (at tt) must fail.
 - Device voltage limits (`margins.md`, after the late-arrival table; entwine/checks/device_limits.py):
   the same runs measure, for every transistor, its channel, gate-oxide and junction voltages against
   the range where the kit's 1.8 V models are valid (SkyWater SKY130 PDK documentation, Device
@@ -324,7 +331,9 @@ regenerate every page and compare it with the committed one.
   2.00/1.78/2.15 V at tt/ss/ff (0.20 V above the pfets' n-well at tt); in the cells with a node
   precharge the rails' rise lifts the precharged nodes further: the highest node (MQ, or N2 in
   xor2_1) to 2.16-2.29/1.91-2.02/2.34-2.49 V in the seven with every node precharged, the N nodes to
-  2.20-2.21/1.94/2.39-2.40 V in the three with the internal ones (`make margins` at bf3e402). The limits are the models' range, not a stated
+  2.20-2.21/1.94/2.39-2.40 V in the three with the internal ones (`make margins` at bf3e402), and in
+  the three with MQ and MQB precharged the highest node to 2.23-2.29/1.97-2.04/2.41-2.47 V
+  (ab8703c). The limits are the models' range, not a stated
   breakdown; whether a clock edge as slow as our clock buffer's keeps the nodes inside is not
   measured yet. `make check` compares the representatives' counts and highest node with the report,
   and a planted 10 fF from CLK onto xor2_1's SQ must be caught.
@@ -360,10 +369,11 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 
 See reports/ for measured figures and the not-met list above for what is open: area (denser
 layouts against the 2.5x goal), delay and energy against the hd peers, the charge spread and
-balance goals, the ss margins (faster drive-4 and xor3 cores), late data at ss, late arrival (the
-every-node precharge in the 20 cells with internal nodes that carry none and in the three with the
-internal-node one: a faster core for the three-input cells, whose 3-high stacks need 985-1218 ps at
-ss with MQ starting at VDD, a routable maj3 and xor2_2/4, and and2_4/or2_4 inside their spread and
+balance goals, the ss margins (xor3_1 and xor3_4), late data at ss, late arrival (the
+every-node precharge in the 17 cells with internal nodes that carry none, in the three with the
+internal-node one and in the three with MQ and MQB alone: a faster core for the three-input cells,
+whose 3-high stacks need 985-1218 ps at ss with every node precharged, a routable maj3 and xor2_2/4,
+and and2_4/or2_4 inside their spread and
 balance bounds; see the library and margins sections), the device voltage limits, the lowered
 max_transition of the cells without the fix (which alone keeps OpenSTA conservative in the
 three-input chain of the timing sweep), the 3-5 % gap between the Liberty's arcs and the chain's

@@ -2,12 +2,12 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `d4f7cfa73d2e7d08aed48642` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `7fa2adeb462ad5154c6a98e1` (extracted netlists, kit models and measuring code; CI recomputes it).
 
-Result: 5 cell-corner(s) FAIL.
+Result: 2 cell-corner(s) FAIL.
 
 - tt_025C_1v80: longest minimum CLK-high 437 ps (xor3_4); smallest noise margin 1.215 V = 0.68 VDD (and3_1); shortest late-data hold: and3_1 (held 10 us; 30 us droops).
-- ss_100C_1v60: longest minimum CLK-high 1112 ps (xor3_4); smallest noise margin 1.000 V = 0.62 VDD (and3_4); shortest late-data hold: and3_1 (0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips).
+- ss_100C_1v60: longest minimum CLK-high 1112 ps (xor3_4); smallest noise margin 1.180 V = 0.74 VDD (or3_4); shortest late-data hold: and3_1 (0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips).
 
 ## Bench and criteria
 
@@ -32,31 +32,31 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | and2_4 | 334 | 00->11 | 336 | 66% | 1.688 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and3_1 | 367 | 001->111 | 365 | 63% | 1.215 | 0.68 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
 | and3_2 | 365 | 001->111 | 363 | 64% | 1.238 | 0.69 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and3_4 | 392 | 000->111 | 391 | 61% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and3_4 | 395 | 000->111 | 393 | 61% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_1 | 368 | 00->01 | 366 | 63% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_2 | 349 | 00->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_4 | 346 | 11->01 | 344 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_1 | 372 | 111->001 | 370 | 63% | 1.462 | 0.81 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| or3_2 | 364 | 111->001 | 362 | 64% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_2 | 393 | 110->001 | 391 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 408 | 110->001 | 406 | 59% | 1.732 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_1 | 413 | 11->10 | 415 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_2 | 337 | 10->01 | 339 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_4 | 366 | 11->11 | 364 | 64% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 407 | 000->111 | 411 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| xor3_2 | 400 | 001->111 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| xor3_2 | 397 | 001->111 | 398 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_4 | 429 | 010->110 | 437 | 56% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_1 | 408 | 000->111 | 406 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_2 | 387 | 000->111 | 385 | 62% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_4 | 398 | 111->111 | 393 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_1 | 356 | 111->101 | 354 | 65% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| ao21_2 | 355 | 111->101 | 353 | 65% | 1.755 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_2 | 374 | 111->100 | 375 | 62% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_4 | 387 | 110->101 | 388 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | oa21_1 | 359 | 001->011 | 357 | 64% | 1.417 | 0.79 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
-| oa21_2 | 353 | 001->011 | 351 | 65% | 1.643 | 0.91 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| oa21_2 | 379 | 001->010 | 383 | 62% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | oa21_4 | 382 | 101->011 | 387 | 61% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | maj3_1 | 378 | 011->101 | 382 | 62% | 1.508 | 0.84 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | maj3_2 | 371 | 011->101 | 372 | 63% | 1.620 | 0.90 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| maj3_4 | 397 | 110->010 | 401 | 60% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| maj3_4 | 401 | 110->010 | 405 | 59% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | entry_1 | 223 | 1->1 | 221 | 78% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | n/a | pass |
 
 ### ss_100C_1v60 (VDD 1.6 V, 100 C)
@@ -71,31 +71,31 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | and2_4 | 743 | 00->11 | 726 | 27% | 1.440 | 0.90 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | pass |
 | and3_1 | 722 | 001->111 | 723 | 28% | 1.220 | 0.76 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
 | and3_2 | 755 | 001->111 | 753 | 25% | 1.200 | 0.75 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us slow; 10 us droops; 30 us flips | pass |
-| and3_4 | 954 | 001->111 | 949 | 5% | 1.000 | 0.62 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | FAIL: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase |
+| and3_4 | 830 | 101->111 | 835 | 17% | 1.380 | 0.86 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
 | or2_1 | 724 | 00->01 | 722 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_2 | 697 | 00->01 | 698 | 30% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or2_4 | 718 | 00->01 | 697 | 30% | 1.480 | 0.92 | no upset in 20 us | no upset in 20 us | held 1 us; 3 us slow; 10 us slow; 30 us slow | pass |
 | or3_1 | 745 | 111->001 | 746 | 25% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| or3_2 | 736 | 000->001 | 737 | 26% | 1.540 | 0.96 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| or3_2 | 842 | 010->001 | 843 | 16% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | or3_4 | 883 | 110->000 | 874 | 13% | 1.180 | 0.74 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
 | xor2_1 | 832 | 00->10 | 833 | 17% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_2 | 646 | 11->10 | 644 | 36% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor2_4 | 721 | 10->00 | 719 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_1 | 951 | 010->111 | 946 | 5% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us slow | FAIL: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase |
-| xor3_2 | 918 | 001->100 | 916 | 8% | 1.520 | 0.95 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | FAIL: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase |
+| xor3_2 | 896 | 001->100 | 894 | 11% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | xor3_4 | FAIL 3/64 | 111->011 | 1112 | -11% | n/a (fails at 1 ns) | - | no upset in 20 us | no upset in 20 us, next cycle fails | held 30 us (longest tested) | FAIL: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed |
 | mux2_1 | 834 | 101->111 | 832 | 17% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_2 | 803 | 000->111 | 801 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | mux2_4 | 837 | 001->111 | 819 | 18% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 3 us; 10 us slow; 30 us slow | pass |
 | ao21_1 | 687 | 110->101 | 691 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| ao21_2 | 713 | 010->101 | 717 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| ao21_2 | 800 | 110->100 | 804 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | ao21_4 | 874 | 010->101 | 859 | 14% | 1.580 | 0.99 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
 | oa21_1 | 697 | 001->011 | 705 | 30% | 1.420 | 0.89 | no upset in 20 us | no upset in 20 us | held 1 us; 3 us slow; 10 us droops; 30 us flips | pass |
-| oa21_2 | 716 | 001->011 | 720 | 28% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| oa21_2 | 813 | 001->010 | 817 | 18% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | oa21_4 | 884 | 000->011 | 873 | 13% | 1.380 | 0.86 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us slow | pass |
 | maj3_1 | 779 | 001->101 | 787 | 21% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | maj3_2 | 800 | 001->101 | 802 | 20% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| maj3_4 | 905 | 110->010 | 900 | 10% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us, next cycle fails | held 10 us; 30 us slow | FAIL: the cycle after the evaluation hold failed |
+| maj3_4 | 837 | 110->010 | 845 | 16% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | entry_1 | 431 | 1->1 | 429 | 57% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | n/a | pass |
 
 ### Late-data sense-node levels at ss (lowest of SQ/SQB over each wait, V)
@@ -106,7 +106,7 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | and2_4 | 1.552 | 1.385 | 1.344 | 1.310 | 1.273 |
 | and3_1 | 1.392 | 1.315 | 1.269 | 1.221 | 1.163 |
 | and3_2 | 1.408 | 1.341 | 1.310 | 1.273 | 1.232 |
-| and3_4 | 1.521 | 1.378 | 1.339 | 1.303 | 1.264 |
+| and3_4 | 1.523 | 1.472 | 1.445 | 1.410 | 1.369 |
 | or2_4 | 1.537 | 1.398 | 1.358 | 1.323 | 1.283 |
 | or3_4 | 1.562 | 1.416 | 1.380 | 1.340 | 1.295 |
 | xor3_1 | 1.570 | 1.503 | 1.465 | 1.415 | 1.343 |
@@ -114,17 +114,13 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | ao21_4 | 1.566 | 1.436 | 1.403 | 1.368 | 1.327 |
 | oa21_1 | 1.453 | 1.373 | 1.331 | 1.279 | 1.222 |
 | oa21_4 | 1.544 | 1.419 | 1.386 | 1.350 | 1.311 |
-| maj3_4 | 1.661 | 1.521 | 1.501 | 1.472 | 1.436 |
 
 One ngspice session per cell, corner and measure (the bisections loop inside ngspice: alterparam, reset, tran); the pulse bisection needed its full bracket (a second session) for xor3_4 at ss.
 
 ## Failures
 
-- and3_4 at ss: minimum pulse 949 ps leaves less than 10% of the 1000 ps evaluation phase
 - xor3_1 at ss: minimum pulse 946 ps leaves less than 10% of the 1000 ps evaluation phase
-- xor3_2 at ss: minimum pulse 916 ps leaves less than 10% of the 1000 ps evaluation phase
 - xor3_4 at ss: pair walk at 1 ns: 3 of 64 pairs fail (111->011, 010->110, 100->000); minimum pulse 1112 ps leaves less than 10% of the 1000 ps evaluation phase; the cycle after the evaluation hold failed
-- maj3_4 at ss: the cycle after the evaluation hold failed
 
 ## Late arrival (issue 14)
 
@@ -132,7 +128,7 @@ Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one 
 
 The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.
 
-Result: 35 cell-corner(s) not right up to 3 ns.
+Result: 31 cell-corner(s) not right up to 3 ns.
 
 ### Late arrival (domino order)
 
@@ -146,31 +142,31 @@ Result: 35 cell-corner(s) not right up to 3 ns.
 | and2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.14/1.36/1.09 | - |
 | and3_1 | 0.25 ns (0.5 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 36/40/0 of 1170 | 2.05/3.04/1.41 | tt: A late 0.5 ns, 111->011: 246 ps after the late rail (early: 160 ps) |
 | and3_2 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/14/0 of 1170 | 1.48/1.81/1.27 | ss: A late 1 ns, 111->011: 484 ps after the late rail (early: 320 ps) |
-| and3_4 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/4/0 of 1170 | 1.40/2.52/1.22 | ss: A late 0.75 ns, 111->011: 781 ps after the late rail (early: 486 ps) |
+| and3_4 | 3 ns (every arrival) | 1 ns (2 ns fails) | 3 ns (every arrival) | 0/8/0 of 1170 | 1.38/1.63/1.22 | ss: A late 2 ns, 111->011: 643 ps after the late rail (early: 423 ps) |
 | or2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | or2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | or2_4 | 3 ns (every arrival) | 2 ns (3 ns fails) | 3 ns (every arrival) | 0/1/0 of 204 | 1.23/1.60/1.14 | ss: A late 3 ns, 00->10: 762 ps after the late rail (early: 475 ps) |
 | or3_1 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 46/74/27 of 1170 | 3.73/3.83/1.92 | tt: A late 0.25 ns, 101->100: 267 ps after the late rail (early: 164 ps) |
-| or3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 37/42/0 of 1170 | 2.19/3.62/1.46 | tt: A late 0.5 ns, 101->100: 254 ps after the late rail (early: 163 ps) |
+| or3_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.19/1.17/1.14 | - |
 | or3_4 | 2 ns (3 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 4/19/0 of 1170 | 1.54/2.51/1.31 | tt: A late 3 ns, 101->100: 291 ps after the late rail (early: 191 ps) |
 | xor2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.00/1.00/1.00 | - |
 | xor2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.02/1.05/1.01 | - |
 | xor2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 204 | 1.01/1.04/1.00 | - |
 | xor3_1 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 138/212/65 of 1170 | 3.52/2.33/2.16 | tt: A late 0.5 ns, 000->111: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
-| xor3_2 | 0.25 ns (0.5 ns fails) | none (0.25 ns fails) | 0.5 ns (0.75 ns fails) | 110/196/29 of 1170 | 2.97/2.16/2.43 | tt: A late 0.5 ns, 000->111: 484 ps after the late rail (early: 275 ps) |
+| xor3_2 | 0.25 ns (0.5 ns fails) | 0.25 ns (0.5 ns fails) | 1 ns (2 ns fails) | 69/129/14 of 1170 | 2.89/2.01/1.88 | tt: A late 0.5 ns, 000->111: 419 ps after the late rail (early: 274 ps) |
 | xor3_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/138/0 of 1170 | 1.35/1.88/1.24 | ss: A late 0.5 ns, 000->111: 0 output rose to 1.59 V; 1 output 0.00 V when CLK falls |
 | mux2_1 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.00/1.00 | - |
 | mux2_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.00/1.00 | - |
 | mux2_4 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.02/1.00 | - |
 | ao21_1 | 0.5 ns (0.75 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 24/62/0 of 1170 | 1.86/2.45/1.35 | tt: A2 late 0.75 ns, 000->110: 309 ps after the late rail (early: 203 ps) |
-| ao21_2 | 3 ns (every arrival) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 0/30/0 of 1170 | 1.43/2.47/1.23 | ss: A2 late 0.75 ns, 000->110: 793 ps after the late rail (early: 503 ps) |
+| ao21_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.00/1.00/0.99 | - |
 | ao21_4 | 3 ns (every arrival) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 0/26/0 of 1170 | 1.30/2.17/1.19 | ss: A1 late 0.5 ns, 000->110: 1149 ps after the late rail (early: 717 ps) |
 | oa21_1 | 0.75 ns (1 ns fails) | 0.25 ns (0.5 ns fails) | 3 ns (every arrival) | 18/59/0 of 1170 | 1.76/3.13/1.36 | tt: B1 late 1 ns, 011->101: 309 ps after the late rail (early: 201 ps) |
-| oa21_2 | 3 ns (every arrival) | 1 ns (2 ns fails) | 3 ns (every arrival) | 0/9/0 of 1170 | 1.34/1.62/1.19 | ss: B1 late 2 ns, 000->101: 700 ps after the late rail (early: 465 ps) |
+| oa21_2 | 3 ns (every arrival) | 3 ns (every arrival) | 3 ns (every arrival) | 0/0/0 of 1170 | 1.07/1.04/1.05 | - |
 | oa21_4 | 3 ns (every arrival) | 0.75 ns (1 ns fails) | 3 ns (every arrival) | 0/23/0 of 1170 | 1.29/2.16/1.18 | ss: A1 late 1 ns, 111->001: 1022 ps after the late rail (early: 679 ps) |
 | maj3_1 | none (0.25 ns fails) | none (0.25 ns fails) | none (0.25 ns fails) | 109/160/48 of 1170 | 2.60/2.64/1.97 | tt: A late 0.25 ns, 111->110: 0 output rose to 1.80 V; 1 output 0.00 V when CLK falls |
 | maj3_2 | none (0.25 ns fails) | none (0.25 ns fails) | 0.25 ns (0.5 ns fails) | 48/97/37 of 1170 | 1.74/2.67/2.33 | tt: A late 0.25 ns, 111->110: 376 ps after the late rail (early: 230 ps) |
-| maj3_4 | 1 ns (2 ns fails) | none (0.25 ns fails) | 3 ns (every arrival) | 23/77/0 of 1170 | 1.78/2.09/1.28 | tt: A late 2 ns, 111->001: 401 ps after the late rail (early: 250 ps) |
+| maj3_4 | 1 ns (2 ns fails) | 0.5 ns (0.75 ns fails) | 3 ns (every arrival) | 8/32/0 of 1170 | 1.62/2.25/1.26 | tt: A late 2 ns, 111->001: 380 ps after the late rail (early: 252 ps) |
 
 ### Device voltage limits
 
@@ -186,28 +182,28 @@ Every transistor of the same runs against the range where the kit's 1.8 V device
 | and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
 | and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
 | and3_2 | 2.03/1.81/2.19 | 20 | 14 | 25 | tt: X18 junction forward SQ-VPB 0.23 V > 0.1 V |
-| and3_4 | 1.90/1.71/2.06 | 8 | 7 | 33 | tt: X0 junction forward VNB-N2 0.36 V > 0.3 V |
+| and3_4 | 1.92/1.71/2.08 | 8 | 7 | 33 | tt: X0 junction forward VNB-N2 0.36 V > 0.3 V |
 | or2_1 | 2.24/1.98/2.43 | 23 | 18 | 23 | tt: X15 junction forward MQ-VPB 0.44 V > 0.1 V |
 | or2_2 | 2.22/1.96/2.40 | 23 | 18 | 27 | tt: X1 junction forward MQ-VPB 0.42 V > 0.1 V |
 | or2_4 | 1.90/1.71/2.06 | 2 | 2 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
 | or3_1 | 2.01/1.79/2.17 | 14 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
-| or3_2 | 2.05/1.82/2.21 | 16 | 11 | 25 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| or3_2 | 2.23/1.97/2.41 | 27 | 18 | 27 | tt: X1 channel MQ-N2 2.43 V > 1.95 V |
 | or3_4 | 1.91/1.71/2.06 | 8 | 7 | 33 | tt: X1 junction forward VNB-N2 0.35 V > 0.3 V |
 | xor2_1 | 2.16/1.91/2.34 | 22 | 14 | 26 | tt: X19 junction forward N2-VPB 0.36 V > 0.1 V |
 | xor2_2 | 2.20/1.94/2.39 | 23 | 12 | 27 | tt: X19 junction forward N1-VPB 0.40 V > 0.1 V |
 | xor2_4 | 2.20/1.94/2.40 | 31 | 6 | 35 | tt: X25 junction forward N1-VPB 0.40 V > 0.1 V |
 | xor3_1 | 2.01/1.79/2.17 | 19 | 14 | 25 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
-| xor3_2 | 2.04/1.82/2.21 | 23 | 14 | 29 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| xor3_2 | 2.06/1.84/2.22 | 21 | 14 | 29 | tt: X22 junction forward SQ-VPB 0.26 V > 0.1 V |
 | xor3_4 | 2.03/1.81/2.20 | 33 | 12 | 37 | tt: X28 junction forward SQ-VPB 0.23 V > 0.1 V |
 | mux2_1 | 2.29/2.02/2.49 | 26 | 20 | 26 | tt: X17 junction forward MQ-VPB 0.49 V > 0.1 V |
 | mux2_2 | 2.26/2.00/2.46 | 26 | 20 | 30 | tt: X1 junction forward MQ-VPB 0.46 V > 0.1 V |
 | mux2_4 | 2.21/1.94/2.40 | 27 | 12 | 35 | tt: X25 junction forward N1-VPB 0.41 V > 0.1 V |
 | ao21_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
-| ao21_2 | 2.04/1.82/2.21 | 17 | 10 | 25 | tt: X2 gate-source VPWR-MQB 2.10 V > 1.95 V |
+| ao21_2 | 2.29/2.04/2.47 | 23 | 18 | 27 | tt: X3 channel MQB-N2 2.52 V > 1.95 V |
 | ao21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X3 junction forward VNB-N2 0.36 V > 0.3 V |
 | oa21_1 | 2.00/1.78/2.15 | 14 | 14 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
-| oa21_2 | 2.04/1.82/2.21 | 17 | 10 | 25 | tt: X18 junction forward SQ-VPB 0.24 V > 0.1 V |
+| oa21_2 | 2.24/2.00/2.43 | 23 | 18 | 27 | tt: X2 channel MQB-N2 2.54 V > 1.95 V |
 | oa21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X0 junction forward VNB-N1 0.35 V > 0.3 V |
 | maj3_1 | 2.01/1.79/2.17 | 17 | 12 | 23 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
 | maj3_2 | 2.04/1.82/2.21 | 21 | 12 | 27 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
-| maj3_4 | 2.03/1.82/2.20 | 31 | 10 | 35 | tt: X26 junction forward SQ-VPB 0.23 V > 0.1 V |
+| maj3_4 | 2.04/1.82/2.21 | 31 | 10 | 35 | tt: X26 junction forward SQ-VPB 0.24 V > 0.1 V |

@@ -4,7 +4,7 @@ Written by `make timing` (entwine/views/window_sweep.py). 2 chain(s), each tests
 
 A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in window_chain (0 of its periods in this run), the library is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits: at 91ab4b3, before mux2_2 had it, its A0 needed 257 ps to full swing at 3 ns and 225 ps at 0.25 ns at tt, 692 and 540 ps at ss), and over every ordered vector pair, while in that chain mux2_2's late rail comes about 0.5 ns (tt) and 1.1 ns (ss) after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.
 
-Inputs digest: `6517b6098e36ce9b5be08663` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `1d7b329f08383c00621ecfb4` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 ## window_chain, tt_025C_1v80
 
