@@ -11,19 +11,19 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | our instances (distinct cells / library) | 153 (37 / 37) |
 | our instances by cell (function: drive x count) | buf 1x1 2x1 4x1; and2 1x16 2x7 4x1; and3 1x1 2x1 4x1; or2 1x8 2x2 4x2; or3 1x1 2x1 4x1; xor2 1x4 2x1 4x6; xor3 1x1 2x1 4x1; mux2 1x11 2x1 4x1; ao21 1x16 2x2 4x1; oa21 1x17 2x1 4x1; maj3 1x1 2x1 4x1; entry 1x25; exit 1x7; clkbuf 4x4 8x4 |
 | library cells missing from the routed netlist | none |
-| hd instances: logic, registers, clock / taps / decap and fill | 46 / 290 / 1381 |
+| hd instances: logic, registers, clock / taps / decap and fill | 46 / 290 / 1383 |
 | core (um) | 152.72 x 152.32 = 23262.3 um2 |
 | utilisation (placed cells over core, before fill) | 37.0 % |
 | tap distance (OpenROAD -distance; taps every 2x in a row) | 14.26 um |
-| routed wire length | 13648.0 um |
+| routed wire length | 14028.0 um |
 | detailed-routing DRC violations | 0 |
 | Magic drc(full) on the merged GDS | 0  |
 | KLayout deck (feol, beol, offgrid) | 0 items  |
 | netgen LVS, extraction vs powered routed netlist | match |
 | sign-off | pass |
-| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.308 ns / 0.396 ns |
-| worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 7.071 ns |
+| worst setup / hold slack (OpenSTA, OpenRCX parasitics, tt) | 6.165 ns / 0.407 ns |
+| worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 6.955 ns |
 | our Liberty read | yes |
 | drivers without parasitics | 9 |
-| damaged copy: wire_cut (met2 run (100.44,77.28;100.58,144.74) cut at (100.510, 111.010)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__entry_1_22/D", [["entwine_: caught |
-| damaged copy: cell_moved (entwine_sabl__and2_1 at (2.300, 133.280) moved -10.080 um) | Magic 64, KLayout 84, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__and2_1_6/A_b", [["entwine_: caught |
+| damaged copy: wire_cut (met2 run (85.26,77.62;85.4,150.18) cut at (85.330, 113.900)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["sky130_fd_sc_hd__mux2_1_12/A0", [["sky13: caught |
+| damaged copy: cell_moved (entwine_sabl__and2_1 at (2.300, 122.400) moved -10.080 um) | Magic 64, KLayout 84, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__oa21_1_6/A1", [["entwine_s: caught |
