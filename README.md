@@ -103,8 +103,8 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 419 rows (`make targets` on the tree of the commit after 51c7508, the one that
-adds this text; CI prints the same list): 16 parts of the brief not built (the register, paired
+Today the list holds 402 rows (`make targets` on 0556989's tree, this text added after; CI prints the
+same list): 16 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measures 2.54 % against the bound of 3.08 %, and no figure of the
@@ -112,12 +112,12 @@ check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-ar
 the other timing lies, planted cases for every gate, independent checks of every Liberty entry and
 reported figure, one sign-off spec, an OpenROAD-flow-scripts design); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
-2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 16 of the 34 clocked cells (1.22x to 1.61x); energy
+2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.62x); energy
 26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
 1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
-data at ss 7; margins at ss 5; late arrival 35 cell-corners (below); device limits on all 33 SABL
-cells at all three corners (99: below); max_transition below the grid on 108 input pins of 19 cells
-(the cells without a node precharge, issue 34); the DPA key disclosed from 960 of 1000 cycles with
+data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 33 SABL
+cells at all three corners (99: below); max_transition below the grid on 96 input pins of 16 cells
+(cells without a node precharge, issue 34); the DPA key disclosed from 960 of 1000 cycles with
 entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
 release can be cut yet.
 
