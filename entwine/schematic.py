@@ -20,9 +20,9 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
     MQB through switches whose rails are high, and the spread grew in most cells. Precharging MQ
     and MQB alone (catalogue.SENSE_SOURCES, in the three cells of catalogue.SENSE_SOURCES_ONLY,
     whose every-node layouts were too slow at ss) leaves the internal nodes floating and starts
-    the sense amplifier's sources at VDD; those cells measured right up to 3 ns at tt, ss and ff. Only cells whose DPDN has internal
-    nodes need a precharge; catalogue.WITHOUT_NODE_PRECHARGE lists those that carry none, with the
-    check each failed;
+    the sense amplifier's sources at VDD; those cells measured right up to 3 ns at tt, ss and ff.
+    Only cells whose DPDN has internal nodes need a precharge; catalogue.WITHOUT_NODE_PRECHARGE
+    lists those that carry none, with the check each failed;
   - static output inverters Q = !SQ and Q_b = !SQB, so both outputs are low in precharge and
     exactly one rises in evaluation (domino cascading).
 """
