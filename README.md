@@ -382,9 +382,10 @@ data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
-at commit d2e7516 (issue 34: every DPDN node precharged in seven cells, the three-input chain in the
-timing sweep, data arcs with the other inputs arriving together): 1310 tests in 2166 s on 8 cores,
-one clone alone (`bash .ci/run`: 2230 s, 37 min; the tree clean; the not-met list 419 rows); at
+at commit ff4dd68 (issue 34: MQ/MQB precharge in three cells, wider sense-node precharge in three,
+or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
+(`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows); at d2e7516: 1310 tests
+in 2166 s on 8 cores (`bash .ci/run`: 2230 s; 419 rows); at
 51c7508 pinned to 6 cores, beside a 2-core run stopped part-way, 1311 tests in 2388 s (one failed:
 the planted plain DPDN on xor2_1, now a listed miss). Not measured pinned to 2 cores: by the ratio
 of 1b69058's two pinned runs (1.89x from 6 to 2 cores) about 75 min, over the customer's 60 and
