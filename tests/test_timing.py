@@ -276,6 +276,12 @@ def lib_file(tmp_path, corner: str, text: str):
     return path
 
 
+def planted_lib_file(tmp_path, corner: str, text: str, what: str):
+    """A planted Liberty (a copy of ours damaged on purpose) whose first line says so."""
+    return lib_file(tmp_path, f"{corner}.bad", f"/* deliberate test bug: {what}; OpenSTA must sign off a "
+                                                f"period that ngspice fails with it */\n{text}")
+
+
 @pytest.mark.parametrize("chain,corner", SWEEPS)
 def test_opensta_verdicts_as_reported(chain, corner, tmp_path):
     """OpenSTA re-run at every period with the committed Liberty: the report's slacks and verdict."""
@@ -343,7 +349,7 @@ def test_planted_liberty_signs_off_a_failing_period(chain, corner, plant, tmp_pa
     assert bad != text
     rows = sweep_rows(chain, corner)
     fail = longest_failing(rows)
-    good_lib, bad_lib = lib_file(tmp_path, corner, text), lib_file(tmp_path, f"{corner}.bad", bad)
+    good_lib, bad_lib = lib_file(tmp_path, corner, text), planted_lib_file(tmp_path, corner, bad, plant)
     assert not ws.opensta(chain, corner, float(fail["period (ns)"]), good_lib).met
     end = ws.opensta(chain, corner, float(rows[-1]["period (ns)"]), good_lib)
     assert end.met, f"{chain.top} {corner}: OpenSTA meets no period to plant against ({end})"
@@ -368,6 +374,7 @@ def test_planted_liberty_signs_off_the_three_input_chain(chain, corner, tmp_path
     bad = without_lowered_limits(without_window(text))
     assert bad != text
     fail = longest_failing(sweep_rows(chain, corner))
-    good_lib, bad_lib = lib_file(tmp_path, corner, text), lib_file(tmp_path, f"{corner}.bad", bad)
+    good_lib = lib_file(tmp_path, corner, text)
+    bad_lib = planted_lib_file(tmp_path, corner, bad, "no setup_falling arcs and no lowered max_transition")
     assert not ws.opensta(chain, corner, float(fail["period (ns)"]), good_lib).met
     assert ws.opensta(chain, corner, float(fail["period (ns)"]), bad_lib).met
