@@ -384,12 +384,13 @@ data-dependent static inverter (see DPA above).
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
 at commit ff4dd68 (issue 34: MQ/MQB precharge in three cells, wider sense-node precharge in three,
 or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
-(`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows); at d2e7516: 1310 tests
-in 2166 s on 8 cores (`bash .ci/run`: 2230 s; 419 rows); at
+(`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows). Two more clean clones
+side by side on this 8-core machine: cfa2e51 pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2
+workers per pool), 1312 tests in 2877 s (`bash .ci/run`: 2921 s, 49 min, under the customer's 60);
+ad175ce pinned to the other 6 cores, 1312 tests in 1581 s (`bash .ci/run`: 1627 s); the tree clean
+after each. At d2e7516: 1310 tests in 2166 s on 8 cores (`bash .ci/run`: 2230 s; 419 rows); at
 51c7508 pinned to 6 cores, beside a 2-core run stopped part-way, 1311 tests in 2388 s (one failed:
-the planted plain DPDN on xor2_1, now a listed miss). Not measured pinned to 2 cores: by the ratio
-of 1b69058's two pinned runs (1.89x from 6 to 2 cores) about 75 min, over the customer's 60 and
-under the 120 at which nothing lands. Earlier, at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
+the planted plain DPDN on xor2_1, now a listed miss), not measured then pinned to 2 cores. Earlier, at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
 two clean clones run side by side on this 8-core machine: pinned to 2 cores (`taskset -c 0,1 bash
 .ci/run`, 2 workers per pool), 1263 tests in 3626 s (`bash .ci/run`: 3680 s, 61 min: 1 min over
 the customer's 60, under the 120 at which nothing lands); pinned to the other 6 cores, 1263 tests
