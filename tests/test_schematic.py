@@ -53,7 +53,8 @@ def test_device_count(cell):
     mode = cell.node_precharge
     internal = len(schematic.internal_nodes(switches)) if mode in (catalogue.EVERY_NODE, catalogue.INTERNAL_NODES) else 0
     every = internal and mode == catalogue.EVERY_NODE
-    precharge = internal + (3 if every else 0) + (2 if mode == catalogue.SENSE_SOURCES else 0)   # W, MQ, MQB
+    # internal nodes, and W, MQ, MQB (every node) or MQ, MQB alone (sense sources)
+    precharge = internal + (3 if every else 0) + (2 if mode == catalogue.SENSE_SOURCES else 0)
     assert len(circ.devices) == n + 1 + 2 * (3 + z.foot_fingers + 2 * z.out_fingers) + precharge
 
 
