@@ -160,7 +160,8 @@ class Cell:
 # at 6f27618 (netlist experiments and builds, the project's logic, pulse, late-arrival and spread
 # checks), the MQ-and-MQB variant at 5c6bc04 (builds of it with entwine.flow.build_cell, then the
 # margins pulse bench at ss, entwine.checks.spread.run_all and entwine.checks.late_arrival.run_all;
-# the late-arrival notes, section "Turn 7"). A cell left out stays a row of the not-met list's
+# the variant is the 'same on MQ and MQB only' row of the shared notes 'Late (domino) arrival in the
+# SABL gate: what goes wrong, and what was measured to fix it', section 'Circuit changes tried'). A cell left out stays a row of the not-met list's
 # late-arrival target with its latest safe arrival (reports/margins.md) until a core carries the fix.
 EVERY_NODE = "every node"          # internal nodes, W, MQ and MQB
 INTERNAL_NODES = "internal nodes"  # N1, N2, ... only (the first fix; its charge follows the data more)

@@ -7,6 +7,7 @@ library now), each as `make` wrote them, without simulating anything:
     not-met list reads them (entwine.targets.our_figures: the slower of Q and Q_b rising, the larger
     per-cycle internal energy of an output that rises);
   - charge spread and NSD: reports/spread.md, the worse of the two arrival styles.
+A figure its file lacks, or that does not read as a number, is '-' for that cell alone.
 The report names the revisions it compares; tests/test_costs.py holds its figures equal to the files.
 """
 from __future__ import annotations
@@ -39,14 +40,14 @@ def read_at(rev: str | None, path: str, root: Path = flow.ROOT) -> str:
 
 def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]]:
     """{cell name: {figure column: text}} from the files of `rev` (None: the work tree)."""
-    from .targets import our_figures   # the not-met list's reading of our Liberty
+    from .targets import our_figures, pct   # the not-met list's readings of our Liberty and spread
     out: dict = {c.name: {} for c in catalogue.cells()}
     cells_md = read_at(rev, "reports/cells.md", root)
     for table in tables_with(cells_md, flow.COLUMNS):
         for r in table:
             if r[flow.CELL_COLUMN] in out:
-                out[r[flow.CELL_COLUMN]].update({"sites": r["sites"], "area um2": r["area um2"],
-                                                 "devices": r["devices"]})
+                out[r[flow.CELL_COLUMN]].update({k: r[k] for k in ("sites", "area um2", "devices")
+                                                 if is_number(r[k])})
     libs = {k: read_at(rev, f"lib/{liberty.lib_file(k)}", root) for k in ("tt", "ss")}
     for c in catalogue.cells():
         if not c.clocked:
@@ -59,17 +60,25 @@ def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]
             out[c.name][f"CLK->Q {k} (ns)"] = f"{delay:.3f}"
             if k == "tt":
                 out[c.name]["energy/cycle tt (pJ)"] = f"{energy:.4f}"
-    worst: dict = {}
+    styles: dict = {}   # cell -> figure -> its value in each arrival style (None: not a percentage)
     for table in tables_with(read_at(rev, "reports/spread.md", root), spread.COLUMNS):
         for r in table:
-            w = worst.setdefault(r[spread.CELL_COLUMN], {})
-            for col, key in ((spread.SPREAD_COLUMN, "spread"), (spread.NSD_COLUMN, "NSD")):
-                value = float(r[col].rstrip("%"))
-                w[key] = max(w.get(key, value), value)
-    for name, w in worst.items():
-        if name in out:
-            out[name].update({k: f"{v:.3f}%" for k, v in w.items()})
+            s = styles.setdefault(r[spread.CELL_COLUMN], {"spread": [], "NSD": []})
+            s["spread"].append(pct(r[spread.SPREAD_COLUMN]))
+            s["NSD"].append(pct(r[spread.NSD_COLUMN]))
+    for name, s in styles.items():
+        if name in out:   # the worse style; one style unreadable leaves the worse unknown: '-'
+            out[name].update({k: f"{max(v) * 100:.3f}%" for k, v in s.items() if None not in v})
     return out
+
+
+def is_number(text: str) -> bool:
+    """A report's figure reads as a number: anything else ('-', a word) shows as '-', not as itself."""
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def chain(*values: str | None) -> str:

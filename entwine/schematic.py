@@ -10,8 +10,9 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
   - a CLK-gated precharge pfet on every node of the DPDN: its internal nodes (N1, N2, ...), W, MQ
     and MQB. Without it the internal nodes start each evaluation discharged, and when one rail
     arrives after the others (a domino chain) the early rails share that charge unequally with
-    MQ/MQB and the sense amplifier tips before the last rail comes (issue 34;
-    ../shared/notes/late-arrival.md). With every node at VDD when evaluation starts, an early rail
+    MQ/MQB and the sense amplifier tips before the last rail comes (issue 34; the shared notes
+    'Late (domino) arrival in the SABL gate: what goes wrong, and what was measured to fix it',
+    section 'Mechanism'). With every node at VDD when evaluation starts, an early rail
     joins nodes at the same voltage, so nothing is shared and the amplifier waits for the path to
     W. The charge stays data-independent: every node starts each evaluation at VDD and ends it at
     0 V (the link and the fully connected network), whichever switches conduct during precharge.

@@ -391,17 +391,18 @@ def margin_rows(text: str) -> list[Row]:
     return rows
 
 
-def corner_cell_rows(text: str, key: str, columns: tuple, corner_columns: dict, read, shown_as) -> list[Row]:
-    """Per clocked dual-rail cell and corner of a reports/margins.md table with `columns`: the figure
+def corner_cell_rows(text: str, key: str, columns: tuple, corner_columns: dict, read, shown_as,
+                     cells=late_arrival.subjects) -> list[Row]:
+    """Per cell of cells() and corner of a reports/margins.md table with `columns`: the figure
     read(text of the cell's corner column) judged against TARGETS[key]; a missing column, cell or
-    unreadable figure is a row. shown_as(value, text, row) is the measured text of a miss."""
+    unreadable figure is a row. shown_as(value, text, row, corner) is the measured text of a miss."""
     t = TARGETS[key]
     lost = missing_columns(text, columns, "reports/margins.md", (key,))
     if lost:
         return lost
     rows_of = {r[columns[0]]: r for table in tables_with(text, columns) for r in table}
     rows = []
-    for cell in late_arrival.subjects():
+    for cell in cells():
         name = short(cell.name)
         row = rows_of.get(name, {})
         for corner, column in corner_columns.items():
@@ -411,13 +412,13 @@ def corner_cell_rows(text: str, key: str, columns: tuple, corner_columns: dict, 
                 why = "no row in reports/margins.md" if shown is None else f"it reads {shown!r}"
                 rows.append(not_measured(t, f"{name} {corner}", why))
             else:
-                rows += miss(t, value, f"{name} {corner}", shown_as(value, shown, row))
+                rows += miss(t, value, f"{name} {corner}", shown_as(value, shown, row, corner))
     return rows
 
 
 def arrival_rows(text: str) -> list[Row]:
     """Per clocked dual-rail cell and corner, the latest late-rail arrival it is right for."""
-    def shown_as(value, shown, row):
+    def shown_as(value, shown, row, corner):
         gap = catalogue.precharge_gap(row[late_arrival.CELL_COLUMN])
         return f"{shown}; {gap}" if gap else shown
     return corner_cell_rows(text, "arrival", late_arrival.COLUMNS, late_arrival.CORNER_COLUMNS,
@@ -425,15 +426,18 @@ def arrival_rows(text: str) -> list[Row]:
 
 
 def limits_rows(text: str) -> list[Row]:
-    """Per clocked dual-rail cell and corner, the transistors past the device limits (issue 34)."""
+    """Per clocked cell (the SABL gates and the entry cell) and corner, the transistors past the device
+    limits (issue 34), each corner's row quoting that corner's own worst device."""
     return corner_cell_rows(text, "limits", late_arrival.LIMITS_COLUMNS, late_arrival.LIMIT_COLUMNS,
                             late_arrival.excess_count,
-                            lambda value, shown, row: f"{value} ({row.get('worst', '')})" if value else None)
+                            lambda value, shown, row, corner:
+                            f"{value} ({row.get(late_arrival.WORST_COLUMNS[corner], '')})" if value else None,
+                            late_arrival.limit_subjects)
 
 
 def timing_rows(text: str) -> list[Row]:
-    """Per chain and corner of the sweep, the periods whose verdicts differ; a missing section or table
-    is a row."""
+    """Per chain and corner of the sweep, the periods whose verdicts differ; a missing section or table,
+    and a period whose cycle count is not the chain's planned one or contradicts its verdict, is a row."""
     t = TARGETS["timing"]
     lost = missing_columns(text, window_sweep.COLUMNS, "reports/timing.md", ("timing",))
     if lost:
@@ -452,6 +456,25 @@ def timing_rows(text: str) -> list[Row]:
                                               if off else "")
             rows += miss(t, len(off), where, shown)
             rows += unbracketed(t, table, where)
+            rows += cycle_count_rows(t, table, where, window_sweep.planned_cycles(chain))
+    return rows
+
+
+def cycle_count_rows(t: Target, table: list[dict], where: str, planned: int) -> list[Row]:
+    """A period whose 'cycles right' is not r/n with n the chain's planned cycles (a run cut short, or
+    judged on nothing), or whose 'simulation' is not 'pass' exactly when r == n, is a row: its verdict
+    is not read as either."""
+    rows = []
+    for r in table:
+        got = re.fullmatch(r"(\d+)/(\d+)", r["cycles right"].strip())
+        right, judged = (int(got.group(1)), int(got.group(2))) if got else (None, None)
+        if judged != planned or right > judged:
+            why = f"{r['period (ns)']} ns: cycles right reads {r['cycles right']!r}, not r/{planned}"
+        elif r["simulation"] != ("pass" if right == planned else "FAIL"):
+            why = f"{r['period (ns)']} ns: simulation reads {r['simulation']!r} at {right}/{judged} cycles right"
+        else:
+            continue
+        rows.append(not_measured(t, where, why))
     return rows
 
 

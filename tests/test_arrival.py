@@ -13,6 +13,7 @@ from entwine.checks import margins
 
 ROOT = flow.ROOT
 STEP = 0.001      # planted cases 0.1 % past and inside each limit
+LIFT = 0.1        # V: what a planted coupling must add to the healthy run's figures to count as caught
 
 
 def cell(name: str) -> catalogue.Cell:
@@ -99,6 +100,38 @@ def test_latest_safe_arrival_counts_only_unbroken_arrivals():
     assert la.verdicts(runs)[0].safe is None
 
 
+@pytest.mark.parametrize("peaks", [(2.1, 2.4), (2.4, 2.1)])
+def test_a_corner_takes_the_highest_peak_and_the_worst_excess_over_its_runs(peaks):
+    """Two late inputs with unequal peaks and excesses, in both orders: the verdict keeps the higher
+    peak and lists the larger excess first (a min for the max, or the first run's, fails)."""
+    from entwine.checks import device_limits as dl
+    name = "entwine_sabl__and2_1"
+    runs = [la.Run(name, "tt", x, fails={a: [] for a in la.ARRIVALS}, peak=p,
+                   excess=[dl.Excess(f"X{k}", "channel", p, dl.VMAX)])
+            for k, (x, p) in enumerate(zip(("A", "B"), peaks))]
+    v, = la.verdicts(runs)
+    assert v.peak == pytest.approx(max(peaks))
+    assert [e.value for e in v.excess] == sorted(peaks, reverse=True)
+    runs[1].peak = None    # one run without a peak: the corner has none (not measured), not the other's
+    assert la.verdicts(runs)[0].peak is None
+
+
+def test_the_entry_cells_d_is_static_set_at_the_start_of_each_precharge():
+    """The entry cell's run (device limits only): D changes once per vector change, at the start of the
+    precharge before the cycle, and holds through the evaluation; no late arrival."""
+    c = cell("entry_1")
+    assert not c.dual_rail_in and la.arrivals_of(c) == () and la.run_inputs(c) == ("D",)
+    cycles = la.plan(c, (la.EARLY,))[0][1]
+    pts = la.static_points("D", cycles, 1.8)
+    for cy in cycles:
+        want = 1.8 * cy.env["D"]
+        inside = [v for t, v in pts if cy.rise - la.PRECHARGE + la.EDGE <= t <= cy.fall]
+        assert all(v == want for v in inside), (cy, pts)
+        level = next(v for t, v in reversed(pts) if t <= cy.rise)
+        assert level == want
+    assert all(t2 > t1 for (t1, _), (t2, _) in zip(pts, pts[1:]))
+
+
 @pytest.mark.parametrize("text,value", [("3 ns (every arrival)", 3e-9), ("0.5 ns (0.75 ns fails)", 0.5e-9),
                                         ("none (0.25 ns fails)", 0.0), ("error", None), ("", None),
                                         ("not measured", None)])
@@ -130,12 +163,13 @@ def test_the_representatives_carry_one_precharge_each():
 
 
 REPS = representatives()
+ENTRY = "entwine_sabl__entry_1"    # the clocked cell with a static input: device limits on its own run
 
 
 @pytest.fixture(scope="session")
 def measured(library):
     root, _ = library
-    runs, _ = la.run_all(root, REPS, jobs=cores.jobs())
+    runs, _ = la.run_all(root, [*REPS, ENTRY], jobs=cores.jobs())
     return root, runs
 
 
@@ -152,12 +186,17 @@ def test_representatives_measure_as_the_report_says(measured):
     _, runs = measured
     rows = committed_rows()
     limits = committed_rows(la.LIMITS_COLUMNS)
+    assert {v.cell for v in la.verdicts(runs)} == {*REPS, ENTRY}
     for v in la.verdicts(runs):
-        row = rows[v.cell.split("__")[1]]
         k = la.CORNER_NAMES.index(v.corner)
         lim = limits[v.cell.split("__")[1]]
         assert lim[la.LIMIT_COLUMNS[v.corner]] == la.excess_text(v), (v.cell, v.corner)
         assert abs(float(lim[la.PEAK_COLUMN].split("/")[k]) - v.peak) <= 0.01, (v.cell, v.corner)
+        assert lim[la.WORST_COLUMNS[v.corner]] == la.worst_text(v).replace("|", "/"), (v.cell, v.corner)
+        if v.cell == ENTRY:     # no late rail: judged as the early walk is, and no late-arrival row
+            assert not v.errors, v.errors
+            continue
+        row = rows[v.cell.split("__")[1]]
         assert row[la.CORNER_COLUMNS[v.corner]] == la.right_up_to(v), (v.cell, v.corner)
         assert row["failing cycles (tt/ss/ff)"].split()[0].split("/")[k] == str(v.failing), (v.cell, v.corner)
         ratio = float(row["slowest after the last rail, x early (tt/ss/ff)"].split("/")[k])
@@ -242,14 +281,24 @@ def test_the_cell_without_its_sense_source_precharge_fails(measured):
     healthy_then_cut(measured, REPS[3], ("MQ", "MQB"), "tt")
 
 
+def sq_stress(r: la.Run) -> float:
+    """The largest excess of a run on a device across SQ (0 when none)."""
+    return max((e.value for e in r.excess if "SQ" in e.nets.split("-")), default=0.0)
+
+
 def test_planted_coupling_past_the_device_limits_is_caught(measured):
     """xor2_1 at ff with 10 fF from CLK onto SQ (deliberate test bug): CLK's rise lifts the precharged,
-    now floating, sense node past the kit's limits, and the run reports the excess."""
-    root, _ = measured
+    now floating, sense node further. Judged against the healthy run of the same bench (xor2_1, ff,
+    A late), which is itself past the limits: the plant must raise the highest node and the worst
+    stress across SQ each by more than LIFT over the healthy run's."""
+    root, runs = measured
     c = catalogue.cell(REPS[0])
+    healthy = next(r for r in runs if (r.cell, r.corner, r.late_input) == (c.name, "ff", "A"))
+    assert not healthy.error and healthy.peak is not None, healthy.error
     net = root / "late_arrival" / "planted" / f"{c.name}.lifted.pex.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(planted(la.netlist_of(root, c).read_text(), "Cplant SQ CLK 10f"))
     r = la.measure(c, "ff", "A", root, net, tag=".lifted")
     assert not r.error, r.error
-    assert r.excess and r.peak > 1.95 + 0.1, (r.peak, r.excess[:3])
+    assert r.peak > healthy.peak + LIFT, (r.peak, healthy.peak)
+    assert sq_stress(r) > sq_stress(healthy) + LIFT, (sq_stress(r), sq_stress(healthy), r.excess[:3])

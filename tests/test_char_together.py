@@ -68,3 +68,24 @@ def test_the_probe_keeps_the_slower_way_in_either_order(slower):
     assert got and all(together == slower for _, together in got.values())
     grid = [c for c in ch.grid_cycles(AND2, probe, NOMINAL, NOMINAL) if c.late == "B_b"]
     assert grid and all(c.together == slower for c in grid)
+
+
+def data_arc(rail: str, out: str, ns: float) -> cb.Arc:
+    """A rail's rising data arc to `out`, `ns` at every grid point."""
+    return cb.Arc(rail, out, "combinational_rise", "rise", [[ns, ns]] * 7, [[0.05, 0.05]] * 7)
+
+
+@pytest.mark.parametrize("together", [False, True])
+@pytest.mark.parametrize("slow", ["Q", "Q_b"])
+def test_a_setup_sweep_takes_the_slower_arcs_output_and_probe_vector(slow, together):
+    """Per rail, the sweep's output and vector are its slower data arc's (Q's, then Q_b's: the slower
+    listed first, then last), and the vector is the probe's whether the probe kept that arc with the
+    other inputs together or early: a setup sweep puts the rail before CLK, the others early anyway."""
+    vectors = [cb.env_key(env) for env, _ in AND2.truth_table()]
+    outs = ("Q", "Q_b")   # each (rail, output) its own vector: rail i, output j -> vectors[(i + 2j) % 4]
+    probe = ch.Probe({}, {(r, o): (vectors[(i + 2 * j) % len(vectors)], together)
+                          for i, r in enumerate(AND2.data_pins) for j, o in enumerate(outs)}, 1e-9, 1e-9)
+    arcs = [data_arc(r, o, 0.3 if o == slow else 0.2) for r in AND2.data_pins for o in outs]
+    got = ch.setup_targets(AND2, probe, arcs)
+    assert got == [(r, "rise", dict(probe.data_vectors[(r, slow)][0]), slow) for r in AND2.data_pins]
+    assert len({cb.env_key(env) for _, _, env, _ in got}) == len(got)   # another arc's vector would show

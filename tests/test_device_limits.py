@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from entwine import targets
+from entwine import catalogue, targets
 from entwine.checks import device_limits as dl
 from entwine.checks import late_arrival as la
 
@@ -69,6 +69,54 @@ def test_a_device_with_two_terminals_on_one_net_is_judged():
     assert dl.judge([f], span) == []
 
 
+@pytest.mark.parametrize("line", [
+    "D0 N1 VGND sky130_fd_pr__diode_pw2nd_05v5 area=1",              # a device of another kind
+    "X2 N1 A W VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5",      # a fet of another voltage
+    "X2 N1 A W VNB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",          # the standard-VT pfet, not ours
+    "X2 N1 A W",                                                    # a card too short to read
+    "M2 N1 A W VNB nmos w=1u l=0.15u",                              # a MOSFET card
+])
+def test_a_device_line_the_limits_cannot_judge_fails_the_run(tmp_path, line):
+    """Every element of the subcircuit but capacitances and resistances is a judged transistor, or
+    the reader raises (before: any other line was skipped and its device never judged)."""
+    net = tmp_path / "cell.spice"
+    net.write_text(NETLIST.replace("C0 N1 VGND 1f", f"C0 N1 VGND 1f\n{line}"))
+    with pytest.raises(ValueError, match="cannot judge"):
+        dl.fets(net, "cell")
+
+
+def test_a_continued_card_is_read_whole(tmp_path):
+    net = tmp_path / "cell.spice"
+    net.write_text(NETLIST.replace("X0 N1 A W VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                                   "X0 N1 A W\n+ VNB sky130_fd_pr__nfet_01v8\n+ w=0.65 l=0.15"))
+    assert [(f.name, f.kind, f.d, f.g, f.s, f.b) for f in dl.fets(net, "cell")][0] == ("X0", "n", "N1", "A", "W", "VNB")
+
+
+def test_a_missing_subcircuit_raises(tmp_path):
+    net = tmp_path / "cell.spice"
+    net.write_text(NETLIST)
+    with pytest.raises(ValueError, match="no subcircuit"):
+        dl.fets(net, "nocell")
+
+
+def test_every_device_of_the_schematic_is_read(devices):
+    """As many transistors read as the schematic has, or the run fails: one short, one over, raise."""
+    dl.require_every_device(devices, 2, "cell")
+    for n in (1, 3):
+        with pytest.raises(ValueError, match="the schematic has"):
+            dl.require_every_device(devices, n, "cell")
+
+
+def test_the_extractions_hold_the_schematics_devices(library):
+    """On this run's build, every clocked cell's extraction reads whole and counts the schematic's
+    transistors (what late_arrival.measure requires before it simulates)."""
+    from entwine import schematic
+    root, _ = library
+    for c in la.limit_subjects():
+        got = dl.fets(la.netlist_of(root, c), c.name)
+        dl.require_every_device(got, len(schematic.circuit(c).devices), c.name)
+
+
 def test_missing_probe_result_raises(devices):
     meas = {f"dlhi{k}": 0.0 for k in range(len(dl.pairs(devices)))}
     with pytest.raises(ValueError, match="printed no result"):
@@ -121,12 +169,12 @@ def verdict(cell: str, corner: str, excess=(), peak=1.9) -> la.Verdict:
 def limits_text(over_cell: str | None = None, corner: str = "ss") -> str:
     """The section's limits table for every subject, one device of `over_cell` past a limit at `corner`."""
     by = {}
-    for c in la.subjects():
+    for c in la.limit_subjects():
         for k in la.CORNER_NAMES:
             ex = [dl.Excess("X3", "gate-drain", 2.0, dl.VMAX)] if (c.name.endswith(f"__{over_cell}")
                                                                    and k == corner) else []
             by[(c.name, k)] = verdict(c.name, k, ex)
-    return "\n".join(la.limits_table(by, [c.name for c in la.subjects()])) + "\n"
+    return "\n".join(la.limits_table(by, [c.name for c in la.limit_subjects()])) + "\n"
 
 
 def test_no_excess_is_no_row():
@@ -134,9 +182,38 @@ def test_no_excess_is_no_row():
 
 
 @pytest.mark.parametrize("corner", la.CORNER_NAMES)
-def test_one_device_past_at_one_corner_is_one_row(corner):
-    rows = targets.limits_rows(limits_text("and2_1", corner))
-    assert [r.where for r in rows] == [f"and2_1 {corner}"]
+@pytest.mark.parametrize("cell", ["and2_1", "entry_1"])
+def test_one_device_past_at_one_corner_is_one_row(cell, corner):
+    """A SABL gate and the entry cell alike: one device past at one corner is that cell-corner's row."""
+    rows = targets.limits_rows(limits_text(cell, corner))
+    assert [r.where for r in rows] == [f"{cell} {corner}"]
+
+
+def test_every_clocked_cell_is_judged_for_the_limits():
+    """The entry cell's SQ/SQB are precharged and lifted by CLK like a gate's: it is a subject of the
+    device limits (on a run of its own), and a table without its row gives it a row at every corner."""
+    names = {c.name for c in la.limit_subjects()}
+    assert names == {c.name for c in catalogue.cells() if c.clocked}
+    assert "entwine_sabl__entry_1" in names and names > {c.name for c in la.subjects()}
+    dropped = "\n".join(ln for ln in limits_text().splitlines() if not ln.startswith("| entry_1 |"))
+    rows = targets.limits_rows(dropped)
+    assert {r.where for r in rows} == {f"entry_1 {k}" for k in la.CORNER_NAMES}
+    assert all("not measured" in r.measured for r in rows)
+
+
+def test_each_corner_row_names_its_own_worst_device():
+    """Different worst devices at tt, ss and ff: each corner's row quotes its own, not tt's."""
+    worst = {"tt": dl.Excess("X1", "channel", 2.0, dl.VMAX, "MQ-N2"),
+             "ss": dl.Excess("X7", "gate-drain", 2.1, dl.VMAX, "VPWR-MQB"),
+             "ff": dl.Excess("X9", "junction forward", 0.5, dl.FORWARD_P, "SQ-VPB")}
+    by = {(c.name, k): verdict(c.name, k, [worst[k]] if c.name.endswith("__xor3_1") else [])
+          for c in la.limit_subjects() for k in la.CORNER_NAMES}
+    text = "\n".join(la.limits_table(by, [c.name for c in la.limit_subjects()])) + "\n"
+    rows = {r.where: r.measured for r in targets.limits_rows(text)}
+    assert set(rows) == {f"xor3_1 {k}" for k in la.CORNER_NAMES}
+    for k, e in worst.items():
+        assert e.text() in rows[f"xor3_1 {k}"], (k, rows)
+        assert all(o.text() not in rows[f"xor3_1 {k}"] for j, o in worst.items() if j != k), (k, rows)
 
 
 def test_a_missing_or_garbled_table_is_a_row():

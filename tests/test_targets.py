@@ -359,7 +359,7 @@ def timing_text(conservative: int = 0, first_pass: int | None = None) -> str:
                 sim_ok = n >= mid
                 met = sim_ok and not (mid <= n < mid + conservative)
                 sta = ws.Sta(0.05 if met else -0.05, 0.3, 0.1, 0.1, "")
-                points.append(ws.Point(chain.top, k, p, 65 if sim_ok else 60, 65, sta))
+                points.append(ws.Point(chain.top, k, p, 65 if sim_ok else 60, 65, sta, ws.planned_cycles(chain)))
     return ws.report(points, "0" * 24)
 
 
@@ -634,9 +634,9 @@ def limits_text_with(devices: int) -> str:
     from entwine.checks import device_limits as dl
     from entwine.checks import late_arrival as la
     by = {}
-    for c in la.subjects():
+    for c in la.limit_subjects():
         for k in la.CORNER_NAMES:
             ex = ([dl.Excess(f"X{n}", "gate-drain", 2.0, dl.VMAX) for n in range(devices)]
                   if c.name.endswith("__and2_1") and k == "ss" else [])
             by[(c.name, k)] = la.Verdict(c.name, k, la.ARRIVALS[-1], 0, 10, 1.0, "", [], ex, 1.9)
-    return "\n".join(la.limits_table(by, [c.name for c in la.subjects()])) + "\n"
+    return "\n".join(la.limits_table(by, [c.name for c in la.limit_subjects()])) + "\n"

@@ -10,11 +10,12 @@ from __future__ import annotations
 
 import concurrent.futures
 import itertools
+import math
 import re
 
 import pytest
 
-from entwine import catalogue, cores
+from entwine import catalogue, cores, targets
 from entwine.magic import ToolError
 from entwine.views import libcheck, window_sweep as ws
 from entwine.views.datasheet import md_tables
@@ -47,8 +48,14 @@ def sweep_rows(chain, corner: str) -> list[dict]:
 
 
 def sim_passes(row: dict) -> bool:
+    """A committed row passes when every planned cycle was judged and right (both chains plan the same
+    count: test_every_chain_plans_the_same_cycles)."""
     right, judged = row["cycles right"].split("/")
-    return right == judged
+    return right == judged == str(ws.planned_cycles(ws.CHAINS[0]))
+
+
+def test_every_chain_plans_the_same_cycles():
+    assert len({ws.planned_cycles(c) for c in ws.CHAINS}) == 1 and ws.planned_cycles(ws.CHAINS[0]) > 0
 
 
 def boundary_rows(rows: list[dict]) -> list[dict]:
@@ -185,19 +192,100 @@ def test_a_run_is_simulated_again_when_its_deck_or_a_netlist_changes(tmp_path, m
     assert len(calls) == 4                       # no key: never reused
 
 
+# Synthetic runs (in periods): the SABL clock rises DS after clk falls, the capture clock DF after clk
+# rises (after the SABL clock falls, as the chain's delay buffers make it), y changes DQ after a capture.
+DS, DF, DQ = 0.13, 0.29, 0.05
+VDD, PERIOD = 1.8, 2e-9
+
+
+def synthetic_waves(chain, period: float = PERIOD, vdd: float = VDD) -> dict:
+    """The waves a right run of the chain's deck would write (probed's nets, ideal edges, 50 samples a
+    period), built from the chain's own helpers: in each evaluation every clocked cell's right rail at
+    VDD and the other at 0, both 0 in precharge; y the chain's value of the vector last captured."""
+    insts, vecs = chain.instances(), ws.vectors(chain)
+    regs = ws.register_nets(insts, chain.inputs)
+    sclk, ffclk, pairs = *ws.clock_nets(insts), ws.rail_pairs(insts)
+    d = next(i for i in insts if i.name == "ffy").pins["D"]
+    zero = dict.fromkeys(chain.inputs, 0)
+    nets = {j: ws.chain_nets(insts, {regs[x]: (vecs[j] if 0 <= j < len(vecs) else zero)[x] for x in chain.inputs})
+            for j in range(-1, len(vecs) + 1)}
+    at = lambda j: nets[min(max(j, -1), len(vecs))]      # noqa: E731  (outside the walk: all zero)
+    h = period / 50
+    t = [k * h for k in range(int(((len(vecs) + 3) * period + ws.EDGE) / h) + 1)]
+    waves = {"time": t, **{n: [] for n in ws.probed(insts)}}
+    for x in t:
+        s, c = x / period - DS, x / period - DF
+        evaluating = s % 1 >= 0.5                        # vector j evaluates in [j + 1.5 + DS, j + 2 + DS)
+        waves[sclk].append(vdd if evaluating else 0.0)
+        waves[ffclk].append(vdd if c >= 0 and c % 1 < 0.5 else 0.0)
+        waves["y"].append(vdd * at(math.floor(c - DQ) - 2)[d])     # vector j captured at j + 2 + DF
+        for q, qb in pairs:
+            v = at(math.floor(s) - 1)[q]
+            waves[q].append(vdd * v if evaluating else 0.0)
+            waves[qb].append(vdd * (1 - v) if evaluating else 0.0)
+    return waves
+
+
+def planted(waves: dict, net: str, start: float, stop: float, fn) -> dict:
+    """The waves with fn applied to net's samples in [start, stop) (times in periods)."""
+    out = dict(waves)
+    out[net] = [fn(v) if start * PERIOD <= x < stop * PERIOD else v for x, v in zip(waves["time"], waves[net])]
+    return out
+
+
+@pytest.mark.parametrize("top", list(FUNCTIONS))
+def test_judge_reads_a_synthetic_right_run_and_its_planted_wrong_cycles(top):
+    """The real judge on synthetic waves: every planned cycle judged and right; y wrong at one read,
+    or one evaluation short of full swing, is one cycle wrong."""
+    chain = CHAINS[top]
+    n, waves = ws.planned_cycles(chain), synthetic_waves(chain)
+    assert n == len(ws.vectors(chain)) - ws.WARMUP == 65
+    assert ws.judge(chain, waves, PERIOD, VDD) == (n, n)
+    j = 10                                               # y holds vector j's value over [j + 2, j + 3) + DF + DQ
+    assert ws.judge(chain, planted(waves, "y", j + 2 + DF + DQ, j + 3 + DF + DQ, lambda v: VDD - v),
+                    PERIOD, VDD) == (n - 1, n)
+    q = ws.rail_pairs(chain.instances())[-1]
+    sagged = planted(planted(waves, q[0], j + 1.5 + DS, j + 2 + DS, lambda v: 0.85 * v), q[1], j + 1.5 + DS,
+                     j + 2 + DS, lambda v: 0.85 * v)
+    assert ws.judge(chain, sagged, PERIOD, VDD) == (n - 1, n)
+
+
+@pytest.mark.parametrize("top", list(FUNCTIONS))
+@pytest.mark.parametrize("cut,cycle", [("capture clock", 36), ("SABL clock", 17), ("waves", 65)])
+def test_judge_raises_on_a_run_cut_short(top, cut, cycle):
+    """Synthetic waves cut short: the capture clock stopped at 40 periods (no read of y for judged
+    cycle 36), the SABL clock stopped at 20 (no end of cycle 17's evaluation), or every wave ended at
+    69 (no read for the last cycle). judge raises naming the chain, the period and the cycle; it never
+    returns fewer cycles judged than the deck asked for (nor a bare StopIteration)."""
+    chain = CHAINS[top]
+    waves = synthetic_waves(chain)
+    sclk, ffclk = ws.clock_nets(chain.instances())
+    if cut == "waves":
+        keep = sum(x < 69 * PERIOD for x in waves["time"])
+        waves = {k: v[:keep] for k, v in waves.items()}
+    else:
+        waves = planted(waves, ffclk if cut == "capture clock" else sclk, 40 if cut == "capture clock" else 20,
+                        math.inf, lambda v: 0.0)
+    with pytest.raises(ToolError, match=rf"^{top} at 2 ns: no .+ for judged cycle {cycle} of 65 "):
+        ws.judge(chain, waves, PERIOD, VDD)
+
+
 # ------------------------------------------------------------------ pure: reading OpenSTA
 
 def sta_output(slew: str = "g2/A                                    0.053    0.050    0.003 (MET)",
-               skip: str = "", setup: str = "worst slack max 0.114000") -> str:
-    """OpenSTA 3.1's output for opensta's script, as printed on this machine (one row per check)."""
+               skip: str = "", setup: str = "worst slack max 0.114000",
+               pulse: str = "g2/CLK (high)                           0.411000 0.998000 0.587000 (MET)",
+               cap: str = "inb/Q                                   0.130000 0.006000 0.124000 (MET)") -> str:
+    """OpenSTA 3.1's output for opensta's script, as printed on this machine (one row per check
+    unless given more)."""
     blocks = {
         "SETUP": setup,
         "PATH": "Startpoint: inb\n...",
         "PULSE": "                                     Required   Actual\nPin                                     Width    "
-                 "Width    Slack\n" + "-" * 63 + "\ng2/CLK (high)                           0.411000 0.998000 0.587000 (MET)",
+                 "Width    Slack\n" + "-" * 63 + "\n" + pulse,
         "SLEW": "max slew\n\nPin                                     Limit     Slew    Slack\n" + "-" * 63 + "\n" + slew,
         "CAP": "max capacitance\n\nPin                                     Limit      Cap    Slack\n" + "-" * 63 +
-               "\ninb/Q                                   0.130000 0.006000 0.124000 (MET)",
+               "\n" + cap,
         "END": "",
     }
     return "OpenSTA 3.1.0\n" + "".join(f"{ws.MARK}{k}\n{v}\n" for k, v in blocks.items() if k != skip)
@@ -207,6 +295,31 @@ def test_every_check_is_read():
     sta = ws.read_sta(sta_output(), "t")
     assert (sta.setup, sta.pulse, sta.slew, sta.cap, sta.slew_pin) == (0.114, 0.587, 0.003, 0.124, "g2/A")
     assert sta.met and sta.report.lstrip().startswith("Startpoint")
+
+
+def check_row(pin: str, limit: float, value: float, slack: float) -> str:
+    """A report_check_types row as OpenSTA prints it at opensta's digits."""
+    return f"{pin:<40}{limit:.6f} {value:.6f} {slack:.6f} ({'MET' if slack >= 0 else 'VIOLATED'})"
+
+
+# Three rows per check, worst first: (pin, limit, value, slack).
+SEVERAL = {
+    "pulse": [("g1/CLK (low)", 0.411, 0.700, 0.289), ("ffy/CLK (high)", 0.411, 0.820, 0.409),
+              ("g2/CLK (high)", 0.411, 0.998, 0.587)],
+    "slew": [("g2/A", 0.053329, 0.057041, -0.003712), ("g3/A1", 0.150, 0.100, 0.050), ("inb/Q", 1.5, 0.2, 1.3)],
+    "cap": [("g1/Q", 0.050, 0.020, 0.030), ("inb/Q", 0.130, 0.006, 0.124), ("ina/Q", 0.130, 0.002, 0.128)],
+}
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_each_check_reads_its_worst_row_in_either_order(worst_first):
+    """Several rows per check, the worst first and then last: the least slack of each, and max slew's
+    pin, whichever row it is (a largest one read would be a violation shown as met)."""
+    out = sta_output(**{k: "\n".join(check_row(*r) for r in (rows if worst_first else rows[::-1]))
+                        for k, rows in SEVERAL.items()})
+    sta = ws.read_sta(out, "t")
+    assert (sta.pulse, sta.slew, sta.cap, sta.slew_pin) == (0.289, -0.003712, 0.030, "g2/A")
+    assert not sta.met
 
 
 def test_a_max_slew_violation_is_not_met():
@@ -230,6 +343,82 @@ def test_report_sections_are_per_chain_and_corner():
     text = "# T\n\nintro\n\n## window_chain, tt_025C_1v80\n\nA\n\n## window_chain3, tt_025C_1v80\n\nB\n"
     assert ws.sections(text) == {"window_chain, tt_025C_1v80": "\n\nA\n\n", "window_chain3, tt_025C_1v80": "\n\nB\n"}
     assert ws.section_title("window_chain3", "ss") == "window_chain3, ss_100C_1v60"
+
+
+# ------------------------------------------------------------------ pure: a sweep's verdicts and their reader
+
+def point(period: float, passes: bool = True, setup: float = 0.05, slew: float = 0.1, pin: str = "") -> ws.Point:
+    """A window_chain tt period built here: every planned cycle right, or one wrong; OpenSTA's slacks."""
+    n = ws.planned_cycles(CHAINS["window_chain"])
+    return ws.Point("window_chain", "tt", period, n if passes else n - 1, n, ws.Sta(setup, 0.3, slew, 0.1, "", pin), n)
+
+
+@pytest.mark.parametrize("right,judged,planned,passes", [
+    (0, 0, 65, False), (0, 0, 0, False),               # nothing judged
+    (60, 60, 65, False),                               # a run judged short: 60 of 65
+    (64, 65, 65, False), (65, 65, 65, True)])
+def test_a_period_passes_only_with_every_planned_cycle_judged_right(right, judged, planned, passes):
+    """Point.sim_passes: judged == planned > 0 and every judged cycle right; OpenSTA met on a period
+    judged short is a false sign-off."""
+    met = ws.Sta(0.05, 0.3, 0.1, 0.1, "")
+    p = ws.Point("window_chain", "tt", 2.0, right, judged, met, planned)
+    assert (p.sim_passes, p.false_pass) == (passes, not passes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boundary_is_the_longest_failing_and_the_shortest_passing_period(order):
+    pts = [point(1.0, False), point(1.1, False), point(1.2, False), point(1.3), point(1.4), point(1.5)][::order]
+    fail, ok = ws.boundary(pts)
+    assert (fail.period, ok.period) == (1.2, 1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sta_limit_is_where_the_setup_slack_crosses_zero_in_either_order(order):
+    pts = [point(p, setup=s) for p, s in [(1.0, -0.4), (1.2, -0.1), (1.4, 0.3), (1.6, 0.5)]][::order]
+    assert ws.sta_limit(pts) == pytest.approx(1.25)         # 1.2 + 0.2 x 0.1 / 0.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_other_checks_name_the_worst_max_slew_slack_and_its_pin_in_either_order(order):
+    pts = [point(1.0, slew=0.02, pin="g1/A"), point(1.2, slew=-0.04, pin="g2/A"),
+           point(1.4, slew=-0.01, pin="g3/A1"), point(1.6, slew=0.03, pin="inb/Q")][::order]
+    assert "max slew at 2 (worst slack -0.040 ns, at g2/A)" in ws.other_checks(pts)
+
+
+def sweep_report() -> str:
+    """A reports/timing.md of every chain's sweeps (Points built here): the simulation fails below the
+    middle period, every planned cycle judged; OpenSTA agrees at every period."""
+    points = []
+    for c in ws.CHAINS:
+        n = ws.planned_cycles(c)
+        for k, periods in c.periods.items():
+            for i, p in enumerate(periods):
+                ok = i >= len(periods) // 2
+                points.append(ws.Point(c.top, k, p, n if ok else n - 5, n, ws.Sta(0.05 if ok else -0.05, 0.3, 0.1, 0.1,
+                                                                               ""), n))
+    return ws.report(points, "0" * 24)
+
+
+def test_a_healthy_sweep_report_is_no_row():
+    assert targets.timing_rows(sweep_report()) == []
+
+
+@pytest.mark.parametrize("cycles,simulation", [
+    ("0/0", "pass"),            # nothing judged
+    ("60/60", "pass"),          # a run cut short, its count short
+    ("65/66", "pass"),          # not the planned count
+    ("65", "pass"),             # unreadable
+    ("60/65", "pass"),          # 'pass' with a wrong cycle
+    ("65/65", "FAIL"),          # 'FAIL' with every cycle right
+])
+def test_a_period_whose_cycle_count_is_short_or_contradicts_its_verdict_is_a_row(cycles, simulation):
+    """The not-met reader fails closed on 'cycles right': in window_chain tt, the first passing
+    period's cells replaced (its 'agree' still 'yes', the sweep still bracketed) is one row there."""
+    text, row = sweep_report(), "| 1.35 | 65/65 | pass |"
+    assert text.count(row) == 1
+    rows = targets.timing_rows(text.replace(row, f"| 1.35 | {cycles} | {simulation} |"))
+    assert [r.where for r in rows] == ["window_chain tt"]
+    assert "not measured" in rows[0].measured and "1.35 ns" in rows[0].measured
 
 
 # ------------------------------------------------------------------ the committed sweep

@@ -15,7 +15,9 @@ so each limit covers both channel terminals:
   - body junctions: a channel terminal at most FORWARD_N below an nfet's body (V_BS <= +0.3 V) or
     FORWARD_P above a pfet's (V_BS >= -0.1 V), and at most VMAX reverse-biased.
 What stresses them in SABL: a DPDN internal node precharged to VDD floats once CLK rises, and the
-rails rising on its switches' gates couple it above VDD (../shared/notes/late-arrival.md).
+rails rising on its switches' gates couple it above VDD (the shared notes 'Late (domino) arrival in the
+SABL gate: what goes wrong, and what was measured to fix it', sections 'Circuit changes tried' and
+'What carries the fix at ss').
 
 The measurement rides on the late-arrival runs (entwine.checks.late_arrival), the cell's most varied
 bench: every ngspice run there also measures the highest and lowest difference of every node pair a
@@ -43,20 +45,50 @@ class Fet:
     b: str
 
 
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}   # the devices judged
+PASSIVE = "CcRr*"   # element letters that are no device: capacitance, resistance, comments
+
+
+def cards(text: str) -> list[str]:
+    """The netlist's cards, '+' continuation lines joined to the card they continue."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
 def fets(netlist: Path, cell: str) -> list[Fet]:
-    """The transistors of `cell`'s subcircuit in an extracted (or schematic) netlist."""
-    out, inside = [], False
-    for line in netlist.read_text().splitlines():
+    """The transistors of `cell`'s subcircuit in an extracted (or schematic) netlist. Any other
+    element in it that is not a capacitance or resistance (another model, a diode, a card too short
+    to read) raises: a device that is not judged is never a pass."""
+    out, inside, found = [], False, False
+    for line in cards(netlist.read_text()):
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = words[1] == cell
+            found |= inside
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "Xx" and len(words) >= 6 and "fet_01v8" in words[5]:
-            out.append(Fet(words[0], "p" if "pfet" in words[5] else "n", *words[1:5]))
+        elif inside and words[0][0] not in PASSIVE:
+            if words[0][0] not in "Xx" or len(words) < 6 or words[5] not in MODELS:
+                raise ValueError(f"{netlist.name}: {cell}: a device line the limits cannot judge: {line.strip()!r}")
+            out.append(Fet(words[0], MODELS[words[5]], *words[1:5]))
+    if not found:
+        raise ValueError(f"{netlist.name}: no subcircuit {cell}")
     return out
+
+
+def require_every_device(devices: list[Fet], expected: int, cell: str) -> None:
+    """The devices read from the extraction are as many as the schematic's: one lost to the reader
+    (or one the extraction added) is a failed run, never a device left unjudged."""
+    if len(devices) != expected:
+        raise ValueError(f"{cell}: {len(devices)} transistors read from the extracted netlist, "
+                         f"the schematic has {expected}")
 
 
 def node(net: str, pins: list[str], instance: str = "xdut") -> str:

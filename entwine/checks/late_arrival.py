@@ -18,7 +18,10 @@ A cell and corner is right up to an arrival when every cycle of every run at tha
 earlier one passes; the latest such arrival is reported (reports/margins.md, written with the margins).
 
 Only cells with dual-rail inputs have a late rail: the entry cell's D is static and set while CLK is
-low (its setup time), so its complement, made inside, is valid from CLK's rise.
+low (its setup time), so its complement, made inside, is valid from CLK's rise. Its SQ/SQB are
+precharged and lifted by CLK like every SABL gate's, so it has a run of its own per corner for the
+device limits (limit_subjects): the same walk once, D set at the start of each precharge, judged as
+the early reference walk is.
 
 Pure functions build the deck (plan, deck) and judge the waveforms (judge, verdicts); measure() runs
 one cell, corner and late input; run_all() every one in parallel.
@@ -32,7 +35,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalogue, cores, spice
+from .. import catalogue, cores, schematic, spice
 from ..catalogue import Cell
 from . import device_limits, logic
 
@@ -53,6 +56,22 @@ SLOWDOWN = 1.5            # late delay over the early reference delay, each from
 def subjects() -> list[Cell]:
     """Clocked cells whose inputs are dual rail (the SABL gates)."""
     return [c for c in catalogue.cells() if c.clocked and c.dual_rail_in]
+
+
+def limit_subjects() -> list[Cell]:
+    """Every clocked cell, judged for the device limits: the SABL gates on their late-arrival runs,
+    a cell with a static input (entry) on a run of its own (static_points)."""
+    return [c for c in catalogue.cells() if c.clocked]
+
+
+def arrivals_of(cell: Cell, arrivals=ARRIVALS) -> tuple:
+    """The late arrivals a cell is run at: none for a static input (only the early walk)."""
+    return tuple(arrivals) if cell.dual_rail_in else ()
+
+
+def run_inputs(cell: Cell) -> tuple:
+    """One run per late input; a cell with static inputs has one run, named by its first input."""
+    return tuple(cell.inputs) if cell.dual_rail_in else tuple(cell.inputs[:1])
 
 
 @dataclass(frozen=True)
@@ -107,6 +126,19 @@ def rail_points(pin: str, late_input: str, cycles: list[Cycle], vdd: float) -> l
     return pts
 
 
+def static_points(pin: str, cycles: list[Cycle], vdd: float) -> list:
+    """A static input (the entry cell's D): its value for each cycle, set at the start of the
+    precharge before it (as the logic check sets it) and held through the evaluation."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for c in cycles:
+        want = vdd * c.env[pin]
+        if want != level:
+            start = max(c.rise - PRECHARGE, pts[-1][0])
+            pts += [(start, level), (start + EDGE, want)]
+            level = want
+    return pts
+
+
 def deck(cell: Cell, netlist: Path, corner: spice.Corner, late_input: str, data_file: str,
          arrivals=(EARLY, *ARRIVALS)) -> str:
     """The run: the walks, Q and Q_b written to `data_file`, and the device-limit probes (the
@@ -118,7 +150,8 @@ def deck(cell: Cell, netlist: Path, corner: spice.Corner, late_input: str, data_
              f".include {netlist.resolve()}", f".temp {corner.temp}",
              f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
              f"VCLK CLK 0 {spice.pwl(clk_points(cycles, vdd))}"]
-    lines += [f"V{p} {p} 0 {spice.pwl(rail_points(p, late_input, cycles, vdd))}" for p in cell.data_pins]
+    lines += [f"V{p} {p} 0 {spice.pwl(rail_points(p, late_input, cycles, vdd) if cell.dual_rail_in else static_points(p, cycles, vdd))}"
+              for p in cell.data_pins]
     lines += [f"XDUT {' '.join(pins)} {cell.name}", *[f"C{o} {o} 0 {LOAD_F}" for o in cell.outputs]]
     probes = device_limits.probe_lines(device_limits.fets(netlist, cell.name), pins)
     lines += [f".tran {STEP:.6g} {cycles[-1].fall + 2 * EDGE:.12g} 0 {MAXSTEP:.6g}", ".control", "run",
@@ -238,10 +271,12 @@ def measure(cell: Cell, corner_key: str, late_input: str, root: Path, netlist: P
     data = "waves.txt"
     t0 = time.monotonic()
     net = netlist or netlist_of(root, cell)
+    arrivals = arrivals_of(cell)
     try:
-        meas = spice.run(deck(cell, net, corner, late_input, data), work, "late")
-        r = judge(cell, late_input, spice.read_wrdata(work / data), corner.vdd)
         devices = device_limits.fets(net, cell.name)
+        device_limits.require_every_device(devices, len(schematic.circuit(cell).devices), cell.name)
+        meas = spice.run(deck(cell, net, corner, late_input, data, (EARLY, *arrivals)), work, "late")
+        r = judge(cell, late_input, spice.read_wrdata(work / data), corner.vdd, arrivals)
         span = device_limits.spans(devices, meas)
         r.excess = device_limits.judge(devices, span)
         r.peak = device_limits.highest_node(span)
@@ -253,9 +288,10 @@ def measure(cell: Cell, corner_key: str, late_input: str, root: Path, netlist: P
 
 def run_all(root: Path, names: list[str] | None = None, corners=CORNER_NAMES,
             jobs: int | None = None) -> tuple[list[Run], float]:
-    """Every (cell, corner, late input) in parallel, `jobs` ngspice runs at a time."""
-    tasks = [(c, k, x) for c in subjects() if names is None or c.name in names
-             for k in corners for x in c.inputs]
+    """Every (cell, corner, late input) in parallel, `jobs` ngspice runs at a time; a cell with a
+    static input has one run per corner (its device limits)."""
+    tasks = [(c, k, x) for c in limit_subjects() if names is None or c.name in names
+             for k in corners for x in run_inputs(c)]
     tasks.sort(key=lambda t: (-len(t[0].inputs), t[1] != "ss"))   # longest runs first
     t = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs, len(tasks))) as pool:
@@ -282,7 +318,9 @@ class Verdict:
 def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
     """One per (cell, corner) present in `runs`, in catalogue then corner order."""
     out = []
+    every = arrivals
     for cell, corner in dict.fromkeys((r.cell, r.corner) for r in runs):
+        arrivals = arrivals_of(catalogue.cell(cell), every)
         mine = [r for r in runs if (r.cell, r.corner) == (cell, corner)]
         errors = [f"{r.late_input}: {r.error}" for r in mine if r.error]
         errors += [f"{r.late_input} early reference {f}" for r in mine for f in r.reference_fails[:1]]
@@ -338,8 +376,9 @@ def safe_arrival(text: str) -> float | None:
 
 # the device-limits table's columns, named once (writer: limits_table; reader: entwine/targets.py)
 LIMIT_COLUMNS = {k: f"devices past the limits ({k})" for k in CORNER_NAMES}
+WORST_COLUMNS = {k: f"worst ({k})" for k in CORNER_NAMES}
 PEAK_COLUMN = "highest nfet terminal, V (tt/ss/ff)"
-LIMITS_COLUMNS = ("cell", PEAK_COLUMN, *LIMIT_COLUMNS.values(), "worst")
+LIMITS_COLUMNS = ("cell", PEAK_COLUMN, *LIMIT_COLUMNS.values(), *WORST_COLUMNS.values())
 LIMITS_HEADING = "### Device voltage limits"
 
 
@@ -355,14 +394,20 @@ def excess_count(text: str) -> int | None:
     return int(text) if re.fullmatch(r"\d+", (text or "").strip()) else None
 
 
+def worst_text(v: "Verdict | None") -> str:
+    """A corner's worst device past a limit, or '-' (none, or not measured)."""
+    return v.excess[0].text() if v and v.excess else "-"
+
+
 def limits_table(by: dict, cells: list[str]) -> list[str]:
+    """One row per cell: the highest node at each corner, the count of devices past a limit at each,
+    and each corner's own worst device."""
     lines = ["| " + " | ".join(LIMITS_COLUMNS) + " |", "|---|" + "---|" * (len(LIMITS_COLUMNS) - 1)]
     for c in cells:
         vs = [by.get((c, k)) for k in CORNER_NAMES]
-        worst = next((f"{k}: {v.excess[0].text()}" for k, v in zip(CORNER_NAMES, vs) if v and v.excess), "-")
         lines.append("| " + " | ".join([
             c.split("__")[1], "/".join("-" if v is None or v.peak is None else f"{v.peak:.2f}" for v in vs),
-            *[excess_text(v) for v in vs], worst]) + " |")
+            *[excess_text(v) for v in vs], *[worst_text(v) for v in vs]]) + " |")
     return lines
 
 
@@ -378,6 +423,7 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
     """reports/margins.md's late-arrival part: criteria, then one row per cell."""
     by = {(v.cell, v.corner): v for v in verdicts(runs)}
     cells = [c.name for c in subjects() if any(v.cell == c.name for v in by.values())]
+    limit_cells = [c.name for c in limit_subjects() if any(v.cell == c.name for v in by.values())]
     bad = [(c, k) for c in cells for k in CORNER_NAMES if not right_throughout(by.get((c, k)))]
     lines = [
         "## Late arrival (issue 14)", "",
@@ -397,7 +443,8 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
         "corner that is not right up to the last arrival is a row of the not-met list (entwine/targets.py).",
         "",
         f"The entry cell ({', '.join(n.split('__')[1] for n in entry_cells) or 'none'}) has no late rail: its "
-        "D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.",
+        "D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise. "
+        "Its device limits are judged below, on a run of its own per corner.",
         "",
         f"Result: {'every cell right up to ' + _ns(ARRIVALS[-1]) + ' at every corner' if not bad else f'{len(bad)} cell-corner(s) not right up to ' + _ns(ARRIVALS[-1])}.",
         "", HEADING, "",
@@ -411,12 +458,15 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
             next((f"{k}: {v.first}" for k, v in zip(CORNER_NAMES, vs) if v and v.first), "-").replace("|", "/"),
         ]) + " |")
     return lines + ["", LIMITS_HEADING, "",
-                    f"Every transistor of the same runs against the range where the kit's 1.8 V device models are "
+                    f"Every transistor of the same runs (and of the entry cell's own run per corner: the same "
+                    "walk once with D static, set at the start of each precharge) against the range where the "
+                    "kit's 1.8 V device models are "
                     f"valid ({device_limits.DOCUMENT}), at every instant: |V_DS|, |V_GD| and |V_GS| at most "
                     f"{device_limits.VMAX:g} V, a channel terminal at most {device_limits.FORWARD_N:g} V below an "
                     f"nfet's body or {device_limits.FORWARD_P:g} V above a pfet's, and at most "
                     f"{device_limits.VMAX:g} V of reverse junction bias (entwine/checks/device_limits.py). "
                     "A cell-corner with a device past a limit is a row of the not-met list. The highest "
                     "nfet terminal is the highest node voltage the runs reached (a node precharged to VDD and "
-                    "lifted by the rails' coupling shows here).", "",
-                    *limits_table(by, cells), ""]
+                    "lifted by the rails' coupling shows here). Each corner's worst device is its own "
+                    "largest excess over its limit.", "",
+                    *limits_table(by, limit_cells), ""]

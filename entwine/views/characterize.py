@@ -9,7 +9,7 @@ each input's value rises either before CLK rises (CLK launches the output) or af
 rail launches it). The entry cell's static D is set during precharge and held.
 
 Four ngspice processes per cell and corner, each one `.control` loop that `alter`s the loads and the
-PWL sources between transients (no `reset`, which re-reads the models, ~0.3 s a point):
+PWL sources between transients (no `reset`, which would re-read the models at every point):
 1. probe: every vector and every (data rail, sensitizing vector) at the nominal slew, lightest and
    largest load: picks the slowest vector of each arc and how long outputs take to settle;
 2. grid: one transient per (slew, load) point of hd's 7 x 7 grid, holding one cycle per CLK arc
@@ -35,12 +35,11 @@ from . import charbench as cb
 from .charbench import CHAR_DIR, SPICE_DIR, Arc, CellChar, CharError, LeakState, Power, Setup, ramp
 
 EARLY_LEAD = 0.3e-9                # early inputs settle this long before CLK starts to rise
-PRECHARGE_MIN = 1.5e-9             # CLK low at least this long (mux2_4 at ss mis-evaluated after 0.8 ns)
-# Domino data starts as soon as CLK is fully high: the earliest a rail can come (an entry cell's
-# CLK->Q is about 0.15 ns at tt), when a cell that precharges W (issue 34) still has its foot
-# discharging W. (0.2 ns before: and2_1's B_b -> Q_b arc moved by 1 ps at tt with this change; what
-# the timing sweep's chain showed missing, 30 ps, came from the other inputs arriving with the
-# measured one: Cycle.together.)
+PRECHARGE_MIN = 1.5e-9             # CLK low at least this long (a shorter one mis-evaluated mux2_4 at ss: eade3f7)
+# Domino data starts as soon as CLK is fully high: the earliest a rail can come (one entry cell's
+# CLK->Q after CLK), when a cell that precharges W (issue 34) still has its foot discharging W.
+# (0.2 ns after CLK before c6abe0c; what the timing sweep's chain showed missing came from the other
+# inputs arriving with the measured one, as that commit records: Cycle.together.)
 DATA_AFTER_CLK = 0.0
 DEGRADE = 0.10                     # setup: CLK -> output may grow by 10 % over its early-data value
 WRONG_MAX = 0.2                    # setup: the other output must stay below 0.2 VDD
@@ -93,7 +92,8 @@ class Cycle:
     setup: float | None = None
     together: bool = False      # the other inputs arrive with the late one, as from the entry cells
                                 # of one clock (issue 34: with its DPDN nodes precharged and2_1's
-                                # output came 30 ps later than with the others early)
+                                # output in the timing sweep's chain came later than its arc with the
+                                # others early; commit c6abe0c)
 
 
 @dataclass(frozen=True)
@@ -320,9 +320,10 @@ def grid_results(cell: Cell, probe: Probe, meas: dict, vdd: float, slews: list, 
     """Arcs, internal energies, pin capacitances, limits and problems from the grid's measurements.
 
     A cycle whose output did not evaluate right (the wrong output rose, or none settled) has no
-    delay. That is a limit of the cell, not of the bench (and3_1 at ss resolves the wrong way when
-    its last rail rises in 1.5 ns after CLK at light loads): the arc's tables stop at the slew row
-    before, and the Liberty writer lowers the input's max_transition to match."""
+    delay. That is a limit of the cell, not of the bench (a cell whose last rail rises slowly after
+    CLK can resolve the wrong way; the Liberty's `/* limit */` notes name each such input): the arc's
+    tables stop at the slew row before, and the Liberty writer lowers the input's max_transition to
+    match."""
     nominal = slews[cb.NOMINAL_SLEW_INDEX]
     table = lambda: cb.empty_table(slews, loads)   # noqa: E731
     tables: dict = {}

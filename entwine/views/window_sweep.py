@@ -151,6 +151,11 @@ def vectors(chain: Chain) -> list[dict]:
     return [dict.fromkeys(names, 0)] * WARMUP + [table[i] for i in expr.de_bruijn_pairs(len(table))]
 
 
+def planned_cycles(chain: Chain) -> int:
+    """The cycles a run of the chain's deck is judged on: every vector after the warm-up."""
+    return len(vectors(chain)) - WARMUP
+
+
 # --- simulation -------------------------------------------------------------------------------------
 
 def kit_models(corner_key: str) -> str:
@@ -214,12 +219,22 @@ def rising_edges(t: list, v: list, level: float) -> list[float]:
             for k in range(1, len(t)) if v[k - 1] < level <= v[k]]
 
 
+def edge_after(edges: list[float], t0: float, what: str) -> float:
+    """The first edge after t0; none (a waveform cut short) raises LookupError naming what is missing."""
+    found = next((e for e in edges if e > t0), None)
+    if found is None:
+        raise LookupError(what)
+    return found
+
+
 def judge(chain: Chain, waves: dict, period: float, vdd: float) -> tuple[int, int]:
-    """(cycles right, cycles judged). Vector j is registered at clk's rise j + 1 and evaluated while
-    clk is low after it (the SABL clock's high phase that starts then); a cycle is right when y, read
-    at the capturing register's clock edge after the one that captured the chain's result, is right,
-    and in that evaluation every SABL cell's right output reached FULL x VDD and the other stayed
-    below QUIET x VDD (the library's definition of an evaluation, as its Liberty promises it)."""
+    """(cycles right, cycles judged), every planned cycle judged: a waveform without an evaluation
+    edge, a capture or a read for one of them raises (a run cut short is never a pass). Vector j is
+    registered at clk's rise j + 1 and evaluated while clk is low after it (the SABL clock's high
+    phase that starts then); a cycle is right when y, read at the capturing register's clock edge
+    after the one that captured the chain's result, is right, and in that evaluation every SABL
+    cell's right output reached FULL x VDD and the other stayed below QUIET x VDD (the library's
+    definition of an evaluation, as its Liberty promises it)."""
     import bisect
     insts, vecs = chain.instances(), vectors(chain)
     regs = register_nets(insts, chain.inputs)
@@ -230,17 +245,19 @@ def judge(chain: Chain, waves: dict, period: float, vdd: float) -> tuple[int, in
     right = judged = 0
     for j in range(WARMUP, len(vecs)):
         nets = chain_nets(insts, {regs[x]: vecs[j][x] for x in chain.inputs})
-        start = next(e for e in evals if e > (j + 1.5) * period - period / 4)
-        stop = next((e for e in evals if e > start), t[-1])
+        try:
+            start = edge_after(evals, (j + 1.5) * period - period / 4, "evaluation edge")
+            stop = edge_after(evals, start, "evaluation edge after the cycle's")
+            cap = edge_after(captures, start, "capture")                 # captures this evaluation's result
+            read = edge_after(captures, cap + period / 2, "read of y")
+        except LookupError as err:
+            raise ToolError(f"{chain.top} at {period * 1e9:g} ns: no {err} for judged cycle {j - WARMUP + 1} of "
+                            f"{planned_cycles(chain)} (the waves end at {t[-1] * 1e9:g} ns)") from None
         i0, i1 = bisect.bisect_left(t, start), bisect.bisect_left(t, stop)
         ok = True
         for q, qb in rail_pairs(insts):
             one, zero = (q, qb) if nets[q] else (qb, q)
             ok &= max(waves[one][i0:i1]) >= FULL * vdd and max(waves[zero][i0:i1]) <= QUIET * vdd
-        cap = next(c for c in captures if c > start)            # captures this evaluation's result
-        read = next((c for c in captures if c > cap + period / 2), None)
-        if read is None:
-            break
         k = bisect.bisect_left(t, read)
         ok &= (waves["y"][k] > vdd / 2) == bool(nets[next(i for i in insts if i.name == "ffy").pins["D"]])
         judged += 1
@@ -376,10 +393,12 @@ class Point:
     right: int
     judged: int
     sta: Sta
+    planned: int          # cycles the deck asks to judge (planned_cycles)
 
     @property
     def sim_passes(self) -> bool:
-        return self.right == self.judged
+        """Every planned cycle judged and right: 0 of 0, or a run judged short, is a failure."""
+        return self.right == self.judged == self.planned > 0
 
     @property
     def agree(self) -> bool:
@@ -403,7 +422,7 @@ def sweep(chain: Chain, corner_key: str, lib: Path, spice_dir: Path, workdir: Pa
     periods = periods or chain.periods[corner_key]
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs(jobs, len(periods))) as pool:
         sims = list(pool.map(lambda p: simulate(chain, corner_key, p * 1e-9, spice_dir, workdir), periods))
-    return [Point(chain.top, corner_key, p, r, n, opensta(chain, corner_key, p, lib))
+    return [Point(chain.top, corner_key, p, r, n, opensta(chain, corner_key, p, lib), planned_cycles(chain))
             for p, (r, n) in zip(periods, sims)]
 
 

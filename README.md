@@ -107,8 +107,8 @@ Today the list holds 402 rows (`make targets` on 0556989's tree, this text added
 same list): 16 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with every DPDN node
-precharged its plain network measures 2.54 % against the bound of 3.08 %, and no figure of the
-check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-arrival correctness,
+precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
+planted case, `bash .ci/run` at 51c7508), and no figure of the check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-arrival correctness,
 the other timing lies, planted cases for every gate, independent checks of every Liberty entry and
 reported figure, one sign-off spec, an OpenROAD-flow-scripts design); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
@@ -144,12 +144,13 @@ every check and the test block iterate over it.
   an early rail joins nodes at the same voltage, nothing is shared, and the sense amplifier waits for
   the path to W; and since every node starts each evaluation at VDD and ends it at 0 V whichever
   switches conduct during precharge, the charge per cycle no longer follows the data: their charge
-  spread (the worse arrival style) fell from 2.94-4.59 % to 0.55-2.80 % (reports/spread.md, `make` at bf3e402). It costs 3 to 5
-  pfets and 4 to 8 sites a cell, CLK->Q +45 to +86 ps at tt and +124 to +257 ps at ss, and +49 to
-  +75 % energy per cycle (reports/costs.md). xor2_2, xor2_4 and mux2_4 keep the first fix, a
+  spread (the worse arrival style) fell from 2.94-4.59 % to 0.55-2.80 % (reports/spread.md, `make` at bf3e402). It costs 4 or 5
+  pfets and 4 to 8 sites a cell, CLK->Q +45 to +86 ps at tt and +124 to +257 ps at ss, and +52 to
+  +80 % energy per cycle (reports/costs.md, `python -m entwine.costs 91ab4b3 ad50c00` at 6cb3258:
+  its before and now columns). xor2_2, xor2_4 and mux2_4 keep the first fix, a
   pfet on the internal nodes only (with every node no placement of xor2_2/4 routes on 6 met1 tracks,
   and mux2_4 needs 902-979 ps of CLK-high at ss). or3_2, ao21_2 and oa21_2 precharge MQ and MQB alone
-  (`SENSE_SOURCES_ONLY`): measured on their layouts (the late-arrival notes, "Turn 7") they are right
+  (`SENSE_SOURCES_ONLY`): measured on their layouts (`make margins` and `make` on ab8703c's tree) they are right
   up to 3 ns at tt, ss and ff (before: or3_2 none at ss, ao21_2 0.5 ns, oa21_2 1 ns), need 804-843 ps
   of CLK-high at ss and stay within their spread bounds; their X1 and X4 siblings with the same pair
   were too slow at ss or broke their spread bounds. The other cells with internal nodes carry none
@@ -202,8 +203,9 @@ SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next 
   characterization times go to build/logs/liberty.log. Each domino arc (a rail rising after CLK,
   from the moment CLK is fully high) is the slower of two stimuli: the other inputs set up before
   CLK, or rising together with the measured rail, as the rails of entry cells of one clock do (issue
-  34: with its DPDN nodes precharged, and2_1's output came 30 ps after its arc with the others early
-  in the timing sweep's chain at tt; entwine/views/characterize.py, Cycle.together). The files are about 1.3 MB each (7x7
+  34: with its DPDN nodes precharged, and2_1's output in the timing sweep's chain at tt came later
+  than its arc measured with the others early, as commit c6abe0c records;
+  entwine/views/characterize.py, Cycle.together). The files are about 1.3 MB each (7x7
   tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
   hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
   10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.
@@ -245,10 +247,10 @@ pair of the three inputs' vectors; a period passes when the registered output is
 cycle and every SABL output reached full swing with the other quiet. OpenSTA with lib/ gives its
 verdict at each period: met when the setup (including every rail's setup_falling), minimum pulse
 width, max slew and max capacitance slacks are all >= 0. The chains' SDC carries the sign-off
-derates issue 20 gives (-late 1.05, -early 0.95 on cells and nets): without them OpenSTA signed off
-window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles; the Liberty's arcs were 3
-to 5 % short of the chain's stage delays there (entry_1 0.344 against 0.362 ns, and2_1 0.499 against
-0.515, or2_2 0.497 against 0.510; issue 18's independent check is the open work on that). A period
+derates issue 20 gives (-late 1.05, -early 0.95 on cells and nets): without them (`make timing` on
+c6abe0c's tree, as commit 51c7508 records) OpenSTA signed off window_chain at 3.7 ns at ss by 3 ps
+where ngspice failed 8 of 65 cycles, the Liberty's arcs 3 to 5 % short of the chain's stage delays
+there (issue 18's independent check is the open work on that). A period
 where OpenSTA signs off what the simulation fails fails `make timing` and `make check`; a period
 where it is conservative, and a sweep with no passing or no failing period, is a row of the not-met
 list (figure `timing`). `make check` re-times every period, re-simulates each sweep's boundary (the
@@ -298,7 +300,8 @@ regenerate every page and compare it with the committed one.
   0.1 ns after CLK rises) at 0.25, 0.5, 0.75, 1, 2 and 3 ns, every vector after every vector, at
   tt, ss and ff: the 1 output must reach 90 % of VDD, the 0 output stay below 10 %, and the output
   move within 1.5x the all-early delay after the late rail. The cause, measured
-  (../shared/notes/late-arrival.md): the early rails share the charge of the DPDN's internal nodes
+  (the shared notes 'Late (domino) arrival in the SABL gate: what goes wrong, and what was measured
+  to fix it', section 'Mechanism'): the early rails share the charge of the DPDN's internal nodes
   (discharged in the previous cycle) unequally with the sense amplifier, which tips before the last
   rail comes. The cure built (issue 34): a CLK-gated precharge pfet on every DPDN node (internal
   nodes, W, MQ and MQB; the library section above). At bf3e402 (`make margins`) the seven cells that
