@@ -515,13 +515,14 @@ def report(points: list[Point], inputs: str) -> str:
            "50 % square wave (40 ps ramps); a, b, c change as clk falls and walk every ordered pair of their "
            f"vectors once ({walk} judged cycles after {WARMUP} warm-up); a cycle is right when y is right and "
            "every SABL output reached full swing (0.9 VDD) with the other quiet (below 0.1 VDD), as the Liberty "
-           "promises; a period passes when every judged cycle is right. The capturing register's clock comes through "
+           "promises; a period passes when every planned cycle was judged (a run cut short is an error) and is "
+           "right. The capturing register's clock comes through "
            "two hd clkdlybuf4s50_1, so it captures after the SABL clock falls: only the evaluation-window check can "
            "see a chain cut short. A run is simulated again only when its deck or an included netlist changed "
            "(run.key in its folder). OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period (with the "
            "sign-off derates issue 20 gives, -late 1.05 and -early 0.95 on cells and nets: without them OpenSTA "
            "signed off window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles, the Liberty's arcs "
-           "3-5 % short of the chain's stage delays there, at c6abe0c), propagated "
+           "3-5 % short of the chain's stage delays there, `make timing` at c6abe0c), propagated "
            "clocks, lib/ and the kit's hd Liberty of the corner; met when the worst setup slack (which includes every "
            "SABL rail's setup_falling to its own CLK fall), the worst minimum pulse width slack, the worst max slew "
            "slack (every pin's max_transition; ours is lowered on an input whose slower rail resolves wrong) and the "
@@ -531,9 +532,10 @@ def report(points: list[Point], inputs: str) -> str:
            f"window_chain ({sum(p.chain == 'window_chain' and not p.agree for p in points)} of its periods in this "
            "run), the library is: each rail's setup_falling is the largest over the late rail arriving "
            "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits: "
-           "at 91ab4b3, before mux2_2 had it, its A0 needed 257 ps to full swing at 3 ns and 225 ps at 0.25 ns at "
+           "at 91ab4b3 (its evaluation-window characterization in `make`), before mux2_2 had it, its A0 needed "
+           "257 ps to full swing at 3 ns and 225 ps at 0.25 ns at "
            "tt, 692 and 540 ps at ss), and over every ordered vector pair, while in that chain mux2_2's late rail "
-           "comes about 0.5 ns (tt) and 1.1 ns (ss) after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.",
+           "comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.",
            "", digest.line(inputs), ""]
     for c in chains:
         for k in dict.fromkeys(p.corner for p in points if p.chain == c.top):

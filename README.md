@@ -115,8 +115,8 @@ periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 
 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.62x); energy
 26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
 1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
-data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 33 SABL
-cells at all three corners (99: below); max_transition below the grid on 96 input pins of 16 cells
+data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 34 clocked
+cells (the 33 SABL cells and entry_1) at all three corners (102: below); max_transition below the grid on 96 input pins of 16 cells
 (cells without a node precharge, issue 34); the DPA key disclosed from 960 of 1000 cycles with
 entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
 release can be cut yet.
@@ -244,7 +244,8 @@ xor3_1 (A the late input, two stages deep; B and C from the entry cells) -> ao21
 cells without a node precharge). Over a sweep of clock periods at tt and ss, ngspice on the extracted
 cells (the kit's full model library, the kit's hd spice netlists, its own deck) runs every ordered
 pair of the three inputs' vectors; a period passes when the registered output is right in every
-cycle and every SABL output reached full swing with the other quiet. OpenSTA with lib/ gives its
+cycle and every SABL output reached full swing with the other quiet, every planned cycle judged (a
+waveform cut short is an error of the run, and the not-met list reads each period's cycle count). OpenSTA with lib/ gives its
 verdict at each period: met when the setup (including every rail's setup_falling), minimum pulse
 width, max slew and max capacitance slacks are all >= 0. The chains' SDC carries the sign-off
 derates issue 20 gives (-late 1.05, -early 0.95 on cells and nets): without them (`make timing` on
@@ -329,17 +330,25 @@ regenerate every page and compare it with the committed one.
   the range where the kit's 1.8 V models are valid (SkyWater SKY130 PDK documentation, Device
   Details, '1.8V NMOS FET' and '1.8V high-VT PMOS FET': |V_DS|, |V_GS| up to 1.95 V, V_BS +0.3 to
   -1.95 V for the nfet and -0.1 to +1.95 V for the pfet), the issue-34 question of whether the
-  precharged nodes couple above VDD. **Every SABL cell is past them at every corner (99 rows)**:
+  precharged nodes couple above VDD. The entry cell, whose SQ/SQB are precharged and lifted by CLK
+  like a gate's but which has no late rail, has a run of its own per corner (the same walk once, D
+  static, set at the start of each precharge). Every extracted device is judged: a device line the
+  reader cannot judge, or a count of transistors other than the schematic's, fails the run.
+  **Every clocked cell is past them at every corner (102 rows)**:
   CLK's 40 ps rise lifts the precharged sense nodes SQ/SQB, floating once their pfets turn off, to
   2.00/1.78/2.15 V at tt/ss/ff (0.20 V above the pfets' n-well at tt); in the cells with a node
   precharge the rails' rise lifts the precharged nodes further: the highest node (MQ, or N2 in
   xor2_1) to 2.16-2.29/1.91-2.02/2.34-2.49 V in the seven with every node precharged, the N nodes to
   2.20-2.21/1.94/2.39-2.40 V in the three with the internal ones (`make margins` at bf3e402), and in
   the three with MQ and MQB precharged the highest node to 2.23-2.29/1.97-2.04/2.41-2.47 V
-  (ab8703c). The limits are the models' range, not a stated
+  (ab8703c); entry_1 to 1.96/1.80/2.11 V, its worst device at each corner on D_b, the complement
+  its static inverter makes (`make margins` on cbe5a25's tree). Each corner's row names that
+  corner's own worst device. The limits are the models' range, not a stated
   breakdown; whether a clock edge as slow as our clock buffer's keeps the nodes inside is not
-  measured yet. `make check` compares the representatives' counts and highest node with the report,
-  and a planted 10 fF from CLK onto xor2_1's SQ must be caught.
+  measured yet. `make check` compares the representatives' (and entry_1's) counts, highest node and
+  worst devices with the report; a planted 10 fF from CLK onto xor2_1's SQ at ff must raise the
+  highest node and the largest stress across SQ each by more than 0.1 V over the healthy run of the
+  same bench (xor2_1 at ff with A late, itself past the limits).
 
 ## Block (reports/block.md)
 

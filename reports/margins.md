@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `7fa2adeb462ad5154c6a98e1` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `550a8b7cd59586eb2792dd74` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 2 cell-corner(s) FAIL.
 
@@ -126,7 +126,7 @@ One ngspice session per cell, corner and measure (the bisections loop inside ngs
 
 Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one by one while CLK is high. Bench: the logic check's supplies and loads (5 fF on Q and Q_b, 40 ps edges), 1 ns of precharge per cycle; every rail but one starts rising 0.1 ns after CLK starts rising, the late input's rail at 0.25 ns, 0.5 ns, 0.75 ns, 1 ns, 2 ns, 3 ns; every input in turn is the late one; CLK stays high 1.5 ns after the late rail. The vectors walk the truth table so that every vector follows every vector once (n^2 + 1 cycles), the same walk for each arrival in one ngspice run per cell, corner and late input, after the reference walk with every rail early. A cycle passes when the 1 output is >= 90% of VDD as CLK starts falling, the 0 output stays <= 10% of VDD from CLK's rise, and the 1 output crosses VDD/2 at most 1.5x the reference delay after the late rail crosses VDD/2 (the reference: the same cycle of the early walk, from the rails' VDD/2). 'Right up to' is the latest arrival at which every cycle of every late input passes, with every earlier arrival. Limits fixed before the first run (issue 14); each cell and corner that is not right up to the last arrival is a row of the not-met list (entwine/targets.py).
 
-The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise.
+The entry cell (entry_1) has no late rail: its D is static and set while CLK is low (its setup), so the complement it makes is valid from CLK's rise. Its device limits are judged below, on a run of its own per corner.
 
 Result: 31 cell-corner(s) not right up to 3 ns.
 
@@ -170,40 +170,41 @@ Result: 31 cell-corner(s) not right up to 3 ns.
 
 ### Device voltage limits
 
-Every transistor of the same runs against the range where the kit's 1.8 V device models are valid (SkyWater SKY130 PDK documentation, Device Details (docs/rules/device-details.rst), '1.8V NMOS FET' and '1.8V high-VT PMOS FET': Operating Voltages where SPICE models are valid), at every instant: |V_DS|, |V_GD| and |V_GS| at most 1.95 V, a channel terminal at most 0.3 V below an nfet's body or 0.1 V above a pfet's, and at most 1.95 V of reverse junction bias (entwine/checks/device_limits.py). A cell-corner with a device past a limit is a row of the not-met list. The highest nfet terminal is the highest node voltage the runs reached (a node precharged to VDD and lifted by the rails' coupling shows here).
+Every transistor of the same runs (and of the entry cell's own run per corner: the same walk once with D static, set at the start of each precharge) against the range where the kit's 1.8 V device models are valid (SkyWater SKY130 PDK documentation, Device Details (docs/rules/device-details.rst), '1.8V NMOS FET' and '1.8V high-VT PMOS FET': Operating Voltages where SPICE models are valid), at every instant: |V_DS|, |V_GD| and |V_GS| at most 1.95 V, a channel terminal at most 0.3 V below an nfet's body or 0.1 V above a pfet's, and at most 1.95 V of reverse junction bias (entwine/checks/device_limits.py). A cell-corner with a device past a limit is a row of the not-met list. The highest nfet terminal is the highest node voltage the runs reached (a node precharged to VDD and lifted by the rails' coupling shows here). Each corner's worst device is its own largest excess over its limit.
 
-| cell | highest nfet terminal, V (tt/ss/ff) | devices past the limits (tt) | devices past the limits (ss) | devices past the limits (ff) | worst |
-|---|---|---|---|---|---|
-| buf_1 | 2.00/1.78/2.15 | 7 | 4 | 17 | tt: X5 junction forward SQ-VPB 0.20 V > 0.1 V |
-| buf_2 | 2.10/1.87/2.26 | 15 | 4 | 21 | tt: X14 junction forward SQ-VPB 0.30 V > 0.1 V |
-| buf_4 | 2.06/1.84/2.22 | 13 | 4 | 29 | tt: X11 junction forward SQB-VPB 0.26 V > 0.1 V |
-| and2_1 | 2.28/2.02/2.47 | 23 | 18 | 23 | tt: X15 junction forward MQ-VPB 0.48 V > 0.1 V |
-| and2_2 | 2.26/2.00/2.45 | 23 | 18 | 27 | tt: X1 junction forward MQ-VPB 0.46 V > 0.1 V |
-| and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
-| and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
-| and3_2 | 2.03/1.81/2.19 | 20 | 14 | 25 | tt: X18 junction forward SQ-VPB 0.23 V > 0.1 V |
-| and3_4 | 1.92/1.71/2.08 | 8 | 7 | 33 | tt: X0 junction forward VNB-N2 0.36 V > 0.3 V |
-| or2_1 | 2.24/1.98/2.43 | 23 | 18 | 23 | tt: X15 junction forward MQ-VPB 0.44 V > 0.1 V |
-| or2_2 | 2.22/1.96/2.40 | 23 | 18 | 27 | tt: X1 junction forward MQ-VPB 0.42 V > 0.1 V |
-| or2_4 | 1.90/1.71/2.06 | 2 | 2 | 31 | tt: X13 junction forward SQ-VPB 0.10 V > 0.1 V |
-| or3_1 | 2.01/1.79/2.17 | 14 | 9 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
-| or3_2 | 2.23/1.97/2.41 | 27 | 18 | 27 | tt: X1 channel MQ-N2 2.43 V > 1.95 V |
-| or3_4 | 1.91/1.71/2.06 | 8 | 7 | 33 | tt: X1 junction forward VNB-N2 0.35 V > 0.3 V |
-| xor2_1 | 2.16/1.91/2.34 | 22 | 14 | 26 | tt: X19 junction forward N2-VPB 0.36 V > 0.1 V |
-| xor2_2 | 2.20/1.94/2.39 | 23 | 12 | 27 | tt: X19 junction forward N1-VPB 0.40 V > 0.1 V |
-| xor2_4 | 2.20/1.94/2.40 | 31 | 6 | 35 | tt: X25 junction forward N1-VPB 0.40 V > 0.1 V |
-| xor3_1 | 2.01/1.79/2.17 | 19 | 14 | 25 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
-| xor3_2 | 2.06/1.84/2.22 | 21 | 14 | 29 | tt: X22 junction forward SQ-VPB 0.26 V > 0.1 V |
-| xor3_4 | 2.03/1.81/2.20 | 33 | 12 | 37 | tt: X28 junction forward SQ-VPB 0.23 V > 0.1 V |
-| mux2_1 | 2.29/2.02/2.49 | 26 | 20 | 26 | tt: X17 junction forward MQ-VPB 0.49 V > 0.1 V |
-| mux2_2 | 2.26/2.00/2.46 | 26 | 20 | 30 | tt: X1 junction forward MQ-VPB 0.46 V > 0.1 V |
-| mux2_4 | 2.21/1.94/2.40 | 27 | 12 | 35 | tt: X25 junction forward N1-VPB 0.41 V > 0.1 V |
-| ao21_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | tt: X9 junction forward SQ-VPB 0.21 V > 0.1 V |
-| ao21_2 | 2.29/2.04/2.47 | 23 | 18 | 27 | tt: X3 channel MQB-N2 2.52 V > 1.95 V |
-| ao21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X3 junction forward VNB-N2 0.36 V > 0.3 V |
-| oa21_1 | 2.00/1.78/2.15 | 14 | 14 | 21 | tt: X9 junction forward SQ-VPB 0.20 V > 0.1 V |
-| oa21_2 | 2.24/2.00/2.43 | 23 | 18 | 27 | tt: X2 channel MQB-N2 2.54 V > 1.95 V |
-| oa21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | tt: X0 junction forward VNB-N1 0.35 V > 0.3 V |
-| maj3_1 | 2.01/1.79/2.17 | 17 | 12 | 23 | tt: X3 gate-drain VPWR-MQB 2.06 V > 1.95 V |
-| maj3_2 | 2.04/1.82/2.21 | 21 | 12 | 27 | tt: X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
-| maj3_4 | 2.04/1.82/2.21 | 31 | 10 | 35 | tt: X26 junction forward SQ-VPB 0.24 V > 0.1 V |
+| cell | highest nfet terminal, V (tt/ss/ff) | devices past the limits (tt) | devices past the limits (ss) | devices past the limits (ff) | worst (tt) | worst (ss) | worst (ff) |
+|---|---|---|---|---|---|---|---|
+| buf_1 | 2.00/1.78/2.15 | 7 | 4 | 17 | X5 junction forward SQ-VPB 0.20 V > 0.1 V | X5 junction forward SQ-VPB 0.18 V > 0.1 V | X1 junction reverse SQ-VNB 2.15 V > 1.95 V |
+| buf_2 | 2.10/1.87/2.26 | 15 | 4 | 21 | X14 junction forward SQ-VPB 0.30 V > 0.1 V | X14 junction forward SQ-VPB 0.27 V > 0.1 V | X1 junction reverse SQ-VNB 2.26 V > 1.95 V |
+| buf_4 | 2.06/1.84/2.22 | 13 | 4 | 29 | X11 junction forward SQB-VPB 0.26 V > 0.1 V | X11 junction forward SQB-VPB 0.24 V > 0.1 V | X7 gate-source SQB-VGND 2.22 V > 1.95 V |
+| and2_1 | 2.28/2.02/2.47 | 23 | 18 | 23 | X15 junction forward MQ-VPB 0.48 V > 0.1 V | X15 junction forward MQ-VPB 0.42 V > 0.1 V | X0 junction reverse MQ-VNB 2.47 V > 1.95 V |
+| and2_2 | 2.26/2.00/2.45 | 23 | 18 | 27 | X1 junction forward MQ-VPB 0.46 V > 0.1 V | X1 junction forward MQ-VPB 0.40 V > 0.1 V | X0 junction reverse MQ-VNB 2.45 V > 1.95 V |
+| and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | X13 junction forward SQ-VPB 0.10 V > 0.1 V | X13 junction forward SQ-VPB 0.11 V > 0.1 V | X3 gate-source VPWR-MQ 2.08 V > 1.95 V |
+| and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | X9 junction forward SQ-VPB 0.20 V > 0.1 V | X9 junction forward SQ-VPB 0.18 V > 0.1 V | X1 junction reverse SQ-VNB 2.16 V > 1.95 V |
+| and3_2 | 2.03/1.81/2.19 | 20 | 14 | 25 | X18 junction forward SQ-VPB 0.23 V > 0.1 V | X18 junction forward SQ-VPB 0.21 V > 0.1 V | X1 junction reverse SQ-VNB 2.19 V > 1.95 V |
+| and3_4 | 1.92/1.71/2.08 | 8 | 7 | 33 | X0 junction forward VNB-N2 0.36 V > 0.3 V | X4 junction forward VNB-N1 0.33 V > 0.3 V | X3 gate-source VPWR-MQ 2.12 V > 1.95 V |
+| or2_1 | 2.24/1.98/2.43 | 23 | 18 | 23 | X15 junction forward MQ-VPB 0.44 V > 0.1 V | X15 junction forward MQ-VPB 0.38 V > 0.1 V | X0 junction reverse MQ-VNB 2.43 V > 1.95 V |
+| or2_2 | 2.22/1.96/2.40 | 23 | 18 | 27 | X1 junction forward MQ-VPB 0.42 V > 0.1 V | X1 junction forward MQ-VPB 0.36 V > 0.1 V | X0 junction reverse MQ-VNB 2.40 V > 1.95 V |
+| or2_4 | 1.90/1.71/2.06 | 2 | 2 | 31 | X13 junction forward SQ-VPB 0.10 V > 0.1 V | X13 junction forward SQ-VPB 0.11 V > 0.1 V | X2 gate-source VPWR-MQB 2.08 V > 1.95 V |
+| or3_1 | 2.01/1.79/2.17 | 14 | 9 | 21 | X9 junction forward SQ-VPB 0.21 V > 0.1 V | X9 junction forward SQ-VPB 0.19 V > 0.1 V | X3 gate-drain VPWR-MQB 2.18 V > 1.95 V |
+| or3_2 | 2.23/1.97/2.41 | 27 | 18 | 27 | X1 channel MQ-N2 2.43 V > 1.95 V | X2 junction forward MQ-VPB 0.37 V > 0.1 V | X1 channel MQ-N2 2.59 V > 1.95 V |
+| or3_4 | 1.91/1.71/2.06 | 8 | 7 | 33 | X1 junction forward VNB-N2 0.35 V > 0.3 V | X4 junction forward VNB-N1 0.32 V > 0.3 V | X3 gate-drain VPWR-MQB 2.11 V > 1.95 V |
+| xor2_1 | 2.16/1.91/2.34 | 22 | 14 | 26 | X19 junction forward N2-VPB 0.36 V > 0.1 V | X20 junction forward SQ-VPB 0.31 V > 0.1 V | X0 junction reverse N2-VNB 2.34 V > 1.95 V |
+| xor2_2 | 2.20/1.94/2.39 | 23 | 12 | 27 | X19 junction forward N1-VPB 0.40 V > 0.1 V | X19 junction forward N1-VPB 0.34 V > 0.1 V | X1 junction reverse N1-VNB 2.39 V > 1.95 V |
+| xor2_4 | 2.20/1.94/2.40 | 31 | 6 | 35 | X25 junction forward N1-VPB 0.40 V > 0.1 V | X25 junction forward N1-VPB 0.34 V > 0.1 V | X1 junction reverse N1-VNB 2.40 V > 1.95 V |
+| xor3_1 | 2.01/1.79/2.17 | 19 | 14 | 25 | X3 gate-drain VPWR-MQB 2.06 V > 1.95 V | X13 junction forward SQ-VPB 0.19 V > 0.1 V | X3 gate-drain VPWR-MQB 2.22 V > 1.95 V |
+| xor3_2 | 2.06/1.84/2.22 | 21 | 14 | 29 | X22 junction forward SQ-VPB 0.26 V > 0.1 V | X22 junction forward SQ-VPB 0.24 V > 0.1 V | X3 gate-drain VPWR-MQB 2.26 V > 1.95 V |
+| xor3_4 | 2.03/1.81/2.20 | 33 | 12 | 37 | X28 junction forward SQ-VPB 0.23 V > 0.1 V | X28 junction forward SQ-VPB 0.21 V > 0.1 V | X3 gate-drain VPWR-MQB 2.21 V > 1.95 V |
+| mux2_1 | 2.29/2.02/2.49 | 26 | 20 | 26 | X17 junction forward MQ-VPB 0.49 V > 0.1 V | X17 junction forward MQ-VPB 0.42 V > 0.1 V | X0 junction reverse MQ-VNB 2.49 V > 1.95 V |
+| mux2_2 | 2.26/2.00/2.46 | 26 | 20 | 30 | X1 junction forward MQ-VPB 0.46 V > 0.1 V | X1 junction forward MQ-VPB 0.40 V > 0.1 V | X0 junction reverse MQ-VNB 2.46 V > 1.95 V |
+| mux2_4 | 2.21/1.94/2.40 | 27 | 12 | 35 | X25 junction forward N1-VPB 0.41 V > 0.1 V | X25 junction forward N1-VPB 0.34 V > 0.1 V | X1 junction reverse N1-VNB 2.40 V > 1.95 V |
+| ao21_1 | 2.01/1.79/2.17 | 15 | 10 | 21 | X9 junction forward SQ-VPB 0.21 V > 0.1 V | X9 junction forward SQ-VPB 0.19 V > 0.1 V | X1 junction reverse SQ-VNB 2.17 V > 1.95 V |
+| ao21_2 | 2.29/2.04/2.47 | 23 | 18 | 27 | X3 channel MQB-N2 2.52 V > 1.95 V | X19 junction forward MQB-VPB 0.44 V > 0.1 V | X3 channel MQB-N2 2.67 V > 1.95 V |
+| ao21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | X3 junction forward VNB-N2 0.36 V > 0.3 V | X3 junction forward VNB-N2 0.35 V > 0.3 V | X2 gate-source VPWR-MQB 2.10 V > 1.95 V |
+| oa21_1 | 2.00/1.78/2.15 | 14 | 14 | 21 | X9 junction forward SQ-VPB 0.20 V > 0.1 V | X9 junction forward SQ-VPB 0.18 V > 0.1 V | X1 junction reverse SQ-VNB 2.15 V > 1.95 V |
+| oa21_2 | 2.24/2.00/2.43 | 23 | 18 | 27 | X2 channel MQB-N2 2.54 V > 1.95 V | X2 channel MQB-N2 2.29 V > 1.95 V | X2 channel MQB-N2 2.70 V > 1.95 V |
+| oa21_4 | 1.90/1.71/2.06 | 9 | 8 | 33 | X0 junction forward VNB-N1 0.35 V > 0.3 V | X0 junction forward VNB-N1 0.35 V > 0.3 V | X3 gate-drain VPWR-MQB 2.09 V > 1.95 V |
+| maj3_1 | 2.01/1.79/2.17 | 17 | 12 | 23 | X3 gate-drain VPWR-MQB 2.06 V > 1.95 V | X11 junction forward SQ-VPB 0.19 V > 0.1 V | X3 gate-drain VPWR-MQB 2.21 V > 1.95 V |
+| maj3_2 | 2.04/1.82/2.21 | 21 | 12 | 27 | X3 gate-drain VPWR-MQB 2.11 V > 1.95 V | X20 junction forward SQ-VPB 0.22 V > 0.1 V | X3 gate-drain VPWR-MQB 2.26 V > 1.95 V |
+| maj3_4 | 2.04/1.82/2.21 | 31 | 10 | 35 | X26 junction forward SQ-VPB 0.24 V > 0.1 V | X26 junction forward SQ-VPB 0.22 V > 0.1 V | X1 junction reverse SQ-VNB 2.21 V > 1.95 V |
+| entry_1 | 1.96/1.80/2.11 | 7 | 5 | 19 | X13 junction forward D_b-VPB 0.16 V > 0.1 V | X13 junction forward D_b-VPB 0.20 V > 0.1 V | X10 channel D_b-VGND 2.11 V > 1.95 V |
