@@ -103,7 +103,7 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 402 rows (`make targets` on 0556989's tree, this text added after; CI prints the
+Today the list holds 405 rows (`python -m entwine.targets` on 80b958e's tree, this text added after; CI prints the
 same list): 16 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with every DPDN node
