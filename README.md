@@ -394,6 +394,13 @@ data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
+at commit 4a7ff2c (issue 42), pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) with nothing else
+running: 1392 tests in 3874 s (`bash .ci/run`: 3938 s, 66 min: 6 min over the customer's 60, under
+the 120 at which nothing lands; the tt Liberty regeneration 760 s of it, build/logs/liberty.log),
+the tree clean, 405 rows. Why it is slower than the 49 min measured at cfa2e51 was not measured:
+the tests this issue added take 17 s on 2 cores (`pytest --durations`, the pure ones). The same
+commit on 6 cores (`taskset -c 2-7`) beside a 2-core clone: 1392 tests in 2332 s (`bash .ci/run`:
+2398 s; the 2-core clone beside it 4252 s), the tree clean after each. Earlier,
 at commit ff4dd68 (issue 34: MQ/MQB precharge in three cells, wider sense-node precharge in three,
 or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
 (`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows). Two more clean clones
