@@ -531,10 +531,8 @@ def report(points: list[Point], inputs: str) -> str:
            "where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in "
            f"window_chain ({sum(p.chain == 'window_chain' and not p.agree for p in points)} of its periods in this "
            "run), the library is: each rail's setup_falling is the largest over the late rail arriving "
-           "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits: "
-           "at 91ab4b3 (its evaluation-window characterization in `make`), before mux2_2 had it, its A0 needed "
-           "257 ps to full swing at 3 ns and 225 ps at 0.25 ns at "
-           "tt, 692 and 540 ps at ss), and over every ordered vector pair, while in that chain mux2_2's late rail "
+           "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits), "
+           "and over every ordered vector pair, while in that chain mux2_2's late rail "
            "comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.",
            "", digest.line(inputs), ""]
     for c in chains:
