@@ -400,7 +400,7 @@ the 120 at which nothing lands; the tt Liberty regeneration 760 s of it, build/l
 the tree clean, 405 rows. Why it is slower than the 49 min measured at cfa2e51 was not measured:
 the tests this issue added take 17 s on 2 cores (`pytest --durations`, the pure ones). The same
 commit on 6 cores (`taskset -c 2-7`) beside a 2-core clone: 1392 tests in 2332 s (`bash .ci/run`:
-2398 s; the 2-core clone beside it 4252 s), the tree clean after each. Earlier,
+2398 s; the 2-core clone beside it 4252 s), the tree clean after each. At 8c8b689 (the sweep report's text only changed since) on all 8 cores alone: 1392 tests in 1988 s (`bash .ci/run`: 2051 s), the tree clean; not measured pinned to 2 cores. Earlier,
 at commit ff4dd68 (issue 34: MQ/MQB precharge in three cells, wider sense-node precharge in three,
 or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
 (`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows). Two more clean clones
