@@ -46,12 +46,17 @@ def check_sizes(circuit: Circuit) -> None:
             raise ValueError(f"{d.name}: pfet {d.w} um reaches below {T.um(MIN_P_BOTTOM)} um")
 
 
-def contact_rows(kind: str, net: str, devices, tpl: T.Template) -> tuple[list[tuple[int, int]], int, int]:
+def contact_rows(kind: str, net: str, devices, tpl: T.Template,
+                 band: tuple[int, int] | None = None) -> tuple[list[tuple[int, int]], int, int]:
     """Contacts of one C slot row (y pairs) and its li1 strip (lo, hi), joined to the rail for
-    the row's own supply."""
+    the row's own supply; with `band` (lo, hi), the strip stays below lo (n) or above hi (p)."""
     spans = [diff_span(kind, d.w) for d in devices]
     lo = max(s[0] for s in spans) + T.DIFF_ENC_LICON_DIR
     hi = min(s[1] for s in spans) - T.DIFF_ENC_LICON_DIR
+    if band and kind == "n":
+        hi = min(hi, band[0] - T.LI_ENC_LICON_DIR)
+    if band and kind == "p":
+        lo = max(lo, band[1] + T.LI_ENC_LICON_DIR)
     clear = RAIL_LI_HALF + tpl.li1.spacing + T.LI_ENC_LICON_DIR   # li.3 to the rail's li1
     if kind == "n" and net != "VGND":
         lo = max(lo, clear)

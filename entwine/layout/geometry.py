@@ -90,6 +90,7 @@ class Layout:
     shapes: list = field(default_factory=list)   # (layer, Rect, net or None)
     labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
+    report: dict = field(default_factory=dict)   # what the generator used (placer, tracks): not drawn
 
     def add(self, layer: str, rect: Rect, net: str | None = None):
         self.shapes.append((layer, rect, net))
@@ -100,7 +101,7 @@ class Layout:
 
 # Paint order matters in Magic: contacts after the layers they sit on, devices kept unpainted over.
 LAYER_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "scnmos", "scpmoshvt", "poly", "ndiffc",
-               "pdiffc", "polycont", "locali", "viali", "metal1"]
+               "pdiffc", "polycont", "locali", "viali", "metal1", "via1", "metal2"]
 
 
 def mag_text(layout: Layout, timestamp: int = 1) -> str:
