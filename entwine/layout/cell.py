@@ -227,14 +227,19 @@ def template(lay: Layout, tpl: T.Template):
     })
 
 
+def supply_shapes(lay: Layout, tpl: T.Template) -> dict:
+    """pin -> (layer, rect, use, abutment) of the supplies: the rails and the wells."""
+    w, h, r = lay.width, lay.height, tpl.rail_half
+    return {"VGND": ("metal1", Rect(0, -r, w, r), "ground", True),
+            "VPWR": ("metal1", Rect(0, h - r, w, h + r), "power", True),
+            "VNB": ("pwell", Rect(0, -RAIL_LI_HALF, w, RAIL_LI_HALF), "ground", False),
+            "VPB": ("nwell", Rect(0, h - RAIL_LI_HALF, w, h + RAIL_LI_HALF), "power", False)}
+
+
 def labels(lay: Layout, circuit: Circuit, merged: dict, tpl: T.Template):
     """Supplies on the rails and wells; each signal pin on one of its li1 segments (the one
     nearest the cell centre line), which sits on an hd li1 track."""
-    w, h, r = lay.width, lay.height, tpl.rail_half
-    supplies = {"VGND": ("metal1", Rect(0, -r, w, r), "ground", True),
-                "VPWR": ("metal1", Rect(0, h - r, w, h + r), "power", True),
-                "VNB": ("pwell", Rect(0, -RAIL_LI_HALF, w, RAIL_LI_HALF), "ground", False),
-                "VPB": ("nwell", Rect(0, h - RAIL_LI_HALF, w, h + RAIL_LI_HALF), "power", False)}
+    supplies = supply_shapes(lay, tpl)
     for k, pin in enumerate(circuit.pins, start=1):
         if pin in supplies:
             layer, rect, use, abut = supplies[pin]

@@ -12,7 +12,7 @@ from .. import tech as T
 from ..schematic import Circuit
 from . import dense_place, dense_route
 from .cell import (CONT_HALF, CONT_REACH_X, PAD_LI_HALF_Y, PAD_Y, RAIL_LI_HALF, check_sizes,
-                   contact_rows, diff_span, template)
+                   contact_rows, diff_span, supply_shapes, template)
 from .geometry import Label, Layout, Rect
 from .route import RouteError
 
@@ -145,11 +145,7 @@ def draw_routing(lay: Layout, routed: dense_route.Routed):
 def labels(lay: Layout, circuit: Circuit, routed: dense_route.Routed, terms: list, tpl: T.Template):
     """Supplies on the rails and wells; each signal pin on its li1 under its mcon landing (an hd li1
     track); internal nets named on one of their li1 shapes."""
-    w, h, r = lay.width, lay.height, tpl.rail_half
-    supplies = {"VGND": ("metal1", Rect(0, -r, w, r), "ground", True),
-                "VPWR": ("metal1", Rect(0, h - r, w, h + r), "power", True),
-                "VNB": ("pwell", Rect(0, -RAIL_LI_HALF, w, RAIL_LI_HALF), "ground", False),
-                "VPB": ("nwell", Rect(0, h - RAIL_LI_HALF, w, h + RAIL_LI_HALF), "power", False)}
+    supplies = supply_shapes(lay, tpl)
     for k, pin in enumerate(circuit.pins, start=1):
         if pin in supplies:
             layer, rect, use, abut = supplies[pin]

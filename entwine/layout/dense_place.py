@@ -7,7 +7,11 @@ for a 0.15 um gate, two for the 0.35 um link). Two neighbouring devices of a row
 where their nets meet, the diffusion runs on without a contact where the junction joins only those
 two devices, and a diffusion break keeps BREAK positions between contacts (difftap.3). Every gate
 has its contact pad at PAD_Y (hd's NPC band); pads of different nets on neighbouring gates are
-offset sideways (up to MAX_SHIFT) to keep poly.2 between them, or the gate moves on.
+offset sideways (up to MAX_SHIFT) to keep poly.2 between them, or the gate moves on. A contact on
+a signal net keeps CROSSING positions from every gate, so its li1 can pass the band between the
+pads (at 0.23 um from a pad's li1 it could not: li.3); a contact on a rail needs only the gate's
+own reach. A gate that is a pin stands on an li1 track (an odd position), its pad under the pin's
+mcon.
 
 The order of columns is searched as the slot placer searches it (the Q half, the shared devices,
 the Q_b half as the mirror image of the Q half); the positions are then laid left to right, the Q_b
