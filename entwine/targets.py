@@ -51,7 +51,7 @@ class Target:
 
 
 FORMATS = {"%": "{:.2%}", "x": "{:.2f}x", "cycles": "{:g} cycles", "failures": "{:g} failures", "ratio": "{:.3f}",
-           "periods": "{:g} periods", "devices": "{:g} devices"}
+           "periods": "{:g} periods", "devices": "{:g} devices", "um": "{:.2f} um"}
 
 
 def fmt(value: float, unit: str) -> str:
@@ -65,6 +65,8 @@ def fmt(value: float, unit: str) -> str:
 TARGETS = {t.key: t for t in [
     Target("area", "area of the X1 cell over its hd peer's (same row height: width ratio)", 2.5, "max", "x",
            "layout generator; kit .mag"),
+    Target("width", "width of an X1 cell: a kit tap on each side keeps every device within the latch-up reach "
+           "(LU.2/LU.3: 15 um) with no tap inside the cell (issue 43)", 15.0, "max", "um", "layout generator"),
     Target("clk_q", "CLK->Q at tt, 0.1 ns / 5 fF (slower of Q, Q_b rising) over the hd peer's slower "
            "A->X (rise or fall)", 1.2, "max", "x",
            "lib/entwine_sabl__tt_025C_1v80.lib; kit tt Liberty"),
@@ -137,6 +139,12 @@ def area_rows(cells: list[Cell]) -> list[Row]:
     t = TARGETS["area"]
     return [r for c in cells if c.drive == 1
             for r in miss(t, area_ratio(c), f"{short(c.name)} (peer {short(c.hd_peer)})")]
+
+
+def width_rows(cells: list[Cell]) -> list[Row]:
+    t = TARGETS["width"]
+    return [r for c in cells if c.drive == 1
+            for r in miss(t, built_layout(c).width * tech.UNIT_UM, short(c.name))]
 
 
 # --- delay and energy against the hd peer -----------------------------------------------------------
@@ -543,7 +551,7 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
     """Every row of the not-met list, measured now or read from the committed reports."""
     from .dpa import inputs_digest as dpa_digest
     cells = catalogue.cells()
-    rows = area_rows(cells)
+    rows = area_rows(cells) + width_rows(cells)
     lib_path = lib / liberty.lib_file("tt")
     kit_text = kit_liberty("tt").read_text()
     if lib_path.exists():

@@ -150,14 +150,16 @@ def test_static_cells_from_the_dense_generator_pass_both_drcs_and_lvs(static_bui
     assert r.lvs == "match", r.lvs
 
 
-def test_static_cells_are_narrower_than_the_slot_placers(static_built):
+def test_static_cells_are_narrower_than_the_slot_placers(library, static_built):
+    """Against the library's layouts (the build's recorded placements)."""
     for name, r in static_built.items():
         assert r.sites < int(dense.slot_sites(name)), (name, r.sites)
 
 
 # --- the report -----------------------------------------------------------------------------------
 
-def test_committed_report_placements_are_this_runs():
+def test_committed_report_placements_are_this_runs(library):
+    """The placement table of reports/dense.md (the slot column read from this build)."""
     text = (flow.ROOT / "reports" / "dense.md").read_text()
     committed = [line for line in text.splitlines()
                  if re.match(r"\| (\w+) \| [^|]+ \| \d+ \| [\d.]+ \(", line)]

@@ -10,7 +10,7 @@ import tarfile
 
 import pytest
 
-from entwine import arrays, catalogue, digest, release, targets
+from entwine import arrays, catalogue, digest, release, targets, tech
 from entwine.checks import late_arrival, margins, spread
 from entwine.dpa import report as dpa_report
 from entwine.layout import cell as layout_cell
@@ -39,8 +39,9 @@ def test_just_past_the_limit_is_a_row_and_just_inside_is_not(key):
 def test_limits_are_the_issues():
     """The figures issue 13 promises, with the side each limit has (issue 14: arrival; issue 15:
     timing, every period of the sweep agreeing with the simulation; issue 34: no input max_transition
-    below the grid's largest slew, no device past the kit's model-validity voltages)."""
-    want = {"area": (2.5, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
+    below the grid's largest slew, no device past the kit's model-validity voltages; issue 43: no X1
+    cell wider than 15 um)."""
+    want = {"area": (2.5, "max"), "width": (15.0, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
             "margins": (0, "max"), "arrival": (3e-9, "min"), "timing": (0, "max"), "slew": (1.0, "min"),
             "limits": (0, "max")}
@@ -316,7 +317,6 @@ def independent_area_ratios() -> dict[str, float]:
     """X1 cell -> our width in the committed LEF (held equal to the regenerated one by
     tests/test_views_lef.py) over its hd peer's width in the kit's LEF: apart from area_ratio, which
     takes the layout generator's width and the kit's .mag bounding box."""
-    from entwine import tech
     ours = lef_widths((ROOT / "lib" / "entwine_sabl.lef").read_text())
     kit = lef_widths(tech.hd("lef", "sky130_fd_sc_hd.lef").read_text())
     return {c.name: ours[c.name] / kit[c.hd_peer] for c in catalogue.cells() if c.drive == 1}
@@ -338,6 +338,20 @@ def area_rows_at(monkeypatch, ratio: float) -> list:
     monkeypatch.setattr(layout_cell, "build", lambda circuit, choice=0: type("Planted", (), {"width": ratio * peer})()
                         if circuit.name.endswith("and2_1") else real(circuit, choice))
     return targets.area_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
+
+
+def width_rows_at(monkeypatch, um: float) -> list:
+    """The width reader on and2_1 (and the X2 cell, never a row) whose generated layout is `um` wide."""
+    real = layout_cell.build
+    monkeypatch.setattr(layout_cell, "build", lambda circuit, choice=0: type("Planted", (), {"width": um / tech.UNIT_UM})()
+                        if circuit.name.endswith("and2_1") else real(circuit, choice))
+    return targets.width_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
+
+
+@pytest.mark.parametrize("um,row", [(15.015, True), (14.985, False)])
+def test_width_just_past_15_um_is_a_row(monkeypatch, um, row):
+    rows = width_rows_at(monkeypatch, um)
+    assert [r.where for r in rows] == (["and2_1"] if row else [])   # X1 cells only
 
 
 @pytest.mark.parametrize("ratio,row", [(2.5025, True), (2.4975, False)])
@@ -395,6 +409,8 @@ def plant(key: str, value: float, monkeypatch, tmp) -> list:
     """The rows of `key`'s real reader on a planted input whose figure is `value`."""
     if key == "area":
         return area_rows_at(monkeypatch, value)
+    if key == "width":
+        return width_rows_at(monkeypatch, value)
     if key == "clk_q":
         return clk_q_rows(value * 0.1)          # the planted peer's slower edge: 0.1 ns
     if key == "energy":
@@ -486,7 +502,8 @@ def test_reader_columns_are_the_writers():
 
 def test_not_met_list_on_this_build(library):
     """Every row is well formed; what this run measures is measured; the area rows are exactly the X1
-    cells whose width, recomputed from the LEFs, is past 2.5x, with that figure."""
+    cells whose width, recomputed from the LEFs, is past 2.5x, with that figure; the width rows exactly
+    those wider than 15 um in our LEF."""
     rows = targets.not_met()
     text = targets.table(rows)
     assert text.splitlines()[0].startswith("Not met")
@@ -499,6 +516,10 @@ def test_not_met_list_on_this_build(library):
     assert got.keys() == want.keys()
     for name, v in want.items():
         assert got[name] == pytest.approx(v, abs=0.006), name     # shown with 2 decimals
+    ours = lef_widths((ROOT / "lib" / "entwine_sabl.lef").read_text())
+    wide = {targets.short(c.name): ours[c.name] for c in catalogue.cells() if c.drive == 1 and ours[c.name] > 15.0}
+    got = {r.where: float(r.measured.removesuffix(" um")) for r in rows if r.figure == "width"}
+    assert got == pytest.approx(wide, abs=0.006)
 
 
 # ------------------------------------------------------------------ release

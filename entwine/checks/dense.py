@@ -55,7 +55,7 @@ def slot_sites(name: str) -> str:
         _, circ = doubled_maj3()
         try:
             return str(next(slot_cell.layouts(circ, keep=8)).width // tech.template().site_w)
-        except RouteError as e:
+        except (RouteError, ValueError) as e:   # ValueError: the slot placer's subset search refuses it
             return f"none ({e})"
     return str(flow.built_layout(catalogue.cell(name)).width // tech.template().site_w)
 
