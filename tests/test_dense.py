@@ -93,6 +93,22 @@ def test_own_net_abuts_but_leaves_no_notch_or_corner():
     assert not w.legal("li1", Rect(40, 40, 80, 80), "A")                 # corner touch alone
 
 
+@pytest.mark.parametrize("layer", ["locali", "metal1", "metal2", "viali", "via1"])
+def test_finished_cell_check_catches_a_notch_one_unit_under_the_spacing(layer):
+    """Two shapes of one net: apart by the spacing passes, one unit less is an error (a notch no
+    single router step can see); a sliver under the width is an error."""
+    tpl = tech.template()
+    width, space = dense_cell.rules(tpl)[layer]
+    def errors(gap, w=width):
+        lay = geometry.Layout("t", 2000, tpl.height)
+        lay.add(layer, Rect(100, 100, 100 + w, 100 + 2 * width), "A")
+        lay.add(layer, Rect(100 + w + gap, 100, 100 + 2 * w + gap, 100 + 2 * width), "A")
+        return dense_cell.spacing_errors(lay, tpl)
+    assert errors(space) == {}
+    assert layer in errors(space - 1)
+    assert layer in errors(space, w=width - 1)
+
+
 def test_shapes_keep_half_a_spacing_inside_the_cell_sides():
     w = dense_route.world(tech.template(), width=1000)
     half = -(-w.spacing["met1"] // 2)

@@ -18,7 +18,7 @@ from ..layout import cell as slot_cell
 from ..layout import dense_cell, dense_place, geometry
 from ..layout.route import RouteError
 from ..schematic import Circuit
-from . import lvs
+from . import balance, lvs
 
 REPORT = flow.ROOT / "reports" / "dense.md"
 PROOF = ("and2_1", "xor2_1", "mux2_1")
@@ -88,7 +88,7 @@ def routes(names, jobs: int) -> dict:
 
 def checked(name: str, k: int, root: Path) -> dict:
     """Magic drc(full) of the cell between taps and in its array, LVS against the expression's
-    schematic, on the k-th dense placement."""
+    schematic and the extracted balance (SQ/SQB, Q/Q_b; clocked cells), on the k-th dense placement."""
     cell, circ = subject(name)
     dirs = flow.Dirs(root)
     sch = dirs.schematic / f"{circ.name}.spice"
@@ -100,8 +100,10 @@ def checked(name: str, k: int, root: Path) -> dict:
     for arr, text in arrays.arrays_for(circ.name, lay.width).items():
         (dirs.mag / f"{arr}.mag").write_text(text)
         drc[arr.rsplit("__", 1)[1]] = magic.drc(arr, dirs.mag).count
-    lvs_net, _ = magic.extract(circ.name, dirs.mag, dirs.ext, dirs.spice)
-    return {"drc": drc, "lvs": lvs.run_lvs(lvs_net, sch, circ.name, dirs.spice).summary}
+    lvs_net, pex_net = magic.extract(circ.name, dirs.mag, dirs.ext, dirs.spice)
+    bal = balance.check(pex_net)[0] if cell.kind in ("sabl", "entry") else {}
+    return {"drc": drc, "lvs": lvs.run_lvs(lvs_net, sch, circ.name, dirs.spice).summary,
+            "balance": ", ".join(f"{k} {v:.3f}" for k, v in sorted(bal.items())) or "-"}
 
 
 def placement_rows(names) -> list[str]:
@@ -145,17 +147,20 @@ def text(jobs: int, root: Path) -> str:
              "|---|---|---|---|---|---|---|---|", *placement_rows(names), "",
              f"## Routing (entwine/layout/dense_route.py), the first {ROUTE_TRIES} placements of each cell", "",
              "| cell | placement | sites | result |", "|---|---|---|---|", *route_rows(found, names), "",
-             "## Magic DRC and LVS of the first placement that routes", "",
-             "| cell | placement | sites | Magic drc(full) between taps, in the array | LVS |", "|---|---|---|---|---|"]
+             "## Magic DRC, LVS and balance of the first placement that routes", "",
+             "The KLayout deck is not run here (tests/test_dense.py runs it on exit_1 and clkbuf_4); balance: "
+             "extracted capacitance ratios (entwine.checks.balance), the library's limit 1.10.", "",
+             "| cell | placement | sites | Magic drc(full) between taps, in the array | LVS | balance |",
+             "|---|---|---|---|---|---|"]
     for name in names:
         ok = [(k, sites) for k, sites, got in found[name] if isinstance(got, dict)]
         if not ok:
-            lines.append(f"| {name} | - | - | not drawn: no placement of the {ROUTE_TRIES} routed | - |")
+            lines.append(f"| {name} | - | - | not drawn: no placement of the {ROUTE_TRIES} routed | - | - |")
             continue
         k, sites = ok[0]
         res = checked(name, k, root)
         lines.append(f"| {name} | {k} | {sites} | {res['drc'].get('tapped', '-')}, {res['drc'].get('array', '-')} "
-                     f"| {res['lvs']} |")
+                     f"| {res['lvs']} | {res['balance']} |")
     return "\n".join(lines) + "\n"
 
 

@@ -170,11 +170,39 @@ def draw(circuit: Circuit, pl: dense_place.Placement, tpl: T.Template) -> Layout
     fixed, obstacles = fixed_terminals(terms, tpl, lay.width)
     routed = dense_route.route(fixed, obstacles, pl.positions, tpl, RAIL_LI_HALF, pins=circuit.pins)
     draw_routing(lay, routed)
+    bad = spacing_errors(lay, tpl)
+    if bad:
+        raise RouteError(f"the routed cell has width or spacing errors ({bad}): refused")
     labels(lay, circuit, routed, terms, tpl)
     lay.report.update({"placer": "dense", "sites": pl.sites, "occupancy": dense_place.occupancy(pl),
                        "li1_tracks": routed.li1_tracks, "met1_tracks": routed.met1_tracks,
                        "met1_tracks_of": routed.of_tracks, "met2": routed.met2})
     return lay
+
+
+def rules(tpl: T.Template) -> dict:
+    """Magic layer -> (minimum width, minimum spacing) of the routing layers as drawn."""
+    return {"locali": (tpl.li1.width, tpl.li1.spacing), "metal1": (tpl.met1.width, tpl.met1.spacing),
+            "metal2": (dense_route.M2_HALF * 2, dense_route.M2_SPACE),
+            "viali": (T.LICON, dense_route.MCON_SPACE),
+            "via1": (2 * dense_route.VIA1_HALF, dense_route.VIA1_SPACE - 2 * T.u(0.055))}
+
+
+def spacing_errors(lay: Layout, tpl: T.Template) -> dict:
+    """Width and spacing (notches included) of each routing layer on the merged shapes of the whole
+    cell, square metric (conservative): layer -> number of errors, only where there are some."""
+    import klayout.db as kdb
+    out = {}
+    for layer, (width, space) in rules(tpl).items():
+        region = kdb.Region()
+        for r, _ in lay.on(layer):
+            region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+        region.merge()
+        n = region.width_check(width, False, kdb.Metrics.Square).count() + \
+            region.space_check(space, False, kdb.Metrics.Square).count()
+        if n:
+            out[layer] = n
+    return out
 
 
 def layouts(circuit: Circuit):

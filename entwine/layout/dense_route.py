@@ -8,8 +8,8 @@ met1 (and met2) nodes at every position on hd's six met1 tracks (route.tracks); 
 met1 where a met1 track crosses, a via1 met1 and met2. A wire is the union of squares on its nodes
 (li1 0.17 um, metals 0.14 um), so each step adds one rectangle; a step is legal when its rectangle
 overlaps or abuts only shapes of its own net, keeps the layer's spacing to every other shape (square
-corners: conservative), stays half a spacing inside the cell's sides and leaves no notch against its
-own net. Nets are routed together by negotiated congestion (as PathFinder): each net's terminals are
+corners: conservative) and stays half a spacing inside the cell's sides; a notch against its own
+net, which no single step can judge, is checked on the finished cell (dense_cell.spacing_errors). Nets are routed together by negotiated congestion (as PathFinder): each net's terminals are
 joined one at a time (Dijkstra from its tree to the nearest unconnected terminal), crossing other
 nets' wires at a price that rises every round, until no two nets' wires meet. A pin with one
 terminal (a gate pad on an li1 track) takes its mcon and a met1 pad of met1's minimum area first;
@@ -209,14 +209,14 @@ def covered(g: Grid, w: World, shapes: list, net: str) -> set:
                 node = (layer, k, j)
                 nr = node_rect(g, node)
                 if min(nr.x2, r.x2) > max(nr.x1, r.x1) and min(nr.y2, r.y2) > max(nr.y1, r.y1) \
-                        and w.legal(layer, nr, net):
+                        and w.legal(layer, nr, net, own=False):
                     out.add(node)
     return out
 
 
 def search(g: Grid, w: World, net: str, sources: set, targets: set, tpl: T.Template,
            soft: World | None = None, penalty: int = 0, history: dict | None = None,
-           layers=("li1", "met1", "met2"), own: World | None = None, banned=frozenset()):
+           layers=("li1", "met1", "met2"), banned=frozenset()):
     """Cheapest legal path from any source node to any target node: [(node, shapes)]. With `soft`
     (the other nets' current wires), crossing them is allowed at `penalty` per shape and the
     node's `history` (negotiated congestion, as PathFinder)."""
@@ -242,10 +242,8 @@ def search(g: Grid, w: World, net: str, sources: set, targets: set, tpl: T.Templ
             nd = d + c + history.get(n2, 0)
             if nd >= dist.get(n2, 1 << 60):
                 continue
-            if not all(w.legal(layer, r, net) for layer, r in shapes):
-                continue
-            if own is not None and not all(own.legal(layer, r, net) for layer, r in shapes):
-                continue
+            if not all(w.legal(layer, r, net, own=False) for layer, r in shapes):
+                continue      # a notch against the net's own wire is judged on the whole cell (dense_cell)
             if soft is not None:
                 nd += penalty * sum(soft.conflicts(layer, r, net) for layer, r in shapes)
                 if nd >= dist.get(n2, 1 << 60):
@@ -401,7 +399,7 @@ def _connect(g: Grid, w: World, net: str, ts: list, tpl: T.Template, soft=None, 
     """Connect every terminal of a net: [(node, shapes)] of its wire, or None. The wire is added
     to the net's tree as it grows (not to the world: the caller decides)."""
     path_all = []
-    own = World(w.spacing, w.width)     # the net's wire so far: later steps keep off its notches
+    own = World(w.spacing, w.width)     # the net's wire so far (its vias keep their cut spacing)
     tree = covered(g, w, ts[0], net)
     rest = list(ts[1:])
     while rest:
@@ -413,8 +411,7 @@ def _connect(g: Grid, w: World, net: str, ts: list, tpl: T.Template, soft=None, 
             return None
         banned: set = set()
         for _ in range(VIA_RETRIES):
-            path = search(g, w, net, tree, set(targets), tpl, soft, penalty, history, own=own,
-                          banned=frozenset(banned))
+            path = search(g, w, net, tree, set(targets), tpl, soft, penalty, history, banned=frozenset(banned))
             crowded = path and crowded_vias(path, own)
             if not crowded:
                 break

@@ -24,57 +24,59 @@ in the row against the gates a row of that width holds at the contacted pitch.
 
 | cell | placement | sites | result |
 |---|---|---|---|
-| and2_1 | 0 | 40 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 4 nets still clash after 20 rounds (CLK, MQB, N1, SQ) |
-| and2_1 | 1 | 40 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: net W does not connect even through other nets' wires |
-| and2_1 | 2 | 41 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 5 nets still clash after 20 rounds (CLK, MQ, MQB, SQ, W) |
-| and2_1 | 3 | 41 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 2 nets still clash after 20 rounds (MQ, MQB) |
-| and2_1 | 4 | 41 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 5 nets still clash after 20 rounds (CLK, MQ, SQ, SQB, W) |
-| and2_1 | 5 | 41 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 6 nets still clash after 20 rounds (CLK, MQ, MQB, SQ, SQB, W) |
-| xor2_1 | 0 | 44 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 12 nets still clash after 20 rounds (B, CLK, MQ, MQB, N1, N2) |
-| xor2_1 | 1 | 44 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 10 nets still clash after 20 rounds (B, CLK, MQ, MQB, N1, Q) |
-| xor2_1 | 2 | 44 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: wires of 8 nets still clash after 20 rounds (B, CLK, MQB, Q, Q_b, SQ) |
-| xor2_1 | 3 | 45 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: net CLK does not connect even through other nets' wires |
-| xor2_1 | 4 | 45 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: net CLK does not connect even through other nets' wires |
-| xor2_1 | 5 | 45 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: net CLK does not connect even through other nets' wires |
-| mux2_1 | 0 | 47 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 7 nets still clash after 20 rounds (CLK, MQ, MQB, Q, SQ, SQB) |
-| mux2_1 | 1 | 47 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: net MQ does not connect even through other nets' wires |
-| mux2_1 | 2 | 47 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: wires of 7 nets still clash after 20 rounds (CLK, MQ, MQB, Q, SQ, SQB) |
-| mux2_1 | 3 | 47 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: wires of 4 nets still clash after 20 rounds (CLK, MQ, MQB, Q) |
-| mux2_1 | 4 | 47 | refused: li1 and met1: net N1 does not connect even through other nets' wires; with met2: net MQ does not connect even through other nets' wires |
-| mux2_1 | 5 | 47 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: net W does not connect even through other nets' wires |
-| maj3dbl_1 | 0 | 72 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: net W does not connect even through other nets' wires |
-| maj3dbl_1 | 1 | 72 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: net W does not connect even through other nets' wires |
-| maj3dbl_1 | 2 | 72 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: wires of 10 nets still clash after 20 rounds (CLK, C_b, MQ, MQB, N1, N3) |
-| maj3dbl_1 | 3 | 73 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: net CLK does not connect even through other nets' wires |
-| maj3dbl_1 | 4 | 73 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: wires of 12 nets still clash after 20 rounds (B, B_b, C, CLK, C_b, MQ) |
-| maj3dbl_1 | 5 | 73 | refused: li1 and met1: net N2 does not connect even through other nets' wires; with met2: wires of 12 nets still clash after 20 rounds (B, B_b, CLK, C_b, MQ, MQB) |
-| exit_1 | 0 | 13 | refused: li1 and met1: net N does not connect even through other nets' wires; with met2: net Q does not connect even through other nets' wires |
-| exit_1 | 1 | 13 | refused: li1 and met1: net P does not connect even through other nets' wires; with met2: net Q does not connect even through other nets' wires |
-| exit_1 | 2 | 13 | refused: li1 and met1: net P does not connect even through other nets' wires; with met2: net Q does not connect even through other nets' wires |
-| exit_1 | 3 | 13 | routed: li1 0 horizontal levels, met1 6 of 6 tracks, met2 13 wire steps |
-| exit_1 | 4 | 13 | routed: li1 1 horizontal levels, met1 5 of 6 tracks, met2 20 wire steps |
-| exit_1 | 5 | 13 | refused: li1 and met1: net N does not connect even through other nets' wires; with met2: net Q does not connect even through other nets' wires |
-| clkbuf_4 | 0 | 11 | routed: li1 0 horizontal levels, met1 6 of 6 tracks, met2 4 wire steps |
-| clkbuf_4 | 1 | 11 | routed: li1 1 horizontal levels, met1 5 of 6 tracks, met2 10 wire steps |
-| clkbuf_4 | 2 | 12 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net X does not connect even through other nets' wires |
-| clkbuf_4 | 3 | 12 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net X does not connect even through other nets' wires |
-| clkbuf_4 | 4 | 12 | routed: li1 0 horizontal levels, met1 6 of 6 tracks, met2 18 wire steps |
-| clkbuf_4 | 5 | 14 | routed: li1 0 horizontal levels, met1 5 of 6 tracks, met2 33 wire steps |
-| clkbuf_8 | 0 | 18 | routed: li1 1 horizontal levels, met1 6 of 6 tracks, met2 22 wire steps |
-| clkbuf_8 | 1 | 19 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net X does not connect even through other nets' wires |
-| clkbuf_8 | 2 | 19 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net AN does not connect even through other nets' wires |
-| clkbuf_8 | 3 | 20 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net X does not connect even through other nets' wires |
-| clkbuf_8 | 4 | 20 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net X does not connect even through other nets' wires |
-| clkbuf_8 | 5 | 23 | refused: li1 and met1: net X does not connect even through other nets' wires; with met2: net AN does not connect even through other nets' wires |
+| and2_1 | 0 | 40 | routed: li1 8 horizontal levels, met1 6 of 6 tracks, met2 32 wire steps |
+| and2_1 | 1 | 40 | routed: li1 7 horizontal levels, met1 6 of 6 tracks, met2 12 wire steps |
+| and2_1 | 2 | 41 | routed: li1 9 horizontal levels, met1 6 of 6 tracks, met2 0 wire steps |
+| and2_1 | 3 | 41 | routed: li1 6 horizontal levels, met1 6 of 6 tracks, met2 23 wire steps |
+| and2_1 | 4 | 41 | routed: li1 8 horizontal levels, met1 6 of 6 tracks, met2 0 wire steps |
+| and2_1 | 5 | 41 | routed: li1 9 horizontal levels, met1 6 of 6 tracks, met2 0 wire steps |
+| xor2_1 | 0 | 44 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| xor2_1 | 1 | 44 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| xor2_1 | 2 | 44 | routed: li1 6 horizontal levels, met1 6 of 6 tracks, met2 66 wire steps |
+| xor2_1 | 3 | 45 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| xor2_1 | 4 | 45 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| xor2_1 | 5 | 45 | routed: li1 5 horizontal levels, met1 6 of 6 tracks, met2 49 wire steps |
+| mux2_1 | 0 | 47 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| mux2_1 | 1 | 47 | refused: the routed cell has width or spacing errors ({'locali': 1}): refused |
+| mux2_1 | 2 | 47 | routed: li1 7 horizontal levels, met1 6 of 6 tracks, met2 40 wire steps |
+| mux2_1 | 3 | 47 | routed: li1 8 horizontal levels, met1 6 of 6 tracks, met2 12 wire steps |
+| mux2_1 | 4 | 47 | routed: li1 7 horizontal levels, met1 6 of 6 tracks, met2 20 wire steps |
+| mux2_1 | 5 | 47 | routed: li1 7 horizontal levels, met1 6 of 6 tracks, met2 23 wire steps |
+| maj3dbl_1 | 0 | 72 | refused: li1 and met1: wires of 9 nets still clash after 20 rounds (A, B, B_b, CLK, MQ, MQB); with met2: wires of 2 nets still clash after 20 rounds (N1, N3) |
+| maj3dbl_1 | 1 | 72 | refused: li1 and met1: wires of 11 nets still clash after 20 rounds (A, B, B_b, CLK, MQ, MQB); with met2: wires of 4 nets still clash after 20 rounds (MQ, MQB, SQ, W) |
+| maj3dbl_1 | 2 | 72 | refused: the routed cell has width or spacing errors ({'metal1': 2}): refused |
+| maj3dbl_1 | 3 | 73 | refused: li1 and met1: wires of 8 nets still clash after 20 rounds (A, B, B_b, CLK, MQ, MQB); with met2: wires of 2 nets still clash after 20 rounds (CLK, W) |
+| maj3dbl_1 | 4 | 73 | refused: li1 and met1: wires of 10 nets still clash after 20 rounds (A, B, B_b, CLK, MQ, MQB); with met2: wires of 2 nets still clash after 20 rounds (N1, W) |
+| maj3dbl_1 | 5 | 73 | refused: li1 and met1: wires of 9 nets still clash after 20 rounds (A, B, B_b, CLK, MQ, MQB); with met2: wires of 2 nets still clash after 20 rounds (CLK, W) |
+| exit_1 | 0 | 13 | routed: li1 2 horizontal levels, met1 4 of 6 tracks, met2 0 wire steps |
+| exit_1 | 1 | 13 | routed: li1 3 horizontal levels, met1 4 of 6 tracks, met2 0 wire steps |
+| exit_1 | 2 | 13 | routed: li1 4 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| exit_1 | 3 | 13 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| exit_1 | 4 | 13 | routed: li1 2 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| exit_1 | 5 | 13 | routed: li1 2 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_4 | 0 | 11 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_4 | 1 | 11 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_4 | 2 | 12 | refused: the routed cell has width or spacing errors ({'metal1': 1}): refused |
+| clkbuf_4 | 3 | 12 | routed: li1 2 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_4 | 4 | 12 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_4 | 5 | 14 | routed: li1 1 horizontal levels, met1 2 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 0 | 18 | routed: li1 2 horizontal levels, met1 4 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 1 | 19 | routed: li1 1 horizontal levels, met1 2 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 2 | 19 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 3 | 20 | routed: li1 2 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 4 | 20 | routed: li1 3 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
+| clkbuf_8 | 5 | 23 | routed: li1 1 horizontal levels, met1 3 of 6 tracks, met2 0 wire steps |
 
-## Magic DRC and LVS of the first placement that routes
+## Magic DRC, LVS and balance of the first placement that routes
 
-| cell | placement | sites | Magic drc(full) between taps, in the array | LVS |
-|---|---|---|---|---|
-| and2_1 | - | - | not drawn: no placement of the 6 routed | - |
-| xor2_1 | - | - | not drawn: no placement of the 6 routed | - |
-| mux2_1 | - | - | not drawn: no placement of the 6 routed | - |
-| maj3dbl_1 | - | - | not drawn: no placement of the 6 routed | - |
-| exit_1 | 3 | 13 | 0, 0 | match |
-| clkbuf_4 | 0 | 11 | 0, 0 | match |
-| clkbuf_8 | 0 | 18 | 0, 0 | match |
+The KLayout deck is not run here (tests/test_dense.py runs it on exit_1 and clkbuf_4); balance: extracted capacitance ratios (entwine.checks.balance), the library's limit 1.10.
+
+| cell | placement | sites | Magic drc(full) between taps, in the array | LVS | balance |
+|---|---|---|---|---|---|
+| and2_1 | 0 | 40 | 0, 0 | match | Q/Q_b 1.005, SQ/SQB 1.147 |
+| xor2_1 | 2 | 44 | 0, 0 | match | Q/Q_b 1.054, SQ/SQB 1.040 |
+| mux2_1 | 2 | 47 | 0, 0 | match | Q/Q_b 1.345, SQ/SQB 1.255 |
+| maj3dbl_1 | - | - | not drawn: no placement of the 6 routed | - | - |
+| exit_1 | 0 | 13 | 0, 0 | match | - |
+| clkbuf_4 | 0 | 11 | 0, 0 | match | - |
+| clkbuf_8 | 0 | 18 | 0, 0 | match | - |
