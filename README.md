@@ -226,7 +226,12 @@ stage delays at ss that the sign-off derates now cover (issue 18), and an entry 
 data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME,
+block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME, at
+commit 1277c0a (issue 43, in progress) on all 8 cores alone: 1442 tests in 2302 s (`bash .ci/run`:
+2390 s), the tree clean, 418 rows. At cf70137 (two commits before) pinned to 2 cores (`taskset -c 0,1
+bash .ci/run`), beside a clone on the other 6 cores for its first 45 min: 1437 tests in 4660 s (`bash
+.ci/run`: 4752 s, 79 min: over the customer's 60, under the 120 at which nothing lands); that 6-core
+clone: 1437 tests in 2609 s (`bash .ci/run`: 2699 s); the tree clean after each. Earlier, on a clean clone with an empty HOME,
 at commit 4a7ff2c (issue 42), pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) with nothing else
 running: 1392 tests in 3874 s (`bash .ci/run`: 3938 s, 66 min: 6 min over the customer's 60, under
 the 120 at which nothing lands; the tt Liberty regeneration 760 s of it, build/logs/liberty.log),
