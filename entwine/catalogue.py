@@ -98,6 +98,12 @@ FUNCTIONS = [
 ]
 
 
+# Cells drawn by the dense placer and router (layout/dense_*.py); every other by the slot placer. None
+# yet: of issue 43's proof cells, the dense and2_1 that routed and balanced broke its charge-spread
+# bound and the dense xor2_1 and mux2_1 missed the ss logic check (reports/dense.md measures each).
+DENSE: tuple[str, ...] = ()
+
+
 @dataclass(frozen=True)
 class Cell:
     function: Function
@@ -111,6 +117,12 @@ class Cell:
     @property
     def inputs(self) -> list[str]:
         return list(self.function.inputs)
+
+    @property
+    def placer(self) -> str:
+        """Which layout generator draws the cell: "dense" (layout/dense_*.py) or "slot" (layout/place.py,
+        route.py, cell.py); cells move to the dense one a few at a time."""
+        return "dense" if self.name.split("__", 1)[1] in DENSE else "slot"
 
     @property
     def kind(self) -> str:

@@ -11,6 +11,7 @@ from pathlib import Path
 from . import arrays, catalogue, cores, magic, runlog, schematic, spice, tech
 from .checks import balance, klayout_drc, logic, lvs
 from .layout import cell as layout_cell
+from .layout import dense_cell
 from .layout import geometry
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,6 +90,14 @@ def write_schematic(cell: catalogue.Cell, dirs: Dirs, style: str = "full") -> Pa
 BALANCE_TRIES = 16   # routable placements extracted, narrowest first, until one is balanced
 
 
+GENERATORS = {"slot": layout_cell, "dense": dense_cell}   # each: layouts(circuit), build(circuit, choice)
+
+
+def generator(cell: catalogue.Cell):
+    """The layout generator the catalogue names for the cell."""
+    return GENERATORS[cell.placer]
+
+
 def choice_file(cell: catalogue.Cell, root: Path) -> Path:
     return Dirs(root).mag / f"{cell.name}.placement"
 
@@ -101,7 +110,7 @@ def recorded_choice(cell: catalogue.Cell, root: Path = BUILD) -> int:
 
 def built_layout(cell: catalogue.Cell, root: Path = BUILD) -> geometry.Layout:
     """The layout the build wrote for the cell (its recorded placement)."""
-    return layout_cell.build(schematic.circuit(cell), recorded_choice(cell, root))
+    return generator(cell).build(schematic.circuit(cell), recorded_choice(cell, root))
 
 
 def write_layout(cell: catalogue.Cell, dirs: Dirs, lay: geometry.Layout | None = None) -> geometry.Layout:
@@ -120,7 +129,7 @@ def choose_layout(cell: catalogue.Cell, circ: schematic.Circuit, dirs: Dirs):
     BALANCE_TRIES is balanced, the most balanced is kept and the balance check fails it.
     Returns (layout, lvs netlist, pex netlist, balance, balance failures)."""
     tries = []   # (k, layout, balance, failures)
-    for k, lay in enumerate(layout_cell.layouts(circ)):
+    for k, lay in enumerate(generator(cell).layouts(circ)):
         (dirs.mag / f"{cell.name}.mag").write_text(geometry.mag_text(lay))
         lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)
         bal, fails = balance.check(pex_net) if cell.kind in ("sabl", "entry") else ({}, [])
@@ -128,7 +137,8 @@ def choose_layout(cell: catalogue.Cell, circ: schematic.Circuit, dirs: Dirs):
         if not fails or len(tries) >= BALANCE_TRIES:
             break
     k, lay, bal, fails = min(tries, key=lambda t: (bool(t[3]), max(t[2].values(), default=1.0), t[0]))
-    choice_file(cell, dirs.root).write_text(f"{k}\n")
+    # what build() takes: the k-th routable slot placement, or the dense placement's own index
+    choice_file(cell, dirs.root).write_text(f"{lay.report.get('choice', k)}\n")
     write_layout(cell, dirs, lay)
     if k != tries[-1][0]:   # the netlists on disk are the last try's
         lvs_net, pex_net = magic.extract(cell.name, dirs.mag, dirs.ext, dirs.spice)

@@ -6,19 +6,26 @@ from __future__ import annotations
 import pytest
 
 from entwine import catalogue, flow
-from entwine.layout import cell as layout_cell
 
 
 class FakeLayout:
     def __init__(self, k):
-        self.k, self.width, self.height = k, 92 * (30 + k), 544
+        self.k, self.width, self.height, self.report = k, 92 * (30 + k), 544, {}
+
+
+class FakeGenerator:
+    def __init__(self, n):
+        self.n = n
+
+    def layouts(self, circ):
+        return (FakeLayout(k) for k in range(self.n))
 
 
 def run(monkeypatch, tmp_path, ratios, kind_cell="entwine_sabl__and2_1"):
     """choose_layout over fake placements whose balance worst ratios are `ratios` (1.10 is the limit);
     returns (chosen index, recorded index, number of extractions)."""
     extracted = []
-    monkeypatch.setattr(layout_cell, "layouts", lambda circ: (FakeLayout(k) for k in range(len(ratios))))
+    monkeypatch.setattr(flow, "generator", lambda cell: FakeGenerator(len(ratios)))
     monkeypatch.setattr(flow.geometry, "mag_text", lambda lay: f"fake {lay.k}\n")
     monkeypatch.setattr(flow.arrays, "arrays_for", lambda name, width: {})
 

@@ -1,14 +1,16 @@
 """The dense placer and router (issue 43): placements obey their own rules on the proof cells, every
-spacing the router keeps is tested one unit inside and one unit past its limit, and the static test
-cells it draws pass Magic DRC (between taps and in an array), the KLayout deck and LVS. No catalogue
-cell is drawn by it yet (reports/dense.md)."""
+spacing the router keeps is tested one unit inside and one unit past its limit, the balanced pairs are
+routed as mirror images, the static test cells it draws pass Magic DRC (between taps and in an array),
+the KLayout deck and LVS, and the flow takes each cell from the generator the catalogue names. No
+library cell is drawn by it yet (catalogue.DENSE; reports/dense.md says why for each proof cell)."""
 from __future__ import annotations
 
 import re
+from dataclasses import astuple
 
 import pytest
 
-from entwine import arrays, flow, magic, tech
+from entwine import arrays, catalogue, flow, magic, tech
 from entwine.checks import dense, lvs
 from entwine.layout import dense_cell, dense_place, dense_route, geometry
 from entwine.layout.dense_place import BREAK, CROSSING, EDGE_CONTACT, HALF, MAX_SHIFT, PAD_PITCH, SUPPLIES
@@ -118,6 +120,54 @@ def test_shapes_keep_half_a_spacing_inside_the_cell_sides():
     assert not w.legal("met1", Rect(900, 0, 1000 - half + 1, 28), "A")
 
 
+def test_gap_of_one_net_is_filled_and_next_to_another_net_is_left_an_error():
+    """fill_notches joins a notch between two shapes of one net; with another net's shape within the
+    spacing of the gap it draws nothing and the finished-cell check still refuses the cell."""
+    tpl = tech.template()
+    width, space = dense_cell.rules(tpl)["locali"]
+    def cell(other: bool):
+        lay = geometry.Layout("t", 2000, tpl.height)
+        lay.add("locali", Rect(100, 100, 100 + width, 100 + 2 * width), "A")
+        lay.add("locali", Rect(100 + width + space - 1, 100, 100 + 2 * width + space - 1, 100 + 2 * width), "A")
+        if other:   # B just under the spacing above the gap
+            lay.add("locali", Rect(100 + width, 100 + 2 * width + space - 1, 100 + width + space, 300), "B")
+        return lay
+    alone = cell(False)
+    assert dense_cell.fill_notches(alone, tpl) == 1 and dense_cell.spacing_errors(alone, tpl) == {}
+    crowded = cell(True)
+    assert dense_cell.fill_notches(crowded, tpl) == 0 and "locali" in dense_cell.spacing_errors(crowded, tpl)
+
+
+def test_balanced_pair_is_routed_as_the_mirror_image():
+    """Two nets whose terminals mirror each other about position P/2: the second net's wire is the
+    mirror image of the first's, shape for shape."""
+    tpl = tech.template()
+    P = 24
+    def pad(k, y):
+        return [("li1", Rect(k * HALF - 17, y, k * HALF + 17, y + 34))]
+    fixed = [("A", pad(3, 150)), ("A", pad(9, 330)), ("B", pad(P - 3, 150)), ("B", pad(P - 9, 330))]
+    routed = dense_route.route(fixed, [], P, tpl, 17, mirror=(P, [("A", "B")]))
+    def shapes(net, flip=False):
+        return sorted((l, astuple(Rect(P * HALF - r.x2, r.y1, P * HALF - r.x1, r.y2) if flip else r))
+                      for l, r, n in routed.shapes if n == net)
+    assert shapes("A") and shapes("B") == shapes("A", flip=True)
+
+
+def test_mirror_pairs_are_the_sense_nodes_and_the_outputs():
+    for name in (*dense.PROOF, dense.DOUBLED):
+        _, circ = dense.subject(name)
+        assert dense_cell.mirror_pairs(circ) == [("SQ", "SQB"), ("Q", "Q_b")], name
+
+
+@pytest.mark.parametrize("name", [*dense.PROOF, dense.DOUBLED])
+def test_first_placement_has_an_output_at_each_end(name):
+    _, circ = dense.subject(name)
+    pl = dense_place.place(circ.devices, circ.pins)[0]
+    ends = [{f.left, f.right} for c in (pl.cols[0], pl.cols[-1]) for f in (c.n, c.p) if f]
+    assert dense_place.outputs_at_ends(pl, circ.pins)
+    assert any("Q" in e for e in ends) and any("Q_b" in e for e in ends), ends
+
+
 def test_router_refuses_a_net_it_cannot_close():
     """Two terminals of one net walled in by another net's li1 on every side: refused with the reason."""
     tpl = tech.template()
@@ -170,6 +220,19 @@ def test_static_cells_are_narrower_than_the_slot_placers(library, static_built):
     """Against the library's layouts (the build's recorded placements)."""
     for name, r in static_built.items():
         assert r.sites < int(dense.slot_sites(name)), (name, r.sites)
+
+
+# --- the library's proof cells -----------------------------------------------------------------------
+
+def test_the_catalogue_names_the_generator_the_flow_uses(monkeypatch):
+    """A cell the catalogue lists in DENSE is drawn by the dense generator, every other by the slot one
+    (flow.generator; the dense generator's build draws the recorded placement index)."""
+    from entwine.layout import cell as slot_cell
+    cell = catalogue.cell("entwine_sabl__and2_1")
+    assert cell.placer == "slot" and flow.generator(cell) is slot_cell
+    monkeypatch.setattr(catalogue, "DENSE", ("and2_1",))
+    assert cell.placer == "dense" and flow.generator(cell) is dense_cell
+    assert catalogue.cell("entwine_sabl__and2_2").placer == "slot"
 
 
 # --- the report -----------------------------------------------------------------------------------

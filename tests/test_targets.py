@@ -10,10 +10,9 @@ import tarfile
 
 import pytest
 
-from entwine import arrays, catalogue, digest, release, targets, tech
+from entwine import arrays, catalogue, digest, flow, release, targets, tech
 from entwine.checks import late_arrival, margins, spread
 from entwine.dpa import report as dpa_report
-from entwine.layout import cell as layout_cell
 from entwine.targets import TARGETS
 
 ROOT = targets.ROOT
@@ -330,21 +329,23 @@ def test_area_ratio_is_the_lef_width_over_the_peers_lef_width():
         assert targets.area_ratio(catalogue.cell(name)) == pytest.approx(want, rel=1e-9), name
 
 
+def plant_and2_1_width(monkeypatch, width: float):
+    """and2_1's layout generator (whichever the catalogue names) planted to draw a cell `width` wide."""
+    real = flow.generator
+    planted = type("Planted", (), {"build": staticmethod(lambda circuit, choice=0: type("Lay", (), {"width": width})())})
+    monkeypatch.setattr(flow, "generator", lambda cell: planted if cell.name.endswith("and2_1") else real(cell))
+
+
 def area_rows_at(monkeypatch, ratio: float) -> list:
     """The area reader on and2_1 (and the X2 cell, never a row) whose generated layout is `ratio`
     times as wide as the kit's and2_1: only the layout generator is planted."""
-    peer = arrays.kit_width("sky130_fd_sc_hd__and2_1")
-    real = layout_cell.build
-    monkeypatch.setattr(layout_cell, "build", lambda circuit, choice=0: type("Planted", (), {"width": ratio * peer})()
-                        if circuit.name.endswith("and2_1") else real(circuit, choice))
+    plant_and2_1_width(monkeypatch, ratio * arrays.kit_width("sky130_fd_sc_hd__and2_1"))
     return targets.area_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
 
 
 def width_rows_at(monkeypatch, um: float) -> list:
     """The width reader on and2_1 (and the X2 cell, never a row) whose generated layout is `um` wide."""
-    real = layout_cell.build
-    monkeypatch.setattr(layout_cell, "build", lambda circuit, choice=0: type("Planted", (), {"width": um / tech.UNIT_UM})()
-                        if circuit.name.endswith("and2_1") else real(circuit, choice))
+    plant_and2_1_width(monkeypatch, um / tech.UNIT_UM)
     return targets.width_rows([catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__and2_2")])
 
 

@@ -8,12 +8,15 @@ at N_STRIP_TOP below the band and start at P_STRIP_BOTTOM above it, and the band
 """
 from __future__ import annotations
 
+import copy
+
 from .. import tech as T
 from ..schematic import Circuit
 from . import dense_place, dense_route
 from .cell import (CONT_HALF, CONT_REACH_X, PAD_LI_HALF_Y, PAD_Y, RAIL_LI_HALF, check_sizes,
                    contact_rows, diff_span, supply_shapes, template)
 from .geometry import Label, Layout, Rect
+from .place import partner_name
 from .route import RouteError
 
 HALF = dense_place.HALF
@@ -162,14 +165,32 @@ def labels(lay: Layout, circuit: Circuit, routed: dense_route.Routed, terms: lis
             lay.labels.append(Label("locali", min(shapes, key=lambda s: (s.x1, s.y1)), net, 0, "signal", "internal"))
 
 
+def mirror_pairs(circuit: Circuit) -> list[tuple[str, str]]:
+    """(Q-half net, its Q_b-half image) for every net that only the two halves' devices touch (the
+    sense nodes and the outputs): the router lays their wires as mirror images."""
+    shared = {n for d in circuit.devices if d.side not in ("q", "qb") for n in (d.d, d.s, d.g)}
+    by_name = {d.name: d for d in circuit.devices}
+    pairs: list = []
+    for d in circuit.devices:
+        if d.side != "q":
+            continue
+        e = by_name[partner_name(d.name)]
+        for a, b in ((d.d, e.d), (d.s, e.s), (d.g, e.g)):   # a half's own nets first: SQ, not SQB
+            if a != b and a not in shared and b not in shared and {a, b} not in map(set, pairs):
+                pairs.append((a, b))
+    return pairs
+
+
 def draw(circuit: Circuit, pl: dense_place.Placement, tpl: T.Template) -> Layout:
     """One placement drawn and routed; RouteError when it does not route."""
     lay = Layout(circuit.name, pl.sites * tpl.site_w, tpl.height)
     template(lay, tpl)
     terms = draw_devices(lay, pl, tpl)
     fixed, obstacles = fixed_terminals(terms, tpl, lay.width)
-    routed = dense_route.route(fixed, obstacles, pl.positions, tpl, RAIL_LI_HALF, pins=circuit.pins)
+    mirror = (pl.mirror, mirror_pairs(circuit)) if pl.mirror is not None else None
+    routed = dense_route.route(fixed, obstacles, pl.positions, tpl, RAIL_LI_HALF, pins=circuit.pins, mirror=mirror)
     draw_routing(lay, routed)
+    fill_notches(lay, tpl)
     bad = spacing_errors(lay, tpl)
     if bad:
         raise RouteError(f"the routed cell has width or spacing errors ({bad}): refused")
@@ -188,35 +209,88 @@ def rules(tpl: T.Template) -> dict:
             "via1": (2 * dense_route.VIA1_HALF, dense_route.VIA1_SPACE - 2 * T.u(0.055))}
 
 
+def _errors(lay: Layout, layer: str, width: int, space: int) -> list:
+    """Bounding boxes (klayout Box) of every width and spacing error of one layer, square metric."""
+    import klayout.db as kdb
+    region = kdb.Region()
+    for r, _ in lay.on(layer):
+        region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    region.merge()
+    pairs = list(region.width_check(width, False, kdb.Metrics.Square).each()) + \
+        list(region.space_check(space, False, kdb.Metrics.Square).each())
+    return [p.bbox() for p in pairs]
+
+
+def fill_notches(lay: Layout, tpl: T.Template) -> int:
+    """Fill each notch or gap under a routing layer's spacing whose sides are one net's (a router
+    joins its own wires so): the gap's box is drawn on that net where it keeps the layer's spacing
+    to every other net. Returns the number of boxes drawn; what is left is judged by spacing_errors."""
+    drawn = 0
+    for layer, (width, space) in rules(tpl).items():
+        if layer not in ("locali", "metal1", "metal2"):
+            continue
+        for b in _errors(lay, layer, width, space):
+            if b.width() <= 0 or b.height() <= 0:
+                continue
+            box = Rect(b.left, b.bottom, b.right, b.top)
+            near = {n for r, n in lay.on(layer) if max(r.gap(box)) < space}
+            if len(near) != 1:
+                continue
+            net = near.pop()
+            if net is None:
+                continue
+            lay.add(layer, box, net)
+            drawn += 1
+    return drawn
+
+
 def spacing_errors(lay: Layout, tpl: T.Template) -> dict:
     """Width and spacing (notches included) of each routing layer on the merged shapes of the whole
     cell, square metric (conservative): layer -> number of errors, only where there are some."""
-    import klayout.db as kdb
     out = {}
     for layer, (width, space) in rules(tpl).items():
-        region = kdb.Region()
-        for r, _ in lay.on(layer):
-            region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
-        region.merge()
-        n = region.width_check(width, False, kdb.Metrics.Square).count() + \
-            region.space_check(space, False, kdb.Metrics.Square).count()
+        n = len(_errors(lay, layer, width, space))
         if n:
             out[layer] = n
     return out
 
 
 def layouts(circuit: Circuit):
-    """Every dense placement that routes, narrowest first."""
+    """Every dense placement that routes, in the placer's order; each layout's report["choice"] is
+    the placement's index, what build() takes (routing one takes 10 to 80 s: build draws only it)."""
     check_sizes(circuit)
     tpl = T.template()
     errors, routed = [], 0
-    for pl in dense_place.place(circuit.devices, circuit.pins):
+    for k, pl in enumerate(dense_place.place(circuit.devices, circuit.pins)):
         try:
             lay = draw(circuit, pl, tpl)
         except RouteError as e:
             errors.append(str(e))
             continue
         routed += 1
-        yield lay
+        lay.report["choice"] = k
+        _drawn[_key(circuit, k)] = lay
+        yield copy.deepcopy(lay)
     if not routed:
         raise RouteError(f"{circuit.name}: no dense placement routes ({'; '.join(errors[:2])})")
+
+
+_drawn: dict = {}   # layouts drawn in this process, by circuit and placement index
+
+
+def _key(circuit: Circuit, choice: int) -> tuple:
+    return circuit.name, tuple(circuit.pins), tuple(circuit.devices), choice
+
+
+def build(circuit: Circuit, choice: int = 0) -> Layout:
+    """The layout of dense placement `choice` (the flow records the one it drew); RouteError when it
+    does not route."""
+    key = _key(circuit, choice)
+    if key not in _drawn:
+        check_sizes(circuit)
+        placements = dense_place.place(circuit.devices, circuit.pins)
+        if choice >= len(placements):
+            raise RouteError(f"{circuit.name}: dense placement {choice} does not exist ({len(placements)} placements)")
+        _drawn[key] = draw(circuit, placements[choice], T.template())
+        _drawn[key].report["choice"] = choice
+    return copy.deepcopy(_drawn[key])

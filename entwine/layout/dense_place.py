@@ -88,6 +88,7 @@ class Placement:
     shift: tuple       # pad offset of each column (internal units)
     contacts: tuple    # Contact
     sites: int
+    mirror: int | None = None   # P: the Q_b half's columns sit at P - position of their Q partner
 
     @property
     def positions(self) -> int:
@@ -340,7 +341,8 @@ def _first(state: _Rows, col: Col, pins=()):
 def legalize(cols: list[Col], partner: dict, pins=()):
     """Positions left to right, each column at the first position its row, poly and pad rules allow;
     a column listed in `partner` (index -> index of its mirror) sits at P - position of its partner,
-    with the smallest even P for which every column is legal. Returns (positions, shifts, contacts)."""
+    with the smallest even P for which every column is legal. Returns (positions, shifts, contacts,
+    P or None)."""
     state, at, shift = _Rows(), [], []
     k = 0
     while k < len(cols) and k not in partner:
@@ -350,7 +352,7 @@ def legalize(cols: list[Col], partner: dict, pins=()):
         shift.append(s)
         k += 1
     if k == len(cols):
-        return at, shift, state.contacts
+        return at, shift, state.contacts, None
     lowest = at[partner[k]] + state.gate + 2
     for P in range(lowest + lowest % 2, lowest + 8 * len(cols), 2):
         trial, tat, tsh = state.copy(), list(at), list(shift)
@@ -365,7 +367,7 @@ def legalize(cols: list[Col], partner: dict, pins=()):
             tat.append(g)
             tsh.append(s)
         else:
-            return tat, tsh, trial.contacts
+            return tat, tsh, trial.contacts, P
     raise ValueError("no mirror position fits")   # cannot happen: a wide enough P always fits
 
 
@@ -373,7 +375,8 @@ def _uncontacted(net: str, counts: dict, pins, gates) -> bool:
     return counts.get(net, 0) == 2 and net not in pins and net not in gates
 
 
-def finish(cols: list[Col], at: list, shift: list, raw: list, devices: list[Device], pins) -> Placement:
+def finish(cols: list[Col], at: list, shift: list, raw: list, devices: list[Device], pins,
+           mirror: int | None = None) -> Placement:
     counts: dict = {}
     for d in devices:
         for n in (d.d, d.s):
@@ -383,7 +386,7 @@ def finish(cols: list[Col], at: list, shift: list, raw: list, devices: list[Devi
                      for kind, pos, net, devs in raw)
     last = max(c.at for c in contacts)
     sites = -(-(last + EDGE_CONTACT) // 2)   # the last contact keeps EDGE_CONTACT to the right edge
-    return Placement(tuple(cols), tuple(at), tuple(shift), contacts, sites)
+    return Placement(tuple(cols), tuple(at), tuple(shift), contacts, sites, mirror)
 
 
 def orders(devices: list[Device]) -> list[tuple[list[Col], dict]]:
@@ -427,10 +430,23 @@ def place(devices: list[Device], pins=(), keep: int = KEEP) -> list[Placement]:
         if key in seen:
             continue
         seen.add(key)
-        at, shift, raw = legalize(cols, partner, [p for p in pins if p not in SUPPLIES])
-        found.append(finish(cols, at, shift, raw, devices, pins))
-    found.sort(key=lambda pl: (max(0, density(pl) - DENSITY_FITS), pl.sites, density(pl), pl.at))
+        at, shift, raw, mirror = legalize(cols, partner, [p for p in pins if p not in SUPPLIES])
+        found.append(finish(cols, at, shift, raw, devices, pins, mirror))
+    found.sort(key=lambda pl: (not outputs_at_ends(pl, pins), max(0, density(pl) - DENSITY_FITS), pl.sites,
+                               density(pl), pl.at))
     return found[:keep]
+
+
+def outputs_at_ends(pl: Placement, pins) -> bool:
+    """A cell with mirrored halves has one half at each end, its output devices outermost: each
+    output then has the cell edge on one side and its own half on the other, the mirror image of
+    the other output's surroundings (with the shared devices beside one half, one output ran past
+    their wires and took up to 1.35x the other's wiring capacitance). False for cells without halves."""
+    if pl.mirror is None:
+        return False
+    def drives_pin(col):
+        return any(f and ({f.left, f.right} & (set(pins) - set(SUPPLIES))) for f in (col.n, col.p))
+    return drives_pin(pl.cols[0]) and drives_pin(pl.cols[-1])
 
 
 def density(pl: Placement) -> int:

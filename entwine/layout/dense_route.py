@@ -38,6 +38,7 @@ VIA1_ENC_DIR = T.u(0.03)                   # via.5a / met2 enclosure: 0.085 um i
 M2_HALF = T.u(0.07)                        # met2.1 0.14 um
 M2_SPACE = T.u(0.14)                       # met2.2
 
+OFF_MIRROR = 30                            # a balanced net's step off its partner's mirror image
 ROUNDS = 20
 PENALTY = 40
 HISTORY_STEP = 10
@@ -274,23 +275,25 @@ def _terminals(fixed: list, supplies) -> dict:
 
 
 def route(fixed: list, obstacles: list, positions: int, tpl: T.Template, rail_li_half: int,
-          pins=(), supplies=("VGND", "VPWR")) -> Routed:
-    """li1 and met1 alone first; met2 only when they cannot close the cell."""
+          pins=(), supplies=("VGND", "VPWR"), mirror=None) -> Routed:
+    """li1 and met1 alone first; met2 only when they cannot close the cell. `mirror`: (P, pairs):
+    each pair's nets are routed first, the second along the mirror image (position k -> P - k) of
+    the first's wire wherever that is legal."""
     try:
-        return route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, False)
+        return route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, False, mirror)
     except RouteError as first:
         try:
-            return route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, True)
+            return route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, True, mirror)
         except RouteError as second:
             raise RouteError(f"li1 and met1: {first}; with met2: {second}") from None
 
 
-def route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, met2: bool) -> Routed:
+def route_layers(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, met2: bool, mirror=None) -> Routed:
     """route_once, with a pin that found no landing after routing landed first on the next try."""
     early: set = set()
     while True:
         try:
-            return route_once(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, early, met2)
+            return route_once(fixed, obstacles, positions, tpl, rail_li_half, pins, supplies, early, met2, mirror)
         except LandingError as e:
             if e.pin in early:
                 raise
@@ -304,7 +307,7 @@ class LandingError(RouteError):
 
 
 def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, rail_li_half: int,
-               pins, supplies, early, met2: bool) -> Routed:
+               pins, supplies, early, met2: bool, mirror=None) -> Routed:
     """fixed: [(net, [(layer, Rect)])] terminals to connect (a supply's first terminal is its rail);
     obstacles: [(layer, Rect, net)] drawn shapes that need no routing. Nets are routed together
     by negotiated congestion: every net is laid ignoring the others' wires at a price that rises
@@ -327,6 +330,11 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
         shapes = _landed(g, hard, pin, tpl, landings, landed)
         terms[pin][0] = terms[pin][0] + shapes
     wires: dict = {}      # net -> [(node, shapes)]
+    for a, b in (mirror[1] if mirror else ()):   # the balanced pairs first, into `hard`
+        if a in nets and b in nets:
+            _route_pair(g, hard, terms, a, b, mirror[0], tpl, wires)
+            nets = [n for n in nets if n not in (a, b)]
+    paired = set(wires)
     history: dict = {}
     penalty = PENALTY
     clash: list = []
@@ -335,6 +343,8 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
             wires.pop(net, None)
             soft = world(tpl)
             for other, path in wires.items():
+                if other in paired:
+                    continue       # in `hard` already
                 for _, shapes in path:
                     for layer, r in shapes:
                         soft.add(layer, r, other)
@@ -355,7 +365,8 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
     for net, path in wires.items():
         for _, shapes in path:
             for layer, r in shapes:
-                hard.add(layer, r, net)
+                if net not in paired:
+                    hard.add(layer, r, net)
                 added.append((layer, r, net))
     for pin in pins:             # the others where their wire allows, after routing
         if pin in supplies or pin not in terms or pin in landings:
@@ -367,6 +378,32 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
             continue
         _landed(g, hard, pin, tpl, landings, landed)
     return _summary(added + landed, landings, g)
+
+
+class _OffMirror:
+    """search's node cost (its `history`) for the second net of a balanced pair: OFF_MIRROR off the
+    mirror image of the first net's wire."""
+
+    def __init__(self, along: set):
+        self.along = along
+
+    def get(self, node, default=0):
+        return 0 if node in self.along else OFF_MIRROR
+
+
+def _route_pair(g: Grid, w: World, terms: dict, a: str, b: str, P: int, tpl: T.Template, wires: dict):
+    """A balanced pair's wires, laid into `w` and `wires` before any other net: `a` as any net, then
+    `b` at OFF_MIRROR a step off the mirror image (position k -> P - k) of a's wire, so it follows it
+    except where a's own wire is in the way (the cross-coupled sense nodes must cross each other)."""
+    for net in (a, b):
+        cost = _OffMirror({(n[0], P - n[1], n[2]) for n, _ in wires[a]}) if net == b else None
+        path = _connect(g, w, net, terms[net], tpl, history=cost)
+        if path is None:
+            raise RouteError(f"net {net} of the balanced pair {a}/{b} does not connect")
+        for _, shapes in path:
+            for layer, r in shapes:
+                w.add(layer, r, net)
+        wires[net] = path
 
 
 def _landed(g: Grid, hard: World, pin: str, tpl: T.Template, landings: dict, landed: list) -> list:
