@@ -174,9 +174,12 @@ PARTS = (
          ("tests/test_signoff_spec.py::test_flow_uses_the_signoff_spec",)),
     Part("an OpenROAD-flow-scripts design that keeps our clock and signs off with no hand edits", "guide (issue 21)",
          ("tests/test_orfs.py::test_orfs_design_signs_off",)),
-    Part("dense cells: and2_1, xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router "
-         "(entwine/layout/dense_*.py), every check of the library passed, their views regenerated",
+    Part("dense cells: and2_1 drawn by the contacted-pitch placer and the li1/met1 router "
+         "(entwine/layout/dense_*.py), every check of the library passed, its views regenerated",
          "guide (issue 43)", ("tests/test_dense.py::test_proof_cells_come_from_the_dense_generator_and_pass_every_check",)),
+    Part("dense cells: xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router, every check "
+         "of the library passed (none of their dense layouts measured passes all: reports/dense.md)",
+         "guide (issue 43)", ("tests/test_dense.py::test_dense_xor2_1_and_mux2_1_pass_every_check",)),
     Part("the doubled maj3_1 (every DPDN node precharged, every DPDN switch and foot finger doubled) drawn by the "
          "dense generator: both DRCs clean alone and in an array, LVS-matched, balanced; its ss logic and late "
          "arrival measured", "guide (issue 43)",

@@ -98,10 +98,10 @@ FUNCTIONS = [
 ]
 
 
-# Cells drawn by the dense placer and router (layout/dense_*.py); every other by the slot placer. None
-# yet: of issue 43's proof cells, the dense and2_1 that routed and balanced broke its charge-spread
-# bound and the dense xor2_1 and mux2_1 missed the ss logic check (reports/dense.md measures each).
-DENSE: tuple[str, ...] = ()
+# Cells drawn by the dense placer and router (layout/dense_*.py); every other by the slot placer.
+# xor2_1 and mux2_1, issue 43's other proof cells, stay on the slot placer until a dense layout of
+# theirs passes every check (reports/dense.md measures the ones that route).
+DENSE = ("and2_1",)
 
 
 @dataclass(frozen=True)

@@ -123,10 +123,54 @@ def head_rev(root: Path = flow.ROOT) -> str:
     return proc.stdout.strip() or "(no commit)"
 
 
+DENSE_REPORT = "reports/dense_costs.md"
+DENSE_COLUMNS = ("cell", "placer", "sites", "area um2", "x hd peer", "CLK->Q tt (ns)", "CLK->Q ss (ns)",
+                 "energy/cycle tt (pJ)", "spread", "NSD")
+DENSE_FIGURES = DENSE_COLUMNS[2:]
+
+
+def peer_ratio(figs: dict, cell: catalogue.Cell) -> str | None:
+    """Area over the hd peer's (its LEF width times the row height)."""
+    from . import arrays, tech
+    if "area um2" not in figs:
+        return None
+    peer = tech.um(arrays.kit_width(cell.hd_peer)) * tech.um(tech.template().height)
+    return f"{float(figs['area um2']) / peer:.2f}"
+
+
+def dense_report(before_rev: str, before: dict, after: dict, after_rev: str) -> str:
+    """Issue 43's before and after: the cells the dense generator draws (catalogue.DENSE)."""
+    lines = ["# The cells moved to the dense generator (issue 43)", "",
+             f"Written by `python -m entwine.costs --dense {before_rev}`: each figure as `before -> now`: before "
+             f"from the files committed at {before_rev} (every cell drawn by the slot placer), now from the files "
+             f"`make` wrote in the work tree on top of commit {after_rev} (the commit that adds this report holds "
+             "them); nothing is simulated here. Sites, area: reports/cells.md; x hd peer: the area over the hd "
+             "peer's (the kit's LEF width times the row height); CLK->Q and energy at 0.1 ns / 5 fF from lib/, read "
+             "as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md.", "",
+             "| " + " | ".join(DENSE_COLUMNS) + " |", "|---|" + "---|" * (len(DENSE_COLUMNS) - 1)]
+    for c in catalogue.cells():
+        if c.placer != "dense":
+            continue
+        b, a = dict(before.get(c.name, {})), dict(after.get(c.name, {}))
+        b["x hd peer"], a["x hd peer"] = peer_ratio(b, c), peer_ratio(a, c)
+        lines.append("| " + " | ".join([c.name.split("__")[1], "slot -> dense",
+                                        *(chain(b.get(k), a.get(k)) for k in DENSE_FIGURES)]) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
+    if len(args) == 2 and args[0] == "--dense":
+        if not read_at(args[1], "reports/cells.md"):
+            print(f"entwine: error: no reports/cells.md at revision {args[1]!r}", file=sys.stderr)
+            return 2
+        text = dense_report(args[1], figures(args[1]), figures(None), head_rev())
+        (flow.ROOT / DENSE_REPORT).write_text(text)
+        print(text)
+        return 0
     if len(args) != 2:
-        print("usage: python -m entwine.costs BEFORE_REVISION TRIED_REVISION", file=sys.stderr)
+        print("usage: python -m entwine.costs BEFORE_REVISION TRIED_REVISION | --dense BEFORE_REVISION",
+              file=sys.stderr)
         return 2
     for rev in args:
         if not read_at(rev, "reports/cells.md"):

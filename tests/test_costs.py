@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from entwine import catalogue, costs, flow, targets
+from entwine import arrays, catalogue, costs, flow, targets, tech
 from entwine.checks import spread
 from entwine.views import liberty
 from entwine.views.datasheet import tables_with
@@ -227,3 +227,23 @@ def test_our_figures_are_the_slower_and_the_hungrier_output(q_slower, q_hungrier
     q_b = (fast if q_slower else slow, *(small if q_hungrier else big))
     delay, energy = targets.our_figures(library(lib_cell(AND2.name, {"Q": q, "Q_b": q_b})), AND2)
     assert (delay, energy) == (pytest.approx(0.3), pytest.approx(0.014))
+
+
+def test_dense_report_equals_the_files_before_and_now():
+    """reports/dense_costs.md (issue 43): regenerated from the revision it names and the work tree, it
+    is the committed text; every cell the dense generator draws has a row with no figure missing, and
+    its `x hd peer` is the sites over the peer's sites (the same row height)."""
+    text = (flow.ROOT / costs.DENSE_REPORT).read_text()
+    rev = re.search(r"python -m entwine\.costs --dense (\w+)", text).group(1)
+    after_rev = re.search(r"on top of commit (\w+)", text).group(1)
+    assert text == costs.dense_report(rev, costs.figures(rev), costs.figures(None), after_rev)
+    rows = {r["cell"]: r for t in tables_with(text, costs.DENSE_COLUMNS) for r in t}
+    dense = [c for c in catalogue.cells() if c.placer == "dense"]
+    assert dense and sorted(rows) == sorted(c.name.split("__")[1] for c in dense)
+    for c in dense:
+        row = rows[c.name.split("__")[1]]
+        for k in costs.DENSE_FIGURES:
+            assert "-" not in row[k].split(" -> "), (c.name, k, row[k])
+        sites = [int(v) for v in row["sites"].split(" -> ")]
+        peer = arrays.kit_width(c.hd_peer) // tech.template().site_w
+        assert row["x hd peer"] == " -> ".join(f"{s / peer:.2f}" for s in sites), row

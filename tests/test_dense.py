@@ -1,8 +1,8 @@
 """The dense placer and router (issue 43): placements obey their own rules on the proof cells, every
 spacing the router keeps is tested one unit inside and one unit past its limit, the balanced pairs are
 routed as mirror images, the static test cells it draws pass Magic DRC (between taps and in an array),
-the KLayout deck and LVS, and the flow takes each cell from the generator the catalogue names. No
-library cell is drawn by it yet (catalogue.DENSE; reports/dense.md says why for each proof cell)."""
+the KLayout deck and LVS, the flow takes each cell from the generator the catalogue names, and the
+library cells it draws (catalogue.DENSE: and2_1) pass every check of the build."""
 from __future__ import annotations
 
 import re
@@ -159,15 +159,6 @@ def test_mirror_pairs_are_the_sense_nodes_and_the_outputs():
         assert dense_cell.mirror_pairs(circ) == [("SQ", "SQB"), ("Q", "Q_b")], name
 
 
-@pytest.mark.parametrize("name", [*dense.PROOF, dense.DOUBLED])
-def test_first_placement_has_an_output_at_each_end(name):
-    _, circ = dense.subject(name)
-    pl = dense_place.place(circ.devices, circ.pins)[0]
-    ends = [{f.left, f.right} for c in (pl.cols[0], pl.cols[-1]) for f in (c.n, c.p) if f]
-    assert dense_place.outputs_at_ends(pl, circ.pins)
-    assert any("Q" in e for e in ends) and any("Q_b" in e for e in ends), ends
-
-
 def test_router_refuses_a_net_it_cannot_close():
     """Two terminals of one net walled in by another net's li1 on every side: refused with the reason."""
     tpl = tech.template()
@@ -226,13 +217,35 @@ def test_static_cells_are_narrower_than_the_slot_placers(library, static_built):
 
 def test_the_catalogue_names_the_generator_the_flow_uses(monkeypatch):
     """A cell the catalogue lists in DENSE is drawn by the dense generator, every other by the slot one
-    (flow.generator; the dense generator's build draws the recorded placement index)."""
+    (flow.generator)."""
     from entwine.layout import cell as slot_cell
     cell = catalogue.cell("entwine_sabl__and2_1")
+    monkeypatch.setattr(catalogue, "DENSE", ())
     assert cell.placer == "slot" and flow.generator(cell) is slot_cell
     monkeypatch.setattr(catalogue, "DENSE", ("and2_1",))
     assert cell.placer == "dense" and flow.generator(cell) is dense_cell
     assert catalogue.cell("entwine_sabl__and2_2").placer == "slot"
+
+
+@pytest.mark.parametrize("name", catalogue.DENSE)
+def test_proof_cells_come_from_the_dense_generator_and_pass_every_check(library, name):
+    """The build drew the cell with the dense generator, and the cell passes every check of the build
+    (Magic DRC and the KLayout deck on every array, LVS, logic at tt and ss, balance); its LEF is the
+    drawn cell's size. Its Liberty, datasheet and spread are held by tests/test_liberty.py,
+    tests/test_datasheet.py and tests/test_spread.py as for every cell."""
+    _, results = library
+    cell = catalogue.cell(name)
+    lay = flow.built_layout(cell)
+    assert cell.placer == "dense" and lay.report["placer"] == "dense"
+    r = results[cell.name]
+    assert not r.error, r.error
+    assert r.magic_drc and all(v == 0 for v in r.magic_drc.values()), r.magic_drc
+    assert r.klayout and all(v == 0 for v in r.klayout.values()), r.klayout
+    assert r.lvs == "match" and set(r.logic) == {"tt", "ss"} and not any(r.logic.values()), (r.lvs, r.logic)
+    assert set(r.balance) == {"SQ/SQB", "Q/Q_b"} and not r.balance_fails, r.balance_fails
+    lef = (flow.ROOT / "lib" / "entwine_sabl.lef").read_text().split(f"MACRO {cell.name}\n", 1)[1]
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef)
+    assert float(size.group(1)) == pytest.approx(lay.width * tech.UNIT_UM, abs=1e-3)
 
 
 # --- the report -----------------------------------------------------------------------------------
@@ -243,3 +256,15 @@ def test_committed_report_placements_are_this_runs(library):
     committed = [line for line in text.splitlines()
                  if re.match(r"\| (\w+) \| [^|]+ \| \d+ \| [\d.]+ \(", line)]
     assert committed == dense.placement_rows([*dense.PROOF, dense.DOUBLED, *dense.STATIC])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_density_is_the_most_nets_over_one_position_in_either_order(reverse):
+    """Three nets: A spans 2-10, B 4-6, C 12-14; positions 4-6 carry two, 12-14 one: the density is
+    2 whichever way round the placement runs (not the least, not the last)."""
+    spans = {"A": (2, 10), "B": (4, 6), "C": (12, 14)}
+    P = 16
+    contacts = tuple(dense_place.Contact("n", P - at if reverse else at, net, ())
+                     for net, ends in spans.items() for at in ends)
+    pl = dense_place.Placement((), (), (), contacts, P // 2)
+    assert dense_place.density(pl) == 2

@@ -140,9 +140,8 @@ def fixed_terminals(terms: list, tpl: T.Template, width: int) -> tuple[list, lis
 
 
 def draw_routing(lay: Layout, routed: dense_route.Routed):
-    names = {"li1": "locali", "mcon": "viali", "met1": "metal1", "via1": "via1", "met2": "metal2"}
     for layer, r, net in routed.shapes:
-        lay.add(names[layer], r, net)
+        lay.add(MAGIC_NAMES[layer], r, net)
 
 
 def labels(lay: Layout, circuit: Circuit, routed: dense_route.Routed, terms: list, tpl: T.Template):
@@ -201,12 +200,12 @@ def draw(circuit: Circuit, pl: dense_place.Placement, tpl: T.Template) -> Layout
     return lay
 
 
+MAGIC_NAMES = {"li1": "locali", "mcon": "viali", "met1": "metal1", "via1": "via1", "met2": "metal2"}
+
+
 def rules(tpl: T.Template) -> dict:
-    """Magic layer -> (minimum width, minimum spacing) of the routing layers as drawn."""
-    return {"locali": (tpl.li1.width, tpl.li1.spacing), "metal1": (tpl.met1.width, tpl.met1.spacing),
-            "metal2": (dense_route.M2_HALF * 2, dense_route.M2_SPACE),
-            "viali": (T.LICON, dense_route.MCON_SPACE),
-            "via1": (2 * dense_route.VIA1_HALF, dense_route.VIA1_SPACE - 2 * T.u(0.055))}
+    """Magic layer -> (minimum width, minimum spacing) of the routing layers as drawn (the router's)."""
+    return {MAGIC_NAMES[layer]: rule for layer, rule in dense_route.rules(tpl).items()}
 
 
 def _errors(lay: Layout, layer: str, width: int, space: int) -> list:

@@ -432,21 +432,8 @@ def place(devices: list[Device], pins=(), keep: int = KEEP) -> list[Placement]:
         seen.add(key)
         at, shift, raw, mirror = legalize(cols, partner, [p for p in pins if p not in SUPPLIES])
         found.append(finish(cols, at, shift, raw, devices, pins, mirror))
-    found.sort(key=lambda pl: (not outputs_at_ends(pl, pins), max(0, density(pl) - DENSITY_FITS), pl.sites,
-                               density(pl), pl.at))
+    found.sort(key=lambda pl: (max(0, density(pl) - DENSITY_FITS), pl.sites, density(pl), pl.at))
     return found[:keep]
-
-
-def outputs_at_ends(pl: Placement, pins) -> bool:
-    """A cell with mirrored halves has one half at each end, its output devices outermost: each
-    output then has the cell edge on one side and its own half on the other, the mirror image of
-    the other output's surroundings (with the shared devices beside one half, one output ran past
-    their wires and took up to 1.35x the other's wiring capacitance). False for cells without halves."""
-    if pl.mirror is None:
-        return False
-    def drives_pin(col):
-        return any(f and ({f.left, f.right} & (set(pins) - set(SUPPLIES))) for f in (col.n, col.p))
-    return drives_pin(pl.cols[0]) and drives_pin(pl.cols[-1])
 
 
 def density(pl: Placement) -> int:

@@ -39,6 +39,9 @@ M2_HALF = T.u(0.07)                        # met2.1 0.14 um
 M2_SPACE = T.u(0.14)                       # met2.2
 
 OFF_MIRROR = 30                            # a balanced net's step off its partner's mirror image
+HALO, HALO_REACH = 40, T.u(0.34)           # other nets' steps beside a balanced pair (two li1 pitches)
+PAIR_PASSES = 2                            # each net of a balanced pair laid again along the other's image
+CUTS = ("mcon", "via1")                    # two cuts of one net are one cut or keep the spacing (ct.2, via.2)
 ROUNDS = 20
 PENALTY = 40
 HISTORY_STEP = 10
@@ -78,8 +81,8 @@ class World:
             ox = min(r.x2, r2.x2) - max(r.x1, r2.x1)
             oy = min(r.y2, r2.y2) - max(r.y1, r2.y1)
             touch = (ox > 0 and oy >= 0) or (ox >= 0 and oy > 0)
-            if n2 == net and (touch or not own):
-                continue
+            if n2 == net and (r2 == r if layer in CUTS else (touch or not own)):
+                continue      # a cut of the net's own is the same cut or keeps the cut spacing
             if ox >= 0 and oy >= 0:
                 return False      # another net's short, or a corner touch
             if max(0, -ox) < sp and max(0, -oy) < sp:
@@ -98,16 +101,16 @@ class World:
                 n += 1
         return n
 
-    def touching(self, layer: str, r: Rect, net: str) -> bool:
-        for r2, n2 in self.near(layer, r):
-            if n2 == net and min(r.x2, r2.x2) > max(r.x1, r2.x1) and min(r.y2, r2.y2) > max(r.y1, r2.y1):
-                return True
-        return False
+def rules(tpl: T.Template) -> dict:
+    """Router layer -> (minimum width, minimum spacing) as drawn (li.1/li.3, ct.1/ct.2, met1.1/met1.2,
+    Magic's via1 contact and its cut spacing, met2.1/met2.2)."""
+    return {"li1": (tpl.li1.width, tpl.li1.spacing), "mcon": (T.LICON, MCON_SPACE),
+            "met1": (tpl.met1.width, tpl.met1.spacing),
+            "via1": (2 * VIA1_HALF, VIA1_SPACE - 2 * T.u(0.055)), "met2": (2 * M2_HALF, M2_SPACE)}
 
 
 def world(tpl: T.Template, width: int = 0) -> World:
-    return World({"li1": tpl.li1.spacing, "mcon": MCON_SPACE, "met1": tpl.met1.spacing,
-                  "via1": VIA1_SPACE - 2 * T.u(0.055), "met2": M2_SPACE}, width)
+    return World({layer: space for layer, (_, space) in rules(tpl).items()}, width)
 
 
 @dataclass
@@ -265,9 +268,9 @@ class Routed:
     met2: int = 0                # met2 wire steps (a cell that needs none has 0)
 
 
-def _terminals(fixed: list, supplies) -> dict:
-    """net -> list of terminals (each a list of (layer, Rect)); a supply's rail and everything
-    touching it count as one terminal."""
+def _terminals(fixed: list) -> dict:
+    """net -> list of terminals (each a list of (layer, Rect)); the caller gives a supply's rail and
+    everything touching it as one terminal (dense_cell.fixed_terminals)."""
     out: dict = {}
     for net, shapes in fixed:
         out.setdefault(net, []).append(shapes)
@@ -314,7 +317,7 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
     each round, and a node where wires met costs more in every later round, until no two nets'
     wires touch or come within spacing (at most ROUNDS rounds). Each pin gets its landing first."""
     g = grid(positions, tpl, rail_li_half, met2)
-    terms = {n: list(t) for n, t in _terminals(fixed, supplies).items()}
+    terms = {n: list(t) for n, t in _terminals(fixed).items()}
     nets = sorted((n for n, t in terms.items() if len(t) > 1), key=lambda n: (_width(terms[n]), n))
     hard = world(tpl, positions * HALF)
     for layer, r, net in obstacles:
@@ -335,7 +338,7 @@ def route_once(fixed: list, obstacles: list, positions: int, tpl: T.Template, ra
             _route_pair(g, hard, terms, a, b, mirror[0], tpl, wires)
             nets = [n for n in nets if n not in (a, b)]
     paired = set(wires)
-    history: dict = {}
+    history: dict = halo(g, [s for n in paired for s in _shapes(wires[n]) + [x for t in terms[n] for x in t]])
     penalty = PENALTY
     clash: list = []
     for _ in range(ROUNDS):
@@ -394,16 +397,61 @@ class _OffMirror:
 def _route_pair(g: Grid, w: World, terms: dict, a: str, b: str, P: int, tpl: T.Template, wires: dict):
     """A balanced pair's wires, laid into `w` and `wires` before any other net: `a` as any net, then
     `b` at OFF_MIRROR a step off the mirror image (position k -> P - k) of a's wire, so it follows it
-    except where a's own wire is in the way (the cross-coupled sense nodes must cross each other)."""
-    for net in (a, b):
-        cost = _OffMirror({(n[0], P - n[1], n[2]) for n, _ in wires[a]}) if net == b else None
-        path = _connect(g, w, net, terms[net], tpl, history=cost)
+    except where a's own wire is in the way (the cross-coupled sense nodes must cross each other);
+    then PAIR_PASSES times each is laid again following the other's image, so a detour one takes
+    the other takes too. The pass whose two wires differ least in length (wire_length) is kept."""
+    def lay(net: str, other: str | None, follow) -> list:
+        ww = World(w.spacing, w.width)
+        for layer, items in w.shapes.items():
+            for r, n in items:
+                ww.add(layer, r, n)
+        for _, shapes in (follow if other else ()):
+            for layer, r in shapes:
+                ww.add(layer, r, other)
+        cost = _OffMirror({(n[0], P - n[1], n[2]) for n, _ in follow}) if follow else None
+        path = _connect(g, ww, net, terms[net], tpl, history=cost)
         if path is None:
             raise RouteError(f"net {net} of the balanced pair {a}/{b} does not connect")
+        return path
+    pa = lay(a, None, None)
+    pb = lay(b, a, pa)
+    tries = [(pa, pb)]
+    for _ in range(PAIR_PASSES):
+        pa = lay(a, b, pb)
+        pb = lay(b, a, pa)
+        tries.append((pa, pb))
+    pa, pb = min(tries, key=lambda t: abs(wire_length(t[0]) - wire_length(t[1])))
+    for net, path in ((a, pa), (b, pb)):
         for _, shapes in path:
             for layer, r in shapes:
                 w.add(layer, r, net)
         wires[net] = path
+
+
+def _shapes(path: list) -> list:
+    return [(layer, r) for _, shapes in path for layer, r in shapes]
+
+
+def halo(g: Grid, shapes: list) -> dict:
+    """Node -> HALO for every routing node within HALO_REACH of a balanced pair's wire or terminal on
+    its layer: the other nets pay to run beside them (search's `history`), so what couples to one
+    net of a pair couples to its image too, or to neither."""
+    out: dict = {}
+    for layer, r in shapes:
+        if layer not in ("li1", "met1", "met2"):
+            continue
+        grown = r.grow(HALO_REACH)
+        ys = g.levels if layer == "li1" else g.tracks
+        for k in range(max(0, grown.x1 // HALF), min(g.positions, grown.x2 // HALF + 1) + 1):
+            for j, y in enumerate(ys):
+                if grown.y1 <= y <= grown.y2 and grown.x1 <= k * HALF <= grown.x2:
+                    out[(layer, k, j)] = HALO
+    return out
+
+
+def wire_length(path: list) -> int:
+    """Drawn wire of a path: the area of its metal shapes (li1, met1, met2), internal units squared."""
+    return sum(r.area() for _, shapes in path for layer, r in shapes if layer in ("li1", "met1", "met2"))
 
 
 def _landed(g: Grid, hard: World, pin: str, tpl: T.Template, landings: dict, landed: list) -> list:

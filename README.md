@@ -127,8 +127,9 @@ release can be cut yet.
 
 expression (`entwine/expr.py`, `catalogue.py`) -> schematic (`dpdn.py`: fully connected
 differential pull-down network, proven free of floating nodes; `schematic.py`) -> layout
-(`layout/`: slot-and-track placer, constraint router, .mag writer, which build the library; the dense
-placer, maze router and their writer, `dense_*.py`, not yet used for a library cell) -> Magic (`magic.py`: DRC,
+(`layout/`: slot-and-track placer, constraint router, .mag writer; the dense placer, maze router and
+their writer, `dense_*.py`; the catalogue names each cell's generator, catalogue.DENSE the cells the
+dense one draws, today and2_1, and flow.generator draws it) -> Magic (`magic.py`: DRC,
 extraction, GDS) -> checks (`checks/`: KLayout deck, netgen LVS, extracted-netlist logic at tt and
 ss, output balance, kit XOR, Verilog model against ngspice) -> views (`views/`: LEF, CDL, SPICE,
 Verilog) -> block (`block/`: DES S1 fragment, OpenROAD place and route, merged-GDS sign-off).

@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `550a8b7cd59586eb2792dd74` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `70adf24232887438d424ffe3` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 2 cell-corner(s) FAIL.
 
