@@ -9,7 +9,11 @@ met1 where a met1 track crosses, a via1 met1 and met2. A wire is the union of sq
 (li1 0.17 um, metals 0.14 um), so each step adds one rectangle; a step is legal when its rectangle
 overlaps or abuts only shapes of its own net, keeps the layer's spacing to every other shape (square
 corners: conservative) and stays half a spacing inside the cell's sides; a notch against its own
-net, which no single step can judge, is checked on the finished cell (dense_cell.spacing_errors). Nets are routed together by negotiated congestion (as PathFinder): each net's terminals are
+net, which no single step can judge, is checked on the finished cell (dense_cell.spacing_errors).
+The balanced pairs of a cell with mirrored halves (the sense nodes, the outputs) are routed first,
+each net along the mirror image of the other's wire, and fixed; the other nets pay HALO to pass
+beside them, so what couples to one net of a pair couples to its image too (balance, charge spread).
+The other nets are routed together by negotiated congestion (as PathFinder): each net's terminals are
 joined one at a time (Dijkstra from its tree to the nearest unconnected terminal), crossing other
 nets' wires at a price that rises every round, until no two nets' wires meet. A pin with one
 terminal (a gate pad on an li1 track) takes its mcon and a met1 pad of met1's minimum area first;

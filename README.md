@@ -110,8 +110,8 @@ swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with 
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
 planted case, `bash .ci/run` at 51c7508), and no figure of the check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-arrival correctness,
 the other timing lies, planted cases for every gate, independent checks of every Liberty entry and
-reported figure, one sign-off spec, an OpenROAD-flow-scripts design, and issue 43's and2_1, xor2_1 and
-mux2_1 drawn by the dense generator and its doubled maj3_1 test cell: below); width 11 (the X1 cells
+reported figure, one sign-off spec, an OpenROAD-flow-scripts design, and issue 43's xor2_1 and mux2_1
+drawn by the dense generator and its doubled maj3_1 test cell: below); width 11 (the X1 cells
 wider than 15 um: entry_1 16.10 um to xor2_1, xor3_1 and mux2_1 22.54 um); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
 2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.62x); energy
