@@ -144,6 +144,10 @@ PARTS = (
     Part("damaged copy: a spacing cut below the rule", f"{SPEC} CI",
          ("tests/test_cells.py::test_magic_drc_catches_spacing_cut", "tests/test_cells.py::test_klayout_deck_catches_spacing_cut")),
     Part("damaged copy: the only contact of a node removed", f"{SPEC} CI", ("tests/test_cells.py::test_lvs_catches_removed_contact",)),
+    Part("damaged copy for LVS: one device's W and L just past netgen's tolerance on each side, two ports "
+         "swapped in the .subckt line, on every cell", f"{SPEC} CI",
+         ("tests/test_lvs.py::test_lvs_fails_a_device_just_past_tolerance_and_passes_just_inside",
+          "tests/test_lvs.py::test_lvs_fails_two_ports_swapped_in_the_subckt_line")),
     Part("damaged copy: two inputs of an asymmetric cell swapped, an inner node cut", f"{SPEC} CI",
          ("tests/test_cells.py::test_logic_catches_two_inputs_swapped_on_mux2",
           "tests/test_cells.py::test_lvs_catches_an_inner_node_cut")),

@@ -4,7 +4,6 @@ OpenSTA on the routed netlist with its extracted parasitics. Every tool runs in 
 folder; every count is read from the tool's own output, since Magic and netgen exit 0 on failure."""
 from __future__ import annotations
 
-import json
 import re
 import subprocess
 import time
@@ -14,6 +13,7 @@ from pathlib import Path
 
 from .. import catalogue, magic, tech
 from ..checks import klayout_drc
+from ..checks.lvs import LvsResult, judge as judge_lvs
 from ..views import libcheck
 from ..magic import ToolError, require
 from .pnr import Views
@@ -75,15 +75,10 @@ ext2spice -o {out.resolve()} {top}
     return out
 
 
-@dataclass
-class Lvs:
-    matched: bool
-    summary: str
-
-
-def lvs(layout: Path, powered_verilog: Path, spice_libs: list[Path], top: str, workdir: Path) -> Lvs:
+def lvs(layout: Path, powered_verilog: Path, spice_libs: list[Path], top: str, workdir: Path) -> LvsResult:
     """netgen: the extraction against the powered routed netlist over the cells' SPICE.
-    Passes only on "Circuits match uniquely." for the top cell with no property errors."""
+    Judged as every cell's LVS is (entwine.checks.lvs.judge): netgen's final result a unique match for
+    the top cell, no property error."""
     require("netgen")
     report, js = workdir / "lvs.rpt", workdir / "lvs.json"
     for f in (report, js):
@@ -102,21 +97,6 @@ lvs "$c1 {top}" "$c2 {top}" {tech.netgen_setup()} {report.resolve()} -json
     if not report.exists():
         raise ToolError(f"netgen wrote no report ({proc.stderr.strip()[-300:]})")
     return judge_lvs(report.read_text(), js.read_text() if js.exists() else "")
-
-
-def judge_lvs(report: str, json_text: str) -> Lvs:
-    final = re.findall(r"^Final result: (.*)$", report, re.M)
-    unique = bool(final) and final[-1].startswith("Circuits match uniquely")
-    prop = "Property errors were found" in report
-    if unique and not prop:
-        return Lvs(True, "match")
-    detail = ""
-    if json_text:
-        last = json.loads(json_text)[-1]
-        bad = {k: last.get(k) for k in ("badnets", "badelements", "pins") if last.get(k)}
-        detail = " " + json.dumps(bad)[:300] if bad else ""
-    why = "property errors" if unique else (final[-1] if final else "no final result")
-    return Lvs(False, why + detail)
 
 
 @dataclass
@@ -191,7 +171,7 @@ def unannotated(log: str) -> int:
 class Signoff:
     magic_drc: Drc
     klayout: Counter
-    lvs: Lvs
+    lvs: LvsResult
     seconds: dict
 
     @property

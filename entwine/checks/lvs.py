@@ -1,7 +1,20 @@
-"""netgen LVS of the Magic extraction against the expression-built schematic (kit setup file)."""
+"""netgen LVS of the Magic extraction against the expression-built schematic (kit setup file), by name
+and by position.
+
+netgen matches a top cell's pins by name, so two ports swapped in a `.subckt` line pass a comparison of
+the cells themselves; every positional use of the cell (a user's block LVS over our CDL and SPICE views,
+every ngspice bench) connects by order. So each cell is compared twice: the cells themselves (by name),
+and each netlist inside a harness that instantiates the cell by position (HARNESS), where a swap fails
+pin matching (../shared/toolchain/LVS.md: the probe of netgen 1.5.321 with the kit's setup).
+
+A comparison passes only on netgen's "Final result: Circuits match uniquely." with no "Property errors
+were found." (W or L past the setup's 1 % tolerance shows only there); a report without a final result
+line (missing, empty or cut) fails.
+"""
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,34 +22,93 @@ from pathlib import Path
 from .. import tech
 from ..magic import require
 
+HARNESS = "entwine_lvs_harness"      # the subcircuit that places the cell by position
+UNIQUE = "Circuits match uniquely."
+PROPERTY_ERRORS = "Property errors were found"
+
 
 @dataclass
 class LvsResult:
-    matched: bool        # "Circuits match uniquely." and no property errors
+    matched: bool        # by name and by position: netgen's final result a unique match, no property error
     summary: str
 
 
-def run_lvs(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path) -> LvsResult:
-    require("netgen")
-    report = workdir / f"{cell}.lvs.txt"
-    js = workdir / f"{cell}.lvs.json"
-    proc = subprocess.run(["netgen", "-batch", "lvs", f"{layout_spice} {cell}", f"{schematic_spice} {cell}",
-                           str(tech.netgen_setup()), str(report), "-json"],
+def judge(report: str, json_text: str = "") -> LvsResult:
+    """One netgen report: its last "Final result:" line must be a unique match and no property error
+    may be reported; the JSON's bad nets, elements and pins are quoted when it fails."""
+    final = re.findall(r"^Final result: (.*)$", report, re.M)
+    unique = bool(final) and final[-1].strip() == UNIQUE
+    prop = PROPERTY_ERRORS in report
+    if unique and not prop:
+        return LvsResult(True, "match")
+    detail = ""
+    if json_text:
+        try:
+            data = json.loads(json_text)
+        except json.JSONDecodeError:
+            data = None
+        last = data[-1] if isinstance(data, list) and data and isinstance(data[-1], dict) else {}
+        bad = {k: last.get(k) for k in ("properties", "badnets", "badelements", "pins") if last.get(k)}
+        detail = " " + json.dumps(bad)[:300] if bad else ""
+    why = "property errors" if unique else (final[-1].strip() if final else "netgen's report has no final result")
+    return LvsResult(False, why + detail)
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    """The port list of `cell`'s .subckt line (continuation lines joined); ValueError when absent."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise ValueError(f"no .subckt {cell} line")
+
+
+def harnessed(text: str, cell: str) -> str:
+    """The netlist with a harness subcircuit that instantiates `cell` by position on nets n1..nk."""
+    nets = " ".join(f"n{i + 1}" for i in range(len(subckt_ports(text, cell))))
+    return f"{text.rstrip()}\n\n.subckt {HARNESS} {nets}\nXcell {nets} {cell}\n.ends\n"
+
+
+def _netgen(first: Path, second: Path, top: str, workdir: Path, stem: str) -> LvsResult:
+    report, js = workdir / f"{stem}.txt", workdir / f"{stem}.json"
+    for f in (report, js):
+        f.unlink(missing_ok=True)
+    proc = subprocess.run(["netgen", "-batch", "lvs", f"{first.resolve()} {top}", f"{second.resolve()} {top}",
+                           str(tech.netgen_setup()), str(report.resolve()), "-json"],
                           cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
-    (workdir / f"{cell}.lvs.log").write_text(proc.stdout + proc.stderr)
+    (workdir / f"{stem}.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         return LvsResult(False, f"netgen wrote no report ({proc.stderr.strip()[-200:]})")
-    text = report.read_text()
-    unique = "Circuits match uniquely." in text
-    prop_err = "Property errors were found" in text
-    detail = ""
-    if js.exists():
-        data = json.loads(js.read_text())
-        last = data[-1] if isinstance(data, list) and data else {}
-        bad = {k: last.get(k) for k in ("badnets", "badelements", "properties") if last.get(k)}
-        if bad:
-            detail = f" {json.dumps(bad)[:300]}"
-    if unique and not prop_err:
-        return LvsResult(True, "match")
-    why = "property errors" if unique else "netlists do not match"
-    return LvsResult(False, why + detail)
+    return judge(report.read_text(), js.read_text() if js.exists() else "")
+
+
+def by_position(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path) -> LvsResult:
+    """Both netlists inside the position harness: a port order that differs fails pin matching."""
+    texts = {}
+    for side, path in (("layout", layout_spice), ("schematic", schematic_spice)):
+        try:
+            texts[side] = harnessed(path.read_text(), cell)
+        except (OSError, ValueError) as e:
+            return LvsResult(False, f"{side} netlist {path.name}: {e}")
+    files = []
+    for side, text in texts.items():
+        f = workdir / f"{cell}.{side}.harness.spice"
+        f.write_text(text)
+        files.append(f)
+    r = _netgen(files[0], files[1], HARNESS, workdir, f"{cell}.lvs.position")
+    return r if r.matched else LvsResult(False, f"by position: {r.summary}")
+
+
+def run_lvs(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path) -> LvsResult:
+    """The cell by name, then by position; both must match."""
+    require("netgen")
+    named = _netgen(layout_spice, schematic_spice, cell, workdir, f"{cell}.lvs")
+    if not named.matched:
+        return named
+    return by_position(layout_spice, schematic_spice, cell, workdir)

@@ -1,0 +1,125 @@
+"""LVS (entwine.checks.lvs) shown damaged copies of every cell's extraction, a fixed list on every cell:
+one device's W and its L just past netgen's 1 % tolerance on each side (x 1.011, x 0.989) must fail and
+just inside (x 1.009, x 0.991) must pass; two ports swapped in the .subckt line (a dual-rail pair, an
+input against an output) must fail, in LVS itself (by position). The committed SPICE view's port order
+is compared with the layout's the same way, and the judge fails a missing, empty or cut report.
+The damage functions are in tests/planted.py."""
+from __future__ import annotations
+
+import pytest
+
+from entwine import catalogue, flow
+from entwine.checks import lvs
+
+import planted
+
+CELLS = [c.name for c in catalogue.cells()]
+PAST = (1.011, 0.989)      # netgen's setup: tolerance {w 0.01} {l 0.01}
+INSIDE = (1.009, 0.991)
+SPICE_VIEW = flow.ROOT / "lib" / "entwine_sabl.spice"
+
+
+def swaps(cell: catalogue.Cell) -> dict[str, tuple[str, str]]:
+    """A dual-rail pair (the supplies where the cell has none) and an input against an output."""
+    pairs = [(p, f"{p}_b") for p in cell.pins if f"{p}_b" in cell.pins]
+    return {"dual-rail pair": pairs[0] if pairs else ("VPWR", "VGND"),
+            "input against output": (cell.data_pins[0], cell.outputs[0])}
+
+
+def _netlists(root, name):
+    dirs = flow.Dirs(root)
+    return dirs.spice / f"{name}.lvs.spice", dirs.schematic / f"{name}.spice"
+
+
+def _lvs_copy(tmp_path, text, sch, name):
+    f = tmp_path / "damaged.spice"
+    f.write_text(text)
+    return lvs.run_lvs(f, sch, name, tmp_path)
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("param", ["w", "l"])
+@pytest.mark.parametrize("factor", PAST + INSIDE)
+def test_lvs_fails_a_device_just_past_tolerance_and_passes_just_inside(library, tmp_path, name, param, factor):
+    root, _ = library
+    lay, sch = _netlists(root, name)
+    text = lay.read_text()
+    device = planted.single_device(text)
+    r = _lvs_copy(tmp_path, planted.scaled(text, device, param, factor), sch, name)
+    if factor in PAST:
+        assert not r.matched and "property errors" in r.summary, (device, param, factor, r.summary)
+    else:
+        assert r.matched, (device, param, factor, r.summary)
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("kind", ["dual-rail pair", "input against output"])
+def test_lvs_fails_two_ports_swapped_in_the_subckt_line(library, tmp_path, name, kind):
+    root, _ = library
+    lay, sch = _netlists(root, name)
+    a, b = swaps(catalogue.cell(name))[kind]
+    r = _lvs_copy(tmp_path, planted.ports_swapped(lay.read_text(), name, a, b), sch, name)
+    assert not r.matched and r.summary.startswith("by position"), (a, b, r.summary)
+
+
+def _view_subckt(name: str) -> str:
+    text = SPICE_VIEW.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_the_committed_spice_view_connects_by_position_as_the_layout(library, tmp_path, name):
+    """The SPICE view's subcircuit (the schematic users simulate and compare against) matches the
+    layout's extraction inside the position harness; with two ports swapped in it, it does not."""
+    root, _ = library
+    lay, _ = _netlists(root, name)
+    view = tmp_path / "view.spice"
+    view.write_text(_view_subckt(name))
+    ok = lvs.by_position(lay, view, name, tmp_path)
+    assert ok.matched, ok.summary
+    a, b = swaps(catalogue.cell(name))["input against output"]
+    view.write_text(planted.ports_swapped(_view_subckt(name), name, a, b))
+    assert not lvs.by_position(lay, view, name, tmp_path).matched
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_the_committed_cdl_lists_the_layout_ports_in_order(library, name):
+    root, _ = library
+    lay, _ = _netlists(root, name)
+    cdl = (flow.ROOT / "lib" / "entwine_sabl.cdl").read_text()
+    line = next(l for l in cdl.splitlines() if l.startswith(f".SUBCKT {name} "))
+    assert line.split()[2:] == lvs.subckt_ports(lay.read_text(), name)
+
+
+REPORT_END = """Cell pin lists are equivalent.
+Device classes entwine_sabl__and2_1 and entwine_sabl__and2_1 are equivalent.
+
+Final result: Circuits match uniquely.
+"""
+
+
+def test_the_judge_needs_the_final_result_line():
+    assert lvs.judge(REPORT_END).matched
+    assert not lvs.judge("").matched                                       # empty
+    assert not lvs.judge(REPORT_END.split("Final")[0]).matched              # cut before the result
+    assert not lvs.judge("Circuits match uniquely.\n").matched              # the phrase without the result line
+    assert not lvs.judge("Final result: Netlists do not match.\n").matched
+    assert not lvs.judge(REPORT_END + "Property errors were found.\n").matched
+    assert not lvs.judge("Final result: Circuits match uniquely, garbled\n").matched
+    assert lvs.judge(REPORT_END, "{not json").matched    # the JSON only adds detail to a failure
+    assert not lvs.judge("Final result: Netlists do not match.\n", "{not json").matched
+
+
+def test_lvs_fails_on_a_missing_or_garbled_netlist(library, tmp_path):
+    root, _ = library
+    name = "entwine_sabl__and2_1"
+    lay, sch = _netlists(root, name)
+    missing = lvs.run_lvs(tmp_path / "absent.spice", sch, name, tmp_path)
+    assert not missing.matched
+    (tmp_path / "empty.spice").write_text("")
+    assert not lvs.run_lvs(tmp_path / "empty.spice", sch, name, tmp_path).matched
+    cut = "\n".join(lay.read_text().splitlines()[:5]) + "\n"
+    assert not _lvs_copy(tmp_path, cut, sch, name).matched
+    garbled = lay.read_text().replace(".subckt", ".subcircuit-garbled", 1)
+    assert not _lvs_copy(tmp_path, garbled, sch, name).matched
