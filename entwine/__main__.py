@@ -25,7 +25,8 @@ def write_views() -> list:
 
 
 CELLS_REPORT = "reports/cells.md"
-SUBSET_REPORT = "build/cells.md"    # a subset of cells never rewrites the tracked table (issue 29)
+SUBSET_REPORT = "build/cells.md"    # a subset of cells never rewrites the tracked table (the issue "The
+                                    # not-met list tells the whole truth")
 
 
 def parser() -> cli.Parser:

@@ -1,7 +1,7 @@
-"""The brief as data (issue 29): every part the customer asked for (../shared/SPEC.md) and every standing
-requirement of the developers' guide that an open issue tracks, each with the evidence that shows it
-built. The not-met list (entwine/targets.py) holds a row for every part whose evidence is missing, so
-no release ships without it.
+"""The brief as data (the issue "The not-met list tells the whole truth"): every part the customer asked
+for ("The customer's requirements") and every standing requirement of the developers' guide that an open
+issue tracks, each with the evidence that shows it built. The not-met list (entwine/targets.py) holds a
+row for every part whose evidence is missing, so no release ships without it.
 
 Evidence is read, not run:
 - tests: "tests/<file>.py::<test function>" that must be defined in the repository. CI runs every test
@@ -28,161 +28,189 @@ ROOT = flow.ROOT
 @dataclass(frozen=True)
 class Part:
     name: str                   # what is asked for, in short
-    asked: str                  # where: the SPEC.md section, or the guide and the issue that tracks it
+    asked: str                  # where: the section of "The customer's requirements", or the guide and the
+                                #   issue that tracks it (by title)
     tests: tuple[str, ...] = ()
     cells: tuple[str, ...] = ()
     spread: bool = False        # every matched cell also holds a row in reports/spread.md
 
 
-SPEC = "SPEC.md"
+SPEC = "The customer's requirements"      # the customer's document, by its title; its sections, as it words them:
+BUILD = f'{SPEC}, "What I need, in build order"'
+NEXT = f'{SPEC}, "The next release"'
+PHASE2 = f'{SPEC}, "Phase 2"'
+PROOF = f'{SPEC}, "Proof that is special to this project"'
+CI_SECTION = '"CI must run this check on every landing"'
+CI = f"{SPEC}, {CI_SECTION}"
+PLANTED = f'{PROOF}: "Planted faults"'
+
+
+def guide(*issues: str) -> str:
+    """Where a standing requirement of the developers' guide is asked: the issues that track it, by title."""
+    quoted = [f'"{i}"' for i in issues]
+    return f"guide (the issue {quoted[0]})" if len(quoted) == 1 else \
+        f"guide (the issues {', '.join(quoted[:-1])} and {quoted[-1]})"
+
 CELLS_CHECK = "tests/test_cells.py::test_cell_passes_every_check"   # parametrised over the catalogue
 SPREAD_CHECK = "tests/test_spread.py::test_spread_below_bound_and_hd_peer"
 
-# the 11 SABL functions of SPEC.md's build step 4, each at the drives of step 3
+# the 11 SABL functions of step 4 of "What I need, in build order" (The customer's requirements), each at the
+# drives of step 3
 FUNCTIONS = ("buf", "and2", "and3", "or2", "or3", "xor2", "xor3", "mux2", "ao21", "oa21", "maj3")
 DRIVES = (1, 2, 4)
 
 
 def function_part(fn: str) -> Part:
-    return Part(f"SABL {fn} at X1, X2 and X4 (complement on Q_b)", f"{SPEC} build 3-4",
+    return Part(f"SABL {fn} at X1, X2 and X4 (complement on Q_b)", f"{BUILD}, steps 3 and 4",
                 (CELLS_CHECK, SPREAD_CHECK),
                 tuple(f"{catalogue.LIBRARY}__{fn}_{d}" for d in DRIVES), spread=True)
 
 
 PARTS = (
-    # --- SPEC.md, what is needed in build order
-    Part("geometry writer and Magic batch driver (DRC, extraction, ext2spice)", f"{SPEC} build 1",
+    # --- The customer's requirements, "What I need, in build order"
+    Part("geometry writer and Magic batch driver (DRC, extraction, ext2spice)", f"{BUILD}, step 1",
          (CELLS_CHECK, "tests/test_cli_errors.py::test_magic_script_error_is_caught")),
-    Part("schematic built from the Boolean expression, independent of the layout", f"{SPEC} build 1",
+    Part("schematic built from the Boolean expression, independent of the layout", f"{BUILD}, step 1",
          ("tests/test_schematic.py::test_spice_text", "tests/test_expr.py::test_truth_table_first_input_most_significant",
           "tests/test_cells.py::test_lvs_catches_removed_contact")),
-    Part("fully connected DPDN, no internal node floating for any input (networkx proof)", f"{SPEC} build 2",
+    Part("fully connected DPDN, no internal node floating for any input (networkx proof)", f"{BUILD}, step 2",
          ("tests/test_dpdn.py::test_fully_connected_is_proven", "tests/test_dpdn.py::test_plain_network_is_caught")),
-    Part("sense-amplifier core, clocked foot and static output inverters under domino rules", f"{SPEC} build 3",
+    Part("sense-amplifier core, clocked foot and static output inverters under domino rules", f"{BUILD}, step 3",
          ("tests/test_schematic.py::test_pfets_are_precharge_cross_and_output",
           "tests/test_liberty.py::test_output_function_holds_in_every_domino_state")),
     *(function_part(fn) for fn in FUNCTIONS),
-    Part("single-to-dual-rail entry cell", f"{SPEC} build 4",
+    Part("single-to-dual-rail entry cell", f"{BUILD}, step 4",
          (CELLS_CHECK, "tests/test_schematic.py::test_entry_is_a_sabl_buffer_with_its_own_complement_rail"),
          (f"{catalogue.LIBRARY}__entry_*",)),
-    Part("dual-to-single-rail exit cell", f"{SPEC} build 4",
+    Part("dual-to-single-rail exit cell", f"{BUILD}, step 4",
          (CELLS_CHECK, "tests/test_schematic.py::test_exit_is_a_buffered_nor_latch"), (f"{catalogue.LIBRARY}__exit_*",)),
-    Part("precharge clock buffer (no logic: matched rise and fall as its transient test)", f"{SPEC} build 4, CI",
+    Part("precharge clock buffer (no logic: matched rise and fall as its transient test)",
+         f"{BUILD}, step 4, and {CI_SECTION}",
          (CELLS_CHECK, "tests/test_schematic.py::test_clkbuf_stages"), (f"{catalogue.LIBRARY}__clkbuf_*",)),
-    Part("CDL view", f"{SPEC} build 5",
+    Part("CDL view", f"{BUILD}, step 5",
          ("tests/test_views_lef.py::test_cdl_has_every_cell_pins_and_devices",
           "tests/test_views_lef.py::test_committed_netlists_equal_regenerated")),
-    Part("LEF view", f"{SPEC} build 5",
+    Part("LEF view", f"{BUILD}, step 5",
          ("tests/test_views_lef.py::test_openroad_reads_tech_and_library_lef_without_warnings",
           "tests/test_views_pin_access.py::test_every_pin_reachable")),
-    Part("Verilog with specify blocks (precharge on CLK low, evaluation on CLK high)", f"{SPEC} build 5",
+    Part("Verilog with specify blocks (precharge on CLK low, evaluation on CLK high)", f"{BUILD}, step 5",
          ("tests/test_verilog.py::test_specify_delays_are_the_measured_ones",
           "tests/test_verilog.py::test_icarus_matches_expression_and_sabl_rules")),
-    Part("Liberty from our ngspice runs: CLK-to-Q arcs and setup of the data rails", f"{SPEC} build 5",
+    Part("Liberty from our ngspice runs: CLK-to-Q arcs and setup of the data rails", f"{BUILD}, step 5",
          ("tests/test_liberty.py::test_characterization_without_problems", "tests/test_liberty.py::test_chain_uses_our_tables")),
-    Part("one-page datasheet per cell", f"{SPEC} build 5",
+    Part("one-page datasheet per cell", f"{BUILD}, step 5",
          ("tests/test_datasheet.py::test_committed_page_equals_regenerated",
           "tests/test_datasheet.py::test_main_writes_every_page_and_the_index")),
-    Part("margin test: minimum evaluate pulse width", f"{SPEC} build 6",
+    Part("margin test: minimum evaluate pulse width", f"{BUILD}, step 6",
          ("tests/test_margins.py::test_planted_short_evaluation_phase_fails",
           "tests/test_margins.py::test_representative_cell_meets_every_limit")),
-    Part("margin test: input noise during evaluation", f"{SPEC} build 6",
+    Part("margin test: input noise during evaluation", f"{BUILD}, step 6",
          ("tests/test_margins.py::test_planted_glitch_above_the_margin_flips",)),
-    Part("margin test: longest clock-low time before leakage upsets the slow corner", f"{SPEC} build 6",
+    Part("margin test: longest clock-low time before leakage upsets the slow corner", f"{BUILD}, step 6",
          ("tests/test_margins.py::test_planted_pulsed_precharge_fails_the_precharge_hold",)),
-    # --- SPEC.md, the next release and phase 2 (none built yet: each is a row)
-    Part("SABL register", f"{SPEC} next release", (CELLS_CHECK, SPREAD_CHECK), (f"{catalogue.LIBRARY}__dff_*",),
+    # --- The customer's requirements, "The next release" and "Phase 2" (none built yet: each is a row)
+    Part("SABL register", NEXT, (CELLS_CHECK, SPREAD_CHECK), (f"{catalogue.LIBRARY}__dff_*",),
          spread=True),
     Part("shielded or paired routing of the differential nets (the block's pair-balance check)",
-         f"{SPEC} next release", ("tests/test_block.py::test_differential_pairs_routed_paired_and_balanced",)),
-    Part("fluctuating-power (FPL) flip-flop", f"{SPEC} phase 2", (CELLS_CHECK,), (f"{catalogue.LIBRARY}__fpldff_*",)),
-    Part("cascade-voltage (CVL) header: n parallel nfets under random control", f"{SPEC} phase 2",
+         NEXT, ("tests/test_block.py::test_differential_pairs_routed_paired_and_balanced",)),
+    Part("fluctuating-power (FPL) flip-flop", PHASE2, (CELLS_CHECK,), (f"{catalogue.LIBRARY}__fpldff_*",)),
+    Part("cascade-voltage (CVL) header: n parallel nfets under random control", PHASE2,
          ("tests/test_fpl.py::test_cvl_header_drop_steps_with_the_random_count",), (f"{catalogue.LIBRARY}__cvlhdr_*",)),
-    Part("CVL n-input OR gate and pfet bypass (no drop with every control low)", f"{SPEC} phase 2",
+    Part("CVL n-input OR gate and pfet bypass (no drop with every control low)", PHASE2,
          ("tests/test_fpl.py::test_or_gate_and_pfet_bypass_leave_no_drop",)),
-    Part("compensatory unit (draws on invariant data transitions only)", f"{SPEC} phase 2",
+    Part("compensatory unit (draws on invariant data transitions only)", PHASE2,
          ("tests/test_fpl.py::test_compensatory_unit_draws_on_invariant_transitions_only",),
          (f"{catalogue.LIBRARY}__fplcu_*",)),
-    Part("lowered supply entering on met2 or above, never on the shared rails", f"{SPEC} phase 2",
+    Part("lowered supply entering on met2 or above, never on the shared rails", PHASE2,
          ("tests/test_fpl.py::test_lowered_supply_on_met2_or_above_and_off_the_rails",)),
-    Part("reduced-swing cells reach their stated swing", f"{SPEC} CI",
+    Part("reduced-swing cells reach their stated swing", CI,
          ("tests/test_fpl.py::test_reduced_swing_cells_reach_their_stated_swing",)),
-    # --- SPEC.md, proofs special to the project
-    Part("charge-spread check on the extracted cells and their hd peers", f"{SPEC} proofs",
+    # --- The customer's requirements, "Proof that is special to this project"
+    Part("charge-spread check on the extracted cells and their hd peers", f'{PROOF}: "Charge-spread check"',
          (SPREAD_CHECK, "tests/test_spread.py::test_hd_peers_evaluate_right")),
-    Part("output balance of the extracted Q and Q_b", f"{SPEC} proofs", (CELLS_CHECK,)),
-    Part("planted fault: DPDN link removed fails the spread check", f"{SPEC} proofs",
+    Part("output balance of the extracted Q and Q_b", f'{PROOF}: "Output balance"', (CELLS_CHECK,)),
+    Part("planted fault: DPDN link removed fails the spread check", PLANTED,
          ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check",)),
-    # the same fault on xor2_1, a case of that test until xor2_1 precharged every DPDN node (issue 34):
-    # then its plain network measured 2.54 % (setup) and 2.41 % (eval) against bounds of 3.08 % and
-    # 2.45 %, NSD 0.68 %, sigma_max/I_max 2.7-2.9 % against the cell's 3.4 %: no figure of the spread
-    # check tells it from the cell (51c7508). A listed miss until a check does.
+    # the same fault on xor2_1, a case of that test until xor2_1 precharged every DPDN node (the issue "Cells
+    # right whenever their inputs arrive"): then its plain network measured 2.54 % (setup) and 2.41 % (eval)
+    # against bounds of 3.08 % and 2.45 %, NSD 0.68 %, sigma_max/I_max 2.7-2.9 % against the cell's 3.4 %: no
+    # figure of the spread check tells it from the cell (51c7508). A listed miss until a check does.
     Part("planted fault: DPDN link removed fails the spread check on xor2_1 (every DPDN node precharged)",
-         f"{SPEC} proofs", ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check_on_xor2_1",)),
-    Part("planted fault: metal on one output fails the balance check", f"{SPEC} proofs",
+         PLANTED, ("tests/test_spread.py::test_plain_dpdn_fails_the_spread_check_on_xor2_1",)),
+    Part("planted fault: metal on one output fails the balance check", PLANTED,
          ("tests/test_cells.py::test_balance_catches_metal_on_one_output",)),
-    Part("planted fault: A and A_b swapped on mux2 fails the logic check", f"{SPEC} proofs",
+    Part("planted fault: A and A_b swapped on mux2 fails the logic check", PLANTED,
          ("tests/test_cells.py::test_logic_catches_a_and_a_b_swapped_on_mux2",)),
-    Part("DPA reproduction of the DES fragment, hd against SABL (make dpa)", f"{SPEC} proofs",
+    Part("DPA reproduction of the DES fragment, hd against SABL (make dpa)", f'{PROOF}: "DPA reproduction"',
          ("tests/test_dpa.py::test_smoke_run_simulates_the_fragment_in_both_versions",
           "tests/test_dpa.py::test_attack_ranks_the_key_first_on_a_synthetic_leak")),
-    # --- SPEC.md, what CI must run
-    Part("Magic DRC (full) and the KLayout deck 0 between taps and in an abutment array", f"{SPEC} CI", (CELLS_CHECK,)),
-    Part("netgen LVS against a schematic not derived from the layout", f"{SPEC} CI", (CELLS_CHECK,)),
-    Part("extracted netlist in ngspice matches the Verilog model at tt and ss", f"{SPEC} CI",
+    # --- The customer's requirements, "CI must run this check on every landing"
+    Part("Magic DRC (full) and the KLayout deck 0 between taps and in an abutment array", CI, (CELLS_CHECK,)),
+    Part("netgen LVS against a schematic not derived from the layout", CI, (CELLS_CHECK,)),
+    Part("extracted netlist in ngspice matches the Verilog model at tt and ss", CI,
          ("tests/test_verilog.py::test_icarus_matches_ngspice",)),
-    Part("OpenSTA reads the Liberty", f"{SPEC} CI", ("tests/test_liberty.py::test_opensta_reads_clean",)),
-    Part("OpenROAD places and routes a block of every cell; merged GDS passes DRC and LVS", f"{SPEC} CI",
+    Part("OpenSTA reads the Liberty", CI, ("tests/test_liberty.py::test_opensta_reads_clean",)),
+    Part("OpenROAD places and routes a block of every cell; merged GDS passes DRC and LVS", CI,
          ("tests/test_block.py::test_routed_block_uses_every_cell", "tests/test_block.py::test_signoff_passes")),
-    Part("committed LEF and Liberty equal the regenerated ones", f"{SPEC} CI",
+    Part("committed LEF and Liberty equal the regenerated ones", CI,
          ("tests/test_views_lef.py::test_committed_lef_equals_regenerated",
           "tests/test_liberty.py::test_committed_equals_regenerated")),
-    Part("one arc per cell re-simulated within 10 % of its table", f"{SPEC} CI",
+    Part("one arc per cell re-simulated within 10 % of its table", CI,
          ("tests/test_liberty.py::test_resimulated_arc_within_10_percent",)),
-    Part("KLayout XOR finds no cell equal to a kit cell", f"{SPEC} CI",
+    Part("KLayout XOR finds no cell equal to a kit cell", CI,
          ("tests/test_kit_xor.py::test_no_built_cell_equals_a_kit_cell", "tests/test_kit_xor.py::test_renamed_kit_cell_is_caught")),
-    Part("damaged copy: a spacing cut below the rule", f"{SPEC} CI",
+    Part("damaged copy: a spacing cut below the rule", CI,
          ("tests/test_cells.py::test_magic_drc_catches_spacing_cut", "tests/test_cells.py::test_klayout_deck_catches_spacing_cut")),
-    Part("damaged copy: the only contact of a node removed", f"{SPEC} CI", ("tests/test_cells.py::test_lvs_catches_removed_contact",)),
-    Part("damaged copy: two inputs of an asymmetric cell swapped, an inner node cut", f"{SPEC} CI",
+    Part("damaged copy: the only contact of a node removed", CI, ("tests/test_cells.py::test_lvs_catches_removed_contact",)),
+    Part("damaged copy: two inputs of an asymmetric cell swapped, an inner node cut", CI,
          ("tests/test_cells.py::test_logic_catches_two_inputs_swapped_on_mux2",
           "tests/test_cells.py::test_lvs_catches_an_inner_node_cut")),
-    Part("damaged copy: a LEF pin moved off its shape", f"{SPEC} CI",
+    Part("damaged copy: a LEF pin moved off its shape", CI,
          ("tests/test_views_lef.py::test_pin_moved_off_its_shape_is_caught",)),
-    Part("damaged copy: a Liberty delay halved", f"{SPEC} CI", ("tests/test_liberty.py::test_halved_delay_table_is_caught",)),
-    Part("damaged copy of the block: a wire cut and a moved cell fail sign-off", f"{SPEC} CI",
+    Part("damaged copy: a Liberty delay halved", CI, ("tests/test_liberty.py::test_halved_delay_table_is_caught",)),
+    Part("damaged copy of the block: a wire cut and a moved cell fail sign-off", CI,
          ("tests/test_block.py::test_damaged_copies_fail_signoff",)),
     # --- the developers' guide, tracked by open issues (none built yet: each is a row)
     Part("every cell right for any input arrival order and time in the evaluation window, every corner",
-         "guide (issues 14, 34)", ("tests/test_arrival.py::test_every_cell_right_for_any_arrival_order_and_time",)),
+         guide("Cells that evaluate right whenever their inputs arrive", "Cells right whenever their inputs arrive"),
+         ("tests/test_arrival.py::test_every_cell_right_for_any_arrival_order_and_time",)),
     Part("a clock-period sweep of a chain through maj3, xor3 and an ao21/oa21: OpenSTA (every check, max-slew "
-         "included) never signs off a period ngspice fails", "guide (issue 34)",
+         "included) never signs off a period ngspice fails", guide("Cells right whenever their inputs arrive"),
          ("tests/test_timing.py::test_three_input_chain_never_signed_off_where_ngspice_fails",)),
     Part("OpenSTA fails what fails: the evaluation window in the Liberty, a clock-period sweep against ngspice",
-         "guide (issue 15)", ("tests/test_timing.py::test_opensta_flags_every_failing_period",
-                              "tests/test_timing.py::test_planted_liberty_signs_off_a_failing_period",
-                              "tests/test_window.py::test_every_sabl_rail_has_setup_falling_to_its_clk")),
+         guide("OpenSTA must fail what fails"),
+         ("tests/test_timing.py::test_opensta_flags_every_failing_period",
+          "tests/test_timing.py::test_planted_liberty_signs_off_a_failing_period",
+          "tests/test_window.py::test_every_sabl_rail_has_setup_falling_to_its_clk")),
     Part("timing views without the known lies (entry hold, precharge width, CLK slew, pin capacitance)",
-         "guide (issue 16)", ("tests/test_liberty.py::test_entry_hold_precharge_width_slew_and_pin_capacitance",)),
+         guide("The other timing lies"),
+         ("tests/test_liberty.py::test_entry_hold_precharge_width_slew_and_pin_capacitance",)),
     Part("every gate has planted cases just past its limit on each side and kind; one run folder per worker",
-         "guide (issue 17)", ("tests/test_gates.py::test_every_gate_has_planted_cases_on_each_side",)),
-    Part("every Liberty entry type checked by an independent simulation", "guide (issue 18)",
+         guide("Every gate tested just past its limit"),
+         ("tests/test_gates.py::test_every_gate_has_planted_cases_on_each_side",)),
+    Part("every Liberty entry type checked by an independent simulation",
+         guide("An independent check of every timing entry of the Liberty"),
          ("tests/test_independent.py::test_every_liberty_entry_type_against_its_own_bench",)),
-    Part("every reported figure (README, datasheets) checked by an independent simulation", "guide (issue 19)",
+    Part("every reported figure (README, datasheets) checked by an independent simulation",
+         guide("An independent check of capacitance, energy, leakage, function and timing sense"),
          ("tests/test_independent.py::test_every_reported_figure_against_its_own_bench",)),
-    Part("one sign-off spec (corners with RC corners, derates, clock, limits) held by a test", "guide (issue 20)",
+    Part("one sign-off spec (corners with RC corners, derates, clock, limits) held by a test",
+         guide("One sign-off spec"),
          ("tests/test_signoff_spec.py::test_flow_uses_the_signoff_spec",)),
-    Part("an OpenROAD-flow-scripts design that keeps our clock and signs off with no hand edits", "guide (issue 21)",
+    Part("an OpenROAD-flow-scripts design that keeps our clock and signs off with no hand edits",
+         guide("The library used the way users use it"),
          ("tests/test_orfs.py::test_orfs_design_signs_off",)),
     Part("dense cells: and2_1 drawn by the contacted-pitch placer and the li1/met1 router "
          "(entwine/layout/dense_*.py), every check of the library passed, its views regenerated",
-         "guide (issue 43)", ("tests/test_dense.py::test_proof_cells_come_from_the_dense_generator_and_pass_every_check",)),
+         guide("Dense cells with room to route"),
+         ("tests/test_dense.py::test_proof_cells_come_from_the_dense_generator_and_pass_every_check",)),
     Part("dense cells: xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router, every check "
          "of the library passed (none of their dense layouts measured passes all: reports/dense.md)",
-         "guide (issue 43)", ("tests/test_dense.py::test_dense_xor2_1_and_mux2_1_pass_every_check",)),
+         guide("Dense cells with room to route"),
+         ("tests/test_dense.py::test_dense_xor2_1_and_mux2_1_pass_every_check",)),
     Part("the doubled maj3_1 (every DPDN node precharged, every DPDN switch and foot finger doubled) drawn by the "
          "dense generator: both DRCs clean alone and in an array, LVS-matched, balanced; its ss logic and late "
-         "arrival measured", "guide (issue 43)",
+         "arrival measured", guide("Dense cells with room to route"),
          ("tests/test_dense.py::test_doubled_maj3_builds_clean_lvs_matched_and_balanced",)),
 )
 

@@ -25,7 +25,8 @@ class Sizes:
     cross_n: float = 0.65     # sense-amplifier nfets
     cross_p: float = 0.42     # sense-amplifier cross-coupled pfets
     pre_p: float = 0.64       # precharge pfets (one per sense node; 1.0 in WIDER_PRECHARGE)
-    node_pre_p: float = 0.42  # precharge pfets of the DPDN's internal nodes (issue 34)
+    node_pre_p: float = 0.42  # precharge pfets of the DPDN's internal nodes (the issue "Cells right whenever
+                              # their inputs arrive")
     foot_n: float = 0.65      # clocked foot, split in two halves of this width, one per side
     out_n: float = 0.42       # static output inverter nfet, per finger: skewed high as domino
                               # outputs are (only Q rising is timed in evaluation; it falls in precharge);
@@ -43,7 +44,8 @@ class Sizes:
 DRIVE_SIZES = {1: Sizes(foot_fingers=2), 2: Sizes(out_fingers=2, foot_fingers=2), 4: Sizes(out_fingers=4, foot_fingers=2),
                8: Sizes(out_fingers=8, foot_fingers=2, in_fingers=2)}
 
-# Cells whose sizes differ from their drive's (issue 34 part 1: the ss logic check keeps 10 % of its
+# Cells whose sizes differ from their drive's (the issue "Cells right whenever their inputs arrive", part "The
+# circuit, from the expression": the ss logic check keeps 10 % of its
 # 1 ns evaluation). and3_4, maj3_4 and xor3_2 carry two or four output fingers on each sense node; at
 # ss their minimum CLK-high was 949, 900 and 916 ps, and maj3_4 failed the cycle after the evaluation
 # hold (reports/margins.md at e87da5e). With 1.0 um precharge pfets (the output pfet's width, the
@@ -99,8 +101,8 @@ FUNCTIONS = [
 
 
 # Cells drawn by the dense placer and router (layout/dense_*.py); every other by the slot placer.
-# xor2_1 and mux2_1, issue 43's other proof cells, stay on the slot placer until a dense layout of
-# theirs passes every check (reports/dense.md measures the ones that route).
+# xor2_1 and mux2_1, the other proof cells of the issue "Dense cells with room to route", stay on the slot
+# placer until a dense layout of theirs passes every check (reports/dense.md measures the ones that route).
 DENSE = ("and2_1",)
 
 
@@ -166,7 +168,8 @@ class Cell:
         return f"sky130_fd_sc_hd__{self.function.hd_peer}_{self.drive if self.kind == 'clkbuf' else 1}"
 
 
-# How the clocked cells precharge their DPDN nodes (issue 34; entwine.schematic says why). Every cell
+# How the clocked cells precharge their DPDN nodes (the issue "Cells right whenever their inputs arrive";
+# entwine.schematic says why). Every cell
 # whose network has internal nodes carries EVERY_NODE unless listed here with why. The reasons are
 # measurements of the variant on the cell's own extraction: the every-node and internal-node variants
 # at 6f27618 (netlist experiments and builds, the project's logic, pulse, late-arrival and spread

@@ -1,4 +1,5 @@
-"""What every entry point shares (issue 29): bad input is one line naming the problem and exit 2,
+"""What every entry point shares (the issue "The not-met list tells the whole truth"): bad input is one line
+naming the problem and exit 2,
 never a traceback. That covers argparse's own errors (no usage block), a wrong kit or PDK_ROOT
 (tech.SetupError), a worker count below 1 (--jobs or $ENTWINE_JOBS) and a build folder that cannot
 be written or is full, which is refused before any work starts."""

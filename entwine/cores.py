@@ -1,4 +1,5 @@
-"""How many workers a pool may start (issue 29): the cores this process may run on, i.e. its CPU
+"""How many workers a pool may start (the issue "The not-met list tells the whole truth"): the cores this
+process may run on, i.e. its CPU
 affinity (which `taskset` and cgroup cpusets set), not the machine's count; capped by $ENTWINE_JOBS
 and by a command's --jobs. Every pool of entwine is sized here and every log reports this number.
 Dependency-free apart from tech.SetupError, so any floor may use it."""

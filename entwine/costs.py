@@ -1,4 +1,5 @@
-"""What the late-arrival fix (issue 34) costs, per cell: `python -m entwine.costs BEFORE TRIED` writes
+"""What the late-arrival fix (the issue "Cells right whenever their inputs arrive") costs, per cell: `python -m
+entwine.costs BEFORE TRIED` writes
 reports/costs.md from the committed files of the revisions BEFORE (the library without the fix) and
 TRIED (the fix in every cell it was first built into; read with `git show`) and of the work tree (the
 library now), each as `make` wrote them, without simulating anything:
@@ -87,7 +88,7 @@ def chain(*values: str | None) -> str:
 
 
 def report(revs: tuple[str, str], before: dict, tried: dict, after: dict, after_rev: str) -> str:
-    lines = ["# Costs of the late-arrival fix (issue 34)", "",
+    lines = ['# Costs of the late-arrival fix (the issue "Cells right whenever their inputs arrive")', "",
              f"Written by `python -m entwine.costs {revs[0]} {revs[1]}`: each figure as `before -> tried -> now`: "
              f"before from the files committed at {revs[0]} (no node precharge), tried from those committed at "
              f"{revs[1]} (the internal-node precharge in the 22 cells it was first built into; `make` stopped at the spread "
@@ -139,8 +140,9 @@ def peer_ratio(figs: dict, cell: catalogue.Cell) -> str | None:
 
 
 def dense_report(before_rev: str, before: dict, after: dict, after_rev: str) -> str:
-    """Issue 43's before and after: the cells the dense generator draws (catalogue.DENSE)."""
-    lines = ["# The cells moved to the dense generator (issue 43)", "",
+    """The before and after of the issue "Dense cells with room to route": the cells the dense generator draws
+    (catalogue.DENSE)."""
+    lines = ['# The cells moved to the dense generator (the issue "Dense cells with room to route")', "",
              f"Written by `python -m entwine.costs --dense {before_rev}`: each figure as `before -> now`: before "
              f"from the files committed at {before_rev} (every cell drawn by the slot placer), now from the files "
              f"`make` wrote in the work tree on top of commit {after_rev} (the commit that adds this report holds "

@@ -1,4 +1,5 @@
-"""Inputs digests of the committed reports measured by simulation (issue 13): spread.md, margins.md
+"""Inputs digests of the committed reports measured by simulation (the issue "CI that shows what is not yet
+met"): spread.md, margins.md
 and dpa.md each record, on a line of its own, the digest of the files it was measured from, so CI
 can recompute it and call a committed report stale when it differs.
 

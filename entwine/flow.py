@@ -242,7 +242,8 @@ def row_fails(row: dict) -> list[str]:
 
 
 def summary(results: list[CellResult]) -> str:
-    """The table of reports/cells.md. It carries no run time (issue 13): build_library logs the
+    """The table of reports/cells.md. It carries no run time (the issue "CI that shows what is not yet met"):
+    build_library logs the
     per-cell seconds and the wall time to build/logs/cells.log."""
     rows = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for r in results:

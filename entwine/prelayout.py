@@ -1,4 +1,5 @@
-"""Pre-layout proof of every function (issue 3): the expression-built schematic at tt, logic for
+"""Pre-layout proof of every function (the issue "Fully connected DPDN builder for any expression"): the
+expression-built schematic at tt, logic for
 every input vector and the VPWR charge spread over every input transition, for the fully
 connected DPDN and for the plain one side by side. Writes reports/dpdn.md."""
 from __future__ import annotations
@@ -52,7 +53,8 @@ def prove_all(root: Path, jobs: int | None = None) -> tuple[list[FunctionResult]
 
 
 def report(results: list[FunctionResult]) -> str:
-    """reports/dpdn.md; no run time in it (issue 13): prove_all logs that to build/logs/dpdn.log."""
+    """reports/dpdn.md; no run time in it (the issue "CI that shows what is not yet met"): prove_all logs that
+    to build/logs/dpdn.log."""
     rows = ["# DPDN: fully connected against plain, before layout",
             "",
             "Written by `make`. Each function's schematic at tt (drive 1 sizes, 5 fF on Q and Q_b, "

@@ -1,4 +1,5 @@
-"""Run times and other machine-dependent figures, kept out of committed files (issue 13): each note
+"""Run times and other machine-dependent figures, kept out of committed files (the issue "CI that shows what is
+not yet met"): each note
 is printed and appended to build/logs/<step>.log (build/ is not committed). Dependency-free, so
 any module may use it; `root` is the build folder (tests pass their own)."""
 from __future__ import annotations

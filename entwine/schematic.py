@@ -1,6 +1,8 @@
 """Transistor-level SABL schematics built from the cell's Boolean expression (never from layout).
 
-A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK high = evaluate:
+A SABL gate (Tiri, Akmal and Verbauwhede, "A Dynamic and Differential CMOS Logic with Signal Independent Power
+Consumption to Withstand Differential Power Analysis on Smart Cards", 2002), with CLK low = precharge and CLK
+high = evaluate:
   - precharge pfets pull both sense nodes SQ and SQB high while CLK is low;
   - the sense amplifier: cross-coupled inverters SQ/SQB whose nfet sources are MQ and MQB;
   - the always-on link (an nfet with its gate on VPWR) between MQ and MQB, so that both, and
@@ -10,7 +12,8 @@ A SABL gate (Tiri, Akmal, Verbauwhede 2002), with CLK low = precharge and CLK hi
   - a CLK-gated precharge pfet on every node of the DPDN: its internal nodes (N1, N2, ...), W, MQ
     and MQB. Without it the internal nodes start each evaluation discharged, and when one rail
     arrives after the others (a domino chain) the early rails share that charge unequally with
-    MQ/MQB and the sense amplifier tips before the last rail comes (issue 34; the shared notes
+    MQ/MQB and the sense amplifier tips before the last rail comes (the issue "Cells right whenever their
+    inputs arrive"; the shared notes
     'Late (domino) arrival in the SABL gate: what goes wrong, and what was measured to fix it',
     section 'Mechanism'). With every node at VDD when evaluation starts, an early rail
     joins nodes at the same voltage, so nothing is shared and the amplifier waits for the path to

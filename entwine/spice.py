@@ -26,7 +26,8 @@ CORNERS = {
 
 
 def model_lines(corner: Corner) -> list[str]:
-    """The two FET model sets, as RECIPES.md section 5 shows: identical to the full library."""
+    """The two FET model sets, as the toolchain record "SKY130 sky130_fd_sc_hd tool recipes (probed on this
+    machine)" shows in its section "5. ngspice": identical to the full library."""
     lod = tech.kit("libs.tech", "ngspice", "parameters", "lod.spice")
     lines = [".option scale=1.0u", ".param mc_mm_switch=0 mc_pr_switch=0", f".include {lod}",
              ".param lv_dlc_rotweak=0 lvhvt_dlc_rotweak=0",

@@ -1,4 +1,5 @@
-"""The library's promised figures (issue 13) and the brief's parts (issue 29): one list of targets,
+"""The library's promised figures (the issue "CI that shows what is not yet met") and the brief's parts (the
+issue "The not-met list tells the whole truth"): one list of targets,
 each with its limit and where it is measured, and the not-met list: one row per part of the brief not
 built (entwine/brief.py), then one per figure, cell and corner that misses its target.
 
@@ -66,7 +67,8 @@ TARGETS = {t.key: t for t in [
     Target("area", "area of the X1 cell over its hd peer's (same row height: width ratio)", 2.5, "max", "x",
            "layout generator; kit .mag"),
     Target("width", "width of an X1 cell: a kit tap on each side keeps every device within the latch-up reach "
-           "(LU.2/LU.3: 15 um) with no tap inside the cell (issue 43)", 15.0, "max", "um", "layout generator"),
+           '(LU.2/LU.3: 15 um) with no tap inside the cell (the issue "Dense cells with room to route")', 15.0, "max",
+           "um", "layout generator"),
     Target("clk_q", "CLK->Q at tt, 0.1 ns / 5 fF (slower of Q, Q_b rising) over the hd peer's slower "
            "A->X (rise or fall)", 1.2, "max", "x",
            "lib/entwine_sabl__tt_025C_1v80.lib; kit tt Liberty"),
@@ -204,7 +206,8 @@ def grid_slew(cell: Cell, corner: str) -> float:
 
 
 def slew_rows(cells: list[Cell], lib_text: str, corner: str, grid=grid_slew) -> list[Row]:
-    """Per input pin whose max_transition is below its cell's grid (issue 34 part 4), a row; a cell or
+    """Per input pin whose max_transition is below its cell's grid (the issue "Cells right whenever their
+    inputs arrive", part "The Liberty stops apologising"), a row; a cell or
     pin missing from the Liberty, or a pin without max_transition, is a row."""
     t = TARGETS["slew"]
     rows = []
@@ -435,7 +438,8 @@ def arrival_rows(text: str) -> list[Row]:
 
 def limits_rows(text: str) -> list[Row]:
     """Per clocked cell (the SABL gates and the entry cell) and corner, the transistors past the device
-    limits (issue 34), each corner's row quoting that corner's own worst device."""
+    limits (the issue "Cells right whenever their inputs arrive"), each corner's row quoting that corner's own
+    worst device."""
     return corner_cell_rows(text, "limits", late_arrival.LIMITS_COLUMNS, late_arrival.LIMIT_COLUMNS,
                             late_arrival.excess_count,
                             lambda value, shown, row, corner:

@@ -12,7 +12,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-UNIT_UM = 0.005  # Magic internal unit with magscale 1 2 (RECIPES.md section 1)
+# Magic internal unit with magscale 1 2 (the toolchain record "SKY130 sky130_fd_sc_hd tool recipes (probed on
+# this machine)", section "1. Magic units, layers, DRC", "Units")
+UNIT_UM = 0.005
 
 
 class SetupError(RuntimeError):
@@ -85,7 +87,8 @@ def hd(*parts: str) -> Path:
 
 
 def fet_model_files(corner: str) -> list[Path]:
-    """The two FET model files a cell needs (RECIPES.md section 5: identical to the full lib)."""
+    """The two FET model files a cell needs (the toolchain record "SKY130 sky130_fd_sc_hd tool recipes (probed
+    on this machine)", section "5. ngspice": identical to the full lib)."""
     pr = kit("libs.ref", "sky130_fd_pr", "spice")
     return [pr / f"sky130_fd_pr__nfet_01v8__{corner}.pm3.spice",
             pr / "sky130_fd_pr__nfet_01v8__mismatch.corner.spice",

@@ -1,4 +1,5 @@
-"""Late (domino) arrival (issue 14): the bench, the judge's limits on each side, the report's figures
+"""Late (domino) arrival (the issue "Cells that evaluate right whenever their inputs arrive"): the bench, the
+judge's limits on each side, the report's figures
 re-measured on representative cells at tt, ss and ff, and a planted weaker cell that must fail.
 The whole library is `python -m entwine.checks.margins` (reports/margins.md, section 'Late arrival')."""
 from __future__ import annotations
@@ -151,7 +152,8 @@ def test_report_text_of_each_verdict():
 
 def representatives() -> list[str]:
     """One cell of each DPDN precharge (catalogue.node_precharge), measured at tt, ss and ff: xor2_1
-    (every node; the late-arrival test fails it without: 18 of 204 cycles at tt before issue 34),
+    (every node; the late-arrival test fails it without: 18 of 204 cycles at tt before the issue "Cells right
+    whenever their inputs arrive"),
     xor3_1 (none: the three-input cell whose DPDN shares the most nodes), xor2_2 (internal nodes
     only) and or3_2 (MQ and MQB only)."""
     return ["entwine_sabl__xor2_1", "entwine_sabl__xor3_1", "entwine_sabl__xor2_2", "entwine_sabl__or3_2"]
@@ -221,7 +223,7 @@ def planted(text: str, line: str) -> str:
 
 def without_node_precharge(text: str, node: str) -> str:
     """Deliberate test bug: the CLK-gated precharge pfet of `node` has its drain moved onto VPWR, so
-    the node floats through precharge as it did before issue 34."""
+    the node floats through precharge as it did before the issue "Cells right whenever their inputs arrive"."""
     pat = re.compile(rf"^(X\S+ )(VPWR CLK {node}|{node} CLK VPWR)( VPB sky130_fd_pr__pfet_01v8_hvt)", re.M)
     out, n = pat.subn(lambda m: f"{m.group(1)}VPWR CLK VPWR{m.group(3)}", text)
     assert n == 1, f"{n} precharge pfets on {node}"
@@ -231,7 +233,8 @@ def without_node_precharge(text: str, node: str) -> str:
 def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
     """xor2_1, which precharges every DPDN node, is right at the last arrival (3 ns) at tt; with all
     five of its node pfets cut off (deliberate test bug: N1, N2, W, MQ and MQB float through
-    precharge, the circuit before issue 34 on today's layout) it is not, with A late. (10 fF more on
+    precharge, the circuit before the issue "Cells right whenever their inputs arrive" on today's layout) it is
+    not, with A late. (10 fF more on
     N1, the plant of this test before every node was precharged, no longer upsets it: measured at tt,
     0 failing cycles, and so does cutting MQ's and MQB's pfets alone.)"""
     root, runs = measured
@@ -269,7 +272,8 @@ def healthy_then_cut(measured, name: str, nodes: tuple, corner: str) -> None:
 
 def test_the_cell_without_its_node_precharge_fails(measured):
     """The representative that precharges its internal nodes only (xor2_2), at ss, with both node
-    pfets cut off (the circuit before issue 34 on today's layout; at tt and ff that copy stays right:
+    pfets cut off (the circuit before the issue "Cells right whenever their inputs arrive" on today's layout;
+    at tt and ff that copy stays right:
     measured once, 600dbee)."""
     healthy_then_cut(measured, REPS[2], ("N1", "N2"), "ss")
 

@@ -1,4 +1,4 @@
-"""Issue 7: a block that holds every library cell beside hd cells, placed and routed by OpenROAD
+"""The issue "A real block": a block that holds every library cell beside hd cells, placed and routed by OpenROAD
 and signed off (Magic drc(full), the kit's KLayout deck, netgen LVS), and damaged copies of its
 layout that sign-off must reject. The fast tests check the pieces (S1 data, the gate mapper, the
 generated netlist's logic) without place and route."""
@@ -143,7 +143,8 @@ def test_signoff_passes(figures):
 
 def test_timing_is_reported_with_parasitics(figures):
     assert figures["worst_setup_ns"] is not None and figures["worst_hold_ns"] is not None
-    # issue 15: every rail of every SABL gate is checked against its own CLK fall, and the block's
+    # the issue "OpenSTA must fail what fails": every rail of every SABL gate is checked against its own CLK
+    # fall, and the block's
     # 20 ns clock leaves each gate's evaluation window met
     gates = [c for c in catalogue.cells() if c.kind == "sabl"]
     assert figures["window_pins"] >= sum(len(c.data_pins) for c in gates)

@@ -1,4 +1,5 @@
-"""The brief as rows (issue 29): every part the customer asked for names its evidence; the parts built
+"""The brief as rows (the issue "The not-met list tells the whole truth"): every part the customer asked for
+names its evidence; the parts built
 today have all of it (a named test that disappears fails here), the parts not built are rows of the
 not-met list; planted evidence of each kind is read right on both sides; reports/cells.md, which the
 cell evidence reads, equals this run's build."""
@@ -55,7 +56,8 @@ def test_parts_are_unique_and_name_their_evidence():
 
 
 def test_the_spec_functions_are_parts():
-    """Each function of SPEC.md's step 4 at the three drives, entry, exit and the clock buffer."""
+    """Each function of step 4 of "What I need, in build order" (The customer's requirements) at the three
+    drives, entry, exit and the clock buffer."""
     cells = {c for p in brief.PARTS for c in p.cells}
     for fn in ("buf", "and2", "and3", "or2", "or3", "xor2", "xor3", "mux2", "ao21", "oa21", "maj3"):
         assert {f"entwine_sabl__{fn}_{d}" for d in (1, 2, 4)} <= cells, fn
@@ -166,3 +168,82 @@ def test_committed_cells_report_equals_this_build(library):
     _, results = library
     table = flow.summary([results[c.name] for c in catalogue.cells()])
     assert (ROOT / "reports" / "cells.md").read_text().endswith("\n\n" + table)
+
+
+# ------------------------------------------------------------------ documents cited by title, never by file or number
+
+# How a document must not be cited: an issue by its number (with or without "#"), the
+# customer's requirements by their file name, a reference paper by its file under ../shared/refs/, a note or
+# toolchain record under ../shared/ by its path or file name. Each is cited by its title and section instead.
+# (Written so that no pattern matches its own text here.)
+BY_FILE_OR_NUMBER = {
+    "an issue by number": re.compile(r"\bissues? #?\d+|(?<![\w&#])#\d{1,4}\b(?![0-9a-fA-F])", re.I),
+    "the customer's requirements by file name": re.compile(r"\bSPEC\.md\b"),
+    "a paper by file name": re.compile(r"\brefs/[\w.-]+|\b(tiri-verbauwhede-sabl-des-dpa|geng-fluctuating-power-logic)"
+                                       r"\.txt\b|\bINDEX\.md\b"),
+    "a note or toolchain record by file name": re.compile(
+        r"\bshared/(notes|toolchain)/|\b(RECIPES|PNR|STA|LVS)\.md\b|\b(late-arrival|liberty-tables)\.md\b"),
+}
+SCANNED = ("entwine", "reports", "docs", "tests", "README.md", "Makefile", ".ci")
+# Reports a tool writes, whose generator already cites by title but which are not regenerated yet: the number
+# of hits each still holds (exact, so the entry goes once the report is regenerated).
+NOT_YET_REGENERATED = {
+    "reports/dense.md": 1,      # python -m entwine.checks.dense (entwine/checks/dense.py)
+    "reports/margins.md": 3,    # python -m entwine.checks.margins (margins.py; its late-arrival section: late_arrival.py)
+    "reports/timing.md": 3,     # make timing (entwine/views/window_sweep.py)
+}
+
+
+def citation_hits(root=ROOT) -> dict[str, list[str]]:
+    """file -> ["line: what it cites by file or number"], over every text file SCANNED."""
+    out: dict[str, list[str]] = {}
+    for top in SCANNED:
+        path = root / top
+        files = [path] if path.is_file() else sorted(p for p in path.rglob("*") if p.is_file()) if path.is_dir() else []
+        for f in files:
+            if "__pycache__" in f.parts:
+                continue
+            try:
+                text = f.read_text()
+            except (UnicodeDecodeError, OSError):
+                continue                                  # binary (figures)
+            for n, line in enumerate(text.splitlines(), 1):
+                for kind, pat in BY_FILE_OR_NUMBER.items():
+                    for m in pat.finditer(line):
+                        out.setdefault(str(f.relative_to(root)), []).append(f"{n}: {kind}: {m.group(0)!r}")
+    return out
+
+
+def test_documents_are_cited_by_title_not_by_file_or_number():
+    hits = citation_hits()
+    stale = {f: len(hits.pop(f, [])) for f in NOT_YET_REGENERATED}
+    assert hits == {}, "cite these by title and section: " + "; ".join(f"{f}:{h}" for f, hs in hits.items() for h in hs)
+    assert stale == NOT_YET_REGENERATED, f"regenerated? update NOT_YET_REGENERATED to the hits left: {stale}"
+
+
+@pytest.mark.parametrize("text, kind", [
+    ("as issue " + "43 asks", "an issue by number"), ("(issues " + "15 and 34)", "an issue by number"),
+    ("Issue " + "7: a block", "an issue by number"), ("see #" + "43", "an issue by number"),
+    ("../shared/SPEC" + ".md build 3", "the customer's requirements by file name"),
+    ("refs/" + "tiri-verbauwhede-sabl-des-dpa" + ".txt", "a paper by file name"),
+    ("geng-fluctuating-power-logic" + ".txt", "a paper by file name"),
+    ("shared/" + "toolchain/ lists it", "a note or toolchain record by file name"),
+    ("RECIPES" + ".md section 1", "a note or toolchain record by file name"),
+    ("the shared notes late-arrival" + ".md", "a note or toolchain record by file name"),
+])
+def test_a_citation_by_file_or_number_is_caught(tmp_path, text, kind):
+    (tmp_path / "entwine").mkdir()
+    (tmp_path / "entwine" / "x.py").write_text(f"# {text}\n")
+    hits = citation_hits(tmp_path)["entwine/x.py"]
+    assert any(f": {kind}: " in h for h in hits), hits
+
+
+@pytest.mark.parametrize("text", [
+    'the issue "Dense cells with room to route"', "The customer's requirements, \"Phase 2\"", "color #000000",
+    "&#8594;", 'the toolchain record "OpenSTA 3.1.0 and dynamic (precharge/evaluate) cells: what was probed here"',
+    "waves.txt", "requirements.txt", "tis" + "sue 3",
+])
+def test_a_citation_by_title_passes(tmp_path, text):
+    (tmp_path / "entwine").mkdir()
+    (tmp_path / "entwine" / "x.py").write_text(f"# {text}\n")
+    assert citation_hits(tmp_path) == {}

@@ -1,5 +1,6 @@
 """The characterization's data arcs with the other inputs arriving together with the measured one
-(issue 34): in the timing sweep's chain, whose rails all come from entry cells of one clock, and2_1
+(the issue "Cells right whenever their inputs arrive"): in the timing sweep's chain, whose rails all come from
+entry cells of one clock, and2_1
 (every DPDN node precharged) gave its output 30 ps later than its arc measured with the other inputs
 early, and OpenSTA signed off a period ngspice failed. The probe now tries both and keeps the slower.
 Pure: stimulus and selection only, no simulation."""

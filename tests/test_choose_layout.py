@@ -1,4 +1,5 @@
-"""The flow's placement choice (issue 34): the first routable placement whose extraction passes the
+"""The flow's placement choice (the issue "Cells right whenever their inputs arrive"): the first routable
+placement whose extraction passes the
 balance check, else the one with the smallest worst ratio; the choice is recorded for the readers.
 Magic and the layout generator are replaced by fakes: only the selection is under test."""
 from __future__ import annotations

@@ -48,7 +48,8 @@ def test_figures_that_are_not_times_pass(line):
     assert time_lines(line) == []
 
 
-# nothing in tests/ is skipped or expected to fail (issue 13): every check passes or fails
+# nothing in tests/ is skipped or expected to fail (the issue "CI that shows what is not yet met"): every check
+# passes or fails
 SKIPPING = re.compile(r"\b(pytest\.(skip|importorskip)\s*\(|mark\.(skip|skipif|xfail)\b|pytest\.xfail\s*\()")
 
 

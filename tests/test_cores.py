@@ -1,4 +1,5 @@
-"""Pools are sized by the cores the process may use (issue 29): its CPU affinity, not the machine's
+"""Pools are sized by the cores the process may use (the issue "The not-met list tells the whole truth"): its
+CPU affinity, not the machine's
 count, capped by $ENTWINE_JOBS, by --jobs and by the number of tasks; nothing in entwine/ sizes a pool
 by os.cpu_count()."""
 from __future__ import annotations

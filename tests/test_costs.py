@@ -1,4 +1,5 @@
-"""reports/costs.md (issue 34 part 5): every figure it shows equals the files it names, before and
+"""reports/costs.md (the issue "Cells right whenever their inputs arrive", part "Costs, per cell, before and
+after"): every figure it shows equals the files it names, before and
 tried (the revisions in its first line, read with git) and now (the committed work tree)."""
 from __future__ import annotations
 
@@ -230,7 +231,8 @@ def test_our_figures_are_the_slower_and_the_hungrier_output(q_slower, q_hungrier
 
 
 def test_dense_report_equals_the_files_before_and_now():
-    """reports/dense_costs.md (issue 43): regenerated from the revision it names and the work tree, it
+    """reports/dense_costs.md (the issue "Dense cells with room to route"): regenerated from the revision it
+    names and the work tree, it
     is the committed text; every cell the dense generator draws has a row with no figure missing, and
     its `x hd peer` is the sites over the peer's sites (the same row height)."""
     text = (flow.ROOT / costs.DENSE_REPORT).read_text()

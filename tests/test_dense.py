@@ -1,4 +1,5 @@
-"""The dense placer and router (issue 43): placements obey their own rules on the proof cells, every
+"""The dense placer and router (the issue "Dense cells with room to route"): placements obey their own rules on
+the proof cells, every
 spacing the router keeps is tested one unit inside and one unit past its limit, the balanced pairs are
 routed as mirror images, the static test cells it draws pass Magic DRC (between taps and in an array),
 the KLayout deck and LVS, the flow takes each cell from the generator the catalogue names, and the

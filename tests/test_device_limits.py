@@ -1,4 +1,5 @@
-"""Device voltage limits (issue 34 part 3): the probes, every limit planted just past and just inside on
+"""Device voltage limits (the issue "Cells right whenever their inputs arrive", part "Device limits"): the
+probes, every limit planted just past and just inside on
 each side, one device failing among many, the extremes read in both orders, and the report's table
 read back by the not-met list (the measured runs are tests/test_arrival.py's)."""
 from __future__ import annotations

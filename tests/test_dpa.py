@@ -1,4 +1,4 @@
-"""Issue 8: the DPA reproduction. The full run is `python -m entwine.dpa` (reported in
+"""The DPA reproduction (the issue of that title). The full run is `python -m entwine.dpa` (reported in
 reports/dpa.md, not a pass/fail check); here a short smoke run of both versions shows the pipeline
 works and simulates the right logic, and the attack code is checked on a leak built by hand."""
 from __future__ import annotations
@@ -128,7 +128,8 @@ def test_dual_entry_version_has_no_entry_cell_and_both_polarities(library, tmp_p
     assert [p for p, _, inv in sim.driven_inputs(single)] == ins
 
 
-# ------------------------------------------------------------------ the inputs digest (issue 13), no simulation
+# ------------------------------------------------------------------ the inputs digest (the issue "CI that shows
+# what is not yet met"), no simulation
 
 def fake_root(root):
     """A fake netlist for every catalogue cell."""

@@ -136,7 +136,8 @@ def test_normalise_touches_only_the_generated_line():
 
 
 def test_committed_files_hold_no_date():
-    """Issue 13: the generated line names the tool only, so a regeneration is byte-for-byte the file
+    """The issue "CI that shows what is not yet met": the generated line names the tool only, so a regeneration
+    is byte-for-byte the file
     (the work tree's files: what `make` wrote or what is about to be committed)."""
     for corner in CORNERS:
         text = (ROOT / "lib" / liberty.lib_file(corner)).read_text()
@@ -190,7 +191,8 @@ def test_opensta_times_the_chain_under_one_clock(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_checks_every_rail_against_its_clk_fall(corner, tmp_path):
-    """Issue 15: each rail of the chain's gates is checked against the CLK fall of the same cycle (its
+    """The issue "OpenSTA must fail what fails": each rail of the chain's gates is checked against the CLK fall
+    of the same cycle (its
     required time a setup before the 10 ns fall edge, plus the SABL clock's insertion), not the next
     rise; the slack of each is printed per corner."""
     lib = tmp_path / liberty.lib_file(corner)

@@ -1,4 +1,5 @@
-"""Margin tests (issue 6 part 3) on representative cells, and the planted faults each margin must
+"""Margin tests (the issue "Proofs special to SABL", part "Margin tests") on representative cells, and the
+planted faults each margin must
 catch. The whole library at tt and ss is `python -m entwine.checks.margins` (reports/margins.md);
 here three cells chosen from the catalogue by kind and drive are measured at both corners:
 the drive-1 SABL cell with the deepest stack, the highest-drive two-input SABL cell, and the entry
@@ -82,7 +83,8 @@ def test_verdict_functions():
     assert margins.retention_fails(late) == []
 
 
-# --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
+# --- the inputs digest the report records (the issue "CI that shows what is not yet met"), on fake netlists:
+# no library build needed
 
 def fake_root(root, names=None):
     """A fake netlist for every subject (or `names`)."""

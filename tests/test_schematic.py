@@ -60,7 +60,8 @@ def test_device_count(cell):
 
 @pytest.mark.parametrize("cell", SABL, ids=SABL_IDS)
 def test_every_dpdn_node_is_precharged_on_clk(cell):
-    """Issue 34: a CLK-gated pfet_01v8_hvt from VPWR on each DPDN internal node (N1, N2, ...) and, in
+    """The issue "Cells right whenever their inputs arrive": a CLK-gated pfet_01v8_hvt from VPWR on each DPDN
+    internal node (N1, N2, ...) and, in
     the cells with catalogue.EVERY_NODE, on W and on MQ and MQB (a mirror pair, one per half), when
     the network has internal nodes; the cells with catalogue.SENSE_SOURCES on MQ and MQB alone; the
     cells listed in catalogue.WITHOUT_NODE_PRECHARGE and the networks without internal nodes have none."""
@@ -117,7 +118,8 @@ def test_and2_count():
 
 
 def test_xor2_2_count():
-    """xor2_2 carries the internal-node precharge (issue 34): 25 devices and one pfet on each of N1
+    """xor2_2 carries the internal-node precharge (the issue "Cells right whenever their inputs arrive"): 25
+    devices and one pfet on each of N1
     and N2; xor2_1 carries every node's: 21 devices and a pfet on each of N1, N2, W, MQ and MQB."""
     assert len(schematic.circuit(catalogue.cell("xor2_2")).devices) == 27
     assert len(schematic.circuit(catalogue.cell("xor2_1")).devices) == 26

@@ -1,4 +1,5 @@
-"""Charge-spread check on the extracted netlists (issue 6 part 1): every SABL cell, in both arrival
+"""Charge-spread check on the extracted netlists (the issue "Proofs special to SABL", part "Charge-spread
+check"): every SABL cell, in both arrival
 styles, below its bound (entwine/checks/spread_bounds.py) and below its hd peer; and the planted
 fault (the plain DPDN, whose internal nodes can float, in place of the fully connected one in the
 extracted netlist) caught by this check and not by the logic."""
@@ -14,10 +15,11 @@ from entwine.checks import charge, spread, spread_bounds
 
 SABL = [c.name for c in spread.sabl_cells()]
 # a two-input and a three-input cell whose plain networks have internal nodes that can float
-# The SPEC's planted fault (the plain DPDN) on and3_1. xor2_1 was a case too; with every DPDN node
-# precharged (issue 34) its plain network no longer fails the spread check (2.54 % against 3.08 %, and
-# no other figure of the check tells them apart: entwine/brief.py), so that case is a row of the
-# not-met list (a brief part whose test does not exist yet), not a passing or a skipped test.
+# The planted fault of The customer's requirements ("Proof that is special to this project", "Planted faults":
+# the plain DPDN) on and3_1. xor2_1 was a case too; with every DPDN node precharged (the issue "Cells right
+# whenever their inputs arrive") its plain network no longer fails the spread check (2.54 % against 3.08 %, and
+# no other figure of the check tells them apart: entwine/brief.py), so that case is a row of the not-met list (a
+# brief part whose test does not exist yet), not a passing or a skipped test.
 PLANTED = ["entwine_sabl__and3_1"]
 
 
@@ -95,7 +97,8 @@ def test_report_and_plot(spread_runs, tmp_path):
     assert png.read_bytes()[:4] == b"\x89PNG"
 
 
-# --- the inputs digest the report records (issue 13), on fake netlists: no library build needed
+# --- the inputs digest the report records (the issue "CI that shows what is not yet met"), on fake netlists:
+# no library build needed
 
 def fake_root(root):
     """A fake netlist for every netlist a spread run reads."""

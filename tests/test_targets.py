@@ -1,4 +1,5 @@
-"""The not-met list (issues 13 and 29): every target is a row 0.1 % past its limit on its side and not
+"""The not-met list (the issues "CI that shows what is not yet met" and "The not-met list tells the whole
+truth"): every target is a row 0.1 % past its limit on its side and not
 0.1 % inside it, through its real reader; a report whose recorded digest differs from today's inputs
 (or records none) is a row, and so is a report, table, column, cell or figure that is missing; the
 list on this run's build agrees with figures recomputed here from other sources; a release is
@@ -36,9 +37,13 @@ def test_just_past_the_limit_is_a_row_and_just_inside_is_not(key):
 
 
 def test_limits_are_the_issues():
-    """The figures issue 13 promises, with the side each limit has (issue 14: arrival; issue 15:
-    timing, every period of the sweep agreeing with the simulation; issue 34: no input max_transition
-    below the grid's largest slew, no device past the kit's model-validity voltages; issue 43: no X1
+    """The figures the issue "CI that shows what is not yet met" promises, with the side each limit has (the
+    issue "Cells that evaluate right whenever their inputs arrive": arrival; the issue "OpenSTA must fail what
+    fails":
+    timing, every period of the sweep agreeing with the simulation; the issue "Cells right whenever their
+    inputs arrive": no input max_transition
+    below the grid's largest slew, no device past the kit's model-validity voltages; the issue "Dense cells
+    with room to route": no X1
     cell wider than 15 um)."""
     want = {"area": (2.5, "max"), "width": (15.0, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
@@ -601,7 +606,8 @@ def test_an_existing_tag_is_refused(tmp_path):
     assert not (root / "build").exists()
 
 
-# --- input max_transition against the characterization grid (issue 34 part 4) ---------------------------
+# --- input max_transition against the characterization grid (the issue "Cells right whenever their inputs
+# arrive", part "The Liberty stops apologising") ---------------------------
 
 def slew_lib(cells, value_of) -> str:
     """A Liberty with every input pin of `cells`, max_transition value_of(cell, pin) (None: no attribute)."""

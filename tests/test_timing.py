@@ -1,9 +1,11 @@
-"""OpenSTA fails what fails (issues 15 and 34): the clock-period sweeps of the chains of
+"""OpenSTA fails what fails (the issues "OpenSTA must fail what fails" and "Cells right whenever their inputs
+arrive"): the clock-period sweeps of the chains of
 entwine.views.window_sweep (tests/cases/window_chain.v, window_chain3.v), ngspice against OpenSTA with
 our Liberty, as reports/timing.md records them. CI re-times every period of every sweep and
 re-simulates each chain's and corner's boundary (the longest failing and the shortest passing period,
 where there is one); planted Liberty files must sign off the longest failing period: for the first
-chain one without the setup_falling arcs (the model before issue 15) and one with them halved, for the
+chain one without the setup_falling arcs (the model before the issue "OpenSTA must fail what fails") and one
+with them halved, for the
 three-input chain one with neither the arcs nor a lowered max_transition. A sweep without a boundary
 and a conservative period are rows of the not-met list (entwine.targets.timing_rows), not failures."""
 from __future__ import annotations
@@ -143,16 +145,17 @@ def test_runs_of_two_chains_never_share_a_folder(tmp_path, monkeypatch):
     assert sorted(p.name for p in tmp_path.iterdir()) == sorted(f"{c.top}.tt.2000ps" for c in ws.CHAINS)
 
 
-ISSUE_20_DERATES = {"-late": 1.05, "-early": 0.95}    # issue 20: on cells and nets, at every corner
+SIGN_OFF_SPEC_DERATES = {"-late": 1.05, "-early": 0.95}    # the issue "One sign-off spec": on cells and nets,
+                                                           # at every corner
 
 
 @pytest.mark.parametrize("top", list(FUNCTIONS))
 def test_each_chain_is_timed_with_the_sign_off_derates(top):
-    """Each chain's SDC derates cells and nets as issue 20's sign-off spec says, once each way, and
+    """Each chain's SDC derates cells and nets as the issue "One sign-off spec" says, once each way, and
     nothing else (no -cell_delay/-net_delay split, no other value)."""
     text = CHAINS[top].sdc.read_text()
     got = re.findall(r"^set_timing_derate\s+(.*?)\s*$", text, re.M)
-    assert sorted(got) == sorted(f"{k} {v}" for k, v in ISSUE_20_DERATES.items())
+    assert sorted(got) == sorted(f"{k} {v}" for k, v in SIGN_OFF_SPEC_DERATES.items())
 
 
 def fake_netlists(root, chain, text="* netlist\n"):
@@ -452,7 +455,8 @@ def test_opensta_flags_every_failing_period(chain, corner):
 
 @pytest.mark.parametrize("corner", list(CHAINS["window_chain3"].periods))
 def test_three_input_chain_never_signed_off_where_ngspice_fails(corner):
-    """Issue 34 part 6: in the chain through maj3_1, xor3_1 and ao21_1, at no period of the sweep does
+    """The issue "Cells right whenever their inputs arrive", part "A chain through the 3-input cells": in the
+    chain through maj3_1, xor3_1 and ao21_1, at no period of the sweep does
     OpenSTA (setup, minimum pulse width, max slew and max capacitance) sign off a period the
     simulation fails."""
     rows = sweep_rows(CHAINS["window_chain3"], corner)
@@ -528,7 +532,8 @@ def longest_failing(rows: list[dict]) -> dict:
 @pytest.mark.parametrize("chain,corner", FIRST)
 @pytest.mark.parametrize("plant", ["no setup_falling", "setup_falling halved"])
 def test_planted_liberty_signs_off_a_failing_period(chain, corner, plant, tmp_path):
-    """Just past the limit, on the first chain (issue 15's evidence; its verdicts turn on setup_falling):
+    """Just past the limit, on the first chain (the evidence of the issue "OpenSTA must fail what fails"; its
+    verdicts turn on setup_falling):
     at the longest period the simulation fails, OpenSTA with the planted file says met (a false
     sign-off); with the committed file, violated there and met at the sweep's end. The whole verdict
     is judged, as the sweep judges it. The three-input chain's verdicts turn on max slew as well
@@ -547,7 +552,8 @@ def test_planted_liberty_signs_off_a_failing_period(chain, corner, plant, tmp_pa
 
 def without_lowered_limits(text: str) -> str:
     """Deliberate test bug: every max_transition of the Liberty raised to the file's largest, as if
-    no rail's limit had been lowered where a slow late rail resolves wrong (issue 34 part 4)."""
+    no rail's limit had been lowered where a slow late rail resolves wrong (the issue "Cells right whenever
+    their inputs arrive", part "The Liberty stops apologising")."""
     values = [float(v) for v in re.findall(r"max_transition\s*:\s*([0-9.]+)\s*;", text)]
     assert values, "no max_transition in the Liberty"
     return re.sub(r"(max_transition\s*:\s*)[0-9.]+(\s*;)", lambda m: f"{m.group(1)}{max(values):.7f}{m.group(2)}", text)
@@ -557,7 +563,8 @@ def without_lowered_limits(text: str) -> str:
 def test_planted_liberty_signs_off_the_three_input_chain(chain, corner, tmp_path):
     """The three-input chain, at the longest period the simulation fails: violated with the committed
     Liberty; met (a false sign-off) with a planted one that has neither the setup_falling arcs nor a
-    lowered max_transition (the model before issues 15 and 34). Which of the two terms flags each
+    lowered max_transition (the model before the issues "OpenSTA must fail what fails" and "Cells right
+    whenever their inputs arrive"). Which of the two terms flags each
     sweep is in reports/timing.md's slack columns."""
     text = committed_text(corner)
     bad = without_lowered_limits(without_window(text))

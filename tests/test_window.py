@@ -1,4 +1,5 @@
-"""The evaluation window in the Liberty (issue 15): every rail of every SABL gate carries a
+"""The evaluation window in the Liberty (the issue "OpenSTA must fail what fails"): every rail of every SABL
+gate carries a
 setup_falling constraint to its own CLK, measured by entwine.views.char_window; the bench's timeline
 and the Liberty text are checked here, the figures against simulation in tests/test_timing.py."""
 from __future__ import annotations

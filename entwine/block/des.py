@@ -3,7 +3,7 @@ Algorithms against DPA at the Logic Level: Next Generation Smart Card Technology
 Fig. 1): a 6-bit subkey K XORed with 6 bits of R into S-box S1, whose 4 outputs are XORed with 4
 bits of L, giving 4 bits of C. Expansion and permutations are left out, as in the paper (they are hardwired).
 
-This module holds only the source data and the reference function, so the block (issue 7) and the
+This module holds only the source data and the reference function, so the block (the issue "A real block") and the
 DPA reproduction use the same fragment.
 
 Bit order: a 6-bit S-box input x has DES bit 1 as its most significant bit; the row is bits 1 and 6,

@@ -236,7 +236,7 @@ def build(workdir: Path, key: int = des.KEY) -> Block:
 def write(block: Block, out_dir: Path) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{block.netlist.top}.v"
-    path.write_text("// Written by entwine.block.design (issue 7); regenerated on every run.\n" + verilog(block.netlist))
+    path.write_text('// Written by entwine.block.design (the issue "A real block"); regenerated on every run.\n' + verilog(block.netlist))
     return path
 
 

@@ -1,5 +1,7 @@
 """Place and route of the test block: one OpenROAD Tcl script, run as a subprocess in the block's
-work folder (shared/toolchain/PNR.md, "direct flow"; the ORFS Makefile adds ~30 s of overhead and
+work folder (the toolchain record "ORFS / OpenROAD / Magic / netgen / OpenSTA recipes for sky130hd + custom
+cells (probed)", section "3. Direct flow (yosys + one OpenROAD Tcl script), no ORFS Makefile"; the ORFS
+Makefile adds ~30 s of overhead and
 nothing the block needs).
 
 Only the kit's own files are read (its tech LEF, cell LEF and Liberty); the routing tracks, layer
@@ -164,7 +166,9 @@ T floorplan {{
 {tracks_tcl()}
   tapcell -distance {tap_um} -tapcell_master {TAP}
 {power_tcl()}
-  # dont_touch only now: global_connect skips dont_touch instances (ODB-0383, PNR.md pitfall 6)
+  # dont_touch only now: global_connect skips dont_touch instances (ODB-0383; the toolchain record
+  # "ORFS / OpenROAD / Magic / netgen / OpenSTA recipes for sky130hd + custom cells (probed)", section
+  # "Pitfalls", item 6)
   set ours [get_cells -quiet -filter "ref_name =~ {OURS}" *]
   set_dont_touch $ours
   # the nets our cells drive (dual rails, SABL clocks) keep no buffers: a static buffer in a

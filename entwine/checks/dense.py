@@ -1,4 +1,5 @@
-"""reports/dense.md: the dense placer and router (issue 43) on its proof cells and its test cells, beside
+"""reports/dense.md: the dense placer and router (the issue "Dense cells with room to route") on its proof
+cells and its test cells, beside
 the slot placer. `python -m entwine.checks.dense` (after `make`, which records each cell's placement)
 measures every figure of it in the run.
 
@@ -187,7 +188,7 @@ def library_section() -> list[str]:
 def text(jobs: int, root: Path) -> str:
     names = [*PROOF, DOUBLED, *STATIC]
     found = routes(names, jobs)
-    lines = ["# Dense placer and router (issue 43)", "",
+    lines = ['# Dense placer and router (the issue "Dense cells with room to route")', "",
              "Written by `python -m entwine.checks.dense` after `make`; every figure measured in this run.",
              f"The library takes {', '.join(catalogue.DENSE) or 'no cell'} from the dense generator (catalogue.DENSE);",
              "every other cell from the slot placer (entwine/layout/place.py and route.py). The doubled maj3_1",

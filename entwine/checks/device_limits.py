@@ -1,4 +1,5 @@
-"""Device voltage limits (issue 34 part 3): every transistor of a clocked cell stays inside the range
+"""Device voltage limits (the issue "Cells right whenever their inputs arrive", part "Device limits"): every
+transistor of a clocked cell stays inside the range
 where the kit's 1.8 V device models are valid.
 
 The limits are the SkyWater SKY130 PDK documentation's, "Device Details" (docs/rules/device-details.rst

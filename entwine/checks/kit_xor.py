@@ -1,6 +1,7 @@
 """KLayout XOR of every built cell against every cell of the kit's sky130_fd_sc_hd GDS, on diffusion,
-poly, li1 and met1: no cell of ours may equal a kit cell (the spec rules out copies or renamed kit
-cells). Reports the closest kit cell per cell, so a near-copy would show as a small score too.
+poly, li1 and met1: no cell of ours may equal a kit cell (The customer's requirements rule out copies or renamed
+kit cells in their "Out of scope"). Reports the closest kit cell per cell, so a near-copy would show as a small
+score too.
 
 Both cells are aligned at the lower-left corner of their placement boundary. Score = summed XOR
 area / summed union area over the four layers: 0 is identical, 1 shares nothing.
@@ -19,8 +20,9 @@ from .. import catalogue, cores, runlog, tech
 COMPARED_LAYERS = ("diff.drawing", "poly.drawing", "li1.drawing", "met1.drawing")
 
 # Placement boundary, first found wins: ours carry prBoundary (Magic writes 235/4); the kit GDS
-# carries its boundary on 236/0 instead (RECIPES.md section 1). Without either, the cell bbox,
-# which nwell and implants overhang, so it would misalign cells by their overhang.
+# carries its boundary on 236/0 instead (the toolchain record "SKY130 sky130_fd_sc_hd tool recipes (probed on
+# this machine)", section "1. Magic units, layers, DRC"). Without either, the cell bbox, which nwell and
+# implants overhang, so it would misalign cells by their overhang.
 BOUNDARY_LAYERS = ("prBoundary.boundary", "boundary - 236/0")
 
 # Regions hold integer database units and both GDS use 1 nm, with every edge on the 5 nm grid, so
@@ -178,7 +180,8 @@ def check_library(gds_dir: Path, names: list[str] | None = None) -> tuple[list[M
 
 
 def report_text(matches: list[Match], kit_cells: int) -> str:
-    """reports/kit_xor.md; no run time in it (issue 13): main() logs that to build/logs/kit_xor.log."""
+    """reports/kit_xor.md; no run time in it (the issue "CI that shows what is not yet met"): main() logs that
+    to build/logs/kit_xor.log."""
     layers = [n.split(".")[0] for n in COMPARED_LAYERS]
     lines = [
         "# KLayout XOR against every sky130_fd_sc_hd cell",

@@ -1,4 +1,5 @@
-"""Late (domino) arrival (issue 14): every clocked dual-rail cell right whenever its inputs arrive.
+"""Late (domino) arrival (the issue "Cells that evaluate right whenever their inputs arrive"): every clocked
+dual-rail cell right whenever its inputs arrive.
 
 In a SABL chain a gate's inputs arrive one by one while CLK is high, each when the gate before it
 resolves. Here, on the extracted cell with parasitics, one input is the late one: every other rail
@@ -47,7 +48,7 @@ SETTLE = 1.5e-9           # CLK stays high this long after the late rail starts 
 STEP, MAXSTEP = 10e-12, 20e-12
 CORNER_NAMES = ("tt", "ss", "ff")
 
-# acceptance limits (issue 14): fixed before the first run
+# acceptance limits (the issue "Cells that evaluate right whenever their inputs arrive"): fixed before the first run
 FULL = 0.9                # the 1 output's level when CLK starts falling, fraction of VDD
 QUIET = 0.1               # the 0 output's highest level during evaluation, fraction of VDD
 SLOWDOWN = 1.5            # late delay over the early reference delay, each from its last rail
@@ -426,7 +427,7 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
     limit_cells = [c.name for c in limit_subjects() if any(v.cell == c.name for v in by.values())]
     bad = [(c, k) for c in cells for k in CORNER_NAMES if not right_throughout(by.get((c, k)))]
     lines = [
-        "## Late arrival (issue 14)", "",
+        '## Late arrival (the issue "Cells that evaluate right whenever their inputs arrive")', "",
         "Written by entwine/checks/late_arrival.py. In a chain a gate's rails arrive one by one while CLK is "
         "high. Bench: the logic check's supplies and loads (5 fF on Q and Q_b, 40 ps edges), "
         f"{PRECHARGE * 1e9:g} ns of precharge per cycle; every rail but one starts rising {_ns(EARLY)} after CLK "
@@ -439,7 +440,8 @@ def section(runs: list[Run], entry_cells: list[str]) -> list[str]:
         f"<= {QUIET:.0%} of VDD from CLK's rise, and the 1 output crosses VDD/2 at most {SLOWDOWN:g}x the "
         "reference delay after the late rail crosses VDD/2 (the reference: the same cycle of the early walk, "
         "from the rails' VDD/2). 'Right up to' is the latest arrival at which every cycle of every late "
-        "input passes, with every earlier arrival. Limits fixed before the first run (issue 14); each cell and "
+        "input passes, with every earlier arrival. Limits fixed before the first run (the issue "
+        '"Cells that evaluate right whenever their inputs arrive"); each cell and '
         "corner that is not right up to the last arrival is a row of the not-met list (entwine/targets.py).",
         "",
         f"The entry cell ({', '.join(n.split('__')[1] for n in entry_cells) or 'none'}) has no late rail: its "

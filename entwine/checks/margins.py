@@ -1,4 +1,5 @@
-"""Margin tests on the extracted cells with parasitics (issue 6 part 3), at tt and ss, for every
+"""Margin tests on the extracted cells with parasitics (the issue "Proofs special to SABL", part "Margin
+tests"), at tt and ss, for every
 clocked cell with dual-rail outputs (kinds "sabl" and "entry"); `python -m entwine.checks.margins`
 writes reports/margins.md (the report states every criterion and limit in full).
 
@@ -466,12 +467,12 @@ def report(results: list[Margins], corners=CORNER_NAMES, inputs: str | None = No
            late: list | None = None) -> str:
     """reports/margins.md; `inputs` is inputs_digest(...) of the run (recorded on its own line); `late`
     the late-arrival runs (entwine.checks.late_arrival), their section last. No run time, process count
-    or load in it (issue 13): main() logs those to build/logs/margins.log."""
+    or load in it (the issue "CI that shows what is not yet met"): main() logs those to build/logs/margins.log."""
     bad = {(m.cell, m.corner): verdict(m) for m in results if verdict(m)}
     early = [m for m in results if m.corner == "ss" and m.retention and m.retention.late_held is not None
              and m.retention.late_held < 1e-6]
     lines = [
-        "# Margins (issue 6 part 3)", "",
+        '# Margins (the issue "Proofs special to SABL", part "Margin tests")', "",
         "Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists "
         "with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and "
         f"entry: {len({m.cell for m in results})} cells), at {', '.join(spice.CORNERS[k].name for k in corners)}.",
@@ -602,7 +603,7 @@ REPORT = "reports/margins.md"
 
 def report_path_for(names: list[str] | None, report_path: str | None = None) -> str:
     """Where a run's report goes: the committed reports/margins.md for every subject, build/margins.md
-    for a subset (issue 29: a subset never rewrites a tracked report)."""
+    for a subset (the issue "The not-met list tells the whole truth": a subset never rewrites a tracked report)."""
     if report_path:
         return report_path
     return REPORT if names is None else "build/margins.md"

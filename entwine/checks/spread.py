@@ -1,4 +1,5 @@
-"""Charge-spread check on the extracted netlists with parasitics (issue 6, part 1).
+"""Charge-spread check on the extracted netlists with parasitics (the issue "Proofs special to SABL", part
+"Charge-spread check").
 
 One ngspice session per cell and arrival style runs every input-transition pair: the de Bruijn walk
 of charge.transition_walk (every ordered pair of input vectors once, 16 cycles for two inputs, 64
@@ -19,7 +20,9 @@ Arrival styles (`STYLES`):
   eval  - data arriving during evaluation: the driver shares the cell's CLK, so the rail rises
           one buf_1 delay after CLK rises (domino cascade).
 
-Figures (as the SABL paper measures data independence): the VPWR charge of every counted cycle,
+Figures (as "Securing Encryption Algorithms against DPA at the Logic Level" (Tiri and Verbauwhede), section
+"4.2 Effectiveness of the SABL Approach", Table 1, measures data independence): the VPWR charge of every
+counted cycle,
 its mean, spread (max-min)/mean, NSD std/mean and NED (max-min)/max; and the VPWR current folded
 onto one cycle (every counted cycle on top of the others, SAMPLE step), whose pointwise std is
 given as max std / max mean current, as std / mean at the point of the largest mean current, and
@@ -415,7 +418,8 @@ def _pct(x: float) -> str:
 
 def report(runs: dict, plot_name: str = "", inputs: str | None = None) -> str:
     """reports/spread.md from the runs; `inputs` is inputs_digest(root) (recorded on its own line).
-    No run time, core count or load in it (issue 13): write() logs those to build/logs/spread.log."""
+    No run time, core count or load in it (the issue "CI that shows what is not yet met"): write() logs those
+    to build/logs/spread.log."""
     cells = sabl_cells()
     v = verdicts(runs, cells)
     corner = spice.CORNERS[CORNER]

@@ -16,7 +16,8 @@ outliers (buf_2 and buf_4 at 10-12.5 %, maj3_4 at 7.1-7.2 %, xor3_4 at 5.6-6.6 %
 imbalances to fix; their bounds may then be tightened.
 
 Bounds are never loosened. A bound may only be lowered (to a new measurement times 1.10). Lowered:
-the seven cells that precharge every DPDN node (issue 34), from `make` at bf3e402 (their comments
+the seven cells that precharge every DPDN node (the issue "Cells right whenever their inputs arrive"), from
+`make` at bf3e402 (their comments
 give that run's spreads; the first extraction's were 1.97 to 4.59 %).
 """
 from __future__ import annotations

@@ -1,4 +1,4 @@
-"""DPA reproduction (issue 8): the last-round DES fragment of the SABL paper (Tiri and Verbauwhede,
+"""DPA reproduction (the issue of that title): the last-round DES fragment of the SABL paper (Tiri and Verbauwhede,
 "Securing Encryption Algorithms against DPA at the Logic Level: Next Generation Smart Card
 Technology", section 4.1, Fig. 1) built twice, in hd cells and in our SABL cells, simulated in
 ngspice on extracted cell netlists for a few hundred random cycles, and attacked with the paper's selection function.

@@ -1,5 +1,6 @@
 """Figures (build/dpa/*.png, small copies in docs/) and reports/dpa.md from a simulated Result.
-The report records the digest of its inputs (run.inputs_digest) and no run time (issue 13): the
+The report records the digest of its inputs (run.inputs_digest) and no run time (the issue "CI that shows what
+is not yet met"): the
 times go to build/logs/dpa.log (log_times)."""
 from __future__ import annotations
 

@@ -22,7 +22,7 @@ from . import circuits, sim
 @dataclass(frozen=True)
 class Settings:
     cycles: int = 1000
-    seed: int = 8              # issue 8
+    seed: int = 8              # the number of the issue "DPA reproduction"
     key: int = des.KEY
     chunk: int = 25            # counted cycles per ngspice process
     jobs: int = field(default_factory=cores.jobs)

@@ -219,7 +219,9 @@ def template(lay: Layout, tpl: T.Template):
     lay.properties.update({
         "LEFclass": "CORE", "LEFsite": "unithd", "LEFsymmetry": "X Y",
         "FIXED_BBOX": f"0 0 {w} {h}",
-        # full-width implant bands at hd's heights so rows abut hd cells (RECIPES.md section 1)
+        # full-width implant bands at hd's heights so rows abut hd cells (the toolchain record "SKY130
+        # sky130_fd_sc_hd tool recipes (probed on this machine)", section "1. Magic units, layers, DRC", "Layer
+        # names")
         "MASKHINTS_NSDM": f"0 {T.u(-0.19)} {w} {T.u(1.015)}",
         "MASKHINTS_PSDM": f"0 {T.u(1.355)} {w} {T.u(2.91)}",
         "MASKHINTS_HVTP": f"0 {T.u(1.25)} {w} {h}",

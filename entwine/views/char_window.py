@@ -1,4 +1,5 @@
-"""The evaluation window of each SABL gate (issue 15): how long before its own CLK falls each data rail
+"""The evaluation window of each SABL gate (the issue "OpenSTA must fail what fails"): how long before its own
+CLK falls each data rail
 must arrive, for Liberty `setup_falling` arcs (rise_constraint: the rail rises), so that OpenSTA checks
 a domino chain's evaluation against the falling CLK of every cell it passes through.
 
@@ -28,7 +29,8 @@ per step, every late input's cycles one after another:
    CLK transition read off index_1 as STA reads it): every cycle right. A failing input's values are
    raised by BUMP, up to BUMPS times, else a problem.
 A cycle that resolves wrong or short of FULL with CLK held high is not a window but a limit of the
-cell (issue 14's late-arrival rows): its arrival is left out for that input and named in a limit note.
+cell (the late-arrival rows of the issue "Cells that evaluate right whenever their inputs arrive"): its arrival
+is left out for that input and named in a limit note.
 
 Cached under build/char/<corner>/<cell>.window.json, keyed by the extracted netlist, the corner and
 this code (and charbench's).

@@ -37,7 +37,8 @@ from .charbench import CHAR_DIR, SPICE_DIR, Arc, CellChar, CharError, LeakState,
 EARLY_LEAD = 0.3e-9                # early inputs settle this long before CLK starts to rise
 PRECHARGE_MIN = 1.5e-9             # CLK low at least this long (a shorter one mis-evaluated mux2_4 at ss: eade3f7)
 # Domino data starts as soon as CLK is fully high: the earliest a rail can come (one entry cell's
-# CLK->Q after CLK), when a cell that precharges W (issue 34) still has its foot discharging W.
+# CLK->Q after CLK), when a cell that precharges W (the issue "Cells right whenever their inputs arrive") still
+# has its foot discharging W.
 # (0.2 ns after CLK before c6abe0c; what the timing sweep's chain showed missing came from the other
 # inputs arriving with the measured one, as that commit records: Cycle.together.)
 DATA_AFTER_CLK = 0.0
@@ -91,7 +92,8 @@ class Cycle:
     late_slew: float = 0.0
     setup: float | None = None
     together: bool = False      # the other inputs arrive with the late one, as from the entry cells
-                                # of one clock (issue 34: with its DPDN nodes precharged and2_1's
+                                # of one clock (the issue "Cells right whenever their inputs arrive": with its
+                                # DPDN nodes precharged and2_1's
                                 # output in the timing sweep's chain came later than its arc with the
                                 # others early; commit c6abe0c)
 

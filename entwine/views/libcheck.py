@@ -321,7 +321,8 @@ def window_commands(pins: list[str]) -> list[str]:
 
 def falling_checks(output: str) -> list[Check]:
     """Per pin of window_commands' output, the worst setup check captured by a falling clock edge: on a
-    SABL rail, its setup_falling to the cell's own CLK fall (issue 15). A pin with paths but none of
+    SABL rail, its setup_falling to the cell's own CLK fall (the issue "OpenSTA must fail what fails"). A pin
+    with paths but none of
     them so captured is an error (its rail would be checked against the next CLK rise only); a pin with
     no path at all (a rail held low by a constant) has no check and is left out."""
     checks = []

@@ -1,4 +1,6 @@
-"""The evaluation window proven against simulation (issue 15 part 2, issue 34 part 6): domino chains
+"""The evaluation window proven against simulation (the issue "OpenSTA must fail what fails", part "Proof
+against simulation"; the issue "Cells right whenever their inputs arrive", part "A chain through the 3-input
+cells"): domino chains
 of SABL stages between hd registers (CHAINS: tests/cases/<top>.v, the block's clock convention), each
 simulated in ngspice over a sweep of clock periods and timed by OpenSTA with our Liberty at each
 period. At every period the two verdicts must agree: OpenSTA fails what fails.
@@ -506,7 +508,8 @@ def table(points: list[Point]) -> list[str]:
 def report(points: list[Point], inputs: str) -> str:
     chains = [c for c in CHAINS if any(p.chain == c.top for p in points)]
     walk = " or ".join(sorted({str(len(vectors(c)) - WARMUP) for c in chains}))
-    out = ["# Timing: the evaluation window, OpenSTA against ngspice (issues 15 and 34)", "",
+    out = ["# Timing: the evaluation window, OpenSTA against ngspice (the issues "
+           '"OpenSTA must fail what fails" and "Cells right whenever their inputs arrive")', "",
            f"Written by `make timing` (entwine/views/window_sweep.py). {len(chains)} chain(s), each "
            "tests/cases/<chain>.v: hd dfxtp_1 registers on clk, SABL CLK = clk through hd clkinv_4 and "
            "entwine_sabl__clkbuf_4 (the block's clock convention), then "
@@ -520,7 +523,8 @@ def report(points: list[Point], inputs: str) -> str:
            "two hd clkdlybuf4s50_1, so it captures after the SABL clock falls: only the evaluation-window check can "
            "see a chain cut short. A run is simulated again only when its deck or an included netlist changed "
            "(run.key in its folder). OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period (with the "
-           "sign-off derates issue 20 gives, -late 1.05 and -early 0.95 on cells and nets: without them OpenSTA "
+           'sign-off derates the issue "One sign-off spec" gives, -late 1.05 and -early 0.95 on cells and nets: '
+           "without them OpenSTA "
            "signed off window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles, the Liberty's arcs "
            "3-5 % short of the chain's stage delays there, `make timing` at c6abe0c), propagated "
            "clocks, lib/ and the kit's hd Liberty of the corner; met when the worst setup slack (which includes every "
@@ -531,7 +535,8 @@ def report(points: list[Point], inputs: str) -> str:
            "where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in "
            f"window_chain ({sum(p.chain == 'window_chain' and not p.agree for p in points)} of its periods in this "
            "run), the library is: each rail's setup_falling is the largest over the late rail arriving "
-           "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits), "
+           "0.25 ns and 3 ns after CLK rises (a cell without the node precharge of the issue "
+           '"Cells right whenever their inputs arrive" drifts while it waits), '
            "and over every ordered vector pair, while in that chain mux2_2's late rail "
            "comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.",
            "", digest.line(inputs), ""]

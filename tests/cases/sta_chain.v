@@ -1,4 +1,5 @@
-// Issue 5: the chain entry -> and2 -> xor2 -> exit under one clock, between hd registers.
+// The issue "Views: CDL, LEF, Verilog with specify blocks, Liberty": the chain entry -> and2 -> xor2 -> exit
+// under one clock, between hd registers.
 // hd flops launch and capture on the rising edge of clk; the SABL cells evaluate while clk is
 // low (their CLK is clk through an hd clock inverter), as in the test block.
 module sta_chain (clk, a, b, c, y);

@@ -1,4 +1,5 @@
-// Issue 15: a domino chain of five SABL stages between hd registers, the block's clock convention:
+// The issue "OpenSTA must fail what fails": a domino chain of five SABL stages between hd registers, the
+// block's clock convention:
 // hd dfxtp_1 registers launch and capture on the rising edge of clk; the SABL cells evaluate while
 // clk is low (their CLK is clk through the block's hd clkinv_4 and our clkbuf_4). The capturing
 // register's clock comes through two hd clkdlybuf4s50_1, later than the SABL clock's fall by more than

@@ -1,4 +1,5 @@
-// Issue 34: the second chain of the timing sweep, through three-input cells built without the node
+// The issue "Cells right whenever their inputs arrive": the second chain of the timing sweep, through
+// three-input cells built without the node
 // precharge (entwine/catalogue.py WITHOUT_NODE_PRECHARGE: maj3, xor3, ao21), right for a late rail
 // only a short way past CLK (reports/margins.md, late arrival): OpenSTA must fail what fails on them. The
 // clocking and the registers are window_chain.v's: hd dfxtp_1 registers launch and capture on the
@@ -7,8 +8,9 @@
 // so only the evaluation window check (setup_falling of each rail to its own CLK) can see a chain cut
 // short.
 // entry x3 -> maj3_1 -> xor3_1 -> ao21_1 -> exit_1. xor3_1's A is the late input, two stages deep
-// (maj3 behind the entry cells), its B and C straight from the entry cells, as in issue 34's S-box
-// case; ao21_1's A1 is later still, A2 and B1 early.
+// (maj3 behind the entry cells), its B and C straight from the entry cells, as in the S-box
+// case of the issue "Cells right whenever their inputs arrive"; ao21_1's A1 is later still, A2 and B1
+// early.
 // n1 = maj(a, b, c); n2 = n1 ^ b ^ c = a ? (b & c) : (b | c); y = (n2 & b) | c = c | (!a & b),
 // registered. With b = 1 and c = 0, y = n2 = !a: the late path decides y.
 module window_chain3 (clk, a, b, c, y);

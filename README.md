@@ -80,11 +80,11 @@ digest (extracted netlists, kit models, measuring code) is recomputed: a stale r
 | an input pin's max_transition in our Liberty over the largest input transition of the cell's grid, each corner | >= 1.0x |
 | SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
 
-**The brief as rows.** Each part of the customer's brief (SPEC.md: the 11 functions at three drives,
+**The brief as rows.** Each part of the customer's brief (The customer's requirements: the 11 functions at three drives,
 entry, exit, clock buffer, each view, each margin test, each proof, planted fault and CI-damaged
 copy; the register and paired routing of the next release; the FPL flip-flop, CVL header, OR gate
 and bypass, compensatory unit, met2+ supply and reduced swing of phase 2) and each standing
-requirement of the developers' guide that an open issue tracks (issues 14 to 21 and 34) names its evidence:
+requirement of the developers' guide that an open issue tracks (the issues "Cells that evaluate right whenever their inputs arrive", "OpenSTA must fail what fails", "The other timing lies", "Every gate tested just past its limit", "An independent check of every timing entry of the Liberty", "An independent check of capacitance, energy, leakage, function and timing sense", "One sign-off spec", "The library used the way users use it" and "Cells right whenever their inputs arrive") names its evidence:
 tests by name (`tests/<file>.py::<test>`, which CI runs) and catalogue cells, which must pass every
 check in reports/cells.md (held equal to the run's build) and, for gates, hold a spread row. A part
 whose evidence is missing is a row, "not built"; tests/test_brief.py fails when a built part's test
@@ -106,11 +106,11 @@ pass/fail tests.
 Today the list holds 418 rows (`python -m entwine.targets` on the tree of the commit that added this text,
 with reports/dense.md; CI prints the same list): 18 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
-swing, the SPEC's planted plain DPDN caught by the spread check on xor2_1: with every DPDN node
+swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
-planted case, `bash .ci/run` at 51c7508), and no figure of the check tells it from the cell; and the guide's issues 14/34 and 16 to 21: late-arrival correctness,
-the other timing lies, planted cases for every gate, independent checks of every Liberty entry and
-reported figure, one sign-off spec, an OpenROAD-flow-scripts design, and issue 43's xor2_1 and mux2_1
+planted case, `bash .ci/run` at 51c7508), and no figure of the check tells it from the cell; and the guide's issues: late-arrival correctness ("Cells that evaluate right whenever their inputs arrive", "Cells right whenever their inputs arrive"),
+"The other timing lies", planted cases for every gate ("Every gate tested just past its limit"), independent checks of every Liberty entry and
+reported figure (the two "An independent check of ..." issues), "One sign-off spec", an OpenROAD-flow-scripts design ("The library used the way users use it"), and the xor2_1 and mux2_1 of the issue "Dense cells with room to route"
 drawn by the dense generator and its doubled maj3_1 test cell: below); width 11 (the X1 cells
 wider than 15 um: entry_1 16.10 um to xor2_1, xor3_1 and mux2_1 22.54 um); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
@@ -119,7 +119,7 @@ periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 
 1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
 data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 34 clocked
 cells (the 33 SABL cells and entry_1) at all three corners (102: below); max_transition below the grid on 96 input pins of 16 cells
-(cells without a node precharge, issue 34); the DPA key disclosed from 960 of 1000 cycles with
+(cells without a node precharge, the issue "Cells right whenever their inputs arrive"); the DPA key disclosed from 960 of 1000 cycles with
 entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
 release can be cut yet.
 
@@ -141,7 +141,7 @@ every check and the test block iterate over it.
 
 37 cells, all passing every check:
 - 11 SABL functions (buf, and2, and3, or2, or3, xor2, xor3, mux2, ao21, oa21, maj3) at drives
-  1, 2 and 4 (the drive is the number of output-inverter fingers). Against late arrival (issue 34;
+  1, 2 and 4 (the drive is the number of output-inverter fingers). Against late arrival (the issue "Cells right whenever their inputs arrive";
   late arrival, below) seven of them, and2_1, and2_2, or2_1, or2_2, mux2_1, mux2_2 and xor2_1,
   precharge every node of their DPDN on CLK: a pfet_01v8_hvt (0.42/0.15 um, from VPWR) on each
   internal node (N1, N2, ...), on W and on MQ and MQB. With every node at VDD when evaluation starts,
@@ -190,7 +190,7 @@ Area is the weak point: widths are 4.6x to 13.7x the hd peer's (xor3_1 2.6x, exi
 dlxtp_1), against the 2.5x goal: gates stand 0.92 um apart where hd packs them at 0.46 um, and a
 SABL gate has 3 to 4 times the peer's transistors. Denser placement is the next work.
 
-The dense generator (issue 43, in progress; reports/dense.md, written by `python -m entwine.checks.dense`
+The dense generator (the issue "Dense cells with room to route", in progress; reports/dense.md, written by `python -m entwine.checks.dense`
 after `make`, every figure measured in that run): `layout/dense_place.py` puts a gate on any 0.23 um
 position its neighbours allow (0.46 um apart where two devices share a rail contact; a signal
 contact keeps 0.46 um to each gate so its li1 can pass the band of gate pads), the Q_b half at the
@@ -238,7 +238,7 @@ rows of the not-met list.
   tables for every arc of 37 cells). OpenSTA times the chain entry -> and2 -> xor2 -> exit between
   hd flops under one clock (tests/cases/sta_chain.v) with positive slack at tt, ss and ff on a
   10 ns clock (tests/test_liberty.py), and a doubled and2 table doubles its stage.
-- The evaluation window (issue 15): every rail of every SABL gate has a `setup_falling`
+- The evaluation window (the issue "OpenSTA must fail what fails"): every rail of every SABL gate has a `setup_falling`
   (rise_constraint) arc to the gate's own CLK: the latest arrival before CLK's 50 % fall at which the
   right output still reaches full swing (0.9 VDD), the other stays below 0.1 VDD and the next
   precharge and evaluation are right, one rail late after the others (0.25 and 3 ns after CLK rises,
@@ -250,20 +250,20 @@ rows of the not-met list.
   rails had only setup_rising, against the next CLK rise, and OpenSTA signed off chains that fail).
   Why setup_falling and not a latch model: a SABL gate is not transparent (its output rises once per
   evaluation and holds until precharge), and OpenSTA and `yosys read_liberty` read setup_falling with
-  no warning (shared/toolchain/STA.md). A rail whose slowest cycle resolves wrong beyond some
+  no warning (the toolchain record "OpenSTA 3.1.0 and dynamic (precharge/evaluate) cells: what was probed here", section "setup_falling checks a data pin against the falling CLK edge"). A rail whose slowest cycle resolves wrong beyond some
   transition keeps its table up to the transition before and its pin's max_transition is lowered to
   match (a `/* limit */` note in the file), and each such pin is a row of the not-met list (target
   `slew`: max_transition below the largest input transition of the cell's grid, at any corner); an arrival at which a cell resolves wrong with CLK held
-  (issue 14's late-arrival rows) is left out and named in a note too. The arcs hold for rails that
+  (the late-arrival rows of the issue "Cells that evaluate right whenever their inputs arrive") is left out and named in a note too. The arcs hold for rails that
   arrive up to 3 ns after their CLK rises, the latest arrival characterized: a gate that waits longer
-  for its last rail drifts further (issue 14), so a design must not let a rail come later. The load's share of a gate's
+  for its last rail drifts further (the issue "Cells that evaluate right whenever their inputs arrive"), so a design must not let a rail come later. The load's share of a gate's
   time is in its rail -> output arcs, so the consumer's own setup_falling (or the register that
   captures an exit) checks it at the real load. tests/test_liberty.py prints the window slack of
   every rail of the sta_chain gates per corner; reports/block.md states the block's worst.
 
 ## Timing sweep (reports/timing.md, `make timing`)
 
-OpenSTA must fail what fails (issues 15 and 34). Two chains (entwine/views/window_sweep.py, CHAINS),
+OpenSTA must fail what fails (the issue of that title and "Cells right whenever their inputs arrive"). Two chains (entwine/views/window_sweep.py, CHAINS),
 each between hd dfxtp_1 registers on clk, the SABL clock = clk through hd clkinv_4 and our
 clkbuf_4 (the block's convention), the capturing register's clock through two hd clkdlybuf4s50_1 so
 that it captures after the SABL clock falls (then only the evaluation-window check can see a chain
@@ -277,10 +277,10 @@ cycle and every SABL output reached full swing with the other quiet, every plann
 waveform cut short is an error of the run, and the not-met list reads each period's cycle count). OpenSTA with lib/ gives its
 verdict at each period: met when the setup (including every rail's setup_falling), minimum pulse
 width, max slew and max capacitance slacks are all >= 0. The chains' SDC carries the sign-off
-derates issue 20 gives (-late 1.05, -early 0.95 on cells and nets): without them (`make timing` on
+derates the issue "One sign-off spec" gives (-late 1.05, -early 0.95 on cells and nets): without them (`make timing` on
 c6abe0c's tree, as commit 51c7508 records) OpenSTA signed off window_chain at 3.7 ns at ss by 3 ps
 where ngspice failed 8 of 65 cycles, the Liberty's arcs 3 to 5 % short of the chain's stage delays
-there (issue 18's independent check is the open work on that). A period
+there (the independent check of the issue "An independent check of every timing entry of the Liberty" is the open work on that). A period
 where OpenSTA signs off what the simulation fails fails `make timing` and `make check`; a period
 where it is conservative, and a sweep with no passing or no failing period, is a row of the not-met
 list (figure `timing`). `make check` re-times every period, re-simulates each sweep's boundary (the
@@ -333,7 +333,7 @@ regenerate every page and compare it with the committed one.
   (the shared notes 'Late (domino) arrival in the SABL gate: what goes wrong, and what was measured
   to fix it', section 'Mechanism'): the early rails share the charge of the DPDN's internal nodes
   (discharged in the previous cycle) unequally with the sense amplifier, which tips before the last
-  rail comes. The cure built (issue 34): a CLK-gated precharge pfet on every DPDN node (internal
+  rail comes. The cure built (the issue "Cells right whenever their inputs arrive"): a CLK-gated precharge pfet on every DPDN node (internal
   nodes, W, MQ and MQB; the library section above). At bf3e402 (`make margins`) the seven cells that
   carry it and the three with the first, internal-node precharge (mux2_4, xor2_2, xor2_4) are right
   up to 3 ns at tt, ss and ff; the seven's slowest cycle is 1.00x the early delay at every corner
@@ -391,7 +391,7 @@ Magic and the KLayout deck flagged and the router's own check did not) with 0 DR
 
 ## DPA reproduction (reports/dpa.md, `make dpa`)
 
-The paper's DES last-round S1 fragment in hd cells (Yosys/ABC, 78 cells) and in our cells (117),
+The DES last-round S1 fragment of "Securing Encryption Algorithms against DPA at the Logic Level" (Tiri and Verbauwhede, section "4.1 Description of Experimental Setup") in hd cells (Yosys/ABC, 78 cells) and in our cells (117),
 both Magic-extracted, 1000 random cycles at tt in ngspice, supply current every 10 ps, the paper's
 selection function on every bit of L. hd discloses the key (bit 1 of DES: first from 740 cycles
 to the end). The SABL version with `entry_1` cells also ranks the key first from 960 cycles, and
@@ -419,24 +419,24 @@ and and2_4/or2_4 inside their spread and
 balance bounds; see the library and margins sections), the device voltage limits, the lowered
 max_transition of the cells without the fix (which alone keeps OpenSTA conservative in the
 three-input chain of the timing sweep), the 3-5 % gap between the Liberty's arcs and the chain's
-stage delays at ss that the sign-off derates now cover (issue 18), and an entry cell without a
+stage delays at ss that the sign-off derates now cover (the issue "An independent check of every timing entry of the Liberty"), and an entry cell without a
 data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
 block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME, at
-commit 1277c0a (issue 43, in progress) on all 8 cores alone: 1442 tests in 2302 s (`bash .ci/run`:
+commit 1277c0a (the issue "Dense cells with room to route", in progress) on all 8 cores alone: 1442 tests in 2302 s (`bash .ci/run`:
 2390 s), the tree clean, 418 rows. At cf70137 (two commits before) pinned to 2 cores (`taskset -c 0,1
 bash .ci/run`), beside a clone on the other 6 cores for its first 45 min: 1437 tests in 4660 s (`bash
 .ci/run`: 4752 s, 79 min: over the customer's 60, under the 120 at which nothing lands); that 6-core
 clone: 1437 tests in 2609 s (`bash .ci/run`: 2699 s); the tree clean after each. Earlier, on a clean clone with an empty HOME,
-at commit 4a7ff2c (issue 42), pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) with nothing else
+at commit 4a7ff2c (the issue "Repairs to the checks the late fix added"), pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) with nothing else
 running: 1392 tests in 3874 s (`bash .ci/run`: 3938 s, 66 min: 6 min over the customer's 60, under
 the 120 at which nothing lands; the tt Liberty regeneration 760 s of it, build/logs/liberty.log),
 the tree clean, 405 rows. Why it is slower than the 49 min measured at cfa2e51 was not measured:
 the tests this issue added take 17 s on 2 cores (`pytest --durations`, the pure ones). The same
 commit on 6 cores (`taskset -c 2-7`) beside a 2-core clone: 1392 tests in 2332 s (`bash .ci/run`:
 2398 s; the 2-core clone beside it 4252 s), the tree clean after each. At 8c8b689 (the sweep report's text only changed since) on all 8 cores alone: 1392 tests in 1988 s (`bash .ci/run`: 2051 s), the tree clean; not measured pinned to 2 cores. Earlier,
-at commit ff4dd68 (issue 34: MQ/MQB precharge in three cells, wider sense-node precharge in three,
+at commit ff4dd68 (the issue "Cells right whenever their inputs arrive": MQ/MQB precharge in three cells, wider sense-node precharge in three,
 or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
 (`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows). Two more clean clones
 side by side on this 8-core machine: cfa2e51 pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2
@@ -444,7 +444,7 @@ workers per pool), 1312 tests in 2877 s (`bash .ci/run`: 2921 s, 49 min, under t
 ad175ce pinned to the other 6 cores, 1312 tests in 1581 s (`bash .ci/run`: 1627 s); the tree clean
 after each. At d2e7516: 1310 tests in 2166 s on 8 cores (`bash .ci/run`: 2230 s; 419 rows); at
 51c7508 pinned to 6 cores, beside a 2-core run stopped part-way, 1311 tests in 2388 s (one failed:
-the planted plain DPDN on xor2_1, now a listed miss), not measured then pinned to 2 cores. Earlier, at commit 1b69058 (issue 34: node precharge in 4 cells, device limits, the max_transition target),
+the planted plain DPDN on xor2_1, now a listed miss), not measured then pinned to 2 cores. Earlier, at commit 1b69058 (the issue "Cells right whenever their inputs arrive": node precharge in 4 cells, device limits, the max_transition target),
 two clean clones run side by side on this 8-core machine: pinned to 2 cores (`taskset -c 0,1 bash
 .ci/run`, 2 workers per pool), 1263 tests in 3626 s (`bash .ci/run`: 3680 s, 61 min: 1 min over
 the customer's 60, under the 120 at which nothing lands); pinned to the other 6 cores, 1263 tests

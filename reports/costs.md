@@ -1,4 +1,4 @@
-# Costs of the late-arrival fix (issue 34)
+# Costs of the late-arrival fix (the issue "Cells right whenever their inputs arrive")
 
 Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> tried -> now`: before from the files committed at 91ab4b3 (no node precharge), tried from those committed at ad50c00 (the internal-node precharge in the 22 cells it was first built into; `make` stopped at the spread check there, so the Liberty is complete but no margins were run), now from the files `make` wrote in the work tree on top of commit 32d15d7 (the commit that adds this report holds them); nothing is simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at 0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, catalogue.INTERNAL_NODES_ONLY; 'MQ and MQB': those two alone, where the every-node layout was too slow at ss, catalogue.SENSE_SOURCES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed with it, catalogue.WITHOUT_NODE_PRECHARGE); 'wide sense-node precharge': 1.0 um precharge pfets on SQ and SQB instead of 0.64 um, for the ss margins (catalogue.WIDER_PRECHARGE).
 
