@@ -1,5 +1,6 @@
 """LVS (entwine.checks.lvs) shown damaged copies of every cell's extraction, a fixed list on every cell:
-one device's W and its L just past netgen's 1 % tolerance on each side (x 1.011, x 0.989) must fail and
+one device's W and its L (a device with no parallel twin; clkbuf_8 has none, so
+a whole parallel group) just past netgen's 1 % tolerance on each side (x 1.011, x 0.989) must fail and
 just inside (x 1.009, x 0.991) must pass; two ports swapped in the .subckt line (a dual-rail pair, an
 input against an output) must fail, in LVS itself (by position). The committed SPICE view's port order
 is compared with the layout's the same way, and the judge fails a missing, empty or cut report.
@@ -44,7 +45,7 @@ def test_lvs_fails_a_device_just_past_tolerance_and_passes_just_inside(library, 
     root, _ = library
     lay, sch = _netlists(root, name)
     text = lay.read_text()
-    device = planted.single_device(text)
+    device = planted.parallel_group(text)
     r = _lvs_copy(tmp_path, planted.scaled(text, device, param, factor), sch, name)
     if factor in PAST:
         assert not r.matched and "property errors" in r.summary, (device, param, factor, r.summary)
