@@ -172,7 +172,14 @@ every check and the test block iterate over it.
 
 Per cell, in `make` and `make check`: Magic drc(full) 0 and the kit's KLayout deck (feol, beol,
 offgrid) 0 between taps and in an abutment array (beside its mirror image, beside hd inv_1 on both
-sides, a second row flipped); netgen LVS against the expression-built schematic, unique match;
+sides, a second row flipped); netgen LVS against the expression-built schematic, by name and by
+position (each netlist inside a harness that places the cell by order, so two ports swapped in a
+`.subckt` line fail in LVS itself): netgen's final result a unique match with no property error
+(entwine/checks/lvs.py). tests/test_lvs.py shows LVS damaged copies of every cell's extraction: one
+device's W and its L (a device with no parallel twin; clkbuf_8's smallest parallel pair) x 1.011 and
+x 0.989 fail, x 1.009 and x 0.991 match (the kit's setup allows 1 %), a dual-rail pair and an input
+against an output swapped in the `.subckt` line fail; the SPICE view connects by position as the
+layout does, and the CDL lists the layout's ports in order;
 ngspice on the Magic extraction with parasitics correct for every input vector at tt and ss
 (exit: holds through precharge; clkbuf: matched delays); SQ/SQB and Q/Q_b extracted wiring
 capacitance and junction geometry within 1.10 of each other (measured at most 1.089).
