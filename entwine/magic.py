@@ -46,6 +46,12 @@ def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
         raise ToolError(f"magic script {tcl} failed ({status}): {_first_error(log)}")
     if "ENTWINE-DONE" not in log:
         raise ToolError(f"magic script {tcl} stopped early ({status}): {_first_error(log)}")
+    # `load` of a cell with no file makes a new, empty one, which is clean, extracts to nothing and
+    # writes an empty GDS: a missing input must never be checked as an empty cell
+    lost = re.findall(r"^Cell (\S+) couldn't be read", log, re.M)
+    if lost or re.search(r"^Creating new cell", log, re.M):
+        raise ToolError(f"magic script {tcl} could not read cell {', '.join(lost) or '(a new empty one was made)'}: "
+                        f"its .mag is missing or unreadable ({status})")
     if not re.search(r"Loading \"?sky130A\"? Device Generator|Technology: sky130A|tech sky130A|sky130A", log):
         raise ToolError(f"magic did not load the sky130A technology (see {workdir / name}.log)")
     return log
@@ -86,16 +92,38 @@ foreach e [drc listall why] {{ puts "ENTWINE-DRC-WHY $e" }}
 """
 
 
-def _parse_drc(log: str) -> DrcResult:
-    m = re.findall(r"^ENTWINE-DRC-COUNT (\d+)", log, re.M)
-    if not m:
-        raise ToolError("magic printed no DRC count")
-    whys = re.findall(r"^ENTWINE-DRC-WHY (.*)$", log, re.M)
-    return DrcResult(int(m[-1]), whys)
+DRC_MARK = "ENTWINE-DRC-"
+
+
+def read_drc(log: str, what: str, kind: str) -> tuple[int, list[str]]:
+    """(error count, the text of every `ENTWINE-DRC-<kind> ...` line) from a DRC script's log. Fails
+    closed: exactly one `ENTWINE-DRC-COUNT <n>` line; every other line of ours must be a `kind` line
+    (a cut or unknown one is an error, never skipped); a count of 0 with errors listed, or errors
+    counted but none listed, is an error, since then the log is not what the script printed."""
+    counts, listed = [], []
+    for line in log.splitlines():
+        if not line.startswith(DRC_MARK):
+            continue
+        word, _, rest = line[len(DRC_MARK):].partition(" ")
+        if word == "COUNT" and re.fullmatch(r"\d+", rest.strip()):
+            counts.append(int(rest))
+        elif word == kind and rest.strip():
+            listed.append(rest)
+        else:
+            raise ToolError(f"{what}: unreadable DRC line in magic's log: {line[:120]!r}")
+    if len(counts) != 1:
+        raise ToolError(f"{what}: magic printed {len(counts) or 'no'} DRC count lines (want one)")
+    if (counts[0] == 0) != (not listed):
+        raise ToolError(f"{what}: magic counted {counts[0]} DRC errors but listed {len(listed)} {kind} lines")
+    return counts[0], listed
+
+
+def _parse_drc(log: str, what: str = "cell") -> DrcResult:
+    return DrcResult(*read_drc(log, what, "WHY"))
 
 
 def drc(cell: str, workdir: Path) -> DrcResult:
-    return _parse_drc(run(_drc_block(cell), workdir, f"{cell}.drc"))
+    return _parse_drc(run(_drc_block(cell), workdir, f"{cell}.drc"), cell)
 
 
 def extract(cell: str, workdir: Path, ext_dir: Path, spice_dir: Path) -> tuple[Path, Path]:

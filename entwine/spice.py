@@ -1,6 +1,7 @@
 """ngspice decks: model includes per corner, dual-rail stimulus, batch runs and .meas parsing."""
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -73,28 +74,81 @@ def run(deck: str, workdir: Path, name: str, timeout: int = 900) -> dict[str, fl
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^Error|fatal|no such|Could not find", log, re.M | re.I):
         raise ToolError(f"ngspice failed on {path}: {_first_problem(log)}")
-    meas = {}
-    for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+    return read_measures(log, deck, str(path))
+
+
+# a `.meas` / `meas` statement of a deck (netlist or .control): its analysis, then its name
+MEAS_STATEMENT = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)", re.M | re.I)
+# ngspice's notice of a measure it could not take: "Error: measure  q3  trig(TRIG) : out of interval"
+# and the statement echoed with "failed!" after it
+MEAS_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\b|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!)",
+                         re.M | re.I)
+
+
+def declared_measures(deck: str) -> list[str]:
+    """The names of every measure a deck asks for, lower case, in deck order, each once."""
+    return list(dict.fromkeys(n.lower() for n in MEAS_STATEMENT.findall(deck)))
+
+
+def read_measures(log: str, deck: str, what: str, allow_failed: bool = False) -> dict[str, float]:
+    """Every `name = number` ngspice printed (measures, `print`ed values), lower-case names. Each
+    measure the deck declares must be there with a finite number: one printed with anything else (a
+    cut line, "nan", a word) or not printed at all raises ToolError naming it. With `allow_failed`, a
+    measure ngspice says it could not take ("... failed!") is left out for the caller to judge; without
+    it, that is an error too."""
+    printed = {k.lower(): v for k, v in re.findall(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S*)", log, re.M)}
+    out = {}
+    for k, v in printed.items():
         try:
-            meas[k.lower()] = float(v)
+            out[k] = float(v)
         except ValueError:
-            pass
-    return meas
+            pass   # a declared measure printed so is an error below; another line is not a result we read
+    failed = {(a or b).lower() for a, b in MEAS_FAILED.findall(log)} if allow_failed else set()
+    problems = []
+    for name in declared_measures(deck):
+        if name in failed:
+            out.pop(name, None)
+        elif name not in printed:
+            problems.append(f"{name}: not printed")
+        elif name not in out or not math.isfinite(out[name]):
+            problems.append(f"{name}: {printed[name]!r} is not a number")
+    if problems:
+        raise ToolError(f"ngspice's measures from {what} could not all be read: {'; '.join(problems[:5])}"
+                        + (f" (and {len(problems) - 5} more)" if len(problems) > 5 else ""))
+    return out
+
+
+def read_columns(path: Path, columns: int) -> list[tuple[float, ...]]:
+    """The rows of a whitespace-separated table of numbers (ngspice's `wrdata`), each of exactly
+    `columns` finite numbers. A missing or empty file, or a row that is not so (cut, garbled, a word),
+    raises ToolError naming the file and the line: a wave is never read past what it holds."""
+    if not Path(path).is_file():
+        raise ToolError(f"{path}: ngspice wrote no data file")
+    rows = []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        cols = line.split()
+        try:
+            row = tuple(float(c) for c in cols)
+        except ValueError:
+            row = ()
+        if len(cols) != columns or len(row) != columns or not all(map(math.isfinite, row)):
+            raise ToolError(f"{path}:{n}: not {columns} numbers: {line.strip()[:80]!r}")
+        rows.append(row)
+    if not rows:
+        raise ToolError(f"{path}: no data rows")
+    return rows
 
 
 def read_wrdata(path: Path) -> tuple[list[float], list[float], list[float]]:
-    """(time, first vector, second vector) from ngspice's `wrdata` of two vectors (columns: t a t b)."""
-    t, a, b = [], [], []
-    for line in path.read_text().splitlines():
-        cols = line.split()
-        if len(cols) >= 4:
-            try:
-                t.append(float(cols[0]))
-                a.append(float(cols[1]))
-                b.append(float(cols[3]))
-            except ValueError:
-                continue
-    return t, a, b
+    """(time, first vector, second vector) from ngspice's `wrdata` of two vectors (columns: t a t b;
+    both time columns the same, non-decreasing); strict as read_columns."""
+    rows = read_columns(path, 4)
+    for n, (t, _, t2, _) in enumerate(rows):
+        if t != t2 or (n and t < rows[n - 1][0]):
+            raise ToolError(f"{path}: data row {n + 1}: time {t:g} / {t2:g} out of order")
+    return [r[0] for r in rows], [r[1] for r in rows], [r[3] for r in rows]
 
 
 def _first_problem(log: str) -> str:

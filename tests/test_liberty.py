@@ -88,16 +88,9 @@ def test_yosys_reads_clean(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_equals_regenerated(corner, regenerated):
-    old_text = committed_text(corner)
-    new_text = regenerated(corner)
-    if new_text is None:   # not characterized here: the committed file must come from today's inputs
-        assert liberty.inputs_of(old_text) == liberty.inputs_key(corner), \
-            f"lib/{liberty.lib_file(corner)} was measured from other netlists or code: regenerate and commit it"
-        return
-    old, new = liberty.normalise(old_text).splitlines(), liberty.normalise(new_text).splitlines()
-    diff = next((k for k, (a, b) in enumerate(zip(old, new)) if a != b), min(len(old), len(new)))
-    assert old == new, (f"lib/{liberty.lib_file(corner)} differs from the regenerated file at line {diff + 1}: "
-                        f"{old[diff:diff + 1]} != {new[diff:diff + 1]}; commit {REGENERATED}/")
+    # not characterized here (None): the committed file must come from today's inputs
+    why = liberty.committed_mismatch(committed_text(corner), regenerated(corner), liberty.inputs_key(corner))
+    assert why is None, f"lib/{liberty.lib_file(corner)}: {why}; regenerate it ({REGENERATED}/) and commit it"
 
 
 def test_characterization_without_problems(regenerated):

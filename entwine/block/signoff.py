@@ -5,6 +5,7 @@ folder; every count is read from the tool's own output, since Magic and netgen e
 from __future__ import annotations
 
 import json
+import math
 import re
 import subprocess
 import time
@@ -41,11 +42,19 @@ drc catchup
 puts "ENTWINE-DRC-COUNT [drc list count total]"
 foreach {{msg boxes}} [drc listall why] {{ puts "ENTWINE-DRC-RULE [llength $boxes] $msg" }}
 """, workdir, "drc")
-    m = re.findall(r"^ENTWINE-DRC-COUNT (\d+)", log, re.M)
-    if not m:
-        raise ToolError("magic printed no DRC count for the block")
-    rules = Counter({msg: int(n) for n, msg in re.findall(r"^ENTWINE-DRC-RULE (\d+) (.*)$", log, re.M)})
-    return Drc(int(m[-1]), rules)
+    return read_magic_drc(log, top)
+
+
+def read_magic_drc(log: str, top: str) -> Drc:
+    """The block's count and its rules (`<boxes> <rule text>` each), strict as magic.read_drc."""
+    count, listed = magic.read_drc(log, f"Magic DRC of {top}", "RULE")
+    rules = Counter()
+    for line in listed:
+        m = re.fullmatch(r"(\d+) (.+)", line)
+        if not m:
+            raise ToolError(f"Magic DRC of {top}: unreadable rule line {line[:120]!r}")
+        rules[m.group(2)] += int(m.group(1))
+    return Drc(count, rules)
 
 
 def klayout_deck(gds: Path, top: str, workdir: Path) -> Counter:
@@ -164,27 +173,46 @@ def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: P
     (workdir / "sta.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^Error", log, re.M):
         raise ToolError(f"sta failed (rc {proc.returncode}): {log.strip()[-300:]}")
-    window = libcheck.falling_checks(log.split("ENTWINE-WINDOW", 1)[1]) if rails else []
+    return read_timing(log, rails, rpt)
+
+
+def read_timing(log: str, rails: list[str], rpt: Path) -> Timing:
+    """Timing from sta()'s log. Fails closed (ToolError): a slack or annotation line missing or not a
+    number; with rails to check, no window section, or a rail without its own report in it."""
+    window = []
+    if rails:
+        if log.count("ENTWINE-WINDOW") != 1:
+            raise ToolError(f"sta printed {log.count('ENTWINE-WINDOW') or 'no'} window sections (want one)")
+        try:
+            window = libcheck.falling_checks(log.split("ENTWINE-WINDOW", 1)[1], rails)
+        except (RuntimeError, ValueError) as e:
+            raise ToolError(f"sta's window checks: {e}") from None
     return Timing(slack(log, "MAX"), slack(log, "MIN"), unannotated(log),
                   sorted(set(re.findall(r"module (\S+) not found", log))), rpt,
                   min((c.slack for c in window), default=None), len(window))
 
 
 def slack(log: str, which: str) -> float | None:
-    """Worst slack in ns (the kit Liberty's time unit); None when no path is timed."""
-    m = re.search(rf"^ENTWINE-WNS-{which}\s*\nworst slack (?:max |min )?(\S+)", log, re.M)
+    """Worst slack in ns (the kit Liberty's time unit); None when no path is timed (OpenSTA prints
+    an infinite slack then). A missing line, or a slack that is not a number, raises ToolError."""
+    m = re.search(rf"^ENTWINE-WNS-{which}\s*\nworst slack (?:max |min )?(\S+)\s*$", log, re.M)
     if not m:
         raise ToolError(f"sta printed no {which} slack")
-    v = float(m.group(1))
+    try:
+        v = float(m.group(1))
+    except ValueError:
+        raise ToolError(f"sta's {which} slack {m.group(1)!r} is not a number") from None
+    if math.isnan(v):
+        raise ToolError(f"sta's {which} slack is not a number")
     return None if abs(v) > 1e29 else v
 
 
 def unannotated(log: str) -> int:
     """Drivers whose nets got no parasitics from the SPEF."""
-    m = re.search(r"Found (\d+) unannotated drivers", log)
-    if not m:
-        raise ToolError("sta printed no parasitic annotation summary")
-    return int(m.group(1))
+    m = re.findall(r"^Found (\d+) unannotated drivers\.?\s*$", log, re.M)
+    if len(m) != 1:
+        raise ToolError(f"sta printed {len(m) or 'no'} parasitic annotation summaries (want one)")
+    return int(m[0])
 
 
 @dataclass

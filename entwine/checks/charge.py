@@ -37,6 +37,10 @@ class Spread:
 
     @classmethod
     def of(cls, charges: list[float]) -> "Spread":
+        """Raises ValueError when there is no charge to judge, or the mean is not positive: a spread of
+        nothing, or relative to a cell that drew nothing, is no measurement."""
+        if not charges or statistics.fmean(charges) <= 0 or max(charges) <= 0:
+            raise ValueError(f"no spread of the charges {list(charges)[:4]}: want at least one, a mean > 0 fC")
         mean, lo, hi = statistics.fmean(charges), min(charges), max(charges)
         return cls(tuple(round(c, 3) for c in charges), mean, (hi - lo) / mean,
                    statistics.pstdev(charges) / mean, (hi - lo) / hi)

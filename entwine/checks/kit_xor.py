@@ -103,12 +103,24 @@ def layout_shapes(layout: db.Layout, names=None) -> list[Shapes]:
     compared_idx = layer_indexes(layout, layer_numbers(lyp, COMPARED_LAYERS).values())
     boundary_idx = layer_indexes(layout, layer_numbers(lyp, BOUNDARY_LAYERS).values())
     cells = [layout.cell(n) for n in names] if names is not None else list(layout.each_cell())
+    lost = [n for n, c in zip(names or (), cells) if c is None]
+    if lost:
+        raise ValueError(f"no cell {', '.join(lost)} in the layout")
     return [cell_shapes(c, compared_idx, boundary_idx) for c in cells]
 
 
 def read_layout(gds: Path) -> db.Layout:
+    """The GDS read by KLayout; a missing, empty or unreadable file, or one with no cell, raises
+    ValueError naming it."""
+    if not Path(gds).is_file() or Path(gds).stat().st_size == 0:
+        raise ValueError(f"{gds}: no GDS to read (missing or empty)")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise ValueError(f"{gds}: not a readable GDS ({str(e).splitlines()[0][:200]})") from None
+    if layout.cells() == 0:
+        raise ValueError(f"{gds}: no cell in it")
     return layout
 
 
@@ -139,6 +151,8 @@ def closest_kit_cell(ours: Shapes, kit: list[Shapes], dbu: float) -> Match:
     """Kit cells are tried in order of their area floor, so the best score found early prunes the
     rest; ties go to the first name (some kit cells are equal on these layers, e.g. and2_1 and
     lpflow_inputiso0n_1)."""
+    if not kit:
+        raise ValueError(f"{ours.name}: no kit cell to compare with")
     best = None
     for floor, k in sorted(((score_floor(ours, k), k) for k in kit), key=lambda fk: (fk[0], fk[1].name)):
         if best is not None and floor >= best[0]:
@@ -160,7 +174,11 @@ def our_shapes(gds_dir: Path, names: list[str]) -> list[Shapes]:
         gds = Path(gds_dir) / f"{name}.gds"
         if not gds.exists():
             raise FileNotFoundError(f"no GDS for {name} in {gds_dir} (build the library first)")
-        shapes.extend(layout_shapes(read_layout(gds), [name]))
+        got = layout_shapes(read_layout(gds), [name])[0]
+        empty = [n for n, a in zip(COMPARED_LAYERS, got.areas) if not a]
+        if empty:   # a cell with nothing on a compared layer would share nothing with any kit cell: no proof
+            raise ValueError(f"{gds}: {name} has no shapes on {', '.join(empty)}")
+        shapes.append(got)
     return shapes
 
 
@@ -170,6 +188,8 @@ def check_library(gds_dir: Path, names: list[str] | None = None) -> tuple[list[M
     Every cell of the kit's hd GDS is a candidate (fd and the few ef fill/decap cells)."""
     t0 = time.time()
     names = names if names is not None else [c.name for c in catalogue.cells()]
+    if not names:
+        raise ValueError("no cell to check against the kit")
     kit_layout = read_layout(hd_gds())
     kit = layout_shapes(kit_layout)
     ours = our_shapes(gds_dir, names)

@@ -186,10 +186,14 @@ class Outcome:
 
 
 def outcome(c: Cycle, t, q, qb, vdd: float) -> Outcome:
+    """Raises ToolError when the waveforms do not hold the whole cycle (a cut data file): a cycle
+    that was not simulated has no outcome, so it can neither pass nor be left out."""
     one, zero = (q, qb) if c.f else (qb, q)
     i0, i1 = bisect.bisect_left(t, c.rise), bisect.bisect_right(t, c.fall)
-    return Outcome(crossing(t, one, vdd / 2, c.rise, c.fall), level_at(t, one, c.fall),
-                   max(zero[i0:i1], default=0.0))
+    if not (len(t) == len(q) == len(qb)) or i1 - i0 < 2 or t[-1] < c.fall:
+        raise spice.ToolError(f"the waveforms end at {t[-1] if t else 0:.4g} s, before the cycle "
+                              f"{c.rise:.4g}..{c.fall:.4g} s ends ({i1 - i0} samples in it)")
+    return Outcome(crossing(t, one, vdd / 2, c.rise, c.fall), level_at(t, one, c.fall), max(zero[i0:i1]))
 
 
 def case_fails(c: Cycle, got: Outcome, reference_delay: float | None, vdd: float) -> list[str]:
@@ -324,6 +328,11 @@ def verdicts(runs: list[Run], arrivals=ARRIVALS) -> list[Verdict]:
         mine = [r for r in runs if (r.cell, r.corner) == (cell, corner)]
         errors = [f"{r.late_input}: {r.error}" for r in mine if r.error]
         errors += [f"{r.late_input} early reference {f}" for r in mine for f in r.reference_fails[:1]]
+        # every late input run and every arrival judged, or the verdict is not one
+        ran = {r.late_input for r in mine}
+        errors += [f"{x}: not run" for x in run_inputs(catalogue.cell(cell)) if x not in ran]
+        errors += [f"{r.late_input}: late {a * 1e9:g} ns not judged" for r in mine if not r.error
+                   for a in arrivals if a not in r.fails]
         safe, broken = None, bool(errors)
         fails = []
         for a in arrivals:

@@ -370,9 +370,13 @@ def retention_fails(r: Retention | None) -> list[str]:
 
 
 def verdict(m: Margins) -> list[str]:
+    """Why the cell fails at its corner ([] only when every measure of MEASURES was taken and met its
+    limit): a measure that is missing (not run, or lost) is a failure, never a pass."""
     if m.error:
         return [m.error]
-    fails = []
+    fails = [f"{what} not measured" for what, got in (("pair walk", m.walk), ("minimum pulse", m.pulse),
+                                                      ("noise margin", m.noise), ("retention", m.retention))
+             if not got]
     if m.walk_fails:
         fails.append(f"pair walk at 1 ns: {len(m.walk_fails)} of {len(m.walk) - 1} pairs fail "
                      f"({', '.join(m.walk_fails[:3])}{' ...' if len(m.walk_fails) > 3 else ''})")

@@ -248,9 +248,9 @@ def hd_deck(cell: Cell, netlist: Path, corner: spice.Corner, walk: list, style: 
 
 
 def read_wave(path: Path) -> list[float]:
-    """wrdata's (time, value) columns after `linearize`: the drawn current (A) per SAMPLE."""
-    rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
-    return [-float(r[1]) for r in rows if not r[0].startswith(("#", "time"))]
+    """wrdata's (time, value) columns after `linearize`: the drawn current (A) per SAMPLE. Every row
+    must be two numbers (spice.read_columns: a missing, empty, cut or garbled file raises ToolError)."""
+    return [-v for _, v in spice.read_columns(path, 2)]
 
 
 def logic_fails(meas: dict, walk: list, outputs: int, vdd: float, wants) -> tuple:
@@ -404,8 +404,11 @@ def verdicts(runs: dict, cells: list[Cell] | None = None) -> dict[str, list[str]
     """Per SABL cell: its failures over both styles (empty = pass)."""
     out = {}
     for c in cells or sabl_cells():
-        out[c.name] = [f for s in STYLES
-                       for f in judge(runs[(c.name, s)], runs[(c.hd_peer, s)], spread_bounds.bound(c.name, s))]
+        out[c.name] = []
+        for s in STYLES:
+            missing = [n for n in (c.name, c.hd_peer) if (n, s) not in runs]
+            out[c.name] += ([f"{s}: {', '.join(missing)} not measured"] if missing else
+                            judge(runs[(c.name, s)], runs[(c.hd_peer, s)], spread_bounds.bound(c.name, s)))
     return out
 
 

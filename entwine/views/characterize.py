@@ -388,7 +388,11 @@ def grid_results(cell: Cell, probe: Probe, meas: dict, vdd: float, slews: list, 
         pin_caps.setdefault(p, {})[e] = round(max(vals) * 1e12, 7)
     power = []
     for o in ("Q", "Q_b"):   # indexed by the CLK slew: as far as that output's CLK arcs go
-        rows = min((r for (rel, pin, _, _), r in rows_of.items() if rel == "CLK" and pin == o), default=0)
+        clk_rows = [r for (rel, pin, _, _), r in rows_of.items() if rel == "CLK" and pin == o]
+        if not clk_rows:   # no table to index the energy by: a missing power table is a problem, not a 0
+            problems.append(f"{o}: no CLK arc measured, so no internal power table")
+            continue
+        rows = min(clk_rows)
         if rows:
             power.append(Power(o, "CLK", cb.pj_table(energy[(o, "rise")][:rows]), cb.pj_table(energy[(o, "fall")][:rows])))
     return arcs, power, pin_caps, limits, problems

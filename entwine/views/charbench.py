@@ -150,8 +150,9 @@ def deck_text(head: list[str], control: list[str]) -> str:
 
 
 def run_deck(text: str, workdir: Path, name: str, timeout: int = 3600) -> dict[str, float]:
-    """Run a batch deck; every `name = value` it prints. A failed `meas` only leaves its name
-    out (the caller decides); any other simulator error fails."""
+    """Run a batch deck; every `name = value` it prints (spice.read_measures). A `meas` ngspice says
+    failed only leaves its name out (the caller decides); one not printed or not a number, and any
+    other simulator error, fails."""
     require("ngspice")
     workdir.mkdir(parents=True, exist_ok=True)
     # one thread per ngspice (its OpenMP default is 2: as fast here for these small circuits, at
@@ -167,13 +168,10 @@ def run_deck(text: str, workdir: Path, name: str, timeout: int = 3600) -> dict[s
            if re.search(r"error|fatal|could not|no such", ln, re.I) and not re.search(r"measure|meas tran", ln)]
     if proc.returncode != 0 or bad:
         raise CharError(f"ngspice failed on {path}: {bad[0] if bad else log.strip().splitlines()[-1:]}")
-    out = {}
-    for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        try:
-            out[k.lower()] = float(v)
-        except ValueError:
-            pass
-    return out
+    try:
+        return spice.read_measures(log, text, str(path), allow_failed=True)
+    except ToolError as e:
+        raise CharError(str(e)) from None
 
 
 def need(meas: dict, key: str, what: str) -> float:
@@ -325,8 +323,10 @@ def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:
 def settled_problems(meas: dict, tag: str, label: str, vdd: float) -> list[str]:
     """`{tag}vh` must be high, `{tag}vo` and `{tag}vl` (where measured) low."""
     probs = []
-    if meas.get(f"{tag}vh", 0.0) < SETTLED_HIGH * vdd:
-        probs.append(f"{label}: output reached only {meas.get(f'{tag}vh', 0.0):.2f} V")
+    if f"{tag}vh" not in meas:
+        probs.append(f"{label}: output level not measured ({tag}vh)")
+    elif meas[f"{tag}vh"] < SETTLED_HIGH * vdd:
+        probs.append(f"{label}: output reached only {meas[f'{tag}vh']:.2f} V")
     if f"{tag}vo" in meas and meas[f"{tag}vo"] > SETTLED_LOW * vdd:
         probs.append(f"{label}: the other output at {meas[f'{tag}vo']:.2f} V")
     if f"{tag}vl" in meas and meas[f"{tag}vl"] > SETTLED_LOW * vdd:
@@ -377,8 +377,10 @@ def leakage_results(meas: dict, states: list[LeakState], vdd: float, name: str) 
     for k, st in enumerate(states):
         p = need(meas, f"lk{k}", f"{name} leakage {st.when}")
         for o, want in st.outputs.items():
-            v = meas.get(f"lv{k}{o.lower()}", -1.0)
-            if not (v > SETTLED_HIGH * vdd if want else 0 <= v < SETTLED_LOW * vdd):
+            v = meas.get(f"lv{k}{o.lower()}")
+            if v is None:
+                probs.append(f"leakage state {st.when}: {o} not measured")
+            elif not (v > SETTLED_HIGH * vdd if want else 0 <= v < SETTLED_LOW * vdd):
                 probs.append(f"leakage state {st.when}: {o} = {v:.2f} V (want {want})")
         out.append([st.when, round(p * 1e9, 7)])
     return out, probs

@@ -345,10 +345,35 @@ set inst [[ord::get_db_block] findInst u0]
 $inst setOrigin 11040 10880
 $inst setPlacementStatus PLACED
 set_routing_layers -signal met1-met5
+foreach p {{{" ".join(signals)}}} {{
+    set it [$inst findITerm $p]
+    if {{$it eq "NULL" || $it eq ""}} {{ puts "ENTWINE-PIN $p NULL" }} else {{ puts "ENTWINE-PIN $p [[$it getNet] getName]" }}
+}}
 pin_access
 puts ENTWINE-PIN-ACCESS-DONE
 """
     return verilog, tcl
+
+
+def pin_access_log_errors(log: str, rc: int, signals: list[str], where: str) -> list[str]:
+    """What a pin_access run's log says is wrong ([] when every pin was there and reachable): OpenROAD's
+    errors; each signal pin not on the instance, not on its port's net, or not reported once (a LEF
+    macro without the pin links with only a warning, and pin access then never tries it); a non-zero
+    exit; a run that stopped before its end."""
+    errors = [ln for ln in log.splitlines() if "ERROR" in ln or ln.startswith("Error")]
+    seen = dict(re.findall(r"^ENTWINE-PIN (\S+) (\S+)\s*$", log, re.M))
+    reported = re.findall(r"^ENTWINE-PIN (\S+)", log, re.M)
+    for p in signals:
+        if reported.count(p) != 1:
+            errors.append(f"pin {p}: reported {reported.count(p)} times by OpenROAD (want once)")
+        elif seen.get(p) != f"p_{p}":
+            errors.append(f"pin {p}: not on the placed instance's port (OpenROAD: {seen.get(p)})")
+    errors += [f"pin {p}: not asked for" for p in set(reported) - set(signals)]
+    if "ENTWINE-PIN-ACCESS-DONE" not in log:
+        errors.append(f"openroad stopped early (rc {rc}, see {where})")
+    elif rc:
+        errors.append(f"openroad exited {rc} (see {where})")
+    return errors
 
 
 def pin_access_errors(lef_files: list[Path], cell: str, pins: list[str], workdir: Path) -> list[str]:
@@ -362,7 +387,5 @@ def pin_access_errors(lef_files: list[Path], cell: str, pins: list[str], workdir
                           cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     log = proc.stdout + proc.stderr
     (workdir / "pin_access.log").write_text(log)
-    errors = [ln for ln in log.splitlines() if "ERROR" in ln or ln.startswith("Error")]
-    if not errors and "ENTWINE-PIN-ACCESS-DONE" not in log:
-        errors.append(f"openroad stopped early (rc {proc.returncode}, see {workdir / 'pin_access.log'})")
-    return errors
+    return pin_access_log_errors(log, proc.returncode, [p for p in pins if p not in SUPPLY_USE],
+                                 str(workdir / "pin_access.log"))

@@ -49,18 +49,31 @@ def attribute(body: str, name: str) -> str | None:
     return m.group(1) if m else None
 
 
-def numbers(s: str) -> list[float]:
-    return [float(v) for v in re.split(r"[,\s\\\"]+", s) if v]
+def numbers(s: str, what: str = "a Liberty list") -> list[float]:
+    """The comma-separated numbers of a Liberty string; a word or a cut number raises ValueError."""
+    try:
+        return [float(v) for v in re.split(r"[,\s\\\"]+", s) if v]
+    except ValueError:
+        raise ValueError(f"{what}: not a list of numbers: {s[:80]!r}") from None
 
 
 def read_table(body: str, name: str) -> tuple[list, list, list] | None:
+    """(index_1, index_2, values rows) of the table `name` in a group, or None when the group has no
+    such table. A table that is there but not whole (no index_1, index_2 or values, a value that is
+    not a number, rows that do not fill the index grid) raises ValueError naming it."""
     m = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{", body)
     if not m:
         return None
     t = group_body(body, m.start())
-    idx1 = numbers(re.search(r'index_1\s*\("([^"]*)"\)', t).group(1))
-    idx2 = numbers(re.search(r'index_2\s*\("([^"]*)"\)', t).group(1))
-    rows = [numbers(r) for r in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", t, re.S).group(1))]
+    parts = {k: re.search(rf'\b{k}\s*\((.*?)\)\s*;', t, re.S) for k in ("index_1", "index_2", "values")}
+    missing = [k for k, v in parts.items() if not v]
+    if missing:
+        raise ValueError(f"table {name}: no {', '.join(missing)}")
+    idx1, idx2 = (numbers(parts[k].group(1), f"table {name} {k}") for k in ("index_1", "index_2"))
+    rows = [numbers(r, f"table {name} values") for r in re.findall(r'"([^"]*)"', parts["values"].group(1))]
+    if len(rows) != len(idx1) or any(len(r) != len(idx2) for r in rows) or len(idx1) < 2 or len(idx2) < 2:
+        raise ValueError(f"table {name}: {len(rows)} rows of {sorted({len(r) for r in rows})} values "
+                         f"for a {len(idx1)} x {len(idx2)} index grid")
     return idx1, idx2, rows
 
 
@@ -163,12 +176,20 @@ def resimulate_library(corner_key: str, jobs: int | None = None, names: list[str
 def resim_failures(lib_text: str, resims: list[Resim], tolerance: float = TOLERANCE) -> list[str]:
     """Cells whose checked arc's cell_rise table, interpolated at the re-simulated point, is off
     by more than `tolerance` of the re-simulated delay (or missing)."""
-    fails = []
+    done = {r.cell for r in resims}
+    fails = [f"{n}: not re-simulated" for n in re.findall(r'\bcell\s*\(\s*"([^"]+)"\s*\)', lib_text) if n not in done]
     for r in resims:
         out, related, kind = checked_arc(catalogue.cell(r.cell))
-        tab = arc_table(lib_text, r.cell, out, related, kind, "cell_rise")
+        try:
+            tab = arc_table(lib_text, r.cell, out, related, kind, "cell_rise")
+        except ValueError as e:
+            fails.append(f"{r.cell}: {related} -> {out} {kind}: {e}")
+            continue
         if tab is None:
             fails.append(f"{r.cell}: no {related} -> {out} {kind} cell_rise table")
+            continue
+        if not r.delay > 0:
+            fails.append(f"{r.cell}: re-simulated delay {r.delay} ns is no delay")
             continue
         predicted = cb.bilinear(tab[0], tab[1], tab[2], r.slew, r.load)
         err = abs(predicted - r.delay) / r.delay
@@ -319,13 +340,21 @@ def window_commands(pins: list[str]) -> list[str]:
     return out
 
 
-def falling_checks(output: str) -> list[Check]:
+def falling_checks(output: str, pins: list[str] | None = None) -> list[Check]:
     """Per pin of window_commands' output, the worst setup check captured by a falling clock edge: on a
     SABL rail, its setup_falling to the cell's own CLK fall (issue 15). A pin with paths but none of
     them so captured is an error (its rail would be checked against the next CLK rise only); a pin with
-    no path at all (a rail held low by a constant) has no check and is left out."""
+    no path at all (a rail held low by a constant) has no check and is left out. With `pins` (what
+    window_commands was given), each must have its section, once, and no other: a pin whose report is
+    missing was not checked, which is an error, not a pass."""
     checks = []
-    for part in output.split("ENTWINE-PIN ")[1:]:
+    parts = output.split("ENTWINE-PIN ")[1:]
+    if pins is not None:
+        got = [part.split()[0] if part.split() else "" for part in parts]
+        if sorted(got) != sorted(pins):
+            lost = sorted(set(pins) - set(got)) or sorted(set(got) - set(pins)) or "a pin twice"
+            raise RuntimeError(f"OpenSTA's window report does not hold one section per pin: {lost}")
+    for part in parts:
         pin = part.split()[0]
         if "Startpoint:" not in part and "No paths found" in part:
             continue
@@ -343,7 +372,7 @@ def opensta_window_checks(lib: Path, hd_lib: Path, verilog: Path, top: str, sdc:
     problems = read_problems(rc, out)
     if problems:
         raise RuntimeError(f"OpenSTA on {top}: {problems[:3]}")
-    return falling_checks(out)
+    return falling_checks(out, pins)
 
 
 def opensta_pulse_slack(lib: Path, cell: Cell, high: float, period: float) -> float:

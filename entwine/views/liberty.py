@@ -349,10 +349,34 @@ def library_text(corner_key: str, chars: list[CellChar], meta: dict, pulses: dic
 INPUTS = re.compile(r"/\* inputs: (\w+) ")
 
 
-def inputs_of(text: str) -> str | None:
-    """The inputs digest a Liberty file was measured from."""
-    m = INPUTS.search(text)
-    return m.group(1) if m else None
+def inputs_of(text: str) -> str:
+    """The inputs digest a Liberty file was measured from: its one `/* inputs: <digest> ... */` line.
+    None, or more than one, raises ValueError (a cut or pasted-together file says nothing)."""
+    found = INPUTS.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the Liberty text has {len(found) or 'no'} inputs lines (want one)")
+    return found[0]
+
+
+def committed_mismatch(committed: str, regenerated: str | None, key: str) -> str | None:
+    """Why a committed Liberty text is not today's (None: it is): compared line by line with the
+    regenerated text after normalise(), or, when the corner was not regenerated (None), by its inputs
+    digest against `key` (inputs_key). An empty or unreadable text on either side is a mismatch."""
+    if not committed.strip():
+        return "the committed file is empty"
+    if regenerated is None:
+        try:
+            got = inputs_of(committed)
+        except ValueError as e:
+            return f"the committed file: {e}"
+        return None if got == key else f"measured from other netlists or code (inputs {got}, today's {key})"
+    if not regenerated.strip():
+        return "the regenerated file is empty"
+    old, new = normalise(committed).splitlines(), normalise(regenerated).splitlines()
+    if old == new:
+        return None
+    diff = next((k for k, (a, b) in enumerate(zip(old, new)) if a != b), min(len(old), len(new)))
+    return f"differs from the regenerated file at line {diff + 1}: {old[diff:diff + 1]} != {new[diff:diff + 1]}"
 
 
 def normalise(text: str) -> str:

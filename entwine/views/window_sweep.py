@@ -295,7 +295,8 @@ def simulate(chain: Chain, corner_key: str, period: float, spice_dir: Path, work
             raise ToolError(f"ngspice failed on {work / 'run.spice'} (exit {proc.returncode})")
         stamp.write_text(key)
     names = probed(chain.instances())
-    cols = list(zip(*(map(float, ln.split()) for ln in data.read_text().splitlines() if ln.strip())))
+    # every row: a (time, value) pair per probed vector (spice.read_columns: a cut or garbled row raises)
+    cols = list(zip(*spice.read_columns(data, 2 * len(names))))
     waves = {"time": list(cols[0]), **{n: list(cols[2 * k + 1]) for k, n in enumerate(names)}}
     return judge(chain, waves, period, spice.CORNERS[corner_key].vdd)
 
