@@ -286,7 +286,11 @@ def test_a_cell_missing_from_our_liberty_is_a_row():
 # ------------------------------------------------------------------ balance, planted netlists
 
 def netlist(q: float, q_b: float) -> str:
-    return "\n".join([f"C1 Q VGND {q}f", f"C2 Q_b VGND {q_b}f", "C3 SQ VGND 2.0f", "C4 SQB VGND 2.0f"]) + "\n"
+    """Wiring capacitance q on Q and q_b on Q_b; the same device on each node (a node without its
+    devices' junctions is not a balanced one: entwine.checks.balance fails it)."""
+    devices = [f"X{k} {n} CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=1.8 as=0.2 ps=1.8 w=0.42 l=0.15"
+               for k, n in enumerate(("Q", "Q_b", "SQ", "SQB"))]
+    return "\n".join([*devices, f"C1 Q VGND {q}f", f"C2 Q_b VGND {q_b}f", "C3 SQ VGND 2.0f", "C4 SQB VGND 2.0f"]) + "\n"
 
 
 @pytest.mark.parametrize("q_b,row", [(1.0205, True), (1.0195, False), (1.02102, True), (1.01898, False)])

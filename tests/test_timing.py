@@ -169,7 +169,7 @@ def test_a_run_is_simulated_again_when_its_deck_or_a_netlist_changes(tmp_path, m
     fake_netlists(spice_dir, chain)
     monkeypatch.setattr(ws, "require", lambda tool: None)
     monkeypatch.setattr(ws, "judge", lambda *a: (1, 1))
-    monkeypatch.setattr(ws, "probed", lambda insts: [])
+    monkeypatch.setattr(ws, "probed", lambda insts: ["y"])    # one vector: a (time, value) pair per row
     deck_text = ["deck 1"]
     monkeypatch.setattr(ws, "deck", lambda *a: deck_text[0])
 
