@@ -123,6 +123,13 @@ def test_ngspice_run_control_and_missing_include(tmp_path):
 
 # ---------------------------------------------------------------- waveform data (wrdata)
 
+def read_planted(path: Path, text: str | None, reader):
+    """reader(path) with `text` planted at path first (None: no file there at all)."""
+    if text is not None:
+        path.write_text(text)
+    return reader(path)
+
+
 def test_wrdata_control(tmp_path):
     f = tmp_path / "w.txt"
     f.write_text(" 0.0 1.0 0.0 2.0 \n 1e-12 1.5 1e-12 2.5 \n")
@@ -137,11 +144,8 @@ def test_wrdata_control(tmp_path):
     (" 1e-12 1.0 1e-12 2.0\n 0.0 1.5 0.0 2.5\n", "out of order"),            # deliberate test bug: time back
 ])
 def test_wrdata_fails_closed(tmp_path, text, named):
-    f = tmp_path / "w.txt"
-    if text is not None:
-        f.write_text(text)
     with pytest.raises(ToolError, match=named):
-        spice.read_wrdata(f)
+        read_planted(tmp_path / "w.txt", text, spice.read_wrdata)
 
 
 # ---------------------------------------------------------------- Magic DRC count
@@ -356,11 +360,8 @@ def test_spread_wave_control(tmp_path):
     ("time vpwr#branch\n 0 -1e-6\n", r"x.wave:1: not 2 numbers"),   # deliberate test bug: a header is not data
 ])
 def test_spread_wave_fails_closed(tmp_path, text, named):
-    wave = tmp_path / "x.wave"
-    if text is not None:
-        wave.write_text(text)
     with pytest.raises(ToolError, match=named):
-        spread.read_wave(wave)
+        read_planted(tmp_path / "x.wave", text, spread.read_wave)
 
 
 def test_spread_of_no_charge_fails():
