@@ -59,7 +59,8 @@ def pwl(points: list[tuple[float, float]]) -> str:
 
 
 def run(deck: str, workdir: Path, name: str, timeout: int = 900) -> dict[str, float]:
-    """Run a batch deck; return every `.meas` result. Fails loudly on simulator errors."""
+    """Run a batch deck; return every `.meas` result (read_measures: each measure the deck declares
+    must be printed as a number). Fails loudly on simulator errors."""
     require("ngspice")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.spice"
