@@ -12,7 +12,9 @@ sense node every cycle, exactly one side reaches W, and the two sides never meet
 sub-diagrams is the device sharing between the two halves (4 devices for and2, 6 for xor2).
 
 plain(): the two halves built independently as series-parallel networks of f and !f: the textbook
-DCVSL network whose internal nodes can float. Kept as the planted fault for the charge checks.
+DCVSL network whose internal nodes can float. entwine.prelayout measures it beside the fully
+connected one (reports/dpdn.md); the tests put it into a copy of an extracted cell for the spread
+check to catch (tests/planted_text.py).
 """
 from __future__ import annotations
 

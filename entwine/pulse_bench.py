@@ -105,9 +105,8 @@ def walk_vectors(cell: Cell) -> list:
     return [table[i] for i in expr.de_bruijn_pairs(len(table))]
 
 
-def header(cell: Cell, netlist: Path, corner: spice.Corner, params: dict | None = None,
-           wiring: dict | None = None) -> list[str]:
-    pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
+def header(cell: Cell, netlist: Path, corner: spice.Corner, params: dict | None = None) -> list[str]:
+    pins = spice.subckt_pins(netlist, cell.name)
     vdd = corner.vdd
     lines = [f"* {cell.name} margins at {corner.name}", *spice.model_lines(corner),
              f".include {netlist.resolve()}", f".temp {corner.temp}"]
@@ -203,11 +202,10 @@ def bisect_control(param: str, lo: float, hi: float, iters: int, pass_high: bool
     return lines
 
 
-def walk_deck(cell: Cell, netlist: Path, corner: spice.Corner, data_file: str,
-              wiring: dict | None = None) -> str:
+def walk_deck(cell: Cell, netlist: Path, corner: spice.Corner, data_file: str) -> str:
     """The pair walk at the logic check's timing (1 ns of evaluation), Q and Q_b written to `data_file`."""
     sl = slots(walk_vectors(cell))
-    lines = header(cell, netlist, corner, {"ga": 0.0}, wiring)
+    lines = header(cell, netlist, corner, {"ga": 0.0})
     lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl], [(s, s.rise + DATA_DELAY) for s in sl])
     lines += [f".tran {STEP:.12g} {sl[-1].fall + 2 * EDGE:.12g} 0 {MAXSTEP:.12g}", ".control", "run",
               f"wrdata {data_file} v(q) v(q_b)", ".endc", ".end", ""]
@@ -245,10 +243,10 @@ def worst_pairs(vectors, result, n: int) -> list[int]:
 
 
 def pulse_deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors=None, lo: float = PW_LO,
-               hi: float = PW_HI, iters: int = PW_ITERS, wiring: dict | None = None) -> str:
+               hi: float = PW_HI, iters: int = PW_ITERS) -> str:
     """Bisection of the CLK-high time over [lo, hi]: every cycle keeps its 1 ns of precharge."""
     sl = slots(vectors or cell.truth_table(), width="tw")
-    lines = header(cell, netlist, corner, {"tw": hi, "ga": 0.0}, wiring)
+    lines = header(cell, netlist, corner, {"tw": hi, "ga": 0.0})
     lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl],
                      [(s, add(s.rise, DATA_DELAY)) for s in sl])
     tran = (f"let tstop = {len(sl)}*({HALF:.12g}+PARAM)+{2 * EDGE:.12g}\n"

@@ -212,7 +212,7 @@ def test_every_subject_has_a_row_at_every_corner():
 
 
 def planted(text: str, line: str) -> str:
-    """A copy of the extracted netlist with `line` added inside the subcircuit. Deliberate test bug:
+    """DELIBERATE TEST BUG: a copy of the extracted netlist with `line` added inside the subcircuit;
     the cell it describes is damaged on purpose, for a check to catch (its first line says so)."""
     out = re.sub(r"^\.ends", f"{line}\n.ends", text, count=1, flags=re.M)
     assert out != text
@@ -220,12 +220,23 @@ def planted(text: str, line: str) -> str:
 
 
 def without_node_precharge(text: str, node: str) -> str:
-    """Deliberate test bug: the CLK-gated precharge pfet of `node` has its drain moved onto VPWR, so
-    the node floats through precharge as it did before issue 34."""
+    """DELIBERATE TEST BUG: the CLK-gated precharge pfet of `node` has its drain moved onto VPWR, so
+    the node floats through precharge as it did before issue 34; must trip the late-arrival check."""
     pat = re.compile(rf"^(X\S+ )(VPWR CLK {node}|{node} CLK VPWR)( VPB sky130_fd_pr__pfet_01v8_hvt)", re.M)
     out, n = pat.subn(lambda m: f"{m.group(1)}VPWR CLK VPWR{m.group(3)}", text)
     assert n == 1, f"{n} precharge pfets on {node}"
     return "* deliberate test bug: the precharge pfet of " + node + " cut off\n" + out
+
+
+def planted_root(root, tag: str, cell, text: str):
+    """A build root of its own under root/late_arrival/planted/<tag>, whose spice/ holds `text` (a
+    deliberately damaged copy of the cell's extraction) as the cell's extracted netlist: la.measure
+    reads it there as it reads the real one, and writes its runs there."""
+    planted_at = root / "late_arrival" / "planted" / tag
+    net = la.netlist_of(planted_at, cell)
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(text)
+    return planted_at
 
 
 def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
@@ -241,10 +252,7 @@ def test_planted_weaker_cell_fails_and_the_cell_passes_at_the_limit(measured):
     text = la.netlist_of(root, c).read_text()
     for node in ("N1", "N2", "W", "MQ", "MQB"):
         text = without_node_precharge(text, node)
-    net = root / "late_arrival" / "planted" / f"{c.name}.weak.pex.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(text)
-    r = la.measure(c, "tt", "A", root, net, tag=".weak")
+    r = la.measure(c, "tt", "A", planted_root(root, "weak", c, text))
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 
@@ -259,10 +267,7 @@ def healthy_then_cut(measured, name: str, nodes: tuple, corner: str) -> None:
     text = la.netlist_of(root, c).read_text()
     for node in nodes:
         text = without_node_precharge(text, node)
-    net = root / "late_arrival" / "planted" / f"{c.name}.unfixed.pex.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(text)
-    r = la.measure(c, corner, "A", root, net, tag=".unfixed")
+    r = la.measure(c, corner, "A", planted_root(root, "unfixed", c, text))
     assert not r.error, r.error
     assert any(r.fails[a] for a in la.ARRIVALS), r.fails
 
@@ -295,10 +300,8 @@ def test_planted_coupling_past_the_device_limits_is_caught(measured):
     c = catalogue.cell(REPS[0])
     healthy = next(r for r in runs if (r.cell, r.corner, r.late_input) == (c.name, "ff", "A"))
     assert not healthy.error and healthy.peak is not None, healthy.error
-    net = root / "late_arrival" / "planted" / f"{c.name}.lifted.pex.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text(planted(la.netlist_of(root, c).read_text(), "Cplant SQ CLK 10f"))
-    r = la.measure(c, "ff", "A", root, net, tag=".lifted")
+    lifted = planted(la.netlist_of(root, c).read_text(), "Cplant SQ CLK 10f")
+    r = la.measure(c, "ff", "A", planted_root(root, "lifted", c, lifted))
     assert not r.error, r.error
     assert r.peak > healthy.peak + LIFT, (r.peak, healthy.peak)
     assert sq_stress(r) > sq_stress(healthy) + LIFT, (sq_stress(r), sq_stress(healthy), r.excess[:3])

@@ -1,7 +1,7 @@
 """Issue 7: a block that holds every library cell beside hd cells, placed and routed by OpenROAD
 and signed off (Magic drc(full), the kit's KLayout deck, netgen LVS), and damaged copies of its
-layout that sign-off must reject. The fast tests check the pieces (S1 data, the gate mapper, the
-generated netlist's logic) without place and route."""
+merged GDS (deliberate test bugs, tests/planted_block.py) that sign-off must reject. The fast tests
+check the pieces (S1 data, the gate mapper, the generated netlist's logic) without place and route."""
 from __future__ import annotations
 
 import itertools
@@ -9,8 +9,9 @@ import re
 
 import pytest
 
-from entwine import catalogue, flow
-from entwine.block import des, design, mapper, pnr, run
+import planted_block
+from entwine import catalogue, flow, tech
+from entwine.block import des, design, mapper, pnr, run, signoff
 from entwine.block.netlist import evaluate_gates, rail
 
 # ------------------------------------------------------------------ fast: data, mapper, generator
@@ -152,10 +153,33 @@ def test_timing_is_reported_with_parasitics(figures):
     assert figures["unannotated_drivers"] < 20
 
 
+WORK = flow.BUILD / "block"    # run_block's work folder
+
+
+def damaged_signoff(plant, name: str) -> tuple[str, signoff.Signoff]:
+    """Sign-off of a copy of the built block's merged GDS damaged by `plant` (a deliberate test bug
+    of tests/planted_block.py), against what run_block signed the block off with: its powered routed
+    netlist, hd's SPICE and our cells' schematics as snapshot_views copied them. (where, result)."""
+    gds = WORK / "merged" / f"{design.TOP}.gds"
+    powered = WORK / f"{design.TOP}.pwr.v"
+    spice_libs = [tech.hd("spice", "sky130_fd_sc_hd.spice"),
+                  WORK / "views" / f"{catalogue.LIBRARY}.schematic.spice"]
+    for p in (gds, powered, *spice_libs):
+        assert p.is_file(), p
+    d = WORK / "damaged" / name
+    d.mkdir(parents=True, exist_ok=True)
+    where = plant(gds, d / gds.name)
+    return where, signoff.sign_off(d / gds.name, powered, spice_libs, design.TOP, d / "signoff")
+
+
 def test_damaged_copies_fail_signoff(figures):
-    cut, moved = figures["damage"]["wire_cut"], figures["damage"]["cell_moved"]
-    assert cut["caught"] and cut["lvs"] != "match", cut
-    assert moved["caught"] and moved["magic_drc"] > 0 and moved["klayout"] > 0, moved
+    """A routed met2 wire cut: LVS no longer matches. One of our cells moved half its width onto its
+    neighbour: Magic DRC and the KLayout deck both find errors. Either copy fails sign-off."""
+    where, cut = damaged_signoff(planted_block.cut_wire, "wire_cut")
+    assert not cut.clean and cut.lvs.summary != "match", (where, cut.lvs.summary)
+    where, moved = damaged_signoff(planted_block.move_cell, "cell_moved")
+    assert not moved.clean and moved.magic_drc.count > 0 and sum(moved.klayout.values()) > 0, (
+        where, moved.magic_drc.count, dict(moved.klayout))
 
 
 def test_report_written(figures):

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import pytest
 
+import planted_text
 from entwine import arrays, catalogue, flow, magic, spice
 from entwine.checks import balance, klayout_drc, logic, lvs
 
@@ -54,8 +55,8 @@ def test_width_on_site_grid(built):
 
 
 def _plant_li_stub(cell, dirs, lay, work):
-    """Copy the cell and its arrays into `work`, with an li1 stub 0.10 um from a Q strip
-    (li.3 asks 0.17 um)."""
+    """DELIBERATE TEST BUG: copy the cell and its arrays into `work`, with an li1 stub 0.10 um from
+    a Q strip (li.3 asks 0.17 um); must trip Magic DRC and the KLayout deck."""
     work.mkdir()
     for a in arrays.arrays_for(cell.name, lay.width):
         (work / f"{a}.mag").write_text((dirs.mag / f"{a}.mag").read_text())
@@ -90,11 +91,19 @@ def test_lvs_catches_removed_contact(planted, tmp_path):
     assert not r.matched
 
 
+def crossed(cell, pex, pairs, out):
+    """A copy of the extracted netlist with the nets of each pair swapped inside the cell
+    (planted_text.nets_swapped, a deliberate test bug), written to `out`."""
+    out.write_text(planted_text.nets_swapped(pex.read_text(), cell.name, pairs))
+    return out
+
+
 def test_logic_catches_swapped_rails(planted, tmp_path):
     """The first input's rails swapped at the cell's pins: the check must see the wrong output."""
     cell, dirs, sch, lay, _, pex = planted
     a = cell.inputs[0]
-    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring={a: f"{a}_b", f"{a}_b": a})
+    bad = crossed(cell, pex, [(a, f"{a}_b")], tmp_path / f"{cell.name}.crossed.pex.spice")
+    fails = logic.check(cell, bad, spice.CORNERS["tt"], tmp_path)
     assert fails, f"swapped {a}/{a}_b went unnoticed"
 
 
@@ -143,7 +152,8 @@ def test_logic_catches_a_and_a_b_swapped_on_mux2(mux, tmp_path):
     cell, dirs, _ = mux
     pex = dirs.spice / f"{cell.name}.pex.spice"
     assert not logic.check(cell, pex, spice.CORNERS["tt"], tmp_path / "ok")   # unplanted: passes
-    fails = logic.check(cell, pex, spice.CORNERS["tt"], tmp_path / "bad", wiring={"A0": "A0_b", "A0_b": "A0"})
+    bad = crossed(cell, pex, [("A0", "A0_b")], tmp_path / f"{cell.name}.crossed.pex.spice")
+    fails = logic.check(cell, bad, spice.CORNERS["tt"], tmp_path / "bad")
     assert fails, "A0 and A0_b swapped on mux2 went unnoticed"
 
 
@@ -151,8 +161,8 @@ def test_logic_catches_two_inputs_swapped_on_mux2(mux, tmp_path):
     """Data input A0 and select S exchanged (both rails) at the pins: a different function."""
     cell, dirs, _ = mux
     pex = dirs.spice / f"{cell.name}.pex.spice"
-    swap = {"A0": "S", "A0_b": "S_b", "S": "A0", "S_b": "A0_b"}
-    assert logic.check(cell, pex, spice.CORNERS["tt"], tmp_path, wiring=swap)
+    bad = crossed(cell, pex, [("A0", "S"), ("A0_b", "S_b")], tmp_path / f"{cell.name}.crossed.pex.spice")
+    assert logic.check(cell, bad, spice.CORNERS["tt"], tmp_path)
 
 
 def test_lvs_catches_an_inner_node_cut(mux, tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import planted_text
 from entwine import catalogue, spice
 from entwine.views import charbench as cb
 from entwine.views import datasheet as ds
@@ -91,7 +92,8 @@ def test_page(cell, src, tmp_path):
 def test_doubled_liberty_table_is_caught(src):
     cell = catalogue.cell("and2_1")
     out, related, kind = libcheck.checked_arc(cell)
-    planted = dict(src.libs, tt=libcheck.scale_arc_table(src.libs["tt"], cell.name, out, related, kind, "cell_rise", 2.0))
+    planted = dict(src.libs, tt=planted_text.scaled_arc_table(src.libs["tt"], cell.name, out, related, kind, "cell_rise",
+                                                               2.0))
     bad = ds.page_text(cell, ds.Sources(planted, src.cells_md, src.spread_md, src.macros))
     good = ds.page_text(cell, src)
     assert printed_delay(bad, cell, "tt") != printed_delay(good, cell, "tt")
@@ -102,8 +104,7 @@ def test_doubled_liberty_table_is_caught(src):
 @pytest.mark.parametrize("name", ["and2_1", "mux2_1", "entry_1", "exit_1", "clkbuf_4"])
 def test_inverted_truth_table_is_caught(name, src):
     cell = catalogue.cell(name)
-    f = ds.catalogue_function(cell)
-    bad = ds.page_text(cell, src, function=lambda env: 1 - f(env))
+    bad = planted_text.inverted_truth_table(ds.page_text(cell, src), cell)
     head, rows = truth_table_of(bad)
     assert ds.truth_mismatches(cell, head, rows)
     head, rows = truth_table_of(ds.page_text(cell, src))

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import pytest
 
+import planted_text
 from entwine import catalogue, cores, spice, tech
 from entwine.views import characterize, charbench, libcheck, liberty
 
@@ -120,7 +121,7 @@ def test_resimulated_arc_within_10_percent(corner, regenerated, resims):
 def test_halved_delay_table_is_caught(name, regenerated, resims):
     text = regenerated("tt")
     out, related, kind = libcheck.checked_arc(catalogue.cell(name))
-    bad = libcheck.scale_arc_table(text, name, out, related, kind, "cell_rise", 0.5)
+    bad = planted_text.scaled_arc_table(text, name, out, related, kind, "cell_rise", 0.5)
     assert bad != text
     fails = libcheck.resim_failures(bad, resims("tt"))
     assert [f.split(":")[0] for f in fails] == [name], fails
@@ -209,7 +210,7 @@ def test_opensta_checks_every_rail_against_its_clk_fall(corner, tmp_path):
 def test_chain_uses_our_tables():
     """Planted: and2_1's A -> Q rise table doubled; the and2 stage on the chain's path doubles too."""
     text = committed_text("tt")
-    bad = libcheck.scale_arc_table(text, "entwine_sabl__and2_1", "Q", "A", "combinational_rise", "cell_rise", 2.0)
+    bad = planted_text.scaled_arc_table(text, "entwine_sabl__and2_1", "Q", "A", "combinational_rise", "cell_rise", 2.0)
     with tempfile.TemporaryDirectory() as tmp:
         good, worse = chain("tt", text, Path(tmp)), chain("tt", bad, Path(tmp))
     stage = lambda p: p.arrival("g_and/Q") - p.arrival("g_and/A")

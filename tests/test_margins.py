@@ -185,19 +185,22 @@ def _subckt_devices(text: str):
 
 
 def plant_leak(text: str, node: str, ohms: str) -> str:
-    """A leaky junction: `ohms` from `node` to VGND inside the cell."""
+    """DELIBERATE TEST BUG: a leaky junction, `ohms` from `node` to VGND inside the cell; must trip
+    the retention holds."""
     return text.replace("\n.ends", f"\nRLEAK_{node} {node} VGND {ohms}\n.ends", 1)
 
 
 def plant_cut_keeper(text: str, node: str, other: str) -> str:
-    """Remove the cross-coupled pfet that holds `node` high (gate `other`): `node` becomes dynamic."""
+    """DELIBERATE TEST BUG: the cross-coupled pfet that holds `node` high (gate `other`) removed:
+    `node` becomes dynamic; with a leak, must trip the evaluation hold."""
     cut = [l for l, d, g, s in _subckt_devices(text) if "pfet" in l and g == other and node in (d, s)]
     assert len(cut) == 1, cut
     return text.replace(cut[0] + "\n", "")
 
 
 def plant_pulsed_precharge(text: str, cell_name: str) -> str:
-    """The precharge pfets' gates on a new pin PRE instead of CLK (a self-timed precharge pulse)."""
+    """DELIBERATE TEST BUG: the precharge pfets' gates on a new pin PRE instead of CLK (a self-timed
+    precharge pulse, driven by bench_with); with a leak, must trip the precharge hold."""
     pre = [l for l, d, g, s in _subckt_devices(text) if "pfet" in l and g == "CLK" and {"SQ", "SQB"} & {d, s}]
     assert len(pre) == 2, pre
     for line in pre:
@@ -207,13 +210,25 @@ def plant_pulsed_precharge(text: str, cell_name: str) -> str:
     return re.sub(rf"^(\.subckt {re.escape(cell_name)} .*)$", r"\1 PRE", text, count=1, flags=re.M)
 
 
+def bench_with(deck: str, cell, net, corner, lines: list[str]) -> str:
+    """DELIBERATE TEST BUG: a copy of a margins deck with `lines` (a source for a planted pin) added
+    after its bench header (pulse_bench.header); the deck itself is the product's."""
+    head = len(pulse_bench.header(cell, net, corner, {"ga": 0.0}))
+    out = deck.split("\n")
+    assert out[head - 1].startswith(f"C{cell.outputs[-1]} "), out[head - 1]   # the header's last line
+    return "\n".join(out[:head] + lines + out[head:])
+
+
 def _retention(cell, text, root, tag, corner="ss", extra=None):
     work = root / "margins" / "planted"
     work.mkdir(parents=True, exist_ok=True)
     net = work / f"{cell.name}.{tag}.pex.spice"
     net.write_text(text)
     c = spice.CORNERS[corner]
-    meas = spice.run(margins.retention_deck(cell, net, c, extra=extra), work, f"{cell.name}.{tag}.{corner}")
+    deck = margins.retention_deck(cell, net, c)
+    if extra:
+        deck = bench_with(deck, cell, net, c, extra)
+    meas = spice.run(deck, work, f"{cell.name}.{tag}.{corner}")
     return net, margins.parse_retention(cell, meas, c.vdd)
 
 

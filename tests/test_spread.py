@@ -9,6 +9,7 @@ import re
 import pytest
 
 import fakes
+import planted_text
 from entwine import catalogue, cores, dpdn
 from entwine.checks import charge, spread, spread_bounds
 
@@ -144,13 +145,13 @@ def test_plain_dpdn_fails_the_spread_check(library, spread_runs, tmp_path, name)
     assert any("floats" in p for p in dpdn.prove(dpdn.build(f.expression, list(f.inputs), "plain"),
                                                   f.expression, list(f.inputs)))
     pex = root / "spice" / f"{name}.pex.spice"
-    planted = spread.plain_netlist(cell, pex, tmp_path / f"{name}.plain.pex.spice")
+    planted = planted_text.plain_dpdn(cell, pex, tmp_path / f"{name}.plain.pex.spice")
     driver = root / "spice" / f"{spread.DRIVER}.pex.spice"
     # setup style: the data rails rise during precharge, with the foot off, and the plain
     # network's floating nodes then take a history-dependent charge (with data arriving in
     # evaluation the first extraction showed the plain network of and3_1 at 1.05x the full one's
     # spread and that of xor2_1 below it; mux2_1's at 1.34x)
-    run = spread.measure_sabl(cell, planted, driver, tmp_path, "setup", ".plain")
+    run = spread.measure_sabl(cell, planted, driver, tmp_path, "setup")
     assert run.logic_fails == (), run.logic_fails[:2]
     fails = spread.judge(run, spread_runs[(cell.hd_peer, "setup")], spread_bounds.bound(name, "setup"))
     assert any("not below its bound" in x for x in fails), (run.spread, fails)

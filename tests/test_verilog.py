@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+import planted_text
 from entwine import catalogue, cores, flow, spice
 from entwine.checks import verilog_model as vm
 from entwine.views import verilog
@@ -50,10 +51,22 @@ def views(delays, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def inverted(delays, tmp_path_factory):
-    """Planted fault: every cell's function inverted (Q = !f)."""
-    lib, _ = verilog.write_views(tmp_path_factory.mktemp("inverted"), delays, invert=True)
-    return lib
+def inverted(views, tmp_path_factory):
+    """A copy of the library file with every cell's function inverted (Q = !f): a deliberate test
+    bug (planted_text.inverted_models)."""
+    lib, _ = views
+    bad = tmp_path_factory.mktemp("inverted") / lib.name
+    bad.write_text(planted_text.inverted_models(lib.read_text(), CELLS))
+    return bad
+
+
+def expected_of_inverted(cell, monkeypatch) -> dict:
+    """What a model with the cell's function inverted gives at each sample: vm.expected with every
+    legal cycle's value f settled as 1 - f (vm.settled wrapped for this call only)."""
+    settled = vm.settled
+    with monkeypatch.context() as m:
+        m.setattr(vm, "settled", lambda c, f, held: settled(c, 1 - f, held))
+        return vm.expected(cell)
 
 
 @pytest.fixture(scope="session")
@@ -202,13 +215,14 @@ def test_icarus_matches_ngspice(icarus, spice_digital, corner):
     assert not fails, fails[:5]
 
 
-def test_inverted_function_is_caught(inverted, spice_digital, tmp_path):
+def test_inverted_function_is_caught(inverted, spice_digital, tmp_path, monkeypatch):
     """Exactly the samples whose value depends on the function disagree: every evaluation (and
     the exit cell's held value, the clock buffer's low half), never a SABL precharge."""
     results, _ = vm.run_icarus(inverted, CELLS, tmp_path)
     for c in CELLS:
         reference = spice_digital["tt"][c.name]
-        flipped = {label for label, v in vm.expected(c).items() if v != vm.expected(c, invert=True)[label]}
+        wrong = expected_of_inverted(c, monkeypatch)
+        flipped = {label for label, v in vm.expected(c).items() if v != wrong[label]}
         assert {f"eval{k}" for k in range(len(vm.vectors(c)))} <= flipped, (c.name, flipped)
         assert vm.mismatches(results[c.name], reference) == flipped & set(reference), c.name
         assert vm.mismatches(results[c.name], vm.expected(c)) == flipped, c.name

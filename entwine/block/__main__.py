@@ -18,7 +18,6 @@ def main(argv=None) -> int:
     ap = cli.Parser(prog="entwine.block", description=__doc__)
     ap.add_argument("--threads", type=cli.worker_count, default=Params.threads,
                     help="OpenROAD threads (capped by the cores allowed and $ENTWINE_JOBS)")
-    ap.add_argument("--no-damage", action="store_true", help="skip the damaged-copy checks")
     args = ap.parse_args(argv)
     return cli.guarded(lambda: run(args), "entwine.block")
 
@@ -27,13 +26,11 @@ def run(args) -> int:
     pdk_root()   # a missing or wrong kit: one line, before build/block is cleared
     cli.require_writable(flow.BUILD)
     try:
-        f = run_block(ROOT, Params(threads=args.threads), with_damage=not args.no_damage,
-                      report_path=ROOT / "reports" / "block.md")
+        f = run_block(ROOT, Params(threads=args.threads), report_path=ROOT / "reports" / "block.md")
     except ToolError as e:
         raise SetupError(str(e)) from None
     print((ROOT / "reports" / "block.md").read_text())
-    ok = (f["signoff_clean"] and not f["missing_cells"] and f["routing_drc"] == 0
-          and all(d["caught"] for d in f["damage"].values()))
+    ok = f["signoff_clean"] and not f["missing_cells"] and f["routing_drc"] == 0
     return 0 if ok else 1
 
 

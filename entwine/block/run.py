@@ -1,6 +1,8 @@
-"""The block flow end to end: generate -> place and route -> merge -> sign-off -> timing ->
-damaged copies, with every figure measured in the run and written to a report (reports/block.md for
-`make block`, build/block/block.md by default); the run times go to build/logs/block.log.
+"""The block flow end to end: generate -> place and route -> merge -> sign-off -> timing, with
+every figure measured in the run and written to a report (reports/block.md for `make block`,
+build/block/block.md by default); the run times go to build/logs/block.log. The block is signed off
+as built; the damaged copies of its merged GDS that sign-off must reject are made by the tests
+(tests/test_block.py), never here.
 
 Everything runs in build/block/ (other helpers may be building cells at the same time): the views
 the block uses are first copied into build/block/views/, so one run sees one library."""
@@ -19,7 +21,7 @@ from .. import catalogue, runlog, schematic, tech
 from ..magic import ToolError
 from ..tech import SetupError
 from ..views import liberty
-from . import damage, design, merge, pnr, signoff
+from . import design, merge, pnr, signoff
 
 SDC = Path("tests") / "cases" / "block.sdc"
 LIBERTY_CORNER = "tt"
@@ -143,21 +145,7 @@ class Clock:
         self.t = now
 
 
-def damaged_checks(gds: Path, views: pnr.Views, powered: Path, top: str, work: Path) -> dict:
-    out = {}
-    for name, plant in (("wire_cut", damage.cut_wire), ("cell_moved", damage.move_cell)):
-        d = work / "damaged" / name
-        d.mkdir(parents=True, exist_ok=True)
-        copy_gds = d / gds.name
-        where = plant(gds, copy_gds)
-        s = signoff.sign_off(copy_gds, powered, [views.hd_spice, views.our_spice], top, d / "signoff")
-        out[name] = {"where": where, "magic_drc": s.magic_drc.count, "klayout": sum(s.klayout.values()),
-                     "lvs": s.lvs.summary, "caught": not s.clean}
-    return out
-
-
-def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool = True,
-              report_path: Path | None = None) -> dict:
+def run_block(root: Path, params: pnr.Params = pnr.Params(), report_path: Path | None = None) -> dict:
     """Generate, place and route, sign off and time the block under root/build/block; write the
     report to `report_path` (default root/build/block/block.md; `make block` passes
     root/reports/block.md) and log the run times to root/build/logs/block.log. Returns the measured
@@ -185,8 +173,6 @@ def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool =
     timing = signoff.sta(views, work / f"{design.TOP}.routed.v", work / f"{design.TOP}.spef", root / SDC,
                          design.TOP, work / "sta")
     clock.lap("sta")
-    dmg = damaged_checks(gds, views, powered, design.TOP, work) if with_damage else {}
-    clock.lap("damaged")
     cells = instance_cells((work / f"{design.TOP}.routed.v").read_text())
     ours = {c: n for c, n in cells.items() if c.startswith(catalogue.LIBRARY)}
     figures = {
@@ -204,7 +190,7 @@ def run_block(root: Path, params: pnr.Params = pnr.Params(), with_damage: bool =
         "unannotated_drivers": timing.unannotated, "untimed_cells": [c for c in timing.untimed_cells
                                                                        if c.startswith(catalogue.LIBRARY)],
         "our_liberty": views.our_lib is not None, "tap_distance_um": pr.tap_distance_um,
-        "damage": dmg, "notes": notes, "threads": params.threads, "cpus": len(os.sched_getaffinity(0)),
+        "notes": notes, "threads": params.threads, "cpus": len(os.sched_getaffinity(0)),
         "openroad_steps": pr.steps, "signoff_steps": so.seconds, "seconds": clock.seconds,
         "total_s": round(sum(clock.seconds.values()), 1),
     }
@@ -258,9 +244,6 @@ def report(f: dict) -> str:
         f"| our Liberty read | {'yes' if f['our_liberty'] else 'no: our cells are black boxes, only hd-to-hd paths are timed'} |",
         f"| drivers without parasitics | {f['unannotated_drivers']} |",
     ]
-    for name, d in f["damage"].items():
-        lines.append(f"| damaged copy: {name} ({d['where']}) | Magic {d['magic_drc']}, KLayout {d['klayout']}, "
-                     f"LVS {d['lvs'][:80]}: {'caught' if d['caught'] else 'NOT CAUGHT'} |")
     if f["notes"]:
         lines += ["", "## Notes", ""] + [f"- {n}" for n in f["notes"]]
     return "\n".join(lines) + "\n"

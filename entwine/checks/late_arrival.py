@@ -262,15 +262,14 @@ def netlist_of(root: Path, cell: Cell) -> Path:
     return root / "spice" / f"{cell.name}.pex.spice"
 
 
-def measure(cell: Cell, corner_key: str, late_input: str, root: Path, netlist: Path | None = None,
-            tag: str = "") -> Run:
-    """One ngspice run: every arrival's walk, the early reference first. `netlist` replaces the
-    cell's extracted netlist (planted faults); `tag` names the run's files apart."""
+def measure(cell: Cell, corner_key: str, late_input: str, root: Path) -> Run:
+    """One ngspice run on the cell's extracted netlist under `root`: every arrival's walk, the early
+    reference first."""
     corner = spice.CORNERS[corner_key]
-    work = root / "late_arrival" / corner_key / f"{cell.name}{tag}.{late_input}"
+    work = root / "late_arrival" / corner_key / f"{cell.name}.{late_input}"
     data = "waves.txt"
     t0 = time.monotonic()
-    net = netlist or netlist_of(root, cell)
+    net = netlist_of(root, cell)
     arrivals = arrivals_of(cell)
     try:
         devices = device_limits.fets(net, cell.name)

@@ -18,10 +18,9 @@ from ..catalogue import Cell
 from ..pulse_bench import DATA_DELAY, EDGE, HIGH, LOAD_F, LOW, PERIOD
 
 
-def bench(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> list[str]:
-    """Supplies, clock, dual-rail inputs (one vector per period) and equal loads on Q and Q_b.
-    `wiring` reconnects cell pins to other testbench nodes (used to plant faults)."""
-    pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
+def bench(cell: Cell, netlist: Path, corner: spice.Corner, vectors) -> list[str]:
+    """Supplies, clock, dual-rail inputs (one vector per period) and equal loads on Q and Q_b."""
+    pins = spice.subckt_pins(netlist, cell.name)
     vdd, half = corner.vdd, PERIOD / 2
     lines = [f"* {cell.name} at {corner.name}", *spice.model_lines(corner),
              f".include {netlist}", f".temp {corner.temp}",
@@ -49,8 +48,8 @@ def bench(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict
     return lines
 
 
-def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors, wiring: dict | None = None) -> str:
-    lines = bench(cell, netlist, corner, [env for env, _ in vectors], wiring)
+def deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors) -> str:
+    lines = bench(cell, netlist, corner, [env for env, _ in vectors])
     half = PERIOD / 2
     tend = len(vectors) * PERIOD + EDGE
     lines += [f".tran 5p {tend}", ".control", "run"]
@@ -71,13 +70,12 @@ def hold_walk(cell: Cell) -> list:
     return [rows[i] for i in expr.de_bruijn_pairs(len(rows))]
 
 
-def check(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, vectors=None,
-          wiring: dict | None = None) -> list[str]:
+def check(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path, vectors=None) -> list[str]:
     """Failures as readable lines; empty means every vector precharged and evaluated right."""
     if cell.kind == "clkbuf":
-        return check_clkbuf(cell, netlist, corner, workdir, wiring)
+        return check_clkbuf(cell, netlist, corner, workdir)
     vectors = vectors or (hold_walk(cell) if cell.kind == "exit" else cell.truth_table())
-    meas = spice.run(deck(cell, netlist, corner, vectors, wiring), workdir,
+    meas = spice.run(deck(cell, netlist, corner, vectors), workdir,
                      f"{cell.name}.logic.{corner.models}")
     if cell.kind == "exit":
         return held_fails(vectors, meas, corner)
@@ -122,8 +120,8 @@ MATCH = 0.10            # the clock buffer's promise: |rise - fall| delay within
 CLK_LOAD_F = 12.5e-15  # per unit of drive: 50 fF on clkbuf_4, about 25 SABL CLK pins of ~2 fF
 
 
-def clkbuf_deck(cell: Cell, netlist: Path, corner: spice.Corner, wiring: dict | None = None) -> str:
-    pins = [(wiring or {}).get(p, p) for p in spice.subckt_pins(netlist, cell.name)]
+def clkbuf_deck(cell: Cell, netlist: Path, corner: spice.Corner) -> str:
+    pins = spice.subckt_pins(netlist, cell.name)
     a, x, vdd = cell.inputs[0], cell.outputs[0], corner.vdd
     half = CLK_PERIOD / 2
     lines = [f"* {cell.name} at {corner.name}", *spice.model_lines(corner),
@@ -140,9 +138,8 @@ def clkbuf_deck(cell: Cell, netlist: Path, corner: spice.Corner, wiring: dict | 
     return "\n".join(lines)
 
 
-def check_clkbuf(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path,
-                 wiring: dict | None = None) -> list[str]:
-    meas = spice.run(clkbuf_deck(cell, netlist, corner, wiring), workdir, f"{cell.name}.logic.{corner.models}")
+def check_clkbuf(cell: Cell, netlist: Path, corner: spice.Corner, workdir: Path) -> list[str]:
+    meas = spice.run(clkbuf_deck(cell, netlist, corner), workdir, f"{cell.name}.logic.{corner.models}")
     if any(meas.get(k) is None for k in ("rise", "fall", "xlo", "xhi")):
         return [f"missing measurement: {sorted(meas)}"]
     fails = []

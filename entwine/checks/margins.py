@@ -78,11 +78,11 @@ def noise_passes(cell: Cell, netlist: Path, corner: spice.Corner, amplitude: flo
 
 
 def noise_deck(cell: Cell, netlist: Path, corner: spice.Corner, vectors=None, lo: float | None = None,
-               hi: float | None = None, iters: int = NOISE_ITERS, wiring: dict | None = None) -> str:
+               hi: float | None = None, iters: int = NOISE_ITERS) -> str:
     """Bisection of the glitch amplitude over [lo, hi] (default [NOISE_LIMIT, 1] VDD: the low end
     is the acceptance limit itself, simulated), 1 ns evaluation."""
     sl = slots(vectors or cell.truth_table(), glitch=True)
-    lines = header(cell, netlist, corner, {"ga": 0.0}, wiring)
+    lines = header(cell, netlist, corner, {"ga": 0.0})
     lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl],
                      [(s, add(s.rise, DATA_DELAY)) for s in sl])
     tran = f"tran {STEP:.12g} {len(sl) * PERIOD + 2 * EDGE:.12g} 0 {MAXSTEP:.12g}"
@@ -131,11 +131,10 @@ def window_lines(tag: str, nodes, kind: str, start: float, marks) -> list[str]:
 
 
 def retention_deck(cell: Cell, netlist: Path, corner: spice.Corner, hold: float = HOLD,
-                   waits=LATE_WAITS, slowest: dict | None = None, wiring: dict | None = None,
-                   extra: list[str] | None = None) -> str:
-    """One long run (coarse maximum step HOLD_MAXSTEP); `extra` lines go into the bench (faults)."""
+                   waits=LATE_WAITS, slowest: dict | None = None) -> str:
+    """One long run (coarse maximum step HOLD_MAXSTEP)."""
     sl, arrive, late = retention_plan(cell, hold, waits, slowest)
-    lines = header(cell, netlist, corner, {"ga": 0.0}, wiring) + (extra or [])
+    lines = header(cell, netlist, corner, {"ga": 0.0})
     lines += sources(cell, corner.vdd, [(s.rise, s.fall) for s in sl], list(zip(sl, arrive)))
     marks = [m for m in HOLD_MARKS if m < hold] + [hold]
     lines += [f".tran {STEP:.12g} {sl[-1].fall + 2 * EDGE:.12g} 0 {HOLD_MAXSTEP:.12g}", ".control",

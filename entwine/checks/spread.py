@@ -43,7 +43,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalogue, cores, digest, dpdn, runlog, schematic, spice, tech
+from .. import catalogue, cores, digest, runlog, spice, tech
 from ..catalogue import Cell
 from . import charge, logic, spread_bounds
 
@@ -286,16 +286,15 @@ def _finish(name: str, style: str, meas: dict, walk: list, wave: Path, fails: tu
                round(time.time() - t0[0], 1), round(_child_cpu() - t0[1], 1))
 
 
-def measure_sabl(cell: Cell, netlist: Path, driver: Path, workdir: Path, style: str,
-                 tag: str = "") -> Run:
+def measure_sabl(cell: Cell, netlist: Path, driver: Path, workdir: Path, style: str) -> Run:
     t0 = time.time(), _child_cpu()
     corner = spice.CORNERS[CORNER]
     walk = charge.transition_walk(cell)
-    name = f"{cell.name}{tag}.spread.{style}"
+    name = f"{cell.name}.spread.{style}"
     wave = f"{name}.wave"
     meas = spice.run(sabl_deck(cell, netlist, driver, corner, walk, style, wave), workdir, name)
     f = logic_fails(meas, walk, 2, corner.vdd, lambda env: (_evaluate(cell, env), 1 - _evaluate(cell, env)))
-    return _finish(cell.name + tag, style, meas, walk, workdir / wave, f, t0)
+    return _finish(cell.name, style, meas, walk, workdir / wave, f, t0)
 
 
 def measure_hd(cell: Cell, hd: Path, workdir: Path, style: str) -> Run:
@@ -307,44 +306,6 @@ def measure_hd(cell: Cell, hd: Path, workdir: Path, style: str) -> Run:
     meas = spice.run(hd_deck(cell, hd, corner, walk, style, wave), workdir, name)
     f = logic_fails(meas, walk, 1, corner.vdd, lambda env: (_evaluate(cell, env),))
     return _finish(cell.hd_peer, style, meas, walk, workdir / wave, f, t0)
-
-
-# --- the planted fault: the plain DPDN in the extracted netlist ---------------------------------
-
-def plain_netlist(cell: Cell, pex: Path, out: Path) -> Path:
-    """The extracted netlist with its DPDN (the nfets gated by data rails) replaced by the plain
-    network of dpdn.plain: the same W/MQ/MQB, new internal nodes PL_N*, devices of the DPDN's
-    width with the mean junction area and perimeter of the extracted DPDN devices. Capacitors on
-    the fully connected network's internal nodes, which no longer exist, are dropped."""
-    text = pex.read_text()
-    lines = text.splitlines()
-    rails = set(cell.data_pins)
-    dev = [i for i, ln in enumerate(lines) if ln.startswith("X") and len(ln.split()) > 5
-           and ln.split()[2] in rails]
-    if not dev:
-        raise tech.SetupError(f"{pex.name}: no DPDN devices (gates on {sorted(rails)})")
-    keep = [ln for i, ln in enumerate(lines) if i not in set(dev)]
-    kept_nets = {n for ln in keep if ln.startswith("X") for n in ln.split()[1:5]}
-    old_nets = {n for i in dev for n in lines[i].split()[1:5:2]}   # drain and source
-    gone = old_nets - kept_nets - {dpdn.W, dpdn.MQ, dpdn.MQB}
-    params = {}
-    for i in dev:
-        for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", lines[i]):
-            params.setdefault(k, []).append(float(v))
-    junction = " ".join(f"{k}={statistics.fmean(params[k]):.5g}" for k in ("ad", "pd", "as", "ps") if k in params)
-
-    def net(n: str) -> str:
-        return n if n in (dpdn.W, dpdn.MQ, dpdn.MQB) else f"PL_{n}"
-
-    new = [f"XPL{i} {net(sw.a)} {sw.gate} {net(sw.b)} VNB {schematic.NFET} {junction} "
-           f"w={cell.sizes.dpdn_n:g} l={schematic.L_UM:g}"
-           for i, sw in enumerate(dpdn.build(cell.function.expression, cell.inputs, "plain"))]
-    body = [ln for ln in keep if not (ln.startswith("C") and set(ln.split()[1:3]) & gone)]
-    at = next(i for i, ln in enumerate(body) if ln.lower().startswith(".ends"))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(["* planted fault: plain DPDN in place of the extracted fully connected one",
-                              *body[:at], *new, *body[at:]]) + "\n")
-    return out
 
 
 # --- the whole library ---------------------------------------------------------------------------
@@ -391,8 +352,7 @@ def inputs_digest(root: Path) -> str:
     """24 hex characters over what the spread runs read and what shapes their figures: the extracted
     netlist of every SABL cell and of the driver (root/spice/<cell>.pex.spice), the kit's hd spice
     netlist (hd peers and hd driver), the kit files the decks include at CORNER (spice.model_lines:
-    lod and the FET model files) and the source of the modules in CODE. The planted plain-DPDN
-    netlist is a test, not a report figure, so dpdn.py and schematic.py are not in it."""
+    lod and the FET model files) and the source of the modules in CODE."""
     kit = tech.pdk_root()
     files = digest.netlists(root, sorted({c.name for c in sabl_cells()} | {DRIVER}))
     files |= digest.kit_files([kit_hd_spice(), *digest.included(spice.model_lines(spice.CORNERS[CORNER]))], kit)

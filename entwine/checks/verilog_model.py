@@ -94,16 +94,15 @@ def misuses(cell: Cell, env: dict) -> list[tuple[str, list]]:
     return out
 
 
-def cell_cycles(cell: Cell, invert: bool = False) -> list[tuple[list, dict]]:
+def cell_cycles(cell: Cell) -> list[tuple[list, dict]]:
     """(events [(ns into the cycle, pin, value)], expected {sample: outputs}) per cycle; a sample
     named pre* is taken at the end of precharge, eval* at the end of evaluation. The cycles of
-    `vectors` come first (pre<k>, eval<k>, as logic.deck names them). `invert`: what a model
-    with the function inverted gives."""
+    `vectors` come first (pre<k>, eval<k>, as logic.deck names them)."""
     cycles, held = [], "x"
 
     def cycle(env, f, pre, ev, extra=(), broken=False):
         nonlocal held
-        want = settled(cell, f ^ invert, held)
+        want = settled(cell, f, held)
         labels = {pre: want["pre"], ev: tuple("x" for _ in cell.outputs) if broken else want["eval"]}
         cycles.append((legal_events(cell, env) + list(extra), {k: v for k, v in labels.items() if k}))
         held = labels[ev][0]
@@ -122,8 +121,8 @@ def cell_cycles(cell: Cell, invert: bool = False) -> list[tuple[list, dict]]:
     return cycles
 
 
-def expected(cell: Cell, invert: bool = False) -> dict[str, tuple]:
-    return {name: val for _, want in cell_cycles(cell, invert) for name, val in want.items()}
+def expected(cell: Cell) -> dict[str, tuple]:
+    return {name: val for _, want in cell_cycles(cell) for name, val in want.items()}
 
 
 def first_rise(cell: Cell) -> tuple[str, str, float]:

@@ -241,10 +241,9 @@ def catalogue_function(cell: Cell):
     return lambda env: expr.evaluate(tree, env)
 
 
-def truth_rows(cell: Cell, function=None) -> tuple[list[str], list[list]]:
-    """(header, rows) of the truth table that fits the cell's kind; `function` (env -> 0/1)
-    defaults to the catalogue's and is a parameter only so tests can plant a wrong one."""
-    f = function or catalogue_function(cell)
+def truth_rows(cell: Cell) -> tuple[list[str], list[list]]:
+    """(header, rows) of the truth table that fits the cell's kind, from the catalogue's function."""
+    f = catalogue_function(cell)
     envs = [env for env, _ in cell.truth_table()]
     ins = cell.inputs
     if cell.kind in ("sabl", "entry"):
@@ -261,8 +260,8 @@ def truth_rows(cell: Cell, function=None) -> tuple[list[str], list[list]]:
     return [*ins, *cell.outputs], [[*[env[i] for i in ins], f(env)] for env in envs]
 
 
-def truth_lines(cell: Cell, function=None) -> list[str]:
-    head, rows = truth_rows(cell, function)
+def truth_lines(cell: Cell) -> list[str]:
+    head, rows = truth_rows(cell)
     note = {"sabl": "CLK low (precharge): Q = Q_b = 0 whatever the inputs. CLK high (evaluation): "
                     "the inputs below are logic values, each carried as a rail pair (X high for 1, "
                     "X_b high for 0); once every input has one rail high, exactly one of Q / Q_b rises "
@@ -476,14 +475,13 @@ def picture_lines(cell: Cell, picture: str | None, note: str) -> list[str]:
     return [f"![{cell.name} layout]({picture})", "", note, ""]
 
 
-def page_text(cell: Cell, src: Sources, picture: str | None = None, picture_note: str = "",
-              function=None) -> str:
+def page_text(cell: Cell, src: Sources, picture: str | None = None, picture_note: str = "") -> str:
     """The whole page. Pure: the same sources give the same text."""
     lines = [f"# {cell.name}", "", f"{cell.function.description}. Kind `{cell.kind}`, drive {cell.drive}, "
              f"hd peer `{cell.hd_peer}`.", ""]
     if src.missing:
         lines += [f"Sources missing when this page was written: {', '.join(src.missing)}.", ""]
-    lines += ["## Function", "", *equation_lines(cell), "## Truth table", "", *truth_lines(cell, function),
+    lines += ["## Function", "", *equation_lines(cell), "## Truth table", "", *truth_lines(cell),
               "## Pins", "", *pin_lines(cell, src), "## Size", "", *size_lines(cell, src),
               "## Layout", "", *picture_lines(cell, picture, picture_note),
               "## Timing, energy and leakage", "", *timing_lines(cell, src),

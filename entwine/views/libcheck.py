@@ -76,23 +76,6 @@ def arc_table(text: str, cell: str, pin: str, related: str, timing_type: str, na
     return None
 
 
-def scale_arc_table(text: str, cell: str, pin: str, related: str, timing_type: str, name: str,
-                    factor: float) -> str:
-    """A copy of the Liberty text with one table's values multiplied by `factor` (a planted fault)."""
-    cstart = re.search(rf'\bcell\s*\(\s*"{re.escape(cell)}"\s*\)', text).start()
-    pstart = re.search(rf'\bpin\s*\(\s*"{re.escape(pin)}"\s*\)', text[cstart:]).start() + cstart
-    for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text[pstart:]):
-        tstart = pstart + m.start()
-        body = group_body(text, tstart)
-        if attribute(body, "related_pin") == related and attribute(body, "timing_type") == timing_type:
-            tab = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{", text[tstart:]).start() + tstart
-            vals = re.search(r"values\s*\((.*?)\)\s*;", text[tab:], re.S)
-            a, b = tab + vals.start(1), tab + vals.end(1)
-            scaled = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) * factor:.7f}", text[a:b])
-            return text[:a] + scaled + text[b:]
-    raise ValueError(f"no {timing_type} arc {related} -> {pin} in {cell}")
-
-
 # --- re-simulation off the grid ----------------------------------------------------------------------
 
 @dataclass(frozen=True)

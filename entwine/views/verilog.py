@@ -351,11 +351,9 @@ def clkbuf_behaviour(cell: Cell, function: str) -> list[str]:
 BEHAVIOUR = {"sabl": sabl_behaviour, "entry": sabl_behaviour, "exit": exit_behaviour, "clkbuf": clkbuf_behaviour}
 
 
-def cell_module(cell: Cell, table: dict, invert: bool = False) -> str:
-    """Behavioural module of one cell. `invert` plants a wrong function (for tests only)."""
+def cell_module(cell: Cell, table: dict) -> str:
+    """Behavioural module of one cell."""
     function = verilog_expr(expr.parse(cell.function.expression))
-    if invert:
-        function = f"~{function}"
     return "\n".join([*module_header(cell), *BEHAVIOUR[cell.kind](cell, function), "",
                       *specify_block(cell, table), "endmodule", ""])
 
@@ -371,10 +369,10 @@ def _file_header(what: str) -> list[str]:
             "/* verilator lint_off DECLFILENAME */", ""]
 
 
-def library_text(delays: dict, cells: list[Cell] | None = None, invert: bool = False) -> str:
+def library_text(delays: dict, cells: list[Cell] | None = None) -> str:
     cells = cells or catalogue.cells()
     check_delays(cells, delays)
-    body = [cell_module(c, delays[c.name], invert) for c in cells]
+    body = [cell_module(c, delays[c.name]) for c in cells]
     return "\n".join([*_file_header("behavioural models with specify blocks (precharge on CLK low, "
                                     "evaluation on CLK high)"), *body, "`default_nettype wire", ""])
 
@@ -387,10 +385,10 @@ def blackbox_text(cells: list[Cell] | None = None) -> str:
                       *[blackbox_module(c) for c in cells], "`default_nettype wire", ""])
 
 
-def write_views(out_dir: Path, delays: dict, cells: list[Cell] | None = None, invert: bool = False) -> list[Path]:
+def write_views(out_dir: Path, delays: dict, cells: list[Cell] | None = None) -> list[Path]:
     """Write <lib>.v and <lib>_blackbox.v into out_dir; refuses without characterized delays."""
     out_dir = Path(out_dir)
-    text = library_text(delays, cells, invert)   # first: refuses before anything is written
+    text = library_text(delays, cells)   # first: refuses before anything is written
     out_dir.mkdir(parents=True, exist_ok=True)
     lib, stub = out_dir / LIBRARY_FILE, out_dir / BLACKBOX_FILE
     lib.write_text(text)

@@ -1,13 +1,15 @@
-"""Planted faults in copies of the merged block GDS, which sign-off must catch: a routed wire cut
-(an open: LVS), and one of our cells moved half its width onto its neighbour (overlapping
-devices and wells: DRC and LVS). The original GDS is never touched."""
+"""Deliberate test bugs: each function writes a damaged copy of the block's merged GDS, for
+tests/test_block.py to see sign-off (entwine.block.signoff.sign_off) fail on it: a routed wire cut
+(an open: LVS), and one of our cells moved half its width onto its neighbour (overlapping devices
+and wells: DRC and LVS). The GDS they read is never touched. Nothing in entwine/ calls these; the
+product never plants a fault."""
 from __future__ import annotations
 
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import catalogue
+from entwine import catalogue
 
 MET2 = (69, 20)          # routing met2 drawing: only signal routes live on it in the top cell
 CUT_UM = 0.4             # gap cut across the wire (met2 spacing is 0.14 um: clearly open)
@@ -21,7 +23,8 @@ def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
 
 
 def cut_wire(gds: Path, out: Path) -> str:
-    """Cut a gap across the longest straight met2 run drawn in the top cell; returns where."""
+    """DELIBERATE TEST BUG: a gap cut across the longest straight met2 run drawn in the top cell,
+    written to `out`; must trip LVS (an open). Returns where."""
     lay, top = _load(gds)
     layer = lay.find_layer(*MET2)
     if layer is None:
@@ -47,8 +50,9 @@ def cut_wire(gds: Path, out: Path) -> str:
 
 
 def move_cell(gds: Path, out: Path) -> str:
-    """Move the first (by name) instance of one of our cells half its width to the left, onto its
-    neighbour; returns which."""
+    """DELIBERATE TEST BUG: the first (by name) instance of one of our cells moved half its width
+    to the left, onto its neighbour, written to `out`; must trip Magic DRC and the KLayout deck
+    (overlapping devices and wells). Returns which."""
     lay, top = _load(gds)
     ours = sorted((i for i in top.each_inst() if i.cell.name.startswith(catalogue.LIBRARY + "__")),
                   key=lambda i: (i.cell.name, i.trans.disp.x, i.trans.disp.y))

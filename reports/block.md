@@ -25,5 +25,3 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 6.955 ns |
 | our Liberty read | yes |
 | drivers without parasitics | 9 |
-| damaged copy: wire_cut (met2 run (85.26,77.62;85.4,150.18) cut at (85.330, 113.900)) | Magic 0, KLayout 0, LVS Netlists do not match. {"badnets": [[[["sky130_fd_sc_hd__mux2_1_12/A0", [["sky13: caught |
-| damaged copy: cell_moved (entwine_sabl__and2_1 at (2.300, 122.400) moved -10.080 um) | Magic 64, KLayout 84, LVS Netlists do not match. {"badnets": [[[["entwine_sabl__oa21_1_6/A1", [["entwine_s: caught |
