@@ -5,7 +5,8 @@ netgen matches a top cell's pins by name, so two ports swapped in a `.subckt` li
 the cells themselves; every positional use of the cell (a user's block LVS over our CDL and SPICE views,
 every ngspice bench) connects by order. So each cell is compared twice: the cells themselves (by name),
 and each netlist inside a harness that instantiates the cell by position (HARNESS), where a swap fails
-pin matching (../shared/toolchain/LVS.md: the probe of netgen 1.5.321 with the kit's setup).
+pin matching (the toolchain record "netgen LVS with the kit's setup: what it catches and what it does
+not", its probe of netgen 1.5.321).
 
 A comparison passes only on netgen's "Final result: Circuits match uniquely." with no "Property errors
 were found." (W or L past the setup's 1 % tolerance shows only there); a report without a final result
