@@ -2,7 +2,7 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
-Inputs digest: `5f1921e8a8c9df20e436fcd1` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `d9e813c0bf8cab0ea6baab7a` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
