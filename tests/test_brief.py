@@ -188,7 +188,6 @@ SCANNED = ("entwine", "reports", "docs", "tests", "README.md", "Makefile", ".ci"
 # Reports a tool writes, whose generator already cites by title but which are not regenerated yet: the number
 # of hits each still holds (exact, so the entry goes once the report is regenerated).
 NOT_YET_REGENERATED = {
-    "reports/margins.md": 3,    # python -m entwine.checks.margins (margins.py; its late-arrival section: late_arrival.py)
     "reports/timing.md": 3,     # make timing (entwine/views/window_sweep.py)
 }
 
