@@ -116,8 +116,8 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 418 rows (`python -m entwine.targets` on the tree of the commit that added this text,
-with reports/dense.md; CI prints the same list): 18 parts of the brief not built (the register, paired
+Today the list holds 419 rows (`python -m entwine.targets` on the tree of the commit that added this text,
+with its build; CI prints the same list): 18 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
@@ -127,14 +127,15 @@ reported figure (the two "An independent check of ..." issues), "One sign-off sp
 drawn by the dense generator and its doubled maj3_1 test cell: below); width 11 (the X1 cells
 wider than 15 um: entry_1 16.10 um to xor2_1, xor3_1 and mux2_1 22.54 um); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
-2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.62x); energy
+2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.63x); energy
 26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
 1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
 data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 34 clocked
 cells (the 33 SABL cells and entry_1) at all three corners (102: below); max_transition below the grid on 96 input pins of 16 cells
 (cells without a node precharge, the issue "Cells right whenever their inputs arrive"); the DPA key disclosed from 960 of 1000 cycles with
-entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
-release can be cut yet.
+entry_1; reports/timing.md, whose recorded inputs digest is no longer today's (its measuring code's
+readers now fail closed; `make timing` not rerun); and reports/dpa.md itself, which records no inputs
+digest (it predates them). So no release can be cut yet.
 
 ## Flow (one folder per step)
 
