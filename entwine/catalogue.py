@@ -101,9 +101,11 @@ FUNCTIONS = [
 
 
 # Cells drawn by the dense placer and router (layout/dense_*.py); every other by the slot placer.
-# xor2_1 and mux2_1, the other proof cells of the issue "Dense cells with room to route", stay on the slot
-# placer until a dense layout of theirs passes every check (reports/dense.md measures the ones that route).
-DENSE = ("and2_1",)
+# None today: the dense and2_1 passed every cell check, but the test block did not route with it
+# (OpenROAD's detailed router stuck at 22 violations from its 5th iteration on, past the flow's
+# 1800 s; the cell's LEF blocks met2 and most met1 tracks); xor2_1 and mux2_1 have no dense layout
+# that passes every check (reports/dense.md measures the ones that route).
+DENSE: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)

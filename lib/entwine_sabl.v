@@ -355,16 +355,16 @@ module entwine_sabl__and2_1 (
     // path delays are for event-driven simulators; a cycle-based linter ignores them
     /* verilator lint_off SPECIFYIGN */
     specify
-        (CLK => Q) = (0.284, 0.171);
-        (CLK => Q_b) = (0.305, 0.181);
-        (A => Q) = (0.224, 0.171);
-        (A => Q_b) = (0.245, 0.181);
-        (A_b => Q) = (0.224, 0.171);
-        (A_b => Q_b) = (0.245, 0.181);
-        (B => Q) = (0.224, 0.171);
-        (B => Q_b) = (0.245, 0.181);
-        (B_b => Q) = (0.224, 0.171);
-        (B_b => Q_b) = (0.245, 0.181);
+        (CLK => Q) = (0.298, 0.171);
+        (CLK => Q_b) = (0.292, 0.174);
+        (A => Q) = (0.238, 0.171);
+        (A => Q_b) = (0.232, 0.174);
+        (A_b => Q) = (0.238, 0.171);
+        (A_b => Q_b) = (0.232, 0.174);
+        (B => Q) = (0.238, 0.171);
+        (B => Q_b) = (0.232, 0.174);
+        (B_b => Q) = (0.238, 0.171);
+        (B_b => Q_b) = (0.232, 0.174);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -33,6 +33,8 @@ NOT_BUILT = {
     "every reported figure (README, datasheets) checked by an independent simulation",
     "one sign-off spec (corners with RC corners, derates, clock, limits) held by a test",
     "an OpenROAD-flow-scripts design that keeps our clock and signs off with no hand edits",
+    "dense cells: and2_1 drawn by the contacted-pitch placer and the li1/met1 router "
+    "(entwine/layout/dense_*.py), every check of the library passed, its views regenerated",
     "dense cells: xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router, every check "
     "of the library passed (none of their dense layouts measured passes all: reports/dense.md)",
     "the doubled maj3_1 (every DPDN node precharged, every DPDN switch and foot finger doubled) drawn by the "

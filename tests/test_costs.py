@@ -241,7 +241,7 @@ def test_dense_report_equals_the_files_before_and_now():
     assert text == costs.dense_report(rev, costs.figures(rev), costs.figures(None), after_rev)
     rows = {r["cell"]: r for t in tables_with(text, costs.DENSE_COLUMNS) for r in t}
     dense = [c for c in catalogue.cells() if c.placer == "dense"]
-    assert dense and sorted(rows) == sorted(c.name.split("__")[1] for c in dense)
+    assert sorted(rows) == sorted(c.name.split("__")[1] for c in dense)   # none while catalogue.DENSE is empty
     for c in dense:
         row = rows[c.name.split("__")[1]]
         for k in costs.DENSE_FIGURES:

@@ -2,8 +2,8 @@
 the proof cells, every
 spacing the router keeps is tested one unit inside and one unit past its limit, the balanced pairs are
 routed as mirror images, the static test cells it draws pass Magic DRC (between taps and in an array),
-the KLayout deck and LVS, the flow takes each cell from the generator the catalogue names, and the
-library cells it draws (catalogue.DENSE: and2_1) pass every check of the build."""
+the KLayout deck and LVS, and the flow takes each cell from the generator the catalogue names
+(catalogue.DENSE, empty today: the test block did not route with the dense and2_1)."""
 from __future__ import annotations
 
 import re
@@ -226,27 +226,6 @@ def test_the_catalogue_names_the_generator_the_flow_uses(monkeypatch):
     monkeypatch.setattr(catalogue, "DENSE", ("and2_1",))
     assert cell.placer == "dense" and flow.generator(cell) is dense_cell
     assert catalogue.cell("entwine_sabl__and2_2").placer == "slot"
-
-
-@pytest.mark.parametrize("name", catalogue.DENSE)
-def test_proof_cells_come_from_the_dense_generator_and_pass_every_check(library, name):
-    """The build drew the cell with the dense generator, and the cell passes every check of the build
-    (Magic DRC and the KLayout deck on every array, LVS, logic at tt and ss, balance); its LEF is the
-    drawn cell's size. Its Liberty, datasheet and spread are held by tests/test_liberty.py,
-    tests/test_datasheet.py and tests/test_spread.py as for every cell."""
-    _, results = library
-    cell = catalogue.cell(name)
-    lay = flow.built_layout(cell)
-    assert cell.placer == "dense" and lay.report["placer"] == "dense"
-    r = results[cell.name]
-    assert not r.error, r.error
-    assert r.magic_drc and all(v == 0 for v in r.magic_drc.values()), r.magic_drc
-    assert r.klayout and all(v == 0 for v in r.klayout.values()), r.klayout
-    assert r.lvs == "match" and set(r.logic) == {"tt", "ss"} and not any(r.logic.values()), (r.lvs, r.logic)
-    assert set(r.balance) == {"SQ/SQB", "Q/Q_b"} and not r.balance_fails, r.balance_fails
-    lef = (flow.ROOT / "lib" / "entwine_sabl.lef").read_text().split(f"MACRO {cell.name}\n", 1)[1]
-    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef)
-    assert float(size.group(1)) == pytest.approx(lay.width * tech.UNIT_UM, abs=1e-3)
 
 
 # --- the report -----------------------------------------------------------------------------------

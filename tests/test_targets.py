@@ -333,7 +333,7 @@ def independent_area_ratios() -> dict[str, float]:
 def test_area_ratio_is_the_lef_width_over_the_peers_lef_width():
     """Every X1 cell: the reader's figure equals the one recomputed from the two LEFs."""
     ratios = independent_area_ratios()
-    assert ratios["entwine_sabl__and2_1"] == pytest.approx(40 / 5)    # 40 sites against hd and2_1's 5
+    assert ratios["entwine_sabl__and2_1"] == pytest.approx(43 / 5)    # 43 sites against hd and2_1's 5
     for name, want in ratios.items():
         assert targets.area_ratio(catalogue.cell(name)) == pytest.approx(want, rel=1e-9), name
 

@@ -143,7 +143,7 @@ expression (`entwine/expr.py`, `catalogue.py`) -> schematic (`dpdn.py`: fully co
 differential pull-down network, proven free of floating nodes; `schematic.py`) -> layout
 (`layout/`: slot-and-track placer, constraint router, .mag writer; the dense placer, maze router and
 their writer, `dense_*.py`; the catalogue names each cell's generator, catalogue.DENSE the cells the
-dense one draws, today and2_1, and flow.generator draws it) -> Magic (`magic.py`: DRC,
+dense one draws, today none, and flow.generator draws it) -> Magic (`magic.py`: DRC,
 extraction, GDS) -> checks (`checks/`: KLayout deck, netgen LVS, extracted-netlist logic at tt and
 ss, output balance, kit XOR, Verilog model against ngspice) -> views (`views/`: LEF, CDL, SPICE,
 Verilog) -> block (`block/`: DES S1 fragment, OpenROAD place and route, merged-GDS sign-off).
@@ -222,12 +222,21 @@ only the two halves touch) are routed first, each net laid again along the mirro
 other's wire, and the other nets pay to run within 0.34 um of them, so what couples to one couples
 to its image. Notches between one net's own shapes are filled, and the finished cell's width and
 spacing are checked on the merged shapes with KLayout's region checks, a cell that fails refused.
-The catalogue names each cell's generator (catalogue.DENSE) and the flow draws it with that one:
-and2_1 is the first library cell from the dense generator, 40 sites against the slot placer's 43,
-passing every check of the build (`make` at 32d15d7: balance SQ/SQB 1.077 and Q/Q_b 1.045, logic at
-tt and ss, charge spread 0.668 % and 0.858 % against its bound of 0.900 %); reports/dense_costs.md
-(`python -m entwine.costs --dense a34e864`) gives its figures before and after: CLK->Q at tt 0.263 ->
-0.273 ns, energy per cycle 0.1018 -> 0.1027 pJ. xor2_1 and mux2_1 stay on the slot placer. In reports/dense.md
+The catalogue names each cell's generator (catalogue.DENSE) and the flow draws it with that one.
+It names none today. The dense and2_1 (40 sites against the slot placer's 43) passed every check of
+the cell build (`make` at 32d15d7: balance SQ/SQB 1.077 and Q/Q_b 1.045, logic at tt and ss, charge
+spread 0.668 % and 0.858 % against its bound of 0.900 %; CLK->Q at tt 0.263 -> 0.273 ns, energy per
+cycle 0.1018 -> 0.1027 pJ), but the test block did not route with it: in `bash .ci/run` on a clean
+clone of 632dedf, OpenROAD's run passed its 1800 s limit, and the same pnr.tcl rerun by hand on 4
+threads left the detailed router at 22 violations from its 5th iteration into the stubborn-tiles
+iterations (196, 99, 91, 31, 27, 22, 22), several minutes each (its LEF blocks met2 and most met1
+over the cell: 22 met2 and 107 met1 shapes against the slot cell's 0 and 75). So and2_1 is drawn by the
+slot placer again (43 sites) and reports/dense_costs.md lists no cell. reports/dense.md is the 0602f77
+run's (when and2_1 was still a library cell, so its checks table has no and2_1 rows) with its header
+line, placement rows and library section rewritten by the generator's own functions
+(entwine.checks.dense.placement_rows and library_section) for the empty DENSE list; a full rerun takes
+about 40 min on 4 cores and was not made. xor2_1 and mux2_1 stay on the
+slot placer. In reports/dense.md
 (`python -m entwine.checks.dense` at 0602f77's tree, 4 cores): each of mux2_1's first 6 dense
 placements (47 sites, 5.2x hd's mux2_1) routes and passes Magic DRC, LVS, logic at tt and ss and its
 spread bound (0.67 % to 0.91 % against 1.40 % and 1.25 %), but misses the Q/Q_b balance limit: 1.219 to
@@ -441,8 +450,8 @@ run again (about 2.5 h on 6 cores; run times go to build/logs/dpa.log).
 ## Status
 
 See reports/ for measured figures and the not-met list above for what is open: area (denser
-layouts against the 2.5x goal and 15 um; the dense generator draws and2_1, 40 sites against 43, and
-routes the static cells, mux2_1 (unbalanced outputs) and the doubled maj3_1 (latch-up distance,
+layouts against the 2.5x goal and 15 um; the dense generator's and2_1, 40 sites against 43, passes the
+cell checks but the test block does not route with it; it routes the static cells, mux2_1 (unbalanced outputs) and the doubled maj3_1 (latch-up distance,
 balance, ss logic), not xor2_1: reports/dense.md), delay and energy against the hd peers, the charge spread and
 balance goals, the ss margins (xor3_1 and xor3_4), late data at ss, late arrival (the
 every-node precharge in the 17 cells with internal nodes that carry none, in the three with the

@@ -7,7 +7,7 @@ Written by `make`; every figure measured in this run.
 | entwine_sabl__buf_1 | 31 | 38.7872 | 10.3 (buf_1) | 17 | 0 | 0 | match | pass | pass | 1.050, 1.076 |
 | entwine_sabl__buf_2 | 33 | 41.2896 | 11.0 (buf_1) | 21 | 0 | 0 | match | pass | pass | 1.016, 1.022 |
 | entwine_sabl__buf_4 | 41 | 51.2992 | 13.7 (buf_1) | 29 | 0 | 0 | match | pass | pass | 1.004, 1.021 |
-| entwine_sabl__and2_1 | 40 | 50.048 | 8.0 (and2_1) | 23 | 0 | 0 | match | pass | pass | 1.077, 1.045 |
+| entwine_sabl__and2_1 | 43 | 53.8016 | 8.6 (and2_1) | 23 | 0 | 0 | match | pass | pass | 1.060, 1.037 |
 | entwine_sabl__and2_2 | 43 | 53.8016 | 8.6 (and2_1) | 27 | 0 | 0 | match | pass | pass | 1.091, 1.046 |
 | entwine_sabl__and2_4 | 47 | 58.8064 | 9.4 (and2_1) | 31 | 0 | 0 | match | pass | pass | 1.025, 1.084 |
 | entwine_sabl__and3_1 | 39 | 48.7968 | 7.8 (and3_1) | 21 | 0 | 0 | match | pass | pass | 1.052, 1.075 |

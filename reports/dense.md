@@ -1,7 +1,7 @@
 # Dense placer and router (the issue "Dense cells with room to route")
 
 Written by `python -m entwine.checks.dense` after `make`; every figure measured in this run.
-The library takes and2_1 from the dense generator (catalogue.DENSE);
+The library takes no cell from the dense generator (catalogue.DENSE);
 every other cell from the slot placer (entwine/layout/place.py and route.py). The doubled maj3_1
 (`maj3dbl_1`) is a test cell of the generator: every DPDN node precharged, every DPDN switch and
 foot finger doubled. Slot placer sites: the library's layout where the slot placer draws the cell,
@@ -15,7 +15,7 @@ in the row against the gates a row of that width holds at the contacted pitch.
 
 | cell | slot placer sites | dense sites | x hd peer | density | n row | p row | placements |
 |---|---|---|---|---|---|---|---|
-| and2_1 | 41 | 40 | 8.0 (and2_1) | 5 | 13/38 | 10/38 | 24 |
+| and2_1 | 43 | 40 | 8.0 (and2_1) | 5 | 13/38 | 10/38 | 24 |
 | xor2_1 | 49 | 44 | 6.3 (xor2_1) | 6 | 15/42 | 11/42 | 24 |
 | mux2_1 | 49 | 47 | 5.2 (mux2_1) | 5 | 15/45 | 11/45 | 24 |
 | maj3dbl_1 | none (17 units exceed the placer's subset search (13)) | 72 | 9.0 (maj3_1) | 8 | 29/70 | 12/70 | 24 |
@@ -25,12 +25,7 @@ in the row against the gates a row of that width holds at the contacted pitch.
 
 ## The library's proof cells
 
-The placement `make` drew (flow.choose_layout: the first that routes and passes the balance check;
-Magic DRC, the KLayout deck, LVS, logic and balance of it in reports/cells.md).
-
-| cell | placement | sites | x hd peer | li1 horizontal levels | met1 tracks | met2 wire steps |
-|---|---|---|---|---|---|---|
-| and2_1 | 0 | 40 | 8.0 | 9 | 6 of 6 | 53 |
+None: catalogue.DENSE is empty, the library draws every cell with the slot placer; why each proof cell stays there is in the last table.
 
 ## Routing (entwine/layout/dense_route.py), the first 6 placements of each cell
 

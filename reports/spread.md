@@ -2,7 +2,7 @@
 
 Written by `python -m entwine spread`. Extracted netlists with parasitic capacitance at tt_025C_1v80, 2 ns cycle (1 ns precharge, 1 ns evaluation), one ngspice session per cell and style over a de Bruijn walk in which every ordered pair of input vectors occurs once (2 uncounted warm-up cycles). Inputs: each rail pair driven by an extracted entwine_sabl__buf_1 (hd peers: each input by the kit's sky130_fd_sc_hd__buf_1, stepping when the SABL driver's rail would rise); 5 fF on Q and on Q_b (hd: on X). The measured cell's VPB is tied to its VPWR. hd peers come from the kit's spice netlist, which carries no wiring or junction capacitance.
 
-Inputs digest: `d9e813c0bf8cab0ea6baab7a` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `85e9f4788a6cbf2499965d9c` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 - **setup**: data set up during precharge (the driver's clock rises 0.6 ns before CLK).
 - **eval**: data arriving during evaluation (the driver shares CLK; the rail rises one buf_1 delay after CLK).
@@ -17,8 +17,8 @@ Charge per cycle Q: spread = (max-min)/mean, NSD = std/mean, NED = (max-min)/max
 | entwine_sabl__buf_2 | eval | 4 | 46.1 | 10.012% | 11.020% | 4.155% | 9.531% | 29.81% | 3.42% | 69.17% | buf_1 | 3.9 | 276.5% | 113.6% | 100.0% | 108.0% | pass |
 | entwine_sabl__buf_4 | setup | 4 | 62.4 | 12.474% | 13.730% | 4.792% | 11.726% | 37.17% | 3.07% | 73.40% | buf_1 | 3.9 | 276.6% | 113.7% | 100.0% | 108.0% | pass |
 | entwine_sabl__buf_4 | eval | 4 | 61.3 | 11.451% | 12.600% | 4.644% | 10.825% | 35.46% | 2.99% | 64.85% | buf_1 | 3.9 | 276.5% | 113.6% | 100.0% | 108.0% | pass |
-| entwine_sabl__and2_1 | setup | 16 | 65.8 | 0.668% | 0.900% | 0.200% | 0.666% | 5.62% | 0.28% | 44.45% | and2_1 | 3.3 | 382.8% | 135.3% | 107.0% | 155.5% | pass |
-| entwine_sabl__and2_1 | eval | 16 | 67.3 | 0.858% | 0.900% | 0.237% | 0.855% | 6.11% | 0.28% | 51.98% | and2_1 | 3.3 | 383.6% | 135.6% | 106.9% | 155.5% | pass |
+| entwine_sabl__and2_1 | setup | 16 | 64.9 | 0.810% | 0.900% | 0.204% | 0.807% | 6.43% | 0.49% | 46.80% | and2_1 | 3.3 | 382.8% | 135.3% | 107.0% | 155.5% | pass |
+| entwine_sabl__and2_1 | eval | 16 | 66.6 | 0.814% | 0.900% | 0.218% | 0.810% | 7.15% | 0.49% | 53.37% | and2_1 | 3.3 | 383.6% | 135.6% | 106.9% | 155.5% | pass |
 | entwine_sabl__and2_2 | setup | 16 | 69.8 | 0.631% | 0.700% | 0.206% | 0.629% | 11.88% | 0.56% | 61.04% | and2_1 | 3.3 | 382.8% | 135.3% | 107.0% | 155.5% | pass |
 | entwine_sabl__and2_2 | eval | 16 | 71.5 | 0.543% | 0.600% | 0.178% | 0.541% | 12.67% | 0.56% | 66.62% | and2_1 | 3.3 | 383.6% | 135.6% | 106.9% | 155.5% | pass |
 | entwine_sabl__and2_4 | setup | 16 | 64.9 | 3.640% | 4.010% | 1.033% | 3.572% | 33.79% | 16.89% | 53.89% | and2_1 | 3.3 | 382.8% | 135.3% | 107.0% | 155.5% | pass |

@@ -7,7 +7,7 @@ One page per cell, written by `entwine.views.datasheet` from the catalogue, lib/
 | [entwine_sabl__buf_1](entwine_sabl__buf_1.md) | Buffer (Q = A), dual rail: `A` | 38.7872 | 0.1653 |
 | [entwine_sabl__buf_2](entwine_sabl__buf_2.md) | Buffer (Q = A), dual rail: `A` | 41.2896 | 0.1777 |
 | [entwine_sabl__buf_4](entwine_sabl__buf_4.md) | Buffer (Q = A), dual rail: `A` | 51.2992 | 0.1604 |
-| [entwine_sabl__and2_1](entwine_sabl__and2_1.md) | 2-input AND (Q_b gives NAND): `A & B` | 50.048 | 0.2518 |
+| [entwine_sabl__and2_1](entwine_sabl__and2_1.md) | 2-input AND (Q_b gives NAND): `A & B` | 53.8016 | 0.2631 |
 | [entwine_sabl__and2_2](entwine_sabl__and2_2.md) | 2-input AND (Q_b gives NAND): `A & B` | 53.8016 | 0.2548 |
 | [entwine_sabl__and2_4](entwine_sabl__and2_4.md) | 2-input AND (Q_b gives NAND): `A & B` | 58.8064 | 0.2363 |
 | [entwine_sabl__and3_1](entwine_sabl__and3_1.md) | 3-input AND (Q_b gives NAND): `A & B & C` | 48.7968 | 0.2479 |

@@ -29,11 +29,11 @@ Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger o
 
 | pin | direction | LEF use | role | input cap tt (fF) |
 |---|---|---|---|---|
-| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 13.23 |
-| `A` | input | signal | data rail, true of A | 1.17 |
-| `A_b` | input | signal | data rail, complement of A | 1.16 |
-| `B` | input | signal | data rail, true of B | 1.15 |
-| `B_b` | input | signal | data rail, complement of B | 1.07 |
+| `CLK` | input | clock | clock (high: evaluate, low: precharge) | 12.55 |
+| `A` | input | signal | data rail, true of A | 1.39 |
+| `A_b` | input | signal | data rail, complement of A | 1.28 |
+| `B` | input | signal | data rail, true of B | 1.19 |
+| `B_b` | input | signal | data rail, complement of B | 1.19 |
 | `Q` | output | signal | data rail, true | - |
 | `Q_b` | output | signal | data rail, complement | - |
 | `VGND` | inout | ground | ground | - |
@@ -47,7 +47,7 @@ Site `unithd` 0.46 um wide, row 2.72 um; sites and area from reports/cells.md, t
 
 | sites | width x height (um, LEF SIZE) | area (um2) | hd peer | peer sites | width / peer's |
 |---|---|---|---|---|---|
-| 40 | 18.400 x 2.720 | 50.048 | `sky130_fd_sc_hd__and2_1` | 5 | 8.0 |
+| 43 | 19.780 x 2.720 | 53.8016 | `sky130_fd_sc_hd__and2_1` | 5 | 8.6 |
 
 ## Layout
 
@@ -63,34 +63,34 @@ Read from lib/entwine_sabl__<corner>.lib at input slew 0.1 ns and load 5 fF (bil
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.2518 | 0.2084 | 0.2535 (`B`) | 18.23 | 80.82 | 99.05 |
-| `Q_b` | 0.2727 | 0.1920 | 0.2747 (`B_b`) | 18.47 | 84.24 | 102.71 |
+| `Q` | 0.2631 | 0.2079 | 0.2673 (`A`) | 15.91 | 80.79 | 96.70 |
+| `Q_b` | 0.2568 | 0.1878 | 0.2625 (`B_b`) | 16.22 | 85.58 | 101.81 |
 
 Leakage: mean 22 pW (cell_leakage_power), range 3.79 to 26.6 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3700 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.3640 ns.
 
 ### ss_100C_1v60
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.5742 | 0.3826 | 0.5528 (`B`) | 15.27 | 68.50 | 83.77 |
-| `Q_b` | 0.6349 | 0.3853 | 0.6137 (`B_b`) | 15.45 | 70.77 | 86.22 |
+| `Q` | 0.6120 | 0.3837 | 0.5917 (`B`) | 13.46 | 68.34 | 81.80 |
+| `Q_b` | 0.5910 | 0.3772 | 0.5767 (`B_b`) | 13.74 | 71.46 | 85.20 |
 
-Leakage: mean 38.1 pW (cell_leakage_power), range 31.1 to 66 pW over 5 states (Liberty unit nW).
+Leakage: mean 37 pW (cell_leakage_power), range 31.1 to 60.4 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7370 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.7150 ns.
 
 ### ff_n40C_1v95
 
 | output | CLK->out rise, evaluation (ns) | CLK->out fall, precharge (ns) | slowest data rail->out rise (ns) | eval energy (fJ) | precharge energy (fJ) | cycle energy when it rises (fJ) |
 |---|---|---|---|---|---|---|
-| `Q` | 0.1402 | 0.1453 | 0.1553 (`A`) | 20.74 | 89.02 | 109.76 |
-| `Q_b` | 0.1507 | 0.1283 | 0.1665 (`B_b`) | 20.98 | 92.54 | 113.52 |
+| `Q` | 0.1452 | 0.1450 | 0.1632 (`A`) | 17.73 | 89.29 | 107.03 |
+| `Q_b` | 0.1427 | 0.1258 | 0.1607 (`B_b`) | 18.13 | 94.58 | 112.70 |
 
 Leakage: mean 86.1 pW (cell_leakage_power), range 11 to 105 pW over 5 states (Liberty unit nW).
 
-Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2540 ns.
+Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair right, 5 fF loads): 0.2510 ns.
 
 ### Evaluation window: data before CLK falls
 
@@ -98,10 +98,10 @@ Latest rail arrival before CLK's 50 % fall at which the right output still reach
 
 | pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| `A` | 0.1961 | 0.5196 | 0.1099 |
-| `A_b` | 0.1605 | 0.3933 | 0.0991 |
-| `B` | 0.1596 | 0.4150 | 0.0910 |
-| `B_b` | 0.1762 | 0.4703 | 0.0982 |
+| `A` | 0.1903 | 0.4960 | 0.1059 |
+| `A_b` | 0.1552 | 0.3671 | 0.0942 |
+| `B` | 0.1679 | 0.4447 | 0.0926 |
+| `B_b` | 0.1677 | 0.4338 | 0.0920 |
 
 
 ### Setup to CLK rise
@@ -110,10 +110,10 @@ Latest data-pin arrival before CLK rises (setup_rising, CLK and data slew 0.1 ns
 
 | pin | edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| `A` | rise | -0.0033 | -0.0574 | 0.0271 |
-| `A_b` | rise | 0.0068 | -0.0395 | 0.0349 |
-| `B` | rise | -0.0172 | -0.0966 | 0.0194 |
-| `B_b` | rise | -0.0190 | -0.1017 | 0.0182 |
+| `A` | rise | -0.0021 | -0.0608 | 0.0280 |
+| `A_b` | rise | 0.0098 | -0.0324 | 0.0373 |
+| `B` | rise | -0.0168 | -0.0979 | 0.0198 |
+| `B_b` | rise | -0.0170 | -0.0967 | 0.0196 |
 
 ## Spread and balance
 
@@ -121,10 +121,10 @@ From reports/spread.md (charge per cycle on the extracted netlist at tt; spread 
 
 | style | spread | bound | NSD | NED | hd peer | hd spread | verdict |
 |---|---|---|---|---|---|---|---|
-| setup | 0.668% | 0.900% | 0.200% | 0.666% | and2_1 | 382.8% | pass |
-| eval | 0.858% | 0.900% | 0.237% | 0.855% | and2_1 | 383.6% | pass |
+| setup | 0.810% | 0.900% | 0.204% | 0.807% | and2_1 | 382.8% | pass |
+| eval | 0.814% | 0.900% | 0.218% | 0.810% | and2_1 | 383.6% | pass |
 
-Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.077, 1.045.
+Balance (reports/cells.md, extracted wiring capacitance and junction geometry, worst ratio of the two sides, SQ/SQB then Q/Q_b): 1.060, 1.037.
 
 ## Checks
 
