@@ -116,25 +116,26 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 419 rows (`python -m entwine.targets` on the tree of the commit that added this text,
-with its build; CI prints the same list): 18 parts of the brief not built (the register, paired
+Today the list holds 421 rows (`python -m entwine.targets` on the tree of the commit that added this text,
+with its build; CI prints the same list): 19 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
 planted case, `bash .ci/run` at 51c7508), and no figure of the check tells it from the cell; and the guide's issues: late-arrival correctness ("Cells that evaluate right whenever their inputs arrive", "Cells right whenever their inputs arrive"),
 "The other timing lies", planted cases for every gate ("Every gate tested just past its limit"), independent checks of every Liberty entry and
-reported figure (the two "An independent check of ..." issues), "One sign-off spec", an OpenROAD-flow-scripts design ("The library used the way users use it"), and the xor2_1 and mux2_1 of the issue "Dense cells with room to route"
+reported figure (the two "An independent check of ..." issues), "One sign-off spec", an OpenROAD-flow-scripts design ("The library used the way users use it"), and the and2_1, xor2_1 and mux2_1 of the issue "Dense cells with room to route"
 drawn by the dense generator and its doubled maj3_1 test cell: below); width 11 (the X1 cells
 wider than 15 um: entry_1 16.10 um to xor2_1, xor3_1 and mux2_1 22.54 um); timing 2 (OpenSTA conservative at 4 tt and 6 ss
 periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 cell but exit_1,
-2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.63x); energy
+2.58x for xor3_1 to 11.67x for entry_1); CLK->Q 18 of the 34 clocked cells (1.22x to 1.62x); energy
 26 (2.01x to 7.28x); charge spread on 29 SABL cells (1.02 % to 12.47 %: and2_1/2 and or2_1/2 meet the
 1 % goal) and NSD on 28 (0.32 % to 4.79 %); balance on all 34 clocked cells (1.021 to 1.092); late
 data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 34 clocked
 cells (the 33 SABL cells and entry_1) at all three corners (102: below); max_transition below the grid on 96 input pins of 16 cells
 (cells without a node precharge, the issue "Cells right whenever their inputs arrive"); the DPA key disclosed from 960 of 1000 cycles with
-entry_1; reports/timing.md, whose recorded inputs digest is no longer today's (its measuring code's
-readers now fail closed; `make timing` not rerun); and reports/dpa.md itself, which records no inputs
+entry_1; reports/margins.md and reports/timing.md, whose recorded inputs digests are no longer
+today's (margins.md was regenerated at 632dedf with the dense and2_1, which the library no longer
+takes; `make timing` was not rerun after the readers' changes); and reports/dpa.md itself, which records no inputs
 digest (it predates them). So no release can be cut yet.
 
 ## Flow (one folder per step)
@@ -465,7 +466,13 @@ stage delays at ss that the sign-off derates now cover (the issue "An independen
 data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list. On a clean clone with an empty HOME, at
+block and the planted faults, then prints the not-met list. At 632dedf (this session's LVS, fail-closed
+readers and planted-fault changes, with the dense and2_1), `bash .ci/run` on a clean clone with an
+empty HOME errored in the test block's 6 flow tests (OpenROAD past its 1800 s; stopped at 31 % with no
+other failure): and2_1 went back to the slot placer. The tree after that was not run through
+`bash .ci/run` in full; of its tests, tests/test_brief.py, test_costs.py, test_targets.py,
+test_dense.py and test_no_planting.py passed (the build's `library` fixture included), and
+tests/test_lvs.py's damaged copies were run by a script on every cell's extraction. On a clean clone with an empty HOME, at
 commit 1277c0a (the issue "Dense cells with room to route", in progress) on all 8 cores alone: 1442 tests in 2302 s (`bash .ci/run`:
 2390 s), the tree clean, 418 rows. At cf70137 (two commits before) pinned to 2 cores (`taskset -c 0,1
 bash .ci/run`), beside a clone on the other 6 cores for its first 45 min: 1437 tests in 4660 s (`bash

@@ -1,13 +1,13 @@
 # Costs of the late-arrival fix (the issue "Cells right whenever their inputs arrive")
 
-Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> tried -> now`: before from the files committed at 91ab4b3 (no node precharge), tried from those committed at ad50c00 (the internal-node precharge in the 22 cells it was first built into; `make` stopped at the spread check there, so the Liberty is complete but no margins were run), now from the files `make` wrote in the work tree on top of commit 32d15d7 (the commit that adds this report holds them); nothing is simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at 0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, catalogue.INTERNAL_NODES_ONLY; 'MQ and MQB': those two alone, where the every-node layout was too slow at ss, catalogue.SENSE_SOURCES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed with it, catalogue.WITHOUT_NODE_PRECHARGE); 'wide sense-node precharge': 1.0 um precharge pfets on SQ and SQB instead of 0.64 um, for the ss margins (catalogue.WIDER_PRECHARGE).
+Written by `python -m entwine.costs 91ab4b3 ad50c00`: each figure as `before -> tried -> now`: before from the files committed at 91ab4b3 (no node precharge), tried from those committed at ad50c00 (the internal-node precharge in the 22 cells it was first built into; `make` stopped at the spread check there, so the Liberty is complete but no margins were run), now from the files `make` wrote in the work tree on top of commit 184e8f1 (the commit that adds this report holds them); nothing is simulated here (entwine/costs.py says which file and reading gives each column). CLK->Q and energy at 0.1 ns / 5 fF, read as the not-met list reads them; spread and NSD the worse arrival style of reports/spread.md. 'node precharge': which DPDN nodes now carry a CLK-gated pfet ('every node': internal nodes, W, MQ and MQB; 'internal nodes': the first fix, kept where the full one does not fit, catalogue.INTERNAL_NODES_ONLY; 'MQ and MQB': those two alone, where the every-node layout was too slow at ss, catalogue.SENSE_SOURCES_ONLY; 'none': buf and entry have no internal node; 'left out': what failed with it, catalogue.WITHOUT_NODE_PRECHARGE); 'wide sense-node precharge': 1.0 um precharge pfets on SQ and SQB instead of 0.64 um, for the ss margins (catalogue.WIDER_PRECHARGE).
 
 | cell | node precharge | sites | area um2 | devices | CLK->Q tt (ns) | CLK->Q ss (ns) | energy/cycle tt (pJ) | spread | NSD |
 |---|---|---|---|---|---|---|---|---|---|
 | buf_1 | none | 31 -> 31 -> 31 | 38.7872 -> 38.7872 -> 38.7872 | 17 -> 17 -> 17 | 0.165 -> 0.165 -> 0.165 | 0.353 -> 0.353 -> 0.353 | 0.0544 -> 0.0544 -> 0.0544 | 3.311% -> 3.311% -> 3.311% | 1.179% -> 1.179% -> 1.179% |
 | buf_2 | none | 33 -> 33 -> 33 | 41.2896 -> 41.2896 -> 41.2896 | 21 -> 21 -> 21 | 0.178 -> 0.178 -> 0.178 | 0.389 -> 0.389 -> 0.389 | 0.0698 -> 0.0698 -> 0.0698 | 11.111% -> 11.111% -> 11.111% | 4.369% -> 4.369% -> 4.369% |
 | buf_4 | none | 41 -> 41 -> 41 | 51.2992 -> 51.2992 -> 51.2992 | 29 -> 29 -> 29 | 0.212 -> 0.212 -> 0.212 | 0.486 -> 0.486 -> 0.486 | 0.0981 -> 0.0981 -> 0.0981 | 12.474% -> 12.474% -> 12.474% | 4.792% -> 4.792% -> 4.792% |
-| and2_1 | every node | 35 -> 39 -> 40 | 43.792 -> 48.7968 -> 50.048 | 19 -> 20 -> 23 | 0.206 -> 0.241 -> 0.273 | 0.458 -> 0.548 -> 0.635 | 0.0590 -> 0.0725 -> 0.1027 | 3.182% -> 3.023% -> 0.858% | 0.873% -> 0.840% -> 0.237% |
+| and2_1 | every node | 35 -> 39 -> 43 | 43.792 -> 48.7968 -> 53.8016 | 19 -> 20 -> 23 | 0.206 -> 0.241 -> 0.263 | 0.458 -> 0.548 -> 0.612 | 0.0590 -> 0.0725 -> 0.1018 | 3.182% -> 3.023% -> 0.814% | 0.873% -> 0.840% -> 0.218% |
 | and2_2 | every node | 39 -> 41 -> 43 | 48.7968 -> 51.2992 -> 53.8016 | 23 -> 24 -> 27 | 0.210 -> 0.227 -> 0.255 | 0.482 -> 0.519 -> 0.606 | 0.0724 -> 0.0827 -> 0.1105 | 2.939% -> 3.725% -> 0.631% | 0.863% -> 1.066% -> 0.206% |
 | and2_4 | left out: spread bound, balance | 47 -> 49 -> 47 | 58.8064 -> 61.3088 -> 58.8064 | 31 -> 32 -> 31 | 0.236 -> 0.258 -> 0.236 | 0.555 -> 0.597 -> 0.555 | 0.0987 -> 0.1118 -> 0.0987 | 3.640% -> 4.683% -> 3.640% | 1.033% -> 1.659% -> 1.033% |
 | and3_1 | left out: ss margins | 39 -> 45 -> 39 | 48.7968 -> 56.304 -> 48.7968 | 21 -> 23 -> 21 | 0.248 -> 0.295 -> 0.248 | 0.568 -> 0.691 -> 0.569 | 0.0644 -> 0.0839 -> 0.0644 | 4.072% -> 6.195% -> 4.072% | 0.933% -> 1.461% -> 0.933% |
