@@ -48,7 +48,10 @@ def test_lvs_fails_a_device_just_past_tolerance_and_passes_just_inside(library, 
     device = planted.parallel_group(text)
     r = _lvs_copy(tmp_path, planted.scaled(text, device, param, factor), sch, name)
     if factor in PAST:
-        assert not r.matched and "property errors" in r.summary, (device, param, factor, r.summary)
+        # netgen names the damage as a property error, or (cells whose pins it can only tell apart by
+        # the damaged device: buf_1, mux2_1/2, maj3_1/4) fails pin matching and lists the properties
+        assert not r.matched and ("property errors" in r.summary or '"properties"' in r.summary), (
+            device, param, factor, r.summary)
     else:
         assert r.matched, (device, param, factor, r.summary)
 
