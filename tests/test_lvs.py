@@ -9,7 +9,7 @@ from __future__ import annotations
 
 import pytest
 
-from entwine import catalogue, flow
+from entwine import catalogue, flow, spice
 from entwine.checks import lvs
 
 import planted
@@ -93,7 +93,7 @@ def test_the_committed_cdl_lists_the_layout_ports_in_order(library, name):
     lay, _ = _netlists(root, name)
     cdl = (flow.ROOT / "lib" / "entwine_sabl.cdl").read_text()
     line = next(l for l in cdl.splitlines() if l.startswith(f".SUBCKT {name} "))
-    assert line.split()[2:] == lvs.subckt_ports(lay.read_text(), name)
+    assert line.split()[2:] == spice.subckt_pins(lay, name)
 
 
 REPORT_END = """Cell pin lists are equivalent.

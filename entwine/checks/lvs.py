@@ -20,8 +20,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import tech
-from ..magic import require
+from .. import spice, tech
+from ..magic import ToolError, require
 
 HARNESS = "entwine_lvs_harness"      # the subcircuit that places the cell by position
 UNIQUE = "Circuits match uniquely."
@@ -55,24 +55,9 @@ def judge(report: str, json_text: str = "") -> LvsResult:
     return LvsResult(False, why + detail)
 
 
-def subckt_ports(text: str, cell: str) -> list[str]:
-    """The port list of `cell`'s .subckt line (continuation lines joined); ValueError when absent."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise ValueError(f"no .subckt {cell} line")
-
-
-def harnessed(text: str, cell: str) -> str:
-    """The netlist with a harness subcircuit that instantiates `cell` by position on nets n1..nk."""
-    nets = " ".join(f"n{i + 1}" for i in range(len(subckt_ports(text, cell))))
+def harnessed(text: str, cell: str, ports: int) -> str:
+    """The netlist with a harness subcircuit that instantiates `cell` (`ports` ports) by position on nets n1..nk."""
+    nets = " ".join(f"n{i + 1}" for i in range(ports))
     return f"{text.rstrip()}\n\n.subckt {HARNESS} {nets}\nXcell {nets} {cell}\n.ends\n"
 
 
@@ -94,8 +79,8 @@ def by_position(layout_spice: Path, schematic_spice: Path, cell: str, workdir: P
     texts = {}
     for side, path in (("layout", layout_spice), ("schematic", schematic_spice)):
         try:
-            texts[side] = harnessed(path.read_text(), cell)
-        except (OSError, ValueError) as e:
+            texts[side] = harnessed(path.read_text(), cell, len(spice.subckt_pins(path, cell)))
+        except (OSError, ToolError) as e:
             return LvsResult(False, f"{side} netlist {path.name}: {e}")
     files = []
     for side, text in texts.items():
