@@ -24,8 +24,18 @@ def line(digest: str) -> str:
 
 
 def recorded(text: str) -> str | None:
-    m = PATTERN.search(text)
-    return m.group(1) if m else None
+    """The inputs digest a report records; None when it records none. Two digest lines, or a line
+    that starts as one but does not hold 24 hex digits, raise ValueError: which run the report
+    comes from cannot be told."""
+    lines = re.findall(r"^Inputs digest:.*$", text, re.M)
+    if len(lines) > 1:
+        raise ValueError(f"{len(lines)} inputs digest lines (want one)")
+    if not lines:
+        return None
+    m = PATTERN.match(lines[0])
+    if not m:
+        raise ValueError(f"an inputs digest line that cannot be read: {lines[0][:80]!r}")
+    return m.group(1)
 
 
 def sources(*names: str) -> dict[str, Path]:

@@ -548,7 +548,11 @@ def report_rows(path: Path, digest_fn, digest_args: tuple, rows_fn) -> list[Row]
     if not path.exists():
         return [Row("fresh report", "report committed", "missing", "-", rel)]
     text = path.read_text()
-    return stale_row(rel, digest.recorded(text), current_digest(digest_fn, *digest_args)) + rows_fn(text)
+    try:
+        recorded = digest.recorded(text)
+    except ValueError as e:
+        return [Row("fresh report", "one inputs digest recorded", str(e), "-", rel)] + rows_fn(text)
+    return stale_row(rel, recorded, current_digest(digest_fn, *digest_args)) + rows_fn(text)
 
 
 def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> list[Row]:

@@ -32,8 +32,10 @@ Gates, missing-input case / garbled-input case:
   cut values row, a word in a table, a table without its index.
 - the window check (libcheck.falling_checks): a rail without its report section / a section cut
   before any path.
-- STA readers (block/signoff.read_timing, slack, unannotated): no slack, no annotation summary, no
-  window section / a slack that is a word, two summaries, a window section missing a rail.
+- STA readers (block/signoff.read_timing, slack, unannotated): no slack, either annotation summary
+  (unannotated, partially unannotated) missing, no window section / a slack that is a word, two
+  summaries, a count that is a word, a window section missing a rail.
+- detailed-routing DRC report (block/run.drt_violations): no report / (every listed violation counted).
 - committed == regenerated (views/liberty.committed_mismatch, inputs_of): an empty committed file,
   no inputs line / two inputs lines, a cut regenerated file.
 - kit XOR (checks/kit_xor.read_layout, our_shapes, closest_kit_cell, check_library): no GDS, no
@@ -44,6 +46,10 @@ Gates, missing-input case / garbled-input case:
 - characterization parsers (views/charbench.run_deck's reader, settled_problems,
   leakage_results): a measure not printed, an output level or leakage level not measured / a
   measure printed as a word.
+- characterization caches (views/charbench.stored, side_cached): no file / an empty, cut or
+  reshaped file, another key's data: no result, measured again.
+- evaluation-window verdicts (views/char_window.cycle_right, held_times): a peak measure missing
+  raises.
 """
 from __future__ import annotations
 
@@ -56,10 +62,10 @@ import klayout.db as db
 import pytest
 
 from entwine import catalogue, magic, spice, tech
-from entwine.block import signoff
+from entwine.block import run as block_run, signoff
 from entwine.checks import balance, charge, kit_xor, klayout_drc, late_arrival, logic, margins, spread
 from entwine.magic import ToolError
-from entwine.views import charbench, lef, libcheck, liberty
+from entwine.views import char_window, charbench, lef, libcheck, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -516,20 +522,38 @@ STA_LOG = ("ENTWINE-WNS-MAX\nworst slack max 1.234\nENTWINE-WNS-MIN\nworst slack
 
 def test_sta_reader_control(tmp_path):
     t = signoff.read_timing(STA_LOG, ["u1/A"], tmp_path / "sta.rpt")
-    assert (t.worst_setup_ns, t.worst_hold_ns, t.unannotated, t.worst_window_ns, t.window_pins) == (1.234, 0.05, 0, 8.6, 1)
+    assert (t.worst_setup_ns, t.worst_hold_ns, t.unannotated, t.partly_annotated, t.worst_window_ns,
+            t.window_pins) == (1.234, 0.05, 0, 0, 8.6, 1)
+    t = signoff.read_timing(STA_LOG.replace("Found 0 unannotated", "Found 9 unannotated")
+                            .replace("Found 0 partially", "Found 2 partially"), ["u1/A"], tmp_path / "sta.rpt")
+    assert (t.unannotated, t.partly_annotated) == (9, 2)        # each count from its own line
 
 
 @pytest.mark.parametrize("log,named", [
     (STA_LOG.replace("worst slack max 1.234\n", ""), "no MAX slack"),                 # deliberate: slack lost
     (STA_LOG.replace("1.234", "abc"), "MAX slack 'abc' is not a number"),             # deliberate: a word
-    (STA_LOG.replace("Found 0 unannotated drivers.\n", ""), "no parasitic annotation"),   # deliberate: lost
-    (STA_LOG.replace("Found 0 unannotated", "Found 0 unannotated drivers.\nFound 3 unannotated"), "2 parasitic"),
+    (STA_LOG.replace("Found 0 unannotated drivers.\n", ""), "no 'unannotated' parasitic"),   # deliberate: lost
+    (STA_LOG.replace("Found 0 unannotated", "Found 0 unannotated drivers.\nFound 3 unannotated"), "2 'unannotated'"),
+    (STA_LOG.replace("Found 0 partially unannotated drivers.\n", ""), "no 'partially unannotated'"),  # deliberate: lost
+    (STA_LOG.replace("Found 0 partially", "Found x partially"), "no 'partially unannotated'"),  # deliberate: garbled
     (STA_LOG.split("ENTWINE-WINDOW")[0], "no window sections"),                        # deliberate: no window
     (STA_LOG.replace("ENTWINE-PIN u1/A", "ENTWINE-PIN u1/B"), r"u1/A"),                # deliberate: a rail lost
 ])
 def test_sta_reader_fails_closed(tmp_path, log, named):
     with pytest.raises(ToolError, match=named):
         signoff.read_timing(log, ["u1/A"], tmp_path / "sta.rpt")
+
+
+def test_routing_drc_report_is_read_or_fails(tmp_path):
+    """OpenROAD's detailed-routing DRC report: every violation counted; an empty one is a clean
+    routing; a report OpenROAD did not write is no count (it raises, naming the file)."""
+    rpt = tmp_path / "drt.rpt"
+    rpt.write_text("")
+    assert block_run.drt_violations(rpt) == 0
+    rpt.write_text("violation type: Short\n  srcs: net1 net2\nviolation type: Metal Spacing\n  srcs: net3\n")
+    assert block_run.drt_violations(rpt) == 2
+    with pytest.raises(ToolError, match="drt.rpt"):
+        block_run.drt_violations(tmp_path / "gone" / "drt.rpt")      # deliberate test bug: no report
 
 
 # ---------------------------------------------------------------- committed == regenerated
@@ -654,6 +678,43 @@ def test_leakage_level_not_measured_is_a_problem():
     assert probs == ["leakage state !A: Q not measured"]
     with pytest.raises(charbench.CharError, match="ngspice gave no lk0"):     # deliberate test bug: lk0 lost
         charbench.leakage_results({"lv0q": 0.0}, [st], 1.8, "c")
+
+
+@pytest.mark.parametrize("text", [
+    None,                                                     # deliberate test bug: no cache file
+    "",                                                       # deliberate test bug: an empty file
+    '{"key": "k", "data": {"tables": [1, 2',                  # deliberate test bug: a write cut short
+    '{"key": "k"}',                                           # deliberate test bug: its data lost
+    '["k", {"tables": [1, 2]}]',                              # deliberate test bug: another shape
+    '{"key": "other", "data": {"tables": [1, 2]}}',           # deliberate test bug: another key's data
+])
+def test_a_cache_that_cannot_be_read_is_measured_again(tmp_path, text):
+    """charbench.stored, the reader of every characterization cache (the tables, pulse widths and
+    evaluation windows): a cache it cannot read whole, or one of another key, is no result; side_cached
+    measures again and stores the new result whole."""
+    path = tmp_path / "c.json"
+    if text is not None:
+        path.write_text(text)
+    assert charbench.stored(path, "k") is None
+    assert charbench.side_cached(path, "k", lambda: {"tables": [3]}) == {"tables": [3]}
+    assert charbench.stored(path, "k") == {"tables": [3]} and [p.name for p in tmp_path.iterdir()] == ["c.json"]
+    assert charbench.side_cached(path, "k", lambda: pytest.fail("measured though cached")) == {"tables": [3]}
+
+
+def test_a_window_verdict_without_its_peaks_raises():
+    """char_window: a cycle's verdict reads both outputs' peaks, which ngspice always takes; one
+    missing is no verdict (it raises), never a wrong cycle. The right output's FULL crossing may be
+    missing: that cycle never reached FULL, so it is wrong."""
+    assert char_window.cycle_right({"c0p": 1.79, "c0z": 0.01}, 0, 1.8)                       # the control
+    assert not char_window.cycle_right({"c0p": 1.2, "c0z": 0.01}, 0, 1.8)                    # short of FULL
+    for lost in ("c0p", "c0z"):                                   # deliberate test bug: a peak lost
+        with pytest.raises(charbench.CharError, match=f"ngspice gave no {lost}"):
+            char_window.cycle_right({k: v for k, v in {"c0p": 1.79, "c0z": 0.01}.items() if k != lost}, 0, 1.8)
+    c, m = char_window.Cycle({"A": 1}, 1, "A", 1e-10, 5e-11), char_window.Marks(1e-9, 1.2e-9, 2e-9, 3e-9)
+    assert char_window.held_times({"c0t": 1.4e-9, "c0z": 0.01}, [c], [m], 1.8) == [pytest.approx(0.2e-9)]
+    assert char_window.held_times({"c0z": 0.01}, [c], [m], 1.8) == [None]                 # never reached FULL
+    with pytest.raises(charbench.CharError, match="ngspice gave no c0z"):               # deliberate: z lost
+        char_window.held_times({"c0t": 1.4e-9}, [c], [m], 1.8)
 
 
 def test_characterization_run_reader_fails_closed(monkeypatch, tmp_path):

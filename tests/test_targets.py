@@ -64,6 +64,23 @@ def test_a_report_is_fresh_only_with_todays_digest():
     assert digest.recorded("# R\n\nno digest\n") is None
 
 
+@pytest.mark.parametrize("second", [
+    "Inputs digest: `fedcba9876543210fedcba98` (extracted netlists ...).",     # a second run's line pasted in
+    "Inputs digest: `0123456789abcdef0123` (extracted netlists ...).",         # cut: 20 digits
+    "Inputs digest: (none)",                                                   # garbled
+])
+def test_a_second_or_garbled_digest_line_is_a_row(tmp_path, second):
+    """A report with its own digest line and a second, cut or garbled one: digest.recorded raises
+    and the report is a row of its own, though its first line matches today's digest."""
+    d = "0123456789abcdef01234567"
+    text = f"# R\n\nInputs digest: `{d}` (extracted netlists ...).\n{second}\n"
+    with pytest.raises(ValueError):
+        digest.recorded(text)
+    (tmp_path / "r.md").write_text(text)
+    rows = targets.report_rows(tmp_path / "r.md", lambda: d, (), lambda text: [])
+    assert [r.limit for r in rows] == ["one inputs digest recorded"]
+
+
 def test_a_missing_report_is_a_row(tmp_path):
     rows = targets.report_rows(tmp_path / "gone.md", lambda: "x" * 24, (), lambda text: [])
     assert rows and rows[0].measured == "missing"

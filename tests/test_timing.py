@@ -17,7 +17,7 @@ import re
 
 import pytest
 
-from entwine import catalogue, cores, targets
+from entwine import catalogue, cores, digest, targets
 from entwine.magic import ToolError
 from entwine.views import libcheck, window_sweep as ws
 from entwine.views.datasheet import md_tables
@@ -342,6 +342,29 @@ def test_a_check_missing_or_unread_raises(bad):
         ws.read_sta(sta_output(**bad), "t")
 
 
+CAP_ROW = "inb/Q                                   0.130000 0.006000 0.124000 (MET)"
+PULSE_ROW = "g2/CLK (high)                           0.411000 0.998000 0.587000 (MET)"
+
+
+@pytest.mark.parametrize("bad", [
+    {"cap": CAP_ROW + "\nina/Q                                   0.130000 0.140000 -0.010"},   # a violation cut short
+    {"cap": "ina/Q                                   0.130000 0.140000 -0.0100 (VIOLATED\n" + CAP_ROW},
+    {"pulse": PULSE_ROW + "\ng1/CLK (low)                            0.411000 0.300000 -0.111000 (violated)"},
+    {"slew": "g2/A                                    0.053 0.050 0.003 (MET) extra"},
+])
+def test_a_garbled_row_beside_a_good_one_raises(bad):
+    """A line under a check's column heads that is not a whole row (cut, a tag garbled, a word added)
+    raises though a good row sits beside it: skipped, the cut line's violation would read as met."""
+    with pytest.raises(ToolError, match="unread line"):
+        ws.read_sta(sta_output(**bad), "t")
+
+
+def test_a_check_without_its_column_heads_raises():
+    out = sta_output().replace("-" * 63 + "\n" + CAP_ROW, CAP_ROW)
+    with pytest.raises(ToolError, match="no column heads"):
+        ws.read_sta(out, "t")
+
+
 def test_report_sections_are_per_chain_and_corner():
     text = "# T\n\nintro\n\n## window_chain, tt_025C_1v80\n\nA\n\n## window_chain3, tt_025C_1v80\n\nB\n"
     assert ws.sections(text) == {"window_chain, tt_025C_1v80": "\n\nA\n\n", "window_chain3, tt_025C_1v80": "\n\nB\n"}
@@ -429,8 +452,7 @@ def test_a_period_whose_cycle_count_is_short_or_contradicts_its_verdict_is_a_row
 def test_report_is_current(library):
     root, _ = library
     text = REPORT.read_text()
-    got = re.search(r"Inputs digest: `(\w+)`", text)
-    assert got and got.group(1) == ws.inputs_digest(root / "spice"), "reports/timing.md is stale: run `make timing`"
+    assert digest.recorded(text) == ws.inputs_digest(root / "spice"), "reports/timing.md is stale: run `make timing`"
 
 
 SLACKS = ("OpenSTA worst setup slack (ns)", "OpenSTA min pulse width slack (ns)", "OpenSTA worst max slew slack (ns)",

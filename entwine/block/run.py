@@ -128,8 +128,11 @@ def missing_cells(cells: Counter) -> list[str]:
 
 
 def drt_violations(report: Path) -> int:
-    """Violations listed in OpenROAD's detailed-routing DRC report (absent or empty: none)."""
-    return len(re.findall(r"^\s*violation type:", report.read_text(), re.M)) if report.exists() else 0
+    """Violations listed in OpenROAD's detailed-routing DRC report (`detailed_route -output_drc`
+    writes it, empty when routing ended clean). No report raises: an unread report is no count."""
+    if not report.exists():
+        raise ToolError(f"no detailed-routing DRC report {report}: OpenROAD did not write it")
+    return len(re.findall(r"^\s*violation type:", report.read_text(), re.M))
 
 
 # ------------------------------------------------------------------ the run
@@ -187,7 +190,8 @@ def run_block(root: Path, params: pnr.Params = pnr.Params(), report_path: Path |
         "lvs": so.lvs.summary, "signoff_clean": so.clean,
         "worst_setup_ns": timing.worst_setup_ns, "worst_hold_ns": timing.worst_hold_ns,
         "worst_window_ns": timing.worst_window_ns, "window_pins": timing.window_pins,
-        "unannotated_drivers": timing.unannotated, "untimed_cells": [c for c in timing.untimed_cells
+        "unannotated_drivers": timing.unannotated, "partly_annotated_drivers": timing.partly_annotated,
+        "untimed_cells": [c for c in timing.untimed_cells
                                                                        if c.startswith(catalogue.LIBRARY)],
         "our_liberty": views.our_lib is not None, "tap_distance_um": pr.tap_distance_um,
         "notes": notes, "threads": params.threads, "cpus": len(os.sched_getaffinity(0)),
@@ -243,6 +247,7 @@ def report(f: dict) -> str:
         f"| {fmt_ns(f['worst_window_ns'])} |",
         f"| our Liberty read | {'yes' if f['our_liberty'] else 'no: our cells are black boxes, only hd-to-hd paths are timed'} |",
         f"| drivers without parasitics | {f['unannotated_drivers']} |",
+        f"| drivers with only part of their parasitics | {f['partly_annotated_drivers']} |",
     ]
     if f["notes"]:
         lines += ["", "## Notes", ""] + [f"- {n}" for n in f["notes"]]

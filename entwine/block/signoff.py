@@ -112,7 +112,8 @@ lvs "$c1 {top}" "$c2 {top}" {tech.netgen_setup()} {report.resolve()} -json
 class Timing:
     worst_setup_ns: float | None
     worst_hold_ns: float | None
-    unannotated: int          # nets without parasitics
+    unannotated: int          # drivers whose nets have no parasitics
+    partly_annotated: int     # drivers whose nets have only part of theirs
     untimed_cells: list       # instances' cells with no Liberty (black boxes)
     report: Path
     worst_window_ns: float | None = None   # the worst setup_falling of a SABL rail to its own CLK fall
@@ -167,7 +168,8 @@ def read_timing(log: str, rails: list[str], rpt: Path) -> Timing:
             window = libcheck.falling_checks(log.split("ENTWINE-WINDOW", 1)[1], rails)
         except (RuntimeError, ValueError) as e:
             raise ToolError(f"sta's window checks: {e}") from None
-    return Timing(slack(log, "MAX"), slack(log, "MIN"), unannotated(log),
+    none, part = unannotated(log)
+    return Timing(slack(log, "MAX"), slack(log, "MIN"), none, part,
                   sorted(set(re.findall(r"module (\S+) not found", log))), rpt,
                   min((c.slack for c in window), default=None), len(window))
 
@@ -187,12 +189,16 @@ def slack(log: str, which: str) -> float | None:
     return None if abs(v) > 1e29 else v
 
 
-def unannotated(log: str) -> int:
-    """Drivers whose nets got no parasitics from the SPEF."""
-    m = re.findall(r"^Found (\d+) unannotated drivers\.?\s*$", log, re.M)
-    if len(m) != 1:
-        raise ToolError(f"sta printed {len(m) or 'no'} parasitic annotation summaries (want one)")
-    return int(m[0])
+def unannotated(log: str) -> tuple[int, int]:
+    """(drivers whose nets got no parasitics from the SPEF, drivers whose nets got only part of
+    theirs): report_parasitic_annotation's two summary lines, each wanted exactly once."""
+    counts = []
+    for kind in ("unannotated", "partially unannotated"):
+        m = re.findall(rf"^Found (\d+) {kind} drivers\.?\s*$", log, re.M)
+        if len(m) != 1:
+            raise ToolError(f"sta printed {len(m) or 'no'} '{kind}' parasitic annotation summaries (want one)")
+        counts.append(int(m[0]))
+    return counts[0], counts[1]
 
 
 @dataclass

@@ -141,9 +141,10 @@ def cut_lines(tag: str, c: Cycle, m: Marks, vdd: float) -> list[str]:
 
 
 def cycle_right(meas: dict, k: int, vdd: float) -> bool:
-    """A cycle of a cut_lines run: the right output reached FULL, the other stayed below QUIET."""
-    p, z = meas.get(f"c{k}p"), meas.get(f"c{k}z")
-    return p is not None and z is not None and p >= FULL * vdd and z <= QUIET * vdd
+    """A cycle of a cut_lines run: the right output reached FULL, the other stayed below QUIET. Both
+    are peaks over a span of the run, which ngspice always takes: one missing raises (no verdict)."""
+    p, z = (cb.need(meas, f"c{k}{m}", f"cycle {k}'s peak") for m in "pz")
+    return p >= FULL * vdd and z <= QUIET * vdd
 
 
 def run_cycles(cell: Cell, netlist: Path, corner: spice.Corner, cycles: list[Cycle], load: float,
@@ -172,11 +173,13 @@ class Window:
 
 
 def held_times(meas: dict, cycles: list[Cycle], marks: list[Marks], vdd: float):
-    """Per cycle of a measure_lines run: (late rail 50 % -> right output at FULL) in s, None if wrong."""
+    """Per cycle of a measure_lines run: (late rail 50 % -> right output at FULL) in s, None if wrong:
+    the right output never reached FULL (ngspice could not take `t`), reached it after CLK fell, or the
+    other output rose past QUIET. The other output's peak `z` is always taken: one missing raises."""
     out = []
     for k, (c, m) in enumerate(zip(cycles, marks)):
-        t, z = meas.get(f"c{k}t"), meas.get(f"c{k}z")
-        ok = t is not None and z is not None and z <= QUIET * vdd and t <= m.fall
+        t, z = meas.get(f"c{k}t"), cb.need(meas, f"c{k}z", f"cycle {k}'s other output")
+        ok = t is not None and z <= QUIET * vdd and t <= m.fall
         out.append(t - m.rail50 if ok else None)
     return out
 

@@ -24,7 +24,6 @@ from __future__ import annotations
 import concurrent.futures
 import dataclasses
 import hashlib
-import json
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -631,8 +630,8 @@ def cache_key(cell: Cell, netlist: Path, corner: spice.Corner) -> str:
 
 def characterize_cell(name: str, corner_key: str, spice_dir: Path = SPICE_DIR, work: Path = CHAR_DIR,
                       use_cache: bool = True) -> CellChar:
-    """Measure one cell at one corner, or reuse work/<corner>/<cell>.json when its key (netlist,
-    corner, characterization code) matches."""
+    """Measure one cell at one corner, or reuse work/<corner>/<cell>.json when it reads whole and its
+    key (netlist, corner, characterization code) matches."""
     from . import char_static   # the static cells' benches reuse this module's helpers
     cell, corner = catalogue.cell(name), spice.CORNERS[corner_key]
     netlist = spice_dir / f"{cell.name}.pex.spice"
@@ -641,29 +640,27 @@ def characterize_cell(name: str, corner_key: str, spice_dir: Path = SPICE_DIR, w
     workdir = work / corner_key
     cache = workdir / f"{cell.name}.json"
     key = cache_key(cell, netlist, corner)
-    if use_cache and cache.exists():
-        stored = json.loads(cache.read_text())
-        if stored.get("key") == key:
-            return CellChar.from_json(stored["data"])
+    held = cb.stored(cache, key) if use_cache else None
+    if held is not None:
+        return CellChar.from_json(held)
     measure = characterize_clocked if cell.clocked else char_static.characterize_static
     result = dataclasses.replace(measure(cell, corner, netlist, workdir), corner=corner_key)
-    cache.write_text(json.dumps({"key": key, "data": dataclasses.asdict(result)}))
+    cb.store(cache, key, dataclasses.asdict(result))
     return result
 
 
 def cached(corner_key: str, names: list[str] | None = None, spice_dir: Path = SPICE_DIR,
            work: Path = CHAR_DIR) -> list[CellChar] | None:
-    """Every cell's stored result for the current inputs, or None if any is missing or stale."""
+    """Every cell's stored result for the current inputs, or None if any is missing, stale or
+    unreadable (charbench.stored)."""
     out = []
     for name in names or [c.name for c in catalogue.cells()]:
         cell, corner = catalogue.cell(name), spice.CORNERS[corner_key]
-        netlist, store = spice_dir / f"{cell.name}.pex.spice", work / corner_key / f"{cell.name}.json"
-        if not (netlist.exists() and store.exists()):
+        netlist, path = spice_dir / f"{cell.name}.pex.spice", work / corner_key / f"{cell.name}.json"
+        held = cb.stored(path, cache_key(cell, netlist, corner)) if netlist.exists() else None
+        if held is None:
             return None
-        stored = json.loads(store.read_text())
-        if stored.get("key") != cache_key(cell, netlist, corner):
-            return None
-        out.append(CellChar.from_json(stored["data"]))
+        out.append(CellChar.from_json(held))
     return out
 
 

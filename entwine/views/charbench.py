@@ -9,6 +9,7 @@ import bisect
 import functools
 import hashlib
 import json
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -219,15 +220,33 @@ def side_inputs_key(key_of, chosen) -> str:
     return h.hexdigest()[:24]
 
 
+def stored(path: Path, key: str):
+    """The data a cache file holds for `key`; None when the file is missing, was written for another
+    key, or cannot be read as {"key": ..., "data": ...} (a run cut while writing it): a cache that
+    cannot be read is no result, and the caller measures again."""
+    try:
+        held = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(held, dict) or held.get("key") != key or "data" not in held:
+        return None
+    return held["data"]
+
+
+def store(path: Path, key: str, data) -> None:
+    """Write a cache file whole or not at all (a temporary file renamed over it)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps({"key": key, "data": data}))
+    tmp.replace(path)
+
+
 def side_cached(path: Path, key: str, measure):
     """The stored data at `path` if its key is `key`, else measure() stored there (JSON-able data)."""
-    if path.exists():
-        stored = json.loads(path.read_text())
-        if stored.get("key") == key:
-            return stored["data"]
-    data = measure()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"key": key, "data": data}))
+    data = stored(path, key)
+    if data is None:
+        data = measure()
+        store(path, key, data)
     return data
 
 

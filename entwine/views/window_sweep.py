@@ -326,8 +326,7 @@ class Sta:
 MARK = "ENTWINE-"
 SECTIONS = ("SETUP", "PATH", "PULSE", "SLEW", "CAP", "END")     # our markers, in the script's order
 DIGITS = 6            # at 3 digits a violation under 0.5 ps prints as -0.000, which reads as >= 0
-CHECK_ROW = re.compile(r"^(\S+(?: \((?:high|low)\))?)\s+-?\d+\.\d+\s+-?\d+\.\d+\s+(-?\d+\.\d+) \((MET|VIOLATED)\)\s*$",
-                       re.M)
+CHECK_ROW = re.compile(r"(\S+(?: \((?:high|low)\))?)\s+-?\d+\.\d+\s+-?\d+\.\d+\s+(-?\d+\.\d+) \((MET|VIOLATED)\)")
 
 
 def marked(out: str) -> dict:
@@ -339,11 +338,23 @@ def marked(out: str) -> dict:
 def check_rows(block: str, title: str, what: str) -> list[tuple[str, float]]:
     """(pin, slack) of every row `pin limit value slack (MET|VIOLATED)` of a report_check_types
     section; `title` is the line OpenSTA heads it with ('max slew', 'max capacitance'; min pulse width
-    prints none). No title, no row, or a tag that contradicts its slack's sign raises: a check that
-    was not read is never a pass."""
-    if title and title not in (ln.strip() for ln in block.splitlines()):
+    prints none). No title, no dashed rule under the column heads, a line under it that is not a row
+    (a cut or garbled one is never skipped), no row, or a tag that contradicts its slack's sign raises:
+    a check that was not read is never a pass."""
+    lines = [ln.strip() for ln in block.splitlines()]
+    if title and title not in lines:
         raise ToolError(f"{what}: no '{title}' section in OpenSTA's output: {block[-300:]!r}")
-    rows = [(pin, float(slack), tag) for pin, slack, tag in CHECK_ROW.findall(block)]
+    rule = next((k for k, ln in enumerate(lines) if ln and set(ln) == {"-"}), None)
+    if rule is None:
+        raise ToolError(f"{what}: no column heads in OpenSTA's {title or 'min pulse width'} check: {block[-300:]!r}")
+    rows = []
+    for ln in lines[rule + 1:]:
+        if not ln:
+            continue
+        m = CHECK_ROW.fullmatch(ln)
+        if not m:
+            raise ToolError(f"{what}: unread line in OpenSTA's {title or 'min pulse width'} check: {ln!r}")
+        rows.append((m.group(1), float(m.group(2)), m.group(3)))
     if not rows:
         raise ToolError(f"{what}: no row read in OpenSTA's {title or 'min pulse width'} check: {block[-300:]!r}")
     for pin, slack, tag in rows:
