@@ -150,8 +150,10 @@ def test_timing_is_reported_with_parasitics(figures):
     gates = [c for c in catalogue.cells() if c.kind == "sabl"]
     assert figures["window_pins"] >= sum(len(c.data_pins) for c in gates)
     assert figures["worst_window_ns"] is not None and figures["worst_window_ns"] > 0
-    # a few drivers carry no wire (tie outputs, a CTS dummy load, the supplies)
+    # a few drivers carry no wire (tie outputs, a CTS dummy load, the supplies); none has only part
+    # of its net's parasitics (0 in `python -m entwine.block` at f642095)
     assert figures["unannotated_drivers"] < 20
+    assert figures["partly_annotated_drivers"] == 0
 
 
 WORK = flow.BUILD / "block"    # run_block's work folder

@@ -25,3 +25,4 @@ from our clkbuf_4/_8 fed by the inverted hd clock.
 | worst evaluation-window slack (setup_falling of 566 SABL rails to their own CLK fall, tt) | 6.955 ns |
 | our Liberty read | yes |
 | drivers without parasitics | 9 |
+| drivers with only part of their parasitics | 0 |
