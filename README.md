@@ -60,8 +60,11 @@ output strictly: the ngspice measures a deck declares must each print a finite n
 must parse row by row, Magic's DRC log must give exactly one count that agrees with the errors it
 lists (and a .mag that cannot be read is an error, not an empty clean cell), the KLayout report is
 parsed as XML, netgen's report must end in its final result line, a balance node on no element and
-a margin verdict without every measure fail, and so do a lost STA section, a missing Liberty table,
-a kit XOR with nothing to compare and a LEF pin the router cannot see; tests/test_fail_closed.py
+a margin verdict without every measure fail, and so do a lost STA section, a line under an OpenSTA
+check's column heads that is not a whole row, a lost parasitic-annotation summary, a detailed-routing
+DRC report OpenROAD did not write, a report with two inputs digest lines, a missing Liberty table,
+a kit XOR with nothing to compare and a LEF pin the router cannot see; a characterization cache that
+cannot be read whole is no result and is measured again; tests/test_fail_closed.py
 gives each gate a missing and a garbled input (an empty file, a cut line, an unknown word) and
 checks the message names what is missing. No function, flag, parameter or environment variable of
 entwine/ plants a fault (tests/test_no_planting.py scans for them): each planted fault is a function
