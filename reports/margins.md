@@ -2,7 +2,7 @@
 
 Written by `python -m entwine.checks.margins` (entwine/checks/margins.py) on the extracted netlists with parasitics (build/spice/*.pex.spice), every clocked cell with dual-rail outputs (kinds sabl and entry: 34 cells), at tt_025C_1v80, ss_100C_1v60.
 
-Inputs digest: `fb81b6e04154f5947b52e07b` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `a703277288e4fed854dc546d` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 Result: 2 cell-corner(s) FAIL.
 
@@ -27,7 +27,7 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | buf_1 | 279 | 1->1 | 277 | 72% | 1.552 | 0.86 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_2 | 282 | 1->1 | 277 | 72% | 1.373 | 0.76 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_4 | 317 | 0->0 | 312 | 69% | 1.485 | 0.83 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and2_1 | 372 | 11->10 | 370 | 63% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_1 | 366 | 01->11 | 364 | 64% | 1.778 | 0.99 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_2 | 345 | 00->11 | 343 | 66% | >= 1.800 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_4 | 334 | 00->11 | 336 | 66% | 1.688 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and3_1 | 367 | 001->111 | 365 | 63% | 1.215 | 0.68 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
@@ -66,7 +66,7 @@ Acceptance limits: every pair of the walk right at 1 ns (added after the first f
 | buf_1 | 483 | 1->1 | 481 | 52% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 10 us; 30 us droops | pass |
 | buf_2 | 506 | 0->1 | 505 | 50% | 1.560 | 0.97 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | buf_4 | 629 | 1->0 | 621 | 38% | 1.500 | 0.94 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
-| and2_1 | 736 | 11->10 | 737 | 26% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
+| and2_1 | 717 | 00->11 | 715 | 29% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_2 | 690 | 00->11 | 688 | 31% | >= 1.600 | >= 1.00 | no upset in 20 us | no upset in 20 us | held 30 us (longest tested) | pass |
 | and2_4 | 743 | 00->11 | 726 | 27% | 1.440 | 0.90 | no upset in 20 us | no upset in 20 us | held 0.1 us; 1 us slow; 3 us slow; 10 us slow; 30 us droops | pass |
 | and3_1 | 722 | 001->111 | 723 | 28% | 1.220 | 0.76 | no upset in 20 us | no upset in 20 us | 0.1 us slow; 1 us slow; 3 us droops; 10 us flips; 30 us flips | pass |
@@ -177,7 +177,7 @@ Every transistor of the same runs (and of the entry cell's own run per corner: t
 | buf_1 | 2.00/1.78/2.15 | 7 | 4 | 17 | X5 junction forward SQ-VPB 0.20 V > 0.1 V | X5 junction forward SQ-VPB 0.18 V > 0.1 V | X1 junction reverse SQ-VNB 2.15 V > 1.95 V |
 | buf_2 | 2.10/1.87/2.26 | 15 | 4 | 21 | X14 junction forward SQ-VPB 0.30 V > 0.1 V | X14 junction forward SQ-VPB 0.27 V > 0.1 V | X1 junction reverse SQ-VNB 2.26 V > 1.95 V |
 | buf_4 | 2.06/1.84/2.22 | 13 | 4 | 29 | X11 junction forward SQB-VPB 0.26 V > 0.1 V | X11 junction forward SQB-VPB 0.24 V > 0.1 V | X7 gate-source SQB-VGND 2.22 V > 1.95 V |
-| and2_1 | 2.09/1.84/2.26 | 18 | 14 | 23 | X15 junction forward N1-VPB 0.29 V > 0.1 V | X15 junction forward N1-VPB 0.24 V > 0.1 V | X0 gate-source N1-B 2.26 V > 1.95 V |
+| and2_1 | 2.28/2.02/2.47 | 23 | 18 | 23 | X15 junction forward MQ-VPB 0.48 V > 0.1 V | X15 junction forward MQ-VPB 0.42 V > 0.1 V | X0 junction reverse MQ-VNB 2.47 V > 1.95 V |
 | and2_2 | 2.26/2.00/2.45 | 23 | 18 | 27 | X1 junction forward MQ-VPB 0.46 V > 0.1 V | X1 junction forward MQ-VPB 0.40 V > 0.1 V | X0 junction reverse MQ-VNB 2.45 V > 1.95 V |
 | and2_4 | 1.90/1.71/2.06 | 5 | 5 | 31 | X13 junction forward SQ-VPB 0.10 V > 0.1 V | X13 junction forward SQ-VPB 0.11 V > 0.1 V | X3 gate-source VPWR-MQ 2.08 V > 1.95 V |
 | and3_1 | 2.00/1.78/2.16 | 13 | 9 | 21 | X9 junction forward SQ-VPB 0.20 V > 0.1 V | X9 junction forward SQ-VPB 0.18 V > 0.1 V | X1 junction reverse SQ-VNB 2.16 V > 1.95 V |
