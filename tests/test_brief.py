@@ -189,9 +189,7 @@ BY_FILE_OR_NUMBER = {
 SCANNED = ("entwine", "reports", "docs", "tests", "README.md", "Makefile", ".ci")
 # Reports a tool writes, whose generator already cites by title but which are not regenerated yet: the number
 # of hits each still holds (exact, so the entry goes once the report is regenerated).
-NOT_YET_REGENERATED = {
-    "reports/timing.md": 3,     # make timing (entwine/views/window_sweep.py)
-}
+NOT_YET_REGENERATED: dict[str, int] = {}
 
 
 def citation_hits(root=ROOT) -> dict[str, list[str]]:

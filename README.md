@@ -119,7 +119,7 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 421 rows (`python -m entwine.targets` on the tree of the commit that added this text,
+Today the list holds 419 rows (`python -m entwine.targets` on the tree of the commit that added this text,
 with its build; CI prints the same list): 19 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
@@ -136,10 +136,8 @@ periods of the three-input chain's sweep: reports/timing.md); area 12 (every X1 
 data at ss 7; margins at ss 2 (xor3_1, xor3_4); late arrival 31 cell-corners (below); device limits on all 34 clocked
 cells (the 33 SABL cells and entry_1) at all three corners (102: below); max_transition below the grid on 96 input pins of 16 cells
 (cells without a node precharge, the issue "Cells right whenever their inputs arrive"); the DPA key disclosed from 960 of 1000 cycles with
-entry_1; reports/margins.md and reports/timing.md, whose recorded inputs digests are no longer
-today's (margins.md was regenerated at 632dedf with the dense and2_1, which the library no longer
-takes; `make timing` was not rerun after the readers' changes); and reports/dpa.md itself, which records no inputs
-digest (it predates them). So no release can be cut yet.
+entry_1; and reports/dpa.md itself, which records no inputs digest (it predates them). So no
+release can be cut yet.
 
 ## Flow (one folder per step)
 

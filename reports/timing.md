@@ -1,10 +1,10 @@
-# Timing: the evaluation window, OpenSTA against ngspice (issues 15 and 34)
+# Timing: the evaluation window, OpenSTA against ngspice (the issues "OpenSTA must fail what fails" and "Cells right whenever their inputs arrive")
 
-Written by `make timing` (entwine/views/window_sweep.py). 2 chain(s), each tests/cases/<chain>.v: hd dfxtp_1 registers on clk, SABL CLK = clk through hd clkinv_4 and entwine_sabl__clkbuf_4 (the block's clock convention), then window_chain: entry_1 x3 -> and2_1 -> or2_2 -> mux2_2 (A0 the late input) -> exit_1 -> register; y = c ? b : (a & b); window_chain3: entry_1 x3 -> maj3_1 -> xor3_1 (A the late input, B and C from the entry cells) -> ao21_1 (A1 the late input) -> exit_1 -> register; y = c | (!a & b), the three-input cells without the node precharge. Simulation: ngspice on the extracted SABL cells and the kit's hd spice netlists, the kit's full model library at the corner, ideal wires; clk a 50 % square wave (40 ps ramps); a, b, c change as clk falls and walk every ordered pair of their vectors once (65 judged cycles after 2 warm-up); a cycle is right when y is right and every SABL output reached full swing (0.9 VDD) with the other quiet (below 0.1 VDD), as the Liberty promises; a period passes when every planned cycle was judged (a run cut short is an error) and is right. The capturing register's clock comes through two hd clkdlybuf4s50_1, so it captures after the SABL clock falls: only the evaluation-window check can see a chain cut short. A run is simulated again only when its deck or an included netlist changed (run.key in its folder). OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period (with the sign-off derates issue 20 gives, -late 1.05 and -early 0.95 on cells and nets: without them OpenSTA signed off window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles, the Liberty's arcs 3-5 % short of the chain's stage delays there, `make timing` at c6abe0c), propagated clocks, lib/ and the kit's hd Liberty of the corner; met when the worst setup slack (which includes every SABL rail's setup_falling to its own CLK fall), the worst minimum pulse width slack, the worst max slew slack (every pin's max_transition; ours is lowered on an input whose slower rail resolves wrong) and the worst max capacitance slack are all >= 0.
+Written by `make timing` (entwine/views/window_sweep.py). 2 chain(s), each tests/cases/<chain>.v: hd dfxtp_1 registers on clk, SABL CLK = clk through hd clkinv_4 and entwine_sabl__clkbuf_4 (the block's clock convention), then window_chain: entry_1 x3 -> and2_1 -> or2_2 -> mux2_2 (A0 the late input) -> exit_1 -> register; y = c ? b : (a & b); window_chain3: entry_1 x3 -> maj3_1 -> xor3_1 (A the late input, B and C from the entry cells) -> ao21_1 (A1 the late input) -> exit_1 -> register; y = c | (!a & b), the three-input cells without the node precharge. Simulation: ngspice on the extracted SABL cells and the kit's hd spice netlists, the kit's full model library at the corner, ideal wires; clk a 50 % square wave (40 ps ramps); a, b, c change as clk falls and walk every ordered pair of their vectors once (65 judged cycles after 2 warm-up); a cycle is right when y is right and every SABL output reached full swing (0.9 VDD) with the other quiet (below 0.1 VDD), as the Liberty promises; a period passes when every planned cycle was judged (a run cut short is an error) and is right. The capturing register's clock comes through two hd clkdlybuf4s50_1, so it captures after the SABL clock falls: only the evaluation-window check can see a chain cut short. A run is simulated again only when its deck or an included netlist changed (run.key in its folder). OpenSTA: the same Verilog, tests/cases/<chain>.sdc at the period (with the sign-off derates the issue "One sign-off spec" gives, -late 1.05 and -early 0.95 on cells and nets: without them OpenSTA signed off window_chain at 3.7 ns at ss by 3 ps where ngspice failed 8 of 65 cycles, the Liberty's arcs 3-5 % short of the chain's stage delays there, `make timing` at c6abe0c), propagated clocks, lib/ and the kit's hd Liberty of the corner; met when the worst setup slack (which includes every SABL rail's setup_falling to its own CLK fall), the worst minimum pulse width slack, the worst max slew slack (every pin's max_transition; ours is lowered on an input whose slower rail resolves wrong) and the worst max capacitance slack are all >= 0.
 
-A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in window_chain (0 of its periods in this run), the library is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK rises (a cell without the node precharge of issue 34 drifts while it waits), and over every ordered vector pair, while in that chain mux2_2's late rail comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.
+A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in window_chain (0 of its periods in this run), the library is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK rises (a cell without the node precharge of the issue "Cells right whenever their inputs arrive" drifts while it waits), and over every ordered vector pair, while in that chain mux2_2's late rail comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.
 
-Inputs digest: `f9ce989763bf2fbd2b27a514` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `42d07a3dac8c1742ffee8ab2` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 ## window_chain, tt_025C_1v80
 
