@@ -467,50 +467,14 @@ stage delays at ss that the sign-off derates now cover (the issue "An independen
 data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list. At 632dedf (this session's LVS, fail-closed
-readers and planted-fault changes, with the dense and2_1), `bash .ci/run` on a clean clone with an
-empty HOME errored in the test block's 6 flow tests (OpenROAD past its 1800 s; stopped at 31 % with no
-other failure): and2_1 went back to the slot placer. The tree after that was not run through
-`bash .ci/run` in full; of its tests, tests/test_brief.py, test_costs.py, test_targets.py,
-test_dense.py and test_no_planting.py passed (the build's `library` fixture included), and
-tests/test_lvs.py's damaged copies were run by a script on every cell's extraction. On a clean clone with an empty HOME, at
-commit 1277c0a (the issue "Dense cells with room to route", in progress) on all 8 cores alone: 1442 tests in 2302 s (`bash .ci/run`:
-2390 s), the tree clean, 418 rows. At cf70137 (two commits before) pinned to 2 cores (`taskset -c 0,1
-bash .ci/run`), beside a clone on the other 6 cores for its first 45 min: 1437 tests in 4660 s (`bash
-.ci/run`: 4752 s, 79 min: over the customer's 60, under the 120 at which nothing lands); that 6-core
-clone: 1437 tests in 2609 s (`bash .ci/run`: 2699 s); the tree clean after each. Earlier, on a clean clone with an empty HOME,
-at commit 4a7ff2c (the issue "Repairs to the checks the late fix added"), pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) with nothing else
-running: 1392 tests in 3874 s (`bash .ci/run`: 3938 s, 66 min: 6 min over the customer's 60, under
-the 120 at which nothing lands; the tt Liberty regeneration 760 s of it, build/logs/liberty.log),
-the tree clean, 405 rows. Why it is slower than the 49 min measured at cfa2e51 was not measured:
-the tests this issue added take 17 s on 2 cores (`pytest --durations`, the pure ones). The same
-commit on 6 cores (`taskset -c 2-7`) beside a 2-core clone: 1392 tests in 2332 s (`bash .ci/run`:
-2398 s; the 2-core clone beside it 4252 s), the tree clean after each. At 8c8b689 (the sweep report's text only changed since) on all 8 cores alone: 1392 tests in 1988 s (`bash .ci/run`: 2051 s), the tree clean; not measured pinned to 2 cores. Earlier,
-at commit ff4dd68 (the issue "Cells right whenever their inputs arrive": MQ/MQB precharge in three cells, wider sense-node precharge in three,
-or3_2 as a fourth late-arrival representative): 1312 tests in 1481 s on 8 cores, one clone alone
-(`bash .ci/run`: 1527 s, 25 min; the tree clean; the not-met list 402 rows). Two more clean clones
-side by side on this 8-core machine: cfa2e51 pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2
-workers per pool), 1312 tests in 2877 s (`bash .ci/run`: 2921 s, 49 min, under the customer's 60);
-ad175ce pinned to the other 6 cores, 1312 tests in 1581 s (`bash .ci/run`: 1627 s); the tree clean
-after each. At d2e7516: 1310 tests in 2166 s on 8 cores (`bash .ci/run`: 2230 s; 419 rows); at
-51c7508 pinned to 6 cores, beside a 2-core run stopped part-way, 1311 tests in 2388 s (one failed:
-the planted plain DPDN on xor2_1, now a listed miss), not measured then pinned to 2 cores. Earlier, at commit 1b69058 (the issue "Cells right whenever their inputs arrive": node precharge in 4 cells, device limits, the max_transition target),
-two clean clones run side by side on this 8-core machine: pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`, 2 workers per pool), 1263 tests in 3626 s (`bash .ci/run`: 3680 s, 61 min: 1 min over
-the customer's 60, under the 120 at which nothing lands); pinned to the other 6 cores, 1263 tests
-in 1895 s (`bash .ci/run`: 1950 s); the tree clean after each. Earlier,
-at commit cb44239 (with the evaluation window in the Liberty and the timing sweep): 1187 tests in
-1779 s on 8 cores (`bash .ci/run`: 1834 s, 31 min, 123 CPU-minutes; the tree clean); not measured
-pinned to 2 cores: by the ratio of the last pinned run (1.95x) about 60 min, at the customer's
-limit (the tt Liberty regeneration, which now also measures every rail's evaluation window, about
-5.5 min of the 8-core run, and the timing sweep's boundary re-simulations, about 4 min, are the new
-parts); at commit 19d3167 (with the late-arrival tests): 1146 tests in 742 s on 8 cores (`bash .ci/run`:
-772 s in all) and, pinned to 2 cores (`taskset -c 0,1`), 1146 tests in 1473 s (`bash .ci/run`:
-1507 s, 25 min), the tree clean after each; at commit a67115b: 1118 tests in 673 s on 8 cores (`bash .ci/run`: 702 s in all) and, pinned to 2
-cores (`taskset -c 0,1`), 1118 tests in 1388 s (`bash .ci/run`: 1417 s, 24 min), the tree clean
-after each; at commit b2a43e8: 1115 tests in 735 s on 8 cores (`bash .ci/run`: 775 s in all, the work tree
-clean afterwards); at 64986f2 (1088 tests, the same code but for the readers' whole-header check)
-788 s on 8 cores and, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, 2 workers per pool, as
-build/logs/ records: "2 cores allowed of 8"), 1088 tests in 1489 s (`bash .ci/run`: 1521 s, 25 min,
-the tree clean), within the customer's 60 minutes. The tt characterization that the Liberty check regenerates is the largest part. Extracted netlists are written in a canonical order so that the regenerated
-Liberty equals the committed one.
+block and the planted faults, then prints the not-met list. At a04f581 (the issue "Sign-off that
+cannot be fooled": the last fail-closed readers, lib/ re-measured, margins.md and timing.md
+regenerated), `bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, on all 8
+cores of this machine with nothing else running: 2041 tests passed in 3009 s (`bash .ci/run`: 3113
+s, 52 min; 184 CPU-minutes of user and system time), the tree clean after it, the not-met list 419 rows. Not measured pinned
+to 2 cores: at 184 CPU-minutes it cannot take less than about 92 min there, over the customer's 60
+(under the 120 at which nothing lands); the issue "Every corner's Liberty regenerated" is the work
+that cuts it. The project's CI on the tree before (9159e56) ran 3476 s and failed one test, reports/timing.md
+stale. Earlier runs, with their commits and core counts, are in this file's git history. The tt
+characterization that the Liberty check regenerates is the largest part. Extracted netlists are
+written in a canonical order so that the regenerated Liberty equals the committed one.
