@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import fakes
-from entwine import catalogue, cores
+from entwine import catalogue, cores, digest
 from entwine.block import des
 from entwine.dpa import attack, circuits, models, report, run, sim
 
@@ -171,7 +171,7 @@ def test_report_records_the_digest_and_no_time(tmp_path):
     d = run.inputs_digest(fake_root(tmp_path))
     report.write(synthetic_result(), attack.PAPER_BIT, tmp_path, tmp_path / "dpa.md", tmp_path / "docs", 5, d)
     text = (tmp_path / "dpa.md").read_text()
-    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert digest.recorded(text) == d      # the not-met list's reader: one digest line, today's
     assert text.index("Inputs digest") < text.index("## Result")
     assert "## Run time" not in text and not re.search(r"\b(Wall|wall|CPU|cores)\b", text)
 

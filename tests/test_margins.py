@@ -12,7 +12,7 @@ import re
 import pytest
 
 import fakes
-from entwine import catalogue, cores, pulse_bench, spice
+from entwine import catalogue, cores, digest, pulse_bench, spice
 from entwine.checks import logic, margins
 
 
@@ -112,7 +112,7 @@ def test_report_records_the_digest_and_no_time(tmp_path):
     results = [margins.Margins(c.name, k, spice.CORNERS[k].vdd)
                for c in pulse_bench.subjects() for k in margins.CORNER_NAMES]
     text = margins.report(results, margins.CORNER_NAMES, d)
-    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert digest.recorded(text) == d      # the not-met list's reader: one digest line, today's
     assert text.index("Inputs digest") < text.index("## Bench and criteria")
     assert "## Time" not in text and not re.search(r"\b(Wall|wall|cores|load average|CPU time)\b", text)
     assert "reported, not judged" not in text and "entwine/targets.py" in text

@@ -11,7 +11,7 @@ import pytest
 
 import fakes
 import planted_text
-from entwine import catalogue, cores, dpdn
+from entwine import catalogue, cores, digest, dpdn
 from entwine.checks import charge, spread, spread_bounds
 
 SABL = [c.name for c in spread.sabl_cells()]
@@ -132,7 +132,7 @@ def test_report_records_the_digest_and_no_time(tmp_path):
     d = spread.inputs_digest(fake_root(tmp_path))
     runs = {(n, s): fake_run(n, s) for c in spread.sabl_cells() for n in (c.name, c.hd_peer) for s in spread.STYLES}
     text = spread.report(runs, "docs/f.png", d)
-    assert re.findall(r"^Inputs digest: `([0-9a-f]{24})`", text, re.M) == [d]
+    assert digest.recorded(text) == d      # the not-met list's reader: one digest line, today's
     assert text.index("Inputs digest") < text.index("| cell |")
     assert not re.search(r"\b(Wall|wall|cores|load average|workers|CPU time)\b", text)
 
