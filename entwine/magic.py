@@ -1,9 +1,14 @@
 """Magic in batch: DRC, extraction, ext2spice (LVS and parasitic), GDS and LEF, each run in an
-explicit work folder. Magic exits 0 on Tcl errors, so every run is judged from its own log."""
+explicit work folder. Magic exits 0 on Tcl errors, so every run is judged from its own log; a run
+that Magic does not end itself (a signal, a non-zero exit) is a failure naming the signal, the last
+line Magic wrote and the core file it left (docs/tools.md, "Magic 8.3.629")."""
 from __future__ import annotations
 
+import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,7 +31,77 @@ def require(tool: str) -> str:
 # Magic locks each .mag it reads (fcntl) and opens a file another process holds read-only. Our
 # runs never save a cell, and parallel runs all read the kit's neighbour cells (taps, inv_1), so
 # locks would only couple the runs to each other and to the file system's lock support: off.
-PRELUDE = "locking disable\n"
+# Tcl's stdout is fully buffered when it is not a terminal: line buffering puts each of our marker
+# lines in the log as it is printed, so a run that dies shows how far it came.
+PRELUDE = "locking disable\nfconfigure stdout -buffering line\n"
+DONE = "ENTWINE-DONE"
+
+
+def script_text(script: str) -> str:
+    """The whole Tcl file a run hands Magic: the prelude, `script`, the end marker, quit."""
+    return PRELUDE + script + f"\nputs \"{DONE}\"\nquit -noprompt\n"
+
+
+def _allow_core() -> None:
+    """In the child before exec: a crash writes its core file (the soft limit raised to the hard one)."""
+    _, hard = resource.getrlimit(resource.RLIMIT_CORE)
+    resource.setrlimit(resource.RLIMIT_CORE, (hard, hard))
+
+
+def launch(tcl: Path, workdir: Path, log: Path, timeout: int = 600, env: dict | None = None) -> tuple[int, int]:
+    """Magic on the Tcl file `tcl` in `workdir`, stdout and stderr into `log` as Magic writes them
+    (a file outlives a crash; one stream keeps them in order). Returns (exit status, pid); a negative
+    status is the signal that ended Magic. Past `timeout` seconds Magic is killed and ToolError raised."""
+    with open("/dev/null") as devnull, open(log, "w") as out:
+        proc = subprocess.Popen(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
+                                cwd=workdir, stdin=devnull, stdout=out, stderr=subprocess.STDOUT,
+                                preexec_fn=_allow_core, env=env)
+        try:
+            return proc.wait(timeout=timeout), proc.pid
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            proc.wait()
+            raise ToolError(f"magic script {tcl} ran past {timeout} s (killed; log {log})") from None
+
+
+def ended_by(status: int) -> str:
+    """'SIGSEGV' for a run a signal ended, 'exit status N' otherwise."""
+    if status < 0:
+        try:
+            return signal.Signals(-status).name
+        except ValueError:
+            return f"signal {-status}"
+    return f"exit status {status}"
+
+
+def core_pattern() -> str:
+    try:
+        return Path("/proc/sys/kernel/core_pattern").read_text().strip()
+    except OSError:
+        return "unknown"
+
+
+def keep_core(workdir: Path, name: str, pid: int) -> str:
+    """After a crash: the kernel's core file in `workdir` (core_pattern 'core': 'core', or
+    'core.<pid>' with core_uses_pid) renamed <name>.core and, where gdb is on PATH, its backtrace
+    written to <name>.backtrace. Returns what was kept, or why nothing was, for the error message."""
+    found = [c for c in (workdir / f"core.{pid}", workdir / "core") if c.is_file()]
+    if not found:
+        return f"no core file in {workdir} (kernel core_pattern {core_pattern()!r})"
+    core = found[0].rename(workdir / f"{name}.core")
+    if not shutil.which("gdb"):
+        return f"core {core}; gdb is not on PATH, so no backtrace"
+    trace = subprocess.run(["gdb", "-batch", "-c", str(core), "-ex", "bt"], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, timeout=300).stdout
+    (workdir / f"{name}.backtrace").write_text(trace)
+    frames = dict(re.findall(r"^#(\d+)\s+(?:0x[0-9a-f]+ in )?(\S+) \(", trace, re.M))   # gdb prints #0 twice
+    frames = [frames[k] for k in sorted(frames, key=int)][:4]
+    return f"core {core}, backtrace {workdir / name}.backtrace: {' <- '.join(frames) or 'no frame read'}"
+
+
+def last_line(log: str) -> str:
+    lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
+    return lines[-1] if lines else "no output"
 
 
 def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
@@ -35,16 +110,17 @@ def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
     require("magic")
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
-    tcl.write_text(PRELUDE + script + "\nputs \"ENTWINE-DONE\"\nquit -noprompt\n")
-    with open("/dev/null") as devnull:
-        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
-                              cwd=workdir, stdin=devnull, capture_output=True, text=True, timeout=timeout)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
-    status = f"exit status {proc.returncode}, log {workdir / name}.log"
-    if "Error parsing" in log or re.search(r"^Error", log, re.M) and "ENTWINE-DONE" not in log:
+    tcl.write_text(script_text(script))
+    log_path = workdir / f"{name}.log"
+    rc, pid = launch(tcl, workdir, log_path, timeout)
+    log = log_path.read_text(errors="replace")
+    status = f"{ended_by(rc)}, log {log_path}"
+    if rc != 0:   # Magic ends a script it finished with `quit`, status 0: anything else is a crash
+        core = keep_core(workdir, name, pid) if rc < 0 else "no signal, so no core"
+        raise ToolError(f"magic script {tcl} died ({status}; {core}); the last line it wrote: {last_line(log)!r}")
+    if "Error parsing" in log or re.search(r"^Error", log, re.M) and DONE not in log:
         raise ToolError(f"magic script {tcl} failed ({status}): {_first_error(log)}")
-    if "ENTWINE-DONE" not in log:
+    if DONE not in log:
         raise ToolError(f"magic script {tcl} stopped early ({status}): {_first_error(log)}")
     # `load` of a cell with no file makes a new, empty one, which is clean, extracts to nothing and
     # writes an empty GDS: a missing input must never be checked as an empty cell
@@ -53,7 +129,7 @@ def run(script: str, workdir: Path, name: str, timeout: int = 600) -> str:
         raise ToolError(f"magic script {tcl} could not read cell {', '.join(lost) or '(a new empty one was made)'}: "
                         f"its .mag is missing or unreadable ({status})")
     if not re.search(r"Loading \"?sky130A\"? Device Generator|Technology: sky130A|tech sky130A|sky130A", log):
-        raise ToolError(f"magic did not load the sky130A technology (see {workdir / name}.log)")
+        raise ToolError(f"magic did not load the sky130A technology (see {log_path})")
     return log
 
 
@@ -79,7 +155,8 @@ class DrcResult:
     errors: list  # [(rule text, [boxes])]
 
 
-def _drc_block(top: str) -> str:
+def drc_script(top: str) -> str:
+    """drc(full) of `top`: the count, then every rule with its boxes (read by read_drc)."""
     return f"""
 load {top}
 select top cell
@@ -123,16 +200,13 @@ def _parse_drc(log: str, what: str = "cell") -> DrcResult:
 
 
 def drc(cell: str, workdir: Path) -> DrcResult:
-    return _parse_drc(run(_drc_block(cell), workdir, f"{cell}.drc"), cell)
+    return _parse_drc(run(drc_script(cell), workdir, f"{cell}.drc"), cell)
 
 
-def extract(cell: str, workdir: Path, ext_dir: Path, spice_dir: Path) -> tuple[Path, Path]:
-    """Extract `cell` (.mag in workdir); write the LVS netlist and the netlist with every
-    parasitic capacitance (cthresh 0) into spice_dir."""
-    ext_dir.mkdir(parents=True, exist_ok=True)
-    spice_dir.mkdir(parents=True, exist_ok=True)
-    lvs, pex = spice_dir / f"{cell}.lvs.spice", spice_dir / f"{cell}.pex.spice"
-    run(f"""
+def extract_script(cell: str, ext_dir: Path, lvs: Path, pex: Path) -> str:
+    """Extraction of `cell` into ext_dir; the LVS netlist to `lvs`, every parasitic capacitance
+    (cthresh 0) to `pex`."""
+    return f"""
 load {cell}
 select top cell
 extract path {ext_dir}
@@ -144,7 +218,16 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice format ngspice
 ext2spice -p {ext_dir} -o {pex}
-""", workdir, f"{cell}.extract")
+"""
+
+
+def extract(cell: str, workdir: Path, ext_dir: Path, spice_dir: Path) -> tuple[Path, Path]:
+    """Extract `cell` (.mag in workdir); write the LVS netlist and the netlist with every
+    parasitic capacitance (cthresh 0) into spice_dir."""
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    lvs, pex = spice_dir / f"{cell}.lvs.spice", spice_dir / f"{cell}.pex.spice"
+    run(extract_script(cell, ext_dir, lvs, pex), workdir, f"{cell}.extract")
     for f in (lvs, pex):
         if not f.exists():
             raise ToolError(f"magic wrote no {f.name}")
@@ -172,18 +255,30 @@ def canonical_netlist(text: str) -> str:
     return "\n".join(head[:end] + body + head[end:]) + "\n"
 
 
+def gds_script(cell: str, gds: Path) -> str:
+    return f"""
+load {cell}
+select top cell
+gds write {gds}
+"""
+
+
 def write_gds(cell: str, workdir: Path, gds_dir: Path) -> Path:
     """GDS of `cell` (kit neighbours keep the kit's own GDS, as in a real merged layout)."""
     gds_dir.mkdir(parents=True, exist_ok=True)
     gds = gds_dir / f"{cell}.gds"
-    run(f"""
-load {cell}
-select top cell
-gds write {gds}
-""", workdir, f"{cell}.gds")
+    run(gds_script(cell, gds), workdir, f"{cell}.gds")
     if not gds.exists():
         raise ToolError(f"magic wrote no {gds.name}")
     return gds
+
+
+def lef_script(cell: str, lef: Path) -> str:
+    return f"""
+load {cell}
+select top cell
+lef write {lef} -hide
+"""
 
 
 def write_lef(cell: str, workdir: Path, lef_dir: Path) -> Path:
@@ -191,11 +286,7 @@ def write_lef(cell: str, workdir: Path, lef_dir: Path) -> Path:
     lef_dir.mkdir(parents=True, exist_ok=True)
     lef = lef_dir / f"{cell}.lef"
     lef.unlink(missing_ok=True)
-    run(f"""
-load {cell}
-select top cell
-lef write {lef} -hide
-""", workdir, f"{cell}.lef")
+    run(lef_script(cell, lef), workdir, f"{cell}.lef")
     if not lef.exists():
         raise ToolError(f"magic wrote no {lef.name}")
     return lef
