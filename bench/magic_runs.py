@@ -95,20 +95,21 @@ def one(run: Run, out: Path = OUT, mag: Path = MAG) -> tuple[Run, int, str]:
     return run, status, kept
 
 
-def tidy(results: list, out: Path = OUT) -> None:
+def tidy(results: list, out: Path = OUT) -> set:
     """Passed runs' folders go; of each step's failed runs the first keeps its folder, the others
-    their log only (a core file is 64 MB)."""
-    first = set()
+    their log only (a core file is 64 MB). Returns the runs whose folder is kept whole."""
+    whole = {}
     for run, status, _ in results:
         folder = out / run.step / f"{run.cell}.{run.k}"
         if status == 0:
             shutil.rmtree(folder, ignore_errors=True)
-        elif run.step in first:
+        elif run.step in whole:
             for f in folder.iterdir():
                 if f.name != "run.log":
                     shutil.rmtree(f) if f.is_dir() else f.unlink()
         else:
-            first.add(run.step)
+            whole[run.step] = run
+    return set(whole.values())
 
 
 def table(results: list, steps) -> str:
@@ -152,14 +153,15 @@ def main(argv=None) -> int:
         for p in load:
             p.kill()
             p.wait()
-    tidy(results)
+    whole = tidy(results)
     text = (f"Magic {magic_version()}: {args.runs} runs per cell and step on {len(cells)} cells, "
             f"{cores.described(jobs)} beside {jobs} busy processes, environment pads {PADS[0]}..{PADS[-1]}.\n\n"
             + table(results, steps))
     for run, status, kept in results:
         if status:
-            text += f"\n- {run.step} {run.cell} run {run.k} (pad {run.pad}): {magic.ended_by(status)}" \
-                    + (f"; {kept}" if kept else "")
+            folder = OUT / run.step / f"{run.cell}.{run.k}"
+            text += (f"\n- {run.step} {run.cell} run {run.k} (pad {run.pad}): {magic.ended_by(status)}; "
+                     + (kept if run in whole else f"log {folder / 'run.log'} (core removed: the step's first kept)"))
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT.parent / "magic_runs.md").write_text(text + "\n")
     print(text)

@@ -274,15 +274,24 @@ def write_gds(cell: str, workdir: Path, gds_dir: Path) -> Path:
 
 
 def lef_script(cell: str, lef: Path) -> str:
+    """Magic's `lef write` of `cell`, without -hide. With -hide (setback >= 0), Magic 8.3.629's
+    lefWriteMacro paints each routing layer's obstruction from a rectangle whose bottom and top it
+    never sets when the layer has no paint in the cell (lefWrite.c line 1873 sets x only): it paints
+    from whatever the stack held. When that top lies below the tile plane, DBPaint's merge walks off
+    the plane's bottom edge and Magic dies with SIGSEGV (segfault at 0x2b, DBMergeNMTiles0 <- DBPaint
+    <- lefWriteMacro). What the stack holds there moves with the environment's size and the address
+    space's random layout, so the crash came and went between machines and runs. Counts, backtrace
+    and the runs that measured them: docs/tools.md, "Magic 8.3.629"."""
     return f"""
 load {cell}
 select top cell
-lef write {lef} -hide
+lef write {lef}
 """
 
 
 def write_lef(cell: str, workdir: Path, lef_dir: Path) -> Path:
-    """Abstract view of `cell`: pins from its port labels, internal shapes hidden as OBS."""
+    """Abstract view of `cell` (size, class, site, pins from its port labels, OBS its other shapes):
+    what the area reader and the LEF test read. The library LEF is written apart (entwine.views.lef)."""
     lef_dir.mkdir(parents=True, exist_ok=True)
     lef = lef_dir / f"{cell}.lef"
     lef.unlink(missing_ok=True)

@@ -58,7 +58,7 @@ def magic_cell_lef(cell: str, mag_dir: Path, work_dir: Path) -> Path:
     (work_dir / f"{cell}.mag").write_text(clock_port_use((mag_dir / f"{cell}.mag").read_text()))
     lef = work_dir / f"{cell}.lef"
     lef.unlink(missing_ok=True)
-    magic.run(f"load {cell}\nselect top cell\nlef write {lef}\n", work_dir, f"{cell}.lef")
+    magic.run(magic.lef_script(cell, lef), work_dir, f"{cell}.lef")
     if not lef.exists():
         raise magic.ToolError(f"magic wrote no {lef}")
     return lef
