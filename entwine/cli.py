@@ -1,8 +1,9 @@
 """What every entry point shares (the issue "The not-met list tells the whole truth"): bad input is one line
 naming the problem and exit 2,
 never a traceback. That covers argparse's own errors (no usage block), a wrong kit or PDK_ROOT
-(tech.SetupError), a worker count below 1 (--jobs or $ENTWINE_JOBS) and a build folder that cannot
-be written or is full, which is refused before any work starts."""
+(tech.SetupError), a worker count below 1 (--jobs or $ENTWINE_JOBS), a build folder that cannot
+be written or is full, which is refused before any work starts, and an input that cannot be read
+(readerror.ReadError: a garbled kit file, report or tool output, named with its line or section)."""
 from __future__ import annotations
 
 import argparse
@@ -12,6 +13,7 @@ import sys
 from pathlib import Path
 
 from . import cores
+from .readerror import ReadError
 from .tech import SetupError
 
 PROBE_BYTES = 1 << 20    # a build folder without 1 MiB free is full for every command
@@ -65,10 +67,11 @@ def require_writable(folder: Path) -> None:
 
 
 def guarded(run, prog: str = "entwine") -> int:
-    """run()'s exit code, or 2 with one line on stderr for a setup error or a failed file operation."""
+    """run()'s exit code, or 2 with one line on stderr for a setup error, an input that cannot be read
+    or a failed file operation."""
     try:
         return run()
-    except SetupError as e:
+    except (SetupError, ReadError) as e:
         message = str(e)
     except OSError as e:
         message = os_error_text(e)
