@@ -25,8 +25,9 @@ from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
 from .checks import balance, late_arrival, margins, spread
 from .flow import BUILD, ROOT, built_layout
+from .readerror import ReadError, reading, section
 from .views import charbench, libcheck, liberty, window_sweep
-from .views.datasheet import at_point, groups, md_tables, tables_with
+from .views.datasheet import groups, md_tables, table_at, tables_with
 
 REPORTS = ROOT / "reports"
 LIB = ROOT / "lib"
@@ -166,37 +167,55 @@ def peer_pins(cell_body: str) -> tuple[str, str]:
     pins = re.findall(r'\bpin\s*\(\s*"(\w+)"\s*\)\s*\{\s*[^{}]*?direction\s*:\s*"?(\w+)', cell_body)
     ins = [p for p, d in pins if d == "input"]
     outs = [p for p, d in pins if d == "output"]
+    if not ins or not outs:
+        raise ValueError(f"no {'input' if not ins else 'output'} pin")
     return ("A" if "A" in ins else ins[0]), outs[0]
+
+
+def op_value(group: str, name: str) -> float:
+    """Table `name` of a timing or power group at the operating point; a table that is missing, not
+    whole or does not reach the point raises ValueError naming it."""
+    value = table_at(group, name, OP_SLEW_NS, OP_LOAD_PF)
+    if value is None:
+        raise ValueError(f"no {name} table")
+    return value
+
+
+def arc_figures(pin: str, related: str, delays: tuple[str, ...], **timing: str) -> tuple[float, float]:
+    """(slowest of the `delays` tables of the timing group related to `related` (with `timing`'s
+    attributes), rise + fall internal energy related to it) of an output pin's group, at the
+    operating point; ValueError naming the group that is missing or cannot be read."""
+    arc = libcheck.matching_group(libcheck.timing_groups(pin), "timing", related_pin=related, **timing)
+    with section(f"timing {related} {' '.join(timing.values())}".rstrip()):
+        delay = max(op_value(arc, e) for e in delays)
+    power = libcheck.matching_group(groups(pin, "internal_power"), "internal_power", related_pin=related)
+    with section(f"internal_power {related}"):
+        return delay, op_value(power, "rise_power") + op_value(power, "fall_power")
 
 
 def peer_figures(kit_text: str, peer: str) -> tuple[float, float, str]:
     """(slower of A->X cell_rise / cell_fall in ns, A->X rise + fall internal energy in pJ, arc) at the
     operating point, from the kit's Liberty."""
-    body = libcheck.find_group(kit_text, "cell", peer)
-    if not body:
-        raise ValueError(f"{peer} not in the kit's Liberty")
-    a, x = peer_pins(body)
-    pin = libcheck.find_group(body, "pin", x)
-    timing = next(t for t in libcheck.timing_groups(pin) if libcheck.attribute(t, "related_pin") == a)
-    delay = max(at_point(libcheck.read_table(timing, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("cell_rise", "cell_fall"))
-    power = next(g for g in groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == a)
-    energy = sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF) for e in ("rise_power", "fall_power"))
+    body = libcheck.required_group(kit_text, "cell", peer)
+    with section(f'cell "{peer}"'):
+        a, x = peer_pins(body)
+        pin = libcheck.required_group(body, "pin", x)
+        with section(f'pin "{x}"'):
+            delay, energy = arc_figures(pin, a, ("cell_rise", "cell_fall"))
     return delay, energy, f"{a}->{x}"
 
 
 def our_figures(lib_text: str, cell: Cell) -> tuple[float, float]:
     """(slower CLK->Q / Q_b rise in evaluation, ns; larger per-cycle internal energy of an output that
-    rises: its CLK rise_power + fall_power, pJ) at the operating point, from our Liberty."""
+    rises: its CLK rise_power + fall_power, pJ) at the operating point, from our Liberty. A group or
+    table missing or unreadable raises ValueError naming it (cell / pin / group / table)."""
     delays, energies = [], []
     for out in cell.outputs:
-        tab = libcheck.arc_table(lib_text, cell.name, out, "CLK", "rising_edge", "cell_rise")
-        if tab is None:
-            raise ValueError(f"no CLK->{out} rising_edge arc")
-        delays.append(at_point(tab, OP_SLEW_NS, OP_LOAD_PF))
-        pin = libcheck.find_group(libcheck.find_group(lib_text, "cell", cell.name), "pin", out)
-        power = next(g for g in groups(pin, "internal_power") if libcheck.attribute(g, "related_pin") == "CLK")
-        energies.append(sum(at_point(libcheck.read_table(power, e), OP_SLEW_NS, OP_LOAD_PF)
-                            for e in ("rise_power", "fall_power")))
+        pin = libcheck.pin_group(lib_text, cell.name, out)
+        with section(f'cell "{cell.name}" / pin "{out}"'):
+            delay, energy = arc_figures(pin, "CLK", ("cell_rise",), timing_type="rising_edge")
+        delays.append(delay)
+        energies.append(energy)
     return max(delays), max(energies)
 
 
@@ -205,39 +224,59 @@ def grid_slew(cell: Cell, corner: str) -> float:
     return charbench.grid_for(cell, spice.CORNERS[corner])[0][-1]
 
 
-def slew_rows(cells: list[Cell], lib_text: str, corner: str, grid=grid_slew) -> list[Row]:
+def max_transition(lib_text: str, cell: str, pin: str) -> float:
+    """An input pin's max_transition (ns); a cell, pin or figure missing or not a number raises
+    ValueError naming it."""
+    group = libcheck.pin_group(lib_text, cell, pin)
+    with section(f'cell "{cell}" / pin "{pin}"'):
+        value = libcheck.attribute(group, "max_transition")
+        if value is None:
+            raise ValueError("no max_transition")
+        return libcheck.number(value, "max_transition")
+
+
+def slew_rows(cells: list[Cell], lib_text: str, corner: str, grid=grid_slew, path: Path | None = None) -> list[Row]:
     """Per input pin whose max_transition is below its cell's grid (the issue "Cells right whenever their
     inputs arrive", part "The Liberty stops apologising"), a row; a cell or
-    pin missing from the Liberty, or a pin without max_transition, is a row."""
+    pin missing from the Liberty (`path`, by default the committed file), or a pin without
+    max_transition, is a row naming the file."""
     t = TARGETS["slew"]
+    path = path or LIB / liberty.lib_file(corner)
     rows = []
     for c in cells:
-        body = libcheck.find_group(lib_text, "cell", c.name)
         for pin in [*c.data_pins, *(["CLK"] if c.clocked else [])]:
             where = f"{short(c.name)} {pin} {corner}"
-            group = libcheck.find_group(body, "pin", pin) if body else None
-            value = libcheck.attribute(group, "max_transition") if group else None
-            try:   # the grid as the Liberty prints its numbers, so an unlowered limit reads exactly 1
-                ratio = float(value) / float(liberty.NUM.format(grid(c, corner)))
-            except (TypeError, ValueError):
-                rows.append(not_measured(t, where, f"no max_transition for {pin} in the {corner} Liberty"))
+            try:
+                with reading(path):
+                    value = max_transition(lib_text, c.name, pin)
+            except ReadError as e:
+                rows.append(not_measured(t, where, str(e)))
                 continue
-            rows += miss(t, ratio, where, f"{float(value):g} ns of {grid(c, corner):g} ns ({ratio:.2f}x)")
+            # the grid as the Liberty prints its numbers, so an unlowered limit reads exactly 1
+            ratio = value / float(liberty.NUM.format(grid(c, corner)))
+            rows += miss(t, ratio, where, f"{value:g} ns of {grid(c, corner):g} ns ({ratio:.2f}x)")
     return rows
 
 
-def peer_rows(cells: list[Cell], lib_text: str, kit_text: str) -> list[Row]:
+def peer_rows(cells: list[Cell], lib_text: str, kit_text: str, lib_path: Path = LIB / liberty.lib_file("tt"),
+              kit_path: Path | str = "the kit's tt Liberty") -> list[Row]:
+    """CLK->Q and energy of each clocked cell against its hd peer's; a figure that cannot be read
+    is a row naming its file (lib_path, kit_path: where the two texts were read)."""
     rows = []
     for c in cells:
         if not c.clocked:
             continue
-        peer = peer_name(c, kit_text)
-        where = f"{short(c.name)} tt (peer {short(peer)})"
+        where = f"{short(c.name)} tt"
         try:
-            d, e = our_figures(lib_text, c)
-            pd, pe, arc = peer_figures(kit_text, peer)
-        except (ValueError, StopIteration, TypeError, AttributeError) as err:
-            rows += [not_measured(TARGETS[k], where, str(err) or type(err).__name__) for k in ("clk_q", "energy")]
+            with reading(kit_path):
+                peer = peer_name(c, kit_text)
+            where = f"{short(c.name)} tt (peer {short(peer)})"
+            with reading(lib_path):
+                d, e = our_figures(lib_text, c)
+            with reading(kit_path):
+                pd, pe, arc = peer_figures(kit_text, peer)
+        except ReadError as err:
+            rows += [not_measured(TARGETS[k], where, str(err)) for k in ("clk_q", "energy")]
             continue
         rows += miss(TARGETS["clk_q"], d / pd, where, f"{d:.3f} / {pd:.3f} ns ({arc}) = {d / pd:.2f}x")
         rows += miss(TARGETS["energy"], e / pe, where, f"{e * 1e3:.1f} / {pe * 1e3:.1f} fJ = {e / pe:.2f}x")
@@ -561,14 +600,15 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
     cells = catalogue.cells()
     rows = area_rows(cells) + width_rows(cells)
     lib_path = lib / liberty.lib_file("tt")
-    kit_text = kit_liberty("tt").read_text()
+    kit_path = kit_liberty("tt")
+    kit_text = kit_path.read_text()
     if lib_path.exists():
-        rows += peer_rows(cells, lib_path.read_text(), kit_text)
+        rows += peer_rows(cells, lib_path.read_text(), kit_text, lib_path, kit_path)
     else:
         rows += [not_measured(TARGETS[k], "-", f"{lib_path} missing") for k in ("clk_q", "energy")]
     for corner in spice.CORNERS:
         path = lib / liberty.lib_file(corner)
-        rows += (slew_rows(cells, path.read_text(), corner) if path.exists()
+        rows += (slew_rows(cells, path.read_text(), corner, path=path) if path.exists()
                  else [not_measured(TARGETS["slew"], corner, f"{path} missing")])
     rows += balance_rows(cells, build / "spice")
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)

@@ -23,6 +23,7 @@ from pathlib import Path
 
 from .. import catalogue, expr, spice, tech
 from ..catalogue import Cell
+from ..readerror import reading, section
 from . import charbench as cb
 from . import lef, liberty, libcheck, verilog
 
@@ -88,6 +89,11 @@ class Sources:
     macros: dict                  # cell name -> lef.Macro
     gds_dir: Path = GDS_DIR
     missing: list = field(default_factory=list)   # sources not found, named on every page
+    lib_paths: dict = field(default_factory=dict)  # corner key -> the Liberty file read (default: lib/)
+
+    def lib_path(self, key: str) -> Path:
+        """Where the corner's Liberty text was read: what an error reading it names."""
+        return self.lib_paths.get(key, LIB_DIR / liberty.lib_file(key))
 
 
 def read_sources(lib_dir: Path = LIB_DIR, reports: Path = REPORTS, gds_dir: Path = GDS_DIR) -> Sources:
@@ -99,10 +105,13 @@ def read_sources(lib_dir: Path = LIB_DIR, reports: Path = REPORTS, gds_dir: Path
             return ""
         return path.read_text()
 
-    libs = {k: text(Path(lib_dir) / liberty.lib_file(k)) for k in CORNERS}
-    macros = lef.parse_lef(text(Path(lib_dir) / f"{catalogue.LIBRARY}.lef"))
+    paths = {k: Path(lib_dir) / liberty.lib_file(k) for k in CORNERS}
+    libs = {k: text(p) for k, p in paths.items()}
+    lef_path = Path(lib_dir) / f"{catalogue.LIBRARY}.lef"
+    with reading(lef_path):
+        macros = lef.parse_lef(text(lef_path))
     return Sources(libs, text(Path(reports) / "cells.md"), text(Path(reports) / "spread.md"), macros,
-                   Path(gds_dir), missing)
+                   Path(gds_dir), missing, paths)
 
 
 # --- Liberty at the operating point ---------------------------------------------------------------
@@ -116,6 +125,14 @@ def at_point(tab, x: float = OP_SLEW_NS, y: float = OP_LOAD_PF) -> float:
         raise ValueError(f"operating point ({x}, {y}) outside the table ({idx1[0]}..{idx1[-1]}, "
                          f"{idx2[0]}..{idx2[-1]})")
     return cb.bilinear(idx1, idx2, rows, x, y)
+
+
+def table_at(group: str, name: str, x: float = OP_SLEW_NS, y: float = OP_LOAD_PF) -> float | None:
+    """Table `name` of a group at (x, y); None when the group has no such table, ValueError naming
+    the table when it cannot be read or does not reach the point."""
+    tab = libcheck.read_table(group, name)
+    with section(f"table {name}"):
+        return at_point(tab, x, y) if tab else None
 
 
 @functools.lru_cache(maxsize=256)
@@ -146,11 +163,10 @@ def arcs(lib_text: str, cell: Cell) -> list[Arc]:
     for pin in cell.outputs:
         pin_body = libcheck.find_group(body, "pin", pin) or ""
         for t in libcheck.timing_groups(pin_body):
-            for edge in ("rise", "fall"):
-                tab = libcheck.read_table(t, f"cell_{edge}")
-                if tab:
-                    out.append(Arc(pin, libcheck.attribute(t, "related_pin"), libcheck.attribute(t, "timing_type"),
-                                   edge, at_point(tab)))
+            related, kind = libcheck.attribute(t, "related_pin"), libcheck.attribute(t, "timing_type")
+            with section(f'pin "{pin}" / timing {related} {kind}'):
+                delays = {edge: table_at(t, f"cell_{edge}") for edge in ("rise", "fall")}
+            out += [Arc(pin, related, kind, edge, d) for edge, d in delays.items() if d is not None]
     return out
 
 
@@ -164,11 +180,13 @@ def setups(lib_text: str, cell: Cell, kind: str = "setup_rising") -> dict:
             if libcheck.attribute(t, "timing_type") != kind:
                 continue
             for edge in ("rise", "fall"):
-                tab = libcheck.read_table(t, f"{edge}_constraint")
-                if tab and kind == "setup_falling" and tab[1][-1] < OP_SLEW_NS:
-                    out[(pin, edge)] = None     # the window stops below the operating slew (a limit note)
-                elif tab:
-                    out[(pin, edge)] = at_point(tab, OP_SLEW_NS, OP_SLEW_NS)
+                with section(f'pin "{pin}" / timing {libcheck.attribute(t, "related_pin")} {kind}'):
+                    tab = libcheck.read_table(t, f"{edge}_constraint")
+                    if tab and kind == "setup_falling" and tab[1][-1] < OP_SLEW_NS:
+                        out[(pin, edge)] = None     # the window stops below the operating slew (a limit note)
+                    elif tab:
+                        with section(f"table {edge}_constraint"):
+                            out[(pin, edge)] = at_point(tab, OP_SLEW_NS, OP_SLEW_NS)
     return out
 
 
@@ -178,26 +196,35 @@ def energies(lib_text: str, cell: Cell) -> dict:
     out = {}
     for pin in cell.outputs:
         for g in groups(libcheck.find_group(body, "pin", pin) or "", "internal_power"):
-            for edge in ("rise", "fall"):
-                tab = libcheck.read_table(g, f"{edge}_power")
-                if tab:
-                    out[(pin, libcheck.attribute(g, "related_pin"), edge)] = at_point(tab)
+            related = libcheck.attribute(g, "related_pin")
+            with section(f'pin "{pin}" / internal_power {related}'):
+                energy = {edge: table_at(g, f"{edge}_power") for edge in ("rise", "fall")}
+            out |= {(pin, related, edge): e for edge, e in energy.items() if e is not None}
     return out
 
 
 def leakage(lib_text: str, cell: Cell) -> tuple[float | None, list[tuple[str, float]]]:
     """(cell_leakage_power, [(when, value)]) in nW."""
     body = cell_body(lib_text, cell.name)
-    states = [(libcheck.attribute(g, "when"), float(libcheck.attribute(g, "value"))) for g in groups(body, "leakage_power")]
-    mean = libcheck.attribute(body, "cell_leakage_power")
-    return (float(mean) if mean else None), states
+    states = []
+    for g in groups(body, "leakage_power"):
+        when = libcheck.attribute(g, "when")
+        with section(f"leakage_power when {when}"):
+            value = libcheck.attribute_number(g, "value")
+            if value is None:
+                raise ValueError("no value")
+        states.append((when, value))
+    mean = libcheck.attribute_number(body, "cell_leakage_power")
+    if states and mean is None:
+        raise ValueError(f"{len(states)} leakage_power states but no cell_leakage_power")
+    return mean, states
 
 
 def pin_cap(lib_text: str, cell: Cell, pin: str) -> float | None:
     """Input capacitance (pF): Liberty `capacitance`, the larger of rise and fall."""
     body = cell_body(lib_text, cell.name)
-    v = libcheck.attribute(libcheck.find_group(body, "pin", pin) or "", "capacitance")
-    return float(v) if v else None
+    with section(f'pin "{pin}"'):
+        return libcheck.attribute_number(libcheck.find_group(body, "pin", pin) or "", "capacitance")
 
 
 def main_arc(lib_text: str, cell: Cell) -> tuple[str, float] | None:
@@ -322,7 +349,8 @@ def pin_lines(cell: Cell, src: Sources) -> list[str]:
     rows = []
     for pin in [*verilog.input_pins(cell), *cell.outputs, *verilog.SUPPLIES]:
         lp = macro.pins.get(pin) if macro else None
-        cap = pin_cap(src.libs.get("tt", ""), cell, pin) if pin in verilog.input_pins(cell) else None
+        with reading(src.lib_path("tt")), section(f'cell "{cell.name}"'):
+            cap = pin_cap(src.libs.get("tt", ""), cell, pin) if pin in verilog.input_pins(cell) else None
         rows.append([f"`{pin}`", lp.direction.lower() if lp else "(not in LEF)", lp.use.lower() if lp else "-",
                      pin_role(cell, pin), f"{cap * 1e3:.2f}" if cap is not None else "-"])
     return ["Direction and LEF use from lib/entwine_sabl.lef; input capacitance (the larger of rise "
@@ -358,8 +386,8 @@ def min_clk_high(lib_text: str, cell: Cell) -> float | None:
     """The CLK pin's min_pulse_width_high (ns), where the cell has one."""
     body = cell_body(lib_text, cell.name)
     clk = libcheck.find_group(body, "pin", "CLK") if body and cell.clocked else None
-    value = libcheck.attribute(clk, "min_pulse_width_high") if clk else None
-    return float(value) if value is not None else None
+    with section('pin "CLK"'):
+        return libcheck.attribute_number(clk, "min_pulse_width_high") if clk else None
 
 
 def timing_lines(cell: Cell, src: Sources) -> list[str]:
@@ -375,23 +403,25 @@ def timing_lines(cell: Cell, src: Sources) -> list[str]:
         text = src.libs.get(key, "")
         out.append(f"### {name}")
         out.append("")
-        if not cell_body(text, cell.name):
-            out += [f"No {cell.name} in {liberty.lib_file(key)}.", ""]
-            continue
-        a, e = arcs(text, cell), energies(text, cell)
+        with reading(src.lib_path(key)), section(f'cell "{cell.name}"'):
+            if not cell_body(text, cell.name):
+                out += [f"No {cell.name} in {liberty.lib_file(key)}.", ""]
+                continue
+            a, e = arcs(text, cell), energies(text, cell)
+            mean, states = leakage(text, cell)
+            high = min_clk_high(text, cell)
+            rising, falling = setups(text, cell), setups(text, cell, "setup_falling")
         out += arc_lines(cell, a, e)
-        mean, states = leakage(text, cell)
         vals = [v for _, v in states]
         if vals:
             out += [f"Leakage: mean {mean * 1e3:.3g} pW (cell_leakage_power), range {min(vals) * 1e3:.3g} to "
                     f"{max(vals) * 1e3:.3g} pW over {len(vals)} states (Liberty unit nW).", ""]
-        high = min_clk_high(text, cell)
         if high is not None:
             out += [f"Shortest evaluation phase (CLK high, Liberty min_pulse_width_high, every ordered vector pair "
                     f"right, 5 fF loads): {ns(high)} ns.", ""]
-        for (pin, edge), v in setups(text, cell).items():
+        for (pin, edge), v in rising.items():
             setup_rows.setdefault((pin, edge), {})[key] = v
-        for (pin, edge), v in setups(text, cell, "setup_falling").items():
+        for (pin, edge), v in falling.items():
             window_rows.setdefault(pin, {})[key] = v
     if window_rows:
         out += ["### Evaluation window: data before CLK falls", "",
@@ -494,7 +524,8 @@ def index_text(cells: list[Cell], src: Sources) -> str:
     rows = []
     for c in cells:
         r = rows_for(src.cells_md, c.name)
-        arc = main_arc(src.libs.get("tt", ""), c) if cell_body(src.libs.get("tt", ""), c.name) else None
+        with reading(src.lib_path("tt")):
+            arc = main_arc(src.libs.get("tt", ""), c) if cell_body(src.libs.get("tt", ""), c.name) else None
         delay = "-" if arc is None else (ns(arc[1]) if arc[0] == "CLK->Q" else f"{ns(arc[1])} ({arc[0]}, no clock)")
         rows.append([f"[{c.name}]({c.name}.md)", f"{c.function.description}: `{c.function.expression}`",
                      r[0]["area um2"] if r else "-", delay])

@@ -16,6 +16,7 @@ from pathlib import Path
 from .. import catalogue, cores, spice
 from ..catalogue import Cell
 from ..magic import require
+from ..readerror import reading, section
 from . import char_static, characterize
 from . import charbench as cb
 
@@ -25,19 +26,47 @@ TOLERANCE = 0.10
 # --- reading tables back -----------------------------------------------------------------------------
 
 def group_body(text: str, start: int) -> str:
-    """The text between the brace that opens after `start` and its matching close."""
-    open_at = text.index("{", start)
+    """The text between the brace that opens after `start` and its matching close; a group that
+    does not close (a cut file) raises ValueError naming its head."""
+    open_at = text.find("{", start)
+    head = " ".join(text[start:open_at if open_at >= 0 else start + 60].split())
+    if open_at < 0:
+        raise ValueError(f"{head}: no group opens")
     depth = 0
     for k in range(open_at, len(text)):
         depth += {"{": 1, "}": -1}.get(text[k], 0)
         if depth == 0:
             return text[open_at + 1:k]
-    raise ValueError("unbalanced braces")
+    raise ValueError(f"{head}: the group does not close (unbalanced braces)")
 
 
 def find_group(text: str, kind: str, name: str) -> str | None:
     m = re.search(rf'\b{kind}\s*\(\s*"{re.escape(name)}"\s*\)\s*\{{', text)
     return group_body(text, m.start()) if m else None
+
+
+def required_group(text: str, kind: str, name: str) -> str:
+    """find_group's body; a group that is not there raises ValueError naming it."""
+    body = find_group(text, kind, name)
+    if body is None:
+        raise ValueError(f'no {kind} ("{name}") group')
+    return body
+
+
+def pin_group(text: str, cell: str, pin: str) -> str:
+    """The body of a cell's pin group; a cell or pin missing raises ValueError naming it."""
+    body = required_group(text, "cell", cell)
+    with section(f'cell "{cell}"'):
+        return required_group(body, "pin", pin)
+
+
+def matching_group(groups: list[str], kind: str, **attributes: str) -> str:
+    """The first of `groups` (bodies of `kind` groups) whose attributes are `attributes`; none
+    raises ValueError naming what was looked for."""
+    for g in groups:
+        if all(attribute(g, k) == v for k, v in attributes.items()):
+            return g
+    raise ValueError(f"no {kind} group with " + ", ".join(f"{k} {v}" for k, v in attributes.items()))
 
 
 def timing_groups(pin_body: str) -> list[str]:
@@ -55,6 +84,21 @@ def numbers(s: str, what: str = "a Liberty list") -> list[float]:
         return [float(v) for v in re.split(r"[,\s\\\"]+", s) if v]
     except ValueError:
         raise ValueError(f"{what}: not a list of numbers: {s[:80]!r}") from None
+
+
+def number(s: str, what: str) -> float:
+    """One Liberty number (an attribute's value); anything else raises ValueError naming `what`."""
+    values = numbers(s, what)
+    if len(values) != 1:
+        raise ValueError(f"{what}: not one number: {s[:80]!r}")
+    return values[0]
+
+
+def attribute_number(body: str, name: str) -> float | None:
+    """An attribute's number; None when the group has no such attribute (or it is empty), a value
+    that is not one number raises ValueError naming it."""
+    value = attribute(body, name)
+    return number(value, name) if value else None
 
 
 def read_table(body: str, name: str) -> tuple[list, list, list] | None:
@@ -78,14 +122,16 @@ def read_table(body: str, name: str) -> tuple[list, list, list] | None:
 
 
 def arc_table(text: str, cell: str, pin: str, related: str, timing_type: str, name: str):
-    """(index_1, index_2, values) of one table of one arc, or None."""
-    cell_body = find_group(text, "cell", cell)
-    pin_body = cell_body and find_group(cell_body, "pin", pin)
-    if not pin_body:
-        return None
-    for t in timing_groups(pin_body):
-        if attribute(t, "related_pin") == related and attribute(t, "timing_type") == timing_type:
-            return read_table(t, name)
+    """(index_1, index_2, values) of one table of one arc, or None. A ValueError names the arc
+    (cell / pin / timing) it was raised in."""
+    with section(f'cell "{cell}" / pin "{pin}" / timing {related} {timing_type}'):
+        cell_body = find_group(text, "cell", cell)
+        pin_body = cell_body and find_group(cell_body, "pin", pin)
+        if not pin_body:
+            return None
+        for t in timing_groups(pin_body):
+            if attribute(t, "related_pin") == related and attribute(t, "timing_type") == timing_type:
+                return read_table(t, name)
     return None
 
 
@@ -166,7 +212,7 @@ def resim_failures(lib_text: str, resims: list[Resim], tolerance: float = TOLERA
         try:
             tab = arc_table(lib_text, r.cell, out, related, kind, "cell_rise")
         except ValueError as e:
-            fails.append(f"{r.cell}: {related} -> {out} {kind}: {e}")
+            fails.append(f"{r.cell}: {e}")     # e names the arc's cell, pin and timing group
             continue
         if tab is None:
             fails.append(f"{r.cell}: no {related} -> {out} {kind} cell_rise table")
@@ -187,6 +233,9 @@ def resim_failures(lib_text: str, resims: list[Resim], tolerance: float = TOLERA
 def check_netlist(lib_text: str, module: str = "entwine_liberty_check") -> str:
     """Verilog instantiating every cell of the file once, every pin on a port, CLK shared."""
     names = re.findall(r'\bcell\s*\(\s*"([^"]+)"\s*\)', lib_text)
+    unknown = sorted(set(names) - {c.name for c in catalogue.cells()})
+    if unknown:
+        raise ValueError(f'cell "{unknown[0]}": not a cell of the catalogue')
     ports, body = ["CLK"], []
     decl = ["  input CLK;"]
     for k, name in enumerate(names):
@@ -218,10 +267,20 @@ def run_sta(commands: list[str], files: dict | None = None) -> tuple[int, str]:
     return proc.returncode, proc.stdout + proc.stderr
 
 
+def library_name(text: str) -> str:
+    """The name of a Liberty text's `library ("...")` group."""
+    m = re.search(r'\blibrary\s*\(\s*"([^"]+)"', text)
+    if not m:
+        raise ValueError('no library ("...") group')
+    return m.group(1)
+
+
 def opensta_read(lib: Path) -> tuple[int, str]:
-    """OpenSTA reads the file, reports every cell, links one instance of each and times it."""
+    """OpenSTA reads the file, reports every cell, links one instance of each and times it. A file
+    without its library name or with a cell the catalogue lacks raises ReadError naming it."""
     text = lib.read_text()
-    lib_name = re.search(r'\blibrary\s*\(\s*"([^"]+)"', text).group(1)
+    with reading(lib):
+        lib_name, netlist = library_name(text), check_netlist(text)
     return run_sta([
         f"if {{[catch {{read_liberty {lib}}} e]}} {{ puts \"Error: $e\"; exit 1 }}",
         f"foreach c [get_lib_cells {lib_name}/*] {{ report_lib_cell [get_full_name $c] }}",
@@ -230,7 +289,7 @@ def opensta_read(lib: Path) -> tuple[int, str]:
         "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]",
         "set_output_delay 1 -clock clk [all_outputs]",
         "set_load 0.005 [all_outputs]",
-        "report_checks -path_delay min_max", "report_power"], {"check.v": check_netlist(text)})
+        "report_checks -path_delay min_max", "report_power"], {"check.v": netlist})
 
 
 def yosys_read(lib: Path) -> tuple[int, str]:
