@@ -2,9 +2,11 @@
 and in two rows sharing a rail (the upper row flipped), written as hierarchical .mag files."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 
 from . import tech
+from .readerror import read_with
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 HD_NEIGHBOUR = "sky130_fd_sc_hd__inv_1"
@@ -21,12 +23,18 @@ class Instance:
 
 def kit_width(cell: str) -> int:
     """Width of a kit cell from its .mag FIXED_BBOX."""
-    text = tech.hd("mag", f"{cell}.mag").read_text()
-    for line in text.splitlines():
+    return read_with(tech.hd("mag", f"{cell}.mag"), fixed_bbox_width)
+
+
+def fixed_bbox_width(mag_text: str) -> int:
+    """Width of a .mag's FIXED_BBOX; none, or one that is not four whole numbers, raises ValueError."""
+    for number, line in enumerate(mag_text.splitlines(), 1):
         if line.startswith("string FIXED_BBOX"):
-            x1, _, x2, _ = map(int, line.split()[2:6])
-            return x2 - x1
-    raise tech.SetupError(f"{cell}.mag has no FIXED_BBOX")
+            box = line.split()[2:]
+            if len(box) != 4 or not all(re.fullmatch(r"-?\d+", v) for v in box):
+                raise ValueError(f"line {number}: FIXED_BBOX is not four whole numbers: {line.strip()[:80]!r}")
+            return int(box[2]) - int(box[0])
+    raise ValueError("no 'string FIXED_BBOX' line")
 
 
 def mag(name: str, rows: list[list[Instance]]) -> str:

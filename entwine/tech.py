@@ -12,6 +12,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .readerror import read_with, section
+
 # Magic internal unit with magscale 1 2 (the toolchain record "SKY130 sky130_fd_sc_hd tool recipes (probed on
 # this machine)", section "1. Magic units, layers, DRC", "Units")
 UNIT_UM = 0.005
@@ -124,48 +126,85 @@ class Template:
     mcon_enc_m1: tuple[int, int]   # (all sides, one direction)
 
 
+# The readers below take a LEF text and raise ValueError naming the block and the line they could
+# not read; template() turns it into a ReadError naming the kit file.
+
 def _block(text: str, kind: str, name: str) -> str:
-    m = re.search(rf"^{kind} {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", text, re.S | re.M)
+    m = re.search(rf"^[ \t]*{kind} {re.escape(name)}\b(.*?)^[ \t]*END {re.escape(name)}\b", text, re.S | re.M)
     if not m:
-        raise SetupError(f"{kind} {name} not found in the kit's LEF")
+        raise ValueError(f"no {kind} {name} ... END {name} block")
     return m.group(1)
 
 
-def _nums(block: str, key: str) -> list[float]:
+def _numbers(text: str, what: str, count: int) -> list[float]:
+    """At least `count` numbers of a LEF statement; a word, a cut or missing number raises ValueError."""
+    try:
+        values = [float(x) for x in text.split()]
+    except ValueError:
+        values = []
+    if len(values) < count:
+        raise ValueError(f"{what}: not {count} number(s): {text.strip()[:60]!r}")
+    return values
+
+
+def _nums(block: str, key: str, count: int = 1) -> list[float]:
     m = re.search(rf"^\s*{key}\s+([-\d.\s]+?)\s*;", block, re.M)
     if not m:
-        raise SetupError(f"{key} missing in the kit's LEF block")
-    return [float(x) for x in m.group(1).split()]
+        raise ValueError(f"no '{key} ... ;' line")
+    return _numbers(m.group(1), key, count)
+
+
+def _after(block: str, pattern: str, what: str, count: int) -> list[float]:
+    """The `count` numbers in the groups of `pattern` in a block."""
+    m = re.search(pattern, block, re.S)
+    if not m:
+        raise ValueError(f"no {what}")
+    return _numbers(" ".join(m.groups()), what, count)
 
 
 def _routing(text: str, name: str) -> RoutingLayer:
     b = _block(text, "LAYER", name)
-    px, py = (_nums(b, "PITCH") * 2)[:2]
-    ox, oy = (_nums(b, "OFFSET") * 2)[:2]
-    sp = re.search(r"WIDTH 0 ([\d.]+)", b)
-    return RoutingLayer(name, u(px), u(py), u(ox), u(oy), u(_nums(b, "WIDTH")[0]),
-                        u(float(sp.group(1))), _nums(b, "AREA")[0])
+    with section(f"LAYER {name}"):
+        px, py = (_nums(b, "PITCH") * 2)[:2]
+        ox, oy = (_nums(b, "OFFSET") * 2)[:2]
+        sp = _after(b, r"WIDTH 0 ([\d.]+)", "SPACINGTABLE 'WIDTH 0' spacing", 1)[0]
+        return RoutingLayer(name, u(px), u(py), u(ox), u(oy), u(_nums(b, "WIDTH")[0]),
+                            u(sp), _nums(b, "AREA")[0])
+
+
+def _pin_rect(macro: str, pin: str) -> list[float]:
+    """The first RECT (x1 y1 x2 y2) of a pin, read inside the pin's own block."""
+    body = _block(macro, "PIN", pin)
+    with section(f"PIN {pin}"):
+        return _after(body, r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", "RECT", 4)
+
+
+def _tech_rules(tlef: str) -> dict:
+    """The Template fields the tech LEF gives: the unithd site, li1, met1 and mcon."""
+    site = _block(tlef, "SITE", "unithd")
+    with section("SITE unithd"):
+        site_w, height = _after(site, r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", "SIZE", 2)
+    mcon = _block(tlef, "LAYER", "mcon")
+    with section("LAYER mcon"):
+        enc = _nums(mcon, "ENCLOSURE ABOVE", 2)
+        via = dict(mcon_w=u(_nums(mcon, "WIDTH")[0]), mcon_space=u(_nums(mcon, "SPACING")[0]),
+                   mcon_enc_m1=(u(enc[0]), u(enc[1])))
+    return dict(site_w=u(site_w), height=u(height), li1=_routing(tlef, "li1"), met1=_routing(tlef, "met1"), **via)
+
+
+def _rails_and_wells(lef: str) -> dict:
+    """The Template fields an hd cell's abstract gives (inv_1 is the simplest): rails and nwell."""
+    name = "sky130_fd_sc_hd__inv_1"
+    inv = _block(lef, "MACRO", name)
+    with section(f"MACRO {name}"):
+        vgnd, vpb = _pin_rect(inv, "VGND"), _pin_rect(inv, "VPB")
+        return dict(rail_half=u(vgnd[3]), nwell_lo=u(vpb[1]), nwell_ext=u(-vpb[0]))
 
 
 @functools.lru_cache(maxsize=1)
 def template() -> Template:
-    tlef = hd("techlef", "sky130_fd_sc_hd__nom.tlef").read_text()
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", _block(tlef, "SITE", "unithd"))
-    mcon = _block(tlef, "LAYER", "mcon")
-    enc = _nums(mcon, "ENCLOSURE ABOVE")
-    # rails and wells from an hd cell's abstract (inv_1 is the simplest)
-    lef = hd("lef", "sky130_fd_sc_hd.lef").read_text()
-    inv = _block(lef, "MACRO", "sky130_fd_sc_hd__inv_1")
-    vgnd = re.search(r"PIN VGND.*?RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", inv, re.S)
-    vpb = re.search(r"PIN VPB.*?RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", inv, re.S)
-    return Template(
-        site_w=u(float(size.group(1))), height=u(float(size.group(2))),
-        rail_half=u(float(vgnd.group(4))), nwell_lo=u(float(vpb.group(2))),
-        nwell_ext=u(-float(vpb.group(1))),
-        li1=_routing(tlef, "li1"), met1=_routing(tlef, "met1"),
-        mcon_w=u(_nums(mcon, "WIDTH")[0]), mcon_space=u(_nums(mcon, "SPACING")[0]),
-        mcon_enc_m1=(u(enc[0]), u(enc[1])),
-    )
+    return Template(**read_with(hd("techlef", "sky130_fd_sc_hd__nom.tlef"), _tech_rules),
+                    **read_with(hd("lef", "sky130_fd_sc_hd.lef"), _rails_and_wells))
 
 
 # --- front-end rules the LEF does not carry (sky130 periphery rules, as Magic's tech names them) ---

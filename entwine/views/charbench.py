@@ -324,8 +324,13 @@ def layout_area(cell: Cell, lef_dir: Path = LEF_DIR) -> float:
     lef = lef_dir / f"{cell.name}.lef"
     if not lef.exists():
         raise CharError(f"{lef} missing: run `make` (or `python -m entwine build {cell.name}`) first")
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text())
-    return round(float(m.group(1)) * tech.um(tech.template().height), 4)
+    from ..readerror import ReadError, reading
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text())
+    if not m:
+        raise ReadError(lef, "SIZE", "no 'SIZE <width> BY <height> ;' line")
+    with reading(lef, "SIZE"):
+        width = float(m.group(1))
+    return round(width * tech.um(tech.template().height), 4)
 
 
 def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:

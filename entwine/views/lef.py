@@ -25,6 +25,7 @@ from pathlib import Path
 
 from .. import catalogue, cores, magic, schematic, tech
 from ..layout.geometry import Layout, Rect
+from ..readerror import read_with
 
 UNIT_UM = tech.UNIT_UM
 SITE = "unithd"
@@ -67,7 +68,7 @@ def magic_cell_lef(cell: str, mag_dir: Path, work_dir: Path) -> Path:
 def macro_text(lef: str, cell: str) -> str:
     m = re.search(rf"^MACRO {re.escape(cell)}\n.*?^END {re.escape(cell)}\n", lef, re.S | re.M)
     if not m:
-        raise ValueError(f"no MACRO {cell} in Magic's LEF")
+        raise ValueError(f"no MACRO {cell} ... END {cell} block")
     return m.group(0)
 
 
@@ -91,7 +92,7 @@ def write_lef(build_dir: Path, out_path: Path) -> Path:
     names = [c.name for c in catalogue.cells()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores.jobs()) as pool:
         lefs = list(pool.map(lambda n: magic_cell_lef(n, build_dir / "mag", work), names))
-    macros = [macro_text(p.read_text(), n) for p, n in zip(lefs, names)]
+    macros = [read_with(p, macro_text, n) for p, n in zip(lefs, names)]
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(library_lef(macros, magic_version()))
     return out_path
@@ -129,46 +130,59 @@ def to_units(value: str) -> int:
 
 
 def parse_rect(words: list[str]) -> Rect:
+    if len(words) != 5:
+        raise ValueError(f"RECT with {len(words) - 1} numbers, not 4")
     return Rect(*(to_units(w) for w in words[1:5]))
 
 
 def parse_lef(text: str) -> dict[str, Macro]:
-    """The macros of a cell LEF: the statements Magic writes, one per line."""
+    """The macros of a cell LEF: the statements Magic writes, one per line. A line that cannot be
+    read (a cut statement, a word where a number goes) raises ValueError naming its number."""
     macros: dict[str, Macro] = {}
     macro = pin = None
     layers: dict | None = None
     layer = ""
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         words = raw.replace(";", " ").split()
         if not words or words[0].startswith("#"):
             continue
-        key = words[0]
-        if key == "MACRO":
-            macro = macros[words[1]] = Macro(words[1])
-        elif macro is None:
-            continue
-        elif key == "PIN":
-            pin = macro.pins[words[1]] = Pin(words[1])
-        elif key == "OBS":
-            pin, layers = None, macro.obs
-        elif key == "PORT" and pin:
-            layers = pin.layers
-        elif key == "LAYER" and layers is not None:
-            layer = words[1]
-            layers.setdefault(layer, [])
-        elif key == "RECT" and layers is not None:
-            layers[layer].append(parse_rect(words))
-        elif key in ("DIRECTION", "USE", "SHAPE") and pin:
-            setattr(pin, key.lower(), words[1])
-        elif key.startswith("ANTENNA") and pin:
-            pin.antenna[key] = float(words[1])
-        elif key in ("CLASS", "SITE", "SYMMETRY", "FOREIGN", "ORIGIN", "SIZE") and not pin:
-            macro.props[key] = " ".join(words[1:])
-        elif key == "END" and len(words) == 1:
-            layers = None   # END of PORT or OBS
-        elif key == "END" and macro and words[1] == macro.name:
-            macro = pin = None
+        try:
+            macro, pin, layers, layer = read_statement(words, macros, macro, pin, layers, layer)
+        except (IndexError, KeyError, ValueError) as e:
+            raise ValueError(f"line {number}: cannot read {raw.strip()[:80]!r} ({e})") from e
     return macros
+
+
+def read_statement(words: list[str], macros: dict, macro, pin, layers, layer) -> tuple:
+    """parse_lef's step over one statement: adds to `macros`, returns the (macro, pin, layers,
+    layer) the next statement is inside."""
+    key = words[0]
+    if key == "MACRO":
+        macro = macros[words[1]] = Macro(words[1])
+    elif macro is None:
+        pass
+    elif key == "PIN":
+        pin = macro.pins[words[1]] = Pin(words[1])
+    elif key == "OBS":
+        pin, layers = None, macro.obs
+    elif key == "PORT" and pin:
+        layers = pin.layers
+    elif key == "LAYER" and layers is not None:
+        layer = words[1]
+        layers.setdefault(layer, [])
+    elif key == "RECT" and layers is not None:
+        layers[layer].append(parse_rect(words))
+    elif key in ("DIRECTION", "USE", "SHAPE") and pin:
+        setattr(pin, key.lower(), words[1])
+    elif key.startswith("ANTENNA") and pin:
+        pin.antenna[key] = float(words[1])
+    elif key in ("CLASS", "SITE", "SYMMETRY", "FOREIGN", "ORIGIN", "SIZE") and not pin:
+        macro.props[key] = " ".join(words[1:])
+    elif key == "END" and len(words) == 1:
+        layers = None   # END of PORT or OBS
+    elif key == "END" and words[1] == macro.name:
+        macro = pin = None
+    return macro, pin, layers, layer
 
 
 # --- geometry -------------------------------------------------------------------------------
