@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import tech
+from .readerror import read_with
 
 
 
@@ -231,7 +232,7 @@ def extract(cell: str, workdir: Path, ext_dir: Path, spice_dir: Path) -> tuple[P
     for f in (lvs, pex):
         if not f.exists():
             raise ToolError(f"magic wrote no {f.name}")
-    pex.write_text(canonical_netlist(pex.read_text()))
+    pex.write_text(read_with(pex, canonical_netlist))
     return lvs, pex
 
 
@@ -240,7 +241,7 @@ def canonical_netlist(text: str) -> str:
     in an order that changes from run to run, and ngspice's results move in the fourth digit with
     the element order, so views measured from the netlist would not be reproducible. Devices and
     capacitors are sorted by their connections and values and renumbered; terminals of a
-    capacitor are put in name order."""
+    capacitor are put in name order. A netlist without its .ends line raises ValueError."""
     lines = text.splitlines()
     head = [l for l in lines if not l[:1] in ("X", "C")]
     devices = sorted(l.split(None, 1)[1] for l in lines if l.startswith("X"))
@@ -250,7 +251,9 @@ def canonical_netlist(text: str) -> str:
             _, a, b, *rest = l.split()
             caps.append(" ".join([*sorted((a, b)), *rest]))
     caps.sort()
-    end = next(k for k, l in enumerate(head) if l.lower().startswith(".ends"))
+    end = next((k for k, l in enumerate(head) if l.lower().startswith(".ends")), None)
+    if end is None:
+        raise ValueError("no .ends line: the netlist is cut")
     body = [f"X{k} {d}" for k, d in enumerate(devices)] + [f"C{k} {c}" for k, c in enumerate(caps)]
     return "\n".join(head[:end] + body + head[end:]) + "\n"
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from entwine import arrays, catalogue, cli, tech
+from entwine import arrays, catalogue, cli, magic, tech
 from entwine.readerror import ReadError, read_with, reading, section
 from entwine.views import charbench, datasheet, lef, libcheck, liberty
 from entwine import targets
@@ -288,3 +288,16 @@ def test_kit_mag_width_names_the_file(kit_copy, damage, named):
     path.write_text(damage(path.read_text()))
     with pytest.raises(ReadError, match=f"^{re.escape(str(path))}: (line \\d+: )?{re.escape(named)}"):
         arrays.kit_width("sky130_fd_sc_hd__and2_1")
+
+
+def test_a_cut_extracted_netlist_names_its_file(tmp_path):
+    whole = "* netlist\n.subckt c A B\nX0 A B n1 p1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 A B 0.1f\n.ends\n"
+    assert ".ends" in read_with(_written(tmp_path / "whole.spice", whole), magic.canonical_netlist)
+    cut = _written(tmp_path / "cut.pex.spice", whole.replace(".ends\n", ""))   # deliberate test bug: .ends lost
+    with pytest.raises(ReadError, match=re.escape(str(cut)) + ".*no .ends line"):
+        read_with(cut, magic.canonical_netlist)
+
+
+def _written(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
