@@ -39,9 +39,10 @@ dpa: $(VENV)/ok
 # every test, then the not-met list (entwine/targets.py); the exit code is the tests' alone. When a
 # test fails, pytest's short summary (a line per failed test, with its reason: a cell's build error
 # too) is printed again last, so the end of the output says why (whole output: build/logs/pytest.out).
+# --durations: the 25 slowest tests' times, where CI's time goes.
 check: $(VENV)/ok
 	@mkdir -p build/logs; \
-	{ $(PY) -m pytest -q tests; echo $$? > build/logs/pytest.rc; } 2>&1 | tee build/logs/pytest.out; \
+	{ $(PY) -m pytest -q --durations=25 tests; echo $$? > build/logs/pytest.rc; } 2>&1 | tee build/logs/pytest.out; \
 	rc=$$(cat build/logs/pytest.rc); \
 	echo; $(PY) -m entwine.targets || echo "entwine: the not-met list could not be computed" >&2; \
 	if [ "$$rc" != 0 ]; then \

@@ -6,12 +6,13 @@ while as many busy processes as the bench's workers keep every core it may use l
 Magic process in a scratch folder of its own (a copy of the .mag files it reads, from build/mag: run
 `make` or `python -m entwine build` first); its exit status is counted, and a status other than 0 is
 a failure whatever the log says. The environment of a run differs from the bench's own by one variable,
-ENTWINE_BENCH_PAD, whose length steps through PADS from one (run, cell) to the next: the LEF crash found with this
-bench depends on where the stack starts, which the size of the environment moves (docs/tools.md,
-"Magic 8.3.629"). The first failed run of each step keeps its folder (log, core file, backtrace);
+ENTWINE_BENCH_PAD, whose length steps through PADS from one (run, cell) to the next, and the name of
+its folder ends in a tail of '_' whose length steps through TAILS: the LEF crash found with this
+bench reads stack memory that earlier calls left, which moves with the size of the environment and
+with the paths in the script (docs/tools.md, "Magic 8.3.629"). The first failed run of each step keeps its folder (log, core file, backtrace);
 the others keep their log only.
 
-    .venv/bin/python bench/magic_runs.py [--runs 6] [--jobs N] [--steps drc,extract,gds,lef]
+    .venv/bin/python bench/magic_runs.py [--runs 6] [--jobs N] [--steps drc,extract,gds,lef] [--mag DIR]
 
 prints one row per step (runs, failures, the exit statuses seen) and writes the same table to
 build/bench/magic_runs.md; exit status 1 when any run failed.
@@ -38,6 +39,7 @@ MAG = ROOT / "build" / "mag"
 OUT = ROOT / "build" / "bench" / "magic_runs"
 RUNS = 6                    # per cell and step: 37 cells x 6 = 222 runs a step (the issue asks >= 200)
 PADS = tuple(range(48))     # environment pad lengths, cycled over the runs (0..47 characters)
+TAILS = tuple(range(0, 40, 3))   # folder-name tail lengths, cycled over the runs at another stride
 STEPS = ("drc", "extract", "gds", "lef")
 
 
@@ -47,6 +49,10 @@ class Run:
     cell: str
     k: int          # the run's index among the cell's runs of this step
     pad: int        # characters of ENTWINE_BENCH_PAD in its environment
+    tail: int       # characters of '_' at the end of its folder's name
+
+    def folder(self, out: Path) -> Path:
+        return out / self.step / f"{self.cell}.{self.k}{'_' * self.tail}"
 
 
 def arrays_of(cell: str) -> list[str]:
@@ -75,14 +81,15 @@ def padded_env(pad: int) -> dict:
 
 def planned(cells: list[str], steps, runs: int) -> list[Run]:
     """Every step's runs: the cells in catalogue order, `runs` rounds; the i-th (round, cell) of a step
-    gets pad PADS[i % len(PADS)], the same in every step."""
+    gets pad PADS[i % len(PADS)] and tail TAILS[(i // len(PADS)) % len(TAILS)], the same in every step."""
     pairs = [(k, c) for k in range(runs) for c in cells]
-    return [Run(s, c, k, PADS[i % len(PADS)]) for i, (k, c) in enumerate(pairs) for s in steps]
+    return [Run(s, c, k, PADS[i % len(PADS)], TAILS[(i // len(PADS)) % len(TAILS)])
+            for i, (k, c) in enumerate(pairs) for s in steps]
 
 
 def one(run: Run, out: Path = OUT, mag: Path = MAG) -> tuple[Run, int, str]:
     """Magic on one run's script in a fresh folder: (run, exit status, what was kept)."""
-    folder = out / run.step / f"{run.cell}.{run.k}"
+    folder = run.folder(out)
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "ext").mkdir(parents=True)
     script, mags = script_for(run, folder)
@@ -100,7 +107,7 @@ def tidy(results: list, out: Path = OUT) -> set:
     their log only (a core file is 64 MB). Returns the runs whose folder is kept whole."""
     whole = {}
     for run, status, _ in results:
-        folder = out / run.step / f"{run.cell}.{run.k}"
+        folder = run.folder(out)
         if status == 0:
             shutil.rmtree(folder, ignore_errors=True)
         elif run.step in whole:
@@ -133,37 +140,38 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=int, default=RUNS, help="runs per cell and step")
     ap.add_argument("--jobs", type=int, default=None, help="workers (default: the cores allowed)")
     ap.add_argument("--steps", default=",".join(STEPS))
+    ap.add_argument("--mag", type=Path, default=MAG, help="the .mag files (default build/mag)")
     args = ap.parse_args(argv)
     steps = args.steps.split(",")
     cells = [c.name for c in catalogue.cells()]
-    missing = [c for c in cells if not (MAG / f"{c}.mag").is_file()]
+    missing = [c for c in cells if not (args.mag / f"{c}.mag").is_file()]
     if missing:
-        print(f"bench: no build/mag/{missing[0]}.mag ({len(missing)} cells): run `make` first", file=sys.stderr)
+        print(f"bench: no {args.mag / missing[0]}.mag ({len(missing)} cells): run `make` first", file=sys.stderr)
         return 2
     magic.require("magic")
     jobs = cores.jobs(args.jobs)
-    runs = planned(cells, steps, args.runs)
+    runs, out = planned(cells, steps, args.runs), OUT
     for r in runs[:len(steps)]:
-        script_for(r, OUT)   # an unknown step fails before any run
+        script_for(r, out)   # an unknown step fails before any run
     load = busy_load(jobs)
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-            results = list(pool.map(one, runs))
+            results = list(pool.map(one, runs, [out] * len(runs), [args.mag] * len(runs)))
     finally:
         for p in load:
             p.kill()
             p.wait()
-    whole = tidy(results)
+    whole = tidy(results, out)
     text = (f"Magic {magic_version()}: {args.runs} runs per cell and step on {len(cells)} cells, "
-            f"{cores.described(jobs)} beside {jobs} busy processes, environment pads {PADS[0]}..{PADS[-1]}.\n\n"
+            f"{cores.described(jobs)} beside {jobs} busy processes, environment pads {PADS[0]}..{PADS[-1]}, "
+            f"folder tails {TAILS[0]}..{TAILS[-1]}, .mag files from {args.mag}.\n\n"
             + table(results, steps))
     for run, status, kept in results:
         if status:
-            folder = OUT / run.step / f"{run.cell}.{run.k}"
-            text += (f"\n- {run.step} {run.cell} run {run.k} (pad {run.pad}): {magic.ended_by(status)}; "
-                     + (kept if run in whole else f"log {folder / 'run.log'} (core removed: the step's first kept)"))
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT.parent / "magic_runs.md").write_text(text + "\n")
+            text += (f"\n- {run.step} {run.cell} run {run.k} (pad {run.pad}, tail {run.tail}): {magic.ended_by(status)}; "
+                     + (kept if run in whole else f"log {run.folder(out) / 'run.log'} (core removed: the step's first kept)"))
+    out.mkdir(parents=True, exist_ok=True)
+    (out.parent / "magic_runs.md").write_text(text + "\n")
     print(text)
     return 1 if any(status for _, status, _ in results) else 0
 

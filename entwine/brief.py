@@ -190,6 +190,25 @@ PARTS = (
     Part("damaged copy: a Liberty delay halved", CI, ("tests/test_liberty.py::test_halved_delay_table_is_caught",)),
     Part("damaged copy of the block: a wire cut and a moved cell fail sign-off", CI,
          ("tests/test_block.py::test_damaged_copies_fail_signoff",)),
+    Part("every Magic run of the build ends with status 0, a crash named with its signal, log, core and "
+         "backtrace; the LEF step never enters Magic 8.3.629's unset-rectangle branch (docs/tools.md)",
+         guide("CI that passes on every run"),
+         ("tests/test_magic_runs.py::test_a_crashed_run_is_named",
+          "tests/test_magic_runs.py::test_the_build_lef_never_takes_the_hide_branch",
+          "tests/test_magic_runs.py::test_the_bench_counts_a_run_that_died")),
+    Part("readers of a tool's output, a kit file or a committed Liberty/LEF name the file and the line or "
+         "section they could not read", guide("CI that passes on every run"),
+         ("tests/test_readers.py::test_opensta_read_without_the_library_line_names_the_file",
+          "tests/test_readers.py::test_peer_rows_name_the_file_and_the_group",
+          "tests/test_readers.py::test_datasheet_names_the_liberty_file_and_section",
+          "tests/test_readers.py::test_layout_area_names_the_lef",
+          "tests/test_readers.py::test_kit_lef_readers_name_the_file",
+          "tests/test_readers.py::test_a_cut_extracted_netlist_names_its_file")),
+    Part("readers in files hashed into a report's inputs digest name their file too: window_sweep's chain "
+         "readers take next() over the case Verilog's instances with no default (a case without ffy or a "
+         "SABL CLK dies with a bare StopIteration); changing the file makes reports/timing.md stale",
+         guide("CI that passes on every run"),
+         ("tests/test_readers.py::test_chain_case_readers_name_the_verilog",)),
     # --- the developers' guide, tracked by open issues (none built yet: each is a row)
     Part("every cell right for any input arrival order and time in the evaluation window, every corner",
          guide("Cells that evaluate right whenever their inputs arrive", "Cells right whenever their inputs arrive"),

@@ -90,7 +90,7 @@ def test_the_bench_counts_a_run_that_died(tmp_path, monkeypatch):
     write_cell_mag(tmp_path / "mag")
     # deliberate test bug: the LEF step's script sends its own Magic SIGSEGV
     monkeypatch.setattr(magic, "lef_script", lambda cell, lef: "exec kill -SEGV [pid]\n")
-    results = [b.one(b.Run(step, CELL, 0, 5), tmp_path / "out", tmp_path / "mag") for step in ("gds", "lef")]
+    results = [b.one(b.Run(step, CELL, 0, 5, 0), tmp_path / "out", tmp_path / "mag") for step in ("gds", "lef")]
     assert [status for _, status, _ in results][0] == 0
     assert results[1][1] < 0
     rows = b.table(results, ("gds", "lef")).splitlines()
