@@ -46,14 +46,29 @@ carry no timestamp, run time or core count (those go to build/logs/), so a rebui
 machine equals the committed files byte for byte.
 
 CI (`bash .ci/run`, as root in a fresh clone): apt-get installs the Debian packages it uses
-(python3, python3-venv, make, git), every EDA tool the tests run and the kit are checked (one line
+(python3, python3-venv, make, git, gdb), every EDA tool the tests run and the kit are checked (one line
 naming what is missing, exit 2), `make check` runs with HOME set to a new empty folder, and the run
-fails if it left `git status --porcelain` non-empty. Nothing in tests/ is skipped or xfailed, and no
+fails if it left `git status --porcelain` non-empty; it prints each stage's wall time, and pytest its
+25 slowest tests. Nothing in tests/ is skipped or xfailed, and no
 test asserts a time: times are printed, limits are counts. When a test fails, `make check` prints
 pytest's short summary (one line per failed test, with its reason, a cell's build error included)
 again after the not-met list, so the end of CI's output says why; pytest's whole output is kept in
-build/logs/pytest.out, and each cell's build error in build/logs/cells.log. A Magic failure names
-Magic's exit status and log file.
+build/logs/pytest.out, and each cell's build error in build/logs/cells.log.
+
+**Magic as installed** (docs/tools.md, "Magic 8.3.629"). Every Magic run writes its log to a file as
+Magic prints it and may leave a core file; a run that Magic does not end with status 0 is a failure
+naming the signal or status, the log, the core file with its gdb backtrace, and the last line Magic
+wrote, and is never retried. The SIGSEGV that failed CI in the build's LEF step was Magic's
+`lef write -hide` painting from a rectangle it never sets (stack memory, so it came and went with the
+environment and the paths); the build writes its per-cell LEF without -hide, as the library LEF
+already was, and tests/test_magic_runs.py holds that the LEF step never enters that code.
+`bench/magic_runs.py` counts each Magic step's failures over every cell beside a CPU load (docs/tools.md
+has its counts before and after).
+
+**Readers name the file.** A tool's output, a kit file or a committed Liberty or LEF that a reader
+cannot read raises entwine.readerror.ReadError, whose message starts with the file's path and then
+the line or section (e.g. `cell "entwine_sabl__and2_1" / pin "Q" / timing CLK rising_edge`);
+tests/test_readers.py garbles a copy of each reader's real input and checks the message names it.
 
 **Gates fail closed; faults are planted only by tests.** Every pass/fail check reads its tool's
 output strictly: the ngspice measures a deck declares must each print a finite number, wave files
