@@ -59,3 +59,15 @@ def read_with(path: str | Path, reader, *args):
     text = Path(path).read_text()
     with reading(path):
         return reader(text, *args)
+
+
+@contextlib.contextmanager
+def naming(path: str | Path, kind: type[Exception]):
+    """An error of `kind` raised inside is raised again as a `kind` whose message starts with
+    `path`: a tool's log reader keeps its own error and names the log it read."""
+    try:
+        yield
+    except kind as e:
+        if str(e).startswith(f"{path}: "):
+            raise
+        raise kind(f"{path}: {e}") from e

@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 from ..magic import ToolError
+from ..readerror import read_with
 from ..tech import SetupError
 from .netlist import Gate, Rail
 
@@ -54,7 +55,25 @@ def generic_gates(verilog_text: str, top: str, workdir: Path) -> dict:
     (workdir / f"{top}.yosys.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not out.exists():
         raise ToolError(f"yosys failed on {src}: {proc.stderr.strip()[-300:]}")
-    return json.loads(out.read_text())["modules"][top]
+    return read_module(out, top)
+
+
+def read_module(path: Path, top: str) -> dict:
+    """Module `top` of the Yosys JSON file at `path`; ReadError naming the file when it cannot."""
+    return read_with(path, yosys_module, top)
+
+
+def yosys_module(json_text: str, top: str) -> dict:
+    """Module `top` of a Yosys JSON text, with its ports and cells; a cut text or a missing module
+    or key raises ValueError saying which."""
+    data = json.loads(json_text)     # a JSONDecodeError is a ValueError naming the line
+    module = data.get("modules", {}).get(top) if isinstance(data, dict) else None
+    if not isinstance(module, dict):
+        raise ValueError(f"modules / {top}: missing")
+    lost = [k for k in ("ports", "cells") if not isinstance(module.get(k), dict)]
+    if lost:
+        raise ValueError(f"modules / {top}: no {', '.join(lost)}")
+    return module
 
 
 def _bit_rail(bit, nets: dict) -> Rail:

@@ -19,7 +19,6 @@ No inter-cell routing parasitics are included: cells are wired by ideal nets.
 from __future__ import annotations
 
 import concurrent.futures
-import json
 import shutil
 import subprocess
 from collections import Counter
@@ -27,7 +26,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import catalogue, cores, magic, spice, tech
-from ..block import des, design
+from ..block import des, design, mapper
 from ..block.netlist import Netlist, evaluate_gates, function_of
 
 HD = "sky130_fd_sc_hd__"
@@ -108,7 +107,7 @@ def synth_hd(workdir: Path) -> dict:
     (workdir / f"{TOP}.hd.yosys.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not out.exists():
         raise magic.ToolError(f"yosys failed on {src}: {proc.stderr.strip()[-300:]}")
-    return json.loads(out.read_text())["modules"][TOP]
+    return mapper.read_module(out, TOP)
 
 
 def hd_bit_nets(module: dict) -> dict:

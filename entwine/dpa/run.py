@@ -7,6 +7,7 @@ cell counts, wall and CPU times, inputs digest), so the report can be redrawn wi
 from __future__ import annotations
 
 import json
+import os
 import resource
 import time
 from dataclasses import asdict, dataclass, field
@@ -104,27 +105,37 @@ def save(result: Result, root: Path, inputs: str | None = None) -> None:
     for name, tr in result.traces.items():
         arrays[f"{name}_parts"] = tr.parts.astype(np.float32)   # 10 ps samples: float32 keeps 7 digits
         arrays[f"{name}_c_wave"] = tr.c_wave
-    np.savez_compressed(root / "traces.npz", **arrays)
+    (root / "run.json").unlink(missing_ok=True)     # a run.json stands only beside its own traces
+    sim.store_arrays(root / "traces.npz", np.savez_compressed, **arrays)
     meta = {"settings": asdict(result.settings), "key": result.stim.key, "cells": result.cells,
             "wall_seconds": result.wall_seconds, "cpu_seconds": result.cpu_seconds,
             "chunk_seconds": {n: t.chunk_seconds for n, t in result.traces.items()},
             "supplies": {n: t.supplies for n, t in result.traces.items()},
             "reused_chunks": {n: t.reused_chunks for n, t in result.traces.items()}, "inputs_digest": inputs}
-    (root / "run.json").write_text(json.dumps(meta, indent=1) + "\n")
+    tmp = root / f"run.json.{os.getpid()}.tmp"      # whole or not at all
+    tmp.write_text(json.dumps(meta, indent=1) + "\n")
+    tmp.replace(root / "run.json")
 
 
 def load(root: Path, settings: Settings, inputs: str | None = None) -> Result | None:
     """Saved traces for the same cycles, seed and key (and, given `inputs`, saved by a run whose
-    inputs digest was that one), else None."""
-    meta_path, data_path = root / "run.json", root / "traces.npz"
-    if not (meta_path.exists() and data_path.exists()):
+    inputs digest was that one), else None. Saved traces that cannot be read whole (a run cut while
+    writing them, a key lost) are None too: the caller simulates again."""
+    try:
+        return read_saved(root, settings, inputs)
+    except sim.CACHE_ERRORS:
         return None
-    meta = json.loads(meta_path.read_text())
+
+
+def read_saved(root: Path, settings: Settings, inputs: str | None) -> Result | None:
+    """load's reading; a file cut or short of a key raises one of sim.CACHE_ERRORS."""
+    meta = json.loads((root / "run.json").read_text())
     saved = Settings(**meta["settings"])
     if not saved.same_data(settings) or (inputs is not None and meta.get("inputs_digest") != inputs):
         return None
-    data = np.load(data_path)
-    stim = sim.Stimulus(tuple(int(x) for x in data["l"]), tuple(int(x) for x in data["r"]), meta["key"])
-    traces = {n: sim.Traces(n, data[f"{n}_parts"].astype(float), meta["supplies"][n], data[f"{n}_c_wave"],
-                            meta["chunk_seconds"][n], meta.get("reused_chunks", {}).get(n, 0)) for n in meta["cells"]}
+    with np.load(root / "traces.npz") as data:
+        stim = sim.Stimulus(tuple(int(x) for x in data["l"]), tuple(int(x) for x in data["r"]), meta["key"])
+        traces = {n: sim.Traces(n, data[f"{n}_parts"].astype(float), meta["supplies"][n], data[f"{n}_c_wave"],
+                                meta["chunk_seconds"][n], meta.get("reused_chunks", {}).get(n, 0))
+                  for n in meta["cells"]}
     return Result(saved, stim, traces, meta["cells"], meta["wall_seconds"], meta["cpu_seconds"])

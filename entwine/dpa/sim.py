@@ -29,9 +29,11 @@ from __future__ import annotations
 
 import concurrent.futures
 import hashlib
+import os
 import random
 import re
 import time
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -172,10 +174,15 @@ class Chunk:
     reused: bool = False       # read back from an earlier run's .npz
 
 
-def read_wave(path: Path) -> np.ndarray:
-    """wrdata columns (time, branch currents..., C voltages...) as an array."""
-    rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
-    return np.array([[float(x) for x in r] for r in rows if not r[0][0].isalpha()])
+def wave_columns(version: Version) -> int:
+    """Columns of the deck's wrdata (one time column: wr_singlescale): time, branch currents, C voltages."""
+    return 1 + len(measured_vectors(version)) + len(port_names()[1])
+
+
+def read_wave(path: Path, columns: int) -> np.ndarray:
+    """wrdata columns (time, branch currents..., C voltages...) as an array; a cut row or a word
+    raises ToolError naming the file and the line (spice.read_columns)."""
+    return np.array(spice.read_columns(path, columns))
 
 
 def split_cycles(data: np.ndarray, branches: int, window: int, drop: int) -> tuple:
@@ -209,17 +216,40 @@ def run_chunk(version: Version, stim: Stimulus, start: int, stop: int, driver: P
     text = deck(version, window, stim.key, driver, wave, workdir / "models", max_step)
     digest = deck_key(text)
     saved = workdir / f"{name}.npz"
-    if saved.exists():
-        old = np.load(saved)
-        if str(old["deck_sha256"]) == digest:
-            return Chunk(version.name, start, old["parts"], old["c_wave"], float(old["seconds"]), reused=True)
+    old = saved_chunk(saved, digest)
+    if old is not None:
+        return Chunk(version.name, start, *old, reused=True)
     spice.run(text, workdir, name, timeout=6 * 3600)
     branches = len(measured_vectors(version))
-    parts, c_wave = split_cycles(read_wave(workdir / wave), branches, len(window), WARMUP)
+    parts, c_wave = split_cycles(read_wave(workdir / wave, wave_columns(version)), branches, len(window), WARMUP)
     (workdir / wave).unlink()        # the traces are kept in the .npz, not the raw text
     seconds = time.time() - t0
-    np.savez(saved, parts=parts, c_wave=c_wave, seconds=seconds, deck_sha256=digest)
+    store_arrays(saved, np.savez, parts=parts, c_wave=c_wave, seconds=seconds, deck_sha256=digest)
     return Chunk(version.name, start, parts, c_wave, seconds)
+
+
+# what reading a cut, garbled or foreign cache file raises; such a file is no result and is measured again
+CACHE_ERRORS = (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile)
+
+
+def saved_chunk(saved: Path, digest: str) -> tuple | None:
+    """(parts, c_wave, seconds) of the chunk saved from the deck of this digest; None when there is
+    none, it came from another deck, or it cannot be read whole: the chunk is simulated again."""
+    try:
+        with np.load(saved) as old:
+            if str(old["deck_sha256"]) != digest:
+                return None
+            return old["parts"], old["c_wave"], float(old["seconds"])
+    except CACHE_ERRORS:
+        return None
+
+
+def store_arrays(path: Path, save, **arrays) -> None:
+    """Write an .npz whole or not at all (a temporary file renamed over it); `save` is np.savez or
+    np.savez_compressed."""
+    tmp = path.with_name(f"{path.stem}.{os.getpid()}.tmp.npz")
+    save(tmp, **arrays)
+    tmp.replace(path)
 
 
 def chunks(cycles: int, size: int) -> list[tuple[int, int]]:
