@@ -114,3 +114,127 @@ def test_saved_chunk_that_cannot_be_read_is_simulated_again(tmp_path):
     assert sim.saved_chunk(saved, "d")[2] == 1.5 and sim.saved_chunk(saved, "other") is None
     saved.write_bytes(saved.read_bytes()[:100])          # deliberate test bug: a chunk cut while written
     assert sim.saved_chunk(saved, "d") is None
+
+
+# ---------------------------------------------------------------- block flow: LEF sizes, GDS, logs
+
+import klayout.db as db
+
+from entwine import tech
+from entwine.block import pnr, signoff
+from entwine.block import run as block_run
+from entwine.checks import kit_xor
+from entwine.readerror import read_with
+
+from test_fail_closed import STA_LOG
+
+ROOT = Path(__file__).resolve().parent.parent
+OUR_LEF = ROOT / "lib" / "entwine_sabl.lef"
+BUF = "entwine_sabl__buf_1"
+
+
+def copied(tmp_path: Path, source: Path, damage=lambda text: text) -> Path:
+    """A copy of `source` in tmp_path passed through damage."""
+    return planted(tmp_path, source.name, damage(source.read_text()))
+
+
+def test_lef_sizes_control(tmp_path):
+    sizes = read_with(copied(tmp_path, OUR_LEF), pnr.lef_sizes)
+    assert sizes[BUF][1] == 2.72 and len(sizes) > 10
+    assert read_with(copied(tmp_path, tech.hd("lef", "sky130_fd_sc_hd.lef")), pnr.macro_size, pnr.TAP)[0] > 0
+
+
+@pytest.mark.parametrize("damage,named", [
+    (lambda t: t[:t.index(f"END {BUF}")], rf"line \d+: MACRO {BUF} has no END"),      # deliberate test bug: a cut file
+    (lambda t: t.replace("SIZE 14.260 BY", "SIZE wide BY", 1), "is not two numbers"),   # deliberate test bug: a word
+    (lambda t: t.replace("  SIZE 14.260 BY 2.720 ;\n", "", 1), f"MACRO {BUF} has no SIZE"),  # deliberate test bug: SIZE lost
+    (lambda t: "", "no MACRO in it"),                                                  # deliberate test bug: an empty file
+])
+def test_lef_sizes_names_the_file(tmp_path, damage, named):
+    copy = copied(tmp_path, OUR_LEF, damage)
+    with pytest.raises(ReadError, match=named) as e:
+        read_with(copy, pnr.lef_sizes)
+    assert str(e.value).startswith(f"{copy}: ")
+
+
+def test_hd_lef_without_the_tap_names_the_file(tmp_path):
+    copy = copied(tmp_path, tech.hd("lef", "sky130_fd_sc_hd.lef"),
+                  lambda t: t.replace(pnr.TAP, pnr.TAP + "x"))      # deliberate test bug: the tap cell renamed
+    with pytest.raises(ReadError, match=f"^{copy}: no MACRO {pnr.TAP}$"):
+        read_with(copy, pnr.macro_size, pnr.TAP)
+
+
+def boundary_gds(path: Path, cell: str = BUF) -> Path:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell(cell).shapes(layout.layer(*block_run.BOUNDARY)).insert(db.Box(0, 0, 14260, 2720))
+    layout.write(str(path))
+    return path
+
+
+def test_gds_width_names_a_cut_gds(tmp_path):
+    gds = boundary_gds(tmp_path / f"{BUF}.gds")
+    assert block_run.gds_width_um(gds, BUF) == 14.26
+    gds.write_bytes(gds.read_bytes()[:100])           # deliberate test bug: a GDS cut while written
+    with pytest.raises(ReadError, match=rf"^{gds}: not a readable GDS"):
+        block_run.gds_width_um(gds, BUF)
+
+
+def test_spice_subckt_without_a_name_is_a_mismatch_not_a_crash():
+    text = ".subckt a X Y\nM1 X Y 0 0 n\n.ends\n.subckt \nM2 X Y 0 0 n\n.ends\n"   # deliberate test bug: no name
+    assert block_run.spice_view_mismatches(text, ".subckt a X Y\nM1 X Y 0 0 n\n.ends\n") == []
+
+
+PNR_LOG = ("ENTWINE-STEP floorplan 1.20\nDesign area 812.5 um^2 35.1% utilization.\nTotal wire length = 4210.3 um\n"
+           "ENTWINE-DRV 0\nENTWINE-CORE 60.72 54.4\nENTWINE-DIE 70.72 64.4\nENTWINE-PNR-DONE\n")
+
+
+def test_pnr_log_control(tmp_path):
+    r = pnr.read_pnr_log(planted(tmp_path, "pnr.log", PNR_LOG))
+    assert (r.drv, r.core_um, r.wire_length_um, r.steps) == (0, (60.72, 54.4), 4210.3, {"floorplan": 1.2})
+
+
+@pytest.mark.parametrize("damage,named", [
+    (lambda t: t[:t.index("ENTWINE-CORE") + 16], "stopped early"),          # deliberate test bug: a cut log
+    (lambda t: t.replace("CORE 60.72", "CORE 60..72"), "lacks area"),       # deliberate test bug: a garbled number
+    (lambda t: t.replace("ENTWINE-DRV 0\n", ""), "lacks area"),             # deliberate test bug: a line removed
+    (lambda t: "", "stopped early"),                                         # deliberate test bug: an empty log
+])
+def test_pnr_log_names_the_file(tmp_path, damage, named):
+    copy = planted(tmp_path, "pnr.log", damage(PNR_LOG))
+    with pytest.raises(ToolError, match=rf"^{copy}: .*{named}"):
+        pnr.read_pnr_log(copy)
+
+
+def test_sta_log_names_the_file(tmp_path):
+    assert signoff.read_sta_log(planted(tmp_path, "sta.log", STA_LOG), ["u1/A"], tmp_path / "sta.rpt").window_pins == 1
+    copy = planted(tmp_path, "sta.log", STA_LOG[:STA_LOG.index("Found 0 partially")])   # deliberate test bug: a cut log
+    with pytest.raises(ToolError, match=rf"^{copy}: sta printed no window sections"):
+        signoff.read_sta_log(copy, ["u1/A"], tmp_path / "sta.rpt")
+
+
+DRC_LOG = "ENTWINE-DRC-COUNT 3\nENTWINE-DRC-RULE 2 Metal1 spacing (met1.2)\nENTWINE-DRC-RULE 1 Via1 size\n"
+
+
+def test_block_drc_log_names_the_file(tmp_path):
+    assert signoff.read_drc_log(planted(tmp_path, "drc.log", DRC_LOG), "top").count == 3
+    copy = planted(tmp_path, "drc.log", DRC_LOG.replace("RULE 1 Via1", "RULE one Via1"))   # deliberate test bug: a word
+    with pytest.raises(ToolError, match=rf"^{copy}: .*unreadable rule line"):
+        signoff.read_drc_log(copy, "top")
+
+
+def test_routed_netlist_with_an_unknown_cell_names_the_file(tmp_path):
+    text = f"module top (CLK);\n  {BUF} u1 (.A(a), .X(x));\n  entwine_sabl__and2_1 u2 (.A(a));\nendmodule\n"
+    assert read_with(planted(tmp_path, "top.routed.v", text), signoff.sabl_rail_pins)
+    copy = planted(tmp_path, "top.routed.v", text.replace("and2_1 u2", "and9_1 u2"))   # deliberate test bug: a cell renamed
+    with pytest.raises(ReadError, match=rf"^{copy}: instance u2: no cell entwine_sabl__and9_1"):
+        read_with(copy, signoff.sabl_rail_pins)
+
+
+# ---------------------------------------------------------------- kit XOR: the kit's layer table
+
+def test_kit_lyp_without_a_layer_names_the_file(tmp_path):
+    copy = copied(tmp_path, kit_xor.kit_lyp(),
+                  lambda t: t.replace("<name>met1.drawing", "<name>metal1.drawing"))   # deliberate test bug: a layer renamed
+    with pytest.raises(ReadError, match=rf"^{copy}: layer 'met1.drawing'"):
+        read_with(copy, kit_xor.layer_numbers, kit_xor.COMPARED_LAYERS)

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from .. import catalogue, cores, tech
 from ..magic import ToolError, require
+from ..readerror import line_of, naming, read_with
 from ..tech import SetupError
 
 HD = "sky130_fd_sc_hd__"
@@ -63,9 +64,33 @@ class Params:
 
 
 def lef_sizes(lef_text: str) -> dict:
-    """MACRO name -> (width, height) in um."""
-    return {m: (float(w), float(h)) for m, w, h in
-            re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", lef_text, re.S | re.M)}
+    """MACRO name -> (width, height) in um, each from the SIZE line between its MACRO and END lines.
+    A macro without either line (a cut file), a SIZE that is not two numbers, or no macro at all
+    raises ValueError naming the line."""
+    sizes = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*$", lef_text, re.M):
+        name, where = m.group(1), line_of(lef_text, m.start())
+        end = re.compile(rf"^END {re.escape(name)}\s*$", re.M).search(lef_text, m.end())
+        if not end:
+            raise ValueError(f"{where}: MACRO {name} has no END {name} line")
+        size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", lef_text[m.end():end.start()], re.M)
+        if not size:
+            raise ValueError(f"{where}: MACRO {name} has no SIZE line")
+        try:
+            sizes[name] = (float(size.group(1)), float(size.group(2)))
+        except ValueError:
+            raise ValueError(f"{where}: MACRO {name}: SIZE {size.group(1)} BY {size.group(2)} is not two numbers") from None
+    if not sizes:
+        raise ValueError("no MACRO in it")
+    return sizes
+
+
+def macro_size(lef_text: str, name: str) -> tuple:
+    """(width, height) of one macro of a LEF text; ValueError when it has none."""
+    sizes = lef_sizes(lef_text)
+    if name not in sizes:
+        raise ValueError(f"no MACRO {name}")
+    return sizes[name]
 
 
 def tap_distance(widest_um: float, site_um: float, tap_um: float) -> float:
@@ -250,14 +275,17 @@ class PnrResult:
     tap_distance_um: float = 0.0
 
 
+NUMBER = r"\d+(?:\.\d*)?"      # a figure the log prints; '1..2' or a word is no figure (the line is not read)
+
+
 def parse_log(log: str) -> PnrResult:
     if "ENTWINE-PNR-DONE" not in log:
         raise ToolError(f"openroad stopped early: {first_error(log)}")
-    steps = {m: float(s) for m, s in re.findall(r"^ENTWINE-STEP (\S+) ([\d.]+)", log, re.M)}
-    area = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
-    wl = re.findall(r"Total wire length = ([\d.]+) um", log)
-    core = re.search(r"^ENTWINE-CORE ([\d.]+) ([\d.]+)", log, re.M)
-    die = re.search(r"^ENTWINE-DIE ([\d.]+) ([\d.]+)", log, re.M)
+    steps = {m: float(s) for m, s in re.findall(rf"^ENTWINE-STEP (\S+) ({NUMBER})\s*$", log, re.M)}
+    area = re.findall(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization", log)
+    wl = re.findall(rf"Total wire length = ({NUMBER}) um", log)
+    core = re.search(rf"^ENTWINE-CORE ({NUMBER}) ({NUMBER})\s*$", log, re.M)
+    die = re.search(rf"^ENTWINE-DIE ({NUMBER}) ({NUMBER})\s*$", log, re.M)
     drv = re.search(r"^ENTWINE-DRV (\d+)", log, re.M)
     if not (area and wl and core and die and drv):
         raise ToolError("openroad log lacks area, wire length, core or DRV figures")
@@ -266,13 +294,20 @@ def parse_log(log: str) -> PnrResult:
                      float(wl[-1]))
 
 
+def read_pnr_log(path: Path) -> PnrResult:
+    """parse_log of the OpenROAD log file at `path` (run_openroad writes it); its ToolError names the file."""
+    with naming(path, ToolError):
+        return parse_log(path.read_text())
+
+
 def place_and_route(views: Views, netlist: Path, sdc: Path, top: str, workdir: Path,
                     params: Params = Params()) -> PnrResult:
-    sizes = lef_sizes(views.our_lef.read_text())
+    sizes = read_with(views.our_lef, lef_sizes)
     site = tech.um(tech.template().site_w)
-    tap_w = lef_sizes(views.hd_lef.read_text())[TAP][0]
+    tap_w = read_with(views.hd_lef, macro_size, TAP)[0]
     tap_um = params.tap_distance or tap_distance(max(w for w, _ in sizes.values()), site, tap_w)
     script = pnr_script(views, netlist.resolve(), sdc.resolve(), top, params, tap_um)
-    result = parse_log(run_openroad(script, workdir, "pnr", params.threads))
+    run_openroad(script, workdir, "pnr", params.threads)
+    result = read_pnr_log(workdir / "pnr.log")
     result.tap_distance_um = tap_um
     return result

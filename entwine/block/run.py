@@ -15,10 +15,11 @@ import time
 from collections import Counter
 from pathlib import Path
 
-import klayout.db as db
 
 from .. import catalogue, runlog, schematic, tech
+from ..checks import kit_xor
 from ..magic import ToolError
+from ..readerror import reading
 from ..tech import SetupError
 from ..views import liberty
 from . import design, merge, pnr, signoff
@@ -38,9 +39,9 @@ def copy(src: Path, dst_dir: Path) -> Path:
 
 
 def gds_width_um(gds: Path, cell: str) -> float:
-    """Width of a cell's prBoundary (its abutment box) in its own GDS."""
-    lay = db.Layout()
-    lay.read(str(gds))
+    """Width of a cell's prBoundary (its abutment box) in its own GDS (an empty or cut GDS raises
+    ReadError naming it)."""
+    lay = kit_xor.read_layout(gds)
     c = lay.cell(cell)
     layer = lay.find_layer(*BOUNDARY)
     if c is None or layer is None:
@@ -62,9 +63,9 @@ def gds_lef_mismatches(gds: dict, lef_text: str) -> list[str]:
 def subckts(text: str) -> dict:
     """.subckt name -> (pins, sorted device cards)."""
     out = {}
-    for head, body in re.findall(r"^\.subckt (.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I):
-        name, *pins = head.split()
-        out[name] = (pins, sorted(ln.strip() for ln in body.splitlines() if ln.strip() and not ln.startswith("*")))
+    # a .subckt line without a name, or a subcircuit cut before .ends, is no entry: a mismatch, not a crash
+    for name, head, body in re.findall(r"^\.subckt[ \t]+(\S+)(.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I):
+        out[name] = (head.split(), sorted(ln.strip() for ln in body.splitlines() if ln.strip() and not ln.startswith("*")))
     return out
 
 
@@ -85,7 +86,8 @@ def snapshot_views(root: Path, work: Path) -> tuple[pnr.Views, list[str]]:
     vdir = work / "views"
     lef = copy(root / "lib" / f"{catalogue.LIBRARY}.lef", vdir)
     gds = {c.name: copy(root / "build" / "gds" / f"{c.name}.gds", vdir / "gds") for c in catalogue.cells()}
-    stale = gds_lef_mismatches(gds, lef.read_text())
+    with reading(lef):
+        stale = gds_lef_mismatches(gds, lef.read_text())
     if stale:
         raise ToolError(f"GDS and LEF disagree: {stale}")
     ref = vdir / f"{catalogue.LIBRARY}.schematic.spice"

@@ -17,6 +17,7 @@ from ..checks import klayout_drc
 from ..checks.lvs import LvsResult, judge as judge_lvs
 from ..views import libcheck
 from ..magic import ToolError, require
+from ..readerror import naming, read_with
 from .pnr import Views
 
 
@@ -27,7 +28,7 @@ class Drc:
 
 
 def magic_drc(gds: Path, top: str, workdir: Path) -> Drc:
-    log = magic.run(f"""
+    magic.run(f"""
 drc off
 gds readonly true
 gds read {gds.resolve()}
@@ -42,7 +43,13 @@ drc catchup
 puts "ENTWINE-DRC-COUNT [drc list count total]"
 foreach {{msg boxes}} [drc listall why] {{ puts "ENTWINE-DRC-RULE [llength $boxes] $msg" }}
 """, workdir, "drc")
-    return read_magic_drc(log, top)
+    return read_drc_log(workdir / "drc.log", top)      # magic.run keeps its log there
+
+
+def read_drc_log(path: Path, top: str) -> Drc:
+    """read_magic_drc of the log file at `path`; its ToolError names the file."""
+    with naming(path, ToolError):
+        return read_magic_drc(path.read_text(errors="replace"), top)
 
 
 def read_magic_drc(log: str, top: str) -> Drc:
@@ -121,10 +128,14 @@ class Timing:
 
 
 def sabl_rail_pins(netlist_text: str) -> list[str]:
-    """instance/pin of every data rail of every SABL gate in a gate-level Verilog netlist."""
+    """instance/pin of every data rail of every SABL gate in a gate-level Verilog netlist; an
+    instance of a cell the catalogue does not hold raises ValueError."""
+    known = {c.name: c for c in catalogue.cells()}
     pins = []
     for cell, inst in re.findall(r"^\s*(entwine_sabl__\w+)\s+(\S+)\s*\(", netlist_text, re.M):
-        c = catalogue.cell(cell)
+        c = known.get(cell)
+        if c is None:
+            raise ValueError(f"instance {inst}: no cell {cell} in the catalogue")
         if c.kind == "sabl":
             pins += [f"{inst.lstrip(chr(92))}/{p}" for p in c.data_pins]
     return pins
@@ -136,7 +147,7 @@ def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: P
     require("sta")
     workdir.mkdir(parents=True, exist_ok=True)
     libs = [views.hd_lib] + ([views.our_lib] if views.our_lib else [])
-    rails = sabl_rail_pins(netlist.read_text()) if views.our_lib else []
+    rails = read_with(netlist, sabl_rail_pins) if views.our_lib else []
     rpt = workdir / "sta.rpt"
     tcl = workdir / "sta.tcl"
     tcl.write_text("\n".join([*(f"read_liberty {lib}" for lib in libs),
@@ -154,7 +165,13 @@ def sta(views: Views, netlist: Path, spef: Path, sdc: Path, top: str, workdir: P
     (workdir / "sta.log").write_text(log)
     if proc.returncode != 0 or re.search(r"^Error", log, re.M):
         raise ToolError(f"sta failed (rc {proc.returncode}): {log.strip()[-300:]}")
-    return read_timing(log, rails, rpt)
+    return read_sta_log(workdir / "sta.log", rails, rpt)
+
+
+def read_sta_log(path: Path, rails: list[str], rpt: Path) -> Timing:
+    """read_timing of the log file at `path`; its ToolError names the file."""
+    with naming(path, ToolError):
+        return read_timing(path.read_text(), rails, rpt)
 
 
 def read_timing(log: str, rails: list[str], rpt: Path) -> Timing:

@@ -16,6 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import catalogue, cores, runlog, tech
+from ..readerror import ReadError, read_with, reading
 
 COMPARED_LAYERS = ("diff.drawing", "poly.drawing", "li1.drawing", "met1.drawing")
 
@@ -63,12 +64,13 @@ def hd_gds() -> Path:
 
 def layer_numbers(lyp_text: str, names) -> dict:
     """GDS (layer, datatype) of each named layer, read from the kit's KLayout layer properties
-    (`<name>diff.drawing - 65/20</name>` entries followed by `<source>65/20@1</source>`)."""
+    (`<name>diff.drawing - 65/20</name>` entries followed by `<source>65/20@1</source>`); a layer
+    not there raises ValueError."""
     found = {}
     for name in names:
         m = re.search(rf"<name>{re.escape(name)}(?: - [^<]*)?</name>\s*<source>(\d+)/(\d+)@", lyp_text)
         if not m:
-            raise tech.SetupError(f"layer {name!r} not in the kit's sky130A.lyp")
+            raise ValueError(f"layer {name!r}: no <name> entry with its <source>")
         found[name] = (int(m.group(1)), int(m.group(2)))
     return found
 
@@ -101,9 +103,8 @@ def cell_shapes(cell: db.Cell, compared_idx: list, boundary_idx: list) -> Shapes
 
 def layout_shapes(layout: db.Layout, names=None) -> list[Shapes]:
     """Shapes of the named cells (every cell if None), from one loaded layout."""
-    lyp = kit_lyp().read_text()
-    compared_idx = layer_indexes(layout, layer_numbers(lyp, COMPARED_LAYERS).values())
-    boundary_idx = layer_indexes(layout, layer_numbers(lyp, BOUNDARY_LAYERS).values())
+    compared_idx = layer_indexes(layout, read_with(kit_lyp(), layer_numbers, COMPARED_LAYERS).values())
+    boundary_idx = layer_indexes(layout, read_with(kit_lyp(), layer_numbers, BOUNDARY_LAYERS).values())
     cells = [layout.cell(n) for n in names] if names is not None else list(layout.each_cell())
     lost = [n for n, c in zip(names or (), cells) if c is None]
     if lost:
@@ -113,16 +114,16 @@ def layout_shapes(layout: db.Layout, names=None) -> list[Shapes]:
 
 def read_layout(gds: Path) -> db.Layout:
     """The GDS read by KLayout; a missing, empty or unreadable file, or one with no cell, raises
-    ValueError naming it."""
+    ReadError naming it."""
     if not Path(gds).is_file() or Path(gds).stat().st_size == 0:
-        raise ValueError(f"{gds}: no GDS to read (missing or empty)")
+        raise ReadError(gds, None, "no GDS to read (missing or empty)")
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except RuntimeError as e:
-        raise ValueError(f"{gds}: not a readable GDS ({str(e).splitlines()[0][:200]})") from None
+        raise ReadError(gds, None, f"not a readable GDS ({str(e).splitlines()[0][:200]})") from None
     if layout.cells() == 0:
-        raise ValueError(f"{gds}: no cell in it")
+        raise ReadError(gds, None, "no cell in it")
     return layout
 
 
@@ -176,10 +177,11 @@ def our_shapes(gds_dir: Path, names: list[str]) -> list[Shapes]:
         gds = Path(gds_dir) / f"{name}.gds"
         if not gds.exists():
             raise FileNotFoundError(f"no GDS for {name} in {gds_dir} (build the library first)")
-        got = layout_shapes(read_layout(gds), [name])[0]
+        with reading(gds):
+            got = layout_shapes(read_layout(gds), [name])[0]
         empty = [n for n, a in zip(COMPARED_LAYERS, got.areas) if not a]
         if empty:   # a cell with nothing on a compared layer would share nothing with any kit cell: no proof
-            raise ValueError(f"{gds}: {name} has no shapes on {', '.join(empty)}")
+            raise ReadError(gds, None, f"{name} has no shapes on {', '.join(empty)}")
         shapes.append(got)
     return shapes
 
