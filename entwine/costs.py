@@ -19,6 +19,7 @@ from pathlib import Path
 
 from . import catalogue, flow
 from .checks import spread
+from .readerror import ReadError
 from .views import liberty
 from .views.datasheet import tables_with
 
@@ -46,6 +47,7 @@ def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]
     cells_md = read_at(rev, "reports/cells.md", root)
     for table in tables_with(cells_md, flow.COLUMNS):
         for r in table:
+            whole_row(r, flow.COLUMNS, source(rev, "reports/cells.md", root))
             if r[flow.CELL_COLUMN] in out:
                 out[r[flow.CELL_COLUMN]].update({k: r[k] for k in ("sites", "area um2", "devices")
                                                  if is_number(r[k])})
@@ -64,6 +66,7 @@ def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]
     styles: dict = {}   # cell -> figure -> its value in each arrival style (None: not a percentage)
     for table in tables_with(read_at(rev, "reports/spread.md", root), spread.COLUMNS):
         for r in table:
+            whole_row(r, spread.COLUMNS, source(rev, "reports/spread.md", root))
             s = styles.setdefault(r[spread.CELL_COLUMN], {"spread": [], "NSD": []})
             s["spread"].append(pct(r[spread.SPREAD_COLUMN]))
             s["NSD"].append(pct(r[spread.NSD_COLUMN]))
@@ -71,6 +74,20 @@ def figures(rev: str | None, root: Path = flow.ROOT) -> dict[str, dict[str, str]
         if name in out:   # the worse style; one style unreadable leaves the worse unknown: '-'
             out[name].update({k: f"{max(v) * 100:.3f}%" for k, v in s.items() if None not in v})
     return out
+
+
+def source(rev: str | None, path: str, root: Path = flow.ROOT) -> str:
+    """What a ReadError names for a report read by read_at: the work tree's file or `rev:path`."""
+    return str(root / path) if rev is None else f"{rev}:{path}"
+
+
+def whole_row(row: dict, columns: tuple[str, ...], report: str) -> None:
+    """A table row holds every column its table's header names; a row cut short raises ReadError
+    naming the report and the row's first cell."""
+    lost = [c for c in columns if c not in row]
+    if lost:
+        first = next(iter(row.values()), "")
+        raise ReadError(report, f"row {first!r}", f"no {', '.join(repr(c) for c in lost)} (a cut row)")
 
 
 def is_number(text: str) -> bool:

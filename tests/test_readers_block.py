@@ -10,6 +10,7 @@ result (measured again), as charbench.stored. No tool runs.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -238,3 +239,63 @@ def test_kit_lyp_without_a_layer_names_the_file(tmp_path):
                   lambda t: t.replace("<name>met1.drawing", "<name>metal1.drawing"))   # deliberate test bug: a layer renamed
     with pytest.raises(ReadError, match=rf"^{copy}: layer 'met1.drawing'"):
         read_with(copy, kit_xor.layer_numbers, kit_xor.COMPARED_LAYERS)
+
+
+# ---------------------------------------------------------------- views: SPICE/CDL and delay JSON
+
+from entwine import costs
+from entwine.views import netlists, verilog
+
+COMMITTED_SPICE = ROOT / "lib" / "entwine_sabl.spice"
+AND2 = "entwine_sabl__and2_1"
+
+
+def test_spice_view_pins_control(tmp_path):
+    pins = read_with(copied(tmp_path, COMMITTED_SPICE), netlists.subckt_pins, [AND2])
+    assert "CLK" in pins[AND2]
+
+
+@pytest.mark.parametrize("damage,named", [
+    (lambda t: t[:t.index(f".subckt {AND2}") + 200] if f".subckt {AND2}" in t
+     else t[:t.index(f".SUBCKT {AND2}") + 200], "no .ENDS"),                     # deliberate test bug: a cut file
+    (lambda t: t.replace(AND2, AND2 + "x"), f"no .SUBCKT {AND2}"),                # deliberate test bug: the cell renamed
+])
+def test_spice_view_names_the_file(tmp_path, damage, named):
+    copy = copied(tmp_path, COMMITTED_SPICE, damage)
+    with pytest.raises(ReadError, match=rf"^{copy}: .*{re.escape(named)}"):
+        netlists.check_spice_with_ngspice(copy, [AND2], tmp_path)     # refused before ngspice starts
+
+
+def test_cdl_device_card_without_a_width_is_named():
+    with pytest.raises(ValueError, match="device card 'MM1 a b c d sky130_fd_pr__nfet_01v8 l=0.15'"):
+        netlists.device_terms("MM1 a b c d sky130_fd_pr__nfet_01v8 l=0.15")   # deliberate test bug: w= lost
+
+
+DELAYS = {AND2: {"CLK->Q": (0.21, 0.19), "A->Q": (0.3, 0.28)}}
+
+
+def test_delays_json_names_the_file(tmp_path):
+    path = verilog.save_delays(DELAYS, tmp_path / "delays.json")
+    assert verilog.load_delays(path) == DELAYS
+    for damage, named in [
+        (lambda t: t[:40], r"line \d+"),                                     # deliberate test bug: a cut file
+        (lambda t: t.replace("0.19", '"slow"'), rf"{AND2} / CLK->Q: "),      # deliberate test bug: a word for a number
+        (lambda t: t.replace("0.19", ""), r"line \d+"),                      # deliberate test bug: a number removed
+    ]:
+        path.write_text(damage(json.dumps(DELAYS, indent=1)))
+        with pytest.raises(ReadError, match=rf"^{path}: .*{named}"):
+            verilog.load_delays(path)
+
+
+# ---------------------------------------------------------------- costs: committed reports' rows
+
+def test_costs_names_a_cut_row_of_cells_md(tmp_path):
+    (tmp_path / "reports").mkdir()
+    report = tmp_path / "reports" / "cells.md"
+    text = (ROOT / "reports" / "cells.md").read_text()
+    report.write_text(text)
+    assert costs.figures(None, tmp_path)[AND2]["sites"]
+    row = next(ln for ln in text.splitlines() if ln.startswith(f"| {AND2} |"))
+    report.write_text(text.replace(row, row[:len(row) // 3]))             # deliberate test bug: a row cut
+    with pytest.raises(ReadError, match=rf"^{report}: row '{AND2}': no "):
+        costs.figures(None, tmp_path)

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import catalogue, schematic
+from ..readerror import read_with
 
 CDL_MODELS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}  # the kit CDL's names for the two FETs
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -141,11 +142,24 @@ def parse_subckts(text: str) -> dict[str, Subckt]:
     return out
 
 
+def subckt_pins(text: str, cell_names: list[str]) -> dict[str, list]:
+    """Pins of each named .SUBCKT of a SPICE text; ValueError when one is missing or unclosed."""
+    subs = parse_subckts(text)
+    lost = [n for n in cell_names if n not in subs]
+    if lost:
+        raise ValueError(f"no .SUBCKT {', '.join(lost)}")
+    return {n: subs[n].pins for n in cell_names}
+
+
 def device_terms(card: str) -> tuple:
-    """(name, d, g, s, b, model, w, l) of a CDL M card."""
+    """(name, d, g, s, b, model, w, l) of a CDL M card; a card cut short, or without a numeric w
+    or l, raises ValueError quoting it."""
     words = card.split()
-    params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-    return (words[0][1:], *words[1:6], float(params["w"]), float(params["l"]))
+    params = {k.lower(): v for k, _, v in (w.partition("=") for w in words[6:] if "=" in w)}
+    try:
+        return (words[0][1:], *words[1:6], float(params["w"]), float(params["l"]))
+    except (KeyError, ValueError):
+        raise ValueError(f"device card {card[:80]!r}: not d g s b model w= l=") from None
 
 
 def schematic_terms(circ: schematic.Circuit) -> list[tuple]:
@@ -210,7 +224,6 @@ def check_spice_with_ngspice(spice_lib: Path, cell_names: list[str], workdir: Pa
     """Run `.op` on instances of `cell_names` from the SPICE view at tt; return every node
     voltage ngspice printed. entwine.spice.run raises on any ngspice error."""
     from .. import spice
-    subs = parse_subckts(Path(spice_lib).read_text())
-    pins = {n: subs[n].pins for n in cell_names}
+    pins = read_with(spice_lib, subckt_pins, cell_names)
     deck = op_deck(spice_lib, cell_names, pins, spice.CORNERS["tt"])
     return spice.run(deck, Path(workdir), "spice_view_op")

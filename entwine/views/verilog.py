@@ -38,6 +38,7 @@ from pathlib import Path
 from .. import catalogue, cores, expr, spice
 from ..catalogue import Cell
 from ..checks import logic
+from ..readerror import read_with
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 SUPPLY_KIND = {"VGND": "supply0", "VNB": "supply0", "VPB": "supply1", "VPWR": "supply1"}
@@ -76,8 +77,26 @@ def save_delays(delays: dict, path: Path) -> Path:
 
 
 def load_delays(path: Path) -> dict:
-    return {cell: {arc: tuple(v) for arc, v in table.items()}
-            for cell, table in json.loads(Path(path).read_text()).items()}
+    """The delays save_delays wrote; a cut file or an entry that is not [rise_ns, fall_ns] raises
+    ReadError naming the file and the cell."""
+    return read_with(path, delays_of)
+
+
+def delays_of(json_text: str) -> dict:
+    """{cell: {arc: (rise_ns, fall_ns)}} of a delays JSON text; ValueError naming what is not so."""
+    data = json.loads(json_text)     # a JSONDecodeError is a ValueError naming the line
+    if not isinstance(data, dict):
+        raise ValueError("not a {cell: {arc: [rise_ns, fall_ns]}} object")
+    return {cell: arc_delays(cell, table) for cell, table in data.items()}
+
+
+def arc_delays(cell: str, table) -> dict:
+    if not isinstance(table, dict):
+        raise ValueError(f"{cell}: not an {{arc: [rise_ns, fall_ns]}} object")
+    for arc, v in table.items():
+        if not (isinstance(v, list) and len(v) == 2 and all(isinstance(x, (int, float)) for x in v)):
+            raise ValueError(f"{cell} / {arc}: {v!r} is not [rise_ns, fall_ns]")
+    return {arc: tuple(v) for arc, v in table.items()}
 
 
 def _delay_vectors(cell: Cell) -> list[dict]:
