@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import tech
-from .readerror import read_with
+from .readerror import naming, read_with
 
 
 
@@ -200,8 +200,16 @@ def _parse_drc(log: str, what: str = "cell") -> DrcResult:
     return DrcResult(*read_drc(log, what, "WHY"))
 
 
+def read_drc_log(log: Path, what: str) -> DrcResult:
+    """The DRC result in a DRC script's log file; a log read_drc cannot read raises ToolError naming it."""
+    with naming(log, ToolError):
+        return _parse_drc(log.read_text(errors="replace"), what)
+
+
 def drc(cell: str, workdir: Path) -> DrcResult:
-    return _parse_drc(run(drc_script(cell), workdir, f"{cell}.drc"), cell)
+    """drc(full) of `cell` (.mag in workdir)."""
+    run(drc_script(cell), workdir, f"{cell}.drc")
+    return read_drc_log(workdir / f"{cell}.drc.log", cell)
 
 
 def extract_script(cell: str, ext_dir: Path, lvs: Path, pex: Path) -> str:

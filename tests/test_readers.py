@@ -18,6 +18,7 @@ import pytest
 
 from entwine import arrays, catalogue, cli, magic, tech
 from entwine.readerror import ReadError, read_with, reading, section
+from entwine.checks import lvs
 from entwine.views import charbench, datasheet, lef, libcheck, liberty
 from entwine import targets
 
@@ -301,3 +302,19 @@ def test_a_cut_extracted_netlist_names_its_file(tmp_path):
 def _written(path: Path, text: str) -> Path:
     path.write_text(text)
     return path
+
+
+def test_a_garbled_drc_log_names_the_log(tmp_path):
+    whole = _written(tmp_path / "c.drc.log", "Loading\nENTWINE-DRC-COUNT 1\nENTWINE-DRC-WHY Metal1 spacing {0 0 1 1}\n")
+    assert magic.read_drc_log(whole, "c").count == 1
+    cut = _written(tmp_path / "cut.drc.log", "Loading\nENTWINE-DRC-COUNT\n")   # deliberate test bug: the count cut
+    with pytest.raises(magic.ToolError, match=re.escape(str(cut))):
+        magic.read_drc_log(cut, "c")
+
+
+def test_a_netgen_report_without_its_final_result_names_the_report(tmp_path):
+    whole = _written(tmp_path / "c.lvs.txt", f"Circuit 1 ...\nFinal result: {lvs.UNIQUE}\n")
+    assert lvs.verdict(whole, tmp_path / "none.json").matched
+    cut = _written(tmp_path / "cut.lvs.txt", "Circuit 1 ...\n")   # deliberate test bug: the final result line lost
+    r = lvs.verdict(cut, tmp_path / "none.json")
+    assert not r.matched and str(cut) in r.summary and "no final result" in r.summary, r.summary

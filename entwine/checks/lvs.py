@@ -70,8 +70,14 @@ def _netgen(first: Path, second: Path, top: str, workdir: Path, stem: str) -> Lv
                           cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     (workdir / f"{stem}.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
-        return LvsResult(False, f"netgen wrote no report ({proc.stderr.strip()[-200:]})")
-    return judge(report.read_text(), js.read_text() if js.exists() else "")
+        return LvsResult(False, f"netgen wrote no report {report} ({proc.stderr.strip()[-200:]})")
+    return verdict(report, js)
+
+
+def verdict(report: Path, js: Path) -> LvsResult:
+    """judge of the report (and JSON, where written) netgen wrote; a failure names the report file."""
+    r = judge(report.read_text(), js.read_text() if js.exists() else "")
+    return r if r.matched else LvsResult(False, f"{report}: {r.summary}")
 
 
 def by_position(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path) -> LvsResult:
