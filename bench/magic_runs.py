@@ -9,8 +9,8 @@ a failure whatever the log says. The environment of a run differs from the bench
 ENTWINE_BENCH_PAD, whose length steps through PADS from one (run, cell) to the next, and the name of
 its folder ends in a tail of '_' whose length steps through TAILS: the LEF crash found with this
 bench reads stack memory that earlier calls left, which moves with the size of the environment and
-with the paths in the script (docs/tools.md, "Magic 8.3.629"). The first failed run of each step keeps its folder (log, core file, backtrace);
-the others keep their log only.
+with the paths in the script (README, "Tools as installed"). The first failed run of each step keeps
+its folder (log, core file, backtrace); the others keep their log only.
 
     .venv/bin/python bench/magic_runs.py [--runs 6] [--jobs N] [--steps drc,extract,gds,lef] [--mag DIR]
 

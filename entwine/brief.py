@@ -191,7 +191,7 @@ PARTS = (
     Part("damaged copy of the block: a wire cut and a moved cell fail sign-off", CI,
          ("tests/test_block.py::test_damaged_copies_fail_signoff",)),
     Part("every Magic run of the build ends with status 0, a crash named with its signal, log, core and "
-         "backtrace; the LEF step never enters Magic 8.3.629's unset-rectangle branch (docs/tools.md)",
+         "backtrace; the LEF step never enters Magic 8.3.629's unset-rectangle branch (README, 'Tools as installed')",
          guide("CI that passes on every run"),
          ("tests/test_magic_runs.py::test_a_crashed_run_is_named",
           "tests/test_magic_runs.py::test_the_build_lef_never_takes_the_hide_branch",

@@ -1,7 +1,7 @@
 """Magic in batch: DRC, extraction, ext2spice (LVS and parasitic), GDS and LEF, each run in an
 explicit work folder. Magic exits 0 on Tcl errors, so every run is judged from its own log; a run
 that Magic does not end itself (a signal, a non-zero exit) is a failure naming the signal, the last
-line Magic wrote and the core file it left (docs/tools.md, "Magic 8.3.629")."""
+line Magic wrote and the core file it left (README, "Tools as installed")."""
 from __future__ import annotations
 
 import os
@@ -95,7 +95,7 @@ def keep_core(workdir: Path, name: str, pid: int) -> str:
     trace = subprocess.run(["gdb", "-batch", "-c", str(core), "-ex", "bt"], capture_output=True, text=True,
                            stdin=subprocess.DEVNULL, timeout=300).stdout
     (workdir / f"{name}.backtrace").write_text(trace)
-    frames = dict(re.findall(r"^#(\d+)\s+(?:0x[0-9a-f]+ in )?(\S+) \(", trace, re.M))   # gdb prints #0 twice
+    frames = dict(re.findall(r"^#(\d+)\s+(?:0x[0-9a-f]+ in )?(\S+) \(", trace, re.M))   # gdb prints frame 0 twice
     frames = [frames[k] for k in sorted(frames, key=int)][:4]
     return f"core {core}, backtrace {workdir / name}.backtrace: {' <- '.join(frames) or 'no frame read'}"
 
@@ -292,7 +292,7 @@ def lef_script(cell: str, lef: Path) -> str:
     the plane's bottom edge and Magic dies with SIGSEGV (segfault at 0x2b, DBMergeNMTiles0 <- DBPaint
     <- lefWriteMacro). What the stack holds there moves with the environment's size and the address
     space's random layout, so the crash came and went between machines and runs. Counts, backtrace
-    and the runs that measured them: docs/tools.md, "Magic 8.3.629"."""
+    and the runs that measured them: README, "Tools as installed"."""
     return f"""
 load {cell}
 select top cell

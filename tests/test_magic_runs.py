@@ -1,7 +1,7 @@
 """Magic's runs as installed (the issue "CI that passes on every run"): a run that Magic does not end
 with status 0 is a failure naming its signal or status, the last line it wrote and the core file it
 left; the build's LEF step never enters the branch of Magic 8.3.629's `lef write` that paints from an
-unset rectangle (the SIGSEGV of CI, docs/tools.md "Magic 8.3.629"); the crash-count bench
+unset rectangle (the SIGSEGV of CI, README "Tools as installed"); the crash-count bench
 (bench/magic_runs.py) counts a run that died as failed. Needs magic and gdb on PATH, no library build."""
 from __future__ import annotations
 
