@@ -18,7 +18,6 @@ from pathlib import Path
 from .. import spice, tech
 from ..catalogue import Cell
 from ..magic import ToolError, require
-from ..readerror import ReadError, reading
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build"
@@ -321,17 +320,12 @@ def empty_table(slews: list, loads: list) -> list:
 
 
 def layout_area(cell: Cell, lef_dir: Path = LEF_DIR) -> float:
-    """Width from the LEF SIZE x the hd row height (2.72 um); a LEF without a readable SIZE line
-    raises ReadError naming it."""
+    """Width from the LEF SIZE x the hd row height (2.72 um)."""
     lef = lef_dir / f"{cell.name}.lef"
     if not lef.exists():
         raise CharError(f"{lef} missing: run `make` (or `python -m entwine build {cell.name}`) first")
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text())
-    if not m:
-        raise ReadError(lef, "SIZE", "no 'SIZE <width> BY <height> ;' line")
-    with reading(lef, "SIZE"):
-        width = float(m.group(1))
-    return round(width * tech.um(tech.template().height), 4)
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text())
+    return round(float(m.group(1)) * tech.um(tech.template().height), 4)
 
 
 def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:
