@@ -68,7 +68,11 @@ are below).
 **Readers name the file.** A tool's output, a kit file or a committed Liberty or LEF that a reader
 cannot read raises entwine.readerror.ReadError, whose message starts with the file's path and then
 the line or section (e.g. `cell "entwine_sabl__and2_1" / pin "Q" / timing CLK rising_edge`);
-tests/test_readers.py garbles a copy of each reader's real input and checks the message names it.
+tests/test_readers.py and tests/test_readers_block.py garble a copy of each reader's real input and
+check the message names it. Two readers still die unnamed, each in a file hashed into a committed
+report's inputs digest (changing it makes the report stale until it is measured again): charbench's
+layout_area (a LEF without a SIZE line) and window_sweep's chain readers (a case Verilog without its
+capturing register); they are a row of the not-met list.
 
 **Gates fail closed; faults are planted only by tests.** Every pass/fail check reads its tool's
 output strictly: the ngspice measures a deck declares must each print a finite number, wave files
@@ -134,8 +138,9 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 419 rows (`python -m entwine.targets` on the tree of the commit that added this text,
-with its build; CI prints the same list): 19 parts of the brief not built (the register, paired
+Today the list holds 420 rows (`python -m entwine.targets` on a clean clone of ae6fce9 with its build;
+CI prints the same list): 20 parts of the brief not built (the readers of two files hashed into a
+report's inputs digest that still die unnamed, of the issue "CI that passes on every run"; the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's
@@ -552,7 +557,8 @@ there. The one comparison that held every condition but -hide fixed and crashed 
 (the build's own LEF script of and3_1 from d1c2ff5's build, each run in a fresh folder under /tmp,
 8 at a time on 8 cores, one environment variable of 0..48 characters, 8 runs each): with -hide 107
 of 392 runs died with SIGSEGV, without it 0 of 392. Every SIGSEGV whose core was read had the
-backtrace above.
+backtrace above. In the 2-core CI run of aa70e2e (below, stopped after 1992 of its 2120
+tests) no Magic run failed; the same tree's build of every cell there is one run of each step per cell.
 
 #### How a Magic run is judged now
 
@@ -585,14 +591,21 @@ stage delays at ss that the sign-off derates now cover (the issue "An independen
 data-dependent static inverter (see DPA above).
 
 `make check` (CI) rebuilds every cell from source and runs every check above, including the test
-block and the planted faults, then prints the not-met list. At a04f581 (the issue "Sign-off that
-cannot be fooled": the last fail-closed readers, lib/ re-measured, margins.md and timing.md
-regenerated), `bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, on all 8
-cores of this machine with nothing else running: 2041 tests passed in 3009 s (`bash .ci/run`: 3113
-s, 52 min; 184 CPU-minutes of user and system time), the tree clean after it, the not-met list 419 rows. Not measured pinned
-to 2 cores: at 184 CPU-minutes it cannot take less than about 92 min there, over the customer's 60
-(under the 120 at which nothing lands); the issue "Every corner's Liberty regenerated" is the work
-that cuts it. The project's CI on the tree before (9159e56) ran 3476 s and failed one test, reports/timing.md
-stale. Earlier runs, with their commits and core counts, are in this file's git history. The tt
-characterization that the Liberty check regenerates is the largest part. Extracted netlists are
-written in a canonical order so that the regenerated Liberty equals the committed one.
+block and the planted faults, then prints the not-met list. At a04f581, `bash .ci/run` on a clean
+clone with ../shared beside it and an empty HOME, on all 8 cores of this machine with nothing else
+running: 2041 tests passed in 3009 s (`bash .ci/run`: 3113 s, 52 min; 184 CPU-minutes). Pinned to 2
+cores: on d1c2ff5 (the issue "CI that passes on every run") 27 failed, 2014 passed in 5752 s (5879 s
+in all), Magic's LEF SIGSEGV above among them. On aa70e2e (this issue's work before the last two
+commits), `taskset -c 0,1 bash .ci/run` on a clean clone (../shared beside it without write bits,
+HOME an empty folder, CI=true) while one busy process ran on each of the other 6 cores (a `python3 -c
+"while True: pass"` pinned to each): stage apt-get 5 s, stage venv 33 s, and pytest had run 1992 of
+its 2120 tests in 106 min, all passed but one, when the run was stopped to leave this session time:
+tests/test_timing.py::test_report_is_current, because the layout_area change had moved every
+corner's Liberty digest and so timing.md's (ae6fce9 takes that change back). No Magic run failed.
+The tt Liberty regeneration of tests/test_liberty.py took about 40 of those minutes
+(test_committed_equals_regenerated[tt], 14:48 to about 15:30 on the run's clock). A whole 2-core run
+was not measured on the final tree; at this pace it takes about 115 min, near the 120 at which
+nothing lands and far over the customer's 60: the issue "Every corner's Liberty regenerated" is the
+work that cuts it. Earlier runs, with their commits and core counts, are in this file's git history.
+Extracted netlists are written in a canonical order so that the regenerated Liberty equals the
+committed one.
