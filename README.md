@@ -558,7 +558,7 @@ there. The one comparison that held every condition but -hide fixed and crashed 
 8 at a time on 8 cores, one environment variable of 0..48 characters, 8 runs each): with -hide 107
 of 392 runs died with SIGSEGV, without it 0 of 392. Every SIGSEGV whose core was read had the
 backtrace above. In the 2-core CI run of aa70e2e (below, stopped after 1992 of its 2120
-tests) no Magic run failed; the same tree's build of every cell there is one run of each step per cell.
+tests) no Magic run failed.
 
 #### How a Magic run is judged now
 
