@@ -3,14 +3,18 @@ one device's W and its L (a device with no parallel twin; clkbuf_8 has none, so
 a whole parallel group) just past netgen's 1 % tolerance on each side (x 1.011, x 0.989) must fail and
 just inside (x 1.009, x 0.991) must pass; two ports swapped in the .subckt line (a dual-rail pair, an
 input against an output) must fail, in LVS itself (by position). The committed SPICE view's port order
-is compared with the layout's the same way, and the judge fails a missing, empty or cut report.
+is compared with the layout's the same way, and the judge fails a missing, empty or cut report; a netgen
+that ends by a signal or a status other than 0 raises ToolError.
 The damage functions are in tests/planted.py."""
 from __future__ import annotations
+
+import os
 
 import pytest
 
 from entwine import catalogue, flow, spice
 from entwine.checks import lvs
+from entwine.magic import ToolError
 
 import planted
 
@@ -125,5 +129,34 @@ def test_lvs_fails_on_a_missing_or_garbled_netlist(library, tmp_path):
     assert not lvs.run_lvs(tmp_path / "empty.spice", sch, name, tmp_path).matched
     cut = "\n".join(lay.read_text().splitlines()[:5]) + "\n"
     assert not _lvs_copy(tmp_path, cut, sch, name).matched
+    # netgen 1.5.321 dies on this one (SIGSEGV in MatchPins, netcmp.c:7657, tclnetgen.so+0x2cd51, on every
+    # run): the check cannot run, so it fails as an error naming the signal, not as a verdict
     garbled = lay.read_text().replace(".subckt", ".subcircuit-garbled", 1)
-    assert not _lvs_copy(tmp_path, garbled, sch, name).matched
+    with pytest.raises(ToolError, match="SIGSEGV"):
+        _lvs_copy(tmp_path, garbled, sch, name)
+
+
+FAKE_NETGEN = """#!/bin/bash
+# deliberate test double of netgen: writes a report of a unique match, then ends by {how}
+for a in "$@"; do case $a in *.txt) printf 'Final result: Circuits match uniquely.\\n' > "$a";; esac; done
+{how}
+"""
+
+
+@pytest.mark.parametrize("how", ["kill -SEGV $$", "exit 3"])
+def test_a_netgen_that_ends_abnormally_is_an_error_not_a_verdict(library, tmp_path, monkeypatch, how):
+    """netgen exits 0 on a match and a mismatch alike; a signal or another status is a run that did not
+    finish, raised with its cause, never read as a match (its report says match) nor as 'not matched'
+    (a planted fault's test would take that for its pass)."""
+    root, _ = library
+    name = "entwine_sabl__and2_1"
+    lay, sch = _netlists(root, name)
+    fake = tmp_path / "bin" / "netgen"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NETGEN.format(how=how))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(ToolError, match="SIGSEGV" if "SEGV" in how else "exit status 3"):
+        lvs.run_lvs(lay, sch, name, tmp_path)
+    with pytest.raises(ToolError):
+        lvs.by_position(lay, sch, name, tmp_path)

@@ -11,6 +11,12 @@ not", its probe of netgen 1.5.321).
 A comparison passes only on netgen's "Final result: Circuits match uniquely." with no "Property errors
 were found." (W or L past the setup's 1 % tolerance shows only there); a report without a final result
 line (missing, empty or cut) fails.
+
+netgen 1.5.321 exits 0 on a match, on a mismatch and on a netlist it cannot read alike (the wrapper
+execs netgenexec, so a signal reaches us as such); any other exit is a run that ended abnormally (a
+netgenexec SIGSEGV, tclnetgen.so+0x2cd51, was seen once in a 2-core CI run), raised as ToolError
+rather than read as "not matched", where a test that wants a planted fault caught would take it for
+its pass.
 """
 from __future__ import annotations
 
@@ -21,7 +27,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice, tech
-from ..magic import ToolError, require
+from ..magic import ToolError, ended_by, require
 
 HARNESS = "entwine_lvs_harness"      # the subcircuit that places the cell by position
 UNIQUE = "Circuits match uniquely."
@@ -68,7 +74,12 @@ def _netgen(first: Path, second: Path, top: str, workdir: Path, stem: str) -> Lv
     proc = subprocess.run(["netgen", "-batch", "lvs", f"{first.resolve()} {top}", f"{second.resolve()} {top}",
                            str(tech.netgen_setup()), str(report.resolve()), "-json"],
                           cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
-    (workdir / f"{stem}.log").write_text(proc.stdout + proc.stderr)
+    log = workdir / f"{stem}.log"
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        last = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["(no output)"]
+        raise ToolError(f"netgen comparing {first.name} with {second.name} ended by "
+                        f"{ended_by(proc.returncode)} (log {log}; last line: {last[0][:200]})")
     if not report.exists():
         return LvsResult(False, f"netgen wrote no report {report} ({proc.stderr.strip()[-200:]})")
     return verdict(report, js)

@@ -573,6 +573,25 @@ entwine/magic.py `run` (every Magic run of the project):
 - Any exit but status 0 is a ToolError naming the signal or status, the log, the core and backtrace
   (or why there is none) and the last line Magic wrote. Nothing is retried.
 
+### netgen 1.5.321
+
+**Exit status.** `netgen -batch lvs` exits 0 on a unique match, on a mismatch with property errors
+and on a netlist file that does not exist alike (three runs of and2_1's build netlists by hand in
+/tmp, this session); the wrapper script `exec`s netgenexec, so a crash reaches the caller as the
+signal. entwine/checks/lvs.py raises ToolError on any other exit, naming the signal or status, the
+log and netgen's last line; before, a crash was read as "netgen wrote no report", not matched, which a
+test that wants a planted fault caught takes for its pass.
+
+**A crash on a garbled netlist.** With the first `.subckt` of and2_1's extraction renamed
+`.subcircuit-garbled` (tests/test_lvs.py::test_lvs_fails_on_a_missing_or_garbled_netlist), netgenexec
+dies with SIGSEGV on every run (3 of 3 by hand, and the test's run), after "Verilog placeholder (null)
+replaced by SPICE definition": the kernel logs `segfault at 30 ... tclnetgen.so[2cd51]`, which
+`addr2line -f -e tclnetgen.so 0x2cd51` names MatchPins, netcmp.c:7657. It is the one netgen segfault
+the kernel logged in the 2-core CI run of aa70e2e (same offset), so that run's crash was this test,
+read then as a failed match. The test now requires the ToolError naming SIGSEGV;
+tests/test_lvs.py::test_a_netgen_that_ends_abnormally_is_an_error_not_a_verdict runs a stand-in
+netgen that writes a matching report and then dies by SIGSEGV or exits 3, and requires the error.
+
 ## Status
 
 See reports/ for measured figures and the not-met list above for what is open: area (denser
