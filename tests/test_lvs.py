@@ -160,3 +160,19 @@ def test_a_netgen_that_ends_abnormally_is_an_error_not_a_verdict(library, tmp_pa
         lvs.run_lvs(lay, sch, name, tmp_path)
     with pytest.raises(ToolError):
         lvs.by_position(lay, sch, name, tmp_path)
+
+
+def test_the_block_lvs_raises_on_a_netgen_that_ends_abnormally(tmp_path, monkeypatch):
+    """The routed block's netgen run (entwine.block.signoff.lvs) is judged the same way: a stand-in
+    netgen that writes a matching lvs.rpt and then dies by SIGSEGV raises, never a match."""
+    from entwine.block import signoff
+    fake = tmp_path / "bin" / "netgen"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/bash\n# deliberate test double of netgen: a matching report, then SIGSEGV\n"
+                    "printf 'Final result: Circuits match uniquely.\\n' > lvs.rpt\nkill -SEGV $$\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    with pytest.raises(ToolError, match="SIGSEGV"):
+        signoff.lvs(tmp_path / "top.spice", tmp_path / "top.v", [tmp_path / "cells.spice"], "top", work)

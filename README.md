@@ -579,7 +579,7 @@ entwine/magic.py `run` (every Magic run of the project):
 and on a netlist file that does not exist alike (three runs of and2_1's build netlists by hand in
 /tmp, this session); the wrapper script `exec`s netgenexec, so a crash reaches the caller as the
 signal. entwine/checks/lvs.py raises ToolError on any other exit, naming the signal or status, the
-log and netgen's last line; before, a crash was read as "netgen wrote no report", not matched, which a
+log and netgen's last line, and so does the routed block's netgen run (entwine/block/signoff.py); before, a crash was read as "netgen wrote no report", not matched, which a
 test that wants a planted fault caught takes for its pass.
 
 **A crash on a garbled netlist.** With the first `.subckt` of and2_1's extraction renamed
