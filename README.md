@@ -557,8 +557,9 @@ there. The one comparison that held every condition but -hide fixed and crashed 
 (the build's own LEF script of and3_1 from d1c2ff5's build, each run in a fresh folder under /tmp,
 8 at a time on 8 cores, one environment variable of 0..48 characters, 8 runs each): with -hide 107
 of 392 runs died with SIGSEGV, without it 0 of 392. Every SIGSEGV whose core was read had the
-backtrace above. In the 2-core CI run of aa70e2e (below, stopped after 1992 of its 2120
-tests) no Magic run failed.
+backtrace above. In the 2-core CI runs under load of aa70e2e (stopped after 1992 of its 2120
+tests) and of 34cd693 (whole, passed; below) no Magic run failed, and the kernel logged no Magic
+segfault in the latter.
 
 #### How a Magic run is judged now
 
@@ -614,17 +615,18 @@ block and the planted faults, then prints the not-met list. At a04f581, `bash .c
 clone with ../shared beside it and an empty HOME, on all 8 cores of this machine with nothing else
 running: 2041 tests passed in 3009 s (`bash .ci/run`: 3113 s, 52 min; 184 CPU-minutes). Pinned to 2
 cores: on d1c2ff5 (the issue "CI that passes on every run") 27 failed, 2014 passed in 5752 s (5879 s
-in all), Magic's LEF SIGSEGV above among them. On aa70e2e (this issue's work before the last two
-commits), `taskset -c 0,1 bash .ci/run` on a clean clone (../shared beside it without write bits,
-HOME an empty folder, CI=true) while one busy process ran on each of the other 6 cores (a `python3 -c
-"while True: pass"` pinned to each): stage apt-get 5 s, stage venv 33 s, and pytest had run 1992 of
-its 2120 tests in 106 min, all passed but one, when the run was stopped to leave this session time:
-tests/test_timing.py::test_report_is_current, because the layout_area change had moved every
-corner's Liberty digest and so timing.md's (ae6fce9 takes that change back). No Magic run failed.
-The tt Liberty regeneration of tests/test_liberty.py took about 40 of those minutes
-(test_committed_equals_regenerated[tt], 14:48 to about 15:30 on the run's clock). A whole 2-core run
-was not measured on the final tree; at this pace it takes about 115 min, near the 120 at which
-nothing lands and far over the customer's 60: the issue "Every corner's Liberty regenerated" is the
-work that cuts it. Earlier runs, with their commits and core counts, are in this file's git history.
+in all), Magic's LEF SIGSEGV above among them. On 34cd693, `taskset -c 0,1 bash .ci/run` on a clean
+clone (../shared beside it without write bits, HOME an empty folder, `env -i` with PATH, PDK_ROOT,
+PDK and CI=true) while one busy process ran on each of the other 6 cores (a `python3 -c "while True:
+pass"` pinned to each), 17:34 to 19:22 UTC on 2026-12-20: **passed**, exit 0, the work tree clean
+after. Stages: apt-get 4 s, venv 24 s, make check 6499 s; total 6527 s (109 min). pytest: 2120
+passed in 6400 s; its slowest test, the tt Liberty regeneration of tests/test_liberty.py
+(test_committed_equals_regenerated[tt]), took 2912 s of it, the block's setup 214 s. The not-met
+list it printed holds 420 rows. The kernel logged no Magic segfault in that run and one netgen
+segfault, the garbled-netlist test's (netgen 1.5.321 above), which that test requires as an error.
+That is 109 min against the 120 at which nothing lands and the customer's 60: the issue "Every
+corner's Liberty regenerated" is the work that cuts it. The project's CI of a0d5df3 (the tree before
+the two netgen commits) passed in 3422 s on its own machine, as the issue tracker's record of that
+stop says; what load that machine carried is not known here. Earlier runs, with their commits and core counts, are in this file's git history.
 Extracted netlists are written in a canonical order so that the regenerated Liberty equals the
 committed one.
