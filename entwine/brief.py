@@ -202,14 +202,8 @@ PARTS = (
           "tests/test_readers.py::test_peer_rows_name_the_file_and_the_group",
           "tests/test_readers.py::test_datasheet_names_the_liberty_file_and_section",
           "tests/test_readers.py::test_kit_lef_readers_name_the_file",
-          "tests/test_readers.py::test_a_cut_extracted_netlist_names_its_file")),
-    Part("readers in files hashed into a report's inputs digest name their file too: window_sweep's chain "
-         "readers take next() over the case Verilog's instances with no default (a case without ffy or a "
-         "SABL CLK dies with a bare StopIteration), charbench.layout_area reads a LEF's SIZE with an unchecked "
-         "regex (AttributeError); changing either file makes reports/timing.md (and, for charbench, every "
-         "corner's Liberty) stale",
-         guide("CI that passes on every run"),
-         ("tests/test_readers.py::test_chain_case_readers_name_the_verilog",
+          "tests/test_readers.py::test_a_cut_extracted_netlist_names_its_file",
+          "tests/test_readers.py::test_chain_case_readers_name_the_verilog",
           "tests/test_readers.py::test_layout_area_names_the_lef")),
     # --- the developers' guide, tracked by open issues (none built yet: each is a row)
     Part("every cell right for any input arrival order and time in the evaluation window, every corner",

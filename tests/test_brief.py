@@ -37,11 +37,6 @@ NOT_BUILT = {
     "(entwine/layout/dense_*.py), every check of the library passed, its views regenerated",
     "dense cells: xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router, every check "
     "of the library passed (none of their dense layouts measured passes all: reports/dense.md)",
-    "readers in files hashed into a report's inputs digest name their file too: window_sweep's chain "
-    "readers take next() over the case Verilog's instances with no default (a case without ffy or a "
-    "SABL CLK dies with a bare StopIteration), charbench.layout_area reads a LEF's SIZE with an unchecked "
-    "regex (AttributeError); changing either file makes reports/timing.md (and, for charbench, every "
-    "corner's Liberty) stale",
     "the doubled maj3_1 (every DPDN node precharged, every DPDN switch and foot finger doubled) drawn by the "
     "dense generator: both DRCs clean alone and in an array, LVS-matched, balanced; its ss logic and late "
     "arrival measured",

@@ -19,7 +19,7 @@ import pytest
 from entwine import arrays, catalogue, cli, magic, tech
 from entwine.readerror import ReadError, read_with, reading, section
 from entwine.checks import lvs
-from entwine.views import charbench, datasheet, lef, libcheck, liberty
+from entwine.views import charbench, datasheet, lef, libcheck, liberty, window_sweep
 from entwine import targets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,12 +205,20 @@ def test_datasheet_names_a_cut_lef_line(tmp_path):
         datasheet.read_sources(lib_dir=lib_dir)
 
 
-# ---------------------------------------------------------------- cell LEF readers (lef; charbench.layout_area's control:
-# its SIZE reader still dies unnamed, a not-met row, since charbench.py is hashed into the Liberty's digest)
+# ---------------------------------------------------------------- cell LEF readers (lef, charbench.layout_area)
 
 def test_layout_area_control(tmp_path):
     (tmp_path / f"{AND2}.lef").write_text(lef.macro_text((LIB / f"{catalogue.LIBRARY}.lef").read_text(), AND2))
     assert charbench.layout_area(catalogue.cell(AND2), tmp_path) > 0
+
+
+def test_layout_area_names_the_lef(tmp_path):
+    lef_file = tmp_path / f"{AND2}.lef"
+    # deliberate test bug: the macro's SIZE line taken out of a copy
+    lef_file.write_text(re.sub(r"^\s*SIZE .*\n", "", lef.macro_text((LIB / f"{catalogue.LIBRARY}.lef").read_text(), AND2),
+                               flags=re.M))
+    with pytest.raises(ReadError, match=rf"^{re.escape(str(lef_file))}: no 'SIZE <w> BY <h>' line"):
+        charbench.layout_area(catalogue.cell(AND2), tmp_path)
 
 
 def test_a_lef_without_the_macro_names_the_file(tmp_path):
@@ -305,3 +313,34 @@ def test_a_netgen_report_without_its_final_result_names_the_report(tmp_path):
     cut = _written(tmp_path / "cut.lvs.txt", "Circuit 1 ...\n")   # deliberate test bug: the final result line lost
     r = lvs.verdict(cut, tmp_path / "none.json")
     assert not r.matched and str(cut) in r.summary and "no final result" in r.summary, r.summary
+
+
+# ---------------------------------------------------------------- the timing sweep's chain cases (window_sweep)
+
+def case_copy(tmp_path: Path, damage) -> "window_sweep.Chain":
+    """window_chain with its Verilog a damaged copy in tmp_path (the chain's other fields as committed)."""
+    chain = window_sweep.CHAINS[0]
+    copy = planted(tmp_path, chain.verilog, damage)
+
+    class Copy(window_sweep.Chain):
+        @property
+        def verilog(self) -> Path:
+            return copy
+    return Copy(chain.top, chain.inputs, chain.periods, chain.about), copy
+
+
+def test_chain_case_control(tmp_path):
+    chain, _ = case_copy(tmp_path, lambda t: t)
+    insts = chain.instances()
+    assert window_sweep.capture_register(insts).name == "ffy" and window_sweep.clock_nets(insts)
+
+
+@pytest.mark.parametrize("damage, what", [
+    # deliberate test bugs, each on a copy: the capturing register renamed; every SABL cell's CLK pin renamed
+    (lambda t: re.sub(r"\bffy\b", "ffz", t), "no capturing register ffy"),
+    (lambda t: re.sub(r"(entwine_sabl__\w+\s+\w+\s*\([^;]*?)\.CLK\(", r"\1.CLKX(", t), "no entwine_sabl cell with .CLK"),
+], ids=["no ffy", "no SABL CLK"])
+def test_chain_case_readers_name_the_verilog(tmp_path, damage, what):
+    chain, copy = case_copy(tmp_path, damage)
+    with pytest.raises(ReadError, match=f"^{re.escape(str(copy))}: {what}"):
+        chain.instances()

@@ -18,6 +18,7 @@ from pathlib import Path
 from .. import spice, tech
 from ..catalogue import Cell
 from ..magic import ToolError, require
+from ..readerror import read_with
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build"
@@ -324,8 +325,15 @@ def layout_area(cell: Cell, lef_dir: Path = LEF_DIR) -> float:
     lef = lef_dir / f"{cell.name}.lef"
     if not lef.exists():
         raise CharError(f"{lef} missing: run `make` (or `python -m entwine build {cell.name}`) first")
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text())
-    return round(float(m.group(1)) * tech.um(tech.template().height), 4)
+    return round(read_with(lef, lef_width) * tech.um(tech.template().height), 4)
+
+
+def lef_width(text: str) -> float:
+    """The macro's width (um) from a cell LEF's SIZE line; ValueError when it has none."""
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text)
+    if not m:
+        raise ValueError("no 'SIZE <w> BY <h>' line")
+    return float(m.group(1))
 
 
 def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:

@@ -31,6 +31,7 @@ from pathlib import Path
 
 from .. import catalogue, cores, digest, expr, spice, tech
 from ..magic import ToolError, require
+from ..readerror import read_with
 from . import libcheck
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
@@ -58,7 +59,9 @@ class Chain:
         return CASES / f"{self.top}.sdc"
 
     def instances(self) -> list:
-        return instances(self.verilog.read_text())
+        """The case's instances, checked for what the sweep reads of them (case_instances); a case
+        that lacks it raises ReadError naming the Verilog file."""
+        return read_with(self.verilog, case_instances)
 
 
 CHAINS = (
@@ -99,6 +102,33 @@ def instances(text: str) -> list[Instance]:
     return out
 
 
+CAPTURE = "ffy"     # the capturing hd register's instance name in every chain case
+
+
+def capture_register(insts: list[Instance]) -> Instance:
+    """The capturing register (CAPTURE) with its D and CLK; ValueError when the case lacks it."""
+    found = [i for i in insts if i.name == CAPTURE]
+    if not found or not {"D", "CLK"} <= set(found[0].pins):
+        raise ValueError(f"no capturing register {CAPTURE} with .D and .CLK")
+    return found[0]
+
+
+def sabl_clock(insts: list[Instance]) -> str:
+    """The CLK net of the first of our cells that has one; ValueError when none has."""
+    nets = [i.pins["CLK"] for i in insts if i.cell.startswith(catalogue.LIBRARY) and "CLK" in i.pins]
+    if not nets:
+        raise ValueError(f"no {catalogue.LIBRARY} cell with .CLK")
+    return nets[0]
+
+
+def case_instances(text: str) -> list[Instance]:
+    """instances(text), with the capturing register and a SABL clock the sweep reads from them."""
+    insts = instances(text)
+    capture_register(insts)
+    sabl_clock(insts)
+    return insts
+
+
 def chain_nets(insts: list[Instance], regs: dict) -> dict:
     """Every net's value in evaluation from the input registers' outputs: each SABL cell's function
     on its rails (entry: D; exit: A)."""
@@ -123,7 +153,7 @@ def chain_nets(insts: list[Instance], regs: dict) -> dict:
 
 def chain_value(insts: list[Instance], regs: dict) -> int:
     """y's next value: what the capturing register's D gets."""
-    return chain_nets(insts, regs)[next(i for i in insts if i.name == "ffy").pins["D"]]
+    return chain_nets(insts, regs)[capture_register(insts).pins["D"]]
 
 
 def rail_pairs(insts: list[Instance]) -> list[tuple[str, str]]:
@@ -137,8 +167,7 @@ def rail_pairs(insts: list[Instance]) -> list[tuple[str, str]]:
 
 def clock_nets(insts: list[Instance]) -> tuple[str, str]:
     """(the SABL cells' CLK net, the capturing register's clock net)."""
-    sabl = next(i.pins["CLK"] for i in insts if i.cell.startswith(catalogue.LIBRARY) and "CLK" in i.pins)
-    return sabl, next(i for i in insts if i.name == "ffy").pins["CLK"]
+    return sabl_clock(insts), capture_register(insts).pins["CLK"]
 
 
 def register_nets(insts: list[Instance], inputs: tuple) -> dict:
@@ -261,7 +290,7 @@ def judge(chain: Chain, waves: dict, period: float, vdd: float) -> tuple[int, in
             one, zero = (q, qb) if nets[q] else (qb, q)
             ok &= max(waves[one][i0:i1]) >= FULL * vdd and max(waves[zero][i0:i1]) <= QUIET * vdd
         k = bisect.bisect_left(t, read)
-        ok &= (waves["y"][k] > vdd / 2) == bool(nets[next(i for i in insts if i.name == "ffy").pins["D"]])
+        ok &= (waves["y"][k] > vdd / 2) == bool(nets[capture_register(insts).pins["D"]])
         judged += 1
         right += int(ok)
     return right, judged

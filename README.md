@@ -69,10 +69,11 @@ are below).
 cannot read raises entwine.readerror.ReadError, whose message starts with the file's path and then
 the line or section (e.g. `cell "entwine_sabl__and2_1" / pin "Q" / timing CLK rising_edge`);
 tests/test_readers.py and tests/test_readers_block.py garble a copy of each reader's real input and
-check the message names it. Two readers still die unnamed, each in a file hashed into a committed
-report's inputs digest (changing it makes the report stale until it is measured again): charbench's
-layout_area (a LEF without a SIZE line) and window_sweep's chain readers (a case Verilog without its
-capturing register); they are a row of the not-met list.
+check the message names it. That includes the two readers in files hashed into a committed report's
+inputs digest, charbench's layout_area (a LEF without a SIZE line) and window_sweep's chain case
+reader (a case Verilog without its capturing register ffy or without a SABL cell's CLK): their fix
+moved every corner's Liberty digest and reports/timing.md's, so lib/ and the timing report were
+measured again with it (`make`, then `make timing`).
 
 **Gates fail closed; faults are planted only by tests.** Every pass/fail check reads its tool's
 output strictly: the ngspice measures a deck declares must each print a finite number, wave files
