@@ -73,7 +73,10 @@ check the message names it. That includes the two readers in files hashed into a
 inputs digest, charbench's layout_area (a LEF without a SIZE line) and window_sweep's chain case
 reader (a case Verilog without its capturing register ffy or without a SABL cell's CLK): their fix
 moved every corner's Liberty digest and reports/timing.md's, so lib/ and the timing report were
-measured again with it (`make`, then `make timing`).
+measured again with it: `make` (19:28-20:20 UTC on 2026-12-20, on this machine) wrote each corner's
+Liberty equal to the one before but for its inputs digest line, and `make timing` (20:20-20:42,
+every run simulated again) wrote reports/timing.md equal but for its digest: every period's
+verdict and figure as before.
 
 **Gates fail closed; faults are planted only by tests.** Every pass/fail check reads its tool's
 output strictly: the ngspice measures a deck declares must each print a finite number, wave files
@@ -139,9 +142,8 @@ These are goals, not the hard checks: DRC, LVS, logic, the balance limit of 1.10
 bounds fixed from the first extraction and the margins of the cells `make check` measures stay
 pass/fail tests.
 
-Today the list holds 420 rows (`python -m entwine.targets` on a clean clone of ae6fce9 with its build;
-CI prints the same list): 20 parts of the brief not built (the readers of two files hashed into a
-report's inputs digest that still die unnamed, of the issue "CI that passes on every run"; the register, paired
+Today the list holds 419 rows (`python -m entwine.targets` in /work/main after `make` and `make timing`
+of e5f9abb's tree; CI prints the same list): 19 parts of the brief not built (the register, paired
 routing, the FPL flip-flop, CVL header, OR gate and bypass, compensatory unit, met2+ supply, reduced
 swing, the planted plain DPDN of The customer's requirements ("Planted faults") caught by the spread check on xor2_1: with every DPDN node
 precharged its plain network measured 2.54 % against the bound of 3.08 % (tests/test_spread.py's

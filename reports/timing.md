@@ -4,7 +4,7 @@ Written by `make timing` (entwine/views/window_sweep.py). 2 chain(s), each tests
 
 A false sign-off (OpenSTA met where the simulation fails) fails `make timing` and `make check`; a period where OpenSTA is conservative is a row of the not-met list. Where OpenSTA is conservative in window_chain (0 of its periods in this run), the library is: each rail's setup_falling is the largest over the late rail arriving 0.25 ns and 3 ns after CLK rises (a cell without the node precharge of the issue "Cells right whenever their inputs arrive" drifts while it waits), and over every ordered vector pair, while in that chain mux2_2's late rail comes after its CLK rises and A0 = 1 with S = 0 never meets A1 = 0.
 
-Inputs digest: `42d07a3dac8c1742ffee8ab2` (extracted netlists, kit models and measuring code; CI recomputes it).
+Inputs digest: `ef92072c2dde3c9145c85560` (extracted netlists, kit models and measuring code; CI recomputes it).
 
 ## window_chain, tt_025C_1v80
 
