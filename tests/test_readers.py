@@ -317,8 +317,9 @@ def test_a_netgen_report_without_its_final_result_names_the_report(tmp_path):
 
 # ---------------------------------------------------------------- the timing sweep's chain cases (window_sweep)
 
-def case_copy(tmp_path: Path, damage) -> "window_sweep.Chain":
-    """window_chain with its Verilog a damaged copy in tmp_path (the chain's other fields as committed)."""
+def case_copy(tmp_path: Path, damage) -> tuple:
+    """(window_chain with its Verilog a damaged copy in tmp_path, the chain's other fields as committed;
+    that copy's path)."""
     chain = window_sweep.CHAINS[0]
     copy = planted(tmp_path, chain.verilog, damage)
 
