@@ -14,9 +14,9 @@ from pathlib import Path
 
 from .. import catalogue, magic, tech
 from ..checks import klayout_drc
-from ..checks.lvs import LvsResult, judge as judge_lvs
+from ..checks.lvs import LvsResult, judge as judge_lvs, run_netgen
 from ..views import libcheck
-from ..magic import ToolError, ended_by, require
+from ..magic import ToolError, require
 from ..readerror import naming, read_with
 from .pnr import Views
 
@@ -107,11 +107,7 @@ set c2 [readnet verilog /dev/null]
 readnet verilog {powered_verilog.resolve()} $c2
 lvs "$c1 {top}" "$c2 {top}" {tech.netgen_setup()} {report.resolve()} -json
 """)
-    proc = subprocess.run(["netgen", "-batch", "source", tcl.name], cwd=workdir, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=1200)
-    (workdir / "lvs.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:     # netgen exits 0 on a match and a mismatch alike (entwine.checks.lvs)
-        raise ToolError(f"netgen {tcl} ended by {ended_by(proc.returncode)} (log {workdir / 'lvs.log'})")
+    proc = run_netgen(["source", tcl.name], workdir, workdir / "lvs.log", str(tcl), 1200)
     if not report.exists():
         raise ToolError(f"netgen wrote no report ({proc.stderr.strip()[-300:]})")
     return judge_lvs(report.read_text(), js.read_text() if js.exists() else "")

@@ -67,19 +67,25 @@ def harnessed(text: str, cell: str, ports: int) -> str:
     return f"{text.rstrip()}\n\n.subckt {HARNESS} {nets}\nXcell {nets} {cell}\n.ends\n"
 
 
+def run_netgen(args: list[str], workdir: Path, log: Path, what: str, timeout: int) -> subprocess.CompletedProcess:
+    """`netgen -batch <args>` in workdir, its output written to `log`; an exit other than 0 (a signal,
+    another status: netgen exits 0 on a match and a mismatch alike) raises ToolError naming `what`."""
+    proc = subprocess.run(["netgen", "-batch", *args], cwd=workdir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=timeout)
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        last = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["(no output)"]
+        raise ToolError(f"netgen {what} ended by {ended_by(proc.returncode)} (log {log}; last line: {last[0][:200]})")
+    return proc
+
+
 def _netgen(first: Path, second: Path, top: str, workdir: Path, stem: str) -> LvsResult:
     report, js = workdir / f"{stem}.txt", workdir / f"{stem}.json"
     for f in (report, js):
         f.unlink(missing_ok=True)
-    proc = subprocess.run(["netgen", "-batch", "lvs", f"{first.resolve()} {top}", f"{second.resolve()} {top}",
-                           str(tech.netgen_setup()), str(report.resolve()), "-json"],
-                          cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
-    log = workdir / f"{stem}.log"
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        last = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["(no output)"]
-        raise ToolError(f"netgen comparing {first.name} with {second.name} ended by "
-                        f"{ended_by(proc.returncode)} (log {log}; last line: {last[0][:200]})")
+    proc = run_netgen(["lvs", f"{first.resolve()} {top}", f"{second.resolve()} {top}", str(tech.netgen_setup()),
+                       str(report.resolve()), "-json"], workdir, workdir / f"{stem}.log",
+                      f"comparing {first.name} with {second.name}", 300)
     if not report.exists():
         return LvsResult(False, f"netgen wrote no report {report} ({proc.stderr.strip()[-200:]})")
     return verdict(report, js)
