@@ -630,8 +630,8 @@ segfault, the garbled-netlist test's (netgen 1.5.321 above), which that test req
 That is 109 min against the 120 at which nothing lands and the customer's 60: the issue "Every
 corner's Liberty regenerated" is the work that cuts it. The project's CI of a0d5df3 (the tree before
 the two netgen commits) passed in 3422 s on its own machine, as the issue tracker's record of that
-stop says; what load that machine carried is not known here. The final tree of that issue, 3711a61
-(the two last readers named, lib/ and reports/timing.md measured again), `bash .ci/run` on a clean
+stop says; what load that machine carried is not known here. 3711a61 (the two last readers named, lib/ and reports/timing.md measured
+again; two later commits, not run whole, give the netgen runs one runner and mend a test's docstring), `bash .ci/run` on a clean
 clone the same way but on all 8 cores with no load beside it, 20:49 to 21:48 UTC: passed, 2124
 tests in 3372 s, total 3506 s (apt-get 5 s, venv 31 s, make check 3469 s), the not-met list at 419
 rows, the work tree clean after; it was not run pinned to 2 cores. Earlier runs, with their commits and core counts, are in this file's git history.
