@@ -23,7 +23,7 @@ from pathlib import Path
 
 from . import arrays, brief, catalogue, digest, schematic, spice, tech
 from .catalogue import Cell
-from .checks import balance, late_arrival, margins, spread
+from .checks import balance, late_arrival, margins, router_access, spread
 from .flow import BUILD, ROOT, built_layout
 from .readerror import ReadError, reading, section
 from .views import charbench, libcheck, liberty, window_sweep
@@ -100,6 +100,9 @@ TARGETS = {t.key: t for t in [
     Target("timing", "periods of the clock sweeps of tests/cases/window_chain*.v (reports/timing.md) at which "
            "OpenSTA's verdict with our Liberty differs from the simulation's (a false sign-off is also a test "
            "failure)", 0, "max", "periods", "reports/timing.md"),
+    Target("access", "failures of the router-access check of each cell's LEF macro (entwine/checks/router_access.py, "
+           'the issue "Room in the cell"): a shape above met1, met1 between the rails over hd\'s largest share of '
+           "cell area, a signal pin with no access point from above", 0, "max", "failures", "lib/entwine_sabl.lef"),
     Target("dpa", "cycles of the DPA run over which the SABL version's key is not disclosed (p2p and rms)", 1000,
            "min", "cycles", "reports/dpa.md"),
 ]}
@@ -301,6 +304,28 @@ def balance_rows(cells: list[Cell], spice_dir: Path) -> list[Row]:
             continue
         pair, value = max(worst.items(), key=lambda kv: kv[1])
         rows += miss(t, value, short(c.name), f"{value:.3f} ({pair})")
+    return rows
+
+
+# --- router access of the committed LEF ---------------------------------------------------------------
+
+def access_rows(cells: list[Cell], lef: Path) -> list[Row]:
+    """Per cell whose macro in `lef` fails the router-access check, a row naming its failures; a LEF
+    that cannot be read is one row, and a macro that cannot be judged (missing, no SIZE, no signal
+    pin) a row of its cell: never 'met'."""
+    t = TARGETS["access"]
+    try:
+        verdicts = router_access.check_all(lef, [c.name for c in cells])
+    except ReadError as e:
+        return [not_measured(t, "-", str(e))]
+    rows = []
+    for c in cells:
+        v = verdicts[c.name]
+        if isinstance(v, ReadError):
+            rows.append(not_measured(t, short(c.name), str(v)))
+            continue
+        fails = v.failures()
+        rows += miss(t, len(fails), short(c.name), "; ".join(fails))
     return rows
 
 
@@ -611,6 +636,7 @@ def not_met(build: Path = BUILD, reports: Path = REPORTS, lib: Path = LIB) -> li
         rows += (slew_rows(cells, path.read_text(), corner, path=path) if path.exists()
                  else [not_measured(TARGETS["slew"], corner, f"{path} missing")])
     rows += balance_rows(cells, build / "spice")
+    rows += access_rows(cells, lib / "entwine_sabl.lef")
     rows += report_rows(reports / "spread.md", spread.inputs_digest, (build,), spread_rows)
     rows += report_rows(reports / "margins.md", margins.inputs_digest, (build,),
                         lambda text: margin_rows(text) + arrival_rows(text) + limits_rows(text))

@@ -44,11 +44,11 @@ def test_limits_are_the_issues():
     inputs arrive": no input max_transition
     below the grid's largest slew, no device past the kit's model-validity voltages; the issue "Dense cells
     with room to route": no X1
-    cell wider than 15 um)."""
+    cell wider than 15 um; the issue "Room in the cell": no failure of the router-access check)."""
     want = {"area": (2.5, "max"), "width": (15.0, "max"), "clk_q": (1.2, "max"), "energy": (2.0, "max"), "spread": (0.01, "max"),
             "nsd": (0.003, "max"), "balance": (1.02, "max"), "late": (1e-6, "min"), "dpa": (1000, "min"),
             "margins": (0, "max"), "arrival": (3e-9, "min"), "timing": (0, "max"), "slew": (1.0, "min"),
-            "limits": (0, "max")}
+            "limits": (0, "max"), "access": (0, "max")}
     assert {k: (t.limit, t.sense) for k, t in TARGETS.items()} == want
 
 
@@ -430,6 +430,79 @@ def test_timing_rows_count_the_periods_where_opensta_and_the_simulation_differ()
     assert [(r.where, "not measured" in r.measured) for r in targets.timing_rows(cut)] == [(f"{last.top} {corner}", True)]
 
 
+# ------------------------------------------------------------------ router access of the LEF
+
+def access_lef(tmp, name: str, met2: int = 0):
+    """A LEF holding one macro `name` as Magic writes one (2.3 um wide, pin A an li1 strip on hd's
+    track grid, the rails) with `met2` met2 stubs in its OBS: that many router-access failures."""
+    obs = "".join(f"      LAYER met2 ;\n        RECT {0.3 + k * 0.5:.3f} 1.0 {0.44 + k * 0.5:.3f} 1.5 ;\n"
+                  for k in range(met2))
+    text = f"""VERSION 5.7 ;
+MACRO {name}
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 2.720 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.960 1.235 1.420 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 2.300 2.960 ;
+    END
+  END VPWR
+{"  OBS" + chr(10) + obs + "  END" if obs else ""}
+END {name}
+END LIBRARY
+"""
+    path = tmp / f"access_{met2}.lef"
+    path.write_text(text)
+    return path
+
+
+def test_a_cell_failing_router_access_is_one_row_naming_its_failures(tmp_path):
+    cells = [catalogue.cell("entwine_sabl__and2_1")]
+    rows = targets.access_rows(cells, access_lef(tmp_path, cells[0].name, met2=2))
+    assert [(r.figure, r.where, r.measured) for r in rows] == [("access", "and2_1", "met2 OBS: 2 shapes")]
+    assert targets.access_rows(cells, access_lef(tmp_path, cells[0].name)) == []
+
+
+def test_a_lef_or_macro_that_cannot_be_judged_is_a_row(tmp_path):
+    """A missing or cut LEF is one row; a catalogue cell whose macro is not in it is a row of that
+    cell: never 'met'."""
+    cells = [catalogue.cell("entwine_sabl__and2_1"), catalogue.cell("entwine_sabl__xor2_1")]
+    rows = targets.access_rows(cells, tmp_path / "gone.lef")
+    assert [(r.where, r.measured.startswith("not measured") and "no such LEF file" in r.measured)
+            for r in rows] == [("-", True)]
+    cut = tmp_path / "cut.lef"
+    cut.write_text(access_lef(tmp_path, cells[0].name).read_text()[:300])
+    assert [r.where for r in targets.access_rows(cells, cut)] == ["-"]
+    rows = targets.access_rows(cells, access_lef(tmp_path, cells[0].name))
+    assert [(r.where, "no MACRO entwine_sabl__xor2_1" in r.measured) for r in rows] == [("xor2_1", True)]
+
+
+def test_access_rows_sit_with_their_target_in_the_list():
+    """ORDER takes every target's key: the access rows sort after the balance rows, before the DPA's."""
+    assert "access" in targets.ORDER
+    assert targets.ORDER.index("balance") < targets.ORDER.index("access") < targets.ORDER.index("dpa")
+
+
 # ------------------------------------------------------------------ every target kind, through its reader
 
 def plant(key: str, value: float, monkeypatch, tmp) -> list:
@@ -465,6 +538,9 @@ def plant(key: str, value: float, monkeypatch, tmp) -> list:
         return targets.slew_rows(cells, text, "tt", lambda c, k: 1.5)
     if key == "limits":    # `value` devices of and2_1 past a limit at ss
         return targets.limits_rows(limits_text_with(int(round(value))))
+    if key == "access":    # and2_1's macro with `value` failures (a met2 stub in its OBS)
+        return targets.access_rows([catalogue.cell("entwine_sabl__and2_1")],
+                                   access_lef(tmp, "entwine_sabl__and2_1", met2=int(round(value))))
     raise AssertionError(f"no planted case for the target {key}")
 
 

@@ -117,6 +117,7 @@ digest (extracted netlists, kit models, measuring code) is recomputed: a stale r
 | latest arrival of a late rail at which every SABL cell is right, at tt, ss and ff (reports/margins.md) | >= 3 ns after CLK rises |
 | transistors past the kit's 1.8 V model-validity voltages over those runs (reports/margins.md) | none |
 | an input pin's max_transition in our Liberty over the largest input transition of the cell's grid, each corner | >= 1.0x |
+| router-access failures of each cell's macro in lib/entwine_sabl.lef (below) | none |
 | SABL key not disclosed by the DPA (reports/dpa.md) | within 1000 cycles |
 
 **The brief as rows.** Each part of the customer's brief (The customer's requirements: the 11 functions at three drives,
@@ -223,10 +224,25 @@ ngspice on the Magic extraction with parasitics correct for every input vector a
 (exit: holds through precharge; clkbuf: matched delays); SQ/SQB and Q/Q_b extracted wiring
 capacitance and junction geometry within 1.10 of each other (measured at most 1.089).
 
+Router access (entwine/checks/router_access.py, the issue "Room in the cell"): each cell's macro in
+lib/entwine_sabl.lef, read by KLayout's LEF reader, fails for a PIN or OBS shape above met1; for
+met1 between the rails (y 0.24 to 2.48 um, PIN and OBS merged) over 14.1 % of the cell's area, hd's
+largest share as the issue measured it (sky130_fd_sc_hd__sedfxbp_1; tests/test_router_access.py
+measures it again from the kit's GDS at 14.27 % and records the difference; the issue's figure stays
+the limit); and for a signal pin without an access
+point: a point on hd's li1 x tracks and met1 y tracks where a via1 cut fits inside the pin's met1
+(an mcon inside its li1 for an li1-only pin), its met1 landing 0.14 um from every other met1 shape
+of the macro (the module's docstring gives the exact geometry). A LEF or macro it cannot judge is
+refused. Each failing cell is a row of the not-met list (target `access`, limit no failure); on the
+committed LEF (tests/test_router_access.py) no cell has a shape above met1 or a blocked pin, and
+the 34 SABL and entry cells are rows for met1 alone (18.0 % to 24.1 %, and2_1 20.7 %), while
+exit_1, clkbuf_4 and clkbuf_8 (7.3 % to 8.7 %) and hd's own and2_1 pass.
+
 Layout: devices stand in gate columns one hd li1 track apart; the Q half is placed and the Q_b
 half is its exact mirror image; li1 runs up and down each slot, met1 only along hd's horizontal
 met1 tracks, so routing is correct by construction (or refused with the reason). Every signal pin
-is an li1 shape on the hd track grid with an mcon landing, reachable by OpenROAD's router. The
+is an li1 shape on the hd track grid with an mcon landing and a met1 pad over it (the LEF's PIN holds
+both), reachable by OpenROAD's router. The
 DPDN nodes' precharge pfets stand in the shared block's otherwise empty p row and reach CLK by a
 poly strap to the neighbouring CLK column (no met1 track: entwine/layout/place.py `strap_plan`).
 Routable placements are extracted by Magic narrowest first until one passes the balance check;
