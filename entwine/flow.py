@@ -11,7 +11,7 @@ from pathlib import Path
 from . import arrays, catalogue, cores, magic, runlog, schematic, spice, tech
 from .checks import balance, klayout_drc, logic, lvs
 from .layout import cell as layout_cell
-from .layout import dense_cell
+from .layout import dense_cell, sat_cell
 from .layout import geometry
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,7 +90,7 @@ def write_schematic(cell: catalogue.Cell, dirs: Dirs, style: str = "full") -> Pa
 BALANCE_TRIES = 16   # routable placements extracted, narrowest first, until one is balanced
 
 
-GENERATORS = {"slot": layout_cell, "dense": dense_cell}   # each: layouts(circuit), build(circuit, choice)
+GENERATORS = {"slot": layout_cell, "dense": dense_cell, "sat": sat_cell}   # each: layouts(circuit), build(circuit, choice)
 
 
 def generator(cell: catalogue.Cell):
