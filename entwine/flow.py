@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arrays, catalogue, cores, magic, runlog, schematic, spice, tech
-from .checks import balance, klayout_drc, logic, lvs
+from .checks import balance, klayout_drc, logic, lvs, router_access
 from .layout import cell as layout_cell
 from .layout import dense_cell, sat_cell
 from .layout import geometry
@@ -164,7 +164,11 @@ def build_cell(name: str, root: Path, corners=("tt", "ss")) -> CellResult:
             res.magic_drc[arr] = magic.drc(arr, dirs.mag).count
             magic.write_gds(arr, dirs.mag, dirs.gds)
         magic.write_gds(cell.name, dirs.mag, dirs.gds)
-        magic.write_lef(cell.name, dirs.mag, dirs.lef)
+        lef = magic.write_lef(cell.name, dirs.mag, dirs.lef)
+        if cell.placer == "sat":   # the solver generator's cells must leave the block router room
+            fails = router_access.check(lef, cell.name).failures()
+            if fails:
+                raise RuntimeError(f"router access: {'; '.join(fails)}")
         log(f"[{cell.name}] magic drc(full) {res.magic_drc}")
         r = lvs.run_lvs(lvs_net, sch, cell.name, dirs.spice)
         res.lvs = r.summary

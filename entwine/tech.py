@@ -228,3 +228,11 @@ DIFF_W_MIN = u(0.42)            # difftap.2 for devices we draw (hd's smallest d
 NPC_SPACE = u(0.27)             # npc.2
 NPC_GROW = u(0.10)              # Magic's NPC generation around a poly contact (sky130A.tech cifoutput)
 CELL_EDGE_DIFF = u(0.135)       # half of difftap.3, so abutting cells keep diffusion spacing
+
+# The router-access limit of the issue "Room in the cell": met1 drawn between the rails at most hd's largest
+# share of cell area, 14.1 % as the issue measured it from the kit's GDS (sky130_fd_sc_hd__sedfxbp_1). Measured
+# again (met1 68/20 clipped to areaid.standardc 81/4 less the rail half-widths, merged;
+# tests/test_router_access.py), sedfxbp_1 gives 5.535 um^2 of 14.26 x 2.72 um = 14.27 %: the issue's figure
+# stays the limit (a stricter one), the difference is recorded, not taken. checks/router_access.py judges
+# it; layout/sat_route.py routes within it.
+HD_MET1_SHARE = 0.141

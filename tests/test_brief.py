@@ -37,6 +37,11 @@ NOT_BUILT = {
     "(entwine/layout/dense_*.py), every check of the library passed, its views regenerated",
     "dense cells: xor2_1 and mux2_1 drawn by the contacted-pitch placer and the li1/met1 router, every check "
     "of the library passed (none of their dense layouts measured passes all: reports/dense.md)",
+    "room in the cell: and2_1 drawn by the solver generator (entwine/layout/sat_*.py) in 24 sites or fewer, "
+    "met1 between the rails at most 14.1 % of its area, no met2, li1 pins, Q/Q_b and SQ/SQB within 1.05 by "
+    "construction, every check of the library passed, its views regenerated and the test block routed with it "
+    "(reports/solver.md: no placement of and2_1 the solver tried routes)",
+    "room in the cell: routing proofs of xor2_1 and mux2_1 by the solver generator at each width tried",
     "the doubled maj3_1 (every DPDN node precharged, every DPDN switch and foot finger doubled) drawn by the "
     "dense generator: both DRCs clean alone and in an array, LVS-matched, balanced; its ss logic and late "
     "arrival measured",

@@ -53,12 +53,7 @@ import klayout.db as kdb
 from .. import tech
 from ..readerror import ReadError, read_with, section
 
-# The limit of the issue "Room in the cell": hd's largest share of met1 drawn between the rails, 14.1 %
-# as the issue measured it from the kit's GDS (sky130_fd_sc_hd__sedfxbp_1). Measured again here
-# (met1 68/20 clipped to areaid.standardc 81/4 less the rail half-widths, merged;
-# tests/test_router_access.py), sedfxbp_1 gives 5.535 um^2 of 14.26 x 2.72 um = 14.27 %: the
-# issue's figure stays the limit (a stricter one), the difference is recorded, not taken.
-HD_MET1_SHARE = 0.141
+HD_MET1_SHARE = tech.HD_MET1_SHARE   # the limit (entwine/tech.py says where it comes from)
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")          # supply and body pins; every other pin is a signal pin
 

@@ -200,30 +200,39 @@ def draw(circuit: Circuit, pl: sat_place.Placement, routed: sat_route.Routed) ->
 # --- the generator's two calls ------------------------------------------------------------------
 
 MAX_SITES = 40              # widest tried: the slot generator's and2_1 is 43 sites
-TRIES_PER_WIDTH = 3         # placements routed per width (each next one excludes the ones before)
+SPREADS = (3, 2, 1, 0)      # positions added to every diffusion break, most room first (sat_place.place)
+
+
+def signal_pins(circuit: Circuit) -> tuple:
+    return tuple(p for p in circuit.pins if p not in ("VGND", "VPWR", "VNB", "VPB"))
+
+
+def tries(circuit: Circuit, sites: int):
+    """Each spread at one width: yields (spread, placement verdict, routing or None), until one routes."""
+    for spread in SPREADS:
+        v = sat_place.place(circuit.devices, sites, spread=spread)
+        if v.status != "fits":
+            yield spread, v, None
+            continue
+        r = sat_route.route(v.placement, pins=signal_pins(circuit))
+        yield spread, v, r
+        if r.status == "fits":
+            return
 
 
 def search(circuit: Circuit, start: int | None = None, stop: int = MAX_SITES):
-    """Every width tried, narrowest first: yields (sites, try, placement verdict, routing or None)
+    """Every width tried, narrowest first: yields (sites, spread, placement verdict, routing or None)
     until a routing fits."""
-    devices = circuit.devices
-    for sites in range(start or sat_place.lower_bound(devices), stop + 1):
-        seen: list = []
-        for k in range(TRIES_PER_WIDTH):
-            v = sat_place.place(devices, sites, exclude=tuple(seen))
-            if v.status != "fits":
-                yield sites, k, v, None
-                break
-            r = sat_route.route(v.placement)
-            yield sites, k, v, r
-            if r.status == "fits":
+    for sites in range(start or sat_place.lower_bound(circuit.devices), stop + 1):
+        for spread, v, r in tries(circuit, sites):
+            yield sites, spread, v, r
+            if r is not None and r.status == "fits":
                 return
-            seen.append(v.placement)
 
 
 def layouts(circuit: Circuit, start: int | None = None):
-    """The narrowest routed layout (one: the solver's search ends at the first that fits)."""
-    for sites, k, v, r in search(circuit, start):
+    """The narrowest routed layout (one: the search ends at the first that fits)."""
+    for sites, spread, v, r in search(circuit, start):
         if r is not None and r.status == "fits":
             yield draw(circuit, v.placement, r)
             return

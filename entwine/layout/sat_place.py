@@ -94,7 +94,7 @@ class Verdict:
     conflicts: int
 
 
-def _order_gap(m, a, b, ga, gb, fa, fb, before):
+def _order_gap(m, a, b, ga, gb, fa, fb, before, spread=0):
     """With `before` true (a left of b), b's left contact keeps its distance from a's right one:
     0 (shared) or BREAK and more where the facing nets and widths allow sharing, else BREAK."""
     ra, rb = reach(a), reach(b)
@@ -105,9 +105,9 @@ def _order_gap(m, a, b, ga, gb, fa, fb, before):
             left_b = b.s if xb else b.d
             lits = [before, fa if xa else fa.Not(), fb if xb else fb.Not()]
             if right_a == left_b and a.w == b.w:
-                m.AddLinearExpressionInDomain(gap, cp_model.Domain.FromIntervals([[0, 0], [BREAK, 10 ** 6]])).OnlyEnforceIf(lits)
+                m.AddLinearExpressionInDomain(gap, cp_model.Domain.FromIntervals([[0, 0], [BREAK + spread, 10 ** 6]])).OnlyEnforceIf(lits)
             else:
-                m.Add(gap >= BREAK).OnlyEnforceIf(lits)
+                m.Add(gap >= BREAK + spread).OnlyEnforceIf(lits)
 
 
 PAD_SEP = 2 * (T.LICON // 2 + T.POLY_ENC_LICON_DIR) + T.POLY_SPACE   # pad centres of two nets in one column: poly.2
@@ -131,7 +131,7 @@ def forbidden_offsets(n: Device, p: Device) -> list[int]:
     return ([] if n.g == p.g and lo <= hi else [0]) + [-1, 1]
 
 
-def model(devices: list[Device], sites: int):
+def model(devices: list[Device], sites: int, spread: int = 0):
     """The CP-SAT model of one width: (model, gate vars, flip vars)."""
     m = cp_model.CpModel()
     top = 2 * sites
@@ -148,8 +148,8 @@ def model(devices: list[Device], sites: int):
         for i, a in enumerate(row):
             for b in row[i + 1:]:
                 before = m.NewBoolVar(f"o_{a.name}_{b.name}")
-                _order_gap(m, a, b, g[a.name], g[b.name], f[a.name], f[b.name], before)
-                _order_gap(m, b, a, g[b.name], g[a.name], f[b.name], f[a.name], before.Not())
+                _order_gap(m, a, b, g[a.name], g[b.name], f[a.name], f[b.name], before, spread)
+                _order_gap(m, b, a, g[b.name], g[a.name], f[b.name], f[a.name], before.Not(), spread)
         halves = {s: [d for d in row if d.side == s] for s in ("q", "", "qb")}
         if kind == "n":
             for a in row:
@@ -200,10 +200,12 @@ def exclude_placement(m, g, f, pl: Placement):
     m.AddBoolOr(lits)
 
 
-def place(devices: list[Device], sites: int, dtime: float = PLACE_DTIME, exclude: tuple = ()) -> Verdict:
+def place(devices: list[Device], sites: int, dtime: float = PLACE_DTIME, exclude: tuple = (),
+          spread: int = 0) -> Verdict:
     """Place at `sites` or prove that nothing fits (the objective's optimum is not required);
-    `exclude`: placements the answer must differ from."""
-    m, g, f = model(devices, sites)
+    `exclude`: placements the answer must differ from; `spread`: positions added to every diffusion
+    break (room for wires between the islands)."""
+    m, g, f = model(devices, sites, spread)
     for pl in exclude:
         exclude_placement(m, g, f, pl)
     s = solver(dtime)
