@@ -22,7 +22,7 @@ from ..layout import sat_cell, sat_place, sat_route
 
 REPORT = flow.ROOT / "reports" / "solver.md"
 CELLS = ("and2_1", "xor2_1", "mux2_1", "exit_1")
-MAX_SITES = 32
+MAX_SITES = 29
 ROUTED_WIDTHS = {"xor2_1": 1, "mux2_1": 1}   # widths routed from the narrowest placement (the others: to MAX_SITES)
 EULER = {"and2_1": 16, "xor2_1": 18, "mux2_1": 18}   # the Euler-trail bounds (its own placement study)
 SLOT = {"and2_1": 43, "xor2_1": 49, "mux2_1": 49, "exit_1": 15}   # the slot generator's widths (reports/dense.md)

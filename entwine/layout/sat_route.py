@@ -109,7 +109,7 @@ def li1_nodes(sites: int) -> list[tuple[int, int]]:
 
 
 def route(pl: Placement, dtime: float = ROUTE_DTIME, met1_budget: int | None = None,  # area, internal units^2
-          mirror: bool = False, pins: tuple = (), optimize: bool = False, only: frozenset | None = None) -> Routed:
+          pins: tuple = (), optimize: bool = False, only: frozenset | None = None) -> Routed:
     """Route a placement; each net of `pins` keeps an access point (_access). With `only`, the other
     nets keep their shapes but need not be connected (refusal_core asks this)."""
     geo = G.geometry(pl)
@@ -243,8 +243,6 @@ def route(pl: Placement, dtime: float = ROUTE_DTIME, met1_budget: int | None = N
                                   [(i, j, x) for (i, j, c), (x, r, net) in straps.items() if net == n],
                                   connect[n] if asked else None, access.get(n, {}))
     m.AddAssumptions(list(connect.values()))
-    if mirror:
-        _mirror(m, u, mu, nets, sites)
     if optimize:   # shortest wiring: slower to finish; the default stops at the first routing found
         m.Minimize(sum(x for n in nets for x in u[n].values())
                    + MET1_WEIGHT * sum(x for n in nets for x in mu[n].values()))
@@ -362,19 +360,6 @@ def _flow(m, net, geo, nodes, mnodes, u, mu, via, z, net_straps=(), on=None, acc
         if on is not None:
             c.OnlyEnforceIf(on)
     return edges_l, edges_m
-
-
-def _mirror(m, u, mu, nets, sites):
-    """Mirror pairs (SQ/SQB, MQ/MQB, Q/Q_b) take mirror-image nodes (not yet used by any cell)."""
-    from .sat_place import MIRROR_NET
-    top = 2 * sites
-    for n in nets:
-        o = MIRROR_NET.get(n)
-        if not o or o not in u or n > o:
-            continue
-        for (q, k), x in u[n].items():
-            if (top - q, k) in u[o]:
-                m.Add(x == u[o][(top - q, k)])
 
 
 def _literal(z, gate, cand):
