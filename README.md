@@ -317,7 +317,7 @@ with seed 1 and a deterministic-time limit. The flow registers it as generator `
 build of a cell it draws that misses the router-access check; the catalogue gives it no cell yet.
 Measured: tests/test_solver.py (run on 8a7be24's tree) draws exit_1 at 14 sites (the slot
 generator's 15) with Magic DRC 0 between taps and in an array, netgen LVS match and the router-access
-check passed (met1 11.9 % of its area); reports/solver.md (at 8a7be24, 4 processes) routes exit_1 at
+check passed (met1 11.9 % of its area); reports/solver.md (8a7be24's tree with 371b98b's solver.py and sat_route.py, 4 processes) routes exit_1 at
 13 sites (5.98 um, spread 3; 10 to 12 refused for the placements tried) and proves and2_1's placement
 model refuses 16 to 26 sites and fits at 27 (the issue's Euler bound is 16: the model's diffusion
 breaks, unequal widths kept apart and one pad per column cost the rest). No and2_1 placement tried has
